@@ -1,0 +1,22 @@
+SIGNOFF ?= signoff
+CONFIG := signoff/abaskew.toml
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: loop test signoff bench-% clean
+
+loop:
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+bench-%:
+	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,234 @@
+"""Edge timing, skew and loop-gain measurements on simulated waveforms."""
+
+import math
+import re
+from pathlib import Path
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} does not exist")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no data")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {' '.join(words)}") from None
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns[names[0]]
+    if any(b <= a for a, b in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    return columns
+
+
+def crossings(time, values, level, edge):
+    """Times at which values cross level, linearly interpolated; edge is 'rise' or 'fall'."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"unknown edge {edge!r}")
+    found = []
+    for index in range(1, len(values)):
+        before, after = values[index - 1] - level, values[index] - level
+        rising = before < 0 <= after
+        falling = before >= 0 > after
+        if (edge == "rise" and rising) or (edge == "fall" and falling):
+            share = before / (before - after)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def pair_skews(edges_a, edges_b, period):
+    """(time of the A edge, t_b - t_a) for each A edge that has a B edge within half a period."""
+    pairs, start = [], 0
+    for edge_a in edges_a:
+        best = None
+        for index in range(start, len(edges_b)):
+            distance = edges_b[index] - edge_a
+            if distance < -period / 2:
+                start = index + 1
+                continue
+            if distance > period / 2:
+                break
+            if best is None or abs(distance) < abs(best):
+                best = distance
+        if best is not None:
+            pairs.append((edge_a, best))
+    return pairs
+
+
+def in_window(pairs, start, stop):
+    return [skew for time, skew in pairs if start <= time < stop]
+
+
+def last_cycles(pairs, before, count):
+    """Skews of the last count pairs whose A edge comes before the given time."""
+    chosen = [skew for time, skew in pairs if time < before][-count:]
+    if len(chosen) < count:
+        raise MeasureError(f"only {len(chosen)} of {count} compared edges before {before:g} s")
+    return chosen
+
+
+def mean(values):
+    if not values:
+        raise MeasureError("no values to average")
+    return sum(values) / len(values)
+
+
+def worst(*values):
+    """The value of largest magnitude, sign kept."""
+    if not values:
+        raise MeasureError("no values to compare")
+    return max(values, key=abs)
+
+
+def fit_loop_gain(errors, delay):
+    """Loop gain K and offset of e[k+1] = e[k] - K (e[k+1-delay] - offset), by least squares.
+
+    delay is the loop delay m in updates (1 for a correction that reaches the very next edge).
+    Returns (K, offset, rms residual).
+    """
+    if delay < 1:
+        raise MeasureError("loop delay must be one update or more")
+    rows = [(errors[k + 1 - delay], errors[k + 1] - errors[k]) for k in range(delay - 1, len(errors) - 1)]
+    if len(rows) < 4:
+        raise MeasureError(f"{len(errors)} samples are too few for a fit")
+    count = len(rows)
+    sum_x = sum(x for x, _ in rows)
+    sum_y = sum(y for _, y in rows)
+    sum_xx = sum(x * x for x, _ in rows)
+    sum_xy = sum(x * y for x, y in rows)
+    spread = count * sum_xx - sum_x * sum_x
+    if spread <= 0:
+        raise MeasureError("the samples do not move, so no gain can be fitted")
+    slope = (count * sum_xy - sum_x * sum_y) / spread
+    intercept = (sum_y - slope * sum_x) / count
+    gain = -slope
+    offset = intercept / gain if gain else math.nan
+    residual = math.sqrt(sum((y - slope * x - intercept) ** 2 for x, y in rows) / count)
+    return gain, offset, residual
+
+
+def best_loop_gain(errors, delays=(1, 2, 3)):
+    """The fit of fit_loop_gain with the smallest residual over the candidate loop delays: (K, offset, residual, m)."""
+    fits = [(*fit_loop_gain(errors, delay), delay) for delay in delays]
+    return min(fits, key=lambda fit: fit[2])
+
+
+def average_power(time, volts, amps, start, stop):
+    """Mean of volts*amps over [start, stop], trapezoidal, in watts."""
+    if stop <= start:
+        raise MeasureError("empty power window")
+    energy, kept = 0.0, 0.0
+    for index in range(1, len(time)):
+        left, right = max(time[index - 1], start), min(time[index], stop)
+        if right <= left:
+            continue
+        width = time[index] - time[index - 1]
+
+        def at(moment):
+            share = (moment - time[index - 1]) / width
+            return (volts[index - 1] * amps[index - 1]) * (1 - share) + (volts[index] * amps[index]) * share
+        energy += (at(left) + at(right)) / 2 * (right - left)
+        kept += right - left
+    if kept < (stop - start) * 0.999:
+        raise MeasureError("the power window lies outside the run")
+    return energy / kept
+
+
+def count_devices(netlist_text, top):
+    """Transistors under one instance of subcircuit top, with every level below expanded."""
+    subcircuits, current = {}, None
+    joined = re.sub(r"\n\+", " ", netlist_text)
+    for line in joined.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            current = words[1].lower()
+            subcircuits[current] = []
+        elif head == ".ends":
+            current = None
+        elif current is not None:
+            subcircuits[current].append(words)
+    if top.lower() not in subcircuits:
+        raise MeasureError(f"no subcircuit {top}")
+
+    def count(name, seen):
+        if name in seen:
+            raise MeasureError(f"subcircuit {name} holds itself")
+        total = 0
+        for words in subcircuits[name]:
+            kind = words[0][0].lower()
+            if kind in "nm":
+                total += 1
+            elif kind == "x":
+                model = next((word for word in reversed(words[1:]) if "=" not in word), "").lower()
+                if model in subcircuits:
+                    total += count(model, seen | {name})
+                elif model.endswith("_asap7_75t_r") or model.endswith("_asap7_75t_l") or model.endswith("_asap7_75t_sl"):
+                    raise MeasureError(f"kit cell {model} is not in the netlist")
+                else:
+                    raise MeasureError(f"unknown subcircuit {model} in {name}")
+        return total
+    return count(top.lower(), frozenset())
+
+
+def index_delays(inputs, outputs, count=None):
+    """Delays from the n-th input edge to the n-th output edge, for a chain with no lost or added edge."""
+    usable = min(len(inputs), len(outputs))
+    if count is not None:
+        if usable < count:
+            raise MeasureError(f"{usable} edge pairs where {count} are needed")
+        usable = count
+    if usable == 0:
+        raise MeasureError("no edges to pair")
+    delays = [outputs[index] - inputs[index] for index in range(usable)]
+    if any(delay <= 0 for delay in delays):
+        raise MeasureError("an output edge comes before its input edge")
+    return delays
+
+
+def solve_increasing(function, low, high, steps=60):
+    """x in [low, high] where the increasing function is zero, by bisection; None if it keeps one sign."""
+    f_low, f_high = function(low), function(high)
+    if f_low > 0 or f_high < 0:
+        return None
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if function(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def quadratic_fit(xs, ys):
+    """Coefficients (a, b, c) of a + b x + c x^2 by least squares."""
+    if len(xs) != len(ys) or len(xs) < 3:
+        raise MeasureError("a quadratic fit needs three points or more")
+    sums = [sum(x ** power for x in xs) for power in range(5)]
+    moments = [sum(y * x ** power for x, y in zip(xs, ys)) for power in range(3)]
+    matrix = [[sums[row + column] for column in range(3)] + [moments[row]] for row in range(3)]
+    for pivot in range(3):
+        best = max(range(pivot, 3), key=lambda row: abs(matrix[row][pivot]))
+        matrix[pivot], matrix[best] = matrix[best], matrix[pivot]
+        if abs(matrix[pivot][pivot]) < 1e-300:
+            raise MeasureError("the points do not fix a quadratic")
+        for row in range(3):
+            if row != pivot:
+                ratio = matrix[row][pivot] / matrix[pivot][pivot]
+                matrix[row] = [a - ratio * b for a, b in zip(matrix[row], matrix[pivot])]
+    return tuple(matrix[row][3] / matrix[row][row] for row in range(3))

@@ -1,0 +1,1 @@
+.param wire_scale = 1

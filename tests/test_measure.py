@@ -1,0 +1,210 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import loop  # noqa: E402
+import measure  # noqa: E402
+
+PERIOD = 250e-12
+
+
+def square(moments, falls, edge=10e-12, high=0.7, low_for=125e-12):
+    """A clock that falls at each given time and rises low_for later, with linear edges."""
+    values = []
+    marks = sorted([(t, -1) for t in falls] + [(t + low_for, +1) for t in falls])
+    index, level = 0, high
+    for moment in moments:
+        while index < len(marks) and moment >= marks[index][0] + edge:
+            level = high if marks[index][1] > 0 else 0.0
+            index += 1
+        if index < len(marks) and moment > marks[index][0]:
+            share = (moment - marks[index][0]) / edge
+            start = high if marks[index][1] < 0 else 0.0
+            end = 0.0 if marks[index][1] < 0 else high
+            values.append(start + (end - start) * share)
+        else:
+            values.append(level)
+    return values
+
+
+def test_crossings_find_each_edge_apart():
+    moments = [i * 1e-12 for i in range(1000)]
+    wave = square(moments, [100e-12, 600e-12])
+    falls = measure.crossings(moments, wave, 0.35, "fall")
+    rises = measure.crossings(moments, wave, 0.35, "rise")
+    assert falls == pytest.approx([105e-12, 605e-12], abs=1e-15)
+    assert rises == pytest.approx([230e-12, 730e-12], abs=1e-15)
+
+
+def test_crossings_reject_unknown_edge():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1], [0, 1], 0.5, "both")
+
+
+def test_pair_skews_keep_sign():
+    edges_a = [k * PERIOD for k in range(5)]
+    late_b = [t + 50e-12 for t in edges_a]
+    assert [s for _, s in measure.pair_skews(edges_a, late_b, PERIOD)] == pytest.approx([50e-12] * 5)
+    assert [s for _, s in measure.pair_skews(late_b, edges_a, PERIOD)] == pytest.approx([-50e-12] * 5)
+
+
+def test_pair_skews_skip_unpaired_edges():
+    edges_a = [k * PERIOD for k in range(4)]
+    edges_b = [t + 20e-12 for t in edges_a[2:]]
+    pairs = measure.pair_skews(edges_a, edges_b, PERIOD)
+    assert [t for t, _ in pairs] == pytest.approx(edges_a[2:])
+
+
+def test_worst_keeps_largest_magnitude_in_both_orders():
+    assert measure.worst(3.0, -7.0) == -7.0
+    assert measure.worst(-7.0, 3.0) == -7.0
+    assert measure.worst(2.0, 1.0) == 2.0
+    with pytest.raises(measure.MeasureError):
+        measure.worst()
+
+
+def response(gain, delay, offset=0.0, start=50.0, count=40):
+    errors = [start] * delay
+    while len(errors) < count:
+        k = len(errors) - 1
+        errors.append(errors[k] - gain * (errors[k + 1 - delay] - offset))
+    return errors
+
+
+def test_loop_gain_fit_recovers_gain_and_offset():
+    gain, offset, residual = measure.fit_loop_gain(response(0.3, 1, offset=2.0), 1)
+    assert gain == pytest.approx(0.3, abs=1e-9)
+    assert offset == pytest.approx(2.0, abs=1e-6)
+    assert residual < 1e-9
+
+
+def test_loop_gain_fit_picks_the_loop_delay():
+    gain, _, _, delay = measure.best_loop_gain(response(0.25, 2))
+    assert delay == 2
+    assert gain == pytest.approx(0.25, abs=1e-9)
+
+
+def test_loop_gain_fit_needs_movement():
+    with pytest.raises(measure.MeasureError):
+        measure.fit_loop_gain([1.0] * 10, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.fit_loop_gain([1.0, 0.5], 1)
+
+
+def test_average_power():
+    moments = [0.0, 1.0, 2.0, 3.0]
+    assert measure.average_power(moments, [1.0] * 4, [2.0, 2.0, 4.0, 4.0], 0.0, 1.0) == pytest.approx(2.0)
+    assert measure.average_power(moments, [1.0] * 4, [2.0, 2.0, 4.0, 4.0], 1.0, 2.0) == pytest.approx(3.0)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(moments, [1.0] * 4, [1.0] * 4, 2.0, 5.0)
+
+
+def test_read_table(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text(" time v(a)\n 0 1\n 1e-12 2\n 2e-12 3\n")
+    assert measure.read_table(good)["v(a)"] == [1.0, 2.0, 3.0]
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "missing.dat")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text(" time v(a)\n 0 1\n 1e-12 x\n 2e-12 3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(garbled)
+    short = tmp_path / "short.dat"
+    short.write_text(" time v(a)\n 0 1\n 1e-12\n 2e-12 3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(short)
+
+
+def test_count_devices_expands_levels():
+    text = """
+.subckt inv a y vdd vss
+Nn y a vss vss nmos_rvt nfin=2
+Np y a vdd vdd pmos_rvt nfin=2
+C1 y vss 1f
+.ends
+.subckt top a y vdd vss
+x1 a b vdd vss inv
+x2 b y vdd vss inv
+Nextra y y vss vss nmos_rvt nfin=1
+.ends
+"""
+    assert measure.count_devices(text, "top") == 5
+    with pytest.raises(measure.MeasureError):
+        measure.count_devices(text + ".subckt bad a\nx1 a missing\n.ends\n", "bad")
+    with pytest.raises(measure.MeasureError):
+        measure.count_devices(text, "absent")
+
+
+def test_index_delays_and_fits():
+    assert measure.index_delays([0.0, 1.0], [0.3, 1.3]) == pytest.approx([0.3, 0.3])
+    with pytest.raises(measure.MeasureError):
+        measure.index_delays([1.0], [0.5])
+    with pytest.raises(measure.MeasureError):
+        measure.index_delays([0.0], [0.5], count=3)
+    xs = [-0.1, -0.05, 0.0, 0.05, 0.1]
+    curve = measure.quadratic_fit(xs, [130 - 300 * x + 200 * x * x for x in xs])
+    assert curve == pytest.approx((130, -300, 200))
+    assert measure.solve_increasing(lambda x: x - 0.03, -0.1, 0.1) == pytest.approx(0.03)
+    assert measure.solve_increasing(lambda x: x + 1, -0.1, 0.1) is None
+
+
+def synthetic_run(gain=0.3, offset_ps=2.0, rise_extra_ps=3.0, kick_ps=5.0):
+    """Leaf waveforms of a loop that settles with the given gain, then meets a supply step."""
+    count = int(loop.STOP / PERIOD)
+    errors = response(gain, 1, offset=offset_ps, count=count)
+    step_index = int(loop.STEP_AT / PERIOD) + 1
+    for k in range(step_index, count):
+        errors[k] += kick_ps * (1 - gain) ** (k - step_index)
+    moments = [i * 1e-12 for i in range(int(loop.STOP / 1e-12) + 1)]
+    falls_a = [k * PERIOD + 60e-12 for k in range(count)]
+    falls_b = [t + e * 1e-12 for t, e in zip(falls_a, errors)]
+    leaf_a = square(moments, falls_a)
+    leaf_b = square(moments, falls_b, low_for=125e-12 + rise_extra_ps * 1e-12)
+    supply = [0.7 if t < loop.STEP_AT else 0.665 for t in moments]
+    data = {"time": moments, "v(leaf_a)": leaf_a, "v(leaf_b)": leaf_b, "v(vdd_b)": supply,
+            "v(vca)": [0.44] * len(moments), "v(vcb)": [0.40] * len(moments),
+            "v(xip.vmid)": [0.42] * len(moments), "v(xip.vc_hi_ref)": [0.52] * len(moments),
+            "v(xip.vc_lo_ref)": [0.32] * len(moments),
+            "i(vsup)": [-100e-6] * len(moments), "i(va)": [-300e-6] * len(moments), "i(vb)": [-300e-6] * len(moments),
+            "i(vta)": [-100e-6] * len(moments), "i(vtb)": [-100e-6] * len(moments)}
+    return data, errors
+
+
+def test_judge_on_a_known_loop():
+    data, errors = synthetic_run()
+    figures = loop.judge(data, 0.7)
+    assert figures["start_skew_ps"] == pytest.approx(50.0, abs=0.05)
+    assert figures["loop_gain"] == pytest.approx(0.3, abs=0.01)
+    assert figures["static_skew_fall_ps"] == pytest.approx(2.0, abs=0.05)
+    assert figures["static_skew_rise_ps"] == pytest.approx(5.0, abs=0.05)
+    assert figures["static_skew_ps"] == pytest.approx(5.0, abs=0.05)
+    assert figures["supply_skew_ps"] == pytest.approx(5.0, abs=0.05)
+    assert figures["supply_step_mv"] == pytest.approx(35.0, abs=0.01)
+    assert figures["locked"] == 1
+    # powers are read over the 20 cycles before the step, all at 0.7 V
+    assert figures["power_mw"] == pytest.approx(0.07 + 0.14 + 0.14, rel=0.001)
+    assert figures["tree_power_mw"] == pytest.approx(0.14, rel=0.001)
+    assert figures["vc_inside_window"] == 1
+
+
+def test_judge_sees_a_loop_that_never_settles():
+    data, _ = synthetic_run(gain=0.02)
+    figures = loop.judge(data, 0.7)
+    assert figures["locked"] == 0
+    assert figures["loop_gain"] == pytest.approx(0.02, abs=0.005)
+
+
+def test_judge_sees_wrong_sign_start():
+    data, _ = synthetic_run()
+    data["v(leaf_a)"], data["v(leaf_b)"] = data["v(leaf_b)"], data["v(leaf_a)"]
+    figures = loop.judge(data, 0.7)
+    assert figures["start_skew_ps"] == pytest.approx(-50.0, abs=0.05)
+
+
+def test_judge_fails_on_missing_column():
+    data, _ = synthetic_run()
+    del data["i(vtb)"]
+    with pytest.raises(measure.MeasureError):
+        loop.judge(data, 0.7)
