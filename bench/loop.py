@@ -13,14 +13,23 @@ import measure  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 250e-12
 CLOCK_DELAY = 100e-12
-STEP_AT = 15e-9
-STOP = 25e-9
+STEP_AT = 12e-9
+STOP = 20e-9
+RAMP = 100e-12
+# power-up ends with the clock low, 50 ps before a rising edge
+POWER_UP = CLOCK_DELAY + 20 * PERIOD + 200e-12
+PRESET_END = 3.5e-9
+CLEAR_HOLD = 0.5e-9
+FIT_STOP = 1.0e-9
+DRIVEN = {"vdd", "vdd_a", "vdd_b", "vdd_ta", "vdd_tb", "hi", "lo", "clk_src", "pump_en", "preset", "clear",
+          "vca", "vcb"}
 START_SKEW = 50e-12
 LOCK_LIMIT = 8e-12
 LOCK_CYCLES = 20
 SUPPLY_STEP = -0.035
 OFFSETS = (-0.1, -0.05, 0.0, 0.05, 0.1)
 WINDOW = 0.1
+VC_MOVED = 2e-3
 
 # preset codes: middle band (4, Gray 110) on both lines, trim 8
 BAND_A = (0, 1, 1)
@@ -28,8 +37,8 @@ BAND_B = (0, 1, 1)
 TRIM = (0, 0, 0, 1)
 
 
-def clock_source(name, node, vdd):
-    return (f"v{name} {name}_src 0 pulse(0 {vdd} {CLOCK_DELAY} 20p 20p 105p {PERIOD})\n"
+def clock_source(name, node, vdd, delay=CLOCK_DELAY):
+    return (f"v{name} {name}_src 0 pulse(0 {vdd} {delay:.6g} 20p 20p 105p {PERIOD})\n"
             f"r{name} {name}_src {node} {{200*res_scale}}\n")
 
 
@@ -38,6 +47,7 @@ def band_nodes(bits):
 
 
 def fit_deck(header, netlist, vdd):
+    """One line per VC offset into tree A, and one at vmid into tree B, so tree B's extra delay is known."""
     lines = ["abaskew line fit at the preset band",
              f'.include "{header}"', f'.include "{netlist}"',
              f"vsup vdd 0 {vdd}", "vhi hi 0 {vdd}", "vlo lo 0 0",
@@ -45,50 +55,75 @@ def fit_deck(header, netlist, vdd):
              "* pump input as the bias load",
              "nload iref iref 0 0 nmos_rvt nfin=4 l=20n",
              clock_source("clk", "clk", vdd)]
-    for index, offset in enumerate(OFFSETS):
+    copies = [(f"a{index}", offset, "") for index, offset in enumerate(OFFSETS)] + [("b", 0.0, " extra={c_tree_b_extra}")]
+    for name, offset, extra in copies:
+        band = BAND_A if name.startswith("a") else BAND_B
         lines += [
-            f"bvca{index} vc{index} 0 v=v(vmid)+({offset})",
-            f"xbuf{index} clk oa{index} ob{index} od{index} vdd 0 input_buffer",
-            f"cod{index} od{index} 0 {{c_local*cap_scale}}",
-            f"xla{index} oa{index} la{index} vc{index} {band_nodes(BAND_A)} hi nb_min nb_band vdd 0 delay_line",
-            f"xlb{index} ob{index} lb{index} vc{index} {band_nodes(BAND_B)} hi nb_min nb_band vdd 0 delay_line",
-            f"xta{index} la{index} leafa{index} vdd 0 tile_tree",
-            f"xtb{index} lb{index} leafb{index} vdd 0 tile_tree extra={{c_tree_b_extra}}",
-            f"xsn{index} leafa{index} leafb{index} lo lo hi up{index} dn{index} ld{index} out{index} vdd 0 skew_sensor",
+            f"bvc{name} vc{name} 0 v=v(vmid)+({offset})",
+            f"xbuf{name} clk o{name} ob{name} od{name} vdd 0 input_buffer",
+            *(f"c{node}{name} {node}{name} 0 {{c_local*cap_scale}}" for node in ("ob", "od")),
+            f"xline{name} o{name} l{name} vc{name} {band_nodes(band)} hi nb_min nb_band vdd 0 delay_line",
+            f"cl{name} l{name} 0 {{c_line_wire*cap_scale}}",
+            f"xtree{name} l{name} leaf{name} vdd 0 tile_tree{extra}",
+            "* leaf load in place of the sensor input",
+            f"nloadn{name} sink{name} leaf{name} 0 0 nmos_rvt nfin=3 l=20n",
+            f"nloadp{name} sink{name} leaf{name} vdd vdd pmos_rvt nfin=3 l=20n",
+            f"cleaf{name} leaf{name} 0 {{c_leaf_wire*cap_scale}}",
         ]
-    saved = ["v(clk)", "v(vmid)"] + [f"v(leafa{i})" for i in range(len(OFFSETS))] + [f"v(leafb{i})" for i in range(len(OFFSETS))]
-    lines += [".option method=trap", ".tran 1p 1.6n", ".save " + " ".join(saved),
+    saved = ["v(clk)", "v(vmid)"] + [f"v(leaf{name})" for name, _, _ in copies]
+    lines += [".option method=trap", f".tran 1p {FIT_STOP}", ".save " + " ".join(saved),
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata fit.dat " + " ".join(saved), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(header, netlist, vdd, vca, vcb):
-    step = vdd + SUPPLY_STEP
-    # ngspice keeps the first definition of a subcircuit, so stand-ins go ahead of the netlist
+def loop_deck(header, netlist, vdd, state=None, vca=None, vcb=None):
+    """The whole transistor deck: power-up when state is None, else the loop run from that state.
+
+    The run latches and self-biased loops find no dc point at full supply, and a supply ramp disturbs
+    any initial condition on VC through the pump's switches. So the power-up runs with VC preset for a
+    while and the sensor clear, and its last point, with VCA and VCB set to give the start skew, starts
+    the loop run.
+    """
     stand_ins = [f'.include "{ROOT}/bench/behavioural/{name}.sp"' for name in os.environ.get("LOOP_STAND_INS", "").split()]
-    lines = ["abaskew closed loop" + (" with behavioural stand-ins" if stand_ins else " on transistors"),
-             f'.include "{header}"', *stand_ins, f'.include "{netlist}"', f'.include "{ROOT}/spice/abaskew.sp"',
-             f"vsup vdd 0 {vdd}", f"va vdd_a 0 {vdd}",
-             f"vb vdd_b 0 pwl(0 {vdd} {STEP_AT} {vdd} {STEP_AT + 50e-12} {step})",
-             "* trees fed through ammeters so their power is reported apart",
-             "vta vdd_a vdd_ta 0", "vtb vdd_b vdd_tb 0",
-             "xta line_a leaf_a vdd_ta 0 tile_tree",
-             "xtb line_b leaf_b vdd_tb 0 tile_tree extra={c_tree_b_extra}",
-             clock_source("clk", "clk_in", vdd),
-             "vhi hi 0 {vdd}", "vlo lo 0 0",
-             "xip clk_in line_a line_b leaf_a leaf_b",
-             f"+ {band_nodes(BAND_A)} {band_nodes(BAND_B)} hi",
-             f"+ {band_nodes(TRIM)} lo hi lo lo lo lo hi",
-             "+ vca vcb lead outside vc_high vc_low clk_logic",
-             "+ vdd vdd_a vdd_b 0 abaskew",
-             "* loads of the logic inputs",
-             *(f"c{node} {node} 0 {{c_local*cap_scale}}" for node in ("lead", "outside", "vc_high", "vc_low")),
-             f".ic v(vca)={vca:.6f} v(vcb)={vcb:.6f}",
-             ".option method=trap", f".tran 1p {STOP}"]
+    lines = ["abaskew " + ("power-up" if state is None else "closed loop") + (" with behavioural stand-ins" if stand_ins else ""),
+             # ngspice keeps the first definition of a subcircuit, so stand-ins go ahead of the netlist
+             f'.include "{header}"', *stand_ins, f'.include "{netlist}"', f'.include "{ROOT}/spice/abaskew.sp"']
+    if state is None:
+        lines += [f"vsup vdd 0 pwl(0 0 {RAMP} {vdd})", f"va vdd_a 0 pwl(0 0 {RAMP} {vdd})", f"vb vdd_b 0 pwl(0 0 {RAMP} {vdd})",
+                  f"vhi hi 0 pwl(0 0 {RAMP} {vdd})", f"ven pump_en 0 pwl(0 0 {RAMP} {vdd})", f"vclr clear 0 pwl(0 0 {RAMP} {vdd})",
+                  f"vpre preset 0 pwl(0 0 {RAMP} {vdd} {PRESET_END} {vdd} {PRESET_END + 20e-12} 0)",
+                  clock_source("clk", "clk_in", vdd)]
+    else:
+        step = vdd + SUPPLY_STEP
+        lines += [f"vsup vdd 0 {vdd}", f"va vdd_a 0 {vdd}", f"vb vdd_b 0 pwl(0 {vdd} {STEP_AT} {vdd} {STEP_AT + 50e-12} {step})",
+                  "vhi hi 0 {vdd}", "ven pump_en 0 {vdd}", "vpre preset 0 0",
+                  "* edges launched before the start are not compared",
+                  f"vclr clear 0 pwl(0 {vdd} {CLEAR_HOLD} {vdd} {CLEAR_HOLD + 20e-12} 0)",
+                  clock_source("clk", "clk_in", vdd, CLOCK_DELAY + 21 * PERIOD - POWER_UP)]
+    lines += ["vlo lo 0 0",
+              "* trees fed through ammeters, oriented as the supplies so that a current drawn reads negative",
+              "vta vdd_ta vdd_a 0", "vtb vdd_tb vdd_b 0",
+              "xta line_a leaf_a vdd_ta 0 tile_tree",
+              "xtb line_b leaf_b vdd_tb 0 tile_tree extra={c_tree_b_extra}",
+              "xip clk_in line_a line_b leaf_a leaf_b",
+              f"+ {band_nodes(BAND_A)} {band_nodes(BAND_B)} hi",
+              f"+ {band_nodes(TRIM)} lo pump_en preset clear lo lo hi",
+              "+ vca vcb lead outside vc_high vc_low clk_logic",
+              "+ vdd vdd_a vdd_b 0 abaskew",
+              "* loads of the logic inputs",
+              *(f"c{node} {node} 0 {{c_local*cap_scale}}" for node in ("lead", "outside", "vc_high", "vc_low")),
+              ".option method=trap"]
+    if state is None:
+        # the maximum step is given, or ngspice takes a fiftieth of the saved span
+        lines += [f".tran 1p {POWER_UP:.6g} {POWER_UP - 3e-12:.6g} 1p", ".control", "run", "set filetype=ascii",
+                  "write powerup.raw", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+    state = {node: volts for node, volts in state.items() if node not in DRIVEN} | {"vca": vca, "vcb": vcb}
+    lines += [f".ic v({node})={volts:.9g}" for node, volts in sorted(state.items())]
     saved = ["v(leaf_a)", "v(leaf_b)", "v(vca)", "v(vcb)", "v(vdd_b)", "v(xip.vmid)", "v(xip.vc_hi_ref)", "v(xip.vc_lo_ref)",
              "i(vsup)", "i(va)", "i(vb)", "i(vta)", "i(vtb)"]
-    lines += [".save " + " ".join(saved), ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    lines += [f".tran 1p {STOP} uic", ".save " + " ".join(saved), ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata loop.dat " + " ".join(saved), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -104,6 +139,8 @@ def run_ngspice(folder, name, text, stop):
            if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line or "aborted" in line]
     if done.returncode != 0 or bad:
         raise measure.MeasureError(f"ngspice failed on {deck.name} ({done.returncode}): {bad[:2]}; see {log}")
+    if name == "powerup":
+        return measure.read_raw_last(folder / "powerup.raw")
     data = measure.read_table(folder / f"{name}.dat")
     reached = data[next(iter(data))][-1]
     if reached < stop * 0.999:
@@ -119,18 +156,18 @@ def column(data, name):
 
 
 def fit_lines(folder, header, netlist, vdd):
-    data = run_ngspice(folder, "fit", fit_deck(header, netlist, vdd), 1.6e-9)
+    """Delays in ps from the clock source to the leaves of lines A and B at each VC offset."""
+    data = run_ngspice(folder, "fit", fit_deck(header, netlist, vdd), FIT_STOP)
     moments = column(data, "time")
     clock_fall = measure.crossings(moments, column(data, "v(clk)"), vdd / 2, "fall")
-    vmid = column(data, "v(vmid)")[-1]
-    delays = {}
-    for line in ("a", "b"):
-        delays[line] = []
-        for index in range(len(OFFSETS)):
-            leaf = measure.crossings(moments, column(data, f"v(leaf{line}{index})"), vdd / 2, "fall")
-            # the third edge, once the line and bias have settled
-            delays[line].append(measure.index_delays(clock_fall, leaf, count=3)[2] * 1e12)
-    return vmid, delays
+
+    def delay(name):
+        leaf = measure.crossings(moments, column(data, f"v(leaf{name})"), vdd / 2, "fall")
+        # the third edge, once the line and bias have settled
+        return measure.index_delays(clock_fall, leaf, count=3)[2] * 1e12
+    line_a = [delay(f"a{index}") for index in range(len(OFFSETS))]
+    tree_b = delay("b") - line_a[OFFSETS.index(0.0)]
+    return column(data, "v(vmid)")[-1], {"a": line_a, "b": [value + tree_b for value in line_a]}
 
 
 def choose_start(vmid, delays):
@@ -158,8 +195,17 @@ def judge(data, vdd):
                                       measure.crossings(moments, leaf_b, vdd / 2, edge), PERIOD)
              for edge in ("fall", "rise")}
     figures = {}
-    falling = [skew for _, skew in pairs["fall"]]
+    # the sensor leaves clear on its own retimed edge, so the first compared pair is the last one before VC moves
+    vca = column(data, "v(vca)")
+    moved = next((t for t, volts in zip(moments, vca) if abs(volts - vca[0]) > VC_MOVED), None)
+    if moved is None:
+        raise measure.MeasureError("VCA never moved, so no edge was compared")
+    first = max((index for index, (t, _) in enumerate(pairs["fall"]) if t < moved), default=None)
+    if first is None:
+        raise measure.MeasureError("VCA moved before any falling edge pair")
+    falling = [skew for _, skew in pairs["fall"][first:]]
     figures["start_skew_ps"] = falling[0] * 1e12
+    figures["first_compare_ns"] = pairs["fall"][first][0] * 1e9
     before = {edge: measure.last_cycles(pairs[edge], STEP_AT, LOCK_CYCLES) for edge in pairs}
     ending = {edge: measure.last_cycles(pairs[edge], STOP, LOCK_CYCLES) for edge in pairs}
     settled = [abs(skew) for group in (before, ending) for edge in group for skew in group[edge]]
@@ -170,7 +216,7 @@ def judge(data, vdd):
     figures["static_skew_rise_ps"] = static["rise"] * 1e12
     figures["static_skew_ps"] = abs(measure.worst(static["fall"], static["rise"])) * 1e12
 
-    response = [skew * 1e12 for time, skew in pairs["fall"] if time < STEP_AT]
+    response = [skew * 1e12 for time, skew in pairs["fall"][first:] if time < STEP_AT]
     gain, offset, residual, delay = measure.best_loop_gain(response[:40])
     figures["loop_gain"] = gain
     figures["fit_offset_ps"] = offset
@@ -181,7 +227,7 @@ def judge(data, vdd):
     figures["supply_skew_ps"] = max(deviation) * 1e12
     supply_b = column(data, "v(vdd_b)")
     settled_b = [v for t, v in zip(moments, supply_b) if t >= STEP_AT + 1e-9]
-    before_b = [v for t, v in zip(moments, supply_b) if t < STEP_AT]
+    before_b = [v for t, v in zip(moments, supply_b) if STEP_AT - 1e-9 <= t < STEP_AT]
     figures["supply_step_mv"] = abs(measure.mean(settled_b) - measure.mean(before_b)) * 1e3
 
     start, stop = STEP_AT - LOCK_CYCLES * PERIOD, STEP_AT
@@ -195,7 +241,7 @@ def judge(data, vdd):
     figures["tree_power_mw"] = (power("vta") + power("vtb", supply_b)) * 1e3
 
     vmid = column(data, "v(xip.vmid)")
-    low, high = min(vmid) - WINDOW, max(vmid) + WINDOW
+    low, high = max(vmid) - WINDOW, min(vmid) + WINDOW
     for name in ("vca", "vcb"):
         values = column(data, f"v({name})")
         figures[f"{name}_min_v"], figures[f"{name}_max_v"] = min(values), max(values)
@@ -228,11 +274,12 @@ def main():
     # band codes are held by dc sources in the loop deck
     figures["band_changes"] = 0
 
-    text = loop_deck(header, netlist, vdd, vca, vcb)
     cells = Path(netlist).read_text()
     figures["devices"] = measure.count_devices(cells + (ROOT / "spice/abaskew.sp").read_text(), "abaskew") \
         + 2 * measure.count_devices(cells, "tile_tree")
-    data = run_ngspice(folder, "loop", text, STOP)
+    state = run_ngspice(folder, "powerup", loop_deck(header, netlist, vdd), POWER_UP)
+    figures["powerup_vmid_v"] = state["xip.vmid"]
+    data = run_ngspice(folder, "loop", loop_deck(header, netlist, vdd, state, vca, vcb), STOP)
     figures |= judge(data, vdd)
     figures["run_time_s"] = time.monotonic() - began
     for name, value in figures.items():

@@ -1,0 +1,52 @@
+replica bias start-up and outputs
+
+* supply ramps from 0 V, enable of xon follows it, xlate waits
+vsup vdd 0 pwl(0 0 2n {vdd})
+rlate en_src en_late {200*res_scale}
+vlate en_src 0 pwl(0 0 10n 0 10.02n {vdd})
+xon vdd nb_min nb_band iref_pump vmid vc_hi vc_lo vdd 0 replica_bias
+xlate en_late nb_min2 nb_band2 iref_pump2 vmid2 vc_hi2 vc_lo2 vdd 0 replica_bias
+
+* pump input, a diode-connected nmos as in the pump
+vpump iref_pump pump_in 0
+Npump pump_in pump_in 0 0 nmos_rvt nfin=4 l=20n
+vpump2 iref_pump2 pump_in2 0
+Npump2 pump_in2 pump_in2 0 0 nmos_rvt nfin=4 l=20n
+
+* two lines on nb_min and nb_band, band 0 is the heaviest load
+vpf pfine 0 0.28
+vpb pband 0 0.25
+Nmin_a pfine nb_min 0 0 nmos_rvt nfin=2 l=40n
+Nmin_b pfine nb_min 0 0 nmos_rvt nfin=2 l=40n
+Nband_a pband nb_band 0 0 nmos_rvt nfin=154 l=40n
+Nband_b pband nb_band 0 0 nmos_rvt nfin=154 l=40n
+
+* fine reference of one line cell at vmid, read through vcell
+vcell pfine cell 0
+Ncell_vc cell vmid 0 0 nmos_rvt nfin=2 l=40n
+Ncell_min cell nb_min 0 0 nmos_rvt nfin=2 l=40n
+
+* vc window comparators and the pump preset switch
+cwin_hi vc_hi 0 {1f*cap_scale}
+cwin_lo vc_lo 0 {1f*cap_scale}
+cpreset vmid 0 {2f*cap_scale}
+
+.option method=trap
+.tran 1p 20n
+
+.meas tran vmid find v(vmid) at=19.5n
+.meas tran vc_hi_ref find v(vc_hi) at=19.5n
+.meas tran vc_lo_ref find v(vc_lo) at=19.5n
+.meas tran vc_hi_mv find par('(v(vc_hi)-v(vmid))*1000') at=19.5n
+.meas tran vc_lo_mv find par('(v(vmid)-v(vc_lo))*1000') at=19.5n
+.meas tran nb_min find v(nb_min) at=19.5n
+.meas tran nb_band find v(nb_band) at=19.5n
+.meas tran iref_pump_ua find par('i(vpump)*1e6') at=19.5n
+.meas tran pump_in find v(pump_in) at=19.5n
+.meas tran cell_ua find par('i(vcell)*1e6') at=19.5n
+.meas tran supply_ua_one_enabled find par('-i(vsup)*1e6') at=9.5n
+.meas tran late_off_ua find par('i(vpump2)*1e6') at=9.5n
+.meas tran late_iref_ua find par('i(vpump2)*1e6') at=19.5n
+.meas tran late_vmid find v(vmid2) at=19.5n
+.meas tran settle_time when par('i(vpump)*1e6')=9 rise=1
+.end

@@ -1,0 +1,71 @@
+Design review
+=============
+
+The plan was reviewed before design began. Concrete cases were worked through it by hand, and every fault that could be shown is listed below with the fix now carried by the architecture and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ``run`` and the compare enable left the 500 MHz logic at any phase, so after a wake one line could start a cycle before the other, the detector paired A(k) with B(k+1) and a 245 ps UP pulse every cycle railed VC for good. An open enable also let eight pairs through per logic cycle and could close between the two edges of a pair, leaving UP high for 2 ns.
+     - blocker
+     - ``run`` is retimed once to the buffered clock, and one flop drives the latch-type gate of both lines, which is transparent while the clock is low. The sensor is held in ``clear`` and the pump is off from standby entry until both leaves have toggled for two logic cycles after wake. In gated mode a rising ``cmp_arm`` admits exactly one falling-edge pair, retimed to the leaves, and the real-number sensor keeps the detector's state.
+     - The run gate in each line and the sensor's ``clear`` are built. Rows ``wake_mispairs``, ``band_runts`` and ``band_missing_edges`` (``run`` toggled at 16 phases) and ``gated_pairs`` (16 arm phases) are pending until benches ``line`` and ``sensor`` exist. The RTL and model wake case that starts from a stale UP is pending until the logic and the model exist.
+   * - R2
+     - A single crossing of a VC limit gave four band steps, because samples taken before the step were still in the two-flop synchroniser. A model of that path hunted (over 1,000 steps in 4 us) and piled band steps up to 38 ps in gated tracking, above the 25 ps limit of the ramp.
+     - blocker
+     - After a band step the logic ignores ``vc_high`` and ``vc_low`` until samples taken after the step, with VC moved back by the loop, have passed the synchroniser (four logic cycles or more).
+     - Pending (model and logic not built): the model assertion of one band step per crossing in the ramp and the relock, in both tracking modes, and rows ``ramp_skew`` and ``relock``.
+   * - R3
+     - The 50 ps start skew did not fit in the VC window. A fine range of 25 to 45 ps per line over vmid ±100 mV gives the pair only ±25 to ±45 ps, so the preset lay 17 to 100 mV outside the window and the pump's compliance, and a band change could fall inside the response that K is fitted to.
+     - major
+     - Each line has a fine range of 60 ps or more at every corner. The pump gives about 10 uA into 20 fF for K = 0.3, VCA and VCB are preset by initial condition inside the window, and the transistor run makes no band change.
+     - Bench ``loop`` prints the VC extremes against the window and the band changes made (none), with rows ``start_skew`` and ``loop_gain``. Row ``model_agreement`` is pending (model not built).
+   * - R4
+     - A single trim count did not measure K. After a two-band step the count depends on the band step S (8 to 15 ps) and on the window, so one count stood for K of 0.21 to 0.29 at S = 8 ps but 0.36 to 0.48 at S = 15 ps, and a K of 0.44 at ss read as on target.
+     - major
+     - Calibration uses the difference of the counts after a one-band and a two-band step, ln 2 / -ln(1 - K/8), in which S and the window cancel. The pump runs at one eighth of its current for about 18 counts of resolution, four pairs are averaged, and every step is taken towards the inside of the VC window.
+     - Row ``loop_gain`` on bench ``loop``. Pending (logic and model not built): logic bench cases with S of 8 and 15 ps, windows of 4 and 8 ps and untrimmed K of 0.15 to 0.5 trimmed into 0.25 to 0.35, and row ``model_loop_gain``.
+   * - R5
+     - The temperature cases went past 100 C. At ss (100 C) the 30 C standby drift reached 130 C and the ramp left tile A there as well, while fits at 0 C, the corner temperature and 100 C have only two distinct points at ss and ff, so the model extrapolated.
+     - major
+     - Every case stays inside 0 to 100 C (standby drift 70 to 100 C at ss). The ramp takes tile A from 0 to 100 C with tile B 30 C behind, and the blocks are fitted at 0, 50 and 100 C.
+     - Pending (bench ``model`` not built). It is to print the temperature extremes of each case and the fit residual at 50 C.
+   * - R6
+     - Tree B's extra 3 fF on its last stage delayed the rising leaf edge by 11.8 ps and the falling edge by 9.7 ps at tt (22.0 and 16.7 ps on the slow Liberty tables). The sensor nulls falling edges only, so 2 to 5 ps of rising skew was left and the static budget came to 9 to 12 ps at ss.
+     - major
+     - Tree B's extra wire is split into 1.5 fF on each of its last two stages, so each leaf edge passes one pull-up and one pull-down through it. The rise and fall difference is budgeted for lines and trees together.
+     - The split is built and measured by bench ``tree``. Bench ``loop`` prints the rising- and falling-edge skews apart for row ``static_skew``.
+   * - R7
+     - The longest run was over its time budget. Bench ``loop`` repeated the block fits at three temperatures (about 13 minutes for the line alone) ahead of a 40 to 50 ns deck (about 15 minutes), some 31 minutes a corner.
+     - major
+     - Bench ``loop`` fits the blocks at the corner temperature on the preset bands only, and the temperature fits move to bench ``model``. The budget at ss is 20 minutes for ``loop`` and 15 for ``model``.
+     - Bench ``loop`` prints its run time and device count.
+   * - R8
+     - The lock row contradicted the supply step. Holding lock to the end of the run within 8 ps failed against a step row that allows 12 ps of deviation, while both of the other rows passed.
+     - major
+     - Lock is judged over the last 20 cycles before the step and the last 20 cycles of the run. The line's supply sensitivity is set against the tree's for a step peak of 6 ps or less, and the loop stays in continuous mode through the step.
+     - Rows ``lock_typical``, ``lock`` and ``supply_step`` are read from one run of bench ``loop``.
+   * - R9
+     - The tree takes about 90 ps (kit INVx1 tables at a fan-out of four) rather than 60 ps, so on slow bands at tt the delay from leaf to VC exceeds one cycle and the loop delay m is 2, not 1.
+     - minor
+     - The latency budget is corrected, and the model takes m for each band and corner from the benches.
+     - Bench ``loop`` prints m on the preset bands. Row ``model_agreement`` on the slowest preset band at tt is pending (model not built).
+   * - R10
+     - ``clear`` was released at an arbitrary phase of the leaves. On a wake with 50 ps of skew the detector can pair B(k) with A(k+1) and give a 200 ps pulse of the wrong sign every cycle, so the loop never locks.
+     - major
+     - The sensor retimes the release of ``clear`` to a moment when both leaves are high, so the first pair after release is matched for any skew below half a period. The release of the gated arm is to be retimed the same way when it is built.
+     - Bench ``pfd`` counts wrong-sign pulses after release over eight or more release phases at +50 and -50 ps of skew. Row ``wake_mispairs`` is to sweep the release phase as well, pending until bench ``line`` exists.
+   * - R11
+     - A pump offset inside the mismatch row keeps ``outside`` asserted on a settled loop. The 4 to 8 ps window shares the detector's offset but not the pump's, so 9 ps of offset from unequal UP and DN currents settles the loop at a 9 ps UP/DN difference, where ``outside`` never clears, lock is never declared and calibration ends in ``cal_fail``, and one slice matches worse than eight.
+     - major
+     - The pump's own 3-sigma offset is budgeted below the smallest window, with one slice on as well as eight. Every mismatch seed checks that ``outside`` clears at the skew where the pump's net charge is zero.
+     - Pending (bench ``sensor`` with mismatch seeds not built).
+
+A row marked pending names a bench, case or row that the project does not have yet, so its fix is not yet shown by any run.

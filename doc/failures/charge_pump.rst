@@ -1,0 +1,64 @@
+Charge pump design failures
+===========================
+
+All figures are from schematic simulation. Runs named "exploratory" were made on scratch copies of
+the netlist and are not kept in the repository. Runs named ``pump`` are the bench ``bench/pump.sp``.
+
+Source node floating between out and park switches
+--------------------------------------------------
+
+The first steering drive made the complement through a transmission gate and the true signal through
+an inverter, and drove NMOS sink switches and PMOS source switches from the same pair. Both
+switches of a pair were off near the mid-level crossing, so the sink node fell by 280 mV during
+each turn-on and took that charge from VCA. The net +10 ps case then gave -10 mV on VCA and +2.5 mV
+on VCB per update instead of -5 and +5 mV (exploratory transient at tt). All switches were made
+PMOS and each pair is now driven by a cross-coupled AOI21 and NOR2, so a park switch opens only
+after its out switch has closed and the reverse.
+
+Pulse width lost in a skewed driver
+-----------------------------------
+
+A later drive used final inverters with a strong pull-down and a weak pull-up to force the overlap.
+The slow rising edge began before narrow pulses had finished falling, so the charge grew by only
+7.3 to 8.6 aC per ps of input width against 10.5 uA of pump current (exploratory transient at tt,
+single UP pulses of 20, 30 and 40 ps). The cross-coupled drive replaced it and delivers about
+9.6 aC per ps of net width at tt.
+
+Narrow pulses swallowed behind a loaded driver
+----------------------------------------------
+
+With one kit INVx1 driving the DN inputs of three pumps, a 20 ps DN pulse delivered 58 aC into VCA
+where 210 aC was expected (exploratory transient at tt). The pump needs sharp edges at its inputs,
+so the bench gives every pump input its own 200 ohm source and inverter pair. At ss the 20 ps
+source pulse still arrives as an 18 ps pulse, so the bench divides by the width measured at the
+pump pins.
+
+Parking follower too weak
+-------------------------
+
+With a five-transistor follower on a 2.5 uA tail, the parking nodes sat up to 40 mV away from the
+outputs, because a parked source carries the full pump current into its parking node while the
+other pulse of the pair leads. Each lagging pulse then dumped that difference into its output, and
+the gain fell to 0.38 mV/ps per side (exploratory transient at tt). A run with ideal
+followers gave 0.49 to 0.53 mV/ps, which located the loss. The followers were made two-stage with
+Miller compensation, which brought the offset at the window edges from 5.3 ps to 1.2 ps (``pump``
+at tt).
+
+Common mode settling away from vmid
+-----------------------------------
+
+The common-mode correction is taken from the sink bias, so its balance point depends on the ratio
+between the pair's tail and the NMOS bias diode. A tail at l=120n or l=200n against a diode at l=40n
+moved that ratio with the corner, and the common mode settled 30 to 100 mV away from vmid in 16 ns
+runs at tt and ss (exploratory transients). The tail now has the diode's length and a quarter of its
+fins, and the PMOS leg supplies exactly the tail's share (18 fins against 16). The bench ``pump``
+then fits 2.0 mV at tt, -1.7 mV at ff and 40 mV at ss, so the ss case is still open.
+
+Gain low at the top of the window (open)
+----------------------------------------
+
+At VCA = vmid + 120 mV the gain is 18 to 20 % below its value at vmid at every corner (``pump`` at
+tt, ss and ff), against a 5 % limit. With ideal followers the same core gave -4.8 % at tt, so the
+loss comes from the parked current displacing the parking node during the leading pulse, which the
+follower cannot restore in time when its output sits close to vdd. A larger parking capacitor
+(40 to 100 fF) made it worse, because the follower then lags a ramping output. This is not fixed.

@@ -1,0 +1,182 @@
+* skew sensor: falling-edge phase detector with retimed clear and gated arm
+
+.subckt skew_sensor leaf_a leaf_b cmp_arm gated clear up dn lead outside vdd vss
+
+* leaf inputs, inverted so a falling leaf is a rising clock
+Nmp_ia clock_a leaf_a vdd vdd pmos_rvt nfin=3 l=20n   $ looks like one INVx1
+Nmn_ia clock_a leaf_a vss vss nmos_rvt nfin=3 l=20n   $ looks like one INVx1
+Nmp_ib clock_b leaf_b vdd vdd pmos_rvt nfin=3 l=20n   $ looks like one INVx1
+Nmn_ib clock_b leaf_b vss vss nmos_rvt nfin=3 l=20n   $ looks like one INVx1
+
+* one ready node for both halves: it recharges only while both leaves are
+* high and reset is low, so a pair is armed together and a late release
+* can never pair B(k) with A(k+1)
+Nmp_r4 ready_top clock_a vdd vdd pmos_rvt nfin=3 l=20n   $ recharge inside the window
+Nmp_r5 ready_mid clock_b ready_top vdd pmos_rvt nfin=3 l=20n   $ recharge inside the window
+Nmp_r6 ready reset ready_mid vdd pmos_rvt nfin=3 l=20n   $ recharge inside the window
+Nmn_r4 ready reset vss vss nmos_rvt nfin=2 l=30n   $ sets the minimum pulse
+
+* up half
+Nmp_ua up_n ready vdd vdd pmos_rvt nfin=2 l=20n   $ reset path speed
+Nmn_ua1 up_n clock_a up_stack_a vss nmos_rvt nfin=5 l=20n   $ settles before reset
+Nmn_ua2 up_stack_a ready vss vss nmos_rvt nfin=5 l=20n   $ settles before reset
+Nmp_uo up up_n vdd vdd pmos_rvt nfin=6 l=20n   $ pump switches and flops
+Nmn_uo up up_n vss vss nmos_rvt nfin=6 l=20n   $ pump switches and flops
+
+* dn half, same as the up half
+Nmp_db dn_n ready vdd vdd pmos_rvt nfin=2 l=20n   $ reset path speed
+Nmn_db1 dn_n clock_b dn_stack_b vss nmos_rvt nfin=5 l=20n   $ settles before reset
+Nmn_db2 dn_stack_b ready vss vss nmos_rvt nfin=5 l=20n   $ settles before reset
+Nmp_do dn dn_n vdd vdd pmos_rvt nfin=6 l=20n   $ pump switches and flops
+Nmn_do dn dn_n vss vss nmos_rvt nfin=6 l=20n   $ pump switches and flops
+
+* reset = not ((up_n or dn_n) and release), taken before the output inverters
+Nmp_r1 reset_top up_n vdd vdd pmos_rvt nfin=3 l=20n   $ sets the minimum pulse
+Nmp_r2 reset dn_n reset_top vdd pmos_rvt nfin=3 l=20n   $ sets the minimum pulse
+Nmp_r3 reset release vdd vdd pmos_rvt nfin=1 l=20n   $ hold is not timed
+Nmn_r1 reset up_n reset_stack vss nmos_rvt nfin=1 l=20n   $ ends the reset pulse
+Nmn_r2 reset dn_n reset_stack vss nmos_rvt nfin=1 l=20n   $ ends the reset pulse
+Nmn_r3 reset_stack release vss vss nmos_rvt nfin=2 l=20n   $ ends the reset pulse
+
+* release = not (clear or hold_q); clear acts at once
+Nmp_c1 release_top clear vdd vdd pmos_rvt nfin=2 l=20n   $ stacked pull-up
+Nmp_c2 release hold_q release_top vdd pmos_rvt nfin=2 l=20n   $ stacked pull-up
+Nmn_c1 release clear vss vss nmos_rvt nfin=1 l=20n   $ logic speed
+Nmn_c2 release hold_q vss vss nmos_rvt nfin=1 l=20n   $ logic speed
+
+* both leaves high
+Nmp_h1 both_high_top clock_a vdd vdd pmos_rvt nfin=1 l=20n   $ light load on clocks
+Nmp_h2 both_high clock_b both_high_top vdd pmos_rvt nfin=1 l=20n   $ light load on clocks
+Nmn_h1 both_high clock_a vss vss nmos_rvt nfin=1 l=20n   $ light load on clocks
+Nmn_h2 both_high clock_b vss vss nmos_rvt nfin=1 l=20n   $ light load on clocks
+
+* hold request: clear, or gated and not armed
+Nmp_q1 hold_top clear vdd vdd pmos_rvt nfin=1 l=20n   $ logic speed
+Nmp_q2 hold_n gated hold_top vdd pmos_rvt nfin=1 l=20n   $ logic speed
+Nmp_q3 hold_n arm_n hold_top vdd pmos_rvt nfin=1 l=20n   $ logic speed
+Nmn_q1 hold_n clear vss vss nmos_rvt nfin=1 l=20n   $ logic speed
+Nmn_q2 hold_n gated hold_stack vss nmos_rvt nfin=1 l=20n   $ logic speed
+Nmn_q3 hold_stack arm_n vss vss nmos_rvt nfin=1 l=20n   $ logic speed
+
+* retime flop on the rising edge of both_high, hold_q = sampled hold
+Nmp_t1 retime_top hold_n vdd vdd pmos_rvt nfin=1 l=20n   $ tspc first stage
+Nmp_t2 retime_s1 both_high retime_top vdd pmos_rvt nfin=1 l=20n   $ tspc first stage
+Nmn_t1 retime_s1 hold_n vss vss nmos_rvt nfin=1 l=20n   $ tspc first stage
+Nmp_t3 retime_s2 both_high vdd vdd pmos_rvt nfin=1 l=20n   $ tspc precharge
+Nmn_t2 retime_s2 both_high retime_mid vss nmos_rvt nfin=2 l=20n   $ tspc evaluate
+Nmn_t3 retime_mid retime_s1 vss vss nmos_rvt nfin=2 l=20n   $ tspc evaluate
+Nmp_t4 hold_q retime_s2 vdd vdd pmos_rvt nfin=1 l=20n   $ tspc output
+Nmn_t4 hold_q both_high retime_bottom vss nmos_rvt nfin=2 l=20n   $ tspc output
+Nmn_t5 retime_bottom retime_s2 vss vss nmos_rvt nfin=2 l=20n   $ tspc output
+
+* arm: set by a rising cmp_arm, cleared while the detector is released
+Nmp_a1 arm_top release vdd vdd pmos_rvt nfin=1 l=20n   $ logic speed
+Nmp_a2 arm_ready cmp_arm arm_top vdd pmos_rvt nfin=1 l=20n   $ logic speed
+Nmn_a1 arm_ready release vss vss nmos_rvt nfin=1 l=20n   $ logic speed
+Nmp_a3 arm_n arm_ready vdd vdd pmos_rvt nfin=1 l=20n   $ logic speed
+Nmn_a2 arm_n cmp_arm arm_stack vss nmos_rvt nfin=1 l=20n   $ logic speed
+Nmn_a3 arm_stack arm_ready vss vss nmos_rvt nfin=1 l=20n   $ logic speed
+
+* lead: arbiter on up and dn, its low side written into a latch
+Nmp_f1 up_first_n up vdd vdd pmos_rvt nfin=2 l=20n   $ arbiter
+Nmp_f2 up_first_n dn_first_n vdd vdd pmos_rvt nfin=2 l=20n   $ arbiter
+Nmn_f1 up_first_n up first_stack_a vss nmos_rvt nfin=2 l=20n   $ arbiter
+Nmn_f2 first_stack_a dn_first_n vss vss nmos_rvt nfin=2 l=20n   $ arbiter
+Nmp_f3 dn_first_n dn vdd vdd pmos_rvt nfin=2 l=20n   $ arbiter
+Nmp_f4 dn_first_n up_first_n vdd vdd pmos_rvt nfin=2 l=20n   $ arbiter
+Nmn_f3 dn_first_n dn first_stack_b vss nmos_rvt nfin=2 l=20n   $ arbiter
+Nmn_f4 first_stack_b up_first_n vss vss nmos_rvt nfin=2 l=20n   $ arbiter
+Nmp_l1 lead up_first_n vdd vdd pmos_rvt nfin=2 l=20n   $ overrides latch
+Nmp_l2 lead_n dn_first_n vdd vdd pmos_rvt nfin=2 l=20n   $ overrides latch
+Nmp_l3 lead lead_n vdd vdd pmos_rvt nfin=1 l=20n   $ latch
+Nmn_l3 lead lead_n vss vss nmos_rvt nfin=1 l=60n   $ weak latch
+Nmp_l4 lead_n lead vdd vdd pmos_rvt nfin=1 l=20n   $ latch
+Nmn_l4 lead_n lead vss vss nmos_rvt nfin=1 l=60n   $ weak latch
+
+* both set, taken before the output inverters like reset; two stacks in
+* opposite order keep its timing the same whichever leaf falls last
+Nmp_b1 both_set_top_a up_n vdd vdd pmos_rvt nfin=2 l=20n   $ window reference
+Nmp_b2 both_set dn_n both_set_top_a vdd pmos_rvt nfin=2 l=20n   $ window reference
+Nmp_b3 both_set_top_b dn_n vdd vdd pmos_rvt nfin=2 l=20n   $ window reference
+Nmp_b4 both_set up_n both_set_top_b vdd pmos_rvt nfin=2 l=20n   $ window reference
+Nmn_b1 both_set up_n vss vss nmos_rvt nfin=1 l=20n   $ window reference
+Nmn_b2 both_set dn_n vss vss nmos_rvt nfin=1 l=20n   $ window reference
+
+* outside: arbiter between the first of up and dn, one inverter later than
+* up_n, and both_set; its low side is written into a latch like lead
+Nmn_x1 wide_n up wide_stack vss nmos_rvt nfin=1 l=30n   $ sets the window w
+Nmn_x2 wide_n dn wide_stack vss nmos_rvt nfin=1 l=30n   $ sets the window w
+Nmn_x3 wide_stack narrow_n vss vss nmos_rvt nfin=2 l=20n   $ arbiter
+Nmp_x1 wide_top up vdd vdd pmos_rvt nfin=1 l=20n   $ arbiter
+Nmp_x2 wide_n dn wide_top vdd pmos_rvt nfin=1 l=20n   $ arbiter
+Nmp_x3 wide_n narrow_n vdd vdd pmos_rvt nfin=1 l=20n   $ arbiter
+Nmn_x4 narrow_n both_set narrow_stack vss nmos_rvt nfin=2 l=20n   $ arbiter
+Nmn_x5 narrow_stack wide_n vss vss nmos_rvt nfin=2 l=20n   $ arbiter
+Nmp_x4 narrow_n both_set vdd vdd pmos_rvt nfin=1 l=20n   $ arbiter
+Nmp_x5 narrow_n wide_n vdd vdd pmos_rvt nfin=1 l=20n   $ arbiter
+Nmp_o1 outside wide_n vdd vdd pmos_rvt nfin=2 l=20n   $ overrides latch
+Nmp_o2 inside narrow_n vdd vdd pmos_rvt nfin=2 l=20n   $ overrides latch
+Nmp_o3 outside inside vdd vdd pmos_rvt nfin=1 l=20n   $ latch
+Nmn_o3 outside inside vss vss nmos_rvt nfin=1 l=60n   $ weak latch
+Nmp_o4 inside outside vdd vdd pmos_rvt nfin=1 l=20n   $ latch
+Nmn_o4 inside outside vss vss nmos_rvt nfin=1 l=60n   $ weak latch
+
+* dc bleeders: 1 Gohm gives every dynamic node one dc state (up and dn low,
+* hold_q high) and moves a floating node by under 1 mV in a period
+Rb1 ready vss {1g*res_scale}
+Rb2 up_n vdd {1g*res_scale}
+Rb3 dn_n vdd {1g*res_scale}
+Rb4 retime_s1 vdd {1g*res_scale}
+Rb5 retime_s2 vdd {1g*res_scale}
+Rb6 hold_q vdd {1g*res_scale}
+Rb7 arm_ready vss {1g*res_scale}
+Rb8 arm_n vdd {1g*res_scale}
+Rb9 lead_n vdd {1g*res_scale}
+Rb10 inside vdd {1g*res_scale}
+
+* local wire
+Cx1 clock_a vss {c_local*cap_scale}
+Cx2 clock_b vss {c_local*cap_scale}
+Cx3 ready_top vss {c_local*cap_scale}
+Cx4 ready_mid vss {c_local*cap_scale}
+Cx5 ready vss {c_local*cap_scale}
+Cx6 reset vss {c_local*cap_scale}
+Cx7 up_n vss {c_local*cap_scale}
+Cx8 up_stack_a vss {c_local*cap_scale}
+Cx9 dn_n vss {c_local*cap_scale}
+Cx10 dn_stack_b vss {c_local*cap_scale}
+Cx11 reset_top vss {c_local*cap_scale}
+Cx12 release vss {c_local*cap_scale}
+Cx13 reset_stack vss {c_local*cap_scale}
+Cx14 release_top vss {c_local*cap_scale}
+Cx15 hold_q vss {c_local*cap_scale}
+Cx16 both_high_top vss {c_local*cap_scale}
+Cx17 both_high vss {c_local*cap_scale}
+Cx18 hold_top vss {c_local*cap_scale}
+Cx19 hold_n vss {c_local*cap_scale}
+Cx20 arm_n vss {c_local*cap_scale}
+Cx21 hold_stack vss {c_local*cap_scale}
+Cx22 retime_top vss {c_local*cap_scale}
+Cx23 retime_s1 vss {c_local*cap_scale}
+Cx24 retime_s2 vss {c_local*cap_scale}
+Cx25 retime_mid vss {c_local*cap_scale}
+Cx26 retime_bottom vss {c_local*cap_scale}
+Cx27 arm_top vss {c_local*cap_scale}
+Cx28 arm_ready vss {c_local*cap_scale}
+Cx29 arm_stack vss {c_local*cap_scale}
+Cx30 up_first_n vss {c_local*cap_scale}
+Cx31 dn_first_n vss {c_local*cap_scale}
+Cx32 first_stack_a vss {c_local*cap_scale}
+Cx33 first_stack_b vss {c_local*cap_scale}
+Cx34 lead_n vss {c_local*cap_scale}
+Cx35 both_set_top_a vss {c_local*cap_scale}
+Cx36 both_set vss {c_local*cap_scale}
+Cx37 both_set_top_b vss {c_local*cap_scale}
+Cx38 wide_n vss {c_local*cap_scale}
+Cx39 wide_stack vss {c_local*cap_scale}
+Cx40 narrow_n vss {c_local*cap_scale}
+Cx41 wide_top vss {c_local*cap_scale}
+Cx42 narrow_stack vss {c_local*cap_scale}
+Cx43 inside vss {c_local*cap_scale}
+
+.ends skew_sensor

@@ -1,0 +1,47 @@
+# abaskew
+
+abaskew is a tile-clock deskew IP for ASAP7 at 0.7 V. It is a charge-pump delay-locked loop that aligns the leaves of two tile clock trees fed from a 4 GHz core clock, using the dynamic deskewing technique of Brueske and Embabi ("A Dynamic Clock Synchronization Technique for Large Systems", IEEE Trans. CPMT Part B, 1994). A falling-edge skew sensor drives one charge pump, and the pump steers two complementary control voltages, VCA and VCB, into current-starved delay lines, so one line lengthens as the other shortens. A three-bit band code on each line sets the coarse delay.
+
+```
+            clk_in
+              |
+        input_buffer -------------------------------> divider (/8) --> clk_logic
+           |       |
+      delay_line  delay_line  <-- band_a, band_b, run
+       (line A)    (line B)   <-- VCA, VCB
+           |           |
+       tile_tree   tile_tree      (vdd_a: line A, tree A)  (vdd_b: line B, tree B)
+           |           |
+         leaf_a      leaf_b ----> skew_sensor --> up, dn --> charge_pump --> VCA, VCB
+                                       |                         ^   |
+                                       +--> lead, outside        |   +--> vc_monitor --> vc_high, vc_low
+                                                                 |
+                                        replica_bias --> starving biases, pump current, vmid, VC limits
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+The project needs `signoff` (the project's sign-off command), ngspice 45 with the ASAP7 kit under `$PDK_ROOT`, Python 3 and GNU make. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every miss is on the list in `signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make loop` | the closed loop on transistors at the typical corner (bench `loop`) |
+| `make test` | installs the Python test requirements and runs the tests of the measurement code and netlists |
+| `make bench-NAME CORNER=ss` | one block bench at one corner (`buffer`, `tree`, `divider`, `monitor`, `pfd`, `pump`, `bias`, `tune`) |
+| `make signoff` | every check of `signoff/abaskew.toml` at every corner (the CI job, about CI_MINUTES minutes) |
+
+`.ci/run` runs `make test` and `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `spice/` | one subcircuit a file, the top level `abaskew.sp`, the wire-load file |
+| `bench/` | block benches, the loop bench `loop.py` and its measurements `measure.py`, behavioural stand-ins |
+| `signoff/` | `abaskew.toml`, the locked limits `abaskew.limits.toml`, the open items `pending` |
+| `doc/` | datasheet, design review, design failure notes |
+| `tests/` | tests of the measurement code and the netlists, and their cases |
