@@ -68,6 +68,17 @@ def pair_skews(edges_a, edges_b, period):
     return pairs
 
 
+def first_compared(pairs, pulses, lead=60e-12):
+    """Index of the pair that gave the first detector pulse: its earlier edge comes at most lead before the pulse."""
+    if not pulses:
+        raise MeasureError("the detector gave no pulse")
+    for index, (time, skew) in enumerate(pairs):
+        earlier = time + min(0.0, skew)
+        if pulses[0] - lead <= earlier <= pulses[0]:
+            return index
+    raise MeasureError(f"no edge pair explains the first detector pulse at {pulses[0]:g} s")
+
+
 def in_window(pairs, start, stop):
     return [skew for time, skew in pairs if start <= time < stop]
 
@@ -96,27 +107,32 @@ def worst(*values):
 def fit_loop_gain(errors, delay):
     """Loop gain K and offset of e[k+1] = e[k] - K (e[k+1-delay] - offset), by least squares.
 
+    errors[0] is the first compared error, so the first delay-1 steps carry no correction at all.
     delay is the loop delay m in updates (1 for a correction that reaches the very next edge).
     Returns (K, offset, rms residual).
     """
     if delay < 1:
         raise MeasureError("loop delay must be one update or more")
-    rows = [(errors[k + 1 - delay], errors[k + 1] - errors[k]) for k in range(delay - 1, len(errors) - 1)]
-    if len(rows) < 4:
+    if len(errors) < delay + 4:
         raise MeasureError(f"{len(errors)} samples are too few for a fit")
-    count = len(rows)
-    sum_x = sum(x for x, _ in rows)
-    sum_y = sum(y for _, y in rows)
-    sum_xx = sum(x * x for x, _ in rows)
-    sum_xy = sum(x * y for x, y in rows)
-    spread = count * sum_xx - sum_x * sum_x
-    if spread <= 0:
+    # y = a x + b c, where c marks a step that a comparison has reached
+    rows = []
+    for k in range(len(errors) - 1):
+        reached = k + 1 - delay >= 0
+        rows.append((errors[k + 1 - delay] if reached else 0.0, 1.0 if reached else 0.0, errors[k + 1] - errors[k]))
+    sum_xx = sum(x * x for x, _, _ in rows)
+    sum_xc = sum(x * c for x, c, _ in rows)
+    sum_cc = sum(c * c for _, c, _ in rows)
+    sum_xy = sum(x * y for x, _, y in rows)
+    sum_cy = sum(c * y for _, c, y in rows)
+    spread = sum_xx * sum_cc - sum_xc * sum_xc
+    if spread <= 1e-12 * max(sum_xx * sum_cc, 1e-300):
         raise MeasureError("the samples do not move, so no gain can be fitted")
-    slope = (count * sum_xy - sum_x * sum_y) / spread
-    intercept = (sum_y - slope * sum_x) / count
+    slope = (sum_xy * sum_cc - sum_cy * sum_xc) / spread
+    intercept = (sum_cy * sum_xx - sum_xy * sum_xc) / spread
     gain = -slope
     offset = intercept / gain if gain else math.nan
-    residual = math.sqrt(sum((y - slope * x - intercept) ** 2 for x, y in rows) / count)
+    residual = math.sqrt(sum((y - slope * x - intercept * c) ** 2 for x, c, y in rows) / len(rows))
     return gain, offset, residual
 
 
@@ -233,31 +249,3 @@ def quadratic_fit(xs, ys):
                 matrix[row] = [a - ratio * b for a, b in zip(matrix[row], matrix[pivot])]
     return tuple(matrix[row][3] / matrix[row][row] for row in range(3))
 
-
-def read_raw_last(path):
-    """{node: volts} at the last point of an ascii ngspice raw file, voltages only."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path} does not exist")
-    lines = path.read_text().splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError):
-        raise MeasureError(f"{path} is not an ascii raw file") from None
-    names = []
-    for line in lines[start:start + count]:
-        words = line.split()
-        if len(words) != 3:
-            raise MeasureError(f"{path}: unreadable variable line {line!r}")
-        names.append((words[1], words[2]))
-    numbers = " ".join(lines[values_at:]).split()
-    if not numbers or len(numbers) % (count + 1):
-        raise MeasureError(f"{path}: {len(numbers)} words do not make whole points of {count} values")
-    try:
-        last = [float(word) for word in numbers[-count:]]
-    except ValueError:
-        raise MeasureError(f"{path}: not a number in the last point") from None
-    return {name[2:-1]: value for (name, kind), value in zip(names, last)
-            if kind == "voltage" and name.startswith("v(") and name.endswith(")")}

@@ -16,7 +16,7 @@ The plan was reviewed before design began. Concrete cases were worked through it
      - ``run`` and the compare enable left the 500 MHz logic at any phase, so after a wake one line could start a cycle before the other, the detector paired A(k) with B(k+1) and a 245 ps UP pulse every cycle railed VC for good. An open enable also let eight pairs through per logic cycle and could close between the two edges of a pair, leaving UP high for 2 ns.
      - blocker
      - ``run`` is retimed once to the buffered clock, and one flop drives the latch-type gate of both lines, which is transparent while the clock is low. The sensor is held in ``clear`` and the pump is off from standby entry until both leaves have toggled for two logic cycles after wake. In gated mode a rising ``cmp_arm`` admits exactly one falling-edge pair, retimed to the leaves, and the real-number sensor keeps the detector's state.
-     - The run gate in each line and the sensor's ``clear`` are built. Rows ``wake_mispairs``, ``band_runts`` and ``band_missing_edges`` (``run`` toggled at 16 phases) and ``gated_pairs`` (16 arm phases) are pending until benches ``line`` and ``sensor`` exist. The RTL and model wake case that starts from a stale UP is pending until the logic and the model exist.
+     - The run gate in each line and the sensor's ``clear`` are built. The flop that retimes ``run`` to the buffered clock is not built yet (``run_retime`` on the pending list). Rows ``wake_mispairs``, ``band_runts`` and ``band_missing_edges`` (``run`` toggled at 16 phases) and ``gated_pairs`` (16 arm phases) are pending until benches ``line`` and ``sensor`` exist. The RTL and model wake case that starts from a stale UP is pending until the logic and the model exist.
    * - R2
      - A single crossing of a VC limit gave four band steps, because samples taken before the step were still in the two-flop synchroniser. A model of that path hunted (over 1,000 steps in 4 us) and piled band steps up to 38 ps in gated tracking, above the 25 ps limit of the ramp.
      - blocker
@@ -60,12 +60,12 @@ The plan was reviewed before design began. Concrete cases were worked through it
    * - R10
      - ``clear`` was released at an arbitrary phase of the leaves. On a wake with 50 ps of skew the detector can pair B(k) with A(k+1) and give a 200 ps pulse of the wrong sign every cycle, so the loop never locks.
      - major
-     - The sensor retimes the release of ``clear`` to a moment when both leaves are high, so the first pair after release is matched for any skew below half a period. The release of the gated arm is to be retimed the same way when it is built.
-     - Bench ``pfd`` counts wrong-sign pulses after release over eight or more release phases at +50 and -50 ps of skew. Row ``wake_mispairs`` is to sweep the release phase as well, pending until bench ``line`` exists.
+     - The sensor retimes the release of ``clear`` to a moment when both leaves are high, so the first pair after release is matched for any skew below half a period. The gated arm retimes ``cmp_arm`` to the leaves as well.
+     - Rows ``clear_release_wrong_sign`` and ``clear_release_pairs`` of the project's configuration, from bench ``pfd``, which releases ``clear`` at eight phases at +50 and -50 ps of skew and counts the comparisons after release. Row ``wake_mispairs`` is to sweep the release phase as well, pending until bench ``line`` exists.
    * - R11
      - A pump offset inside the mismatch row keeps ``outside`` asserted on a settled loop. The 4 to 8 ps window shares the detector's offset but not the pump's, so 9 ps of offset from unequal UP and DN currents settles the loop at a 9 ps UP/DN difference, where ``outside`` never clears, lock is never declared and calibration ends in ``cal_fail``, and one slice matches worse than eight.
      - major
      - The pump's own 3-sigma offset is budgeted below the smallest window, with one slice on as well as eight. Every mismatch seed checks that ``outside`` clears at the skew where the pump's net charge is zero.
-     - Pending (bench ``sensor`` with mismatch seeds not built).
+     - Pending (bench ``sensor`` with mismatch seeds not built), listed as ``pump_offset_window``.
 
 A row marked pending names a bench, case or row that the project does not have yet, so its fix is not yet shown by any run.

@@ -1,4 +1,4 @@
-* skew sensor: falling-edge phase detector with retimed clear and gated arm
+* skew_sensor
 
 .subckt skew_sensor leaf_a leaf_b cmp_arm gated clear up dn lead outside vdd vss
 
@@ -11,10 +11,10 @@ Nmn_ib clock_b leaf_b vss vss nmos_rvt nfin=3 l=20n   $ looks like one INVx1
 * one ready node for both halves: it recharges only while both leaves are
 * high and reset is low, so a pair is armed together and a late release
 * can never pair B(k) with A(k+1)
-Nmp_r4 ready_top clock_a vdd vdd pmos_rvt nfin=3 l=20n   $ recharge inside the window
-Nmp_r5 ready_mid clock_b ready_top vdd pmos_rvt nfin=3 l=20n   $ recharge inside the window
-Nmp_r6 ready reset ready_mid vdd pmos_rvt nfin=3 l=20n   $ recharge inside the window
-Nmn_r4 ready reset vss vss nmos_rvt nfin=2 l=30n   $ sets the minimum pulse
+Nmp_k1 ready_top clock_a vdd vdd pmos_rvt nfin=3 l=20n   $ recharge inside the window
+Nmp_k2 ready_mid clock_b ready_top vdd pmos_rvt nfin=3 l=20n   $ recharge inside the window
+Nmp_k3 ready reset ready_mid vdd pmos_rvt nfin=3 l=20n   $ recharge inside the window
+Nmn_k1 ready reset vss vss nmos_rvt nfin=2 l=30n   $ sets the minimum pulse
 
 * up half
 Nmp_ua up_n ready vdd vdd pmos_rvt nfin=2 l=20n   $ reset path speed
@@ -39,86 +39,86 @@ Nmn_r2 reset dn_n reset_stack vss nmos_rvt nfin=1 l=20n   $ ends the reset pulse
 Nmn_r3 reset_stack release vss vss nmos_rvt nfin=2 l=20n   $ ends the reset pulse
 
 * release = not (clear or hold_q); clear acts at once
-Nmp_c1 release_top clear vdd vdd pmos_rvt nfin=2 l=20n   $ stacked pull-up
-Nmp_c2 release hold_q release_top vdd pmos_rvt nfin=2 l=20n   $ stacked pull-up
-Nmn_c1 release clear vss vss nmos_rvt nfin=1 l=20n   $ logic speed
-Nmn_c2 release hold_q vss vss nmos_rvt nfin=1 l=20n   $ logic speed
+Nmp_c1 release_top clear vdd vdd pmos_rvt nfin=2 l=20n   $ 2-stack pull-up
+Nmp_c2 release hold_q release_top vdd pmos_rvt nfin=2 l=20n   $ 2-stack pull-up
+Nmn_c1 release clear vss vss nmos_rvt nfin=1 l=20n   $ not timing critical
+Nmn_c2 release hold_q vss vss nmos_rvt nfin=1 l=20n   $ not timing critical
 
 * both leaves high
-Nmp_h1 both_high_top clock_a vdd vdd pmos_rvt nfin=1 l=20n   $ light load on clocks
-Nmp_h2 both_high clock_b both_high_top vdd pmos_rvt nfin=1 l=20n   $ light load on clocks
-Nmn_h1 both_high clock_a vss vss nmos_rvt nfin=1 l=20n   $ light load on clocks
-Nmn_h2 both_high clock_b vss vss nmos_rvt nfin=1 l=20n   $ light load on clocks
+Nmp_h1 both_high_top clock_a vdd vdd pmos_rvt nfin=1 l=20n   $ light load on the clocks
+Nmp_h2 both_high clock_b both_high_top vdd pmos_rvt nfin=1 l=20n   $ light load on the clocks
+Nmn_h1 both_high clock_a vss vss nmos_rvt nfin=1 l=20n   $ light load on the clocks
+Nmn_h2 both_high clock_b vss vss nmos_rvt nfin=1 l=20n   $ light load on the clocks
 
 * hold request: clear, or gated and not armed
-Nmp_q1 hold_top clear vdd vdd pmos_rvt nfin=1 l=20n   $ logic speed
-Nmp_q2 hold_n gated hold_top vdd pmos_rvt nfin=1 l=20n   $ logic speed
-Nmp_q3 hold_n arm_n hold_top vdd pmos_rvt nfin=1 l=20n   $ logic speed
-Nmn_q1 hold_n clear vss vss nmos_rvt nfin=1 l=20n   $ logic speed
-Nmn_q2 hold_n gated hold_stack vss nmos_rvt nfin=1 l=20n   $ logic speed
-Nmn_q3 hold_stack arm_n vss vss nmos_rvt nfin=1 l=20n   $ logic speed
+Nmp_q1 hold_top clear vdd vdd pmos_rvt nfin=1 l=20n   $ not timing critical
+Nmp_q2 hold_n gated hold_top vdd pmos_rvt nfin=1 l=20n   $ not timing critical
+Nmp_q3 hold_n arm_n hold_top vdd pmos_rvt nfin=1 l=20n   $ not timing critical
+Nmn_q1 hold_n clear vss vss nmos_rvt nfin=1 l=20n   $ not timing critical
+Nmn_q2 hold_n gated hold_stack vss nmos_rvt nfin=1 l=20n   $ not timing critical
+Nmn_q3 hold_stack arm_n vss vss nmos_rvt nfin=1 l=20n   $ not timing critical
 
 * retime flop on the rising edge of both_high, hold_q = sampled hold
-Nmp_t1 retime_top hold_n vdd vdd pmos_rvt nfin=1 l=20n   $ tspc first stage
-Nmp_t2 retime_s1 both_high retime_top vdd pmos_rvt nfin=1 l=20n   $ tspc first stage
-Nmn_t1 retime_s1 hold_n vss vss nmos_rvt nfin=1 l=20n   $ tspc first stage
-Nmp_t3 retime_s2 both_high vdd vdd pmos_rvt nfin=1 l=20n   $ tspc precharge
-Nmn_t2 retime_s2 both_high retime_mid vss nmos_rvt nfin=2 l=20n   $ tspc evaluate
-Nmn_t3 retime_mid retime_s1 vss vss nmos_rvt nfin=2 l=20n   $ tspc evaluate
-Nmp_t4 hold_q retime_s2 vdd vdd pmos_rvt nfin=1 l=20n   $ tspc output
-Nmn_t4 hold_q both_high retime_bottom vss nmos_rvt nfin=2 l=20n   $ tspc output
-Nmn_t5 retime_bottom retime_s2 vss vss nmos_rvt nfin=2 l=20n   $ tspc output
+Nmp_t1 retime_top hold_n vdd vdd pmos_rvt nfin=1 l=20n   $ not timing critical
+Nmp_t2 retime_s1 both_high retime_top vdd pmos_rvt nfin=1 l=20n   $ not timing critical
+Nmn_t1 retime_s1 hold_n vss vss nmos_rvt nfin=1 l=20n   $ not timing critical
+Nmp_t3 retime_s2 both_high vdd vdd pmos_rvt nfin=1 l=20n   $ not timing critical
+Nmn_t2 retime_s2 both_high retime_mid vss nmos_rvt nfin=2 l=20n   $ ends inside the window
+Nmn_t3 retime_mid retime_s1 vss vss nmos_rvt nfin=2 l=20n   $ ends inside the window
+Nmp_t4 hold_q retime_s2 vdd vdd pmos_rvt nfin=1 l=20n   $ ends inside the window
+Nmn_t4 hold_q both_high retime_bottom vss nmos_rvt nfin=2 l=20n   $ ends inside the window
+Nmn_t5 retime_bottom retime_s2 vss vss nmos_rvt nfin=2 l=20n   $ ends inside the window
 
 * arm: set by a rising cmp_arm, cleared while the detector is released
-Nmp_a1 arm_top release vdd vdd pmos_rvt nfin=1 l=20n   $ logic speed
-Nmp_a2 arm_ready cmp_arm arm_top vdd pmos_rvt nfin=1 l=20n   $ logic speed
-Nmn_a1 arm_ready release vss vss nmos_rvt nfin=1 l=20n   $ logic speed
-Nmp_a3 arm_n arm_ready vdd vdd pmos_rvt nfin=1 l=20n   $ logic speed
-Nmn_a2 arm_n cmp_arm arm_stack vss nmos_rvt nfin=1 l=20n   $ logic speed
-Nmn_a3 arm_stack arm_ready vss vss nmos_rvt nfin=1 l=20n   $ logic speed
+Nmp_a1 arm_top release vdd vdd pmos_rvt nfin=1 l=20n   $ not timing critical
+Nmp_a2 arm_ready cmp_arm arm_top vdd pmos_rvt nfin=1 l=20n   $ not timing critical
+Nmn_a1 arm_ready release vss vss nmos_rvt nfin=1 l=20n   $ not timing critical
+Nmp_a3 arm_n arm_ready vdd vdd pmos_rvt nfin=1 l=20n   $ not timing critical
+Nmn_a2 arm_n cmp_arm arm_stack vss nmos_rvt nfin=1 l=20n   $ not timing critical
+Nmn_a3 arm_stack arm_ready vss vss nmos_rvt nfin=1 l=20n   $ not timing critical
 
 * lead: arbiter on up and dn, its low side written into a latch
-Nmp_f1 up_first_n up vdd vdd pmos_rvt nfin=2 l=20n   $ arbiter
-Nmp_f2 up_first_n dn_first_n vdd vdd pmos_rvt nfin=2 l=20n   $ arbiter
-Nmn_f1 up_first_n up first_stack_a vss nmos_rvt nfin=2 l=20n   $ arbiter
-Nmn_f2 first_stack_a dn_first_n vss vss nmos_rvt nfin=2 l=20n   $ arbiter
-Nmp_f3 dn_first_n dn vdd vdd pmos_rvt nfin=2 l=20n   $ arbiter
-Nmp_f4 dn_first_n up_first_n vdd vdd pmos_rvt nfin=2 l=20n   $ arbiter
-Nmn_f3 dn_first_n dn first_stack_b vss nmos_rvt nfin=2 l=20n   $ arbiter
-Nmn_f4 first_stack_b up_first_n vss vss nmos_rvt nfin=2 l=20n   $ arbiter
+Nmp_f1 up_first_n up vdd vdd pmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
+Nmp_f2 up_first_n dn_first_n vdd vdd pmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
+Nmn_f1 up_first_n up first_stack_a vss nmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
+Nmn_f2 first_stack_a dn_first_n vss vss nmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
+Nmp_f3 dn_first_n dn vdd vdd pmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
+Nmp_f4 dn_first_n up_first_n vdd vdd pmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
+Nmn_f3 dn_first_n dn first_stack_b vss nmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
+Nmn_f4 first_stack_b up_first_n vss vss nmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
 Nmp_l1 lead up_first_n vdd vdd pmos_rvt nfin=2 l=20n   $ overrides latch
 Nmp_l2 lead_n dn_first_n vdd vdd pmos_rvt nfin=2 l=20n   $ overrides latch
-Nmp_l3 lead lead_n vdd vdd pmos_rvt nfin=1 l=20n   $ latch
+Nmp_l3 lead lead_n vdd vdd pmos_rvt nfin=1 l=20n   $ latch, holds between pairs
 Nmn_l3 lead lead_n vss vss nmos_rvt nfin=1 l=60n   $ weak latch
-Nmp_l4 lead_n lead vdd vdd pmos_rvt nfin=1 l=20n   $ latch
+Nmp_l4 lead_n lead vdd vdd pmos_rvt nfin=1 l=20n   $ latch, holds between pairs
 Nmn_l4 lead_n lead vss vss nmos_rvt nfin=1 l=60n   $ weak latch
 
 * both set, taken before the output inverters like reset; two stacks in
 * opposite order keep its timing the same whichever leaf falls last
-Nmp_b1 both_set_top_a up_n vdd vdd pmos_rvt nfin=2 l=20n   $ window reference
-Nmp_b2 both_set dn_n both_set_top_a vdd pmos_rvt nfin=2 l=20n   $ window reference
-Nmp_b3 both_set_top_b dn_n vdd vdd pmos_rvt nfin=2 l=20n   $ window reference
-Nmp_b4 both_set up_n both_set_top_b vdd pmos_rvt nfin=2 l=20n   $ window reference
-Nmn_b1 both_set up_n vss vss nmos_rvt nfin=1 l=20n   $ window reference
-Nmn_b2 both_set dn_n vss vss nmos_rvt nfin=1 l=20n   $ window reference
+Nmp_b1 both_set_top_a up_n vdd vdd pmos_rvt nfin=2 l=20n   $ reference edge for w
+Nmp_b2 both_set dn_n both_set_top_a vdd pmos_rvt nfin=2 l=20n   $ reference edge for w
+Nmp_b3 both_set_top_b dn_n vdd vdd pmos_rvt nfin=2 l=20n   $ reference edge for w
+Nmp_b4 both_set up_n both_set_top_b vdd pmos_rvt nfin=2 l=20n   $ reference edge for w
+Nmn_b1 both_set up_n vss vss nmos_rvt nfin=1 l=20n   $ reference edge for w
+Nmn_b2 both_set dn_n vss vss nmos_rvt nfin=1 l=20n   $ reference edge for w
 
 * outside: arbiter between the first of up and dn, one inverter later than
 * up_n, and both_set; its low side is written into a latch like lead
 Nmn_x1 wide_n up wide_stack vss nmos_rvt nfin=1 l=30n   $ sets the window w
 Nmn_x2 wide_n dn wide_stack vss nmos_rvt nfin=1 l=30n   $ sets the window w
-Nmn_x3 wide_stack narrow_n vss vss nmos_rvt nfin=2 l=20n   $ arbiter
-Nmp_x1 wide_top up vdd vdd pmos_rvt nfin=1 l=20n   $ arbiter
-Nmp_x2 wide_n dn wide_top vdd pmos_rvt nfin=1 l=20n   $ arbiter
-Nmp_x3 wide_n narrow_n vdd vdd pmos_rvt nfin=1 l=20n   $ arbiter
-Nmn_x4 narrow_n both_set narrow_stack vss nmos_rvt nfin=2 l=20n   $ arbiter
-Nmn_x5 narrow_stack wide_n vss vss nmos_rvt nfin=2 l=20n   $ arbiter
-Nmp_x4 narrow_n both_set vdd vdd pmos_rvt nfin=1 l=20n   $ arbiter
-Nmp_x5 narrow_n wide_n vdd vdd pmos_rvt nfin=1 l=20n   $ arbiter
+Nmn_x3 wide_stack narrow_n vss vss nmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
+Nmp_x1 wide_top up vdd vdd pmos_rvt nfin=1 l=20n   $ fast, balanced arbiter
+Nmp_x2 wide_n dn wide_top vdd pmos_rvt nfin=1 l=20n   $ fast, balanced arbiter
+Nmp_x3 wide_n narrow_n vdd vdd pmos_rvt nfin=1 l=20n   $ fast, balanced arbiter
+Nmn_x4 narrow_n both_set narrow_stack vss nmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
+Nmn_x5 narrow_stack wide_n vss vss nmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
+Nmp_x4 narrow_n both_set vdd vdd pmos_rvt nfin=1 l=20n   $ fast, balanced arbiter
+Nmp_x5 narrow_n wide_n vdd vdd pmos_rvt nfin=1 l=20n   $ fast, balanced arbiter
 Nmp_o1 outside wide_n vdd vdd pmos_rvt nfin=2 l=20n   $ overrides latch
 Nmp_o2 inside narrow_n vdd vdd pmos_rvt nfin=2 l=20n   $ overrides latch
-Nmp_o3 outside inside vdd vdd pmos_rvt nfin=1 l=20n   $ latch
+Nmp_o3 outside inside vdd vdd pmos_rvt nfin=1 l=20n   $ latch, holds between pairs
 Nmn_o3 outside inside vss vss nmos_rvt nfin=1 l=60n   $ weak latch
-Nmp_o4 inside outside vdd vdd pmos_rvt nfin=1 l=20n   $ latch
+Nmp_o4 inside outside vdd vdd pmos_rvt nfin=1 l=20n   $ latch, holds between pairs
 Nmn_o4 inside outside vss vss nmos_rvt nfin=1 l=60n   $ weak latch
 
 * dc bleeders: 1 Gohm gives every dynamic node one dc state (up and dn low,

@@ -155,7 +155,7 @@ def synthetic_run(gain=0.3, offset_ps=2.0, rise_extra_ps=3.0, kick_ps=5.0):
     count = int(loop.STOP / PERIOD)
     # one pair passes before the sensor leaves clear
     held = 1
-    errors = [50.0] * held + response(gain, 1, offset=offset_ps, count=count - held)
+    errors = [60.0] * held + response(gain, 1, offset=offset_ps, count=count - held)
     step_index = int(loop.STEP_AT / PERIOD) + 1
     for k in range(step_index, count):
         errors[k] += kick_ps * (1 - gain) ** (k - step_index)
@@ -165,9 +165,11 @@ def synthetic_run(gain=0.3, offset_ps=2.0, rise_extra_ps=3.0, kick_ps=5.0):
     leaf_a = square(moments, falls_a)
     leaf_b = square(moments, falls_b, low_for=125e-12 + rise_extra_ps * 1e-12)
     supply = [0.7 if t < loop.STEP_AT else 0.665 for t in moments]
-    first_update = falls_b[held] + 20e-12
+    first_pulse = falls_a[held] + 15e-12
+    up = [0.7 if first_pulse <= t < first_pulse + 60e-12 else 0.0 for t in moments]
     data = {"time": moments, "v(leaf_a)": leaf_a, "v(leaf_b)": leaf_b, "v(vdd_b)": supply,
-            "v(vca)": [0.44 if t < first_update else 0.43 for t in moments], "v(vcb)": [0.40] * len(moments),
+            "v(vca)": [0.44] * len(moments), "v(vcb)": [0.40] * len(moments),
+            "v(xip.up)": up, "v(xip.dn)": [0.0] * len(moments),
             "v(xip.vmid)": [0.42] * len(moments), "v(xip.vc_hi_ref)": [0.52] * len(moments),
             "v(xip.vc_lo_ref)": [0.32] * len(moments),
             "i(vsup)": [-100e-6] * len(moments), "i(va)": [-300e-6] * len(moments), "i(vb)": [-300e-6] * len(moments),
@@ -208,9 +210,19 @@ def test_judge_sees_wrong_sign_start():
 
 def test_judge_needs_a_compared_edge():
     data, _ = synthetic_run()
-    data["v(vca)"] = [0.44] * len(data["time"])
+    data["v(xip.up)"] = [0.0] * len(data["time"])
     with pytest.raises(measure.MeasureError):
         loop.judge(data, 0.7)
+
+
+def test_first_compared_pair():
+    pairs = [(0.0, 50e-12), (250e-12, 45e-12), (500e-12, -40e-12)]
+    assert measure.first_compared(pairs, [260e-12, 515e-12]) == 1
+    assert measure.first_compared(pairs, [475e-12]) == 2
+    with pytest.raises(measure.MeasureError):
+        measure.first_compared(pairs, [])
+    with pytest.raises(measure.MeasureError):
+        measure.first_compared(pairs, [900e-12])
 
 
 def test_judge_fails_on_missing_column():
@@ -220,46 +232,11 @@ def test_judge_fails_on_missing_column():
         loop.judge(data, 0.7)
 
 
-RAW = """Title: test
-Plotname: Transient Analysis
-Flags: real
-No. Variables: 4
-No. Points: 2
-Variables:
-\t0\ttime\ttime
-\t1\tv(out)\tvoltage
-\t2\ti(v1)\tcurrent
-\t3\tv(x1.n)\tvoltage
-Values:
- 0\t1e-12
-\t0.1
-\t1e-4
-\t0.2
- 1\t2e-12
-\t0.3
-\t2e-4
-\t0.4
-"""
 
-
-def test_read_raw_last_takes_the_last_point_of_each_voltage(tmp_path):
-    raw = tmp_path / "state.raw"
-    raw.write_text(RAW)
-    assert measure.read_raw_last(raw) == {"out": 0.3, "x1.n": 0.4}
-
-
-def test_read_raw_last_fails_on_bad_files(tmp_path):
-    with pytest.raises(measure.MeasureError):
-        measure.read_raw_last(tmp_path / "missing.raw")
-    cut = tmp_path / "cut.raw"
-    cut.write_text(RAW.rsplit("\n", 3)[0] + "\n")
-    with pytest.raises(measure.MeasureError):
-        measure.read_raw_last(cut)
-    garbled = tmp_path / "garbled.raw"
-    garbled.write_text(RAW.replace("\t0.4", "\tx"))
-    with pytest.raises(measure.MeasureError):
-        measure.read_raw_last(garbled)
-    plain = tmp_path / "plain.raw"
-    plain.write_text("time v(out)\n0 1\n")
-    with pytest.raises(measure.MeasureError):
-        measure.read_raw_last(plain)
+def test_loop_gain_fit_tells_one_update_from_two():
+    gain, _, _, delay = measure.best_loop_gain(response(0.3, 1, offset=-2.0))
+    assert delay == 1
+    assert gain == pytest.approx(0.3, abs=1e-9)
+    gain, _, _, delay = measure.best_loop_gain(response(0.2, 2, offset=1.0))
+    assert delay == 2
+    assert gain == pytest.approx(0.2, abs=1e-9)

@@ -11,17 +11,22 @@ With all three stand-ins (``skew_sensor``, ``charge_pump``, ``replica_bias``), t
 Operating point lost with the transistor sensor
 -----------------------------------------------
 
-With the transistor skew sensor in the deck (stand-ins ``charge_pump`` and ``replica_bias``, and again with ``replica_bias`` alone), the operating point failed at full supply and ngspice reported trouble at ``xta.n1``. The same deck converged with the behavioural sensor, and the sensor on its own converged only by source stepping, so the sensor's dynamic nodes are what tip the whole deck. The loop bench now ramps every supply from 0 V in 100 ps and holds the sensor clear and the pump off until 2.5 ns, and every later run reached the transient.
+With the transistor skew sensor in the deck (stand-ins ``charge_pump`` and ``replica_bias``, and again with ``replica_bias`` alone), the operating point failed at full supply and ngspice reported trouble at ``xta.n1``. The same deck converged with the behavioural sensor, and the sensor on its own converged only by source stepping, so the sensor's dynamic nodes are what tip the whole deck. The loop bench first ramped every supply from 0 V with the sensor clear and the pump off until 2.5 ns, and now starts the loop from the last point of a separate power-up run. Every later run reached the transient.
 
 Dead zone of the behavioural sensor
 -----------------------------------
 
 With all three stand-ins, the settled skew stepped between -0.1 ps and -0.76 ps every four cycles, in time with steps of about 1.4 mV on VCA at the 2 ns period of ``clk_logic``, and the loop did not remove them. The stand-in read the leaves through ``adc_bridge``, which moves each edge to the next time point, so a skew below about 1 ps gave UP and DN pulses of equal width. The stand-in now takes the leading edge of UP and DN from the inverted leaf voltage and lets its logic take over 10 ps later. A 0.6 ps skew in its own testbench then moved VCA by exactly 0.3 mV, and with all three stand-ins the loop decays each VCA step again, leaving a sawtooth of about 1 ps peak to peak.
 
+Time step collapse with the behavioural sensor
+----------------------------------------------
+
+Once the bench started the loop from its power-up state, with the clock shifted by 50 ps, the deck with all three stand-ins stopped at 12.8 ns with a time step of 1.25e-24 s. The failing node was a behavioural output (of the sensor in one run, of the bias in the next), 12.8 ns is a corner of the clock source, and the same deck without the sensor stand-in ran through, so a logic event of the sensor's XSPICE gates most likely fell within rounding of that breakpoint. With every logic delay moved off the 1 ps grid (for example 10.37 ps in place of 10 ps), a copy of the same deck ran to 20 ns, and so did bench ``loop`` with all three stand-ins.
+
 Loop gain fitted with the wrong loop delay
 ------------------------------------------
 
-With all three stand-ins, the skew fell by a ratio of 0.69 to 0.73 per update for the first eight updates, which is K = 0.30 with m = 1. That delay agrees with the 212 ps latency, yet the bench printed K = 0.197 with m = 2 and missed the ``loop_gain`` limit, and with the transistor sensor it printed 0.2015 against 0.29 at m = 1. A geometric decay of ratio r fits m = 1 with K = 1 - r and m = 2 with K = r(1 - r) equally well, so the choice falls to the residual of the settled ripple. The proposed fix in bench ``loop`` is to prepend m - 1 copies of the first error for each trial m, because the error is constant before the release, or else to take m from ``loop_delay_cycles``.
+With all three stand-ins, the skew fell by a ratio of 0.69 to 0.73 per update for the first eight updates, which is K = 0.30 with m = 1. That delay agrees with the 212 ps latency, yet the bench printed K = 0.197 with m = 2 and missed the ``loop_gain`` limit, and with the transistor sensor it printed 0.2015 against 0.29 at m = 1. A geometric decay of ratio r fits m = 1 with K = 1 - r and m = 2 with K = r(1 - r) equally well, so the choice falls to the residual of the settled ripple, and the transistor deck chose m = 1, 2 or 3 depending on how it was started. The proposed fix in bench ``loop`` is to prepend m - 1 copies of the first error for each trial m, because the error is constant before the first compared pair, or else to take m from ``loop_delay_cycles``.
 
 Sensor offset from unequal leaf slews
 -------------------------------------
@@ -31,9 +36,9 @@ With the transistor sensor and stand-ins ``charge_pump`` and ``replica_bias``, t
 Control voltages lost during the supply ramp
 --------------------------------------------
 
-With the transistor pump (stand-in ``replica_bias`` only, and again with no stand-ins), VCA fell from its preset of 0.472 V to 0.367 V and VCB fell from 0.368 V to 0.319 V within the first 60 ps, while the supplies ramped, and both then held. The loop therefore started at the bottom of the VC window, where the lines are steeper, and the first updates overshot (48, 29, 4.4, then -5.9 ps). The behavioural pump kept the preset, so the charge is lost through the pump's own switches while vdd is below VC. The proposed fix in bench ``loop`` is to hold VCA and VCB at their initial values until the supplies are up, for example for the first 1 ns.
+With the transistor pump and the supply-ramp start (stand-in ``replica_bias`` only, and again with no stand-ins), VCA fell from its preset of 0.472 V to 0.367 V and VCB fell from 0.368 V to 0.319 V within the first 60 ps, while the supplies ramped, and both then held. The loop therefore started at the bottom of the VC window, where the lines are steeper, and the first updates overshot (48, 29, 4.4, then -5.9 ps). The behavioural pump kept the preset, so the charge is lost through the pump's own switches while vdd is below VC. A copy of the transistor deck that held VCA and VCB for the first 1 ns and released the loop at 5 ns started at 47.1 ps with the preset intact and decayed by 0.67 to 0.73 per update. The bench now sets VC by initial condition at the end of its power-up run, and the run with no stand-ins started at 48.2 ps and printed K = 0.284.
 
 Lines start after the release
 -----------------------------
 
-With no stand-ins, neither leaf toggled from 0.19 ns to 3.76 ns, so the first edges compared after the 2.5 ns release were the first edges of restarting lines. That pair gave a start skew of 88 ps, the loop overshot to -33 ps, and the bench printed K = 0.60. The transistor replica bias charges the 20 fF decoupling capacitors on ``nb_min`` and ``nb_band`` from 2 uA legs, which takes about 3.5 ns, and the lines stall until then. The proposed fixes are a release in bench ``loop`` after both leaves have toggled for some cycles (5 ns would do at tt), and a faster start-up of the two NMOS bias outputs in the replica bias.
+With no stand-ins and the supply-ramp start, neither leaf toggled from 0.19 ns to 3.76 ns, so the first edges compared after the 2.5 ns release were the first edges of restarting lines. That pair gave a start skew of 88 ps, the loop overshot to -33 ps, and the bench printed K = 0.60. The transistor replica bias charges the 20 fF decoupling capacitors on ``nb_min`` and ``nb_band`` from 2 uA legs, which takes about 3.5 ns, and the lines stall until then. The bench's power-up run now covers this, but a faster start-up of the two NMOS bias outputs is proposed for the replica bias, because the lines stall for the same time on any cold start.

@@ -1,0 +1,73 @@
+Skew sensor design failures
+===========================
+
+All figures are from schematic simulation of ``spice/skew_sensor.sp``.
+
+Operating point did not converge
+--------------------------------
+
+The first netlist failed its operating point in bench ``pfd`` at tt: gmin and
+source stepping both failed and every node came back as NaN. The dynamic nodes
+(``up_n``, the flop stages) had no DC path, and a loop through a floating
+``up_n``, the reset and the ready node had no unique DC solution. A 1 Gohm
+bleeder now sets each dynamic node to its idle level (up and dn low), which
+moves a floating node by less than 1 mV in a period. Decks of four or more
+sensors still needed ``.option rshunt=1e9`` to converge, so bench ``pfd`` now
+starts with ``uic``. Note that a lone inverter with ``l=40n`` converged to a
+false operating point (output 0.75 V with input high) on this model, so no
+device uses ``l=40n``.
+
+Lead sampled by a dynamic flop
+------------------------------
+
+``lead`` was first a TSPC flop that sampled ``up`` on the rising edge of
+``dn``. At -6 ps (scratch sweep, tt) it reported leaf A first, because the
+second stage of the flop needs several ps to discharge and a close race left
+it half way. A NAND arbiter on ``up`` and ``dn`` now decides the order and its
+low output is written into a latch through a PMOS. An earlier version of that
+latch was written through NMOS stacks gated by ``up`` and the arbiter output,
+which pulled ``lead`` to 0.31 V before the arbiter flipped; the PMOS writers
+act only on the resolved arbiter output.
+
+Outside depended on its previous value
+--------------------------------------
+
+With ``outside`` taken from a TSPC flop on ``both_set`` with a keeper, the
+window moved with the stored state: from 0 the flop set above about 8 ps,
+from 1 it cleared only below 2 to 4 ps (scratch sweep with ``.ic`` on the
+latch, tt). Slow ``none_set`` and ``both_set`` edges left the second stage at
+about 0.3 V, and the keeper then decided. ``outside`` now comes from a second
+arbiter between the first of ``up`` and ``dn`` and ``both_set``, with the same
+latch as ``lead``; the threshold lies between 4 and 6 ps from either state.
+A single pull-up stack on ``both_set`` made the window 2 ps wider for one sign,
+so it has two stacks in opposite order.
+
+Short pulses gave a gain above one
+----------------------------------
+
+With the reset taken straight from ``up_n`` and ``dn_n`` the minimum pulse was
+17 to 22 ps and the gain 1.06 to 1.12 (scratch sweep, tt): the later pulse did
+not reach the rail. At a 31 ps minimum pulse the leading pulse still ended
+0.8 to 1.6 ps after the lagging one, because the lagging ``up_n`` had not
+settled (40 mV) when ``ready`` fell. Wider set stacks and a slower ready
+discharge give a 34 to 36 ps minimum pulse and a fitted gain of 1.006 in bench
+``pfd`` at tt.
+
+Late release in a 75 ps window
+------------------------------
+
+At -50 ps the release chain (``both_high``, retime flop, ``release``,
+``reset``) took about 50 ps of the 75 ps in which both leaves are high, and
+the ready node of the lagging side was only at 0.55 V when its leaf fell. The
+first comparison gave -64 ps instead of -50 ps (scratch run, tt). The two
+halves now share one ready node that recharges only while both leaves are high,
+so a late release delays the whole pair and can never pair B(k) with A(k+1),
+and wider retime and recharge devices bring the first comparison to -51.1 ps.
+
+Bench run time
+--------------
+
+With 25 sensors and a 960 ps transient, bench ``pfd`` took 298 s at tt, about
+80 s of it in the operating point. KLU, ``uic``, a 710 ps transient measured in
+cycle 2, and the +-50 ps figures taken from the clear instances after release
+bring it to 102 s at tt with two other simulations running.
