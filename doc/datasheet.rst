@@ -1,0 +1,162 @@
+abaskew datasheet
+=================
+
+abaskew aligns the leaves of two tile clock trees that are fed from one 4 GHz core clock. The core clock passes an input buffer and splits into two current-starved delay lines, one for each tile, and each line drives its tile tree. A skew sensor compares the falling edges at the two leaves once a cycle and drives one fully differential charge pump. The pump moves two complementary control voltages, VCA and VCB, so that one line lengthens while the other shortens, as in the dynamic deskewing scheme of Brueske and Embabi ("A Dynamic Clock Synchronization Technique for Large Systems", sections III and IV). A three-bit Gray-coded band on each line sets the coarse delay, and the control voltages set the fine delay inside a band. A replica bias derives the starving currents, the pump current, vmid and the VC window from a replica of one line cell, and a TSPC divide-by-8 clocks the control logic at 500 MHz.
+
+Every figure below is from the schematic (ASAP7 predictive models, ideal resistors and capacitors with the corner's spread, 0.15 fF on every local net, wire loads from ``spice/wire_loads.sp``). Nothing of the IP is drawn, so there are no extracted figures.
+
+Operation
+---------
+
+The loop updates once a 250 ps cycle. The sensor is a falling-edge phase detector whose reset passes through a delay, so each comparison gives UP and DN a minimum pulse of about 34 ps at tt and there is no dead zone. UP is longer than DN by the skew t(leaf_b) - t(leaf_a). UP sinks the pump current from VCA and sources it into VCB, and a lower VC starves its line more. The loop gain per update is K = (g_A + g_B) I / C, with g the delay-versus-VC slope of a line at its operating point, I the pump current (10 uA at trim code 8) and C the 20 fF on each control voltage.
+
+Each line begins with a latch-type gate on ``run`` that is transparent while the clock is low, so a line starts and stops on whole pulses. Three inverters starved from VC (with a minimum leg on ``nb_min``) and three inverters starved from a per-line band DAC follow. Each section starves both edges through mirrors taken from the line's own supply, so only ground-referenced gate voltages cross between supplies.
+
+The sensor's ``clear`` asserts at once and is released only on the next moment when both leaves are high, so the first pair after a release is always A(k) with B(k) for any skew under half a period.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - ``clk_in``
+     - in
+     - 4 GHz core clock
+   * - ``line_a``, ``line_b``
+     - out
+     - line outputs to the roots of tile trees A and B
+   * - ``leaf_a``, ``leaf_b``
+     - in
+     - leaves of tile trees A and B
+   * - ``band_a0..2``, ``band_b0..2``
+     - in
+     - Gray-coded band of each line, bit 2 most significant, higher code for longer delay
+   * - ``run``
+     - in
+     - starts and stops both lines on whole pulses
+   * - ``trim0..3``
+     - in
+     - pump current I = iref (8 + trim) / 16, bit 3 most significant
+   * - ``cal``
+     - in
+     - leaves one eighth of the pump current on
+   * - ``pump_en``
+     - in
+     - steers the pump current to its dummy branch when low
+   * - ``preset``
+     - in
+     - shorts VCA and VCB to vmid
+   * - ``clear``
+     - in
+     - holds the sensor in reset; release is retimed to the leaves
+   * - ``gated``, ``cmp_arm``
+     - in
+     - gated mode; a rising ``cmp_arm`` admits one falling-edge pair
+   * - ``enable``
+     - in
+     - starts the replica bias
+   * - ``vca``, ``vcb``
+     - out
+     - control voltages, for observation
+   * - ``lead``, ``outside``
+     - out
+     - leaf A fell first; the last skew exceeded the window (asynchronous)
+   * - ``vc_high``, ``vc_low``
+     - out
+     - VCA above or below the VC window, sampled on ``clk_logic``
+   * - ``clk_logic``
+     - out
+     - 500 MHz logic clock
+   * - ``vdd``, ``vdd_a``, ``vdd_b``, ``vss``
+     - supply
+     - main supply, line and tree A, line and tree B, ground
+
+Closed loop
+-----------
+
+The closed loop runs every analog block as transistors in one ngspice deck (445 devices with both trees), from a dc point with band code 4 on both lines, trim code 8, and VCA and VCB set by initial condition to give about 50 ps of skew inside the VC window. The line fit that chooses those voltages runs first in the same bench. After 12 ns, tile B's supply steps down by 35 mV with a 50 ps edge, and the run ends at 20 ns. Lock is judged over the last 20 cycles before the step and the last 20 cycles of the run. The figures are from bench ``loop`` (``signoff sim signoff/abaskew.toml loop --corner CORNER``) on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss
+     - ff
+   * - locked
+     - 1
+     - 1
+     - 1
+     - 1
+   * - skew at the first compared edge (ps)
+     - 45 to 55
+     - 46.9
+     - 47.9
+     - 47.1
+   * - static skew, falling / rising edge (ps)
+     - 8
+     - -1.9 / -2.2
+     - -2.0 / -3.6
+     - -1.2 / -1.4
+   * - loop gain K per update, trim code 8
+     - 0.2 to 0.4
+     - 0.281
+     - **0.187**
+     - **0.423**
+   * - loop delay m fitted (from latency)
+     -
+     - 1 (1)
+     - 2 (2)
+     - 1 (1)
+   * - peak skew deviation after the supply step (ps)
+     - 12
+     - 11.8
+     - **18.0**
+     - 7.9
+   * - power of the IP without trees (mW)
+     - 0.8 at tt
+     - 0.189
+     - 0.172
+     - 0.221
+   * - power of both trees (mW)
+     - reported
+     - 0.056
+     - 0.053
+     - 0.061
+   * - latency from the clock source to leaf A at vmid (ps)
+     -
+     - 204
+     - 253
+     - 171
+   * - fine range of one line over vmid +-100 mV, band 4 (ps)
+     -
+     - 66.9
+     - 48.5
+     - 74.6
+   * - VC extremes (V), window from vmid +-100 mV
+     -
+     - 0.364 to 0.472 in 0.321 to 0.519
+     - 0.326 to 0.493 in 0.326 to 0.525
+     - 0.353 to 0.465 in 0.311 to 0.509
+   * - bench run time (s, one core)
+     - 
+     - 531
+     - 496
+     - 532
+
+Bold figures miss their limit. The loop gain moves from 0.19 at ss to 0.42 at ff at one trim code, because the pump current tracks the replica bias while the line gain falls at ss and rises at ff. The trim calibration of the logic would take it back inside 0.2 to 0.4, but it is not built. The supply step gives 18 ps at ss because the line's delay falls with its own supply, as the tree's does, so the two add instead of cancelling. A settled skew ripple of about 1 ps peak to peak with a 2 ns period comes from the VC monitor's comparator kickback on VCA.
+
+Blocks
+------
+
+BLOCK_TABLE
+
+Not run and not met
+-------------------
+
+Every item not met and every part not built is listed in ``signoff/pending``. The real-number model, the logic, the flow, and benches ``sensor``, ``line`` and ``noise`` are not written, so their rows are unmeasured. The margins with doubled wire loads have not been run. The block benches have not been run at the crossings of the specification's ranges (slow and cold, fast and hot at low supply).
