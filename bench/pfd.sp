@@ -458,7 +458,7 @@ Cdn_m50c7 dn_m50c7 0 {c_local*cap_scale}
 Clead_m50c7 lead_m50c7 0 {0.5f*cap_scale}
 Cout_m50c7 out_m50c7 0 {0.5f*cap_scale}
 
-.tran 1p {tw0+3*tper+10p} uic
+.tran 1p {tw0+5*tper+10p} uic
 
 * net pulse up - dn in ps over cycle 2
 .meas tran int_m50 integ par('v(up_m50c0)-v(dn_m50c0)') from={tw0+2*tper} to={tw0+3*tper}
@@ -555,73 +555,122 @@ Cout_m50c7 out_m50c7 0 {0.5f*cap_scale}
 .meas tran isen0 avg i(vsen0) from={tw0+2*tper} to={tw0+3*tper}
 .meas tran power_uw param='-isen0*vdd*1e6'
 
-* clear release: cycles 1 and 2 hold every release and at least one full
-* period after it; a wrong sign is over 10 ps of net pulse against the skew,
-* a good pair is within 5 ps of it
+* clear release: cycles 1 to 4 hold every release and at least three full
+* periods after it; a wrong sign is over 10 ps of net pulse against the skew,
+* a good pair is within 5 ps of it, and a release tracks once two pairs are good
 .meas tran i1_p50c0 integ par('v(up_p50c0)-v(dn_p50c0)') from={tw0+1*tper} to={tw0+2*tper}
 .meas tran i2_p50c0 integ par('v(up_p50c0)-v(dn_p50c0)') from={tw0+2*tper} to={tw0+3*tper}
-.meas tran wrong_p50c0 param='((1)*i1_p50c0/vdd < -10p ? 1 : 0)+((1)*i2_p50c0/vdd < -10p ? 1 : 0)'
-.meas tran good_p50c0 param='(abs((1)*i1_p50c0/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i2_p50c0/vdd-50p) < 5p ? 1 : 0)'
+.meas tran i3_p50c0 integ par('v(up_p50c0)-v(dn_p50c0)') from={tw0+3*tper} to={tw0+4*tper}
+.meas tran i4_p50c0 integ par('v(up_p50c0)-v(dn_p50c0)') from={tw0+4*tper} to={tw0+5*tper}
+.meas tran wrong_p50c0 param='((1)*i1_p50c0/vdd < -10p ? 1 : 0)+((1)*i2_p50c0/vdd < -10p ? 1 : 0)+((1)*i3_p50c0/vdd < -10p ? 1 : 0)+((1)*i4_p50c0/vdd < -10p ? 1 : 0)'
+.meas tran good_p50c0 param='(abs((1)*i1_p50c0/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i2_p50c0/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i3_p50c0/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i4_p50c0/vdd-50p) < 5p ? 1 : 0)'
+.meas tran track_p50c0 param='good_p50c0 >= 2 ? 1 : 0'
 .meas tran i1_p50c1 integ par('v(up_p50c1)-v(dn_p50c1)') from={tw0+1*tper} to={tw0+2*tper}
 .meas tran i2_p50c1 integ par('v(up_p50c1)-v(dn_p50c1)') from={tw0+2*tper} to={tw0+3*tper}
-.meas tran wrong_p50c1 param='((1)*i1_p50c1/vdd < -10p ? 1 : 0)+((1)*i2_p50c1/vdd < -10p ? 1 : 0)'
-.meas tran good_p50c1 param='(abs((1)*i1_p50c1/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i2_p50c1/vdd-50p) < 5p ? 1 : 0)'
+.meas tran i3_p50c1 integ par('v(up_p50c1)-v(dn_p50c1)') from={tw0+3*tper} to={tw0+4*tper}
+.meas tran i4_p50c1 integ par('v(up_p50c1)-v(dn_p50c1)') from={tw0+4*tper} to={tw0+5*tper}
+.meas tran wrong_p50c1 param='((1)*i1_p50c1/vdd < -10p ? 1 : 0)+((1)*i2_p50c1/vdd < -10p ? 1 : 0)+((1)*i3_p50c1/vdd < -10p ? 1 : 0)+((1)*i4_p50c1/vdd < -10p ? 1 : 0)'
+.meas tran good_p50c1 param='(abs((1)*i1_p50c1/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i2_p50c1/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i3_p50c1/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i4_p50c1/vdd-50p) < 5p ? 1 : 0)'
+.meas tran track_p50c1 param='good_p50c1 >= 2 ? 1 : 0'
 .meas tran i1_p50c2 integ par('v(up_p50c2)-v(dn_p50c2)') from={tw0+1*tper} to={tw0+2*tper}
 .meas tran i2_p50c2 integ par('v(up_p50c2)-v(dn_p50c2)') from={tw0+2*tper} to={tw0+3*tper}
-.meas tran wrong_p50c2 param='((1)*i1_p50c2/vdd < -10p ? 1 : 0)+((1)*i2_p50c2/vdd < -10p ? 1 : 0)'
-.meas tran good_p50c2 param='(abs((1)*i1_p50c2/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i2_p50c2/vdd-50p) < 5p ? 1 : 0)'
+.meas tran i3_p50c2 integ par('v(up_p50c2)-v(dn_p50c2)') from={tw0+3*tper} to={tw0+4*tper}
+.meas tran i4_p50c2 integ par('v(up_p50c2)-v(dn_p50c2)') from={tw0+4*tper} to={tw0+5*tper}
+.meas tran wrong_p50c2 param='((1)*i1_p50c2/vdd < -10p ? 1 : 0)+((1)*i2_p50c2/vdd < -10p ? 1 : 0)+((1)*i3_p50c2/vdd < -10p ? 1 : 0)+((1)*i4_p50c2/vdd < -10p ? 1 : 0)'
+.meas tran good_p50c2 param='(abs((1)*i1_p50c2/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i2_p50c2/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i3_p50c2/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i4_p50c2/vdd-50p) < 5p ? 1 : 0)'
+.meas tran track_p50c2 param='good_p50c2 >= 2 ? 1 : 0'
 .meas tran i1_p50c3 integ par('v(up_p50c3)-v(dn_p50c3)') from={tw0+1*tper} to={tw0+2*tper}
 .meas tran i2_p50c3 integ par('v(up_p50c3)-v(dn_p50c3)') from={tw0+2*tper} to={tw0+3*tper}
-.meas tran wrong_p50c3 param='((1)*i1_p50c3/vdd < -10p ? 1 : 0)+((1)*i2_p50c3/vdd < -10p ? 1 : 0)'
-.meas tran good_p50c3 param='(abs((1)*i1_p50c3/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i2_p50c3/vdd-50p) < 5p ? 1 : 0)'
+.meas tran i3_p50c3 integ par('v(up_p50c3)-v(dn_p50c3)') from={tw0+3*tper} to={tw0+4*tper}
+.meas tran i4_p50c3 integ par('v(up_p50c3)-v(dn_p50c3)') from={tw0+4*tper} to={tw0+5*tper}
+.meas tran wrong_p50c3 param='((1)*i1_p50c3/vdd < -10p ? 1 : 0)+((1)*i2_p50c3/vdd < -10p ? 1 : 0)+((1)*i3_p50c3/vdd < -10p ? 1 : 0)+((1)*i4_p50c3/vdd < -10p ? 1 : 0)'
+.meas tran good_p50c3 param='(abs((1)*i1_p50c3/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i2_p50c3/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i3_p50c3/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i4_p50c3/vdd-50p) < 5p ? 1 : 0)'
+.meas tran track_p50c3 param='good_p50c3 >= 2 ? 1 : 0'
 .meas tran i1_p50c4 integ par('v(up_p50c4)-v(dn_p50c4)') from={tw0+1*tper} to={tw0+2*tper}
 .meas tran i2_p50c4 integ par('v(up_p50c4)-v(dn_p50c4)') from={tw0+2*tper} to={tw0+3*tper}
-.meas tran wrong_p50c4 param='((1)*i1_p50c4/vdd < -10p ? 1 : 0)+((1)*i2_p50c4/vdd < -10p ? 1 : 0)'
-.meas tran good_p50c4 param='(abs((1)*i1_p50c4/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i2_p50c4/vdd-50p) < 5p ? 1 : 0)'
+.meas tran i3_p50c4 integ par('v(up_p50c4)-v(dn_p50c4)') from={tw0+3*tper} to={tw0+4*tper}
+.meas tran i4_p50c4 integ par('v(up_p50c4)-v(dn_p50c4)') from={tw0+4*tper} to={tw0+5*tper}
+.meas tran wrong_p50c4 param='((1)*i1_p50c4/vdd < -10p ? 1 : 0)+((1)*i2_p50c4/vdd < -10p ? 1 : 0)+((1)*i3_p50c4/vdd < -10p ? 1 : 0)+((1)*i4_p50c4/vdd < -10p ? 1 : 0)'
+.meas tran good_p50c4 param='(abs((1)*i1_p50c4/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i2_p50c4/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i3_p50c4/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i4_p50c4/vdd-50p) < 5p ? 1 : 0)'
+.meas tran track_p50c4 param='good_p50c4 >= 2 ? 1 : 0'
 .meas tran i1_p50c5 integ par('v(up_p50c5)-v(dn_p50c5)') from={tw0+1*tper} to={tw0+2*tper}
 .meas tran i2_p50c5 integ par('v(up_p50c5)-v(dn_p50c5)') from={tw0+2*tper} to={tw0+3*tper}
-.meas tran wrong_p50c5 param='((1)*i1_p50c5/vdd < -10p ? 1 : 0)+((1)*i2_p50c5/vdd < -10p ? 1 : 0)'
-.meas tran good_p50c5 param='(abs((1)*i1_p50c5/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i2_p50c5/vdd-50p) < 5p ? 1 : 0)'
+.meas tran i3_p50c5 integ par('v(up_p50c5)-v(dn_p50c5)') from={tw0+3*tper} to={tw0+4*tper}
+.meas tran i4_p50c5 integ par('v(up_p50c5)-v(dn_p50c5)') from={tw0+4*tper} to={tw0+5*tper}
+.meas tran wrong_p50c5 param='((1)*i1_p50c5/vdd < -10p ? 1 : 0)+((1)*i2_p50c5/vdd < -10p ? 1 : 0)+((1)*i3_p50c5/vdd < -10p ? 1 : 0)+((1)*i4_p50c5/vdd < -10p ? 1 : 0)'
+.meas tran good_p50c5 param='(abs((1)*i1_p50c5/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i2_p50c5/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i3_p50c5/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i4_p50c5/vdd-50p) < 5p ? 1 : 0)'
+.meas tran track_p50c5 param='good_p50c5 >= 2 ? 1 : 0'
 .meas tran i1_p50c6 integ par('v(up_p50c6)-v(dn_p50c6)') from={tw0+1*tper} to={tw0+2*tper}
 .meas tran i2_p50c6 integ par('v(up_p50c6)-v(dn_p50c6)') from={tw0+2*tper} to={tw0+3*tper}
-.meas tran wrong_p50c6 param='((1)*i1_p50c6/vdd < -10p ? 1 : 0)+((1)*i2_p50c6/vdd < -10p ? 1 : 0)'
-.meas tran good_p50c6 param='(abs((1)*i1_p50c6/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i2_p50c6/vdd-50p) < 5p ? 1 : 0)'
+.meas tran i3_p50c6 integ par('v(up_p50c6)-v(dn_p50c6)') from={tw0+3*tper} to={tw0+4*tper}
+.meas tran i4_p50c6 integ par('v(up_p50c6)-v(dn_p50c6)') from={tw0+4*tper} to={tw0+5*tper}
+.meas tran wrong_p50c6 param='((1)*i1_p50c6/vdd < -10p ? 1 : 0)+((1)*i2_p50c6/vdd < -10p ? 1 : 0)+((1)*i3_p50c6/vdd < -10p ? 1 : 0)+((1)*i4_p50c6/vdd < -10p ? 1 : 0)'
+.meas tran good_p50c6 param='(abs((1)*i1_p50c6/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i2_p50c6/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i3_p50c6/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i4_p50c6/vdd-50p) < 5p ? 1 : 0)'
+.meas tran track_p50c6 param='good_p50c6 >= 2 ? 1 : 0'
 .meas tran i1_p50c7 integ par('v(up_p50c7)-v(dn_p50c7)') from={tw0+1*tper} to={tw0+2*tper}
 .meas tran i2_p50c7 integ par('v(up_p50c7)-v(dn_p50c7)') from={tw0+2*tper} to={tw0+3*tper}
-.meas tran wrong_p50c7 param='((1)*i1_p50c7/vdd < -10p ? 1 : 0)+((1)*i2_p50c7/vdd < -10p ? 1 : 0)'
-.meas tran good_p50c7 param='(abs((1)*i1_p50c7/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i2_p50c7/vdd-50p) < 5p ? 1 : 0)'
+.meas tran i3_p50c7 integ par('v(up_p50c7)-v(dn_p50c7)') from={tw0+3*tper} to={tw0+4*tper}
+.meas tran i4_p50c7 integ par('v(up_p50c7)-v(dn_p50c7)') from={tw0+4*tper} to={tw0+5*tper}
+.meas tran wrong_p50c7 param='((1)*i1_p50c7/vdd < -10p ? 1 : 0)+((1)*i2_p50c7/vdd < -10p ? 1 : 0)+((1)*i3_p50c7/vdd < -10p ? 1 : 0)+((1)*i4_p50c7/vdd < -10p ? 1 : 0)'
+.meas tran good_p50c7 param='(abs((1)*i1_p50c7/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i2_p50c7/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i3_p50c7/vdd-50p) < 5p ? 1 : 0)+(abs((1)*i4_p50c7/vdd-50p) < 5p ? 1 : 0)'
+.meas tran track_p50c7 param='good_p50c7 >= 2 ? 1 : 0'
 .meas tran i1_m50c0 integ par('v(up_m50c0)-v(dn_m50c0)') from={tw0+1*tper} to={tw0+2*tper}
 .meas tran i2_m50c0 integ par('v(up_m50c0)-v(dn_m50c0)') from={tw0+2*tper} to={tw0+3*tper}
-.meas tran wrong_m50c0 param='((-1)*i1_m50c0/vdd < -10p ? 1 : 0)+((-1)*i2_m50c0/vdd < -10p ? 1 : 0)'
-.meas tran good_m50c0 param='(abs((-1)*i1_m50c0/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i2_m50c0/vdd-50p) < 5p ? 1 : 0)'
+.meas tran i3_m50c0 integ par('v(up_m50c0)-v(dn_m50c0)') from={tw0+3*tper} to={tw0+4*tper}
+.meas tran i4_m50c0 integ par('v(up_m50c0)-v(dn_m50c0)') from={tw0+4*tper} to={tw0+5*tper}
+.meas tran wrong_m50c0 param='((-1)*i1_m50c0/vdd < -10p ? 1 : 0)+((-1)*i2_m50c0/vdd < -10p ? 1 : 0)+((-1)*i3_m50c0/vdd < -10p ? 1 : 0)+((-1)*i4_m50c0/vdd < -10p ? 1 : 0)'
+.meas tran good_m50c0 param='(abs((-1)*i1_m50c0/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i2_m50c0/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i3_m50c0/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i4_m50c0/vdd-50p) < 5p ? 1 : 0)'
+.meas tran track_m50c0 param='good_m50c0 >= 2 ? 1 : 0'
 .meas tran i1_m50c1 integ par('v(up_m50c1)-v(dn_m50c1)') from={tw0+1*tper} to={tw0+2*tper}
 .meas tran i2_m50c1 integ par('v(up_m50c1)-v(dn_m50c1)') from={tw0+2*tper} to={tw0+3*tper}
-.meas tran wrong_m50c1 param='((-1)*i1_m50c1/vdd < -10p ? 1 : 0)+((-1)*i2_m50c1/vdd < -10p ? 1 : 0)'
-.meas tran good_m50c1 param='(abs((-1)*i1_m50c1/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i2_m50c1/vdd-50p) < 5p ? 1 : 0)'
+.meas tran i3_m50c1 integ par('v(up_m50c1)-v(dn_m50c1)') from={tw0+3*tper} to={tw0+4*tper}
+.meas tran i4_m50c1 integ par('v(up_m50c1)-v(dn_m50c1)') from={tw0+4*tper} to={tw0+5*tper}
+.meas tran wrong_m50c1 param='((-1)*i1_m50c1/vdd < -10p ? 1 : 0)+((-1)*i2_m50c1/vdd < -10p ? 1 : 0)+((-1)*i3_m50c1/vdd < -10p ? 1 : 0)+((-1)*i4_m50c1/vdd < -10p ? 1 : 0)'
+.meas tran good_m50c1 param='(abs((-1)*i1_m50c1/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i2_m50c1/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i3_m50c1/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i4_m50c1/vdd-50p) < 5p ? 1 : 0)'
+.meas tran track_m50c1 param='good_m50c1 >= 2 ? 1 : 0'
 .meas tran i1_m50c2 integ par('v(up_m50c2)-v(dn_m50c2)') from={tw0+1*tper} to={tw0+2*tper}
 .meas tran i2_m50c2 integ par('v(up_m50c2)-v(dn_m50c2)') from={tw0+2*tper} to={tw0+3*tper}
-.meas tran wrong_m50c2 param='((-1)*i1_m50c2/vdd < -10p ? 1 : 0)+((-1)*i2_m50c2/vdd < -10p ? 1 : 0)'
-.meas tran good_m50c2 param='(abs((-1)*i1_m50c2/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i2_m50c2/vdd-50p) < 5p ? 1 : 0)'
+.meas tran i3_m50c2 integ par('v(up_m50c2)-v(dn_m50c2)') from={tw0+3*tper} to={tw0+4*tper}
+.meas tran i4_m50c2 integ par('v(up_m50c2)-v(dn_m50c2)') from={tw0+4*tper} to={tw0+5*tper}
+.meas tran wrong_m50c2 param='((-1)*i1_m50c2/vdd < -10p ? 1 : 0)+((-1)*i2_m50c2/vdd < -10p ? 1 : 0)+((-1)*i3_m50c2/vdd < -10p ? 1 : 0)+((-1)*i4_m50c2/vdd < -10p ? 1 : 0)'
+.meas tran good_m50c2 param='(abs((-1)*i1_m50c2/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i2_m50c2/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i3_m50c2/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i4_m50c2/vdd-50p) < 5p ? 1 : 0)'
+.meas tran track_m50c2 param='good_m50c2 >= 2 ? 1 : 0'
 .meas tran i1_m50c3 integ par('v(up_m50c3)-v(dn_m50c3)') from={tw0+1*tper} to={tw0+2*tper}
 .meas tran i2_m50c3 integ par('v(up_m50c3)-v(dn_m50c3)') from={tw0+2*tper} to={tw0+3*tper}
-.meas tran wrong_m50c3 param='((-1)*i1_m50c3/vdd < -10p ? 1 : 0)+((-1)*i2_m50c3/vdd < -10p ? 1 : 0)'
-.meas tran good_m50c3 param='(abs((-1)*i1_m50c3/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i2_m50c3/vdd-50p) < 5p ? 1 : 0)'
+.meas tran i3_m50c3 integ par('v(up_m50c3)-v(dn_m50c3)') from={tw0+3*tper} to={tw0+4*tper}
+.meas tran i4_m50c3 integ par('v(up_m50c3)-v(dn_m50c3)') from={tw0+4*tper} to={tw0+5*tper}
+.meas tran wrong_m50c3 param='((-1)*i1_m50c3/vdd < -10p ? 1 : 0)+((-1)*i2_m50c3/vdd < -10p ? 1 : 0)+((-1)*i3_m50c3/vdd < -10p ? 1 : 0)+((-1)*i4_m50c3/vdd < -10p ? 1 : 0)'
+.meas tran good_m50c3 param='(abs((-1)*i1_m50c3/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i2_m50c3/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i3_m50c3/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i4_m50c3/vdd-50p) < 5p ? 1 : 0)'
+.meas tran track_m50c3 param='good_m50c3 >= 2 ? 1 : 0'
 .meas tran i1_m50c4 integ par('v(up_m50c4)-v(dn_m50c4)') from={tw0+1*tper} to={tw0+2*tper}
 .meas tran i2_m50c4 integ par('v(up_m50c4)-v(dn_m50c4)') from={tw0+2*tper} to={tw0+3*tper}
-.meas tran wrong_m50c4 param='((-1)*i1_m50c4/vdd < -10p ? 1 : 0)+((-1)*i2_m50c4/vdd < -10p ? 1 : 0)'
-.meas tran good_m50c4 param='(abs((-1)*i1_m50c4/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i2_m50c4/vdd-50p) < 5p ? 1 : 0)'
+.meas tran i3_m50c4 integ par('v(up_m50c4)-v(dn_m50c4)') from={tw0+3*tper} to={tw0+4*tper}
+.meas tran i4_m50c4 integ par('v(up_m50c4)-v(dn_m50c4)') from={tw0+4*tper} to={tw0+5*tper}
+.meas tran wrong_m50c4 param='((-1)*i1_m50c4/vdd < -10p ? 1 : 0)+((-1)*i2_m50c4/vdd < -10p ? 1 : 0)+((-1)*i3_m50c4/vdd < -10p ? 1 : 0)+((-1)*i4_m50c4/vdd < -10p ? 1 : 0)'
+.meas tran good_m50c4 param='(abs((-1)*i1_m50c4/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i2_m50c4/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i3_m50c4/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i4_m50c4/vdd-50p) < 5p ? 1 : 0)'
+.meas tran track_m50c4 param='good_m50c4 >= 2 ? 1 : 0'
 .meas tran i1_m50c5 integ par('v(up_m50c5)-v(dn_m50c5)') from={tw0+1*tper} to={tw0+2*tper}
 .meas tran i2_m50c5 integ par('v(up_m50c5)-v(dn_m50c5)') from={tw0+2*tper} to={tw0+3*tper}
-.meas tran wrong_m50c5 param='((-1)*i1_m50c5/vdd < -10p ? 1 : 0)+((-1)*i2_m50c5/vdd < -10p ? 1 : 0)'
-.meas tran good_m50c5 param='(abs((-1)*i1_m50c5/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i2_m50c5/vdd-50p) < 5p ? 1 : 0)'
+.meas tran i3_m50c5 integ par('v(up_m50c5)-v(dn_m50c5)') from={tw0+3*tper} to={tw0+4*tper}
+.meas tran i4_m50c5 integ par('v(up_m50c5)-v(dn_m50c5)') from={tw0+4*tper} to={tw0+5*tper}
+.meas tran wrong_m50c5 param='((-1)*i1_m50c5/vdd < -10p ? 1 : 0)+((-1)*i2_m50c5/vdd < -10p ? 1 : 0)+((-1)*i3_m50c5/vdd < -10p ? 1 : 0)+((-1)*i4_m50c5/vdd < -10p ? 1 : 0)'
+.meas tran good_m50c5 param='(abs((-1)*i1_m50c5/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i2_m50c5/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i3_m50c5/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i4_m50c5/vdd-50p) < 5p ? 1 : 0)'
+.meas tran track_m50c5 param='good_m50c5 >= 2 ? 1 : 0'
 .meas tran i1_m50c6 integ par('v(up_m50c6)-v(dn_m50c6)') from={tw0+1*tper} to={tw0+2*tper}
 .meas tran i2_m50c6 integ par('v(up_m50c6)-v(dn_m50c6)') from={tw0+2*tper} to={tw0+3*tper}
-.meas tran wrong_m50c6 param='((-1)*i1_m50c6/vdd < -10p ? 1 : 0)+((-1)*i2_m50c6/vdd < -10p ? 1 : 0)'
-.meas tran good_m50c6 param='(abs((-1)*i1_m50c6/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i2_m50c6/vdd-50p) < 5p ? 1 : 0)'
+.meas tran i3_m50c6 integ par('v(up_m50c6)-v(dn_m50c6)') from={tw0+3*tper} to={tw0+4*tper}
+.meas tran i4_m50c6 integ par('v(up_m50c6)-v(dn_m50c6)') from={tw0+4*tper} to={tw0+5*tper}
+.meas tran wrong_m50c6 param='((-1)*i1_m50c6/vdd < -10p ? 1 : 0)+((-1)*i2_m50c6/vdd < -10p ? 1 : 0)+((-1)*i3_m50c6/vdd < -10p ? 1 : 0)+((-1)*i4_m50c6/vdd < -10p ? 1 : 0)'
+.meas tran good_m50c6 param='(abs((-1)*i1_m50c6/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i2_m50c6/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i3_m50c6/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i4_m50c6/vdd-50p) < 5p ? 1 : 0)'
+.meas tran track_m50c6 param='good_m50c6 >= 2 ? 1 : 0'
 .meas tran i1_m50c7 integ par('v(up_m50c7)-v(dn_m50c7)') from={tw0+1*tper} to={tw0+2*tper}
 .meas tran i2_m50c7 integ par('v(up_m50c7)-v(dn_m50c7)') from={tw0+2*tper} to={tw0+3*tper}
-.meas tran wrong_m50c7 param='((-1)*i1_m50c7/vdd < -10p ? 1 : 0)+((-1)*i2_m50c7/vdd < -10p ? 1 : 0)'
-.meas tran good_m50c7 param='(abs((-1)*i1_m50c7/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i2_m50c7/vdd-50p) < 5p ? 1 : 0)'
+.meas tran i3_m50c7 integ par('v(up_m50c7)-v(dn_m50c7)') from={tw0+3*tper} to={tw0+4*tper}
+.meas tran i4_m50c7 integ par('v(up_m50c7)-v(dn_m50c7)') from={tw0+4*tper} to={tw0+5*tper}
+.meas tran wrong_m50c7 param='((-1)*i1_m50c7/vdd < -10p ? 1 : 0)+((-1)*i2_m50c7/vdd < -10p ? 1 : 0)+((-1)*i3_m50c7/vdd < -10p ? 1 : 0)+((-1)*i4_m50c7/vdd < -10p ? 1 : 0)'
+.meas tran good_m50c7 param='(abs((-1)*i1_m50c7/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i2_m50c7/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i3_m50c7/vdd-50p) < 5p ? 1 : 0)+(abs((-1)*i4_m50c7/vdd-50p) < 5p ? 1 : 0)'
+.meas tran track_m50c7 param='good_m50c7 >= 2 ? 1 : 0'
 .meas tran clear_wrong_sign param='wrong_p50c0+wrong_p50c1+wrong_p50c2+wrong_p50c3+wrong_p50c4+wrong_p50c5+wrong_p50c6+wrong_p50c7+wrong_m50c0+wrong_m50c1+wrong_m50c2+wrong_m50c3+wrong_m50c4+wrong_m50c5+wrong_m50c6+wrong_m50c7'
 .meas tran clear_good_pairs param='good_p50c0+good_p50c1+good_p50c2+good_p50c3+good_p50c4+good_p50c5+good_p50c6+good_p50c7+good_m50c0+good_m50c1+good_m50c2+good_m50c3+good_m50c4+good_m50c5+good_m50c6+good_m50c7'
+.meas tran clear_released_ok param='track_p50c0+track_p50c1+track_p50c2+track_p50c3+track_p50c4+track_p50c5+track_p50c6+track_p50c7+track_m50c0+track_m50c1+track_m50c2+track_m50c3+track_m50c4+track_m50c5+track_m50c6+track_m50c7'
 .meas tran clear_releases param='16'

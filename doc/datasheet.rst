@@ -149,12 +149,139 @@ The closed loop runs every analog block as transistors in one ngspice deck (445 
      - 496
      - 532
 
+.. image:: lock_transient.png
+
+.. image:: tuning.png
+
+Both plots are drawn by ``doc/plot.py`` (``make plots``) from the run folders of bench ``loop`` at tt, ss and ff. The shaded band is the 8 ps lock limit.
+
 Bold figures miss their limit. The loop gain moves from 0.19 at ss to 0.42 at ff at one trim code, because the pump current tracks the replica bias while the line gain falls at ss and rises at ff. The trim calibration of the logic would take it back inside 0.2 to 0.4, but it is not built. The supply step gives 18 ps at ss because the line's delay falls with its own supply, as the tree's does, so the two add instead of cancelling. A settled skew ripple of about 1 ps peak to peak with a 2 ns period comes from the VC monitor's comparator kickback on VCA.
 
 Blocks
 ------
 
-BLOCK_TABLE
+Each block has its own bench in ``bench/``, run with ``signoff sim signoff/abaskew.toml BENCH --corner CORNER`` on the schematic. Blank cells were not run at that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block (bench)
+     - figure
+     - tt
+     - ss
+     - ff
+   * - input buffer (``buffer``)
+     - delay to out_a, rise / fall (ps)
+     - 15.9 / 16.3
+     - 20.3 / 21.0
+     - 13.1 / 13.3
+   * -
+     - power (uW)
+     - 9.7
+     - 8.8
+     - 11.0
+   * - tile tree (``tree``)
+     - delay of tree A, rise / fall (ps)
+     - 65.0 / 66.0
+     - 95.8 / 98.3
+     - 47.0 / 47.5
+   * -
+     - tree B less tree A, rise / fall (ps)
+     - 15.7 / 16.2
+     - 25.1 / 26.5
+     - 9.5 / 9.6
+   * - delay line (``tune``)
+     - delay on band 4 at vmid, rise / fall (ps)
+     - 126.9 / 127.5
+     -
+     -
+   * -
+     - slope at vmid (ps/V) and fine range over vmid +-100 mV (ps)
+     - 288 and 65.0
+     -
+     -
+   * -
+     - band steps 3 to 4 and 4 to 5 (ps)
+     - 9.0 and 8.2
+     -
+     -
+   * -
+     - delay change for +35 mV on its supply, fall / rise (ps)
+     - -4.0 / -2.2
+     -
+     -
+   * - delay line (``loop`` fit)
+     - fine range over vmid +-100 mV, band 4 (ps)
+     - 66.9
+     - 48.5
+     - 74.6
+   * - replica bias (``bias``)
+     - vmid (V), window half-width (mV)
+     - 0.420, 99.8
+     - 0.426, 101.2
+     - 0.410, 97.4
+   * -
+     - pump reference current (uA)
+     - 9.99
+     - 10.03
+     - 10.90
+   * - skew sensor (``pfd``)
+     - gain (ps/ps) and offset (ps)
+     - 1.006, -0.06
+     - 1.008, -0.07
+     - 1.006, -0.08
+   * -
+     - minimum UP and DN pulse (ps)
+     - 34 to 36
+     - 47 to 50
+     - 27 to 28
+   * -
+     - power of one sensor (uW)
+     - 24
+     - 21
+     - 29
+   * - charge pump (``pump``)
+     - gain per side at vmid (mV/ps)
+     - 0.481
+     - 0.562
+     - 0.522
+   * -
+     - gain change at vmid + 120 mV (%)
+     - -18.1
+     - -18.8
+     - -20.1
+   * -
+     - common-mode time constant (ns) and settled error (mV)
+     - 11.9, +2.0
+     - 18.7, +40
+     - 9.5, -1.7
+   * -
+     - power (uW)
+     - 58.7
+     - 55.1
+     - 64.8
+   * - divider (``divider``)
+     - output period (ns), duty cycle (%)
+     - 2.000, 49.6
+     - 2.000, 49.4
+     - 2.000, 49.7
+   * -
+     - power (uW)
+     - 4.7
+     - 4.3
+     - 5.3
+   * - VC monitor (``monitor``)
+     - decisions at +-5 mV from each reference
+     - correct
+     - correct
+     - correct
+   * -
+     - kickback on 20 fF of VCA (mV a clock edge)
+     - 2.2
+     - 1.9
+     - 2.5
+
+The line's figures at ss and ff from bench ``tune`` are not given, because that bench holds the tt value of vmid as a plain number. The fine range at each corner comes from the line fit inside bench ``loop``, which uses the corner's own replica bias.
 
 Not run and not met
 -------------------

@@ -76,7 +76,7 @@ budget. This is open.
 Delay falls with the line supply
 --------------------------------
 
-Bench ``tune`` gives -3.0 ps at tt for +35 mV on the line supply (-4.9 ps at ss and
+Bench ``tune`` gives -4.0 ps on the falling edge and -2.2 ps on the rising edge at tt for +35 mV on the line supply (-4.9 ps at ss and
 -1.3 ps at ff from scratch runs), the same sign as the tree. In a chain where every
 transition is starved, the next stage starts to move when its input crosses a threshold
 voltage, not mid-supply, so the starved time does not grow with the supply. A PMOS on

@@ -11,7 +11,7 @@ With all three stand-ins (``skew_sensor``, ``charge_pump``, ``replica_bias``), t
 Operating point lost with the transistor sensor
 -----------------------------------------------
 
-With the transistor skew sensor in the deck (stand-ins ``charge_pump`` and ``replica_bias``, and again with ``replica_bias`` alone), the operating point failed at full supply and ngspice reported trouble at ``xta.n1``. The same deck converged with the behavioural sensor, and the sensor on its own converged only by source stepping, so the sensor's dynamic nodes are what tip the whole deck. The loop bench first ramped every supply from 0 V with the sensor clear and the pump off until 2.5 ns, and now starts the loop from the last point of a separate power-up run. Every later run reached the transient.
+With the transistor skew sensor in the deck (stand-ins ``charge_pump`` and ``replica_bias``, and again with ``replica_bias`` alone), the operating point failed at full supply and ngspice reported trouble at ``xta.n1``. The same deck converged with the behavioural sensor, and the sensor on its own converged only by source stepping, so the sensor's dynamic nodes are what tip the whole deck. The loop bench first ramped every supply from 0 V with the sensor clear and the pump off until 2.5 ns, then started the loop from the last point of a separate power-up run. It now gives every node 1 Gohm to ground (``.option rshunt=1e9``), with which the dc point of the whole transistor deck converges at full supply at tt, ss and ff, and the loop starts from that point. The shunt moves VCA by under 1 mV in a 20 ns run.
 
 Dead zone of the behavioural sensor
 -----------------------------------
@@ -26,7 +26,7 @@ Once the bench started the loop from its power-up state, with the clock shifted 
 Loop gain fitted with the wrong loop delay
 ------------------------------------------
 
-With all three stand-ins, the skew fell by a ratio of 0.69 to 0.73 per update for the first eight updates, which is K = 0.30 with m = 1. That delay agrees with the 212 ps latency, yet the bench printed K = 0.197 with m = 2 and missed the ``loop_gain`` limit, and with the transistor sensor it printed 0.2015 against 0.29 at m = 1. A geometric decay of ratio r fits m = 1 with K = 1 - r and m = 2 with K = r(1 - r) equally well, so the choice falls to the residual of the settled ripple, and the transistor deck chose m = 1, 2 or 3 depending on how it was started. The proposed fix in bench ``loop`` is to prepend m - 1 copies of the first error for each trial m, because the error is constant before the first compared pair, or else to take m from ``loop_delay_cycles``.
+With all three stand-ins, the skew fell by a ratio of 0.69 to 0.73 per update for the first eight updates, which is K = 0.30 with m = 1. That delay agrees with the 212 ps latency, yet the bench printed K = 0.197 with m = 2 and missed the ``loop_gain`` limit, and with the transistor sensor it printed 0.2015 against 0.29 at m = 1. A geometric decay of ratio r fits m = 1 with K = 1 - r and m = 2 with K = r(1 - r) equally well, so the choice falls to the residual of the settled ripple, and the transistor deck chose m = 1, 2 or 3 depending on how it was started. The bench now finds the first compared pair from the detector's first UP or DN pulse and fits each trial m with its first m - 1 steps carrying no correction, which separates m = 1 from m = 2. The transistor deck then gives K = 0.281 with m = 1 at tt, 0.187 with m = 2 at ss and 0.423 with m = 1 at ff, each m agreeing with the latency.
 
 Sensor offset from unequal leaf slews
 -------------------------------------
@@ -36,9 +36,19 @@ With the transistor sensor and stand-ins ``charge_pump`` and ``replica_bias``, t
 Control voltages lost during the supply ramp
 --------------------------------------------
 
-With the transistor pump and the supply-ramp start (stand-in ``replica_bias`` only, and again with no stand-ins), VCA fell from its preset of 0.472 V to 0.367 V and VCB fell from 0.368 V to 0.319 V within the first 60 ps, while the supplies ramped, and both then held. The loop therefore started at the bottom of the VC window, where the lines are steeper, and the first updates overshot (48, 29, 4.4, then -5.9 ps). The behavioural pump kept the preset, so the charge is lost through the pump's own switches while vdd is below VC. A copy of the transistor deck that held VCA and VCB for the first 1 ns and released the loop at 5 ns started at 47.1 ps with the preset intact and decayed by 0.67 to 0.73 per update. The bench now sets VC by initial condition at the end of its power-up run, and the run with no stand-ins started at 48.2 ps and printed K = 0.284.
+With the transistor pump and the supply-ramp start (stand-in ``replica_bias`` only, and again with no stand-ins), VCA fell from its preset of 0.472 V to 0.367 V and VCB fell from 0.368 V to 0.319 V within the first 60 ps, while the supplies ramped, and both then held. The loop therefore started at the bottom of the VC window, where the lines are steeper, and the first updates overshot (48, 29, 4.4, then -5.9 ps). The behavioural pump kept the preset, so the charge is lost through the pump's own switches while vdd is below VC. A copy of the transistor deck that held VCA and VCB for the first 1 ns and released the loop at 5 ns started at 47.1 ps with the preset intact and decayed by 0.67 to 0.73 per update. The bench then set VC by initial condition at the end of its power-up run, and the run with no stand-ins started at 48.2 ps and printed K = 0.284. It now sets VC by initial condition at the dc point, with the supplies at full value from the start.
 
 Lines start after the release
 -----------------------------
 
-With no stand-ins and the supply-ramp start, neither leaf toggled from 0.19 ns to 3.76 ns, so the first edges compared after the 2.5 ns release were the first edges of restarting lines. That pair gave a start skew of 88 ps, the loop overshot to -33 ps, and the bench printed K = 0.60. The transistor replica bias charges the 20 fF decoupling capacitors on ``nb_min`` and ``nb_band`` from 2 uA legs, which takes about 3.5 ns, and the lines stall until then. The bench's power-up run now covers this, but a faster start-up of the two NMOS bias outputs is proposed for the replica bias, because the lines stall for the same time on any cold start.
+With no stand-ins and the supply-ramp start, neither leaf toggled from 0.19 ns to 3.76 ns, so the first edges compared after the 2.5 ns release were the first edges of restarting lines. That pair gave a start skew of 88 ps, the loop overshot to -33 ps, and the bench printed K = 0.60. The transistor replica bias charges the 20 fF decoupling capacitors on ``nb_min`` and ``nb_band`` from 2 uA legs, which takes about 3.5 ns, and the lines stall until then. Starting from the dc point avoids this in the bench, but a faster start-up of the two NMOS bias outputs is proposed for the replica bias, because the lines stall for the same time on any cold start.
+
+Power-up run with a 0.06 ps step
+--------------------------------
+
+The power-up run kept only its last 3 ps (``.tran 1p 5.3n 5.297n``) and ran for 15 minutes instead of about one. With no maximum step given, ngspice takes a fiftieth of the saved span, here 0.06 ps. The maximum step was then given as 1 ps. The power-up run has since been dropped.
+
+Line fit without edges at ss and ff
+-----------------------------------
+
+The line fit of the first corner runs failed at ss, where only two leaf edges fell inside its 1 ns, and at ff, where its dc point did not converge. With the supply ramped and the clock held until 3 ns instead, the lines did not toggle at all at ss, because ``nb_min`` and ``nb_band`` were still charging. The fit now uses the same 1 Gohm shunt as the loop deck, starts from the dc point, and runs to 1.3 ns, so the third edge falls inside the run at every corner.
