@@ -44,11 +44,15 @@ Nmp_c2 release hold_q release_top vdd pmos_rvt nfin=2 l=20n   $ 2-stack pull-up
 Nmn_c1 release clear vss vss nmos_rvt nfin=1 l=20n   $ not timing critical
 Nmn_c2 release hold_q vss vss nmos_rvt nfin=1 l=20n   $ not timing critical
 
-* both leaves high
-Nmp_h1 both_high_top clock_a vdd vdd pmos_rvt nfin=1 l=20n   $ light load on the clocks
-Nmp_h2 both_high clock_b both_high_top vdd pmos_rvt nfin=1 l=20n   $ light load on the clocks
-Nmn_h1 both_high clock_a vss vss nmos_rvt nfin=1 l=20n   $ light load on the clocks
-Nmn_h2 both_high clock_b vss vss nmos_rvt nfin=1 l=20n   $ light load on the clocks
+* both leaves low
+* the retime flop is clocked by the later falling edge, so a release has
+* settled before the next both-high window and ready recharges over all of it
+Nmp_h1 both_low_n clock_a vdd vdd pmos_rvt nfin=1 l=20n   $ light load on the clocks
+Nmp_h2 both_low_n clock_b vdd vdd pmos_rvt nfin=1 l=20n   $ light load on the clocks
+Nmn_h1 both_low_n clock_a both_low_stack vss nmos_rvt nfin=1 l=20n   $ light load on the clocks
+Nmn_h2 both_low_stack clock_b vss vss nmos_rvt nfin=1 l=20n   $ light load on the clocks
+Nmp_h3 both_low both_low_n vdd vdd pmos_rvt nfin=1 l=20n   $ drives four flop gates
+Nmn_h3 both_low both_low_n vss vss nmos_rvt nfin=1 l=20n   $ drives four flop gates
 
 * hold request: clear, or gated and not armed
 Nmp_q1 hold_top clear vdd vdd pmos_rvt nfin=1 l=20n   $ not timing critical
@@ -58,16 +62,16 @@ Nmn_q1 hold_n clear vss vss nmos_rvt nfin=1 l=20n   $ not timing critical
 Nmn_q2 hold_n gated hold_stack vss nmos_rvt nfin=1 l=20n   $ not timing critical
 Nmn_q3 hold_stack arm_n vss vss nmos_rvt nfin=1 l=20n   $ not timing critical
 
-* retime flop on the rising edge of both_high, hold_q = sampled hold
+* retime flop on the rising edge of both_low, hold_q = sampled hold
 Nmp_t1 retime_top hold_n vdd vdd pmos_rvt nfin=1 l=20n   $ not timing critical
-Nmp_t2 retime_s1 both_high retime_top vdd pmos_rvt nfin=1 l=20n   $ not timing critical
+Nmp_t2 retime_s1 both_low retime_top vdd pmos_rvt nfin=1 l=20n   $ not timing critical
 Nmn_t1 retime_s1 hold_n vss vss nmos_rvt nfin=1 l=20n   $ not timing critical
-Nmp_t3 retime_s2 both_high vdd vdd pmos_rvt nfin=1 l=20n   $ not timing critical
-Nmn_t2 retime_s2 both_high retime_mid vss nmos_rvt nfin=2 l=20n   $ ends inside the window
-Nmn_t3 retime_mid retime_s1 vss vss nmos_rvt nfin=2 l=20n   $ ends inside the window
-Nmp_t4 hold_q retime_s2 vdd vdd pmos_rvt nfin=1 l=20n   $ ends inside the window
-Nmn_t4 hold_q both_high retime_bottom vss nmos_rvt nfin=2 l=20n   $ ends inside the window
-Nmn_t5 retime_bottom retime_s2 vss vss nmos_rvt nfin=2 l=20n   $ ends inside the window
+Nmp_t3 retime_s2 both_low vdd vdd pmos_rvt nfin=1 l=20n   $ not timing critical
+Nmn_t2 retime_s2 both_low retime_mid vss nmos_rvt nfin=2 l=20n   $ settles before the window
+Nmn_t3 retime_mid retime_s1 vss vss nmos_rvt nfin=2 l=20n   $ settles before the window
+Nmp_t4 hold_q retime_s2 vdd vdd pmos_rvt nfin=1 l=20n   $ settles before the window
+Nmn_t4 hold_q both_low retime_bottom vss nmos_rvt nfin=2 l=20n   $ settles before the window
+Nmn_t5 retime_bottom retime_s2 vss vss nmos_rvt nfin=2 l=20n   $ settles before the window
 
 * arm: set by a rising cmp_arm, cleared while the detector is released
 Nmp_a1 arm_top release vdd vdd pmos_rvt nfin=1 l=20n   $ not timing critical
@@ -150,8 +154,8 @@ Cx12 release vss {c_local*cap_scale}
 Cx13 reset_stack vss {c_local*cap_scale}
 Cx14 release_top vss {c_local*cap_scale}
 Cx15 hold_q vss {c_local*cap_scale}
-Cx16 both_high_top vss {c_local*cap_scale}
-Cx17 both_high vss {c_local*cap_scale}
+Cx16 both_low_n vss {c_local*cap_scale}
+Cx17 both_low vss {c_local*cap_scale}
 Cx18 hold_top vss {c_local*cap_scale}
 Cx19 hold_n vss {c_local*cap_scale}
 Cx20 arm_n vss {c_local*cap_scale}
@@ -178,5 +182,6 @@ Cx40 narrow_n vss {c_local*cap_scale}
 Cx41 wide_top vss {c_local*cap_scale}
 Cx42 narrow_stack vss {c_local*cap_scale}
 Cx43 inside vss {c_local*cap_scale}
+Cx44 both_low_stack vss {c_local*cap_scale}
 
 .ends skew_sensor

@@ -71,3 +71,19 @@ With 25 sensors and a 960 ps transient, bench ``pfd`` took 298 s at tt, about
 80 s of it in the operating point. KLU, ``uic``, a 710 ps transient measured in
 cycle 2, and the +-50 ps figures taken from the clear instances after release
 bring it to 102 s at tt with two other simulations running.
+
+Release retimed too late for the ready node at ss
+-------------------------------------------------
+
+In bench ``pfd`` at ss, a release at 5/8 to 7/8 of a period with -50 ps of
+skew gave about -31 ps in the second window and +61 ps in the third, so
+``clear_wrong_sign`` was 3 and ``clear_released_ok`` 13. The retime flop was
+clocked when both leaves went high, and the chain through the flop,
+``release`` and ``reset`` used about 60 ps of the 70 ps in which both leaves
+were high, so ``ready`` reached only 0.33 V before leaf B fell and the
+half-armed pair ran on into the next cycle with the wrong sign. The flop is
+now clocked when both leaves are low (the later falling edge), so ``reset``
+falls before the next both-high window and ``ready`` recharges over all of it.
+Bench ``pfd`` then gave 0 and 16 at ss, and a scratch run at ss with
+``cmp_arm`` raised at 8 phases in the gated mode admitted exactly one pair at
+each phase.
