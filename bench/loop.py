@@ -16,9 +16,14 @@ CLOCK_DELAY = 100e-12
 STEP_AT = 12e-9
 STOP = 20e-9
 CLEAR_HOLD = 0.5e-9
+RAMP = 100e-12
+# the power-up ends with the clock low, 50 ps before a rising edge
+POWER_UP_CYCLES = 32
+POWER_UP = CLOCK_DELAY + POWER_UP_CYCLES * PERIOD + 200e-12
+PRESET_END = 6e-9
+DRIVEN = {"vdd", "vdd_a", "vdd_b", "vdd_ta", "vdd_tb", "hi", "lo", "clk_src", "pump_en", "preset", "clear", "vca", "vcb"}
 FIT_STOP = 1.3e-9
-# every node gets 1 Gohm to ground, or the latches and self-biased loops find no dc point;
-# it moves VCA by under 1 mV in a run
+# every node of the fit gets 1 Gohm to ground, or its latches and self-biased loops find no dc point
 DC_AID = ".option rshunt=1e9"
 START_SKEW = 50e-12
 LOCK_LIMIT = 8e-12
@@ -73,33 +78,53 @@ def fit_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(header, netlist, vdd, vca, vcb):
+def loop_deck(header, netlist, vdd, state=None, vca=None, vcb=None):
+    """The whole transistor deck: the power-up when state is None, else the loop run from that state.
+
+    The whole deck finds no dc point at some corners, and a supply ramp disturbs any initial condition on
+    VC through the pump's switches. So the power-up ramps the supplies with VC preset for a while and the
+    sensor clear, and its last point, with VCA and VCB set to give the start skew, starts the loop run.
+    """
     stand_ins = [f'.include "{ROOT}/bench/behavioural/{name}.sp"' for name in os.environ.get("LOOP_STAND_INS", "").split()]
-    step = vdd + SUPPLY_STEP
-    lines = ["abaskew closed loop" + (" with behavioural stand-ins" if stand_ins else " on transistors"),
+    lines = ["abaskew " + ("power-up" if state is None else "closed loop") + (" with behavioural stand-ins" if stand_ins else ""),
              # ngspice keeps the first definition of a subcircuit, so stand-ins go ahead of the netlist
-             f'.include "{header}"', *stand_ins, f'.include "{netlist}"', f'.include "{ROOT}/spice/abaskew.sp"',
-             f"vsup vdd 0 {vdd}", f"va vdd_a 0 {vdd}", f"vb vdd_b 0 pwl(0 {vdd} {STEP_AT} {vdd} {STEP_AT + 50e-12} {step})",
-             "vhi hi 0 {vdd}", "vlo lo 0 0",
-             "* the first edges through the lines are not compared",
-             f"vclr clear 0 pwl(0 {vdd} {CLEAR_HOLD} {vdd} {CLEAR_HOLD + 20e-12} 0)",
-             clock_source("clk", "clk_in", vdd),
-             "* trees fed through ammeters, oriented as the supplies so that a current drawn reads negative",
-             "vta vdd_ta vdd_a 0", "vtb vdd_tb vdd_b 0",
-             "xta line_a leaf_a vdd_ta 0 tile_tree",
-             "xtb line_b leaf_b vdd_tb 0 tile_tree extra={c_tree_b_extra}",
-             "xip clk_in line_a line_b leaf_a leaf_b",
-             f"+ {band_nodes(BAND_A)} {band_nodes(BAND_B)} hi",
-             f"+ {band_nodes(TRIM)} lo hi lo clear lo lo hi",
-             "+ vca vcb lead outside vc_high vc_low clk_logic",
-             "+ vdd vdd_a vdd_b 0 abaskew",
-             "* loads of the logic inputs",
-             *(f"c{node} {node} 0 {{c_local*cap_scale}}" for node in ("lead", "outside", "vc_high", "vc_low")),
-             f".ic v(vca)={vca:.6f} v(vcb)={vcb:.6f}",
-             DC_AID, ".option method=trap", f".tran 1p {STOP}"]
+             f'.include "{header}"', *stand_ins, f'.include "{netlist}"', f'.include "{ROOT}/spice/abaskew.sp"']
+    if state is None:
+        ramp = f"pwl(0 0 {RAMP} {vdd})"
+        lines += [f"vsup vdd 0 {ramp}", f"va vdd_a 0 {ramp}", f"vb vdd_b 0 {ramp}", f"vhi hi 0 {ramp}",
+                  f"ven pump_en 0 {ramp}", f"vclr clear 0 {ramp}",
+                  f"vpre preset 0 pwl(0 0 {RAMP} {vdd} {PRESET_END} {vdd} {PRESET_END + 20e-12} 0)",
+                  clock_source("clk", "clk_in", vdd)]
+    else:
+        step = vdd + SUPPLY_STEP
+        lines += [f"vsup vdd 0 {vdd}", f"va vdd_a 0 {vdd}", f"vb vdd_b 0 pwl(0 {vdd} {STEP_AT} {vdd} {STEP_AT + 50e-12} {step})",
+                  "vhi hi 0 {vdd}", "ven pump_en 0 {vdd}", "vpre preset 0 0",
+                  "* edges launched before the start are not compared",
+                  f"vclr clear 0 pwl(0 {vdd} {CLEAR_HOLD} {vdd} {CLEAR_HOLD + 20e-12} 0)",
+                  clock_source("clk", "clk_in", vdd, CLOCK_DELAY + (POWER_UP_CYCLES + 1) * PERIOD - POWER_UP)]
+    lines += ["vlo lo 0 0",
+              "* trees fed through ammeters, oriented as the supplies so that a current drawn reads negative",
+              "vta vdd_ta vdd_a 0", "vtb vdd_tb vdd_b 0",
+              "xta line_a leaf_a vdd_ta 0 tile_tree",
+              "xtb line_b leaf_b vdd_tb 0 tile_tree extra={c_tree_b_extra}",
+              "xip clk_in line_a line_b leaf_a leaf_b",
+              f"+ {band_nodes(BAND_A)} {band_nodes(BAND_B)} hi",
+              f"+ {band_nodes(TRIM)} lo pump_en preset clear lo lo hi",
+              "+ vca vcb lead outside vc_high vc_low clk_logic",
+              "+ vdd vdd_a vdd_b 0 abaskew",
+              "* loads of the logic inputs",
+              *(f"c{node} {node} 0 {{c_local*cap_scale}}" for node in ("lead", "outside", "vc_high", "vc_low")),
+              ".option method=trap"]
+    if state is None:
+        # the maximum step is given, or ngspice takes a fiftieth of the saved span
+        lines += [f".tran 1p {POWER_UP:.6g} {POWER_UP - 3e-12:.6g} 1p uic", ".control", "run", "set filetype=ascii",
+                  "write powerup.raw", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+    state = {node: volts for node, volts in state.items() if node not in DRIVEN} | {"vca": vca, "vcb": vcb}
+    lines += [f".ic v({node})={volts:.9g}" for node, volts in sorted(state.items())]
     saved = ["v(leaf_a)", "v(leaf_b)", "v(vca)", "v(vcb)", "v(vdd_b)", "v(xip.vmid)", "v(xip.vc_hi_ref)", "v(xip.vc_lo_ref)",
              "v(xip.up)", "v(xip.dn)", "i(vsup)", "i(va)", "i(vb)", "i(vta)", "i(vtb)"]
-    lines += [".save " + " ".join(saved), ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    lines += [f".tran 1p {STOP} uic", ".save " + " ".join(saved), ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata loop.dat " + " ".join(saved), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -115,6 +140,8 @@ def run_ngspice(folder, name, text, stop):
            if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line or "aborted" in line]
     if done.returncode != 0 or bad:
         raise measure.MeasureError(f"ngspice failed on {deck.name} ({done.returncode}): {bad[:2]}; see {log}")
+    if name == "powerup":
+        return measure.read_raw_last(folder / "powerup.raw")
     data = measure.read_table(folder / f"{name}.dat")
     reached = data[next(iter(data))][-1]
     if reached < stop * 0.999:
@@ -246,7 +273,9 @@ def main():
     cells = Path(netlist).read_text()
     figures["devices"] = measure.count_devices(cells + (ROOT / "spice/abaskew.sp").read_text(), "abaskew") \
         + 2 * measure.count_devices(cells, "tile_tree")
-    data = run_ngspice(folder, "loop", loop_deck(header, netlist, vdd, vca, vcb), STOP)
+    state = run_ngspice(folder, "powerup", loop_deck(header, netlist, vdd), POWER_UP)
+    figures["powerup_vmid_v"] = state["xip.vmid"]
+    data = run_ngspice(folder, "loop", loop_deck(header, netlist, vdd, state, vca, vcb), STOP)
     figures |= judge(data, vdd)
     figures["run_time_s"] = time.monotonic() - began
     for name, value in figures.items():

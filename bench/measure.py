@@ -249,3 +249,32 @@ def quadratic_fit(xs, ys):
                 matrix[row] = [a - ratio * b for a, b in zip(matrix[row], matrix[pivot])]
     return tuple(matrix[row][3] / matrix[row][row] for row in range(3))
 
+
+
+def read_raw_last(path):
+    """{node: volts} at the last point of an ascii ngspice raw file, voltages only."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} does not exist")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise MeasureError(f"{path} is not an ascii raw file") from None
+    names = []
+    for line in lines[start:start + count]:
+        words = line.split()
+        if len(words) != 3:
+            raise MeasureError(f"{path}: unreadable variable line {line!r}")
+        names.append((words[1], words[2]))
+    numbers = " ".join(lines[values_at:]).split()
+    if not numbers or len(numbers) % (count + 1):
+        raise MeasureError(f"{path}: {len(numbers)} words do not make whole points of {count} values")
+    try:
+        last = [float(word) for word in numbers[-count:]]
+    except ValueError:
+        raise MeasureError(f"{path}: not a number in the last point") from None
+    return {name[2:-1]: value for (name, kind), value in zip(names, last)
+            if kind == "voltage" and name.startswith("v(") and name.endswith(")")}

@@ -12,7 +12,7 @@ The loop updates once a 250 ps cycle. The sensor is a falling-edge phase detecto
 
 Each line begins with a latch-type gate on ``run`` that is transparent while the clock is low, so a line starts and stops on whole pulses. Three inverters starved from VC (with a minimum leg on ``nb_min``) and three inverters starved from a per-line band DAC follow. Each section starves both edges through mirrors taken from the line's own supply, so only ground-referenced gate voltages cross between supplies.
 
-The sensor's ``clear`` asserts at once and is released only on the next moment when both leaves are high, so the first pair after a release is always A(k) with B(k) for any skew under half a period.
+The sensor's ``clear`` asserts at once. Its release is retimed to the later of the two falling leaf edges, so the detector re-arms while both leaves are next high and the first pair it compares after a release is A(k) with B(k) for any skew under half a period.
 
 Ports
 -----
@@ -227,9 +227,14 @@ Each block has its own bench in ``bench/``, run with ``signoff sim signoff/abask
      - 10.90
    * - skew sensor (``pfd``)
      - gain (ps/ps) and offset (ps)
-     - 1.006, -0.06
-     - 1.008, -0.07
-     - 1.006, -0.08
+     - 1.014, 0.00
+     - 1.015, -0.05
+     - 1.013, 0.00
+   * -
+     - wrong-sign comparisons and tracking releases after 16 releases of ``clear``
+     - 0 and 16
+     - 0 and 16
+     - 0 and 16
    * -
      - minimum UP and DN pulse (ps)
      - 34 to 36

@@ -60,8 +60,8 @@ The plan was reviewed before design began. Concrete cases were worked through it
    * - R10
      - ``clear`` was released at an arbitrary phase of the leaves. On a wake with 50 ps of skew the detector can pair B(k) with A(k+1) and give a 200 ps pulse of the wrong sign every cycle, so the loop never locks.
      - major
-     - The sensor retimes the release of ``clear`` to a moment when both leaves are high, so the first pair after release is matched for any skew below half a period. The gated arm retimes ``cmp_arm`` to the leaves as well.
-     - Rows ``clear_release_wrong_sign`` and ``clear_release_pairs`` of the project's configuration, from bench ``pfd``, which releases ``clear`` at eight phases at +50 and -50 ps of skew and counts the comparisons after release. Row ``wake_mispairs`` is to sweep the release phase as well, pending until bench ``line`` exists.
+     - The sensor retimes the release of ``clear`` to the later of the two falling leaf edges and re-arms while both leaves are next high, so the first pair after release is matched for any skew below half a period. Releasing on the rising edge of "both high" left too little of that window at ss, where three releases at -50 ps gave one wrong-sign comparison each. The gated arm retimes ``cmp_arm`` to the leaves as well.
+     - Rows ``clear_release_wrong_sign`` and ``clear_release_tracking`` of the project's configuration, from bench ``pfd``, which releases ``clear`` at eight phases at +50 and -50 ps of skew and judges the comparisons in the four cycles after each release. Row ``wake_mispairs`` is to sweep the release phase as well, pending until bench ``line`` exists.
    * - R11
      - A pump offset inside the mismatch row keeps ``outside`` asserted on a settled loop. The 4 to 8 ps window shares the detector's offset but not the pump's, so 9 ps of offset from unequal UP and DN currents settles the loop at a 9 ps UP/DN difference, where ``outside`` never clears, lock is never declared and calibration ends in ``cal_fail``, and one slice matches worse than eight.
      - major

@@ -240,3 +240,48 @@ def test_loop_gain_fit_tells_one_update_from_two():
     gain, _, _, delay = measure.best_loop_gain(response(0.2, 2, offset=1.0))
     assert delay == 2
     assert gain == pytest.approx(0.2, abs=1e-9)
+
+
+RAW = """Title: test
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(out)\tvoltage
+\t2\ti(v1)\tcurrent
+\t3\tv(x1.n)\tvoltage
+Values:
+ 0\t1e-12
+\t0.1
+\t1e-4
+\t0.2
+ 1\t2e-12
+\t0.3
+\t2e-4
+\t0.4
+"""
+
+
+def test_read_raw_last_takes_the_last_point_of_each_voltage(tmp_path):
+    raw = tmp_path / "state.raw"
+    raw.write_text(RAW)
+    assert measure.read_raw_last(raw) == {"out": 0.3, "x1.n": 0.4}
+
+
+def test_read_raw_last_fails_on_bad_files(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw_last(tmp_path / "missing.raw")
+    cut = tmp_path / "cut.raw"
+    cut.write_text(RAW.rsplit("\n", 3)[0] + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw_last(cut)
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text(RAW.replace("\t0.4", "\tx"))
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw_last(garbled)
+    plain = tmp_path / "plain.raw"
+    plain.write_text("time v(out)\n0 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw_last(plain)
