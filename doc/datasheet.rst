@@ -78,7 +78,7 @@ Ports
 Closed loop
 -----------
 
-The closed loop runs every analog block as transistors in one ngspice deck (445 devices with both trees), from a dc point with band code 4 on both lines, trim code 8, and VCA and VCB set by initial condition to give about 50 ps of skew inside the VC window. The line fit that chooses those voltages runs first in the same bench. After 12 ns, tile B's supply steps down by 35 mV with a 50 ps edge, and the run ends at 20 ns. Lock is judged over the last 20 cycles before the step and the last 20 cycles of the run. The figures are from bench ``loop`` (``signoff sim signoff/abaskew.toml loop --corner CORNER``) on the schematic.
+The closed loop runs every analog block as transistors in one ngspice deck (447 devices with both trees), with band code 4 on both lines and trim code 8. An 8.3 ns power-up run ramps the supplies with VC preset and the sensor clear, and the loop run starts from its last point with VCA and VCB set by initial condition to give about 50 ps of skew inside the VC window. The line fit that chooses those voltages runs first in the same bench. After 12 ns, tile B's supply steps down by 35 mV with a 50 ps edge, and the run ends at 20 ns. Lock is judged over the last 20 cycles before the step and the last 20 cycles of the run. The figures are from bench ``loop`` in the whole ``signoff run`` of this revision, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -95,19 +95,19 @@ The closed loop runs every analog block as transistors in one ngspice deck (445 
      - 1
    * - skew at the first compared edge (ps)
      - 45 to 55
-     - 46.9
-     - 47.9
-     - 47.1
+     - 47.6
+     - 48.4
+     - 47.7
    * - static skew, falling / rising edge (ps)
      - 8
-     - -1.9 / -2.2
-     - -2.0 / -3.6
-     - -1.2 / -1.4
+     - -2.0 / -2.2
+     - -1.9 / -3.6
+     - -1.3 / -1.4
    * - loop gain K per update, trim code 8
      - 0.2 to 0.4
-     - 0.281
-     - **0.187**
-     - **0.423**
+     - 0.283
+     - **0.186**
+     - **0.418**
    * - loop delay m fitted (from latency)
      -
      - 1 (1)
@@ -115,14 +115,14 @@ The closed loop runs every analog block as transistors in one ngspice deck (445 
      - 1 (1)
    * - peak skew deviation after the supply step (ps)
      - 12
-     - 11.8
-     - **18.0**
-     - 7.9
+     - **12.1**
+     - **18.3**
+     - 8.1
    * - power of the IP without trees (mW)
      - 0.8 at tt
      - 0.189
-     - 0.172
-     - 0.221
+     - 0.173
+     - 0.222
    * - power of both trees (mW)
      - reported
      - 0.056
@@ -140,27 +140,27 @@ The closed loop runs every analog block as transistors in one ngspice deck (445 
      - 74.6
    * - VC extremes (V), window from vmid +-100 mV
      -
-     - 0.364 to 0.472 in 0.321 to 0.519
-     - 0.326 to 0.493 in 0.326 to 0.525
-     - 0.353 to 0.465 in 0.311 to 0.509
-   * - bench run time (s, one core)
-     - 
-     - 531
-     - 496
-     - 532
+     - 0.364 to 0.476 in 0.321 to 0.504
+     - **0.326** to 0.493 in 0.326 to 0.514
+     - 0.354 to 0.471 in 0.311 to 0.490
+   * - bench run time (s, one core, three corners side by side)
+     -
+     - 974
+     - 937
+     - 1032
 
 .. image:: lock_transient.png
 
 .. image:: tuning.png
 
-Both plots are drawn by ``doc/plot.py`` (``make plots``) from the run folders of bench ``loop`` at tt, ss and ff. The shaded band is the 8 ps lock limit.
+Both plots are drawn by ``doc/plot.py`` (``make plots``) from the run folders of bench ``loop`` at tt, ss and ff in that same run. The shaded band is the 8 ps lock limit.
 
-Bold figures miss their limit. The loop gain moves from 0.19 at ss to 0.42 at ff at one trim code, because the pump current tracks the replica bias while the line gain falls at ss and rises at ff. The trim calibration of the logic would take it back inside 0.2 to 0.4, but it is not built. The supply step gives 18 ps at ss because the line's delay falls with its own supply, as the tree's does, so the two add instead of cancelling. A settled skew ripple of about 1 ps peak to peak with a 2 ns period comes from the VC monitor's comparator kickback on VCA.
+Bold figures miss their limit. The loop gain moves from 0.19 at ss to 0.42 at ff at one trim code, because the pump current tracks the replica bias while the line gain falls at ss and rises at ff. The trim calibration of the logic would take it back inside 0.2 to 0.4, but it is not built. The supply step gives 18 ps at ss and just over 12 ps at tt, because the line's delay falls with its own supply, as the tree's does, so the two add instead of cancelling. At ss VCA ends 0.4 mV below the window. A settled skew ripple of about 1 ps peak to peak with a 2 ns period comes from the VC monitor's comparator kickback on VCA.
 
 Blocks
 ------
 
-Each block has its own bench in ``bench/``, run with ``signoff sim signoff/abaskew.toml BENCH --corner CORNER`` on the schematic. Blank cells were not run at that corner.
+Each block has its own bench in ``bench/``, run on the schematic. The sensor's figures come from bench ``pfd`` in the whole ``signoff run``, since rows of the configuration use it. The other benches have no row, so ``signoff run`` leaves them out, and their figures come from ``signoff sim signoff/abaskew.toml BENCH --corner CORNER`` runs of the same netlists. Blank cells were not run at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -242,9 +242,9 @@ Each block has its own bench in ``bench/``, run with ``signoff sim signoff/abask
      - 27 to 28
    * -
      - power of one sensor (uW)
-     - 24
-     - 21
-     - 29
+     - 24.9
+     - 21.8
+     - 30.0
    * - charge pump (``pump``)
      - gain per side at vmid (mV/ps)
      - 0.481

@@ -51,7 +51,7 @@ The plan was reviewed before design began. Concrete cases were worked through it
      - The lock row contradicted the supply step. Holding lock to the end of the run within 8 ps failed against a step row that allows 12 ps of deviation, while both of the other rows passed.
      - major
      - Lock is judged over the last 20 cycles before the step and the last 20 cycles of the run. The line's supply sensitivity is set against the tree's for a step peak of 6 ps or less, and the loop stays in continuous mode through the step.
-     - Rows ``lock_typical``, ``lock`` and ``supply_step`` are read from one run of bench ``loop``.
+     - Rows ``lock_typical``, ``lock`` and ``supply_step`` are read from one run of bench ``loop``. The loop holds lock through the step at every corner, but ``supply_step`` misses at tt and ss (pending), because the line's delay has the tree's sign of supply sensitivity.
    * - R9
      - The tree takes about 90 ps (kit INVx1 tables at a fan-out of four) rather than 60 ps, so on slow bands at tt the delay from leaf to VC exceeds one cycle and the loop delay m is 2, not 1.
      - minor

@@ -11,7 +11,7 @@ With all three stand-ins (``skew_sensor``, ``charge_pump``, ``replica_bias``), t
 Operating point lost with the transistor sensor
 -----------------------------------------------
 
-With the transistor skew sensor in the deck (stand-ins ``charge_pump`` and ``replica_bias``, and again with ``replica_bias`` alone), the operating point failed at full supply and ngspice reported trouble at ``xta.n1``. The same deck converged with the behavioural sensor, and the sensor on its own converged only by source stepping, so the sensor's dynamic nodes are what tip the whole deck. The loop bench first ramped every supply from 0 V with the sensor clear and the pump off until 2.5 ns, then started the loop from the last point of a separate power-up run. It now gives every node 1 Gohm to ground (``.option rshunt=1e9``), with which the dc point of the whole transistor deck converges at full supply at tt, ss and ff, and the loop starts from that point. The shunt moves VCA by under 1 mV in a 20 ns run.
+With the transistor skew sensor in the deck (stand-ins ``charge_pump`` and ``replica_bias``, and again with ``replica_bias`` alone), the operating point failed at full supply and ngspice reported trouble at ``xta.n1``. The same deck converged with the behavioural sensor, and the sensor on its own converged only by source stepping, so the sensor's dynamic nodes are what tip the whole deck. The loop bench first ramped every supply from 0 V with the sensor clear and the pump off until 2.5 ns, then started the loop from the last point of a separate power-up run. For a while it gave every node 1 Gohm to ground (``.option rshunt=1e9``), with which the dc point of the whole deck converged at tt, ss and ff. Once the sensor's clear retiming moved to the falling leaf edges, that dc point failed again at ss, and no shunt from 1e8 to 1e9 ohm, gmin or stepping count helped. The loop run therefore starts from the last point of a power-up run again (supplies ramped with ``uic``, VC preset until 6 ns, sensor clear, 8.3 ns in all), which needs no dc point. Only the line fit, which holds no sensor, still starts from a dc point with the shunt.
 
 Dead zone of the behavioural sensor
 -----------------------------------
@@ -36,17 +36,17 @@ With the transistor sensor and stand-ins ``charge_pump`` and ``replica_bias``, t
 Control voltages lost during the supply ramp
 --------------------------------------------
 
-With the transistor pump and the supply-ramp start (stand-in ``replica_bias`` only, and again with no stand-ins), VCA fell from its preset of 0.472 V to 0.367 V and VCB fell from 0.368 V to 0.319 V within the first 60 ps, while the supplies ramped, and both then held. The loop therefore started at the bottom of the VC window, where the lines are steeper, and the first updates overshot (48, 29, 4.4, then -5.9 ps). The behavioural pump kept the preset, so the charge is lost through the pump's own switches while vdd is below VC. A copy of the transistor deck that held VCA and VCB for the first 1 ns and released the loop at 5 ns started at 47.1 ps with the preset intact and decayed by 0.67 to 0.73 per update. The bench then set VC by initial condition at the end of its power-up run, and the run with no stand-ins started at 48.2 ps and printed K = 0.284. It now sets VC by initial condition at the dc point, with the supplies at full value from the start.
+With the transistor pump and the supply-ramp start (stand-in ``replica_bias`` only, and again with no stand-ins), VCA fell from its preset of 0.472 V to 0.367 V and VCB fell from 0.368 V to 0.319 V within the first 60 ps, while the supplies ramped, and both then held. The loop therefore started at the bottom of the VC window, where the lines are steeper, and the first updates overshot (48, 29, 4.4, then -5.9 ps). The behavioural pump kept the preset, so the charge is lost through the pump's own switches while vdd is below VC. A copy of the transistor deck that held VCA and VCB for the first 1 ns and released the loop at 5 ns started at 47.1 ps with the preset intact and decayed by 0.67 to 0.73 per update. The bench then set VC by initial condition at the end of its power-up run, and the run with no stand-ins started at 48.2 ps and printed K = 0.284. For a while it set VC by initial condition at a dc point instead, until that dc point failed at ss.
 
 Lines start after the release
 -----------------------------
 
-With no stand-ins and the supply-ramp start, neither leaf toggled from 0.19 ns to 3.76 ns, so the first edges compared after the 2.5 ns release were the first edges of restarting lines. That pair gave a start skew of 88 ps, the loop overshot to -33 ps, and the bench printed K = 0.60. The transistor replica bias charges the 20 fF decoupling capacitors on ``nb_min`` and ``nb_band`` from 2 uA legs, which takes about 3.5 ns, and the lines stall until then. Starting from the dc point avoids this in the bench, but a faster start-up of the two NMOS bias outputs is proposed for the replica bias, because the lines stall for the same time on any cold start.
+With no stand-ins and the supply-ramp start, neither leaf toggled from 0.19 ns to 3.76 ns, so the first edges compared after the 2.5 ns release were the first edges of restarting lines. That pair gave a start skew of 88 ps, the loop overshot to -33 ps, and the bench printed K = 0.60. The transistor replica bias charges the 20 fF decoupling capacitors on ``nb_min`` and ``nb_band`` from 2 uA legs, which takes about 3.5 ns, and the lines stall until then. The bench's 8.3 ns power-up covers this, but a faster start-up of the two NMOS bias outputs is proposed for the replica bias, because the lines stall for the same time on any cold start.
 
 Power-up run with a 0.06 ps step
 --------------------------------
 
-The power-up run kept only its last 3 ps (``.tran 1p 5.3n 5.297n``) and ran for 15 minutes instead of about one. With no maximum step given, ngspice takes a fiftieth of the saved span, here 0.06 ps. The maximum step was then given as 1 ps. The power-up run has since been dropped.
+The power-up run kept only its last 3 ps (``.tran 1p 5.3n 5.297n``) and ran for 15 minutes instead of about one. With no maximum step given, ngspice takes a fiftieth of the saved span, here 0.06 ps. The maximum step is now given as 1 ps.
 
 Line fit without edges at ss and ff
 -----------------------------------

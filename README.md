@@ -21,16 +21,16 @@ abaskew is a tile-clock deskew IP for ASAP7 at 0.7 V. It is a charge-pump delay-
 
 ## Results
 
-Every figure is from the schematic: nothing of the IP is drawn, and the real-number model is not written yet. The loop figures are from bench `loop` (`signoff sim signoff/abaskew.toml loop --corner CORNER`), which runs the whole loop on transistors (445 devices) from preset band and trim codes and control voltages set for about 50 ps of skew. Bold figures miss their limit and are listed in `signoff/pending`.
+Every figure is from the schematic: nothing of the IP is drawn, and the real-number model is not written yet. The figures are from the whole `signoff run` of this revision. Bench `loop` runs the whole loop on transistors (447 devices) from preset band and trim codes and control voltages set for about 50 ps of skew. Bold figures miss their limit and are listed in `signoff/pending`.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
 | lock on transistors (`lock_typical`, `lock`) | locked | locked | locked | locked |
-| skew at the first compared edge (ps) | 45 to 55 | 46.9 | 47.9 | 47.1 |
+| skew at the first compared edge (ps) | 45 to 55 | 47.6 | 48.4 | 47.7 |
 | static skew, larger edge (ps) | 8 | 2.2 | 3.6 | 1.4 |
-| loop gain per update, preset trim | 0.2 to 0.4 | 0.281 | **0.187** | **0.423** |
-| skew deviation after a 35 mV step on tile B (ps) | 12 | 11.8 | **18.0** | 7.9 |
-| power without trees (mW) | 0.8 at tt | 0.189 | 0.172 | 0.221 |
+| loop gain per update, preset trim | 0.2 to 0.4 | 0.283 | **0.186** | **0.418** |
+| skew deviation after a 35 mV step on tile B (ps) | 12 | **12.1** | **18.3** | 8.1 |
+| power without trees (mW) | 0.8 at tt | 0.189 | 0.173 | 0.222 |
 | tree power, both trees (mW) | reported | 0.056 | 0.053 | 0.061 |
 | wrong-sign comparisons after a clear release (bench `pfd`) | 0 | 0 | 0 | 0 |
 
@@ -45,7 +45,7 @@ The project needs `signoff` (the project's sign-off command), ngspice 45 with th
 | `make loop` | the closed loop on transistors at the typical corner (bench `loop`) |
 | `make test` | installs the Python test requirements and runs the tests of the measurement code and netlists |
 | `make bench-NAME CORNER=ss` | one block bench at one corner (`buffer`, `tree`, `divider`, `monitor`, `pfd`, `pump`, `bias`, `tune`) |
-| `make signoff` | every check of `signoff/abaskew.toml` at every corner (the CI job, about 10 minutes on 8 cores) |
+| `make signoff` | every check of `signoff/abaskew.toml` at every corner (the CI job, about 18 minutes on 8 cores) |
 
 `.ci/run` runs `make test` and `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
