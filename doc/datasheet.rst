@@ -145,9 +145,9 @@ The closed loop runs every analog block as transistors in one ngspice deck (447 
      - 0.354 to 0.471 in 0.311 to 0.490
    * - bench run time (s, one core, three corners side by side)
      -
-     - 974
-     - 937
-     - 1032
+     - 805
+     - 768
+     - 829
 
 .. image:: lock_transient.png
 

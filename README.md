@@ -45,7 +45,7 @@ The project needs `signoff` (the project's sign-off command), ngspice 45 with th
 | `make loop` | the closed loop on transistors at the typical corner (bench `loop`) |
 | `make test` | installs the Python test requirements and runs the tests of the measurement code and netlists |
 | `make bench-NAME CORNER=ss` | one block bench at one corner (`buffer`, `tree`, `divider`, `monitor`, `pfd`, `pump`, `bias`, `tune`) |
-| `make signoff` | every check of `signoff/abaskew.toml` at every corner (the CI job, about 18 minutes on 8 cores) |
+| `make signoff` | every check of `signoff/abaskew.toml` at every corner (the CI job, about 15 minutes on 8 cores) |
 
 `.ci/run` runs `make test` and `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
