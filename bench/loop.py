@@ -129,7 +129,8 @@ def loop_deck(header, netlist, vdd, state=None, vca=None, vcb=None):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(folder, name, text, stop):
+def run_ngspice(folder, name, text):
+    """Runs the deck and fails on any error in its log."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
@@ -140,12 +141,15 @@ def run_ngspice(folder, name, text, stop):
            if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line or "aborted" in line]
     if done.returncode != 0 or bad:
         raise measure.MeasureError(f"ngspice failed on {deck.name} ({done.returncode}): {bad[:2]}; see {log}")
-    if name == "powerup":
-        return measure.read_raw_last(folder / "powerup.raw")
+
+
+def run_table(folder, name, text, stop):
+    """Runs the deck and reads the table that it writes, which must reach the stop time."""
+    run_ngspice(folder, name, text)
     data = measure.read_table(folder / f"{name}.dat")
     reached = data[next(iter(data))][-1]
     if reached < stop * 0.999:
-        raise measure.MeasureError(f"{deck.name} stopped at {reached:g} s of {stop:g} s; see {log}")
+        raise measure.MeasureError(f"{name}.sp stopped at {reached:g} s of {stop:g} s; see {folder / name}.log")
     return data
 
 
@@ -158,7 +162,7 @@ def column(data, name):
 
 def fit_lines(folder, header, netlist, vdd):
     """Delays in ps from the clock source to the leaves of lines A and B at each VC offset."""
-    data = run_ngspice(folder, "fit", fit_deck(header, netlist, vdd), FIT_STOP)
+    data = run_table(folder, "fit", fit_deck(header, netlist, vdd), FIT_STOP)
     moments = column(data, "time")
     clock_fall = measure.crossings(moments, column(data, "v(clk)"), vdd / 2, "fall")
 
@@ -273,9 +277,10 @@ def main():
     cells = Path(netlist).read_text()
     figures["devices"] = measure.count_devices(cells + (ROOT / "spice/abaskew.sp").read_text(), "abaskew") \
         + 2 * measure.count_devices(cells, "tile_tree")
-    state = run_ngspice(folder, "powerup", loop_deck(header, netlist, vdd), POWER_UP)
+    run_ngspice(folder, "powerup", loop_deck(header, netlist, vdd))
+    state = measure.read_raw_last(folder / "powerup.raw")
     figures["powerup_vmid_v"] = state["xip.vmid"]
-    data = run_ngspice(folder, "loop", loop_deck(header, netlist, vdd, state, vca, vcb), STOP)
+    data = run_table(folder, "loop", loop_deck(header, netlist, vdd, state, vca, vcb), STOP)
     figures |= judge(data, vdd)
     figures["run_time_s"] = time.monotonic() - began
     for name, value in figures.items():

@@ -79,10 +79,6 @@ def first_compared(pairs, pulses, lead=60e-12):
     raise MeasureError(f"no edge pair explains the first detector pulse at {pulses[0]:g} s")
 
 
-def in_window(pairs, start, stop):
-    return [skew for time, skew in pairs if start <= time < stop]
-
-
 def last_cycles(pairs, before, count):
     """Skews of the last count pairs whose A edge comes before the given time."""
     chosen = [skew for time, skew in pairs if time < before][-count:]
@@ -248,7 +244,6 @@ def quadratic_fit(xs, ys):
                 ratio = matrix[row][pivot] / matrix[pivot][pivot]
                 matrix[row] = [a - ratio * b for a, b in zip(matrix[row], matrix[pivot])]
     return tuple(matrix[row][3] / matrix[row][row] for row in range(3))
-
 
 
 def read_raw_last(path):

@@ -232,7 +232,6 @@ def test_judge_fails_on_missing_column():
         loop.judge(data, 0.7)
 
 
-
 def test_loop_gain_fit_tells_one_update_from_two():
     gain, _, _, delay = measure.best_loop_gain(response(0.3, 1, offset=-2.0))
     assert delay == 1
