@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design began. Concrete cases were worked through it by hand, and every fault that could be shown is listed below with the fix now carried by the architecture and the test or run that covers it.
+The plan was reviewed before design began. Reviewers with no part in the plan worked concrete cases through it by reading, and every fault that could be shown is listed below with the fix now carried by the architecture and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -69,3 +69,58 @@ The plan was reviewed before design began. Concrete cases were worked through it
      - Pending (bench ``sensor`` with mismatch seeds not built), listed as ``pump_offset_window``.
 
 A row marked pending names a bench, case or row that the project does not have yet, so its fix is not yet shown by any run.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first closed loop was read as it stood: its netlists, the loop deck, and the waveforms of one whole ``signoff run`` at tt, ss and ff, with the leaf and control-voltage data measured again from the raw files. The cases below were worked through by reading those files and runs. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - At trim code 8 the loop gain was 0.186 at ss (m = 2) and 0.418 at ff. The pump current came from the beta multiplier and did not follow the line's starving current, so K = (g_A + g_B) I / C moved with the line gain alone, and at ss the trim needed code 14 or 15 of 15.
+     - major
+     - The pump unit is a fixed fraction of the line's own starving current, copied from a replica of the line's VC leg in the replica bias, so the untrimmed K stays inside 0.2 to 0.4 at every corner. The trim law became I = I_unit (4 + trim) so that the calibration can reach K = 0.3 from an untrimmed K of 0.15 to 0.5.
+     - R12_COVER
+   * - R13
+     - A 35 mV step on tile B moved the skew 12.1 ps at tt and 18.3 ps at ss. The line's delay falls with its own supply (-4 ps for +35 mV at tt), the same sign as the tree, because the 20 nm starving devices and mirrors let the starving current grow with vdd_b, and the gate and output stages are not starved.
+     - major
+     - A starving current that does not follow vdd_b (longer or cascoded starving devices and mirrors), so each starved stage's delay rises with its supply against the tree's fall.
+     - Not repaired yet. Row ``supply_step`` of bench ``loop`` stays pending, and the block bench of line B with tree B is not written.
+   * - R14
+     - The fine range of one line was 46 to 48.5 ps at ss against the 60 ps budget. With both lines on band 4 the settled VCA at ss sat 0.4 mV below the VC window, so the monitor would flag it at once and a 50 ps start had no room.
+     - major
+     - The 60 ps fine range at every corner, and the transistor run starts from the bands that the band search chooses.
+     - Bench ``loop`` now starts from the band and trim codes chosen by the model's cold start at the corner and prints the settled VC against the window. The fine range repair and bench ``line`` are not built yet (``line_fine_range_ss`` pending).
+   * - R15
+     - The VC monitor's comparator kicked VCA by about 2.5 mV every logic cycle (7.6 mV peak to peak over the settled window at tt), which showed as a 1.2 ps peak-to-peak skew ripple at 500 MHz.
+     - minor
+     - Isolate the comparator inputs from VCA, for a ripple well under 0.5 ps.
+     - Not repaired yet. Bench ``loop`` does not yet print the settled ripple.
+   * - R16
+     - The sensor and the divider held 1 Gohm and 10 Gohm resistors on dynamic nodes. They only helped the simulator to a dc point and have no device behind them on this kit.
+     - minor
+     - Keepers where a node must hold, and any convergence aid in the benches.
+     - Not repaired yet. The netlist test does not yet flag a resistor above 10 Mohm inside an IP block.
+   * - R17
+     - Bench ``loop`` printed ``band_changes = 0`` as a constant, not from the simulation.
+     - minor
+     - Measure it from the band nodes of the run, or drop it.
+     - R17_COVER
+   * - R18
+     - Seven block benches whose figures the datasheet quotes (buffer, tree, divider, monitor, pump, bias, tune) were not run by CI, and bench ``tune`` held the tt bias levels as numbers, so its ss and ff figures meant nothing.
+     - minor
+     - A project row for each quoted figure, with its design target as the limit, and biases from the replica bias.
+     - Not repaired yet. The datasheet still quotes those benches from ``signoff sim`` runs.
+   * - R19
+     - Bench ``pfd`` repeated one case sixteen times in 676 lines, more than all the circuits together.
+     - minor
+     - One subcircuit per case, with its skew and release phase as parameters.
+     - Not repaired yet.
