@@ -1,0 +1,268 @@
+module trim_cal #(
+    parameter int         COUNT_LIMIT  = 255,
+    parameter int         BLIND        = 4,
+    parameter int         SETTLE       = 8,
+    parameter int         PAIRS        = 4,
+    parameter int         ROUNDS       = 3,
+    parameter int         DSUM_TARGET  = 18586,  // 72.6 in q8
+    parameter int         DSUM_LOW     = 62,
+    parameter int         DSUM_HIGH    = 87,
+    parameter logic [3:0] TRIM_DEFAULT = 4'd4
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+
+    input  logic       start,
+    input  logic       abort,
+    input  logic       outside,
+    input  logic       vc_high,
+    input  logic       can_up,
+    input  logic       can_down,
+    input  logic       write,
+    input  logic [3:0] write_data,
+
+    output logic [3:0] trim,
+    output logic       step_up,
+    output logic       step_down,
+    output logic       finish,
+    output logic       gated_next,
+    output logic       arm_next,
+    output logic       done,
+    output logic       fail,
+    output logic [7:0] count_sum
+);
+
+    // 2^26 / DSUM_TARGET, applied with a shift of 18, is 1 / 72.6 to within
+    // 0.006 %, under 0.02 of a pump unit over the whole product range
+    localparam int SHIFT      = 18;
+    localparam int RECIPROCAL = ((1 << (SHIFT + 8)) + DSUM_TARGET / 2) / DSUM_TARGET;
+
+    localparam logic [7:0]         COUNT_LAST  = 8'(COUNT_LIMIT);
+    localparam logic [7:0]         BLIND_COUNT = 8'(BLIND);
+    localparam logic [7:0]         SETTLE_LAST = 8'(SETTLE - 1);
+    localparam logic [1:0]         PAIR_LAST   = 2'(PAIRS - 1);
+    localparam logic [1:0]         ROUND_LAST  = 2'(ROUNDS);
+    localparam logic signed [10:0] WINDOW_LOW  = 11'(DSUM_LOW);
+    localparam logic signed [10:0] WINDOW_HIGH = 11'(DSUM_HIGH);
+
+    typedef enum logic [3:0] {
+        CAL_IDLE,
+        CAL_PREP_ONE,
+        CAL_COUNT_ONE,
+        CAL_SETTLE_ONE,
+        CAL_PREP_TWO,
+        CAL_COUNT_TWO,
+        CAL_SETTLE_TWO,
+        CAL_SETTLE_BACK,
+        CAL_EVAL
+    } phase_t;
+
+    phase_t            phase;
+    phase_t            phase_next;
+    logic [7:0]        count;
+    logic [7:0]        first_count;
+    logic signed [10:0] dsum;
+    logic [1:0]        pair;
+    logic [1:0]        round;
+    logic              measured;
+    logic              direction_up;
+    logic [3:0]        trim_saved;
+
+    logic              count_stop;
+    logic              count_over;
+    logic              settle_last;
+    logic              step;
+    logic              step_direction;
+    logic              failing;
+    logic              passing;
+    logic              rescale;
+
+    logic [9:0]        dsum_positive;
+    logic [4:0]        units;
+    logic [14:0]       product;
+    logic [14:0]       product_held;
+    logic [26:0]       rounded;
+    logic [8:0]        units_new;
+    logic [3:0]        trim_new;
+    logic              in_window;
+
+    // skip samples still in flight from before the step
+    assign count_stop  = count >= BLIND_COUNT && !outside;
+    assign count_over  = count == COUNT_LAST && !count_stop;
+    assign settle_last = count == SETTLE_LAST;
+
+    // rescale towards the target
+    assign dsum_positive = dsum[10] ? 10'd0 : dsum[9:0];
+    assign units         = {1'b0, trim} + 5'd4;
+    assign product       = {10'd0, units} * {5'd0, dsum_positive};
+    assign rounded       = {12'd0, product_held} * 27'(RECIPROCAL) + 27'(1 << (SHIFT - 1));
+    assign units_new     = 9'(rounded >> SHIFT);
+    assign in_window     = dsum >= WINDOW_LOW && dsum <= WINDOW_HIGH;
+
+    always_comb begin
+        if (units_new < 9'd4)
+            trim_new = 4'd0;
+        else if (units_new > 9'd19)
+            trim_new = 4'd15;
+        else
+            trim_new = 4'(units_new - 9'd4);
+    end
+
+    // phase sequence
+    always_comb begin
+        phase_next     = phase;
+        step           = 1'b0;
+        step_direction = direction_up;
+        failing        = 1'b0;
+        passing        = 1'b0;
+        rescale        = 1'b0;
+        case (phase)
+            CAL_IDLE:
+                if (start)
+                    phase_next = CAL_PREP_ONE;
+            CAL_PREP_ONE:
+                if (!(can_up && can_down)) begin
+                    failing = 1'b1;
+                end else begin
+                    phase_next = CAL_COUNT_ONE;
+                    step       = 1'b1;
+                end
+            CAL_COUNT_ONE:
+                if (count_stop)
+                    phase_next = CAL_SETTLE_ONE;
+                else if (count_over)
+                    failing = 1'b1;
+            CAL_SETTLE_ONE:
+                if (settle_last) begin
+                    phase_next     = CAL_PREP_TWO;
+                    step           = 1'b1;
+                    step_direction = !direction_up;
+                end
+            CAL_PREP_TWO: begin
+                phase_next     = CAL_COUNT_TWO;
+                step           = 1'b1;
+                step_direction = !direction_up;
+            end
+            CAL_COUNT_TWO:
+                if (count_stop)
+                    phase_next = CAL_SETTLE_TWO;
+                else if (count_over)
+                    failing = 1'b1;
+            CAL_SETTLE_TWO:
+                if (settle_last) begin
+                    phase_next = CAL_SETTLE_BACK;
+                    step       = 1'b1;
+                end
+            CAL_SETTLE_BACK:
+                if (settle_last && pair == PAIR_LAST)
+                    phase_next = CAL_EVAL;
+                else if (settle_last)
+                    phase_next = CAL_PREP_ONE;
+            CAL_EVAL:
+                if (!measured) begin
+                    rescale    = 1'b1;
+                    phase_next = CAL_PREP_ONE;
+                end else if (in_window) begin
+                    passing = 1'b1;
+                end else if (trim == 4'd0 || trim == 4'd15 || round == ROUND_LAST) begin
+                    failing = 1'b1;
+                end else begin
+                    rescale    = 1'b1;
+                    phase_next = CAL_PREP_ONE;
+                end
+            default:
+                phase_next = CAL_IDLE;
+        endcase
+        if (failing || passing)
+            phase_next = CAL_IDLE;
+        if (abort) begin
+            phase_next = CAL_IDLE;
+            step       = 1'b0;
+        end
+    end
+
+    assign step_up    = step && step_direction;
+    assign step_down  = step && !step_direction;
+    assign finish     = (failing || passing) && !abort;
+    assign gated_next = phase_next == CAL_PREP_ONE || phase_next == CAL_COUNT_ONE ||
+                        phase_next == CAL_PREP_TWO || phase_next == CAL_COUNT_TWO;
+    assign arm_next   = phase_next == CAL_COUNT_ONE || phase_next == CAL_COUNT_TWO;
+
+    // The product is registered to split the rescale over two cycles. dsum
+    // and trim are still for at least SETTLE cycles before the evaluation.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            product_held <= '0;
+        else
+            product_held <= product;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase        <= CAL_IDLE;
+            count        <= '0;
+            first_count  <= '0;
+            dsum         <= '0;
+            pair         <= '0;
+            round        <= '0;
+            measured     <= 1'b0;
+            direction_up <= 1'b1;
+            trim         <= TRIM_DEFAULT;
+            trim_saved   <= TRIM_DEFAULT;
+            done         <= 1'b0;
+            fail         <= 1'b0;
+            count_sum    <= '0;
+        end else begin
+            phase <= phase_next;
+
+            if (phase_next != phase)
+                count <= '0;
+            else if (count != 8'hff)
+                count <= count + 8'd1;
+
+            if (phase == CAL_IDLE && start) begin
+                trim_saved <= trim;
+                pair       <= '0;
+                round      <= '0;
+                measured   <= 1'b0;
+                dsum       <= '0;
+                done       <= 1'b0;
+                fail       <= 1'b0;
+                // first excursion of VC towards the middle of its window
+                direction_up <= !vc_high;
+            end else if (phase == CAL_IDLE && write) begin
+                trim <= write_data;
+            end
+
+            if (phase == CAL_COUNT_ONE && count_stop)
+                first_count <= count;
+            if (phase == CAL_COUNT_TWO && count_stop)
+                dsum <= dsum + $signed({3'b0, count}) - $signed({3'b0, first_count});
+            if (phase == CAL_SETTLE_BACK && settle_last) begin
+                pair         <= pair + 2'd1;
+                direction_up <= !direction_up;
+            end
+
+            if (phase == CAL_EVAL) begin
+                count_sum <= dsum[10] ? 8'd0 : (dsum > 11'sd255 ? 8'hff : dsum[7:0]);
+                dsum      <= '0;
+            end
+            if (rescale) begin
+                trim     <= trim_new;
+                measured <= 1'b1;
+                round    <= round + 2'd1;
+            end
+
+            if (abort) begin
+                trim <= trim_saved;
+            end else if (failing) begin
+                trim <= TRIM_DEFAULT;
+                fail <= 1'b1;
+                done <= 1'b1;
+            end else if (passing) begin
+                done <= 1'b1;
+            end
+        end
+    end
+
+endmodule
