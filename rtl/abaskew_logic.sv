@@ -83,6 +83,7 @@ module abaskew_logic (
     logic       cal_step_up;
     logic       cal_step_down;
     logic       cal_finish;
+    logic       cal_restore;
     logic       cal_gated;
     logic       cal_arm;
     logic       cal_done;
@@ -194,6 +195,8 @@ module abaskew_logic (
         .clk      (clk),
         .rst_n    (reset_n),
         .center   (center),
+        .mark     (cal_begin),
+        .restore  (cal_restore),
         .search   (search),
         .track    (track),
         .cal_up   (cal_step_up),
@@ -234,6 +237,7 @@ module abaskew_logic (
         .step_up    (cal_step_up),
         .step_down  (cal_step_down),
         .finish     (cal_finish),
+        .restore    (cal_restore),
         .gated_next (cal_gated),
         .arm_next   (cal_arm),
         .done       (cal_done),

@@ -8,6 +8,8 @@ module band_search #(
     input  logic       rst_n,
 
     input  logic       center,
+    input  logic       mark,
+    input  logic       restore,
     input  logic       search,
     input  logic       track,
     input  logic       cal_up,
@@ -72,6 +74,8 @@ module band_search #(
 
     logic [2:0] target_a;
     logic [2:0] target_b;
+    logic [2:0] mark_a;
+    logic [2:0] mark_b;
     logic [2:0] next_a;
     logic [2:0] next_b;
     logic       moved;
@@ -165,7 +169,17 @@ module band_search #(
         end
     end
 
-    // register walk
+    // register walk, and the walk back to the marked band
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            mark_a <= MID;
+            mark_b <= MID;
+        end else if (mark) begin
+            mark_a <= band_a;
+            mark_b <= band_b;
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             walking  <= 1'b0;
@@ -175,6 +189,10 @@ module band_search #(
             walking  <= 1'b1;
             target_a <= MID;
             target_b <= MID;
+        end else if (restore) begin
+            walking  <= 1'b1;
+            target_a <= mark_a;
+            target_b <= mark_b;
         end else if (write) begin
             walking  <= 1'b1;
             target_a <= write_a;

@@ -25,6 +25,7 @@ module trim_cal #(
     output logic       step_up,
     output logic       step_down,
     output logic       finish,
+    output logic       restore,
     output logic       gated_next,
     output logic       arm_next,
     output logic       done,
@@ -184,6 +185,7 @@ module trim_cal #(
     assign step_up    = step && step_direction;
     assign step_down  = step && !step_direction;
     assign finish     = (failing || passing) && !abort;
+    assign restore    = failing || abort;
     assign gated_next = phase_next == CAL_PREP_ONE || phase_next == CAL_COUNT_ONE ||
                         phase_next == CAL_PREP_TWO || phase_next == CAL_COUNT_TWO;
     assign arm_next   = phase_next == CAL_COUNT_ONE || phase_next == CAL_COUNT_TWO;

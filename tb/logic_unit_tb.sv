@@ -1,0 +1,632 @@
+`timescale 1ns / 1ps
+
+module logic_unit_tb;
+
+    localparam logic [3:0] CONTROL   = 4'h0;
+    localparam logic [3:0] STATUS    = 4'h1;
+    localparam logic [3:0] BAND      = 4'h2;
+    localparam logic [3:0] TRIM      = 4'h3;
+    localparam logic [3:0] LOCK_IN   = 4'h4;
+    localparam logic [3:0] LOCK_OUT  = 4'h5;
+    localparam logic [3:0] LOSSES    = 4'h6;
+    localparam logic [3:0] CAL_COUNT = 4'h7;
+
+    localparam logic [3:0] IDLE    = 4'd0;
+    localparam logic [3:0] SEARCH  = 4'd3;
+    localparam logic [3:0] TRACK   = 4'd4;
+    localparam logic [3:0] HOLD    = 4'd5;
+    localparam logic [3:0] CAL     = 4'd6;
+    localparam logic [3:0] STANDBY = 4'd7;
+    localparam logic [3:0] WAKE    = 4'd8;
+
+    // loop stand-in scale
+    localparam real LINE_GAIN = 0.6;   // ps of skew per mV of VC
+    localparam real VC_LIMIT  = 50.0;  // mV from vmid where the flags set
+    localparam real VC_RAIL   = 65.0;  // mV from vmid, pump compliance
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       lead = 1'b0;
+    logic       outside = 1'b0;
+    logic       vc_high = 1'b0;
+    logic       vc_low = 1'b0;
+    logic       bus_sel = 1'b0;
+    logic       bus_write = 1'b0;
+    logic [3:0] bus_addr = 4'h0;
+    logic [7:0] bus_wdata = 8'h00;
+
+    logic [2:0] band_a;
+    logic [2:0] band_b;
+    logic       run;
+    logic [3:0] trim;
+    logic       cal;
+    logic       pump_en;
+    logic       preset;
+    logic       clear;
+    logic       gated;
+    logic       cmp_arm;
+    logic       bias_en;
+    logic       locked;
+    logic       cal_fail;
+    logic [7:0] bus_rdata;
+
+    abaskew_logic dut (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .lead      (lead),
+        .outside   (outside),
+        .vc_high   (vc_high),
+        .vc_low    (vc_low),
+        .band_a    (band_a),
+        .band_b    (band_b),
+        .run       (run),
+        .trim      (trim),
+        .cal       (cal),
+        .pump_en   (pump_en),
+        .preset    (preset),
+        .clear     (clear),
+        .gated     (gated),
+        .cmp_arm   (cmp_arm),
+        .bias_en   (bias_en),
+        .locked    (locked),
+        .cal_fail  (cal_fail),
+        .bus_sel   (bus_sel),
+        .bus_write (bus_write),
+        .bus_addr  (bus_addr),
+        .bus_wdata (bus_wdata),
+        .bus_rdata (bus_rdata)
+    );
+
+    wire [3:0] state = dut.state;
+    wire       cal_done = dut.cal_done;
+
+    always #1 clk = !clk;
+
+    real gain;       // loop gain per update at the default trim
+    real band_step;  // ps
+    real window;     // ps
+    real offset;     // skew at D = 0 and VC at vmid, ps
+    real drift;      // offset change per logic cycle, ps
+    real leak;       // VC change per logic cycle with the pump off, mV
+    real vc;         // VCA - vmid, mV
+
+    int  cycle = 0;
+    int  failures = 0;
+    int  cases = 0;
+
+    // step and crossing counts for the one-step-per-crossing checks
+    logic watch_steps = 1'b0;
+    int   crossings;
+    int   steps;
+    int   arms;
+
+    function automatic int binary(input logic [2:0] gray);
+        logic [2:0] value;
+        value[2] = gray[2];
+        value[1] = value[2] ^ gray[1];
+        value[0] = value[1] ^ gray[0];
+        return int'(value);
+    endfunction
+
+    // Icarus 13 miscounts $countones and $isunknown of an expression, so the
+    // bits are counted here
+    function automatic int changed_bits(input logic [2:0] now, input logic [2:0] previous);
+        int count;
+        count = 0;
+        for (int i = 0; i < 3; i++)
+            if (now[i] !== previous[i])
+                count++;
+        return count;
+    endfunction
+
+    function automatic int difference();
+        return binary(band_a) - binary(band_b);
+    endfunction
+
+    function automatic real skew();
+        return offset - difference() * band_step + LINE_GAIN * vc;
+    endfunction
+
+    function automatic real pump_gain();
+        return gain * (4 + trim) / 8.0 * (cal ? 0.125 : 1.0);
+    endfunction
+
+    function automatic real clamp(input real value);
+        if (value > VC_RAIL)
+            return VC_RAIL;
+        if (value < -VC_RAIL)
+            return -VC_RAIL;
+        return value;
+    endfunction
+
+    task automatic check(input logic condition, input string what);
+        if (condition !== 1'b1) begin
+            failures++;
+            $display("FAIL cycle %0d: %s", cycle, what);
+        end
+    endtask
+
+    // sensor and pump: one update multiplies the skew by (1 - K)
+    task automatic compare();
+        real error;
+        error   = skew();
+        lead    = error > 0.0;
+        outside = error > window || error < -window;
+        if (pump_en)
+            vc = clamp(vc - pump_gain() * error / LINE_GAIN);
+    endtask
+
+    // continuous mode compares eight pairs a logic cycle, the vc flags are
+    // sampled on the clock
+    always @(posedge clk) begin
+        cycle++;
+        #0.1;
+        vc_high = vc > VC_LIMIT;
+        vc_low  = vc < -VC_LIMIT;
+        offset  = offset + drift;
+        if (preset)
+            vc = 0.0;
+        else if (!pump_en)
+            vc = clamp(vc + leak);
+        if (run && !clear && !gated)
+            repeat (8) compare();
+    end
+
+    // gated mode compares one pair an arm
+    always @(posedge cmp_arm) begin
+        #0.2;
+        if (run && !clear && gated)
+            compare();
+    end
+
+    // band codes: gray, one step of one line a cycle
+    logic [2:0] band_a_before = 3'b110;
+    logic [2:0] band_b_before = 3'b110;
+    logic       vc_high_before = 1'b0;
+    logic       vc_low_before = 1'b0;
+
+    logic       known;
+    int         bits_a;
+    int         bits_b;
+
+    always @(posedge clk) begin
+        #0.05;
+        known  = ^{band_a, band_b, run, trim, cal, pump_en, preset, clear, gated, cmp_arm,
+                   bias_en, locked, cal_fail, bus_rdata} !== 1'bx;
+        bits_a = changed_bits(band_a, band_a_before);
+        bits_b = changed_bits(band_b, band_b_before);
+        if (rst_n) begin
+            check(known, "no unknown output");
+            check(bits_a <= 1, "band_a moves one gray bit");
+            check(bits_b <= 1, "band_b moves one gray bit");
+            check(band_a == band_a_before || band_b == band_b_before, "one line moves a cycle");
+            check(binary(band_a) - binary(band_a_before) <= 1 &&
+                  binary(band_a_before) - binary(band_a) <= 1, "band_a moves one step");
+            check(binary(band_b) - binary(band_b_before) <= 1 &&
+                  binary(band_b_before) - binary(band_b) <= 1, "band_b moves one step");
+            if (watch_steps && (band_a != band_a_before || band_b != band_b_before))
+                steps++;
+        end
+        band_a_before = band_a;
+        band_b_before = band_b;
+    end
+
+    always @(posedge clk) begin
+        #0.15;
+        if (watch_steps && ((vc_high && !vc_high_before) || (vc_low && !vc_low_before)))
+            crossings++;
+        vc_high_before = vc_high;
+        vc_low_before  = vc_low;
+    end
+
+    always @(posedge cmp_arm)
+        arms++;
+
+    // bus
+    task automatic write_register(input logic [3:0] address, input logic [7:0] data);
+        @(negedge clk);
+        bus_sel   = 1'b1;
+        bus_write = 1'b1;
+        bus_addr  = address;
+        bus_wdata = data;
+        @(negedge clk);
+        bus_sel   = 1'b0;
+        bus_write = 1'b0;
+    endtask
+
+    task automatic read_register(input logic [3:0] address, output logic [7:0] data);
+        @(negedge clk);
+        bus_addr = address;
+        #0.1 data = bus_rdata;
+    endtask
+
+    task automatic expect_register(input logic [3:0] address, input logic [7:0] value,
+                                   input string what);
+        logic [7:0] data;
+        read_register(address, data);
+        check(data === value, $sformatf("%s reads 0x%02h, not 0x%02h", what, data, value));
+    endtask
+
+    // reset with a fresh loop
+    task automatic restart(input real loop_gain, input real step, input real width,
+                           input real start_offset);
+        gain      = loop_gain;
+        band_step = step;
+        window    = width;
+        offset    = start_offset;
+        drift     = 0.0;
+        leak      = 0.0;
+        vc        = 0.0;
+        lead      = 1'b0;
+        outside   = 1'b0;
+        @(negedge clk);
+        rst_n = 1'b0;
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (3) @(negedge clk);
+    endtask
+
+    task automatic wait_for(input logic [3:0] wanted, input int limit, output int waited);
+        waited = 0;
+        while (state != wanted && waited < limit) begin
+            @(posedge clk);
+            #0.3;
+            waited++;
+        end
+    endtask
+
+    task automatic wait_locked(input int limit, output int waited);
+        waited = 0;
+        while (!locked && waited < limit) begin
+            @(posedge clk);
+            #0.3;
+            waited++;
+        end
+    endtask
+
+    // first D past the sign change of the skew, from D = 0 and VC at vmid
+    function automatic int expected_search(input real start_offset, input real step);
+        int count;
+        count = 0;
+        if (start_offset > 0.0) begin
+            while (start_offset - count * step > 0.0)
+                count++;
+            return count;
+        end
+        while (start_offset - count * step <= 0.0)
+            count--;
+        return count;
+    endfunction
+
+    // cold start, band search and lock
+    task automatic cold_start(input real start_offset, input logic gated_mode);
+        int bias_cycle;
+        int run_cycle;
+        int release_cycle;
+        int track_cycle;
+        int preset_fall;
+        int found;
+        int waited;
+        logic searched;
+
+        cases++;
+        restart(0.3, 10.0, 5.0, start_offset);
+        bias_cycle    = -1;
+        run_cycle     = -1;
+        release_cycle = -1;
+        track_cycle   = -1;
+        preset_fall   = -1;
+        searched      = 1'b0;
+        found         = 99;
+        write_register(CONTROL, {6'b0, gated_mode, 1'b1});
+        for (int i = 0; i < 200 && track_cycle < 0; i++) begin
+            @(posedge clk);
+            #0.3;
+            if (bias_cycle < 0 && bias_en)
+                bias_cycle = cycle;
+            if (run_cycle < 0 && run)
+                run_cycle = cycle;
+            if (release_cycle < 0 && run_cycle >= 0 && !clear)
+                release_cycle = cycle;
+            if (preset_fall < 0 && release_cycle >= 0 && !preset)
+                preset_fall = cycle;
+            if (state == SEARCH)
+                searched = 1'b1;
+            if (pump_en) begin
+                track_cycle = cycle;
+                found = difference();
+            end
+            if (run_cycle < 0)
+                check(!pump_en && clear && preset, "sensor clear and pump off before run");
+            if (release_cycle < 0)
+                check(!pump_en, "pump off until the sensor is released");
+        end
+        check(run_cycle - bias_cycle == 16, $sformatf("run %0d cycles after bias, not 16",
+                                                       run_cycle - bias_cycle));
+        check(release_cycle - run_cycle == 3, $sformatf("clear released %0d cycles after run",
+                                                         release_cycle - run_cycle));
+        check(searched, "band search ran");
+        check(preset_fall == track_cycle, "preset falls as the pump turns on");
+        check(found == expected_search(start_offset, band_step),
+              $sformatf("search ended at D = %0d, not %0d", found,
+                        expected_search(start_offset, band_step)));
+        check(gated == gated_mode, "gated as the control register sets it");
+        wait_locked(200, waited);
+        check(locked, "cold start locks");
+        check(skew() < window && skew() > -window, "skew inside the window at lock");
+        arms = 0;
+        repeat (50) @(posedge clk);
+        #0.3;
+        check(arms == (gated_mode ? 50 : 0), $sformatf("%0d arms in 50 cycles", arms));
+    endtask
+
+    // tracking across band boundaries: one band step per crossing
+    task automatic crossing_steps(input logic gated_mode);
+        int waited;
+        int start_difference;
+
+        cases++;
+        restart(0.3, 12.0, 5.0, -61.0);
+        write_register(CONTROL, {6'b0, gated_mode, 1'b1});
+        wait_locked(400, waited);
+        check(locked, "locked before the ramp");
+        start_difference = difference();
+        crossings = 0;
+        steps = 0;
+        watch_steps = 1'b1;
+        drift = 0.12;
+        repeat (1000) begin
+            @(posedge clk);
+            check(state == TRACK, "tracking through the ramp");
+        end
+        drift = 0.0;
+        repeat (100) @(posedge clk);
+        watch_steps = 1'b0;
+        $display("%0s tracking: %0d crossings, %0d band steps", gated_mode ? "gated" : "continuous",
+                 crossings, steps);
+        check(crossings >= 5, $sformatf("only %0d crossings in the ramp", crossings));
+        check(steps == crossings, $sformatf("%0d band steps for %0d crossings (%s)", steps,
+                                            crossings, gated_mode ? "gated" : "continuous"));
+        check(difference() - start_difference == steps, "every step towards the ramp");
+        check(locked, "locked after the ramp");
+    endtask
+
+    // calibration to K = 0.3
+    task automatic calibrate(input real loop_gain, input real step, input real width,
+                             input logic can_succeed);
+        int waited;
+        int start_difference;
+        logic [7:0] count;
+        real trimmed;
+
+        cases++;
+        restart(loop_gain, step, width, 27.3);
+        write_register(CONTROL, 8'h11);
+        wait_for(CAL, 2000, waited);
+        check(state == CAL, "calibration starts after the first lock");
+        start_difference = difference();
+        waited = 0;
+        while (!cal_done && waited < 60000) begin
+            @(posedge clk);
+            #0.3;
+            waited++;
+        end
+        check(cal_done, "calibration ends");
+        read_register(CAL_COUNT, count);
+        trimmed = loop_gain * (4 + trim) / 8.0;
+        $display("calibration K %0.2f S %0.0f W %0.0f: trim %0d, K %0.3f, Dsum %0d, cal_fail %0d, %0d cycles",
+                 loop_gain, step, width, trim, trimmed, count, cal_fail, waited);
+        if (can_succeed) begin
+            check(!cal_fail, "calibration succeeds");
+            check(trimmed >= 0.25 && trimmed <= 0.35,
+                  $sformatf("trimmed K %0.3f outside 0.25 to 0.35", trimmed));
+        end else begin
+            check(cal_fail, "calibration failure flagged");
+            check(trim == 4'd4, "default trim kept after a failure");
+        end
+        repeat (2) @(posedge clk);
+        #0.3;
+        check(!cal && state == TRACK, "tracking after the calibration");
+        wait_locked(2000, waited);
+        check(locked, "locks after the calibration");
+        check(difference() == start_difference,
+              $sformatf("calibration ends at D = %0d, not %0d", difference(), start_difference));
+    endtask
+
+    // register map
+    task automatic registers();
+        int moves;
+        int first_move;
+        int last_move;
+        logic [2:0] last_a;
+        logic [2:0] last_b;
+        cases++;
+        restart(0.3, 10.0, 5.0, 3.0);
+        expect_register(CONTROL, 8'h00, "control after reset");
+        expect_register(STATUS, 8'h00, "status after reset");
+        expect_register(BAND, 8'h44, "band after reset");
+        expect_register(TRIM, 8'h04, "trim after reset");
+        expect_register(LOCK_IN, 8'h04, "lock_in after reset");
+        expect_register(LOCK_OUT, 8'h04, "lock_out after reset");
+        expect_register(LOSSES, 8'h00, "losses after reset");
+        expect_register(CAL_COUNT, 8'h00, "cal_count after reset");
+        expect_register(4'hc, 8'h00, "unused address");
+        check(band_a == 3'b110 && band_b == 3'b110, "band 4 leaves as gray 110");
+        check(trim == 4'd4, "trim 4 after reset");
+
+        write_register(CONTROL, 8'h16);
+        expect_register(CONTROL, 8'h16, "control");
+        write_register(CONTROL, 8'h00);
+        write_register(TRIM, 8'hfb);
+        expect_register(TRIM, 8'h0b, "trim");
+        check(trim == 4'd11, "trim pins follow the register");
+        write_register(LOCK_IN, 8'h09);
+        write_register(LOCK_OUT, 8'h07);
+        expect_register(LOCK_IN, 8'h09, "lock_in");
+        expect_register(LOCK_OUT, 8'h07, "lock_out");
+        write_register(STATUS, 8'hff);
+        write_register(LOSSES, 8'hff);
+        write_register(CAL_COUNT, 8'hff);
+        expect_register(STATUS, 8'h00, "status after a write");
+        expect_register(LOSSES, 8'h00, "losses after a write");
+        expect_register(CAL_COUNT, 8'h00, "cal_count after a write");
+
+        // band write walked a step a cycle
+        write_register(BAND, 8'h71);
+        moves = 0;
+        first_move = -1;
+        last_move = -1;
+        last_a = band_a;
+        last_b = band_b;
+        repeat (12) begin
+            @(posedge clk);
+            #0.3;
+            if (band_a != last_a || band_b != last_b) begin
+                moves++;
+                if (first_move < 0)
+                    first_move = cycle;
+                last_move = cycle;
+            end
+            last_a = band_a;
+            last_b = band_b;
+        end
+        expect_register(BAND, 8'h71, "band after the walk");
+        check(binary(band_a) == 1 && binary(band_b) == 7, "band pins after the walk");
+        check(moves == 6 && last_move - first_move == 5,
+              $sformatf("walk of six steps took %0d moves over %0d cycles", moves,
+                        last_move - first_move + 1));
+
+        // calibration request reads back until served
+        write_register(CONTROL, 8'h20);
+        expect_register(CONTROL, 8'h20, "pending calibration request");
+    endtask
+
+    // standby with drift, then the wake sequence
+    task automatic standby_wake();
+        int waited;
+        int run_cycle;
+        int lock_cycle;
+        int kept_difference;
+        logic [2:0] kept_a;
+        logic [2:0] kept_b;
+        logic [3:0] kept_trim;
+
+        cases++;
+        restart(0.3, 10.0, 5.0, 14.2);
+        write_register(CONTROL, 8'h01);
+        wait_locked(400, waited);
+        check(locked, "locked before standby");
+        kept_a    = band_a;
+        kept_b    = band_b;
+        kept_trim = trim;
+        kept_difference = difference();
+        write_register(CONTROL, 8'h09);
+        @(posedge clk);
+        #0.3;
+        check(state == STANDBY, "standby entered");
+        check(!run && clear && !pump_en && bias_en, "lines stopped, sensor clear, pump off");
+        drift = 0.2;
+        leak  = -0.1;
+        repeat (200) begin
+            @(posedge clk);
+            #0.3;
+            check(!run && clear && !pump_en && bias_en, "standby held");
+            check(band_a == kept_a && band_b == kept_b && trim == kept_trim,
+                  "band and trim kept in standby");
+        end
+        drift = 0.0;
+        check(!locked, "not locked in standby");
+
+        // a stale early-A comparison waits in the sensor
+        lead    = 1'b1;
+        outside = 1'b1;
+        write_register(CONTROL, 8'h01);
+        run_cycle = -1;
+        lock_cycle = -1;
+        for (int i = 0; i < 20; i++) begin
+            @(posedge clk);
+            #0.3;
+            if (run_cycle < 0 && run)
+                run_cycle = cycle;
+            if (lock_cycle < 0 && locked)
+                lock_cycle = cycle;
+            if (run_cycle >= 0 && cycle - run_cycle < 3)
+                check(preset && clear && !pump_en && state == WAKE,
+                      "preset, clear and pump off for three cycles after run rises");
+            if (run_cycle >= 0 && cycle - run_cycle == 3)
+                check(!preset && !clear && pump_en && state == TRACK,
+                      "tracking three cycles after run rises");
+            if (run_cycle < 0)
+                check(clear && !pump_en, "sensor clear until the wake");
+        end
+        check(run_cycle >= 0, "run rises on wake");
+        wait_locked(200, waited);
+        if (lock_cycle < 0)
+            lock_cycle = cycle;
+        $display("relock after the wake: %0d cycles from run, %0d band steps", lock_cycle - run_cycle,
+                 difference() - kept_difference);
+        check(locked, "relocks after the wake");
+        check(lock_cycle - run_cycle < 40, "relock within 40 cycles");
+    endtask
+
+    // hold mode and a loss of lock
+    task automatic hold_and_loss();
+        int waited;
+        logic [7:0] count;
+
+        cases++;
+        restart(0.3, 10.0, 5.0, 8.1);
+        write_register(CONTROL, 8'h05);
+        wait_for(HOLD, 400, waited);
+        check(state == HOLD && locked && !pump_en, "pump off in hold after lock");
+        offset = offset + 12.0;
+        wait_for(TRACK, 50, waited);
+        check(state == TRACK && !locked && pump_en, "loss of lock turns the pump on");
+        read_register(LOSSES, count);
+        check(count == 8'd1, "loss counted");
+        wait_for(HOLD, 100, waited);
+        check(state == HOLD && !pump_en, "back to hold after relock");
+    endtask
+
+    initial begin
+        gain      = 0.3;
+        band_step = 10.0;
+        window    = 5.0;
+        offset    = 0.0;
+        drift     = 0.0;
+        leak      = 0.0;
+        vc        = 0.0;
+        crossings = 0;
+        steps     = 0;
+        arms      = 0;
+
+        registers();
+        cold_start(37.0, 1'b0);
+        cold_start(-23.0, 1'b1);
+        crossing_steps(1'b0);
+        crossing_steps(1'b1);
+        foreach_calibration();
+        calibrate(0.1, 10.0, 5.0, 1'b0);
+        calibrate(0.03, 10.0, 5.0, 1'b0);
+        standby_wake();
+        hold_and_loss();
+
+        $display("failures = %0d", failures);
+        $display("cases = %0d", cases);
+        $finish;
+    end
+
+    task automatic foreach_calibration();
+        real gains[3];
+        real bands[2];
+        real windows[2];
+        gains   = '{0.15, 0.3, 0.5};
+        bands   = '{8.0, 15.0};
+        windows = '{4.0, 8.0};
+        foreach (gains[i])
+            foreach (bands[j])
+                foreach (windows[k])
+                    calibrate(gains[i], bands[j], windows[k], 1'b1);
+    endtask
+
+endmodule
