@@ -3,6 +3,9 @@ CONFIG := signoff/abaskew.toml
 CORNER ?= tt
 PYTHON ?= python3
 BUILD := build/make
+IVERILOG ?= iverilog
+VVP ?= vvp
+RTL := $(wildcard rtl/*.sv)
 
 .PHONY: check test lint reset-test logic-unit logic-bench loop model signoff plots bench-% clean
 
@@ -25,20 +28,22 @@ test: lint logic-unit
 	$(PYTHON) -m pytest -q tests
 
 lint:
-	verilator --lint-only -Wall -Irtl rtl/*.sv --top-module abaskew_logic
-	yosys -q -p "read_slang rtl/*.sv; hierarchy -check -top abaskew_logic; proc; opt; check -assert; synth -top abaskew_logic"
+	verilator --lint-only -Wall -Irtl $(RTL) --top-module abaskew_logic
+	yosys -q -p "read_slang $(RTL); hierarchy -check -top abaskew_logic; proc; opt; check -assert; synth -top abaskew_logic"
 
+# a failed compile or run, or a missing figure line, fails the target
 reset-test:
-	@mkdir -p $(BUILD)
-	iverilog -g2012 -o $(BUILD)/reset.vvp -s reset_tb rtl/*.sv tb/reset_tb.sv
-	vvp -n $(BUILD)/reset.vvp | tee $(BUILD)/reset.log
-	@grep -q '^reset_unknowns = 0$$' $(BUILD)/reset.log
+	mkdir -p $(BUILD)
+	$(IVERILOG) -g2012 -o $(BUILD)/reset_tb.vvp -s reset_tb tb/reset_tb.sv $(RTL)
+	$(VVP) -n $(BUILD)/reset_tb.vvp > $(BUILD)/reset_tb.log; status=$$?; cat $(BUILD)/reset_tb.log; \
+	    test $$status -eq 0 && grep -Eq '^reset_unknowns = [0-9]+$$' $(BUILD)/reset_tb.log
 
 logic-unit:
-	@mkdir -p $(BUILD)
-	iverilog -g2012 -o $(BUILD)/logic_unit.vvp -s logic_unit_tb rtl/*.sv tb/logic_unit_tb.sv
-	vvp -n $(BUILD)/logic_unit.vvp | tee $(BUILD)/logic_unit.log
-	@grep -q '^failures = 0$$' $(BUILD)/logic_unit.log
+	mkdir -p $(BUILD)
+	$(IVERILOG) -g2012 -o $(BUILD)/logic_unit_tb.vvp -s logic_unit_tb tb/logic_unit_tb.sv $(RTL)
+	$(VVP) -n $(BUILD)/logic_unit_tb.vvp > $(BUILD)/logic_unit_tb.log; status=$$?; cat $(BUILD)/logic_unit_tb.log; \
+	    test $$status -eq 0 && grep -Eq '^cases = [0-9]+$$' $(BUILD)/logic_unit_tb.log && \
+	    grep -Eq '^failures = 0$$' $(BUILD)/logic_unit_tb.log
 
 logic-bench:
 	$(SIGNOFF) sim $(CONFIG) logic
