@@ -147,7 +147,8 @@ module sequencer #(
                 timer <= '0;
             else if (timer != 5'h1f)
                 timer <= timer + 5'd1;
-            if (cal_start || (center && cal_enable))
+            // an aborted calibration stays pending
+            if (cal_start || cal_abort || (center && cal_enable))
                 cal_pending <= 1'b1;
             else if (cal_begin)
                 cal_pending <= 1'b0;

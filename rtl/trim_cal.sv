@@ -58,34 +58,34 @@ module trim_cal #(
         CAL_EVAL
     } phase_t;
 
-    phase_t            phase;
-    phase_t            phase_next;
-    logic [7:0]        count;
-    logic [7:0]        first_count;
+    phase_t             phase;
+    phase_t             phase_next;
+    logic [7:0]         count;
+    logic [7:0]         first_count;
     logic signed [10:0] dsum;
-    logic [1:0]        pair;
-    logic [1:0]        round;
-    logic              measured;
-    logic              direction_up;
-    logic [3:0]        trim_saved;
+    logic [1:0]         pair;
+    logic [1:0]         round;
+    logic               measured;
+    logic               direction_up;
+    logic [3:0]         trim_saved;
 
-    logic              count_stop;
-    logic              count_over;
-    logic              settle_last;
-    logic              step;
-    logic              step_direction;
-    logic              failing;
-    logic              passing;
-    logic              rescale;
+    logic               count_stop;
+    logic               count_over;
+    logic               settle_last;
+    logic               step;
+    logic               step_direction;
+    logic               failing;
+    logic               passing;
+    logic               rescale;
 
-    logic [9:0]        dsum_positive;
-    logic [4:0]        units;
-    logic [14:0]       product;
-    logic [14:0]       product_held;
-    logic [26:0]       rounded;
-    logic [8:0]        units_new;
-    logic [3:0]        trim_new;
-    logic              in_window;
+    logic [9:0]         dsum_positive;
+    logic [4:0]         units;
+    logic [14:0]        product;
+    logic [14:0]        product_held;
+    logic [26:0]        rounded;
+    logic [8:0]         units_new;
+    logic [3:0]         trim_new;
+    logic               in_window;
 
     // skip samples still in flight from before the step
     assign count_stop  = count >= BLIND_COUNT && !outside;
@@ -109,7 +109,12 @@ module trim_cal #(
             trim_new = 4'(units_new - 9'd4);
     end
 
-    // phase sequence
+    // Every counted step starts from a settled loop: after each count the
+    // sensor runs continuously at full current for SETTLE cycles. Stepping
+    // from where a count stopped leaves the skew near the window edge, and
+    // then S and the window no longer cancel in the difference. The gated
+    // cycle without an arm before each count readies the sensor's arm latch,
+    // so the first arm of every count is admitted alike.
     always_comb begin
         phase_next     = phase;
         step           = 1'b0;
@@ -191,7 +196,7 @@ module trim_cal #(
     assign arm_next   = phase_next == CAL_COUNT_ONE || phase_next == CAL_COUNT_TWO;
 
     // The product is registered to split the rescale over two cycles. dsum
-    // and trim are still for at least SETTLE cycles before the evaluation.
+    // and trim hold for at least SETTLE cycles before the evaluation.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             product_held <= '0;

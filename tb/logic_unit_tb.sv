@@ -361,12 +361,13 @@ module logic_unit_tb;
     endtask
 
     // tracking across band boundaries: one band step per crossing
-    task automatic crossing_steps(input logic gated_mode);
+    task automatic crossing_steps(input logic gated_mode, input real loop_gain, input real step,
+                                  input real width);
         int waited;
         int start_difference;
 
         cases++;
-        restart(0.3, 12.0, 5.0, -61.0);
+        restart(loop_gain, step, width, -5.1 * step);
         write_register(CONTROL, {6'b0, gated_mode, 1'b1});
         wait_locked(400, waited);
         check(locked, "locked before the ramp");
@@ -382,10 +383,10 @@ module logic_unit_tb;
         drift = 0.0;
         repeat (100) @(posedge clk);
         watch_steps = 1'b0;
-        $display("%0s tracking: %0d crossings, %0d band steps", gated_mode ? "gated" : "continuous",
-                 crossings, steps);
+        $display("%0s tracking K %0.2f S %0.0f W %0.0f: %0d crossings, %0d band steps",
+                 gated_mode ? "gated" : "continuous", loop_gain, step, width, crossings, steps);
         check(crossings >= 5, $sformatf("only %0d crossings in the ramp", crossings));
-        check(steps == crossings, $sformatf("%0d band steps for %0d crossings (%s)", steps,
+        check(steps == crossings, $sformatf("%0d band steps for %0d crossings (%0s)", steps,
                                             crossings, gated_mode ? "gated" : "continuous"));
         check(difference() - start_difference == steps, "every step towards the ramp");
         check(locked, "locked after the ramp");
@@ -540,6 +541,9 @@ module logic_unit_tb;
         // a stale early-A comparison waits in the sensor
         lead    = 1'b1;
         outside = 1'b1;
+        crossings = 0;
+        steps = 0;
+        watch_steps = 1'b1;
         write_register(CONTROL, 8'h01);
         run_cycle = -1;
         lock_cycle = -1;
@@ -563,10 +567,54 @@ module logic_unit_tb;
         wait_locked(200, waited);
         if (lock_cycle < 0)
             lock_cycle = cycle;
+        repeat (20) @(posedge clk);
+        watch_steps = 1'b0;
+        check(steps == crossings && steps > 0,
+              $sformatf("%0d band steps for %0d crossings in the relock", steps, crossings));
         $display("relock after the wake: %0d cycles from run, %0d band steps", lock_cycle - run_cycle,
                  difference() - kept_difference);
         check(locked, "relocks after the wake");
         check(lock_cycle - run_cycle < 40, "relock within 40 cycles");
+    endtask
+
+    // standby in the middle of a calibration, which runs again after the wake
+    task automatic standby_in_calibration();
+        int waited;
+        int start_difference;
+        logic [7:0] control;
+
+        cases++;
+        restart(0.15, 10.0, 5.0, 27.3);
+        write_register(CONTROL, 8'h11);
+        wait_for(CAL, 2000, waited);
+        start_difference = difference();
+        waited = 0;
+        while (trim == 4'd4 && waited < 5000) begin
+            @(posedge clk);
+            #0.3;
+            waited++;
+        end
+        check(trim != 4'd4, "first rescale before the standby");
+        repeat (30) @(posedge clk);
+        write_register(CONTROL, 8'h19);
+        repeat (10) @(posedge clk);
+        #0.3;
+        check(state == STANDBY && !cal && !cal_done, "calibration stopped by the standby");
+        check(trim == 4'd4, "trim from before the calibration restored");
+        check(difference() == start_difference, "band from before the calibration restored");
+        read_register(CONTROL, control);
+        check(control[5], "calibration still pending in standby");
+        write_register(CONTROL, 8'h11);
+        wait_for(CAL, 200, waited);
+        check(state == CAL, "calibration runs again after the wake");
+        waited = 0;
+        while (!cal_done && waited < 60000) begin
+            @(posedge clk);
+            #0.3;
+            waited++;
+        end
+        check(cal_done && !cal_fail && trim == 4'd12, $sformatf("calibration ends with trim %0d",
+                                                                  trim));
     endtask
 
     // hold mode and a loss of lock
@@ -603,12 +651,13 @@ module logic_unit_tb;
         registers();
         cold_start(37.0, 1'b0);
         cold_start(-23.0, 1'b1);
-        crossing_steps(1'b0);
-        crossing_steps(1'b1);
+        crossing_steps(1'b0, 0.3, 12.0, 5.0);
+        crossing_steps(1'b1, 0.3, 12.0, 5.0);
         foreach_calibration();
         calibrate(0.1, 10.0, 5.0, 1'b0);
         calibrate(0.03, 10.0, 5.0, 1'b0);
         standby_wake();
+        standby_in_calibration();
         hold_and_loss();
 
         $display("failures = %0d", failures);
