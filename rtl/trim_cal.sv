@@ -84,6 +84,7 @@ module trim_cal #(
     logic [14:0]        product_held;
     logic [26:0]        rounded;
     logic [8:0]         units_new;
+    logic [8:0]         units_held;
     logic [3:0]         trim_new;
     logic               in_window;
 
@@ -101,12 +102,12 @@ module trim_cal #(
     assign in_window     = dsum >= WINDOW_LOW && dsum <= WINDOW_HIGH;
 
     always_comb begin
-        if (units_new < 9'd4)
+        if (units_held < 9'd4)
             trim_new = 4'd0;
-        else if (units_new > 9'd19)
+        else if (units_held > 9'd19)
             trim_new = 4'd15;
         else
-            trim_new = 4'(units_new - 9'd4);
+            trim_new = 4'(units_held - 9'd4);
     end
 
     // Every counted step starts from a settled loop: after each count the
@@ -195,13 +196,16 @@ module trim_cal #(
                         phase_next == CAL_PREP_TWO || phase_next == CAL_COUNT_TWO;
     assign arm_next   = phase_next == CAL_COUNT_ONE || phase_next == CAL_COUNT_TWO;
 
-    // The product is registered to split the rescale over two cycles. dsum
-    // and trim hold for at least SETTLE cycles before the evaluation.
+    // The rescale is spread over three cycles by two pipeline registers.
+    // dsum and trim hold for at least 2 * SETTLE cycles before the evaluation.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
             product_held <= '0;
-        else
+            units_held   <= '0;
+        end else begin
             product_held <= product;
+            units_held   <= units_new;
+        end
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
