@@ -58,34 +58,35 @@ module trim_cal #(
         CAL_EVAL
     } phase_t;
 
-    phase_t            phase;
-    phase_t            phase_next;
-    logic [7:0]        count;
-    logic [7:0]        first_count;
+    phase_t             phase;
+    phase_t             phase_next;
+    logic [7:0]         count;
+    logic [7:0]         first_count;
     logic signed [10:0] dsum;
-    logic [1:0]        pair;
-    logic [1:0]        round;
-    logic              measured;
-    logic              direction_up;
-    logic [3:0]        trim_saved;
+    logic [1:0]         pair;
+    logic [1:0]         round;
+    logic               measured;
+    logic               direction_up;
+    logic [3:0]         trim_saved;
 
-    logic              count_stop;
-    logic              count_over;
-    logic              settle_last;
-    logic              step;
-    logic              step_direction;
-    logic              failing;
-    logic              passing;
-    logic              rescale;
+    logic               count_stop;
+    logic               count_over;
+    logic               settle_last;
+    logic               step;
+    logic               step_direction;
+    logic               failing;
+    logic               passing;
+    logic               rescale;
 
-    logic [9:0]        dsum_positive;
-    logic [4:0]        units;
-    logic [14:0]       product;
-    logic [14:0]       product_held;
-    logic [26:0]       rounded;
-    logic [8:0]        units_new;
-    logic [3:0]        trim_new;
-    logic              in_window;
+    logic [9:0]         dsum_positive;
+    logic [4:0]         units;
+    logic [14:0]        product;
+    logic [14:0]        product_held;
+    logic [26:0]        rounded;
+    logic [8:0]         units_new;
+    logic [8:0]         units_held;
+    logic [3:0]         trim_new;
+    logic               in_window;
 
     // skip samples still in flight from before the step
     assign count_stop  = count >= BLIND_COUNT && !outside;
@@ -101,15 +102,20 @@ module trim_cal #(
     assign in_window     = dsum >= WINDOW_LOW && dsum <= WINDOW_HIGH;
 
     always_comb begin
-        if (units_new < 9'd4)
+        if (units_held < 9'd4)
             trim_new = 4'd0;
-        else if (units_new > 9'd19)
+        else if (units_held > 9'd19)
             trim_new = 4'd15;
         else
-            trim_new = 4'(units_new - 9'd4);
+            trim_new = 4'(units_held - 9'd4);
     end
 
-    // phase sequence
+    // Every counted step starts from a settled loop: after each count the
+    // sensor runs continuously at full current for SETTLE cycles. Stepping
+    // from where a count stopped leaves the skew near the window edge, and
+    // then S and the window no longer cancel in the difference. The gated
+    // cycle without an arm before each count readies the sensor's arm latch,
+    // so the first arm of every count is admitted alike.
     always_comb begin
         phase_next     = phase;
         step           = 1'b0;
@@ -190,13 +196,16 @@ module trim_cal #(
                         phase_next == CAL_PREP_TWO || phase_next == CAL_COUNT_TWO;
     assign arm_next   = phase_next == CAL_COUNT_ONE || phase_next == CAL_COUNT_TWO;
 
-    // The product is registered to split the rescale over two cycles. dsum
-    // and trim are still for at least SETTLE cycles before the evaluation.
+    // The rescale is spread over three cycles by two pipeline registers.
+    // dsum and trim hold for at least 2 * SETTLE cycles before the evaluation.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
             product_held <= '0;
-        else
+            units_held   <= '0;
+        end else begin
             product_held <= product;
+            units_held   <= units_new;
+        end
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
