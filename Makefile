@@ -5,8 +5,10 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 VVP ?= vvp
 RTL := $(wildcard rtl/*.sv)
+# the parameter package must be compiled before the blocks that import it
+MODEL := model/abaskew_params.sv $(filter-out model/abaskew_params.sv,$(sort $(wildcard model/*.sv)))
 
-.PHONY: loop test signoff plots bench-% clean lint reset-test logic-unit
+.PHONY: loop test signoff plots bench-% clean lint reset-test logic-unit logic-bench model-cases
 
 loop:
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
@@ -46,3 +48,20 @@ plots:
 
 clean:
 	rm -rf build
+
+# the logic closed around the real-number model, one run per case of tests/cases/logic/cases.txt
+logic-bench:
+	mkdir -p build/tb
+	$(IVERILOG) -g2012 -I tb -o build/tb/logic_tb.vvp -s logic_tb $(MODEL) $(RTL) tb/logic_tb.sv
+	$(PYTHON) tb/logic_bench.py build/tb/logic_tb.vvp tests/cases/logic/cases.txt tests/cases/model/nominal_tt.txt --vvp $(VVP)
+
+# the model's own cases on a parameter file (PARAMS), with the logic where the case needs it
+PARAMS ?= tests/cases/model/nominal_tt.txt
+model-cases:
+	mkdir -p build/tb
+	$(IVERILOG) -g2012 -I tb -o build/tb/model_tb.vvp -s model_tb $(MODEL) $(RTL) tb/model_tb.sv
+	$(VVP) -n build/tb/model_tb.vvp +params=$(PARAMS) +case=step +band_a=4 +band_b=4 +trim=4 \
+	    +vca=0.46 +vcb=0.38 +stop_ns=20 +temp=25 +edges=build/tb/step_edges.txt
+	$(VVP) -n build/tb/model_tb.vvp +params=$(PARAMS) +case=cold +temp=25
+	$(VVP) -n build/tb/model_tb.vvp +params=$(PARAMS) +case=relock +temp=25
+	$(VVP) -n build/tb/model_tb.vvp +params=$(PARAMS) +case=ramp

@@ -86,13 +86,19 @@ module abaskew_model (
 
   divider_model divider (.in(out_div), .clk_logic(clk_logic), .temp(temp_core));
 
-  // one tracking band step per excursion of VCA from its window, the
-  // window seen as the monitor sees it
+  // One tracking band step per excursion of VCA from its window, the window
+  // seen as the monitor sees it. Steps within CAL_GRACE_PS of cal belong to
+  // the calibration, whose settling phases run with cal low.
+  localparam real CAL_GRACE_PS = 64000.0;
+
   logic vca_inside = 1'b1;
   int   steps_this_excursion = 1;
   int   band_steps = 0;
+  real  cal_seen_ps = -1.0e12;
+  logic [5:0] bands_before = 6'bx;
 
   always @(posedge clk_logic) begin
+    if (cal) cal_seen_ps = $realtime;
     if (bias_on && (vca > vc_hi_ref || vca < vc_lo_ref)) begin
       if (vca_inside) steps_this_excursion = 0;
       vca_inside = 1'b0;
@@ -101,27 +107,22 @@ module abaskew_model (
     end
   end
 
+  always @(negedge cal) cal_seen_ps = $realtime;
   always @(posedge preset) steps_this_excursion = 1;
 
-  logic [5:0] bands_before = 6'bx;
-
   always @(band_a or band_b) begin
-    if (!$isunknown(bands_before) && !$isunknown({band_a, band_b}))
-      band_step_taken();
+    if (!$isunknown(bands_before) && !$isunknown({band_a, band_b})) begin
+      band_steps++;
+      if (pump_en && !preset && !cal && $realtime - cal_seen_ps > CAL_GRACE_PS) begin
+        steps_this_excursion++;
+        if (steps_this_excursion > 1)
+          flag("band_step", $realtime, $sformatf("tracking band step to A %0d B %0d with VCA %0.4f V %s",
+                                      gray_to_binary(band_a), gray_to_binary(band_b), vca,
+                                      vca_inside ? "inside its window, no new excursion" : "outside its window, second step"));
+      end
+    end
     bands_before = {band_a, band_b};
   end
-
-  task automatic band_step_taken();
-    band_steps++;
-    if (pump_en && !preset && !cal) begin
-      steps_this_excursion++;
-      if (steps_this_excursion > 1)
-        flag("band_step", $sformatf("band step %0d to A %0d B %0d with VCA %0.4f V, %s",
-                                    steps_this_excursion, gray_to_binary(band_a),
-                                    gray_to_binary(band_b), vca,
-                                    vca_inside ? "back inside the window" : "outside the window"));
-    end
-  endtask
 
   // UP and DN stay under half a period for a while after a clear release
   // or a restart of the leaves. The watch sleeps between windows, so it
@@ -142,7 +143,7 @@ module abaskew_model (
     real width;
     width = $realtime - rise_ps;
     if (pumped && width > HALF_PERIOD_PS)
-      flag("pulse_width", $sformatf("%s pulse of %0.1f ps with the pump on, within %0.1f ns of a release or wake",
+      flag("pulse_width", $realtime, $sformatf("%s pulse of %0.1f ps with the pump on, within %0.1f ns of a release or wake",
                                     name, width, WATCH_PS / 1000.0));
   endtask
 

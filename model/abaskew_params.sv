@@ -1,10 +1,11 @@
 `timescale 1ps/1fs
 
 // Parameter set of the real-number model, read once from +params=PATH (the
-// format of bench/fits.py). An optional +overrides=PATH file in the same
-// format is read after it, and each of its records replaces the record of
-// the same name and index, so a test case can change a few coefficients of
-// a base file. Anything missing, repeated, unknown or unparsable is fatal.
+// format of bench/fits.py). Optional override files in the same format,
+// +overrides=PATH[,PATH...], are read after it in order, and each of their
+// records replaces the record of the same name and index, so a test case
+// can change a few coefficients of a base file. Anything missing, repeated
+// within one file, unknown or unparsable is fatal.
 package abaskew_params;
 
   localparam int MAX_TEMPS = 8;
@@ -41,6 +42,7 @@ package abaskew_params;
   real   fit_temp [MAX_TEMPS];
   real   values [ROWS*MAX_TEMPS];
   bit    present [ROWS*MAX_TEMPS];
+  bit    present_here [ROWS*MAX_TEMPS];
   bit    temp_given [MAX_TEMPS];
   real   compliance_low;
   real   compliance_high;
@@ -58,9 +60,11 @@ package abaskew_params;
   string t0, t1, t2, t3, t4, t5, t6, t7;
   bit    replacing;
 
-  task automatic flag(string check, string detail);
+  // the caller gives the time, because $realtime inside a package does not
+  // follow the timescale in Icarus
+  task automatic flag(string check, real at_ps, string detail);
     failures++;
-    $display("assertion %s at %0.3f ns: %s", check, $realtime / 1000.0, detail);
+    $display("assertion %s at %0.3f ns: %s", check, at_ps / 1000.0, detail);
   endtask
 
   task automatic garbled(string why);
@@ -243,19 +247,22 @@ package abaskew_params;
     $fclose(fd);
   endtask
 
-  task automatic check_complete();
+  task automatic incomplete(string why);
+    $fatal(1, "parameter set from %s: %s", source, why);
+  endtask
+
+  task automatic check_complete(string path);
     string name;
     temps = 0;
     while (temps < MAX_TEMPS && temp_given[temps]) temps++;
-    source = "(all files)";
-    line_number = 0;
-    if (!corner_given) garbled("corner record is missing");
-    if (!vdd_given) garbled("vdd record is missing");
-    if (temps == 0) garbled("no fit_temp record with index 0");
+    source = path;
+    if (!corner_given) incomplete("corner record is missing");
+    if (!vdd_given) incomplete("vdd record is missing");
+    if (temps == 0) incomplete("no fit_temp record with index 0");
     for (int i = temps; i < MAX_TEMPS; i++)
-      if (temp_given[i]) garbled($sformatf("fit_temp indices skip before %0d", i));
+      if (temp_given[i]) incomplete($sformatf("fit_temp indices skip before %0d", i));
     for (int i = 1; i < temps; i++)
-      if (fit_temp[i] <= fit_temp[i - 1]) garbled("fit temperatures must rise with their index");
+      if (fit_temp[i] <= fit_temp[i - 1]) incomplete("fit temperatures must rise with their index");
     for (int row = 0; row < ROWS; row++)
       for (int i = 0; i < MAX_TEMPS; i++) begin
         if (row == CAP && i < temps && !present[row * MAX_TEMPS + i]) begin
@@ -263,19 +270,19 @@ package abaskew_params;
           present[row * MAX_TEMPS + i] = 1;
         end
         if (i >= temps && present[row * MAX_TEMPS + i])
-          garbled($sformatf("row %0d has index %0d beyond the fit temperatures", row, i));
+          incomplete($sformatf("row %0d has index %0d beyond the fit temperatures", row, i));
         if (i < temps && !present[row * MAX_TEMPS + i]) begin
           name = row_name(row);
-          garbled($sformatf("record %s is missing for fit_temp index %0d", name, i));
+          incomplete($sformatf("record %s is missing for fit_temp index %0d", name, i));
         end
       end
     for (int i = 0; i < temps; i++) begin
-      if (values[CAP * MAX_TEMPS + i] <= 0.0) garbled("cap ratio must be positive");
-      if (values[PUMP_CAL * MAX_TEMPS + i] <= 0.0) garbled("pump_cal must be positive");
-      if (values[PUMP_MISMATCH * MAX_TEMPS + i] <= 0.0) garbled("pump_mismatch must be positive");
-      if (values[SENSOR_RESET * MAX_TEMPS + i] <= 0.0) garbled("sensor reset width must be positive");
+      if (values[CAP * MAX_TEMPS + i] <= 0.0) incomplete("cap ratio must be positive");
+      if (values[PUMP_CAL * MAX_TEMPS + i] <= 0.0) incomplete("pump_cal must be positive");
+      if (values[PUMP_MISMATCH * MAX_TEMPS + i] <= 0.0) incomplete("pump_mismatch must be positive");
+      if (values[SENSOR_RESET * MAX_TEMPS + i] <= 0.0) incomplete("sensor reset width must be positive");
       if (values[BIAS_HI * MAX_TEMPS + i] <= values[BIAS_LO * MAX_TEMPS + i])
-        garbled("bias vc_hi must lie above vc_lo");
+        incomplete("bias vc_hi must lie above vc_lo");
     end
     if (!compliance_given) begin
       compliance_low = 0.15;
@@ -300,12 +307,23 @@ package abaskew_params;
   endfunction
 
   task automatic load();
-    string path;
+    string path, list, name;
+    int start;
     if (loaded) return;
     if (!$value$plusargs("params=%s", path)) $fatal(1, "no parameter file given (+params=PATH)");
     read_file(path, 0);
-    if ($value$plusargs("overrides=%s", path)) read_file(path, 1);
-    check_complete();
+    if ($value$plusargs("overrides=%s", list)) begin
+      start = 0;
+      for (int i = 0; i <= list.len(); i++)
+        if (i == list.len() || list[i] == ",") begin
+          if (i == start) $fatal(1, "empty name in the override list %s", list);
+          name = list.substr(start, i - 1);
+          for (int slot = 0; slot < ROWS * MAX_TEMPS; slot++) present_here[slot] = 1'b0;
+          read_file(name, 1);
+          start = i + 1;
+        end
+    end
+    check_complete(path);
     loaded = 1;
   endtask
 

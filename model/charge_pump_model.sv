@@ -100,7 +100,7 @@ module charge_pump_model #(
     if (held_on && !held_preset &&
         (vca < compliance_low || vca > compliance_high || vcb < compliance_low || vcb > compliance_high)) begin
       if (!outside_compliance)
-        flag("compliance", $sformatf("VCA %0.4f V, VCB %0.4f V outside %0.3f to %0.3f V",
+        flag("compliance", $realtime, $sformatf("VCA %0.4f V, VCB %0.4f V outside %0.3f to %0.3f V",
                                      vca, vcb, compliance_low, compliance_high));
       outside_compliance = 1'b1;
     end else begin

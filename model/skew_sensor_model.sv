@@ -28,6 +28,10 @@ module skew_sensor_model (
   logic released = 1'b0;
   logic armed = 1'b0;
   logic arm_ready = 1'b0;
+
+  // the retime flop is clocked once as both leaves are low, even when they
+  // fall in the same time step
+  logic both_low = 1'b1;
   real  fall_a_ps, fall_b_ps;
 
   // pending outputs, matched by number so that a reset cancels them
@@ -119,11 +123,25 @@ module skew_sensor_model (
     reset_due <= #(later_ps + reset_ps - $realtime) reset_id;
   endtask
 
-  // retime flop on both leaves low, the release updated only when it changes
+  // Retime flop on both leaves low. Its output follows by RETIME_PS, so a
+  // pair whose two edges fall in the same time step is set before the release
+  // can fall. Only a change of hold is scheduled.
+  localparam real RETIME_PS = 25.0;
+  int retime_id = 0;
+  int retime_due = 0;
+  logic retime_value = 1'b1;
+
   task automatic retime();
-    hold_q = clear || (gated && !armed);
-    update_release();
+    retime_id++;
+    retime_value = clear || (gated && !armed);
+    retime_due <= #(RETIME_PS) retime_id;
   endtask
+
+  always @(retime_due)
+    if (retime_due == retime_id) begin
+      hold_q = retime_value;
+      update_release();
+    end
 
   // falling leaf edges; the first edge of a pair sets lead at once
   always @(negedge leaf_a) begin
@@ -137,7 +155,10 @@ module skew_sensor_model (
       if (b_set) compare();
       else lead = 1'b1;
     end
-    if (!leaf_b && (clear || (gated && !armed)) !== hold_q) retime();
+    if (!leaf_b && !both_low) begin
+      both_low = 1'b1;
+      if ((clear || (gated && !armed)) !== hold_q) retime();
+    end
   end
 
   always @(negedge leaf_b) begin
@@ -149,11 +170,15 @@ module skew_sensor_model (
       if (a_set) compare();
       else lead = 1'b0;
     end
-    if (!leaf_a && (clear || (gated && !armed)) !== hold_q) retime();
+    if (!leaf_a && !both_low) begin
+      both_low = 1'b1;
+      if ((clear || (gated && !armed)) !== hold_q) retime();
+    end
   end
 
   // rising leaf edges: recharge, and outside for an edge still unpaired
   always @(posedge leaf_a or posedge leaf_b) begin
+    both_low = 1'b0;
     if (leaf_a && leaf_b && released && !(a_set && b_set)) ready = 1'b1;
     if (a_set && !b_set && $realtime - fall_a_ps > window_a_ps) outside = 1'b1;
     if (b_set && !a_set && $realtime - fall_b_ps > window_b_ps) outside = 1'b1;
@@ -185,7 +210,7 @@ module skew_sensor_model (
   always @(posedge cmp_arm) begin
     if (gated && !clear) begin
       if (arms_seen >= 2 && pairs_since_arm != 1)
-        flag("gated_pairs", $sformatf("%0d falling-edge pairs compared for one cmp_arm", pairs_since_arm));
+        flag("gated_pairs", $realtime, $sformatf("%0d falling-edge pairs compared for one cmp_arm", pairs_since_arm));
       arms_seen++;
     end
     pairs_since_arm = 0;

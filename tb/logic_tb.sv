@@ -1,0 +1,307 @@
+`timescale 1ps/1fs
+
+module logic_tb;
+
+  `include "loop_rig.svh"
+
+  localparam real CASE_LIMIT_PS = 150.0e6;
+
+  string case_name;
+  int    case_failures = 0;
+
+  task automatic check(bit condition, string what);
+    if (!condition) begin
+      case_failures++;
+      $display("check failed in %s: %s", case_name, what);
+    end
+  endtask
+
+  task automatic read_byte(logic [3:0] address, output logic [7:0] value);
+    bus_read_byte(address, value);
+  endtask
+
+  function automatic logic in_range(real value, real low, real high);
+    return value >= low && value <= high;
+  endfunction
+
+  // largest |skew| over the next pairs
+  task automatic worst_skew(int count, output real worst);
+    worst = 0.0;
+    repeat (count) begin
+      @(dut.sense.compared);
+      if (skew_ps > worst) worst = skew_ps;
+      if (-skew_ps > worst) worst = -skew_ps;
+    end
+  endtask
+
+  task automatic start_locked(logic [7:0] control, logic with_cal, real limit_ns);
+    real lock_ps;
+    cold_start(control);
+    wait_lock(limit_ns, with_cal, lock_ps);
+    check(lock_ps >= 0.0, $sformatf("lock%s within %0.0f ns", with_cal ? " and calibration" : "", limit_ns));
+    if (lock_ps >= 0.0) $display("lock_ns = %0.1f", lock_ps / 1000.0);
+  endtask
+
+  task automatic check_settled();
+    real worst;
+    worst_skew(40, worst);
+    $display("settled_skew_ps = %0.3f", worst);
+    check(worst <= 8.0, $sformatf("settled |skew| %0.2f ps within 8 ps", worst));
+  endtask
+
+  // cold start with calibration, also the R4 calibration cases
+  task automatic run_cold();
+    real untrimmed, trimmed;
+    logic [7:0] value;
+    set_temps(25.0, 25.0);
+    start_locked(8'h11, 1'b1, 40000.0);
+    repeat (20) @(posedge clk_logic);
+    untrimmed = loop_gain(4'd4);
+    trimmed = loop_gain(logic_trim);
+    read_byte(4'h7, value);
+    $display("band_a = %0d", gray_to_binary(logic_band_a));
+    $display("band_b = %0d", gray_to_binary(logic_band_b));
+    $display("trim = %0d", logic_trim);
+    $display("cal_count = %0d", value);
+    $display("k_untrimmed = %0.4f", untrimmed);
+    $display("k_trimmed = %0.4f", trimmed);
+    check(!cal_fail, "cal_fail stays low");
+    check(in_range(trimmed, 0.25, 0.35), $sformatf("trimmed K %0.3f inside 0.25 to 0.35", trimmed));
+    check_settled();
+  endtask
+
+  // calibration that cannot reach the target
+  task automatic run_cal_fail();
+    logic [7:0] status;
+    set_temps(25.0, 25.0);
+    start_locked(8'h11, 1'b1, 60000.0);
+    read_byte(4'h1, status);
+    $display("k_untrimmed = %0.4f", loop_gain(4'd4));
+    $display("cal_fail_flagged = %0d", cal_fail);
+    check(cal_fail === 1'b1, "cal_fail set");
+    check(status[1] === 1'b1, "status bit cal_fail set");
+    check(logic_trim == 4'd4, $sformatf("default trim 4 kept (trim %0d)", logic_trim));
+    check_settled();
+  endtask
+
+  // standby with every temperature 30 C up, then wake
+  task automatic run_relock();
+    logic [2:0] kept_a, kept_b;
+    logic [3:0] kept_trim;
+    logic quiet;
+    real wake_ps, rise;
+    set_temps(25.0, 25.0);
+    start_locked(8'h11, 1'b1, 40000.0);
+    repeat (50) @(posedge clk_logic);
+    kept_a = logic_band_a;
+    kept_b = logic_band_b;
+    kept_trim = logic_trim;
+    bus_write_byte(4'h0, 8'h19);
+    repeat (8) @(posedge clk_logic);
+    quiet = 1'b1;
+    rise = 0.0;
+    repeat (2000) begin
+      #10000;
+      rise += 30.0 / 2000.0;
+      set_temps(25.0 + rise, 25.0 + rise);
+      if (logic_run || logic_pump_en || !logic_clear || logic_band_a != kept_a ||
+          logic_band_b != kept_b || logic_trim != kept_trim) quiet = 1'b0;
+    end
+    check(quiet, "standby keeps run low, the pump off, clear high and the band and trim codes");
+    bus_write_byte(4'h0, 8'h11);
+    wake_ps = $realtime;
+    start_relock_watch();
+    #400000;
+    $display("relock_ns = %0.2f", relock_at_ps < 0.0 ? 1.0e6 : (relock_at_ps - wake_ps) / 1000.0);
+    check(relock_at_ps >= 0.0 && relock_at_ps - wake_ps <= 40000.0, "relock within 40 ns of the wake");
+    check_settled();
+  endtask
+
+  // R1: the detector is left with UP set as the lines stop for standby. The
+  // sensor keeps it unless clear is asserted, and the wake must not let it
+  // reach the pump.
+  task automatic run_stale_up();
+    bit kept;
+    real wake_ps, worst;
+    logic cleared;
+    set_temps(25.0, 25.0);
+    start_locked(8'h01, 1'b0, 20000.0);
+    repeat (50) @(posedge clk_logic);
+    fork
+      bus_write_byte(4'h0, 8'h09);
+      begin
+        @(negedge logic_run);
+        dut.sense.leave_stale_up(kept);
+      end
+    join
+    repeat (4) @(posedge clk_logic);
+    $display("stale_up_set = %0d", kept);
+    $display("stale_up_held_in_standby = %0d", dut.sense.a_set);
+    cleared = logic_clear;
+    #2000000;
+    check(cleared && logic_clear, "clear held through standby");
+    bus_write_byte(4'h0, 8'h01);
+    wake_ps = $realtime;
+    start_relock_watch();
+    wait (pairs_seen > 0 && dut.sense.last_pair_ps > wake_ps);
+    worst_skew(20, worst);
+    $display("wake_worst_skew_ps = %0.3f", worst);
+    check(worst < 60.0, $sformatf("no mispaired comparison after the wake (largest |skew| %0.1f ps)", worst));
+    #400000;
+    $display("relock_ns = %0.2f", relock_at_ps < 0.0 ? 1.0e6 : (relock_at_ps - wake_ps) / 1000.0);
+    check(relock_at_ps >= 0.0 && relock_at_ps - wake_ps <= 40000.0, "relock within 40 ns of the wake");
+  endtask
+
+  // temperature ramp, shortened from 50 us
+  task automatic run_ramp(logic [7:0] control);
+    real ramp_ps, a;
+    int steps, switches_before;
+    ramp_ps = real_arg("ramp_us", 10.0) * 1.0e6;
+    steps = $rtoi(ramp_ps / 5000.0);
+    set_temps(0.0, 0.0);
+    start_locked(control, 1'b0, 20000.0);
+    repeat (50) @(posedge clk_logic);
+    switches_before = band_changes;
+    peak_skew_ps = 0.0;
+    watch_peak = 1'b1;
+    for (int i = 1; i <= steps; i++) begin
+      #5000;
+      a = 100.0 * i / steps;
+      set_temps(a, a > 30.0 ? a - 30.0 : 0.0);
+    end
+    watch_peak = 1'b0;
+    $display("ramp_us = %0.1f (shortened from 50 us for the bench)", ramp_ps / 1.0e6);
+    $display("ramp_skew_ps = %0.3f", peak_skew_ps);
+    $display("ramp_band_switches = %0d", band_changes - switches_before);
+    check(peak_skew_ps <= 25.0, $sformatf("peak |skew| %0.2f ps within 25 ps", peak_skew_ps));
+    check(band_changes - switches_before >= 1, "at least one band switch");
+  endtask
+
+  // hold mode: a supply step on tile B breaks lock, the pump comes back on
+  task automatic run_hold_loss();
+    logic [7:0] losses;
+    logic pump_off_in_hold;
+    real loss_deadline;
+    set_temps(25.0, 25.0);
+    start_locked(8'h05, 1'b0, 20000.0);
+    repeat (20) @(posedge clk_logic);
+    pump_off_in_hold = !logic_pump_en;
+    check(pump_off_in_hold, "pump off in hold after lock");
+    vdd_b = abaskew_params::vdd - 0.05;
+    loss_deadline = $realtime + 200000.0;
+    wait (!locked || $realtime > loss_deadline);
+    check(!locked, "lock lost after the supply step");
+    wait (logic_pump_en || $realtime > loss_deadline);
+    check(logic_pump_en === 1'b1, "pump back on after the loss");
+    watch_locked_rise();
+    #500000;
+    read_byte(4'h6, losses);
+    $display("losses = %0d", losses);
+    check(losses == 8'd1, $sformatf("one loss counted (register reads %0d)", losses));
+    check(locked_rise_ps >= 0.0, "locked again after the loss");
+    check(!logic_pump_en, "pump off again in hold");
+    check_settled();
+  endtask
+
+  // register map, reset values, read-only registers and the band walk
+  task automatic run_registers();
+    logic [7:0] value;
+    logic [2:0] before_a, before_b;
+    int moves, bad_moves, cycles;
+    set_temps(25.0, 25.0);
+    rst_n = 1'b0;
+    repeat (4) @(posedge clk_logic);
+    #1;
+    rst_n = 1'b1;
+    repeat (2) @(posedge clk_logic);
+
+    read_byte(4'h0, value); check(value == 8'h00, $sformatf("control resets to 0x00 (0x%02x)", value));
+    read_byte(4'h2, value); check(value == 8'h44, $sformatf("band resets to 0x44 (0x%02x)", value));
+    read_byte(4'h3, value); check(value == 8'h04, $sformatf("trim resets to 4 (0x%02x)", value));
+    read_byte(4'h4, value); check(value == 8'h04, $sformatf("lock_in resets to 4 (0x%02x)", value));
+    read_byte(4'h5, value); check(value == 8'h04, $sformatf("lock_out resets to 4 (0x%02x)", value));
+    read_byte(4'h6, value); check(value == 8'h00, $sformatf("losses reset to 0 (0x%02x)", value));
+    read_byte(4'h7, value); check(value == 8'h00, $sformatf("cal_count resets to 0 (0x%02x)", value));
+
+    bus_write_byte(4'h4, 8'h06);
+    bus_write_byte(4'h5, 8'h05);
+    bus_write_byte(4'h3, 8'h07);
+    read_byte(4'h4, value); check(value == 8'h06, "lock_in reads back 6");
+    read_byte(4'h5, value); check(value == 8'h05, "lock_out reads back 5");
+    read_byte(4'h3, value); check(value == 8'h07 && logic_trim == 4'd7, "trim reads back 7 and drives the pump");
+    bus_write_byte(4'h3, 8'h04);
+    bus_write_byte(4'h0, 8'h06);
+    read_byte(4'h0, value); check(value[4:0] == 5'h06, $sformatf("control reads back 0x06 (0x%02x)", value));
+    bus_write_byte(4'h0, 8'h00);
+    bus_write_byte(4'h6, 8'hff);
+    bus_write_byte(4'h7, 8'hff);
+    read_byte(4'h6, value); check(value == 8'h00, "losses ignores a write");
+    read_byte(4'h7, value); check(value == 8'h00, "cal_count ignores a write");
+    bus_write_byte(4'h4, 8'h04);
+    bus_write_byte(4'h5, 8'h04);
+
+    // band write in standby, walked one step a cycle on one line at a time
+    start_locked(8'h01, 1'b0, 20000.0);
+    bus_write_byte(4'h0, 8'h09);
+    repeat (8) @(posedge clk_logic);
+    fork
+      bus_write_byte(4'h2, 8'h17);
+      begin
+        moves = 0;
+        bad_moves = 0;
+        cycles = 0;
+        before_a = logic_band_a;
+        before_b = logic_band_b;
+        repeat (20) begin
+          @(posedge clk_logic);
+          #1;
+          if ({logic_band_a, logic_band_b} != {before_a, before_b}) begin
+            moves++;
+            if ($countones({logic_band_a ^ before_a, logic_band_b ^ before_b}) != 1) bad_moves++;
+          end
+          before_a = logic_band_a;
+          before_b = logic_band_b;
+        end
+      end
+    join
+    $display("band_walk_moves = %0d", moves);
+    check(bad_moves == 0, $sformatf("every band move changes one Gray bit (%0d moves did not)", bad_moves));
+    check(gray_to_binary(logic_band_a) == 7 && gray_to_binary(logic_band_b) == 1,
+          $sformatf("band walk ends at A 7 B 1 (A %0d B %0d)", gray_to_binary(logic_band_a), gray_to_binary(logic_band_b)));
+    read_byte(4'h2, value); check(value == 8'h17, $sformatf("band reads back 0x17 (0x%02x)", value));
+
+    // wake far from the lock point, tracking brings it back with band steps
+    watch_locked_rise();
+    bus_write_byte(4'h0, 8'h01);
+    #3000000;
+    $display("band_a = %0d", gray_to_binary(logic_band_a));
+    $display("band_b = %0d", gray_to_binary(logic_band_b));
+    check(locked_rise_ps >= 0.0, "locked again after the band write");
+    check_settled();
+  endtask
+
+  initial begin
+    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no case given (+case=NAME)");
+    if (case_name == "cold" || case_name == "cal") run_cold();
+    else if (case_name == "cal_fail") run_cal_fail();
+    else if (case_name == "relock") run_relock();
+    else if (case_name == "stale_up") run_stale_up();
+    else if (case_name == "ramp") run_ramp(8'h01);
+    else if (case_name == "ramp_gated") run_ramp(8'h03);
+    else if (case_name == "hold_loss") run_hold_loss();
+    else if (case_name == "registers") run_registers();
+    else $fatal(1, "unknown case %s", case_name);
+    check(abaskew_params::failures == 0, $sformatf("%0d model assertions fired", abaskew_params::failures));
+    $display("assertion_failures = %0d", abaskew_params::failures);
+    $display("case_failures = %0d", case_failures);
+    $finish;
+  end
+
+  initial begin
+    #(CASE_LIMIT_PS);
+    $display("check failed in %s: time limit of %0.0f us reached", case_name, CASE_LIMIT_PS / 1.0e6);
+    $display("case_failures = %0d", case_failures + 1);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,117 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "tb"))
+import logic_bench  # noqa: E402
+import measure  # noqa: E402
+
+NOMINAL = ROOT / "tests" / "cases" / "model" / "nominal_tt.txt"
+STEP = ["+case=step", "+band_a=4", "+band_b=4", "+trim=4", "+vca=0.46", "+vcb=0.38", "+temp=25"]
+
+
+@pytest.fixture(scope="module")
+def simulation(tmp_path_factory):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is needed to run the model"
+    model = [ROOT / "model" / "abaskew_params.sv"]
+    model += sorted(path for path in (ROOT / "model").glob("*.sv") if path.name != "abaskew_params.sv")
+    output = tmp_path_factory.mktemp("model") / "model_tb.vvp"
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", str(output), "-s", "model_tb"]
+    command += [str(path) for path in model + sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "tb" / "model_tb.sv"]]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return output
+
+
+def run(simulation, *arguments):
+    result = subprocess.run(["vvp", "-n", str(simulation), *arguments], capture_output=True, text=True, timeout=120)
+    return result.returncode, result.stdout + result.stderr
+
+
+def figures(text):
+    return {name: float(value) for name, value in logic_bench.FIGURE.findall(text)}
+
+
+def edited(tmp_path, change):
+    lines = NOMINAL.read_text().splitlines()
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(change(lines)) + "\n")
+    return path
+
+
+def test_garbled_number_stops(simulation, tmp_path):
+    path = edited(tmp_path, lambda lines: [line.replace("-307.5", "-3O7.5") for line in lines])
+    status, text = run(simulation, f"+params={path}", *STEP, "+stop_ns=2")
+    assert status != 0
+    assert "not a number" in text
+    assert "assertion_failures" not in text
+
+
+def test_short_record_stops(simulation, tmp_path):
+    path = edited(tmp_path, lambda lines: ["tree 1 70.6" if line.startswith("tree 1 ") else line for line in lines])
+    status, text = run(simulation, f"+params={path}", *STEP, "+stop_ns=2")
+    assert status != 0
+    assert "takes 3 fields, found 2" in text
+
+
+def test_missing_record_stops(simulation, tmp_path):
+    path = edited(tmp_path, lambda lines: [line for line in lines if not line.startswith("divider 2")])
+    status, text = run(simulation, f"+params={path}", *STEP, "+stop_ns=2")
+    assert status != 0
+    assert "divider is missing" in text
+
+
+def test_repeated_and_unknown_records_stop(simulation, tmp_path):
+    path = edited(tmp_path, lambda lines: lines + ["buffer 0 16.0"])
+    status, text = run(simulation, f"+params={path}", *STEP, "+stop_ns=2")
+    assert status != 0 and "repeated" in text
+    path = edited(tmp_path, lambda lines: lines + ["bufer 0 16.0"])
+    status, text = run(simulation, f"+params={path}", *STEP, "+stop_ns=2")
+    assert status != 0 and "unknown record" in text
+
+
+def test_missing_file_stops(simulation, tmp_path):
+    status, text = run(simulation, f"+params={tmp_path / 'absent.txt'}", *STEP, "+stop_ns=2")
+    assert status != 0 and "cannot be opened" in text
+    status, text = run(simulation, *STEP, "+stop_ns=2")
+    assert status != 0 and "no parameter file" in text
+
+
+def test_step_decays_at_the_model_gain(simulation, tmp_path):
+    edges = tmp_path / "edges.txt"
+    status, text = run(simulation, f"+params={NOMINAL}", *STEP, "+stop_ns=10", f"+edges={edges}")
+    assert status == 0, text
+    values = figures(text)
+    assert values["assertion_failures"] == 0
+    skews = [float(line.split()[1]) for line in edges.read_text().splitlines()]
+    # about 50 ps of start skew, leaf A first, so t_b - t_a is positive
+    assert 35.0 < skews[0] < 45.0
+    assert all(abs(later) < abs(earlier) for earlier, later in zip(skews[:10], skews[1:11]))
+    assert abs(skews[-1]) < 1.0
+    gain, _, _, delay = measure.best_loop_gain(skews[:24])
+    assert delay == 1
+    assert gain == pytest.approx(values["loop_gain_start"], rel=0.08)
+    assert 0.25 < gain < 0.35
+
+
+def test_bench_counts_a_case_without_its_count_as_failed():
+    assert logic_bench.judge("case_failures = 0\n", 0) == 0
+    assert logic_bench.judge("case_failures = 2\n", 0) == 2
+    assert logic_bench.judge("lock_ns = 90.0\n", 0) == 1
+    assert logic_bench.judge("case_failures = 0\n", 1) == 1
+
+
+def test_bench_refuses_a_garbled_case_list(tmp_path):
+    path = tmp_path / "cases.txt"
+    path.write_text("# name case overrides\ncold cold\n")
+    with pytest.raises(logic_bench.CaseError):
+        logic_bench.read_cases(path)
+    path.write_text("# nothing\n")
+    with pytest.raises(logic_bench.CaseError):
+        logic_bench.read_cases(path)
