@@ -108,6 +108,7 @@ module abaskew_model (
   end
 
   always @(negedge cal) cal_seen_ps = $realtime;
+  // a step before any excursion counts as the second of one
   always @(posedge preset) steps_this_excursion = 1;
 
   always @(band_a or band_b) begin
@@ -116,9 +117,9 @@ module abaskew_model (
       if (pump_en && !preset && !cal && $realtime - cal_seen_ps > CAL_GRACE_PS) begin
         steps_this_excursion++;
         if (steps_this_excursion > 1)
-          flag("band_step", $realtime, $sformatf("tracking band step to A %0d B %0d with VCA %0.4f V %s",
-                                      gray_to_binary(band_a), gray_to_binary(band_b), vca,
-                                      vca_inside ? "inside its window, no new excursion" : "outside its window, second step"));
+          flag("band_step", $realtime, $sformatf("tracking band step %0d of one excursion, to A %0d B %0d, VCA %0.4f V %s its window",
+                                                 steps_this_excursion, gray_to_binary(band_a), gray_to_binary(band_b),
+                                                 vca, vca_inside ? "inside" : "outside"));
       end
     end
     bands_before = {band_a, band_b};

@@ -64,7 +64,7 @@ module charge_pump_model #(
   // because it runs several times a cycle.
   always @(up or dn or trim or cal or pump_en or preset or bias_on or step_now) begin
     dt = $realtime - last_ps;
-    if (dt > 0.0) begin
+    if (dt > 0.0 && (held_preset || !held_on || held_up || held_dn)) begin
       if (held_preset) begin
         settle = $exp(-dt / PRESET_TAU_PS);
         vca = vmid + (vca - vmid) * settle;

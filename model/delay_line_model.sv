@@ -67,18 +67,21 @@ module delay_line_model (
   always @(run)
     if (!in) gate = run;
 
-  // The falling edge, the one the sensor compares, takes the delay of the
-  // moment it enters. The rising edge reuses that delay, which saves an
-  // evaluation a cycle. A pulse that entered through an open gate always
-  // leaves whole. The law is written out here as in delay_at, because a
-  // function call on every edge costs more than the rest of the line.
-  real delay_ps = 100.0;
+  // Each edge takes the delay of the moment it enters. The law of delay_at
+  // is written out inside the window, because a function call on every edge
+  // costs more than the rest of the line. A pulse that entered through an
+  // open gate always leaves whole.
+  real delay_ps;
   real x;
 
   always @(posedge in) begin
-    if (gate && bias_on && !passing) delay_ps = delay_at(vc);
     passing = gate && bias_on;
-    if (passing) out <= #(delay_ps) 1'b1;
+    if (passing) begin
+      x = vc - vmid_fit;
+      if (x > FIT_SPAN_V || x < -FIT_SPAN_V) delay_ps = delay_at(vc);
+      else delay_ps = c0 + x * (c1 + c2 * x) + supply_ps;
+      out <= #(delay_ps) 1'b1;
+    end
   end
 
   always @(negedge in) begin

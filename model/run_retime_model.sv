@@ -7,15 +7,13 @@ module run_retime_model #(
   input  logic run,
   output logic run_q
 );
-  logic sampled = 1'b0;
-
   initial run_q = 1'b0;
 
-  // one flop on the rising buffered clock, scheduled only when it changes
-  always @(posedge clk)
-    if (run !== sampled) begin
-      sampled = run;
-      run_q <= #(CLOCK_TO_Q_PS) run;
-    end
+  // One flop on the rising buffered clock. It wakes only when run moves,
+  // and a move back before the edge is sampled as the flop would.
+  always @(run) begin
+    @(posedge clk);
+    run_q <= #(CLOCK_TO_Q_PS) run;
+  end
 
 endmodule

@@ -28,10 +28,6 @@ module skew_sensor_model (
   logic released = 1'b0;
   logic armed = 1'b0;
   logic arm_ready = 1'b0;
-
-  // the retime flop is clocked once as both leaves are low, even when they
-  // fall in the same time step
-  logic both_low = 1'b1;
   real  fall_a_ps, fall_b_ps;
 
   // pending outputs, matched by number so that a reset cancels them
@@ -44,7 +40,7 @@ module skew_sensor_model (
   // compared pairs and restarts after a quiet spell, read by the benches
   // and the model's assertions
   localparam real QUIET_PS = 1000.0;
-  real  last_fall_ps = -1.0e12;
+  real  last_fall_a_ps = -1.0e12;
   event restarted;
   int   pairs = 0;
   real  last_skew_ps = 0.0;
@@ -123,9 +119,9 @@ module skew_sensor_model (
     reset_due <= #(later_ps + reset_ps - $realtime) reset_id;
   endtask
 
-  // Retime flop on both leaves low. Its output follows by RETIME_PS, so a
-  // pair whose two edges fall in the same time step is set before the release
-  // can fall. Only a change of hold is scheduled.
+  // Retime flop on both leaves low, clocked once when both fall in the same
+  // time step. Its output follows by RETIME_PS, so such a pair is set before
+  // the release can fall. Only a change of hold is scheduled.
   localparam real RETIME_PS = 25.0;
   int retime_id = 0;
   int retime_due = 0;
@@ -144,9 +140,11 @@ module skew_sensor_model (
     end
 
   // falling leaf edges; the first edge of a pair sets lead at once
+  real both_low_ps = -1.0e12;
+
   always @(negedge leaf_a) begin
-    if ($realtime - last_fall_ps > QUIET_PS) -> restarted;
-    last_fall_ps = $realtime;
+    if ($realtime - last_fall_a_ps > QUIET_PS) -> restarted;
+    last_fall_a_ps = $realtime;
     if (ready && !a_set) begin
       a_set = 1'b1;
       fall_a_ps = $realtime;
@@ -155,8 +153,8 @@ module skew_sensor_model (
       if (b_set) compare();
       else lead = 1'b1;
     end
-    if (!leaf_b && !both_low) begin
-      both_low = 1'b1;
+    if (!leaf_b && both_low_ps != $realtime) begin
+      both_low_ps = $realtime;
       if ((clear || (gated && !armed)) !== hold_q) retime();
     end
   end
@@ -170,15 +168,14 @@ module skew_sensor_model (
       if (a_set) compare();
       else lead = 1'b0;
     end
-    if (!leaf_a && !both_low) begin
-      both_low = 1'b1;
+    if (!leaf_a && both_low_ps != $realtime) begin
+      both_low_ps = $realtime;
       if ((clear || (gated && !armed)) !== hold_q) retime();
     end
   end
 
   // rising leaf edges: recharge, and outside for an edge still unpaired
   always @(posedge leaf_a or posedge leaf_b) begin
-    both_low = 1'b0;
     if (leaf_a && leaf_b && released && !(a_set && b_set)) ready = 1'b1;
     if (a_set && !b_set && $realtime - fall_a_ps > window_a_ps) outside = 1'b1;
     if (b_set && !a_set && $realtime - fall_b_ps > window_b_ps) outside = 1'b1;

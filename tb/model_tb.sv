@@ -7,9 +7,10 @@ module model_tb;
   string case_name;
 
   // open loop: codes held, continuous mode, pump on, clear released at 0.5 ns
+  // (or at +release_ps)
   task automatic run_step();
     string path;
-    real start_vca, start_vcb, stop_ns, first_skew, gain_start;
+    real start_vca, start_vcb, stop_ns, first_skew, gain_start, release_ps;
     int first_pair;
     direct = 1'b1;
     direct_band_a = binary_to_gray(int_arg("band_a", 4));
@@ -19,6 +20,7 @@ module model_tb;
     start_vcb = real_arg("vcb", -1.0);
     if (start_vca < 0.0 || start_vcb < 0.0) $fatal(1, "the step case needs +vca=V and +vcb=V");
     stop_ns = real_arg("stop_ns", 20.0);
+    release_ps = real_arg("release_ps", 500.0);
     set_temps(real_arg("temp", 25.0), real_arg("temp", 25.0));
     if ($value$plusargs("edges=%s", path)) begin
       edges_file = $fopen(path, "w");
@@ -31,7 +33,7 @@ module model_tb;
     dut.pump.set_voltages(start_vca, start_vcb);
     #1;
     gain_start = loop_gain(direct_trim);
-    #499;
+    #(release_ps - 1.0);
     direct_clear = 1'b0;
 
     first_pair = pairs_seen;
@@ -97,12 +99,14 @@ module model_tb;
 
   // standby with every temperature 30 C up, then wake
   task automatic run_relock();
-    real start_temp, sleep_ps, wake_ps, rise;
+    real start_temp, sleep_ps, wake_ps, rise, vca_before;
     int steps_before;
     start_temp = real_arg("temp", 25.0);
     start_and_settle(start_temp, 50000.0);
     bus_write_byte(4'h0, 8'h19);
     sleep_ps = $realtime;
+    repeat (4) @(posedge clk_logic);
+    vca_before = vca;
     rise = 0.0;
     repeat (2000) begin
       #10000;
@@ -110,6 +114,7 @@ module model_tb;
       set_temps(start_temp + rise, start_temp + rise);
     end
     steps_before = band_changes;
+    $display("standby_vca_droop_mv = %0.2f", (vca - vca_before) * 1000.0);
     bus_write_byte(4'h0, 8'h11);
     wake_ps = $realtime;
     start_relock_watch();
@@ -125,7 +130,7 @@ module model_tb;
 
   // tile A from 0 to 100 C, tile B 30 C behind it and held at 0 C until A passes 30 C
   task automatic run_ramp();
-    real span_c, ramp_ps, step_ps, start_ps, a;
+    real span_c, ramp_ps, step_ps, start_ps, start_c, tile_a;
     int steps, switches_before;
     span_c = 100.0;
     ramp_ps = real_arg("ramp_us", 50.0) * 1.0e6;
@@ -136,14 +141,16 @@ module model_tb;
     peak_skew_ps = 0.0;
     watch_peak = 1'b1;
     start_ps = $realtime;
+    start_c = temp_a;
     for (int i = 1; i <= steps; i++) begin
       #(step_ps);
-      a = span_c * i / steps;
-      set_temps(a, a > 30.0 ? a - 30.0 : 0.0);
+      tile_a = span_c * i / steps;
+      set_temps(tile_a, tile_a > 30.0 ? tile_a - 30.0 : 0.0);
     end
     watch_peak = 1'b0;
     $display("ramp_skew_ps = %0.3f", peak_skew_ps);
-    $display("ramp_span_c = %0.2f", temp_a - 0.0);
+    $display("ramp_span_c = %0.2f", temp_a - start_c);
+    $display("ramp_end_temp_b_c = %0.2f", temp_b);
     $display("ramp_us = %0.3f", ($realtime - start_ps) / 1.0e6);
     $display("ramp_band_switches = %0d", band_changes - switches_before);
     $display("temp_min_c = %0.2f", temp_low);

@@ -100,6 +100,20 @@ def test_step_decays_at_the_model_gain(simulation, tmp_path):
     assert 0.25 < gain < 0.35
 
 
+@pytest.mark.parametrize("vca, vcb, sign", [(0.46, 0.38, 1.0), (0.32, 0.52, -1.0)])
+def test_clear_release_pairs_matching_edges_at_every_phase(simulation, vca, vcb, sign):
+    firsts = []
+    for phase in range(8):
+        release = 500.0 + phase * 31.25
+        status, text = run(simulation, f"+params={NOMINAL}", *STEP[:4], f"+vca={vca}", f"+vcb={vcb}",
+                           f"+release_ps={release}", "+stop_ns=3")
+        assert status == 0, text
+        firsts.append(figures(text)["step_first_skew_ps"])
+    # the first pair after any release is A(k) with B(k): one skew, of the expected sign
+    assert all(sign * first > 35.0 for first in firsts), firsts
+    assert max(firsts) - min(firsts) < 1.0
+
+
 def test_bench_counts_a_case_without_its_count_as_failed():
     assert logic_bench.judge("case_failures = 0\n", 0) == 0
     assert logic_bench.judge("case_failures = 2\n", 0) == 2
