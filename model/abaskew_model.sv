@@ -6,7 +6,7 @@ module abaskew_model (
   output logic       line_b,
   input  logic       leaf_a,
   input  logic       leaf_b,
-  input  logic [2:0] band_a,
+  input  logic [2:0] band_a,    // Gray code, bit 0 is band_a0
   input  logic [2:0] band_b,
   input  logic       run,
   input  logic [3:0] trim,
@@ -42,7 +42,7 @@ module abaskew_model (
 
   // blocks on vdd sit between the tiles, at their mean temperature
   real temp_core;
-  always @(temp_a or temp_b) temp_core = 0.5 * (temp_a + temp_b);
+  always_comb temp_core = 0.5 * (temp_a + temp_b);
 
   // clock entry
   input_buffer_model buffer (

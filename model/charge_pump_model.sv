@@ -115,6 +115,13 @@ module charge_pump_model #(
     -> step_now;
   end
 
+  // again once every time-zero assignment has arrived
+  initial begin
+    #0.001;
+    update();
+    -> step_now;
+  end
+
   // start from given voltages, as the transistor bench does by initial condition
   task automatic set_voltages(real a, real b);
     vca = a;

@@ -38,6 +38,9 @@ module delay_line_model (
     out = 1'b0;
     update();
   end
+
+  // again once every time-zero assignment has arrived
+  initial #0.001 update();
   always @(band or temp or supply) update();
 
   // d = c0 + c1 x + c2 x^2 + line_vdd (supply - vdd), x = VC - vmid(T)

@@ -20,6 +20,9 @@ module divider_model (
     clk_logic = 1'b0;
     update();
   end
+
+  // again once every time-zero assignment has arrived
+  initial #0.001 update();
   always @(temp) update();
 
   // toggles on every fourth rising input edge

@@ -18,6 +18,9 @@ module input_buffer_model (
   endtask
 
   initial update();
+
+  // again once every time-zero assignment has arrived
+  initial #0.001 update();
   always @(temp) update();
 
   always @(in) out <= #(delay_ps) in;

@@ -38,8 +38,9 @@ module replica_bias_model #(
   initial begin
     bias_on = 1'b0;
     update();
-    #0;
+    #0.001;
     if (enable === 1'b1) turn_on();
+    update();
   end
 
   always @(temp) update();

@@ -17,7 +17,8 @@ module skew_sensor_model (
   real reset_ps, offset_ps, window_a_ps, window_b_ps;
 
   // The offset delays the output of one side, so that UP and DN are equal
-  // at t_b - t_a = offset. The detector's state follows the leaves as they come.
+  // and lead changes at t_b - t_a = offset. The windows are taken on the
+  // leaf skew itself, as the fits measure them.
   real shift_a, shift_b;
 
   // detector state, kept between edges as the dynamic nodes keep it
@@ -68,6 +69,9 @@ module skew_sensor_model (
     outside = 1'b0;
     update();
   end
+
+  // again once every time-zero assignment has arrived
+  initial #0.001 update();
   always @(temp) update();
 
   task automatic reset_now();
@@ -107,8 +111,7 @@ module skew_sensor_model (
     real skew, later_ps;
     skew = fall_b_ps - fall_a_ps;
     outside = skew > window_a_ps || skew < -window_b_ps;
-    if (skew > -offset_ps && skew < offset_ps || skew < -offset_ps && skew > offset_ps)
-      lead = skew > offset_ps;
+    if (skew != offset_ps) lead = skew > offset_ps;
     pairs++;
     pairs_since_arm++;
     last_skew_ps = skew;

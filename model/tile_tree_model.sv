@@ -22,6 +22,9 @@ module tile_tree_model #(
     leaf = 1'b0;
     update();
   end
+
+  // again once every time-zero assignment has arrived
+  initial #0.001 update();
   always @(temp or supply) update();
 
   always @(in) leaf <= #(delay_ps) in;

@@ -21,7 +21,7 @@ module logic_tb;
   endtask
 
   function automatic logic in_range(real value, real low, real high);
-    return value >= low && value <= high;
+    return value >= low - 1.0e-9 && value <= high + 1.0e-9;
   endfunction
 
   // largest |skew| over the next pairs

@@ -12,6 +12,7 @@ import logic_bench  # noqa: E402
 import measure  # noqa: E402
 
 NOMINAL = ROOT / "tests" / "cases" / "model" / "nominal_tt.txt"
+SINGLE = ROOT / "tests" / "cases" / "model" / "single_temp_tt.txt"
 STEP = ["+case=step", "+band_a=4", "+band_b=4", "+trim=4", "+vca=0.46", "+vcb=0.38", "+temp=25"]
 
 
@@ -98,6 +99,26 @@ def test_step_decays_at_the_model_gain(simulation, tmp_path):
     assert delay == 1
     assert gain == pytest.approx(values["loop_gain_start"], rel=0.08)
     assert 0.25 < gain < 0.35
+
+
+def test_one_fit_temperature_holds_at_every_temperature(simulation):
+    firsts = []
+    for temp in (0, 25, 100):
+        status, text = run(simulation, f"+params={SINGLE}", *STEP[:6], f"+temp={temp}", "+stop_ns=2")
+        assert status == 0, text
+        firsts.append(figures(text)["step_first_skew_ps"])
+    status, text = run(simulation, f"+params={NOMINAL}", *STEP, "+stop_ns=2")
+    assert firsts == pytest.approx([figures(text)["step_first_skew_ps"]] * 3, abs=0.01)
+
+
+def test_temperature_moves_the_nominal_skew(simulation):
+    firsts = []
+    for temp in (0, 50, 100):
+        status, text = run(simulation, f"+params={NOMINAL}", *STEP[:6], f"+temp={temp}", "+stop_ns=2")
+        assert status == 0, text
+        firsts.append(figures(text)["step_first_skew_ps"])
+    # tree B slows faster with temperature than tree A
+    assert firsts[0] < firsts[1] < firsts[2]
 
 
 @pytest.mark.parametrize("vca, vcb, sign", [(0.46, 0.38, 1.0), (0.32, 0.52, -1.0)])
