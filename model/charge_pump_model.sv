@@ -43,7 +43,7 @@ module charge_pump_model #(
     cap_ratio = at(CAP, temp);
   endtask
 
-  // UP slope of VCA in V/ps: (s0 + s1 trim), times pump_cal with cal set
+  // UP slope of VCA in V/ps, (s0 + s1 trim) times pump_cal with cal set
   function automatic real slope_per_ps(logic [3:0] code, logic with_cal);
     return (s0 + s1 * code) * (with_cal ? cal_ratio : 1.0) / 1000.0;
   endfunction

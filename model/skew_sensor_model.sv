@@ -106,7 +106,7 @@ module skew_sensor_model (
     end
   endtask
 
-  // second edge: the pair is compared, reset follows the later output by its delay
+  // second edge of a pair, the reset following the later output by its delay
   task automatic compare();
     real skew, later_ps;
     skew = fall_b_ps - fall_a_ps;
@@ -142,7 +142,7 @@ module skew_sensor_model (
       update_release();
     end
 
-  // falling leaf edges; the first edge of a pair sets lead at once
+  // falling leaf edges, the first of a pair setting lead at once
   real both_low_ps = -1.0e12;
 
   always @(negedge leaf_a) begin
@@ -177,7 +177,7 @@ module skew_sensor_model (
     end
   end
 
-  // rising leaf edges: recharge, and outside for an edge still unpaired
+  // rising leaf edges recharge, and an edge still unpaired is outside
   always @(posedge leaf_a or posedge leaf_b) begin
     if (leaf_a && leaf_b && released && !(a_set && b_set)) ready = 1'b1;
     if (a_set && !b_set && $realtime - fall_a_ps > window_a_ps) outside = 1'b1;
@@ -203,7 +203,7 @@ module skew_sensor_model (
     arms_seen = 0;
   end
 
-  // arm: set by a rising cmp_arm, cleared while the detector is released
+  // arm, set by a rising cmp_arm and cleared while the detector is released
   always @(cmp_arm)
     if (!cmp_arm && !released) arm_ready = 1'b1;
 
@@ -220,7 +220,7 @@ module skew_sensor_model (
   always @(gated) arms_seen = 0;
 
   // a detector left with UP set, as a line stopped between the two edges
-  // of a pair would leave it; reset wins while it is asserted
+  // of a pair would leave it. Reset wins while it is asserted.
   task automatic leave_stale_up(output bit kept);
     kept = 1'b0;
     if (!released || a_set) return;

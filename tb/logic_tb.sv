@@ -49,7 +49,7 @@ module logic_tb;
     check(worst <= 8.0, $sformatf("settled |skew| %0.2f ps within 8 ps", worst));
   endtask
 
-  // cold start with calibration, also the R4 calibration cases
+  // cold start with calibration, also run by every calibration case
   task automatic run_cold();
     real untrimmed, trimmed;
     logic [7:0] value;
@@ -117,7 +117,7 @@ module logic_tb;
     check_settled();
   endtask
 
-  // R1: the detector is left with UP set as the lines stop for standby. The
+  // The detector is left with UP set as the lines stop for standby. The
   // sensor keeps it unless clear is asserted, and the wake must not let it
   // reach the pump.
   task automatic run_stale_up();
@@ -177,7 +177,7 @@ module logic_tb;
     check(band_changes - switches_before >= 1, "at least one band switch");
   endtask
 
-  // hold mode: a supply step on tile B breaks lock, the pump comes back on
+  // in hold mode a supply step on tile B breaks lock and the pump comes back on
   task automatic run_hold_loss();
     logic [7:0] losses;
     logic pump_off_in_hold;

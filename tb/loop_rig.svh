@@ -107,7 +107,7 @@ function automatic int int_arg(string name, int fallback);
   return fallback;
 endfunction
 
-// byte bus, driven between clock edges; two edges cover a registered read
+// byte bus, driven between clock edges, with a read that also suits registered data
 task automatic bus_write_byte(logic [3:0] address, logic [7:0] data);
   @(negedge clk_logic);
   bus_sel = 1'b1;
@@ -139,7 +139,7 @@ logic watch_peak = 1'b0;
 real  sum_abs_skew = 0.0;
 int   summed_pairs = 0;
 
-// relock: first pair from which |skew| stays within the limit for a run of pairs
+// relock, the first pair from which |skew| stays within the limit for a run of pairs
 real  relock_limit_ps = 8.0;
 int   relock_run_pairs = 20;
 real  relock_from_ps = -1.0;
@@ -198,7 +198,7 @@ task automatic set_temps(real a, real b);
   if (b > temp_high) temp_high = b;
 endtask
 
-// loop gain from the model's own coefficients at its operating point:
+// loop gain from the model's own coefficients at its operating point,
 // K = (g_A + g_B CA/CB) slope(trim)
 function automatic real loop_gain(logic [3:0] code);
   real gain_a, gain_b;
@@ -227,7 +227,7 @@ task automatic read_status(output logic is_locked, output logic is_cal_done, out
   state = status[7:4];
 endtask
 
-// waits for locked (and cal_done when asked); returns the time of lock or -1
+// wait for locked (and cal_done when asked), giving the time of lock or -1
 task automatic wait_lock(real limit_ns, bit with_cal, output real lock_ps);
   logic is_locked, is_cal_done;
   logic [3:0] state;

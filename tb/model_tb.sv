@@ -6,8 +6,8 @@ module model_tb;
 
   string case_name;
 
-  // open loop: codes held, continuous mode, pump on, clear released at 0.5 ns
-  // (or at +release_ps)
+  // open loop with the codes held, the pump on in continuous mode and clear
+  // released at 0.5 ns (or +release_ps)
   task automatic run_step();
     string path;
     real start_vca, start_vcb, stop_ns, first_skew, gain_start, release_ps;
@@ -55,7 +55,7 @@ module model_tb;
     $display("loop_gain_settled = %0.4f", loop_gain(direct_trim));
   endtask
 
-  // cold start with calibration; reports the operating point it reaches
+  // cold start with calibration
   real  lock_ps, enable_ps;
   logic ok = 1'b1;
 
