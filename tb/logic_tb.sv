@@ -21,7 +21,7 @@ module logic_tb;
   endtask
 
   function automatic logic in_range(real value, real low, real high);
-    return value >= low - 1.0e-9 && value <= high + 1.0e-9;
+    return value >= low && value <= high;
   endfunction
 
   // largest |skew| over the next pairs
@@ -66,7 +66,7 @@ module logic_tb;
     $display("k_untrimmed = %0.4f", untrimmed);
     $display("k_trimmed = %0.4f", trimmed);
     check(!cal_fail, "cal_fail stays low");
-    check(in_range(trimmed, 0.25, 0.35), $sformatf("trimmed K %0.3f inside 0.25 to 0.35", trimmed));
+    check(in_range(trimmed, 0.25, 0.35), $sformatf("trimmed K %0.6f inside 0.25 to 0.35", trimmed));
     check_settled();
   endtask
 
