@@ -6,8 +6,10 @@ BUILD := build/make
 IVERILOG ?= iverilog
 VVP ?= vvp
 RTL := $(wildcard rtl/*.sv)
+# the parameter package must be compiled before the blocks that import it
+MODEL := model/abaskew_params.sv $(filter-out model/abaskew_params.sv,$(sort $(wildcard model/*.sv)))
 
-.PHONY: check test lint reset-test logic-unit logic-bench loop model signoff plots bench-% clean
+.PHONY: check test lint reset-test logic-unit logic-bench model-cases loop model signoff plots bench-% clean
 
 # everything that CI runs: the tests, then every configuration through signoff run
 check: test
@@ -47,6 +49,17 @@ logic-unit:
 
 logic-bench:
 	$(SIGNOFF) sim $(CONFIG) logic
+
+# the model's own cases on a parameter file (PARAMS), with the logic where the case needs it
+PARAMS ?= tests/cases/model/nominal_tt.txt
+model-cases:
+	mkdir -p $(BUILD)
+	$(IVERILOG) -g2012 -I tb -o $(BUILD)/model_tb.vvp -s model_tb $(MODEL) $(RTL) tb/model_tb.sv
+	$(VVP) -n $(BUILD)/model_tb.vvp +params=$(PARAMS) +case=step +band_a=4 +band_b=4 +trim=4 \
+	    +vca=0.46 +vcb=0.38 +stop_ns=20 +temp=25 +edges=$(BUILD)/step_edges.txt
+	$(VVP) -n $(BUILD)/model_tb.vvp +params=$(PARAMS) +case=cold +temp=25
+	$(VVP) -n $(BUILD)/model_tb.vvp +params=$(PARAMS) +case=relock +temp=25
+	$(VVP) -n $(BUILD)/model_tb.vvp +params=$(PARAMS) +case=ramp
 
 loop:
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)

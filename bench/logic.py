@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bench logic: the Icarus reset test and the self-checking logic testbench closed around the model."""
+"""Bench logic: the Icarus reset test, then every case of the logic testbench closed around the model."""
 
 import os
 import sys
@@ -10,6 +10,48 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import model_run  # noqa: E402
 
+CASES = model_run.ROOT / "tests/cases/logic/cases.txt"
+BASE = model_run.ROOT / "tests/cases/model/nominal_tt.txt"
+
+
+def read_cases(path):
+    """(name, testbench case, [override files]) for each line of a case list."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path} does not exist")
+    cases = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) != 3:
+            raise measure.MeasureError(f"{path}:{number}: expected a name, a case and overrides")
+        name, case, overrides = fields
+        files = [] if overrides == "-" else [path.parent / file for file in overrides.split(",")]
+        missing = [str(file) for file in files if not file.is_file()]
+        if missing:
+            raise measure.MeasureError(f"{path}:{number}: no override file {missing[0]}")
+        cases.append((name, case, files))
+    if not cases:
+        raise measure.MeasureError(f"{path} holds no case")
+    if len({name for name, _, _ in cases}) != len(cases):
+        raise measure.MeasureError(f"{path} names a case twice")
+    return cases
+
+
+def case_failures(binary, folder, name, case, overrides):
+    """Failures of one case; a case that stops, or prints no count, counts as one failure."""
+    plusargs = {"params": BASE, "case": case}
+    if overrides:
+        plusargs["overrides"] = ",".join(str(file) for file in overrides)
+    try:
+        figures = model_run.run_case(binary, folder, f"logic_{name}", plusargs)
+        counted = model_run.need(figures, ["case_failures"], name)["case_failures"]
+    except measure.MeasureError as error:
+        print(f"case {name}: did not finish: {error}")
+        return 1, {}
+    return int(counted), figures
+
 
 def main():
     began = time.monotonic()
@@ -19,13 +61,26 @@ def main():
     reset = model_run.compile_bench(folder, "tb/reset_tb.sv", "reset", top="reset_tb", with_model=False)
     figures = model_run.need(model_run.run_case(reset, folder, "reset", {}), ["reset_unknowns"], "reset")
 
-    bench = model_run.compile_bench(folder, "tb/logic_tb.sv", "logic", top="logic_tb")
-    cases = model_run.run_case(bench, folder, "logic", {"cases": model_run.ROOT / "tests/cases/logic"})
-    figures |= model_run.need(cases, ["failures", "cases", "cal_fail_flagged"], "logic")
+    binary = model_run.compile_bench(folder, "tb/logic_tb.sv", "logic", top="logic_tb")
+    cases = read_cases(CASES)
+    failures, flagged, failed = 0, None, []
+    for name, case, overrides in cases:
+        count, case_figures = case_failures(binary, folder, name, case, overrides)
+        failures += count
+        if count:
+            failed.append(name)
+        if case == "cal_fail":
+            flagged = case_figures.get("cal_fail_flagged", 0)
+        print(f"case {name}: {'failed' if count else 'passed'}")
+    if flagged is None:
+        raise measure.MeasureError(f"{CASES} holds no calibration case that cannot succeed")
 
+    figures |= {"failures": failures, "cases": len(cases), "cal_fail_flagged": int(flagged)}
+    if failed:
+        print("failed cases: " + " ".join(failed))
     figures["run_time_s"] = time.monotonic() - began
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":

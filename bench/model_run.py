@@ -14,7 +14,9 @@ FAILED = re.compile(r"^\s*(FATAL|ERROR|Error|error)\b|syntax error|Unable to|I g
 def sources(bench, with_model=True):
     """The logic, the model and one testbench, in a fixed order."""
     logic = sorted((ROOT / "rtl").glob("*.sv"))
-    model = sorted((ROOT / "model").glob("*.sv")) if with_model else []
+    # the parameter package goes ahead of the blocks that import it
+    model = sorted((ROOT / "model").glob("*.sv"), key=lambda path: (path.name != "abaskew_params.sv", path.name)) \
+        if with_model else []
     if not logic or (with_model and not model):
         raise MeasureError("rtl/ or model/ holds no source")
     if not (ROOT / bench).is_file():
@@ -26,7 +28,7 @@ def compile_bench(folder, bench, name, top=None, with_model=True):
     """Compiles the logic, the model and the testbench into folder/name.vvp with iverilog."""
     folder = Path(folder)
     binary = folder / f"{name}.vvp"
-    command = ["iverilog", "-g2012", "-o", str(binary), "-I", str(ROOT / "model"), "-I", str(ROOT / "rtl")]
+    command = ["iverilog", "-g2012", "-o", str(binary), "-I", str(ROOT / "tb"), "-I", str(ROOT / "model")]
     if top:
         command += ["-s", top]
     log = folder / f"{name}.compile.log"
