@@ -77,8 +77,7 @@ module abaskew_logic (
     logic [2:0] band_a_binary;
     logic [2:0] band_b_binary;
     logic       found;
-    logic       can_up;
-    logic       can_down;
+    logic       room;
 
     logic       cal_step_up;
     logic       cal_step_down;
@@ -213,8 +212,7 @@ module abaskew_logic (
         .gray_a   (band_a),
         .gray_b   (band_b),
         .found    (found),
-        .can_up   (can_up),
-        .can_down (can_down)
+        .room     (room)
     );
 
     trim_cal #(
@@ -229,8 +227,7 @@ module abaskew_logic (
         .abort      (cal_abort),
         .outside    (outside_sync),
         .vc_high    (vc_high_sync),
-        .can_up     (can_up),
-        .can_down   (can_down),
+        .room       (room),
         .write      (trim_write),
         .write_data (trim_write_data),
         .trim       (trim),

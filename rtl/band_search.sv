@@ -28,8 +28,7 @@ module band_search #(
     output logic [2:0] gray_a,
     output logic [2:0] gray_b,
     output logic       found,
-    output logic       can_up,
-    output logic       can_down
+    output logic       room
 );
 
     localparam logic [2:0] MID         = 3'd4;
@@ -94,11 +93,17 @@ module band_search #(
     logic       track_up;
     logic       track_down;
 
+    logic       can_up;
+    logic       can_down;
     logic       step_up;
     logic       step_down;
 
     assign can_up   = !(band_a == 3'd7 && band_b == 3'd0);
     assign can_down = !(band_a == 3'd0 && band_b == 3'd7);
+
+    // room for the calibration to move D two bands either way (|D| <= 5)
+    assign room = {1'b0, band_a} + 4'd2 <= {1'b0, band_b} + 4'd7 &&
+                  {1'b0, band_b} + 4'd2 <= {1'b0, band_a} + 4'd7;
 
     // band search
     assign search_due  = search && !walking && search_count == SEARCH_LAST;

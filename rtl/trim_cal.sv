@@ -16,8 +16,7 @@ module trim_cal #(
     input  logic       abort,
     input  logic       outside,
     input  logic       vc_high,
-    input  logic       can_up,
-    input  logic       can_down,
+    input  logic       room,
     input  logic       write,
     input  logic [3:0] write_data,
 
@@ -41,6 +40,8 @@ module trim_cal #(
     localparam logic [7:0]         COUNT_LAST  = 8'(COUNT_LIMIT);
     localparam logic [7:0]         BLIND_COUNT = 8'(BLIND);
     localparam logic [7:0]         SETTLE_LAST = 8'(SETTLE - 1);
+    localparam logic [7:0]         TWO_LAST    = 8'd1;
+    localparam logic [7:0]         FOUR_LAST   = 8'd3;
     localparam logic [1:0]         PAIR_LAST   = 2'(PAIRS - 1);
     localparam logic [1:0]         ROUND_LAST  = 2'(ROUNDS);
     localparam logic signed [10:0] WINDOW_LOW  = 11'(DSUM_LOW);
@@ -48,12 +49,13 @@ module trim_cal #(
 
     typedef enum logic [3:0] {
         CAL_IDLE,
-        CAL_PREP_ONE,
-        CAL_COUNT_ONE,
-        CAL_SETTLE_ONE,
-        CAL_PREP_TWO,
-        CAL_COUNT_TWO,
-        CAL_SETTLE_TWO,
+        CAL_STEP_FIRST,
+        CAL_COUNT_FIRST,
+        CAL_SETTLE_FIRST,
+        CAL_STEP_SECOND,
+        CAL_COUNT_SECOND,
+        CAL_SETTLE_SECOND,
+        CAL_STEP_BACK,
         CAL_SETTLE_BACK,
         CAL_EVAL
     } phase_t;
@@ -110,12 +112,14 @@ module trim_cal #(
             trim_new = 4'(units_held - 9'd4);
     end
 
-    // Every counted step starts from a settled loop: after each count the
-    // sensor runs continuously at full current for SETTLE cycles. Stepping
-    // from where a count stopped leaves the skew near the window edge, and
-    // then S and the window no longer cancel in the difference. The gated
-    // cycle without an arm before each count readies the sensor's arm latch,
-    // so the first arm of every count is admitted alike.
+    // The counts follow a two-band and a four-band step of D, so even the
+    // smaller step (16 ps or more) leaves the skew outside the widest window.
+    // A one-band step can stay inside an 8 ps window, which cuts its count to
+    // the blind count and reads K high. Every step starts from a loop settled
+    // at full current, because a skew left near the window edge keeps S and
+    // the window from cancelling. The steps are taken one a cycle in gated
+    // cycles without an arm, which also ready the sensor's arm latch, so the
+    // first arm of every count is admitted alike.
     always_comb begin
         phase_next     = phase;
         step           = 1'b0;
@@ -126,57 +130,70 @@ module trim_cal #(
         case (phase)
             CAL_IDLE:
                 if (start)
-                    phase_next = CAL_PREP_ONE;
-            CAL_PREP_ONE:
-                if (!(can_up && can_down)) begin
+                    phase_next = CAL_STEP_FIRST;
+
+            // two bands out, counted
+            CAL_STEP_FIRST:
+                if (count == 8'd0 && !room) begin
                     failing = 1'b1;
                 end else begin
-                    phase_next = CAL_COUNT_ONE;
-                    step       = 1'b1;
+                    step = 1'b1;
+                    if (count == TWO_LAST)
+                        phase_next = CAL_COUNT_FIRST;
                 end
-            CAL_COUNT_ONE:
+            CAL_COUNT_FIRST:
                 if (count_stop)
-                    phase_next = CAL_SETTLE_ONE;
+                    phase_next = CAL_SETTLE_FIRST;
                 else if (count_over)
                     failing = 1'b1;
-            CAL_SETTLE_ONE:
-                if (settle_last) begin
-                    phase_next     = CAL_PREP_TWO;
-                    step           = 1'b1;
-                    step_direction = !direction_up;
-                end
-            CAL_PREP_TWO: begin
-                phase_next     = CAL_COUNT_TWO;
+            CAL_SETTLE_FIRST:
+                if (settle_last)
+                    phase_next = CAL_STEP_SECOND;
+
+            // four bands across, counted
+            CAL_STEP_SECOND: begin
                 step           = 1'b1;
                 step_direction = !direction_up;
+                if (count == FOUR_LAST)
+                    phase_next = CAL_COUNT_SECOND;
             end
-            CAL_COUNT_TWO:
+            CAL_COUNT_SECOND:
                 if (count_stop)
-                    phase_next = CAL_SETTLE_TWO;
+                    phase_next = CAL_SETTLE_SECOND;
                 else if (count_over)
                     failing = 1'b1;
-            CAL_SETTLE_TWO:
-                if (settle_last) begin
+            CAL_SETTLE_SECOND:
+                if (settle_last)
+                    phase_next = CAL_STEP_BACK;
+
+            // two bands back to the start
+            CAL_STEP_BACK: begin
+                step = 1'b1;
+                if (count == TWO_LAST)
                     phase_next = CAL_SETTLE_BACK;
-                    step       = 1'b1;
-                end
+            end
             CAL_SETTLE_BACK:
                 if (settle_last && pair == PAIR_LAST)
                     phase_next = CAL_EVAL;
                 else if (settle_last)
-                    phase_next = CAL_PREP_ONE;
+                    phase_next = CAL_STEP_FIRST;
+
+            // A measured Dsum that maps to another code is acted on even
+            // inside 62..87, so an overshoot of the first rescale is undone.
+            // A trim at an end fails only once its clamped code stays put.
             CAL_EVAL:
                 if (!measured) begin
                     rescale    = 1'b1;
-                    phase_next = CAL_PREP_ONE;
+                    phase_next = CAL_STEP_FIRST;
+                end else if (trim_new != trim && round != ROUND_LAST) begin
+                    rescale    = 1'b1;
+                    phase_next = CAL_STEP_FIRST;
                 end else if (in_window) begin
                     passing = 1'b1;
-                end else if (trim == 4'd0 || trim == 4'd15 || round == ROUND_LAST) begin
-                    failing = 1'b1;
                 end else begin
-                    rescale    = 1'b1;
-                    phase_next = CAL_PREP_ONE;
+                    failing = 1'b1;
                 end
+
             default:
                 phase_next = CAL_IDLE;
         endcase
@@ -192,9 +209,9 @@ module trim_cal #(
     assign step_down  = step && !step_direction;
     assign finish     = (failing || passing) && !abort;
     assign restore    = failing || abort;
-    assign gated_next = phase_next == CAL_PREP_ONE || phase_next == CAL_COUNT_ONE ||
-                        phase_next == CAL_PREP_TWO || phase_next == CAL_COUNT_TWO;
-    assign arm_next   = phase_next == CAL_COUNT_ONE || phase_next == CAL_COUNT_TWO;
+    assign gated_next = phase_next == CAL_STEP_FIRST || phase_next == CAL_COUNT_FIRST ||
+                        phase_next == CAL_STEP_SECOND || phase_next == CAL_COUNT_SECOND;
+    assign arm_next   = phase_next == CAL_COUNT_FIRST || phase_next == CAL_COUNT_SECOND;
 
     // The rescale is spread over three cycles by two pipeline registers.
     // dsum and trim hold for at least 2 * SETTLE cycles before the evaluation.
@@ -245,9 +262,9 @@ module trim_cal #(
                 trim <= write_data;
             end
 
-            if (phase == CAL_COUNT_ONE && count_stop)
+            if (phase == CAL_COUNT_FIRST && count_stop)
                 first_count <= count;
-            if (phase == CAL_COUNT_TWO && count_stop)
+            if (phase == CAL_COUNT_SECOND && count_stop)
                 dsum <= dsum + $signed({3'b0, count}) - $signed({3'b0, first_count});
             if (phase == CAL_SETTLE_BACK && settle_last) begin
                 pair         <= pair + 2'd1;

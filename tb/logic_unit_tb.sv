@@ -394,31 +394,39 @@ module logic_unit_tb;
 
     // calibration to K = 0.3
     task automatic calibrate(input real loop_gain, input real step, input real width,
-                             input logic can_succeed);
+                             input real start_offset, input logic can_succeed);
         int waited;
         int start_difference;
+        int excursion;
         logic [7:0] count;
         real trimmed;
 
         cases++;
-        restart(loop_gain, step, width, 27.3);
+        restart(loop_gain, step, width, start_offset);
         write_register(CONTROL, 8'h11);
         wait_for(CAL, 2000, waited);
         check(state == CAL, "calibration starts after the first lock");
         start_difference = difference();
+        excursion = 0;
         waited = 0;
         while (!cal_done && waited < 60000) begin
             @(posedge clk);
             #0.3;
             waited++;
+            if (difference() - start_difference > excursion)
+                excursion = difference() - start_difference;
+            if (start_difference - difference() > excursion)
+                excursion = start_difference - difference();
         end
         check(cal_done, "calibration ends");
         read_register(CAL_COUNT, count);
         trimmed = loop_gain * (4 + trim) / 8.0;
-        $display("calibration K %0.2f S %0.0f W %0.0f: trim %0d, K %0.3f, Dsum %0d, cal_fail %0d, %0d cycles",
-                 loop_gain, step, width, trim, trimmed, count, cal_fail, waited);
+        $display("calibration K %0.2f S %0.0f W %0.0f D %0d: trim %0d, K %0.3f, Dsum %0d, cal_fail %0d, %0d cycles",
+                 loop_gain, step, width, start_difference, trim, trimmed, count, cal_fail, waited);
+        check(excursion <= 2, $sformatf("D moved %0d bands from its start", excursion));
         if (can_succeed) begin
             check(!cal_fail, "calibration succeeds");
+            check(excursion == 2, $sformatf("D moved %0d bands from its start, not 2", excursion));
             check(trimmed >= 0.25 && trimmed <= 0.35,
                   $sformatf("trimmed K %0.3f outside 0.25 to 0.35", trimmed));
         end else begin
@@ -577,6 +585,41 @@ module logic_unit_tb;
         check(lock_cycle - run_cycle < 40, "relock within 40 cycles");
     endtask
 
+    // Wake six bands from the lock point. With VC at its rail one band step
+    // leaves the skew outside the window, so the later steps come from the
+    // end of the blanking wait for outside.
+    task automatic far_wake();
+        int waited;
+        int wake_cycle;
+        int lock_cycle;
+
+        cases++;
+        restart(0.3, 15.0, 5.0, 3.0);
+        write_register(CONTROL, 8'h01);
+        wait_locked(400, waited);
+        check(locked, "locked before the band write");
+        write_register(CONTROL, 8'h09);
+        write_register(BAND, 8'h17);
+        repeat (12) @(posedge clk);
+        #0.3;
+        check(difference() == 6, $sformatf("band write walked to D = %0d, not 6", difference()));
+        steps = 0;
+        watch_steps = 1'b1;
+        write_register(CONTROL, 8'h01);
+        wake_cycle = cycle;
+        wait_for(TRACK, 20, waited);
+        wait_locked(400, waited);
+        lock_cycle = locked ? cycle : -1;
+        repeat (100) @(posedge clk);
+        #0.3;
+        watch_steps = 1'b0;
+        $display("wake at D = 6: %0d band steps to D = %0d, lock %0d cycles after the wake",
+                 steps, difference(), lock_cycle < 0 ? -1 : lock_cycle - wake_cycle);
+        check(lock_cycle >= 0 && locked, "relocks after a wake six bands off");
+        check(difference() == 2, $sformatf("tracking ends at D = %0d, not 2", difference()));
+        check(!vc_high && !vc_low, "VC inside its limits after the relock");
+    endtask
+
     // standby in the middle of a calibration, which runs again after the wake
     task automatic standby_in_calibration();
         int waited;
@@ -654,9 +697,15 @@ module logic_unit_tb;
         crossing_steps(1'b0, 0.3, 12.0, 5.0);
         crossing_steps(1'b1, 0.3, 12.0, 5.0);
         foreach_calibration();
-        calibrate(0.1, 10.0, 5.0, 1'b0);
-        calibrate(0.03, 10.0, 5.0, 1'b0);
+        calibrate(0.1, 10.0, 5.0, 27.3, 1'b0);
+        calibrate(0.03, 10.0, 5.0, 27.3, 1'b0);
+
+        // D of 5 leaves room for two bands either way, 6 does not
+        calibrate(0.3, 10.0, 5.0, 47.3, 1'b1);
+        calibrate(0.3, 10.0, 5.0, -57.3, 1'b0);
+
         standby_wake();
+        far_wake();
         standby_in_calibration();
         hold_and_loss();
 
@@ -675,7 +724,7 @@ module logic_unit_tb;
         foreach (gains[i])
             foreach (bands[j])
                 foreach (windows[k])
-                    calibrate(gains[i], bands[j], windows[k], 1'b1);
+                    calibrate(gains[i], bands[j], windows[k], 27.3, 1'b1);
     endtask
 
 endmodule

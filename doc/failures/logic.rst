@@ -1,0 +1,32 @@
+Logic failures
+==============
+
+The entries below come from bench ``logic``, the logic testbench closed around the real-number model (``signoff sim signoff/abaskew.toml logic``), and from the unit testbench with its behavioural loop (``make logic-unit``). Each names its run.
+
+Trim calibration read K high when S <= W
+----------------------------------------
+
+Bench ``logic`` failed one of its 28 cases. Case ``cal_s8_w8_k040`` (band step S = 8 ps, window W = 8 ps, untrimmed K 0.4) ended at trim 1 with K 0.249996, under the 0.25 floor, and the other cases with S = W = 8 ps also ended low. The calibration then counted compared edges after a one-band and after a two-band step of D. An 8 ps step does not put the skew outside an 8 ps window, so the first count was cut to the blind count (4) while the second was not. The first measurement gave Dsum 66, 48 and 36 at untrimmed K 0.3, 0.4 and 0.5, against 72, 52 and 42 with S = 15 ps and the same window, so K was read 10 to 19 % high and the trim overshot. The second measurement was then accepted, because a rescale followed only a Dsum outside 62 to 87.
+
+The counts now follow a two-band and a four-band step. Their difference is still ln 2 / -ln(1 - K/8), in which S and W cancel, and 2S (16 ps or more) is outside the widest window. The steps alternate in direction, so D stays within two bands of its start and VC moves about 2S / (g_A + g_B) either way (about 50 mV at S = 15 ps, inside the VC window). A calibration that starts with D outside -5 to 5 would walk a line past 0 or 7, so it sets ``cal_fail`` and keeps the default trim. A measured Dsum that maps to a different trim code is now rescaled even inside 62 to 87, up to the limit of three rounds, so an overshoot is undone. In the unit testbench this happens at untrimmed K 0.5 with S = 15 ps and W = 4 ps, where the trim goes from 4 to 0 and then to 1.
+
+After the fix every calibration case of bench ``logic`` passes. The four combinations of S (8 and 15 ps) and W (4 and 8 ps) give the same trim at each untrimmed K.
+
+=============  ==========================  ==========================
+K untrimmed    before, S = W = 8 ps        after, every S and W
+=============  ==========================  ==========================
+0.15           trim 11, K 0.2812           trim 12, K 0.3000
+0.20           trim 7, K 0.2750            trim 8, K 0.3000
+0.30           trim 3, K 0.2625            trim 4, K 0.3000
+0.40           trim 1, K 0.2500            trim 2, K 0.3000
+0.50           trim 0, K 0.2500            trim 1, K 0.3125
+=============  ==========================  ==========================
+
+The larger steps make the calibration slower. In case ``cold`` (tt, K 0.3) the time of lock with the calibration done (``lock_ns``) went from 1354 ns to 2034 ns, and the slowest case (S = 15 ps, W = 4 ps, K 0.15) prints 3714 ns.
+
+Tracking stopped when one band was not enough
+---------------------------------------------
+
+After a tracking band step, ``vc_high`` and ``vc_low`` are ignored until ``outside`` has been seen low (the R2 blanking). With VC at its rail and a skew that one band cannot bring inside the window, ``outside`` never falls, so the blanking never ends and no second step is taken. The wait for ``outside`` therefore ends ``BLANK_LIMIT`` (12) logic cycles after the step. This is longer than the normal blanking of 4 + 3 cycles, so the flags that start the next step were sampled after the first one.
+
+The unit testbench case that wakes six bands from the lock point (S = 15 ps, lock at D = 2) shows it. With the time-out, tracking takes four band steps to D = 2 and locks 41 cycles after the wake. In a copy with the time-out removed, it stopped at D = 5 after one step and did not lock again. Bench ``logic`` passed all of its cases in that copy, because none of them leaves the skew outside the window after one band step.
