@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
-"""Bench loop: fits the lines at the preset band, then runs the closed loop on transistors."""
+"""Benches model and loop: block fits, the real-number model with the logic, and the closed loop on transistors."""
 
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fits  # noqa: E402
 import measure  # noqa: E402
+import model_run  # noqa: E402
+from measure import column, run_ngspice, run_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 250e-12
@@ -22,20 +24,15 @@ POWER_UP_CYCLES = 32
 POWER_UP = CLOCK_DELAY + POWER_UP_CYCLES * PERIOD + 200e-12
 PRESET_END = 6e-9
 DRIVEN = {"vdd", "vdd_a", "vdd_b", "vdd_ta", "vdd_tb", "hi", "lo", "clk_src", "pump_en", "preset", "clear", "vca", "vcb"}
-FIT_STOP = 1.3e-9
-# every node of the fit gets 1 Gohm to ground, or its latches and self-biased loops find no dc point
-DC_AID = ".option rshunt=1e9"
 START_SKEW = 50e-12
 LOCK_LIMIT = 8e-12
 LOCK_CYCLES = 20
 SUPPLY_STEP = -0.035
-OFFSETS = (-0.1, -0.05, 0.0, 0.05, 0.1)
 WINDOW = 0.1
-
-# preset codes: middle band (4, Gray 110) on both lines, trim 8
-BAND_A = (0, 1, 1)
-BAND_B = (0, 1, 1)
-TRIM = (0, 0, 0, 1)
+DEFAULT_TRIM = 4
+GAIN_FIT_UPDATES = 40
+# the standby case warms every block by 30 C and must end inside 0 to 100 C
+RELOCK_START_C = {"tt": 25.0, "ss": 70.0, "ff": 0.0}
 
 
 def clock_source(name, node, vdd, delay=CLOCK_DELAY):
@@ -43,43 +40,14 @@ def clock_source(name, node, vdd, delay=CLOCK_DELAY):
             f"r{name} {name}_src {node} {{200*res_scale}}\n")
 
 
-def band_nodes(bits):
-    return " ".join("hi" if bit else "lo" for bit in bits)
+def code_nodes(value, width, gray=False):
+    """Nodes tied high or low for a code, bit 0 first; bands leave the logic as Gray code."""
+    code = value ^ (value >> 1) if gray else value
+    return " ".join("hi" if code >> bit & 1 else "lo" for bit in range(width))
 
 
-def fit_deck(header, netlist, vdd):
-    """One line per VC offset into tree A, and one at vmid into tree B, so tree B's extra delay is known."""
-    lines = ["abaskew line fit at the preset band",
-             f'.include "{header}"', f'.include "{netlist}"',
-             f"vsup vdd 0 {vdd}", "vhi hi 0 {vdd}", "vlo lo 0 0",
-             "xbias hi nb_min nb_band iref vmid vc_hi vc_lo vdd 0 replica_bias",
-             "* pump input as the bias load",
-             "nload iref iref 0 0 nmos_rvt nfin=4 l=20n",
-             clock_source("clk", "clk", vdd)]
-    copies = [(f"a{index}", offset, "") for index, offset in enumerate(OFFSETS)] + [("b", 0.0, " extra={c_tree_b_extra}")]
-    for name, offset, extra in copies:
-        band = BAND_A if name.startswith("a") else BAND_B
-        lines += [
-            f"bvc{name} vc{name} 0 v=v(vmid)+({offset})",
-            f"xbuf{name} clk o{name} ob{name} od{name} vdd 0 input_buffer",
-            *(f"c{node}{name} {node}{name} 0 {{c_local*cap_scale}}" for node in ("ob", "od")),
-            f"xline{name} o{name} l{name} vc{name} {band_nodes(band)} hi nb_min nb_band vdd 0 delay_line",
-            f"cl{name} l{name} 0 {{c_line_wire*cap_scale}}",
-            f"xtree{name} l{name} leaf{name} vdd 0 tile_tree{extra}",
-            "* leaf load in place of the sensor input",
-            f"nloadn{name} sink{name} leaf{name} 0 0 nmos_rvt nfin=3 l=20n",
-            f"nloadp{name} sink{name} leaf{name} vdd vdd pmos_rvt nfin=3 l=20n",
-            f"cleaf{name} leaf{name} 0 {{c_leaf_wire*cap_scale}}",
-        ]
-    saved = ["v(clk)", "v(vmid)"] + [f"v(leaf{name})" for name, _, _ in copies]
-    lines += [DC_AID, ".option method=trap", f".tran 1p {FIT_STOP}", ".save " + " ".join(saved),
-              ".control", "set wr_singlescale", "set wr_vecnames", "run",
-              "wrdata fit.dat " + " ".join(saved), ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def loop_deck(header, netlist, vdd, state=None, vca=None, vcb=None):
-    """The whole transistor deck: the power-up when state is None, else the loop run from that state.
+def loop_deck(header, netlist, vdd, codes, state=None, vca=None, vcb=None):
+    """The whole transistor deck at band and trim codes: the power-up when state is None, else the loop run.
 
     The whole deck finds no dc point at some corners, and a supply ramp disturbs any initial condition on
     VC through the pump's switches. So the power-up ramps the supplies with VC preset for a while and the
@@ -108,8 +76,8 @@ def loop_deck(header, netlist, vdd, state=None, vca=None, vcb=None):
               "xta line_a leaf_a vdd_ta 0 tile_tree",
               "xtb line_b leaf_b vdd_tb 0 tile_tree extra={c_tree_b_extra}",
               "xip clk_in line_a line_b leaf_a leaf_b",
-              f"+ {band_nodes(BAND_A)} {band_nodes(BAND_B)} hi",
-              f"+ {band_nodes(TRIM)} lo pump_en preset clear lo lo hi",
+              f"+ {code_nodes(codes['band_a'], 3, True)} {code_nodes(codes['band_b'], 3, True)} hi",
+              f"+ {code_nodes(codes['trim'], 4)} lo pump_en preset clear lo lo hi",
               "+ vca vcb lead outside vc_high vc_low clk_logic",
               "+ vdd vdd_a vdd_b 0 abaskew",
               "* loads of the logic inputs",
@@ -129,57 +97,18 @@ def loop_deck(header, netlist, vdd, state=None, vca=None, vcb=None):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(folder, name, text):
-    """Runs the deck and fails on any error in its log."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    body = log.read_text(errors="replace")
-    bad = [line for line in body.splitlines()
-           if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line or "aborted" in line]
-    if done.returncode != 0 or bad:
-        raise measure.MeasureError(f"ngspice failed on {deck.name} ({done.returncode}): {bad[:2]}; see {log}")
+def path_curves(record, codes):
+    """Quadratics in x = VC - vmid of the delay from the buffer input to leaf A and to leaf B (ps)."""
+    curves = []
+    for line, tree in (("a", 0), ("b", 1)):
+        curve = record[f"line {codes['band_' + line]}"]
+        fixed = record["buffer"][0] + record["tree"][tree]
+        curves.append((curve[0] + fixed, curve[1], curve[2]))
+    return curves
 
 
-def run_table(folder, name, text, stop):
-    """Runs the deck and reads the table that it writes, which must reach the stop time."""
-    run_ngspice(folder, name, text)
-    data = measure.read_table(folder / f"{name}.dat")
-    reached = data[next(iter(data))][-1]
-    if reached < stop * 0.999:
-        raise measure.MeasureError(f"{name}.sp stopped at {reached:g} s of {stop:g} s; see {folder / name}.log")
-    return data
-
-
-def column(data, name):
-    for key, values in data.items():
-        if key.lower() == name.lower():
-            return values
-    raise measure.MeasureError(f"no column {name} in the results")
-
-
-def fit_lines(folder, header, netlist, vdd):
-    """Delays in ps from the clock source to the leaves of lines A and B at each VC offset."""
-    data = run_table(folder, "fit", fit_deck(header, netlist, vdd), FIT_STOP)
-    moments = column(data, "time")
-    clock_fall = measure.crossings(moments, column(data, "v(clk)"), vdd / 2, "fall")
-
-    def delay(name):
-        leaf = measure.crossings(moments, column(data, f"v(leaf{name})"), vdd / 2, "fall")
-        # the third edge, once the line has settled
-        return measure.index_delays(clock_fall, leaf, count=3)[2] * 1e12
-    line_a = [delay(f"a{index}") for index in range(len(OFFSETS))]
-    tree_b = delay("b") - line_a[OFFSETS.index(0.0)]
-    return column(data, "v(vmid)")[-1], {"a": line_a, "b": [value + tree_b for value in line_a]}
-
-
-def choose_start(vmid, delays):
+def choose_start(vmid, curve_a, curve_b):
     """VCA = vmid + x and VCB = vmid - x that give the start skew, from the fitted delay curves (ps, volts)."""
-    curve_a = measure.quadratic_fit(OFFSETS, delays["a"])
-    curve_b = measure.quadratic_fit(OFFSETS, delays["b"])
-
     def delay(curve, offset):
         return curve[0] + curve[1] * offset + curve[2] * offset * offset
 
@@ -190,7 +119,12 @@ def choose_start(vmid, delays):
     inside = offset is not None
     if offset is None:
         offset = WINDOW if skew_error(WINDOW) < 0 else -WINDOW
-    return vmid + offset, vmid - offset, inside, curve_a, curve_b
+    return vmid + offset, vmid - offset, inside
+
+
+def step_gain(skews_ps):
+    """Loop gain, offset, residual and loop delay fitted to the first updates of a step response."""
+    return measure.best_loop_gain(skews_ps[:GAIN_FIT_UPDATES])
 
 
 def judge(data, vdd):
@@ -217,7 +151,7 @@ def judge(data, vdd):
     figures["static_skew_ps"] = abs(measure.worst(static["fall"], static["rise"])) * 1e12
 
     response = [skew * 1e12 for time, skew in pairs["fall"][first:] if time < STEP_AT]
-    gain, offset, residual, delay = measure.best_loop_gain(response[:40])
+    gain, offset, residual, delay = step_gain(response)
     figures["loop_gain"] = gain
     figures["fit_offset_ps"] = offset
     figures["fit_residual_ps"] = residual
@@ -247,49 +181,165 @@ def judge(data, vdd):
         figures[f"{name}_min_v"], figures[f"{name}_max_v"] = min(values), max(values)
     figures["vc_window_low_v"], figures["vc_window_high_v"] = low, high
     figures["vc_inside_window"] = int(all(low <= figures[f"{n}_{e}_v"] <= high for n in ("vca", "vcb") for e in ("min", "max")))
+    for name in ("vca", "vcb"):
+        held = [v for t, v in zip(moments, column(data, f"v({name})")) if start <= t < stop]
+        figures[f"{name}_settled_v"] = measure.mean(held)
     figures["vc_hi_ref_v"] = column(data, "v(xip.vc_hi_ref)")[-1]
     figures["vc_lo_ref_v"] = column(data, "v(xip.vc_lo_ref)")[-1]
     return figures
 
 
-def main():
-    began = time.monotonic()
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    figures = {}
+class Corner:
+    def __init__(self):
+        self.header, self.netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        self.folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.name = os.environ["SIGNOFF_CORNER"]
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
 
-    vmid, delays = fit_lines(folder, header, netlist, vdd)
-    vca, vcb, inside, curve_a, curve_b = choose_start(vmid, delays)
-    figures["fit_vmid_v"] = vmid
-    for line, curve in (("a", curve_a), ("b", curve_b)):
-        figures[f"line_{line}_delay_ps"] = curve[0]
-        figures[f"line_{line}_slope_ps_per_v"] = curve[1]
-        figures[f"line_{line}_range_ps"] = abs(delays[line][0] - delays[line][-1])
-    latency = (curve_a[0] + curve_b[0]) / 2
-    figures["latency_ps"] = latency
-    figures["loop_delay_cycles"] = int(latency * 1e-12 // PERIOD) + 1
-    figures["vca_start_v"], figures["vcb_start_v"] = vca, vcb
-    figures["start_inside_window"] = int(inside)
-    # band codes are held by dc sources in the loop deck
-    figures["band_changes"] = 0
 
-    cells = Path(netlist).read_text()
-    figures["devices"] = measure.count_devices(cells + (ROOT / "spice/abaskew.sp").read_text(), "abaskew") \
-        + 2 * measure.count_devices(cells, "tile_tree")
-    run_ngspice(folder, "powerup", loop_deck(header, netlist, vdd))
-    state = measure.read_raw_last(folder / "powerup.raw")
-    figures["powerup_vmid_v"] = state["xip.vmid"]
-    data = run_table(folder, "loop", loop_deck(header, netlist, vdd, state, vca, vcb), STOP)
-    figures |= judge(data, vdd)
-    figures["run_time_s"] = time.monotonic() - began
+def prepare_model(corner, temperatures):
+    """Fits the blocks at the given temperatures, writes the parameter file and compiles the model."""
+    fitted = fits.fit(corner.header, corner.netlist, corner.vdd, corner.name, corner.folder, temperatures)
+    params = corner.folder / "params.txt"
+    fits.write_params(params, fitted)
+    binary = model_run.compile_bench(corner.folder, "tb/model_tb.sv", "model_tb", top="model_tb")
+    return fitted, params, binary
+
+
+def run_model(binary, corner, params, case, names, **plusargs):
+    figures = model_run.run_case(binary, corner.folder, case, {"params": params, "case": case.split("_")[0]} | plusargs)
+    return model_run.need(figures, names + ["assertion_failures"], case)
+
+
+def cold_start(binary, corner, params, temp):
+    """Band and trim codes that the logic chooses on the model at one temperature."""
+    cold = run_model(binary, corner, params, "cold", ["band_a", "band_b", "trim", "cal_fail", "cal_count",
+                                                      "lock_ns", "k_untrimmed", "k_trimmed"], temp=temp)
+    codes = {name: int(cold[name]) for name in ("band_a", "band_b", "trim")}
+    return codes, cold
+
+
+def model_step(binary, corner, params, name, codes, vca, vcb, temp):
+    """The model's response to the start step from given codes and control voltages: (K, m, skews in ps)."""
+    edges = corner.folder / f"{name}_edges.txt"
+    figures = run_model(binary, corner, params, name, [], band_a=codes["band_a"], band_b=codes["band_b"],
+                        trim=codes["trim"], vca=f"{vca:.6f}", vcb=f"{vcb:.6f}", temp=temp,
+                        stop_ns=f"{STEP_AT * 1e9:g}", edges=edges)
+    skews = [skew * 1e12 for _, skew in model_run.read_edges(edges)]
+    gain, _, _, delay = step_gain(skews)
+    return gain, delay, skews, figures["assertion_failures"]
+
+
+def record_at(fitted, temperature):
+    """The fitted records at one temperature, linear between the fit temperatures and held past the ends."""
+    points = sorted(zip(fitted.temperatures, fitted.records), key=lambda point: point[0])
+    if temperature <= points[0][0]:
+        return points[0][1]
+    for (low, below), (high, above) in zip(points, points[1:]):
+        if temperature <= high:
+            share = (temperature - low) / (high - low)
+            return {name: [a + (b - a) * share for a, b in zip(below[name], above[name])] for name in below}
+    return points[-1][1]
+
+
+def start_point(fitted, temperature, codes):
+    record = record_at(fitted, temperature)
+    curve_a, curve_b = path_curves(record, codes)
+    vca, vcb, inside = choose_start(record["bias"][0], curve_a, curve_b)
+    return vca, vcb, inside, curve_a, curve_b
+
+
+def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def model_bench(corner):
+    """Bench model: fits at 0, 50 and 100 C, then cold start, step, relock and ramp on the model."""
+    began = time.monotonic()
+    fitted, params, binary = prepare_model(corner, fits.MODEL_TEMPERATURES)
+    figures = {"fit_temperatures": len(fitted.temperatures)}
+    for temperature, (rms, worst) in zip(fitted.temperatures, fitted.residuals):
+        label = f"{temperature:g}c"
+        figures[f"fit_residual_rms_ps_{label}"], figures[f"fit_residual_worst_ps_{label}"] = rms, worst
+    fits_done = time.monotonic()
+    figures["fit_run_time_s"] = fits_done - began
+
+    codes, cold = cold_start(binary, corner, params, corner.temp)
+    figures |= {f"cold_{name}": value for name, value in cold.items()}
+    vca, vcb, _, _, _ = start_point(fitted, corner.temp, codes)
+    gain, delay, skews, fired = model_step(binary, corner, params, "step", codes, vca, vcb, corner.temp)
+    figures |= {"loop_gain": gain, "loop_delay_cycles": delay, "step_start_skew_ps": skews[0]}
+    assertions = cold["assertion_failures"] + fired
+
+    start = RELOCK_START_C[corner.name]
+    relock = run_model(binary, corner, params, "relock", ["relock_ns", "standby_us", "drift_c", "temp_min_c",
+                                                          "temp_max_c", "band_steps_after_wake"], temp=start)
+    figures |= {name: relock[name] for name in ("relock_ns", "standby_us", "drift_c", "band_steps_after_wake")}
+    figures["relock_temp_min_c"], figures["relock_temp_max_c"] = relock["temp_min_c"], relock["temp_max_c"]
+
+    ramp = run_model(binary, corner, params, "ramp", ["ramp_skew_ps", "ramp_span_c", "ramp_us", "ramp_band_switches",
+                                                      "temp_min_c", "temp_max_c"])
+    figures |= {name: ramp[name] for name in ("ramp_skew_ps", "ramp_span_c", "ramp_us", "ramp_band_switches")}
+    figures["ramp_temp_min_c"], figures["ramp_temp_max_c"] = ramp["temp_min_c"], ramp["temp_max_c"]
+
+    figures["assertion_failures"] = int(assertions + relock["assertion_failures"] + ramp["assertion_failures"])
+    figures["model_run_time_s"] = time.monotonic() - fits_done
+    figures["run_time_s"] = time.monotonic() - began
+    print("model bench: block fits at 0, 50 and 100 C with .temp set after the corner's header")
+    print_figures(figures)
+
+
+def loop_bench(corner):
+    """Bench loop: fits at the corner's temperature, the model's cold start, the transistor deck, the comparison."""
+    began = time.monotonic()
+    fitted, params, binary = prepare_model(corner, (corner.temp,))
+    codes, cold = cold_start(binary, corner, params, corner.temp)
+    figures = {f"{name}_code": value for name, value in codes.items()}
+    figures["cal_fail"] = int(cold["cal_fail"])
+    vca, vcb, inside, curve_a, curve_b = start_point(fitted, corner.temp, codes)
+    figures["fit_vmid_v"] = fitted.records[0]["bias"][0]
+    for line, curve in (("a", curve_a), ("b", curve_b)):
+        figures[f"path_{line}_delay_ps"] = curve[0]
+        figures[f"path_{line}_slope_ps_per_v"] = curve[1]
+    figures["latency_ps"] = (curve_a[0] + curve_b[0]) / 2
+    figures["vca_start_v"], figures["vcb_start_v"] = vca, vcb
+    figures["start_inside_window"] = int(inside)
+
+    cells = Path(corner.netlist).read_text()
+    figures["devices"] = measure.count_devices(cells + (ROOT / "spice/abaskew.sp").read_text(), "abaskew") \
+        + 2 * measure.count_devices(cells, "tile_tree")
+    run_ngspice(corner.folder, "powerup", loop_deck(corner.header, corner.netlist, corner.vdd, codes))
+    state = measure.read_raw_last(corner.folder / "powerup.raw")
+    figures["powerup_vmid_v"] = state["xip.vmid"]
+    data = run_table(corner.folder, "loop", loop_deck(corner.header, corner.netlist, corner.vdd, codes, state, vca, vcb), STOP)
+    figures |= judge(data, corner.vdd)
+
+    gain, delay, _, fired = model_step(binary, corner, params, "step", codes, vca, vcb, corner.temp)
+    untrimmed = dict(codes, trim=DEFAULT_TRIM)
+    untrimmed_gain, _, _, fired_untrimmed = model_step(binary, corner, params, "step_untrimmed", untrimmed,
+                                                       vca, vcb, corner.temp)
+    figures["model_loop_gain"] = gain
+    figures["model_loop_delay_cycles"] = delay
+    figures["model_loop_gain_untrimmed"] = untrimmed_gain
+    figures["model_gain_error_pct"] = abs(gain - figures["loop_gain"]) / figures["loop_gain"] * 100
+    figures["model_assertion_failures"] = int(cold["assertion_failures"] + fired + fired_untrimmed)
+    figures["run_time_s"] = time.monotonic() - began
+    print_figures(figures)
+
+
+def main():
+    benches = {"model": model_bench, "loop": loop_bench}
+    if len(sys.argv) != 2 or sys.argv[1] not in benches:
+        print("usage: loop.py model|loop", file=sys.stderr)
+        sys.exit(2)
+    benches[sys.argv[1]](Corner())
 
 
 if __name__ == "__main__":
     try:
         main()
     except measure.MeasureError as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
+        print(f"{sys.argv[1]} bench failed: {error}", file=sys.stderr)
         sys.exit(1)

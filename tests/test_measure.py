@@ -284,3 +284,44 @@ def test_read_raw_last_fails_on_bad_files(tmp_path):
     plain.write_text("time v(out)\n0 1\n")
     with pytest.raises(measure.MeasureError):
         measure.read_raw_last(plain)
+
+
+# codes, start point and record interpolation of the loop bench
+
+def test_code_nodes_put_bit_zero_first_and_gray_bands():
+    assert loop.code_nodes(4, 3, gray=True) == "lo hi hi"
+    assert loop.code_nodes(4, 4) == "lo lo hi lo"
+    assert loop.code_nodes(1, 4) == "hi lo lo lo"
+
+
+class Fitted:
+    temperatures = (0.0, 50.0, 100.0)
+    records = [{"bias": [0.40]}, {"bias": [0.42]}, {"bias": [0.46]}]
+
+
+def test_records_interpolate_linearly_and_hold_past_the_ends():
+    assert loop.record_at(Fitted, 25.0)["bias"] == pytest.approx([0.41])
+    assert loop.record_at(Fitted, 75.0)["bias"] == pytest.approx([0.44])
+    assert loop.record_at(Fitted, -10.0)["bias"] == pytest.approx([0.40])
+    assert loop.record_at(Fitted, 120.0)["bias"] == pytest.approx([0.46])
+
+
+def test_path_curves_add_buffer_and_own_tree():
+    record = {"buffer": [15.0], "tree": [65.0, 80.0], "line 3": [100.0, -300.0, 10.0], "line 5": [120.0, -280.0, 5.0]}
+    curve_a, curve_b = loop.path_curves(record, {"band_a": 3, "band_b": 5})
+    assert curve_a == pytest.approx((180.0, -300.0, 10.0))
+    assert curve_b == pytest.approx((215.0, -280.0, 5.0))
+
+
+def test_start_point_gives_the_start_skew_with_vca_above_vmid():
+    # B is 20 ps late at vmid and each line moves 300 ps/V, so x = 30 ps / 600 ps/V
+    vca, vcb, inside = loop.choose_start(0.4, (200.0, -300.0, 0.0), (220.0, -300.0, 0.0))
+    assert inside
+    assert vca == pytest.approx(0.45, abs=1e-6)
+    assert vcb == pytest.approx(0.35, abs=1e-6)
+
+
+def test_start_point_outside_the_window_is_flagged():
+    vca, vcb, inside = loop.choose_start(0.4, (200.0, -100.0, 0.0), (200.0, -100.0, 0.0))
+    assert not inside
+    assert vca == pytest.approx(0.5)
