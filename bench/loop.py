@@ -2,13 +2,13 @@
 """Bench loop: fits the lines at the preset band, then runs the closed loop on transistors."""
 
 import os
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+from measure import column, run_ngspice, run_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 250e-12
@@ -127,37 +127,6 @@ def loop_deck(header, netlist, vdd, state=None, vca=None, vcb=None):
     lines += [f".tran 1p {STOP} uic", ".save " + " ".join(saved), ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata loop.dat " + " ".join(saved), ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def run_ngspice(folder, name, text):
-    """Runs the deck and fails on any error in its log."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    body = log.read_text(errors="replace")
-    bad = [line for line in body.splitlines()
-           if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line or "aborted" in line]
-    if done.returncode != 0 or bad:
-        raise measure.MeasureError(f"ngspice failed on {deck.name} ({done.returncode}): {bad[:2]}; see {log}")
-
-
-def run_table(folder, name, text, stop):
-    """Runs the deck and reads the table that it writes, which must reach the stop time."""
-    run_ngspice(folder, name, text)
-    data = measure.read_table(folder / f"{name}.dat")
-    reached = data[next(iter(data))][-1]
-    if reached < stop * 0.999:
-        raise measure.MeasureError(f"{name}.sp stopped at {reached:g} s of {stop:g} s; see {folder / name}.log")
-    return data
-
-
-def column(data, name):
-    for key, values in data.items():
-        if key.lower() == name.lower():
-            return values
-    raise measure.MeasureError(f"no column {name} in the results")
 
 
 def fit_lines(folder, header, netlist, vdd):

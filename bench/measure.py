@@ -2,6 +2,7 @@
 
 import math
 import re
+import subprocess
 from pathlib import Path
 
 
@@ -273,3 +274,34 @@ def read_raw_last(path):
         raise MeasureError(f"{path}: not a number in the last point") from None
     return {name[2:-1]: value for (name, kind), value in zip(names, last)
             if kind == "voltage" and name.startswith("v(") and name.endswith(")")}
+
+
+def run_ngspice(folder, name, text):
+    """Runs the deck and fails on any error in its log."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    body = log.read_text(errors="replace")
+    bad = [line for line in body.splitlines()
+           if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line or "aborted" in line]
+    if done.returncode != 0 or bad:
+        raise MeasureError(f"ngspice failed on {deck.name} ({done.returncode}): {bad[:2]}; see {log}")
+
+
+def run_table(folder, name, text, stop):
+    """Runs the deck and reads the table that it writes, which must reach the stop time."""
+    run_ngspice(folder, name, text)
+    data = read_table(folder / f"{name}.dat")
+    reached = data[next(iter(data))][-1]
+    if reached < stop * 0.999:
+        raise MeasureError(f"{name}.sp stopped at {reached:g} s of {stop:g} s; see {folder / name}.log")
+    return data
+
+
+def column(data, name):
+    for key, values in data.items():
+        if key.lower() == name.lower():
+            return values
+    raise MeasureError(f"no column {name} in the results")

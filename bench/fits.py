@@ -1,0 +1,718 @@
+#!/usr/bin/env python3
+"""Block fits of the real-number model: transistor decks of each block at one corner, and the parameter file."""
+
+import math
+import os
+import re
+import resource
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from measure import MeasureError, column  # noqa: E402
+
+PERIOD = 250e-12
+EDGE = 20e-12
+RAMP = 20e-12
+SOURCE_OHMS = 200
+SUPPLY_STEP = 0.035
+MODEL_TEMPERATURES = (0.0, 50.0, 100.0)
+
+# lines: one line a band, VC stepped up a level after a few falling edges; band 4 drives tree B. A line's
+# delay carries over from the edges before it, for several edges where it is long, so VC starts at its
+# slowest level and each level's last edge is read.
+OFFSETS = (-0.1, -0.05, 0.0, 0.05, 0.1)
+LEVEL_EDGES = (3, 2, 2, 2, 1)
+BANDS = tuple(range(8))
+# the clock starts low, so each line's run latch is transparent from the start and passes the first edge
+LINE_FIRST_RISE = 20e-12
+LINE_FIRST_FALL = LINE_FIRST_RISE + PERIOD / 2 + EDGE / 2
+# VC steps well clear of the edge read last, except before a level read on its first edge, where it must
+# fall between that edge leaving the starved stages and the rising edge behind it entering them
+LINE_STEP_AFTER = 180e-12
+LINE_STEP_BEFORE_ONE = 95e-12
+LINE_STEP = 10e-12
+LINE_EDGES = sum(LEVEL_EDGES)
+LINE_STOP = LINE_FIRST_FALL + (LINE_EDGES - 1) * PERIOD + 230e-12
+LINE_COPIES = [(f"band{band}", band, band == 4, False) for band in BANDS] + [("supply", 4, False, True)]
+
+
+# pump: held currents at dc with VCA and VCB at vmid; one transient with UP held at the default trim gives
+# the slope there, and so the capacitance on VCA that turns each held current into a slope
+TRIMS = (0, 4, 8, 15)
+DEFAULT_TRIM = 4
+CAL_TRIM = 15
+HELD = [(f"trim{trim}", trim, False, "up") for trim in TRIMS] + [("cal", CAL_TRIM, True, "up"), ("down", DEFAULT_TRIM, False, "dn")]
+PUMP_ON = 30e-12
+PUMP_SETTLE = 50e-12
+PUMP_START = 0.045
+PUMP_WINDOW = 0.02
+PUMP_STOP = PUMP_ON + 270e-12
+HOLD_SIEMENS = 0.01
+
+
+# sensor: one copy sweeps the skew up and one down, each clearing outside in the middle of the window and
+# setting it again past the far edge; then each edge once more in finer steps from the middle. Outside only
+# changes for a skew clear of the edges, so the edges are always approached from the middle.
+SENSOR_FIRST_FALL = 100e-12
+SENSOR_CLEAR_END = 60e-12
+SENSOR_SETTLE_CYCLES = 2
+SENSOR_SWEEP_PS = tuple(float(size) for size in range(-10, 11, 2))
+SENSOR_REFINE = (1 / 3, 2 / 3)
+SENSOR_OFFSET_SPAN_PS = 2.5
+SENSOR_LEAD_MARGIN_PS = 2.0
+
+
+@dataclass
+class Fits:
+    corner: str
+    vdd: float
+    temperatures: list
+    records: list = field(default_factory=list)
+    residuals: list = field(default_factory=list)
+    figures: list = field(default_factory=list)
+    run_times: dict = field(default_factory=dict)
+    cpu_times: dict = field(default_factory=dict)
+
+
+def gray(band):
+    return band ^ (band >> 1)
+
+
+def subckt_ports(netlist_text):
+    """{subcircuit: [ports]} from the .subckt cards of a netlist."""
+    joined = re.sub(r"\n\+", " ", netlist_text)
+    ports = {}
+    for line in joined.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            ports[words[1].lower()] = [word.lower() for word in words[2:] if "=" not in word]
+    return ports
+
+
+def instance(name, cell, ports, nets, extra=""):
+    """An instance card with its nets in the subcircuit's own port order."""
+    if cell not in ports:
+        raise MeasureError(f"no subcircuit {cell} in the netlist")
+    wanted = ports[cell]
+    missing = [port for port in wanted if port not in nets]
+    unknown = [port for port in nets if port not in wanted]
+    if missing or unknown:
+        raise MeasureError(f"{cell} has ports {' '.join(wanted)}; missing {missing}, unknown {unknown}")
+    return " ".join([name] + [nets[port] for port in wanted] + [cell] + ([extra] if extra else []))
+
+
+def band_nets(band):
+    code = gray(band)
+    return {f"band{bit}": "vdd" if code >> bit & 1 else "0" for bit in range(3)}
+
+
+def trim_nets(trim):
+    return {f"trim{bit}": "vdd" if trim >> bit & 1 else "0" for bit in range(4)}
+
+
+def falling_pwl(falls, vdd):
+    """A clock, high at the start, that falls at each time and rises a half period later, with 20 ps edges."""
+    points = [(0.0, vdd)]
+    for start in falls:
+        rise = start + PERIOD / 2 - EDGE
+        points += [(start, vdd), (start + EDGE, 0.0), (rise, 0.0), (rise + EDGE, vdd)]
+    return "pwl(" + " ".join(f"{moment:.6g} {volts:.6g}" for moment, volts in points) + ")"
+
+
+def deck_head(title, header, netlist, temperature):
+    return [title, f'.include "{header}"', f".temp {temperature:g}", f'.include "{netlist}"']
+
+
+def deck_tail(name, stop, saved, uic=True, stepping="gmin"):
+    return [".option method=trap" + (" gminsteps=0" if stepping == "source" else ""), f".tran 1p {stop:.6g} 0 1p" + (" uic" if uic else ""), ".save " + " ".join(saved),
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+            f"wrdata {name}.dat " + " ".join(saved), ".endc", ".end"]
+
+
+def supplies(vdd, names=("vdd",), step=0.0):
+    return [f"v{name} {name} 0 pwl(0 0 {RAMP:.6g} {vdd + step:.6g})" for name in names]
+
+
+def raw_inverter(name, node, supply, fins):
+    return [f"N{name}n {name}_y {node} 0 0 nmos_rvt nfin={fins} l=20n",
+            f"N{name}p {name}_y {node} {supply} {supply} pmos_rvt nfin={fins} l=20n"]
+
+
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_deck(folder, name, text, stop, temperature, fits):
+    began, used = time.monotonic(), child_seconds()
+    try:
+        data = measure.run_table(folder, name, text, stop)
+    finally:
+        fits.run_times[name] = time.monotonic() - began
+        fits.cpu_times[name] = child_seconds() - used
+    check_temperature(folder / f"{name}.log", temperature)
+    return data
+
+
+def check_temperature(log, temperature):
+    found = re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", Path(log).read_text(errors="replace"))
+    if not found or any(abs(float(value) - temperature) > 1e-6 for value in found):
+        raise MeasureError(f"{log} does not run at {temperature:g} C: {found}")
+
+
+# measurements
+
+def linear_fit(xs, ys):
+    """(slope, intercept, rms residual) of ys against xs by least squares."""
+    if len(xs) != len(ys) or len(xs) < 2:
+        raise MeasureError("a line fit needs two points or more")
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    if spread <= 0:
+        raise MeasureError("the points do not fix a line")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    intercept = mean_y - slope * mean_x
+    rms = math.sqrt(sum((y - intercept - slope * x) ** 2 for x, y in zip(xs, ys)) / len(xs))
+    return slope, intercept, rms
+
+
+def quadratic_with_residuals(xs, ys):
+    """Coefficients (c0, c1, c2) of c0 + c1 x + c2 x^2 and the residual at each point."""
+    curve = measure.quadratic_fit(xs, ys)
+    return curve, [y - (curve[0] + curve[1] * x + curve[2] * x * x) for x, y in zip(xs, ys)]
+
+
+def chain_delays(inputs, outputs, count=None):
+    """Delays of a chain from its first input edge on, n-th input edge to n-th output edge."""
+    if not inputs:
+        raise MeasureError("no input edge")
+    return measure.index_delays(inputs, [moment for moment in outputs if moment > inputs[0]], count)
+
+
+def ramp_slope(moments, values, centre, half_width, start):
+    """Slope of a ramp over its samples after start that lie within centre +- half_width, in V/s."""
+    chosen = [(moment, value) for moment, value in zip(moments, values)
+              if moment >= start and abs(value - centre) <= half_width]
+    if len(chosen) < 10:
+        raise MeasureError(f"{len(chosen)} samples of the ramp near {centre:.4g} V")
+    low, high = min(value for _, value in chosen), max(value for _, value in chosen)
+    if low > centre - 0.9 * half_width or high < centre + 0.9 * half_width:
+        raise MeasureError(f"the ramp spans {low:.4g} to {high:.4g} V of the window {centre:.4g} +- {half_width:.4g} V")
+    slope, _, _ = linear_fit([moment for moment, _ in chosen], [value for _, value in chosen])
+    return slope
+
+
+def pulses(moments, values, level):
+    """(rise time, width) of every whole high pulse."""
+    rises = measure.crossings(moments, values, level, "rise")
+    falls = measure.crossings(moments, values, level, "fall")
+    found = []
+    for rise in rises:
+        fall = next((moment for moment in falls if moment > rise), None)
+        if fall is not None:
+            found.append((rise, fall - rise))
+    return found
+
+
+def pulse_after(found, start, span):
+    """Width of the first pulse that rises within span after start."""
+    for rise, width in found:
+        if start <= rise <= start + span:
+            return width
+    raise MeasureError(f"no pulse rises within {span * 1e12:.0f} ps after {start * 1e12:.1f} ps")
+
+
+def sensor_offset(skews, up_widths, down_widths, span):
+    """Skew at which the UP and DN widths are equal, and that width, from lines through the pairs within
+    span of the pair where they are closest."""
+    nearest = min(zip(skews, up_widths, down_widths), key=lambda point: abs(point[1] - point[2]))[0]
+    chosen = [(skew, up, down) for skew, up, down in zip(skews, up_widths, down_widths) if abs(skew - nearest) <= span]
+    if not any(up > down for _, up, down in chosen) or not any(up < down for _, up, down in chosen):
+        raise MeasureError(f"UP less DN keeps one sign within {span:g} ps of {nearest:.3g} ps")
+    xs = [skew for skew, _, _ in chosen]
+    up_slope, up_base, _ = linear_fit(xs, [up for _, up, _ in chosen])
+    down_slope, down_base, _ = linear_fit(xs, [down for _, _, down in chosen])
+    if up_slope <= down_slope:
+        raise MeasureError(f"UP does not widen against DN as leaf A leads ({up_slope:.3g}, {down_slope:.3g})")
+    offset = (down_base - up_base) / (up_slope - down_slope)
+    return offset, up_base + up_slope * offset
+
+
+def set_threshold(sizes, outside):
+    """Size at which outside sets in a sweep outward from inside: midway between the largest inside and
+    the smallest outside size."""
+    inside = [size for size, flag in zip(sizes, outside) if not flag]
+    beyond = [size for size, flag in zip(sizes, outside) if flag]
+    if not inside or not beyond:
+        raise MeasureError(f"the sweep does not cross the window edge ({len(inside)} inside, {len(beyond)} outside)")
+    if max(inside) >= min(beyond):
+        raise MeasureError(f"outside is set at {min(beyond):.3g} ps but clear further out at {max(inside):.3g} ps")
+    return (max(inside) + min(beyond)) / 2
+
+
+def crossing_run(skews, outside):
+    """For a sweep that starts outside, passes through the window and leaves it: the first skew inside, and
+    the last inside and first outside skews where it leaves."""
+    flags = list(outside)
+    if not flags or not flags[0]:
+        raise MeasureError("the sweep does not start outside the window")
+    first = flags.index(False) if False in flags else None
+    if first is None:
+        raise MeasureError("the sweep never clears outside")
+    leave = flags.index(True, first) if True in flags[first:] else None
+    if leave is None:
+        raise MeasureError("the sweep clears outside and never sets it again")
+    if False in flags[leave:]:
+        raise MeasureError("outside clears again after the sweep has left the window")
+    return skews[first], (skews[leave - 1], skews[leave])
+
+
+def divider_delay(input_rises, output_rises, period):
+    """From the last output rise back to the input rise before it."""
+    if not output_rises:
+        raise MeasureError("the divider gave no output edge")
+    last = output_rises[-1]
+    before = [moment for moment in input_rises if moment < last]
+    if not before or last - before[-1] >= period:
+        raise MeasureError("no input edge within a period before the divider's last output edge")
+    return last - before[-1]
+
+
+# bias and pump at dc
+
+def dc_deck(name, header, netlist, ports, vdd, temperature, copies, stepping):
+    """Bias and pump at their dc point with VCA and VCB held at vmid: idle with pump_en low and the macro's
+    loads on VCA and VCB, or held with UP or DN on at a trim code."""
+    lines = deck_head("abaskew fits: bias and pump at dc", header, netlist, temperature)
+    lines += [f"vsup vdd 0 {vdd}"]
+    saved = []
+    for copy, trim, cal, drive in copies:
+        nodes = {node: f"{node}_{copy}" for node in ("nb_min", "nb_band", "vmid", "vc_hi", "vc_lo", "vca", "vcb")}
+        lines += [instance(f"xbias_{copy}", "replica_bias", ports, {
+            "enable": "vdd", "nb_min": nodes["nb_min"], "nb_band": nodes["nb_band"], "iref_pump": f"iref_bias_{copy}",
+            "vmid": nodes["vmid"], "vc_hi_ref": nodes["vc_hi"], "vc_lo_ref": nodes["vc_lo"], "vdd": "vdd", "vss": "0"}),
+            f"viref_{copy} iref_bias_{copy} iref_{copy} 0",
+            instance(f"xpump_{copy}", "charge_pump", ports, {
+                "up": "vdd" if drive == "up" else "0", "dn": "vdd" if drive == "dn" else "0", "vca": nodes["vca"], "vcb": nodes["vcb"],
+                **trim_nets(trim), "cal": "vdd" if cal else "0", "pump_en": "0" if drive is None else "vdd", "preset": "0",
+                "vmid": nodes["vmid"], "iref": f"iref_{copy}", "vdd": "vdd", "vss": "0"})]
+        for side in ("a", "b"):
+            lines += [f"ehold_{copy}_{side} hold_{copy}_{side} 0 {nodes['vmid']} 0 1",
+                      f"vhold_{copy}_{side} hold_{copy}_{side} {nodes['vc' + side]} 0"]
+        if drive is None:
+            lines += vc_loads(copy, ports, nodes)
+            saved += [f"v({nodes[node]})" for node in ("vmid", "vc_hi", "vc_lo", "nb_min", "nb_band")] + [f"i(viref_{copy})"]
+        saved += [f"i(vhold_{copy}_a)"]
+    return "\n".join(lines + deck_tail(name, 2e-12, saved, uic=False, stepping=stepping)) + "\n"
+
+
+def run_stepped(folder, name, build, stop, temperature, fits):
+    """Runs a deck that starts from its dc point, found by source stepping alone, which is quick, or else
+    by ngspice's own sequence; neither finds every point at every temperature."""
+    for stepping in ("source", "gmin"):
+        try:
+            return run_deck(folder, f"{name}_{stepping}", build(f"{name}_{stepping}", stepping), stop, temperature, fits)
+        except MeasureError:
+            if stepping == "gmin":
+                raise
+
+
+def dc_run(folder, tag, header, netlist, ports, vdd, temperature, fits):
+    """Bias levels, pump reference current, and the current into VCA idle and with each held drive, in A."""
+    point = {}
+    for group, copies in (("idle", [("idle", DEFAULT_TRIM, False, None)]), ("held", HELD)):
+        data = run_stepped(folder, f"{tag}_dc_{group}",
+                           lambda name, stepping: dc_deck(name, header, netlist, ports, vdd, temperature, copies, stepping),
+                           2e-12, temperature, fits)
+        point |= {key.lower(): column(data, key)[0] for key in data if key.lower() != "time"}
+    bias = {node: point[f"v({node}_idle)"] for node in ("vmid", "vc_hi", "vc_lo", "nb_min", "nb_band")}
+    bias["iref"] = point["i(viref_idle)"]
+    bias["held"] = {copy: point[f"i(vhold_{copy}_a)"] for copy, _, _, _ in [("idle", 0, 0, 0)] + HELD}
+    return bias
+
+
+def vc_loads(name, ports, nodes):
+    """The macro's loads on VCA and VCB: a delay line's VC input on each, and the VC monitor on VCA."""
+    lines = []
+    for side in ("a", "b"):
+        lines += [instance(f"xload_{name}_{side}", "delay_line", ports, {
+            "in": "0", "out": f"load_out_{name}_{side}", "vc": nodes["vc" + side], **band_nets(4), "run": "vdd",
+            "nb_min": nodes["nb_min"], "nb_band": nodes["nb_band"], "vdd": "vdd", "vss": "0"}),
+            f"cload_{name}_{side} load_out_{name}_{side} 0 {{c_line_wire*cap_scale}}"]
+    lines += [instance(f"xmon_{name}", "vc_monitor", ports, {
+        "vca": nodes["vca"], "vc_hi_ref": nodes["vc_hi"], "vc_lo_ref": nodes["vc_lo"], "clk": "0",
+        "vc_high": f"vc_high_{name}", "vc_low": f"vc_low_{name}", "vdd": "vdd", "vss": "0"})]
+    lines += [f"c{flag}_{name} {flag}_{name} 0 {{c_local*cap_scale}}" for flag in ("vc_high", "vc_low")]
+    return lines
+
+
+# lines and trees
+
+def read_edges():
+    """Index of the falling edge read at each VC level."""
+    return [sum(LEVEL_EDGES[:level + 1]) - 1 for level in range(len(OFFSETS))]
+
+
+def line_steps():
+    """(edge after which VC steps, time of the step, whether the next level is read on its first edge)."""
+    steps = []
+    for level, edge in enumerate(read_edges()[:-1]):
+        single = LEVEL_EDGES[level + 1] == 1
+        steps.append((edge, LINE_FIRST_FALL + edge * PERIOD + (LINE_STEP_BEFORE_ONE if single else LINE_STEP_AFTER), single))
+    return steps
+
+
+def line_deck(name, header, netlist, ports, vdd, temperature, bias):
+    lines = deck_head("abaskew fits: input buffer, one line a band, trees", header, netlist, temperature)
+    lines += supplies(vdd) + supplies(vdd, ("vdd_up",), SUPPLY_STEP)
+    lines += [f"vnb_min nb_min 0 {bias['nb_min']:.9g}", f"vnb_band nb_band 0 {bias['nb_band']:.9g}"]
+    points = [(0.0, OFFSETS[0])]
+    for (_, step, _), (before, after) in zip(line_steps(), zip(OFFSETS, OFFSETS[1:])):
+        points += [(step, before), (step + LINE_STEP, after)]
+    lines.append("vvc vc 0 pwl(" + " ".join(f"{moment:.6g} {bias['vmid'] + offset:.9g}" for moment, offset in points) + ")")
+    saved = ["v(vc)"]
+    for pair in range(0, len(LINE_COPIES), 2):
+        buffer = f"buf{pair // 2}"
+        lines += [f"v{buffer} {buffer}_src 0 pulse(0 {vdd} {LINE_FIRST_RISE:.6g} {EDGE:.6g} {EDGE:.6g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})",
+                  f"r{buffer} {buffer}_src {buffer}_in {{{SOURCE_OHMS}*res_scale}}",
+                  instance(f"x{buffer}", "input_buffer", ports, {
+                      "in": f"{buffer}_in", "out_a": f"{buffer}_a", "out_b": f"{buffer}_b", "out_div": f"{buffer}_div",
+                      "vdd": "vdd", "vss": "0"})]
+        lines += [f"c{buffer}_{out} {buffer}_{out} 0 {{c_local*cap_scale}}" for out in ("a", "b", "div")]
+        saved += [f"v({buffer}_in)"]
+        if buffer == "buf0":
+            lines += [instance("xdivider", "divider", ports, {"in": "buf0_div", "clk_logic": "clk_logic", "vdd": "vdd", "vss": "0"}),
+                      "cclk_logic clk_logic 0 {c_local*cap_scale}"]
+            # monitor and logic clock inputs
+            lines += raw_inverter("clk_load", "clk_logic", "vdd", 6)
+            saved += ["v(buf0_div)", "v(clk_logic)"]
+        for (copy, band, tree_b, raised), out in zip(LINE_COPIES[pair:pair + 2], ("a", "b")):
+            supply = "vdd_up" if raised else "vdd"
+            lines += [instance(f"xline_{copy}", "delay_line", ports, {
+                "in": f"{buffer}_{out}", "out": f"line_{copy}", "vc": "vc", **band_nets(band), "run": "vdd",
+                "nb_min": "nb_min", "nb_band": "nb_band", "vdd": supply, "vss": "0"}),
+                f"cline_{copy} line_{copy} 0 {{c_line_wire*cap_scale}}",
+                instance(f"xtree_{copy}", "tile_tree", ports, {"in": f"line_{copy}", "leaf": f"leaf_{copy}", "vdd": supply, "vss": "0"},
+                         "extra={c_tree_b_extra}" if tree_b else ""),
+                f"cleaf_{copy} leaf_{copy} 0 {{c_leaf_wire*cap_scale}}"]
+            lines += raw_inverter(f"sense_{copy}", f"leaf_{copy}", "vdd", 3)
+            saved += [f"v({buffer}_{out})", f"v(line_{copy})", f"v(leaf_{copy})", f"v(xline_{copy}.x3)"]
+    return "\n".join(lines + deck_tail(name, LINE_STOP, saved)) + "\n"
+
+
+def line_figures(data, vdd):
+    """Buffer delay, line delays at each VC offset and mean tree delay of every copy, in seconds."""
+    moments = column(data, "time")
+
+    def falls(node):
+        return measure.crossings(moments, column(data, f"v({node})"), vdd / 2, "fall")
+
+    read = read_edges()
+    figures = {"buffer": measure.mean(chain_delays(falls("buf0_in"), falls("buf0_a"), LINE_EDGES)[1:]), "line": {}, "tree": {}}
+    figures["divider"] = divider_delay(measure.crossings(moments, column(data, "v(buf0_div)"), vdd / 2, "rise"),
+                                       measure.crossings(moments, column(data, "v(clk_logic)"), vdd / 2, "rise"), PERIOD)
+    late = []
+    for index, (name, _, _, _) in enumerate(LINE_COPIES):
+        source = f"buf{index // 2}_{'ab'[index % 2]}"
+        inputs = falls(source)
+        outputs = [moment for moment in falls(f"line_{name}") if moment > inputs[0]]
+        delays = chain_delays(inputs, outputs, LINE_EDGES)
+        figures["line"][name] = [delays[edge] for edge in read]
+        # the leaves of the last edges fall after the run ends
+        figures["tree"][name] = measure.mean(chain_delays(outputs, falls(f"leaf_{name}"))[1:LINE_EDGES - 1])
+        # the third stage falls with the input, and then the edge has left the stages that VC starves
+        exits = chain_delays(inputs, falls(f"xline_{name}.x3"), LINE_EDGES)
+        rises = measure.crossings(moments, column(data, f"v({source})"), vdd / 2, "rise")
+        for edge, step, single in line_steps():
+            following = next((moment for moment in rises if moment > inputs[edge]), None)
+            if inputs[edge] + exits[edge] > step or (single and (following is None or following < step + LINE_STEP)):
+                late.append(name)
+    if late:
+        raise MeasureError(f"VC steps while an edge is in the starved stages of {sorted(set(late))}")
+    return figures
+
+
+# pump
+
+def pump_deck(name, header, netlist, ports, vdd, temperature, bias, stepping):
+    """The pump at the default trim with its macro loads, VCA held above vmid and VCB below it until UP turns on."""
+    lines = deck_head("abaskew fits: pump slope with UP held", header, netlist, temperature)
+    lines += [f"vsup vdd 0 {vdd}"]
+    lines += [f"vvmid vmid 0 {bias['vmid']:.9g}", f"vvc_hi vc_hi 0 {bias['vc_hi']:.9g}", f"vvc_lo vc_lo 0 {bias['vc_lo']:.9g}",
+              f"vnb_min nb_min 0 {bias['nb_min']:.9g}", f"vnb_band nb_band 0 {bias['nb_band']:.9g}",
+              f"vhold hold 0 pwl(0 1 {PUMP_ON - 10e-12:.6g} 1 {PUMP_ON:.6g} 0)",
+              f"vup up_src 0 pwl(0 0 {PUMP_ON:.6g} 0 {PUMP_ON + EDGE:.6g} {vdd})",
+              f"rup up_src up {{{SOURCE_OHMS}*res_scale}}",
+              f"iref vdd iref {bias['iref']:.9g}",
+              *(f"c{pin} {pin} 0 {{c_local*cap_scale}}" for pin in ("up", "iref")),
+              instance("xpump", "charge_pump", ports, {
+                  "up": "up", "dn": "0", "vca": "vca", "vcb": "vcb", **trim_nets(DEFAULT_TRIM), "cal": "0",
+                  "pump_en": "vdd", "preset": "0", "vmid": "vmid", "iref": "iref", "vdd": "vdd", "vss": "0"}),
+              f"bhold_a vca 0 i={HOLD_SIEMENS:g}*(v(vca)-{bias['vmid'] + PUMP_START:.9g})*v(hold)",
+              f"bhold_b vcb 0 i={HOLD_SIEMENS:g}*(v(vcb)-{bias['vmid'] - PUMP_START:.9g})*v(hold)"]
+    nodes = {"vca": "vca", "vcb": "vcb", "vmid": "vmid", "vc_hi": "vc_hi", "vc_lo": "vc_lo", "nb_min": "nb_min", "nb_band": "nb_band"}
+    lines += vc_loads("pump", ports, nodes)
+    return "\n".join(lines + deck_tail(name, PUMP_STOP, ["v(vca)"], uic=False, stepping=stepping)) + "\n"
+
+
+def pump_slope(data, vmid):
+    """Slope of VCA with UP held, in V/ns, from its samples within the window around vmid."""
+    slope = ramp_slope(column(data, "time"), column(data, "v(vca)"), vmid, PUMP_WINDOW, PUMP_ON + PUMP_SETTLE) * 1e-9
+    if slope >= 0:
+        raise MeasureError(f"VCA rises with UP held ({slope:.4g} V/ns)")
+    return slope
+
+
+def pump_records(held, slope):
+    """pump, pump_cal, pump_mismatch and pump_leak from the held currents into VCA (A) and the UP slope at the
+    default trim (V/ns)."""
+    unit = held[f"trim{DEFAULT_TRIM}"]
+    if any(held[f"trim{trim}"] <= 0 for trim in TRIMS) or held["cal"] <= 0:
+        raise MeasureError("a held UP current does not pull VCA down")
+    if held["down"] >= 0:
+        raise MeasureError("the held DN current does not push VCA up")
+    per_amp = -slope / unit
+    gain, base, _ = linear_fit(list(TRIMS), [held[f"trim{trim}"] * per_amp for trim in TRIMS])
+    return {"pump": [base, gain], "pump_cal": [held["cal"] / held[f"trim{CAL_TRIM}"]],
+            "pump_mismatch": [-held["down"] / unit], "pump_leak": [-held["idle"] * per_amp]}
+
+
+# sensor and divider
+
+def sensor_stop(sweeps):
+    return SENSOR_FIRST_FALL + max(len(skews) for skews in sweeps.values()) * PERIOD + 200e-12
+
+
+def sensor_deck(name, header, netlist, ports, vdd, temperature, sweeps, lag):
+    """Sensor copies fed from trees A and B, one skew in ps a cycle, the first cycles only settling the
+    sensor. Tree B's source leads by lag, tree B's delay less tree A's."""
+    lines = deck_head("abaskew fits: skew sensor from tree leaves, one skew a cycle", header, netlist, temperature)
+    lines += supplies(vdd)
+    lines += [f"vclear clear 0 pwl(0 {vdd} {SENSOR_CLEAR_END:.6g} {vdd} {SENSOR_CLEAR_END + EDGE:.6g} 0)"]
+    saved = []
+    for copy, skews in sweeps.items():
+        falls_a = [SENSOR_FIRST_FALL + cycle * PERIOD for cycle in range(len(skews))]
+        falls_b = [moment + skew * 1e-12 - lag for moment, skew in zip(falls_a, skews)]
+        for side, falls, extra in (("a", falls_a, ""), ("b", falls_b, "extra={c_tree_b_extra}")):
+            node = f"{copy}_{side}"
+            lines += [f"vsrc_{node} src_{node} 0 {falling_pwl(falls, vdd)}",
+                      f"rsrc_{node} src_{node} root_{node} {{{SOURCE_OHMS}*res_scale}}",
+                      instance(f"xtree_{node}", "tile_tree", ports, {"in": f"root_{node}", "leaf": f"leaf_{node}", "vdd": "vdd", "vss": "0"}, extra),
+                      f"cleaf_{node} leaf_{node} 0 {{c_leaf_wire*cap_scale}}"]
+        lines += [instance(f"xsensor_{copy}", "skew_sensor", ports, {
+            "leaf_a": f"leaf_{copy}_a", "leaf_b": f"leaf_{copy}_b", "cmp_arm": "0", "gated": "0", "clear": "clear",
+            "up": f"up_{copy}", "dn": f"dn_{copy}", "lead": f"lead_{copy}", "outside": f"outside_{copy}", "vdd": "vdd", "vss": "0"})]
+        # pump inputs as an inverter of six fins, logic inputs as wire
+        for pin in ("up", "dn"):
+            lines += raw_inverter(f"{pin}_load_{copy}", f"{pin}_{copy}", "vdd", 6)
+        lines += [f"c{pin}_{copy} {pin}_{copy} 0 {{c_local*cap_scale}}" for pin in ("up", "dn", "lead", "outside")]
+        saved += [f"v(leaf_{copy}_a)", f"v(leaf_{copy}_b)", f"v(up_{copy})", f"v(dn_{copy})", f"v(lead_{copy})", f"v(outside_{copy})"]
+    return "\n".join(lines + deck_tail(name, sensor_stop(sweeps), saved)) + "\n"
+
+
+def sensor_pairs(data, vdd, sweeps):
+    """Skew, UP and DN widths in ps, lead and outside of every compared pair after the settling cycles."""
+    moments = column(data, "time")
+    level = vdd / 2
+    compared = []
+    for copy, skews in sweeps.items():
+        leaf_a = measure.crossings(moments, column(data, f"v(leaf_{copy}_a)"), level, "fall")
+        leaf_b = measure.crossings(moments, column(data, f"v(leaf_{copy}_b)"), level, "fall")
+        if len(leaf_a) < len(skews) or len(leaf_b) < len(skews):
+            raise MeasureError(f"sensor copy {copy}: {len(leaf_a)} and {len(leaf_b)} leaf edges of {len(skews)}")
+        up = pulses(moments, column(data, f"v(up_{copy})"), level)
+        down = pulses(moments, column(data, f"v(dn_{copy})"), level)
+        lead, outside = column(data, f"v(lead_{copy})"), column(data, f"v(outside_{copy})")
+        for cycle in range(SENSOR_SETTLE_CYCLES, len(skews)):
+            edge_a, edge_b = leaf_a[cycle], leaf_b[cycle]
+            sample = max(edge_a, edge_b) + PERIOD / 2
+            index = next((k for k, moment in enumerate(moments) if moment >= sample), None)
+            if index is None:
+                raise MeasureError(f"sensor copy {copy} ends before cycle {cycle} is read")
+            compared.append({
+                "asked": skews[cycle], "skew": (edge_b - edge_a) * 1e12,
+                "up": pulse_after(up, edge_a, PERIOD / 2) * 1e12,
+                "down": pulse_after(down, edge_b, PERIOD / 2) * 1e12,
+                "lead": lead[index] > level, "outside": outside[index] > level,
+            })
+    return compared
+
+
+def check_lead(compared, offset):
+    wrong = [round(pair["skew"], 2) for pair in compared
+             if abs(pair["skew"] - offset) >= SENSOR_LEAD_MARGIN_PS and pair["lead"] != (pair["skew"] > offset)]
+    if wrong:
+        raise MeasureError(f"lead has the wrong sign at skews {wrong} ps against an offset of {offset:.3g} ps")
+
+
+def coarse_sweeps():
+    rising = [SENSOR_SWEEP_PS[0]] * SENSOR_SETTLE_CYCLES + list(SENSOR_SWEEP_PS)
+    return {"rising": rising, "falling": [-skew for skew in rising]}
+
+
+def coarse_runs(compared, sweeps):
+    """Per sweep, its own pairs, the first skew inside and the bracket where it leaves the window."""
+    runs, start = {}, 0
+    for copy, skews in sweeps.items():
+        pairs = compared[start:start + len(skews) - SENSOR_SETTLE_CYCLES]
+        start += len(pairs)
+        first, leave = crossing_run([pair["skew"] for pair in pairs], [pair["outside"] for pair in pairs])
+        runs[copy] = {"pairs": pairs, "first": first, "leave": leave}
+    return runs
+
+
+def refine_sweeps(runs):
+    """From the middle of the window, where both sweeps had cleared outside, out across each bracket."""
+    centre = (runs["rising"]["first"] + runs["falling"]["first"]) / 2
+    settle = [centre] * (SENSOR_SETTLE_CYCLES + 1)
+    sweeps = {}
+    for copy, run in (("upper", runs["rising"]), ("lower", runs["falling"])):
+        inside, beyond = run["leave"]
+        sweeps[copy] = settle + [inside + (beyond - inside) * share for share in SENSOR_REFINE]
+    return sweeps
+
+
+def skew_error(compared):
+    """Mean of the measured less the asked skew, in ps."""
+    return measure.mean([pair["skew"] - pair["asked"] for pair in compared])
+
+
+def sensor_figures(runs, fine):
+    """Reset width, offset, and the skews above and below which outside sets, in ps; also where it clears."""
+    coarse = runs["rising"]["pairs"] + runs["falling"]["pairs"]
+    offset, reset = sensor_offset([pair["skew"] for pair in coarse], [pair["up"] for pair in coarse],
+                                  [pair["down"] for pair in coarse], SENSOR_OFFSET_SPAN_PS)
+    check_lead(coarse + fine, offset)
+    figures = {"reset": reset, "offset": offset}
+    for side, sign, run in (("a", 1, runs["rising"]), ("b", -1, runs["falling"])):
+        outward = [pair for pair in fine if sign * (pair["skew"] - offset) > 0] + \
+                  [pair for pair in run["pairs"] if sign * (pair["skew"] - run["first"]) >= 0]
+        figures[f"window_{side}"] = set_threshold([sign * pair["skew"] for pair in outward], [pair["outside"] for pair in outward])
+    step = SENSOR_SWEEP_PS[1] - SENSOR_SWEEP_PS[0]
+    figures["clear_a"] = runs["falling"]["first"] + step / 2
+    figures["clear_b"] = -(runs["rising"]["first"] - step / 2)
+    return figures
+
+
+# fits at each temperature
+
+def fit(header, netlist, vdd, corner, folder, temperatures):
+    """Runs the block decks at each temperature and fits the model's records to them."""
+    if not re.fullmatch(r"[A-Za-z_]+", corner):
+        raise MeasureError(f"corner name {corner!r} is not a plain word")
+    folder = Path(folder)
+    if not Path(netlist).is_file():
+        raise MeasureError(f"{netlist} does not exist")
+    ports = subckt_ports(Path(netlist).read_text())
+    fits = Fits(corner, vdd, list(temperatures))
+    for index, temperature in enumerate(temperatures):
+        tag = f"fit{index}"
+        bias = dc_run(folder, tag, header, netlist, ports, vdd, temperature, fits)
+        lines = line_figures(run_deck(folder, f"{tag}_lines", line_deck(f"{tag}_lines", header, netlist, ports, vdd, temperature, bias),
+                                      LINE_STOP, temperature, fits), vdd)
+        slope = pump_slope(run_stepped(folder, f"{tag}_pump",
+                                       lambda name, stepping: pump_deck(name, header, netlist, ports, vdd, temperature, bias, stepping),
+                                       PUMP_STOP, temperature, fits), bias["vmid"])
+        lag = lines["tree"]["band4"] - (lines["tree"]["band3"] + lines["tree"]["band5"]) / 2
+        sweeps = coarse_sweeps()
+        data = run_deck(folder, f"{tag}_sensor", sensor_deck(f"{tag}_sensor", header, netlist, ports, vdd, temperature, sweeps, lag),
+                        sensor_stop(sweeps), temperature, fits)
+        coarse = sensor_pairs(data, vdd, sweeps)
+        runs = coarse_runs(coarse, sweeps)
+        lag += skew_error(coarse) * 1e-12
+        sweeps = refine_sweeps(runs)
+        fine = sensor_pairs(run_deck(folder, f"{tag}_sensor_fine", sensor_deck(f"{tag}_sensor_fine", header, netlist, ports, vdd, temperature,
+                                                                               sweeps, lag),
+                                     sensor_stop(sweeps), temperature, fits), vdd, sweeps)
+        sensor = sensor_figures(runs, fine)
+        record, residuals = records(bias, lines, slope, sensor)
+        fits.records.append(record)
+        fits.residuals.append(residuals)
+        fits.figures.append({"sensor_clear_a_ps": sensor["clear_a"], "sensor_clear_b_ps": sensor["clear_b"],
+                             "pump_slope_v_per_ns": -slope, "line_stop_ps": LINE_STOP * 1e12})
+    return fits
+
+
+def records(bias, lines, slope, sensor):
+    """The model's records at one temperature, and the rms and worst residual of the line fits in ps."""
+    record = {"buffer": [lines["buffer"] * 1e12]}
+    tree = lines["tree"]
+    # the tree's delay follows the line's output edge, which each band shapes a little, so every line
+    # takes the difference and its sum with tree A is exact; tree A at band 4 is read between bands 3 and 5
+    tree_a, tree_b = (tree["band3"] + tree["band5"]) / 2, tree["band4"]
+    residuals = []
+    for band in BANDS:
+        name = f"band{band}"
+        shift = 0.0 if band == 4 else tree[name] - tree_a
+        curve, misses = quadratic_with_residuals(OFFSETS, [(delay + shift) * 1e12 for delay in lines["line"][name]])
+        record[f"line {band}"] = list(curve)
+        residuals += misses
+    middle = OFFSETS.index(0.0)
+    record["line_vdd"] = [(lines["line"]["supply"][middle] - lines["line"]["band4"][middle]) * 1e12 / SUPPLY_STEP]
+    record["tree"] = [tree_a * 1e12, tree_b * 1e12]
+    record["tree_vdd"] = [(tree["supply"] - tree_a) * 1e12 / SUPPLY_STEP]
+
+    record |= pump_records(bias["held"], slope)
+    record["sensor"] = [sensor["reset"], sensor["offset"], sensor["window_a"], sensor["window_b"]]
+    record["bias"] = [bias["vmid"], bias["vc_hi"], bias["vc_lo"]]
+    record["divider"] = [lines["divider"] * 1e12]
+    worst = max(abs(miss) for miss in residuals)
+    rms = math.sqrt(sum(miss * miss for miss in residuals) / len(residuals))
+    return record, (rms, worst)
+
+
+def write_params(path, fits):
+    """Writes the records in the model's parameter format."""
+    lines = [f"# generated by bench/fits.py from block simulations at corner {fits.corner}",
+             f"corner {fits.corner}", f"vdd {fits.vdd:.6g}"]
+    lines += [f"fit_temp {index} {temperature:g}" for index, temperature in enumerate(fits.temperatures)]
+    for index, record in enumerate(fits.records):
+        for name, values in record.items():
+            words = name.split()
+            lines.append(" ".join([words[0], str(index)] + words[1:] + [f"{value:.6g}" for value in values]))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main():
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if sys.argv[1:] == ["model"]:
+        temperatures = MODEL_TEMPERATURES
+    elif not sys.argv[1:]:
+        temperatures = (float(os.environ["SIGNOFF_TEMP"]),)
+    else:
+        print("usage: fits.py [model]", file=sys.stderr)
+        sys.exit(2)
+    began = time.monotonic()
+    fits = fit(header, netlist, vdd, os.environ["SIGNOFF_CORNER"], folder, temperatures)
+    write_params(folder / "params.txt", fits)
+    print(f"fit_temperatures = {len(temperatures)}")
+    for temperature, record, (rms, worst), extra in zip(temperatures, fits.records, fits.residuals, fits.figures):
+        suffix = f"_{temperature:g}c".replace("-", "m")
+        figures = {"line_residual_rms_ps": rms, "line_residual_worst_ps": worst,
+                   "line4_delay_ps": record["line 4"][0], "line4_slope_ps_per_v": record["line 4"][1],
+                   "band_step_ps": (record["line 7"][0] - record["line 0"][0]) / 7,
+                   "tree_b_minus_a_ps": record["tree"][1] - record["tree"][0],
+                   "pump_slope_default_v_per_ns": record["pump"][0] + DEFAULT_TRIM * record["pump"][1],
+                   "sensor_offset_ps": record["sensor"][1], "sensor_window_a_ps": record["sensor"][2],
+                   "sensor_window_b_ps": record["sensor"][3], "sensor_clear_a_ps": extra["sensor_clear_a_ps"],
+                   "sensor_clear_b_ps": extra["sensor_clear_b_ps"], "divider_ps": record["divider"][0]}
+        for name, value in figures.items():
+            print(f"{name}{suffix} = {value:.6g}")
+    for name, seconds in fits.run_times.items():
+        print(f"run_time_{name}_s = {seconds:.1f}")
+    print(f"fit_cpu_time_s = {sum(fits.cpu_times.values()):.1f}")
+    print(f"fit_run_time_s = {time.monotonic() - began:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"block fits failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,426 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import fits  # noqa: E402
+import measure  # noqa: E402
+
+VDD = 0.7
+PS = 1e-12
+
+
+def wave(moments, events, edge=10e-12):
+    """Levels between 0 and VDD, starting low, with a linear edge centred on each (time, high) event."""
+    values = []
+    for moment in moments:
+        level = 0.0
+        for when, high in events:
+            target = VDD if high else 0.0
+            if moment >= when + edge / 2:
+                level = target
+            elif moment > when - edge / 2:
+                level += (target - level) * (moment - (when - edge / 2)) / edge
+                break
+            else:
+                break
+        values.append(level)
+    return values
+
+
+def clock(moments, falls, high_for=fits.PERIOD / 2):
+    """A clock that rises high_for before each fall."""
+    events = []
+    for fall in falls:
+        events += [(fall - high_for, True), (fall, False)]
+    return wave(moments, events)
+
+
+def grid(stop, step=1e-12):
+    return [index * step for index in range(int(stop / step) + 1)]
+
+
+# fits and small measurements
+
+def test_linear_fit_recovers_slope_and_intercept():
+    slope, intercept, rms = fits.linear_fit([0.0, 1.0, 2.0, 3.0], [1.5, -0.5, -2.5, -4.5])
+    assert slope == pytest.approx(-2.0)
+    assert intercept == pytest.approx(1.5)
+    assert rms == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(measure.MeasureError):
+        fits.linear_fit([1.0], [2.0])
+    with pytest.raises(measure.MeasureError):
+        fits.linear_fit([1.0, 1.0], [2.0, 3.0])
+
+
+def test_quadratic_fit_recovers_curve_and_residuals():
+    xs = fits.OFFSETS
+    curve, misses = fits.quadratic_with_residuals(xs, [130 - 250 * x + 1200 * x * x for x in xs])
+    assert curve == pytest.approx((130, -250, 1200))
+    assert max(abs(miss) for miss in misses) < 1e-9
+    bent = [130 - 250 * x + 1200 * x * x + (1.0 if x == xs[0] else 0.0) for x in xs]
+    _, misses = fits.quadratic_with_residuals(xs, bent)
+    assert misses[0] > 0.1
+    assert sum(misses) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_ramp_slope_in_window():
+    moments = grid(400e-12)
+    falling = [0.45 - 0.4e9 * max(moment - 50e-12, 0.0) for moment in moments]
+    assert fits.ramp_slope(moments, falling, 0.42, 0.02, 60e-12) == pytest.approx(-0.4e9, rel=1e-9)
+    rising = [0.39 + 0.25e9 * moment for moment in moments]
+    assert fits.ramp_slope(moments, rising, 0.42, 0.02, 0.0) == pytest.approx(0.25e9, rel=1e-9)
+    # a ramp that stops inside the window
+    stalled = [max(value, 0.41) for value in falling]
+    with pytest.raises(measure.MeasureError):
+        fits.ramp_slope(moments, stalled, 0.42, 0.02, 60e-12)
+    with pytest.raises(measure.MeasureError):
+        fits.ramp_slope(moments, [0.7] * len(moments), 0.42, 0.02, 0.0)
+
+
+def test_pulses_and_the_pulse_after_an_edge():
+    moments = grid(600e-12)
+    values = wave(moments, [(100e-12, True), (130e-12, False), (350e-12, True), (400e-12, False), (550e-12, True)])
+    found = fits.pulses(moments, values, VDD / 2)
+    assert [rise for rise, _ in found] == pytest.approx([100e-12, 350e-12])
+    assert [width for _, width in found] == pytest.approx([30e-12, 50e-12])
+    assert fits.pulse_after(found, 330e-12, 125e-12) == pytest.approx(50e-12)
+    with pytest.raises(measure.MeasureError):
+        fits.pulse_after(found, 160e-12, 125e-12)
+
+
+def test_chain_delays_pair_edges_in_order_and_ignore_early_outputs():
+    inputs = [100e-12, 350e-12, 600e-12]
+    outputs = [20e-12, 360e-12, 610e-12, 860e-12]
+    assert fits.chain_delays(inputs, outputs) == pytest.approx([260e-12, 260e-12, 260e-12])
+    with pytest.raises(measure.MeasureError):
+        fits.chain_delays([], outputs)
+    with pytest.raises(measure.MeasureError):
+        fits.chain_delays(inputs, outputs, 4)
+
+
+def test_divider_delay_from_the_input_edge_before_the_output():
+    inputs = [index * fits.PERIOD for index in range(20)]
+    assert fits.divider_delay(inputs, [2e-9 + 80e-12, 4e-9 + 80e-12], fits.PERIOD) == pytest.approx(80e-12)
+    with pytest.raises(measure.MeasureError):
+        fits.divider_delay(inputs, [], fits.PERIOD)
+    with pytest.raises(measure.MeasureError):
+        fits.divider_delay([0.0], [1e-9], fits.PERIOD)
+
+
+# sensor
+
+def test_sensor_offset_with_unequal_widths_in_both_orders():
+    skews = [-4.0, -2.0, -1.0, 0.0, 1.0, 2.0, 4.0]
+    offset, reset = fits.sensor_offset(skews, [50 + 0.6 * (skew - 0.7) for skew in skews],
+                                       [50 - 0.5 * (skew - 0.7) for skew in skews], 2.5)
+    assert offset == pytest.approx(0.7)
+    assert reset == pytest.approx(50.0)
+    # leaf B first: the same sensor mirrored
+    offset, reset = fits.sensor_offset([-skew for skew in skews], [50 - 0.5 * (skew - 0.7) for skew in skews],
+                                       [50 + 0.6 * (skew - 0.7) for skew in skews], 2.5)
+    assert offset == pytest.approx(-0.7)
+    assert reset == pytest.approx(50.0)
+    with pytest.raises(measure.MeasureError):
+        fits.sensor_offset(skews, [60.0] * len(skews), [50.0] * len(skews), 2.5)
+    with pytest.raises(measure.MeasureError):
+        fits.sensor_offset(skews, [50 - skew for skew in skews], [50 + skew for skew in skews], 2.5)
+
+
+def test_set_threshold_from_an_outward_sweep():
+    assert fits.set_threshold([1.0, 2.0, 3.0, 4.0], [False, False, True, True]) == pytest.approx(2.5)
+    assert fits.set_threshold([4.0, 1.0, 3.0, 2.0], [True, False, True, False]) == pytest.approx(2.5)
+    with pytest.raises(measure.MeasureError):
+        fits.set_threshold([1.0, 2.0, 3.0], [False, True, False])
+    with pytest.raises(measure.MeasureError):
+        fits.set_threshold([1.0, 2.0], [False, False])
+
+
+def test_crossing_run_finds_where_a_sweep_clears_and_leaves():
+    skews = [-8.0, -6.0, -4.0, -2.0, 0.0, 2.0]
+    first, leave = fits.crossing_run(skews, [True, True, False, False, True, True])
+    assert first == -4.0
+    assert leave == (-2.0, 0.0)
+    with pytest.raises(measure.MeasureError):
+        fits.crossing_run(skews, [True] * 6)
+    with pytest.raises(measure.MeasureError):
+        fits.crossing_run(skews, [True, False, False, False, False, False])
+    with pytest.raises(measure.MeasureError):
+        fits.crossing_run(skews, [True, False, True, False, True, True])
+    with pytest.raises(measure.MeasureError):
+        fits.crossing_run(skews, [False, False, True, True, True, True])
+
+
+def sensor_model(skew, state, upper=1.0, lower=-6.0, dead=1.5, offset=-3.0):
+    """A sensor whose outside sets beyond upper or lower and clears only dead ps inside them."""
+    if skew > upper or skew < lower:
+        state = True
+    elif lower + dead < skew < upper - dead:
+        state = False
+    up = 50 + 0.6 * (skew - offset)
+    down = 50 - 0.5 * (skew - offset)
+    return state, {"asked": skew, "skew": skew, "up": up, "down": down, "lead": skew > offset, "outside": state}
+
+
+def sweep_pairs(sweeps):
+    pairs = []
+    for skews in sweeps.values():
+        state = True
+        for cycle, skew in enumerate(skews):
+            state, pair = sensor_model(skew, state)
+            if cycle >= fits.SENSOR_SETTLE_CYCLES:
+                pairs.append(pair)
+    return pairs
+
+
+def test_sensor_windows_from_synthetic_sweeps():
+    sweeps = fits.coarse_sweeps()
+    runs = fits.coarse_runs(sweep_pairs(sweeps), sweeps)
+    refine = fits.refine_sweeps(runs)
+    centre = refine["upper"][0]
+    assert -6.0 + 1.5 < centre < 1.0 - 1.5
+    assert all(inside < skew < beyond for skew in refine["upper"][fits.SENSOR_SETTLE_CYCLES + 1:]
+               for inside, beyond in [runs["rising"]["leave"]])
+    figures = fits.sensor_figures(runs, sweep_pairs(refine))
+    assert figures["offset"] == pytest.approx(-3.0)
+    assert figures["reset"] == pytest.approx(50.0)
+    assert figures["window_a"] == pytest.approx(1.0, abs=0.34)
+    assert figures["window_b"] == pytest.approx(6.0, abs=0.34)
+    assert figures["clear_a"] == pytest.approx(1.0 - 1.5, abs=1.0)
+    assert figures["clear_b"] == pytest.approx(6.0 - 1.5, abs=1.0)
+
+
+def test_sensor_lead_with_the_wrong_sign_fails():
+    sweeps = fits.coarse_sweeps()
+    pairs = sweep_pairs(sweeps)
+    pairs[0]["lead"] = not pairs[0]["lead"]
+    with pytest.raises(measure.MeasureError):
+        fits.sensor_figures(fits.coarse_runs(pairs, sweeps), [])
+
+
+def sensor_data(sweeps, skews_seen, outside_after):
+    """Leaves, UP, DN, lead and outside of each copy, for the given skews in ps."""
+    stop = fits.sensor_stop(sweeps)
+    moments = grid(stop)
+    data = {"time": moments}
+    for copy, skews in sweeps.items():
+        falls_a = [fits.SENSOR_FIRST_FALL + 100e-12 + cycle * fits.PERIOD for cycle in range(len(skews))]
+        falls_b = [moment + skew * PS for moment, skew in zip(falls_a, skews_seen[copy])]
+        up, down, lead, outside = [], [], [], []
+        for cycle, (edge_a, edge_b) in enumerate(zip(falls_a, falls_b)):
+            end = max(edge_a, edge_b) + 40e-12
+            up += [(edge_a + 15e-12, True), (end, False)]
+            down += [(edge_b + 15e-12, True), (end, False)]
+            lead.append((end, edge_a < edge_b))
+            outside.append((end, outside_after(skews_seen[copy][cycle])))
+        data[f"v(leaf_{copy}_a)"] = clock(moments, falls_a)
+        data[f"v(leaf_{copy}_b)"] = clock(moments, falls_b)
+        data[f"v(up_{copy})"] = wave(moments, up)
+        data[f"v(dn_{copy})"] = wave(moments, down)
+        data[f"v(lead_{copy})"] = wave(moments, lead)
+        data[f"v(outside_{copy})"] = wave(moments, outside)
+    return data
+
+
+def test_sensor_pairs_read_skew_widths_and_flags():
+    sweeps = {"upper": [0.0, 0.0, 0.0, 2.0, -3.0]}
+    data = sensor_data(sweeps, {"upper": [0.0, 0.0, 0.5, 2.5, -3.0]}, lambda skew: abs(skew) > 2)
+    pairs = fits.sensor_pairs(data, VDD, sweeps)
+    assert [pair["skew"] for pair in pairs] == pytest.approx([0.5, 2.5, -3.0], abs=1e-3)
+    assert [pair["asked"] for pair in pairs] == [0.0, 2.0, -3.0]
+    assert [pair["up"] - pair["down"] for pair in pairs] == pytest.approx([0.5, 2.5, -3.0], abs=1e-3)
+    assert [pair["lead"] for pair in pairs] == [True, True, False]
+    assert [pair["outside"] for pair in pairs] == [False, True, True]
+    assert fits.skew_error(pairs) == pytest.approx((0.5 + 0.5) / 3, abs=1e-3)
+    del data["v(dn_upper)"]
+    with pytest.raises(measure.MeasureError):
+        fits.sensor_pairs(data, VDD, sweeps)
+
+
+def test_sensor_pairs_fail_on_a_missing_leaf_edge():
+    sweeps = {"upper": [0.0, 0.0, 0.0, 2.0]}
+    data = sensor_data(sweeps, {"upper": [0.0, 0.0, 0.0, 2.0]}, lambda skew: False)
+    data["v(leaf_upper_b)"] = [VDD] * len(data["time"])
+    with pytest.raises(measure.MeasureError):
+        fits.sensor_pairs(data, VDD, sweeps)
+
+
+# lines
+
+def line_delay_ps(band, offset):
+    return 130 + 8 * band - 250 * offset + 1200 * offset * offset
+
+
+def line_data(late_exit=False):
+    """The line deck's columns for lines with known delays: tree A 100 ps (0.2 ps more a band), tree B 127 ps."""
+    moments = grid(fits.LINE_STOP)
+    levels = [offset for offset, count in zip(fits.OFFSETS, fits.LEVEL_EDGES) for _ in range(count)]
+    clock_falls = [fits.LINE_FIRST_FALL + edge * fits.PERIOD for edge in range(fits.LINE_EDGES)]
+    buffered = [moment + 18 * PS for moment in clock_falls]
+    data = {"time": moments, "v(vc)": [0.42] * len(moments)}
+    for index in range(0, len(fits.LINE_COPIES), 2):
+        data[f"v(buf{index // 2}_in)"] = clock(moments, clock_falls)
+        for out in ("a", "b"):
+            data[f"v(buf{index // 2}_{out})"] = clock(moments, buffered)
+    data["v(buf0_div)"] = clock(moments, buffered)
+    divider_rise = buffered[3] + fits.PERIOD / 2 + 80 * PS
+    data["v(clk_logic)"] = wave(moments, [(divider_rise, True), (divider_rise + 1e-9, False)])
+    for name, band, tree_b, raised in fits.LINE_COPIES:
+        shift = -4.0 if raised else 0.0
+        line = [moment + (line_delay_ps(band, offset) + shift) * PS for moment, offset in zip(buffered, levels)]
+        tree = 127.0 if tree_b else 100.0 + 0.2 * (band - 4) - (7.0 if raised else 0.0)
+        data[f"v(line_{name})"] = clock(moments, line)
+        data[f"v(leaf_{name})"] = clock(moments, [moment + tree * PS for moment in line])
+        exit_ps = 150.0 if late_exit else 40.0
+        data[f"v(xline_{name}.x3)"] = clock(moments, [moment + exit_ps * PS for moment in buffered])
+    return data
+
+
+def test_line_figures_and_records_recover_known_delays():
+    figures = fits.line_figures(line_data(), VDD)
+    assert figures["buffer"] == pytest.approx(18 * PS, abs=1e-15)
+    assert figures["divider"] == pytest.approx(80 * PS, abs=1e-15)
+    assert [delay / PS for delay in figures["line"]["band7"]] == pytest.approx([line_delay_ps(7, x) for x in fits.OFFSETS], abs=1e-3)
+    assert figures["tree"]["band4"] == pytest.approx(127 * PS, abs=1e-15)
+    held = {"idle": 0.0, "cal": 1e-6, "down": -7e-6, **{f"trim{trim}": 1e-6 * (8 + trim) for trim in fits.TRIMS}}
+    sensor = {"reset": 50.0, "offset": -3.0, "window_a": 1.0, "window_b": 6.0}
+    bias = {"vmid": 0.42, "vc_hi": 0.52, "vc_lo": 0.32, "held": held}
+    record, (rms, worst) = fits.records(bias, figures, -0.36, sensor)
+    assert record["tree"] == pytest.approx([100.0, 127.0], abs=1e-3)
+    # each line carries its own tree's difference from tree A
+    assert record["line 7"] == pytest.approx([130 + 56 + 0.6, -250, 1200], abs=1e-3)
+    assert record["line 4"] == pytest.approx([130 + 32, -250, 1200], abs=1e-3)
+    assert record["line_vdd"][0] == pytest.approx(-4.0 / fits.SUPPLY_STEP, abs=0.05)
+    assert record["tree_vdd"][0] == pytest.approx(-7.0 / fits.SUPPLY_STEP, abs=0.05)
+    assert rms < 1e-3 and worst < 1e-3
+    assert record["divider"] == pytest.approx([80.0], abs=1e-3)
+
+
+def test_line_figures_fail_when_vc_steps_on_an_edge():
+    with pytest.raises(measure.MeasureError):
+        fits.line_figures(line_data(late_exit=True), VDD)
+
+
+def test_line_figures_fail_on_a_missing_column():
+    data = line_data()
+    del data["v(leaf_band6)"]
+    with pytest.raises(measure.MeasureError):
+        fits.line_figures(data, VDD)
+
+
+def test_line_figures_fail_on_a_garbled_table(tmp_path):
+    table = tmp_path / "lines.dat"
+    table.write_text(" time v(buf0_in)\n 0 0\n 1e-12 oops\n 2e-12 0.7\n")
+    with pytest.raises(measure.MeasureError):
+        fits.line_figures(measure.read_table(table), VDD)
+    with pytest.raises(measure.MeasureError):
+        fits.line_figures(measure.read_table(tmp_path / "missing.dat"), VDD)
+
+
+# pump
+
+def test_pump_records_from_held_currents():
+    held = {"idle": -2e-12, "cal": 1.3e-6, "down": -8.8e-6, **{f"trim{trim}": 1e-6 * (8 + trim) for trim in fits.TRIMS}}
+    records = fits.pump_records(held, -0.36)
+    # 12 uA at trim 4 gives 0.36 V/ns, so each uA is 0.03 V/ns
+    assert records["pump"] == pytest.approx([0.24, 0.03])
+    assert records["pump_cal"] == pytest.approx([1.3 / 23])
+    assert records["pump_mismatch"] == pytest.approx([8.8 / 12])
+    assert records["pump_leak"] == pytest.approx([2e-12 * 0.03e6])
+    with pytest.raises(measure.MeasureError):
+        fits.pump_records(held | {"down": 8.8e-6}, -0.36)
+    with pytest.raises(measure.MeasureError):
+        fits.pump_records(held | {"trim0": -1e-6}, -0.36)
+
+
+def test_pump_slope_needs_a_falling_vca():
+    moments = grid(fits.PUMP_STOP)
+    vca = [0.42 + fits.PUMP_START - 0.36e9 * max(moment - fits.PUMP_ON - 20e-12, 0.0) for moment in moments]
+    data = {"time": moments, "v(vca)": vca}
+    assert fits.pump_slope(data, 0.42) == pytest.approx(-0.36)
+    data["v(vca)"] = [0.84 - value for value in vca]
+    with pytest.raises(measure.MeasureError):
+        fits.pump_slope(data, 0.42)
+    with pytest.raises(measure.MeasureError):
+        fits.pump_slope({"time": moments}, 0.42)
+
+
+# decks and the parameter file
+
+NETLIST = """.subckt inner a b vdd vss extra=0
+Nm1 b a vss vss nmos_rvt nfin=1 l=20n
+.ends
+.subckt outer in out
++ vdd vss
+x1 in mid vdd vss inner
+.ends
+"""
+
+
+def test_instances_follow_the_port_order_of_the_netlist():
+    ports = fits.subckt_ports(NETLIST)
+    assert ports == {"inner": ["a", "b", "vdd", "vss"], "outer": ["in", "out", "vdd", "vss"]}
+    card = fits.instance("xo", "outer", ports, {"vss": "0", "out": "y", "in": "x", "vdd": "vdd"})
+    assert card == "xo x y vdd 0 outer"
+    assert fits.instance("xi", "inner", ports, {"a": "p", "b": "q", "vdd": "vdd", "vss": "0"}, "extra=1") == "xi p q vdd 0 inner extra=1"
+    with pytest.raises(measure.MeasureError):
+        fits.instance("xo", "outer", ports, {"in": "x", "out": "y", "vdd": "vdd"})
+    with pytest.raises(measure.MeasureError):
+        fits.instance("xo", "outer", ports, {"in": "x", "out": "y", "vdd": "vdd", "vss": "0", "spare": "z"})
+    with pytest.raises(measure.MeasureError):
+        fits.instance("xm", "missing", ports, {})
+
+
+def test_band_and_trim_codes():
+    assert [fits.gray(band) for band in range(8)] == [0, 1, 3, 2, 6, 7, 5, 4]
+    assert fits.band_nets(4) == {"band0": "0", "band1": "vdd", "band2": "vdd"}
+    assert fits.band_nets(1) == {"band0": "vdd", "band1": "0", "band2": "0"}
+    assert fits.trim_nets(4) == {"trim0": "0", "trim1": "0", "trim2": "vdd", "trim3": "0"}
+    assert fits.trim_nets(15) == {f"trim{bit}": "vdd" for bit in range(4)}
+
+
+def test_staircase_reads_the_last_edge_of_each_level():
+    assert fits.read_edges()[-1] == fits.LINE_EDGES - 1
+    assert len(fits.read_edges()) == len(fits.OFFSETS)
+    steps = fits.line_steps()
+    assert [edge for edge, _, _ in steps] == fits.read_edges()[:-1]
+    assert all(fits.LINE_FIRST_FALL + edge * fits.PERIOD < moment < fits.LINE_FIRST_FALL + (edge + 1) * fits.PERIOD
+               for edge, moment, _ in steps)
+
+
+def test_check_temperature_reads_the_log(tmp_path):
+    log = tmp_path / "deck.log"
+    log.write_text("Doing analysis at TEMP = 50.000000 and TNOM = 27.000000\n")
+    fits.check_temperature(log, 50.0)
+    with pytest.raises(measure.MeasureError):
+        fits.check_temperature(log, 0.0)
+    log.write_text("no analysis\n")
+    with pytest.raises(measure.MeasureError):
+        fits.check_temperature(log, 50.0)
+
+
+def test_write_params_in_the_model_format(tmp_path):
+    result = fits.Fits("tt", 0.7, [0.0, 50.0], records=[{"buffer": [16.2], "line 3": [127.0, -300.0, 1200.0]},
+                                                         {"buffer": [17.1], "line 3": [128.0, -290.0, 1100.0]}])
+    path = tmp_path / "params.txt"
+    fits.write_params(path, result)
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("#") and "bench/fits.py" in lines[0] and "tt" in lines[0]
+    assert lines[1:5] == ["corner tt", "vdd 0.7", "fit_temp 0 0", "fit_temp 1 50"]
+    assert "buffer 1 17.1" in lines
+    assert "line 0 3 127 -300 1200" in lines
+    for line in lines[1:]:
+        words = line.split()
+        assert words[0] == "corner" or all(float(word) == float(word) for word in words[1:])
+
+
+def test_fit_fails_on_a_bad_corner_or_netlist(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        fits.fit("header.sp", str(tmp_path / "cells.sp"), 0.7, "t1", tmp_path, [25.0])
+    with pytest.raises(measure.MeasureError):
+        fits.fit("header.sp", str(tmp_path / "missing.sp"), 0.7, "tt", tmp_path, [25.0])
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(NETLIST)
+    with pytest.raises(measure.MeasureError):
+        fits.fit("header.sp", str(netlist), 0.7, "tt", tmp_path, [25.0])
