@@ -32,10 +32,10 @@ SUPPLY_STEP = -0.035
 OFFSETS = (-0.1, -0.05, 0.0, 0.05, 0.1)
 WINDOW = 0.1
 
-# preset codes: middle band (4, Gray 110) on both lines, trim 8
+# preset codes: middle band (4, Gray 110) on both lines, trim 4
 BAND_A = (0, 1, 1)
 BAND_B = (0, 1, 1)
-TRIM = (0, 0, 0, 1)
+TRIM = (0, 0, 1, 0)
 
 
 def clock_source(name, node, vdd, delay=CLOCK_DELAY):

@@ -1,7 +1,8 @@
 * charge pump testbench
 
 .option method=trap
-.param vmid=0.42 tper=250p tedge=20p tend=150p iref=10u
+* iref as the replica bias gives it at tt
+.param vmid=0.42 tper=250p tedge=20p tend=150p iref=9.3u
 .param ts=0.3n te1=1.3n te2=2.3n
 
 * supplies and static levels
@@ -28,25 +29,25 @@ Vw30 sw30 0 pulse(0 {vdd} {tend-30p-tedge/2} {tedge} {tedge} {30p-tedge+0.01p} {
 Xu_pos sw30 up_pos vdrv edge
 Xd_pos sw20 dn_pos vdrv edge
 Iref_pos vdd ir_pos {iref}
-Xp_pos up_pos dn_pos a_pos b_pos lo lo lo hi lo hi lo vmid ir_pos vdd_pos 0 charge_pump
+Xp_pos up_pos dn_pos a_pos b_pos lo lo hi lo lo hi lo vmid ir_pos vdd_pos 0 charge_pump
 
 * case neg
 Xu_neg sw20 up_neg vdrv edge
 Xd_neg sw30 dn_neg vdrv edge
 Iref_neg vdd ir_neg {iref}
-Xp_neg up_neg dn_neg a_neg b_neg lo lo lo hi lo hi lo vmid ir_neg vdd 0 charge_pump
+Xp_neg up_neg dn_neg a_neg b_neg lo lo hi lo lo hi lo vmid ir_neg vdd 0 charge_pump
 
 * case eq
 Xu_eq sw20 up_eq vdrv edge
 Xd_eq sw20 dn_eq vdrv edge
 Iref_eq vdd ir_eq {iref}
-Xp_eq up_eq dn_eq a_eq b_eq lo lo lo hi lo hi lo vmid ir_eq vdd 0 charge_pump
+Xp_eq up_eq dn_eq a_eq b_eq lo lo hi lo lo hi lo vmid ir_eq vdd 0 charge_pump
 
 * case eqm
 Xu_eqm sw20 up_eqm vdrv edge
 Xd_eqm sw20 dn_eqm vdrv edge
 Iref_eqm vdd ir_eqm {iref}
-Xp_eqm up_eqm dn_eqm a_eqm b_eqm lo lo lo hi lo hi lo vmid ir_eqm vdd 0 charge_pump
+Xp_eqm up_eqm dn_eqm a_eqm b_eqm lo lo hi lo lo hi lo vmid ir_eqm vdd 0 charge_pump
 
 * case t0
 Xu_t0 sw30 up_t0 vdrv edge
@@ -64,40 +65,46 @@ Xp_t15 up_t15 dn_t15 a_t15 b_t15 hi hi hi hi lo hi lo vmid ir_t15 vdd 0 charge_p
 Xu_cal sw30 up_cal vdrv edge
 Xd_cal sw20 dn_cal vdrv edge
 Iref_cal vdd ir_cal {iref}
-Xp_cal up_cal dn_cal a_cal b_cal lo lo lo hi hi hi lo vmid ir_cal vdd 0 charge_pump
+Xp_cal up_cal dn_cal a_cal b_cal lo lo hi lo hi hi lo vmid ir_cal vdd 0 charge_pump
+
+* case cal15
+Xu_cal15 sw30 up_cal15 vdrv edge
+Xd_cal15 sw20 dn_cal15 vdrv edge
+Iref_cal15 vdd ir_cal15 {iref}
+Xp_cal15 up_cal15 dn_cal15 a_cal15 b_cal15 hi hi hi hi hi hi lo vmid ir_cal15 vdd 0 charge_pump
 
 * case hold
 Xu_hold sw30 up_hold vdrv edge
 Xd_hold sw20 dn_hold vdrv edge
 Iref_hold vdd ir_hold {iref}
-Xp_hold up_hold dn_hold a_hold b_hold lo lo lo hi lo lo pre vmid ir_hold vdd 0 charge_pump
+Xp_hold up_hold dn_hold a_hold b_hold lo lo hi lo lo lo pre vmid ir_hold vdd 0 charge_pump
 
 * case lop
 Xu_lop sw30 up_lop vdrv edge
 Xd_lop sw20 dn_lop vdrv edge
 Iref_lop vdd ir_lop {iref}
-Xp_lop up_lop dn_lop a_lop b_lop lo lo lo hi lo hi lo vmid ir_lop vdd 0 charge_pump
+Xp_lop up_lop dn_lop a_lop b_lop lo lo hi lo lo hi lo vmid ir_lop vdd 0 charge_pump
 
 * case lon
 Xu_lon sw20 up_lon vdrv edge
 Xd_lon sw30 dn_lon vdrv edge
 Iref_lon vdd ir_lon {iref}
-Xp_lon up_lon dn_lon a_lon b_lon lo lo lo hi lo hi lo vmid ir_lon vdd 0 charge_pump
+Xp_lon up_lon dn_lon a_lon b_lon lo lo hi lo lo hi lo vmid ir_lon vdd 0 charge_pump
 
 * case hip
 Xu_hip sw30 up_hip vdrv edge
 Xd_hip sw20 dn_hip vdrv edge
 Iref_hip vdd ir_hip {iref}
-Xp_hip up_hip dn_hip a_hip b_hip lo lo lo hi lo hi lo vmid ir_hip vdd 0 charge_pump
+Xp_hip up_hip dn_hip a_hip b_hip lo lo hi lo lo hi lo vmid ir_hip vdd 0 charge_pump
 
 * case hin
 Xu_hin sw20 up_hin vdrv edge
 Xd_hin sw30 dn_hin vdrv edge
 Iref_hin vdd ir_hin {iref}
-Xp_hin up_hin dn_hin a_hin b_hin lo lo lo hi lo hi lo vmid ir_hin vdd 0 charge_pump
+Xp_hin up_hin dn_hin a_hin b_hin lo lo hi lo lo hi lo vmid ir_hin vdd 0 charge_pump
 
 .ic v(a_pos)={vmid} v(b_pos)={vmid} v(a_neg)={vmid} v(b_neg)={vmid} v(a_eq)={vmid+20m} v(b_eq)={vmid+20m} v(a_eqm)={vmid-20m} v(b_eqm)={vmid-20m} v(a_t0)={vmid} v(b_t0)={vmid}
-.ic v(a_t15)={vmid} v(b_t15)={vmid} v(a_cal)={vmid} v(b_cal)={vmid} v(a_hold)={vmid-100m} v(b_hold)={vmid+100m} v(a_lop)={vmid-120m} v(b_lop)={vmid+120m}
+.ic v(a_t15)={vmid} v(b_t15)={vmid} v(a_cal)={vmid} v(b_cal)={vmid} v(a_cal15)={vmid} v(b_cal15)={vmid} v(a_hold)={vmid-100m} v(b_hold)={vmid+100m} v(a_lop)={vmid-120m} v(b_lop)={vmid+120m}
 .ic v(a_lon)={vmid-120m} v(b_lon)={vmid+120m} v(a_hip)={vmid+120m} v(b_hip)={vmid-120m} v(a_hin)={vmid+120m} v(b_hin)={vmid-120m}
 
 .tran 1p 2.4n
@@ -135,6 +142,10 @@ Xp_hin up_hin dn_hin a_hin b_hin lo lo lo hi lo hi lo vmid ir_hin vdd 0 charge_p
 .meas tran a1_cal find v(a_cal) at={te1}
 .meas tran b0_cal find v(b_cal) at={ts}
 .meas tran b1_cal find v(b_cal) at={te1}
+.meas tran a0_cal15 find v(a_cal15) at={ts}
+.meas tran a1_cal15 find v(a_cal15) at={te1}
+.meas tran b0_cal15 find v(b_cal15) at={ts}
+.meas tran b1_cal15 find v(b_cal15) at={te1}
 .meas tran a0_lop find v(a_lop) at={ts}
 .meas tran a1_lop find v(a_lop) at={te1}
 .meas tran b0_lop find v(b_lop) at={ts}
@@ -190,10 +201,16 @@ Xp_hin up_hin dn_hin a_hin b_hin lo lo lo hi lo hi lo vmid ir_hin vdd 0 charge_p
 .meas tran cm_settled_mv param='(cmp2+cmm2)/(2*(1-min(cm_decay,0.9999)))'
 .meas tran cm_end_mv param='cmp2'
 
-* trim and calibration ratios, net +10 ps
+* trim and calibration ratios against code 4, net +10 ps
+* the law is (4 + trim) / 8, so 0.5 at code 0 and 2.375 at code 15, and cal leaves one eighth
 .meas tran trim0_ratio param='((b1_t0-b0_t0)-(a1_t0-a0_t0))/((b1_pos-b0_pos)-(a1_pos-a0_pos))'
 .meas tran trim15_ratio param='((b1_t15-b0_t15)-(a1_t15-a0_t15))/((b1_pos-b0_pos)-(a1_pos-a0_pos))'
 .meas tran cal_ratio param='((b1_cal-b0_cal)-(a1_cal-a0_cal))/((b1_pos-b0_pos)-(a1_pos-a0_pos))'
+.meas tran cal15_ratio param='((b1_cal15-b0_cal15)-(a1_cal15-a0_cal15))/((b1_t15-b0_t15)-(a1_t15-a0_t15))'
+.meas tran trim0_error_pct param='(trim0_ratio/0.5-1)*100'
+.meas tran trim15_error_pct param='(trim15_ratio/2.375-1)*100'
+.meas tran cal_error_pct param='(cal_ratio*8-1)*100'
+.meas tran cal15_error_pct param='(cal15_ratio*8-1)*100'
 
 * hold with pump_en low, then preset
 .meas tran ah0 find v(a_hold) at={ts}

@@ -31,18 +31,18 @@ Ndn_bn1 dn_park_n dn_q vss vss nmos_lvt nfin=2 l=20n $ park edge not critical
 Ndn_bn2 dn_park_n dn_out_n vss vss nmos_lvt nfin=2 l=20n $ park edge not critical
 
 * reference, trim and calibration
-Nref iref iref vss vss nmos_rvt nfin=32 l=40n $ legs take half of iref
-Nref_cal cal_d iref vss vss nmos_rvt nfin=224 l=40n $ takes seven eighths
+Nref iref iref vss vss nmos_rvt nfin=28 l=40n $ code 4 legs take 16/28 of iref
+Nref_cal cal_d iref vss vss nmos_rvt nfin=196 l=40n $ takes seven eighths
 Ncal_sw iref cal cal_d vss nmos_rvt nfin=8 l=20n $ low drop switch
-Nleg_base vbp iref vss vss nmos_rvt nfin=8 l=40n $ eight of sixteen always
-Nleg0 leg0 iref vss vss nmos_rvt nfin=1 l=40n $ one sixteenth
-Nleg1 leg1 iref vss vss nmos_rvt nfin=2 l=40n $ two sixteenths
-Nleg2 leg2 iref vss vss nmos_rvt nfin=4 l=40n $ four sixteenths
-Nleg3 leg3 iref vss vss nmos_rvt nfin=8 l=40n $ eight sixteenths
+Nleg_base vbp iref vss vss nmos_rvt nfin=8 l=40n $ four units always
+Nleg0 leg0 iref vss vss nmos_rvt nfin=2 l=40n $ one unit
+Nleg1 leg1 iref vss vss nmos_rvt nfin=4 l=40n $ two units
+Nleg2 leg2 iref vss vss nmos_rvt nfin=8 l=40n $ four units
+Nleg3 leg3 iref vss vss nmos_rvt nfin=16 l=40n $ eight units
 Ntrim0 vbp trim0 leg0 vss nmos_rvt nfin=2 l=20n $ low drop switch
-Ntrim1 vbp trim1 leg1 vss nmos_rvt nfin=2 l=20n $ low drop switch
-Ntrim2 vbp trim2 leg2 vss nmos_rvt nfin=4 l=20n $ low drop switch
-Ntrim3 vbp trim3 leg3 vss nmos_rvt nfin=8 l=20n $ low drop switch
+Ntrim1 vbp trim1 leg1 vss nmos_rvt nfin=4 l=20n $ low drop switch
+Ntrim2 vbp trim2 leg2 vss nmos_rvt nfin=8 l=20n $ low drop switch
+Ntrim3 vbp trim3 leg3 vss nmos_rvt nfin=16 l=20n $ low drop switch
 
 * pump current bias
 Npbias vbp vbp vdd vdd pmos_slvt nfin=16 l=40n $ half of a pump source
