@@ -1,8 +1,8 @@
 * charge pump testbench
 
 .option method=trap
-* iref as the replica bias gives it at tt
-.param vmid=0.42 tper=250p tedge=20p tend=150p iref=9.3u
+* iref and vmid as the replica bias gives them at tt
+.param vmid=0.40 tper=250p tedge=20p tend=150p iref=10.2u
 .param ts=0.3n te1=1.3n te2=2.3n
 
 * supplies and static levels

@@ -24,20 +24,16 @@ Npm nb_min core_a vdd vdd pmos_rvt nfin=1 l=40n    $ 2 uA minimum leg
 Nnm nb_min nb_min vss vss nmos_rvt nfin=2 l=40n    $ same as line leg
 Npn nb_band core_a vdd vdd pmos_rvt nfin=1 l=40n   $ 2 uA for 11 fins
 Nnb nb_band nb_band vss vss nmos_rvt nfin=11 l=40n $ 0.18 uA a fin
-Npv vc_hi_ref core_a vdd vdd pmos_rvt nfin=5 l=40n $ 10 uA, string included
-Nma vc_hi_ref vmid vss vss nmos_rvt nfin=2 l=40n   $ same as line vc leg
+Npp iref_pump core_a vdd vdd pmos_rvt nfin=5 l=40n $ 10 uA to the pump
 
-* pump reference, a copy of one line's fine reference at vmid
-* The pump unit then stays a fixed fraction of the line's starving current at every corner.
-Npr line_ref line_ref vdd vdd pmos_rvt nfin=2 l=20n $ same as line mirror diode
-Nvr line_ref vmid vss vss nmos_rvt nfin=2 l=40n      $ same as line vc leg
-Nmr line_ref nb_min vss vss nmos_rvt nfin=2 l=40n    $ same as line minimum leg
-Npp iref_pump line_ref vdd vdd pmos_rvt nfin=2 l=20n $ one line current to the pump
-
-* vc window as fixed ratios of vmid, so the resistor spread cancels
-R3 vc_hi_ref vmid {76k*res_scale}
-R1 vmid vc_lo_ref {76k*res_scale}
-R2 vc_lo_ref vss {244k*res_scale}
+* vmid and the window as fixed ratios of vdd
+* The line gain per volt of VC falls at ss and rises at ff, and this placement of vmid
+* offsets it, so the loop gain stays near 0.3 without the trim.
+Nps string enable_b vdd vdd pmos_rvt nfin=12 l=20n  $ drops under 1 % of vdd
+R4 string vc_hi_ref {27k*res_scale}
+R3 vc_hi_ref vmid {15k*res_scale}
+R1 vmid vc_lo_ref {15k*res_scale}
+R2 vc_lo_ref vss {43k*res_scale}
 
 * decoupling against kickback from both lines
 Cd1 nb_min vss {20f*cap_scale}
@@ -51,5 +47,5 @@ Cx3 core_s vss {c_local*cap_scale}
 Cx4 start vss {c_local*cap_scale}
 Cx5 start_s vss {c_local*cap_scale}
 Cx6 enable_b vss {c_local*cap_scale}
-Cx7 line_ref vss {c_local*cap_scale}
+Cx7 string vss {c_local*cap_scale}
 .ends replica_bias
