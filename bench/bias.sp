@@ -9,9 +9,9 @@ xlate en_late nb_min2 nb_band2 iref_pump2 vmid2 vc_hi2 vc_lo2 vdd 0 replica_bias
 
 * pump input, the pump's reference diode
 vpump iref_pump pump_in 0
-Npump pump_in pump_in 0 0 nmos_rvt nfin=35 l=40n
+Npump pump_in pump_in 0 0 nmos_rvt nfin=37 l=40n
 vpump2 iref_pump2 pump_in2 0
-Npump2 pump_in2 pump_in2 0 0 nmos_rvt nfin=35 l=40n
+Npump2 pump_in2 pump_in2 0 0 nmos_rvt nfin=37 l=40n
 
 * two lines on nb_min and nb_band, band 0 is the heaviest load
 vpf pfine 0 0.28

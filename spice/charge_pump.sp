@@ -31,8 +31,8 @@ Ndn_bn1 dn_park_n dn_q vss vss nmos_lvt nfin=2 l=20n $ park edge not critical
 Ndn_bn2 dn_park_n dn_out_n vss vss nmos_lvt nfin=2 l=20n $ park edge not critical
 
 * reference, trim and calibration
-Nref iref iref vss vss nmos_rvt nfin=35 l=40n $ code 4 legs take 16/35 of iref
-Nref_cal cal_d iref vss vss nmos_rvt nfin=245 l=40n $ takes seven eighths
+Nref iref iref vss vss nmos_rvt nfin=37 l=40n $ code 4 legs take 16/37 of iref
+Nref_cal cal_d iref vss vss nmos_rvt nfin=259 l=40n $ takes seven eighths
 Ncal_sw iref cal cal_d vss nmos_rvt nfin=8 l=20n $ low drop switch
 Nleg_base vbp iref vss vss nmos_rvt nfin=8 l=40n $ four units always
 Nleg0 leg0 iref vss vss nmos_rvt nfin=2 l=40n $ one unit
