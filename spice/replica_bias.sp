@@ -20,18 +20,20 @@ Nni enable_b enable vss vss nmos_rvt nfin=1 l=20n $ minimum inverter
 Nmd core_b enable_b vss vss nmos_rvt nfin=1 l=20n $ holds core_b low
 
 * outputs, 2 uA a fin of core_a
-Npp iref_pump core_a vdd vdd pmos_rvt nfin=5 l=40n $ 10 uA to the pump
 Npm nb_min core_a vdd vdd pmos_rvt nfin=1 l=40n    $ 2 uA minimum leg
 Nnm nb_min nb_min vss vss nmos_rvt nfin=2 l=40n    $ same as line leg
 Npn nb_band core_a vdd vdd pmos_rvt nfin=1 l=40n   $ 2 uA for 11 fins
 Nnb nb_band nb_band vss vss nmos_rvt nfin=11 l=40n $ 0.18 uA a fin
-Npv vc_hi_ref core_a vdd vdd pmos_rvt nfin=5 l=40n $ 10 uA, string included
-Nma vc_hi_ref vmid vss vss nmos_rvt nfin=2 l=40n   $ same as line vc leg
+Npp iref_pump core_a vdd vdd pmos_rvt nfin=5 l=40n $ 10 uA to the pump
 
-* vc window as fixed ratios of vmid, so the resistor spread cancels
-R3 vc_hi_ref vmid {76k*res_scale}
-R1 vmid vc_lo_ref {76k*res_scale}
-R2 vc_lo_ref vss {244k*res_scale}
+* vmid and the window as fixed ratios of vdd
+* The line gain per volt of VC falls at ss and rises at ff, and this placement of vmid
+* offsets it, so the loop gain stays near 0.3 without the trim.
+Nps string enable_b vdd vdd pmos_rvt nfin=12 l=20n  $ drops under 1 % of vdd
+R4 string vc_hi_ref {27k*res_scale}
+R3 vc_hi_ref vmid {15k*res_scale}
+R1 vmid vc_lo_ref {15k*res_scale}
+R2 vc_lo_ref vss {43k*res_scale}
 
 * decoupling against kickback from both lines
 Cd1 nb_min vss {20f*cap_scale}
@@ -45,4 +47,5 @@ Cx3 core_s vss {c_local*cap_scale}
 Cx4 start vss {c_local*cap_scale}
 Cx5 start_s vss {c_local*cap_scale}
 Cx6 enable_b vss {c_local*cap_scale}
+Cx7 string vss {c_local*cap_scale}
 .ends replica_bias
