@@ -114,6 +114,19 @@ def test_temperature_moves_the_nominal_skew(simulation):
     assert firsts[0] < firsts[1] < firsts[2]
 
 
+def test_ramp_starts_near_a_limit_and_switches_bands(simulation):
+    status, text = run(simulation, f"+params={NOMINAL}", "+case=ramp", "+ramp_us=10")
+    assert status == 0, text
+    values = figures(text)
+    assert values["assertion_failures"] == 0
+    # the nominal paths slow with heat, leaf B leads and VCA rises
+    assert "ramp starts with VCA within one band below the high limit" in text
+    assert values["ramp_start_band_a"] > values["ramp_start_band_b"]
+    assert values["ramp_band_switches"] >= 1
+    assert values["ramp_skew_ps"] <= 25.0
+    assert values["ramp_vca_min_v"] <= values["ramp_start_vca_v"] <= values["ramp_vca_max_v"]
+
+
 @pytest.mark.parametrize("vca, vcb, sign", [(0.46, 0.38, 1.0), (0.32, 0.52, -1.0)])
 def test_clear_release_pairs_matching_edges_at_every_phase(simulation, vca, vcb, sign):
     firsts = []
