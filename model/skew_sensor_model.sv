@@ -35,8 +35,8 @@ module skew_sensor_model (
   int pair_id = 0;
   int reset_id = 0;
   int reset_due = 0;
-  int up_due = 0;
-  int dn_due = 0;
+  int up_due = -1;
+  int dn_due = -1;
 
   // compared pairs and restarts after a quiet spell, read by the benches
   // and the model's assertions

@@ -1,0 +1,14 @@
+Model failures
+==============
+
+First pulse of the model's detector left unmatched
+---------------------------------------------------
+
+Bench ``loop`` at tt (schematic deck against the model fitted at 25 C, bands 5 and 2, trim 2) gave a transistor loop gain of 0.271 and a model loop gain of 0.331, an error of 22 %. The model's step response fell from 50 ps to 37 ps and then to 16 ps, while the transistors fell by a steady ratio from the first update on. In the model the first pair after the clear release raised UP for 88 ps with no DN pulse, so the pump moved VC by the whole UP width. The sensor model matches a delayed output to its pair by number, and the pending DN of the very first pair carried the same number as the initial value of its schedule, so no event fired and DN stayed low. The pending UP and DN numbers now start at -1. The model's step then gives 0.263 against the transistors' 0.271 on the same run's parameter file.
+
+A trial that sampled VC 30 to 50 ps after an edge enters the line, as the fine stages see it, moved the model's gain by under 1 % once the first pulse was matched, so the line still takes VC as an edge enters.
+
+Ramp that crossed no band
+-------------------------
+
+With the block fits at tt, the ramp from the cold start's lock point gave a peak skew of 4.3 ps and no band change, so row ``ramp_band_switches`` missed. The line's delay falls about 0.26 ps/C and the tree's rises about 0.05 ps/C, so the 30 C lag between the tiles moves the skew by under 10 ps, about 15 to 20 mV of VCA, while one band is about 12 mV of VC and the window is vmid +-100 mV. The ramp case now walks D through the band register, in hold mode, until VCA is within one band of the limit that heating drives it towards, and then starts the ramp. It prints that start. With the same file it then makes 4 band changes with a peak skew of 14.5 ps.
