@@ -24,16 +24,20 @@ Npm nb_min core_a vdd vdd pmos_rvt nfin=1 l=40n    $ 2 uA minimum leg
 Nnm nb_min nb_min vss vss nmos_rvt nfin=2 l=40n    $ same as line leg
 Npn nb_band core_a vdd vdd pmos_rvt nfin=1 l=40n   $ 2 uA for 11 fins
 Nnb nb_band nb_band vss vss nmos_rvt nfin=11 l=40n $ 0.18 uA a fin
+
+* pump reference from the core
+* A copy of the line's fine current here widens the loop gain spread over corners, because
+* the gain then follows gm/I of the vc leg (doc/failures/replica_bias.rst).
 Npp iref_pump core_a vdd vdd pmos_rvt nfin=5 l=40n $ 10 uA to the pump
 
 * vmid and the window as fixed ratios of vdd
 * The line gain per volt of VC falls at ss and rises at ff, and this placement of vmid
 * offsets it, so the loop gain stays near 0.3 without the trim.
 Nps string enable_b vdd vdd pmos_rvt nfin=12 l=20n  $ drops under 1 % of vdd
-R4 string vc_hi_ref {27k*res_scale}
-R3 vc_hi_ref vmid {15k*res_scale}
-R1 vmid vc_lo_ref {15k*res_scale}
-R2 vc_lo_ref vss {43k*res_scale}
+R4 string vc_hi_ref {26.5k*res_scale}
+R3 vc_hi_ref vmid {15.5k*res_scale}
+R1 vmid vc_lo_ref {15.5k*res_scale}
+R2 vc_lo_ref vss {42.5k*res_scale}
 
 * decoupling against kickback from both lines
 Cd1 nb_min vss {20f*cap_scale}

@@ -3,7 +3,7 @@
 .subckt charge_pump up dn vca vcb trim0 trim1 trim2 trim3 cal pump_en preset vmid iref vdd vss
 
 * load for the bias current, near a diode's voltage at 10 uA
-rref iref vss {36k*res_scale}
+rref iref vss {30k*res_scale}
 
 * capacitor pair
 cca vca vss {20f*cap_scale}
@@ -14,7 +14,7 @@ ccb vcb vss {20f*cap_scale}
 bup_on up_on vss v=min(max(2.5*v(up,vss)/max(v(vdd,vss), 0.1)-0.75, 0), 1)
 bdn_on dn_on vss v=min(max(2.5*v(dn,vss)/max(v(vdd,vss), 0.1)-0.75, 0), 1)
 bcode code vss v=(v(trim0,vss)+2*v(trim1,vss)+4*v(trim2,vss)+8*v(trim3,vss))/max(v(vdd,vss), 0.1)
-bamps amps vss v=10u*(8+v(code,vss))/16
+bamps amps vss v=8.8u*(4+v(code,vss))/8
 + *(v(cal,vss) > v(vdd,vss)/2 ? 0.125 : 1)*(v(pump_en,vss) > v(vdd,vss)/2 ? 1 : 0)
 rup_on up_on vss 1meg
 rdn_on dn_on vss 1meg

@@ -5,9 +5,9 @@
 * levels of the transistor bias at tt (bench bias, schematic)
 benable on vss v=v(enable,vss) > v(vdd,vss)/2 ? 1 : 0
 ron on vss 1meg
-bmid vmid vss v=0.420*v(on,vss)
-bhi vc_hi_ref vss v=0.520*v(on,vss)
-blo vc_lo_ref vss v=0.320*v(on,vss)
+bmid vmid vss v=0.403*v(on,vss)
+bhi vc_hi_ref vss v=0.511*v(on,vss)
+blo vc_lo_ref vss v=0.296*v(on,vss)
 bmin nb_min vss v=0.349*v(on,vss)
 bband nb_band vss v=0.291*v(on,vss)
 

@@ -62,3 +62,17 @@ tt, ss and ff), against a 5 % limit. With ideal followers the same core gave -4.
 loss comes from the parked current displacing the parking node during the leading pulse, which the
 follower cannot restore in time when its output sits close to vdd. A larger parking capacitor
 (40 to 100 fF) made it worse, because the follower then lags a ramping output. This is not fixed.
+
+Trim compressed at the top of its range (open)
+----------------------------------------------
+
+The trim law is I = I_unit (4 + trim), so code 15 should give 2.375 times the current of the
+default code 4. Bench ``pump`` gives 2.08 at tt, 2.00 at ss and 2.21 at ff, while the DC source
+current at vmid falls only 4 % short of the law (scratch operating-point run at tt), so most
+of the loss comes while the switches steer. With ``cal`` set at code 15 the pump delivers
+0.154, 0.156 and 0.153 of its code-15 charge instead of one eighth, because the reduced current
+does not compress. At code 4 the same ratio is 0.125, 0.124 and 0.136. Doubling the trim
+switches, the sources or the follower output stages moved the code-15 ratio by 0.13 at most,
+and doubling the output switches made the gain at vmid + 120 mV 33 % low (exploratory runs of
+the bench ``pump`` deck at tt). This is not fixed. The untrimmed loop gain is 0.27 to 0.31
+(bench ``loop``), so the calibration settles near the default code, where the law holds best.
