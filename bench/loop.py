@@ -25,6 +25,11 @@ POWER_UP = CLOCK_DELAY + POWER_UP_CYCLES * PERIOD + 200e-12
 PRESET_END = 6e-9
 DRIVEN = {"vdd", "vdd_a", "vdd_b", "vdd_ta", "vdd_tb", "hi", "lo", "clk_src", "pump_en", "preset", "clear", "vca", "vcb"}
 START_SKEW = 50e-12
+# the start point comes from a fit of both whole paths at the chosen codes, every node of which gets
+# 1 Gohm to ground, or its latches and self-biased loops find no dc point
+START_OFFSETS = (-0.1, -0.05, 0.0, 0.05, 0.1)
+START_FIT_STOP = 1.3e-9
+DC_AID = ".option rshunt=1e9"
 LOCK_LIMIT = 8e-12
 LOCK_CYCLES = 20
 SUPPLY_STEP = -0.035
@@ -44,6 +49,52 @@ def code_nodes(value, width, gray=False):
     """Nodes tied high or low for a code, bit 0 first; bands leave the logic as Gray code."""
     code = value ^ (value >> 1) if gray else value
     return " ".join("hi" if code >> bit & 1 else "lo" for bit in range(width))
+
+
+def start_deck(header, netlist, vdd, codes):
+    """Each path, buffer to leaf with its own band and tree, once for each VC offset from vmid."""
+    lines = ["abaskew path fit at the chosen codes",
+             f'.include "{header}"', f'.include "{netlist}"',
+             f"vsup vdd 0 {vdd}", "vhi hi 0 {vdd}", "vlo lo 0 0",
+             "xbias hi nb_min nb_band iref vmid vc_hi vc_lo vdd 0 replica_bias",
+             "* pump input as the bias load",
+             "nload iref iref 0 0 nmos_rvt nfin=4 l=20n",
+             clock_source("clk", "clk", vdd)]
+    copies = [(f"{line}{index}", line, offset) for line in "ab" for index, offset in enumerate(START_OFFSETS)]
+    for name, line, offset in copies:
+        extra = " extra={c_tree_b_extra}" if line == "b" else ""
+        lines += [
+            f"bvc{name} vc{name} 0 v=v(vmid)+({offset})",
+            f"xbuf{name} clk o{name} ob{name} od{name} vdd 0 input_buffer",
+            *(f"c{node}{name} {node}{name} 0 {{c_local*cap_scale}}" for node in ("ob", "od")),
+            f"xline{name} o{name} l{name} vc{name} {code_nodes(codes['band_' + line], 3, True)} hi nb_min nb_band vdd 0 delay_line",
+            f"cl{name} l{name} 0 {{c_line_wire*cap_scale}}",
+            f"xtree{name} l{name} leaf{name} vdd 0 tile_tree{extra}",
+            "* leaf load in place of the sensor input",
+            f"nloadn{name} sink{name} leaf{name} 0 0 nmos_rvt nfin=3 l=20n",
+            f"nloadp{name} sink{name} leaf{name} vdd vdd pmos_rvt nfin=3 l=20n",
+            f"cleaf{name} leaf{name} 0 {{c_leaf_wire*cap_scale}}",
+        ]
+    saved = ["v(clk)", "v(vmid)"] + [f"v(leaf{name})" for name, _, _ in copies]
+    lines += [DC_AID, ".option method=trap", f".tran 1p {START_FIT_STOP}", ".save " + " ".join(saved),
+              ".control", "set wr_singlescale", "set wr_vecnames", "run",
+              "wrdata start.dat " + " ".join(saved), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fit_paths(folder, header, netlist, vdd, codes):
+    """vmid and the quadratics in x = VC - vmid of the delay from the clock to leaf A and to leaf B (ps)."""
+    data = run_table(folder, "start", start_deck(header, netlist, vdd, codes), START_FIT_STOP)
+    moments = column(data, "time")
+    clock_fall = measure.crossings(moments, column(data, "v(clk)"), vdd / 2, "fall")
+
+    def delay(name):
+        leaf = measure.crossings(moments, column(data, f"v(leaf{name})"), vdd / 2, "fall")
+        # the third edge, once the line has settled
+        return measure.index_delays(clock_fall, leaf, count=3)[2] * 1e12
+    curves = [measure.quadratic_fit(START_OFFSETS, [delay(f"{line}{index}") for index in range(len(START_OFFSETS))])
+              for line in "ab"]
+    return column(data, "v(vmid)")[-1], curves[0], curves[1]
 
 
 def loop_deck(header, netlist, vdd, codes, state=None, vca=None, vcb=None):
@@ -298,8 +349,9 @@ def loop_bench(corner):
     codes, cold = cold_start(binary, corner, params, corner.temp)
     figures = {f"{name}_code": value for name, value in codes.items()}
     figures["cal_fail"] = int(cold["cal_fail"])
-    vca, vcb, inside, curve_a, curve_b = start_point(fitted, corner.temp, codes)
-    figures["fit_vmid_v"] = fitted.records[0]["bias"][0]
+    vmid, curve_a, curve_b = fit_paths(corner.folder, corner.header, corner.netlist, corner.vdd, codes)
+    vca, vcb, inside = choose_start(vmid, curve_a, curve_b)
+    figures["fit_vmid_v"] = vmid
     for line, curve in (("a", curve_a), ("b", curve_b)):
         figures[f"path_{line}_delay_ps"] = curve[0]
         figures[f"path_{line}_slope_ps_per_v"] = curve[1]
