@@ -21,17 +21,17 @@ SOURCE_OHMS = 200
 SUPPLY_STEP = 0.035
 MODEL_TEMPERATURES = (0.0, 50.0, 100.0)
 
-# lines: one line a band, VC stepped up a level after a few falling edges; band 4 drives tree B. A line's
-# delay carries over from the edges before it, for several edges where it is long, so VC starts at its
-# slowest level and each level's last edge is read.
+# lines, one a band and one on the raised supply
+# VC starts at its slowest level and steps up after a few falling edges, and the last edge of each level
+# is read. A line's delay carries over from the edges before it, for several edges where it is long.
 OFFSETS = (-0.1, -0.05, 0.0, 0.05, 0.1)
 LEVEL_EDGES = (3, 2, 2, 2, 1)
 BANDS = tuple(range(8))
-# the clock starts low, so each line's run latch is transparent from the start and passes the first edge
+# the clock starts low to leave each line's run latch transparent for the first edge
 LINE_FIRST_RISE = 20e-12
 LINE_FIRST_FALL = LINE_FIRST_RISE + PERIOD / 2 + EDGE / 2
-# VC steps well clear of the edge read last, except before a level read on its first edge, where it must
-# fall between that edge leaving the starved stages and the rising edge behind it entering them
+# VC steps well clear of the edge read last. Before a level that is read on its first edge, the step must
+# fall after the edge before it has left the starved stages and before the rising edge behind it enters them.
 LINE_STEP_AFTER = 180e-12
 LINE_STEP_BEFORE_ONE = 95e-12
 LINE_STEP = 10e-12
@@ -40,8 +40,9 @@ LINE_STOP = LINE_FIRST_FALL + (LINE_EDGES - 1) * PERIOD + 230e-12
 LINE_COPIES = [(f"band{band}", band, band == 4, False) for band in BANDS] + [("supply", 4, False, True)]
 
 
-# pump: held currents at dc with VCA and VCB at vmid; one transient with UP held at the default trim gives
-# the slope there, and so the capacitance on VCA that turns each held current into a slope
+# pump
+# The held currents come from dc points with VCA and VCB at vmid. One transient with UP held at the default
+# trim gives the slope there, and with it the capacitance on VCA that turns each held current into a slope.
 TRIMS = (0, 4, 8, 15)
 DEFAULT_TRIM = 4
 CAL_TRIM = 15
@@ -54,9 +55,10 @@ PUMP_STOP = PUMP_ON + 270e-12
 HOLD_SIEMENS = 0.01
 
 
-# sensor: one copy sweeps the skew up and one down, each clearing outside in the middle of the window and
-# setting it again past the far edge; then each edge once more in finer steps from the middle. Outside only
-# changes for a skew clear of the edges, so the edges are always approached from the middle.
+# sensor
+# Outside changes only for a skew clear of the window's edges, so each edge is approached from the middle of
+# the window. One copy sweeps the skew up and one down, each clearing outside in the middle and setting it
+# again past the far edge, and then each edge is crossed once more in finer steps.
 SENSOR_FIRST_FALL = 100e-12
 SENSOR_CLEAR_END = 60e-12
 SENSOR_SETTLE_CYCLES = 2
@@ -260,14 +262,15 @@ def crossing_run(skews, outside):
     flags = list(outside)
     if not flags or not flags[0]:
         raise MeasureError("the sweep does not start outside the window")
+    span = f"from {skews[0]:.3g} to {skews[-1]:.3g} ps"
     first = flags.index(False) if False in flags else None
     if first is None:
-        raise MeasureError("the sweep never clears outside")
+        raise MeasureError(f"outside never clears in the sweep {span}")
     leave = flags.index(True, first) if True in flags[first:] else None
     if leave is None:
-        raise MeasureError("the sweep clears outside and never sets it again")
+        raise MeasureError(f"outside clears and never sets again in the sweep {span}")
     if False in flags[leave:]:
-        raise MeasureError("outside clears again after the sweep has left the window")
+        raise MeasureError(f"outside clears again after leaving the window in the sweep {span}")
     return skews[first], (skews[leave - 1], skews[leave])
 
 
@@ -311,13 +314,13 @@ def dc_deck(name, header, netlist, ports, vdd, temperature, copies, stepping):
 
 
 def run_stepped(folder, name, build, stop, temperature, fits):
-    """Runs a deck that starts from its dc point, found by source stepping alone, which is quick, or else
-    by ngspice's own sequence; neither finds every point at every temperature."""
-    for stepping in ("source", "gmin"):
+    """Runs a deck that starts from its dc point, found by ngspice's own sequence or else by source stepping
+    alone, because neither finds every point at every corner and temperature."""
+    for stepping in ("gmin", "source"):
         try:
             return run_deck(folder, f"{name}_{stepping}", build(f"{name}_{stepping}", stepping), stop, temperature, fits)
         except MeasureError:
-            if stepping == "gmin":
+            if stepping == "source":
                 raise
 
 
@@ -424,7 +427,7 @@ def line_figures(data, vdd):
         figures["line"][name] = [delays[edge] for edge in read]
         # the leaves of the last edges fall after the run ends
         figures["tree"][name] = measure.mean(chain_delays(outputs, falls(f"leaf_{name}"))[1:LINE_EDGES - 1])
-        # the third stage falls with the input, and then the edge has left the stages that VC starves
+        # the edge has left the starved stages when the third stage falls
         exits = chain_delays(inputs, falls(f"xline_{name}.x3"), LINE_EDGES)
         rises = measure.crossings(moments, column(data, f"v({source})"), vdd / 2, "rise")
         for edge, step, single in line_steps():
@@ -506,7 +509,7 @@ def sensor_deck(name, header, netlist, ports, vdd, temperature, sweeps, lag):
         lines += [instance(f"xsensor_{copy}", "skew_sensor", ports, {
             "leaf_a": f"leaf_{copy}_a", "leaf_b": f"leaf_{copy}_b", "cmp_arm": "0", "gated": "0", "clear": "clear",
             "up": f"up_{copy}", "dn": f"dn_{copy}", "lead": f"lead_{copy}", "outside": f"outside_{copy}", "vdd": "vdd", "vss": "0"})]
-        # pump inputs as an inverter of six fins, logic inputs as wire
+        # pump inputs and logic inputs
         for pin in ("up", "dn"):
             lines += raw_inverter(f"{pin}_load_{copy}", f"{pin}_{copy}", "vdd", 6)
         lines += [f"c{pin}_{copy} {pin}_{copy} 0 {{c_local*cap_scale}}" for pin in ("up", "dn", "lead", "outside")]
@@ -610,39 +613,45 @@ def fit(header, netlist, vdd, corner, folder, temperatures):
     ports = subckt_ports(Path(netlist).read_text())
     fits = Fits(corner, vdd, list(temperatures))
     for index, temperature in enumerate(temperatures):
-        tag = f"fit{index}"
-        bias = dc_run(folder, tag, header, netlist, ports, vdd, temperature, fits)
-        lines = line_figures(run_deck(folder, f"{tag}_lines", line_deck(f"{tag}_lines", header, netlist, ports, vdd, temperature, bias),
-                                      LINE_STOP, temperature, fits), vdd)
-        slope = pump_slope(run_stepped(folder, f"{tag}_pump",
-                                       lambda name, stepping: pump_deck(name, header, netlist, ports, vdd, temperature, bias, stepping),
-                                       PUMP_STOP, temperature, fits), bias["vmid"])
-        lag = lines["tree"]["band4"] - (lines["tree"]["band3"] + lines["tree"]["band5"]) / 2
-        sweeps = coarse_sweeps()
-        data = run_deck(folder, f"{tag}_sensor", sensor_deck(f"{tag}_sensor", header, netlist, ports, vdd, temperature, sweeps, lag),
-                        sensor_stop(sweeps), temperature, fits)
-        coarse = sensor_pairs(data, vdd, sweeps)
-        runs = coarse_runs(coarse, sweeps)
-        lag += skew_error(coarse) * 1e-12
-        sweeps = refine_sweeps(runs)
-        fine = sensor_pairs(run_deck(folder, f"{tag}_sensor_fine", sensor_deck(f"{tag}_sensor_fine", header, netlist, ports, vdd, temperature,
-                                                                               sweeps, lag),
-                                     sensor_stop(sweeps), temperature, fits), vdd, sweeps)
-        sensor = sensor_figures(runs, fine)
-        record, residuals = records(bias, lines, slope, sensor)
-        fits.records.append(record)
-        fits.residuals.append(residuals)
-        fits.figures.append({"sensor_clear_a_ps": sensor["clear_a"], "sensor_clear_b_ps": sensor["clear_b"],
-                             "pump_slope_v_per_ns": -slope, "line_stop_ps": LINE_STOP * 1e12})
+        try:
+            fit_temperature(fits, folder, f"fit{index}", header, netlist, ports, vdd, temperature)
+        except MeasureError as error:
+            raise MeasureError(f"at {temperature:g} C: {error}") from None
     return fits
+
+
+def fit_temperature(fits, folder, tag, header, netlist, ports, vdd, temperature):
+    bias = dc_run(folder, tag, header, netlist, ports, vdd, temperature, fits)
+    lines = line_figures(run_deck(folder, f"{tag}_lines", line_deck(f"{tag}_lines", header, netlist, ports, vdd, temperature, bias),
+                                  LINE_STOP, temperature, fits), vdd)
+    slope = pump_slope(run_stepped(folder, f"{tag}_pump",
+                                   lambda name, stepping: pump_deck(name, header, netlist, ports, vdd, temperature, bias, stepping),
+                                   PUMP_STOP, temperature, fits), bias["vmid"])
+    lag = lines["tree"]["band4"] - (lines["tree"]["band3"] + lines["tree"]["band5"]) / 2
+    sweeps = coarse_sweeps()
+    data = run_deck(folder, f"{tag}_sensor", sensor_deck(f"{tag}_sensor", header, netlist, ports, vdd, temperature, sweeps, lag),
+                    sensor_stop(sweeps), temperature, fits)
+    coarse = sensor_pairs(data, vdd, sweeps)
+    runs = coarse_runs(coarse, sweeps)
+    lag += skew_error(coarse) * 1e-12
+    sweeps = refine_sweeps(runs)
+    fine = sensor_pairs(run_deck(folder, f"{tag}_sensor_fine", sensor_deck(f"{tag}_sensor_fine", header, netlist, ports, vdd, temperature,
+                                                                           sweeps, lag),
+                                 sensor_stop(sweeps), temperature, fits), vdd, sweeps)
+    sensor = sensor_figures(runs, fine)
+    record, residuals = records(bias, lines, slope, sensor)
+    fits.records.append(record)
+    fits.residuals.append(residuals)
+    fits.figures.append({"sensor_clear_a_ps": sensor["clear_a"], "sensor_clear_b_ps": sensor["clear_b"]})
 
 
 def records(bias, lines, slope, sensor):
     """The model's records at one temperature, and the rms and worst residual of the line fits in ps."""
     record = {"buffer": [lines["buffer"] * 1e12]}
     tree = lines["tree"]
-    # the tree's delay follows the line's output edge, which each band shapes a little, so every line
-    # takes the difference and its sum with tree A is exact; tree A at band 4 is read between bands 3 and 5
+    # The tree's delay follows the line's output edge, which each band shapes a little. Every line takes its
+    # own tree's difference from tree A, so its sum with tree A is exact. Band 4 drives tree B, and tree A at
+    # band 4 is read between bands 3 and 5.
     tree_a, tree_b = (tree["band3"] + tree["band5"]) / 2, tree["band4"]
     residuals = []
     for band in BANDS:
@@ -700,8 +709,7 @@ def main():
                    "tree_b_minus_a_ps": record["tree"][1] - record["tree"][0],
                    "pump_slope_default_v_per_ns": record["pump"][0] + DEFAULT_TRIM * record["pump"][1],
                    "sensor_offset_ps": record["sensor"][1], "sensor_window_a_ps": record["sensor"][2],
-                   "sensor_window_b_ps": record["sensor"][3], "sensor_clear_a_ps": extra["sensor_clear_a_ps"],
-                   "sensor_clear_b_ps": extra["sensor_clear_b_ps"], "divider_ps": record["divider"][0]}
+                   "sensor_window_b_ps": record["sensor"][3], **extra, "divider_ps": record["divider"][0]}
         for name, value in figures.items():
             print(f"{name}{suffix} = {value:.6g}")
     for name, seconds in fits.run_times.items():
