@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Block fits of the real-number model: transistor decks of each block at one corner, and the parameter file."""
+"""Fits the real-number model's coefficients to transistor decks of each block at one corner, and writes its parameter file."""
 
 import math
 import os
@@ -51,14 +51,14 @@ PUMP_ON = 30e-12
 PUMP_SETTLE = 50e-12
 PUMP_START = 0.045
 PUMP_WINDOW = 0.02
-PUMP_STOP = PUMP_ON + 270e-12
+PUMP_STOP = PUMP_ON + 300e-12
 HOLD_SIEMENS = 0.01
 
 
 # sensor
 # Outside changes only for a skew clear of the window's edges, so each edge is approached from the middle of
-# the window. One copy sweeps the skew up and one down, each clearing outside in the middle and setting it
-# again past the far edge, and then each edge is crossed once more in finer steps.
+# the window. The skew sweeps up and then down again, clearing outside in the middle each time and setting it
+# past the far edge, and then each edge is crossed once more in finer steps.
 SENSOR_FIRST_FALL = 100e-12
 SENSOR_CLEAR_END = 60e-12
 SENSOR_SETTLE_CYCLES = 2
@@ -309,7 +309,7 @@ def dc_deck(name, header, netlist, ports, vdd, temperature, copies, stepping):
         if drive is None:
             lines += vc_loads(copy, ports, nodes)
             saved += [f"v({nodes[node]})" for node in ("vmid", "vc_hi", "vc_lo", "nb_min", "nb_band")] + [f"i(viref_{copy})"]
-        saved += [f"i(vhold_{copy}_a)"]
+        saved += [f"i(vhold_{copy}_a)", f"i(vhold_{copy}_b)"]
     return "\n".join(lines + deck_tail(name, 2e-12, saved, uic=False, stepping=stepping)) + "\n"
 
 
@@ -335,6 +335,7 @@ def dc_run(folder, tag, header, netlist, ports, vdd, temperature, fits):
     bias = {node: point[f"v({node}_idle)"] for node in ("vmid", "vc_hi", "vc_lo", "nb_min", "nb_band")}
     bias["iref"] = point["i(viref_idle)"]
     bias["held"] = {copy: point[f"i(vhold_{copy}_a)"] for copy, _, _, _ in [("idle", 0, 0, 0)] + HELD}
+    bias["held_b"] = point[f"i(vhold_trim{DEFAULT_TRIM}_b)"]
     return bias
 
 
@@ -346,6 +347,7 @@ def vc_loads(name, ports, nodes):
             "in": "0", "out": f"load_out_{name}_{side}", "vc": nodes["vc" + side], **band_nets(4), "run": "vdd",
             "nb_min": nodes["nb_min"], "nb_band": nodes["nb_band"], "vdd": "vdd", "vss": "0"}),
             f"cload_{name}_{side} load_out_{name}_{side} 0 {{c_line_wire*cap_scale}}"]
+    # the monitor's clock is held low to keep its kickback out of the slope
     lines += [instance(f"xmon_{name}", "vc_monitor", ports, {
         "vca": nodes["vca"], "vc_hi_ref": nodes["vc_hi"], "vc_lo_ref": nodes["vc_lo"], "clk": "0",
         "vc_high": f"vc_high_{name}", "vc_low": f"vc_low_{name}", "vdd": "vdd", "vss": "0"})]
@@ -459,29 +461,31 @@ def pump_deck(name, header, netlist, ports, vdd, temperature, bias, stepping):
               f"bhold_b vcb 0 i={HOLD_SIEMENS:g}*(v(vcb)-{bias['vmid'] - PUMP_START:.9g})*v(hold)"]
     nodes = {"vca": "vca", "vcb": "vcb", "vmid": "vmid", "vc_hi": "vc_hi", "vc_lo": "vc_lo", "nb_min": "nb_min", "nb_band": "nb_band"}
     lines += vc_loads("pump", ports, nodes)
-    return "\n".join(lines + deck_tail(name, PUMP_STOP, ["v(vca)"], uic=False, stepping=stepping)) + "\n"
+    return "\n".join(lines + deck_tail(name, PUMP_STOP, ["v(vca)", "v(vcb)"], uic=False, stepping=stepping)) + "\n"
 
 
-def pump_slope(data, vmid):
-    """Slope of VCA with UP held, in V/ns, from its samples within the window around vmid."""
-    slope = ramp_slope(column(data, "time"), column(data, "v(vca)"), vmid, PUMP_WINDOW, PUMP_ON + PUMP_SETTLE) * 1e-9
-    if slope >= 0:
-        raise MeasureError(f"VCA rises with UP held ({slope:.4g} V/ns)")
-    return slope
+def pump_slopes(data, vmid):
+    """Slopes of VCA and VCB with UP held, in V/ns, from their samples within the window around vmid."""
+    slopes = [ramp_slope(column(data, "time"), column(data, node), vmid, PUMP_WINDOW, PUMP_ON + PUMP_SETTLE) * 1e-9
+              for node in ("v(vca)", "v(vcb)")]
+    if slopes[0] >= 0 or slopes[1] <= 0:
+        raise MeasureError(f"UP held moves VCA at {slopes[0]:.4g} V/ns and VCB at {slopes[1]:.4g} V/ns")
+    return slopes
 
 
-def pump_records(held, slope):
-    """pump, pump_cal, pump_mismatch and pump_leak from the held currents into VCA (A) and the UP slope at the
-    default trim (V/ns)."""
+def pump_records(held, held_b, slopes):
+    """pump, pump_cal, pump_mismatch, pump_leak and cap from the held currents into VCA (A), the held current
+    into VCB at the default trim, and the slopes of VCA and VCB with UP held there (V/ns)."""
     unit = held[f"trim{DEFAULT_TRIM}"]
     if any(held[f"trim{trim}"] <= 0 for trim in TRIMS) or held["cal"] <= 0:
         raise MeasureError("a held UP current does not pull VCA down")
-    if held["down"] >= 0:
-        raise MeasureError("the held DN current does not push VCA up")
-    per_amp = -slope / unit
+    if held["down"] >= 0 or held_b >= 0:
+        raise MeasureError("a held current does not push VCA up with DN, or VCB with UP")
+    per_amp = -slopes[0] / unit
     gain, base, _ = linear_fit(list(TRIMS), [held[f"trim{trim}"] * per_amp for trim in TRIMS])
     return {"pump": [base, gain], "pump_cal": [held["cal"] / held[f"trim{CAL_TRIM}"]],
-            "pump_mismatch": [-held["down"] / unit], "pump_leak": [-held["idle"] * per_amp]}
+            "pump_mismatch": [-held["down"] / unit], "pump_leak": [-held["idle"] * per_amp],
+            "cap": [(-held_b / slopes[1]) / (unit / -slopes[0])]}
 
 
 # sensor and divider
@@ -553,30 +557,30 @@ def check_lead(compared, offset):
 
 
 def coarse_sweeps():
-    rising = [SENSOR_SWEEP_PS[0]] * SENSOR_SETTLE_CYCLES + list(SENSOR_SWEEP_PS)
-    return {"rising": rising, "falling": [-skew for skew in rising]}
+    up = list(SENSOR_SWEEP_PS)
+    return {"sweep": [up[0]] * SENSOR_SETTLE_CYCLES + up + up[-2::-1]}
 
 
-def coarse_runs(compared, sweeps):
-    """Per sweep, its own pairs, the first skew inside and the bracket where it leaves the window."""
-    runs, start = {}, 0
-    for copy, skews in sweeps.items():
-        pairs = compared[start:start + len(skews) - SENSOR_SETTLE_CYCLES]
-        start += len(pairs)
+def coarse_runs(compared):
+    """The rising and falling halves of the sweep, each with its pairs, its first skew inside and the
+    bracket where it leaves the window; the skew at the turn belongs to both."""
+    turn = len(SENSOR_SWEEP_PS) - 1
+    runs = {}
+    for half, pairs in (("rising", compared[:turn + 1]), ("falling", compared[turn:])):
         first, leave = crossing_run([pair["skew"] for pair in pairs], [pair["outside"] for pair in pairs])
-        runs[copy] = {"pairs": pairs, "first": first, "leave": leave}
+        runs[half] = {"pairs": pairs, "first": first, "leave": leave}
     return runs
 
 
 def refine_sweeps(runs):
-    """From the middle of the window, where both sweeps had cleared outside, out across each bracket."""
+    """From the middle of the window, where both halves had cleared outside, out across the upper bracket,
+    back to the middle, and out across the lower one."""
     centre = (runs["rising"]["first"] + runs["falling"]["first"]) / 2
-    settle = [centre] * (SENSOR_SETTLE_CYCLES + 1)
-    sweeps = {}
-    for copy, run in (("upper", runs["rising"]), ("lower", runs["falling"])):
+    steps = {}
+    for side, run in (("upper", runs["rising"]), ("lower", runs["falling"])):
         inside, beyond = run["leave"]
-        sweeps[copy] = settle + [inside + (beyond - inside) * share for share in SENSOR_REFINE]
-    return sweeps
+        steps[side] = [inside + (beyond - inside) * share for share in SENSOR_REFINE]
+    return {"refine": [centre] * (SENSOR_SETTLE_CYCLES + 1) + steps["upper"] + [centre] + steps["lower"]}
 
 
 def skew_error(compared):
@@ -586,7 +590,7 @@ def skew_error(compared):
 
 def sensor_figures(runs, fine):
     """Reset width, offset, and the skews above and below which outside sets, in ps; also where it clears."""
-    coarse = runs["rising"]["pairs"] + runs["falling"]["pairs"]
+    coarse = runs["rising"]["pairs"] + runs["falling"]["pairs"][1:]
     offset, reset = sensor_offset([pair["skew"] for pair in coarse], [pair["up"] for pair in coarse],
                                   [pair["down"] for pair in coarse], SENSOR_OFFSET_SPAN_PS)
     check_lead(coarse + fine, offset)
@@ -624,7 +628,7 @@ def fit_temperature(fits, folder, tag, header, netlist, ports, vdd, temperature)
     bias = dc_run(folder, tag, header, netlist, ports, vdd, temperature, fits)
     lines = line_figures(run_deck(folder, f"{tag}_lines", line_deck(f"{tag}_lines", header, netlist, ports, vdd, temperature, bias),
                                   LINE_STOP, temperature, fits), vdd)
-    slope = pump_slope(run_stepped(folder, f"{tag}_pump",
+    slopes = pump_slopes(run_stepped(folder, f"{tag}_pump",
                                    lambda name, stepping: pump_deck(name, header, netlist, ports, vdd, temperature, bias, stepping),
                                    PUMP_STOP, temperature, fits), bias["vmid"])
     lag = lines["tree"]["band4"] - (lines["tree"]["band3"] + lines["tree"]["band5"]) / 2
@@ -632,20 +636,20 @@ def fit_temperature(fits, folder, tag, header, netlist, ports, vdd, temperature)
     data = run_deck(folder, f"{tag}_sensor", sensor_deck(f"{tag}_sensor", header, netlist, ports, vdd, temperature, sweeps, lag),
                     sensor_stop(sweeps), temperature, fits)
     coarse = sensor_pairs(data, vdd, sweeps)
-    runs = coarse_runs(coarse, sweeps)
+    runs = coarse_runs(coarse)
     lag += skew_error(coarse) * 1e-12
     sweeps = refine_sweeps(runs)
     fine = sensor_pairs(run_deck(folder, f"{tag}_sensor_fine", sensor_deck(f"{tag}_sensor_fine", header, netlist, ports, vdd, temperature,
                                                                            sweeps, lag),
                                  sensor_stop(sweeps), temperature, fits), vdd, sweeps)
     sensor = sensor_figures(runs, fine)
-    record, residuals = records(bias, lines, slope, sensor)
+    record, residuals = records(bias, lines, slopes, sensor)
     fits.records.append(record)
     fits.residuals.append(residuals)
     fits.figures.append({"sensor_clear_a_ps": sensor["clear_a"], "sensor_clear_b_ps": sensor["clear_b"]})
 
 
-def records(bias, lines, slope, sensor):
+def records(bias, lines, slopes, sensor):
     """The model's records at one temperature, and the rms and worst residual of the line fits in ps."""
     record = {"buffer": [lines["buffer"] * 1e12]}
     tree = lines["tree"]
@@ -665,7 +669,7 @@ def records(bias, lines, slope, sensor):
     record["tree"] = [tree_a * 1e12, tree_b * 1e12]
     record["tree_vdd"] = [(tree["supply"] - tree_a) * 1e12 / SUPPLY_STEP]
 
-    record |= pump_records(bias["held"], slope)
+    record |= pump_records(bias["held"], bias["held_b"], slopes)
     record["sensor"] = [sensor["reset"], sensor["offset"], sensor["window_a"], sensor["window_b"]]
     record["bias"] = [bias["vmid"], bias["vc_hi"], bias["vc_lo"]]
     record["divider"] = [lines["divider"] * 1e12]
@@ -677,6 +681,7 @@ def records(bias, lines, slope, sensor):
 def write_params(path, fits):
     """Writes the records in the model's parameter format."""
     lines = [f"# generated by bench/fits.py from block simulations at corner {fits.corner}",
+             "# sensor windows are skews t_b - t_a at the leaves, outside set above window_a and below -window_b",
              f"corner {fits.corner}", f"vdd {fits.vdd:.6g}"]
     lines += [f"fit_temp {index} {temperature:g}" for index, temperature in enumerate(fits.temperatures)]
     for index, record in enumerate(fits.records):

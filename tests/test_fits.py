@@ -176,13 +176,18 @@ def sweep_pairs(sweeps):
 
 def test_sensor_windows_from_synthetic_sweeps():
     sweeps = fits.coarse_sweeps()
-    runs = fits.coarse_runs(sweep_pairs(sweeps), sweeps)
-    refine = fits.refine_sweeps(runs)
-    centre = refine["upper"][0]
+    assert sweeps["sweep"][fits.SENSOR_SETTLE_CYCLES] == -10.0 and sweeps["sweep"][-1] == -10.0
+    runs = fits.coarse_runs(sweep_pairs(sweeps))
+    assert runs["rising"]["leave"] == (0.0, 2.0)
+    assert runs["falling"]["leave"] == (-6.0, -8.0)
+    refine = fits.refine_sweeps(runs)["refine"]
+    centre = refine[0]
     assert -6.0 + 1.5 < centre < 1.0 - 1.5
-    assert all(inside < skew < beyond for skew in refine["upper"][fits.SENSOR_SETTLE_CYCLES + 1:]
-               for inside, beyond in [runs["rising"]["leave"]])
-    figures = fits.sensor_figures(runs, sweep_pairs(refine))
+    steps = fits.SENSOR_SETTLE_CYCLES + 1
+    assert all(0.0 < skew < 2.0 for skew in refine[steps:steps + 2])
+    assert refine[steps + 2] == centre
+    assert all(-8.0 < skew < -6.0 for skew in refine[steps + 3:])
+    figures = fits.sensor_figures(runs, sweep_pairs({"refine": refine}))
     assert figures["offset"] == pytest.approx(-3.0)
     assert figures["reset"] == pytest.approx(50.0)
     assert figures["window_a"] == pytest.approx(1.0, abs=0.34)
@@ -192,11 +197,10 @@ def test_sensor_windows_from_synthetic_sweeps():
 
 
 def test_sensor_lead_with_the_wrong_sign_fails():
-    sweeps = fits.coarse_sweeps()
-    pairs = sweep_pairs(sweeps)
+    pairs = sweep_pairs(fits.coarse_sweeps())
     pairs[0]["lead"] = not pairs[0]["lead"]
     with pytest.raises(measure.MeasureError):
-        fits.sensor_figures(fits.coarse_runs(pairs, sweeps), [])
+        fits.sensor_figures(fits.coarse_runs(pairs), [])
 
 
 def sensor_data(sweeps, skews_seen, outside_after):
@@ -286,7 +290,7 @@ def test_line_figures_and_records_recover_known_delays():
     held = {"idle": 0.0, "cal": 1e-6, "down": -7e-6, **{f"trim{trim}": 1e-6 * (8 + trim) for trim in fits.TRIMS}}
     sensor = {"reset": 50.0, "offset": -3.0, "window_a": 1.0, "window_b": 6.0}
     bias = {"vmid": 0.42, "vc_hi": 0.52, "vc_lo": 0.32, "held": held}
-    record, (rms, worst) = fits.records(bias, figures, -0.36, sensor)
+    record, (rms, worst) = fits.records(bias | {"held_b": -12e-6}, figures, (-0.36, 0.4), sensor)
     assert record["tree"] == pytest.approx([100.0, 127.0], abs=1e-3)
     # each line carries its own tree's difference from tree A
     assert record["line 7"] == pytest.approx([130 + 56 + 0.6, -250, 1200], abs=1e-3)
@@ -322,28 +326,32 @@ def test_line_figures_fail_on_a_garbled_table(tmp_path):
 
 def test_pump_records_from_held_currents():
     held = {"idle": -2e-12, "cal": 1.3e-6, "down": -8.8e-6, **{f"trim{trim}": 1e-6 * (8 + trim) for trim in fits.TRIMS}}
-    records = fits.pump_records(held, -0.36)
+    records = fits.pump_records(held, -11e-6, (-0.36, 0.3))
     # 12 uA at trim 4 gives 0.36 V/ns, so each uA is 0.03 V/ns
     assert records["pump"] == pytest.approx([0.24, 0.03])
     assert records["pump_cal"] == pytest.approx([1.3 / 23])
     assert records["pump_mismatch"] == pytest.approx([8.8 / 12])
     assert records["pump_leak"] == pytest.approx([2e-12 * 0.03e6])
+    # 33.3 fF on VCA and 36.7 fF on VCB
+    assert records["cap"] == pytest.approx([(11 / 0.3) / (12 / 0.36)])
     with pytest.raises(measure.MeasureError):
-        fits.pump_records(held | {"down": 8.8e-6}, -0.36)
+        fits.pump_records(held | {"down": 8.8e-6}, -11e-6, (-0.36, 0.3))
     with pytest.raises(measure.MeasureError):
-        fits.pump_records(held | {"trim0": -1e-6}, -0.36)
+        fits.pump_records(held | {"trim0": -1e-6}, -11e-6, (-0.36, 0.3))
+    with pytest.raises(measure.MeasureError):
+        fits.pump_records(held, 11e-6, (-0.36, 0.3))
 
 
-def test_pump_slope_needs_a_falling_vca():
+def test_pump_slopes_need_vca_falling_and_vcb_rising():
     moments = grid(fits.PUMP_STOP)
     vca = [0.42 + fits.PUMP_START - 0.36e9 * max(moment - fits.PUMP_ON - 20e-12, 0.0) for moment in moments]
-    data = {"time": moments, "v(vca)": vca}
-    assert fits.pump_slope(data, 0.42) == pytest.approx(-0.36)
-    data["v(vca)"] = [0.84 - value for value in vca]
+    vcb = [0.42 - fits.PUMP_START + 0.3e9 * max(moment - fits.PUMP_ON - 20e-12, 0.0) for moment in moments]
+    data = {"time": moments, "v(vca)": vca, "v(vcb)": vcb}
+    assert fits.pump_slopes(data, 0.42) == pytest.approx([-0.36, 0.3])
     with pytest.raises(measure.MeasureError):
-        fits.pump_slope(data, 0.42)
+        fits.pump_slopes(data | {"v(vca)": vcb, "v(vcb)": vca}, 0.42)
     with pytest.raises(measure.MeasureError):
-        fits.pump_slope({"time": moments}, 0.42)
+        fits.pump_slopes({"time": moments, "v(vca)": vca}, 0.42)
 
 
 # decks and the parameter file
@@ -407,10 +415,11 @@ def test_write_params_in_the_model_format(tmp_path):
     fits.write_params(path, result)
     lines = path.read_text().splitlines()
     assert lines[0].startswith("#") and "bench/fits.py" in lines[0] and "tt" in lines[0]
-    assert lines[1:5] == ["corner tt", "vdd 0.7", "fit_temp 0 0", "fit_temp 1 50"]
+    assert lines[1].startswith("#")
+    assert lines[2:6] == ["corner tt", "vdd 0.7", "fit_temp 0 0", "fit_temp 1 50"]
     assert "buffer 1 17.1" in lines
     assert "line 0 3 127 -300 1200" in lines
-    for line in lines[1:]:
+    for line in lines[2:]:
         words = line.split()
         assert words[0] == "corner" or all(float(word) == float(word) for word in words[1:])
 
