@@ -433,3 +433,40 @@ def test_fit_fails_on_a_bad_corner_or_netlist(tmp_path):
     netlist.write_text(NETLIST)
     with pytest.raises(measure.MeasureError):
         fits.fit("header.sp", str(netlist), 0.7, "tt", tmp_path, [25.0])
+
+
+def test_stepped_runs_fall_back_to_source_stepping(monkeypatch, tmp_path):
+    asked = []
+
+    def run_deck(folder, name, text, stop, temperature, result):
+        asked.append(name)
+        if name.endswith("gmin"):
+            raise measure.MeasureError("no dc point")
+        return {"time": [0.0]}
+    monkeypatch.setattr(fits, "run_deck", run_deck)
+    result = fits.Fits("tt", VDD, [25.0])
+    assert fits.run_stepped(tmp_path, "deck", lambda name, stepping: stepping, 1e-12, 25.0, result) == {"time": [0.0]}
+    assert asked == ["deck_gmin", "deck_source"]
+    def failing(*args):
+        raise measure.MeasureError("no dc point")
+    monkeypatch.setattr(fits, "run_deck", failing)
+    with pytest.raises(measure.MeasureError):
+        fits.run_stepped(tmp_path, "deck", lambda name, stepping: stepping, 1e-12, 25.0, result)
+
+
+def test_dc_run_reads_bias_and_held_currents(monkeypatch, tmp_path):
+    def run_deck(folder, name, text, stop, temperature, result):
+        saved = next(line for line in text.splitlines() if line.startswith("wrdata")).split()[2:]
+        values = {"v(vmid_idle)": 0.42, "v(vc_hi_idle)": 0.52, "v(vc_lo_idle)": 0.32, "v(nb_min_idle)": 0.35,
+                  "v(nb_band_idle)": 0.29, "i(viref_idle)": 10e-6, "i(vhold_idle_a)": 3e-12, "i(vhold_idle_b)": 2e-12,
+                  "i(vhold_trim4_b)": -11e-6, "i(vhold_down_a)": -11e-6}
+        return {"time": [0.0]} | {name: [values.get(name, 1e-6)] for name in saved}
+    monkeypatch.setattr(fits, "run_deck", run_deck)
+    netlist = Path(__file__).resolve().parent.parent / "spice"
+    ports = fits.subckt_ports("".join((netlist / f"{cell}.sp").read_text()
+                                      for cell in ("replica_bias", "charge_pump", "delay_line", "vc_monitor")))
+    bias = fits.dc_run(tmp_path, "fit0", "header.sp", "cells.sp", ports, VDD, 25.0, fits.Fits("tt", VDD, [25.0]))
+    assert bias["vmid"] == 0.42 and bias["vc_hi"] == 0.52 and bias["nb_band"] == 0.29
+    assert bias["iref"] == 10e-6
+    assert bias["held"]["idle"] == 3e-12 and bias["held"]["down"] == -11e-6 and bias["held"]["trim15"] == 1e-6
+    assert bias["held_b"] == -11e-6
