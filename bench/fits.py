@@ -25,7 +25,7 @@ MODEL_TEMPERATURES = (0.0, 50.0, 100.0)
 # VC starts at its slowest level and steps up after a few falling edges, and the last edge of each level
 # is read. A line's delay carries over from the edges before it, for several edges where it is long.
 OFFSETS = (-0.1, -0.05, 0.0, 0.05, 0.1)
-LEVEL_EDGES = (3, 2, 2, 2, 1)
+LEVEL_EDGES = (3, 2, 2, 1, 1)
 BANDS = tuple(range(8))
 # the clock starts low to leave each line's run latch transparent for the first edge
 LINE_FIRST_RISE = 20e-12
@@ -37,7 +37,10 @@ LINE_STEP_BEFORE_ONE = 95e-12
 LINE_STEP = 10e-12
 LINE_EDGES = sum(LEVEL_EDGES)
 LINE_STOP = LINE_FIRST_FALL + (LINE_EDGES - 1) * PERIOD + 230e-12
-LINE_COPIES = [(f"band{band}", band, band == 4, False) for band in BANDS] + [("supply", 4, False, True)]
+# (copy, band, tree B, raised supply, driving buffer output); buffer 0's out_div drives the divider
+LINE_BUFFERS = 4
+LINE_COPIES = [(f"band{band}", band, band == 4, False, f"buf{band // 2}_{'ab'[band % 2]}") for band in BANDS] + \
+    [("supply", 4, False, True, "buf3_div")]
 
 
 # pump
@@ -62,9 +65,9 @@ HOLD_SIEMENS = 0.01
 SENSOR_FIRST_FALL = 100e-12
 SENSOR_CLEAR_END = 60e-12
 SENSOR_SETTLE_CYCLES = 2
-SENSOR_SWEEP_PS = tuple(float(size) for size in range(-10, 11, 2))
+SENSOR_SWEEP_PS = tuple(2.5 * step for step in range(-4, 5))
 SENSOR_REFINE = (1 / 3, 2 / 3)
-SENSOR_OFFSET_SPAN_PS = 2.5
+SENSOR_OFFSET_SPAN_PS = 3.0
 SENSOR_LEAD_MARGIN_PS = 2.0
 
 
@@ -380,32 +383,31 @@ def line_deck(name, header, netlist, ports, vdd, temperature, bias):
         points += [(step, before), (step + LINE_STEP, after)]
     lines.append("vvc vc 0 pwl(" + " ".join(f"{moment:.6g} {bias['vmid'] + offset:.9g}" for moment, offset in points) + ")")
     saved = ["v(vc)"]
-    for pair in range(0, len(LINE_COPIES), 2):
-        buffer = f"buf{pair // 2}"
+    for index in range(LINE_BUFFERS):
+        buffer = f"buf{index}"
         lines += [f"v{buffer} {buffer}_src 0 pulse(0 {vdd} {LINE_FIRST_RISE:.6g} {EDGE:.6g} {EDGE:.6g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})",
                   f"r{buffer} {buffer}_src {buffer}_in {{{SOURCE_OHMS}*res_scale}}",
                   instance(f"x{buffer}", "input_buffer", ports, {
                       "in": f"{buffer}_in", "out_a": f"{buffer}_a", "out_b": f"{buffer}_b", "out_div": f"{buffer}_div",
                       "vdd": "vdd", "vss": "0"})]
         lines += [f"c{buffer}_{out} {buffer}_{out} 0 {{c_local*cap_scale}}" for out in ("a", "b", "div")]
-        saved += [f"v({buffer}_in)"]
-        if buffer == "buf0":
-            lines += [instance("xdivider", "divider", ports, {"in": "buf0_div", "clk_logic": "clk_logic", "vdd": "vdd", "vss": "0"}),
-                      "cclk_logic clk_logic 0 {c_local*cap_scale}"]
-            # monitor and logic clock inputs
-            lines += raw_inverter("clk_load", "clk_logic", "vdd", 6)
-            saved += ["v(buf0_div)", "v(clk_logic)"]
-        for (copy, band, tree_b, raised), out in zip(LINE_COPIES[pair:pair + 2], ("a", "b")):
-            supply = "vdd_up" if raised else "vdd"
-            lines += [instance(f"xline_{copy}", "delay_line", ports, {
-                "in": f"{buffer}_{out}", "out": f"line_{copy}", "vc": "vc", **band_nets(band), "run": "vdd",
-                "nb_min": "nb_min", "nb_band": "nb_band", "vdd": supply, "vss": "0"}),
-                f"cline_{copy} line_{copy} 0 {{c_line_wire*cap_scale}}",
-                instance(f"xtree_{copy}", "tile_tree", ports, {"in": f"line_{copy}", "leaf": f"leaf_{copy}", "vdd": supply, "vss": "0"},
-                         "extra={c_tree_b_extra}" if tree_b else ""),
-                f"cleaf_{copy} leaf_{copy} 0 {{c_leaf_wire*cap_scale}}"]
-            lines += raw_inverter(f"sense_{copy}", f"leaf_{copy}", "vdd", 3)
-            saved += [f"v({buffer}_{out})", f"v(line_{copy})", f"v(leaf_{copy})", f"v(xline_{copy}.x3)"]
+        saved += [f"v({buffer}_in)", f"v({buffer}_a)", f"v({buffer}_b)", f"v({buffer}_div)"]
+    lines += [instance("xdivider", "divider", ports, {"in": "buf0_div", "clk_logic": "clk_logic", "vdd": "vdd", "vss": "0"}),
+              "cclk_logic clk_logic 0 {c_local*cap_scale}"]
+    # monitor and logic clock inputs
+    lines += raw_inverter("clk_load", "clk_logic", "vdd", 6)
+    saved += ["v(clk_logic)"]
+    for copy, band, tree_b, raised, source in LINE_COPIES:
+        supply = "vdd_up" if raised else "vdd"
+        lines += [instance(f"xline_{copy}", "delay_line", ports, {
+            "in": source, "out": f"line_{copy}", "vc": "vc", **band_nets(band), "run": "vdd",
+            "nb_min": "nb_min", "nb_band": "nb_band", "vdd": supply, "vss": "0"}),
+            f"cline_{copy} line_{copy} 0 {{c_line_wire*cap_scale}}",
+            instance(f"xtree_{copy}", "tile_tree", ports, {"in": f"line_{copy}", "leaf": f"leaf_{copy}", "vdd": supply, "vss": "0"},
+                     "extra={c_tree_b_extra}" if tree_b else ""),
+            f"cleaf_{copy} leaf_{copy} 0 {{c_leaf_wire*cap_scale}}"]
+        lines += raw_inverter(f"sense_{copy}", f"leaf_{copy}", "vdd", 3)
+        saved += [f"v(line_{copy})", f"v(leaf_{copy})", f"v(xline_{copy}.x3)"]
     return "\n".join(lines + deck_tail(name, LINE_STOP, saved)) + "\n"
 
 
@@ -421,8 +423,7 @@ def line_figures(data, vdd):
     figures["divider"] = divider_delay(measure.crossings(moments, column(data, "v(buf0_div)"), vdd / 2, "rise"),
                                        measure.crossings(moments, column(data, "v(clk_logic)"), vdd / 2, "rise"), PERIOD)
     late = []
-    for index, (name, _, _, _) in enumerate(LINE_COPIES):
-        source = f"buf{index // 2}_{'ab'[index % 2]}"
+    for name, _, _, _, source in LINE_COPIES:
         inputs = falls(source)
         outputs = [moment for moment in falls(f"line_{name}") if moment > inputs[0]]
         delays = chain_delays(inputs, outputs, LINE_EDGES)

@@ -178,22 +178,22 @@ def test_sensor_windows_from_synthetic_sweeps():
     sweeps = fits.coarse_sweeps()
     assert sweeps["sweep"][fits.SENSOR_SETTLE_CYCLES] == -10.0 and sweeps["sweep"][-1] == -10.0
     runs = fits.coarse_runs(sweep_pairs(sweeps))
-    assert runs["rising"]["leave"] == (0.0, 2.0)
-    assert runs["falling"]["leave"] == (-6.0, -8.0)
+    assert runs["rising"]["leave"] == (0.0, 2.5)
+    assert runs["falling"]["leave"] == (-5.0, -7.5)
     refine = fits.refine_sweeps(runs)["refine"]
     centre = refine[0]
     assert -6.0 + 1.5 < centre < 1.0 - 1.5
     steps = fits.SENSOR_SETTLE_CYCLES + 1
-    assert all(0.0 < skew < 2.0 for skew in refine[steps:steps + 2])
+    assert all(0.0 < skew < 2.5 for skew in refine[steps:steps + 2])
     assert refine[steps + 2] == centre
-    assert all(-8.0 < skew < -6.0 for skew in refine[steps + 3:])
+    assert all(-7.5 < skew < -5.0 for skew in refine[steps + 3:])
     figures = fits.sensor_figures(runs, sweep_pairs({"refine": refine}))
     assert figures["offset"] == pytest.approx(-3.0)
     assert figures["reset"] == pytest.approx(50.0)
-    assert figures["window_a"] == pytest.approx(1.0, abs=0.34)
-    assert figures["window_b"] == pytest.approx(6.0, abs=0.34)
-    assert figures["clear_a"] == pytest.approx(1.0 - 1.5, abs=1.0)
-    assert figures["clear_b"] == pytest.approx(6.0 - 1.5, abs=1.0)
+    assert figures["window_a"] == pytest.approx(1.0, abs=0.42)
+    assert figures["window_b"] == pytest.approx(6.0, abs=0.42)
+    assert figures["clear_a"] == pytest.approx(1.0 - 1.5, abs=1.25)
+    assert figures["clear_b"] == pytest.approx(6.0 - 1.5, abs=1.25)
 
 
 def test_sensor_lead_with_the_wrong_sign_fails():
@@ -263,14 +263,13 @@ def line_data(late_exit=False):
     clock_falls = [fits.LINE_FIRST_FALL + edge * fits.PERIOD for edge in range(fits.LINE_EDGES)]
     buffered = [moment + 18 * PS for moment in clock_falls]
     data = {"time": moments, "v(vc)": [0.42] * len(moments)}
-    for index in range(0, len(fits.LINE_COPIES), 2):
-        data[f"v(buf{index // 2}_in)"] = clock(moments, clock_falls)
-        for out in ("a", "b"):
-            data[f"v(buf{index // 2}_{out})"] = clock(moments, buffered)
-    data["v(buf0_div)"] = clock(moments, buffered)
+    for index in range(fits.LINE_BUFFERS):
+        data[f"v(buf{index}_in)"] = clock(moments, clock_falls)
+        for out in ("a", "b", "div"):
+            data[f"v(buf{index}_{out})"] = clock(moments, buffered)
     divider_rise = buffered[3] + fits.PERIOD / 2 + 80 * PS
     data["v(clk_logic)"] = wave(moments, [(divider_rise, True), (divider_rise + 1e-9, False)])
-    for name, band, tree_b, raised in fits.LINE_COPIES:
+    for name, band, tree_b, raised, _ in fits.LINE_COPIES:
         shift = -4.0 if raised else 0.0
         line = [moment + (line_delay_ps(band, offset) + shift) * PS for moment, offset in zip(buffered, levels)]
         tree = 127.0 if tree_b else 100.0 + 0.2 * (band - 4) - (7.0 if raised else 0.0)
