@@ -37,7 +37,7 @@ LINE_STEP_BEFORE_ONE = 95e-12
 LINE_STEP = 10e-12
 LINE_EDGES = sum(LEVEL_EDGES)
 LINE_STOP = LINE_FIRST_FALL + (LINE_EDGES - 1) * PERIOD + 230e-12
-# (copy, band, tree B, raised supply, driving buffer output); buffer 0's out_div drives the divider
+# each copy: name, band, tree B, raised supply and the buffer output that drives it
 LINE_BUFFERS = 4
 LINE_COPIES = [(f"band{band}", band, band == 4, False, f"buf{band // 2}_{'ab'[band % 2]}") for band in BANDS] + \
     [("supply", 4, False, True, "buf3_div")]
@@ -392,6 +392,7 @@ def line_deck(name, header, netlist, ports, vdd, temperature, bias):
                       "vdd": "vdd", "vss": "0"})]
         lines += [f"c{buffer}_{out} {buffer}_{out} 0 {{c_local*cap_scale}}" for out in ("a", "b", "div")]
         saved += [f"v({buffer}_in)", f"v({buffer}_a)", f"v({buffer}_b)", f"v({buffer}_div)"]
+    # divider, as in the macro on buffer 0's out_div
     lines += [instance("xdivider", "divider", ports, {"in": "buf0_div", "clk_logic": "clk_logic", "vdd": "vdd", "vss": "0"}),
               "cclk_logic clk_logic 0 {c_local*cap_scale}"]
     # monitor and logic clock inputs
