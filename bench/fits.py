@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Block fits of the real-number model: transistor decks of each block at one corner, and the parameter file."""
+"""Fits the real-number model's coefficients to transistor decks of each block at one corner, and writes its parameter file."""
 
 import math
 import os
@@ -21,27 +21,31 @@ SOURCE_OHMS = 200
 SUPPLY_STEP = 0.035
 MODEL_TEMPERATURES = (0.0, 50.0, 100.0)
 
-# lines: one line a band, VC stepped up a level after a few falling edges; band 4 drives tree B. A line's
-# delay carries over from the edges before it, for several edges where it is long, so VC starts at its
-# slowest level and each level's last edge is read.
+# lines, one a band and one on the raised supply
+# VC starts at its slowest level and steps up after a few falling edges, and the last edge of each level
+# is read. A line's delay carries over from the edges before it, for several edges where it is long.
 OFFSETS = (-0.1, -0.05, 0.0, 0.05, 0.1)
-LEVEL_EDGES = (3, 2, 2, 2, 1)
+LEVEL_EDGES = (3, 2, 2, 1, 1)
 BANDS = tuple(range(8))
-# the clock starts low, so each line's run latch is transparent from the start and passes the first edge
+# the clock starts low to leave each line's run latch transparent for the first edge
 LINE_FIRST_RISE = 20e-12
 LINE_FIRST_FALL = LINE_FIRST_RISE + PERIOD / 2 + EDGE / 2
-# VC steps well clear of the edge read last, except before a level read on its first edge, where it must
-# fall between that edge leaving the starved stages and the rising edge behind it entering them
+# VC steps well clear of the edge read last. Before a level that is read on its first edge, the step must
+# fall after the edge before it has left the starved stages and before the rising edge behind it enters them.
 LINE_STEP_AFTER = 180e-12
 LINE_STEP_BEFORE_ONE = 95e-12
 LINE_STEP = 10e-12
 LINE_EDGES = sum(LEVEL_EDGES)
 LINE_STOP = LINE_FIRST_FALL + (LINE_EDGES - 1) * PERIOD + 230e-12
-LINE_COPIES = [(f"band{band}", band, band == 4, False) for band in BANDS] + [("supply", 4, False, True)]
+# each copy: name, band, tree B, raised supply and the buffer output that drives it
+LINE_BUFFERS = 4
+LINE_COPIES = [(f"band{band}", band, band == 4, False, f"buf{band // 2}_{'ab'[band % 2]}") for band in BANDS] + \
+    [("supply", 4, False, True, "buf3_div")]
 
 
-# pump: held currents at dc with VCA and VCB at vmid; one transient with UP held at the default trim gives
-# the slope there, and so the capacitance on VCA that turns each held current into a slope
+# pump
+# The held currents come from dc points with VCA and VCB at vmid. One transient with UP held at the default
+# trim gives the slope there, and with it the capacitance on VCA that turns each held current into a slope.
 TRIMS = (0, 4, 8, 15)
 DEFAULT_TRIM = 4
 CAL_TRIM = 15
@@ -50,19 +54,20 @@ PUMP_ON = 30e-12
 PUMP_SETTLE = 50e-12
 PUMP_START = 0.045
 PUMP_WINDOW = 0.02
-PUMP_STOP = PUMP_ON + 270e-12
+PUMP_STOP = PUMP_ON + 300e-12
 HOLD_SIEMENS = 0.01
 
 
-# sensor: one copy sweeps the skew up and one down, each clearing outside in the middle of the window and
-# setting it again past the far edge; then each edge once more in finer steps from the middle. Outside only
-# changes for a skew clear of the edges, so the edges are always approached from the middle.
+# sensor
+# Outside changes only for a skew clear of the window's edges, so each edge is approached from the middle of
+# the window. The skew sweeps up and then down again, clearing outside in the middle each time and setting it
+# past the far edge, and then each edge is crossed once more in finer steps.
 SENSOR_FIRST_FALL = 100e-12
 SENSOR_CLEAR_END = 60e-12
 SENSOR_SETTLE_CYCLES = 2
-SENSOR_SWEEP_PS = tuple(float(size) for size in range(-10, 11, 2))
+SENSOR_SWEEP_PS = tuple(2.5 * step for step in range(-4, 5))
 SENSOR_REFINE = (1 / 3, 2 / 3)
-SENSOR_OFFSET_SPAN_PS = 2.5
+SENSOR_OFFSET_SPAN_PS = 3.0
 SENSOR_LEAD_MARGIN_PS = 2.0
 
 
@@ -260,14 +265,15 @@ def crossing_run(skews, outside):
     flags = list(outside)
     if not flags or not flags[0]:
         raise MeasureError("the sweep does not start outside the window")
+    span = f"from {skews[0]:.3g} to {skews[-1]:.3g} ps"
     first = flags.index(False) if False in flags else None
     if first is None:
-        raise MeasureError("the sweep never clears outside")
+        raise MeasureError(f"outside never clears in the sweep {span}")
     leave = flags.index(True, first) if True in flags[first:] else None
     if leave is None:
-        raise MeasureError("the sweep clears outside and never sets it again")
+        raise MeasureError(f"outside clears and never sets again in the sweep {span}")
     if False in flags[leave:]:
-        raise MeasureError("outside clears again after the sweep has left the window")
+        raise MeasureError(f"outside clears again after leaving the window in the sweep {span}")
     return skews[first], (skews[leave - 1], skews[leave])
 
 
@@ -306,18 +312,18 @@ def dc_deck(name, header, netlist, ports, vdd, temperature, copies, stepping):
         if drive is None:
             lines += vc_loads(copy, ports, nodes)
             saved += [f"v({nodes[node]})" for node in ("vmid", "vc_hi", "vc_lo", "nb_min", "nb_band")] + [f"i(viref_{copy})"]
-        saved += [f"i(vhold_{copy}_a)"]
+        saved += [f"i(vhold_{copy}_a)", f"i(vhold_{copy}_b)"]
     return "\n".join(lines + deck_tail(name, 2e-12, saved, uic=False, stepping=stepping)) + "\n"
 
 
 def run_stepped(folder, name, build, stop, temperature, fits):
-    """Runs a deck that starts from its dc point, found by source stepping alone, which is quick, or else
-    by ngspice's own sequence; neither finds every point at every temperature."""
-    for stepping in ("source", "gmin"):
+    """Runs a deck that starts from its dc point, found by ngspice's own sequence or else by source stepping
+    alone, because neither finds every point at every corner and temperature."""
+    for stepping in ("gmin", "source"):
         try:
             return run_deck(folder, f"{name}_{stepping}", build(f"{name}_{stepping}", stepping), stop, temperature, fits)
         except MeasureError:
-            if stepping == "gmin":
+            if stepping == "source":
                 raise
 
 
@@ -332,6 +338,7 @@ def dc_run(folder, tag, header, netlist, ports, vdd, temperature, fits):
     bias = {node: point[f"v({node}_idle)"] for node in ("vmid", "vc_hi", "vc_lo", "nb_min", "nb_band")}
     bias["iref"] = point["i(viref_idle)"]
     bias["held"] = {copy: point[f"i(vhold_{copy}_a)"] for copy, _, _, _ in [("idle", 0, 0, 0)] + HELD}
+    bias["held_b"] = point[f"i(vhold_trim{DEFAULT_TRIM}_b)"]
     return bias
 
 
@@ -343,6 +350,7 @@ def vc_loads(name, ports, nodes):
             "in": "0", "out": f"load_out_{name}_{side}", "vc": nodes["vc" + side], **band_nets(4), "run": "vdd",
             "nb_min": nodes["nb_min"], "nb_band": nodes["nb_band"], "vdd": "vdd", "vss": "0"}),
             f"cload_{name}_{side} load_out_{name}_{side} 0 {{c_line_wire*cap_scale}}"]
+    # the monitor's clock is held low to keep its kickback out of the slope
     lines += [instance(f"xmon_{name}", "vc_monitor", ports, {
         "vca": nodes["vca"], "vc_hi_ref": nodes["vc_hi"], "vc_lo_ref": nodes["vc_lo"], "clk": "0",
         "vc_high": f"vc_high_{name}", "vc_low": f"vc_low_{name}", "vdd": "vdd", "vss": "0"})]
@@ -375,32 +383,32 @@ def line_deck(name, header, netlist, ports, vdd, temperature, bias):
         points += [(step, before), (step + LINE_STEP, after)]
     lines.append("vvc vc 0 pwl(" + " ".join(f"{moment:.6g} {bias['vmid'] + offset:.9g}" for moment, offset in points) + ")")
     saved = ["v(vc)"]
-    for pair in range(0, len(LINE_COPIES), 2):
-        buffer = f"buf{pair // 2}"
+    for index in range(LINE_BUFFERS):
+        buffer = f"buf{index}"
         lines += [f"v{buffer} {buffer}_src 0 pulse(0 {vdd} {LINE_FIRST_RISE:.6g} {EDGE:.6g} {EDGE:.6g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})",
                   f"r{buffer} {buffer}_src {buffer}_in {{{SOURCE_OHMS}*res_scale}}",
                   instance(f"x{buffer}", "input_buffer", ports, {
                       "in": f"{buffer}_in", "out_a": f"{buffer}_a", "out_b": f"{buffer}_b", "out_div": f"{buffer}_div",
                       "vdd": "vdd", "vss": "0"})]
         lines += [f"c{buffer}_{out} {buffer}_{out} 0 {{c_local*cap_scale}}" for out in ("a", "b", "div")]
-        saved += [f"v({buffer}_in)"]
-        if buffer == "buf0":
-            lines += [instance("xdivider", "divider", ports, {"in": "buf0_div", "clk_logic": "clk_logic", "vdd": "vdd", "vss": "0"}),
-                      "cclk_logic clk_logic 0 {c_local*cap_scale}"]
-            # monitor and logic clock inputs
-            lines += raw_inverter("clk_load", "clk_logic", "vdd", 6)
-            saved += ["v(buf0_div)", "v(clk_logic)"]
-        for (copy, band, tree_b, raised), out in zip(LINE_COPIES[pair:pair + 2], ("a", "b")):
-            supply = "vdd_up" if raised else "vdd"
-            lines += [instance(f"xline_{copy}", "delay_line", ports, {
-                "in": f"{buffer}_{out}", "out": f"line_{copy}", "vc": "vc", **band_nets(band), "run": "vdd",
-                "nb_min": "nb_min", "nb_band": "nb_band", "vdd": supply, "vss": "0"}),
-                f"cline_{copy} line_{copy} 0 {{c_line_wire*cap_scale}}",
-                instance(f"xtree_{copy}", "tile_tree", ports, {"in": f"line_{copy}", "leaf": f"leaf_{copy}", "vdd": supply, "vss": "0"},
-                         "extra={c_tree_b_extra}" if tree_b else ""),
-                f"cleaf_{copy} leaf_{copy} 0 {{c_leaf_wire*cap_scale}}"]
-            lines += raw_inverter(f"sense_{copy}", f"leaf_{copy}", "vdd", 3)
-            saved += [f"v({buffer}_{out})", f"v(line_{copy})", f"v(leaf_{copy})", f"v(xline_{copy}.x3)"]
+        saved += [f"v({buffer}_in)", f"v({buffer}_a)", f"v({buffer}_b)", f"v({buffer}_div)"]
+    # divider, as in the macro on buffer 0's out_div
+    lines += [instance("xdivider", "divider", ports, {"in": "buf0_div", "clk_logic": "clk_logic", "vdd": "vdd", "vss": "0"}),
+              "cclk_logic clk_logic 0 {c_local*cap_scale}"]
+    # monitor and logic clock inputs
+    lines += raw_inverter("clk_load", "clk_logic", "vdd", 6)
+    saved += ["v(clk_logic)"]
+    for copy, band, tree_b, raised, source in LINE_COPIES:
+        supply = "vdd_up" if raised else "vdd"
+        lines += [instance(f"xline_{copy}", "delay_line", ports, {
+            "in": source, "out": f"line_{copy}", "vc": "vc", **band_nets(band), "run": "vdd",
+            "nb_min": "nb_min", "nb_band": "nb_band", "vdd": supply, "vss": "0"}),
+            f"cline_{copy} line_{copy} 0 {{c_line_wire*cap_scale}}",
+            instance(f"xtree_{copy}", "tile_tree", ports, {"in": f"line_{copy}", "leaf": f"leaf_{copy}", "vdd": supply, "vss": "0"},
+                     "extra={c_tree_b_extra}" if tree_b else ""),
+            f"cleaf_{copy} leaf_{copy} 0 {{c_leaf_wire*cap_scale}}"]
+        lines += raw_inverter(f"sense_{copy}", f"leaf_{copy}", "vdd", 3)
+        saved += [f"v(line_{copy})", f"v(leaf_{copy})", f"v(xline_{copy}.x3)"]
     return "\n".join(lines + deck_tail(name, LINE_STOP, saved)) + "\n"
 
 
@@ -416,15 +424,14 @@ def line_figures(data, vdd):
     figures["divider"] = divider_delay(measure.crossings(moments, column(data, "v(buf0_div)"), vdd / 2, "rise"),
                                        measure.crossings(moments, column(data, "v(clk_logic)"), vdd / 2, "rise"), PERIOD)
     late = []
-    for index, (name, _, _, _) in enumerate(LINE_COPIES):
-        source = f"buf{index // 2}_{'ab'[index % 2]}"
+    for name, _, _, _, source in LINE_COPIES:
         inputs = falls(source)
         outputs = [moment for moment in falls(f"line_{name}") if moment > inputs[0]]
         delays = chain_delays(inputs, outputs, LINE_EDGES)
         figures["line"][name] = [delays[edge] for edge in read]
         # the leaves of the last edges fall after the run ends
         figures["tree"][name] = measure.mean(chain_delays(outputs, falls(f"leaf_{name}"))[1:LINE_EDGES - 1])
-        # the third stage falls with the input, and then the edge has left the stages that VC starves
+        # the edge has left the starved stages when the third stage falls
         exits = chain_delays(inputs, falls(f"xline_{name}.x3"), LINE_EDGES)
         rises = measure.crossings(moments, column(data, f"v({source})"), vdd / 2, "rise")
         for edge, step, single in line_steps():
@@ -456,29 +463,31 @@ def pump_deck(name, header, netlist, ports, vdd, temperature, bias, stepping):
               f"bhold_b vcb 0 i={HOLD_SIEMENS:g}*(v(vcb)-{bias['vmid'] - PUMP_START:.9g})*v(hold)"]
     nodes = {"vca": "vca", "vcb": "vcb", "vmid": "vmid", "vc_hi": "vc_hi", "vc_lo": "vc_lo", "nb_min": "nb_min", "nb_band": "nb_band"}
     lines += vc_loads("pump", ports, nodes)
-    return "\n".join(lines + deck_tail(name, PUMP_STOP, ["v(vca)"], uic=False, stepping=stepping)) + "\n"
+    return "\n".join(lines + deck_tail(name, PUMP_STOP, ["v(vca)", "v(vcb)"], uic=False, stepping=stepping)) + "\n"
 
 
-def pump_slope(data, vmid):
-    """Slope of VCA with UP held, in V/ns, from its samples within the window around vmid."""
-    slope = ramp_slope(column(data, "time"), column(data, "v(vca)"), vmid, PUMP_WINDOW, PUMP_ON + PUMP_SETTLE) * 1e-9
-    if slope >= 0:
-        raise MeasureError(f"VCA rises with UP held ({slope:.4g} V/ns)")
-    return slope
+def pump_slopes(data, vmid):
+    """Slopes of VCA and VCB with UP held, in V/ns, from their samples within the window around vmid."""
+    slopes = [ramp_slope(column(data, "time"), column(data, node), vmid, PUMP_WINDOW, PUMP_ON + PUMP_SETTLE) * 1e-9
+              for node in ("v(vca)", "v(vcb)")]
+    if slopes[0] >= 0 or slopes[1] <= 0:
+        raise MeasureError(f"UP held moves VCA at {slopes[0]:.4g} V/ns and VCB at {slopes[1]:.4g} V/ns")
+    return slopes
 
 
-def pump_records(held, slope):
-    """pump, pump_cal, pump_mismatch and pump_leak from the held currents into VCA (A) and the UP slope at the
-    default trim (V/ns)."""
+def pump_records(held, held_b, slopes):
+    """pump, pump_cal, pump_mismatch, pump_leak and cap from the held currents into VCA (A), the held current
+    into VCB at the default trim, and the slopes of VCA and VCB with UP held there (V/ns)."""
     unit = held[f"trim{DEFAULT_TRIM}"]
     if any(held[f"trim{trim}"] <= 0 for trim in TRIMS) or held["cal"] <= 0:
         raise MeasureError("a held UP current does not pull VCA down")
-    if held["down"] >= 0:
-        raise MeasureError("the held DN current does not push VCA up")
-    per_amp = -slope / unit
+    if held["down"] >= 0 or held_b >= 0:
+        raise MeasureError("a held current does not push VCA up with DN, or VCB with UP")
+    per_amp = -slopes[0] / unit
     gain, base, _ = linear_fit(list(TRIMS), [held[f"trim{trim}"] * per_amp for trim in TRIMS])
     return {"pump": [base, gain], "pump_cal": [held["cal"] / held[f"trim{CAL_TRIM}"]],
-            "pump_mismatch": [-held["down"] / unit], "pump_leak": [-held["idle"] * per_amp]}
+            "pump_mismatch": [-held["down"] / unit], "pump_leak": [-held["idle"] * per_amp],
+            "cap": [(-held_b / slopes[1]) / (unit / -slopes[0])]}
 
 
 # sensor and divider
@@ -506,7 +515,7 @@ def sensor_deck(name, header, netlist, ports, vdd, temperature, sweeps, lag):
         lines += [instance(f"xsensor_{copy}", "skew_sensor", ports, {
             "leaf_a": f"leaf_{copy}_a", "leaf_b": f"leaf_{copy}_b", "cmp_arm": "0", "gated": "0", "clear": "clear",
             "up": f"up_{copy}", "dn": f"dn_{copy}", "lead": f"lead_{copy}", "outside": f"outside_{copy}", "vdd": "vdd", "vss": "0"})]
-        # pump inputs as an inverter of six fins, logic inputs as wire
+        # pump inputs and logic inputs
         for pin in ("up", "dn"):
             lines += raw_inverter(f"{pin}_load_{copy}", f"{pin}_{copy}", "vdd", 6)
         lines += [f"c{pin}_{copy} {pin}_{copy} 0 {{c_local*cap_scale}}" for pin in ("up", "dn", "lead", "outside")]
@@ -550,30 +559,30 @@ def check_lead(compared, offset):
 
 
 def coarse_sweeps():
-    rising = [SENSOR_SWEEP_PS[0]] * SENSOR_SETTLE_CYCLES + list(SENSOR_SWEEP_PS)
-    return {"rising": rising, "falling": [-skew for skew in rising]}
+    up = list(SENSOR_SWEEP_PS)
+    return {"sweep": [up[0]] * SENSOR_SETTLE_CYCLES + up + up[-2::-1]}
 
 
-def coarse_runs(compared, sweeps):
-    """Per sweep, its own pairs, the first skew inside and the bracket where it leaves the window."""
-    runs, start = {}, 0
-    for copy, skews in sweeps.items():
-        pairs = compared[start:start + len(skews) - SENSOR_SETTLE_CYCLES]
-        start += len(pairs)
+def coarse_runs(compared):
+    """The rising and falling halves of the sweep, each with its pairs, its first skew inside and the
+    bracket where it leaves the window; the skew at the turn belongs to both."""
+    turn = len(SENSOR_SWEEP_PS) - 1
+    runs = {}
+    for half, pairs in (("rising", compared[:turn + 1]), ("falling", compared[turn:])):
         first, leave = crossing_run([pair["skew"] for pair in pairs], [pair["outside"] for pair in pairs])
-        runs[copy] = {"pairs": pairs, "first": first, "leave": leave}
+        runs[half] = {"pairs": pairs, "first": first, "leave": leave}
     return runs
 
 
 def refine_sweeps(runs):
-    """From the middle of the window, where both sweeps had cleared outside, out across each bracket."""
+    """From the middle of the window, where both halves had cleared outside, out across the upper bracket,
+    back to the middle, and out across the lower one."""
     centre = (runs["rising"]["first"] + runs["falling"]["first"]) / 2
-    settle = [centre] * (SENSOR_SETTLE_CYCLES + 1)
-    sweeps = {}
-    for copy, run in (("upper", runs["rising"]), ("lower", runs["falling"])):
+    steps = {}
+    for side, run in (("upper", runs["rising"]), ("lower", runs["falling"])):
         inside, beyond = run["leave"]
-        sweeps[copy] = settle + [inside + (beyond - inside) * share for share in SENSOR_REFINE]
-    return sweeps
+        steps[side] = [inside + (beyond - inside) * share for share in SENSOR_REFINE]
+    return {"refine": [centre] * (SENSOR_SETTLE_CYCLES + 1) + steps["upper"] + [centre] + steps["lower"]}
 
 
 def skew_error(compared):
@@ -583,7 +592,7 @@ def skew_error(compared):
 
 def sensor_figures(runs, fine):
     """Reset width, offset, and the skews above and below which outside sets, in ps; also where it clears."""
-    coarse = runs["rising"]["pairs"] + runs["falling"]["pairs"]
+    coarse = runs["rising"]["pairs"] + runs["falling"]["pairs"][1:]
     offset, reset = sensor_offset([pair["skew"] for pair in coarse], [pair["up"] for pair in coarse],
                                   [pair["down"] for pair in coarse], SENSOR_OFFSET_SPAN_PS)
     check_lead(coarse + fine, offset)
@@ -610,39 +619,45 @@ def fit(header, netlist, vdd, corner, folder, temperatures):
     ports = subckt_ports(Path(netlist).read_text())
     fits = Fits(corner, vdd, list(temperatures))
     for index, temperature in enumerate(temperatures):
-        tag = f"fit{index}"
-        bias = dc_run(folder, tag, header, netlist, ports, vdd, temperature, fits)
-        lines = line_figures(run_deck(folder, f"{tag}_lines", line_deck(f"{tag}_lines", header, netlist, ports, vdd, temperature, bias),
-                                      LINE_STOP, temperature, fits), vdd)
-        slope = pump_slope(run_stepped(folder, f"{tag}_pump",
-                                       lambda name, stepping: pump_deck(name, header, netlist, ports, vdd, temperature, bias, stepping),
-                                       PUMP_STOP, temperature, fits), bias["vmid"])
-        lag = lines["tree"]["band4"] - (lines["tree"]["band3"] + lines["tree"]["band5"]) / 2
-        sweeps = coarse_sweeps()
-        data = run_deck(folder, f"{tag}_sensor", sensor_deck(f"{tag}_sensor", header, netlist, ports, vdd, temperature, sweeps, lag),
-                        sensor_stop(sweeps), temperature, fits)
-        coarse = sensor_pairs(data, vdd, sweeps)
-        runs = coarse_runs(coarse, sweeps)
-        lag += skew_error(coarse) * 1e-12
-        sweeps = refine_sweeps(runs)
-        fine = sensor_pairs(run_deck(folder, f"{tag}_sensor_fine", sensor_deck(f"{tag}_sensor_fine", header, netlist, ports, vdd, temperature,
-                                                                               sweeps, lag),
-                                     sensor_stop(sweeps), temperature, fits), vdd, sweeps)
-        sensor = sensor_figures(runs, fine)
-        record, residuals = records(bias, lines, slope, sensor)
-        fits.records.append(record)
-        fits.residuals.append(residuals)
-        fits.figures.append({"sensor_clear_a_ps": sensor["clear_a"], "sensor_clear_b_ps": sensor["clear_b"],
-                             "pump_slope_v_per_ns": -slope, "line_stop_ps": LINE_STOP * 1e12})
+        try:
+            fit_temperature(fits, folder, f"fit{index}", header, netlist, ports, vdd, temperature)
+        except MeasureError as error:
+            raise MeasureError(f"at {temperature:g} C: {error}") from None
     return fits
 
 
-def records(bias, lines, slope, sensor):
+def fit_temperature(fits, folder, tag, header, netlist, ports, vdd, temperature):
+    bias = dc_run(folder, tag, header, netlist, ports, vdd, temperature, fits)
+    lines = line_figures(run_deck(folder, f"{tag}_lines", line_deck(f"{tag}_lines", header, netlist, ports, vdd, temperature, bias),
+                                  LINE_STOP, temperature, fits), vdd)
+    slopes = pump_slopes(run_stepped(folder, f"{tag}_pump",
+                                   lambda name, stepping: pump_deck(name, header, netlist, ports, vdd, temperature, bias, stepping),
+                                   PUMP_STOP, temperature, fits), bias["vmid"])
+    lag = lines["tree"]["band4"] - (lines["tree"]["band3"] + lines["tree"]["band5"]) / 2
+    sweeps = coarse_sweeps()
+    data = run_deck(folder, f"{tag}_sensor", sensor_deck(f"{tag}_sensor", header, netlist, ports, vdd, temperature, sweeps, lag),
+                    sensor_stop(sweeps), temperature, fits)
+    coarse = sensor_pairs(data, vdd, sweeps)
+    runs = coarse_runs(coarse)
+    lag += skew_error(coarse) * 1e-12
+    sweeps = refine_sweeps(runs)
+    fine = sensor_pairs(run_deck(folder, f"{tag}_sensor_fine", sensor_deck(f"{tag}_sensor_fine", header, netlist, ports, vdd, temperature,
+                                                                           sweeps, lag),
+                                 sensor_stop(sweeps), temperature, fits), vdd, sweeps)
+    sensor = sensor_figures(runs, fine)
+    record, residuals = records(bias, lines, slopes, sensor)
+    fits.records.append(record)
+    fits.residuals.append(residuals)
+    fits.figures.append({"sensor_clear_a_ps": sensor["clear_a"], "sensor_clear_b_ps": sensor["clear_b"]})
+
+
+def records(bias, lines, slopes, sensor):
     """The model's records at one temperature, and the rms and worst residual of the line fits in ps."""
     record = {"buffer": [lines["buffer"] * 1e12]}
     tree = lines["tree"]
-    # the tree's delay follows the line's output edge, which each band shapes a little, so every line
-    # takes the difference and its sum with tree A is exact; tree A at band 4 is read between bands 3 and 5
+    # The tree's delay follows the line's output edge, which each band shapes a little. Every line takes its
+    # own tree's difference from tree A, so its sum with tree A is exact. Band 4 drives tree B, and tree A at
+    # band 4 is read between bands 3 and 5.
     tree_a, tree_b = (tree["band3"] + tree["band5"]) / 2, tree["band4"]
     residuals = []
     for band in BANDS:
@@ -656,7 +671,7 @@ def records(bias, lines, slope, sensor):
     record["tree"] = [tree_a * 1e12, tree_b * 1e12]
     record["tree_vdd"] = [(tree["supply"] - tree_a) * 1e12 / SUPPLY_STEP]
 
-    record |= pump_records(bias["held"], slope)
+    record |= pump_records(bias["held"], bias["held_b"], slopes)
     record["sensor"] = [sensor["reset"], sensor["offset"], sensor["window_a"], sensor["window_b"]]
     record["bias"] = [bias["vmid"], bias["vc_hi"], bias["vc_lo"]]
     record["divider"] = [lines["divider"] * 1e12]
@@ -668,6 +683,7 @@ def records(bias, lines, slope, sensor):
 def write_params(path, fits):
     """Writes the records in the model's parameter format."""
     lines = [f"# generated by bench/fits.py from block simulations at corner {fits.corner}",
+             "# sensor windows are skews t_b - t_a at the leaves, outside set above window_a and below -window_b",
              f"corner {fits.corner}", f"vdd {fits.vdd:.6g}"]
     lines += [f"fit_temp {index} {temperature:g}" for index, temperature in enumerate(fits.temperatures)]
     for index, record in enumerate(fits.records):
@@ -700,8 +716,7 @@ def main():
                    "tree_b_minus_a_ps": record["tree"][1] - record["tree"][0],
                    "pump_slope_default_v_per_ns": record["pump"][0] + DEFAULT_TRIM * record["pump"][1],
                    "sensor_offset_ps": record["sensor"][1], "sensor_window_a_ps": record["sensor"][2],
-                   "sensor_window_b_ps": record["sensor"][3], "sensor_clear_a_ps": extra["sensor_clear_a_ps"],
-                   "sensor_clear_b_ps": extra["sensor_clear_b_ps"], "divider_ps": record["divider"][0]}
+                   "sensor_window_b_ps": record["sensor"][3], **extra, "divider_ps": record["divider"][0]}
         for name, value in figures.items():
             print(f"{name}{suffix} = {value:.6g}")
     for name, seconds in fits.run_times.items():
