@@ -36,7 +36,8 @@ LINE_STEP_AFTER = 180e-12
 LINE_STEP_BEFORE_ONE = 95e-12
 LINE_STEP = 10e-12
 LINE_EDGES = sum(LEVEL_EDGES)
-LINE_STOP = LINE_FIRST_FALL + (LINE_EDGES - 1) * PERIOD + 230e-12
+# the last edge must reach the leaf of the slowest band at ss and 0 C
+LINE_STOP = LINE_FIRST_FALL + (LINE_EDGES - 1) * PERIOD + 450e-12
 # each copy: name, band, tree B, raised supply and the buffer output that drives it
 LINE_BUFFERS = 4
 LINE_COPIES = [(f"band{band}", band, band == 4, False, f"buf{band // 2}_{'ab'[band % 2]}") for band in BANDS] + \
@@ -52,9 +53,9 @@ CAL_TRIM = 15
 HELD = [(f"trim{trim}", trim, False, "up") for trim in TRIMS] + [("cal", CAL_TRIM, True, "up"), ("down", DEFAULT_TRIM, False, "dn")]
 PUMP_ON = 30e-12
 PUMP_SETTLE = 50e-12
-PUMP_START = 0.045
+PUMP_START = 0.07
 PUMP_WINDOW = 0.02
-PUMP_STOP = PUMP_ON + 300e-12
+PUMP_STOP = PUMP_ON + 400e-12
 HOLD_SIEMENS = 0.01
 
 

@@ -17,7 +17,8 @@ PERIOD = 250e-12
 CLOCK_DELAY = 100e-12
 STEP_AT = 12e-9
 STOP = 20e-9
-CLEAR_HOLD = 0.5e-9
+# the lines settle at the preset VC for a few edges before the first comparison
+CLEAR_HOLD = 1.0e-9
 RAMP = 100e-12
 # the power-up ends with the clock low, 50 ps before a rising edge
 POWER_UP_CYCLES = 32
@@ -276,7 +277,7 @@ def model_step(binary, corner, params, name, codes, vca, vcb, temp):
     edges = corner.folder / f"{name}_edges.txt"
     figures = run_model(binary, corner, params, name, [], band_a=codes["band_a"], band_b=codes["band_b"],
                         trim=codes["trim"], vca=f"{vca:.6f}", vcb=f"{vcb:.6f}", temp=temp,
-                        stop_ns=f"{STEP_AT * 1e9:g}", edges=edges)
+                        stop_ns=f"{STEP_AT * 1e9:g}", release_ps=f"{CLEAR_HOLD * 1e12:g}", edges=edges)
     skews = [skew * 1e12 for _, skew in model_run.read_edges(edges)]
     gain, _, _, delay = step_gain(skews)
     return gain, delay, skews, figures["assertion_failures"]

@@ -16,27 +16,27 @@ The plan was reviewed before design began. Reviewers with no part in the plan wo
      - ``run`` and the compare enable left the 500 MHz logic at any phase, so after a wake one line could start a cycle before the other, the detector paired A(k) with B(k+1) and a 245 ps UP pulse every cycle railed VC for good. An open enable also let eight pairs through per logic cycle and could close between the two edges of a pair, leaving UP high for 2 ns.
      - blocker
      - ``run`` is retimed once to the buffered clock, and one flop drives the latch-type gate of both lines, which is transparent while the clock is low. The sensor is held in ``clear`` and the pump is off from standby entry until both leaves have toggled for two logic cycles after wake. In gated mode a rising ``cmp_arm`` admits exactly one falling-edge pair, retimed to the leaves, and the real-number sensor keeps the detector's state.
-     - The run gate in each line and the sensor's ``clear`` are built. The flop that retimes ``run`` to the buffered clock is not built yet (``run_retime`` on the pending list). Rows ``wake_mispairs``, ``band_runts`` and ``band_missing_edges`` (``run`` toggled at 16 phases) and ``gated_pairs`` (16 arm phases) are pending until benches ``line`` and ``sensor`` exist. The RTL and model wake case that starts from a stale UP is pending until the logic and the model exist.
+     - The run gate in each line and the sensor's ``clear`` are built, and the model retimes ``run`` in one flop. The transistor flop that retimes ``run`` is not built yet (``run_retime`` on the pending list). Rows ``wake_mispairs``, ``band_runts`` and ``band_missing_edges`` (``run`` toggled at 16 phases) and ``gated_pairs`` (16 arm phases) are pending until benches ``line`` and ``sensor`` exist. Bench ``logic`` runs the wake with a stale UP (case ``stale_up_wake``), and the model's assertions count gated arms that admit other than one pair and UP or DN pulses over half a period after a wake (row ``model_assertions``).
    * - R2
      - A single crossing of a VC limit gave four band steps, because samples taken before the step were still in the two-flop synchroniser. A model of that path hunted (over 1,000 steps in 4 us) and piled band steps up to 38 ps in gated tracking, above the 25 ps limit of the ramp.
      - blocker
      - After a band step the logic ignores ``vc_high`` and ``vc_low`` until samples taken after the step, with VC moved back by the loop, have passed the synchroniser (four logic cycles or more).
-     - Pending (model and logic not built): the model assertion of one band step per crossing in the ramp and the relock, in both tracking modes, and rows ``ramp_skew`` and ``relock``.
+     - The model's assertion of one band step per VC-limit crossing runs in every case of benches ``model`` and ``logic`` (row ``model_assertions``), with the ramp in continuous and gated tracking in bench ``logic``. Rows ``ramp_skew`` and ``relock`` of bench ``model``. The planted fault ``logic_no_blanking`` removes the blanking and is caught by row ``logic_bench``.
    * - R3
      - The 50 ps start skew did not fit in the VC window. A fine range of 25 to 45 ps per line over vmid ±100 mV gives the pair only ±25 to ±45 ps, so the preset lay 17 to 100 mV outside the window and the pump's compliance, and a band change could fall inside the response that K is fitted to.
      - major
      - Each line has a fine range of 60 ps or more at every corner. The pump gives about 10 uA into 20 fF for K = 0.3, VCA and VCB are preset by initial condition inside the window, and the transistor run makes no band change.
-     - Bench ``loop`` prints the VC extremes against the window and the band changes made (none), with rows ``start_skew`` and ``loop_gain``. Row ``model_agreement`` is pending (model not built).
+     - Bench ``loop`` prints the VC extremes against the window, with rows ``start_skew``, ``loop_gain`` and ``model_agreement``. The band pins are held by dc sources, so the run makes no band change.
    * - R4
      - A single trim count did not measure K. After a two-band step the count depends on the band step S (8 to 15 ps) and on the window, so one count stood for K of 0.21 to 0.29 at S = 8 ps but 0.36 to 0.48 at S = 15 ps, and a K of 0.44 at ss read as on target.
      - major
      - Calibration uses the difference of the counts after a two-band and a four-band step, ln 2 / -ln(1 - K/8), in which S and the window cancel. The pump runs at one eighth of its current for about 18 counts of resolution, four pairs are averaged, and the steps alternate in direction so that D stays within two bands of its start. The plan's one-band step was dropped because a band step no larger than the window does not put the skew outside it, which biased the first count (``doc/failures/logic.rst``).
-     - Row ``loop_gain`` on bench ``loop``. Pending (logic and model not built): logic bench cases with S of 8 and 15 ps, windows of 4 and 8 ps and untrimmed K of 0.15 to 0.5 trimmed into 0.25 to 0.35, and row ``model_loop_gain``.
+     - Bench ``logic`` cases with S of 8 and 15 ps, windows of 4 and 8 ps and untrimmed K of 0.15, 0.2, 0.3, 0.4 and 0.5, each trimmed into 0.25 to 0.35, and a case where calibration cannot succeed. Rows ``model_loop_gain`` (bench ``model``) and ``loop_gain`` (bench ``loop``, transistors from the codes that the logic chose on the model). The planted fault ``pump_cal_slice`` gives the pump a calibration slice of the wrong size and is caught by row ``model_loop_gain``.
    * - R5
      - The temperature cases went past 100 C. At ss (100 C) the 30 C standby drift reached 130 C and the ramp left tile A there as well, while fits at 0 C, the corner temperature and 100 C have only two distinct points at ss and ff, so the model extrapolated.
      - major
      - Every case stays inside 0 to 100 C (standby drift 70 to 100 C at ss). The ramp takes tile A from 0 to 100 C with tile B 30 C behind, and the blocks are fitted at 0, 50 and 100 C.
-     - Pending (bench ``model`` not built). It is to print the temperature extremes of each case and the fit residual at 50 C.
+     - Bench ``model`` fits the blocks at 0, 50 and 100 C and prints the temperature extremes of the relock and the ramp (25 to 55 C at tt, 70 to 100 C at ss, 0 to 30 C at ff in the relock, 0 to 100 C in the ramp) and the residual of the line fit at each fit temperature.
    * - R6
      - Tree B's extra 3 fF on its last stage delayed the rising leaf edge by 11.8 ps and the falling edge by 9.7 ps at tt (22.0 and 16.7 ps on the slow Liberty tables). The sensor nulls falling edges only, so 2 to 5 ps of rising skew was left and the static budget came to 9 to 12 ps at ss.
      - major
@@ -56,7 +56,7 @@ The plan was reviewed before design began. Reviewers with no part in the plan wo
      - The tree takes about 90 ps (kit INVx1 tables at a fan-out of four) rather than 60 ps, so on slow bands at tt the delay from leaf to VC exceeds one cycle and the loop delay m is 2, not 1.
      - minor
      - The latency budget is corrected, and the model takes m for each band and corner from the benches.
-     - Bench ``loop`` prints m on the preset bands. Row ``model_agreement`` on the slowest preset band at tt is pending (model not built).
+     - Bench ``loop`` prints the fitted m of the transistors and of the model on the bands that the logic chose, and row ``model_agreement`` compares their loop gains at tt, ss and ff.
    * - R10
      - ``clear`` was released at an arbitrary phase of the leaves. On a wake with 50 ps of skew the detector can pair B(k) with A(k+1) and give a 200 ps pulse of the wrong sign every cycle, so the loop never locks.
      - major
@@ -68,7 +68,7 @@ The plan was reviewed before design began. Reviewers with no part in the plan wo
      - The pump's own 3-sigma offset is budgeted below the smallest window, with one slice on as well as eight. Every mismatch seed checks that ``outside`` clears at the skew where the pump's net charge is zero.
      - Pending (bench ``sensor`` with mismatch seeds not built), listed as ``pump_offset_window``.
 
-A row marked pending names a bench, case or row that the project does not have yet, so its fix is not yet shown by any run.
+A row marked pending names a bench, case or row that the project does not have yet, so its fix is not yet shown by any run. The runs named are the benches of ``signoff/abaskew.toml`` on the schematic and the model.
 
 Review of the first transistor loop
 -----------------------------------
@@ -87,8 +87,8 @@ The first closed loop was read as it stood: its netlists, the loop deck, and the
    * - R12
      - At trim code 8 the loop gain was 0.186 at ss (m = 2) and 0.418 at ff. The pump current came from the beta multiplier and did not follow the line's starving current, so K = (g_A + g_B) I / C moved with the line gain alone, and at ss the trim needed code 14 or 15 of 15.
      - major
-     - The pump unit is a fixed fraction of the line's own starving current, copied from a replica of the line's VC leg in the replica bias, so the untrimmed K stays inside 0.2 to 0.4 at every corner. The trim law became I = I_unit (4 + trim) so that the calibration can reach K = 0.3 from an untrimmed K of 0.15 to 0.5.
-     - R12_COVER
+     - The planned fix, a pump unit that is a fixed fraction of a copy of the line's fine reference at vmid, was built and measured wider (0.289 at tt, 0.170 at ss, 0.454 at ff), because a starved stage's delay slope goes as gm / I squared of its VC leg, so that K follows gm / I of that leg (``doc/failures/replica_bias.rst``). The pump reference stays on the beta multiplier, and vmid and the VC window are now fixed ratios of vdd (0.576 vdd and +-0.155 vdd), which puts the lines lower on their delay curve at ss and higher at ff. The trim law became I = I_unit (4 + trim) with default code 4, so that the calibration can reach K = 0.3 from an untrimmed K of 0.15 to 0.5.
+     - Bench ``loop`` at trim 4 and bands 4 and 4 gave an untrimmed K of 0.308 at tt, 0.271 at ss and 0.303 at ff (schematic, ``signoff sim`` of that revision). Bench ``loop`` now prints the transistor K after the logic's trim and the model's K at the default trim beside it, and rows ``loop_gain`` and ``model_loop_gain`` judge them at every corner.
    * - R13
      - A 35 mV step on tile B moved the skew 12.1 ps at tt and 18.3 ps at ss. The line's delay falls with its own supply (-4 ps for +35 mV at tt), the same sign as the tree, because the 20 nm starving devices and mirrors let the starving current grow with vdd_b, and the gate and output stages are not starved.
      - major
@@ -113,7 +113,7 @@ The first closed loop was read as it stood: its netlists, the loop deck, and the
      - Bench ``loop`` printed ``band_changes = 0`` as a constant, not from the simulation.
      - minor
      - Measure it from the band nodes of the run, or drop it.
-     - R17_COVER
+     - The figure is dropped. The transistor deck drives the band pins from dc sources, so the run cannot change a band. The model's band changes are counted from the simulation (``band_steps_after_wake`` and ``ramp_band_switches`` of bench ``model``).
    * - R18
      - Seven block benches whose figures the datasheet quotes (buffer, tree, divider, monitor, pump, bias, tune) were not run by CI, and bench ``tune`` held the tt bias levels as numbers, so its ss and ff figures meant nothing.
      - minor
