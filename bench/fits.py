@@ -49,7 +49,8 @@ LINE_COPIES = [(f"band{band}", band, band == 4, False, f"buf{band // 2}_{'ab'[ba
 # trim gives the slope there, and with it the capacitance on VCA that turns each held current into a slope.
 TRIMS = (0, 4, 8, 15)
 DEFAULT_TRIM = 4
-CAL_TRIM = 15
+# the calibration runs near the default code, where the cal slice is taken
+CAL_TRIM = DEFAULT_TRIM
 HELD = [(f"trim{trim}", trim, False, "up") for trim in TRIMS] + [("cal", CAL_TRIM, True, "up"), ("down", DEFAULT_TRIM, False, "dn")]
 PUMP_ON = 30e-12
 PUMP_SETTLE = 50e-12

@@ -1,14 +1,14 @@
 abaskew datasheet
 =================
 
-abaskew aligns the leaves of two tile clock trees that are fed from one 4 GHz core clock. The core clock passes an input buffer and splits into two current-starved delay lines, one for each tile, and each line drives its tile tree. A skew sensor compares the falling edges at the two leaves once a cycle and drives one fully differential charge pump. The pump moves two complementary control voltages, VCA and VCB, so that one line lengthens while the other shortens, as in the dynamic deskewing scheme of Brueske and Embabi ("A Dynamic Clock Synchronization Technique for Large Systems", sections III and IV). A three-bit Gray-coded band on each line sets the coarse delay, and the control voltages set the fine delay inside a band. A replica bias derives the starving currents, the pump current, vmid and the VC window from a replica of one line cell, and a TSPC divide-by-8 clocks the control logic at 500 MHz.
+abaskew aligns the leaves of two tile clock trees that are fed from one 4 GHz core clock. The core clock passes an input buffer and splits into two current-starved delay lines, one for each tile, and each line drives its tile tree. A skew sensor compares the falling edges at the two leaves once a cycle and drives one fully differential charge pump. The pump moves two complementary control voltages, VCA and VCB, so that one line lengthens while the other shortens, as in the dynamic deskewing scheme of Brueske and Embabi ("A Dynamic Clock Synchronization Technique for Large Systems", sections III and IV). A three-bit Gray-coded band on each line sets the coarse delay, and the control voltages set the fine delay inside a band. A replica bias derives the starving currents and the pump reference from a beta multiplier and sets vmid and the VC window as fixed ratios of vdd. A TSPC divide-by-8 clocks the control logic at 500 MHz. The control logic starts the loop, searches the bands, calibrates the pump current for a loop gain of 0.3 and watches lock, and it is verified with a real-number model of the analog blocks fitted to their transistor simulations at each corner.
 
 Every figure below is from the schematic (ASAP7 predictive models, ideal resistors and capacitors with the corner's spread, 0.15 fF on every local net, wire loads from ``spice/wire_loads.sp``). Nothing of the IP is drawn, so there are no extracted figures.
 
 Operation
 ---------
 
-The loop updates once a 250 ps cycle. The sensor is a falling-edge phase detector whose reset passes through a delay, so each comparison gives UP and DN a minimum pulse of about 34 ps at tt and there is no dead zone. UP is longer than DN by the skew t(leaf_b) - t(leaf_a). UP sinks the pump current from VCA and sources it into VCB, and a lower VC starves its line more. The loop gain per update is K = (g_A + g_B) I / C, with g the delay-versus-VC slope of a line at its operating point, I the pump current (10 uA at trim code 8) and C the 20 fF on each control voltage.
+The loop updates once a 250 ps cycle. The sensor is a falling-edge phase detector whose reset passes through a delay, so each comparison gives UP and DN a minimum pulse of about 34 ps at tt and there is no dead zone. UP is longer than DN by the skew t(leaf_b) - t(leaf_a). UP sinks the pump current from VCA and sources it into VCB, and a lower VC starves its line more. The loop gain per update is K = (g_A + g_B) I / C, with g the delay-versus-VC slope of a line at its operating point, I the pump current and C the 20 fF on each control voltage. The pump current is I_unit (4 + trim), about 10 uA at the default trim code 4, and the logic's calibration sets the trim so that K is 0.3 at each corner. vmid is 0.576 vdd and the VC window is vmid +-0.155 vdd, which puts the lines lower on their delay curve at ss, where they are slower, and higher at ff.
 
 Each line begins with a latch-type gate on ``run`` that is transparent while the clock is low, so a line starts and stops on whole pulses. Three inverters starved from VC (with a minimum leg on ``nb_min``) and three inverters starved from a per-line band DAC follow. Each section starves both edges through mirrors taken from the line's own supply, so only ground-referenced gate voltages cross between supplies.
 
@@ -40,7 +40,7 @@ Ports
      - starts and stops both lines on whole pulses
    * - ``trim0..3``
      - in
-     - pump current I = iref (8 + trim) / 16, bit 3 most significant
+     - pump current I = I_unit (4 + trim), default code 4, bit 3 most significant
    * - ``cal``
      - in
      - leaves one eighth of the pump current on

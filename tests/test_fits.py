@@ -328,7 +328,8 @@ def test_pump_records_from_held_currents():
     records = fits.pump_records(held, -11e-6, (-0.36, 0.3))
     # 12 uA at trim 4 gives 0.36 V/ns, so each uA is 0.03 V/ns
     assert records["pump"] == pytest.approx([0.24, 0.03])
-    assert records["pump_cal"] == pytest.approx([1.3 / 23])
+    # the cal slice is taken at the default code, 12 uA
+    assert records["pump_cal"] == pytest.approx([1.3 / 12])
     assert records["pump_mismatch"] == pytest.approx([8.8 / 12])
     assert records["pump_leak"] == pytest.approx([2e-12 * 0.03e6])
     # 33.3 fF on VCA and 36.7 fF on VCB

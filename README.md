@@ -5,19 +5,21 @@ abaskew is a tile-clock deskew IP for ASAP7 at 0.7 V. It is a charge-pump delay-
 ```
             clk_in
               |
-        input_buffer -------------------------------> divider (/8) --> clk_logic
-           |       |
-      delay_line  delay_line  <-- band_a, band_b, run
-       (line A)    (line B)   <-- VCA, VCB
-           |           |
-       tile_tree   tile_tree      (vdd_a: line A, tree A)  (vdd_b: line B, tree B)
-           |           |
-         leaf_a      leaf_b ----> skew_sensor --> up, dn --> charge_pump --> VCA, VCB
-                                       |                         ^   |
+        input_buffer -------------------------------> divider (/8) --> clk_logic --> logic (rtl/)
+           |       |                                                                   |   ^
+      delay_line  delay_line  <-- band_a, band_b, run, trim, cal, pump_en, preset, clear -+   |
+       (line A)    (line B)   <-- VCA, VCB                                                   |
+           |           |                                                                     |
+       tile_tree   tile_tree      (vdd_a: line A, tree A)  (vdd_b: line B, tree B)           |
+           |           |                                                                     |
+         leaf_a      leaf_b ----> skew_sensor --> up, dn --> charge_pump --> VCA, VCB        |
+                                       |                         ^   |                       |
                                        +--> lead, outside        |   +--> vc_monitor --> vc_high, vc_low
                                                                  |
                                         replica_bias --> starving biases, pump current, vmid, VC limits
 ```
+
+The analog blocks are transistor-level ngspice subcircuits. The control logic is synthesisable SystemVerilog, and a real-number SystemVerilog model of every analog block, fitted at each corner to block simulations of those subcircuits, closes the logic's loops in Icarus Verilog.
 
 ## Results
 
@@ -38,23 +40,38 @@ The rows of the sensor mismatch run, the delay-line bench, the model, the logic 
 
 ## Set-up and use
 
-The project needs `signoff` (the project's sign-off command), ngspice 45 with the ASAP7 kit under `$PDK_ROOT`, Python 3 and GNU make. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every miss is on the list in `signoff/pending`.
+The project needs `signoff` (the project's sign-off command), ngspice 45 with the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13 (`iverilog`, `vvp`), Verilator 5, Yosys with `read_slang`, Python 3 and GNU make, all of which the `chip` machine image provides. Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is on the list in `signoff/pending`.
+
+On a fresh machine two commands do everything:
 
 | command | what it does |
 |---|---|
-| `make loop` | the closed loop on transistors at the typical corner (bench `loop`) |
-| `make test` | installs the Python test requirements and runs the tests of the measurement code and netlists |
-| `make bench-NAME CORNER=ss` | one block bench at one corner (`buffer`, `tree`, `divider`, `monitor`, `pfd`, `pump`, `bias`, `tune`) |
-| `make signoff` | every check of `signoff/abaskew.toml` at every corner (the CI job, about 15 minutes on 8 cores) |
+| `make loop` | the main job: the model's cold start and the closed loop on transistors from the codes it chose, at the typical corner (bench `loop`, about 10 minutes) |
+| `make check` | the test command, the whole of what CI runs: `make test`, then `signoff run` on every configuration in `signoff/`, then the open items. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` (about 30 minutes on 8 cores) |
 
-`.ci/run` runs `make test` and `signoff run` on each configuration in `signoff/`, prints `signoff/pending` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+`make loop`, `make model` and every `make bench-NAME` call `signoff sim`, which prints the bench's figures and its rows and exits non-zero when a row misses or a simulation fails. Make then ends with `Error 1`, and the rows printed above it say which limit was missed. Other targets:
+
+| command | what it does |
+|---|---|
+| `make test` | lints the logic with Verilator and Yosys, runs the logic's unit testbench, and runs the Python tests of the measurement code, the fits, the model and the netlists |
+| `make model CORNER=ss` | bench `model` at one corner: block fits at 0, 50 and 100 C, then the model's cold start, step, standby relock and temperature ramp |
+| `make logic-bench` | bench `logic`: the Icarus reset test and every case of the logic testbench closed around the model |
+| `make model-cases PARAMS=FILE` | the model's four cases on one parameter file, for development |
+| `make reset-test`, `make logic-unit`, `make lint` | the logic's own checks, one at a time |
+| `make bench-NAME CORNER=ss` | one block bench at one corner (`buffer`, `tree`, `divider`, `monitor`, `pfd`, `pump`, `bias`, `tune`) |
+| `make signoff` | every check of `signoff/abaskew.toml` at every corner, without the tests |
+
+`.ci/run` checks that the tools are on the path and runs `make check`.
 
 ## Layout
 
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a file, the top level `abaskew.sp`, the wire-load file |
-| `bench/` | block benches, the loop bench `loop.py` and its measurements `measure.py`, behavioural stand-ins |
+| `rtl/` | the control logic, one module a file, top `abaskew_logic` |
+| `model/` | the real-number model, one module per analog block, and its parameter reader |
+| `tb/` | the logic's reset test and unit testbench, the model's testbench and the logic testbench closed around the model |
+| `bench/` | block benches, `loop.py` (benches `model` and `loop`), `fits.py` (block fits of the model), `logic.py` (bench `logic`), `measure.py`, behavioural stand-ins |
 | `signoff/` | `abaskew.toml`, the locked limits `abaskew.limits.toml`, the open items `pending` |
 | `doc/` | datasheet, design review, design failure notes |
-| `tests/` | tests of the measurement code and the netlists, and their cases |
+| `tests/` | tests of the measurement code, fits, model and netlists, their cases, the planted faults |
