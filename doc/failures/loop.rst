@@ -52,3 +52,8 @@ Line fit without edges at ss and ff
 -----------------------------------
 
 The line fit of the first corner runs failed at ss, where only two leaf edges fell inside its 1 ns, and at ff, where its dc point did not converge. With the supply ramped and the clock held until 3 ns instead, the lines did not toggle at all at ss, because ``nb_min`` and ``nb_band`` were still charging. The fit now uses the same 1 Gohm shunt as the loop deck, starts from the dc point, and runs to 1.3 ns, so the third edge falls inside the run at every corner.
+
+Start skew above its limit from the chosen bands
+------------------------------------------------
+
+Once bench ``loop`` started from the codes that the model's cold start chose (bands 6 and 2 at ss), the skew at the first compared edge was 55.7 ps at ss and 54.6 ps at tt, over the 55 ps limit at ss. VCA and VCB were first taken from the model's own line fits, and then from a fit of both whole paths at the chosen codes, as the preset-band fit had done, and both gave 55.5 ps at ss. The leaf pairs of that run read 50.9, 58.0, 55.5 and 52.3 ps before the first correction arrived. A line's delay depends on its last few edges, so after VC is set at the start the lines need a few cycles to settle, and the first comparison came 0.2 ns after the sensor's clear was released at 0.5 ns. The clear is now released at 1 ns, and the start skew is 53.5 ps at ss, 50.7 ps at ff and within the limits at tt (``signoff sim`` of bench ``loop`` at tt, ss and ff). The model's step releases its clear at the same time.

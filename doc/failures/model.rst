@@ -12,3 +12,8 @@ Ramp that crossed no band
 -------------------------
 
 With the block fits at tt, the ramp from the cold start's lock point gave a peak skew of 4.3 ps and no band change, so row ``ramp_band_switches`` missed. The line's delay falls about 0.26 ps/C and the tree's rises about 0.05 ps/C, so the 30 C lag between the tiles moves the skew by under 10 ps, about 15 to 20 mV of VCA, while one band is about 12 mV of VC and the window is vmid +-100 mV. The ramp case now walks D through the band register, in hold mode, until VCA is within one band of the limit that heating drives it towards, and then starts the ramp. It prints that start. With the same file it then makes 4 band changes with a peak skew of 14.5 ps.
+
+Calibration slice taken at the top trim code
+--------------------------------------------
+
+Bench ``model`` at ff trimmed the model to a loop gain of 0.244 (trim 1) and bench ``loop`` at ss gave the transistors 0.227 at the chosen trim, against the calibration's target of 0.3. The fits took the pump's calibration slice at trim code 15, where it is 0.147 to 0.163 of the full current rather than one eighth, because the trim compresses at the top of its range (``pump_trim_top`` in ``signoff/pending``). The model then made each gated update at that larger share, the logic read K about 18 % high, and the trim came out low. The slice is now taken at the default code 4, near which every calibration runs.
