@@ -3,7 +3,7 @@ abaskew datasheet
 
 abaskew aligns the leaves of two tile clock trees that are fed from one 4 GHz core clock. The core clock passes an input buffer and splits into two current-starved delay lines, one for each tile, and each line drives its tile tree. A skew sensor compares the falling edges at the two leaves once a cycle and drives one fully differential charge pump. The pump moves two complementary control voltages, VCA and VCB, so that one line lengthens while the other shortens, as in the dynamic deskewing scheme of Brueske and Embabi ("A Dynamic Clock Synchronization Technique for Large Systems", sections III and IV). A three-bit Gray-coded band on each line sets the coarse delay, and the control voltages set the fine delay inside a band. A replica bias derives the starving currents and the pump reference from a beta multiplier and sets vmid and the VC window as fixed ratios of vdd. A TSPC divide-by-8 clocks the control logic at 500 MHz. The control logic starts the loop, searches the bands, calibrates the pump current for a loop gain of 0.3 and watches lock, and it is verified with a real-number model of the analog blocks fitted to their transistor simulations at each corner.
 
-Every figure below is from the schematic (ASAP7 predictive models, ideal resistors and capacitors with the corner's spread, 0.15 fF on every local net, wire loads from ``spice/wire_loads.sp``). Nothing of the IP is drawn, so there are no extracted figures.
+Every figure below names the bench that made it and comes either from the schematic (ASAP7 predictive models, ideal resistors and capacitors with the corner's spread, 0.15 fF on every local net, wire loads from ``spice/wire_loads.sp``) or from the real-number model fitted to it, as each table says. Nothing of the IP is drawn, so there are no extracted figures.
 
 Operation
 ---------
@@ -74,6 +74,171 @@ Ports
    * - ``vdd``, ``vdd_a``, ``vdd_b``, ``vss``
      - supply
      - main supply, line and tree A, line and tree B, ground
+
+Control logic
+-------------
+
+The logic (``rtl/abaskew_logic.sv``) is synthesisable SystemVerilog clocked by ``clk_logic`` at 500 MHz. Its reset is asserted asynchronously and released through a two-flop synchroniser, and ``lead``, ``outside``, ``vc_high`` and ``vc_low`` pass two-flop synchronisers. Band codes leave the logic in Gray code and move by one step of one line per cycle at most. ``cmp_arm`` is made from a rising-edge toggle and a falling-edge copy, so the design holds one flop on the falling edge of ``clk_logic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - ``clk``, ``rst_n``
+     - in
+     - ``clk_logic`` from the divider, asynchronous active-low reset
+   * - ``lead``, ``outside``, ``vc_high``, ``vc_low``
+     - in
+     - from the macro, asynchronous
+   * - ``band_a[2:0]``, ``band_b[2:0]``
+     - out
+     - Gray-coded bands of lines A and B
+   * - ``run``, ``trim[3:0]``, ``cal``, ``pump_en``, ``preset``, ``clear``, ``gated``, ``cmp_arm``, ``bias_en``
+     - out
+     - to the macro pins of the same names (``bias_en`` drives ``enable``)
+   * - ``locked``, ``cal_fail``
+     - out
+     - status
+   * - ``bus_sel``, ``bus_write``, ``bus_addr[3:0]``, ``bus_wdata[7:0]``, ``bus_rdata[7:0]``
+     - in, out
+     - synchronous byte bus, written on ``clk`` when ``bus_sel`` and ``bus_write`` are high; read data is combinational from ``bus_addr``
+
+Registers
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - name
+     - access
+     - reset
+     - contents
+   * - 0x0
+     - control
+     - rw
+     - 0x00
+     - bit 0 enable, bit 1 gated mode, bit 2 hold mode, bit 3 standby, bit 4 calibrate after the first lock, bit 5 calibrate again (reads 1 while a calibration is pending)
+   * - 0x1
+     - status
+     - ro
+     - 0x00
+     - bit 0 locked, bit 1 ``cal_fail``, bit 2 calibration done, bit 3 band search running, bits 7:4 sequencer state
+   * - 0x2
+     - band
+     - rw
+     - 0x44
+     - bits 2:0 band A, bits 6:4 band B, binary. A write is walked one step a cycle and is dropped during start-up, band search and calibration
+   * - 0x3
+     - trim
+     - rw
+     - 0x04
+     - bits 3:0 pump trim, ignored while a calibration runs
+   * - 0x4
+     - lock_in
+     - rw
+     - 4
+     - consecutive cycles inside the window that declare lock (0 acts as 1)
+   * - 0x5
+     - lock_out
+     - rw
+     - 4
+     - consecutive cycles outside the window that declare a loss (0 acts as 1)
+   * - 0x6
+     - losses
+     - ro
+     - 0
+     - losses of lock, saturating at 255
+   * - 0x7
+     - cal_count
+     - ro
+     - 0
+     - last summed count difference of the calibration, clamped to 255
+
+Addresses 0x8 to 0xF read 0.
+
+Sequences
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - state (status code)
+     - outputs
+     - leaves when
+   * - idle (0)
+     - bias off, ``run`` low, ``preset`` and ``clear`` high, pump off
+     - enable is set
+   * - bias (1)
+     - ``bias_en`` high
+     - 16 cycles have passed
+   * - start (2)
+     - ``run`` high, ``preset`` and ``clear`` high
+     - 3 cycles after ``run`` rises, so both leaves have toggled for two cycles
+   * - band search (3)
+     - ``preset`` high, ``clear`` low, pump off
+     - ``lead`` changes sign, sampled every 4 cycles, each sample stepping D = band A - band B one band towards it, alternating lines about mid-code
+   * - tracking (4)
+     - pump on, continuous or gated
+     - standby, hold after lock, or a pending calibration after lock
+   * - hold (5)
+     - as tracking with the pump off and no band steps
+     - a loss of lock or hold cleared, back to tracking
+   * - calibration (6)
+     - ``gated``, ``cal`` and ``cmp_arm`` from the calibration
+     - done or failed, back to tracking
+   * - standby (7)
+     - ``run`` low, ``clear`` high, pump off, bias on, bands and trim kept
+     - the standby bit clears
+   * - wake (8)
+     - ``run``, ``preset`` and ``clear`` high, pump off
+     - 3 cycles after ``run`` rises, then tracking
+
+In tracking, a synchronised ``vc_high`` steps D down by one band and ``vc_low`` steps it up. Both flags are then ignored for at least 4 cycles and until the synchronised ``outside`` has been seen low after the step, plus 3 cycles, so a sample taken before the loop moved VC back cannot give a second step. The wait for ``outside`` ends after 12 cycles, because a skew that one band step cannot bring inside the window would otherwise block the next step for good. Lock is declared after ``lock_in`` consecutive cycles with ``outside`` low and lost after ``lock_out`` consecutive cycles with it high.
+
+Calibration runs in gated mode with ``cal`` set, so each logic cycle makes one update at one eighth of the pump current. Each of four pairs steps D by two bands and counts arms until ``outside`` clears, then steps four bands the other way and counts again, then returns two bands, with the direction alternating from pair to pair so that D stays within two bands of its start. The sum of the four differences is 4 ln 2 / -ln(1 - K/8), about 72.6 at K = 0.3, independent of the band step and the window. The trim is rescaled as (4 + trim) x sum / 72.6 and the measurement repeated while the code moves, for three rounds at most. A count past 255, no room for two bands either way, a trim at its end, or a sum outside 62 to 87 at the last round sets ``cal_fail``, restores trim 4 and walks the bands back.
+
+Real-number model
+-----------------
+
+The model (``model/``) is one SystemVerilog module per analog block, written with real-valued ports and run in Icarus Verilog with the logic. Its coefficients are read at time zero from a parameter file that ``bench/fits.py`` writes from transistor simulations of the blocks at the same corner, through the corner's own models and netlist. Bench ``loop`` fits at the corner's temperature. Bench ``model`` fits at 0, 50 and 100 C, with ``.temp`` set after the corner's header, and every coefficient is interpolated linearly in temperature between them. No coefficient is typed in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - law
+     - fitted from
+   * - input buffer
+     - d = ``buffer``
+     - clock to buffer output, falling edge
+   * - delay line
+     - d = c0(band) + c1(band) x + c2(band) x^2 + ``line_vdd`` (vdd_line - vdd), with x = VC - vmid, taken as an edge enters. A run latch transparent while the clock is low
+     - one line per band with VC stepped over vmid +-0.1 V, driven from the buffer through 200 ohm and loaded by its tree
+   * - tile tree
+     - d = ``tree`` (A or B) + ``tree_vdd`` (vdd_tile - vdd)
+     - line output to leaf, both trees
+   * - skew sensor
+     - a tri-state detector on falling edges that keeps its state between edges, with the fitted minimum pulse and offset. ``outside`` above ``window_a`` or below -``window_b``. ``clear`` acts at once and is released on the later falling leaf edge
+     - the sensor driven from both trees at swept skews
+   * - charge pump
+     - dVCA/dt = (s0 + s1 trim) (``pump_mismatch`` DN - UP), times ``pump_cal`` with ``cal`` set, and VCB the opposite, divided by ``cap``. ``pump_leak`` with the pump off, ``preset`` to vmid
+     - dc currents into VCA and VCB held at vmid at trims 0, 4, 8 and 15, with ``cal``, with DN, and off, and one transient that gives the capacitance
+   * - replica bias
+     - vmid, vc_hi_ref and vc_lo_ref
+     - dc point
+   * - VC monitor
+     - VCA against the two references on the rising edge of ``clk_logic``
+     - the bias levels
+   * - divider and run retime
+     - /8 with the fitted delay, and one flop that retimes ``run`` to the buffered clock
+     - divider delay
+
+The model keeps four assertions, each counted in row ``model_assertions``: one tracking band step for each crossing of a VC limit, exactly one falling-edge pair for each ``cmp_arm`` in the gated mode, no UP or DN pulse over half a period after a wake or a clear release, and VCA and VCB inside the pump's compliance (0.15 V to vdd - 0.15 V).
+
+Bench ``model`` runs four cases at each corner. The cold start enables the logic with calibration and reports the band and trim codes that it chose. The step starts from those codes with VCA and VCB set for 50 ps of skew and fits the loop gain to the response, as bench ``loop`` does on transistors. The relock case puts the locked loop into standby for 20 us while every temperature rises by 30 C (25 to 55 C at tt, 70 to 100 C at ss, 0 to 30 C at ff) and measures the time from the wake to the first compared edge from which the skew stays within 8 ps for 20 cycles. The ramp takes tile A from 0 to 100 C in 50 us with tile B 30 C behind. The 30 C lag moves the skew by under 10 ps, which the fine range takes up without a band change, so the ramp case first walks D through the band register in the hold mode until VCA is within one band of the VC limit that the heating drives it towards, and starts the ramp from there.
 
 Closed loop
 -----------

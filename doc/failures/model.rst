@@ -16,4 +16,4 @@ With the block fits at tt, the ramp from the cold start's lock point gave a peak
 Calibration slice taken at the top trim code
 --------------------------------------------
 
-Bench ``model`` at ff trimmed the model to a loop gain of 0.244 (trim 1) and bench ``loop`` at ss gave the transistors 0.227 at the chosen trim, against the calibration's target of 0.3. The fits took the pump's calibration slice at trim code 15, where it is 0.147 to 0.163 of the full current rather than one eighth, because the trim compresses at the top of its range (``pump_trim_top`` in ``signoff/pending``). The model then made each gated update at that larger share, the logic read K about 18 % high, and the trim came out low. The slice is now taken at the default code 4, near which every calibration runs.
+Bench ``model`` at ff trimmed the model to a loop gain of 0.244 (trim 1) and bench ``loop`` at ss gave the transistors 0.227 at the chosen trim, against the calibration's target of 0.3. The fits took the pump's calibration slice at trim code 15, where it is 0.147 to 0.163 of the full current rather than one eighth, because the trim compresses at the top of its range (``pump_trim_top`` in ``signoff/pending``). The model then made each gated update at that larger share, the logic read K about 18 % high, and the trim came out low. The slice is now taken at the default code 4, near which every calibration runs. Held at code 4 it is still 0.146 at tt (bench ``model``, fit at 0 C), against 0.125 from the pulsed pump in bench ``pump``, so the model still reads K about 15 % high and trims low. Bench ``model`` at tt gives a trimmed loop gain of 0.266 with trim 2. A fit of the slice from pulsed UP is not built, and this stays open.
