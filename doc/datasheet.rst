@@ -243,7 +243,7 @@ Bench ``model`` runs four cases at each corner. The cold start enables the logic
 Closed loop
 -----------
 
-The closed loop runs every analog block as transistors in one ngspice deck (447 devices with both trees), with band code 4 on both lines and trim code 8. An 8.3 ns power-up run ramps the supplies with VC preset and the sensor clear, and the loop run starts from its last point with VCA and VCB set by initial condition to give about 50 ps of skew inside the VC window. The line fit that chooses those voltages runs first in the same bench. After 12 ns, tile B's supply steps down by 35 mV with a 50 ps edge, and the run ends at 20 ns. Lock is judged over the last 20 cycles before the step and the last 20 cycles of the run. The figures are from bench ``loop`` in the whole ``signoff run`` of this revision, on the schematic.
+Bench ``loop`` first fits the blocks at the corner's temperature and runs the model's cold start, in which the logic searches the bands and calibrates the trim. The closed loop then runs every analog block as transistors in one ngspice deck (446 devices with both trees), with the band and trim codes that the logic chose held on the pins. An 8.3 ns power-up run ramps the supplies with VC preset and the sensor clear, and the loop run starts from its last point with VCA and VCB set by initial condition for 50 ps of skew inside the VC window, from a fit of both paths at the chosen bands. The sensor's clear is released after 1 ns. After 12 ns, tile B's supply steps down by 35 mV with a 50 ps edge, and the run ends at 20 ns. Lock is judged over the last 20 cycles before the step and the last 20 cycles of the run. The model then runs the same step from the same codes and voltages, and both loop gains are fitted to the first 40 updates of the response by the same code. The model's gain at the default trim is printed beside them. The figures are from bench ``loop`` on the schematic and the model, RUNNAME.
 
 .. list-table::
    :header-rows: 1
