@@ -240,10 +240,7 @@ The model keeps four assertions, each counted in row ``model_assertions``: one t
 
 Bench ``model`` runs four cases at each corner. The cold start enables the logic with calibration and reports the band and trim codes that it chose. The step starts from those codes with VCA and VCB set for 50 ps of skew and fits the loop gain to the response, as bench ``loop`` does on transistors. The relock case puts the locked loop into standby for 20 us while every temperature rises by 30 C (25 to 55 C at tt, 70 to 100 C at ss, 0 to 30 C at ff) and measures the time from the wake to the first compared edge from which the skew stays within 8 ps for 20 cycles. The ramp takes tile A from 0 to 100 C in 50 us with tile B 30 C behind. The 30 C lag moves the skew by under 10 ps, which the fine range takes up without a band change, so the ramp case first walks D through the band register in the hold mode until VCA is within one band of the VC limit that the heating drives it towards, and starts the ramp from there.
 
-Closed loop
------------
-
-Bench ``loop`` first fits the blocks at the corner's temperature and runs the model's cold start, in which the logic searches the bands and calibrates the trim. The closed loop then runs every analog block as transistors in one ngspice deck (446 devices with both trees), with the band and trim codes that the logic chose held on the pins. An 8.3 ns power-up run ramps the supplies with VC preset and the sensor clear, and the loop run starts from its last point with VCA and VCB set by initial condition for 50 ps of skew inside the VC window, from a fit of both paths at the chosen bands. The sensor's clear is released after 1 ns. After 12 ns, tile B's supply steps down by 35 mV with a 50 ps edge, and the run ends at 20 ns. Lock is judged over the last 20 cycles before the step and the last 20 cycles of the run. The model then runs the same step from the same codes and voltages, and both loop gains are fitted to the first 40 updates of the response by the same code. The model's gain at the default trim is printed beside them. The figures are from bench ``loop`` on the schematic and the model, RUNNAME.
+The figures below are from bench ``model`` (model fitted to the schematic) and bench ``logic`` in one whole run of ``.ci/run`` on this revision. Bench ``model`` fails at ss, because its block fit at 0 C cannot be made there (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -253,6 +250,67 @@ Bench ``loop`` first fits the blocks at the corner's temperature and runs the mo
      - tt
      - ss
      - ff
+   * - band A, band B and trim after the cold start, calibration count
+     -
+     - 5, 2, 2, 66
+     - no figure
+     - 5, 3, 1, 76
+   * - loop gain after the logic's trim (step response)
+     - 0.2 to 0.4
+     - 0.266
+     - no figure
+     - 0.244
+   * - relock after 20 us of standby with 30 C of drift (ns)
+     - 40
+     - 7.26
+     - no figure
+     - 7.49
+   * - temperatures of the relock case (C)
+     - 0 to 100
+     - 25 to 55
+     - no figure
+     - 0 to 30
+   * - peak skew through the ramp (ps), band changes in it
+     - 25, at least 1
+     - 14.2, 4
+     - no figure
+     - 13.3, 4
+   * - assertions fired
+     - 0
+     - 0
+     - no figure
+     - 0
+   * - line fit residual at 50 C, rms / worst (ps)
+     -
+     - 0.49 / 0.88
+     - no figure
+     - 1.04 / 1.51
+   * - bench run time (s, one core), of which the block fits
+     -
+     - 530, 503
+     - no figure
+     - 537, 507
+
+Bench ``logic`` runs 28 cases with no failure: cold start, standby relock, the wake with a stale UP, the ramp in continuous and gated tracking (shortened to 10 us, on a parameter case with a larger temperature coefficient), loss of lock in the hold mode, the registers, a calibration that cannot succeed (it ends with ``cal_fail`` and trim 4), and the calibration at band steps of 8 and 15 ps, windows of 4 and 8 ps and untrimmed K of 0.15 to 0.5, each of which trims to K = 0.300 (0.3125 from 0.5). The Icarus reset test finds no unknown output bit after reset.
+
+Closed loop
+-----------
+
+Bench ``loop`` first fits the blocks at the corner's temperature and runs the model's cold start, in which the logic searches the bands and calibrates the trim. The closed loop then runs every analog block as transistors in one ngspice deck (446 devices with both trees), with the band and trim codes that the logic chose held on the pins. An 8.3 ns power-up run ramps the supplies with VC preset and the sensor clear, and the loop run starts from its last point with VCA and VCB set by initial condition for 50 ps of skew inside the VC window, from a fit of both paths at the chosen bands. The sensor's clear is released after 1 ns. After 12 ns, tile B's supply steps down by 35 mV with a 50 ps edge, and the run ends at 20 ns. Lock is judged over the last 20 cycles before the step and the last 20 cycles of the run. The model then runs the same step from the same codes and voltages, and both loop gains are fitted to the first 40 updates of the response by the same code. The model's gain at the default trim is printed beside them. The figures are from bench ``loop`` on the schematic and the model, in one whole run of ``.ci/run`` on this revision's netlists and benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss
+     - ff
+   * - band A, band B and trim chosen by the logic on the model
+     -
+     - 5, 2, 2
+     - 6, 2, 3
+     - 5, 3, 1
    * - locked
      - 1
      - 1
@@ -260,67 +318,74 @@ Bench ``loop`` first fits the blocks at the corner's temperature and runs the mo
      - 1
    * - skew at the first compared edge (ps)
      - 45 to 55
-     - 47.6
-     - 48.4
-     - 47.7
+     - 53.1
+     - 53.5
+     - 50.7
    * - static skew, falling / rising edge (ps)
      - 8
-     - -2.0 / -2.2
-     - -1.9 / -3.6
-     - -1.3 / -1.4
-   * - loop gain K per update, trim code 8
+     - -2.3 / -3.7
+     - -3.3 / -5.8
+     - -1.3 / -1.6
+   * - loop gain K per update after trim, transistors
      - 0.2 to 0.4
-     - 0.283
-     - **0.186**
-     - **0.418**
-   * - loop delay m fitted (from latency)
+     - 0.258
+     - 0.227
+     - 0.270
+   * - loop gain K after trim, model, and its error against transistors (%)
+     - 20 %
+     - 0.264, 2.3
+     - 0.242, 6.7
+     - 0.244, 9.7
+   * - loop gain K at the default trim 4, model
      -
-     - 1 (1)
-     - 2 (2)
-     - 1 (1)
+     - 0.342
+     - 0.272
+     - 0.373
+   * - loop delay m fitted, transistors and model
+     -
+     - 1, 1
+     - 2, 2
+     - 1, 1
    * - peak skew deviation after the supply step (ps)
      - 12
-     - **12.1**
-     - **18.3**
-     - 8.1
+     - 11.5
+     - **17.2**
+     - 7.2
    * - power of the IP without trees (mW)
      - 0.8 at tt
-     - 0.189
-     - 0.173
-     - 0.222
+     - 0.172
+     - 0.158
+     - 0.206
    * - power of both trees (mW)
      - reported
      - 0.056
      - 0.053
      - 0.061
-   * - latency from the clock source to leaf A at vmid (ps)
+   * - latency from the clock source to the leaves at vmid (ps)
      -
-     - 204
-     - 253
+     - 213
+     - 280
      - 171
-   * - fine range of one line over vmid +-100 mV, band 4 (ps)
+   * - settled VCA and VCB (V), window
      -
-     - 66.9
-     - 48.5
-     - 74.6
-   * - VC extremes (V), window from vmid +-100 mV
+     - 0.411, 0.390 in 0.304 to 0.502
+     - 0.382, 0.379 in 0.283 to 0.481
+     - 0.442, 0.411 in 0.325 to 0.523
+   * - bench run time (s, one core, corners side by side)
      -
-     - 0.364 to 0.476 in 0.321 to 0.504
-     - **0.326** to 0.493 in 0.326 to 0.514
-     - 0.354 to 0.471 in 0.311 to 0.490
-   * - bench run time (s, one core, three corners side by side)
-     -
-     - 805
-     - 768
-     - 829
+     - 743
+     - 704
+     - 770
+
+At trim 4 with bands 4 and 4, before the calibration was wired into the bench, bench ``loop`` gave an untrimmed transistor loop gain of 0.308 at tt, 0.271 at ss and 0.303 at ff (``signoff sim`` runs of the revision that moved vmid to a ratio of vdd). The model's calibration still reads K about 15 % high, because the fits take the calibration slice from held currents (0.146 of the full current at tt) while the pulsed pump leaves 0.125 on (``doc/failures/model.rst``), so the trimmed gains sit near 0.25 rather than 0.3.
 
 .. image:: lock_transient.png
 
 .. image:: tuning.png
 
-Both plots are drawn by ``doc/plot.py`` (``make plots``) from the run folders of bench ``loop`` at tt, ss and ff in that same run. The shaded band is the 8 ps lock limit.
+Both plots were drawn by ``doc/plot.py`` (``make plots``) from the run folders of bench ``loop`` at tt, ss and ff of the earlier revision, with bands 4 and 4 and trim 8, and have not been redrawn. The shaded band is the 8 ps lock limit.
 
-Bold figures miss their limit. The loop gain moves from 0.19 at ss to 0.42 at ff at one trim code, because the pump current tracks the replica bias while the line gain falls at ss and rises at ff. The trim calibration of the logic would take it back inside 0.2 to 0.4, but it is not built. The supply step gives 18 ps at ss and just over 12 ps at tt, because the line's delay falls with its own supply, as the tree's does, so the two add instead of cancelling. At ss VCA ends 0.4 mV below the window. A settled skew ripple of about 1 ps peak to peak with a 2 ns period comes from the VC monitor's comparator kickback on VCA.
+Bold figures miss their limit. The supply step gives 17 ps at ss, because the line's delay falls with its own supply, as the tree's does, so the two add instead of cancelling. A settled skew ripple of about 1 ps peak to peak with a 2 ns period comes from the VC monitor's comparator kickback on VCA.
 
 Blocks
 ------
@@ -356,12 +421,12 @@ Each block has its own bench in ``bench/``, run on the schematic. The sensor's f
      - 25.1 / 26.5
      - 9.5 / 9.6
    * - delay line (``tune``)
-     - delay on band 4 at vmid, rise / fall (ps)
+     - delay on band 4 at 0.420 V, rise / fall (ps)
      - 126.9 / 127.5
      -
      -
    * -
-     - slope at vmid (ps/V) and fine range over vmid +-100 mV (ps)
+     - slope at 0.420 V (ps/V) and fine range over 0.420 V +-100 mV (ps)
      - 288 and 65.0
      -
      -
@@ -382,14 +447,19 @@ Each block has its own bench in ``bench/``, run on the schematic. The sensor's f
      - 74.6
    * - replica bias (``bias``)
      - vmid (V), window half-width (mV)
-     - 0.420, 99.8
-     - 0.426, 101.2
-     - 0.410, 97.4
+     - 0.403, 107.8
+     - 0.382, 102.2
+     - 0.424, 113.3
    * -
      - pump reference current (uA)
-     - 9.99
-     - 10.03
-     - 10.90
+     - 10.17
+     - 10.35
+     - 11.05
+   * -
+     - vmid settled to 90 % after ``enable`` (ns)
+     - 1.1
+     - 1.5
+     - 0.8
    * - skew sensor (``pfd``)
      - gain (ps/ps) and offset (ps)
      - 1.014, 0.00
@@ -411,25 +481,35 @@ Each block has its own bench in ``bench/``, run on the schematic. The sensor's f
      - 21.8
      - 30.0
    * - charge pump (``pump``)
-     - gain per side at vmid (mV/ps)
-     - 0.481
-     - 0.562
-     - 0.522
+     - gain per side at vmid, trim 4 (mV/ps)
+     - 0.441
+     - 0.506
+     - 0.482
+   * -
+     - current at trim 0 and 15 against trim 4
+     - 0.53, 2.08
+     - 0.52, 2.00
+     - 0.55, 2.21
+   * -
+     - share left on by ``cal`` at trim 4
+     - 0.125
+     - 0.124
+     - 0.136
    * -
      - gain change at vmid + 120 mV (%)
-     - -18.1
-     - -18.8
-     - -20.1
+     - -16
+     - -15
+     - -20
    * -
-     - common-mode time constant (ns) and settled error (mV)
-     - 11.9, +2.0
-     - 18.7, +40
-     - 9.5, -1.7
+     - settled common-mode error (mV)
+     - +4
+     - +48
+     - +0.7
    * -
      - power (uW)
-     - 58.7
-     - 55.1
-     - 64.8
+     - 53
+     - 50
+     - 59
    * - divider (``divider``)
      - output period (ns), duty cycle (%)
      - 2.000, 49.6
@@ -451,9 +531,9 @@ Each block has its own bench in ``bench/``, run on the schematic. The sensor's f
      - 1.9
      - 2.5
 
-The line's figures at ss and ff from bench ``tune`` are not given, because that bench holds the tt value of vmid as a plain number. The fine range at each corner comes from the line fit inside bench ``loop``, which uses the corner's own replica bias.
+Bench ``tune`` holds 0.420 V, the tt vmid of the earlier bias, as a plain number, so its figures are given at tt only and at that voltage. The line's figures at each corner come from the block fits of bench ``loop``, which use the corner's own replica bias. The pump and bias figures are from ``signoff sim`` runs of benches ``pump`` and ``bias`` at tt, ss and ff on this revision's netlists, and the other block figures from such runs of the earlier revision, whose buffer, tree, divider, monitor and sensor netlists are unchanged.
 
 Not run and not met
 -------------------
 
-Every item not met and every part not built is listed in ``signoff/pending``. The real-number model, the logic, the flow, and benches ``sensor``, ``line`` and ``noise`` are not written, so their rows are unmeasured. The margins with doubled wire loads have not been run. The block benches have not been run at the crossings of the specification's ranges (slow and cold, fast and hot at low supply).
+Every item not met and every part not built is listed in ``signoff/pending``. Bench ``model`` fails at ss, because at 0 C the line fit steps VC while an edge is still inside the slow lines' starved stages, and the sensor's ``outside`` never clears at any skew there, so the model's rows have no figure at ss. The supply step misses its limit at ss. The flow of the logic and benches ``sensor``, ``line`` and ``noise`` are not written, so their rows are unmeasured. The transistor flop that retimes ``run`` is not built. The margins with doubled wire loads have not been run, and the block benches have not been run at the crossings of the specification's ranges (slow and cold, fast and hot at low supply).
