@@ -106,24 +106,54 @@ Nmp_b4 both_set up_n both_set_top_b vdd pmos_rvt nfin=2 l=20n   $ reference edge
 Nmn_b1 both_set up_n vss vss nmos_rvt nfin=1 l=20n   $ reference edge for w
 Nmn_b2 both_set dn_n vss vss nmos_rvt nfin=1 l=20n   $ reference edge for w
 
-* outside: arbiter between the first of up and dn, one inverter later than
-* up_n, and both_set; its low side is written into a latch like lead
-Nmn_x1 wide_n up wide_stack vss nmos_rvt nfin=1 l=30n   $ sets the window w
-Nmn_x2 wide_n dn wide_stack vss nmos_rvt nfin=1 l=30n   $ sets the window w
-Nmn_x3 wide_stack narrow_n vss vss nmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
-Nmp_x1 wide_top up vdd vdd pmos_rvt nfin=1 l=20n   $ fast, balanced arbiter
-Nmp_x2 wide_n dn wide_top vdd pmos_rvt nfin=1 l=20n   $ fast, balanced arbiter
-Nmp_x3 wide_n narrow_n vdd vdd pmos_rvt nfin=1 l=20n   $ fast, balanced arbiter
-Nmn_x4 narrow_n both_set narrow_stack vss nmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
-Nmn_x5 narrow_stack wide_n vss vss nmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
-Nmp_x4 narrow_n both_set vdd vdd pmos_rvt nfin=1 l=20n   $ fast, balanced arbiter
-Nmp_x5 narrow_n wide_n vdd vdd pmos_rvt nfin=1 l=20n   $ fast, balanced arbiter
+* outside: arbiter between the first of up and dn, delayed by the window
+* chain, and both_set, delayed by the window capacitor; its low side is
+* written into a latch like lead
+* the window w is the chain's delay less the capacitor's. The chain drives
+* gates while the capacitor follows cap_scale as well, so the two delays
+* spread apart over the corners and w stays near 5 ps from ff to ss.
+
+* both set, delayed
+Nmp_s1 both_set_n both_set vdd vdd pmos_rvt nfin=2 l=20n   $ charges the window capacitor
+Nmn_s1 both_set_n both_set vss vss nmos_rvt nfin=2 l=20n   $ charges the window capacitor
+Cw1 both_set_n vss {0.45f*cap_scale}   $ sets the window w
+Nmp_s2 both_late both_set_n vdd vdd pmos_rvt nfin=3 l=20n   $ sharp edge into the arbiter
+Nmn_s2 both_late both_set_n vss vss nmos_rvt nfin=2 l=20n   $ sharp edge into the arbiter
+
+* first of up and dn, two pull-up stacks in opposite order as in both set
+Nmn_e1 either_n up vss vss nmos_rvt nfin=2 l=20n   $ falls before the second edge
+Nmn_e2 either_n dn vss vss nmos_rvt nfin=2 l=20n   $ falls before the second edge
+Nmp_e1 either_top_a up vdd vdd pmos_rvt nfin=1 l=20n   $ recovers during reset
+Nmp_e2 either_n dn either_top_a vdd pmos_rvt nfin=1 l=20n   $ recovers during reset
+Nmp_e3 either_top_b dn vdd vdd pmos_rvt nfin=1 l=20n   $ recovers during reset
+Nmp_e4 either_n up either_top_b vdd pmos_rvt nfin=1 l=20n   $ recovers during reset
+
+* window chain
+Nmp_d1 either_d1 either_n vdd vdd pmos_rvt nfin=3 l=20n   $ gate load outweighs the wire
+Nmn_d1 either_d1 either_n vss vss nmos_rvt nfin=3 l=20n   $ gate load outweighs the wire
+Nmp_d2 either_d2 either_d1 vdd vdd pmos_rvt nfin=3 l=20n   $ gate load outweighs the wire
+Nmn_d2 either_d2 either_d1 vss vss nmos_rvt nfin=3 l=20n   $ gate load outweighs the wire
+Nmp_d3 either_late either_d2 vdd vdd pmos_rvt nfin=2 l=20n   $ sets the window w
+Nmn_d3 either_late either_d2 vss vss nmos_rvt nfin=1 l=20n   $ sets the window w
+
+* arbiter
+Nmn_x1 wide_n either_late wide_stack vss nmos_rvt nfin=3 l=20n   $ fast, balanced arbiter
+Nmn_x2 wide_stack narrow_n vss vss nmos_rvt nfin=3 l=20n   $ fast, balanced arbiter
+Nmp_x1 wide_n either_late vdd vdd pmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
+Nmp_x2 wide_n narrow_n vdd vdd pmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
+Nmn_x3 narrow_n both_late narrow_stack vss nmos_rvt nfin=3 l=20n   $ fast, balanced arbiter
+Nmn_x4 narrow_stack wide_n vss vss nmos_rvt nfin=3 l=20n   $ fast, balanced arbiter
+Nmp_x3 narrow_n both_late vdd vdd pmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
+Nmp_x4 narrow_n wide_n vdd vdd pmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
+
+* outside latch
 Nmp_o1 outside wide_n vdd vdd pmos_rvt nfin=2 l=20n   $ overrides latch
 Nmp_o2 inside narrow_n vdd vdd pmos_rvt nfin=2 l=20n   $ overrides latch
 Nmp_o3 outside inside vdd vdd pmos_rvt nfin=1 l=20n   $ latch, holds between pairs
 Nmn_o3 outside inside vss vss nmos_rvt nfin=1 l=60n   $ weak latch
 Nmp_o4 inside outside vdd vdd pmos_rvt nfin=1 l=20n   $ latch, holds between pairs
 Nmn_o4 inside outside vss vss nmos_rvt nfin=1 l=60n   $ weak latch
+Rl1 inside vdd {10meg*res_scale}   $ dc state of the latch, outside low
 
 * dc bleeders: 1 Gohm gives every dynamic node one dc state (up and dn low,
 * hold_q high) and moves a floating node by under 1 mV in a period
@@ -136,7 +166,6 @@ Rb6 hold_q vdd {1g*res_scale}
 Rb7 arm_ready vss {1g*res_scale}
 Rb8 arm_n vdd {1g*res_scale}
 Rb9 lead_n vdd {1g*res_scale}
-Rb10 inside vdd {1g*res_scale}
 
 * local wire
 Cx1 clock_a vss {c_local*cap_scale}
@@ -176,12 +205,19 @@ Cx34 lead_n vss {c_local*cap_scale}
 Cx35 both_set_top_a vss {c_local*cap_scale}
 Cx36 both_set vss {c_local*cap_scale}
 Cx37 both_set_top_b vss {c_local*cap_scale}
-Cx38 wide_n vss {c_local*cap_scale}
-Cx39 wide_stack vss {c_local*cap_scale}
-Cx40 narrow_n vss {c_local*cap_scale}
-Cx41 wide_top vss {c_local*cap_scale}
-Cx42 narrow_stack vss {c_local*cap_scale}
-Cx43 inside vss {c_local*cap_scale}
-Cx44 both_low_stack vss {c_local*cap_scale}
+Cx38 both_low_stack vss {c_local*cap_scale}
+Cx39 both_set_n vss {c_local*cap_scale}
+Cx40 both_late vss {c_local*cap_scale}
+Cx41 either_n vss {c_local*cap_scale}
+Cx42 either_top_a vss {c_local*cap_scale}
+Cx43 either_top_b vss {c_local*cap_scale}
+Cx44 either_d1 vss {c_local*cap_scale}
+Cx45 either_d2 vss {c_local*cap_scale}
+Cx46 either_late vss {c_local*cap_scale}
+Cx47 wide_n vss {c_local*cap_scale}
+Cx48 wide_stack vss {c_local*cap_scale}
+Cx49 narrow_n vss {c_local*cap_scale}
+Cx50 narrow_stack vss {c_local*cap_scale}
+Cx51 inside vss {c_local*cap_scale}
 
 .ends skew_sensor
