@@ -105,6 +105,10 @@ Nmp_b3 both_set_top_b dn_n vdd vdd pmos_rvt nfin=2 l=20n   $ reference edge for 
 Nmp_b4 both_set up_n both_set_top_b vdd pmos_rvt nfin=2 l=20n   $ reference edge for w
 Nmn_b1 both_set up_n vss vss nmos_rvt nfin=1 l=20n   $ reference edge for w
 Nmn_b2 both_set dn_n vss vss nmos_rvt nfin=1 l=20n   $ reference edge for w
+* the stack nodes float between pairs and are low after a long clear, which
+* delayed both_set by 3 ps in the first pair, so they are precharged in clear
+Nmp_b5 both_set_top_a release vdd vdd pmos_rvt nfin=1 l=20n   $ precharge, not timed
+Nmp_b6 both_set_top_b release vdd vdd pmos_rvt nfin=1 l=20n   $ precharge, not timed
 
 * outside: arbiter between the first of up and dn, delayed by the window
 * chain, and both_set, delayed by the window capacitor; its low side is
@@ -116,7 +120,7 @@ Nmn_b2 both_set dn_n vss vss nmos_rvt nfin=1 l=20n   $ reference edge for w
 * both set, delayed
 Nmp_s1 both_set_n both_set vdd vdd pmos_rvt nfin=2 l=20n   $ charges the window capacitor
 Nmn_s1 both_set_n both_set vss vss nmos_rvt nfin=2 l=20n   $ charges the window capacitor
-Cw1 both_set_n vss {0.45f*cap_scale}   $ sets the window w
+Cw1 both_set_n vss {0.42f*cap_scale}   $ sets the window w
 Nmp_s2 both_late both_set_n vdd vdd pmos_rvt nfin=3 l=20n   $ sharp edge into the arbiter
 Nmn_s2 both_late both_set_n vss vss nmos_rvt nfin=2 l=20n   $ sharp edge into the arbiter
 
