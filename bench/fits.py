@@ -25,19 +25,25 @@ MODEL_TEMPERATURES = (0.0, 50.0, 100.0)
 # VC starts at its slowest level and steps up after a few falling edges, and the last edge of each level
 # is read. A line's delay carries over from the edges before it, for several edges where it is long.
 OFFSETS = (-0.1, -0.05, 0.0, 0.05, 0.1)
-LEVEL_EDGES = (3, 2, 2, 1, 1)
+LEVEL_EDGES = (3, 2, 2, 2, 2)
 BANDS = tuple(range(8))
-# the clock starts low to leave each line's run latch transparent for the first edge
+# The clock starts low to leave each line's run latch transparent for the first edge. It gives one pulse
+# for each edge read and stops low. The first pulse after a quiet clock is narrowed in the starved stages,
+# and the slowest bands at ss and 0 C lose it, so a line may lose its first pulses up to the first edge read;
+# its edges are then paired from the last one back.
 LINE_FIRST_RISE = 20e-12
 LINE_FIRST_FALL = LINE_FIRST_RISE + PERIOD / 2 + EDGE / 2
 # VC steps well clear of the edge read last. Before a level that is read on its first edge, the step must
 # fall after the edge before it has left the starved stages and before the rising edge behind it enters them.
-LINE_STEP_AFTER = 180e-12
+# Every level is read on its second edge: at ss and 0 C the buffer and the starved stages hold an edge for
+# up to 200 ps after its source falls, which leaves no room for a step before the rising edge behind it.
+# The step then falls just before the next falling source edge, and that edge is not read.
+LINE_STEP_AFTER = 235e-12
 LINE_STEP_BEFORE_ONE = 95e-12
 LINE_STEP = 10e-12
 LINE_EDGES = sum(LEVEL_EDGES)
 # the last edge must reach the leaf of the slowest band at ss and 0 C
-LINE_STOP = LINE_FIRST_FALL + (LINE_EDGES - 1) * PERIOD + 450e-12
+LINE_STOP = LINE_FIRST_FALL + (LINE_EDGES - 1) * PERIOD + 500e-12
 # each copy: name, band, tree B, raised supply and the buffer output that drives it
 LINE_BUFFERS = 4
 LINE_COPIES = [(f"band{band}", band, band == 4, False, f"buf{band // 2}_{'ab'[band % 2]}") for band in BANDS] + \
@@ -56,7 +62,8 @@ PUMP_ON = 30e-12
 PUMP_SETTLE = 50e-12
 PUMP_START = 0.07
 PUMP_WINDOW = 0.02
-PUMP_STOP = PUMP_ON + 400e-12
+# long enough for the ramp to cross the window at a quarter of the design current at ss and 0 C
+PUMP_STOP = PUMP_ON + 1500e-12
 HOLD_SIEMENS = 0.01
 
 
@@ -67,7 +74,7 @@ HOLD_SIEMENS = 0.01
 SENSOR_FIRST_FALL = 100e-12
 SENSOR_CLEAR_END = 60e-12
 SENSOR_SETTLE_CYCLES = 2
-SENSOR_SWEEP_PS = tuple(2.5 * step for step in range(-4, 5))
+SENSOR_SWEEP_PS = tuple(2.5 * step for step in range(-5, 6))
 SENSOR_REFINE = (1 / 3, 2 / 3)
 SENSOR_OFFSET_SPAN_PS = 3.0
 SENSOR_LEAD_MARGIN_PS = 2.0
@@ -119,6 +126,15 @@ def band_nets(band):
 
 def trim_nets(trim):
     return {f"trim{bit}": "vdd" if trim >> bit & 1 else "0" for bit in range(4)}
+
+
+def pulses_pwl(first_rise, count, vdd):
+    """A clock, low at the start, that gives count pulses of half a period from first_rise on and stays low."""
+    points = [(0.0, 0.0)]
+    for pulse in range(count):
+        rise = first_rise + pulse * PERIOD
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + PERIOD / 2, vdd), (rise + PERIOD / 2 + EDGE, 0.0)]
+    return "pwl(" + " ".join(f"{moment:.6g} {volts:.6g}" for moment, volts in points) + ")"
 
 
 def falling_pwl(falls, vdd):
@@ -387,7 +403,7 @@ def line_deck(name, header, netlist, ports, vdd, temperature, bias):
     saved = ["v(vc)"]
     for index in range(LINE_BUFFERS):
         buffer = f"buf{index}"
-        lines += [f"v{buffer} {buffer}_src 0 pulse(0 {vdd} {LINE_FIRST_RISE:.6g} {EDGE:.6g} {EDGE:.6g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})",
+        lines += [f"v{buffer} {buffer}_src 0 {pulses_pwl(LINE_FIRST_RISE, LINE_EDGES, vdd)}",
                   f"r{buffer} {buffer}_src {buffer}_in {{{SOURCE_OHMS}*res_scale}}",
                   instance(f"x{buffer}", "input_buffer", ports, {
                       "in": f"{buffer}_in", "out_a": f"{buffer}_a", "out_b": f"{buffer}_b", "out_div": f"{buffer}_div",
@@ -422,17 +438,24 @@ def line_figures(data, vdd):
         return measure.crossings(moments, column(data, f"v({node})"), vdd / 2, "fall")
 
     read = read_edges()
-    figures = {"buffer": measure.mean(chain_delays(falls("buf0_in"), falls("buf0_a"), LINE_EDGES)[1:]), "line": {}, "tree": {}}
+    figures = {"buffer": measure.mean(chain_delays(falls("buf0_in"), falls("buf0_a"), LINE_EDGES)[1:]), "line": {}, "tree": {},
+               "lost": {}}
     figures["divider"] = divider_delay(measure.crossings(moments, column(data, "v(buf0_div)"), vdd / 2, "rise"),
                                        measure.crossings(moments, column(data, "v(clk_logic)"), vdd / 2, "rise"), PERIOD)
     late = []
     for name, _, _, _, source in LINE_COPIES:
         inputs = falls(source)
+        if len(inputs) != LINE_EDGES:
+            raise MeasureError(f"the clock of line {name} has {len(inputs)} falling edges where {LINE_EDGES} were given")
         outputs = [moment for moment in falls(f"line_{name}") if moment > inputs[0]]
-        delays = chain_delays(inputs, outputs, LINE_EDGES)
+        lost = LINE_EDGES - len(outputs)
+        if lost < 0 or lost > read[0]:
+            raise MeasureError(f"line {name} gave {len(outputs)} falling edges for {LINE_EDGES} clock edges")
+        delays = [None] * lost + measure.index_delays(inputs[lost:], outputs, LINE_EDGES - lost)
         figures["line"][name] = [delays[edge] for edge in read]
+        figures["lost"][name] = lost
         # the leaves of the last edges fall after the run ends
-        figures["tree"][name] = measure.mean(chain_delays(outputs, falls(f"leaf_{name}"))[1:LINE_EDGES - 1])
+        figures["tree"][name] = measure.mean(chain_delays(outputs, falls(f"leaf_{name}"))[1:len(outputs) - 1])
         # the edge has left the starved stages when the third stage falls
         exits = chain_delays(inputs, falls(f"xline_{name}.x3"), LINE_EDGES)
         rises = measure.crossings(moments, column(data, f"v({source})"), vdd / 2, "rise")
@@ -442,6 +465,12 @@ def line_figures(data, vdd):
                 late.append(name)
     if late:
         raise MeasureError(f"VC steps while an edge is in the starved stages of {sorted(set(late))}")
+    # A lost or added edge pairs a line's edges a period away. Neighbouring bands, and the raised supply
+    # against its own band, differ by far less than half a period.
+    for name, other in [(f"band{band}", f"band{band + 1}") for band in BANDS[:-1]] + [("band4", "supply")]:
+        apart = max(abs(one - two) for one, two in zip(figures["line"][name], figures["line"][other]))
+        if apart > PERIOD / 2:
+            raise MeasureError(f"lines {name} and {other} differ by {apart * 1e12:.0f} ps: an edge was lost or added")
     return figures
 
 
@@ -650,7 +679,8 @@ def fit_temperature(fits, folder, tag, header, netlist, ports, vdd, temperature)
     record, residuals = records(bias, lines, slopes, sensor)
     fits.records.append(record)
     fits.residuals.append(residuals)
-    fits.figures.append({"sensor_clear_a_ps": sensor["clear_a"], "sensor_clear_b_ps": sensor["clear_b"]})
+    fits.figures.append({"sensor_clear_a_ps": sensor["clear_a"], "sensor_clear_b_ps": sensor["clear_b"],
+                         "line_first_pulses_lost": sum(lines["lost"].values())})
 
 
 def records(bias, lines, slopes, sensor):

@@ -312,9 +312,11 @@ def model_bench(corner):
     began = time.monotonic()
     fitted, params, binary = prepare_model(corner, fits.MODEL_TEMPERATURES)
     figures = {"fit_temperatures": len(fitted.temperatures)}
-    for temperature, (rms, worst) in zip(fitted.temperatures, fitted.residuals):
+    for temperature, (rms, worst), extra in zip(fitted.temperatures, fitted.residuals, fitted.figures):
         label = f"{temperature:g}c"
         figures[f"fit_residual_rms_ps_{label}"], figures[f"fit_residual_worst_ps_{label}"] = rms, worst
+        # first clock pulses that the line copies of the fit lost after the quiet start (see bench/fits.py)
+        figures[f"fit_first_pulses_lost_{label}"] = extra["line_first_pulses_lost"]
     fits_done = time.monotonic()
     figures["fit_run_time_s"] = fits_done - began
 

@@ -176,7 +176,7 @@ def sweep_pairs(sweeps):
 
 def test_sensor_windows_from_synthetic_sweeps():
     sweeps = fits.coarse_sweeps()
-    assert sweeps["sweep"][fits.SENSOR_SETTLE_CYCLES] == -10.0 and sweeps["sweep"][-1] == -10.0
+    assert sweeps["sweep"][fits.SENSOR_SETTLE_CYCLES] == -12.5 and sweeps["sweep"][-1] == -12.5
     runs = fits.coarse_runs(sweep_pairs(sweeps))
     assert runs["rising"]["leave"] == (0.0, 2.5)
     assert runs["falling"]["leave"] == (-5.0, -7.5)
@@ -275,7 +275,7 @@ def line_data(late_exit=False):
         tree = 127.0 if tree_b else 100.0 + 0.2 * (band - 4) - (7.0 if raised else 0.0)
         data[f"v(line_{name})"] = clock(moments, line)
         data[f"v(leaf_{name})"] = clock(moments, [moment + tree * PS for moment in line])
-        exit_ps = 150.0 if late_exit else 40.0
+        exit_ps = 230.0 if late_exit else 40.0
         data[f"v(xline_{name}.x3)"] = clock(moments, [moment + exit_ps * PS for moment in buffered])
     return data
 
@@ -303,6 +303,38 @@ def test_line_figures_and_records_recover_known_delays():
 def test_line_figures_fail_when_vc_steps_on_an_edge():
     with pytest.raises(measure.MeasureError):
         fits.line_figures(line_data(late_exit=True), VDD)
+
+
+def without_first_pulses(data, name, count):
+    falls = measure.crossings(data["time"], data[f"v(line_{name})"], VDD / 2, "fall")
+    data[f"v(line_{name})"] = clock(data["time"], falls[count:])
+    return data
+
+
+def test_line_figures_pair_from_the_end_when_a_line_loses_its_first_pulse():
+    figures = fits.line_figures(without_first_pulses(line_data(), "band7", 1), VDD)
+    assert figures["lost"]["band7"] == 1 and figures["lost"]["band6"] == 0
+    assert [delay / PS for delay in figures["line"]["band7"]] == pytest.approx([line_delay_ps(7, x) for x in fits.OFFSETS], abs=1e-3)
+
+
+def test_line_figures_fail_when_a_read_edge_is_lost_or_an_edge_added():
+    lost = fits.read_edges()[0] + 1
+    with pytest.raises(measure.MeasureError, match="band7"):
+        fits.line_figures(without_first_pulses(line_data(), "band7", lost), VDD)
+    data = line_data()
+    falls = measure.crossings(data["time"], data["v(line_band3)"], VDD / 2, "fall")
+    data["v(line_band3)"] = clock(data["time"], falls + [falls[-1] + fits.PERIOD])
+    with pytest.raises(measure.MeasureError, match="band3"):
+        fits.line_figures(data, VDD)
+
+
+def test_line_figures_fail_when_lines_are_paired_a_period_apart():
+    # band 7 a period slower than band 6 is a lost edge that the count cannot see
+    data = line_data()
+    falls = measure.crossings(data["time"], data["v(line_band7)"], VDD / 2, "fall")
+    data["v(line_band7)"] = clock(data["time"], [fall + fits.PERIOD for fall in falls])
+    with pytest.raises(measure.MeasureError):
+        fits.line_figures(data, VDD)
 
 
 def test_line_figures_fail_on_a_missing_column():

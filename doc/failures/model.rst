@@ -17,3 +17,5 @@ Calibration slice taken at the top trim code
 --------------------------------------------
 
 Bench ``model`` at ff trimmed the model to a loop gain of 0.244 (trim 1) and bench ``loop`` at ss gave the transistors 0.227 at the chosen trim, against the calibration's target of 0.3. The fits took the pump's calibration slice at trim code 15, where it is 0.147 to 0.163 of the full current rather than one eighth, because the trim compresses at the top of its range (``pump_trim_top`` in ``signoff/pending``). The model then made each gated update at that larger share, the logic read K about 18 % high, and the trim came out low. The slice is now taken at the default code 4, near which every calibration runs. Held at code 4 it is still 0.146 at tt (bench ``model``, fit at 0 C), against 0.125 from the pulsed pump in bench ``pump``, so the model still reads K about 15 % high and trims low. Bench ``model`` at tt gives a trimmed loop gain of 0.266 with trim 2. A fit of the slice from pulsed UP is not built, and this stays open.
+
+The line fit now reads every VC level on its second edge and steps VC 235 ps after a falling source edge, just before the next one, so an edge may spend up to 235 ps in the buffer and the starved stages before the step (at ss and 0 C it spent about 200 ps). The sensor's window was repaired (``doc/failures/skew_sensor.rst``) and the coarse sweep of the sensor fit widened to -12.5 to +12.5 ps, because at ss the balance point lies near -3.5 ps and the window's lower edge near -9.3 ps. Block fits of ``bench/fits.py`` run alone at ss then passed at 0, 50 and 100 C (development runs, schematic).

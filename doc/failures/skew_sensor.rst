@@ -87,3 +87,26 @@ falls before the next both-high window and ``ready`` recharges over all of it.
 Bench ``pfd`` then gave 0 and 16 at ss, and a scratch run at ss with
 ``cmp_arm`` raised at 8 phases in the gated mode admitted exactly one pair at
 each phase.
+
+Outside never cleared at ss and 0 C
+-----------------------------------
+
+Block fits of ``bench/fits.py`` run alone at ss and 0 C (schematic) found that
+``outside`` stayed set at every skew from -9.6 to +10.5 ps, so the logic could
+not declare lock at slow and cold, and at tt the window was +1.25 and -4.59 ps
+about a balance point near -1.7 ps, a half-width near 3 ps against the 4 to
+8 ps of the plan. The window was the extra delay of ``up`` and ``dn`` through
+one stack with l = 30 nm against ``both_set``, so it was the difference of two
+nearly equal gate delays, and at ss and 0 C the slower stack lost the race at
+every skew. The first of ``up`` and ``dn`` now passes a three-stage chain
+whose stages drive gates, and ``both_set`` passes one stage that charges a
+0.42 fF capacitor, before a balanced arbiter. The chain's delay follows the
+devices and the capacitor's follows ``cap_scale`` as well, so the difference
+stays near 5 ps over the corners. The stack nodes of ``both_set`` float
+between pairs and were low after a long ``clear``, which delayed the first
+pair's ``both_set`` by 3 ps, so they are precharged while the detector is
+released. The same development runs then gave the window about the balance
+point as +5.2 and -5.7 ps at tt 25 C, +5.1 and -4.9 ps at ff 0 C, +5.5 and
+-5.5 ps at ss 0 C, +6.1 and -5.7 ps at ss 50 C and +6.6 and -6.1 ps at
+ss 100 C. Bench ``pfd`` at tt still meets its rows with the new window
+(``clear_wrong_sign`` 0, ``clear_released_ok`` 16).
