@@ -17,3 +17,8 @@ Calibration slice taken at the top trim code
 --------------------------------------------
 
 Bench ``model`` at ff trimmed the model to a loop gain of 0.244 (trim 1) and bench ``loop`` at ss gave the transistors 0.227 at the chosen trim, against the calibration's target of 0.3. The fits took the pump's calibration slice at trim code 15, where it is 0.147 to 0.163 of the full current rather than one eighth, because the trim compresses at the top of its range (``pump_trim_top`` in ``signoff/pending``). The model then made each gated update at that larger share, the logic read K about 18 % high, and the trim came out low. The slice is now taken at the default code 4, near which every calibration runs. Held at code 4 it is still 0.146 at tt (bench ``model``, fit at 0 C), against 0.125 from the pulsed pump in bench ``pump``, so the model still reads K about 15 % high and trims low. Bench ``model`` at tt gives a trimmed loop gain of 0.266 with trim 2. A fit of the slice from pulsed UP is not built, and this stays open.
+
+Block fit that cannot be made at ss and 0 C
+-------------------------------------------
+
+Bench ``model`` fits the blocks at 0, 50 and 100 C at every corner. At ss it stops at 0 C, so its rows have no figure at ss. Runs of the bench at ss failed there at different steps. The first (``signoff sim`` before the fits' stop time was lengthened) found 8 leaf edges where the line deck needs 9, because the slowest band's last edge had not reached its leaf. With the stop time lengthened, the whole run of ``.ci/run`` found that the deck's VC steps fall while an edge is still inside the starved stages of every band, because the slow lines at ss and 0 C hold an edge for longer than the spacing of the steps. Development runs of the block fits alone at ss and 0 C also found that the sensor's ``outside`` never clears at any skew from -9.6 to +10.5 ps there, so the logic could not declare lock at slow and cold. None of these is repaired. The line deck needs a wider step spacing at slow corners, and the sensor's window needs the repair listed as ``sensor_window`` in ``signoff/pending``.
