@@ -18,4 +18,9 @@ Calibration slice taken at the top trim code
 
 Bench ``model`` at ff trimmed the model to a loop gain of 0.244 (trim 1) and bench ``loop`` at ss gave the transistors 0.227 at the chosen trim, against the calibration's target of 0.3. The fits took the pump's calibration slice at trim code 15, where it is 0.147 to 0.163 of the full current rather than one eighth, because the trim compresses at the top of its range (``pump_trim_top`` in ``signoff/pending``). The model then made each gated update at that larger share, the logic read K about 18 % high, and the trim came out low. The slice is now taken at the default code 4, near which every calibration runs. Held at code 4 it is still 0.146 at tt (bench ``model``, fit at 0 C), against 0.125 from the pulsed pump in bench ``pump``, so the model still reads K about 15 % high and trims low. Bench ``model`` at tt gives a trimmed loop gain of 0.266 with trim 2. A fit of the slice from pulsed UP is not built, and this stays open.
 
-The line fit now reads every VC level on its second edge and steps VC 235 ps after a falling source edge, just before the next one, so an edge may spend up to 235 ps in the buffer and the starved stages before the step (at ss and 0 C it spent about 200 ps). The sensor's window was repaired (``doc/failures/skew_sensor.rst``) and the coarse sweep of the sensor fit widened to -12.5 to +12.5 ps, because at ss the balance point lies near -3.5 ps and the window's lower edge near -9.3 ps. Block fits of ``bench/fits.py`` run alone at ss then passed at 0, 50 and 100 C (development runs, schematic).
+Block fit that could not be made at ss and 0 C
+----------------------------------------------
+
+Bench ``model`` fits the blocks at 0, 50 and 100 C at every corner. At ss it stopped at 0 C, so its rows had no figure at ss. Runs of the bench at ss failed there at different steps. The first (``signoff sim`` before the fits' stop time was lengthened) found 8 leaf edges where the line deck needs 9, because the slowest band's last edge had not reached its leaf. With the stop time lengthened, the whole run of ``.ci/run`` found that the deck's VC steps fell while an edge was still inside the starved stages of every band: at ss and 0 C the buffer and the starved stages hold an edge for about 200 ps after its source falls, longer than the 95 ps before a step ahead of a level read on its first edge. Development runs of the block fits alone at ss and 0 C also found that the sensor's ``outside`` never cleared at any skew from -9.6 to +10.5 ps there, so the logic could not declare lock at slow and cold.
+
+Repairs. The line fit now reads every VC level on its second edge and steps VC 235 ps after a falling source edge, just before the next one, which it does not read. The sensor's window was rebuilt (``doc/failures/skew_sensor.rst``), and the coarse sweep of the sensor fit widened to -12.5 to +12.5 ps, because at ss the balance point lies near -3.5 ps and the window's lower edge near -9.3 ps. The next development run at ss and 0 C then passed, but bench ``model`` at ss fired 222 compliance assertions in the ramp: the fit gave band 7 a delay one period (250 ps) longer than band 6, so the logic chose band 7 for line B and the ramp ran out of bands. Band 7, and in a later run band 6, had lost the first clock pulse after the quiet start of the deck: the first pulse is narrowed in the starved stages, and at the slowest bands at ss and 0 C the last band stage turned back at 0.3 V, so the output never fell and every later edge was paired with the clock edge before its own. The fit's clock now gives one pulse for each edge read and stops, a line may lose its first pulses up to the first edge read, its edges are paired from the last one back, and neighbouring bands that differ by more than half a period fail the fit. Bench ``model`` prints the number of lost first pulses at each fit temperature. Whether a line loses its first pulse after ``run`` restarts it is for bench ``line`` (``line_first_pulse`` in ``signoff/pending``).
