@@ -216,6 +216,15 @@ def chain_delays(inputs, outputs, count=None):
     return measure.index_delays(inputs, [moment for moment in outputs if moment > inputs[0]], count)
 
 
+def paired_from_end(inputs, outputs, most_lost, what):
+    """Delays from each input edge to its output edge for a chain that may lose its first pulses, up to
+    most_lost of them, and no other: the last output belongs to the last input. None for a lost pulse."""
+    lost = len(inputs) - len(outputs)
+    if lost < 0 or lost > most_lost:
+        raise MeasureError(f"{what} gave {len(outputs)} falling edges for {len(inputs)} input edges")
+    return [None] * lost + measure.index_delays(inputs[lost:], outputs, len(outputs))
+
+
 def ramp_slope(moments, values, centre, half_width, start):
     """Slope of a ramp over its samples after start that lie within centre +- half_width, in V/s."""
     chosen = [(moment, value) for moment, value in zip(moments, values)
@@ -448,14 +457,13 @@ def line_figures(data, vdd):
         if len(inputs) != LINE_EDGES:
             raise MeasureError(f"the clock of line {name} has {len(inputs)} falling edges where {LINE_EDGES} were given")
         outputs = [moment for moment in falls(f"line_{name}") if moment > inputs[0]]
-        lost = LINE_EDGES - len(outputs)
-        if lost < 0 or lost > read[0]:
-            raise MeasureError(f"line {name} gave {len(outputs)} falling edges for {LINE_EDGES} clock edges")
-        delays = [None] * lost + measure.index_delays(inputs[lost:], outputs, LINE_EDGES - lost)
+        delays = paired_from_end(inputs, outputs, read[0], f"line {name}")
         figures["line"][name] = [delays[edge] for edge in read]
-        figures["lost"][name] = lost
-        # the leaves of the last edges fall after the run ends
-        figures["tree"][name] = measure.mean(chain_delays(outputs, falls(f"leaf_{name}"))[1:len(outputs) - 1])
+        # the tree too may lose the narrowed first pulse that the line passed
+        leaves = [moment for moment in falls(f"leaf_{name}") if moment > outputs[0]]
+        through = [delay for delay in paired_from_end(outputs, leaves, read[0], f"tree {name}") if delay is not None]
+        figures["tree"][name] = measure.mean(through[1:])
+        figures["lost"][name] = len(inputs) - len(leaves)
         # the edge has left the starved stages when the third stage falls
         exits = chain_delays(inputs, falls(f"xline_{name}.x3"), LINE_EDGES)
         rises = measure.crossings(moments, column(data, f"v({source})"), vdd / 2, "rise")
@@ -465,10 +473,11 @@ def line_figures(data, vdd):
                 late.append(name)
     if late:
         raise MeasureError(f"VC steps while an edge is in the starved stages of {sorted(set(late))}")
-    # A lost or added edge pairs a line's edges a period away. Neighbouring bands, and the raised supply
-    # against its own band, differ by far less than half a period.
+    # A lost or added edge pairs a line's or a tree's edges a period away. Neighbouring bands, and the raised
+    # supply against its own band, differ by far less than half a period, line and tree alike.
     for name, other in [(f"band{band}", f"band{band + 1}") for band in BANDS[:-1]] + [("band4", "supply")]:
         apart = max(abs(one - two) for one, two in zip(figures["line"][name], figures["line"][other]))
+        apart = max(apart, abs(figures["tree"][name] - figures["tree"][other]))
         if apart > PERIOD / 2:
             raise MeasureError(f"lines {name} and {other} differ by {apart * 1e12:.0f} ps: an edge was lost or added")
     return figures

@@ -317,6 +317,15 @@ def test_line_figures_pair_from_the_end_when_a_line_loses_its_first_pulse():
     assert [delay / PS for delay in figures["line"]["band7"]] == pytest.approx([line_delay_ps(7, x) for x in fits.OFFSETS], abs=1e-3)
 
 
+def test_line_figures_pair_the_tree_from_the_end_when_it_loses_the_first_pulse():
+    data = line_data()
+    falls = measure.crossings(data["time"], data["v(leaf_band6)"], VDD / 2, "fall")
+    data["v(leaf_band6)"] = clock(data["time"], falls[1:])
+    figures = fits.line_figures(data, VDD)
+    assert figures["lost"]["band6"] == 1
+    assert figures["tree"]["band6"] == pytest.approx(100.4 * PS, abs=1e-15)
+
+
 def test_line_figures_fail_when_a_read_edge_is_lost_or_an_edge_added():
     lost = fits.read_edges()[0] + 1
     with pytest.raises(measure.MeasureError, match="band7"):
@@ -334,6 +343,22 @@ def test_line_figures_fail_when_lines_are_paired_a_period_apart():
     falls = measure.crossings(data["time"], data["v(line_band7)"], VDD / 2, "fall")
     data["v(line_band7)"] = clock(data["time"], [fall + fits.PERIOD for fall in falls])
     with pytest.raises(measure.MeasureError):
+        fits.line_figures(data, VDD)
+
+
+def test_line_figures_fail_when_a_tree_loses_a_pulse_after_the_first():
+    data = line_data()
+    falls = measure.crossings(data["time"], data["v(leaf_band6)"], VDD / 2, "fall")
+    data["v(leaf_band6)"] = clock(data["time"], falls[:5] + falls[6:])
+    with pytest.raises(measure.MeasureError):
+        fits.line_figures(data, VDD)
+
+
+def test_line_figures_fail_when_neighbouring_trees_differ_by_half_a_period():
+    data = line_data()
+    falls = measure.crossings(data["time"], data["v(leaf_band6)"], VDD / 2, "fall")
+    data["v(leaf_band6)"] = clock(data["time"], [fall + 130 * PS for fall in falls])
+    with pytest.raises(measure.MeasureError, match="band6"):
         fits.line_figures(data, VDD)
 
 
