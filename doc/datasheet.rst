@@ -240,7 +240,7 @@ The model keeps four assertions, each counted in row ``model_assertions``: one t
 
 Bench ``model`` runs four cases at each corner. The cold start enables the logic with calibration and reports the band and trim codes that it chose. The step starts from those codes with VCA and VCB set for 50 ps of skew and fits the loop gain to the response, as bench ``loop`` does on transistors. The relock case puts the locked loop into standby for 20 us while every temperature rises by 30 C (25 to 55 C at tt, 70 to 100 C at ss, 0 to 30 C at ff) and measures the time from the wake to the first compared edge from which the skew stays within 8 ps for 20 cycles. The ramp takes tile A from 0 to 100 C in 50 us with tile B 30 C behind. The 30 C lag moves the skew by under 10 ps, which the fine range takes up without a band change, so the ramp case first walks D through the band register in the hold mode until VCA is within one band of the VC limit that the heating drives it towards, and starts the ramp from there.
 
-The figures below are from bench ``model`` (model fitted to the schematic) and bench ``logic`` in one whole run of ``.ci/run`` on this revision. Bench ``model`` fails at ss, because its block fit at 0 C cannot be made there (``signoff/pending``).
+The figures below are from bench ``model`` (model fitted to the schematic) and bench ``logic`` in one whole run of ``.ci/run`` on this revision.
 
 .. list-table::
    :header-rows: 1
@@ -252,51 +252,90 @@ The figures below are from bench ``model`` (model fitted to the schematic) and b
      - ff
    * - band A, band B and trim after the cold start, calibration count
      -
-     - 5, 2, 2, 66
-     - no figure
-     - 5, 3, 1, 76
+     - 5, 2, 2, 70
+     - 6, 2, 3, 68
+     - 5, 3, 1, 78
+   * - loop gain at the default trim 4, and after the logic's trim (cold start)
+     -
+     - 0.350, 0.270
+     - 0.272, 0.242
+     - 0.376, 0.246
    * - loop gain after the logic's trim (step response)
      - 0.2 to 0.4
      - 0.266
-     - no figure
+     - 0.242
      - 0.244
    * - relock after 20 us of standby with 30 C of drift (ns)
      - 40
      - 7.26
-     - no figure
+     - 7.31
      - 7.49
    * - temperatures of the relock case (C)
      - 0 to 100
      - 25 to 55
-     - no figure
+     - 70 to 100
      - 0 to 30
    * - peak skew through the ramp (ps), band changes in it
      - 25, at least 1
-     - 14.2, 4
-     - no figure
+     - 14.1, 4
+     - 16.8, 3
      - 13.3, 4
    * - assertions fired
      - 0
      - 0
-     - no figure
+     - 0
      - 0
    * - line fit residual at 50 C, rms / worst (ps)
      -
-     - 0.49 / 0.88
-     - no figure
+     - 0.49 / 0.86
+     - 3.01 / 5.47
      - 1.04 / 1.51
+   * - first clock pulses lost by the fit's line copies at 0 C
+     -
+     - 0
+     - 2
+     - 0
    * - bench run time (s, one core), of which the block fits
      -
-     - 530, 503
-     - no figure
-     - 537, 507
+     - 494, 469
+     - 478, 455
+     - 498, 477
+
+At ss and 0 C the slowest bands lose the first clock pulse of the fit's deck (``doc/failures/model.rst``), and the fit pairs their edges from the last one back. The line fit's residual is larger at ss, where the delay's curve over VC is steeper than a quadratic at 0 C (4.9 ps rms).
 
 Bench ``logic`` runs 28 cases with no failure: cold start, standby relock, the wake with a stale UP, the ramp in continuous and gated tracking (shortened to 10 us, on a parameter case with a larger temperature coefficient), loss of lock in the hold mode, the registers, a calibration that cannot succeed (it ends with ``cal_fail`` and trim 4), and the calibration at band steps of 8 and 15 ps, windows of 4 and 8 ps and untrimmed K of 0.15 to 0.5, each of which trims to K = 0.300 (0.3125 from 0.5). The Icarus reset test finds no unknown output bit after reset.
+
+Planted faults
+--------------
+
+``signoff run`` applies each patch in ``tests/faults/`` to a copy of the project and reruns the row that the patch aims at, at every corner. Each patch says in its first lines that it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - slip
+     - row
+     - result
+   * - ``logic_no_blanking``
+     - the band search takes ``vc_high`` and ``vc_low`` straight after a band step, without the blanking of R2
+     - ``logic_bench``
+     - caught
+   * - ``pump_ref_mirror``
+     - the pump's reference diode drawn with 148 fins in place of 37, so every trim leg mirrors a quarter of its current
+     - ``model_loop_gain``
+     - caught: 0.098, 0.090 and 0.093 at tt, ss and ff
+   * - ``pump_cal_slice``
+     - the calibration shunt drawn with 111 fins in place of 259, so the calibration slice is a quarter of the pump current rather than an eighth
+     - ``model_loop_gain``
+     - not caught: the calibration ends in ``cal_fail`` and keeps trim 4, where the loop gain is inside 0.2 to 0.4 (0.339 at tt, 0.373 at ff); at ss the patched copy's block fit finds no dc point for the idle pump at 0 C, an error rather than a miss
+
+The results are from the faults check of the same whole run of ``.ci/run``.
 
 Closed loop
 -----------
 
-Bench ``loop`` first fits the blocks at the corner's temperature and runs the model's cold start, in which the logic searches the bands and calibrates the trim. The closed loop then runs every analog block as transistors in one ngspice deck (446 devices with both trees), with the band and trim codes that the logic chose held on the pins. An 8.3 ns power-up run ramps the supplies with VC preset and the sensor clear, and the loop run starts from its last point with VCA and VCB set by initial condition for 50 ps of skew inside the VC window, from a fit of both paths at the chosen bands. The sensor's clear is released after 1 ns. After 12 ns, tile B's supply steps down by 35 mV with a 50 ps edge, and the run ends at 20 ns. Lock is judged over the last 20 cycles before the step and the last 20 cycles of the run. The model then runs the same step from the same codes and voltages, and both loop gains are fitted to the first 40 updates of the response by the same code. The model's gain at the default trim is printed beside them. The figures are from bench ``loop`` on the schematic and the model, in one whole run of ``.ci/run`` on this revision's netlists and benches.
+Bench ``loop`` first fits the blocks at the corner's temperature and runs the model's cold start, in which the logic searches the bands and calibrates the trim. The closed loop then runs every analog block as transistors in one ngspice deck (462 devices with both trees), with the band and trim codes that the logic chose held on the pins. An 8.3 ns power-up run ramps the supplies with VC preset and the sensor clear, and the loop run starts from its last point with VCA and VCB set by initial condition for 50 ps of skew inside the VC window, from a fit of both paths at the chosen bands. The sensor's clear is released after 1 ns. After 12 ns, tile B's supply steps down by 35 mV with a 50 ps edge, and the run ends at 20 ns. Lock is judged over the last 20 cycles before the step and the last 20 cycles of the run. The model then runs the same step from the same codes and voltages, and both loop gains are fitted to the first 40 updates of the response by the same code. The model's gain at the default trim is printed beside them. The figures are from bench ``loop`` on the schematic and the model, in one whole run of ``.ci/run`` on this revision's netlists and benches.
 
 .. list-table::
    :header-rows: 1
@@ -328,19 +367,19 @@ Bench ``loop`` first fits the blocks at the corner's temperature and runs the mo
      - -1.3 / -1.6
    * - loop gain K per update after trim, transistors
      - 0.2 to 0.4
-     - 0.258
+     - 0.257
      - 0.227
      - 0.270
    * - loop gain K after trim, model, and its error against transistors (%)
      - 20 %
-     - 0.264, 2.3
-     - 0.242, 6.7
-     - 0.244, 9.7
+     - 0.264, 2.7
+     - 0.242, 7.0
+     - 0.244, 9.4
    * - loop gain K at the default trim 4, model
      -
      - 0.342
      - 0.272
-     - 0.373
+     - 0.374
    * - loop delay m fitted, transistors and model
      -
      - 1, 1
@@ -353,9 +392,9 @@ Bench ``loop`` first fits the blocks at the corner's temperature and runs the mo
      - 7.2
    * - power of the IP without trees (mW)
      - 0.8 at tt
-     - 0.172
-     - 0.158
-     - 0.206
+     - 0.180
+     - 0.165
+     - 0.215
    * - power of both trees (mW)
      - reported
      - 0.056
@@ -373,9 +412,9 @@ Bench ``loop`` first fits the blocks at the corner's temperature and runs the mo
      - 0.442, 0.411 in 0.325 to 0.523
    * - bench run time (s, one core, corners side by side)
      -
-     - 743
-     - 704
-     - 770
+     - 663
+     - 638
+     - 699
 
 At trim 4 with bands 4 and 4, before the calibration was wired into the bench, bench ``loop`` gave an untrimmed transistor loop gain of 0.308 at tt, 0.271 at ss and 0.303 at ff (``signoff sim`` runs of the revision that moved vmid to a ratio of vdd). The model's calibration still reads K about 15 % high, because the fits take the calibration slice from held currents (0.146 of the full current at tt) while the pulsed pump leaves 0.125 on (``doc/failures/model.rst``), so the trimmed gains sit near 0.25 rather than 0.3.
 
@@ -462,9 +501,9 @@ Each block has its own bench in ``bench/``, run on the schematic. The sensor's f
      - 0.8
    * - skew sensor (``pfd``)
      - gain (ps/ps) and offset (ps)
-     - 1.014, 0.00
-     - 1.015, -0.05
-     - 1.013, 0.00
+     - 1.011, 0.00
+     - 1.011, -0.06
+     - 1.010, 0.00
    * -
      - wrong-sign comparisons and tracking releases after 16 releases of ``clear``
      - 0 and 16
@@ -472,14 +511,19 @@ Each block has its own bench in ``bench/``, run on the schematic. The sensor's f
      - 0 and 16
    * -
      - minimum UP and DN pulse (ps)
-     - 34 to 36
+     - 34 to 35
      - 47 to 50
-     - 27 to 28
+     - 26 to 28
    * -
      - power of one sensor (uW)
-     - 24.9
-     - 21.8
-     - 30.0
+     - 32.7
+     - 28.7
+     - 39.2
+   * - skew sensor (``loop`` fit)
+     - ``outside`` set above and below the balance point (ps)
+     - +5.2, -5.6
+     - +6.6, -6.1
+     - +5.1, -4.9
    * - charge pump (``pump``)
      - gain per side at vmid, trim 4 (mV/ps)
      - 0.441
@@ -531,9 +575,9 @@ Each block has its own bench in ``bench/``, run on the schematic. The sensor's f
      - 1.9
      - 2.5
 
-Bench ``tune`` holds 0.420 V, the tt vmid of the earlier bias, as a plain number, so its figures are given at tt only and at that voltage. The line's figures at each corner come from the block fits of bench ``loop``, which use the corner's own replica bias. The pump and bias figures are from ``signoff sim`` runs of benches ``pump`` and ``bias`` at tt, ss and ff on this revision's netlists, and the other block figures from such runs of the earlier revision, whose buffer, tree, divider, monitor and sensor netlists are unchanged.
+Bench ``tune`` holds 0.420 V, the tt vmid of the earlier bias, as a plain number, so its figures are given at tt only and at that voltage. The line's figures at each corner come from the block fits of bench ``loop``, which use the corner's own replica bias. The pump, bias and sensor figures are from ``signoff sim`` runs of benches ``pump``, ``bias`` and ``pfd`` at tt, ss and ff on this revision's netlists, and the other block figures from such runs of an earlier revision, whose buffer, tree, divider and monitor netlists are unchanged. The window of ``outside`` is from the block fits of bench ``loop`` at each corner's own temperature (``signoff sim`` runs on this revision).
 
 Not run and not met
 -------------------
 
-Every item not met and every part not built is listed in ``signoff/pending``. Bench ``model`` fails at ss, because at 0 C the line fit steps VC while an edge is still inside the slow lines' starved stages, and the sensor's ``outside`` never clears at any skew there, so the model's rows have no figure at ss. The supply step misses its limit at ss. The flow of the logic and benches ``sensor``, ``line`` and ``noise`` are not written, so their rows are unmeasured. The transistor flop that retimes ``run`` is not built. The margins with doubled wire loads have not been run, and the block benches have not been run at the crossings of the specification's ranges (slow and cold, fast and hot at low supply).
+Every item not met and every part not built is listed in ``signoff/pending``. The supply step misses its limit at ss. The flow of the logic and benches ``sensor``, ``line`` and ``noise`` are not written, so their rows are unmeasured. The transistor flop that retimes ``run`` is not built. The slowest bands at ss and 0 C lose the first clock pulse after a quiet clock in the block fits; whether a line loses a pulse when ``run`` restarts it is for bench ``line``. The planted calibration-shunt fault ``pump_cal_slice`` is caught by no row. The margins with doubled wire loads have not been run, and the block benches have not been run at the crossings of the specification's ranges (slow and cold, fast and hot at low supply).

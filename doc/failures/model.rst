@@ -24,3 +24,5 @@ Block fit that could not be made at ss and 0 C
 Bench ``model`` fits the blocks at 0, 50 and 100 C at every corner. At ss it stopped at 0 C, so its rows had no figure at ss. Runs of the bench at ss failed there at different steps. The first (``signoff sim`` before the fits' stop time was lengthened) found 8 leaf edges where the line deck needs 9, because the slowest band's last edge had not reached its leaf. With the stop time lengthened, the whole run of ``.ci/run`` found that the deck's VC steps fell while an edge was still inside the starved stages of every band: at ss and 0 C the buffer and the starved stages hold an edge for about 200 ps after its source falls, longer than the 95 ps before a step ahead of a level read on its first edge. Development runs of the block fits alone at ss and 0 C also found that the sensor's ``outside`` never cleared at any skew from -9.6 to +10.5 ps there, so the logic could not declare lock at slow and cold.
 
 Repairs. The line fit now reads every VC level on its second edge and steps VC 235 ps after a falling source edge, just before the next one, which it does not read. The sensor's window was rebuilt (``doc/failures/skew_sensor.rst``), and the coarse sweep of the sensor fit widened to -12.5 to +12.5 ps, because at ss the balance point lies near -3.5 ps and the window's lower edge near -9.3 ps. The next development run at ss and 0 C then passed, but bench ``model`` at ss fired 222 compliance assertions in the ramp: the fit gave band 7 a delay one period (250 ps) longer than band 6, so the logic chose band 7 for line B and the ramp ran out of bands. Band 7, and in a later run band 6, had lost the first clock pulse after the quiet start of the deck: the first pulse is narrowed in the starved stages, and at the slowest bands at ss and 0 C the last band stage turned back at 0.3 V, so the output never fell and every later edge was paired with the clock edge before its own. The fit's clock now gives one pulse for each edge read and stops, a line may lose its first pulses up to the first edge read, its edges are paired from the last one back, and neighbouring bands that differ by more than half a period fail the fit. Bench ``model`` prints the number of lost first pulses at each fit temperature. Whether a line loses its first pulse after ``run`` restarts it is for bench ``line`` (``line_first_pulse`` in ``signoff/pending``).
+
+Bench ``model`` at ss then met all its rows (``signoff sim`` on this revision, model fitted to the schematic): loop gain 0.242 after trim 3, relock 7.31 ns, peak ramp skew 16.8 ps with 3 band changes, and no assertion.

@@ -23,7 +23,7 @@ The analog blocks are transistor-level ngspice subcircuits. The control logic is
 
 ## Results
 
-The figures below are from one whole run of `.ci/run` (`make check`, which runs `signoff run signoff/abaskew.toml`) on this revision's netlists, on the schematic and on the real-number model fitted to it. Nothing of the IP is drawn. Bench `loop` runs the model's cold start at the corner, then the whole loop on transistors (446 devices) from the band and trim codes that the logic chose there, with the control voltages set for 50 ps of skew. Bold figures miss their limit and are listed in `signoff/pending`, with every row that has no figure yet.
+The figures below are from one whole run of `.ci/run` (`make check`, which runs `signoff run signoff/abaskew.toml`) on this revision's netlists, on the schematic and on the real-number model fitted to it. Nothing of the IP is drawn. Bench `loop` runs the model's cold start at the corner, then the whole loop on transistors (462 devices) from the band and trim codes that the logic chose there, with the control voltages set for 50 ps of skew. Bold figures miss their limit and are listed in `signoff/pending`, with every row that has no figure yet.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -31,19 +31,19 @@ The figures below are from one whole run of `.ci/run` (`make check`, which runs 
 | lock on transistors (`lock_typical`, `lock`) | locked | locked | locked | locked |
 | skew at the first compared edge (ps) | 45 to 55 | 53.1 | 53.5 | 50.7 |
 | static skew, larger edge (ps) | 8 | 3.7 | 5.8 | 1.6 |
-| loop gain per update after trim, transistors | 0.2 to 0.4 | 0.258 | 0.227 | 0.270 |
-| loop gain after trim, model, and its error against transistors (%) | 20 | 0.264, 2.3 | 0.242, 6.7 | 0.244, 9.7 |
-| loop gain at the default trim 4, model | | 0.342 | 0.272 | 0.373 |
+| loop gain per update after trim, transistors | 0.2 to 0.4 | 0.257 | 0.227 | 0.270 |
+| loop gain after trim, model, and its error against transistors (%) | 20 | 0.264, 2.7 | 0.242, 7.0 | 0.244, 9.4 |
+| loop gain at the default trim 4, model | | 0.342 | 0.272 | 0.374 |
 | skew deviation after a 35 mV step on tile B (ps) | 12 | 11.5 | **17.2** | 7.2 |
-| power without trees (mW) | 0.8 at tt | 0.172 | 0.158 | 0.206 |
+| power without trees (mW) | 0.8 at tt | 0.180 | 0.165 | 0.215 |
 | tree power, both trees (mW) | reported | 0.056 | 0.053 | 0.061 |
-| model: loop gain after the logic's trim | 0.2 to 0.4 | 0.266 | no figure | 0.244 |
-| model: relock after 20 us of standby with 30 C of drift (ns) | 40 | 7.26 | no figure | 7.49 |
-| model: peak skew through the 0 to 100 C ramp (ps), band changes | 25, at least 1 | 14.2, 4 | no figure | 13.3, 4 |
-| model: assertions fired | 0 | 0 | no figure | 0 |
+| model: loop gain after the logic's trim | 0.2 to 0.4 | 0.266 | 0.242 | 0.244 |
+| model: relock after 20 us of standby with 30 C of drift (ns) | 40 | 7.26 | 7.31 | 7.49 |
+| model: peak skew through the 0 to 100 C ramp (ps), band changes | 25, at least 1 | 14.1, 4 | 16.8, 3 | 13.3, 4 |
+| model: assertions fired | 0 | 0 | 0 | 0 |
 | wrong-sign comparisons after a clear release (bench `pfd`) | 0 | 0 | 0 | 0 |
 
-Bench `model` fails at ss, because its block fit at 0 C cannot be made there (the slow lines hold an edge while the fit steps VC, and the sensor's `outside` never clears at ss and 0 C), so the model's rows have no figure at ss. Bench `logic` (no corner) runs 28 cases of the logic closed around the model with no failure, flags the calibration that cannot succeed, and finds no unknown output after reset in Icarus. The whole run took 21 minutes on 8 cores. The rows of the sensor mismatch run, the delay-line bench and the logic's flow are not measured, because those benches are not written. The datasheet (`doc/datasheet.rst`) gives the block figures, the registers and the model, and `doc/design_review.rst` the reviews.
+Bench `model` meets its rows at tt, ss and ff. Two planted faults are caught: a logic slip that leaves out the blanking of R2 (bench `logic`) and a charge-pump reference diode drawn with four times its fins (row `model_loop_gain`, which falls to 0.09 to 0.10); a third, a calibration shunt of the wrong size, is caught by no row and is listed in `signoff/pending`. Bench `logic` (no corner) runs 28 cases of the logic closed around the model with no failure, flags the calibration that cannot succeed, and finds no unknown output after reset in Icarus. The whole run took 29 minutes on 8 cores. The rows of the sensor mismatch run, the delay-line bench and the logic's flow are not measured, because those benches are not written. The datasheet (`doc/datasheet.rst`) gives the block figures, the registers and the model, and `doc/design_review.rst` the reviews.
 
 ## Set-up and use
 
