@@ -28,18 +28,16 @@ OFFSETS = (-0.1, -0.05, 0.0, 0.05, 0.1)
 LEVEL_EDGES = (3, 2, 2, 2, 2)
 BANDS = tuple(range(8))
 # The clock starts low to leave each line's run latch transparent for the first edge. It gives one pulse
-# for each edge read and stops low. The first pulse after a quiet clock is narrowed in the starved stages,
+# for each edge of the staircase and stops low. The first pulse after a quiet clock is narrowed in the starved stages,
 # and the slowest bands at ss and 0 C lose it, so a line may lose its first pulses up to the first edge read;
 # its edges are then paired from the last one back.
 LINE_FIRST_RISE = 20e-12
 LINE_FIRST_FALL = LINE_FIRST_RISE + PERIOD / 2 + EDGE / 2
-# VC steps well clear of the edge read last. Before a level that is read on its first edge, the step must
-# fall after the edge before it has left the starved stages and before the rising edge behind it enters them.
-# Every level is read on its second edge: at ss and 0 C the buffer and the starved stages hold an edge for
-# up to 200 ps after its source falls, which leaves no room for a step before the rising edge behind it.
-# The step then falls just before the next falling source edge, and that edge is not read.
+# VC steps after the edge read last has left the starved stages. Every level after the first is read on its
+# second edge: at ss and 0 C the buffer and the starved stages hold an edge for up to 200 ps after its source
+# falls, which leaves no room for a step before the rising edge behind it and a read of the next edge. The
+# step falls just before the next falling source edge, and that edge is not read.
 LINE_STEP_AFTER = 235e-12
-LINE_STEP_BEFORE_ONE = 95e-12
 LINE_STEP = 10e-12
 LINE_EDGES = sum(LEVEL_EDGES)
 # the last edge must reach the leaf of the slowest band at ss and 0 C
@@ -393,12 +391,10 @@ def read_edges():
 
 
 def line_steps():
-    """(edge after which VC steps, time of the step, whether the next level is read on its first edge)."""
-    steps = []
-    for level, edge in enumerate(read_edges()[:-1]):
-        single = LEVEL_EDGES[level + 1] == 1
-        steps.append((edge, LINE_FIRST_FALL + edge * PERIOD + (LINE_STEP_BEFORE_ONE if single else LINE_STEP_AFTER), single))
-    return steps
+    """(edge after which VC steps, time of the step); the edge after each step is not read."""
+    if any(count < 2 for count in LEVEL_EDGES[1:]):
+        raise MeasureError("every VC level after the first needs two edges, one to settle and one to read")
+    return [(edge, LINE_FIRST_FALL + edge * PERIOD + LINE_STEP_AFTER) for edge in read_edges()[:-1]]
 
 
 def line_deck(name, header, netlist, ports, vdd, temperature, bias):
@@ -406,7 +402,7 @@ def line_deck(name, header, netlist, ports, vdd, temperature, bias):
     lines += supplies(vdd) + supplies(vdd, ("vdd_up",), SUPPLY_STEP)
     lines += [f"vnb_min nb_min 0 {bias['nb_min']:.9g}", f"vnb_band nb_band 0 {bias['nb_band']:.9g}"]
     points = [(0.0, OFFSETS[0])]
-    for (_, step, _), (before, after) in zip(line_steps(), zip(OFFSETS, OFFSETS[1:])):
+    for (_, step), (before, after) in zip(line_steps(), zip(OFFSETS, OFFSETS[1:])):
         points += [(step, before), (step + LINE_STEP, after)]
     lines.append("vvc vc 0 pwl(" + " ".join(f"{moment:.6g} {bias['vmid'] + offset:.9g}" for moment, offset in points) + ")")
     saved = ["v(vc)"]
@@ -466,11 +462,8 @@ def line_figures(data, vdd):
         figures["lost"][name] = len(inputs) - len(leaves)
         # the edge has left the starved stages when the third stage falls
         exits = chain_delays(inputs, falls(f"xline_{name}.x3"), LINE_EDGES)
-        rises = measure.crossings(moments, column(data, f"v({source})"), vdd / 2, "rise")
-        for edge, step, single in line_steps():
-            following = next((moment for moment in rises if moment > inputs[edge]), None)
-            if inputs[edge] + exits[edge] > step or (single and (following is None or following < step + LINE_STEP)):
-                late.append(name)
+        if any(inputs[edge] + exits[edge] > step for edge, step in line_steps()):
+            late.append(name)
     if late:
         raise MeasureError(f"VC steps while an edge is in the starved stages of {sorted(set(late))}")
     # A lost or added edge pairs a line's or a tree's edges a period away. Neighbouring bands, and the raised

@@ -449,9 +449,9 @@ def test_staircase_reads_the_last_edge_of_each_level():
     assert fits.read_edges()[-1] == fits.LINE_EDGES - 1
     assert len(fits.read_edges()) == len(fits.OFFSETS)
     steps = fits.line_steps()
-    assert [edge for edge, _, _ in steps] == fits.read_edges()[:-1]
+    assert [edge for edge, _ in steps] == fits.read_edges()[:-1]
     assert all(fits.LINE_FIRST_FALL + edge * fits.PERIOD < moment < fits.LINE_FIRST_FALL + (edge + 1) * fits.PERIOD
-               for edge, moment, _ in steps)
+               for edge, moment in steps)
 
 
 def test_check_temperature_reads_the_log(tmp_path):
