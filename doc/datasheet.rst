@@ -240,7 +240,7 @@ The model keeps four assertions, each counted in row ``model_assertions``: one t
 
 Bench ``model`` runs four cases at each corner. The cold start enables the logic with calibration and reports the band and trim codes that it chose. The step starts from those codes with VCA and VCB set for 50 ps of skew and fits the loop gain to the response, as bench ``loop`` does on transistors. The relock case puts the locked loop into standby for 20 us while every temperature rises by 30 C (25 to 55 C at tt, 70 to 100 C at ss, 0 to 30 C at ff) and measures the time from the wake to the first compared edge from which the skew stays within 8 ps for 20 cycles. The ramp takes tile A from 0 to 100 C in 50 us with tile B 30 C behind. The 30 C lag moves the skew by under 10 ps, which the fine range takes up without a band change, so the ramp case first walks D through the band register in the hold mode until VCA is within one band of the VC limit that the heating drives it towards, and starts the ramp from there.
 
-The figures below are from bench ``model`` (model fitted to the schematic) and bench ``logic`` in one whole run of ``.ci/run`` on this revision.
+The figures below are from bench ``model`` (model fitted to the schematic) and bench ``logic`` in one whole run of ``.ci/run`` on revision f97686c. Later revisions changed the fit script only in its form, and the decks that it writes are the same.
 
 .. list-table::
    :header-rows: 1
@@ -335,7 +335,7 @@ The results are from the faults check of the same whole run of ``.ci/run``.
 Closed loop
 -----------
 
-Bench ``loop`` first fits the blocks at the corner's temperature and runs the model's cold start, in which the logic searches the bands and calibrates the trim. The closed loop then runs every analog block as transistors in one ngspice deck (462 devices with both trees), with the band and trim codes that the logic chose held on the pins. An 8.3 ns power-up run ramps the supplies with VC preset and the sensor clear, and the loop run starts from its last point with VCA and VCB set by initial condition for 50 ps of skew inside the VC window, from a fit of both paths at the chosen bands. The sensor's clear is released after 1 ns. After 12 ns, tile B's supply steps down by 35 mV with a 50 ps edge, and the run ends at 20 ns. Lock is judged over the last 20 cycles before the step and the last 20 cycles of the run. The model then runs the same step from the same codes and voltages, and both loop gains are fitted to the first 40 updates of the response by the same code. The model's gain at the default trim is printed beside them. The figures are from bench ``loop`` on the schematic and the model, in one whole run of ``.ci/run`` on this revision's netlists and benches.
+Bench ``loop`` first fits the blocks at the corner's temperature and runs the model's cold start, in which the logic searches the bands and calibrates the trim. The closed loop then runs every analog block as transistors in one ngspice deck (462 devices with both trees), with the band and trim codes that the logic chose held on the pins. An 8.3 ns power-up run ramps the supplies with VC preset and the sensor clear, and the loop run starts from its last point with VCA and VCB set by initial condition for 50 ps of skew inside the VC window, from a fit of both paths at the chosen bands. The sensor's clear is released after 1 ns. After 12 ns, tile B's supply steps down by 35 mV with a 50 ps edge, and the run ends at 20 ns. Lock is judged over the last 20 cycles before the step and the last 20 cycles of the run. The model then runs the same step from the same codes and voltages, and both loop gains are fitted to the first 40 updates of the response by the same code. The model's gain at the default trim is printed beside them. The figures are from bench ``loop`` on the schematic and the model, in one whole run of ``.ci/run`` on revision f97686c, whose netlists and bench decks this revision keeps.
 
 .. list-table::
    :header-rows: 1
