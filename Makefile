@@ -9,7 +9,7 @@ RTL := $(wildcard rtl/*.sv)
 # the parameter package must be compiled before the blocks that import it
 MODEL := model/abaskew_params.sv $(filter-out model/abaskew_params.sv,$(sort $(wildcard model/*.sv)))
 
-.PHONY: check test lint reset-test logic-unit logic-bench model-cases loop model signoff plots bench-% clean
+.PHONY: check test lint reset-test logic-unit logic-bench model-cases loop model signoff plots bench-% wires2x wires-run crossings clean
 
 # everything that CI runs: the tests, then every configuration through signoff run
 check: test
@@ -77,6 +77,55 @@ signoff:
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plot.py build/signoff/abaskew/spec/loop
+
+# margins with doubled wire loads
+WIRES := build/wires
+WIRES1X ?=
+WIRES_BENCHES ?=
+JOBS ?= 2
+WIRES_MAKE = make wires2x$(if $(WIRES_BENCHES), WIRES_BENCHES="$(WIRES_BENCHES)")$(if $(WIRES1X), WIRES1X=$(WIRES1X))
+
+wires2x:
+	mkdir -p $(WIRES)
+	@if [ -n "$(WIRES1X)" ]; then echo "1x figures from $(WIRES1X)"; \
+	elif [ -f $(WIRES)/1x/run.txt ]; then echo "1x figures from the run kept in $(WIRES)/1x"; \
+	else $(MAKE) --no-print-directory wires-run SCALE=1x; fi
+	$(MAKE) --no-print-directory wires-run SCALE=2x
+	$(PYTHON) doc/margins.py --config $(CONFIG) --base $(or $(WIRES1X),$(WIRES)/1x) --doubled $(WIRES)/2x \
+	    --command '$(WIRES_MAKE)' --out $(WIRES)/wires2x.rst
+	cp $(WIRES)/wires2x.rst doc/wires2x.rst
+
+# one run of the rows at one wire scale
+WIRES_RUN = $(if $(WIRES_BENCHES),$(SIGNOFF) sim $(CONFIG) $(WIRES_BENCHES),$(SIGNOFF) run $(CONFIG) --only spec) \
+	-D wires=$(SCALE) -j $(JOBS) --out $(WIRES)/$(SCALE)
+wires-run:
+	rm -rf $(WIRES)/$(SCALE)
+	( $(WIRES_RUN); echo $$? > $(WIRES)/$(SCALE).status ) 2>&1 | tee $(WIRES)/$(SCALE).log; \
+	    status=$$(cat $(WIRES)/$(SCALE).status); test $$status -le 1 || exit $$status; \
+	    printf 'revision = %s\ncommand = %s\ndate = %s\nbenches = %s\n' "$$(git describe --always --dirty)" \
+	        '$(strip $(WIRES_RUN))' "$$(date -u '+%Y-%m-%d %H:%M UTC')" '$(or $(WIRES_BENCHES),all)' > $(WIRES)/$(SCALE)/run.txt
+
+# block benches at the crossings of the specification's ranges
+CROSSING_BENCHES = $(shell $(PYTHON) doc/crossings.py benches $(CONFIG))
+CROSSINGS = $(shell $(PYTHON) doc/crossings.py names)
+CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach crossing,$(CROSSINGS),build/crossings/$(bench).$(crossing).status))
+
+crossings:
+	rm -rf build/crossings
+	$(MAKE) --no-print-directory -j $(JOBS) CROSSING_BENCHES="$(CROSSING_BENCHES)" $(CROSSING_RUNS)
+	printf 'revision = %s\ncommand = %s\ndate = %s\n' "$$(git describe --always --dirty)" \
+	    'make crossings CROSSING_BENCHES="$(CROSSING_BENCHES)"' "$$(date -u '+%Y-%m-%d %H:%M UTC')" > build/crossings/run.txt
+	$(PYTHON) doc/crossings.py table build/crossings $(CROSSING_BENCHES) --out build/crossings/crossings.rst
+	cp build/crossings/crossings.rst doc/crossings.rst
+
+# one bench at one crossing
+build/crossings/%.status:
+	@mkdir -p $(@D)
+	@crossing=$(patsubst .%,%,$(suffix $*)); start=$$(date +%s); \
+	    echo "$(basename $*) at $$crossing"; \
+	    $(SIGNOFF) sim $(CONFIG) $(basename $*) $$($(PYTHON) doc/crossings.py args $$crossing) -j 1 \
+	        --out build/crossings/$* > build/crossings/$*.log 2>&1; \
+	    status=$$?; echo "status = $$status" > $@; echo "seconds = $$(( $$(date +%s) - start ))" >> $@
 
 clean:
 	rm -rf build

@@ -1,0 +1,2 @@
+.subckt skew_sensor a b up dn vdd vss
+.ends

@@ -1,0 +1,2 @@
+.include "/project/spice/wire_scale_2x.sp"
+.include "/project/spice/wire_loads.sp"
