@@ -139,9 +139,11 @@ class Run:
             report = json.loads(path.read_text())
             items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
             report["notes"] = [str(note) for note in report["checks"]["spec"].get("notes", [])]
-            report["not_run"] = list(report.get("not_run", []))
+            skipped = "spec" in report.get("not_run", [])
         except (json.JSONDecodeError, KeyError, TypeError) as error:
             raise MarginError(f"{path} is unreadable: {error!r}") from None
+        if skipped:
+            raise MarginError(f"{path}: the spec check was not run")
         report["items"] = items
         return report
 
@@ -196,8 +198,6 @@ class Run:
                     raise MarginError(f"{self.folder}: row {name} is in {unit!r}, the limits say {row.get('unit', '')!r}")
             return worst([value for value, _ in found], row)
         item = self.report["items"].get(name) if self.report is not None else None
-        if self.report is not None and name in self.report["not_run"]:
-            return "not run", "the report lists the row as not run"
         if item is None and self.report is not None and row.get("stretch"):
             notes = [note for note in self.report["notes"] if note.startswith(f"stretch row {name}, not measured: ")]
             if notes:
@@ -215,7 +215,7 @@ def compare(base, doubled, rows, corners):
         raise MarginError(f"no row uses the benches {' '.join(doubled.benches)}")
     if not base.whole:
         if missing := sorted({rows[name]["bench"] for name in chosen} - set(base.benches)):
-            raise MarginError(f"the 1x run has no bench {' '.join(missing)}")
+            raise MarginError(f"the 1x run in {base.folder} has no bench {' '.join(missing)}; remove it or give another")
     if base.report is not None and doubled.report is not None:
         inputs = [base.report.get("inputs", {}), doubled.report.get("inputs", {})]
         changed = sorted(name for name in set(inputs[0]) & set(inputs[1])

@@ -154,3 +154,10 @@ def test_stretch_row_not_measured_as_the_report_notes(tmp_path):
     _, text = generate(tmp_path)
     assert cells(text, "jitter", "ss") == ["at most 0.4 ps rms", "not run", "", "not run", ""]
     assert "``jitter`` at" not in text.split("Rows missed with doubled wire loads")[1].split("Rows without a figure")[0]
+
+
+def test_report_without_the_spec_check_fails(tmp_path):
+    doubled = copy(tmp_path, "doubled")
+    report = doubled / "report.json"
+    report.write_text(report.read_text().replace('"not_run": []', '"not_run": ["spec"]'))
+    assert generate(tmp_path, doubled=doubled)[0] == 1
