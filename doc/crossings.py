@@ -206,7 +206,9 @@ def render(runs, benches, corners, record):
         "",
     ]
     if missing := [bench for _, bench in BLOCKS if bench not in LATER and bench not in benches]:
-        out += [f"Benches {', '.join('``' + bench + '``' for bench in missing)} were not part of this run.", ""]
+        absent = [f"``{bench}``" for bench in missing]
+        listed = absent[0] if len(absent) == 1 else ", ".join(absent[:-1]) + " and " + absent[-1]
+        out += [f"Bench{'es' * (len(absent) > 1)} {listed} {'were' if len(absent) > 1 else 'was'} not part of this run.", ""]
     if "tune" in benches:
         out += ["Bench ``tune`` holds VC at 0.420 V as a plain number, so its line figures are at that voltage "
                 "at every crossing.", ""]

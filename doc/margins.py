@@ -260,8 +260,10 @@ def render(lines, rows, base, doubled, command):
         "",
     ]
     if not doubled.whole:
-        out += [f"Only bench {', '.join('``' + name + '``' for name in doubled.benches)} was run with doubled loads, "
-                "so the table holds the rows of that bench alone.", ""]
+        names = [f"``{name}``" for name in doubled.benches]
+        listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+        out += [f"Only bench{'es' * (len(names) > 1)} {listed} {'were' if len(names) > 1 else 'was'} run with "
+                f"doubled loads, so the table holds the rows of {'those benches' if len(names) > 1 else 'that bench'} alone.", ""]
     out += [
         "The margin is the distance to the nearer limit in the row's unit, and in percent of that limit where "
         "the limit is not zero. A negative margin is a miss and is set in bold. A two-sided row gives its "

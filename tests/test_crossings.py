@@ -57,6 +57,7 @@ def test_table_gives_figures_and_records_a_failed_run(tmp_path):
     failed = text.split("Failed runs")[1]
     assert "``tree`` at ``ss_low_passives`` (exit status 1): the measure da_r" in failed
     assert "revision 1234567" in text
+    assert "``bias``, ``tune`` and ``pfd`` were not part of this run" in text
 
 
 def test_log_disagreeing_with_signoff_fails(tmp_path):

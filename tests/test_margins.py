@@ -161,3 +161,15 @@ def test_report_without_the_spec_check_fails(tmp_path):
     report = doubled / "report.json"
     report.write_text(report.read_text().replace('"not_run": []', '"not_run": ["spec"]'))
     assert generate(tmp_path, doubled=doubled)[0] == 1
+
+
+def test_run_of_one_bench_holds_its_rows_alone(tmp_path):
+    doubled = copy(tmp_path, "doubled")
+    (doubled / "report.json").unlink()
+    record = doubled / "run.txt"
+    record.write_text(record.read_text().replace("benches = all", "benches = pfd"))
+    status, text = generate(tmp_path, doubled=doubled)
+    assert status == 0
+    assert "Only bench ``pfd`` was run with doubled loads" in text
+    assert cells(text, "clear_release_tracking", "ff")[3:] == ["**15**", "**-1 releases, -6.25 %**"]
+    assert "static_skew" not in text
