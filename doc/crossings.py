@@ -108,10 +108,10 @@ def read_status(path):
     return found["status"], found["seconds"]
 
 
-def check_deck(folder, expected):
+def check_deck(folder, expected, keys):
     decks = list(folder.glob("run.sp")) + list(folder.glob("header.spice"))
     if not decks:
-        return
+        raise MarginError(f"{folder}: no run.sp or header.spice to show the conditions")
     text = decks[0].read_text()
     model = PROCESS_MODELS[expected["process"]]
     if model not in text:
@@ -120,7 +120,7 @@ def check_deck(folder, expected):
                          ("res_scale", r"^\.param\s+res_scale\s*=\s*(\S+)"),
                          ("cap_scale", r"^\.param\s+cap_scale\s*=\s*(\S+)")):
         values = {float(value) for value in re.findall(pattern, text, re.M | re.I)}
-        if values != {float(expected[key])}:
+        if key in keys and values != {float(expected[key])}:
             raise MarginError(f"{decks[0]} sets {key} to {sorted(values) or 'nothing'}, not {expected[key]}")
 
 
@@ -136,12 +136,14 @@ class Outcome:
         text = log.read_text()
         self.rows = ROW_LINE.findall(text)
         summaries = re.findall(rf"^{re.escape(bench)} \S+(?: [\w.]+=\S+)*: (.*)$", text, re.M)
+        faults = [line for line in summaries if not re.match(rf"\w+=(?:{NUMBER}|none)(?:,|$| and)", line)]
         self.printed, self.fault = {}, ""
-        if len(summaries) == 1 and re.match(rf"\w+=(?:{NUMBER}|none)(?:,|$| and)", summaries[0]):
-            for name, value in re.findall(rf"(\w+)=({NUMBER}|none)(?:\.\.\S+)?", summaries[0]):
-                self.printed[name] = value
+        if faults:
+            self.fault = faults[0]
         elif summaries:
-            self.fault = summaries[-1]
+            for line in summaries:
+                for name, value in re.findall(rf"(\w+)=({NUMBER}|none)(?:\.\.\S+)?", line):
+                    self.printed.setdefault(name, []).append(value)
         else:
             lines = [line for line in text.splitlines() if line.strip()]
             self.fault = lines[-1] if lines else "signoff printed nothing"
@@ -153,25 +155,26 @@ class Outcome:
             raise MarginError(f"{log}: exit status 1 with figures printed and no row missed")
         self.figures = {}
         if not self.fault:
-            self.read_figures(runs / stem / "spec" / bench, expected)
+            self.read_figures(runs / stem / "spec" / bench, crossing, expected)
 
-    def read_figures(self, folder, expected):
-        points = [path for path in folder.iterdir() if path.is_dir()] if folder.is_dir() else []
-        if len(points) != 1:
-            raise MarginError(f"{folder}: {len(points)} run folders, not one")
-        check_deck(points[0], expected)
-        logs = [points[0] / name for name in ("run.log", "command.log") if (points[0] / name).is_file()]
-        if not logs:
-            raise MarginError(f"{points[0]}: no run.log or command.log")
+    def read_figures(self, folder, crossing, expected):
+        points = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+        if not points:
+            raise MarginError(f"{folder}: no run folder")
         found = {}
-        for name, value in LOG_FIGURE.findall(logs[0].read_text()):
-            found.setdefault(name.lower(), []).append(float(value))
-        for name, value in self.printed.items():
-            if value == "none":
-                continue
-            close = [number for number in found.get(name, []) if abs(number - float(value)) <= 1e-4 * abs(number)]
-            if not close:
-                raise MarginError(f"{logs[0]}: {name} reads {found.get(name)}, signoff printed {value}")
+        for point in points:
+            keys = set(expected) if len(points) == 1 else set(CROSSINGS[crossing][1])
+            check_deck(point, expected, keys)
+            logs = [point / name for name in ("run.log", "command.log") if (point / name).is_file()]
+            if not logs:
+                raise MarginError(f"{point}: no run.log or command.log")
+            for name, value in LOG_FIGURE.findall(logs[0].read_text()):
+                found.setdefault(name.lower(), []).append(float(value))
+        for name, values in self.printed.items():
+            for value in values:
+                close = [number for number in found.get(name, []) if abs(number - float(value)) <= 1e-4 * abs(number)]
+                if value != "none" and not close:
+                    raise MarginError(f"{folder}: {name} reads {found.get(name)}, signoff printed {value}")
         self.figures = found
 
 

@@ -123,3 +123,20 @@ def test_missed_row_is_given_with_its_crossing(tmp_path):
     start = lines.index("     - row ``tree_skew``")
     assert lines[start + 1:start + 3] == ["     - missed", "     - not judged"]
     assert "``tree_skew`` at ``ss_cold``: 31 ps (at most 30) at ss temp=0.0" in text.split("Rows missed")[1]
+
+
+def test_points_of_one_crossing_are_given_as_a_range(tmp_path):
+    runs = copy(tmp_path)
+    folder = runs / "tree.ss_cold" / "spec" / "tree"
+    second = folder / "ss_temp_0.0_vdd_0.7"
+    shutil.copytree(folder / "ss_temp_0.0", second)
+    (second / "run.sp").write_text((second / "run.sp").read_text().replace("vdd=0.665", "vdd=0.7"))
+    (second / "run.log").write_text((second / "run.log").read_text().replace("8.88070e+01", "9.00000e+01"))
+    log = runs / "tree.ss_cold.log"
+    log.write_text("tree ss temp=0.0 vdd=0.7: tree_a_rise_ps=90\n" + log.read_text())
+    _, text = table(runs, tmp_path)
+    lines = text.splitlines()
+    start = lines.index("     - ``tree_a_rise_ps``")
+    assert lines[start + 1] == "     - 88.81 to 90"
+    (second / "run.sp").write_text((second / "run.sp").read_text().replace(".temp 0", ".temp 25"))
+    assert table(runs, tmp_path)[0] == 1
