@@ -1,7 +1,8 @@
 vc monitor decisions at +-5 and +-20 mV, kickback into vca, power
 
 .option method=trap
-.param vhi=0.525 vlo=0.325 cvc=20f
+* the window of the replica bias as ratios of vdd, since the followers take their bias from it
+.param vhi={0.731*vdd} vlo={0.421*vdd} cvc=20f
 
 * supplies: monitor, logic load
 Vmon vmon 0 {vdd}
@@ -17,7 +18,7 @@ Rvca vsrc vca {10k*res_scale}
 Cvca vca 0 {cvc*cap_scale}
 Vsense vca vcap 0
 
-* references step while clk is low, high tests at vca = 0.525 V and low tests at 0.325 V
+* references step while clk is low, high tests at vca = vhi and low tests at vlo
 Vhr hrsrc 0 pwl(0 {vhi-20m} 1.5n {vhi-20m} 1.52n {vhi-5m} 3.5n {vhi-5m} 3.52n {vhi+5m}
 + 5.5n {vhi+5m} 5.52n {vhi+20m} 7.5n {vhi+20m} 7.52n {vhi})
 Rhr hrsrc hiref {1k*res_scale}
@@ -67,6 +68,8 @@ Xsl 0 vld vc_low sl INVx1_ASAP7_75t_R
 .meas tran qf integ i(Vsense) from=3.99n to=4.19n
 .meas tran kick_rise_mv param='qr/cvc*1e3'
 .meas tran kick_fall_mv param='qf/cvc*1e3'
+.meas tran kick_uv param='max(abs(qr),abs(qf))/cvc*1e6'
+.meas tran kick_cycle_uv param='(qr+qf)/cvc*1e6'
 .meas tran vmax max v(vca) from=2.9n to=4.9n
 .meas tran vmin min v(vca) from=2.9n to=4.9n
 .meas tran vca_ripple_mv param='(vmax-vmin)*1e3'

@@ -1,9 +1,23 @@
 .subckt vc_monitor vca vc_hi_ref vc_lo_ref clk vc_high vc_low vdd vss
 
+* input followers
+* The comparators kick their input gates at both clock edges. Each input is buffered by a
+* source follower, so the kick lands on a driven node and vca sees only the follower's gate.
+* The high pair shifts down and the low pair shifts up, which keeps both comparators near the
+* common mode that they were sized for.
+Nfhv vdd vca hva vss nmos_slvt nfin=1 l=20n  $ slvt, smallest shift down
+Nfhr vdd vc_hi_ref href vss nmos_slvt nfin=1 l=20n  $ same as the vca follower
+Nshv hva vc_lo_ref vss vss nmos_rvt nfin=1 l=20n  $ about 0.4 uA from vc_lo_ref
+Nshr href vc_lo_ref vss vss nmos_rvt nfin=1 l=20n  $ same as the vca sink
+Nflv vss vca lva vdd pmos_slvt nfin=1 l=20n  $ slvt, smallest shift up
+Nflr vss vc_lo_ref lref vdd pmos_slvt nfin=1 l=20n  $ same as the vca follower
+Nslv lva vc_hi_ref vdd vdd pmos_lvt nfin=2 l=20n  $ about 0.2 uA from vc_hi_ref
+Nslr lref vc_hi_ref vdd vdd pmos_lvt nfin=2 l=20n  $ same as the vca source
+
 * high comparator, vca against vc_hi_ref
 Nhtl ht clk vss vss nmos_rvt nfin=2 l=20n  $ tail, fast evaluation
-Nhip hp vca ht vss nmos_lvt nfin=1 l=20n  $ lvt, one fin, low kickback
-Nhin hn vc_hi_ref ht vss nmos_lvt nfin=1 l=20n  $ lvt, one fin, low kickback
+Nhip hp hva ht vss nmos_lvt nfin=1 l=20n  $ lvt, one fin, light follower load
+Nhin hn href ht vss nmos_lvt nfin=1 l=20n  $ lvt, one fin, light follower load
 Nhnp hop hon hp vss nmos_rvt nfin=2 l=20n  $ regeneration, matched pair
 Nhnn hon hop hn vss nmos_rvt nfin=2 l=20n  $ regeneration, matched pair
 Nhpp hop hon vdd vdd pmos_rvt nfin=2 l=20n  $ regeneration, matched pair
@@ -27,8 +41,8 @@ Nhl8 hx2 hon vss vss nmos_rvt nfin=1 l=20n  $ minimum, input at bottom
 
 * low comparator, vc_lo_ref against vca
 Nltl lt clk vss vss nmos_rvt nfin=2 l=20n  $ tail, fast evaluation
-Nlip lp vc_lo_ref lt vss nmos_lvt nfin=1 l=20n  $ lvt, one fin, low kickback
-Nlin ln vca lt vss nmos_lvt nfin=1 l=20n  $ lvt, one fin, low kickback
+Nlip lp lref lt vss nmos_lvt nfin=1 l=20n  $ lvt, one fin, light follower load
+Nlin ln lva lt vss nmos_lvt nfin=1 l=20n  $ lvt, one fin, light follower load
 Nlnp lop lon lp vss nmos_rvt nfin=2 l=20n  $ regeneration, matched pair
 Nlnn lon lop ln vss nmos_rvt nfin=2 l=20n  $ regeneration, matched pair
 Nlpp lop lon vdd vdd pmos_rvt nfin=2 l=20n  $ regeneration, matched pair
@@ -49,6 +63,10 @@ Nll7 lqb vc_low lx2 vss nmos_rvt nfin=1 l=20n  $ minimum, light load
 Nll8 lx2 lon vss vss nmos_rvt nfin=1 l=20n  $ minimum, input at bottom
 
 * local nets
+Chva hva vss {c_local*cap_scale}
+Chref href vss {c_local*cap_scale}
+Clva lva vss {c_local*cap_scale}
+Clref lref vss {c_local*cap_scale}
 Cht ht vss {c_local*cap_scale}
 Chp hp vss {c_local*cap_scale}
 Chn hn vss {c_local*cap_scale}

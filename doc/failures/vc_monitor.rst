@@ -11,3 +11,48 @@ latch had the comparator outputs on the top device of each NMOS stack. The gate 
 hon therefore depended on the stored state and favoured the side that had won last. With the
 comparator outputs moved to the bottom device, the same sweep decides correctly at 0.5 mV with
 stiff inputs and at 1 mV with vca on 20 fF, at both 0.325 V and 0.525 V.
+
+Kickback on VCA
+---------------
+
+The comparators' input devices sat on VCA itself. Their gate charge differs between the precharge
+and the decided state, so VCA stepped by about 2.2 mV at every edge of ``clk_logic`` and stepped
+back at the next (bench ``monitor`` at tt, schematic, with the references at 0.525 and 0.325 V).
+The pump holds VCA on 20 fF with no path to a fixed voltage, so in the closed loop this became a
+500 MHz square wave on the line delay. Bench ``loop`` at tt gave a settled skew ripple of 0.76 ps
+peak to peak with a period of eight cycles.
+
+Each comparator input now passes a source follower, so the comparator's charge lands on a node
+that the follower restores and VCA sees only the follower's gate. The high comparator's inputs
+pass NMOS followers, which shift them down by about 0.16 V, and the low comparator's pass PMOS
+followers, which shift them up by about 0.12 V. Each comparator therefore still decides near the
+common mode that it was sized for. Both followers of a comparator are alike and carry the same
+current, so at the decision point they add no offset. Their sinks and sources take their gate
+bias from the window references, 0.2 to 0.4 uA a follower at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (schematic)
+     - before
+     - after, tt
+     - after, ss
+     - after, ff
+   * - VCA step at a clock edge, bench ``monitor`` (uV)
+     - 2170
+     - 3.9
+     - 1.6
+     - 7.7
+   * - settled skew ripple, bench ``loop`` (ps)
+     - 0.76
+     - 0.037
+     -
+     -
+   * - clock to ``vc_high`` falling, bench ``monitor`` (ps)
+     - 64
+     - 107
+     - 141
+     - 76
+
+The monitor now draws 1.4 uW at tt. It decides correctly at 5 mV either side of each reference at
+tt, ss and ff, with the references at the replica bias's ratios of vdd.
