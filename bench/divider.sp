@@ -1,6 +1,8 @@
 tspc divide-by-8 from the input buffer, output period, duty and power
 
 .option method=trap
+* the held qb nodes of the divider need a dc path to find an operating point with the clock low
+.option rshunt=1e10
 .param tper=250p tedge=20p
 
 * supplies: clock source path, divider, logic load

@@ -43,12 +43,15 @@ Nmno1 q3 qb3 vss vss nmos_rvt nfin=2 l=20n  $ light load on qb3
 Nmpo2 clk_logic q3 vdd vdd pmos_rvt nfin=6 l=20n  $ drives logic clock tree
 Nmno2 clk_logic q3 vss vss nmos_rvt nfin=6 l=20n  $ drives logic clock tree
 
-* dc leakers
-* Each qb floats while its stage holds, and ngspice found no operating point with the input
-* clock low. A 10 Gohm leaker to vss fixes the dc point and droops a held qb by about 2 % at ss.
-Rk1 qb1 vss {10g*res_scale}
-Rk2 qb2 vss {10g*res_scale}
-Rk3 qb3 vss {10g*res_scale}
+* keepers
+* Each qb floats while its stage holds with the input low, and for good when the clock stops.
+* A weak inverter back from the stage's output holds it, and loses to the stage's own drivers.
+Nmk1p qb1 ck2 vdd vdd pmos_rvt nfin=1 l=40n  $ long, weaker than its driver
+Nmk1n qb1 ck2 vss vss nmos_rvt nfin=1 l=40n  $ long, weaker than its driver
+Nmk2p qb2 ck3 vdd vdd pmos_rvt nfin=1 l=40n  $ long, weaker than its driver
+Nmk2n qb2 ck3 vss vss nmos_rvt nfin=1 l=40n  $ long, weaker than its driver
+Nmk3p qb3 q3 vdd vdd pmos_rvt nfin=1 l=40n  $ long, weaker than its driver
+Nmk3n qb3 q3 vss vss nmos_rvt nfin=1 l=40n  $ long, weaker than its driver
 
 * local nets
 Cx11 x1 vss {c_local*cap_scale}

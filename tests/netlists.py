@@ -1,4 +1,4 @@
-"""Finds ideal stand-ins (controlled sources, switches, XSPICE, ideal lines) in SPICE netlists."""
+"""Finds ideal stand-ins (controlled sources, switches, XSPICE, ideal lines) and other non-circuit parts in SPICE netlists."""
 import re
 from collections import namedtuple
 from pathlib import Path
@@ -30,6 +30,11 @@ XSPICE_MODELS = {
 }
 
 COMMENT = re.compile(r";|(?:^|(?<=\s))\$")
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([0-9]*\.?[0-9]+(?:e[+-]?[0-9]+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+SCALED = re.compile(r"\{\s*(\S+?)\s*\*\s*res_scale\s*\}", re.IGNORECASE)
+RESISTOR_LIMIT = 10e6
 
 
 class NetlistError(ValueError):
@@ -119,4 +124,41 @@ def unscaled_passives(path):
         scale = {"R": "res_scale", "C": "cap_scale"}.get(name[0].upper())
         if scale and scale not in "".join(rest).lower():
             found.append(Offence(card.line, card.subckt, name, f"value without {scale}"))
+    return found
+
+
+def spice_number(text):
+    """A number with an optional engineering suffix (10g, 10meg, 2.5k, 1e10)."""
+    match = NUMBER.fullmatch(text.strip())
+    if not match:
+        raise NetlistError(f"{text!r} is not a number")
+    return float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
+
+
+def resistor_value(card):
+    """Ohms of a resistor card, written as a bare number or as {value*res_scale}."""
+    words = card.text.split()
+    if len(words) < 4:
+        raise NetlistError(f"line {card.line}: resistor {words[0]} has no value")
+    value = words[3]
+    if value.lower().startswith("r="):
+        value = value[2:]
+    scaled = SCALED.fullmatch(value)
+    if scaled:
+        value = scaled.group(1)
+    elif value.startswith("{"):
+        raise NetlistError(f"line {card.line}: resistor {words[0]} value {value} is not value*res_scale")
+    try:
+        return spice_number(value)
+    except NetlistError:
+        raise NetlistError(f"line {card.line}: resistor {words[0]} value {words[3]} is not a number") from None
+
+
+def large_resistors(path, limit=RESISTOR_LIMIT):
+    """Resistors above the limit inside a subcircuit, which no device on the kit can make."""
+    found = []
+    for card in read_cards(path):
+        name = card.text.split()[0]
+        if card.subckt and name[0].upper() == "R" and resistor_value(card) > limit:
+            found.append(Offence(card.line, card.subckt, name, f"resistor above {limit:g} ohm"))
     return found

@@ -34,6 +34,15 @@ def test_cell_passives_carry_scale(cell):
     assert netlists.unscaled_passives(path) == []
 
 
+@pytest.mark.parametrize("cell", [
+    pytest.param(cell, marks=pytest.mark.xfail(reason="the sensor still holds 1 Gohm resistors on its latch nodes (R16)"))
+    if cell == "skew_sensor" else cell for cell in CELLS])
+def test_cell_has_no_large_resistor(cell):
+    path = ROOT / "spice" / f"{cell}.sp"
+    assert path.is_file(), f"{path} is missing"
+    assert netlists.large_resistors(path) == []
+
+
 # the checker on its own cases
 
 def test_clean_case_passes():
@@ -75,3 +84,34 @@ def test_subckt_without_ends_raises():
 def test_missing_file_raises():
     with pytest.raises(OSError):
         netlists.offending(CASES / "no_such_file.sp")
+
+
+@pytest.mark.parametrize("text, ohms", [
+    ("10g", 1e10), ("10G", 1e10), ("10meg", 1e7), ("10Meg", 1e7), ("10m", 1e-2),
+    ("2.5k", 2.5e3), ("1e10", 1e10), ("500", 500.0), (".5u", 5e-7),
+])
+def test_spice_number_reads_suffixes(text, ohms):
+    assert netlists.spice_number(text) == pytest.approx(ohms)
+
+
+@pytest.mark.parametrize("text", ["ten", "10x", "", "1e", "k10"])
+def test_spice_number_rejects_garbled_values(text):
+    with pytest.raises(netlists.NetlistError):
+        netlists.spice_number(text)
+
+
+def test_large_resistor_is_flagged_inside_a_subcircuit_only():
+    found = netlists.large_resistors(CASES / "large_resistor.sp")
+    # 10 Gohm scaled and 1e10 bare are flagged; 10 Mohm sits at the limit and the bench's 1 Gohm is outside
+    assert names(found) == ["Rbare", "Rleak"]
+    assert all(offence.subckt == "large_resistor" for offence in found)
+
+
+def test_resistor_limit_is_ten_megohm():
+    found = netlists.large_resistors(CASES / "large_resistor.sp", limit=5e6)
+    assert names(found) == ["Rbare", "Rhold", "Rleak"]
+
+
+def test_garbled_resistor_value_raises():
+    with pytest.raises(netlists.NetlistError):
+        netlists.large_resistors(CASES / "garbled_resistor.sp")

@@ -9,5 +9,11 @@ small" and NaN on every divider node. With the input clock low, the output node 
 stage is held only by leakage, so the first stage settled near mid-rail and the next stage saw
 an intermediate clock. Changes to ``gmin``, ``rshunt``, ``itl1``/``itl6`` and a ``.nodeset``
 did not help, but the same netlist converged with the input high. A 10 Gohm leaker from each qb
-to vss now fixes the DC point. It droops a held qb by about 11 mV over 500 ps at ss (schematic,
-bench ``divider``), and the divider runs at every corner.
+to vss then fixed the dc point.
+
+Such a leaker has no device behind it on this kit, so it was replaced by a keeper. Each qb now
+has a weak inverter (one fin, l=40n) back from the stage's output inverter, which holds the node
+while the input is low or the clock stops, and loses to the stage's drivers on every edge. The
+divider still needs help to find a dc point at ff, so bench ``divider`` sets ``rshunt`` to
+10 Gohm in the deck rather than in the block. With the keepers, bench ``divider`` gives a 2.000 ns
+period at tt, ss and ff, and its power rises from 4.7 to 6.5 uW at tt (schematic).
