@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Benches model and loop: block fits, the real-number model with the logic, and the closed loop on transistors."""
 
+import math
 import os
 import sys
 import time
@@ -179,6 +180,26 @@ def step_gain(skews_ps):
     return measure.best_loop_gain(skews_ps[:GAIN_FIT_UPDATES])
 
 
+def ripple(groups):
+    """Largest peak-to-peak spread of the skews of any edge, from {edge: skews}."""
+    if not groups or not all(groups.values()):
+        raise measure.MeasureError("no skews to spread")
+    if any(math.isnan(skew) for skews in groups.values() for skew in skews):
+        raise measure.MeasureError("a skew is not a number")
+    return max(max(skews) - min(skews) for skews in groups.values())
+
+
+def window_margin(values, low, high):
+    """Smallest distance of the values from the edges of [low, high], negative for a value outside."""
+    if not values:
+        raise measure.MeasureError("no values to place in the window")
+    if any(math.isnan(value) for value in (low, high, *values)):
+        raise measure.MeasureError("a value is not a number")
+    if not low < high:
+        raise measure.MeasureError(f"the window {low:g} to {high:g} is empty")
+    return min(min(high - value, value - low) for value in values)
+
+
 def judge(data, vdd):
     moments = column(data, "time")
     leaf_a, leaf_b = column(data, "v(leaf_a)"), column(data, "v(leaf_b)")
@@ -201,6 +222,7 @@ def judge(data, vdd):
     figures["static_skew_fall_ps"] = static["fall"] * 1e12
     figures["static_skew_rise_ps"] = static["rise"] * 1e12
     figures["static_skew_ps"] = abs(measure.worst(static["fall"], static["rise"])) * 1e12
+    figures["settled_ripple_ps"] = ripple(before) * 1e12
 
     response = [skew * 1e12 for time, skew in pairs["fall"][first:] if time < STEP_AT]
     gain, offset, residual, delay = step_gain(response)
@@ -238,6 +260,12 @@ def judge(data, vdd):
         figures[f"{name}_settled_v"] = measure.mean(held)
     figures["vc_hi_ref_v"] = column(data, "v(xip.vc_hi_ref)")[-1]
     figures["vc_lo_ref_v"] = column(data, "v(xip.vc_lo_ref)")[-1]
+    references = {}
+    for name in ("vc_hi_ref", "vc_lo_ref"):
+        held = [v for t, v in zip(moments, column(data, f"v(xip.{name})")) if start <= t < stop]
+        references[name] = measure.mean(held)
+    held_vc = [figures["vca_settled_v"], figures["vcb_settled_v"]]
+    figures["settled_vc_margin_mv"] = window_margin(held_vc, references["vc_lo_ref"], references["vc_hi_ref"]) * 1e3
     return figures
 
 

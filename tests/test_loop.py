@@ -1,0 +1,80 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import loop  # noqa: E402
+import measure  # noqa: E402
+from test_measure import PERIOD, synthetic_run  # noqa: E402
+
+
+# settled ripple
+
+def test_ripple_is_the_spread_of_the_worse_edge_in_both_orders():
+    falling, rising = [-2.0e-12, -2.6e-12, -2.2e-12], [-3.5e-12, -3.7e-12]
+    assert loop.ripple({"fall": falling, "rise": rising}) == pytest.approx(0.6e-12)
+    assert loop.ripple({"rise": rising, "fall": falling}) == pytest.approx(0.6e-12)
+    assert loop.ripple({"fall": rising, "rise": falling}) == pytest.approx(0.6e-12)
+
+
+def test_ripple_keeps_sign_out_of_the_spread():
+    assert loop.ripple({"fall": [1e-12, -1e-12]}) == pytest.approx(2e-12)
+    assert loop.ripple({"fall": [5e-12, 5e-12]}) == 0.0
+
+
+@pytest.mark.parametrize("groups", [{}, {"fall": []}, {"fall": [1e-12], "rise": []}, {"fall": [1e-12, math.nan]}])
+def test_ripple_fails_on_missing_or_garbled_skews(groups):
+    with pytest.raises(measure.MeasureError):
+        loop.ripple(groups)
+
+
+# settled control voltages against the window
+
+def test_window_margin_is_the_nearer_edge_in_both_orders():
+    assert loop.window_margin([0.41, 0.39], 0.30, 0.50) == pytest.approx(0.09)
+    assert loop.window_margin([0.39, 0.41], 0.30, 0.50) == pytest.approx(0.09)
+    assert loop.window_margin([0.32, 0.45], 0.30, 0.50) == pytest.approx(0.02)
+    assert loop.window_margin([0.45, 0.32], 0.30, 0.50) == pytest.approx(0.02)
+
+
+def test_window_margin_is_negative_outside():
+    assert loop.window_margin([0.40, 0.296], 0.30, 0.50) == pytest.approx(-0.004)
+    assert loop.window_margin([0.51, 0.40], 0.30, 0.50) == pytest.approx(-0.01)
+
+
+@pytest.mark.parametrize("values, low, high", [
+    ([], 0.3, 0.5), ([0.4], 0.5, 0.3), ([0.4], 0.4, 0.4), ([0.4, math.nan], 0.3, 0.5),
+])
+def test_window_margin_fails_on_missing_or_garbled_input(values, low, high):
+    with pytest.raises(measure.MeasureError):
+        loop.window_margin(values, low, high)
+
+
+# both figures from a whole run
+
+def rippled_run(ripple_ps, vcb=0.40):
+    """The known loop with leaf B ripple_ps later in the second half of every logic period from cycle 16 on."""
+    data, _ = synthetic_run()
+    moments, leaf_b = data["time"], data["v(leaf_b)"]
+    lag = round(ripple_ps * 1e-12 / (moments[1] - moments[0]))
+
+    def late(moment):
+        cycle = int((moment - 60e-12) // PERIOD)
+        return cycle >= 16 and cycle % 8 >= 4
+    data["v(leaf_b)"] = [leaf_b[index - lag] if late(moment) else leaf_b[index] for index, moment in enumerate(moments)]
+    data["v(vcb)"] = [vcb] * len(moments)
+    return data
+
+
+def test_judge_prints_the_settled_ripple():
+    assert loop.judge(rippled_run(0), 0.7)["settled_ripple_ps"] == pytest.approx(0.0, abs=0.02)
+    assert loop.judge(rippled_run(1), 0.7)["settled_ripple_ps"] == pytest.approx(1.0, abs=0.02)
+    assert loop.judge(rippled_run(3), 0.7)["settled_ripple_ps"] == pytest.approx(3.0, abs=0.02)
+
+
+def test_judge_prints_the_settled_vc_margin():
+    # VCA at 0.44 V and VCB at 0.40 V in a window of 0.32 to 0.52 V
+    assert loop.judge(rippled_run(0), 0.7)["settled_vc_margin_mv"] == pytest.approx(80.0, abs=0.01)
+    assert loop.judge(rippled_run(0, vcb=0.30), 0.7)["settled_vc_margin_mv"] == pytest.approx(-20.0, abs=0.01)
