@@ -53,6 +53,7 @@ Clbu leafbu 0 {c_leaf_wire*cap_scale}
 .meas tran tree_b_fall_ps param='db_f*1e12'
 .meas tran b_minus_a_rise_ps param='(db_r-da_r)*1e12'
 .meas tran b_minus_a_fall_ps param='(db_f-da_f)*1e12'
+.meas tran rise_fall_ps param='abs((db_r-da_r)-(db_f-da_f))*1e12'
 .meas tran supply_a_rise_ps param='(dau_r-da_r)*1e12'
 .meas tran supply_a_fall_ps param='(dau_f-da_f)*1e12'
 .meas tran supply_b_rise_ps param='(dbu_r-db_r)*1e12'
