@@ -27,14 +27,14 @@ that the follower restores and VCA sees only the follower's gate. The high compa
 pass NMOS followers, which shift them down by about 0.16 V, and the low comparator's pass PMOS
 followers, which shift them up by about 0.12 V. Each comparator therefore still decides near the
 common mode that it was sized for. Both followers of a comparator are alike and carry the same
-current, so at the decision point they add no offset. Their sinks and sources take their gate
+current, so at the decision point they add no systematic offset. Their sinks and sources take their gate
 bias from the window references, 0.2 to 0.4 uA a follower at tt.
 
 .. list-table::
    :header-rows: 1
 
    * - figure (schematic)
-     - before
+     - before, tt
      - after, tt
      - after, ss
      - after, ff
@@ -46,13 +46,15 @@ bias from the window references, 0.2 to 0.4 uA a follower at tt.
    * - settled skew ripple, bench ``loop`` (ps)
      - 0.76
      - 0.037
-     -
-     -
+     - 0.021
+     - 0.28
    * - clock to ``vc_high`` falling, bench ``monitor`` (ps)
      - 64
      - 107
      - 141
      - 76
 
-The monitor now draws 1.4 uW at tt. It decides correctly at 5 mV either side of each reference at
-tt, ss and ff, with the references at the replica bias's ratios of vdd.
+The ripple is read over the 20 cycles before the supply step. At ff it holds no 500 MHz pattern,
+and its 0.28 ps is the tail of the step response, which still moves from -1.00 to -1.27 ps over
+those cycles. The monitor now draws 1.4 uW at tt. It decides correctly at 5 mV either side of
+each reference at tt, ss and ff, with the references at the replica bias's ratios of vdd.
