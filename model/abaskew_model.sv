@@ -49,7 +49,7 @@ module abaskew_model (
     .in(clk_in), .out_a(out_a), .out_b(out_b), .out_div(out_div), .temp(temp_core)
   );
 
-  run_retime_model retime (.clk(out_a), .run(run), .run_q(run_q));
+  run_retime_model retime (.clk(out_div), .run(run), .run_q(run_q));
 
   // lines, one per tile supply
   delay_line_model line_a_model (

@@ -1,7 +1,7 @@
 `timescale 1ps/1fs
 
 module run_retime_model #(
-  parameter real CLOCK_TO_Q_PS = 15.0
+  parameter real CLOCK_TO_Q_PS = 45.0
 ) (
   input  logic clk,
   input  logic run,

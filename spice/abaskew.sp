@@ -7,9 +7,12 @@
 * clock entry
 xbuf clk_in out_a out_b out_div vdd vss input_buffer
 
+* run retimed once, one flop for both line gates
+xretime out_div run run_q vdd vss run_retime
+
 * lines, one per tile supply
-xline_a out_a line_a vca band_a0 band_a1 band_a2 run nb_min nb_band vdd_a vss delay_line
-xline_b out_b line_b vcb band_b0 band_b1 band_b2 run nb_min nb_band vdd_b vss delay_line
+xline_a out_a line_a vca band_a0 band_a1 band_a2 run_q nb_min nb_band vdd_a vss delay_line
+xline_b out_b line_b vcb band_b0 band_b1 band_b2 run_q nb_min nb_band vdd_b vss delay_line
 
 * sensor and pump
 xsense leaf_a leaf_b cmp_arm gated clear up dn lead outside vdd vss skew_sensor
@@ -24,6 +27,7 @@ xdiv out_div clk_logic vdd vss divider
 cw_out_a out_a vss {c_local*cap_scale}
 cw_out_b out_b vss {c_local*cap_scale}
 cw_out_div out_div vss {c_local*cap_scale}
+cw_run_q run_q vss {c_line_wire*cap_scale}
 cw_line_a line_a vss {c_line_wire*cap_scale}
 cw_line_b line_b vss {c_line_wire*cap_scale}
 cw_leaf_a leaf_a vss {c_leaf_wire*cap_scale}
