@@ -1,0 +1,882 @@
+#!/usr/bin/env python3
+"""Bench line: both lines over every band and the VC window, band changes and run toggles at many clock
+phases, and the sensor's release after a wake."""
+
+import bisect
+import os
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fits  # noqa: E402
+import measure  # noqa: E402
+from fits import gray, instance, raw_inverter  # noqa: E402
+from measure import MeasureError, column  # noqa: E402
+
+PERIOD = 250e-12
+EDGE = 20e-12
+SOURCE_OHMS = 200
+# ASAP7 stops on a time step too small in these decks with a maximum step of 4 ps or more, and now and
+# then with a smaller one, when a time point lands just short of a source's corner. A deck that stops so
+# is run again with the next step, off the picosecond grid of the corners.
+MAX_STEPS = ("1.9p", "1.3p", "0.9p")
+BANDS = tuple(range(8))
+PRESET_BAND = 4
+DEFAULT_TRIM = 4
+# The clock starts low and first rises here, and the control edges are placed against its rising edges.
+# The decks start from zero with the supplies ramped, and at ss a line and its tree give a pulse of
+# their own until about 200 ps, so the clock waits a period.
+FIRST_RISE = 270.37e-12
+# The bias and the pump's reference come from one dc point of the replica bias loaded by the pump. The
+# other decks hold those levels and start from zero with the supplies ramped, because a dc point of sixteen
+# lines with their latches takes longer than their transient.
+DC_AID = ".option rshunt=1e9"
+BIAS_NODES = ("nb_min", "nb_band", "vmid", "vc_hi", "vc_lo")
+SUPPLY_RAMP = 20e-12
+
+# sweep
+# VCA goes low, vmid, high and VCB mirrors it about vmid, as the pump moves them. Each level is read on
+# its third falling edge, because a line may lose its first pulses after the quiet start. VC ramps to the
+# next level between the two edges that follow a read, once the read edge has left the line (up to 380 ps
+# after its clock edge at ss and 0 C), and the ramp is slow enough that no pulse in flight is squeezed to
+# nothing.
+SWEEP_EDGES = (3, 3, 3)
+MID_LEVEL = 1
+SWEEP_STEP_AFTER = 400e-12
+SWEEP_STEP = 300e-12
+SWEEP_TAIL = 600e-12
+
+# band changes
+# Line A walks its bands up and down, a change every 9/17 of a period, so the changes go round 17 phases
+# of the clock, and 17 is prime to the 14 changes of a walk, so every change meets all 17. Changes come
+# closer than the logic ever makes them (one step a logic cycle), and an edge may pass two.
+SWITCH_PHASES = 17
+SWITCH_SPACING = 9 / 17
+SWITCH_WALK = list(range(8)) + list(range(6, 0, -1))
+SWITCH_FIRST_CYCLE = 4
+SWITCH_TAIL_CYCLES = 3
+
+# run toggles
+# The retime flop drives both lines, on the two slowest bands, and run rises and falls at 16 phases of
+# the flop's clock. Each rise lets three pulses through and each fall stops two.
+TOGGLES = 16
+TOGGLE_BANDS = (6, 7)
+TOGGLE_FIRST_CYCLE = 2
+TOGGLE_CYCLES = 5
+TOGGLE_FALL_CYCLE = 3
+TOGGLE_TAIL_CYCLES = 3
+FALL_ORDER = 3
+
+# releases after a wake
+# Run rises through the retime flop with VC preset and the sensor in clear. Once the leaves toggle, clear
+# is released 16 times, 4 9/16 periods apart so that the releases go round 16 phases of the clock, with
+# the pump on for the cycles that are judged, and then held again with VC preset. The second sensor reads
+# the leaves swapped, so it sees the opposite skew on the same lines. The bands are chosen for 5 ps more
+# than the 50 ps wanted, because at ss the preset leaves VC up to 6 mV short of vmid between releases.
+RELEASES = 16
+WAKE_SKEW = 50e-12
+WAKE_SKEW_MARGIN = 5e-12
+WAKE_CYCLE = 2
+RELEASE_FIRST_CYCLE = 7
+RELEASE_CYCLES = 4 + 9 / 16
+RELEASE_WINDOW_CYCLES = 3
+RELEASE_TAIL_CYCLES = 2
+
+# judgement
+RUNT_WIDTH = 0.6
+RUNT_LOW = 0.1
+RUNT_HIGH = 0.9
+PHASE_TOLERANCE = 1e-12
+LONG_PULSE = PERIOD / 2
+MIN_COMPARES = 1
+
+
+@dataclass
+class Corner:
+    header: str
+    netlist: str
+    folder: Path
+    vdd: float
+    name: str
+    temp: float
+
+    @classmethod
+    def from_environment(cls):
+        return cls(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ.get("SIGNOFF_DIR", ".")),
+                   float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"]))
+
+
+# measurements
+
+def levels_at(moments, values, when):
+    """Linear interpolation of a waveform at each time."""
+    found = []
+    for moment in when:
+        if moment < moments[0] or moment > moments[-1]:
+            raise MeasureError(f"{moment:g} s lies outside the run")
+        index = min(max(bisect.bisect_right(moments, moment) - 1, 0), len(moments) - 2)
+        share = (moment - moments[index]) / (moments[index + 1] - moments[index])
+        found.append(values[index] + share * (values[index + 1] - values[index]))
+    return found
+
+
+def band_changes(moments, bits, vdd, settle=60e-12):
+    """(time, band before, band after) at each crossing of vdd/2 by one of the Gray-coded band bits, bit 0
+    first. Each change must move one band."""
+    crossings = sorted((moment, bit) for bit, values in enumerate(bits)
+                       for edge in ("rise", "fall") for moment in measure.crossings(moments, values, vdd / 2, edge))
+
+    def band(moment):
+        code = sum(1 << bit for bit, values in enumerate(bits) if levels_at(moments, values, [moment])[0] > vdd / 2)
+        binary = 0
+        while code:
+            binary ^= code
+            code >>= 1
+        return binary
+    changes = []
+    for moment, bit in crossings:
+        before, after = band(moment - settle), band(moment + settle)
+        if abs(after - before) != 1:
+            raise MeasureError(f"band bit {bit} at {moment * 1e9:.4f} ns moves band {before} to {after}")
+        changes.append((moment, before, after))
+    return changes
+
+
+def phases(events, clock_rises, period):
+    """Phase of each event after the last clock rise before it, in seconds."""
+    found = []
+    for event in events:
+        before = [rise for rise in clock_rises if rise <= event]
+        if not before or event - before[-1] > period * 1.05:
+            raise MeasureError(f"no clock rise within a period before {event * 1e9:.4f} ns")
+        found.append((event - before[-1]) % period)
+    return found
+
+
+def distinct_phases(values, period, tolerance=PHASE_TOLERANCE):
+    """Number of phases that differ from every other by more than the tolerance, round the period."""
+    if not values:
+        return 0
+    ordered = sorted(value % period for value in values)
+    count = 1
+    for before, after in zip(ordered, ordered[1:]):
+        if after - before > tolerance:
+            count += 1
+    if count > 1 and ordered[0] + period - ordered[-1] <= tolerance:
+        count -= 1
+    return count
+
+
+def runts(moments, values, vdd, half_period, start, stop):
+    """Runts between start and stop: whole pulses, high or low, narrower at vdd/2 than 60 % of the half
+    period or short of 90 % (high) or 10 % (low) of vdd, and dips past 90 % or 10 % that turn back before
+    vdd/2."""
+    if len(moments) != len(values) or len(moments) < 2:
+        raise MeasureError("a waveform needs as many values as times, and two or more")
+    middle, high, low = vdd / 2, RUNT_HIGH * vdd, RUNT_LOW * vdd
+    edges = sorted([(moment, "rise") for moment in measure.crossings(moments, values, middle, "rise")] +
+                   [(moment, "fall") for moment in measure.crossings(moments, values, middle, "fall")])
+    edges = [(moment, kind) for moment, kind in edges if start <= moment <= stop]
+    found = 0
+    for (begin, kind), (end, _) in zip(edges, edges[1:]):
+        inside = values[bisect.bisect_right(moments, begin):bisect.bisect_left(moments, end)]
+        if kind == "rise":
+            short = not inside or max(inside) < high
+            beyond = [value >= high for value in inside]
+        else:
+            short = not inside or min(inside) > low
+            beyond = [value <= low for value in inside]
+        if end - begin < RUNT_WIDTH * half_period or short:
+            found += 1
+            continue
+        # a dip back past the level and out again
+        reached, dipped = False, False
+        for now in beyond:
+            if now:
+                found += dipped
+                reached, dipped = True, False
+            elif reached:
+                dipped = True
+    return found
+
+
+def edge_errors(inputs, enabled, outputs, delays, period):
+    """Output edges lost or added against the input edges of one kind, in time order.
+
+    Each output edge is given to the input edge whose expected delay it fits best, within half a period. An
+    enabled input edge must get exactly one output edge and a disabled one none. Output edges outside the
+    span of the inputs' windows are not judged.
+    """
+    if not len(inputs) == len(enabled) == len(delays):
+        raise MeasureError("every input edge needs an enable flag and an expected delay")
+    if not inputs:
+        raise MeasureError("no input edges to judge")
+    centres = [edge + delay for edge, delay in zip(inputs, delays)]
+    if any(after <= before for before, after in zip(centres, centres[1:])):
+        raise MeasureError("the expected output edges are not in time order")
+    counts = [0] * len(inputs)
+    stray = 0
+    for output in outputs:
+        if output < centres[0] - period / 2 or output >= centres[-1] + period / 2:
+            continue
+        index = bisect.bisect_left(centres, output)
+        best = min((candidate for candidate in (index - 1, index) if 0 <= candidate < len(centres)),
+                   key=lambda candidate: abs(output - centres[candidate]))
+        if abs(output - centres[best]) < period / 2:
+            counts[best] += 1
+        else:
+            stray += 1
+    lost = sum(1 for count, flag in zip(counts, enabled) if flag and count == 0)
+    added = sum(count - 1 if flag else count for count, flag in zip(counts, enabled) if count > (1 if flag else 0))
+    return lost + added + stray
+
+
+def whole_pulses(moments, values, level, stop):
+    """(rise, width) of every high pulse; one still high at the end of the run ends there."""
+    rises = measure.crossings(moments, values, level, "rise")
+    falls = measure.crossings(moments, values, level, "fall")
+    found = []
+    for rise in rises:
+        fall = next((moment for moment in falls if moment > rise), stop)
+        found.append((rise, fall - rise))
+    return found
+
+
+def long_pulses(pulse_list, start, span, limit):
+    """Pulses that rise within span after start and last longer than the limit."""
+    return sum(1 for rise, width in pulse_list if start <= rise <= start + span and width > limit)
+
+
+def pulses_within(pulse_list, start, span):
+    return sum(1 for rise, _ in pulse_list if start <= rise <= start + span)
+
+
+def fine_ranges(delays):
+    """{band: largest less smallest delay over the VC levels} of one line."""
+    if not delays:
+        raise MeasureError("no band delays")
+    return {band: max(values) - min(values) for band, values in delays.items()}
+
+
+def band_overlap(delays):
+    """Worst overlap of adjacent bands of one line, in %: the span that two neighbouring bands share over
+    the VC levels, over the larger of their two fine ranges."""
+    bands = sorted(delays)
+    if len(bands) < 2 or bands != list(range(bands[0], bands[0] + len(bands))):
+        raise MeasureError(f"bands {bands} are not adjacent")
+    ranges = fine_ranges(delays)
+    worst = None
+    for band in bands[:-1]:
+        low, high = delays[band], delays[band + 1]
+        shared = min(max(low), max(high)) - max(min(low), min(high))
+        larger = max(ranges[band], ranges[band + 1])
+        if larger <= 0:
+            raise MeasureError(f"bands {band} and {band + 1} do not move with VC")
+        share = shared / larger * 100
+        worst = share if worst is None else min(worst, share)
+    return worst
+
+
+def correction_spans(delays_a, delays_b, preset_band, preset_level):
+    """How far the A-to-B difference (line B's delay less line A's) moves up and down from the preset point,
+    over every pair of bands and the VC levels, which both lists give in the same order of VCA."""
+    levels = {len(values) for values in list(delays_a.values()) + list(delays_b.values())}
+    if len(levels) != 1:
+        raise MeasureError("the lines were not read at the same VC levels")
+    preset = delays_b[preset_band][preset_level] - delays_a[preset_band][preset_level]
+    differences = [delays_b[band_b][level] - delays_a[band_a][level]
+                   for level in range(levels.pop()) for band_a in delays_a for band_b in delays_b]
+    return max(differences) - preset, preset - min(differences)
+
+
+def band_steps(delays, level):
+    """Delay steps between adjacent bands of one line at one VC level."""
+    bands = sorted(delays)
+    return [delays[band + 1][level] - delays[band][level] for band in bands[:-1]]
+
+
+def clock_to_q(clock_rises, outputs, period):
+    """Delay from the last clock rise to each output edge."""
+    return [event - before for event, before in zip(outputs, [max([rise for rise in clock_rises if rise <= event] or [None])
+                                                              for event in outputs])
+            if before is not None and event - before < period]
+
+
+def nearest_distance(events, references):
+    """Smallest distance from any event to any reference time."""
+    if not events or not references:
+        raise MeasureError("no events or no reference edges")
+    return min(abs(event - reference) for event in events for reference in references)
+
+
+# decks
+
+def head(title, corner):
+    return [title, f'.include "{corner.header}"', f'.include "{corner.netlist}"',
+            f"vsup vdd 0 pwl(0 0 {SUPPLY_RAMP:.6g} {corner.vdd})"]
+
+
+def tail(name, stop, saved):
+    return [".option method=trap", f".tran 1p {stop:.6g} 0 {MAX_STEPS[0]} uic", ".save " + " ".join(saved),
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+            f"wrdata {name}.dat " + " ".join(saved), ".endc", ".end"]
+
+
+def bias(ports):
+    nodes = {"nb_min": "nb_min", "nb_band": "nb_band", "iref_pump": "iref", "vmid": "vmid", "vc_hi_ref": "vc_hi",
+             "vc_lo_ref": "vc_lo"}
+    return [instance("xbias", "replica_bias", ports, {"enable": "vdd", **nodes, "vdd": "vdd", "vss": "0"}),
+            *(f"c{node} {node} 0 {{c_local*cap_scale}}" for node in nodes.values())]
+
+
+def clock_source(node, vdd):
+    """The core clock through the source impedance, low at the start."""
+    wave = f"pulse(0 {vdd} {FIRST_RISE:.9g} {EDGE:.6g} {EDGE:.6g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})"
+    return [f"v{node} {node}_src 0 {wave}", f"r{node} {node}_src {node} {{{SOURCE_OHMS}*res_scale}}"]
+
+
+def driven(node, first, points, vdd):
+    """A logic input driven through the source impedance from its first level, with a 20 ps edge at each
+    (time, high) point that changes it."""
+    wave = [(0.0, vdd if first else 0.0)]
+    for moment, high in sorted(points):
+        if (wave[-1][1] > 0) != high:
+            wave += [(moment, wave[-1][1]), (moment + EDGE, vdd if high else 0.0)]
+    text = " ".join(f"{moment:.9g} {volts:.6g}" for moment, volts in wave)
+    return [f"v{node} {node}_src 0 pwl({text})", f"r{node} {node}_src {node} {{{SOURCE_OHMS}*res_scale}}",
+            f"c{node} {node} 0 {{c_local*cap_scale}}"]
+
+
+def line_with_tree(ports, side, clock, vc, band_pins, run, supply="vdd"):
+    """One line into its tile tree, with the line's wire and the leaf wire."""
+    out, leaf = f"l{side}", f"leaf{side}"
+    lines = [instance(f"xline{side}", "delay_line", ports, {
+        "in": clock, "out": out, "vc": vc, **band_pins, "run": run, "nb_min": "nb_min", "nb_band": "nb_band",
+        "vdd": supply, "vss": "0"}),
+        f"c{out} {out} 0 {{c_line_wire*cap_scale}}",
+        instance(f"xtree{side}", "tile_tree", ports, {"in": out, "leaf": leaf, "vdd": supply, "vss": "0"},
+                 "extra={c_tree_b_extra}" if side == "b" else ""),
+        f"c{leaf} {leaf} 0 {{c_leaf_wire*cap_scale}}"]
+    return lines, out, leaf
+
+
+def buffer(ports, vdd):
+    lines = clock_source("clk", vdd)
+    lines += [instance("xbuf", "input_buffer", ports, {
+        "in": "clk", "out_a": "a", "out_b": "b", "out_div": "d", "vdd": "vdd", "vss": "0"})]
+    lines += [f"c{node} {node} 0 {{c_local*cap_scale}}" for node in "abd"]
+    return lines
+
+
+def source_fall(edge):
+    return FIRST_RISE + PERIOD / 2 + EDGE / 2 + edge * PERIOD
+
+
+def sweep_reads():
+    return [sum(SWEEP_EDGES[:level + 1]) - 1 for level in range(len(SWEEP_EDGES))]
+
+
+def sweep_steps():
+    return [source_fall(edge) + SWEEP_STEP_AFTER for edge in sweep_reads()[:-1]]
+
+
+def sweep_stop():
+    return source_fall(sum(SWEEP_EDGES) - 1) + SWEEP_TAIL
+
+
+def bias_deck(name, corner, ports, stepping):
+    """The replica bias at its dc point, loaded by the idle pump held in preset."""
+    lines = ["abaskew line bench: bias levels", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
+             f"vsup vdd 0 {corner.vdd}"]
+    lines += [line.replace(" iref ", " iref_bias ") for line in bias(ports)]
+    lines += ["viref iref_bias iref 0",
+              instance("xpump", "charge_pump", ports, {
+                  "up": "0", "dn": "0", "vca": "vca", "vcb": "vcb", **fits.trim_nets(DEFAULT_TRIM), "cal": "0",
+                  "pump_en": "0", "preset": "vdd", "vmid": "vmid", "iref": "iref", "vdd": "vdd", "vss": "0"})]
+    saved = [f"v({node})" for node in BIAS_NODES] + ["i(viref)"]
+    return "\n".join(lines + [DC_AID, ".option method=trap" + (" gminsteps=0" if stepping == "source" else ""),
+                              ".tran 1p 2p", ".save " + " ".join(saved), ".control", "set num_threads=1", "set wr_singlescale",
+                              "set wr_vecnames", "run", f"wrdata {name}.dat " + " ".join(saved), ".endc", ".end"]) + "\n"
+
+
+def held_bias(levels, pump=False):
+    """The bias levels, and the pump's reference current where there is a pump, held by sources."""
+    return [f"v{node} {node} 0 {levels[node]:.9g}" for node in BIAS_NODES] + \
+        ([f"iiref vdd iref {levels['iref']:.9g}"] if pump else [])
+
+
+def sweep_levels(levels):
+    """VCA at the window's low limit, vmid and its high limit."""
+    return [levels["vc_lo"], levels["vmid"], levels["vc_hi"]]
+
+
+def sweep_deck(name, corner, ports, levels):
+    lines = head("abaskew line bench: both lines on every band over the VC window", corner)
+    lines += held_bias(levels)
+    points = {"a": [(0.0, sweep_levels(levels)[0])], "b": [(0.0, 2 * levels["vmid"] - sweep_levels(levels)[0])]}
+    for step, (before, after) in zip(sweep_steps(), zip(sweep_levels(levels), sweep_levels(levels)[1:])):
+        points["a"] += [(step, before), (step + SWEEP_STEP, after)]
+        points["b"] += [(step, 2 * levels["vmid"] - before), (step + SWEEP_STEP, 2 * levels["vmid"] - after)]
+    for side in "ab":
+        lines.append(f"vvc{side} vc{side} 0 pwl(" + " ".join(f"{moment:.9g} {volts:.9g}" for moment, volts in points[side]) + ")")
+    lines += band_case(ports)
+    lines.append(f"vclk clk_src 0 {fits.pulses_pwl(FIRST_RISE, sum(SWEEP_EDGES), corner.vdd)}")
+    saved = ["v(vca)", "v(vcb)"]
+    for band in BANDS:
+        bits = " ".join(f"bit{bit}={gray(band) >> bit & 1}" for bit in range(3))
+        lines.append(f"xcase{band} clk_src vca vcb nb_min nb_band vdd band_case {bits}")
+        saved.append(f"v(xcase{band}.clk)")
+        saved += [f"v(xcase{band}.{node}{side})" for side in "ab" for node in ("", "l", "leaf")]
+    return "\n".join(lines + tail(name, sweep_stop(), saved)) + "\n"
+
+
+def band_case(ports):
+    """One case of the sweep: a buffer driving both lines on the band that the parameters give in Gray code,
+    each into its tree, with the sensor inputs as leaf loads."""
+    lines = [".subckt band_case clk_src vca vcb nb_min nb_band vdd bit0=0 bit1=0 bit2=0",
+             f"rsource clk_src clk {{{SOURCE_OHMS}*res_scale}}"]
+    lines += [f"vbit{bit} band{bit} 0 pwl(0 0 {SUPPLY_RAMP:.6g} {{bit{bit}*vdd}})" for bit in range(3)]
+    lines += [instance("xbuf", "input_buffer", ports, {"in": "clk", "out_a": "a", "out_b": "b", "out_div": "d", "vdd": "vdd", "vss": "0"})]
+    lines += [f"c{node} {node} 0 {{c_local*cap_scale}}" for node in "abd"]
+    pins = {f"band{bit}": f"band{bit}" for bit in range(3)}
+    for side in "ab":
+        body, _, leaf = line_with_tree(ports, side, side, f"vc{side}", pins, "vdd")
+        lines += body + raw_inverter(f"sense{side}", leaf, "vdd", 3)
+    return lines + [".ends band_case"]
+
+
+def sweep_figures(data, vdd):
+    """Leaf and line delays of both lines on every band at each VC level, and the VC levels."""
+    moments = column(data, "time")
+
+    def edges(node, edge):
+        return measure.crossings(moments, column(data, f"v({node})"), vdd / 2, edge)
+
+    reads = sweep_reads()
+    total = sum(SWEEP_EDGES)
+    result = {"leaf": {"a": {}, "b": {}}, "line_fall": {"a": {}, "b": {}}, "line_rise": {"a": {}, "b": {}}, "tree": {"a": {}, "b": {}}}
+    steps = sweep_steps() + [moments[-1]]
+    for band in BANDS:
+        sources = edges(f"xcase{band}.clk", "fall")
+        if len(sources) != total:
+            raise MeasureError(f"clock {band} has {len(sources)} falling edges where {total} were given")
+        for side in "ab":
+            clock, out, leaf = (f"xcase{band}.{node}{side}" for node in ("", "l", "leaf"))
+            for kind, key in (("fall", "line_fall"), ("rise", "line_rise")):
+                inputs = edges(clock, kind)
+                if len(inputs) != total:
+                    raise MeasureError(f"line {side} input on band {band} has {len(inputs)} {kind}s where {total} were given")
+                outputs = [moment for moment in edges(out, kind) if moment > inputs[0]]
+                delays = fits.paired_from_end(inputs, outputs, reads[0], f"line {side} on band {band}")
+                result[key][side][band] = [delays[edge] for edge in reads]
+            # the read edge must have left the line before VC steps
+            falls = edges(clock, "fall")
+            exits = [falls[edge] + delay for edge, delay in zip(reads, result["line_fall"][side][band])]
+            if any(exit > step for exit, step in zip(exits, steps)):
+                raise MeasureError(f"VC steps while the read edge is in line {side} on band {band}")
+            # A large VC step can squeeze the pulse in flight to a runt that the tree drops, so each read edge
+            # is followed from the line's output to the leaf, which it reaches in well under half a period.
+            leaves = edges(leaf, "fall")
+            reached = [next((moment for moment in leaves if exit < moment < exit + PERIOD / 2), None) for exit in exits]
+            if None in reached:
+                raise MeasureError(f"a read edge of line {side} on band {band} does not reach the leaf within half a period")
+            result["leaf"][side][band] = [moment - sources[edge] for moment, edge in zip(reached, reads)]
+            result["tree"][side][band] = measure.mean([moment - exit for moment, exit in zip(reached, exits)])
+    when = [source_fall(edge) for edge in reads]
+    result["vca"] = levels_at(moments, column(data, "v(vca)"), when)
+    result["vcb"] = levels_at(moments, column(data, "v(vcb)"), when)
+    if not result["vca"][0] < result["vca"][1] < result["vca"][2]:
+        raise MeasureError(f"VCA does not step up through the window: {result['vca']}")
+    return result
+
+
+# band changes
+
+def switch_times():
+    events = len(SWITCH_WALK) * SWITCH_PHASES
+    first = FIRST_RISE + SWITCH_FIRST_CYCLE * PERIOD
+    return [first + change * SWITCH_SPACING * PERIOD for change in range(events)]
+
+
+def switch_stop():
+    return switch_times()[-1] + SWITCH_TAIL_CYCLES * PERIOD
+
+
+def band_walk():
+    """The band of the walk after each change."""
+    return [SWITCH_WALK[(change + 1) % len(SWITCH_WALK)] for change in range(len(switch_times()))]
+
+
+def band_pins(side, first, bands, times, vdd):
+    """Sources for the three Gray-coded band pins of one line."""
+    lines, nets = [], {}
+    for bit in range(3):
+        node = f"band_{side}{bit}"
+        points, level = [], bool(gray(first) >> bit & 1)
+        for moment, band in zip(times, bands):
+            now = bool(gray(band) >> bit & 1)
+            if now != level:
+                points.append((moment, now))
+                level = now
+        lines += driven(node, gray(first) >> bit & 1, points, vdd)
+        nets[f"band{bit}"] = node
+    return lines, nets
+
+
+def switch_deck(name, corner, ports, levels):
+    lines = head("abaskew line bench: band changes at many clock phases", corner)
+    lines += held_bias(levels) + [f"vvc vc 0 {levels['vmid']:.9g}"]
+    lines += buffer(ports, corner.vdd)
+    pins, nets = band_pins("a", SWITCH_WALK[0], band_walk(), switch_times(), corner.vdd)
+    body, out, leaf = line_with_tree(ports, "a", "a", "vc", nets, "vdd")
+    lines += pins + body + raw_inverter("sensea", leaf, "vdd", 3)
+    lines += ["* line B input as the buffer's load"] + raw_inverter("line_b_input", "b", "vdd", 2)
+    saved = ["v(a)", f"v({out})"] + [f"v({net})" for net in nets.values()]
+    return "\n".join(lines + tail(name, switch_stop(), saved)) + "\n"
+
+
+def bands_at(changes, first_band, moments):
+    """Band in force at each time, from the decoded changes."""
+    times = [when for when, _, _ in changes]
+    return [changes[index - 1][2] if index else first_band for index in (bisect.bisect_right(times, moment) for moment in moments)]
+
+
+def switch_figures(data, vdd, sweep):
+    moments = column(data, "time")
+    stop = moments[-1]
+    figures = {"phases": {}, "runts": 0, "missing": 0, "changes": 0}
+    for side, first in (("a", SWITCH_WALK[0]),):
+        clock = column(data, f"v({side})")
+        rises = measure.crossings(moments, clock, vdd / 2, "rise")
+        changes = band_changes(moments, [column(data, f"v(band_{side}{bit})") for bit in range(3)], vdd)
+        if len(changes) != len(switch_times()):
+            raise MeasureError(f"line {side} saw {len(changes)} band changes where {len(switch_times())} were applied")
+        figures["changes"] += len(changes)
+        found = phases([when for when, _, _ in changes], rises, PERIOD)
+        for (_, before, after), phase in zip(changes, found):
+            figures["phases"].setdefault((side, before, after), []).append(phase)
+
+        start = changes[0][0] - 2 * PERIOD
+        out = column(data, f"v(l{side})")
+        figures["runts"] += runts(moments, out, vdd, PERIOD / 2, start, stop)
+        for kind in ("rise", "fall"):
+            inputs = [edge for edge in measure.crossings(moments, clock, vdd / 2, kind) if edge >= start]
+            delays = [sweep[f"line_{kind}"][side][band][MID_LEVEL] for band in bands_at(changes, first, inputs)]
+            kept = [index for index, (edge, delay) in enumerate(zip(inputs, delays)) if edge + delay + PERIOD / 2 < stop]
+            outputs = measure.crossings(moments, out, vdd / 2, kind)
+            figures["missing"] += edge_errors([inputs[index] for index in kept], [True] * len(kept), outputs,
+                                              [delays[index] for index in kept], PERIOD)
+    expected = [("a", band, band + step) for band in BANDS for step in (-1, 1) if band + step in BANDS]
+    figures["switch_phases"] = min(distinct_phases(figures["phases"].get(change, []), PERIOD) for change in expected)
+    return figures
+
+
+# run toggles
+
+def toggle_times():
+    """(run rise, run fall) of each toggle; rises and falls go round the phases in different orders."""
+    found = []
+    for toggle in range(TOGGLES):
+        base = FIRST_RISE + (TOGGLE_FIRST_CYCLE + toggle * TOGGLE_CYCLES) * PERIOD
+        found.append((base + toggle * PERIOD / TOGGLES, base + TOGGLE_FALL_CYCLE * PERIOD + (toggle * FALL_ORDER % TOGGLES) * PERIOD / TOGGLES))
+    return found
+
+
+def toggle_stop():
+    return FIRST_RISE + (TOGGLE_FIRST_CYCLE + TOGGLES * TOGGLE_CYCLES + TOGGLE_TAIL_CYCLES) * PERIOD
+
+
+def retime(ports):
+    """The retime flop on the divider's clock, with the divider's input as that clock's load."""
+    return [instance("xretime", "run_retime", ports, {"clk": "d", "run": "run", "run_q": "run_q", "vdd": "vdd", "vss": "0"}),
+            "crun_q run_q 0 {c_line_wire*cap_scale}", "* divider input in place of the divider",
+            *raw_inverter("divider", "d", "vdd", 4)]
+
+
+def toggle_deck(name, corner, ports, levels):
+    lines = head("abaskew line bench: run toggled through the retime flop at many clock phases", corner)
+    lines += held_bias(levels) + [f"vvc vc 0 {levels['vmid']:.9g}"]
+    lines += buffer(ports, corner.vdd) + retime(ports)
+    lines += driven("run", False, [(rise, True) for rise, _ in toggle_times()] + [(fall, False) for _, fall in toggle_times()],
+                    corner.vdd)
+    saved = ["v(a)", "v(b)", "v(d)", "v(run)", "v(run_q)"]
+    for side, band in zip("ab", TOGGLE_BANDS):
+        body, out, leaf = line_with_tree(ports, side, side, "vc", fits.band_nets(band), "run_q")
+        lines += body + raw_inverter(f"sense{side}", leaf, "vdd", 3)
+        saved += [f"v({out})", f"v({leaf})"]
+    return "\n".join(lines + tail(name, toggle_stop(), saved)) + "\n"
+
+
+def passed(moments, data, vdd, side, kind, first, delay, enable):
+    """Input edges of one kind from first on, each with its enable, that leave time for their output."""
+    half = vdd / 2
+    stop = moments[-1]
+    clock = column(data, f"v({side})")
+    rises = [edge for edge in measure.crossings(moments, clock, half, "rise") if edge >= first - PERIOD]
+    inputs = [edge for edge in measure.crossings(moments, clock, half, kind) if edge >= first and edge + delay + PERIOD / 2 < stop]
+    # a pulse passes when the retimed run is high at the rising edge that opens it
+    opening = [max([rise for rise in rises if rise <= edge + 1e-15] or [edge]) for edge in inputs]
+    return inputs, [level > half for level in levels_at(moments, enable, opening)]
+
+
+def toggle_figures(data, vdd, sweep):
+    moments = column(data, "time")
+    stop = moments[-1]
+    half = vdd / 2
+
+    def edges(node, kind):
+        return measure.crossings(moments, column(data, f"v({node})"), half, kind)
+
+    figures = {}
+    divider_rises = edges("d", "rise")
+    run_rises, run_falls = edges("run", "rise"), edges("run", "fall")
+    if len(run_rises) != TOGGLES or len(run_falls) != TOGGLES:
+        raise MeasureError(f"run rose {len(run_rises)} and fell {len(run_falls)} times where {TOGGLES} were given")
+    figures["run_toggle_phases"] = min(distinct_phases(phases(run_rises, divider_rises, PERIOD), PERIOD),
+                                       distinct_phases(phases(run_falls, divider_rises, PERIOD), PERIOD))
+    retimed = sorted(edges("run_q", "rise") + edges("run_q", "fall"))
+    if len(retimed) != 2 * TOGGLES:
+        raise MeasureError(f"the retimed run moved {len(retimed)} times where run moved {2 * TOGGLES} times")
+    delays = clock_to_q(divider_rises, retimed, PERIOD)
+    if len(delays) != len(retimed):
+        raise MeasureError("a retimed run edge has no clock rise within a period before it")
+    figures["retime_clock_to_q_min_ps"] = min(delays) * 1e12
+    figures["retime_clock_to_q_max_ps"] = max(delays) * 1e12
+    figures["retime_margin_ps"] = min(nearest_distance(retimed, edges(side, "rise")) for side in "ab") * 1e12
+
+    run_q = column(data, "v(run_q)")
+    figures["runts"], figures["missing"], figures["leaf_missing"] = 0, 0, 0
+    first = run_rises[0] - PERIOD
+    for side, band in zip("ab", TOGGLE_BANDS):
+        out = column(data, f"v(l{side})")
+        figures["runts"] += runts(moments, out, vdd, PERIOD / 2, first, stop)
+        for kind in ("rise", "fall"):
+            delay = sweep[f"line_{kind}"][side][band][MID_LEVEL]
+            inputs, enabled = passed(moments, data, vdd, side, kind, first, delay, run_q)
+            figures["missing"] += edge_errors(inputs, enabled, edges(f"l{side}", kind), [delay] * len(inputs), PERIOD)
+            # every pulse that leaves the line must reach the leaf
+            tree = sweep["tree"][side][band]
+            outputs = [edge for edge in edges(f"l{side}", kind) if edge >= first and edge + tree + PERIOD / 2 < stop]
+            if outputs:
+                figures["leaf_missing"] += edge_errors(outputs, [True] * len(outputs), edges(f"leaf{side}", kind),
+                                                       [tree] * len(outputs), PERIOD)
+    return figures
+
+
+# releases after a wake
+
+def wake_bands(sweep):
+    """Bands for +55 ps at vmid: line B on its slowest band, where a restart is hardest, and line A on the
+    slowest band that still leaves line B that far behind."""
+    leaf = sweep["leaf"]
+    skews = {band: leaf["b"][7][MID_LEVEL] - leaf["a"][band][MID_LEVEL] for band in BANDS}
+    reach = [band for band in BANDS if skews[band] >= WAKE_SKEW + WAKE_SKEW_MARGIN]
+    band_a = max(reach) if reach else min(BANDS)
+    return band_a, 7, skews[band_a]
+
+
+def release_times():
+    """Times at which clear falls."""
+    return [FIRST_RISE + (RELEASE_FIRST_CYCLE + release * RELEASE_CYCLES) * PERIOD for release in range(RELEASES)]
+
+
+def release_stop():
+    return release_times()[-1] + (RELEASE_WINDOW_CYCLES + RELEASE_TAIL_CYCLES) * PERIOD
+
+
+def release_deck(name, corner, ports, levels, band_a, band_b):
+    lines = head("abaskew line bench: a wake through the run retime flop, sensor released at many phases", corner)
+    lines += held_bias(levels, pump=True)
+    lines += buffer(ports, corner.vdd) + retime(ports)
+    wake = FIRST_RISE + WAKE_CYCLE * PERIOD + PERIOD / 3
+    releases = release_times()
+    holds = [release + RELEASE_WINDOW_CYCLES * PERIOD for release in releases]
+    lines += driven("run", False, [(wake, True)], corner.vdd)
+    lines += driven("clear", True, [(moment, False) for moment in releases] + [(moment, True) for moment in holds], corner.vdd)
+    lines += driven("preset", True, [(moment, False) for moment in releases] + [(moment, True) for moment in holds], corner.vdd)
+    lines += driven("pump_en", False, [(moment, True) for moment in releases] + [(moment, False) for moment in holds], corner.vdd)
+    leaves = {}
+    for side, band in (("a", band_a), ("b", band_b)):
+        body, out, leaf = line_with_tree(ports, side, side, f"vc{side}", fits.band_nets(band), "run_q")
+        lines += body
+        leaves[side] = leaf
+    for copy, first, second in (("1", "a", "b"), ("2", "b", "a")):
+        lines += [instance(f"xsense{copy}", "skew_sensor", ports, {
+            "leaf_a": leaves[first], "leaf_b": leaves[second], "cmp_arm": "0", "gated": "0", "clear": "clear",
+            "up": f"up{copy}", "dn": f"dn{copy}", "lead": f"lead{copy}", "outside": f"outside{copy}", "vdd": "vdd", "vss": "0"})]
+        lines += [f"c{pin}{copy} {pin}{copy} 0 {{c_local*cap_scale}}" for pin in ("up", "dn", "lead", "outside")]
+    lines += [instance("xpump", "charge_pump", ports, {
+        "up": "up1", "dn": "dn1", "vca": "vca", "vcb": "vcb", **fits.trim_nets(DEFAULT_TRIM), "cal": "0",
+        "pump_en": "pump_en", "preset": "preset", "vmid": "vmid", "iref": "iref", "vdd": "vdd", "vss": "0"})]
+    lines += ["* pump inputs on the second sensor"]
+    for pin in ("up2", "dn2"):
+        lines += raw_inverter(f"load_{pin}", pin, "vdd", 6)
+    saved = ["v(a)", "v(b)", "v(run)", "v(run_q)", "v(clear)", "v(la)", "v(lb)", "v(leafa)", "v(leafb)",
+             "v(up1)", "v(dn1)", "v(up2)", "v(dn2)", "v(vca)", "v(vcb)"]
+    return "\n".join(lines + tail(name, release_stop(), saved)) + "\n"
+
+
+def release_figures(data, vdd, sweep, bands):
+    moments = column(data, "time")
+    stop = moments[-1]
+    half = vdd / 2
+
+    def edges(node, kind):
+        return measure.crossings(moments, column(data, f"v({node})"), half, kind)
+
+    figures = {}
+    wake = edges("run", "rise")
+    if len(wake) != 1:
+        raise MeasureError(f"run rose {len(wake)} times where once was given")
+    run_q = column(data, "v(run_q)")
+    figures["runts"], figures["missing"] = 0, 0
+    for side, band in zip("ab", bands):
+        figures["runts"] += runts(moments, column(data, f"v(l{side})"), vdd, PERIOD / 2, wake[0], stop)
+        for kind in ("rise", "fall"):
+            delay = sweep[f"line_{kind}"][side][band][MID_LEVEL]
+            inputs, enabled = passed(moments, data, vdd, side, kind, wake[0], delay, run_q)
+            figures["missing"] += edge_errors(inputs, enabled, edges(f"l{side}", kind), [delay] * len(inputs), PERIOD)
+    # both lines start on the same clock pulse
+    starts = [edges(f"leaf{side}", "fall")[0] for side in "ab"]
+    figures["wake_start_skew_ps"] = (starts[1] - starts[0]) * 1e12
+
+    releases = edges("clear", "fall")
+    if len(releases) != RELEASES:
+        raise MeasureError(f"clear was released {len(releases)} times where {RELEASES} were given")
+    figures["release_phases"] = distinct_phases(phases(releases, edges("a", "rise"), PERIOD), PERIOD)
+    pairs = measure.pair_skews(edges("leafa", "fall"), edges("leafb", "fall"), PERIOD)
+    span = RELEASE_WINDOW_CYCLES * PERIOD
+    figures["mispairs"], compares, skews = 0, [], []
+    for copy in ("1", "2"):
+        found = {pin: whole_pulses(moments, column(data, f"v({pin}{copy})"), half, stop) for pin in ("up", "dn")}
+        for release in releases:
+            figures["mispairs"] += sum(long_pulses(found[pin], release, span, LONG_PULSE) for pin in found)
+            compares.append(max(pulses_within(found[pin], release, span) for pin in found))
+            # skew of the first pair that the first sensor compares after the release
+            first = sorted(rise for pin in found for rise, _ in found[pin] if release <= rise <= release + span)
+            if copy == "1" and first:
+                skews.append(pairs[measure.first_compared(pairs, first[:1])][1])
+    if not skews:
+        raise MeasureError("the first sensor compared no pair after any release")
+    figures["wake_skew_ps"] = min(skews) * 1e12
+    figures["wake_compares_min"] = min(compares)
+    if figures["wake_compares_min"] < MIN_COMPARES:
+        raise MeasureError(f"a release was followed by only {figures['wake_compares_min']} compared pairs")
+    return figures
+
+
+# bench
+
+def bias_levels(corner, ports, times):
+    """Bias levels from the dc point, found by ngspice's own sequence or else by source stepping alone."""
+    for stepping in ("gmin", "source"):
+        name = f"bias_{stepping}"
+        try:
+            data = run(corner, name, bias_deck(name, corner, ports, stepping), 2e-12, times)
+            levels = {node: column(data, f"v({node})")[0] for node in BIAS_NODES}
+            levels["iref"] = column(data, "i(viref)")[0]
+            if levels["iref"] <= 0:
+                raise MeasureError(f"the replica bias gives the pump {levels['iref']:.3g} A")
+            return levels
+        except MeasureError:
+            if stepping == "source":
+                raise
+
+
+def run(corner, name, text, stop, times):
+    """Runs a deck, again with a smaller maximum step after a time step too small, and reads its table."""
+    began = time.monotonic()
+    try:
+        for attempt, step in enumerate(MAX_STEPS):
+            deck = name if attempt == 0 else f"{name}_{attempt}"
+            try:
+                data = measure.run_table(corner.folder, deck, text.replace(f" 0 {MAX_STEPS[0]} uic", f" 0 {step} uic")
+                                         .replace(f"wrdata {name}.dat", f"wrdata {deck}.dat"), stop)
+                break
+            except MeasureError as error:
+                if "Timestep too small" not in str(error) or step == MAX_STEPS[-1]:
+                    raise
+    finally:
+        times[name] = time.monotonic() - began
+    fits.check_temperature(corner.folder / f"{deck}.log", corner.temp)
+    return data
+
+
+def line_bench(corner):
+    began = time.monotonic()
+    if not Path(corner.netlist).is_file():
+        raise MeasureError(f"{corner.netlist} does not exist")
+    ports = fits.subckt_ports(Path(corner.netlist).read_text())
+    times = {}
+    figures = {}
+
+    levels = bias_levels(corner, ports, times)
+    sweep = sweep_figures(run(corner, "sweep", sweep_deck("sweep", corner, ports, levels), sweep_stop(), times), corner.vdd)
+    leaf = sweep["leaf"]
+    mid = MID_LEVEL
+    positive, negative = correction_spans(leaf["a"], leaf["b"], PRESET_BAND, mid)
+    figures["preset_skew_ps"] = (leaf["b"][PRESET_BAND][mid] - leaf["a"][PRESET_BAND][mid]) * 1e12
+    figures["range_positive_ps"], figures["range_negative_ps"] = positive * 1e12, negative * 1e12
+    figures["range_ps"] = min(positive, negative) * 1e12
+    figures["overlap_pct"] = min(band_overlap(leaf[side]) for side in "ab")
+    ranges = {side: fine_ranges(leaf[side]) for side in "ab"}
+    figures["fine_range_min_ps"] = min(min(values.values()) for values in ranges.values()) * 1e12
+    for side in "ab":
+        for band in BANDS:
+            figures[f"fine_range_{side}{band}_ps"] = ranges[side][band] * 1e12
+    steps = [step for side in "ab" for step in band_steps(leaf[side], mid)]
+    figures["band_step_min_ps"], figures["band_step_max_ps"] = min(steps) * 1e12, max(steps) * 1e12
+    figures["vmid_v"], figures["vc_low_v"], figures["vc_high_v"] = levels["vmid"], levels["vc_lo"], levels["vc_hi"]
+    for side in "ab":
+        figures[f"line_{side}{PRESET_BAND}_delay_ps"] = sweep["line_fall"][side][PRESET_BAND][mid] * 1e12
+
+    switched = switch_figures(run(corner, "switch", switch_deck("switch", corner, ports, levels), switch_stop(), times),
+                              corner.vdd, sweep)
+    figures["band_changes"] = switched["changes"]
+    figures["switch_phases"] = switched["switch_phases"]
+    figures["switch_runts"], figures["switch_missing_edges"] = switched["runts"], switched["missing"]
+
+    toggled = toggle_figures(run(corner, "toggle", toggle_deck("toggle", corner, ports, levels), toggle_stop(), times),
+                             corner.vdd, sweep)
+    figures["run_toggles"] = TOGGLES
+    for name in ("run_toggle_phases", "retime_clock_to_q_min_ps", "retime_clock_to_q_max_ps", "retime_margin_ps"):
+        figures[name] = toggled[name]
+    figures["toggle_runts"], figures["toggle_missing_edges"] = toggled["runts"], toggled["missing"]
+    figures["toggle_leaf_missing_edges"] = toggled["leaf_missing"]
+
+    band_a, band_b, _ = wake_bands(sweep)
+    figures["wake_band_a"], figures["wake_band_b"] = band_a, band_b
+    released = release_figures(run(corner, "release", release_deck("release", corner, ports, levels, band_a, band_b),
+                                   release_stop(), times), corner.vdd, sweep, (band_a, band_b))
+    figures["releases"] = RELEASES
+    for name in ("release_phases", "wake_start_skew_ps", "wake_skew_ps", "wake_compares_min"):
+        figures[name] = released[name]
+    figures["release_runts"], figures["release_missing_edges"] = released["runts"], released["missing"]
+    figures["wake_mispairs"] = released["mispairs"]
+
+    figures["runts"] = switched["runts"] + toggled["runts"] + released["runts"]
+    figures["missing_edges"] = switched["missing"] + toggled["missing"] + released["missing"]
+    for name, seconds in times.items():
+        figures[f"run_time_{name}_s"] = seconds
+    figures["run_time_s"] = time.monotonic() - began
+    print("line bench: schematic at the corner's temperature; the correction range is read from the preset point,"
+          " both lines on band 4 with VCA and VCB at vmid")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main():
+    if len(sys.argv) != 1:
+        print("usage: line.py", file=sys.stderr)
+        sys.exit(2)
+    line_bench(Corner.from_environment())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError, OSError) as error:
+        print(f"line bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
