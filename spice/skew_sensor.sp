@@ -151,13 +151,14 @@ Nmp_x3 narrow_n both_late vdd vdd pmos_rvt nfin=2 l=20n   $ fast, balanced arbit
 Nmp_x4 narrow_n wide_n vdd vdd pmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
 
 * outside latch
+* the cross-coupled pair keeps the state between pairs and has no preferred
+* dc state, so a bench that starts from an operating point chooses it
 Nmp_o1 outside wide_n vdd vdd pmos_rvt nfin=2 l=20n   $ overrides latch
 Nmp_o2 inside narrow_n vdd vdd pmos_rvt nfin=2 l=20n   $ overrides latch
 Nmp_o3 outside inside vdd vdd pmos_rvt nfin=1 l=20n   $ latch, holds between pairs
 Nmn_o3 outside inside vss vss nmos_rvt nfin=1 l=60n   $ weak latch
 Nmp_o4 inside outside vdd vdd pmos_rvt nfin=1 l=20n   $ latch, holds between pairs
 Nmn_o4 inside outside vss vss nmos_rvt nfin=1 l=60n   $ weak latch
-Rl1 inside vdd {10meg*res_scale}   $ dc state of the latch, outside low
 
 * dc bleeders: 1 Gohm gives every dynamic node one dc state (up and dn low,
 * hold_q high) and moves a floating node by under 1 mV in a period

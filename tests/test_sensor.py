@@ -1,0 +1,195 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import sensor  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases" / "sensor"
+PS = 1e-12
+GAIN = 9.6e-18
+
+
+def staircase(zero, gain=GAIN, skews=(-24.0, -12.0, 0.0, 12.0, 24.0)):
+    return list(skews), [gain * (skew - zero) for skew in skews]
+
+
+def held_currents(moments, pulses):
+    """Currents into VCA and VCB of a pump held at vmid: each (start, width, amps) pulse sinks from VCA and
+    sources into VCB for a positive current (UP) and the reverse for a negative one (DN)."""
+    into_a, into_b = [], []
+    for moment in moments:
+        amps = sum(current for start, width, current in pulses if start <= moment < start + width)
+        into_a.append(-amps)
+        into_b.append(amps)
+    return into_a, into_b
+
+
+def test_zero_skew_known_answer():
+    skews, charges = staircase(-3.5)
+    assert sensor.zero_skew(skews, charges) == pytest.approx(-3.5, abs=1e-9)
+    skews, charges = staircase(7.25)
+    assert sensor.zero_skew(skews, charges) == pytest.approx(7.25, abs=1e-9)
+
+
+def test_zero_skew_catches_a_swapped_sign():
+    skews, charges = staircase(5.0)
+    with pytest.raises(MeasureError, match="falls"):
+        sensor.zero_skew(skews, [-charge for charge in charges])
+
+
+def test_zero_skew_is_not_scaled_by_the_gain():
+    skews, charges = staircase(4.0, gain=2 * GAIN)
+    assert sensor.zero_skew(skews, charges) == pytest.approx(4.0, abs=1e-9)
+
+
+def test_zero_skew_with_unequal_slopes_on_either_side():
+    # UP pumps 10 % more than DN; the zero lies on the DN side and is read between its own steps
+    skews = [-24.0, -12.0, 0.0, 12.0, 24.0]
+    balance, charge_at_balance = 0.0, 30e-18
+    charges = [charge_at_balance + (1.1 if skew > balance else 1.0) * GAIN * (skew - balance) for skew in skews]
+    assert sensor.zero_skew(skews, charges) == pytest.approx(-charge_at_balance / GAIN, abs=1e-9)
+
+
+def test_zero_skew_beyond_the_staircase_is_extrapolated():
+    skews, charges = staircase(-40.0)
+    assert sensor.zero_skew(skews, charges) == pytest.approx(-40.0, abs=1e-9)
+    skews, charges = staircase(31.0)
+    assert sensor.zero_skew(skews, charges) == pytest.approx(31.0, abs=1e-9)
+
+
+def test_zero_skew_far_beyond_the_staircase_is_driven_at_the_reach():
+    skews, charges = staircase(-284.0)
+    zero = sensor.zero_skew(skews, charges)
+    assert zero == pytest.approx(-284.0, abs=1e-9)
+    assert sensor.within_reach(zero) == -sensor.FARTHEST_PS
+    assert sensor.within_reach(-zero) == sensor.FARTHEST_PS
+    assert sensor.within_reach(7.5) == 7.5
+
+
+def test_a_charge_that_does_not_rise_puts_the_zero_at_the_reach():
+    skews = [-40.0, 40.0]
+    assert sensor.zero_or_reach(skews, [348e-18, 331e-18])[0] == -sensor.FARTHEST_PS
+    assert sensor.zero_or_reach(skews, [-30e-18, -50e-18])[0] == sensor.FARTHEST_PS
+    zero, note = sensor.zero_or_reach(skews, [-40e-18, 40e-18])
+    assert zero == pytest.approx(0.0) and note is None
+    with pytest.raises(MeasureError):
+        sensor.zero_or_reach(skews, [float("nan"), 1e-17])
+
+
+@pytest.mark.parametrize("charges", [[1e-17, float("nan"), 2e-17], [1e-17, 2e-17], []])
+def test_zero_skew_refuses_garbled_input(charges):
+    with pytest.raises(MeasureError):
+        sensor.zero_skew([-12.0, 0.0, 12.0], charges)
+
+
+def test_zero_skew_refuses_skews_out_of_order():
+    with pytest.raises(MeasureError, match="rise"):
+        sensor.zero_skew([0.0, -12.0, 12.0], [0.0, -1e-17, 1e-17])
+
+
+def test_net_charge_of_known_pulses():
+    moments = [step * 0.5 * PS for step in range(601)]
+    # a 40 ps UP pulse and a 30 ps DN pulse of 10 uA: 10 ps of net UP, 100 aC
+    into_a, into_b = held_currents(moments, [(50 * PS, 40 * PS, 10e-6), (60 * PS, 30 * PS, -10e-6)])
+    charge = sensor.net_charge(moments, into_a, into_b, 0.0, 250 * PS)
+    assert charge == pytest.approx(100e-18, rel=1e-3)
+    # the same pulses the other way round give the opposite sign
+    into_a, into_b = held_currents(moments, [(50 * PS, 30 * PS, 10e-6), (60 * PS, 40 * PS, -10e-6)])
+    assert sensor.net_charge(moments, into_a, into_b, 0.0, 250 * PS) == pytest.approx(-100e-18, rel=1e-3)
+
+
+def test_net_charge_takes_only_its_window():
+    moments = [step * 0.5 * PS for step in range(1201)]
+    into_a, into_b = held_currents(moments, [(50 * PS, 20 * PS, 10e-6), (300 * PS, 20 * PS, 10e-6)])
+    assert sensor.net_charge(moments, into_a, into_b, 0.0, 250 * PS) == pytest.approx(200e-18, rel=1e-3)
+
+
+def test_cycle_charge_outside_the_run_fails():
+    moments = [step * PS for step in range(100)]
+    with pytest.raises(MeasureError, match="outside the run"):
+        sensor.cycle_charge(moments, [1e-6] * 100, 50 * PS, 150 * PS)
+
+
+def test_width_balance_known_answer():
+    skews = [-24.0, -12.0, 0.0, 12.0, 24.0]
+    # UP widens with leaf A leading, from a 35 ps minimum; the balance is at +1.5 ps
+    up = [35.0 + max(0.0, skew - 1.5) for skew in skews]
+    down = [35.0 + max(0.0, 1.5 - skew) for skew in skews]
+    assert sensor.width_balance(skews, up, down) == pytest.approx(1.5, abs=1e-9)
+    with pytest.raises(MeasureError):
+        sensor.width_balance(skews, down, up)
+
+
+def test_worst_offset_in_both_orders():
+    assert sensor.worst_offset({1: 2.0, 2: -7.5, 3: 7.0}) == (2, -7.5)
+    assert sensor.worst_offset({3: 7.0, 2: -7.5, 1: 2.0}) == (2, -7.5)
+    assert sensor.worst_offset({1: -3.0, 2: 9.0}) == (2, 9.0)
+    assert sensor.worst_offset({2: 9.0, 1: -3.0}) == (2, 9.0)
+    with pytest.raises(MeasureError):
+        sensor.worst_offset({})
+
+
+def test_three_sigma_known_answer():
+    values = [1.0, 3.0] * 10
+    sigma = math.sqrt(sum((value - 2.0) ** 2 for value in values) / (len(values) - 1))
+    assert sensor.three_sigma(values) == pytest.approx(2.0 + 3 * sigma)
+    assert sensor.three_sigma([-value for value in values]) == pytest.approx(2.0 + 3 * sigma)
+    with pytest.raises(MeasureError):
+        sensor.three_sigma([1.0])
+
+
+def test_window_threshold_known_answer():
+    assert sensor.window_threshold([0, 1, 2, 3, 4, 5, 6], [False] * 5 + [True] * 2) == pytest.approx(4.5)
+    with pytest.raises(MeasureError, match="never sets"):
+        sensor.window_threshold([0, 1, 2], [False] * 3)
+    with pytest.raises(MeasureError, match="clears again"):
+        sensor.window_threshold([0, 1, 2, 3], [False, True, False, True])
+    with pytest.raises(MeasureError, match="start"):
+        sensor.window_threshold([0, 1, 2], [True, True, True])
+
+
+def test_mismatch_reaches_every_device_and_is_fixed_by_the_seed():
+    text = (CASES / "mismatch.sp").read_text()
+    first = sensor.mismatched(text, "skew_sensor", 1001)
+    again = sensor.mismatched(text, "skew_sensor", 1001)
+    other = sensor.mismatched(text, "skew_sensor", 1002)
+    assert first == again and first != other
+    assert first[0].split()[1] == "skew_sensor_s1001"
+    devices = [line for line in first if line[0] in "Nn"]
+    assert len(devices) == 3 and all("delvtrand=" in line for line in devices)
+    # the sigma follows 20 mV / sqrt(nfin): draws on 16 fins spread a quarter as far as on one
+    spread = {1: [], 16: []}
+    for seed in range(400):
+        for line in sensor.mismatched(text, "skew_sensor", seed):
+            words = line.split()
+            if words[0] in ("Nsmall", "Nlarge"):
+                value = float(words[-1].split("=")[1])
+                spread[1 if words[0] == "Nsmall" else 16].append(value)
+    small = math.sqrt(sum(value * value for value in spread[1]) / len(spread[1]))
+    large = math.sqrt(sum(value * value for value in spread[16]) / len(spread[16]))
+    assert small == pytest.approx(0.020, rel=0.15)
+    assert large == pytest.approx(0.005, rel=0.15)
+
+
+@pytest.mark.parametrize("name", ["missing_nfin.sp", "has_delvtrand.sp", "no_ends.sp"])
+def test_mismatch_refuses_garbled_netlists(name):
+    with pytest.raises(MeasureError):
+        sensor.mismatched((CASES / name).read_text(), "skew_sensor", 1001)
+
+
+def test_mismatch_refuses_a_missing_cell():
+    with pytest.raises(MeasureError, match="no whole subcircuit"):
+        sensor.mismatched((CASES / "mismatch.sp").read_text(), "charge_pump", 1001)
+
+
+def test_pulse_count_and_gated_arms():
+    moments = [step * PS for step in range(1001)]
+
+    def train(starts):
+        return [0.7 if any(start <= moment < start + 40 * PS for start in starts) else 0.0 for moment in moments]
+    assert sensor.pulse_count(moments, train([100 * PS, 350 * PS]), 0.35, 0.0, 1000 * PS) == 2
+    assert sensor.pulse_count(moments, train([100 * PS, 350 * PS]), 0.35, 200 * PS, 1000 * PS) == 1
