@@ -1,7 +1,7 @@
 tspc divide-by-8 from the input buffer, output period, duty and power
 
 .option method=trap
-* the held qb nodes of the divider need a dc path to find an operating point with the clock low
+* the keepers on the divider's held nodes find no operating point at ff without a weak path to ground
 .option rshunt=1e10
 .param tper=250p tedge=20p
 

@@ -5,12 +5,12 @@
 * source follower, so the kick lands on a driven node and vca sees only the follower's gate.
 * The high pair shifts down and the low pair shifts up, which keeps both comparators near the
 * common mode that they were sized for.
-Nfhv vdd vca hva vss nmos_slvt nfin=1 l=20n  $ slvt, smallest shift down
-Nfhr vdd vc_hi_ref href vss nmos_slvt nfin=1 l=20n  $ same as the vca follower
+Nfhv vdd vca hva vss nmos_slvt nfin=4 l=20n  $ slvt, four fins for matching
+Nfhr vdd vc_hi_ref href vss nmos_slvt nfin=4 l=20n  $ same as the vca follower
 Nshv hva vc_lo_ref vss vss nmos_rvt nfin=1 l=20n  $ about 0.4 uA from vc_lo_ref
 Nshr href vc_lo_ref vss vss nmos_rvt nfin=1 l=20n  $ same as the vca sink
-Nflv vss vca lva vdd pmos_slvt nfin=1 l=20n  $ slvt, smallest shift up
-Nflr vss vc_lo_ref lref vdd pmos_slvt nfin=1 l=20n  $ same as the vca follower
+Nflv vss vca lva vdd pmos_slvt nfin=4 l=20n  $ slvt, four fins for matching
+Nflr vss vc_lo_ref lref vdd pmos_slvt nfin=4 l=20n  $ same as the vca follower
 Nslv lva vc_hi_ref vdd vdd pmos_lvt nfin=2 l=20n  $ about 0.2 uA from vc_hi_ref
 Nslr lref vc_hi_ref vdd vdd pmos_lvt nfin=2 l=20n  $ same as the vca source
 

@@ -24,10 +24,11 @@ peak to peak with a period of eight cycles.
 
 Each comparator input now passes a source follower, so the comparator's charge lands on a node
 that the follower restores and VCA sees only the follower's gate. The high comparator's inputs
-pass NMOS followers, which shift them down by about 0.16 V, and the low comparator's pass PMOS
-followers, which shift them up by about 0.12 V. Each comparator therefore still decides near the
+pass NMOS followers, which shift them down by about 0.12 V, and the low comparator's pass PMOS
+followers, which shift them up by about 0.09 V. Each comparator therefore still decides near the
 common mode that it was sized for. Both followers of a comparator are alike and carry the same
-current, so at the decision point they add no systematic offset. Their sinks and sources take their gate
+current, so at the decision point they add no systematic offset. They have four fins each, so
+that their mismatch adds little to that of the one-fin comparator inputs. Their sinks and sources take their gate
 bias from the window references, 0.2 to 0.4 uA a follower at tt.
 
 .. list-table::
@@ -40,21 +41,22 @@ bias from the window references, 0.2 to 0.4 uA a follower at tt.
      - after, ff
    * - VCA step at a clock edge, bench ``monitor`` (uV)
      - 2170
-     - 3.9
-     - 1.6
-     - 7.7
+     - 8.8
+     - 1.1
+     - 14.9
    * - settled skew ripple, bench ``loop`` (ps)
      - 0.76
-     - 0.037
-     - 0.021
-     - 0.28
+     - 0.081
+     - 0.042
+     - 0.42
    * - clock to ``vc_high`` falling, bench ``monitor`` (ps)
      - 64
-     - 107
-     - 141
-     - 76
+     - 86
+     - 113
+     - 63
 
-The ripple is read over the 20 cycles before the supply step. At ff it holds no 500 MHz pattern,
-and its 0.28 ps is the tail of the step response, which still moves from -1.00 to -1.27 ps over
-those cycles. The monitor now draws 1.4 uW at tt. It decides correctly at 5 mV either side of
-each reference at tt, ss and ff, with the references at the replica bias's ratios of vdd.
+The ripple is read over the 20 cycles before the supply step, and what remains of the 500 MHz
+pattern in it is 0.04 ps or less at every corner. At ff the step response has a slow tail, and the
+falling-edge skew still moves from -0.86 to -1.27 ps over those cycles, which makes up its
+0.42 ps. The monitor now draws 1.5 uW at tt. It decides correctly at 5 mV either side of each
+reference at tt, ss and ff, with the references at the replica bias's ratios of vdd.
