@@ -59,4 +59,7 @@ The ripple is read over the 20 cycles before the supply step, and what remains o
 pattern in it is 0.04 ps or less at every corner. At ff the step response has a slow tail, and the
 falling-edge skew still moves from -0.86 to -1.27 ps over those cycles, which makes up its
 0.42 ps. The monitor now draws 1.5 uW at tt. It decides correctly at 5 mV either side of each
-reference at tt, ss and ff, with the references at the replica bias's ratios of vdd.
+reference at tt, ss and ff, with the references at the replica bias's ratios of vdd. At the
+crossings of ss with 0 C and of ff with 100 C it still decides correctly, and the step is 87 uV
+and 2.9 uV, since the followers carry less current in the cold and restore their outputs more
+slowly (bench ``monitor`` with ``--at temp``).
