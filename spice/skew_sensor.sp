@@ -160,17 +160,17 @@ Nmn_o3 outside inside vss vss nmos_rvt nfin=1 l=60n   $ weak latch
 Nmp_o4 inside outside vdd vdd pmos_rvt nfin=1 l=20n   $ latch, holds between pairs
 Nmn_o4 inside outside vss vss nmos_rvt nfin=1 l=60n   $ weak latch
 
-* dc bleeders: 1 Gohm gives every dynamic node one dc state (up and dn low,
-* hold_q high) and moves a floating node by under 1 mV in a period
-Rb1 ready vss {1g*res_scale}
-Rb2 up_n vdd {1g*res_scale}
-Rb3 dn_n vdd {1g*res_scale}
-Rb4 retime_s1 vdd {1g*res_scale}
-Rb5 retime_s2 vdd {1g*res_scale}
-Rb6 hold_q vdd {1g*res_scale}
-Rb7 arm_ready vss {1g*res_scale}
-Rb8 arm_n vdd {1g*res_scale}
-Rb9 lead_n vdd {1g*res_scale}
+* leakers: an off device gives every dynamic node one dc state (up and dn
+* low, hold_q high) and leaks far less than a driver moves in a period
+Nmn_lk1 ready vss vss vss nmos_rvt nfin=1 l=20n   $ off, leakage only
+Nmp_lk2 up_n vdd vdd vdd pmos_rvt nfin=1 l=20n   $ off, leakage only
+Nmp_lk3 dn_n vdd vdd vdd pmos_rvt nfin=1 l=20n   $ off, leakage only
+Nmp_lk4 retime_s1 vdd vdd vdd pmos_rvt nfin=1 l=20n   $ off, leakage only
+Nmp_lk5 retime_s2 vdd vdd vdd pmos_rvt nfin=1 l=20n   $ off, leakage only
+Nmp_lk6 hold_q vdd vdd vdd pmos_rvt nfin=1 l=20n   $ off, leakage only
+Nmn_lk7 arm_ready vss vss vss nmos_rvt nfin=1 l=20n   $ off, leakage only
+Nmp_lk8 arm_n vdd vdd vdd pmos_rvt nfin=1 l=20n   $ off, leakage only
+Nmp_lk9 lead_n vdd vdd vdd pmos_rvt nfin=1 l=20n   $ off, leakage only
 
 * local wire
 Cx1 clock_a vss {c_local*cap_scale}

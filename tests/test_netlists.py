@@ -34,9 +34,7 @@ def test_cell_passives_carry_scale(cell):
     assert netlists.unscaled_passives(path) == []
 
 
-@pytest.mark.parametrize("cell", [
-    pytest.param(cell, marks=pytest.mark.xfail(reason="the sensor still holds 1 Gohm resistors on its latch nodes (R16)"))
-    if cell == "skew_sensor" else cell for cell in CELLS])
+@pytest.mark.parametrize("cell", CELLS)
 def test_cell_has_no_large_resistor(cell):
     path = ROOT / "spice" / f"{cell}.sp"
     assert path.is_file(), f"{path} is missing"
