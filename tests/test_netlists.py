@@ -9,7 +9,7 @@ CASES = Path(__file__).resolve().parent / "cases" / "netlists"
 
 CELLS = [
     "input_buffer", "skew_sensor", "charge_pump", "replica_bias",
-    "delay_line", "tile_tree", "divider", "vc_monitor", "abaskew",
+    "delay_line", "tile_tree", "divider", "vc_monitor", "run_retime", "abaskew",
 ]
 
 
