@@ -41,8 +41,9 @@ FULL_SKEWS_PS = (-10.0, 10.0)
 READ_LEAD = PERIOD / 4
 # the calibration slice is turned off after the last pulse that it pumps
 CAL_OFF_AFTER = PERIOD / 2
-# a seed is driven no further than this from zero skew, well inside half a period
-FARTHEST_PS = 100.0
+# a seed is driven no further than this from zero skew, so that its leaf B keeps a high phase after a
+# large skew of the other sign
+FARTHEST_PS = 60.0
 
 # window of the outside latch on a nominal sensor: two cycles at the balance point, then out from
 # 3.5 ps in steps of 1.5 ps
@@ -176,8 +177,8 @@ def idle_state(copy, vdd, outside=False):
 
 
 def deck(name, header, netlist, vdd, body, stop, saved, shunt=False):
-    # 1 Gohm from every node to ground gives the pumps of many copies a dc point at once, but it would put
-    # the sensor's dynamic nodes at mid-supply, so the decks that use it set those nodes at the dc point
+    # 1 Gohm from every node to ground gives the many copies a dc point at once, but it would put the
+    # sensor's dynamic nodes at mid-supply, so every copy sets those nodes at the dc point
     lines = [f"abaskew bench sensor: {name}", f'.include "{header}"', f'.include "{netlist}"', *body,
              f"vsup vdd 0 {vdd:.6g}",
              ".option method=trap klu" + (" rshunt=1e9" if shunt else ""),
@@ -271,11 +272,12 @@ def zero_deck(name, header, netlist, netlist_text, ports, vdd, bias, zeros):
         arm = arm_time(phase)
         body.append(f"varm_{phase} arm_{phase} 0 pwl(0 0 {arm:.6g} 0 {arm + EDGE:.6g} {vdd:.6g})")
         body += case(ports, f"arm{phase}", "", "leaf_a", "leaf_b_plus" if phase % 2 == 0 else "leaf_b_minus", bias,
-                     arm=f"arm_{phase}", gated="vdd", pump=False)
+                     arm=f"arm_{phase}", gated="vdd", pump=False) + idle_state(f"arm{phase}", vdd)
         saved += [f"v(up_arm{phase})", f"v(dn_arm{phase})"]
     if stop < arm_time(ARM_PHASES - 1) + ARM_WATCH_CYCLES * PERIOD:
         raise MeasureError("the zero run ends too soon after the last arm")
-    return deck(name, header, netlist, vdd, body, stop, saved), falls, stop
+    return deck(name, header, netlist, vdd, body, stop, saved, shunt=True), falls, stop
+
 
 
 def within_reach(skew):

@@ -76,3 +76,31 @@ switches, the sources or the follower output stages moved the code-15 ratio by 0
 and doubling the output switches made the gain at vmid + 120 mV 33 % low (exploratory runs of
 the bench ``pump`` deck at tt). This is not fixed. The untrimmed loop gain is 0.27 to 0.31
 (bench ``loop``), so the calibration settles near the default code, where the law holds best.
+
+Offset under mismatch far above the window (open)
+-------------------------------------------------
+
+Bench ``sensor`` gives every device of the sensor and the pump a threshold
+offset drawn with a sigma of 20 mV / sqrt(nfin) over 30 fixed seeds, holds
+VCA and VCB at vmid, and finds the skew at which the pump's net charge per
+cycle is zero and the skew at which UP and DN are equally wide. The sensor
+alone balances within a sigma of 1.2 ps, but the pump's own offset, the
+difference of the two, has a sigma of 7.8 ps with all eight slices and
+35 ps with the calibration slice alone (bench ``sensor`` at tt, schematic).
+The worst zero-charge skew is -30.4 ps (seed 1019) against the 12 ps of row
+``sensor_offset``, and the pump's own offset (``|mean| + 3 sigma``) is
+24.5 ps with the full pump and 106 ps with one slice against a window of
+5.7 ps, so ``outside`` cannot clear at the pump's balance point on most
+seeds. With one slice, seed 1019's net charge does not rise with the skew
+between -40 and +40 ps at all.
+
+Over the other 29 seeds, the full pump's offset follows the threshold draws
+of the two sinks (``Nsnk_up`` and ``Nsnk_dn``, correlation -0.52 and 0.52),
+and the one-slice offset those of the parking followers' mirror loads
+(``Nfa_mo`` and ``Nfb_mo``, -0.63 and 0.58). A charge per pulse that comes
+from the followers' offsets does not scale with the pump current, which
+would explain why one slice is several times worse than eight. This is not
+fixed. The sinks, sources and followers need an area that brings the
+pump's own 3-sigma offset below the window with one slice on, or the
+calibration a scheme that does not run the pump at one eighth of its
+current.

@@ -110,3 +110,52 @@ point as +5.2 and -5.7 ps at tt 25 C, +5.1 and -4.9 ps at ff 0 C, +5.5 and
 -5.5 ps at ss 0 C, +6.1 and -5.7 ps at ss 50 C and +6.6 and -6.1 ps at
 ss 100 C. Bench ``pfd`` at tt still meets its rows with the new window
 (``clear_wrong_sign`` 0, ``clear_released_ok`` 16).
+
+Outside latch held by a resistor
+--------------------------------
+
+The outside latch had a 10 Mohm resistor (``Rl1``) from ``inside`` to vdd,
+which gave it one dc state with ``outside`` low and had no device behind it
+on this kit. The cross-coupled pair of the latch already keeps its state
+between pairs, so the resistor is removed and the benches choose the state.
+Bench ``pfd`` and the sensor deck of the block fits start with ``uic``, and
+bench ``sensor`` sets the latch and the dynamic nodes by ``.ic`` at its
+operating point. The 1 Gohm bleeders on the dynamic nodes (``Rb1`` to
+``Rb9``) are still in the netlist.
+
+Clear released before the retime flop was set
+---------------------------------------------
+
+Bench ``pfd`` started every sensor at 0 V with ``uic`` and released ``clear``
+from 135 ps on, so at the first two or three release phases the retime flop
+had not yet been clocked by the leaves, and those releases did not go
+through it. Each case of the bench is now one instance of a case subcircuit
+with its skew and release phase as parameters, and every case holds
+``clear`` for two cycles of the leaves before its release. The rows were met
+at tt, ss and ff after the change (``clear_wrong_sign`` 0 and
+``clear_released_ok`` 16, ``signoff sim`` of bench ``pfd``, schematic).
+
+Gated arm half armed at the operating point
+-------------------------------------------
+
+In the first deck of bench ``sensor``, ``.option rshunt=1e9`` put 1 Gohm from
+every node to ground against the 1 Gohm bleeders to vdd, so ``hold_q`` and
+``arm_n`` started at mid-supply. Every gated copy then compared the first
+pair after ``clear`` fell, before its arm, and 11 of 16 arm phases were
+counted as errors (development run of the bench with four seeds, tt). This
+was the bench and not the sensor. Every copy now has its dynamic nodes set
+to the bleeders' levels by ``.ic`` at the operating point, and bench
+``sensor`` at tt then gave no arm error.
+
+Bench sensor run time
+---------------------
+
+Bench ``sensor`` simulates 31 sensors with their pumps for six cycles and
+then 46 sensors for four cycles, at a largest time step of 2 ps, since 3
+and 4 ps stall the kit's models on the leaf edges (trapezoidal and gear
+alike). At tt it took 386 s for the staircase and 596 s for the run at the
+zero-charge skews, 1067 s in all, with other simulations sharing the
+machine. Each seed's own leaf source puts breakpoints into the second run,
+which doubled its time points. Behavioural sources without breakpoints
+stalled on their time step. The bench is well over the 6 minutes that were
+planned for it.
