@@ -87,14 +87,37 @@ cycle is zero and the skew at which UP and DN are equally wide. The sensor
 alone balances within a sigma of 1.2 ps, but the pump's own offset, the
 difference of the two, has a sigma of 7.8 ps with all eight slices and
 35 ps with the calibration slice alone (bench ``sensor`` at tt, schematic).
-The worst zero-charge skew is -30.4 ps (seed 1019) against the 12 ps of row
-``sensor_offset``, and the pump's own offset (``|mean| + 3 sigma``) is
-24.5 ps with the full pump and 106 ps with one slice against a window of
-5.7 ps, so ``outside`` cannot clear at the pump's balance point on most
-seeds. With one slice, seed 1019's net charge does not rise with the skew
-between -40 and +40 ps at all.
 
-Over the other 29 seeds, the full pump's offset follows the threshold draws
+.. list-table::
+   :header-rows: 1
+
+   * - bench ``sensor``, schematic
+     - tt
+     - ss
+   * - worst zero-charge skew, full pump (ps)
+     - -30.4 (seed 1019)
+     - -17.4 (seed 1019)
+   * - pump's own offset, ``|mean| + 3 sigma``, full pump (ps)
+     - 24.5
+     - 21.4
+   * - the same with one slice (ps)
+     - 105.9
+     - 150.1
+   * - smallest window of ``outside`` (ps)
+     - 5.7
+     - 5.7
+   * - seeds whose ``outside`` stays set, full pump and one slice
+     - 12 and 28
+     - 12 and 24
+
+Row ``sensor_offset`` allows 12 ps. The pump's own offset is several times
+the window, so ``outside`` cannot clear at the pump's balance point on many
+seeds, and the logic would never declare lock there. With one slice, seed 1019's net charge
+does not rise with the skew between -40 and +40 ps at all. The tt run drove
+a seed whose zero lay past the bench's reach at 100 ps, and the ss run at
+60 ps, where the reach now stands.
+
+Over the other 29 seeds at tt, the full pump's offset follows the threshold draws
 of the two sinks (``Nsnk_up`` and ``Nsnk_dn``, correlation -0.52 and 0.52),
 and the one-slice offset those of the parking followers' mirror loads
 (``Nfa_mo`` and ``Nfb_mo``, -0.63 and 0.58). A charge per pulse that comes
