@@ -94,21 +94,27 @@ difference of the two, has a sigma of 7.8 ps with all eight slices and
    * - bench ``sensor``, schematic
      - tt
      - ss
+     - ff
    * - worst zero-charge skew, full pump (ps)
      - -30.4 (seed 1019)
      - -17.4 (seed 1019)
+     - -31.4 (seed 1019)
    * - pump's own offset, ``|mean| + 3 sigma``, full pump (ps)
      - 24.5
      - 21.4
+     - 23.7
    * - the same with one slice (ps)
      - 105.9
      - 150.1
+     - 99.4
    * - smallest window of ``outside`` (ps)
      - 5.7
      - 5.7
+     - 4.2
    * - seeds whose ``outside`` stays set, full pump and one slice
      - 12 and 28
      - 12 and 24
+     - not reached (run stopped at 30 minutes)
 
 Row ``sensor_offset`` allows 12 ps. The pump's own offset is several times
 the window, so ``outside`` cannot clear at the pump's balance point on many

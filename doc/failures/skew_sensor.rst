@@ -151,11 +151,14 @@ Bench sensor run time
 ---------------------
 
 Bench ``sensor`` simulates 31 sensors with their pumps for six cycles and
-then 46 sensors for four cycles, at a largest time step of 2 ps, since 3
-and 4 ps stall the kit's models on the leaf edges (trapezoidal and gear
-alike). At tt it took 386 s for the staircase and 596 s for the run at the
+then 46 sensors for four cycles, at a largest time step of 2 ps, since 3 ps
+stalls the kit's models on the leaf edges with the trapezoidal method, and
+4 ps with gear. At tt it took 386 s for the staircase and 596 s for the run at the
 zero-charge skews, 1067 s in all, with other simulations sharing the
-machine. Each seed's own leaf source puts breakpoints into the second run,
-which doubled its time points. Behavioural sources without breakpoints
+machine, and 912 s at ss. At ff the staircase stalled at 2 ps after 928 ps
+of its 1842 ps, and the bench ran it again at 1 ps, which took 1441 s.
+Each seed's own leaf source puts breakpoints into the second run, which
+doubled its time points, and behavioural sources without breakpoints
 stalled on their time step. The bench is well over the 6 minutes that were
-planned for it.
+planned for it, and row ``gated_pairs`` reruns it at every corner for the
+planted fault ``sensor_arm_clear``.
