@@ -193,3 +193,77 @@ def test_pulse_count_and_gated_arms():
         return [0.7 if any(start <= moment < start + 40 * PS for start in starts) else 0.0 for moment in moments]
     assert sensor.pulse_count(moments, train([100 * PS, 350 * PS]), 0.35, 0.0, 1000 * PS) == 2
     assert sensor.pulse_count(moments, train([100 * PS, 350 * PS]), 0.35, 200 * PS, 1000 * PS) == 1
+
+
+def test_sensor_balance_known_answer():
+    skews = [-10.0, 10.0]
+    # a gain of 1.01 about a balance at -1.2 ps, from a 35 ps narrowest pulse
+    up = [35.0 + max(0.0, 1.01 * (skew + 1.2)) for skew in skews]
+    down = [35.0 + max(0.0, -1.01 * (skew + 1.2)) for skew in skews]
+    balance, gain, narrowest = sensor.sensor_balance(skews, up, down)
+    assert balance == pytest.approx(-1.2, abs=1e-9)
+    assert gain == pytest.approx(1.01, abs=1e-9)
+    assert narrowest == pytest.approx(35.0, abs=1e-9)
+
+
+def test_sensor_balance_refuses_garbled_widths():
+    with pytest.raises(MeasureError):
+        sensor.sensor_balance([-10.0, 10.0], [45.0, 35.0], [35.0, 45.0])
+    with pytest.raises(MeasureError):
+        sensor.sensor_balance([-10.0, 10.0], [35.0, float("nan")], [45.0, 35.0])
+    with pytest.raises(MeasureError):
+        sensor.sensor_balance([-10.0, 10.0], [35.0], [45.0])
+
+
+def test_charge_zero_adds_the_pump_offset_as_a_skew():
+    assert sensor.charge_zero(-1.2, 1.0, 4.0) == pytest.approx(2.8)
+    assert sensor.charge_zero(0.5, 2.0, -3.0) == pytest.approx(-1.0)
+    with pytest.raises(MeasureError, match="gain"):
+        sensor.charge_zero(0.0, -1.0, 3.0)
+    with pytest.raises(MeasureError):
+        sensor.charge_zero(0.0, 1.0, float("nan"))
+
+
+def test_pump_offset_from_ideal_pulses():
+    # a pump that injects 25 aC of UP charge on every pair pumps no net charge where DN is 2.5 ps wider
+    moments = [step * 0.5 * PS for step in range(1201)]
+    amps, width = 10e-6, 35 * PS
+    charges = []
+    for difference in sensor.PUMP_DIFFERENCES_PS["full"]:
+        up = width + max(0.0, difference) * PS
+        down = width + max(0.0, -difference) * PS
+        into_a, into_b = held_currents(moments, [(200 * PS - up, up, amps), (200 * PS - down, down, -amps),
+                                                 (210 * PS, 2.5 * PS, amps)])
+        charges.append(sensor.net_charge(moments, into_a, into_b, 75 * PS, 325 * PS))
+    zero, note = sensor.zero_or_reach(list(sensor.PUMP_DIFFERENCES_PS["full"]), charges)
+    assert note is None
+    assert zero == pytest.approx(-2.5, abs=0.02)
+    assert sensor.charge_zero(1.0, 1.0, zero) == pytest.approx(-1.5, abs=0.02)
+
+
+def test_joined_sweep_of_window_copies():
+    skews, outside = sensor.joined_sweep([([0.0, 3.5, 5.0], [False, False, False]), ([0.0, 6.5, 8.0], [False, True, True])])
+    assert skews == [0.0, 3.5, 5.0, 6.5, 8.0]
+    assert sensor.window_threshold(skews, outside) == pytest.approx(5.75)
+    skews, outside = sensor.joined_sweep([([0.0, 3.5, 5.0], [False, False, True]), ([0.0, 6.5, 8.0], [False, True, True])])
+    assert sensor.window_threshold(skews, outside) == pytest.approx(4.25)
+    # a second copy that stays inside beyond an edge that the first copy found
+    with pytest.raises(MeasureError, match="clears again"):
+        sensor.window_threshold(*sensor.joined_sweep([([0.0, 3.5, 5.0], [False, True, True]), ([0.0, 6.5, 8.0], [False, False, True])]))
+
+
+def test_joined_sweep_refuses_garbled_copies():
+    with pytest.raises(MeasureError, match="balance point"):
+        sensor.joined_sweep([([0.0, 3.5], [True, True])])
+    with pytest.raises(MeasureError, match="uneven"):
+        sensor.joined_sweep([([0.0, 3.5], [False])])
+    with pytest.raises(MeasureError, match="starts at"):
+        sensor.joined_sweep([([1.0, 3.5], [False, True])])
+    with pytest.raises(MeasureError):
+        sensor.joined_sweep([])
+
+
+def test_read_pumps_needs_every_copy():
+    moments = [step * PS for step in range(700)]
+    with pytest.raises(MeasureError, match="no column"):
+        sensor.read_pumps({"time": moments}, sensor.pump_ends("full"), "full")

@@ -150,15 +150,154 @@ to the bleeders' levels by ``.ic`` at the operating point, and bench
 Bench sensor run time
 ---------------------
 
-Bench ``sensor`` simulates 31 sensors with their pumps for six cycles and
-then 46 sensors for four cycles, at a largest time step of 2 ps, since 3 ps
-stalls the kit's models on the leaf edges with the trapezoidal method, and
-4 ps with gear. At tt it took 386 s for the staircase and 596 s for the run at the
-zero-charge skews, 1067 s in all, with other simulations sharing the
-machine, and 912 s at ss. At ff the staircase stalled at 2 ps after 928 ps
-of its 1842 ps, and the bench ran it again at 1 ps, which took 1441 s.
-Each seed's own leaf source puts breakpoints into the second run, which
-doubled its time points, and behavioural sources without breakpoints
-stalled on their time step. The bench is well over the 6 minutes that were
-planned for it, and row ``gated_pairs`` reruns it at every corner for the
-planted fault ``sensor_arm_clear``.
+Bench ``sensor`` first simulated 31 sensors with their pumps for six cycles
+and then 46 sensors for four cycles, at a largest time step of 2 ps, since
+3 ps stalls the kit's models on the leaf edges with the trapezoidal method,
+and 4 ps with gear. At tt it took 386 s for the staircase and 596 s for the
+run at the zero-charge skews, 1067 s in all, with other simulations sharing
+the machine, and 912 s at ss. At ff the staircase stalled at 2 ps after
+928 ps of its 1842 ps, and the bench ran it again at 1 ps, which took
+1441 s. That is well over the 5 minutes a corner that CI can give it, and
+row ``gated_pairs`` reruns it at every corner for the planted fault
+``sensor_arm_clear``.
+
+The bench now splits the work into short decks that run one after another:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - copies
+     - what it gives
+   * - ``sensors``
+     - 30 seeds and a nominal sensor, each loaded by the pump's input gates
+       (six fins of each type on UP and on DN), three cycles
+     - the skew at which UP and DN are equally wide (balance), the gain of
+       their width difference over the skew between -10 and +10 ps, and the
+       nominal sensor's narrowest pulse
+   * - ``pump_full``, ``pump_cal``
+     - 30 seeds and a nominal pump, VCA and VCB held at vmid, two cycles
+     - the width difference at which the pump alone pumps no net charge,
+       from ideal UP and DN pulses that end together at the narrowest
+       width, one of them 10 ps wider (full pump) or 40 ps wider
+       (calibration slice) in turn
+   * - ``gated``
+     - 16 nominal sensors in the gated mode, no mismatch
+     - ``gated_pair_errors``, each arm watched for two cycles
+   * - ``zero_1001`` to ``zero_1025``
+     - six seeds each, four cycles
+     - the seeds whose ``outside`` stays set at their zero-charge skews
+   * - ``window``
+     - four nominal sensors, two steps out of the window each
+     - the window of ``outside`` on each side
+
+Each seed's zero-charge skew is taken as the sum of the sensor's balance and
+the pump's own offset, the pump's zero-charge width difference divided by the
+sensor's gain. The bench says so in its output. The pump's own offset is the
+figure that ``pump_offset_3sigma_full_ps`` and ``pump_offset_3sigma_cal_ps``
+spread over the seeds, so these two keep their meaning.
+
+Further changes that cut the time:
+
+* Every copy starts its operating point from the levels of a nominal sensor,
+  found in a one-copy run and given as ``.nodeset``. Without them ngspice
+  fell back on gmin stepping, which took 96 s of the 170 s of the sensor run
+  at tt (scratch run of its deck alone).
+* The run at the zero-charge skews takes six seeds a deck. Each seed's leaf B
+  puts its own breakpoints into a run, so the time points of a deck grow
+  with its seeds: 1693 points in 1030 ps for 30 seeds against 471 in 780 ps
+  for the sensor run with its common leaves, and 242 s for the one deck at
+  tt against about 24 s for each of the five.
+* The zero and window runs use gear. With the trapezoidal method at 2 ps a
+  copy's leaf wire node stalled the time step in two of the five zero runs
+  at tt, and the reruns at 1 ps took 56 and 72 s. The same deck ran in 22 s
+  with gear at 2 ps. The sensor, pump and gated runs stay trapezoidal, and
+  a run that stalls is run again with gear at 2 ps and then trapezoidal at
+  1 ps. The sensor run at ff stalled at 2 ps in a development run.
+* A sensor run with gear at 3 ps had not finished after 163 s, against
+  170 s with the trapezoidal method at 2 ps, so the largest step stays 2 ps.
+
+The sum was checked against the combined staircase of the old bench (each
+seed's sensor driving its own pump, kept in ``bench/sensor.py`` and run with
+the seed numbers as arguments) on four seeds at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - full pump: sum, combined (ps)
+     - one slice: sum, combined (ps)
+   * - 1001
+     - -7.90, -6.47
+     - -62.93, -65.13
+   * - 1002
+     - -1.48, -2.12
+     - 25.79, 27.70
+   * - 1003
+     - 7.04, 8.84
+     - -8.26, -9.06
+   * - 1019
+     - -11.89, -30.29
+     - -55.68, -60.00 (at the reach)
+
+The sum is within 2.2 ps of the combined staircase except for seed 1019 with
+the full pump. In the combined staircase the full pump is read two cycles
+after the calibration slice is turned off, and it had not settled: the same
+deck with the calibration slice off throughout gave -10.40 ps for seed 1019,
+and -7.41, -1.39 and 6.37 ps for the other three (scratch run, tt). Even
+then the net charge at -10 ps moved by up to 55 aC from one cycle to the
+next, so a pump's charge depends on the pulses before it. The pump runs read
+their first pulse from the operating point and their second after the first,
+which is neither. The worst offset moves with this: the earlier 30.4 ps of
+seed 1019 at tt came from a pump that had not settled, and ss and ff were
+not checked in this way.
+
+Figures and run times of ``signoff sim bench/sensor.toml sensor --corner X``
+with the bench of the commit that adds this section, one core a run and
+other simulations sharing the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - ``offset_ps`` (seed)
+     - 11.89 (1019)
+     - SS_OFFSET
+     - FF_OFFSET
+   * - ``seeds``
+     - 30
+     - SS_SEEDS
+     - FF_SEEDS
+   * - ``gated_pair_errors`` of 16 phases
+     - 0
+     - SS_GATED
+     - FF_GATED
+   * - ``outside_stuck_full_seeds``, ``outside_stuck_cal_seeds``
+     - 10, 28
+     - SS_STUCK
+     - FF_STUCK
+   * - ``pump_offset_3sigma_full_ps``, ``pump_offset_3sigma_cal_ps``
+     - 18.56, 90.55
+     - SS_SIGMA
+     - FF_SIGMA
+   * - smallest window of ``outside`` (ps)
+     - 5.73
+     - SS_WINDOW
+     - FF_WINDOW
+   * - run time (s)
+     - 316, of which 62 in a zero run that stalled with gear and ran again
+       at 1 ps
+     - SS_TIME
+     - FF_TIME
+
+Row ``sensor_offset`` is met at tt only because the sum gives 11.89 ps for
+seed 1019 where the combined staircase gave 30.3 ps. The two methods differ
+in how the pump has settled, as above, and that is not resolved, so the row
+must not be taken as closed. The outside counts at tt moved from 12 to 10
+seeds between development runs of this bench that used the trapezoidal
+method at 2 ps, at 1 ps and gear for the zero runs, since seeds such as 1013
+and 1020 lie at the edge of the window. The bench is not under 5 minutes a
+corner: at tt it is 316 s, and a stalled run costs a minute or more.
