@@ -18,9 +18,11 @@ from measure import MeasureError, column  # noqa: E402
 PERIOD = 250e-12
 EDGE = 20e-12
 SOURCE_OHMS = 200
-# ASAP7 stops on a time step too small in these decks with a maximum step of 4 ps or more, and now and
-# then with a smaller one, when a time point lands just short of a source's corner. A deck that stops so
-# is run again with the next step, off the picosecond grid of the corners.
+# ASAP7 stops on a time step too small in these decks with a maximum step of 4 ps or more, and at ff with
+# 1.9 ps at the buffer input just after a rising clock edge. With the clock's corners rounded and the
+# trapezoidal rule damped (xmu 0.2) the decks run through, and a deck that still stops so is run again
+# with the next step.
+TRAP = ".option method=trap xmu=0.2"
 MAX_STEPS = ("1.9p", "1.3p", "0.9p")
 BANDS = tuple(range(8))
 PRESET_BAND = 4
@@ -60,27 +62,27 @@ SWITCH_TAIL_CYCLES = 3
 
 # run toggles
 # The retime flop drives both lines, on the two slowest bands, and run rises and falls at 16 phases of
-# the flop's clock. Each rise lets three pulses through and each fall stops two.
+# the flop's clock. Each rise lets two pulses through and each fall stops two.
 TOGGLES = 16
 TOGGLE_BANDS = (6, 7)
 TOGGLE_FIRST_CYCLE = 2
-TOGGLE_CYCLES = 5
-TOGGLE_FALL_CYCLE = 3
+TOGGLE_CYCLES = 4
+TOGGLE_FALL_CYCLE = 2
 TOGGLE_TAIL_CYCLES = 3
 FALL_ORDER = 3
 
 # releases after a wake
-# Run rises through the retime flop with VC preset and the sensor in clear. Once the leaves toggle, clear
-# is released 16 times, 4 9/16 periods apart so that the releases go round 16 phases of the clock, with
-# the pump on for the cycles that are judged, and then held again with VC preset. The second sensor reads
-# the leaves swapped, so it sees the opposite skew on the same lines. The bands are chosen for 5 ps more
-# than the 50 ps wanted, because at ss the preset leaves VC up to 6 mV short of vmid between releases.
+# Run rises through the retime flop with VC preset, the pump off and the sensor in clear, as on a wake.
+# Once the leaves toggle, clear is released 16 times, 4 1/16 periods apart so that the releases go round
+# 16 phases of the clock, and held again for a period after the cycles that are judged. The pump stays
+# off and VC preset throughout, so every release meets the full wake skew. The second sensor reads the
+# leaves swapped, so it sees the opposite skew on the same lines.
 RELEASES = 16
 WAKE_SKEW = 50e-12
-WAKE_SKEW_MARGIN = 5e-12
+WAKE_SKEW_MARGIN = 2e-12
 WAKE_CYCLE = 2
 RELEASE_FIRST_CYCLE = 7
-RELEASE_CYCLES = 4 + 9 / 16
+RELEASE_CYCLES = 4 + 1 / 16
 RELEASE_WINDOW_CYCLES = 3
 RELEASE_TAIL_CYCLES = 2
 
@@ -319,7 +321,7 @@ def head(title, corner):
 
 
 def tail(name, stop, saved):
-    return [".option method=trap", f".tran 1p {stop:.6g} 0 {MAX_STEPS[0]} uic", ".save " + " ".join(saved),
+    return [TRAP, f".tran 1p {stop:.6g} 0 {MAX_STEPS[0]} uic", ".save " + " ".join(saved),
             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
             f"wrdata {name}.dat " + " ".join(saved), ".endc", ".end"]
 
@@ -331,9 +333,17 @@ def bias(ports):
             *(f"c{node} {node} 0 {{c_local*cap_scale}}" for node in nodes.values())]
 
 
-def clock_source(node, vdd):
-    """The core clock through the source impedance, low at the start."""
-    wave = f"pulse(0 {vdd} {FIRST_RISE:.9g} {EDGE:.6g} {EDGE:.6g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})"
+def clock_source(node, vdd, stop):
+    """The core clock through the source impedance, low at the start, its 20 ps edges rounded at the
+    corners."""
+    shape = [0.0, 0.146, 0.5, 0.854, 1.0]
+    points = [(0.0, 0.0)]
+    rise = FIRST_RISE
+    while rise < stop:
+        for start, low, high in ((rise, 0.0, vdd), (rise + PERIOD / 2, vdd, 0.0)):
+            points += [(start + EDGE * step / 4, low + (high - low) * share) for step, share in enumerate(shape)]
+        rise += PERIOD
+    wave = "pwl(" + " ".join(f"{moment:.9g} {volts:.6g}" for moment, volts in points) + ")"
     return [f"v{node} {node}_src 0 {wave}", f"r{node} {node}_src {node} {{{SOURCE_OHMS}*res_scale}}"]
 
 
@@ -362,8 +372,8 @@ def line_with_tree(ports, side, clock, vc, band_pins, run, supply="vdd"):
     return lines, out, leaf
 
 
-def buffer(ports, vdd):
-    lines = clock_source("clk", vdd)
+def buffer(ports, vdd, stop):
+    lines = clock_source("clk", vdd, stop)
     lines += [instance("xbuf", "input_buffer", ports, {
         "in": "clk", "out_a": "a", "out_b": "b", "out_div": "d", "vdd": "vdd", "vss": "0"})]
     lines += [f"c{node} {node} 0 {{c_local*cap_scale}}" for node in "abd"]
@@ -476,12 +486,12 @@ def sweep_figures(data, vdd):
             exits = [falls[edge] + delay for edge, delay in zip(reads, result["line_fall"][side][band])]
             if any(exit > step for exit, step in zip(exits, steps)):
                 raise MeasureError(f"VC steps while the read edge is in line {side} on band {band}")
-            # A large VC step can squeeze the pulse in flight to a runt that the tree drops, so each read edge
-            # is followed from the line's output to the leaf, which it reaches in well under half a period.
+            # A VC step can squeeze the pulse in flight to a runt that the tree drops, so each read edge is
+            # followed from the line's output to the leaf, which it reaches within a period.
             leaves = edges(leaf, "fall")
-            reached = [next((moment for moment in leaves if exit < moment < exit + PERIOD / 2), None) for exit in exits]
+            reached = [next((moment for moment in leaves if exit < moment < exit + PERIOD), None) for exit in exits]
             if None in reached:
-                raise MeasureError(f"a read edge of line {side} on band {band} does not reach the leaf within half a period")
+                raise MeasureError(f"a read edge of line {side} on band {band} does not reach the leaf within a period")
             result["leaf"][side][band] = [moment - sources[edge] for moment, edge in zip(reached, reads)]
             result["tree"][side][band] = measure.mean([moment - exit for moment, exit in zip(reached, exits)])
     when = [source_fall(edge) for edge in reads]
@@ -528,7 +538,7 @@ def band_pins(side, first, bands, times, vdd):
 def switch_deck(name, corner, ports, levels):
     lines = head("abaskew line bench: band changes at many clock phases", corner)
     lines += held_bias(levels) + [f"vvc vc 0 {levels['vmid']:.9g}"]
-    lines += buffer(ports, corner.vdd)
+    lines += buffer(ports, corner.vdd, switch_stop())
     pins, nets = band_pins("a", SWITCH_WALK[0], band_walk(), switch_times(), corner.vdd)
     body, out, leaf = line_with_tree(ports, "a", "a", "vc", nets, "vdd")
     lines += pins + body + raw_inverter("sensea", leaf, "vdd", 3)
@@ -598,7 +608,7 @@ def retime(ports):
 def toggle_deck(name, corner, ports, levels):
     lines = head("abaskew line bench: run toggled through the retime flop at many clock phases", corner)
     lines += held_bias(levels) + [f"vvc vc 0 {levels['vmid']:.9g}"]
-    lines += buffer(ports, corner.vdd) + retime(ports)
+    lines += buffer(ports, corner.vdd, toggle_stop()) + retime(ports)
     lines += driven("run", False, [(rise, True) for rise, _ in toggle_times()] + [(fall, False) for _, fall in toggle_times()],
                     corner.vdd)
     saved = ["v(a)", "v(b)", "v(d)", "v(run)", "v(run_q)"]
@@ -668,7 +678,7 @@ def toggle_figures(data, vdd, sweep):
 # releases after a wake
 
 def wake_bands(sweep):
-    """Bands for +55 ps at vmid: line B on its slowest band, where a restart is hardest, and line A on the
+    """Bands for +52 ps at vmid: line B on its slowest band, where a restart is hardest, and line A on the
     slowest band that still leaves line B that far behind."""
     leaf = sweep["leaf"]
     skews = {band: leaf["b"][7][MID_LEVEL] - leaf["a"][band][MID_LEVEL] for band in BANDS}
@@ -689,14 +699,12 @@ def release_stop():
 def release_deck(name, corner, ports, levels, band_a, band_b):
     lines = head("abaskew line bench: a wake through the run retime flop, sensor released at many phases", corner)
     lines += held_bias(levels, pump=True)
-    lines += buffer(ports, corner.vdd) + retime(ports)
+    lines += buffer(ports, corner.vdd, release_stop()) + retime(ports)
     wake = FIRST_RISE + WAKE_CYCLE * PERIOD + PERIOD / 3
     releases = release_times()
     holds = [release + RELEASE_WINDOW_CYCLES * PERIOD for release in releases]
     lines += driven("run", False, [(wake, True)], corner.vdd)
     lines += driven("clear", True, [(moment, False) for moment in releases] + [(moment, True) for moment in holds], corner.vdd)
-    lines += driven("preset", True, [(moment, False) for moment in releases] + [(moment, True) for moment in holds], corner.vdd)
-    lines += driven("pump_en", False, [(moment, True) for moment in releases] + [(moment, False) for moment in holds], corner.vdd)
     leaves = {}
     for side, band in (("a", band_a), ("b", band_b)):
         body, out, leaf = line_with_tree(ports, side, side, f"vc{side}", fits.band_nets(band), "run_q")
@@ -709,7 +717,7 @@ def release_deck(name, corner, ports, levels, band_a, band_b):
         lines += [f"c{pin}{copy} {pin}{copy} 0 {{c_local*cap_scale}}" for pin in ("up", "dn", "lead", "outside")]
     lines += [instance("xpump", "charge_pump", ports, {
         "up": "up1", "dn": "dn1", "vca": "vca", "vcb": "vcb", **fits.trim_nets(DEFAULT_TRIM), "cal": "0",
-        "pump_en": "pump_en", "preset": "preset", "vmid": "vmid", "iref": "iref", "vdd": "vdd", "vss": "0"})]
+        "pump_en": "0", "preset": "vdd", "vmid": "vmid", "iref": "iref", "vdd": "vdd", "vss": "0"})]
     lines += ["* pump inputs on the second sensor"]
     for pin in ("up2", "dn2"):
         lines += raw_inverter(f"load_{pin}", pin, "vdd", 6)

@@ -235,12 +235,12 @@ def test_correction_spans_refuse_unequal_levels():
         line.correction_spans(delays_a, delays_b, 4, 1)
 
 
-def test_wake_bands_choose_the_smallest_skew_past_fifty_five_ps():
-    leaf = {"a": delays_of(300 * PS, 10 * PS, 60 * PS), "b": delays_of(312 * PS, 10 * PS, 60 * PS)}
+def test_wake_bands_choose_the_smallest_skew_past_fifty_two_ps():
+    leaf = {"a": delays_of(300 * PS, 10 * PS, 60 * PS), "b": delays_of(311 * PS, 10 * PS, 60 * PS)}
     band_a, band_b, skew = line.wake_bands({"leaf": leaf})
-    # B on band 7 is 82 ps behind A on band 0; A on band 2 leaves 62 ps and band 3 only 52 ps, short of 55
+    # B on band 7 is 81 ps behind A on band 0; A on band 2 leaves 61 ps and band 3 only 51 ps, short of 52
     assert (band_a, band_b) == (2, 7)
-    assert skew == pytest.approx(62 * PS)
+    assert skew == pytest.approx(61 * PS)
 
 
 def test_clock_to_q_and_nearest_distance():
@@ -273,8 +273,8 @@ def test_run_toggles_at_sixteen_phases_with_time_to_stop():
     times = line.toggle_times()
     for column in range(2):
         assert line.distinct_phases([(moment[column] - line.FIRST_RISE) % T for moment in times], T) == line.TOGGLES
-    # run stays high and low for two cycles or more, so the flop samples every toggle
-    assert all(fall - rise > 2 * T for rise, fall in times)
+    # run stays high and low for more than a period, so the flop samples every toggle
+    assert all(fall - rise > T for rise, fall in times)
     assert all(later[0] - fall > T for (_, fall), later in zip(times, times[1:]))
 
 

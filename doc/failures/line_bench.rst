@@ -3,22 +3,27 @@ Line bench failures
 
 Every entry below comes from bench ``line`` on the schematic. The retime flop (``spice/run_retime.sp``) worked as first drawn, and none of these is a fault of the lines, the flop or the sensor.
 
-Time step collapse with a maximum step of 4 ps or more
-------------------------------------------------------
+Time step collapse
+------------------
 
-With the maximum step at 5 ps, the sweep of sixteen lines stopped at 198 ps of the tt run with a time step of 6.25e-24 s, at ``xbias.core_a`` in one run and at a line's second fine stage in the next. The same deck started from zero with the supplies ramped stopped at 53 ps at ``xbuf0.mid``, and the gear method stopped as well. A maximum step of 2 ps ran every deck through at tt, ss and ff, and the bench uses it.
+With the maximum step at 5 ps, the sweep of sixteen lines stopped at 198 ps of the tt run with a time step of 6.25e-24 s, at ``xbias.core_a`` in one run and at a line's second fine stage in the next. Started from zero with the supplies ramped, the same deck stopped at 53 ps at ``xbuf0.mid``, and the gear method stopped as well. With 2 ps, and then with 1.9 ps and the clock moved off the picosecond grid, the decks ran through at tt and ss, but at ff the band-change, toggle and release decks stopped at the buffer input about 3 ps after the end of a rising clock edge (293 ps, 1.29 ns, 1.54 ns, 2.29 ns). A step of 1.3 ps ran them through at about 1.4 times the cost, and a capacitor on the input node, rounded clock corners alone or the trapezoidal rule damped to ``xmu`` = 0.4 did not help. Rounded corners together with ``xmu`` = 0.2 ran the toggle deck at ff through with 1.9 ps (100 s). The bench uses both, and runs a deck that still stops so again with 1.3 ps and then 0.9 ps.
 
 Operating point of sixteen lines
 --------------------------------
 
-With the replica bias in the sweep and a dc point at the start, the dc point took 80 s of the run (4,400 iterations of dynamic gmin stepping against 0.8 s for the first picoseconds of the transient), and the transient stopped at the bias core. The bench now finds the bias levels and the pump's reference current from one dc point of the replica bias loaded by the idle pump, holds them with sources in the line decks, and starts each deck from zero with the supplies ramped. The sweep then takes about 100 s at tt.
+With the replica bias in the sweep and a dc point at the start, the dc point took 80 s of the run (4,400 iterations of dynamic gmin stepping against 0.8 s for the first picoseconds of the transient). The bench now finds the bias levels and the pump's reference current from one dc point of the replica bias loaded by the idle pump, holds them with sources in the other decks, and starts each of those from zero with the supplies ramped.
 
 Power-up pulse at ss
 --------------------
 
-Started from zero, a line and its tree at ss gave a pulse of their own that ended at the leaf at 183 ps, after the first falling edge of the clock at 155 ps, so the leaf of line B on band 0 showed eight falling edges for seven clock edges and the sweep stopped. The clock now first rises at 270 ps, a period after the supplies.
+Started from zero, a line and its tree at ss gave a pulse of their own that reached the leaf at 183 ps, after the first falling edge of the clock at 155 ps, so the leaf of line B on band 0 showed eight falling edges for seven clock edges. The clock now first rises a period after the supplies.
 
-Wake skew read before the leaves had caught up
-----------------------------------------------
+Pulse squeezed by the VC step
+-----------------------------
 
-The skew before each release was first taken as the mean of the leaf pairs in the two cycles ahead of it, and read 29 ps at tt for a preset skew of 52.8 ps. Clear is held again for one cycle between releases with VC preset, and the pair that leaves just before a release was launched while the pump's correction of the last window was still in VC, 24 ps in most releases. The figure is now the skew of the pair that the first sensor compares first after each release, 52.0 ps or more at tt.
+At ff the sweep stepped VCA from the window's low limit to vmid in 10 ps while a pulse was in line A on band 7, whose delay fell from 194 ps to 132 ps. The pulse left the line 20 ps wide and the tree dropped it, so the leaf's edges paired from the last one back were a period out and the tree read -200 ps. VC now ramps between levels over 300 ps, starting 400 ps after the read edge's clock edge so that the read edge has left the line even at ss and 0 C, and each read edge is followed from the line's output to the first leaf edge after it. The tree of line B takes 126 ps at ss, so that search spans a period.
+
+Wake skew short of 50 ps
+------------------------
+
+With the pump on for each judged window and VC preset for one period between releases, the preset left VCA 3.5 to 6 mV below vmid at ss, and the first compared pair after a release was 46.3 ps apart for a skew of 51.4 ps at vmid. The pump now stays off and VC preset through all releases, as in the logic's wake state, so every release meets the skew that the bands give at vmid. The figure is the skew of the first pair that the first sensor compares after each release, not the mean of the pairs ahead of the release, which had read 29 ps at tt because those pairs were launched while the pump's correction was still in VC.
