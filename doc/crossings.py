@@ -75,8 +75,15 @@ def heading(name, corners):
 
 def deck_figures(bench):
     """Names that a bench's deck measures, to hold the figure lists to the decks."""
-    deck = ROOT / "bench" / f"{bench}.sp"
-    return set(re.findall(r"^\.meas(?:ure)?\s+\w+\s+(\w+)", deck.read_text(), re.I | re.M))
+    text = (ROOT / "bench" / f"{bench}.sp").read_text()
+    names = set(re.findall(r"^\.meas(?:ure)?\s+\w+\s+(\w+)", text, re.I | re.M))
+    names |= set(re.findall(r"^\s*echo\s+(\w+)\s*=", text, re.I | re.M))
+
+    # names printed inside a control loop carry the loop's case in {$case}
+    cases = [word for line in re.findall(r"^\s*foreach\s+case\s+(.+)$", text, re.M) for word in line.split()]
+    for pattern in re.findall(r"^\s*echo\s+(\w*\{\$case\}\w*)\s*=", text, re.M):
+        names |= {pattern.replace("{$case}", case) for case in cases}
+    return names
 
 
 def read_record(folder):
