@@ -16,7 +16,7 @@ The plan was reviewed before design began. Reviewers with no part in the plan wo
      - ``run`` and the compare enable left the 500 MHz logic at any phase, so after a wake one line could start a cycle before the other, the detector paired A(k) with B(k+1) and a 245 ps UP pulse every cycle railed VC for good. An open enable also let eight pairs through per logic cycle and could close between the two edges of a pair, leaving UP high for 2 ns.
      - blocker
      - ``run`` is retimed once to the buffered clock, and one flop drives the latch-type gate of both lines, which is transparent while the clock is low. The sensor is held in ``clear`` and the pump is off from standby entry until both leaves have toggled for two logic cycles after wake. In gated mode a rising ``cmp_arm`` admits exactly one falling-edge pair, retimed to the leaves, and the real-number sensor keeps the detector's state.
-     - The run gate in each line and the sensor's ``clear`` are built, and the model retimes ``run`` in one flop. The transistor flop that retimes ``run`` is not built yet (``run_retime`` on the pending list). Rows ``wake_mispairs``, ``band_runts`` and ``band_missing_edges`` (``run`` toggled at 16 phases) and ``gated_pairs`` (16 arm phases) are pending until benches ``line`` and ``sensor`` exist. Bench ``logic`` runs the wake with a stale UP (case ``stale_up_wake``), and the model's assertions count gated arms that admit other than one pair and UP or DN pulses over half a period after a wake (row ``model_assertions``).
+     - The transistor flop ``run_retime`` retimes ``run`` on the rising edge of the buffered clock and drives the run gate of both lines, and the model's flop is clocked from the same divider output. Bench ``line`` toggles ``run`` at 16 clock phases through the flop and releases ``clear`` at 16 phases after a wake at +50 and -50 ps of skew, for rows ``band_runts``, ``band_missing_edges``, ``run_toggle_phases``, ``wake_release_phases`` and ``wake_mispairs``. Bench ``sensor`` sweeps 16 arm phases in gated mode for row ``gated_pairs``, and its planted fault ``sensor_arm_clear`` clears the arm with ``clear`` in place of ``release``. Bench ``sensor`` is run by ``make sensor-seeds`` and not by CI (its 30 seeds take 15 to 18 minutes a corner), so ``gated_pairs`` stays on the pending list with the figure of those runs. Bench ``logic`` runs the wake with a stale UP (case ``stale_up_wake``), and the model's assertions count gated arms that admit other than one pair and UP or DN pulses over half a period after a wake (row ``model_assertions``).
    * - R2
      - A single crossing of a VC limit gave four band steps, because samples taken before the step were still in the two-flop synchroniser. A model of that path hunted (over 1,000 steps in 4 us) and piled band steps up to 38 ps in gated tracking, above the 25 ps limit of the ramp.
      - blocker
@@ -61,12 +61,12 @@ The plan was reviewed before design began. Reviewers with no part in the plan wo
      - ``clear`` was released at an arbitrary phase of the leaves. On a wake with 50 ps of skew the detector can pair B(k) with A(k+1) and give a 200 ps pulse of the wrong sign every cycle, so the loop never locks.
      - major
      - The sensor retimes the release of ``clear`` to the later of the two falling leaf edges and re-arms while both leaves are next high, so the first pair after release is matched for any skew below half a period. Releasing on the rising edge of "both high" left too little of that window at ss, where three releases at -50 ps gave one wrong-sign comparison each. The gated arm retimes ``cmp_arm`` to the leaves as well.
-     - Rows ``clear_release_wrong_sign`` and ``clear_release_tracking`` of the project's configuration, from bench ``pfd``, which releases ``clear`` at eight phases at +50 and -50 ps of skew and judges the comparisons in the four cycles after each release. Row ``wake_mispairs`` is to sweep the release phase as well, pending until bench ``line`` exists.
+     - Rows ``clear_release_wrong_sign`` and ``clear_release_tracking`` of the project's configuration, from bench ``pfd``, which releases ``clear`` at eight phases at +50 and -50 ps of skew and judges the comparisons in the four cycles after each release. Bench ``pfd`` holds ``clear`` for two cycles of running leaves before each release, so the retime flop is set at every release phase. Row ``wake_mispairs`` of bench ``line`` sweeps the release phase after a wake through the run retime flop as well.
    * - R11
      - A pump offset inside the mismatch row keeps ``outside`` asserted on a settled loop. The 4 to 8 ps window shares the detector's offset but not the pump's, so 9 ps of offset from unequal UP and DN currents settles the loop at a 9 ps UP/DN difference, where ``outside`` never clears, lock is never declared and calibration ends in ``cal_fail``, and one slice matches worse than eight.
      - major
      - The pump's own 3-sigma offset is budgeted below the smallest window, with one slice on as well as eight. Every mismatch seed checks that ``outside`` clears at the skew where the pump's net charge is zero.
-     - Pending (bench ``sensor`` with mismatch seeds not built), listed as ``pump_offset_window``.
+     - Bench ``sensor`` draws 30 fixed ``delvtrand`` seeds on every device of the sensor and the pump and checks on each seed that ``outside`` clears at the skew where the pump's net charge is zero, with the full pump and with one slice (rows ``outside_stuck_full``, ``outside_stuck_cal``, ``pump_offset_window_full`` and ``pump_offset_window_cal`` of ``bench/sensor.toml``, run by ``make sensor-seeds``). The fix is not met. The pump's own offset is 24.5 ps (|mean| + 3 sigma) with all slices and about 100 ps with one, against a smallest window of 5.7 ps, and the rows stay on the pending list with their figures (``doc/failures/charge_pump.rst``).
 
 A row marked pending names a bench, case or row that the project does not have yet, so its fix is not yet shown by any run. The runs named are the benches of ``signoff/abaskew.toml`` on the schematic and the model.
 
@@ -93,22 +93,22 @@ The first closed loop was read as it stood: its netlists, the loop deck, and the
      - A 35 mV step on tile B moved the skew 12.1 ps at tt and 18.3 ps at ss. The line's delay falls with its own supply (-4 ps for +35 mV at tt), the same sign as the tree, because the 20 nm starving devices and mirrors let the starving current grow with vdd_b, and the gate and output stages are not starved.
      - major
      - A starving current that does not follow vdd_b (longer or cascoded starving devices and mirrors), so each starved stage's delay rises with its supply against the tree's fall.
-     - Not repaired yet. Row ``supply_step`` of bench ``loop`` stays pending, and the block bench of line B with tree B is not written.
+     - @R13@
    * - R14
      - The fine range of one line was 46 to 48.5 ps at ss against the 60 ps budget. With both lines on band 4 the settled VCA at ss sat 0.4 mV below the VC window, so the monitor would flag it at once and a 50 ps start had no room.
      - major
      - The 60 ps fine range at every corner, and the transistor run starts from the bands that the band search chooses.
-     - Bench ``loop`` now starts from the band and trim codes chosen by the model's cold start at the corner and prints the settled VC against the window. The fine range repair and bench ``line`` are not built yet (``line_fine_range_ss`` pending).
+     - @R14@
    * - R15
      - The VC monitor's comparator kicked VCA by about 2.5 mV every logic cycle (7.6 mV peak to peak over the settled window at tt), which showed as a 1.2 ps peak-to-peak skew ripple at 500 MHz.
      - minor
      - Isolate the comparator inputs from VCA, for a ripple well under 0.5 ps.
-     - Not repaired yet. Bench ``loop`` does not yet print the settled ripple.
+     - The comparator inputs of the VC monitor are buffered by source followers, so its kickback steps VCA by 9 uV at tt (bench ``monitor``, row ``monitor_kick``). Bench ``loop`` prints the settled ripple peak to peak (row ``settled_ripple``, 0.5 ps or less), 0.08 ps at tt, 0.04 ps at ss and 0.42 ps at ff, where the skew is still settling.
    * - R16
      - The sensor and the divider held 1 Gohm and 10 Gohm resistors on dynamic nodes. They only helped the simulator to a dc point and have no device behind them on this kit.
      - minor
      - Keepers where a node must hold, and any convergence aid in the benches.
-     - Not repaired yet. The netlist test does not yet flag a resistor above 10 Mohm inside an IP block.
+     - The divider holds its dynamic nodes with weak keepers, and its bench carries the dc aid. The sensor's outside latch keeps its state with its own cross-coupled pair, and its other dynamic nodes get their dc state from off leaker devices in place of the 1 Gohm resistors. The netlist test flags a resistor above 10 Mohm in any block of ``spice/``.
    * - R17
      - Bench ``loop`` printed ``band_changes = 0`` as a constant, not from the simulation.
      - minor
@@ -118,9 +118,9 @@ The first closed loop was read as it stood: its netlists, the loop deck, and the
      - Seven block benches whose figures the datasheet quotes (buffer, tree, divider, monitor, pump, bias, tune) were not run by CI, and bench ``tune`` held the tt bias levels as numbers, so its ss and ff figures meant nothing.
      - minor
      - A project row for each quoted figure, with its design target as the limit, and biases from the replica bias.
-     - Not repaired yet. The datasheet still quotes those benches from ``signoff sim`` runs.
+     - Every quoted figure of benches ``buffer``, ``tree``, ``divider``, ``monitor``, ``pump``, ``bias`` and ``tune`` has a row in ``signoff/abaskew.toml`` with its design target as the limit, so CI runs those benches at every corner. Bench ``tune`` and bench ``pump`` take their biases from the replica bias. The targets missed (buffer delay at tt, pump flatness, common mode, trim top and calibration share, band step at ss, line supply sensitivity) are on the pending list with their figures.
    * - R19
      - Bench ``pfd`` repeated one case sixteen times in 676 lines, more than all the circuits together.
      - minor
      - One subcircuit per case, with its skew and release phase as parameters.
-     - Not repaired yet.
+     - Bench ``pfd`` is one case subcircuit with the skew and the release phase as parameters (158 lines). Benches ``line`` and ``sensor`` are written the same way.
