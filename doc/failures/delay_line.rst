@@ -60,25 +60,92 @@ Band DAC headroom at ss
 At ss the band range was 52 ps against 64 ps at tt (scratch sweep with the ss bias
 levels), because the largest units left the 2-fin PMOS diode with too little drain voltage
 for three series switches. The band mirror and the leg devices went to 4 fins and the
-switches of units 1 to 4 to 4 fins. The steps are now 8.2 to 10.1 ps at tt and 7.3 to
-8.3 ps at ss (average 7.7 ps, scratch sweeps with each corner's bias levels), so the ss step
-is still under the 8 ps target. This is open.
+switches of units 1 to 4 to 4 fins. The steps were then 8.2 to 10.1 ps at tt and 7.3 to
+8.3 ps at ss (scratch sweeps with each corner's bias levels), under the 8 ps target at ss.
+Scratch sweeps of every band at vmid gave 7.0 to 8.2 ps at ss and 100 C. This is open.
 
 Fine range at ss
 ----------------
 
-The fine range at band 4 over vmid +-100 mV is 65 ps at tt (bench ``tune``), 72 ps at ff
-and 46 ps at ss (scratch sweeps with each corner's own vmid and bias levels). At 100 C the
-vc leg current changes less over 200 mV, and the fixed part of each stage delay grows.
-Larger switches restored 62 ps at ss but put the tt maximum at 237 ps, over the 215 ps
-budget. This is open.
+The fine range at band 4 over vmid +-100 mV read 46 ps at ss on an earlier revision
+(scratch sweeps). Before the supply repair, scratch sweeps of every band held at vmid and
+at both ends of the VC window (vmid +-0.155 vdd) gave 77 to 83 ps at tt, 63.5 to 68 ps at ss
+and 73 to 80 ps at ff on the falling edge, so the line meets the 60 ps budget at every
+corner. Adjacent bands overlap by more than 85 % at every corner.
 
-Delay falls with the line supply
---------------------------------
+Delay against the line supply
+-----------------------------
 
-Bench ``tune`` gives -4.0 ps on the falling edge and -2.2 ps on the rising edge at tt for +35 mV on the line supply (-4.9 ps at ss and
--1.3 ps at ff from scratch runs), the same sign as the tree. In a chain where every
-transition is starved, the next stage starts to move when its input crosses a threshold
-voltage, not mid-supply, so the starved time does not grow with the supply. A PMOS on
-``nb_min`` feeding the band mirror gave +3.8 ps at tt but +15.7 ps at ff and -1.2 ps at ss,
-so it was not kept. This is open.
+A 35 mV step on vdd_b moved the skew 11.5 ps at tt, 17.2 ps at ss and 7.2 ps at ff (bench
+``loop``), because the line's delay falls with its own supply as the tree's does. Bench
+``supply`` gives the change of line B plus tree B for +35 and -35 mV on their supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (bench ``supply``, schematic)
+     - tt
+     - ss
+     - ff
+   * - band 2, falling edge, +35 / -35 mV (ps)
+     - -7.5 / +9.7
+     - -12.4 / +15.6
+     - -4.0 / +5.3
+   * - worst of bands 0, 2 and 4, both edges (ps)
+     - 11.5
+     - 18.3
+     - 6.5
+
+The loop figures are from the whole run on revision f97686c, and the bench ``supply`` figures
+from ``signoff sim`` runs of this revision. Two causes were found with scratch sweeps of line B and tree B at band 2 and vmid.
+
+The starving current grows with vdd_b. The reference legs hang from the PMOS diode, whose
+drain follows vdd_b, and the PMOS copies into the NMOS diodes have their drains at a
+ground-referenced level, so the NMOS side rises about 3 % for 35 mV.
+
+A constant current does not help by itself. With ideal current sources in place of the
+starving devices the line moved only +0.3 ps for +35 mV at tt. In a chain where every stage
+is starved on both sides, the next stage starts to move once its pulling switch turns on, a
+threshold away from the rail that the starved node leaves, so the starved swing stays near
+|Vt| whatever the supply. At 0.7 V the holding switch of an RVT stage lets go before the
+pulling one is on.
+
+With SLVT switches the pulling switch conducts well before the holding one lets go, so each
+starved node swings nearly to the far rail at the starving current. The stage delay then
+grows with the supply, and the more so where the threshold is high, as the tree's
+sensitivity does. With ideal sources this gave +6.4 ps for +35 mV at tt. The attempts below
+added cascodes so that the real current follows vdd_b less, and a 3-fin minimum leg to bound
+the delay at the low end of the VC window. None is in the netlist, because each lost the dc
+point or a pulse somewhere. The figures of benches ``loop``, ``model`` and ``supply`` in the
+table are from ``signoff sim`` runs with the attempt in place of the netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - result
+     - why it was not kept
+   * - PMOS copy into the fine NMOS diode cascoded, switches RVT (scratch, tt)
+     - line -1.9 ps for +35 mV (was -2.5), no change at ss
+     - too small
+   * - one-sided starved stages of alternating type, or a starved stage and a plain inverter, ideal sources (scratch, tt)
+     - line -1.3 and -1.8 ps
+     - the extra unstarved transitions fall with vdd, and a one-sided chain distorts the pulse width by its own delay
+   * - SLVT switches, legs, both NMOS copies and the band units cascoded
+     - line +5.0 ps at tt; line plus tree within 3.9 ps at tt and 9.9 ps at ss (scratch, band 2)
+     - the cascoded fine copy weakened the NMOS side at low VC, a 30 ps rise against fall difference at band 7 and VC low at ss and 0 C, where band 7 lost pulses in the block fits of bench ``model``
+   * - as above with the fine copy not cascoded
+     - bench ``loop``: 7.2 ps at tt and 12.8 ps at ss, all other rows met; bench ``model`` met at tt, ss and ff
+     - the start fit of bench ``loop`` found no dc point at ff
+   * - as above without the cascode over the band units
+     - bench ``loop``: 10.9 ps at tt, 14.5 ps at ss and 7.5 ps at ff, all other rows met; bench ``supply`` worst 7.0, 13.0 and 3.3 ps
+     - the block fits of bench ``model`` found no dc point for the idle pump with its line loads at ss and 0 C
+
+In the last attempt the fits of bench ``loop`` gave a line_vdd of +128 ps/V at tt, +85 ps/V
+at ss and +132 ps/V at ff (against -66 ps/V at tt and -118 ps/V at ss before), a fine range
+over the VC window of 79.4, 62.0 and 76.8 ps and band steps of 11.1 to 12.6, 9.0 to 11.9
+and 9.6 to 13.6 ps. At ss the tree moves 9.8 ps on the falling edge for -35 mV and the line
+took back only 0.4 ps of it at band 2. The SLVT switches with a starving current that
+follows vdd_b less are the direction, but the cascode bias needs a start-up or a dc path
+that the block fits and the start fit of bench ``loop`` can find at every corner. This is
+open.
