@@ -96,8 +96,9 @@ A 35 mV step on vdd_b moved the skew 11.5 ps at tt, 17.2 ps at ss and 7.2 ps at 
      - 18.3
      - 6.5
 
-The loop figures are from the whole run on revision f97686c, and the bench ``supply`` figures
-from ``signoff sim`` runs of this revision. Two causes were found with scratch sweeps of line B and tree B at band 2 and vmid.
+The loop figures are from the whole run on revision f97686c, and the bench ``supply``
+figures from ``signoff sim`` runs of this revision. Two causes were found with scratch
+sweeps of line B and tree B at band 2 and vmid.
 
 The starving current grows with vdd_b. The reference legs hang from the PMOS diode, whose
 drain follows vdd_b, and the PMOS copies into the NMOS diodes have their drains at a
