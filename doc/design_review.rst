@@ -93,17 +93,17 @@ The first closed loop was read as it stood: its netlists, the loop deck, and the
      - A 35 mV step on tile B moved the skew 12.1 ps at tt and 18.3 ps at ss. The line's delay falls with its own supply (-4 ps for +35 mV at tt), the same sign as the tree, because the 20 nm starving devices and mirrors let the starving current grow with vdd_b, and the gate and output stages are not starved.
      - major
      - A starving current that does not follow vdd_b (longer or cascoded starving devices and mirrors), so each starved stage's delay rises with its supply against the tree's fall.
-     - @R13@
+     - Not repaired. Bench ``supply`` runs line B with tree B on bands 0, 2 and 4 at +35 and -35 mV (row ``line_tree_supply``, 6 ps, half the ``supply_step`` limit) and gives 11.5 ps at tt, 18.3 ps at ss and 6.5 ps at ff. A constant starving current alone does not turn the sign, because a stage starved on both sides trips about one threshold from the rail it leaves, so its starved swing does not grow with the supply. Three recorded attempts with SLVT switches and cascoded starving current (``doc/failures/delay_line.rst``) brought ``supply_step`` to 10.9, 14.5 and 7.5 ps at tt, ss and ff at best, but each lost a dc point of a block fit at some corner, so none is in the netlist. Rows ``supply_step`` and ``line_tree_supply`` stay on the pending list.
    * - R14
      - The fine range of one line was 46 to 48.5 ps at ss against the 60 ps budget. With both lines on band 4 the settled VCA at ss sat 0.4 mV below the VC window, so the monitor would flag it at once and a 50 ps start had no room.
      - major
      - The 60 ps fine range at every corner, and the transistor run starts from the bands that the band search chooses.
-     - @R14@
+     - Bench ``line`` prints the fine range of every band of both lines over the VC window at every corner (row ``line_fine_range``, 60 ps). The smallest is 76.8 ps at tt, 62.9 ps at ss and 73.6 ps at ff on the present line, so no repair was needed beyond the changes that followed the review. Bench ``loop`` starts from the codes of the model's cold start and prints the settled VC against the window (row ``loop_vc_margin``), 95.6, 99.7 and 92.8 mV inside it at tt, ss and ff.
    * - R15
      - The VC monitor's comparator kicked VCA by about 2.5 mV every logic cycle (7.6 mV peak to peak over the settled window at tt), which showed as a 1.2 ps peak-to-peak skew ripple at 500 MHz.
      - minor
      - Isolate the comparator inputs from VCA, for a ripple well under 0.5 ps.
-     - The comparator inputs of the VC monitor are buffered by source followers, so its kickback steps VCA by 9 uV at tt (bench ``monitor``, row ``monitor_kick``). Bench ``loop`` prints the settled ripple peak to peak (row ``settled_ripple``, 0.5 ps or less), 0.08 ps at tt, 0.04 ps at ss and 0.42 ps at ff, where the skew is still settling.
+     - The comparator inputs of the VC monitor are buffered by source followers, so its kickback steps VCA by 9 uV at tt (bench ``monitor``, row ``monitor_kick``). Bench ``loop`` prints the settled ripple peak to peak (row ``loop_ripple``, 0.5 ps or less), 0.08 ps at tt, 0.04 ps at ss and 0.42 ps at ff, where the skew is still settling.
    * - R16
      - The sensor and the divider held 1 Gohm and 10 Gohm resistors on dynamic nodes. They only helped the simulator to a dc point and have no device behind them on this kit.
      - minor
