@@ -1,6 +1,9 @@
 input buffer delay, edges, output matching and power
 
 .option method=trap
+
+* the divider load has dynamic nodes with no dc path of their own
+.option rshunt=1e10
 .param tper=250p tedge=20p
 
 * supplies: buffer, loads
