@@ -10,7 +10,7 @@ Operation
 
 The loop updates once a 250 ps cycle. The sensor is a falling-edge phase detector whose reset passes through a delay, so each comparison gives UP and DN a minimum pulse of about 34 ps at tt and there is no dead zone. UP is longer than DN by the skew t(leaf_b) - t(leaf_a). UP sinks the pump current from VCA and sources it into VCB, and a lower VC starves its line more. The loop gain per update is K = (g_A + g_B) I / C, with g the delay-versus-VC slope of a line at its operating point, I the pump current and C the 20 fF on each control voltage. The pump current is I_unit (4 + trim), about 10 uA at the default trim code 4, and the logic's calibration sets the trim so that K is 0.3 at each corner. vmid is 0.576 vdd and the VC window is vmid +-0.155 vdd, which puts the lines lower on their delay curve at ss, where they are slower, and higher at ff.
 
-Each line begins with a latch-type gate on ``run`` that is transparent while the clock is low, so a line starts and stops on whole pulses. Three inverters starved from VC (with a minimum leg on ``nb_min``) and three inverters starved from a per-line band DAC follow. Each section starves both edges through mirrors taken from the line's own supply, so only ground-referenced gate voltages cross between supplies.
+``run`` from the logic is retimed by one flop on the rising edge of the buffered clock (``run_retime``, 41 to 46 ps from clock to output at tt), and that flop drives the gate at the input of both lines, so both lines start and stop in the same clock low phase. The gate is a latch that is transparent while the clock is low, so a line starts and stops on whole pulses. Three inverters starved from VC (with a minimum leg on ``nb_min``) and three inverters starved from a per-line band DAC follow. Each section starves both edges through mirrors taken from the line's own supply, so only ground-referenced gate voltages cross between supplies.
 
 The sensor's ``clear`` asserts at once. Its release is retimed to the later of the two falling leaf edges, so the detector re-arms while both leaves are next high and the first pair it compares after a release is A(k) with B(k) for any skew under half a period.
 
@@ -37,7 +37,7 @@ Ports
      - Gray-coded band of each line, bit 2 most significant, higher code for longer delay
    * - ``run``
      - in
-     - starts and stops both lines on whole pulses
+     - starts and stops both lines on whole pulses, retimed to the buffered clock
    * - ``trim0..3``
      - in
      - pump current I = I_unit (4 + trim), default code 4, bit 3 most significant
@@ -240,7 +240,7 @@ The model keeps four assertions, each counted in row ``model_assertions``: one t
 
 Bench ``model`` runs four cases at each corner. The cold start enables the logic with calibration and reports the band and trim codes that it chose. The step starts from those codes with VCA and VCB set for 50 ps of skew and fits the loop gain to the response, as bench ``loop`` does on transistors. The relock case puts the locked loop into standby for 20 us while every temperature rises by 30 C (25 to 55 C at tt, 70 to 100 C at ss, 0 to 30 C at ff) and measures the time from the wake to the first compared edge from which the skew stays within 8 ps for 20 cycles. The ramp takes tile A from 0 to 100 C in 50 us with tile B 30 C behind. The 30 C lag moves the skew by under 10 ps, which the fine range takes up without a band change, so the ramp case first walks D through the band register in the hold mode until VCA is within one band of the VC limit that the heating drives it towards, and starts the ramp from there.
 
-The figures below are from bench ``model`` (model fitted to the schematic) and bench ``logic`` in one whole run of ``.ci/run`` on revision f97686c. Later revisions changed the fit script only in its form, and the decks that it writes are the same.
+The figures below are from bench ``model`` (model fitted to the schematic) and bench ``logic`` in the run ``signoff run signoff/abaskew.toml --only spec -D wires=1x`` of ``make wires2x`` on revision 6f0b6b2.
 
 .. list-table::
    :header-rows: 1
@@ -252,24 +252,29 @@ The figures below are from bench ``model`` (model fitted to the schematic) and b
      - ff
    * - band A, band B and trim after the cold start, calibration count
      -
-     - 5, 2, 2, 70
+     - 5, 2, 2, 71
      - 6, 2, 3, 68
-     - 5, 3, 1, 78
+     - 5, 3, 2, 68
+   * - ``cal_fail`` after the cold start
+     - 0
+     - 0
+     - 0
+     - 0
    * - loop gain at the default trim 4, and after the logic's trim (cold start)
      -
-     - 0.350, 0.270
+     - 0.350, 0.269
      - 0.272, 0.242
-     - 0.376, 0.246
+     - 0.375, 0.289
    * - loop gain after the logic's trim (step response)
      - 0.2 to 0.4
      - 0.266
      - 0.242
-     - 0.244
+     - 0.287
    * - relock after 20 us of standby with 30 C of drift (ns)
      - 40
-     - 7.26
-     - 7.31
      - 7.49
+     - 7.28
+     - 7.47
    * - temperatures of the relock case (C)
      - 0 to 100
      - 25 to 55
@@ -295,11 +300,11 @@ The figures below are from bench ``model`` (model fitted to the schematic) and b
      - 0
      - 2
      - 0
-   * - bench run time (s, one core), of which the block fits
+   * - bench run time (s, one core, with other benches beside it), of which the block fits
      -
-     - 494, 469
-     - 478, 455
-     - 498, 477
+     - 581, 545
+     - 560, 528
+     - 583, 555
 
 At ss and 0 C the slowest bands lose the first clock pulse of the fit's deck (``doc/failures/model.rst``), and the fit pairs their edges from the last one back. The line fit's residual is larger at ss, where the delay's curve over VC is steeper than a quadratic at 0 C (4.9 ps rms).
 
@@ -327,15 +332,19 @@ Planted faults
      - caught: 0.098, 0.090 and 0.093 at tt, ss and ff
    * - ``pump_cal_slice``
      - the calibration shunt drawn with 111 fins in place of 259, so the calibration slice is a quarter of the pump current rather than an eighth
-     - ``model_loop_gain``
-     - not caught: the calibration ends in ``cal_fail`` and keeps trim 4, where the loop gain is inside 0.2 to 0.4 (0.339 at tt, 0.373 at ff); at ss the patched copy's block fit finds no dc point for the idle pump at 0 C, an error rather than a miss
+     - ``model_calibration``
+     - @CALSLICE@
+   * - ``sensor_arm_clear``
+     - the pull-down that clears the sensor's arm takes its gate from ``clear`` in place of ``release``, so in gated mode nothing disarms the detector while ``cmp_arm`` stays high and every pair is compared
+     - ``gated_pairs``
+     - not run by CI, since bench ``sensor`` runs from ``make sensor-seeds``; on a patched copy at tt that bench gave 16 arm errors (``signoff sim`` of the patched copy)
 
-The results are from the faults check of the same whole run of ``.ci/run``.
+The results are from the faults check of the whole run of ``.ci/run`` on revision @CIREV@.
 
 Closed loop
 -----------
 
-Bench ``loop`` first fits the blocks at the corner's temperature and runs the model's cold start, in which the logic searches the bands and calibrates the trim. The closed loop then runs every analog block as transistors in one ngspice deck (462 devices with both trees), with the band and trim codes that the logic chose held on the pins. An 8.3 ns power-up run ramps the supplies with VC preset and the sensor clear, and the loop run starts from its last point with VCA and VCB set by initial condition for 50 ps of skew inside the VC window, from a fit of both paths at the chosen bands. The sensor's clear is released after 1 ns. After 12 ns, tile B's supply steps down by 35 mV with a 50 ps edge, and the run ends at 20 ns. Lock is judged over the last 20 cycles before the step and the last 20 cycles of the run. The model then runs the same step from the same codes and voltages, and both loop gains are fitted to the first 40 updates of the response by the same code. The model's gain at the default trim is printed beside them. The figures are from bench ``loop`` on the schematic and the model, in one whole run of ``.ci/run`` on revision f97686c, whose netlists and bench decks this revision keeps.
+Bench ``loop`` first fits the blocks at the corner's temperature and runs the model's cold start, in which the logic searches the bands and calibrates the trim. The closed loop then runs every analog block as transistors in one ngspice deck (511 devices with both trees and the run retime flop), with the band and trim codes that the logic chose held on the pins. An 8.3 ns power-up run ramps the supplies with VC preset and the sensor clear, and the loop run starts from its last point with VCA and VCB set by initial condition for 50 ps of skew inside the VC window, from a fit of both paths at the chosen bands. The sensor's clear is released after 1 ns. After 12 ns, tile B's supply steps down by 35 mV with a 50 ps edge, and the run ends at 20 ns. Lock is judged over the last 20 cycles before the step and the last 20 cycles of the run, and the settled ripple and VC over the 20 cycles before the step. The model then runs the same step from the same codes and voltages, and both loop gains are fitted to the first 40 updates of the response by the same code. The model's gain at the default trim is printed beside them. The figures are from bench ``loop`` on the schematic and the model, in the run ``signoff run signoff/abaskew.toml --only spec -D wires=1x`` of ``make wires2x`` on revision 6f0b6b2.
 
 .. list-table::
    :header-rows: 1
@@ -349,7 +358,7 @@ Bench ``loop`` first fits the blocks at the corner's temperature and runs the mo
      -
      - 5, 2, 2
      - 6, 2, 3
-     - 5, 3, 1
+     - 5, 3, 2
    * - locked
      - 1
      - 1
@@ -357,225 +366,447 @@ Bench ``loop`` first fits the blocks at the corner's temperature and runs the mo
      - 1
    * - skew at the first compared edge (ps)
      - 45 to 55
-     - 53.1
-     - 53.5
-     - 50.7
+     - 53.6
+     - 53.9
+     - 51.1
    * - static skew, falling / rising edge (ps)
      - 8
-     - -2.3 / -3.7
-     - -3.3 / -5.8
+     - -2.4 / -3.7
+     - -3.4 / -5.9
      - -1.3 / -1.6
+   * - settled skew ripple, peak to peak (ps)
+     - 0.5
+     - 0.08
+     - 0.04
+     - 0.12
+   * - settled VCA and VCB inside the VC window, smallest margin (mV)
+     - 0
+     - 95.5
+     - 99.6
+     - 95.2
    * - loop gain K per update after trim, transistors
      - 0.2 to 0.4
-     - 0.257
-     - 0.227
-     - 0.270
+     - 0.255
+     - 0.224
+     - 0.311
    * - loop gain K after trim, model, and its error against transistors (%)
      - 20 %
-     - 0.264, 2.7
-     - 0.242, 7.0
-     - 0.244, 9.4
+     - 0.264, 3.6
+     - 0.242, 8.0
+     - 0.287, 7.6
    * - loop gain K at the default trim 4, model
      -
-     - 0.342
+     - 0.341
      - 0.272
-     - 0.374
-   * - loop delay m fitted, transistors and model
+     - 0.373
+   * - loop delay m fitted, model
      -
-     - 1, 1
-     - 2, 2
-     - 1, 1
+     - 1
+     - 2
+     - 1
    * - peak skew deviation after the supply step (ps)
      - 12
-     - 11.5
-     - **17.2**
-     - 7.2
+     - 11.2
+     - **16.9**
+     - 7.0
    * - power of the IP without trees (mW)
      - 0.8 at tt
-     - 0.180
-     - 0.165
-     - 0.215
+     - 0.184
+     - 0.169
+     - 0.226
    * - power of both trees (mW)
      - reported
      - 0.056
      - 0.053
      - 0.061
-   * - latency from the clock source to the leaves at vmid (ps)
+   * - bench run time (s, one core, with other benches beside it)
      -
-     - 213
-     - 280
-     - 171
-   * - settled VCA and VCB (V), window
-     -
-     - 0.411, 0.390 in 0.304 to 0.502
-     - 0.382, 0.379 in 0.283 to 0.481
-     - 0.442, 0.411 in 0.325 to 0.523
-   * - bench run time (s, one core, corners side by side)
-     -
-     - 663
-     - 638
-     - 699
+     - 768
+     - 715
+     - 803
 
-At trim 4 with bands 4 and 4, before the calibration was wired into the bench, bench ``loop`` gave an untrimmed transistor loop gain of 0.308 at tt, 0.271 at ss and 0.303 at ff (``signoff sim`` runs of the revision that moved vmid to a ratio of vdd). The model's calibration still reads K about 15 % high, because the fits take the calibration slice from held currents (0.146 of the full current at tt) while the pulsed pump leaves 0.125 on (``doc/failures/model.rst``), so the trimmed gains sit near 0.25 rather than 0.3.
+The model's calibration reads K about 15 % high, because the fits take the calibration slice from held currents (0.146 of the full current at tt) while the pulsed pump leaves 0.125 on (``doc/failures/model.rst``), so the trimmed gains sit near 0.25 rather than 0.3.
 
 .. image:: lock_transient.png
 
 .. image:: tuning.png
 
-Both plots were drawn by ``doc/plot.py`` (``make plots``) from the run folders of bench ``loop`` at tt, ss and ff of the earlier revision, with bands 4 and 4 and trim 8, and have not been redrawn. The shaded band is the 8 ps lock limit.
+Both plots were drawn by ``doc/plot.py`` (``make plots``) from the run folders of bench ``loop`` at tt, ss and ff of an earlier revision, with bands 4 and 4 and trim 8, and have not been redrawn. The shaded band is the 8 ps lock limit.
 
-Bold figures miss their limit. The supply step gives 17 ps at ss, because the line's delay falls with its own supply, as the tree's does, so the two add instead of cancelling. A settled skew ripple of about 1 ps peak to peak with a 2 ns period comes from the VC monitor's comparator kickback on VCA.
+Bold figures miss their limit. The supply step gives 16.9 ps at ss, because the line's delay falls with its own supply, as the tree's does, so the two add instead of cancelling (see the supply step below).
 
-Blocks
-------
+Supply step
+-----------
 
-Each block has its own bench in ``bench/``, run on the schematic. The sensor's figures come from bench ``pfd`` in the whole ``signoff run``, since rows of the configuration use it. The other benches have no row, so ``signoff run`` leaves them out, and their figures come from ``signoff sim signoff/abaskew.toml BENCH --corner CORNER`` runs of the same netlists. Blank cells were not run at that corner.
+Bench ``supply`` runs line B into tree B on bands 0, 2 and 4 at the corner's supply and at +35 and -35 mV, and prints the change of their delay on both edges. Its row holds the worst change to 6 ps, half of the ``supply_step`` limit, so that the loop's overshoot, the ripple and the band that the logic picks have room. The figures are from the same run.
 
 .. list-table::
    :header-rows: 1
 
-   * - block (bench)
-     - figure
+   * - figure
+     - limit
      - tt
      - ss
      - ff
-   * - input buffer (``buffer``)
-     - delay to out_a, rise / fall (ps)
-     - 15.9 / 16.3
-     - 20.3 / 21.0
-     - 13.1 / 13.3
-   * -
-     - power (uW)
-     - 9.7
-     - 8.8
-     - 11.0
-   * - tile tree (``tree``)
-     - delay of tree A, rise / fall (ps)
-     - 65.0 / 66.0
-     - 95.8 / 98.3
-     - 47.0 / 47.5
-   * -
-     - tree B less tree A, rise / fall (ps)
-     - 15.7 / 16.2
-     - 25.1 / 26.5
-     - 9.5 / 9.6
-   * - delay line (``tune``)
-     - delay on band 4 at 0.420 V, rise / fall (ps)
-     - 126.9 / 127.5
+   * - line B plus tree B, band 2, falling edge, +35 / -35 mV (ps)
      -
-     -
-   * -
-     - slope at 0.420 V (ps/V) and fine range over 0.420 V +-100 mV (ps)
-     - 288 and 65.0
-     -
-     -
-   * -
-     - band steps 3 to 4 and 4 to 5 (ps)
-     - 9.0 and 8.2
-     -
-     -
-   * -
-     - delay change for +35 mV on its supply, fall / rise (ps)
-     - -4.0 / -2.2
-     -
-     -
-   * - delay line (``loop`` fit)
-     - fine range over vmid +-100 mV, band 4 (ps)
-     - 66.9
-     - 48.5
-     - 74.6
-   * - replica bias (``bias``)
-     - vmid (V), window half-width (mV)
-     - 0.403, 107.8
-     - 0.382, 102.2
-     - 0.424, 113.3
-   * -
-     - pump reference current (uA)
-     - 10.17
-     - 10.35
-     - 11.05
-   * -
-     - vmid settled to 90 % after ``enable`` (ns)
-     - 1.1
-     - 1.5
-     - 0.8
-   * - skew sensor (``pfd``)
-     - gain (ps/ps) and offset (ps)
-     - 1.011, 0.00
-     - 1.011, -0.06
-     - 1.010, 0.00
-   * -
-     - wrong-sign comparisons and tracking releases after 16 releases of ``clear``
-     - 0 and 16
-     - 0 and 16
-     - 0 and 16
-   * -
-     - minimum UP and DN pulse (ps)
-     - 34 to 35
-     - 47 to 50
-     - 26 to 28
-   * -
-     - power of one sensor (uW)
-     - 32.7
-     - 28.7
-     - 39.2
-   * - skew sensor (``loop`` fit)
-     - ``outside`` set above and below the balance point (ps)
-     - +5.2, -5.6
-     - +6.6, -6.1
-     - +5.1, -4.9
-   * - charge pump (``pump``)
-     - gain per side at vmid, trim 4 (mV/ps)
-     - 0.441
-     - 0.506
-     - 0.482
-   * -
-     - current at trim 0 and 15 against trim 4
-     - 0.53, 2.08
-     - 0.52, 2.00
-     - 0.55, 2.21
-   * -
-     - share left on by ``cal`` at trim 4
-     - 0.125
-     - 0.124
-     - 0.136
-   * -
-     - gain change at vmid + 120 mV (%)
-     - -16
-     - -15
-     - -20
-   * -
-     - settled common-mode error (mV)
-     - +4
-     - +48
-     - +0.7
-   * -
-     - power (uW)
-     - 53
-     - 50
-     - 59
-   * - divider (``divider``)
-     - output period (ns), duty cycle (%)
-     - 2.000, 49.6
-     - 2.000, 49.4
-     - 2.000, 49.7
-   * -
-     - power (uW)
-     - 4.7
-     - 4.3
-     - 5.3
-   * - VC monitor (``monitor``)
-     - decisions at +-5 mV from each reference
-     - correct
-     - correct
-     - correct
-   * -
-     - kickback on 20 fF of VCA (mV a clock edge)
-     - 2.2
-     - 1.9
-     - 2.5
+     - -7.5 / +9.7
+     - -12.4 / +15.6
+     - -4.0 / +5.3
+   * - worst change over bands 0, 2 and 4 and both edges (ps)
+     - 6
+     - **11.5**
+     - **18.3**
+     - **6.5**
 
-Bench ``tune`` holds 0.420 V, the tt vmid of the earlier bias, as a plain number, so its figures are given at tt only and at that voltage. The line's figures at each corner come from the block fits of bench ``loop``, which use the corner's own replica bias. The pump, bias and sensor figures are from ``signoff sim`` runs of benches ``pump``, ``bias`` and ``pfd`` at tt, ss and ff on this revision's netlists, and the other block figures from such runs of an earlier revision, whose buffer, tree, divider and monitor netlists are unchanged. The window of ``outside`` is from the block fits of bench ``loop`` at each corner's own temperature (``signoff sim`` runs on this revision).
+The line's delay falls with its own supply. A stage that is starved on both sides trips about one threshold from the rail that it leaves, so its starved swing, and its delay, does not grow with the supply even at a constant starving current. SLVT switches, which let each starved node swing nearly to the far rail, with cascoded starving current, turned the line's sensitivity to +85 to +132 ps/V and brought the loop's step to 10.9, 14.5 and 7.5 ps at tt, ss and ff, but each of three attempts lost a dc point of a block fit at some corner and none is in the netlist (``doc/failures/delay_line.rst``).
+
+Delay lines
+-----------
+
+Bench ``line`` runs both lines into their trees and leaf loads at every corner in four decks: both lines on every band with VCA at the VC window's low limit, vmid and high limit and VCB mirrored about vmid, 238 band changes on line A at 17 clock phases, ``run`` toggled 16 times through the retime flop on bands 6 and 7, and one wake through the flop followed by 16 releases of ``clear`` at 16 phases with two sensors that read +skew and -skew. The correction range is taken from the preset point, both lines on band 4 at vmid, where the band search starts and a wake presets VC. The overlap of two adjacent bands is the span that they share over the larger of their two fine ranges. The figures are from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss
+     - ff
+   * - correction range from the preset point, smaller of the two signs (ps)
+     - 50
+     - 143.5
+     - 119.4
+     - 142.1
+   * - worst overlap of adjacent bands (%)
+     - 20
+     - 87.1
+     - 86.0
+     - 85.5
+   * - smallest fine range of any band over the VC window (ps)
+     - 60
+     - 76.8
+     - 62.9
+     - 73.6
+   * - band step, smallest to largest (ps)
+     - 8 to 15 (design target)
+     - 8.5 to 10.1
+     - **7.2** to 8.8
+     - 8.5 to 11.1
+   * - line delay on band 4 at vmid (ps)
+     -
+     - 124.0
+     - 145.3
+     - 103.3
+   * - clock phases of the band changes, of the ``run`` toggles, of the releases
+     - 16
+     - 17, 16, 16
+     - 17, 16, 16
+     - 17, 16, 16
+   * - runts and missing or added edges, band changes, toggles and releases
+     - 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - pump pulses over half a period after the wake
+     - 0
+     - 0
+     - 0
+     - 0
+   * - skew at the wake (ps)
+     - 50
+     - 52.9
+     - 59.0
+     - 56.1
+   * - retime flop, clock to output (ps)
+     -
+     - 41 to 46
+     - 62 to 71
+     - 29 to 33
+
+The pump is present but off through the releases, with VC preset, as in the logic's wake state, so every judged window sees the wake's skew. Band changes were simulated on line A only, one every 9/17 of a period, which is closer together than the logic makes them. A restart by ``run`` loses no pulse on the slowest bands (16 restarts on bands 6 and 7 at ss and 0 C, a development run of bench ``line`` that is not a CI corner), although the first leaf edge after it arrives early or late by up to 27 ps. Bench ``line`` took 9.2, 9.0 and 9.8 minutes at tt, ss and ff on one core in that run. A deck that stops on its time step at 1.9 ps is run again at 1.3 ps and then 0.9 ps, which took bench ``line`` to 11.9 minutes at ff in a development run (``doc/failures/line_bench.rst``).
+
+Blocks
+------
+
+Each block has its own bench in ``bench/``, run on the schematic with its biases from the replica bias, and every figure that this datasheet quotes from those benches has a row in ``signoff/abaskew.toml`` with its design target as the limit (the row's ``about`` gives where the target comes from). Latency and power targets are held at tt, where the architecture gives them. The figures are from the same run of ``make wires2x`` at 1x as the loop's. Bold figures miss their target and are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - row
+     - limit
+     - tt
+     - ss
+     - ff
+   * - ``buffer``
+     - ``buffer_delay_rise``
+     - at most 15 ps
+     - **16.0**
+     -
+     -
+   * - ``buffer``
+     - ``buffer_delay_fall``
+     - at most 15 ps
+     - **16.3**
+     -
+     -
+   * - ``buffer``
+     - ``buffer_power``
+     - at most 60 uW
+     - 9.72
+     -
+     -
+   * - ``tree``
+     - ``tree_delay_rise``
+     - at most 90 ps
+     - 65.0
+     -
+     -
+   * - ``tree``
+     - ``tree_delay_fall``
+     - at most 90 ps
+     - 66.0
+     -
+     -
+   * - ``tree``
+     - ``tree_rise_fall``
+     - at most 3 ps
+     - 0.553
+     - 1.37
+     - 0.137
+   * - ``divider``
+     - ``divider_period``
+     - 1.995 to 2.005 ns
+     - 2
+     - 2
+     - 2
+   * - ``divider``
+     - ``divider_duty``
+     - 45 to 55 %
+     - 49.6
+     - 49.3
+     - 49.8
+   * - ``divider``
+     - ``divider_power``
+     - at most 60 uW
+     - 6.52
+     -
+     -
+   * - ``monitor``
+     - ``monitor_decisions``
+     - at most 0 decisions
+     - 0
+     - 0
+     - 0
+   * - ``monitor``
+     - ``monitor_kick``
+     - at most 1000 uV
+     - 8.76
+     - 1.11
+     - 14.9
+   * - ``monitor``
+     - ``monitor_power``
+     - at most 20 uW
+     - 1.46
+     -
+     -
+   * - ``pump``
+     - ``pump_gain``
+     - 0.417 to 0.583 mV/ps
+     - 0.439
+     - 0.516
+     - 0.499
+   * - ``pump``
+     - ``pump_gain_flatness``
+     - -5 to 5 %
+     - **-16.4**
+     - **-13.3**
+     - **-20.7**
+   * - ``pump``
+     - ``pump_common_mode``
+     - -10 to 10 mV
+     - 3.19
+     - **54.0**
+     - -3.42
+   * - ``pump``
+     - ``pump_trim_bottom``
+     - 0.4375 to 0.5625
+     - 0.534
+     - 0.523
+     - 0.56
+   * - ``pump``
+     - ``pump_trim_top``
+     - 2.3125 to 2.4375
+     - **2.09**
+     - **1.94**
+     - **2.27**
+   * - ``pump``
+     - ``pump_cal_share``
+     - 0.11875 to 0.13125
+     - 0.127
+     - 0.129
+     - **0.14**
+   * - ``pump``
+     - ``pump_power``
+     - at most 60 uW
+     - 53.2
+     -
+     -
+   * - ``bias``
+     - ``bias_vmid``
+     - 0.57 to 0.582
+     - 0.576
+     - 0.575
+     - 0.577
+   * - ``bias``
+     - ``bias_window_high``
+     - at least 100 mV
+     - 107.8
+     - 102.2
+     - 113.3
+   * - ``bias``
+     - ``bias_window_low``
+     - at least 100 mV
+     - 107.8
+     - 102.2
+     - 113.3
+   * - ``bias``
+     - ``bias_pump_reference``
+     - 8.33 to 11.67 uA
+     - 10.2
+     - 10.3
+     - 11.1
+   * - ``bias``
+     - ``bias_settle``
+     - at most 32 ns
+     - 1.14
+     - 1.51
+     - 0.819
+   * - ``tune``
+     - ``line_delay_rise``
+     - 60 to 215 ps
+     - 132.2
+     -
+     -
+   * - ``tune``
+     - ``line_delay_fall``
+     - 60 to 215 ps
+     - 132.9
+     -
+     -
+   * - ``tune``
+     - ``line_slope``
+     - 150 to 500 ps/V
+     - 366.5
+     - 348.3
+     - 259.4
+   * - ``tune``
+     - ``tune_fine_range``
+     - at least 60 ps
+     - 73.4
+     - 62.4
+     - 64.4
+   * - ``tune``
+     - ``line_band_step_low``
+     - 8 to 15 ps
+     - 8.95
+     - **7.82**
+     - 9.09
+   * - ``tune``
+     - ``line_band_step_high``
+     - 8 to 15 ps
+     - 9.33
+     - **7.92**
+     - 9.71
+   * - ``tune``
+     - ``line_supply_fall``
+     - 3 to 5 ps
+     - **-3.95**
+     -
+     -
+   * - ``tune``
+     - ``line_supply_rise``
+     - 3 to 5 ps
+     - **-2.14**
+     -
+     -
+
+The skew sensor's own figures come from bench ``pfd`` in the same run, which compares nine skews from -50 to +50 ps and releases ``clear`` at 8 phases at +50 and -50 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - gain (ps/ps) and offset (ps)
+     - 1.012, -0.01
+     - 1.007, -0.13
+     - 1.011, -0.02
+   * - wrong-sign comparisons and tracking releases after 16 releases of ``clear``
+     - 0 and 16
+     - 0 and 16
+     - 0 and 16
+   * - UP and DN pulse at zero skew (ps)
+     - 37
+     - 52
+     - 29
+   * - power of one sensor (uW)
+     - 33.6
+     - 29.2
+     - 40.0
+
+The VC monitor's comparator inputs are buffered by source followers, so a decision steps VCA by 9, 1 and 15 uV at tt, ss and ff (row ``monitor_kick``) where it stepped 2.2 mV before, and the loop's settled ripple is 0.04 to 0.12 ps. The divider holds its dynamic nodes with weak keepers and the sensor gives its dynamic nodes a dc state with off leaker devices, so no block holds a resistor above 10 Mohm (``tests/test_netlists.py``).
+
+Sensor and pump under mismatch
+------------------------------
+
+Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every device of the sensor and the pump for 30 fixed seeds (1001 to 1030). For each seed it finds the skew at which the pump's net charge per cycle is zero at the default trim, checks that ``outside`` clears there with the full pump and with one slice on, and it sweeps 16 phases of ``cmp_arm`` in gated mode. It takes 15 to 18 minutes a corner on one core, more than CI can give it, so it has its own configuration (``bench/sensor.toml``) and runs from ``make sensor-seeds``. Its rows are open in ``signoff/pending``. The figures below are from ``signoff sim bench/sensor.toml sensor`` at each corner, on the revision that first built the bench, whose sensor held 1 Gohm bleeders in place of the present leakers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss
+     - ff
+   * - worst offset before trim, and its seed (ps)
+     - 12
+     - **30.4** (1019)
+     - **17.4** (1019)
+     - **31.4** (1019)
+   * - seeds
+     - 30
+     - 30
+     - 30
+     - 30
+   * - gated arms with other than one falling-edge pair
+     - 0
+     - 0
+     - 0
+     - did not finish
+   * - seeds where ``outside`` stays set at the zero-charge skew, full pump / one slice
+     - 0
+     - **12 / 28**
+     - **12 / 24**
+     - did not finish
+   * - the pump's own offset, \|mean\| + 3 sigma, full pump / one slice (ps)
+     - below the window
+     - **24.5 / 97**
+     - **21.4 / 150**
+     - **23.7 / 99**
+   * - smallest ``outside`` window of the nominal sensor (ps)
+     -
+     - 5.7
+     - 5.7
+     - 4.2
+
+The sensor alone balances with a sigma of 1.2 ps. The offset is the pump's, whose UP and DN currents differ with a sigma of 7.8 ps of skew with all eight slices on and 35 ps with one, so at the zero-charge skew the detector sees a real skew outside its window on many seeds. The spread follows the pump's sink devices and its parking followers (``doc/failures/charge_pump.rst``). The pump has not been resized for matching yet.
 
 Not run and not met
 -------------------

@@ -23,27 +23,31 @@ The analog blocks are transistor-level ngspice subcircuits. The control logic is
 
 ## Results
 
-The figures below are from one whole run of `.ci/run` (`make check`, which runs `signoff run signoff/abaskew.toml`) on this revision's netlists, on the schematic and on the real-number model fitted to it. Nothing of the IP is drawn. Bench `loop` runs the model's cold start at the corner, then the whole loop on transistors (462 devices) from the band and trim codes that the logic chose there, with the control voltages set for 50 ps of skew. Bold figures miss their limit and are listed in `signoff/pending`, with every row that has no figure yet.
+The figures below are from `signoff run signoff/abaskew.toml --only spec` (the 1x run of `make wires2x`) on revision 6f0b6b2, on the schematic and on the real-number model fitted to it. Nothing of the IP is drawn. Bench `loop` runs the model's cold start at the corner, then the whole loop on transistors (511 devices) from the band and trim codes that the logic chose there, with the control voltages set for 50 ps of skew. Bold figures miss their limit and are listed in `signoff/pending`, with every row that has no figure yet. The datasheet gives every row, the block rows among them.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| band A, band B, trim chosen by the logic on the model | | 5, 2, 2 | 6, 2, 3 | 5, 3, 1 |
+| band A, band B, trim chosen by the logic on the model | | 5, 2, 2 | 6, 2, 3 | 5, 3, 2 |
 | lock on transistors (`lock_typical`, `lock`) | locked | locked | locked | locked |
-| skew at the first compared edge (ps) | 45 to 55 | 53.1 | 53.5 | 50.7 |
-| static skew, larger edge (ps) | 8 | 3.7 | 5.8 | 1.6 |
-| loop gain per update after trim, transistors | 0.2 to 0.4 | 0.257 | 0.227 | 0.270 |
-| loop gain after trim, model, and its error against transistors (%) | 20 | 0.264, 2.7 | 0.242, 7.0 | 0.244, 9.4 |
-| loop gain at the default trim 4, model | | 0.342 | 0.272 | 0.374 |
-| skew deviation after a 35 mV step on tile B (ps) | 12 | 11.5 | **17.2** | 7.2 |
-| power without trees (mW) | 0.8 at tt | 0.180 | 0.165 | 0.215 |
+| skew at the first compared edge (ps) | 45 to 55 | 53.6 | 53.9 | 51.1 |
+| static skew, larger edge (ps) | 8 | 3.7 | 5.9 | 1.6 |
+| loop gain per update after trim, transistors | 0.2 to 0.4 | 0.255 | 0.224 | 0.311 |
+| loop gain after trim, model, and its error against transistors (%) | 20 | 0.264, 3.6 | 0.242, 8.0 | 0.287, 7.6 |
+| skew deviation after a 35 mV step on tile B (ps) | 12 | 11.2 | **16.9** | 7.0 |
+| settled skew ripple, peak to peak (ps) | 0.5 | 0.08 | 0.04 | 0.12 |
+| power without trees (mW) | 0.8 at tt | 0.184 | 0.169 | 0.226 |
 | tree power, both trees (mW) | reported | 0.056 | 0.053 | 0.061 |
-| model: loop gain after the logic's trim | 0.2 to 0.4 | 0.266 | 0.242 | 0.244 |
-| model: relock after 20 us of standby with 30 C of drift (ns) | 40 | 7.26 | 7.31 | 7.49 |
+| correction range A to B, smaller sign (ps) | 50 | 143.5 | 119.4 | 142.1 |
+| worst overlap of adjacent bands (%) | 20 | 87.1 | 86.0 | 85.5 |
+| runts, missing edges, pump pulses over half a period after a wake | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| sensor and pump offset over 30 mismatch seeds (ps, `make sensor-seeds`) | 12 | **30.4** | **17.4** | **31.4** |
+| model: loop gain after the logic's trim | 0.2 to 0.4 | 0.266 | 0.242 | 0.287 |
+| model: relock after 20 us of standby with 30 C of drift (ns) | 40 | 7.49 | 7.28 | 7.47 |
 | model: peak skew through the 0 to 100 C ramp (ps), band changes | 25, at least 1 | 14.1, 4 | 16.8, 3 | 13.3, 4 |
 | model: assertions fired | 0 | 0 | 0 | 0 |
 | wrong-sign comparisons after a clear release (bench `pfd`) | 0 | 0 | 0 | 0 |
 
-Bench `model` meets its rows at tt, ss and ff. Two planted faults are caught: a logic slip that leaves out the blanking of R2 (bench `logic`) and a charge-pump reference diode drawn with four times its fins (row `model_loop_gain`, which falls to 0.09 to 0.10); a third, a calibration shunt of the wrong size, is caught by no row and is listed in `signoff/pending`. Bench `logic` (no corner) runs 28 cases of the logic closed around the model with no failure, flags the calibration that cannot succeed, and finds no unknown output after reset in Icarus. The whole run took 29 minutes on 8 cores. The rows of the sensor mismatch run, the delay-line bench and the logic's flow are not measured, because those benches are not written. The datasheet (`doc/datasheet.rst`) gives the block figures, the registers and the model, and `doc/design_review.rst` the reviews.
+The supply step misses at ss, because the line's delay falls with its own supply as the tree's does. The sensor and pump offset misses at every corner, because the pump's own UP and DN currents differ under mismatch by several times the sensor's window. Bench `sensor` takes 15 to 18 minutes a corner and runs from `make sensor-seeds`, not from CI. Bench `logic` (no corner) runs 28 cases of the logic closed around the model with no failure, flags the calibration that cannot succeed, and finds no unknown output after reset in Icarus. The flow of the logic and the jitter estimate are not written yet. The datasheet (`doc/datasheet.rst`) gives the block figures, the registers, the model, the planted faults and the margins with doubled wire loads (`doc/wires2x.rst`) and at the crossings of the specification's ranges (`doc/crossings.rst`), and `doc/design_review.rst` gives the reviews.
 
 ## Set-up and use
 
@@ -53,7 +57,7 @@ On a fresh machine two commands do everything:
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the model's cold start and the closed loop on transistors from the codes it chose, at the typical corner (bench `loop`, about 10 minutes) |
+| `make loop` | the main job: the model's cold start and the closed loop on transistors from the codes it chose, at the typical corner (bench `loop`, about 13 minutes) |
 | `make check` | the test command, the whole of what CI runs: `make test`, then `signoff run` on every configuration in `signoff/`, then the open items. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` (about 30 minutes on 8 cores) |
 
 `make loop`, `make model` and every `make bench-NAME` call `signoff sim`, which prints the bench's figures and its rows and exits non-zero when a row misses or a simulation fails. Make then ends with `Error 1`, and the rows printed above it say which limit was missed. Other targets:
@@ -65,7 +69,10 @@ On a fresh machine two commands do everything:
 | `make logic-bench` | bench `logic`: the Icarus reset test and every case of the logic testbench closed around the model |
 | `make model-cases PARAMS=FILE` | the model's four cases on one parameter file, for development |
 | `make reset-test`, `make logic-unit`, `make lint` | the logic's own checks, one at a time |
-| `make bench-NAME CORNER=ss` | one block bench at one corner (`buffer`, `tree`, `divider`, `monitor`, `pfd`, `pump`, `bias`, `tune`) |
+| `make bench-NAME CORNER=ss` | one bench at one corner (`buffer`, `tree`, `divider`, `monitor`, `pfd`, `pump`, `bias`, `tune`, `supply`, `line`) |
+| `make sensor-seeds` | bench `sensor`, the sensor and pump over 30 mismatch seeds, at tt, ss and ff (about 15 minutes a corner) |
+| `make wires2x` | every row at 1x and with doubled wire loads (`-D wires=2x`), and the margin table `doc/wires2x.rst` (`WIRES1X=report.json` takes the 1x figures from an earlier run, `JOBS=N` runs N simulations at once) |
+| `make crossings` | each block's shortest bench at ss and 0 C, ff and 100 C at 0.665 V, and each process corner with the other's passive spread, and the table `doc/crossings.rst` |
 | `make signoff` | every check of `signoff/abaskew.toml` at every corner, without the tests |
 
 `.ci/run` checks that the tools are on the path and runs `make check`.
@@ -78,7 +85,7 @@ On a fresh machine two commands do everything:
 | `rtl/` | the control logic, one module a file, top `abaskew_logic` |
 | `model/` | the real-number model, one module per analog block, and its parameter reader |
 | `tb/` | the logic's reset test and unit testbench, the model's testbench and the logic testbench closed around the model |
-| `bench/` | block benches, `loop.py` (benches `model` and `loop`), `fits.py` (block fits of the model), `logic.py` (bench `logic`), `measure.py`, behavioural stand-ins |
+| `bench/` | block benches, `loop.py` (benches `model` and `loop`), `line.py` (bench `line`), `sensor.py` with its configuration `sensor.toml` (bench `sensor`), `fits.py` (block fits of the model), `logic.py` (bench `logic`), `measure.py`, behavioural stand-ins |
 | `signoff/` | `abaskew.toml`, the locked limits `abaskew.limits.toml`, the open items `pending` |
-| `doc/` | datasheet, design review, design failure notes |
+| `doc/` | datasheet, design review, design failure notes, the generated tables of doubled wire loads and crossings with their scripts `margins.py` and `crossings.py` |
 | `tests/` | tests of the measurement code, fits, model and netlists, their cases, the planted faults |
