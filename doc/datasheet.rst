@@ -808,7 +808,12 @@ Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every
 
 The sensor alone balances with a sigma of 1.2 ps. The offset is the pump's, whose UP and DN currents differ with a sigma of 7.8 ps of skew with all eight slices on and 35 ps with one, so at the zero-charge skew the detector sees a real skew outside its window on many seeds. The spread follows the pump's sink devices and its parking followers (``doc/failures/charge_pump.rst``). The pump has not been resized for matching yet.
 
+Doubled wire loads and crossings
+--------------------------------
+
+@WIRES@
+
 Not run and not met
 -------------------
 
-Every item not met and every part not built is listed in ``signoff/pending``. The supply step misses its limit at ss. The flow of the logic and benches ``sensor``, ``line`` and ``noise`` are not written, so their rows are unmeasured. The transistor flop that retimes ``run`` is not built. The slowest bands at ss and 0 C lose the first clock pulse after a quiet clock in the block fits; whether a line loses a pulse when ``run`` restarts it is for bench ``line``. The planted calibration-shunt fault ``pump_cal_slice`` is caught by no row. The margins with doubled wire loads have not been run, and the block benches have not been run at the crossings of the specification's ranges (slow and cold, fast and hot at low supply).
+Every item not met and every part not built is listed in ``signoff/pending``. The supply step misses its limit at ss, and bench ``supply`` misses its 6 ps target at every corner, because the line's delay falls with its own supply. The sensor and pump offset under mismatch misses at every corner, with the pump's own offset several times the sensor's window, and bench ``sensor`` is run by ``make sensor-seeds`` and not by CI, so its rows and the planted fault ``sensor_arm_clear`` are open in CI. Block targets missed are the buffer's delay at tt, the band step at ss, the line's supply sensitivity, and the pump's gain flatness, common mode at ss, top trim ratio and calibration share at ff. The flow of the logic and bench ``noise`` are not written, so their rows are unmeasured, and the layout fault is not planted.
