@@ -266,38 +266,41 @@ other simulations sharing the machine:
    * - ``offset_ps`` (seed)
      - 11.89 (1019)
      - SS_OFFSET
-     - FF_OFFSET
+     - 17.56 (1019)
    * - ``seeds``
      - 30
      - SS_SEEDS
-     - FF_SEEDS
+     - 30
    * - ``gated_pair_errors`` of 16 phases
      - 0
      - SS_GATED
-     - FF_GATED
+     - 0
    * - ``outside_stuck_full_seeds``, ``outside_stuck_cal_seeds``
      - 10, 28
      - SS_STUCK
-     - FF_STUCK
+     - 13, 28
    * - ``pump_offset_3sigma_full_ps``, ``pump_offset_3sigma_cal_ps``
      - 18.56, 90.55
      - SS_SIGMA
-     - FF_SIGMA
+     - 19.42, 94.11
    * - smallest window of ``outside`` (ps)
      - 5.73
      - SS_WINDOW
-     - FF_WINDOW
+     - 4.25
    * - run time (s)
      - 316, of which 62 in a zero run that stalled with gear and ran again
        at 1 ps
      - SS_TIME
-     - FF_TIME
+     - 660, with the sensor run stalled with trapezoidal and with gear
+       at 2 ps, and all five zero runs with gear, each run again at 1 ps
 
 Row ``sensor_offset`` is met at tt only because the sum gives 11.89 ps for
 seed 1019 where the combined staircase gave 30.3 ps. The two methods differ
 in how the pump has settled, as above, and that is not resolved, so the row
-must not be taken as closed. The outside counts at tt moved from 12 to 10
-seeds between development runs of this bench that used the trapezoidal
-method at 2 ps, at 1 ps and gear for the zero runs, since seeds such as 1013
+must not be taken as closed. The full pump's outside count at tt was 12, 13
+and 10 seeds in development runs of this bench that ran the zero runs
+trapezoidal at 2 ps, partly at 1 ps, and with gear, since seeds 1013, 1015
 and 1020 lie at the edge of the window. The bench is not under 5 minutes a
-corner: at tt it is 316 s, and a stalled run costs a minute or more.
+corner: at tt it takes 316 s, and at ff, where the runs stall at 2 ps with
+either method, 660 s. The planted fault ``sensor_arm_clear`` is still
+caught: the bench on a patched copy at tt gave ``gated_pair_errors`` 5.
