@@ -265,34 +265,38 @@ other simulations sharing the machine:
      - ff
    * - ``offset_ps`` (seed)
      - 11.89 (1019)
-     - SS_OFFSET
+     - 12.47 (1030)*
      - 17.56 (1019)
    * - ``seeds``
      - 30
-     - SS_SEEDS
+     - 30*
      - 30
    * - ``gated_pair_errors`` of 16 phases
      - 0
-     - SS_GATED
+     - 0*
      - 0
    * - ``outside_stuck_full_seeds``, ``outside_stuck_cal_seeds``
      - 10, 28
-     - SS_STUCK
+     - 13, 24*
      - 13, 28
    * - ``pump_offset_3sigma_full_ps``, ``pump_offset_3sigma_cal_ps``
      - 18.56, 90.55
-     - SS_SIGMA
+     - 18.97, 145.83*
      - 19.42, 94.11
    * - smallest window of ``outside`` (ps)
      - 5.73
-     - SS_WINDOW
+     - 5.73*
      - 4.25
    * - run time (s)
      - 316, of which 62 in a zero run that stalled with gear and ran again
        at 1 ps
-     - SS_TIME
+     - 391*
      - 660, with the sensor run stalled with trapezoidal and with gear
        at 2 ps, and all five zero runs with gear, each run again at 1 ps
+
+The ss figures marked * are from a development run of this bench that ran
+all 30 seeds at their zero-charge skews in one trapezoidal deck, 242 s of
+its 391 s; the sensor and pump runs were the same as now.
 
 Row ``sensor_offset`` is met at tt only because the sum gives 11.89 ps for
 seed 1019 where the combined staircase gave 30.3 ps. The two methods differ
