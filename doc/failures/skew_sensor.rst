@@ -295,7 +295,7 @@ other simulations sharing the machine:
        at 2 ps, and all five zero runs with gear, each run again at 1 ps
 
 The ss figures marked * are from a development run of this bench that ran
-all 30 seeds at their zero-charge skews in one trapezoidal deck, 242 s of
+all 30 seeds at their zero-charge skews in one trapezoidal deck, 232 s of
 its 391 s; the sensor and pump runs were the same as now.
 
 Row ``sensor_offset`` is met at tt only because the sum gives 11.89 ps for
