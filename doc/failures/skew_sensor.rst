@@ -265,38 +265,34 @@ other simulations sharing the machine:
      - ff
    * - ``offset_ps`` (seed)
      - 11.89 (1019)
-     - 12.47 (1030)*
+     - 12.47 (1030)
      - 17.56 (1019)
    * - ``seeds``
      - 30
-     - 30*
+     - 30
      - 30
    * - ``gated_pair_errors`` of 16 phases
      - 0
-     - 0*
+     - 0
      - 0
    * - ``outside_stuck_full_seeds``, ``outside_stuck_cal_seeds``
      - 10, 28
-     - 13, 24*
+     - 10, 24
      - 13, 28
    * - ``pump_offset_3sigma_full_ps``, ``pump_offset_3sigma_cal_ps``
      - 18.56, 90.55
-     - 18.97, 145.83*
+     - 18.97, 145.83
      - 19.42, 94.11
    * - smallest window of ``outside`` (ps)
      - 5.73
-     - 5.73*
+     - 5.77
      - 4.25
    * - run time (s)
      - 316, of which 62 in a zero run that stalled with gear and ran again
        at 1 ps
-     - 391*
+     - 268
      - 660, with the sensor run stalled with trapezoidal and with gear
        at 2 ps, and all five zero runs with gear, each run again at 1 ps
-
-The ss figures marked * are from a development run of this bench that ran
-all 30 seeds at their zero-charge skews in one trapezoidal deck, 232 s of
-its 391 s; the sensor and pump runs were the same as now.
 
 Row ``sensor_offset`` is met at tt only because the sum gives 11.89 ps for
 seed 1019 where the combined staircase gave 30.3 ps. The two methods differ
@@ -305,6 +301,6 @@ must not be taken as closed. The full pump's outside count at tt was 12, 13
 and 10 seeds in development runs of this bench that ran the zero runs
 trapezoidal at 2 ps, partly at 1 ps, and with gear, since seeds 1013, 1015
 and 1020 lie at the edge of the window. The bench is not under 5 minutes a
-corner: at tt it takes 316 s, and at ff, where the runs stall at 2 ps with
+corner: at tt it takes 316 s, at ss 268 s, and at ff, where the runs stall at 2 ps with
 either method, 660 s. The planted fault ``sensor_arm_clear`` is still
 caught: the bench on a patched copy at tt gave ``gated_pair_errors`` 5.
