@@ -337,7 +337,7 @@ Planted faults
    * - ``sensor_arm_clear``
      - the pull-down that clears the sensor's arm takes its gate from ``clear`` in place of ``release``, so in gated mode nothing disarms the detector while ``cmp_arm`` stays high and every pair is compared
      - ``gated_pairs``
-     - not run by CI, since bench ``sensor`` runs from ``make sensor-seeds``; on a patched copy at tt that bench gave 16 arm errors (``signoff sim`` of the patched copy)
+     - not run by CI, since bench ``sensor`` runs from ``make sensor-seeds``; on a patched copy at tt that bench gave 5 arm errors (``signoff sim`` of the patched copy)
 
 The results are from the faults check of the whole run of ``.ci/run`` on revision @CIREV@.
 
@@ -765,7 +765,7 @@ The VC monitor's comparator inputs are buffered by source followers, so a decisi
 Sensor and pump under mismatch
 ------------------------------
 
-Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every device of the sensor and the pump for 30 fixed seeds (1001 to 1030). For each seed it finds the skew at which the pump's net charge per cycle is zero at the default trim, checks that ``outside`` clears there with the full pump and with one slice on, and it sweeps 16 phases of ``cmp_arm`` in gated mode. It takes 15 to 18 minutes a corner on one core, more than CI can give it, so it has its own configuration (``bench/sensor.toml``) and runs from ``make sensor-seeds``. Its rows are open in ``signoff/pending``. The figures below are from ``signoff sim bench/sensor.toml sensor`` at each corner, on the revision that first built the bench, whose sensor held 1 Gohm bleeders in place of the present leakers.
+Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every device of the sensor and the pump for 30 fixed seeds (1001 to 1030), in a series of short runs. The sensor run gives each seed's balance, where UP and DN are equally wide, and its gain, with each sensor loaded by the pump's input gates. Two pump runs drive each seed's pump, full and with the calibration slice alone, with equal ideal UP and DN pulses, and each seed's zero-charge skew is taken as its balance plus the pump's own offset over the sensor's gain. Five runs of six seeds check that ``outside`` clears at those skews, and one run sweeps 16 phases of ``cmp_arm`` in gated mode on nominal sensors. The bench takes 4.5 to 11 minutes a corner on one core, and its planted fault would rerun it at every corner, which is more than CI can give it, so it has its own configuration (``bench/sensor.toml``) and runs from ``make sensor-seeds``. Its rows are open in ``signoff/pending``. The figures below are from ``signoff sim bench/sensor.toml sensor`` at each corner, on the sensor and pump of this revision.
 
 .. list-table::
    :header-rows: 1
@@ -777,9 +777,9 @@ Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every
      - ff
    * - worst offset before trim, and its seed (ps)
      - 12
-     - **30.4** (1019)
-     - **17.4** (1019)
-     - **31.4** (1019)
+     - 11.9 (1019)
+     - **12.5** (1030)
+     - **17.6** (1019)
    * - seeds
      - 30
      - 30
@@ -789,24 +789,29 @@ Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every
      - 0
      - 0
      - 0
-     - did not finish
+     - 0
    * - seeds where ``outside`` stays set at the zero-charge skew, full pump / one slice
      - 0
-     - **12 / 28**
-     - **12 / 24**
-     - did not finish
+     - **10 / 28**
+     - **10 / 24**
+     - **13 / 28**
    * - the pump's own offset, \|mean\| + 3 sigma, full pump / one slice (ps)
      - below the window
-     - **24.5 / 97**
-     - **21.4 / 150**
-     - **23.7 / 99**
+     - **18.6 / 91**
+     - **19.0 / 146**
+     - **19.4 / 94**
    * - smallest ``outside`` window of the nominal sensor (ps)
      -
      - 5.7
-     - 5.7
-     - 4.2
+     - 5.8
+     - 4.3
+   * - bench run time on one core (s)
+     -
+     - 316
+     - 268
+     - 660
 
-The sensor alone balances with a sigma of 1.2 ps. The offset is the pump's, whose UP and DN currents differ with a sigma of 7.8 ps of skew with all eight slices on and 35 ps with one, so at the zero-charge skew the detector sees a real skew outside its window on many seeds. The spread follows the pump's sink devices and its parking followers (``doc/failures/charge_pump.rst``). The pump has not been resized for matching yet.
+The sensor alone balances with a sigma of about 1.2 ps. The offset is the pump's, so at the zero-charge skew the detector sees a skew outside its window on many seeds. The spread follows the pump's sink devices and its parking followers (``doc/failures/charge_pump.rst``), and the pump has not been resized for matching yet. The sum of balance and pump offset agreed with the earlier single-deck staircase within 2.2 ps on three seeds at tt. On seed 1019 the staircase read -30.3 ps, because its full pump was read before it settled after the slice turned off, and -10.4 ps with the slice off throughout against -11.9 ps from the sum. The met figure at tt therefore rests on the change of method and is not taken as closing the row. A pump's charge still moves by up to 55 aC from one cycle to the next (``doc/failures/skew_sensor.rst``).
 
 Doubled wire loads and crossings
 --------------------------------
@@ -816,4 +821,4 @@ Doubled wire loads and crossings
 Not run and not met
 -------------------
 
-Every item not met and every part not built is listed in ``signoff/pending``. The supply step misses its limit at ss, and bench ``supply`` misses its 6 ps target at every corner, because the line's delay falls with its own supply. The sensor and pump offset under mismatch misses at every corner, with the pump's own offset several times the sensor's window, and bench ``sensor`` is run by ``make sensor-seeds`` and not by CI, so its rows and the planted fault ``sensor_arm_clear`` are open in CI. Block targets missed are the buffer's delay at tt, the band step at ss, the line's supply sensitivity, and the pump's gain flatness, common mode at ss, top trim ratio and calibration share at ff. The flow of the logic and bench ``noise`` are not written, so their rows are unmeasured, and the layout fault is not planted.
+Every item not met and every part not built is listed in ``signoff/pending``. The supply step misses its limit at ss, and bench ``supply`` misses its 6 ps target at every corner, because the line's delay falls with its own supply. The sensor and pump offset under mismatch misses at ss and ff, with the pump's own offset several times the sensor's window, and bench ``sensor`` is run by ``make sensor-seeds`` and not by CI, so its rows and the planted fault ``sensor_arm_clear`` are open in CI. Bench ``sensor`` meets its offset at tt only, by a margin that rests on its method. Block targets missed are the buffer's delay at tt, the band step at ss, the line's supply sensitivity, and the pump's gain flatness, common mode at ss, top trim ratio and calibration share at ff. The flow of the logic and bench ``noise`` are not written, so their rows are unmeasured, and the layout fault is not planted.
