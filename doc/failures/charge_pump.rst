@@ -121,7 +121,17 @@ the window, so ``outside`` cannot clear at the pump's balance point on many
 seeds, and the logic would never declare lock there. With one slice, seed 1019's net charge
 does not rise with the skew between -40 and +40 ps at all. The tt run drove
 a seed whose zero lay past the bench's reach at 100 ps, and the ss run at
-60 ps, where the reach now stands.
+60 ps, where the reach then stood.
+
+The table is from the first form of bench ``sensor``, one deck with a
+staircase of skews. The split bench that replaced it takes each seed's
+zero-charge skew as its sensor balance plus the pump's own offset, and gives
+11.9 ps at tt (seed 1019), 12.5 ps at ss (seed 1030) and 17.6 ps at ff
+(seed 1019), a pump offset of 18.6, 19.0 and 19.4 ps (|mean| + 3 sigma) with
+all slices and 91 to 146 ps with one, and 10, 10 and 13 seeds whose
+``outside`` stays set with the full pump (``doc/failures/skew_sensor.rst``).
+The pump has not been resized for matching, and no attempt at it is recorded
+yet.
 
 Over the other 29 seeds at tt, the full pump's offset follows the threshold draws
 of the two sinks (``Nsnk_up`` and ``Nsnk_dn``, correlation -0.52 and 0.52),

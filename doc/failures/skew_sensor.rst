@@ -120,8 +120,11 @@ on this kit. The cross-coupled pair of the latch already keeps its state
 between pairs, so the resistor is removed and the benches choose the state.
 Bench ``pfd`` and the sensor deck of the block fits start with ``uic``, and
 bench ``sensor`` sets the latch and the dynamic nodes by ``.ic`` at its
-operating point. The 1 Gohm bleeders on the dynamic nodes (``Rb1`` to
-``Rb9``) are still in the netlist.
+operating point. The 1 Gohm bleeders on the other dynamic nodes (``Rb1``
+to ``Rb9``) were then replaced by off leaker devices of one fin, which give
+those nodes the same dc state through the kit's own leakage. Bench ``pfd``
+met its rows at tt and ss with them (``signoff sim``), and at every corner
+in the 1x run of ``make wires2x`` on revision 6f0b6b2.
 
 Clear released before the retime flop was set
 ---------------------------------------------
