@@ -816,7 +816,9 @@ The sensor alone balances with a sigma of about 1.2 ps. The offset is the pump's
 Doubled wire loads and crossings
 --------------------------------
 
-@WIRES@
+Nothing analog is drawn on ASAP7, so the layout step of this IP is to double every wire load and see how the margins move. ``make wires2x`` runs every row of ``signoff/abaskew.toml`` with ``-D wires=2x``, which includes ``spice/wire_scale_2x.sp`` and doubles every load of ``spice/wire_loads.sp``, and ``doc/margins.py`` writes each row's margin at 1x and 2x at every corner to ``doc/wires2x.rst``, failures too. The run on revision 6f0b6b2 fails at 2x. At ss the leaf of tree B no longer reaches full swing inside half a period and pulses are lost, so benches ``tree``, ``supply`` and ``line`` lose their edges there and the loop's block fits stop. At tt and ff the sensor's ``outside`` window widens past the fits' sweep of 12.5 ps, because the window chain's delay grows with the wire on its nodes while its capacitor does not, so benches ``loop`` and ``model`` stop in their fits. Among the rows that keep a figure, the pump's common mode at ss moves most (54 to 137 mV from vmid), then its gain at ss (0.52 to 0.81 mV/ps), the buffer's delay at tt (16.0 to 18.6 ps) and the tree's (65.0 to 93.6 ps). ``doc/failures/wires2x.rst`` gives the causes. The 1x design has not been changed for these results.
+
+``make crossings`` runs each block's shortest bench once at four crossings of the specification's ranges that the corners do not reach (ss at 0 C, ff at 100 C and 0.665 V, ss with the passives at 0.85 and ff with them at 1.15), and ``doc/crossings.py`` writes the figures and the row verdicts to ``doc/crossings.rst``. @CROSSINGS@
 
 Not run and not met
 -------------------
