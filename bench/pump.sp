@@ -13,12 +13,11 @@ Vhi hi 0 {vdd}
 Vlo lo 0 0
 Vpre pre 0 pwl(0 0 1.5n 0 {1.5n+tedge} {vdd} 2n {vdd} {2n+tedge} 0)
 
-* 200 ohm source and a kit inverter pair give real edges, into the sensor-to-pump wire
+* 200 ohm source and a kit inverter pair give real edges
 .subckt edge src out vdrv
 Rsrc src in {200*res_scale}
 Xi1 0 vdrv in mid INVx1_ASAP7_75t_R
 Xi2 0 vdrv mid out INVx1_ASAP7_75t_R
-Cw out 0 {c_local*cap_scale}
 .ends edge
 
 * pulse pairs end together, as after the detector's reset
