@@ -31,7 +31,7 @@ The plan was reviewed before design began. Reviewers with no part in the plan wo
      - A single trim count did not measure K. After a two-band step the count depends on the band step S (8 to 15 ps) and on the window, so one count stood for K of 0.21 to 0.29 at S = 8 ps but 0.36 to 0.48 at S = 15 ps, and a K of 0.44 at ss read as on target.
      - major
      - Calibration uses the difference of the counts after a two-band and a four-band step, ln 2 / -ln(1 - K/8), in which S and the window cancel. The pump runs at one eighth of its current for about 18 counts of resolution, four pairs are averaged, and the steps alternate in direction so that D stays within two bands of its start. The plan's one-band step was dropped because a band step no larger than the window does not put the skew outside it, which biased the first count (``doc/failures/logic.rst``).
-     - Bench ``logic`` cases with S of 8 and 15 ps, windows of 4 and 8 ps and untrimmed K of 0.15, 0.2, 0.3, 0.4 and 0.5, each trimmed into 0.25 to 0.35, and a case where calibration cannot succeed. Rows ``model_loop_gain`` (bench ``model``) and ``loop_gain`` (bench ``loop``, transistors from the codes that the logic chose on the model). The planted fault ``pump_cal_slice`` gives the pump a calibration slice of the wrong size. The patched model ends its calibration in ``cal_fail`` with the default trim, whose loop gain stays inside the limits, so no row catches it yet (listed in ``signoff/pending``). The planted fault ``pump_ref_mirror`` draws the pump's reference diode with four times its fins, and row ``model_loop_gain`` catches it at every corner.
+     - Bench ``logic`` cases with S of 8 and 15 ps, windows of 4 and 8 ps and untrimmed K of 0.15, 0.2, 0.3, 0.4 and 0.5, each trimmed into 0.25 to 0.35, and a case where calibration cannot succeed. Rows ``model_loop_gain`` (bench ``model``) and ``loop_gain`` (bench ``loop``, transistors from the codes that the logic chose on the model). The planted fault ``pump_cal_slice`` gives the pump a calibration slice of the wrong size. The patched model ends its calibration in ``cal_fail`` with the default trim, whose loop gain stays inside the limits, and row ``model_calibration``, which holds the cold start to no ``cal_fail``, reads 1 at tt and ff in the patched copy. At ss the patched copy's block fit finds no dc point, so the fault is not counted as caught (listed in ``signoff/pending``). The planted fault ``pump_ref_mirror`` draws the pump's reference diode with four times its fins, and row ``model_loop_gain`` catches it at every corner.
    * - R5
      - The temperature cases went past 100 C. At ss (100 C) the 30 C standby drift reached 130 C and the ramp left tile A there as well, while fits at 0 C, the corner temperature and 100 C have only two distinct points at ss and ff, so the model extrapolated.
      - major

@@ -47,7 +47,7 @@ The figures below are from `signoff run signoff/abaskew.toml --only spec` (the 1
 | model: assertions fired | 0 | 0 | 0 | 0 |
 | wrong-sign comparisons after a clear release (bench `pfd`) | 0 | 0 | 0 | 0 |
 
-The supply step misses at ss, because the line's delay falls with its own supply as the tree's does. The sensor and pump offset misses at ss and ff, and outside stays set at the zero-charge skew on a third of the seeds, because the pump's own UP and DN currents differ under mismatch by several times the sensor's window. Bench `sensor` takes 4.5 to 11 minutes a corner, and its planted fault would rerun it at every corner, so it runs from `make sensor-seeds`, not from CI. Bench `logic` (no corner) runs 28 cases of the logic closed around the model with no failure, flags the calibration that cannot succeed, and finds no unknown output after reset in Icarus. The flow of the logic and the jitter estimate are not written yet. The datasheet (`doc/datasheet.rst`) gives the block figures, the registers, the model, the planted faults and the margins with doubled wire loads (`doc/wires2x.rst`) and at the crossings of the specification's ranges (`doc/crossings.rst`), and `doc/design_review.rst` gives the reviews.
+The supply step misses at ss, because the line's delay falls with its own supply as the tree's does. The sensor and pump offset misses at ss and ff, and outside stays set at the zero-charge skew on a third of the seeds, because the pump's own UP and DN currents differ under mismatch by several times the sensor's window. Bench `sensor` takes 4.5 to 11 minutes a corner, and its planted fault would rerun it at every corner, so it runs from `make sensor-seeds`, not from CI. Bench `logic` (no corner) runs 28 cases of the logic closed around the model with no failure, flags the calibration that cannot succeed, and finds no unknown output after reset in Icarus. The flow of the logic and the jitter estimate are not written yet. The datasheet (`doc/datasheet.rst`) gives the block figures, the registers, the model, the planted faults and the margins with doubled wire loads (`doc/wires2x.rst`) and at the crossings of the specification's ranges (`doc/crossings.rst`), and `doc/design_review.rst` gives the reviews. The last whole `.ci/run` (revision 198cad5, 45 minutes on 8 cores with `make crossings` running beside it) ended SIGNOFF FAIL on one planted fault, `pump_cal_slice`, that was not yet on the pending list. It is listed since, and no whole run has followed.
 
 ## Set-up and use
 
