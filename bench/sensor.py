@@ -13,7 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from fits import instance, pulses, subckt_ports  # noqa: E402
+from fits import falling_pwl, instance, pulses, subckt_ports  # noqa: E402
 from measure import MeasureError, column  # noqa: E402
 
 PERIOD = 250e-12
@@ -129,15 +129,6 @@ def mismatched(text, cell, seed):
 
 
 # sources
-
-def falling_pwl(falls, vdd):
-    """A leaf, high at the start, that falls at each time and rises half a period later."""
-    points = [(0.0, vdd)]
-    for start in falls:
-        rise = start + PERIOD / 2 - EDGE
-        points += [(start, vdd), (start + EDGE, 0.0), (rise, 0.0), (rise + EDGE, vdd)]
-    return "pwl(" + " ".join(f"{moment:.6g} {volts:.6g}" for moment, volts in points) + ")"
-
 
 def cycle_falls(cycles):
     return [FIRST_FALL + cycle * PERIOD for cycle in range(cycles)]
