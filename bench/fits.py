@@ -342,14 +342,40 @@ def dc_deck(name, header, netlist, ports, vdd, temperature, copies, stepping):
 
 
 def run_stepped(folder, name, build, stop, temperature, fits):
-    """Runs a deck that starts from its dc point, found by ngspice's own sequence or else by source stepping
-    alone, because neither finds every point at every corner and temperature."""
+    """Runs a deck that starts from its dc point, found by ngspice's own sequence, else by source stepping
+    alone, else from the levels of the same circuit with 1 Gohm from every node, because none of them finds
+    every point at every corner and temperature."""
     for stepping in ("gmin", "source"):
         try:
             return run_deck(folder, f"{name}_{stepping}", build(f"{name}_{stepping}", stepping), stop, temperature, fits)
         except MeasureError:
-            if stepping == "source":
-                raise
+            pass
+    # the shunts would draw about 0.4 nA from each held node, as much as the pump's leakage, so they only
+    # place the nodesets of a run without them
+    measure.run_ngspice(folder, f"{name}_shunt", shunted(build(f"{name}_shunt", "gmin")))
+    levels = measure.initial_solution((folder / f"{name}_shunt.log").read_text(errors="replace"))
+    return run_deck(folder, f"{name}_guided", with_nodesets(build(f"{name}_guided", "gmin"), levels), stop, temperature, fits)
+
+
+def shunted(text, ohms=1e9):
+    """The deck with a shunt from every node and a transient cut to its initial point."""
+    text, options = re.subn(r"^(\.option .*)$", rf"\1 rshunt={ohms:g}", text, count=1, flags=re.M)
+    text, runs = re.subn(r"^\.tran (\S+) \S+", r".tran \1 2e-12", text, count=1, flags=re.M)
+    if options != 1 or runs != 1:
+        raise MeasureError("the deck has no .option or no .tran line to shunt")
+    return text
+
+
+def with_nodesets(text, levels, per_line=8):
+    """The deck with a .nodeset of every given node, placed before its .option line."""
+    if not levels:
+        raise MeasureError("no levels to start the deck from")
+    found = [f"v({node})={volts:.9g}" for node, volts in sorted(levels.items())]
+    lines = [".nodeset " + " ".join(found[index:index + per_line]) for index in range(0, len(found), per_line)]
+    match = re.search(r"^\.option ", text, flags=re.M)
+    if not match:
+        raise MeasureError("the deck has no .option line")
+    return text[:match.start()] + "\n".join(lines) + "\n" + text[match.start():]
 
 
 def dc_run(folder, tag, header, netlist, ports, vdd, temperature, fits):

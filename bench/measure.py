@@ -276,6 +276,29 @@ def read_raw_last(path):
             if kind == "voltage" and name.startswith("v(") and name.endswith(")")}
 
 
+def initial_solution(log_text):
+    """Node voltages of the initial transient solution that ngspice prints in its log."""
+    lines = log_text.splitlines()
+    try:
+        first = next(index for index, line in enumerate(lines) if line.strip() == "Initial Transient Solution")
+    except StopIteration:
+        raise MeasureError("the log holds no initial transient solution") from None
+    levels = {}
+    for line in lines[first + 1:]:
+        words = line.split()
+        if words[:1] == ["Source"]:
+            break
+        if len(words) != 2 or words == ["Node", "Voltage"] or not words[0].strip("-"):
+            continue
+        try:
+            levels[words[0]] = float(words[1])
+        except ValueError:
+            raise MeasureError(f"unreadable level in the initial solution: {line.strip()}") from None
+    if not levels:
+        raise MeasureError("the initial solution holds no node")
+    return levels
+
+
 def run_ngspice(folder, name, text):
     """Runs the deck and fails on any error in its log."""
     deck = folder / f"{name}.sp"

@@ -204,22 +204,8 @@ def start_deck(name, header, netlist, ports, vdd, bias, gated):
 
 def start_levels(log_text):
     """Node voltages of the nominal sensor's copy from the initial transient solution of a run's log."""
-    lines = log_text.splitlines()
-    try:
-        first = next(index for index, line in enumerate(lines) if line.strip() == "Initial Transient Solution")
-    except StopIteration:
-        raise MeasureError("the log holds no initial transient solution") from None
-    levels = {}
-    for line in lines[first + 1:]:
-        words = line.split()
-        if words[:1] == ["Source"]:
-            break
-        if len(words) != 2 or not (words[0].startswith("xsen_nominal.") or words[0].endswith("_nominal")):
-            continue
-        try:
-            levels[words[0]] = float(words[1])
-        except ValueError:
-            raise MeasureError(f"unreadable level in the initial solution: {line.strip()}") from None
+    levels = {name: volts for name, volts in measure.initial_solution(log_text).items()
+              if name.startswith("xsen_nominal.") or name.endswith("_nominal")}
     if not any(name.startswith("xsen_nominal.") for name in levels):
         raise MeasureError("the initial solution holds no node of the nominal sensor")
     return levels

@@ -811,7 +811,7 @@ Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every
      - 268
      - 660
 
-The sensor alone balances with a sigma of about 1.2 ps. The offset is the pump's, so at the zero-charge skew the detector sees a skew outside its window on many seeds. The spread follows the pump's sink devices and its parking followers (``doc/failures/charge_pump.rst``), and the pump has not been resized for matching yet. The sum of balance and pump offset agreed with the earlier single-deck staircase within 2.2 ps on three seeds at tt. On seed 1019 the staircase read -30.3 ps, because its full pump was read before it settled after the slice turned off, and -10.4 ps with the slice off throughout against -11.9 ps from the sum. The met figure at tt therefore rests on the change of method and is not taken as closing the row. A pump's charge still moves by up to 55 aC from one cycle to the next (``doc/failures/skew_sensor.rst``).
+The sensor alone balances with a sigma of about 1.2 ps. The offset is the pump's, so at the zero-charge skew the detector sees a skew outside its window on many seeds. The spread follows the pump's sink devices and its parking followers. Three resizings of the pump were run (``doc/failures/charge_pump.rst``). The one with four times the fins and the length of the sources, sinks and their bias devices and eight times the followers' fins met the offset row at every corner (6.8 to 7.4 ps) but left the calibration slice's charge apart from its current, so the calibrated loop gain fell to 0.165 at ss, and it was not kept. The sum of balance and pump offset agreed with the earlier single-deck staircase within 2.2 ps on three seeds at tt. On seed 1019 the staircase read -30.3 ps, because its full pump was read before it settled after the slice turned off, and -10.4 ps with the slice off throughout against -11.9 ps from the sum. The met figure at tt therefore rests on the change of method and is not taken as closing the row. A pump's charge still moves by up to 55 aC from one cycle to the next (``doc/failures/skew_sensor.rst``).
 
 Doubled wire loads and crossings
 --------------------------------

@@ -527,3 +527,32 @@ def test_dc_run_reads_bias_and_held_currents(monkeypatch, tmp_path):
     assert bias["iref"] == 10e-6
     assert bias["held"]["idle"] == 3e-12 and bias["held"]["down"] == -11e-6 and bias["held"]["trim15"] == 1e-6
     assert bias["held_b"] == -11e-6
+
+
+DC_DECK = "abaskew fits: bias and pump at dc\nvsup vdd 0 0.7\n.option method=trap\n.tran 1p 3e-09 0 1p\n.end\n"
+
+
+def test_shunted_adds_the_shunt_and_cuts_the_run_to_its_initial_point():
+    text = fits.shunted(DC_DECK)
+    assert ".option method=trap rshunt=1e+09\n" in text
+    assert ".tran 1p 2e-12 0 1p\n" in text
+
+
+def test_shunted_without_an_option_line_fails():
+    with pytest.raises(measure.MeasureError):
+        fits.shunted(DC_DECK.replace(".option method=trap\n", ""))
+
+
+def test_with_nodesets_places_every_level_before_the_options():
+    levels = {f"n{index:02d}": 0.01 * index for index in range(20)}
+    text = fits.with_nodesets(DC_DECK, levels)
+    lines = text.splitlines()
+    sets = [line for line in lines if line.startswith(".nodeset ")]
+    assert len(sets) == 3
+    assert lines.index(sets[-1]) < lines.index(".option method=trap")
+    assert "v(n07)=0.07" in sets[0] and "v(n08)=0.08" in sets[1] and "v(n19)=0.19" in sets[2]
+
+
+def test_with_nodesets_without_levels_fails():
+    with pytest.raises(measure.MeasureError):
+        fits.with_nodesets(DC_DECK, {})

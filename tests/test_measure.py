@@ -325,3 +325,35 @@ def test_start_point_outside_the_window_is_flagged():
     vca, vcb, inside = loop.choose_start(0.4, (200.0, -100.0, 0.0), (200.0, -100.0, 0.0))
     assert not inside
     assert vca == pytest.approx(0.5)
+
+
+SOLUTION_LOG = """Note: Starting dynamic gmin stepping
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+xbias_idle.core_a                     0.299187
+vmid_idle                             0.403308
+
+Source                                 Current
+------                                 -------
+
+vsup#branch                           -1.2e-05
+"""
+
+
+def test_initial_solution_reads_every_node_and_no_branch():
+    levels = measure.initial_solution(SOLUTION_LOG)
+    assert levels == {"vdd": 0.7, "xbias_idle.core_a": 0.299187, "vmid_idle": 0.403308}
+
+
+def test_initial_solution_without_the_section_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.initial_solution("Note: Transient op failed\n")
+
+
+def test_initial_solution_with_a_garbled_level_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.initial_solution(SOLUTION_LOG.replace("0.299187", "0.29x"))

@@ -77,69 +77,111 @@ and doubling the output switches made the gain at vmid + 120 mV 33 % low (explor
 the bench ``pump`` deck at tt). This is not fixed. The untrimmed loop gain is 0.27 to 0.31
 (bench ``loop``), so the calibration settles near the default code, where the law holds best.
 
-Offset under mismatch far above the window (open)
--------------------------------------------------
+Offset under mismatch
+---------------------
 
 Bench ``sensor`` gives every device of the sensor and the pump a threshold
-offset drawn with a sigma of 20 mV / sqrt(nfin) over 30 fixed seeds, holds
-VCA and VCB at vmid, and finds the skew at which the pump's net charge per
-cycle is zero and the skew at which UP and DN are equally wide. The sensor
-alone balances within a sigma of 1.2 ps, but the pump's own offset, the
-difference of the two, has a sigma of 7.8 ps with all eight slices and
-35 ps with the calibration slice alone (bench ``sensor`` at tt, schematic).
+offset drawn with a sigma of 20 mV / sqrt(nfin) over 30 fixed seeds, and
+takes each seed's zero-charge skew as the sensor's balance plus the pump's
+own offset. The sensor alone balances within a sigma of about 1.2 ps, so the
+pump sets the figure. In the first pump the full pump's own offset was
+18.6 ps (``|mean| + 3 sigma``) at tt and the calibration slice's 91 ps, the
+worst zero-charge skew reached 12.5 ps at ss and 17.6 ps at ff, and
+``outside`` stayed set at the zero-charge skew on 10 to 13 of 30 seeds
+(``make sensor-seeds`` with the present pump).
+
+Runs with the offsets drawn on one group of devices at a time located the
+spread (exploratory runs of the bench's two pump decks at tt, 30 seeds, with
+equal 35.4 ps pulses, the nominal sensor's narrowest). Sigma of the pump's
+own offset, full pump and slice:
 
 .. list-table::
    :header-rows: 1
 
-   * - bench ``sensor``, schematic
-     - tt
-     - ss
-     - ff
-   * - worst zero-charge skew, full pump (ps)
-     - -30.4 (seed 1019)
-     - -17.4 (seed 1019)
-     - -31.4 (seed 1019)
-   * - pump's own offset, ``|mean| + 3 sigma``, full pump (ps)
-     - 24.5
-     - 21.4
-     - 23.7
-   * - the same with one slice (ps)
-     - 105.9
-     - 150.1
-     - 99.4
-   * - smallest window of ``outside`` (ps)
-     - 5.7
-     - 5.7
-     - 4.2
-   * - seeds whose ``outside`` stays set, full pump and one slice
-     - 12 and 28
-     - 12 and 24
-     - not reached (run stopped at 30 minutes)
+   * - devices with offsets
+     - full pump (ps)
+     - calibration slice (ps)
+   * - all
+     - 6.0
+     - 29.6
+   * - sources and sinks
+     - 5.4
+     - 10.8
+   * - parking followers
+     - 3.5
+     - 26.2
+   * - switches, drives, bias and trim legs
+     - 0.2 to 0.6
+     - 0.2 to 1.1
 
-Row ``sensor_offset`` allows 12 ps. The pump's own offset is several times
-the window, so ``outside`` cannot clear at the pump's balance point on many
-seeds, and the logic would never declare lock there. With one slice, seed 1019's net charge
-does not rise with the skew between -40 and +40 ps at all. The tt run drove
-a seed whose zero lay past the bench's reach at 100 ps, and the ss run at
-60 ps, where the reach then stood.
+The sources and sinks run at a gm/Id of 22 to 27 /V, so a 10 mV difference
+of threshold between the two 8-fin sinks is a 22 % difference of current,
+and the difference of UP and DN current times the 35 ps overlap of the two
+pulses is the offset. A follower's offset charges the switch node's
+capacitance each time a switch turns on, and that charge does not scale
+with the pump current, so it is eight times larger, as a skew, in the slice.
 
-The table is from the first form of bench ``sensor``, one deck with a
-staircase of skews. The split bench that replaced it takes each seed's
-zero-charge skew as its sensor balance plus the pump's own offset, and gives
-11.9 ps at tt (seed 1019), 12.5 ps at ss (seed 1030) and 17.6 ps at ff
-(seed 1019), a pump offset of 18.6, 19.0 and 19.4 ps (|mean| + 3 sigma) with
-all slices and 91 to 146 ps with one, and 10, 10 and 13 seeds whose
-``outside`` stays set with the full pump (``doc/failures/skew_sensor.rst``).
-The pump has not been resized for matching, and no attempt at it is recorded
-yet.
+Three resizings were run, each over the 30 seeds at tt (the same
+exploratory decks) and then in bench ``pump``:
 
-Over the other 29 seeds at tt, the full pump's offset follows the threshold draws
-of the two sinks (``Nsnk_up`` and ``Nsnk_dn``, correlation -0.52 and 0.52),
-and the one-slice offset those of the parking followers' mirror loads
-(``Nfa_mo`` and ``Nfb_mo``, -0.63 and 0.58). A charge per pulse that comes
-from the followers' offsets does not scale with the pump current, which
-would explain why one slice is several times worse than eight. This is not
-fixed. The sinks, sources and followers need an area that brings the
-pump's own 3-sigma offset below the window with one slice on, or the
-calibration a scheme that does not run the pump at one eighth of its
-current.
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - full pump, 3 sigma (ps)
+     - slice, 3 sigma (ps)
+     - bench ``pump``
+   * - 1. sources, sinks and every device on their bias four times the fins and four times the length (160 nm)
+     - 17.7
+     - 119
+     - not run
+   * - 2. as 1, with the followers' pairs and mirror loads eight times the fins
+     - 10.1
+     - 41.4
+     - calibration share 0.106 at tt and 0.115 at ss against 0.119 to 0.131, no operating point at ff
+   * - 3. sources 256 fins at 320 nm, sinks 128 fins at 640 nm, followers 32 times the fins
+     - 8.2
+     - 31.6
+     - not run
+   * - 2, with the calibration shunt at 228 fins in place of 259
+     - 10.1
+     - 37.8
+     - calibration share 0.123, 0.130 and 0.138; common mode 1.1, 23.7 and 2.6 mV; gain 9.3, 8.0 and 18.9 % low at vmid + 120 mV; code 15 at 1.81, 1.96 and 2.27 times code 4 (tt, ss, ff)
+
+The first attempt made the follower term larger, because the sources' and
+sinks' drains load the switch nodes with four times the capacitance. The
+second traded the two terms, but the calibration share fell below an
+eighth, which fits the slice's eighth of the current charging four times the
+switch-node capacitance at each edge. Other mixes (the followers alone at
+eight times the fins; sources and sinks at four times the fins and 40 nm;
+the devices on vbn at 160 nm, alone or with those on vbp at 80 nm; sources,
+sinks and bias at twice the fins and 80 nm with the followers at four times)
+gave 3 sigma of 12.3 to 17.3 ps and each moved the common mode or the
+calibration share of bench ``pump`` out of its row.
+
+The second attempt with a calibration shunt of 228 fins, which leaves 1/7.2
+of the reference to the slice and brings its charge back to an eighth, was
+run through bench ``sensor`` and every bench of ``signoff/abaskew.toml``
+(``signoff sim`` and ``signoff run --only spec`` on the schematic). The
+worst offset became 6.86, 7.42 and 6.79 ps at tt, ss and ff (seed 1030),
+within the 12 ps row, the full pump's own offset 10.1, 11.1 and 9.5 ps, and
+``outside`` stayed set on 4, 5 and 4 seeds with the full pump and on 17 to
+23 with the slice. The loop lost its gain. The slice's current is now 1/7.2
+of the pump's while its charge is an eighth. The block fits take the slice's
+share from its current, so the logic's calibration reads the loop gain about
+12 % high, and it trimmed down to code 2 at tt and 3 at ss. That gave a
+trimmed loop gain of 0.201 at tt and 0.165 at ss against 0.2 to 0.4, and a
+settled skew ripple of 1.3 ps at tt (bench ``loop``). The resizing was
+therefore not kept, and the pump is as before. With it the block fits also
+lost their dc point at 0 C at several corners. They now fall back on a run
+with 1 Gohm from every node and start from its levels, and each of the seven
+decks that had failed converged that way when run alone.
+
+The window rows need the pump's own 3 sigma below 4.3 ps at ff. The
+largest resizing reached 8.2 ps, and the slice's offset, which comes from
+the followers' charge on the switch nodes, grew with every increase of the
+sources' and sinks' area that did not grow the followers as well. Meeting
+the rows needs a pump whose slice charge follows its current, for instance
+a calibration that keeps the full current and switches in eight times the
+integrating capacitance, together with sources and sinks about four times
+the present area and followers with their own bias. That is not built.
