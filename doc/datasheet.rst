@@ -329,17 +329,17 @@ Planted faults
    * - ``pump_ref_mirror``
      - the pump's reference diode drawn with 148 fins in place of 37, so every trim leg mirrors a quarter of its current
      - ``model_loop_gain``
-     - caught: 0.098, 0.090 and 0.093 at tt, ss and ff
+     - caught: 0.090 to 0.105 at tt, ss and ff
    * - ``pump_cal_slice``
      - the calibration shunt drawn with 111 fins in place of 259, so the calibration slice is a quarter of the pump current rather than an eighth
      - ``model_calibration``
-     - not caught: the patched model's calibration ends in ``cal_fail`` at tt and ff, where the design's does not, but at ss the patched copy's block fit finds no dc point for the held pump at 0 C, so the row has no value there and ``signoff run`` counts no item that went from pass to fail
+     - caught: the patched model's calibration ends in ``cal_fail`` at tt, ss and ff, where the design's does not. At ss its block fit reaches the held pump's dc point at 0 C only through the fits' shunted start
    * - ``sensor_arm_clear``
      - the pull-down that clears the sensor's arm takes its gate from ``clear`` in place of ``release``, so in gated mode nothing disarms the detector while ``cmp_arm`` stays high and every pair is compared
      - ``gated_pairs``
      - not run by CI, since bench ``sensor`` runs from ``make sensor-seeds``; on a patched copy at tt that bench gave 5 arm errors (``signoff sim`` of the patched copy)
 
-The results are from the faults check of the whole run of ``.ci/run`` on revision 198cad5.
+The results are from the faults check of the whole run of ``.ci/run`` on revision 93fbeb7.
 
 Closed loop
 -----------
@@ -819,6 +819,63 @@ Doubled wire loads and crossings
 Nothing analog is drawn on ASAP7, so the layout step of this IP is to double every wire load and see how the margins move. ``make wires2x`` runs every row of ``signoff/abaskew.toml`` with ``-D wires=2x``, which includes ``spice/wire_scale_2x.sp`` and doubles every load of ``spice/wire_loads.sp``, and ``doc/margins.py`` writes each row's margin at 1x and 2x at every corner to ``doc/wires2x.rst``, failures too. The run on revision 6f0b6b2 fails at 2x. At ss the leaf of tree B no longer reaches full swing inside half a period and pulses are lost, so benches ``tree``, ``supply`` and ``line`` lose their edges there and the loop's block fits stop. At tt and ff the sensor's ``outside`` window widens past the fits' sweep of 12.5 ps, because the window chain's delay grows with the wire on its nodes while its capacitor does not, so benches ``loop`` and ``model`` stop in their fits. Among the rows that keep a figure, the pump's common mode at ss moves most (54 to 137 mV from vmid), then its gain at ss (0.52 to 0.81 mV/ps), the buffer's delay at tt (16.0 to 18.6 ps) and the tree's (65.0 to 93.6 ps). ``doc/failures/wires2x.rst`` gives the causes. The 1x design has not been changed for these results.
 
 ``make crossings`` runs each block's shortest bench once at four crossings of the specification's ranges that the corners do not reach (ss at 0 C, ff at 100 C and 0.665 V, ss with the passives at 0.85 and ff with them at 1.15), and ``doc/crossings.py`` writes the figures and the row verdicts to ``doc/crossings.rst``. The run on revision 198cad5 finds every block working at every crossing once bench ``buffer`` was given a dc aid for its divider load, which found no operating point at ss and 0 C before (row ``buffer_power_cold`` now keeps that case). Several targets miss there. The pump reference of the replica bias spans 7.1 uA (ff with the high passives) to 14.2 uA (ss with the low passives) against 8.33 to 11.67 uA, because it is set by a resistor against a transistor, and the pump's gain follows it from 0.35 mV/ps (ss, 0 C) to 0.65 mV/ps (ff, 100 C, 0.665 V). The line's fine range falls to 45.5 ps (ss with the low passives) and 47.4 ps (ff, 100 C, 0.665 V) in bench ``tune`` over vmid +-100 mV, with band steps of 5.2 to 6.6 ps, and its slope reaches 654 ps/V at ss and 0 C. Bench ``pump`` could not be run at the two passive crossings, since ``signoff sim`` refuses ``--at cap_scale`` for a deck that holds no capacitor of its own. These misses are listed in ``signoff/pending`` and are not mended yet. Bench ``line`` meets every row at ss and 0 C and at ff with the high passives, and misses the fine range at ff, 100 C and 0.665 V (48.2 ps) and at ss with the low passives (45.6 ps) against 60 ps.
+
+Run times
+---------
+
+A whole ``.ci/run`` on a clean clone with an empty home took 40 minutes on 8 cores (revision 93fbeb7), of which 20 minutes were the rows and 20 the planted faults, which run side by side. The same run limited to 2 cores by ``taskset`` took 94 minutes on revision 4dd2bd3, which has the same benches and faults, though there the calibration-slice fault stopped early at ss for want of a dc point. Each bench runs on one core, and its wall time in the 8-core run is below (s). Bench ``logic`` took 24 s, bench ``buffer`` 2 s at tt and at ss and 0 C. The faults ``pump_cal_slice`` and ``pump_ref_mirror`` each rerun bench ``model`` at every corner and took 20 minutes each. Bench ``sensor`` is not in CI, and its run at tt through ``bench/sensor.toml`` took 318 s on this revision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss
+     - ff
+   * - ``loop``
+     - 859
+     - 848
+     - 914
+   * - ``line``
+     - 624
+     - 615
+     - 654
+   * - ``model``
+     - 633
+     - 630
+     - 595
+   * - ``pfd``
+     - 321
+     - 297
+     - 325
+   * - ``pump``
+     - 133
+     - 141
+     - 140
+   * - ``supply``
+     - 98
+     - 81
+     - 87
+   * - ``tune``
+     - 49
+     - 47
+     - 50
+   * - ``bias``
+     - 20
+     - 21
+     - 19
+   * - ``divider``
+     - 18
+     - 22
+     - 16
+   * - ``monitor``
+     - 18
+     - 19
+     - 17
+   * - ``tree``
+     - 4
+     - 5
+     - 5
 
 Not run and not met
 -------------------

@@ -23,7 +23,7 @@ The analog blocks are transistor-level ngspice subcircuits. The control logic is
 
 ## Results
 
-The figures below are from `signoff run signoff/abaskew.toml --only spec` (the 1x run of `make wires2x`) on revision 6f0b6b2, on the schematic and on the real-number model fitted to it. Nothing of the IP is drawn. Bench `loop` runs the model's cold start at the corner, then the whole loop on transistors (511 devices) from the band and trim codes that the logic chose there, with the control voltages set for 50 ps of skew. Bold figures miss their limit and are listed in `signoff/pending`, with every row that has no figure yet. The datasheet gives every row, the block rows among them.
+The figures below are from the whole `.ci/run` on revision 93fbeb7, which gave the same figures as the 1x run of `make wires2x` on revision 6f0b6b2, on the schematic and on the real-number model fitted to it. Nothing of the IP is drawn. Bench `loop` runs the model's cold start at the corner, then the whole loop on transistors (511 devices) from the band and trim codes that the logic chose there, with the control voltages set for 50 ps of skew. Bold figures miss their limit and are listed in `signoff/pending`, with every row that has no figure yet. The datasheet gives every row, the block rows among them.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ The figures below are from `signoff run signoff/abaskew.toml --only spec` (the 1
 | model: assertions fired | 0 | 0 | 0 | 0 |
 | wrong-sign comparisons after a clear release (bench `pfd`) | 0 | 0 | 0 | 0 |
 
-The supply step misses at ss, because the line's delay falls with its own supply as the tree's does. The sensor and pump offset misses at ss and ff, and outside stays set at the zero-charge skew on a third of the seeds, because the pump's own UP and DN currents differ under mismatch by several times the sensor's window. Bench `sensor` takes 4.5 to 11 minutes a corner, and its planted fault would rerun it at every corner, so it runs from `make sensor-seeds`, not from CI. Bench `logic` (no corner) runs 28 cases of the logic closed around the model with no failure, flags the calibration that cannot succeed, and finds no unknown output after reset in Icarus. The flow of the logic and the jitter estimate are not written yet. The datasheet (`doc/datasheet.rst`) gives the block figures, the registers, the model, the planted faults and the margins with doubled wire loads (`doc/wires2x.rst`) and at the crossings of the specification's ranges (`doc/crossings.rst`), and `doc/design_review.rst` gives the reviews. The last whole `.ci/run` (revision 198cad5, 45 minutes on 8 cores with `make crossings` running beside it) ended SIGNOFF FAIL on one planted fault, `pump_cal_slice`, that was not yet on the pending list. It is listed since, and no whole run has followed.
+The supply step misses at ss, because the line's delay falls with its own supply as the tree's does. The sensor and pump offset misses at ss and ff, and outside stays set at the zero-charge skew on a third of the seeds, because the pump's own UP and DN currents differ under mismatch by several times the sensor's window. Three resizings of the pump for matching are recorded in `doc/failures/charge_pump.rst`. The one that met the offset row at every corner (6.8 to 7.4 ps) made the calibration slice's charge differ from its current, so the calibrated loop gain fell to 0.165 at ss, and it was not kept. Bench `sensor` takes 4.5 to 11 minutes a corner, and its planted fault would rerun it at every corner, so it runs from `make sensor-seeds`, not from CI. Bench `logic` (no corner) runs 28 cases of the logic closed around the model with no failure, flags the calibration that cannot succeed, and finds no unknown output after reset in Icarus. The flow of the logic and the jitter estimate are not written yet. The datasheet (`doc/datasheet.rst`) gives the block figures, the registers, the model, the planted faults, the run times and the margins with doubled wire loads (`doc/wires2x.rst`) and at the crossings of the specification's ranges (`doc/crossings.rst`), and `doc/design_review.rst` gives the reviews. The whole `.ci/run` on revision 93fbeb7 ended SIGNOFF OPEN in 40 minutes on 8 cores, with three of the four planted faults caught and the fourth (`sensor_arm_clear`, whose bench is not in CI) pending. On 2 cores the run on revision 4dd2bd3 took 94 minutes.
 
 ## Set-up and use
 
