@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import mismatch  # noqa: E402
 import sensor  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -154,9 +155,9 @@ def test_window_threshold_known_answer():
 
 def test_mismatch_reaches_every_device_and_is_fixed_by_the_seed():
     text = (CASES / "mismatch.sp").read_text()
-    first = sensor.mismatched(text, "skew_sensor", 1001)
-    again = sensor.mismatched(text, "skew_sensor", 1001)
-    other = sensor.mismatched(text, "skew_sensor", 1002)
+    first = mismatch.mismatched(text, "skew_sensor", 1001)
+    again = mismatch.mismatched(text, "skew_sensor", 1001)
+    other = mismatch.mismatched(text, "skew_sensor", 1002)
     assert first == again and first != other
     assert first[0].split()[1] == "skew_sensor_s1001"
     devices = [line for line in first if line[0] in "Nn"]
@@ -164,7 +165,7 @@ def test_mismatch_reaches_every_device_and_is_fixed_by_the_seed():
     # the sigma follows 20 mV / sqrt(nfin): draws on 16 fins spread a quarter as far as on one
     spread = {1: [], 16: []}
     for seed in range(400):
-        for line in sensor.mismatched(text, "skew_sensor", seed):
+        for line in mismatch.mismatched(text, "skew_sensor", seed):
             words = line.split()
             if words[0] in ("Nsmall", "Nlarge"):
                 value = float(words[-1].split("=")[1])
@@ -178,12 +179,12 @@ def test_mismatch_reaches_every_device_and_is_fixed_by_the_seed():
 @pytest.mark.parametrize("name", ["missing_nfin.sp", "has_delvtrand.sp", "no_ends.sp"])
 def test_mismatch_refuses_garbled_netlists(name):
     with pytest.raises(MeasureError):
-        sensor.mismatched((CASES / name).read_text(), "skew_sensor", 1001)
+        mismatch.mismatched((CASES / name).read_text(), "skew_sensor", 1001)
 
 
 def test_mismatch_refuses_a_missing_cell():
     with pytest.raises(MeasureError, match="no whole subcircuit"):
-        sensor.mismatched((CASES / "mismatch.sp").read_text(), "charge_pump", 1001)
+        mismatch.mismatched((CASES / "mismatch.sp").read_text(), "charge_pump", 1001)
 
 
 def test_pulse_count_and_gated_arms():
