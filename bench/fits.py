@@ -16,6 +16,10 @@ from measure import MeasureError, column  # noqa: E402
 
 PERIOD = 250e-12
 EDGE = 20e-12
+# largest time steps of the fit decks; against 1 ps, 2 ps moved the lines' delays by 0.3 ps at most at tt
+# and halved their time, but it stalls the sensor decks on their tree inputs at 0 C
+STEP = 2e-12
+SENSOR_STEP = 1e-12
 RAMP = 20e-12
 SOURCE_OHMS = 200
 SUPPLY_STEP = 0.035
@@ -148,8 +152,9 @@ def deck_head(title, header, netlist, temperature):
     return [title, f'.include "{header}"', f".temp {temperature:g}", f'.include "{netlist}"']
 
 
-def deck_tail(name, stop, saved, uic=True, stepping="gmin"):
-    return [".option method=trap" + (" gminsteps=0" if stepping == "source" else ""), f".tran 1p {stop:.6g} 0 1p" + (" uic" if uic else ""), ".save " + " ".join(saved),
+def deck_tail(name, stop, saved, uic=True, stepping="gmin", step=STEP):
+    return [".option method=trap" + (" gminsteps=0" if stepping == "source" else ""),
+            f".tran {step:.6g} {stop:.6g} 0 {step:.6g}" + (" uic" if uic else ""), ".save " + " ".join(saved),
             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
             f"wrdata {name}.dat " + " ".join(saved), ".endc", ".end"]
 
@@ -579,7 +584,7 @@ def sensor_deck(name, header, netlist, ports, vdd, temperature, sweeps, lag):
             lines += raw_inverter(f"{pin}_load_{copy}", f"{pin}_{copy}", "vdd", 6)
         lines += [f"c{pin}_{copy} {pin}_{copy} 0 {{c_local*cap_scale}}" for pin in ("up", "dn", "lead", "outside")]
         saved += [f"v(leaf_{copy}_a)", f"v(leaf_{copy}_b)", f"v(up_{copy})", f"v(dn_{copy})", f"v(lead_{copy})", f"v(outside_{copy})"]
-    return "\n".join(lines + deck_tail(name, sensor_stop(sweeps), saved)) + "\n"
+    return "\n".join(lines + deck_tail(name, sensor_stop(sweeps), saved, step=SENSOR_STEP)) + "\n"
 
 
 def sensor_pairs(data, vdd, sweeps):

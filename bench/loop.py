@@ -137,8 +137,9 @@ def loop_deck(header, netlist, vdd, codes, state=None, vca=None, vcb=None):
               *(f"c{node} {node} 0 {{c_local*cap_scale}}" for node in ("lead", "outside", "vc_high", "vc_low")),
               ".option method=trap"]
     if state is None:
-        # the maximum step is given, or ngspice takes a fiftieth of the saved span
-        lines += [f".tran 1p {POWER_UP:.6g} {POWER_UP - 3e-12:.6g} 1p uic", ".control", "run", "set filetype=ascii",
+        # the maximum step is given, or ngspice takes a fiftieth of the saved span; only the last point is
+        # kept, so the step is the fits' 2 ps
+        lines += [f".tran {fits.STEP:.6g} {POWER_UP:.6g} {POWER_UP - 3e-12:.6g} {fits.STEP:.6g} uic", ".control", "run", "set filetype=ascii",
                   "write powerup.raw", ".endc", ".end"]
         return "\n".join(lines) + "\n"
     state = {node: volts for node, volts in state.items() if node not in DRIVEN} | {"vca": vca, "vcb": vcb}

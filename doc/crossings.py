@@ -220,8 +220,8 @@ def render(runs, benches, corners, record):
         listed = absent[0] if len(absent) == 1 else ", ".join(absent[:-1]) + " and " + absent[-1]
         out += [f"Bench{'es' * (len(absent) > 1)} {listed} {'were' if len(absent) > 1 else 'was'} not part of this run.", ""]
     if "tune" in benches:
-        out += ["Bench ``tune`` holds VC at 0.420 V as a plain number, so its line figures are at that voltage "
-                "at every crossing.", ""]
+        out += ["Bench ``tune`` takes vmid from replica biases of its own at the crossing's supply and temperature, "
+                "and steps VC about it.", ""]
     out += [".. list-table::", "   :header-rows: 1", "",
             "   * - block (bench)", "     - figure"] + [f"     - ``{name}``" for name in names]
     failures, misses = [], []
