@@ -21,8 +21,8 @@ SOURCE_OHMS = 200
 # ASAP7 stops on a time step too small in these decks with a maximum step of 4 ps or more, and at ff with
 # 1.9 ps at the buffer input just after a rising clock edge. With the clock's corners rounded and the
 # trapezoidal rule damped (xmu 0.2) the decks run through, and a deck that still stops so is run again
-# with the next step.
-TRAP = ".option method=trap xmu=0.2"
+# with the next step. KLU solves these decks in about four fifths of the time of the default solver.
+TRAP = ".option method=trap xmu=0.2 klu"
 MAX_STEPS = ("1.9p", "1.3p", "0.9p")
 BANDS = tuple(range(8))
 PRESET_BAND = 4
@@ -343,6 +343,9 @@ def clock_source(node, vdd, stop):
         for start, low, high in ((rise, 0.0, vdd), (rise + PERIOD / 2, vdd, 0.0)):
             points += [(start + EDGE * step / 4, low + (high - low) * share) for step, share in enumerate(shape)]
         rise += PERIOD
+    # The corners stay breakpoints. Given as a function of time the same wave took a sixth fewer steps, but
+    # the buffer input, 200 ohm into a gate, then stopped the band-change deck at tt on a time step too
+    # small, with or without the local wire load.
     wave = "pwl(" + " ".join(f"{moment:.9g} {volts:.6g}" for moment, volts in points) + ")"
     return [f"v{node} {node}_src 0 {wave}", f"r{node} {node}_src {node} {{{SOURCE_OHMS}*res_scale}}"]
 

@@ -17,12 +17,16 @@ Vsen0 vsen0 0 {vdd}
 Vdrv vdrv 0 {vdd}
 Vld vld 0 {vdd}
 
+* leaf B's pulse as a function of time: a pulse source at nine skews would set
+* forty breakpoints a period, and each one cuts the time step of every case
+.func leaf_level(t) {min(1, max(0, min((t-tper*floor(t/tper))/tedge, (tper/2+tedge-t+tper*floor(t/tper))/tedge)))}
+
 * one case: leaves through 200 ohm and a kit inverter, clear released phase/8
 * of a period after trel, pump gates of two INVx1 on up and dn, a flop input
 * on lead and outside
 .subckt pfd_case up dn lead outside vsen vdrv vld skew=0 phase=0
 Vsa sa 0 pulse(0 {vdd} {tda} {tedge} {tedge} {tper/2-tedge} {tper})
-Vsb sb 0 pulse(0 {vdd} {tda+skew} {tedge} {tedge} {tper/2-tedge} {tper})
+Bsb sb 0 V = {vdd}*u(time-({tda+skew}))*leaf_level(time-({tda+skew}))
 Rsa sa ina {200*res_scale}
 Rsb sb inb {200*res_scale}
 Xda 0 vdrv ina leafa INVx1_ASAP7_75t_R
@@ -69,7 +73,7 @@ Xm50c5 up_m50c5 dn_m50c5 lead_m50c5 out_m50c5 vsen vdrv vld pfd_case skew=-50p p
 Xm50c6 up_m50c6 dn_m50c6 lead_m50c6 out_m50c6 vsen vdrv vld pfd_case skew=-50p phase=6
 Xm50c7 up_m50c7 dn_m50c7 lead_m50c7 out_m50c7 vsen vdrv vld pfd_case skew=-50p phase=7
 
-.tran 1p {tw0+7*tper+10p} uic
+.tran 1p {tw0+7*tper+10p} 0 2p uic
 
 .control
 set num_threads=1

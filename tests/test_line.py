@@ -256,6 +256,22 @@ def test_sweep_figures_fail_on_missing_columns():
         line.sweep_figures({"time": [0.0, 1e-12, 2e-12]}, VDD)
 
 
+# decks
+
+def test_clock_has_rounded_edges_through_the_source_impedance():
+    source, resistor = line.clock_source("clk", VDD, 3 * T)
+    assert source.startswith("vclk clk_src 0 pwl(0 0 ")
+    values = [float(value) for value in source.split("pwl(")[1].rstrip(")").split()]
+    moments, volts = values[0::2], values[1::2]
+    assert all(later > moment for moment, later in zip(moments, moments[1:]))
+    # first rise: 20 ps from low to high through the rounded corners, then high for the rest of the half period
+    start = moments.index(line.FIRST_RISE)
+    assert volts[start:start + 5] == pytest.approx([0.0, 0.146 * VDD, 0.5 * VDD, 0.854 * VDD, VDD], abs=1e-4)
+    assert moments[start + 4] - moments[start] == pytest.approx(line.EDGE)
+    assert volts[start + 5] == pytest.approx(VDD) and moments[start + 5] == pytest.approx(line.FIRST_RISE + T / 2)
+    assert resistor == "rclk clk_src clk {200*res_scale}"
+
+
 # schedules
 
 def test_every_band_change_meets_seventeen_phases():
