@@ -21,7 +21,7 @@ SOURCE_OHMS = 200
 # ASAP7 stops on a time step too small in these decks with a maximum step of 4 ps or more, and at ff with
 # 1.9 ps at the buffer input just after a rising clock edge. With the clock's corners rounded and the
 # trapezoidal rule damped (xmu 0.2) the decks run through, and a deck that still stops so is run again
-# with the next step. KLU solves these decks in about four fifths of the time of the default solver.
+# with the next step. KLU ran the sweep in four fifths of the time of the default solver, with the same figures.
 TRAP = ".option method=trap xmu=0.2 klu"
 MAX_STEPS = ("1.9p", "1.3p", "0.9p")
 BANDS = tuple(range(8))

@@ -27,3 +27,33 @@ Wake skew short of 50 ps
 ------------------------
 
 With the pump on for each judged window and VC preset for one period between releases, the preset left VCA 3.5 to 6 mV below vmid at ss, and the first compared pair after a release was 46.3 ps apart for a skew of 51.4 ps at vmid. The pump now stays off and VC preset through all releases, as in the logic's wake state, so every release meets the skew that the bands give at vmid. The figure is the skew of the first pair that the first sensor compares after each release, not the mean of the pairs ahead of the release, which had read 29 ps at tt because those pairs were launched while the pump's correction was still in VC.
+
+Run time
+--------
+
+Bench ``line`` and bench ``pfd`` spend nearly all of their time evaluating devices at time steps that the sources set, not the circuit. Every corner of a pulse or pwl source is a breakpoint, and ngspice cuts the step after each one to a tenth of the step before it. In bench ``pfd`` the nine skews put about forty corners in each period, so 2,415 steps were taken in 1.71 ns, and the print step of 1 ps was also the largest step. Leaf B is now driven by a behavioural source with the same trapezoidal pulse, leaf A keeps its pulse source, and the largest step is 2 ps. This takes 998 steps, and every figure of the bench stays within 0.14 ps and its counts are unchanged. A largest step of 4 ps with the pulse sources moved the net pulses by up to 0.38 ps and was not kept.
+
+The line decks take a step of 1.9 ps, the largest allowed, on more than half of their rows, and a quarter of their steps follow the ten rounded corners of the clock each period. They now run on KLU, which gives the same figures and took the sweep in 91 s against 116 s with the default solver, run one after the other. In whole runs beside other jobs the gain is lost in the spread of the machine's load, and the bench still takes 430 to 490 s a corner, over the 300 s that the budget allows. Two other changes were tried on the decks of the tt run and not kept:
+
+- A largest step of 3 ps in the sweep cut its steps by a third, but moved the line delay on band 4 by 1.2 ps and the correction range by 0.33 ps.
+- The clock as a behavioural pwl of time, with no breakpoints, cut the toggle deck's steps by a sixth and moved its figures by 0.06 ps or less, but the band-change deck then stopped at tt on a time step too small at the buffer input, with or without a local wire load there.
+
+The run times below are from ``signoff sim signoff/abaskew.toml BENCH --corner CORNER -j 1`` on revision 6a03731 (before) and on c5cb343 (after), each beside other runs on the same machine.
+
++-------+--------+-------------+------------+
+| bench | corner | before (s)  | after (s)  |
++=======+========+=============+============+
+| pfd   | tt     | 141         | 62         |
++-------+--------+-------------+------------+
+| pfd   | ss     | 242         | 59         |
++-------+--------+-------------+------------+
+| pfd   | ff     | 255         | 82         |
++-------+--------+-------------+------------+
+| line  | tt     | 514         | 433        |
++-------+--------+-------------+------------+
+| line  | ss     | 436         | 462        |
++-------+--------+-------------+------------+
+| line  | ff     | 484         | 480        |
++-------+--------+-------------+------------+
+
+The line figures before and after agree to 0.0001 ps at every corner, and every row of the bench is met at each. The tt time of bench ``line`` before is from a run on the same revision outside this comparison, with sweep 119 s, band changes 74 s, toggles 79 s and releases 241 s. At ff the band-change deck still stops at 1.9 ps at the buffer input (0.54 ns) and is run again at 1.3 ps, which takes 31,255 steps. The release deck is the largest share (200 to 226 s a corner), with two sensors, the pump, both lines and their trees over 74 periods at the largest step.
