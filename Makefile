@@ -9,7 +9,7 @@ RTL := $(wildcard rtl/*.sv)
 # the parameter package must be compiled before the blocks that import it
 MODEL := model/abaskew_params.sv $(filter-out model/abaskew_params.sv,$(sort $(wildcard model/*.sv)))
 
-.PHONY: check test lint reset-test logic-unit logic-bench model-cases loop model signoff plots bench-% wires2x wires-run crossings sensor-seeds clean
+.PHONY: check test lint reset-test logic-unit logic-bench model-cases loop model signoff plots bench-% wires2x wires-run crossings clean
 
 # everything that CI runs: the tests, then every configuration through signoff run
 check: test
@@ -126,11 +126,6 @@ build/crossings/%.status:
 	    $(SIGNOFF) sim $(CONFIG) $(basename $*) $$($(PYTHON) doc/crossings.py args $$crossing) -j 1 \
 	        --out build/crossings/$* > build/crossings/$*.log 2>&1; \
 	    status=$$?; echo "status = $$status" > $@; echo "seconds = $$(( $$(date +%s) - start ))" >> $@
-
-# the sensor and pump under 30 mismatch seeds, one corner after another
-SENSOR_CORNERS ?= tt ss ff
-sensor-seeds:
-	for corner in $(SENSOR_CORNERS); do $(SIGNOFF) sim bench/sensor.toml sensor --corner $$corner || exit 1; done
 
 clean:
 	rm -rf build

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Bench sensor: the offset of skew sensor and pump over fixed mismatch seeds, the gated arm, and outside at
-the skew where the pump's net charge is zero."""
+the skew where the pump's net charge is zero. Bench gated: the gated arm alone."""
 
 import math
 import os
 import re
+import resource
 import statistics
 import sys
 import time
@@ -12,18 +13,19 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from fits import falling_pwl, instance, pulses, subckt_ports  # noqa: E402
+from fits import falling_pwl, instance, subckt_ports, trim_nets  # noqa: E402
 from measure import MeasureError, column  # noqa: E402
 from mismatch import mismatched  # noqa: E402
 
 PERIOD = 250e-12
 EDGE = 20e-12
 SOURCE_OHMS = 200
-FIRST_FALL = 150e-12
-CLEAR_END = 60e-12
 
-# largest time step; 4 ps stalls the kit's models on the leaf edges
-STEP = 2e-12
+# largest time steps, trapezoidal from the start: sensors that drive the pump's input gates stalled now and
+# then at 2 ps and ran at every step up to 1.9 ps; the pumps and the unloaded gated sensors never stalled
+# at 2 ps (doc/failures/skew_sensor.rst)
+STEP = 1.5e-12
+UNLOADED_STEP = 2e-12
 
 # mismatch
 SEEDS = tuple(range(1001, 1031))
@@ -32,8 +34,18 @@ DEFAULT_TRIM = 4
 # delvtrand must reach the model: the offsets of the seeds must spread by more than this
 LEAST_SPREAD_PS = 0.3
 
-# sensor staircase, one skew a cycle; the first fall after the release of clear is not compared
+# release: a nominal sensor is cleared, released by one pair of falls and left with both leaves high, and
+# every copy starts from its levels, so the first fall of a deck is already compared
+RELEASE_CLEAR_END = 20e-12
+RELEASE_FALL = 60e-12
+RELEASE_STOP = RELEASE_FALL + PERIOD - 20e-12
+FIRST_FALL = 80e-12
+
+# sensor run, one skew a cycle; a pulse is taken from a quarter period before leaf A falls
 SENSOR_SKEWS_PS = (-10.0, 10.0)
+READ_LEAD = PERIOD / 4
+# the run ends this long after the last fall, when both pulses have ended at every corner
+READ_SPAN = 100e-12
 
 # pump alone: UP and DN pulses that end together, the first wider by each difference in turn, at the
 # sensor's narrowest pulse; the calibration slice pumps an eighth as much and needs the wider steps
@@ -41,48 +53,44 @@ PUMP_DIFFERENCES_PS = {"full": (-10.0, 10.0), "cal": (-40.0, 40.0)}
 PULSE_EDGE = 10e-12
 FIRST_PULSE_END = 150e-12
 
-# combined staircase of sensor and pump, kept to check the sum of their offsets on a few seeds: the
-# calibration slice alone from the dc point, then the full pump after a cycle in which its bias settles
-CAL_SKEWS_PS = (-40.0, 40.0)
-FULL_SKEWS_PS = (-10.0, 10.0)
-# the read cycle runs from a quarter period before leaf A falls
-READ_LEAD = PERIOD / 4
-# the calibration slice is turned off after the last pulse that it pumps
-CAL_OFF_AFTER = PERIOD / 2
-# a seed is driven no further than this from zero skew, so that its leaf B keeps a high phase after a
-# large skew of the other sign
+# a seed is driven no further than this from zero skew, which keeps leaf B's fall inside the run
 FARTHEST_PS = 60.0
 
+# outside at the zero-charge skews, read half a period after one fall by a copy of each seed for the full
+# pump and another for the calibration slice, each with outside set at the start; six seeds a deck
+ZERO_GROUP = 6
+
 # window of the outside latch on a nominal sensor: out from 3.5 ps in steps of 1.5 ps, two steps to a
-# copy after two cycles at the balance point; each copy starts inside, as a sweep does until outside sets
+# copy after a cycle at the balance point; each copy starts inside, as a sweep does until outside sets
 WINDOW_STEPS_PS = ((3.5, 5.0), (6.5, 8.0))
 
-# outside at the zero-charge skews: set by a large skew of either sign before each zero is read. Each
-# seed's leaf B puts its own breakpoints into the run, so the seeds run six to a deck: the time points of a
-# deck grow with its seeds, and its run time with the square of them.
-ZERO_GROUP = 6
-SET_SKEW_PS = 30.0
-
-# gated arm: 16 phases over one period from just after the release of clear, alternately at +20 and
-# -20 ps, watched for two cycles after the last arm, which a second admitted pair needs
+# gated arm: 16 phases over one period, alternately at +20 and -20 ps, watched for two cycles after the
+# last arm, which a second admitted pair needs
 ARM_PHASES = 16
 ARM_SKEW_PS = 20.0
-ARM_FIRST = CLEAR_END + EDGE + 10e-12
+ARM_FIRST = 20e-12
 ARM_WATCH_CYCLES = 2
-# the last read ends this long after the last fall
-TAIL = PERIOD - READ_LEAD + 5e-12
 
 
-# sources
+# sources and copies
 
 def cycle_falls(cycles):
     return [FIRST_FALL + cycle * PERIOD for cycle in range(cycles)]
 
 
-# decks
+def leaf_b_source(name, falls, skews, vdd):
+    return f"v{name} {name} 0 {falling_pwl([fall + skew * 1e-12 for fall, skew in zip(falls, skews)], vdd)}"
 
-def trim_nets(trim):
-    return {f"trim{bit}": "vdd" if trim >> bit & 1 else "0" for bit in range(4)}
+
+def ramp(start, width=EDGE):
+    return f"min(max((time-{start:.6g})/{width:.6g},0),1)"
+
+
+def leaf_expression(name, falls, vdd):
+    """A leaf clock as falling_pwl draws it, from a B source: a PWL source puts its corners into the run as
+    breakpoints, and a deck in which every copy has its own leaf B then takes several times the steps."""
+    steps = "".join(f"-{ramp(fall)}+{ramp(fall + PERIOD / 2 - EDGE)}" for fall in falls)
+    return f"b{name} {name} 0 v = {vdd:.6g}*(1{steps})"
 
 
 def leaf(name, source):
@@ -90,96 +98,103 @@ def leaf(name, source):
     return [f"r{name} {source} {name} {{{SOURCE_OHMS}*res_scale}}", f"c{name} {name} 0 {{c_leaf_wire*cap_scale}}"]
 
 
-def case(ports, copy, suffix, leaf_a, leaf_b, bias, cal="cal", arm="0", gated="0", pump=True):
-    """A sensor on its own leaf wires, driving a pump whose VCA and VCB are held at vmid, or else a load of
-    the pump's input gates (six fins of each type on UP and on DN)."""
-    lines = leaf(f"la_{copy}", leaf_a) + leaf(f"lb_{copy}", leaf_b)
-    lines += [instance(f"xsen_{copy}", f"skew_sensor{suffix}", ports, {
+def sensor_case(ports, copy, suffix, leaf_b, arm="0", gated="0", load=True):
+    """A sensor on its own leaf wires, loaded by the pump's input gates (an inverter of six fins of each type
+    on UP and on DN) where asked. The inverters' outputs carry a wire load, since a bare output switched
+    within one time step and stalled the run."""
+    lines = leaf(f"la_{copy}", "leaf_a") + leaf(f"lb_{copy}", leaf_b)
+    lines.append(instance(f"xsen_{copy}", f"skew_sensor{suffix}", ports, {
         "leaf_a": f"la_{copy}", "leaf_b": f"lb_{copy}", "cmp_arm": arm, "gated": gated, "clear": "clear",
-        "up": f"up_{copy}", "dn": f"dn_{copy}", "lead": f"lead_{copy}", "outside": f"out_{copy}", "vdd": "vdd", "vss": "0"})]
+        "up": f"up_{copy}", "dn": f"dn_{copy}", "lead": f"lead_{copy}", "outside": f"out_{copy}", "vdd": "vdd", "vss": "0"}))
     lines += [f"c{pin}_{copy} {pin}_{copy} 0 {{c_local*cap_scale}}" for pin in ("up", "dn", "lead", "out")]
-    if pump:
-        lines += [f"iref_{copy} vdd iref_{copy} {bias['iref']:.9g}", f"ciref_{copy} iref_{copy} 0 {{c_local*cap_scale}}",
-                  instance(f"xpump_{copy}", f"charge_pump{suffix}", ports, {
-                      "up": f"up_{copy}", "dn": f"dn_{copy}", "vca": f"vca_{copy}", "vcb": f"vcb_{copy}", **trim_nets(DEFAULT_TRIM),
-                      "cal": cal, "pump_en": "vdd", "preset": "0", "vmid": "vmid", "iref": f"iref_{copy}", "vdd": "vdd", "vss": "0"}),
-                  f"vhold_a_{copy} vca_{copy} 0 {bias['vmid']:.9g}", f"vhold_b_{copy} vcb_{copy} 0 {bias['vmid']:.9g}"]
-    else:
-        for pin in ("up", "dn"):
-            lines += [f"n{pin}_load_{copy}n {pin}_load_{copy} {pin}_{copy} 0 0 nmos_rvt nfin=6 l=20n",
-                      f"n{pin}_load_{copy}p {pin}_load_{copy} {pin}_{copy} vdd vdd pmos_rvt nfin=6 l=20n"]
+    for pin in ("up", "dn") if load else ():
+        lines += [f"n{pin}_load_{copy}n {pin}_load_{copy} {pin}_{copy} 0 0 nmos_rvt nfin=6 l=20n",
+                  f"n{pin}_load_{copy}p {pin}_load_{copy} {pin}_{copy} vdd vdd pmos_rvt nfin=6 l=20n",
+                  f"c{pin}_load_{copy} {pin}_load_{copy} 0 {{c_local*cap_scale}}"]
     return lines
 
 
-# the dynamic nodes of the sensor and their idle levels, which its leakers give them at dc
+def copies_text(netlist_text, seeds, cell):
+    return [line for seed in seeds for line in mismatched(netlist_text, cell, seed)]
+
+
+def sensor_copies():
+    """(copy, subcircuit suffix) of every seed and of the nominal sensor."""
+    return [(f"s{seed}", f"_s{seed}") for seed in SEEDS] + [("nominal", "")]
+
+
+# decks
+
+def deck(name, header, netlist, vdd, body, stop, saved=(), measures=(), shunt=True, step=STEP):
+    lines = [f"abaskew bench sensor: {name}", f'.include "{header}"', f'.include "{netlist}"',
+             *body, f"vsup vdd 0 {vdd:.6g}", *measures,
+             ".option method=trap klu" + (" rshunt=1e9" if shunt else ""), f".tran 1p {stop:.6g} 0 {step:.6g}"]
+    if saved:
+        lines += [".save " + " ".join(saved), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                  "run", f"wrdata {name}.dat " + " ".join(saved)]
+    else:
+        # a measure deck saves only what its measures read, since ngspice reruns a deck whose measure misses
+        # a vector, and it leaves the run to batch mode, which would otherwise run the deck a second time
+        signals = sorted({signal for line in measures for signal in re.findall(r"\b[vi]\([^)]+\)", line)})
+        lines += [".save " + " ".join(signals), ".control", "set num_threads=1"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def release_deck(name, header, netlist, ports, vdd, gated):
+    """A nominal sensor released by one pair of falls, ending with both leaves high: continuous and loaded as
+    in the sensor run, or gated and unloaded as in the gated run."""
+    body = [f"vclear clear 0 pwl(0 {vdd:.6g} {RELEASE_CLEAR_END:.6g} {vdd:.6g} {RELEASE_CLEAR_END + EDGE:.6g} 0)",
+            f"vleaf_a leaf_a 0 {falling_pwl([RELEASE_FALL], vdd)}", f"vleaf_b leaf_b 0 {falling_pwl([RELEASE_FALL], vdd)}"]
+    body += sensor_case(ports, "nominal", "", "leaf_b", gated="vdd" if gated else "0", load=not gated)
+    body += idle_state("nominal", vdd)
+    lines = deck(name, header, netlist, vdd, body, RELEASE_STOP, saved=["all"], step=UNLOADED_STEP if gated else STEP).splitlines()
+    # every level at the end of the run, in a raw file
+    at = lines.index("run")
+    lines[at + 1:at + 1] = ["set filetype=ascii", f"write {name}.raw"]
+    return "\n".join(line for line in lines if not line.startswith("wrdata")) + "\n"
+
+
+# the dynamic nodes of the sensor and their idle levels under clear, which its leakers give them at dc
 IDLE_LOW = ("ready", "arm_ready")
 IDLE_HIGH = ("up_n", "dn_n", "retime_s1", "retime_s2", "hold_q", "arm_n", "lead_n")
 
 
-def idle_state(copy, vdd, outside=False):
-    """Initial levels of a sensor's dynamic nodes and of its outside latch."""
-    levels = {**{node: 0.0 for node in IDLE_LOW}, **{node: vdd for node in IDLE_HIGH}, "inside": 0.0 if outside else vdd}
+def idle_state(copy, vdd):
+    levels = {**{node: 0.0 for node in IDLE_LOW}, **{node: vdd for node in IDLE_HIGH}, "inside": vdd}
     return [".ic " + " ".join(f"v(xsen_{copy}.{node})={volts:.6g}" for node, volts in levels.items()) +
-            f" v(out_{copy})={vdd if outside else 0.0:.6g}"]
+            f" v(out_{copy})=0"]
 
 
-def held_nodes(copy):
-    return {f"xsen_{copy}.{node}" for node in IDLE_LOW + IDLE_HIGH + ("inside",)} | {f"out_{copy}"}
-
-
-def deck(name, header, netlist, vdd, body, stop, saved, shunt=False, method="trap"):
-    # 1 Gohm from every node to ground gives the many copies a dc point at once, but it would put the
-    # sensor's dynamic nodes at mid-supply, so every copy sets those nodes at the dc point
-    lines = [f"abaskew bench sensor: {name}", f'.include "{header}"', f'.include "{netlist}"', *body,
-             f"vsup vdd 0 {vdd:.6g}",
-             f".option method={method} klu" + (" rshunt=1e9" if shunt else ""),
-             f".tran 1p {stop:.6g} 0 {STEP:.6g}", ".save " + " ".join(saved),
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
-             f"wrdata {name}.dat " + " ".join(saved), ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def start_deck(name, header, netlist, ports, vdd, bias, gated):
-    """One nominal sensor at the dc point of the bench, in the continuous or the gated mode."""
-    body = common_sources(vdd, bias, [FIRST_FALL], "0") + [f"vleaf_b leaf_b 0 {vdd:.6g}"]
-    body += case(ports, "nominal", "", "leaf_a", "leaf_b", bias, gated="vdd" if gated else "0", pump=False)
-    body += idle_state("nominal", vdd)
-    return deck(name, header, netlist, vdd, body, 2e-12, ["v(up_nominal)"], shunt=True)
-
-
-def start_levels(log_text):
-    """Node voltages of the nominal sensor's copy from the initial transient solution of a run's log."""
-    levels = {name: volts for name, volts in measure.initial_solution(log_text).items()
-              if name.startswith("xsen_nominal.") or name.endswith("_nominal")}
-    if not any(name.startswith("xsen_nominal.") for name in levels):
-        raise MeasureError("the initial solution holds no node of the nominal sensor")
-    return levels
-
-
-def nodesets(levels, copy, held):
-    """.nodeset lines that start a copy's nodes at the nominal sensor's levels, except the nodes set by .ic."""
-    found = []
-    for name, volts in sorted(levels.items()):
+def released_levels(levels):
+    """Levels of the nominal copy's own nodes, by name inside the copy."""
+    found = {}
+    for name, volts in levels.items():
+        if "#" in name:
+            continue
         if name.startswith("xsen_nominal."):
-            node = f"xsen_{copy}." + name[len("xsen_nominal."):]
-        else:
-            node = name[:-len("nominal")] + copy
-        if node not in held:
-            found.append(f"v({node})={volts:.6g}")
-    return [".nodeset " + " ".join(found[index:index + 8]) for index in range(0, len(found), 8)]
+            found["xsen." + name[len("xsen_nominal."):]] = volts
+        elif name.endswith("_nominal"):
+            found[name[:-len("nominal")]] = volts
+    if not any(name.startswith("xsen.") for name in found):
+        raise MeasureError("the release run holds no node of the nominal sensor")
+    return found
 
 
-def copies_text(netlist_text, seeds, cells=MISMATCHED):
-    lines = []
-    for seed in seeds:
-        for cell in cells:
-            lines += mismatched(netlist_text, cell, seed)
-    return lines
+def start_state(levels, copy, vdd, outside=False):
+    """.ic lines that start a copy at the released nominal sensor's levels, with its outside latch set or
+    clear as asked."""
+    chosen = {}
+    for name, volts in levels.items():
+        node = f"xsen_{copy}." + name[len("xsen."):] if name.startswith("xsen.") else name + copy
+        chosen[node] = volts
+    chosen[f"xsen_{copy}.inside"] = 0.0 if outside else vdd
+    chosen[f"out_{copy}"] = vdd if outside else 0.0
+    words = [f"v({node})={volts:.6g}" for node, volts in sorted(chosen.items())]
+    return [".ic " + " ".join(words[index:index + 8]) for index in range(0, len(words), 8)]
 
 
-def common_sources(vdd, bias, falls, cal):
-    return [f"vclear clear 0 pwl(0 {vdd:.6g} {CLEAR_END:.6g} {vdd:.6g} {CLEAR_END + EDGE:.6g} 0)",
-            f"vvmid vmid 0 {bias['vmid']:.9g}", f"vleaf_a leaf_a 0 {falling_pwl(falls, vdd)}", f"vcal cal 0 {cal}"]
+def sensor_sources(vdd, falls):
+    return ["vclear clear 0 0", f"vleaf_a leaf_a 0 {falling_pwl(falls, vdd)}"]
 
 
 def bias_deck(name, header, netlist, ports, vdd):
@@ -192,32 +207,28 @@ def bias_deck(name, header, netlist, ports, vdd):
             "up": "0", "dn": "0", "vca": "vca", "vcb": "vcb", **trim_nets(DEFAULT_TRIM), "cal": "0", "pump_en": "0",
             "preset": "0", "vmid": "vmid", "iref": "iref", "vdd": "vdd", "vss": "0"}),
         "ehold_a vca 0 vmid 0 1", "ehold_b vcb 0 vmid 0 1"]
-    return deck(name, header, netlist, vdd, body, 2e-12, ["v(vmid)", "i(viref)"])
+    return deck(name, header, netlist, vdd, body, 2e-12, saved=["v(vmid)", "i(viref)"], shunt=False)
 
 
-def copies():
-    """(copy, subcircuit suffix) of every seed and of the nominal block."""
-    return [(f"s{seed}", f"_s{seed}") for seed in SEEDS] + [("nominal", "")]
+def sensor_deck(name, header, netlist, netlist_text, ports, vdd, levels):
+    """Each seed's sensor and a nominal one at each skew of SENSOR_SKEWS_PS, a cycle each: (deck, names of
+    the UP and DN widths of each copy and cycle)."""
+    falls = cycle_falls(len(SENSOR_SKEWS_PS))
+    body = copies_text(netlist_text, SEEDS, "skew_sensor") + sensor_sources(vdd, falls)
+    body.append(leaf_b_source("leaf_b", falls, SENSOR_SKEWS_PS, vdd))
+    measures, names = [], {}
+    for copy, suffix in sensor_copies():
+        body += sensor_case(ports, copy, suffix, "leaf_b") + start_state(levels, copy, vdd)
+        for pin in ("up", "dn"):
+            names[copy, pin] = [f"w_{pin}_{copy}_{cycle}" for cycle in range(len(falls))]
+            measures += [width_measure(label, f"v({pin}_{copy})", fall - READ_LEAD, vdd)
+                         for label, fall in zip(names[copy, pin], falls)]
+    return deck(name, header, netlist, vdd, body, falls[-1] + READ_SPAN, measures=measures), names
 
 
-def sensor_cycles():
-    """(skew in ps, read) of every cycle of the sensor staircase."""
-    return [(SENSOR_SKEWS_PS[0], False)] + [(skew, True) for skew in SENSOR_SKEWS_PS]
-
-
-def sensor_deck(name, header, netlist, netlist_text, ports, vdd, bias, levels):
-    """Each seed's sensor and a nominal one, loaded by the pump's input gates, on a staircase of skews."""
-    cycles = sensor_cycles()
-    falls = cycle_falls(len(cycles))
-    body = copies_text(netlist_text, SEEDS, ("skew_sensor",)) + common_sources(vdd, bias, falls, "0")
-    body.append(f"vleaf_b leaf_b 0 {falling_pwl([fall + skew * 1e-12 for fall, (skew, _) in zip(falls, cycles)], vdd)}")
-    saved = []
-    for copy, suffix in copies():
-        body += case(ports, copy, suffix, "leaf_a", "leaf_b", bias, pump=False) + idle_state(copy, vdd)
-        body += nodesets(levels, copy, held_nodes(copy))
-        saved += [f"v(up_{copy})", f"v(dn_{copy})"]
-    stop = falls[-1] + PERIOD / 2 + 5e-12
-    return deck(name, header, netlist, vdd, body, stop, saved, shunt=True), cycles, falls, stop
+def width_measure(name, signal, start, vdd):
+    return (f".meas tran {name} trig {signal} val={vdd / 2:.6g} rise=1 td={start:.6g} "
+            f"targ {signal} val={vdd / 2:.6g} fall=1 td={start:.6g}")
 
 
 def pulse_pwl(spans, vdd):
@@ -234,112 +245,66 @@ def pump_ends(mode):
 
 
 def pump_deck(name, header, netlist, netlist_text, ports, vdd, bias, mode, width):
-    """Each seed's pump and a nominal one, VCA and VCB held at vmid, driven by ideal UP and DN pulses of the
-    given narrowest width that end together, one of them wider by each difference in turn."""
+    """Each seed's pump, VCA and VCB held at vmid, driven by ideal UP and DN pulses of the given narrowest
+    width that end together, one of them wider by each difference in turn: (deck, stop)."""
     ends = pump_ends(mode)
     differences = PUMP_DIFFERENCES_PS[mode]
     up = [(end - width - max(0.0, difference) * 1e-12, end) for end, difference in zip(ends, differences)]
     down = [(end - width - max(0.0, -difference) * 1e-12, end) for end, difference in zip(ends, differences)]
     if min(start for start, _ in up + down) < PULSE_EDGE + 10e-12:
         raise MeasureError(f"a {width * 1e12:.1f} ps pulse starts before the pump run does")
-    body = copies_text(netlist_text, SEEDS, ("charge_pump",))
+    body = copies_text(netlist_text, SEEDS, "charge_pump")
     body += [f"vup_drive up_drive 0 {pulse_pwl(up, vdd)}", f"vdn_drive dn_drive 0 {pulse_pwl(down, vdd)}",
              f"vvmid vmid 0 {bias['vmid']:.9g}", f"vcal cal 0 {vdd if mode == 'cal' else 0:.6g}"]
     saved = []
-    for copy, suffix in copies():
+    for seed in SEEDS:
+        copy = f"s{seed}"
         for pin in ("up", "dn"):
             body += [f"r{pin}_{copy} {pin}_drive {pin}_{copy} {{{SOURCE_OHMS}*res_scale}}",
                      f"c{pin}_{copy} {pin}_{copy} 0 {{c_local*cap_scale}}"]
         body += [f"iref_{copy} vdd iref_{copy} {bias['iref']:.9g}", f"ciref_{copy} iref_{copy} 0 {{c_local*cap_scale}}",
-                 instance(f"xpump_{copy}", f"charge_pump{suffix}", ports, {
+                 instance(f"xpump_{copy}", f"charge_pump_{copy}", ports, {
                      "up": f"up_{copy}", "dn": f"dn_{copy}", "vca": f"vca_{copy}", "vcb": f"vcb_{copy}", **trim_nets(DEFAULT_TRIM),
                      "cal": "cal", "pump_en": "vdd", "preset": "0", "vmid": "vmid", "iref": f"iref_{copy}", "vdd": "vdd", "vss": "0"}),
                  f"vhold_a_{copy} vca_{copy} 0 {bias['vmid']:.9g}", f"vhold_b_{copy} vcb_{copy} 0 {bias['vmid']:.9g}"]
         saved += [f"i(vhold_a_{copy})", f"i(vhold_b_{copy})"]
     stop = ends[-1] + PERIOD / 2 + 5e-12
-    return deck(name, header, netlist, vdd, body, stop, saved, shunt=True), ends, stop
+    return deck(name, header, netlist, vdd, body, stop, saved=saved, step=UNLOADED_STEP), stop
 
 
-def stair_cycles():
-    """(cal, skew in ps, read) of every cycle of the combined staircase."""
-    return ([(True, CAL_SKEWS_PS[0], False)] + [(True, skew, True) for skew in CAL_SKEWS_PS] +
-            [(False, FULL_SKEWS_PS[0], False)] + [(False, skew, True) for skew in FULL_SKEWS_PS])
+def outside_deck(name, header, netlist, netlist_text, ports, vdd, levels, cases):
+    """Sensors that each see their own skews on leaf B, one a cycle, from outside set or clear at the
+    start: cases are (copy, seed or None, skews, set at the start). Gives (deck, names of the outside
+    levels of each copy and cycle, read half a period after each fall)."""
+    falls = cycle_falls(len(cases[0][2]))
+    seeds = sorted({seed for _, seed, _, _ in cases if seed is not None})
+    body = copies_text(netlist_text, seeds, "skew_sensor") + ["vclear clear 0 0", leaf_expression("leaf_a", falls, vdd)]
+    measures, names = [], {}
+    for copy, seed, skews, outside in cases:
+        if len(skews) != len(falls):
+            raise MeasureError(f"copy {copy} has {len(skews)} skews for {len(falls)} cycles")
+        body.append(leaf_expression(f"leaf_b_{copy}", [fall + skew * 1e-12 for fall, skew in zip(falls, skews)], vdd))
+        body += sensor_case(ports, copy, "" if seed is None else f"_s{seed}", f"leaf_b_{copy}")
+        body += start_state(levels, copy, vdd, outside=outside)
+        names[copy] = [f"out_{copy}_{cycle}" for cycle in range(len(falls))]
+        measures += [f".meas tran {label} find v(out_{copy}) at={fall + PERIOD / 2:.6g}"
+                     for label, fall in zip(names[copy], falls)]
+    return deck(name, header, netlist, vdd, body, falls[-1] + PERIOD / 2 + 5e-12, measures=measures), names
 
 
-def stair_deck(name, header, netlist, netlist_text, ports, vdd, bias, seeds):
-    """The chosen seeds' sensors, each driving its own pump, on the combined staircase."""
-    cycles = stair_cycles()
-    falls = cycle_falls(len(cycles))
-    last_cal = max(index for index, (cal, _, _) in enumerate(cycles) if cal)
-    off = falls[last_cal] + CAL_OFF_AFTER
-    body = copies_text(netlist_text, seeds) + common_sources(vdd, bias, falls, f"pwl(0 {vdd:.6g} {off:.6g} {vdd:.6g} {off + EDGE:.6g} 0)")
-    body.append(f"vleaf_b leaf_b 0 {falling_pwl([fall + skew * 1e-12 for fall, (_, skew, _) in zip(falls, cycles)], vdd)}")
-    saved = []
-    for seed in seeds:
-        copy = f"s{seed}"
-        body += case(ports, copy, f"_s{seed}", "leaf_a", "leaf_b", bias) + idle_state(copy, vdd)
-        saved += [f"i(vhold_a_{copy})", f"i(vhold_b_{copy})"]
-    return deck(name, header, netlist, vdd, body, falls[-1] + TAIL, saved, shunt=True), cycles, falls
+def zero_cases(zeros, seeds):
+    """A copy of each seed at its zero-charge skew with the full pump and one with the calibration slice."""
+    return [(f"s{seed}_{mode}", seed, [within_reach(zeros[mode][seed])], True) for seed in seeds for mode in ("full", "cal")]
 
 
-def zero_cycles(index):
-    """Skews of one seed's cycles in the zero run, as labels (the first fall is not compared), and the sign of
-    the large skew."""
-    return ["set", "full", "set", "cal"], 1 if index % 2 == 0 else -1
-
-
-def zero_deck(name, header, netlist, netlist_text, ports, vdd, bias, zeros, levels, seeds, window=False):
-    """The given seeds' sensors at their zero-charge skews with the full pump, from outside set at the dc
-    point, and then at their skews with one slice after a cycle at a large skew that sets outside again;
-    and, where asked, nominal sensors that step out of their window from the balance point to either side.
-    outside depends on the pump only through its input gates, so the sensors drive that load alone."""
-    labels, _ = zero_cycles(0)
-    falls = cycle_falls(len(labels))
-    body = copies_text(netlist_text, seeds, ("skew_sensor",)) + common_sources(vdd, bias, falls, "0")
-    saved = []
-    for seed in seeds:
-        labels, sign = zero_cycles(SEEDS.index(seed))
-        skews = [sign * SET_SKEW_PS if label == "set" else within_reach(zeros[label][seed]) for label in labels]
-        body.append(f"vleaf_b_s{seed} leaf_b_s{seed} 0 {falling_pwl([fall + skew * 1e-12 for fall, skew in zip(falls, skews)], vdd)}")
-        body += case(ports, f"s{seed}", f"_s{seed}", "leaf_a", f"leaf_b_s{seed}", bias, pump=False)
-        body += idle_state(f"s{seed}", vdd, outside=True) + nodesets(levels, f"s{seed}", held_nodes(f"s{seed}"))
-        saved += [f"v(out_s{seed})"]
-    if window and len(falls) != 2 + len(WINDOW_STEPS_PS[0]):
-        raise MeasureError("the window copies need as many cycles as the zero run has")
-    for side, sign in (("upper", 1), ("lower", -1)) if window else ():
-        for part, steps in enumerate(WINDOW_STEPS_PS):
-            copy = f"{side}{part}"
-            skews = window_skews(sign, steps)
-            body.append(f"vleaf_b_{copy} leaf_b_{copy} 0 {falling_pwl([fall + skew * 1e-12 for fall, skew in zip(falls, skews)], vdd)}")
-            body += case(ports, copy, "", "leaf_a", f"leaf_b_{copy}", bias, pump=False) + idle_state(copy, vdd)
-            body += nodesets(levels, copy, held_nodes(copy))
-            saved += [f"v(out_{copy})"]
-    # gear, since with trap at 2 ps a copy's leaf wire node stalled the time step in two of the five zero
-    # runs at tt, and the rerun at 1 ps took twice as long
-    stop = falls[-1] + PERIOD / 2 + 5e-12
-    return deck(name, header, netlist, vdd, body, stop, saved, shunt=True, method="gear"), falls, stop
+def window_cases():
+    """Nominal sensors that step out of their window from the balance point to either side."""
+    return [(f"{side}{part}", None, window_skews(sign, steps), False)
+            for side, sign in (("upper", 1), ("lower", -1)) for part, steps in enumerate(WINDOW_STEPS_PS)]
 
 
 def window_skews(sign, steps):
-    return [0.0, 0.0] + [sign * step for step in steps]
-
-
-def gated_deck(name, header, netlist, ports, vdd, bias, levels):
-    """Nominal sensors in the gated mode, armed at each of 16 phases."""
-    stop = arm_time(ARM_PHASES - 1) + ARM_WATCH_CYCLES * PERIOD
-    falls = [fall for fall in cycle_falls(ARM_WATCH_CYCLES + 2) if fall < stop]
-    body = common_sources(vdd, bias, falls, "0")
-    saved = []
-    for sign, tag in ((1, "plus"), (-1, "minus")):
-        body.append(f"vleaf_b_{tag} leaf_b_{tag} 0 {falling_pwl([fall + sign * ARM_SKEW_PS * 1e-12 for fall in falls], vdd)}")
-    for phase in range(ARM_PHASES):
-        arm = arm_time(phase)
-        body.append(f"varm_{phase} arm_{phase} 0 pwl(0 0 {arm:.6g} 0 {arm + EDGE:.6g} {vdd:.6g})")
-        body += case(ports, f"arm{phase}", "", "leaf_a", "leaf_b_plus" if phase % 2 == 0 else "leaf_b_minus", bias,
-                     arm=f"arm_{phase}", gated="vdd", pump=False) + idle_state(f"arm{phase}", vdd)
-        body += nodesets(levels, f"arm{phase}", held_nodes(f"arm{phase}"))
-        saved += [f"v(up_arm{phase})", f"v(dn_arm{phase})"]
-    return deck(name, header, netlist, vdd, body, stop, saved, shunt=True), stop
+    return [0.0] + [sign * step for step in steps]
 
 
 def within_reach(skew):
@@ -351,31 +316,45 @@ def arm_time(phase):
     return ARM_FIRST + phase * PERIOD / ARM_PHASES
 
 
+def gated_deck(name, header, netlist, ports, vdd, levels):
+    """Nominal sensors in the gated mode, armed at each of 16 phases, with no load since only their pulses are
+    counted: (deck, stop)."""
+    stop = arm_time(ARM_PHASES - 1) + ARM_WATCH_CYCLES * PERIOD
+    falls = [fall for fall in cycle_falls(ARM_WATCH_CYCLES + 2) if fall < stop]
+    body = sensor_sources(vdd, falls)
+    saved = []
+    for sign, tag in ((1, "plus"), (-1, "minus")):
+        body.append(leaf_b_source(f"leaf_b_{tag}", falls, [sign * ARM_SKEW_PS] * len(falls), vdd))
+    for phase in range(ARM_PHASES):
+        arm = arm_time(phase)
+        body.append(f"barm_{phase} arm_{phase} 0 v = {vdd:.6g}*{ramp(arm)}")
+        body += sensor_case(ports, f"arm{phase}", "", "leaf_b_plus" if phase % 2 == 0 else "leaf_b_minus",
+                            arm=f"arm_{phase}", gated="vdd", load=False)
+        body += start_state(levels, f"arm{phase}", vdd)
+        saved += [f"v(up_arm{phase})", f"v(dn_arm{phase})"]
+    return deck(name, header, netlist, vdd, body, stop, saved=saved, step=UNLOADED_STEP), stop
+
+
 # measurements
 
-def cycle_charge(moments, amps, start, stop):
-    """Charge into a held node between start and stop, trapezoidal, in coulombs."""
-    if stop <= start:
-        raise MeasureError("empty charge window")
-    if moments[0] > start or moments[-1] < stop:
-        raise MeasureError(f"the charge window {start:.4g} to {stop:.4g} s lies outside the run")
-    total = 0.0
-    for index in range(1, len(moments)):
-        left, right = max(moments[index - 1], start), min(moments[index], stop)
-        if right <= left:
-            continue
-        width = moments[index] - moments[index - 1]
-
-        def at(moment):
-            share = (moment - moments[index - 1]) / width
-            return amps[index - 1] * (1 - share) + amps[index] * share
-        total += (at(left) + at(right)) / 2 * (right - left)
-    return total
-
-
-def net_charge(moments, into_a, into_b, start, stop):
-    """Differential charge of one cycle, positive where UP outweighs DN (VCB up, VCA down)."""
-    return (cycle_charge(moments, into_b, start, stop) - cycle_charge(moments, into_a, start, stop)) / 2
+def read_measures(log_text, names):
+    """Values of the named .meas results from an ngspice log; every one must be there as a number."""
+    found = {}
+    for line in log_text.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[1] == "=":
+            found[words[0].lower()] = words[2]
+    values = {}
+    for name in names:
+        if name.lower() not in found:
+            raise MeasureError(f"no measure {name} in the log")
+        try:
+            values[name] = float(found[name.lower()])
+        except ValueError:
+            raise MeasureError(f"measure {name} is not a number: {found[name.lower()]}") from None
+        if not math.isfinite(values[name]):
+            raise MeasureError(f"measure {name} is {values[name]}")
+    return values
 
 
 def zero_skew(skews, charges):
@@ -411,12 +390,37 @@ def zero_or_reach(skews, charges):
         return (-FARTHEST_PS if statistics.fmean(charges) > 0 else FARTHEST_PS), str(error)
 
 
-def cycle_width(train, start, span, copy):
-    """Width of the one pulse of a train that rises within span after start."""
-    found = [width for rise, width in train if start <= rise < start + span]
-    if len(found) != 1:
-        raise MeasureError(f"copy {copy}: {len(found)} pulses rise in the cycle from {start * 1e12:.1f} ps")
-    return found[0]
+def cycle_charge(moments, amps, start, stop):
+    """Charge into a held node between start and stop, trapezoidal, in coulombs."""
+    if stop <= start:
+        raise MeasureError("empty charge window")
+    if moments[0] > start or moments[-1] < stop:
+        raise MeasureError(f"the charge window {start:.4g} to {stop:.4g} s lies outside the run")
+    total = 0.0
+    for index in range(1, len(moments)):
+        left, right = max(moments[index - 1], start), min(moments[index], stop)
+        if right <= left:
+            continue
+        width = moments[index] - moments[index - 1]
+
+        def at(moment):
+            share = (moment - moments[index - 1]) / width
+            return amps[index - 1] * (1 - share) + amps[index] * share
+        total += (at(left) + at(right)) / 2 * (right - left)
+    return total
+
+
+def net_charge(moments, into_a, into_b, start, stop):
+    """Differential charge of one cycle, positive where UP outweighs DN (VCB up, VCA down)."""
+    return (cycle_charge(moments, into_b, start, stop) - cycle_charge(moments, into_a, start, stop)) / 2
+
+
+def pulse_widths(widths):
+    """Widths in ps from .meas results in s; a pulse must end within half a period."""
+    for width in widths:
+        if not 0 < width < PERIOD / 2:
+            raise MeasureError(f"a pulse {width * 1e12:.3g} ps wide is not one whole pulse of its cycle")
+    return [width * 1e12 for width in widths]
 
 
 def width_balance(skews, up_widths, down_widths):
@@ -426,7 +430,7 @@ def width_balance(skews, up_widths, down_widths):
 
 def sensor_balance(skews, up_widths, down_widths):
     """(skew at which UP and DN are equally wide, gain of their width difference over the skew, narrowest
-    width) from the sensor staircase; the narrowest width is the mean of the lagging pulses."""
+    width) from the sensor run; the narrowest width is the mean of the lagging pulses."""
     balance = width_balance(skews, up_widths, down_widths)
     differences = [up - down for up, down in zip(up_widths, down_widths)]
     gain = (differences[-1] - differences[0]) / (skews[-1] - skews[0])
@@ -495,82 +499,52 @@ def pulse_count(moments, values, level, start, stop):
     return sum(1 for rise in measure.crossings(moments, values, level, "rise") if start <= rise <= stop)
 
 
-def level_at(moments, values, moment):
-    index = next((k for k, value in enumerate(moments) if value >= moment), None)
-    if index is None:
-        raise MeasureError(f"the run ends before {moment:.4g} s")
-    return values[index]
-
-
-def read_sensors(data, cycles, falls, vdd):
-    """Per copy: balance, gain and narrowest width from the sensor staircase."""
-    moments = column(data, "time")
-    chosen = [(fall - READ_LEAD, skew) for fall, (skew, read) in zip(falls, cycles) if read]
-    skews = [skew for _, skew in chosen]
+def read_sensors(values, names):
+    """Per copy: balance, gain and narrowest width from the sensor run."""
     results = {}
-    for copy, _ in copies():
-        trains = [pulses(moments, column(data, f"v({pin}_{copy})"), vdd / 2) for pin in ("up", "dn")]
-        widths = [[cycle_width(train, start, PERIOD, copy) * 1e12 for start, _ in chosen] for train in trains]
-        results[copy] = dict(zip(("balance", "gain", "narrowest"), sensor_balance(skews, *widths)))
+    for copy, _ in sensor_copies():
+        widths = [pulse_widths([values[name] for name in names[copy, pin]]) for pin in ("up", "dn")]
+        results[copy] = dict(zip(("balance", "gain", "narrowest"), sensor_balance(list(SENSOR_SKEWS_PS), *widths)))
     return results
 
 
-def read_pumps(data, ends, mode):
-    """Per copy: (width difference at which the pump alone pumps no net charge, note)."""
-    moments = column(data, "time")
-    differences = list(PUMP_DIFFERENCES_PS[mode])
-    results = {}
-    for copy, _ in copies():
-        into_a, into_b = column(data, f"i(vhold_a_{copy})"), column(data, f"i(vhold_b_{copy})")
-        charges = [net_charge(moments, into_a, into_b, end - PERIOD / 2, end + PERIOD / 2) for end in ends]
-        results[copy] = zero_or_reach(differences, charges)
-    return results
-
-
-def read_combined(data, cycles, falls, seeds):
-    """Per seed: the zero-charge skews of the combined staircase, with the full pump and with one slice."""
+def read_pumps(data, mode):
+    """Per seed: (width difference at which the pump alone pumps no net charge, note)."""
     moments = column(data, "time")
     results = {}
-    for seed in seeds:
+    for seed in SEEDS:
         into_a, into_b = column(data, f"i(vhold_a_s{seed})"), column(data, f"i(vhold_b_s{seed})")
-        found = {}
-        for mode, cal in (("full", False), ("cal", True)):
-            chosen = [(fall - READ_LEAD, skew) for fall, (on, skew, read) in zip(falls, cycles) if read and on == cal]
-            charges = [net_charge(moments, into_a, into_b, start, start + PERIOD) for start, _ in chosen]
-            found[mode] = zero_or_reach([skew for _, skew in chosen], charges)[0]
-        results[seed] = found
+        charges = [net_charge(moments, into_a, into_b, end - PERIOD / 2, end + PERIOD / 2) for end in pump_ends(mode)]
+        results[seed] = zero_or_reach(list(PUMP_DIFFERENCES_PS[mode]), charges)
     return results
 
 
-def read_windows(data, falls, vdd):
-    """Edges of the nominal sensor's outside window, as skews."""
-    moments = column(data, "time")
-    windows = {}
-    for side, sign in (("upper", 1), ("lower", -1)):
-        parts = []
-        for part, steps in enumerate(WINDOW_STEPS_PS):
-            skews = window_skews(sign, steps)
-            values = column(data, f"v(out_{side}{part})")
-            outside = [level_at(moments, values, fall + PERIOD / 2) > vdd / 2 for fall in falls]
-            parts.append(([sign * skew for skew in skews[1:]], outside[1:]))
-        windows[side] = sign * window_threshold(*joined_sweep(parts))
-    return windows
+def read_outside(values, names, vdd):
+    """Per copy: outside set (True) or clear after each cycle."""
+    return {copy: [values[name] > vdd / 2 for name in labels] for copy, labels in names.items()}
 
 
-def read_zero(data, falls, vdd, seeds):
+def stuck_seeds(outside, seeds):
     """Seeds whose outside stays set at the zero-charge skew, for the full pump and for one slice."""
-    moments = column(data, "time")
     stuck = {"full": [], "cal": []}
     for seed in seeds:
-        labels, _ = zero_cycles(SEEDS.index(seed))
-        values = column(data, f"v(out_s{seed})")
-        for label, fall in zip(labels, falls):
-            high = level_at(moments, values, fall + PERIOD / 2) > vdd / 2
-            if label == "set" and fall != falls[0] and not high:
-                raise MeasureError(f"seed {seed}: outside is clear after a pair at {SET_SKEW_PS:g} ps")
-            if label != "set" and high:
-                stuck[label].append(seed)
+        for mode in stuck:
+            levels = outside[f"s{seed}_{mode}"]
+            if len(levels) != 1:
+                raise MeasureError(f"seed {seed} ({mode}) has {len(levels)} outside levels for one read")
+            if levels[0]:
+                stuck[mode].append(seed)
     return stuck
+
+
+def window_edges(outside):
+    """Edges of the nominal sensor's outside window about its balance point, as skews."""
+    windows = {}
+    for side, sign in (("upper", 1), ("lower", -1)):
+        parts = [([sign * skew for skew in window_skews(sign, steps)], outside[f"{side}{part}"])
+                 for part, steps in enumerate(WINDOW_STEPS_PS)]
+        windows[side] = sign * window_threshold(*joined_sweep(parts))
+    return windows
 
 
 def gated_errors(data, stop, vdd):
@@ -579,8 +553,9 @@ def gated_errors(data, stop, vdd):
     errors = []
     for phase in range(ARM_PHASES):
         arm = arm_time(phase)
-        after = [pulse_count(moments, column(data, f"v({pin}_arm{phase})"), vdd / 2, arm, stop) for pin in ("up", "dn")]
-        before = [pulse_count(moments, column(data, f"v({pin}_arm{phase})"), vdd / 2, 0.0, arm) for pin in ("up", "dn")]
+        trains = [column(data, f"v({pin}_arm{phase})") for pin in ("up", "dn")]
+        after = [pulse_count(moments, train, vdd / 2, arm, stop) for train in trains]
+        before = [pulse_count(moments, train, vdd / 2, 0.0, arm) for train in trains]
         if after != [1, 1] or before != [0, 0]:
             errors.append((phase, after, before))
     return errors
@@ -588,42 +563,78 @@ def gated_errors(data, stop, vdd):
 
 # runs
 
-def run(folder, name, text, stop):
-    """Runs a deck, and again if ngspice stalls on a step below its floor, which the kit's models do now and
-    then at 2 ps: first with gear at the same step, then trapezoidal at half the step."""
-    began = time.monotonic()
-    retries = [("gear", STEP), ("trap", STEP / 2)]
-    if re.search(r"^\.option method=gear", text, flags=re.M):
-        retries = retries[1:]
-    while True:
-        try:
-            data = measure.run_table(folder, name, text, stop)
-            break
-        except MeasureError as error:
-            if "Timestep too small" not in str(error) or not retries:
-                raise
-            method, step = retries.pop(0)
-            # signoff voids a run whose output names an ngspice failure, so the stall is put in other words
-            print(f"# {name}: the time step stalled (see {name}.log); run again with {method} and a largest "
-                  f"step of {step:.3g} s")
-            text = re.sub(r"^\.option method=\w+", f".option method={method}", text, flags=re.M)
-            text = re.sub(r"^(\.tran \S+ \S+ 0) \S+$", rf"\g<1> {step:.6g}", text, flags=re.M)
+def cpu_seconds():
+    """Processor time of this script and of the simulations it has run."""
+    own, runs = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
+
+
+def run(folder, name, text, stop=None):
+    """Runs a deck: its table where it saves one, else the log of its measures."""
+    began, used = time.monotonic(), cpu_seconds()
+    if stop is None:
+        measure.run_ngspice(folder, name, text)
+        result = (folder / f"{name}.log").read_text(errors="replace")
+    else:
+        result = measure.run_table(folder, name, text, stop)
     print(f"run_time_{name}_s = {time.monotonic() - began:.1f}")
-    return data
+    print(f"cpu_time_{name}_s = {cpu_seconds() - used:.1f}")
+    return result
 
 
-def main(check_seeds=()):
+class Bench:
+    def __init__(self, cells):
+        self.header, self.netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        self.folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.netlist_text = Path(self.netlist).read_text()
+        self.ports = subckt_ports(self.netlist_text)
+        for cell in cells:
+            if cell not in self.ports:
+                raise MeasureError(f"no subcircuit {cell} in the netlist")
+            for seed in SEEDS:
+                self.ports[f"{cell}_s{seed}"] = self.ports[cell]
+
+    def released(self, mode):
+        """Levels of a nominal sensor released in the given mode, continuous or gated."""
+        name = f"release_{mode}"
+        run(self.folder, name, release_deck(name, self.header, self.netlist, self.ports, self.vdd, mode == "gated"))
+        return released_levels(measure.read_raw_last(self.folder / f"{name}.raw"))
+
+    def gated(self):
+        """(arm errors, phases) of the deck of nominal gated sensors."""
+        text, stop = gated_deck("gated", self.header, self.netlist, self.ports, self.vdd, self.released("gated"))
+        errors = gated_errors(run(self.folder, "gated", text, stop), stop, self.vdd)
+        for phase, after, before in errors:
+            print(f"# arm phase {phase}: {after[0]} UP and {after[1]} DN pulses after the arm, {before[0]} and {before[1]} before it")
+        return len(errors), ARM_PHASES
+
+    def measured(self, name, deck_and_names):
+        text, names = deck_and_names
+        labels = [label for group in names.values() for label in group]
+        return read_measures(run(self.folder, name, text), labels), names
+
+
+def gated_bench():
     began = time.monotonic()
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    netlist_text = Path(netlist).read_text()
-    ports = subckt_ports(netlist_text)
-    for cell in MISMATCHED:
-        if cell not in ports:
-            raise MeasureError(f"no subcircuit {cell} in the netlist")
-        for seed in SEEDS:
-            ports[f"{cell}_s{seed}"] = ports[cell]
+    errors, phases = Bench(("skew_sensor",)).gated()
+    print(f"pair_errors = {errors}")
+    print(f"phases = {phases}")
+    print(f"run_time_s = {time.monotonic() - began:.1f}")
+    print(f"cpu_time_s = {cpu_seconds():.1f}")
+
+
+def main(arguments):
+    """Bench sensor with no argument, bench gated with the argument gated."""
+    if arguments == ["gated"]:
+        gated_bench()
+        return
+    if arguments:
+        raise MeasureError("usage: sensor.py [gated]")
+    began = time.monotonic()
+    bench = Bench(MISMATCHED)
+    folder, header, netlist, ports, vdd, netlist_text = (bench.folder, bench.header, bench.netlist, bench.ports,
+                                                         bench.vdd, bench.netlist_text)
 
     data = run(folder, "bias", bias_deck("bias", header, netlist, ports, vdd), 2e-12)
     bias = {"vmid": column(data, "v(vmid)")[0], "iref": column(data, "i(viref)")[0]}
@@ -632,39 +643,33 @@ def main(check_seeds=()):
     print(f"vmid_v = {bias['vmid']:.6g}")
     print(f"iref_ua = {bias['iref'] * 1e6:.6g}")
 
-    # a nominal sensor's dc point, from which every copy's dc point is searched; from no start at all the
-    # search falls back on gmin stepping, which took about 80 s of the 170 s of the sensor run at tt
-    levels = {}
-    for mode in ("continuous", "gated"):
-        run(folder, f"start_{mode}", start_deck(f"start_{mode}", header, netlist, ports, vdd, bias, mode == "gated"), 2e-12)
-        levels[mode] = start_levels((folder / f"start_{mode}.log").read_text(errors="replace"))
-
     # sensors alone, then pumps alone at the nominal sensor's narrowest pulse
-    text, cycles, falls, stop = sensor_deck("sensors", header, netlist, netlist_text, ports, vdd, bias, levels["continuous"])
-    sensors = read_sensors(run(folder, "sensors", text, stop), cycles, falls, vdd)
+    levels = bench.released("continuous")
+    sensors = read_sensors(*bench.measured("sensors", sensor_deck("sensors", header, netlist, netlist_text, ports, vdd, levels)))
     width = sensors["nominal"]["narrowest"] * 1e-12
     print(f"narrowest_pulse_ps = {width * 1e12:.6g}")
     pumps = {}
     for mode in ("full", "cal"):
-        text, ends, stop = pump_deck(f"pump_{mode}", header, netlist, netlist_text, ports, vdd, bias, mode, width)
-        pumps[mode] = read_pumps(run(folder, f"pump_{mode}", text, stop), ends, mode)
+        name = f"pump_{mode}"
+        text, stop = pump_deck(name, header, netlist, netlist_text, ports, vdd, bias, mode, width)
+        pumps[mode] = read_pumps(run(folder, name, text, stop), mode)
 
     # zero-charge skews
     print("# each zero-charge skew is the sensor's balance plus the pump's own offset, the pump's net charge "
           "at equal pulses over its current taken back to a skew through the sensor's gain")
     results = {}
-    for copy, _ in copies():
-        found = sensors[copy]
+    for seed in SEEDS:
+        found = sensors[f"s{seed}"]
         for mode in ("full", "cal"):
-            pump_zero, note = pumps[mode][copy]
+            pump_zero, note = pumps[mode][seed]
             found[f"own_{mode}"] = pump_zero / found["gain"]
             found[mode] = charge_zero(found["balance"], found["gain"], pump_zero)
             if note:
-                print(f"# {copy} ({mode}): {note} in the pump run, so its offset is taken at the reach of the bench")
-        results[copy] = found
-        print(f"# {copy}: zero-charge skew {found['full']:.3f} ps, with one slice {found['cal']:.3f} ps, UP and DN "
+                print(f"# s{seed} ({mode}): {note} in the pump run, so its offset is taken at the reach of the bench")
+        results[seed] = found
+        print(f"# s{seed}: zero-charge skew {found['full']:.3f} ps, with one slice {found['cal']:.3f} ps, UP and DN "
               f"equally wide at {found['balance']:.3f} ps, gain {found['gain']:.4f}")
-    offsets = {seed: results[f"s{seed}"]["full"] for seed in SEEDS}
+    offsets = {seed: results[seed]["full"] for seed in SEEDS}
     spread = max(offsets.values()) - min(offsets.values())
     print(f"offset_spread_ps = {spread:.6g}")
     if spread < LEAST_SPREAD_PS:
@@ -674,61 +679,46 @@ def main(check_seeds=()):
     print(f"offset_ps = {abs(offset):.6g}")
     print(f"offset_seed = {seed}")
     print(f"seeds = {len(offsets)}")
-    print(f"offset_nominal_ps = {results['nominal']['full']:.6g}")
-
-    # sum against the combined staircase on chosen seeds, in place of the rest of the bench
-    if check_seeds:
-        chosen = [seed for seed in SEEDS if seed in check_seeds]
-        if len(chosen) != len(check_seeds):
-            raise MeasureError(f"only seeds {SEEDS[0]} to {SEEDS[-1]} can be checked")
-        text, cycles, falls = stair_deck("stairs", header, netlist, netlist_text, ports, vdd, bias, chosen)
-        combined = read_combined(run(folder, "stairs", text, falls[-1] + TAIL), cycles, falls, chosen)
-        for seed in chosen:
-            for mode in ("full", "cal"):
-                summed, whole = results[f"s{seed}"][mode], combined[seed][mode]
-                print(f"# seed {seed} ({mode}): sum {summed:.3f} ps, combined staircase {whole:.3f} ps, "
-                      f"difference {summed - whole:+.3f} ps")
-        return
 
     # gated arms
-    text, stop = gated_deck("gated", header, netlist, ports, vdd, bias, levels["gated"])
-    errors = gated_errors(run(folder, "gated", text, stop), stop, vdd)
-    for phase, after, before in errors:
-        print(f"# arm phase {phase}: {after[0]} UP and {after[1]} DN pulses after the arm, {before[0]} and {before[1]} before it")
-    print(f"gated_pair_errors = {len(errors)}")
-    print(f"gated_phases = {ARM_PHASES}")
+    errors, phases = bench.gated()
+    print(f"gated_pair_errors = {errors}")
+    print(f"gated_phases = {phases}")
 
     # outside at the zero-charge skews, and the nominal window
-    zeros = {mode: {seed: results[f"s{seed}"][mode] for seed in SEEDS} for mode in ("full", "cal")}
+    zeros = {mode: {seed: results[seed][mode] for seed in SEEDS} for mode in ("full", "cal")}
     stuck = {"full": [], "cal": []}
     for first in range(0, len(SEEDS), ZERO_GROUP):
         group = SEEDS[first:first + ZERO_GROUP]
         name = f"zero_{group[0]}"
-        text, zero_falls, stop = zero_deck(name, header, netlist, netlist_text, ports, vdd, bias, zeros, levels["continuous"], group)
-        for mode, seeds in read_zero(run(folder, name, text, stop), zero_falls, vdd, group).items():
+        values, names = bench.measured(name, outside_deck(name, header, netlist, netlist_text, ports, vdd, levels,
+                                                          zero_cases(zeros, group)))
+        for mode, seeds in stuck_seeds(read_outside(values, names, vdd), group).items():
             stuck[mode] += seeds
     for mode in ("full", "cal"):
         if stuck[mode]:
             print(f"# outside stays set at the zero-charge skew ({mode}) of seeds {' '.join(map(str, stuck[mode]))}")
         print(f"outside_stuck_{mode}_seeds = {len(stuck[mode])}")
-    text, zero_falls, stop = zero_deck("window", header, netlist, netlist_text, ports, vdd, bias, zeros, levels["continuous"], (), window=True)
-    data = run(folder, "window", text, stop)
-    windows = read_windows(data, zero_falls, vdd)
-    nominal = results["nominal"]["balance"]
+    values, names = bench.measured("window", outside_deck("window", header, netlist, netlist_text, ports, vdd, levels, window_cases()))
+    windows = window_edges(read_outside(values, names, vdd))
+    nominal = sensors["nominal"]["balance"]
     window = min(windows["upper"] - nominal, nominal - windows["lower"])
     print(f"window_upper_ps = {windows['upper'] - nominal:.6g}")
     print(f"window_lower_ps = {nominal - windows['lower']:.6g}")
     for mode in ("full", "cal"):
-        own = [results[f"s{seed}"][f"own_{mode}"] for seed in SEEDS]
+        own = [results[seed][f"own_{mode}"] for seed in SEEDS]
         print(f"pump_offset_3sigma_{mode}_ps = {three_sigma(own):.6g}")
         print(f"pump_offset_margin_{mode}_ps = {window - three_sigma(own):.6g}")
-    print(f"run_time_s = {time.monotonic() - began:.1f}")
 
+    # seed runs of the other blocks print their figures here, before the run time
+
+    print(f"run_time_s = {time.monotonic() - began:.1f}")
+    print(f"cpu_time_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
     try:
-        main({int(word) for word in sys.argv[1:]})
+        main(sys.argv[1:])
     except (MeasureError, KeyError, ValueError) as error:
         print(f"bench sensor failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -336,8 +336,8 @@ Planted faults
      - caught: the patched model's calibration ends in ``cal_fail`` at tt, ss and ff, where the design's does not. At ss its block fit reaches the held pump's dc point at 0 C only through the fits' shunted start
    * - ``sensor_arm_clear``
      - the pull-down that clears the sensor's arm takes its gate from ``clear`` in place of ``release``, so in gated mode nothing disarms the detector while ``cmp_arm`` stays high and every pair is compared
-     - ``gated_pairs``
-     - not run by CI, since bench ``sensor`` runs from ``make sensor-seeds``; on a patched copy at tt that bench gave 5 arm errors (``signoff sim`` of the patched copy)
+     - ``gated_arm_pairs``
+     - caught by bench ``gated`` on a patched copy: 5 arm errors at tt, ss and ff (``signoff sim`` of the patched copy, not yet in a whole run)
 
 The results are from the faults check of the whole run of ``.ci/run`` on revision 93fbeb7.
 
@@ -765,7 +765,7 @@ The VC monitor's comparator inputs are buffered by source followers, so a decisi
 Sensor and pump under mismatch
 ------------------------------
 
-Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every device of the sensor and the pump for 30 fixed seeds (1001 to 1030), in a series of short runs. The sensor run gives each seed's balance, where UP and DN are equally wide, and its gain, with each sensor loaded by the pump's input gates. Two pump runs drive each seed's pump, full and with the calibration slice alone, with equal ideal UP and DN pulses, and each seed's zero-charge skew is taken as its balance plus the pump's own offset over the sensor's gain. Five runs of six seeds check that ``outside`` clears at those skews, and one run sweeps 16 phases of ``cmp_arm`` in gated mode on nominal sensors. The bench takes 4.5 to 11 minutes a corner on one core, and its planted fault would rerun it at every corner, which is more than CI can give it, so it has its own configuration (``bench/sensor.toml``) and runs from ``make sensor-seeds``. Its rows are open in ``signoff/pending``. The figures below are from ``signoff sim bench/sensor.toml sensor`` at each corner, on the sensor and pump of this revision.
+Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every device of the sensor and the pump for 30 fixed seeds (1001 to 1030), in a series of short runs. Every sensor starts from the levels of a nominal sensor released in a one-copy run, so the first fall of each run is compared. The sensor run gives each seed's balance, where UP and DN are equally wide, and its gain, from a cycle at -10 and one at +10 ps, with each sensor loaded by the pump's input gates. Two pump runs drive each seed's pump, full and with the calibration slice alone, with equal ideal UP and DN pulses, and each seed's zero-charge skew is taken as its balance plus the pump's own offset over the sensor's gain. Five runs of six seeds check that ``outside`` clears at those skews, each read by its own copy with ``outside`` set at the start, and one run sweeps 16 phases of ``cmp_arm`` in gated mode on nominal sensors. Bench ``gated`` runs that last deck alone for the planted fault ``sensor_arm_clear``. The figures below are from ``signoff sim signoff/abaskew.toml sensor`` and ``gated`` at each corner, on the sensor and pump of this revision (schematic), with run times in processor seconds on a machine running six to eight other simulations.
 
 .. list-table::
    :header-rows: 1
@@ -777,39 +777,46 @@ Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every
      - ff
    * - worst offset before trim, and its seed (ps)
      - 12
-     - 11.9 (1019)
-     - **12.5** (1030)
-     - **17.6** (1019)
+     - 11.8 (1019)
+     - **12.4** (1030)
+     - **17.5** (1019)
    * - seeds
      - 30
      - 30
      - 30
      - 30
-   * - gated arms with other than one falling-edge pair
+   * - gated arms with other than one falling-edge pair, bench ``sensor`` and bench ``gated``
      - 0
-     - 0
-     - 0
-     - 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
    * - seeds where ``outside`` stays set at the zero-charge skew, full pump / one slice
      - 0
-     - **10 / 28**
-     - **10 / 24**
      - **13 / 28**
+     - **14 / 24**
+     - **12 / 28**
    * - the pump's own offset, \|mean\| + 3 sigma, full pump / one slice (ps)
      - below the window
      - **18.6 / 91**
-     - **19.0 / 146**
+     - **18.9 / 145**
      - **19.4 / 94**
    * - smallest ``outside`` window of the nominal sensor (ps)
      -
      - 5.7
-     - 5.8
+     - 5.7
      - 4.3
-   * - bench run time on one core (s)
+   * - bench ``sensor`` run time on one core (s)
      -
-     - 316
-     - 268
-     - 660
+     - 150
+     - 153
+     - 152
+   * - bench ``gated`` run time on one core (s)
+     -
+     - 29
+     - 28
+     - 28
+
+Seeds at the edge of their window change sides with the integration method and step: the full pump's count was 10 at tt and ss in the earlier bench, whose zero runs used gear, and seed 1020 at ff stays set at 1 and 2 ps but clears at 1.5 ps (``doc/failures/skew_sensor.rst``).
 
 The sensor alone balances with a sigma of about 1.2 ps. The offset is the pump's, so at the zero-charge skew the detector sees a skew outside its window on many seeds. The spread follows the pump's sink devices and its parking followers. Three resizings of the pump were run (``doc/failures/charge_pump.rst``). The one with four times the fins and the length of the sources, sinks and their bias devices and eight times the followers' fins met the offset row at every corner (6.8 to 7.4 ps) but left the calibration slice's charge apart from its current, so the calibrated loop gain fell to 0.165 at ss, and it was not kept. The sum of balance and pump offset agreed with the earlier single-deck staircase within 2.2 ps on three seeds at tt. On seed 1019 the staircase read -30.3 ps, because its full pump was read before it settled after the slice turned off, and -10.4 ps with the slice off throughout against -11.9 ps from the sum. The met figure at tt therefore rests on the change of method and is not taken as closing the row. A pump's charge still moves by up to 55 aC from one cycle to the next (``doc/failures/skew_sensor.rst``).
 
@@ -823,7 +830,7 @@ Nothing analog is drawn on ASAP7, so the layout step of this IP is to double eve
 Run times
 ---------
 
-A whole ``.ci/run`` on a clean clone with an empty home took 40 minutes on 8 cores (revision 93fbeb7), of which 20 minutes were the rows and 20 the planted faults, which run side by side. The same run limited to 2 cores by ``taskset`` took 94 minutes on revision 4dd2bd3, which has the same benches and faults, though there the calibration-slice fault stopped early at ss for want of a dc point. Each bench runs on one core, and its wall time in the 8-core run is below (s). Bench ``logic`` took 24 s, bench ``buffer`` 2 s at tt and at ss and 0 C. The faults ``pump_cal_slice`` and ``pump_ref_mirror`` each rerun bench ``model`` at every corner and took 20 minutes each. Bench ``sensor`` is not in CI, and its run at tt through ``bench/sensor.toml`` took 318 s on this revision.
+A whole ``.ci/run`` on a clean clone with an empty home took 40 minutes on 8 cores (revision 93fbeb7), of which 20 minutes were the rows and 20 the planted faults, which run side by side. The same run limited to 2 cores by ``taskset`` took 94 minutes on revision 4dd2bd3, which has the same benches and faults, though there the calibration-slice fault stopped early at ss for want of a dc point. Each bench runs on one core, and its wall time in the 8-core run is below (s). Bench ``logic`` took 24 s, bench ``buffer`` 2 s at tt and at ss and 0 C. The faults ``pump_cal_slice`` and ``pump_ref_mirror`` each rerun bench ``model`` at every corner and took 20 minutes each. Bench ``sensor`` was not in CI then and took 318 s at tt through its own configuration. It now runs in CI in 150 to 153 processor seconds a corner and bench ``gated`` in 28 to 29 s (``signoff sim`` of each, with other simulations sharing the machine), and the fault ``sensor_arm_clear`` reruns bench ``gated`` alone.
 
 .. list-table::
    :header-rows: 1
@@ -880,4 +887,4 @@ A whole ``.ci/run`` on a clean clone with an empty home took 40 minutes on 8 cor
 Not run and not met
 -------------------
 
-Every item not met and every part not built is listed in ``signoff/pending``. The supply step misses its limit at ss, and bench ``supply`` misses its 6 ps target at every corner, because the line's delay falls with its own supply. The sensor and pump offset under mismatch misses at ss and ff, with the pump's own offset several times the sensor's window, and bench ``sensor`` is run by ``make sensor-seeds`` and not by CI, so its rows and the planted fault ``sensor_arm_clear`` are open in CI. Bench ``sensor`` meets its offset at tt only, by a margin that rests on its method. Block targets missed are the buffer's delay at tt, the band step at ss, the line's supply sensitivity, and the pump's gain flatness, common mode at ss, top trim ratio and calibration share at ff. The flow of the logic and bench ``noise`` are not written, so their rows are unmeasured, and the layout fault is not planted.
+Every item not met and every part not built is listed in ``signoff/pending``. The supply step misses its limit at ss, and bench ``supply`` misses its 6 ps target at every corner, because the line's delay falls with its own supply. The sensor and pump offset under mismatch misses at ss and ff, with the pump's own offset several times the sensor's window, and ``outside`` stays set at the zero-charge skew on 12 to 14 of 30 seeds with the full pump. Bench ``sensor`` meets its offset at tt only, by a margin that rests on its method. Block targets missed are the buffer's delay at tt, the band step at ss, the line's supply sensitivity, and the pump's gain flatness, common mode at ss, top trim ratio and calibration share at ff. The flow of the logic and bench ``noise`` are not written, so their rows are unmeasured, and the layout fault is not planted.

@@ -16,7 +16,7 @@ The plan was reviewed before design began. Reviewers with no part in the plan wo
      - ``run`` and the compare enable left the 500 MHz logic at any phase, so after a wake one line could start a cycle before the other, the detector paired A(k) with B(k+1) and a 245 ps UP pulse every cycle railed VC for good. An open enable also let eight pairs through per logic cycle and could close between the two edges of a pair, leaving UP high for 2 ns.
      - blocker
      - ``run`` is retimed once to the buffered clock, and one flop drives the latch-type gate of both lines, which is transparent while the clock is low. The sensor is held in ``clear`` and the pump is off from standby entry until both leaves have toggled for two logic cycles after wake. In gated mode a rising ``cmp_arm`` admits exactly one falling-edge pair, retimed to the leaves, and the real-number sensor keeps the detector's state.
-     - The transistor flop ``run_retime`` retimes ``run`` on the rising edge of the buffered clock and drives the run gate of both lines, and the model's flop is clocked from the same divider output. Bench ``line`` toggles ``run`` at 16 clock phases through the flop and releases ``clear`` at 16 phases after a wake at +50 and -50 ps of skew, for rows ``band_runts``, ``band_missing_edges``, ``run_toggle_phases``, ``wake_release_phases`` and ``wake_mispairs``. Bench ``sensor`` sweeps 16 arm phases in gated mode for row ``gated_pairs``, and its planted fault ``sensor_arm_clear`` clears the arm with ``clear`` in place of ``release``. Bench ``sensor`` is run by ``make sensor-seeds`` and not by CI (4.5 to 11 minutes a corner, rerun at every corner by its fault), so ``gated_pairs`` stays on the pending list with the figure of those runs (0 at tt, ss and ff). Bench ``logic`` runs the wake with a stale UP (case ``stale_up_wake``), and the model's assertions count gated arms that admit other than one pair and UP or DN pulses over half a period after a wake (row ``model_assertions``).
+     - The transistor flop ``run_retime`` retimes ``run`` on the rising edge of the buffered clock and drives the run gate of both lines, and the model's flop is clocked from the same divider output. Bench ``line`` toggles ``run`` at 16 clock phases through the flop and releases ``clear`` at 16 phases after a wake at +50 and -50 ps of skew, for rows ``band_runts``, ``band_missing_edges``, ``run_toggle_phases``, ``wake_release_phases`` and ``wake_mispairs``. Bench ``sensor`` sweeps 16 arm phases in gated mode for row ``gated_pairs``, and its planted fault ``sensor_arm_clear`` clears the arm with ``clear`` in place of ``release``. Bench ``sensor`` runs in CI and gives ``gated_pairs`` 0 at tt, ss and ff, and bench ``gated`` runs its gated deck alone for the fault (row ``gated_arm_pairs``, 0 at every corner, 5 on the patched copy). Bench ``logic`` runs the wake with a stale UP (case ``stale_up_wake``), and the model's assertions count gated arms that admit other than one pair and UP or DN pulses over half a period after a wake (row ``model_assertions``).
    * - R2
      - A single crossing of a VC limit gave four band steps, because samples taken before the step were still in the two-flop synchroniser. A model of that path hunted (over 1,000 steps in 4 us) and piled band steps up to 38 ps in gated tracking, above the 25 ps limit of the ramp.
      - blocker
@@ -66,7 +66,7 @@ The plan was reviewed before design began. Reviewers with no part in the plan wo
      - A pump offset inside the mismatch row keeps ``outside`` asserted on a settled loop. The 4 to 8 ps window shares the detector's offset but not the pump's, so 9 ps of offset from unequal UP and DN currents settles the loop at a 9 ps UP/DN difference, where ``outside`` never clears, lock is never declared and calibration ends in ``cal_fail``, and one slice matches worse than eight.
      - major
      - The pump's own 3-sigma offset is budgeted below the smallest window, with one slice on as well as eight. Every mismatch seed checks that ``outside`` clears at the skew where the pump's net charge is zero.
-     - Bench ``sensor`` draws 30 fixed ``delvtrand`` seeds on every device of the sensor and the pump and checks on each seed that ``outside`` clears at the skew where the pump's net charge is zero, with the full pump and with one slice (rows ``outside_stuck_full``, ``outside_stuck_cal``, ``pump_offset_window_full`` and ``pump_offset_window_cal`` of ``bench/sensor.toml``, run by ``make sensor-seeds``). The fix is not met. The pump's own offset is 18.6 to 19.4 ps (|mean| + 3 sigma) with all slices and 91 to 146 ps with one, against a smallest window of 4.3 to 5.8 ps. Three resizings reached 8.2 ps at best with all slices, and the one run through the loop cost it its calibrated gain, so none was kept. The rows stay on the pending list with their figures and the attempts in ``doc/failures/charge_pump.rst``.
+     - Bench ``sensor`` draws 30 fixed ``delvtrand`` seeds on every device of the sensor and the pump and checks on each seed that ``outside`` clears at the skew where the pump's net charge is zero, with the full pump and with one slice (rows ``outside_stuck_full``, ``outside_stuck_cal``, ``pump_offset_window_full`` and ``pump_offset_window_cal`` of ``signoff/abaskew.toml``). The fix is not met. The pump's own offset is 18.6 to 19.4 ps (|mean| + 3 sigma) with all slices and 91 to 146 ps with one, against a smallest window of 4.3 to 5.8 ps. Three resizings reached 8.2 ps at best with all slices, and the one run through the loop cost it its calibrated gain, so none was kept. The rows stay on the pending list with their figures and the attempts in ``doc/failures/charge_pump.rst``.
 
 A row marked pending names a bench, case or row that the project does not have yet, so its fix is not yet shown by any run. The runs named are the benches of ``signoff/abaskew.toml`` on the schematic and the model.
 

@@ -225,46 +225,196 @@ def test_charge_zero_adds_the_pump_offset_as_a_skew():
         sensor.charge_zero(0.0, 1.0, float("nan"))
 
 
+def pump_run(zero_of, amps=10e-6, width=35 * PS):
+    """A pump run of every seed: ideal pulses that end together at each step of the full pump's staircase,
+    with an offset charge that puts each seed's zero at zero_of(seed) ps of width difference."""
+    # samples between the half-ps edges, so that no edge falls on a sample
+    moments = [(step + 0.5) * 0.5 * PS for step in range(int(2 * sensor.pump_ends("full")[-1] / PS) + 262)]
+    data = {"time": moments}
+    for seed in sensor.SEEDS:
+        pulses = []
+        for end, difference in zip(sensor.pump_ends("full"), sensor.PUMP_DIFFERENCES_PS["full"]):
+            up = width + max(0.0, difference) * PS
+            down = width + max(0.0, -difference) * PS
+            offset = -zero_of(seed) * PS
+            pulses += [(end - up, up, amps), (end - down, down, -amps),
+                       (end + 10 * PS, abs(offset), amps if offset > 0 else -amps)]
+        data[f"i(vhold_a_s{seed})"], data[f"i(vhold_b_s{seed})"] = held_currents(moments, pulses)
+    return data
+
+
 def test_pump_offset_from_ideal_pulses():
     # a pump that injects 25 aC of UP charge on every pair pumps no net charge where DN is 2.5 ps wider
-    moments = [step * 0.5 * PS for step in range(1201)]
-    amps, width = 10e-6, 35 * PS
-    charges = []
-    for difference in sensor.PUMP_DIFFERENCES_PS["full"]:
-        up = width + max(0.0, difference) * PS
-        down = width + max(0.0, -difference) * PS
-        into_a, into_b = held_currents(moments, [(200 * PS - up, up, amps), (200 * PS - down, down, -amps),
-                                                 (210 * PS, 2.5 * PS, amps)])
-        charges.append(sensor.net_charge(moments, into_a, into_b, 75 * PS, 325 * PS))
-    zero, note = sensor.zero_or_reach(list(sensor.PUMP_DIFFERENCES_PS["full"]), charges)
+    found = sensor.read_pumps(pump_run(lambda seed: -2.5 if seed == 1019 else 1.0 + (seed % 3) / 2), "full")
+    zero, note = found[1019]
     assert note is None
     assert zero == pytest.approx(-2.5, abs=0.02)
+    assert found[1001][0] == pytest.approx(2.0, abs=0.02)
+    assert found[1030][0] == pytest.approx(1.5, abs=0.02)
     assert sensor.charge_zero(1.0, 1.0, zero) == pytest.approx(-1.5, abs=0.02)
 
 
-def test_joined_sweep_of_window_copies():
-    skews, outside = sensor.joined_sweep([([0.0, 3.5, 5.0], [False, False, False]), ([0.0, 6.5, 8.0], [False, True, True])])
-    assert skews == [0.0, 3.5, 5.0, 6.5, 8.0]
-    assert sensor.window_threshold(skews, outside) == pytest.approx(5.75)
-    skews, outside = sensor.joined_sweep([([0.0, 3.5, 5.0], [False, False, True]), ([0.0, 6.5, 8.0], [False, True, True])])
-    assert sensor.window_threshold(skews, outside) == pytest.approx(4.25)
-    # a second copy that stays inside beyond an edge that the first copy found
-    with pytest.raises(MeasureError, match="clears again"):
-        sensor.window_threshold(*sensor.joined_sweep([([0.0, 3.5, 5.0], [False, True, True]), ([0.0, 6.5, 8.0], [False, False, True])]))
+def test_read_pumps_with_swapped_holds_puts_the_zero_at_the_reach():
+    data = pump_run(lambda seed: 1.0)
+    for seed in sensor.SEEDS:
+        data[f"i(vhold_a_s{seed})"], data[f"i(vhold_b_s{seed})"] = data[f"i(vhold_b_s{seed})"], data[f"i(vhold_a_s{seed})"]
+    zero, note = sensor.read_pumps(data, "full")[1001]
+    assert zero == -sensor.FARTHEST_PS and "falls" in note
 
 
-def test_joined_sweep_refuses_garbled_copies():
-    with pytest.raises(MeasureError, match="balance point"):
-        sensor.joined_sweep([([0.0, 3.5], [True, True])])
-    with pytest.raises(MeasureError, match="uneven"):
-        sensor.joined_sweep([([0.0, 3.5], [False])])
-    with pytest.raises(MeasureError, match="starts at"):
-        sensor.joined_sweep([([1.0, 3.5], [False, True])])
-    with pytest.raises(MeasureError):
-        sensor.joined_sweep([])
-
-
-def test_read_pumps_needs_every_copy():
-    moments = [step * PS for step in range(700)]
+def test_read_pumps_needs_every_seed():
+    data = pump_run(lambda seed: 1.0)
+    del data["i(vhold_b_s1030)"]
     with pytest.raises(MeasureError, match="no column"):
-        sensor.read_pumps({"time": moments}, sensor.pump_ends("full"), "full")
+        sensor.read_pumps(data, "full")
+
+
+def sensor_values(balance=-1.2, gain=1.01, narrowest=35.0):
+    names, values = {}, {}
+    for copy, _ in sensor.sensor_copies():
+        for pin, sign in (("up", 1), ("dn", -1)):
+            names[copy, pin] = [f"w_{pin}_{copy}_{cycle}" for cycle in range(len(sensor.SENSOR_SKEWS_PS))]
+            for name, skew in zip(names[copy, pin], sensor.SENSOR_SKEWS_PS):
+                values[name] = (narrowest + max(0.0, sign * gain * (skew - balance))) * PS
+    return values, names
+
+
+def test_read_sensors_known_answer():
+    values, names = sensor_values()
+    found = sensor.read_sensors(values, names)
+    assert set(found) == {copy for copy, _ in sensor.sensor_copies()}
+    assert found["s1001"]["balance"] == pytest.approx(-1.2, abs=1e-9)
+    assert found["nominal"]["gain"] == pytest.approx(1.01, abs=1e-9)
+    assert found["s1030"]["narrowest"] == pytest.approx(35.0, abs=1e-9)
+
+
+def test_read_sensors_refuses_swapped_and_broken_pulses():
+    values, names = sensor_values()
+    swapped = {(copy, pin): names[copy, "dn" if pin == "up" else "up"] for copy, pin in names}
+    with pytest.raises(MeasureError):
+        sensor.read_sensors(values, swapped)
+    values[names["s1005", "up"][0]] = 200 * PS
+    with pytest.raises(MeasureError, match="whole pulse"):
+        sensor.read_sensors(values, names)
+
+
+def test_pulse_widths_in_ps():
+    assert sensor.pulse_widths([35.5 * PS, 40 * PS]) == pytest.approx([35.5, 40.0])
+    for width in (0.0, -3 * PS, sensor.PERIOD / 2):
+        with pytest.raises(MeasureError):
+            sensor.pulse_widths([width])
+
+
+def test_read_measures_from_a_log():
+    text = (CASES / "measures.log").read_text()
+    values = sensor.read_measures(text, ["w_up_s1001_0", "qa_s1001_1", "out_upper0_2"])
+    assert values["w_up_s1001_0"] == pytest.approx(3.5427e-11)
+    assert values["qa_s1001_1"] == pytest.approx(-1.93e-16)
+    assert values["out_upper0_2"] == pytest.approx(0.7)
+    with pytest.raises(MeasureError, match="no measure"):
+        sensor.read_measures(text, ["w_up_s1002_0"])
+    with pytest.raises(MeasureError, match="not a number"):
+        sensor.read_measures(text, ["w_dn_s1001_1"])
+    with pytest.raises(MeasureError):
+        sensor.read_measures(text, ["qb_s1001_0"])
+
+
+def test_stuck_seeds_in_both_orders():
+    outside = {"s1001_full": [True], "s1001_cal": [True], "s1002_full": [False], "s1002_cal": [True],
+               "s1003_full": [True], "s1003_cal": [False], "s1004_full": [False], "s1004_cal": [False]}
+    assert sensor.stuck_seeds(outside, [1001, 1002, 1003, 1004]) == {"full": [1001, 1003], "cal": [1001, 1002]}
+    assert sensor.stuck_seeds(outside, [1004, 1003]) == {"full": [1003], "cal": []}
+    with pytest.raises(KeyError):
+        sensor.stuck_seeds(outside, [1005])
+    outside["s1001_cal"] = [True, False]
+    with pytest.raises(MeasureError, match="one read"):
+        sensor.stuck_seeds(outside, [1001])
+
+
+def test_read_outside_at_half_supply():
+    names = {"s1001": ["out_s1001_0", "out_s1001_1"]}
+    values = {"out_s1001_0": 0.36, "out_s1001_1": 0.34}
+    assert sensor.read_outside(values, names, 0.7) == {"s1001": [True, False]}
+    assert sensor.read_outside(values, {"s1001": ["out_s1001_1", "out_s1001_0"]}, 0.7) == {"s1001": [False, True]}
+    with pytest.raises(KeyError):
+        sensor.read_outside(values, {"s1002": ["out_s1002_0"]}, 0.7)
+
+
+def test_window_edges_known_answer():
+    outside = {"upper0": [False, False, False], "upper1": [False, True, True],
+               "lower0": [False, False, True], "lower1": [False, True, True]}
+    edges = sensor.window_edges(outside)
+    assert edges["upper"] == pytest.approx(5.75)
+    assert edges["lower"] == pytest.approx(-4.25)
+    outside["upper0"] = [True, True, True]
+    with pytest.raises(MeasureError, match="balance point"):
+        sensor.window_edges(outside)
+
+
+def test_zero_cases_stay_within_reach():
+    zeros = {"full": {1001: -7.9, 1002: 3.0}, "cal": {1001: -284.0, 1002: 25.8}}
+    assert sensor.zero_cases(zeros, [1001, 1002]) == [
+        ("s1001_full", 1001, [-7.9], True), ("s1001_cal", 1001, [-sensor.FARTHEST_PS], True),
+        ("s1002_full", 1002, [3.0], True), ("s1002_cal", 1002, [25.8], True)]
+
+
+def test_released_levels_and_start_state():
+    levels = sensor.released_levels({"xsen_nominal.ready": 0.69, "la_nominal": 0.7, "up_load_nominal": 0.7,
+                                     "leaf_a": 0.7, "xsen_nominal.n1#dint": 0.1})
+    assert levels == {"xsen.ready": 0.69, "la_": 0.7, "up_load_": 0.7}
+    text = " ".join(sensor.start_state(levels, "s1003", 0.7, outside=True))
+    assert "v(xsen_s1003.ready)=0.69" in text and "v(la_s1003)=0.7" in text and "v(up_load_s1003)=0.7" in text
+    assert "v(out_s1003)=0.7" in text and "v(xsen_s1003.inside)=0 " in text + " "
+    text = " ".join(sensor.start_state(levels, "arm2", 0.7))
+    assert "v(out_arm2)=0 " in text + " " and "v(xsen_arm2.inside)=0.7" in text
+    with pytest.raises(MeasureError, match="no node"):
+        sensor.released_levels({"la_nominal": 0.7})
+
+
+def gated_data(extra=None, early=None):
+    moments = [step * PS for step in range(sensor.ARM_WATCH_CYCLES * 250 + 300)]
+    data = {"time": moments}
+    for phase in range(sensor.ARM_PHASES):
+        starts = [sensor.arm_time(phase) + 30 * PS]
+        if phase == extra:
+            starts.append(starts[0] + sensor.PERIOD)
+        if phase == early:
+            starts.append(sensor.arm_time(phase) - 60 * PS)
+        train = [0.7 if any(start <= moment < start + 40 * PS for start in starts) else 0.0 for moment in moments]
+        data[f"v(up_arm{phase})"] = train
+        data[f"v(dn_arm{phase})"] = train
+    return data, moments[-1]
+
+
+def test_gated_errors_counts_pairs_after_and_before_each_arm():
+    data, stop = gated_data()
+    assert sensor.gated_errors(data, stop, 0.7) == []
+    data, stop = gated_data(extra=5)
+    assert sensor.gated_errors(data, stop, 0.7) == [(5, [2, 2], [0, 0])]
+    data, stop = gated_data(early=9)
+    assert sensor.gated_errors(data, stop, 0.7) == [(9, [1, 1], [1, 1])]
+    del data["v(dn_arm3)"]
+    with pytest.raises(MeasureError, match="no column"):
+        sensor.gated_errors(data, stop, 0.7)
+
+
+def test_main_refuses_an_unknown_bench():
+    with pytest.raises(MeasureError, match="usage"):
+        sensor.main(["pump"])
+    with pytest.raises(MeasureError, match="usage"):
+        sensor.main(["gated", "tt"])
+
+
+def leaf_level(expression, moment):
+    body = expression.split("v = ", 1)[1].replace("time", repr(moment))
+    return eval(body, {"min": min, "max": max})
+
+
+def test_leaf_expression_follows_the_falling_clock():
+    falls = [80 * PS, 333 * PS]
+    line = sensor.leaf_expression("leaf_b_s1001", falls, 0.7)
+    assert line.startswith("bleaf_b_s1001 leaf_b_s1001 0 v = ")
+    # high, half way down, low, back high, and the second fall
+    for moment, volts in ((0.0, 0.7), (90 * PS, 0.35), (150 * PS, 0.0), (195 * PS, 0.35), (210 * PS, 0.7), (343 * PS, 0.35),
+                          (400 * PS, 0.0), (600 * PS, 0.7)):
+        assert leaf_level(line, moment) == pytest.approx(volts, abs=1e-9)

@@ -88,7 +88,7 @@ pump sets the figure. In the first pump the full pump's own offset was
 18.6 ps (``|mean| + 3 sigma``) at tt and the calibration slice's 91 ps, the
 worst zero-charge skew reached 12.5 ps at ss and 17.6 ps at ff, and
 ``outside`` stayed set at the zero-charge skew on 10 to 13 of 30 seeds
-(``make sensor-seeds`` with the present pump).
+(bench ``sensor`` with the present pump).
 
 Runs with the offsets drawn on one group of devices at a time located the
 spread (exploratory runs of the bench's two pump decks at tt, 30 seeds, with

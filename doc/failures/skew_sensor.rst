@@ -307,3 +307,132 @@ and 1020 lie at the edge of the window. The bench is not under 5 minutes a
 corner: at tt it takes 316 s, at ss 268 s, and at ff, where the runs stall at 2 ps with
 either method, 660 s. The planted fault ``sensor_arm_clear`` is still
 caught: the bench on a patched copy at tt gave ``gated_pair_errors`` 5.
+
+Bench sensor stalled at ff
+--------------------------
+
+The bench above took 635 s at ff (``signoff sim bench/sensor.toml sensor
+--corner ff`` on revision 6a03731), because every deck with sensors in it
+stopped with ``Timestep too small`` at a largest step of 2 ps and was run
+again: the sensor run with gear at 2 ps, which stalled too, and then
+trapezoidal at 1 ps (283 s in all), and the five zero runs and the window
+run trapezoidal at 1 ps (47 to 55 s each, and 27 s). At tt one zero run
+stalled the same way.
+
+The stall came from the bench. Each sensor drives two inverters of six fins
+that stand for the pump's input gates, and their outputs had no capacitor,
+so they swung from rail to rail within one step as UP or DN switched. A deck
+of the sensor of seed 1012 alone at ff stopped 9 ps after leaf A fell
+(scratch run). The reported node was always the copy's first node,
+``la_s1012``, and the stall stayed with either method, with ``itl4``,
+``reltol``, ``abstol``, ``vntol`` or ``gmin`` changed and with the sparse
+solver, at most largest steps from 1.8 to 5 ps. It ran at 1.6 ps and below.
+With ``{c_local*cap_scale}`` on each inverter output, as on every node of
+the IP, the same deck ran at every step up to 2.1 ps and a zero run at ff up
+to 1.9 ps, while both stalled at 2 to 2.2 ps. With 1 fF there instead, or
+with the load drawn as gate capacitors, the decks ran at every step up to
+4 ps, but 1 fF moved the window of ``outside`` across a 1.5 ps step of its
+sweep at tt and ff and the gate capacitors moved the sensors' gain by up to
+0.9 % (scratch runs, tt), so neither was kept. Every deck with loaded sensors now runs
+trapezoidal at 1.5 ps from the start, and the pump runs and the gated run,
+whose sensors carry no load because only their pulses are counted, at
+2 ps. No deck is run again.
+
+The bench was cut further:
+
+* Each copy starts from the levels of a nominal sensor that a one-copy run
+  has released with one pair of falls, set by ``.ic``, so the first fall of
+  a deck is already compared. The sensor run takes two cycles in place of
+  three, and each zero-charge skew is read by its own copy in one cycle, the
+  full pump's and the slice's, with ``outside`` set at the start.
+* The leaves of the zero and window runs and the arms of the gated run are
+  B sources. A PWL source puts each corner into the run as a breakpoint, and
+  ngspice restarts at a tenth of the step after each one, so a zero run with
+  six seeds took 578 time points against 364 (10.0 s against 4.8 s at tt).
+  The sensor run keeps PWL leaves, since B sources there moved the gain by
+  up to 1.3 % (scratch run, tt).
+* Widths and ``outside`` levels are taken by ``.meas``. The pump charges
+  stay in Python, because ngspice's ``integ`` differed from the trapezoidal
+  sum over the same points by up to 8 aC, 0.4 ps of a pump's offset.
+* The pump runs have no nominal pump, and the combined staircase check is
+  gone.
+
+The old zero and window runs used gear, which left ``outside`` clear on
+seeds at the edge of the window where the trapezoidal method sets it at
+1.5, 2 and 1 ps alike. Seeds 1013 and 1015 at tt (zero run, scratch) and the
+6.5 ps step of the upper window at ss (window run at 2, 1 and 0.5 ps against
+gear at 2 ps) were checked. The full pump's outside count is therefore 13
+at tt and 14 at ss where the old bench gave 10, and the upper window at ss
+is 5.7 ps where it gave 7.2 ps. At ff the count fell from 13 to 12, since
+seed 1020 sits on its own window edge there: its zero-charge skew moved by
+0.06 ps, and ``outside`` stays set at 1 and 2 ps but clears at 1.5 ps
+(zero run, scratch). The other figures moved by 0.11 ps or less, except the
+slice's 3 sigma, which moved by 0.9 ps of 146 ps at ss. Figures
+and run times of ``signoff sim signoff/abaskew.toml sensor --corner X`` on
+the bench of the commit that adds this section, each run on one core with
+six to eight other simulations on the 8-thread machine, against the runs of
+the old bench on revision 6a03731:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, old / new
+     - ss, old / new
+     - ff, old / new
+   * - ``offset_ps`` (seed 1019, 1030, 1019)
+     - 11.89 / 11.83
+     - 12.47 / 12.36
+     - 17.56 / 17.54
+   * - ``gated_pair_errors`` of 16 phases
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - ``outside_stuck_full_seeds``
+     - 10 / 13
+     - 10 / 14
+     - 13 / 12
+   * - ``outside_stuck_cal_seeds``
+     - 28 / 28
+     - 24 / 24
+     - 28 / 28
+   * - ``pump_offset_3sigma_full_ps``
+     - 18.56 / 18.58
+     - 18.97 / 18.90
+     - 19.42 / 19.43
+   * - ``pump_offset_3sigma_cal_ps``
+     - 90.55 / 90.58
+     - 145.83 / 144.91
+     - 94.11 / 94.09
+   * - ``window_upper_ps``, ``window_lower_ps``
+     - 5.77, 5.73 / 5.71, 5.79
+     - 7.23, 5.77 / 5.69, 5.81
+     - 5.75, 4.25 / 5.74, 4.26
+   * - sensor run (s)
+     - 70 / 35
+     - 62 / 38
+     - 283 / 39
+   * - pump runs, full and slice (s)
+     - 21, 23 / 18, 18
+     - 23, 24 / 19, 22
+     - 18, 21 / 19, 18
+   * - gated run (s)
+     - 42 / 30
+     - 38 / 29
+     - 35 / 32
+   * - zero runs, five in all (s)
+     - 136 / 40
+     - 99 / 36
+     - 250 / 36
+   * - window run (s)
+     - 8 / 7
+     - 9 / 7
+     - 27 / 6
+   * - bench (s)
+     - 301 / 150
+     - 256 / 153
+     - 635 / 152
+
+The new times are processor seconds (``cpu_time_s``). Bench ``gated``
+runs the gated deck alone in 28 to 29 s, and on a copy patched with
+``sensor_arm_clear`` it gives ``pair_errors`` 5 at tt, ss and ff.

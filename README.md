@@ -40,14 +40,14 @@ The figures below are from the whole `.ci/run` on revision 93fbeb7, which gave t
 | correction range A to B, smaller sign (ps) | 50 | 143.5 | 119.4 | 142.1 |
 | worst overlap of adjacent bands (%) | 20 | 87.1 | 86.0 | 85.5 |
 | runts, missing edges, pump pulses over half a period after a wake | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| sensor and pump offset over 30 mismatch seeds (ps, `make sensor-seeds`) | 12 | 11.9 | **12.5** | **17.6** |
+| sensor and pump offset over 30 mismatch seeds (ps, bench `sensor`) | 12 | 11.8 | **12.4** | **17.5** |
 | model: loop gain after the logic's trim | 0.2 to 0.4 | 0.266 | 0.242 | 0.287 |
 | model: relock after 20 us of standby with 30 C of drift (ns) | 40 | 7.49 | 7.28 | 7.47 |
 | model: peak skew through the 0 to 100 C ramp (ps), band changes | 25, at least 1 | 14.1, 4 | 16.8, 3 | 13.3, 4 |
 | model: assertions fired | 0 | 0 | 0 | 0 |
 | wrong-sign comparisons after a clear release (bench `pfd`) | 0 | 0 | 0 | 0 |
 
-The supply step misses at ss, because the line's delay falls with its own supply as the tree's does. The sensor and pump offset misses at ss and ff, and outside stays set at the zero-charge skew on a third of the seeds, because the pump's own UP and DN currents differ under mismatch by several times the sensor's window. Three resizings of the pump for matching are recorded in `doc/failures/charge_pump.rst`. The one that met the offset row at every corner (6.8 to 7.4 ps) made the calibration slice's charge differ from its current, so the calibrated loop gain fell to 0.165 at ss, and it was not kept. Bench `sensor` takes 4.5 to 11 minutes a corner, and its planted fault would rerun it at every corner, so it runs from `make sensor-seeds`, not from CI. Bench `logic` (no corner) runs 28 cases of the logic closed around the model with no failure, flags the calibration that cannot succeed, and finds no unknown output after reset in Icarus. The flow of the logic and the jitter estimate are not written yet. The datasheet (`doc/datasheet.rst`) gives the block figures, the registers, the model, the planted faults, the run times and the margins with doubled wire loads (`doc/wires2x.rst`) and at the crossings of the specification's ranges (`doc/crossings.rst`), and `doc/design_review.rst` gives the reviews. The whole `.ci/run` on revision 93fbeb7 ended SIGNOFF OPEN in 40 minutes on 8 cores, with three of the four planted faults caught and the fourth (`sensor_arm_clear`, whose bench is not in CI) pending. On 2 cores the run on revision 4dd2bd3 took 94 minutes.
+The supply step misses at ss, because the line's delay falls with its own supply as the tree's does. The sensor and pump offset misses at ss and ff, and outside stays set at the zero-charge skew on 12 to 14 of 30 seeds, because the pump's own UP and DN currents differ under mismatch by several times the sensor's window. Three resizings of the pump for matching are recorded in `doc/failures/charge_pump.rst`. The one that met the offset row at every corner (6.8 to 7.4 ps) made the calibration slice's charge differ from its current, so the calibrated loop gain fell to 0.165 at ss, and it was not kept. Bench `sensor` runs in CI in about 150 s a corner on one core, and the planted fault `sensor_arm_clear` reruns only bench `gated`, its 16 gated arms, in about 28 s. Bench `logic` (no corner) runs 28 cases of the logic closed around the model with no failure, flags the calibration that cannot succeed, and finds no unknown output after reset in Icarus. The flow of the logic and the jitter estimate are not written yet. The datasheet (`doc/datasheet.rst`) gives the block figures, the registers, the model, the planted faults, the run times and the margins with doubled wire loads (`doc/wires2x.rst`) and at the crossings of the specification's ranges (`doc/crossings.rst`), and `doc/design_review.rst` gives the reviews. The whole `.ci/run` on revision 93fbeb7 ended SIGNOFF OPEN in 40 minutes on 8 cores, with three of the four planted faults caught and the fourth (`sensor_arm_clear`, whose bench was not in CI then) pending. On 2 cores the run on revision 4dd2bd3 took 94 minutes.
 
 ## Set-up and use
 
@@ -69,8 +69,7 @@ On a fresh machine two commands do everything:
 | `make logic-bench` | bench `logic`: the Icarus reset test and every case of the logic testbench closed around the model |
 | `make model-cases PARAMS=FILE` | the model's four cases on one parameter file, for development |
 | `make reset-test`, `make logic-unit`, `make lint` | the logic's own checks, one at a time |
-| `make bench-NAME CORNER=ss` | one bench at one corner (`buffer`, `tree`, `divider`, `monitor`, `pfd`, `pump`, `bias`, `tune`, `supply`, `line`) |
-| `make sensor-seeds` | bench `sensor`, the sensor and pump over 30 mismatch seeds, at tt, ss and ff (5 to 11 minutes a corner) |
+| `make bench-NAME CORNER=ss` | one bench at one corner (`buffer`, `tree`, `divider`, `monitor`, `pfd`, `pump`, `bias`, `tune`, `supply`, `line`, `sensor`, `gated`) |
 | `make wires2x` | every row at 1x and with doubled wire loads (`-D wires=2x`), and the margin table `doc/wires2x.rst` (`WIRES1X=report.json` takes the 1x figures from an earlier run, `JOBS=N` runs N simulations at once) |
 | `make crossings` | each block's shortest bench at ss and 0 C, ff and 100 C at 0.665 V, and each process corner with the other's passive spread, and the table `doc/crossings.rst` |
 | `make signoff` | every check of `signoff/abaskew.toml` at every corner, without the tests |
@@ -85,7 +84,7 @@ On a fresh machine two commands do everything:
 | `rtl/` | the control logic, one module a file, top `abaskew_logic` |
 | `model/` | the real-number model, one module per analog block, and its parameter reader |
 | `tb/` | the logic's reset test and unit testbench, the model's testbench and the logic testbench closed around the model |
-| `bench/` | block benches, `loop.py` (benches `model` and `loop`), `line.py` (bench `line`), `sensor.py` with its configuration `sensor.toml` (bench `sensor`), `fits.py` (block fits of the model), `logic.py` (bench `logic`), `measure.py`, behavioural stand-ins |
+| `bench/` | block benches, `loop.py` (benches `model` and `loop`), `line.py` (bench `line`), `sensor.py` (benches `sensor` and `gated`), `fits.py` (block fits of the model), `logic.py` (bench `logic`), `measure.py`, behavioural stand-ins |
 | `signoff/` | `abaskew.toml`, the locked limits `abaskew.limits.toml`, the open items `pending` |
 | `doc/` | datasheet, design review, design failure notes, the generated tables of doubled wire loads and crossings with their scripts `margins.py` and `crossings.py` |
 | `tests/` | tests of the measurement code, fits, model and netlists, their cases, the planted faults |
