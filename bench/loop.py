@@ -266,6 +266,12 @@ def judge(data, vdd):
         references[name] = measure.mean(held)
     held_vc = [figures["vca_settled_v"], figures["vcb_settled_v"]]
     figures["settled_vc_margin_mv"] = window_margin(held_vc, references["vc_lo_ref"], references["vc_hi_ref"]) * 1e3
+
+    # common mode against vmid, time-weighted, before the step and over the last cycles
+    common = [(a + b) / 2 - mid for a, b, mid in zip(column(data, "v(vca)"), column(data, "v(vcb)"), vmid)]
+    unit = [1.0] * len(moments)
+    figures["cm_settled_mv"] = measure.average_power(moments, unit, common, start, stop) * 1e3
+    figures["cm_end_mv"] = measure.average_power(moments, unit, common, STOP - LOCK_CYCLES * PERIOD, STOP) * 1e3
     return figures
 
 

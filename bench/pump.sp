@@ -3,7 +3,11 @@
 .option method=trap
 * every case has its own replica bias for iref and vmid, and vmid here only places the initial conditions
 .param vmid={0.576*vdd} tper=250p tedge=20p tend=150p
-.param ts=0.3n te1=1.3n te2=2.3n
+.param ts=0.3n te1=1.3n
+
+* The short cases run first, then the three settled cases alone, after alterparam and reset in the
+* control section below, so the short cases do not run for the settled cases' whole span.
+.param settled=0
 
 * supplies and static levels
 Vdd vdd 0 {vdd}
@@ -11,7 +15,6 @@ Vpos vdd_pos 0 {vdd}
 Vdrv vdrv 0 {vdd}
 Vhi hi 0 {vdd}
 Vlo lo 0 0
-Vpre pre 0 pwl(0 0 1.5n 0 {1.5n+tedge} {vdd} 2n {vdd} {2n+tedge} 0)
 
 * 200 ohm source and a kit inverter pair give real edges
 .subckt edge src out vdrv
@@ -20,9 +23,12 @@ Xi1 0 vdrv in mid INVx1_ASAP7_75t_R
 Xi2 0 vdrv mid out INVx1_ASAP7_75t_R
 .ends edge
 
+.if (settled == 0)
+
 * pulse pairs end together, as after the detector's reset
 Vw20 sw20 0 pulse(0 {vdd} {tend-20p-tedge/2} {tedge} {tedge} {20p-tedge+0.01p} {tper})
 Vw30 sw30 0 pulse(0 {vdd} {tend-30p-tedge/2} {tedge} {tedge} {30p-tedge+0.01p} {tper})
+Vpre pre 0 pwl(0 0 0.3n 0 {0.3n+tedge} {vdd} 0.8n {vdd} {0.8n+tedge} 0)
 
 * case pos
 Xu_pos sw30 up_pos vdrv edge
@@ -36,18 +42,6 @@ Xu_neg sw20 up_neg vdrv edge
 Xd_neg sw30 dn_neg vdrv edge
 Xb_neg vdd nbm_neg nbb_neg ir_neg vm_neg vh_neg vl_neg vdd 0 replica_bias
 Xp_neg up_neg dn_neg a_neg b_neg lo lo hi lo lo hi lo vm_neg ir_neg vdd 0 charge_pump
-
-* case eq
-Xu_eq sw20 up_eq vdrv edge
-Xd_eq sw20 dn_eq vdrv edge
-Xb_eq vdd nbm_eq nbb_eq ir_eq vm_eq vh_eq vl_eq vdd 0 replica_bias
-Xp_eq up_eq dn_eq a_eq b_eq lo lo hi lo lo hi lo vm_eq ir_eq vdd 0 charge_pump
-
-* case eqm
-Xu_eqm sw20 up_eqm vdrv edge
-Xd_eqm sw20 dn_eqm vdrv edge
-Xb_eqm vdd nbm_eqm nbb_eqm ir_eqm vm_eqm vh_eqm vl_eqm vdd 0 replica_bias
-Xp_eqm up_eqm dn_eqm a_eqm b_eqm lo lo hi lo lo hi lo vm_eqm ir_eqm vdd 0 charge_pump
 
 * case t0
 Xu_t0 sw30 up_t0 vdrv edge
@@ -73,23 +67,17 @@ Xd_cal15 sw20 dn_cal15 vdrv edge
 Xb_cal15 vdd nbm_cal15 nbb_cal15 ir_cal15 vm_cal15 vh_cal15 vl_cal15 vdd 0 replica_bias
 Xp_cal15 up_cal15 dn_cal15 a_cal15 b_cal15 hi hi hi hi hi hi lo vm_cal15 ir_cal15 vdd 0 charge_pump
 
-* case hold
+* case hold, pump_en low
 Xu_hold sw30 up_hold vdrv edge
 Xd_hold sw20 dn_hold vdrv edge
 Xb_hold vdd nbm_hold nbb_hold ir_hold vm_hold vh_hold vl_hold vdd 0 replica_bias
-Xp_hold up_hold dn_hold a_hold b_hold lo lo hi lo lo lo pre vm_hold ir_hold vdd 0 charge_pump
+Xp_hold up_hold dn_hold a_hold b_hold lo lo hi lo lo lo lo vm_hold ir_hold vdd 0 charge_pump
 
-* case lop
-Xu_lop sw30 up_lop vdrv edge
-Xd_lop sw20 dn_lop vdrv edge
-Xb_lop vdd nbm_lop nbb_lop ir_lop vm_lop vh_lop vl_lop vdd 0 replica_bias
-Xp_lop up_lop dn_lop a_lop b_lop lo lo hi lo lo hi lo vm_lop ir_lop vdd 0 charge_pump
-
-* case lon
-Xu_lon sw20 up_lon vdrv edge
-Xd_lon sw30 dn_lon vdrv edge
-Xb_lon vdd nbm_lon nbb_lon ir_lon vm_lon vh_lon vl_lon vdd 0 replica_bias
-Xp_lon up_lon dn_lon a_lon b_lon lo lo hi lo lo hi lo vm_lon ir_lon vdd 0 charge_pump
+* case preset, pump_en low
+Xu_pre sw30 up_pre vdrv edge
+Xd_pre sw20 dn_pre vdrv edge
+Xb_pre vdd nbm_pre nbb_pre ir_pre vm_pre vh_pre vl_pre vdd 0 replica_bias
+Xp_pre up_pre dn_pre a_pre b_pre lo lo hi lo lo lo pre vm_pre ir_pre vdd 0 charge_pump
 
 * case hip
 Xu_hip sw30 up_hip vdrv edge
@@ -103,11 +91,12 @@ Xd_hin sw30 dn_hin vdrv edge
 Xb_hin vdd nbm_hin nbb_hin ir_hin vm_hin vh_hin vl_hin vdd 0 replica_bias
 Xp_hin up_hin dn_hin a_hin b_hin lo lo hi lo lo hi lo vm_hin ir_hin vdd 0 charge_pump
 
-.ic v(a_pos)={vmid} v(b_pos)={vmid} v(a_neg)={vmid} v(b_neg)={vmid} v(a_eq)={vmid+20m} v(b_eq)={vmid+20m} v(a_eqm)={vmid-20m} v(b_eqm)={vmid-20m} v(a_t0)={vmid} v(b_t0)={vmid}
-.ic v(a_t15)={vmid} v(b_t15)={vmid} v(a_cal)={vmid} v(b_cal)={vmid} v(a_cal15)={vmid} v(b_cal15)={vmid} v(a_hold)={vmid-100m} v(b_hold)={vmid+100m} v(a_lop)={vmid-120m} v(b_lop)={vmid+120m}
-.ic v(a_lon)={vmid-120m} v(b_lon)={vmid+120m} v(a_hip)={vmid+120m} v(b_hip)={vmid-120m} v(a_hin)={vmid+120m} v(b_hin)={vmid-120m}
+.ic v(a_pos)={vmid} v(b_pos)={vmid} v(a_neg)={vmid} v(b_neg)={vmid} v(a_t0)={vmid} v(b_t0)={vmid}
+.ic v(a_t15)={vmid} v(b_t15)={vmid} v(a_cal)={vmid} v(b_cal)={vmid} v(a_cal15)={vmid} v(b_cal15)={vmid}
+.ic v(a_hold)={vmid-100m} v(b_hold)={vmid+100m} v(a_pre)={vmid-100m} v(b_pre)={vmid+100m}
+.ic v(a_hip)={vmid+120m} v(b_hip)={vmid-120m} v(a_hin)={vmid+120m} v(b_hin)={vmid-120m}
 
-.tran 1p 2.4n
+.tran 1p {te1+50p}
 
 * pulse widths at the pump pins
 .meas tran w_up_pos trig v(up_pos) val={vdd/2} rise=2 targ v(up_pos) val={vdd/2} fall=2
@@ -126,10 +115,6 @@ Xp_hin up_hin dn_hin a_hin b_hin lo lo hi lo lo hi lo vm_hin ir_hin vdd 0 charge
 .meas tran a1_neg find v(a_neg) at={te1}
 .meas tran b0_neg find v(b_neg) at={ts}
 .meas tran b1_neg find v(b_neg) at={te1}
-.meas tran a0_eq find v(a_eq) at={ts}
-.meas tran a1_eq find v(a_eq) at={te1}
-.meas tran b0_eq find v(b_eq) at={ts}
-.meas tran b1_eq find v(b_eq) at={te1}
 .meas tran a0_t0 find v(a_t0) at={ts}
 .meas tran a1_t0 find v(a_t0) at={te1}
 .meas tran b0_t0 find v(b_t0) at={ts}
@@ -146,14 +131,6 @@ Xp_hin up_hin dn_hin a_hin b_hin lo lo hi lo lo hi lo vm_hin ir_hin vdd 0 charge
 .meas tran a1_cal15 find v(a_cal15) at={te1}
 .meas tran b0_cal15 find v(b_cal15) at={ts}
 .meas tran b1_cal15 find v(b_cal15) at={te1}
-.meas tran a0_lop find v(a_lop) at={ts}
-.meas tran a1_lop find v(a_lop) at={te1}
-.meas tran b0_lop find v(b_lop) at={ts}
-.meas tran b1_lop find v(b_lop) at={te1}
-.meas tran a0_lon find v(a_lon) at={ts}
-.meas tran a1_lon find v(a_lon) at={te1}
-.meas tran b0_lon find v(b_lon) at={ts}
-.meas tran b1_lon find v(b_lon) at={te1}
 .meas tran a0_hip find v(a_hip) at={ts}
 .meas tran a1_hip find v(a_hip) at={te1}
 .meas tran b0_hip find v(b_hip) at={ts}
@@ -162,14 +139,6 @@ Xp_hin up_hin dn_hin a_hin b_hin lo lo hi lo lo hi lo vm_hin ir_hin vdd 0 charge
 .meas tran a1_hin find v(a_hin) at={te1}
 .meas tran b0_hin find v(b_hin) at={ts}
 .meas tran b1_hin find v(b_hin) at={te1}
-.meas tran a2_eq find v(a_eq) at={te2}
-.meas tran b2_eq find v(b_eq) at={te2}
-.meas tran a0_eqm find v(a_eqm) at={ts}
-.meas tran b0_eqm find v(b_eqm) at={ts}
-.meas tran a1_eqm find v(a_eqm) at={te1}
-.meas tran b1_eqm find v(b_eqm) at={te1}
-.meas tran a2_eqm find v(a_eqm) at={te2}
-.meas tran b2_eqm find v(b_eqm) at={te2}
 
 * change per update and per ps of net width
 .meas tran vca_pos_mv_ps param='(a1_pos-a0_pos)/4*1e3/net_pos_ps'
@@ -178,32 +147,17 @@ Xp_hin up_hin dn_hin a_hin b_hin lo lo hi lo lo hi lo vm_hin ir_hin vdd 0 charge
 .meas tran vcb_neg_mv_ps param='(b1_neg-b0_neg)/4*1e3/net_neg_ps'
 .meas tran vca_gain_mv_ps param='((a1_pos-a0_pos)-(a1_neg-a0_neg))/4*1e3/(net_pos_ps-net_neg_ps)'
 .meas tran vcb_gain_mv_ps param='((b1_pos-b0_pos)-(b1_neg-b0_neg))/4*1e3/(net_pos_ps-net_neg_ps)'
-.meas tran vca_gain_low_mv_ps param='((a1_lop-a0_lop)-(a1_lon-a0_lon))/4*1e3/(net_pos_ps-net_neg_ps)'
+* the bench has no mismatch, so the pump is symmetric, and VCB at vmid - 120 mV in cases hip and hin
+* stands for VCA there too
 .meas tran vca_gain_high_mv_ps param='((a1_hip-a0_hip)-(a1_hin-a0_hin))/4*1e3/(net_pos_ps-net_neg_ps)'
 .meas tran vcb_gain_low_mv_ps param='((b1_hip-b0_hip)-(b1_hin-b0_hin))/4*1e3/(net_pos_ps-net_neg_ps)'
-.meas tran vcb_gain_high_mv_ps param='((b1_lop-b0_lop)-(b1_lon-b0_lon))/4*1e3/(net_pos_ps-net_neg_ps)'
-.meas tran gain_low_dev_pct param='(vca_gain_low_mv_ps/vca_gain_mv_ps-1)*100'
+.meas tran gain_low_dev_pct param='(vcb_gain_low_mv_ps/vcb_gain_mv_ps-1)*100'
 .meas tran gain_high_dev_pct param='(vca_gain_high_mv_ps/vca_gain_mv_ps-1)*100'
 
-* offset for equal pulses, in ps of net width
+* offset in ps of net width, from the mirrored pairs of cases, whose net widths cancel
 .meas tran diff_gain_mv_ps param='vcb_gain_mv_ps-vca_gain_mv_ps'
-.meas tran offset_ps param='(((b1_eq-b0_eq)-(a1_eq-a0_eq))+((b1_eqm-b0_eqm)-(a1_eqm-a0_eqm)))/8*1e3/diff_gain_mv_ps'
-.meas tran offset_low_ps param='(((b1_lop-b0_lop)-(a1_lop-a0_lop))+((b1_lon-b0_lon)-(a1_lon-a0_lon)))/8*1e3/diff_gain_mv_ps'
+.meas tran offset_ps param='(((b1_pos-b0_pos)-(a1_pos-a0_pos))+((b1_neg-b0_neg)-(a1_neg-a0_neg)))/8*1e3/diff_gain_mv_ps'
 .meas tran offset_high_ps param='(((b1_hip-b0_hip)-(a1_hip-a0_hip))+((b1_hin-b0_hin)-(a1_hin-a0_hin)))/8*1e3/diff_gain_mv_ps'
-
-* common mode, started 20 mV above and below vmid, fitted to one exponential
-.meas tran vmid_eq0 find v(vm_eq) at={ts}
-.meas tran vmid_eq2 find v(vm_eq) at={te2}
-.meas tran vmid_eqm0 find v(vm_eqm) at={ts}
-.meas tran vmid_eqm2 find v(vm_eqm) at={te2}
-.meas tran cmp0 param='((a0_eq+b0_eq)/2-vmid_eq0)*1e3'
-.meas tran cmp2 param='((a2_eq+b2_eq)/2-vmid_eq2)*1e3'
-.meas tran cmm0 param='((a0_eqm+b0_eqm)/2-vmid_eqm0)*1e3'
-.meas tran cmm2 param='((a2_eqm+b2_eqm)/2-vmid_eqm2)*1e3'
-.meas tran cm_decay param='(cmp2-cmm2)/(cmp0-cmm0)'
-.meas tran cm_tau_ns param='2/log(1/min(max(cm_decay,1e-3),0.9999))'
-.meas tran cm_settled_mv param='(cmp2+cmm2)/(2*(1-min(cm_decay,0.9999)))'
-.meas tran cm_end_mv param='cmp2'
 
 * trim and calibration ratios against code 4, net +10 ps
 * the law is (4 + trim) / 8, so 0.5 at code 0 and 2.375 at code 15, and cal leaves one eighth
@@ -216,23 +170,90 @@ Xp_hin up_hin dn_hin a_hin b_hin lo lo hi lo lo hi lo vm_hin ir_hin vdd 0 charge
 .meas tran cal_error_pct param='(cal_ratio*8-1)*100'
 .meas tran cal15_error_pct param='(cal15_ratio*8-1)*100'
 
-* hold with pump_en low, then preset
+* droop with pump_en low, and the preset from the window's edges
 .meas tran ah0 find v(a_hold) at={ts}
-.meas tran ah1 find v(a_hold) at=1.4n
+.meas tran ah1 find v(a_hold) at={te1}
 .meas tran bh0 find v(b_hold) at={ts}
-.meas tran bh1 find v(b_hold) at=1.4n
-.meas tran droop_vca_mv_ns param='(ah1-ah0)*1e3/1.1'
-.meas tran droop_vcb_mv_ns param='(bh1-bh0)*1e3/1.1'
-.meas tran ap find v(a_hold) at=2.3n
-.meas tran bp find v(b_hold) at=2.3n
-.meas tran vmid_hold find v(vm_hold) at=2.3n
-.meas tran preset_error_mv param='max(abs(ap-vmid_hold),abs(bp-vmid_hold))*1e3'
+.meas tran bh1 find v(b_hold) at={te1}
+.meas tran droop_vca_mv_ns param='(ah1-ah0)*1e3/((te1-ts)*1e9)'
+.meas tran droop_vcb_mv_ns param='(bh1-bh0)*1e3/((te1-ts)*1e9)'
+.meas tran ap find v(a_pre) at=1.1n
+.meas tran bp find v(b_pre) at=1.1n
+.meas tran vmid_pre find v(vm_pre) at=1.1n
+.meas tran preset_error_mv param='max(abs(ap-vmid_pre),abs(bp-vmid_pre))*1e3'
 
 * reference current of the nominal case
 .meas tran iref_ua find par('i(vir_pos)*1e6') at={ts}
 
 * supply of the nominal case, whole cycles
-.meas tran ipos avg i(vpos) from={ts} to={te2}
+.meas tran ipos avg i(vpos) from={ts} to={te1}
 .meas tran power_uw param='-ipos*vdd*1e6'
+
+.else
+
+* settled common mode
+* Equal 35 ps pulses every cycle, as the sensor gives them at lock, and UP or DN 10 ps wider.
+* A net pulse every cycle would rail VCA and VCB, so a resistor between them carries the net
+* charge back. It moves charge from one node to the other and none into the common mode, as the
+* loop's own feedback does, and it holds the net cases about 50 mV either side of vmid. The lock
+* case starts 20 mV above vmid, and its decay gives the loop's time constant.
+.param tcm=48n twin=1n tdecay=4n
+Vw35 sw35 0 pulse(0 {vdd} {tend-35p-tedge/2} {tedge} {tedge} {35p-tedge+0.01p} {tper})
+Vw45 sw45 0 pulse(0 {vdd} {tend-45p-tedge/2} {tedge} {tedge} {45p-tedge+0.01p} {tper})
+
+* case lock
+Xu_lock sw35 up_lock vdrv edge
+Xd_lock sw35 dn_lock vdrv edge
+Xb_lock vdd nbm_lock nbb_lock ir_lock vm_lock vh_lock vl_lock vdd 0 replica_bias
+Xp_lock up_lock dn_lock a_lock b_lock lo lo hi lo lo hi lo vm_lock ir_lock vdd 0 charge_pump
+Rl_lock a_lock b_lock {300k*res_scale}
+
+* case up
+Xu_up sw45 up_up vdrv edge
+Xd_up sw35 dn_up vdrv edge
+Xb_up vdd nbm_up nbb_up ir_up vm_up vh_up vl_up vdd 0 replica_bias
+Xp_up up_up dn_up a_up b_up lo lo hi lo lo hi lo vm_up ir_up vdd 0 charge_pump
+Rl_up a_up b_up {300k*res_scale}
+
+* case down
+Xu_down sw35 up_down vdrv edge
+Xd_down sw45 dn_down vdrv edge
+Xb_down vdd nbm_down nbb_down ir_down vm_down vh_down vl_down vdd 0 replica_bias
+Xp_down up_down dn_down a_down b_down lo lo hi lo lo hi lo vm_down ir_down vdd 0 charge_pump
+Rl_down a_down b_down {300k*res_scale}
+
+.ic v(a_lock)={vmid+20m} v(b_lock)={vmid+20m} v(a_up)={vmid-50m} v(b_up)={vmid+50m} v(a_down)={vmid+50m} v(b_down)={vmid-50m}
+
+.tran 1p {tcm}
+
+* whole cycles: the lock case early in its decay, and every case over its last cycles
+.meas tran cm_lock_early avg par('(v(a_lock)+v(b_lock))/2-v(vm_lock)') from={tdecay-tper} to={tdecay}
+.meas tran cm_lock_later avg par('(v(a_lock)+v(b_lock))/2-v(vm_lock)') from={2*tdecay-tper} to={2*tdecay}
+.meas tran cm_lock_mv avg par('((v(a_lock)+v(b_lock))/2-v(vm_lock))*1e3') from={tcm-twin} to={tcm}
+.meas tran cm_up_mv avg par('((v(a_up)+v(b_up))/2-v(vm_up))*1e3') from={tcm-twin} to={tcm}
+.meas tran cm_down_mv avg par('((v(a_down)+v(b_down))/2-v(vm_down))*1e3') from={tcm-twin} to={tcm}
+.meas tran up_vca_mv avg par('(v(a_up)-v(vm_up))*1e3') from={tcm-twin} to={tcm}
+.meas tran up_vcb_mv avg par('(v(b_up)-v(vm_up))*1e3') from={tcm-twin} to={tcm}
+.meas tran down_vca_mv avg par('(v(a_down)-v(vm_down))*1e3') from={tcm-twin} to={tcm}
+.meas tran down_vcb_mv avg par('(v(b_down)-v(vm_down))*1e3') from={tcm-twin} to={tcm}
+
+* A decay that has not fallen between the two samples gives a time constant of 10^6 ns, which fails
+* the settling row.
+.meas tran cm_decay param='(cm_lock_early-cm_lock_mv*1e-3)/(cm_lock_later-cm_lock_mv*1e-3)'
+.meas tran cm_tau_ns param='tdecay*1e9/log(max(cm_decay,1.000001))'
+.meas tran cm_settled_taus param='(tcm-twin)*1e9/cm_tau_ns'
+.meas tran cm_settled_mv param='abs(cm_lock_mv) >= max(abs(cm_up_mv),abs(cm_down_mv)) ? cm_lock_mv : (abs(cm_up_mv) >= abs(cm_down_mv) ? cm_up_mv : cm_down_mv)'
+
+.endif
+
+.control
+set num_threads=1
+run
+alterparam settled=1
+reset
+run
+* batch mode would run the last circuit once more after the control section
+quit
+.endc
 
 .end

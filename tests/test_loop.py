@@ -78,3 +78,45 @@ def test_judge_prints_the_settled_vc_margin():
     # VCA at 0.44 V and VCB at 0.40 V in a window of 0.32 to 0.52 V
     assert loop.judge(rippled_run(0), 0.7)["settled_vc_margin_mv"] == pytest.approx(80.0, abs=0.01)
     assert loop.judge(rippled_run(0, vcb=0.30), 0.7)["settled_vc_margin_mv"] == pytest.approx(-20.0, abs=0.01)
+
+
+# common mode of the control voltages
+
+def common_mode_run(before_mv, after_mv):
+    """The known loop with (VCA + VCB)/2 before_mv above vmid until 1 ns after the step and after_mv from then."""
+    data, _ = synthetic_run()
+    shifts = [(after_mv if moment >= loop.STEP_AT + 1e-9 else before_mv) * 1e-3 for moment in data["time"]]
+    data["v(vca)"] = [0.47 + shift for shift in shifts]
+    data["v(vcb)"] = [0.37 + shift for shift in shifts]
+    return data
+
+
+@pytest.mark.parametrize("before_mv, after_mv", [(3.0, -7.0), (-7.0, 3.0), (0.0, 12.0)])
+def test_judge_prints_the_common_mode_before_the_step_and_at_the_end(before_mv, after_mv):
+    figures = loop.judge(common_mode_run(before_mv, after_mv), 0.7)
+    assert figures["cm_settled_mv"] == pytest.approx(before_mv, abs=0.01)
+    assert figures["cm_end_mv"] == pytest.approx(after_mv, abs=0.01)
+
+
+def test_judge_common_mode_follows_vmid():
+    data = common_mode_run(0.0, 0.0)
+    data["v(xip.vmid)"] = [0.425] * len(data["time"])
+    figures = loop.judge(data, 0.7)
+    assert figures["cm_settled_mv"] == pytest.approx(-5.0, abs=0.01)
+    assert figures["cm_end_mv"] == pytest.approx(-5.0, abs=0.01)
+
+
+def test_judge_fails_without_vcb():
+    data = common_mode_run(0.0, 0.0)
+    del data["v(vcb)"]
+    with pytest.raises(measure.MeasureError):
+        loop.judge(data, 0.7)
+
+
+def test_judge_fails_on_a_run_that_stops_early():
+    data = common_mode_run(0.0, 0.0)
+    kept = sum(moment <= loop.STOP - 2e-9 for moment in data["time"])
+    for name in data:
+        data[name] = data[name][:kept]
+    with pytest.raises(measure.MeasureError):
+        loop.judge(data, 0.7)

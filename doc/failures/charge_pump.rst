@@ -54,6 +54,79 @@ runs at tt and ss (exploratory transients). The tail now has the diode's length 
 fins, and the PMOS leg supplies exactly the tail's share (18 fins against 16). The bench ``pump``
 then fits 2.0 mV at tt, -1.7 mV at ff and 40 mV at ss, so the ss case is still open.
 
+Common mode read from an extrapolation
+--------------------------------------
+
+Bench ``pump`` used to start two cases 20 mV above and below vmid with equal 20 ps pulses and fit
+one exponential to their common mode 2 ns apart. At ss the decay over those 2 ns was 0.90, so the
+fit divided a drift of a few mV by 0.1 and gave 54.0 mV (3.2 mV at tt and -3.4 mV at ff), while
+the case started 20 mV high ended at 23.1 mV. The bench now runs three cases alone after its short
+cases: equal 35 ps pulses every cycle, as the sensor gives them at lock, and UP or DN 10 ps wider,
+each with 300 kohm between VCA and VCB to hold their difference inside the window. It averages the
+common mode over the last nanosecond of 48 ns, after 5 time constants of the loop or more (row
+``pump_common_mode_settling``). Its figures below are from ``signoff sim signoff/abaskew.toml
+pump`` at each corner on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - at lock (mV)
+     - UP 10 ps wider (mV)
+     - DN 10 ps wider (mV)
+     - time constant (ns)
+   * - tt
+     - -7.47
+     - -5.79
+     - -5.79
+     - 6.81
+   * - ss
+     - +1.73
+     - +1.38
+     - +1.38
+     - 8.46
+   * - ff
+     - -11.69
+     - -9.88
+     - -9.88
+     - 5.24
+
+At ss the window's high edge is 0.483 V and the compliance 0.515 V, so VCB mirrored about the
+largest common mode there (+1.7 mV) against VCA on the low edge keeps 28 mV of room, and the
+common-mode loop was not changed for compliance. At ff the common mode at lock misses the 10 mV
+target. The loop balances where its reference transistor carries the PMOS leg's surplus (two fins
+of 18), so any error of that surplus against the tail's share is an input offset of the sense
+pair. Raising the tail and the leg together (3 and 22 fins, 4 and 24 fins) made the loop 2.2 and
+2.5 times faster but left -12.2 and -13.0 mV at ff (exploratory transients), so gain is not what
+is missing. The loop is also weak at the calibration current: with ``cal`` set and equal 20 ps
+pulses, the common mode at tt climbed about 0.9 mV/ns and reached 54 mV after 60 ns without
+settling (exploratory transient).
+
+One mend was run and not kept. The sense half of the pair returned its current to the sink bias
+through a PMOS mirror (4 fins), the tail was made the size of the NMOS bias diode (4 fins), the
+pair 4 fins and the PMOS leg 16 fins, so the loop balanced at an even split of the tail with a
+time constant of 0.59 to 1.17 ns. Bench ``pump`` then gave -2.11, -1.20 and -4.30 mV at tt, ss and
+ff, the same with 10 ps of net pulse within 0.3 mV, and took about 90 s a corner on one core,
+against about 105 s for the former bench on the same machine at the same time. With ``cal`` set the
+common mode settled, at about 2 mV at tt and 17 mV at ss. But the gain rows that bench ``pump``
+reads over four updates from a start at vmid moved, because the loop now corrected the common mode
+within those updates: the calibration share became 0.1365, 0.1454 and 0.1505 at tt, ss and ff
+(0.1267, 0.1291 and 0.1401 with the present loop), and code 0 gave 0.5638 of code 4 at ff. Read after 8 ns
+of equal pulses, with the common mode settled, the share was 0.139 at tt and 0.159 at ss, and with
+the present loop it was 0.121 at tt after 60 ns while its common mode still climbed, so the share follows
+the common-mode state in either loop. The block fits read held currents at dc, where that loop
+acts all the time, and at tt and 50 C found the UP current 8 % higher and the calibration share
+0.168 rather than 0.152. Bench ``model`` at tt still met every row (loop gain 0.242 at code 1), but
+bench ``loop`` at ss trimmed the transistor loop to a gain of 0.195 against 0.2, with the model
+16.4 % away (0.224 and 7.9 % with the present loop). The mend needs block fits that read the pump with
+its common mode settled before it can be kept.
+
+Bench ``pump`` now takes 304, 360 and 358 s at tt, ss and ff on one core, against about 105 s
+for the former bench on the same machine at the same time, so it misses its budget of 150 s. Five
+time constants at ss need about 43 ns of the three settled cases with the present loop, at 1 ps
+steps, because 2 ps steps moved the settled common mode by about 1 mV at tt (exploratory
+transients).
+
 Gain low at the top of the window (open)
 ----------------------------------------
 
