@@ -394,7 +394,7 @@ def dc_run(folder, tag, header, netlist, ports, vdd, temperature, fits):
 
 
 def vc_loads(name, ports, nodes):
-    """The macro's loads on VCA and VCB: a delay line's VC input on each, and the VC monitor on VCA."""
+    """The macro's loads on VCA and VCB: a delay line's VC input on each, and the VC monitor on both."""
     lines = []
     for side in ("a", "b"):
         lines += [instance(f"xload_{name}_{side}", "delay_line", ports, {
@@ -403,7 +403,7 @@ def vc_loads(name, ports, nodes):
             f"cload_{name}_{side} load_out_{name}_{side} 0 {{c_line_wire*cap_scale}}"]
     # the monitor's clock is held low to keep its kickback out of the slope
     lines += [instance(f"xmon_{name}", "vc_monitor", ports, {
-        "vca": nodes["vca"], "vc_hi_ref": nodes["vc_hi"], "vc_lo_ref": nodes["vc_lo"], "clk": "0",
+        "vca": nodes["vca"], "vcb": nodes["vcb"], "vc_hi_ref": nodes["vc_hi"], "vc_lo_ref": nodes["vc_lo"], "clk": "0",
         "vc_high": f"vc_high_{name}", "vc_low": f"vc_low_{name}", "vdd": "vdd", "vss": "0"})]
     lines += [f"c{flag}_{name} {flag}_{name} 0 {{c_local*cap_scale}}" for flag in ("vc_high", "vc_low")]
     return lines

@@ -80,7 +80,7 @@ module abaskew_model (
   );
 
   vc_monitor_model monitor (
-    .clk(clk_logic), .vca(vca), .vc_hi_ref(vc_hi_ref), .vc_lo_ref(vc_lo_ref),
+    .clk(clk_logic), .vca(vca), .vcb(vcb), .vc_hi_ref(vc_hi_ref), .vc_lo_ref(vc_lo_ref),
     .vc_high(vc_high), .vc_low(vc_low)
   );
 

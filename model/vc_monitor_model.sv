@@ -1,10 +1,14 @@
 `timescale 1ps/1fs
 
 module vc_monitor_model #(
-  parameter real DECISION_PS = 40.0
+  parameter real DECISION_PS = 40.0,
+  // trip offsets in volts; a positive offset widens the window that the decision sees
+  parameter real HIGH_OFFSET = 0.0,
+  parameter real LOW_OFFSET = 0.0
 ) (
   input  logic clk,
   input  real  vca,
+  input  real  vcb,
   input  real  vc_hi_ref,
   input  real  vc_lo_ref,
   output logic vc_high,
@@ -15,10 +19,11 @@ module vc_monitor_model #(
     vc_low = 1'b0;
   end
 
-  // both comparators decide on the rising edge and hold until the next one
+  // vc_high: vca above its upper limit or vcb below its lower one; vc_low the reverse.
+  // Both decide on the rising edge and hold until the next one.
   always @(posedge clk) begin
-    vc_high <= #(DECISION_PS) (vca > vc_hi_ref);
-    vc_low <= #(DECISION_PS) (vca < vc_lo_ref);
+    vc_high <= #(DECISION_PS) (vca > vc_hi_ref + HIGH_OFFSET) || (vcb < vc_lo_ref - HIGH_OFFSET);
+    vc_low <= #(DECISION_PS) (vca < vc_lo_ref - LOW_OFFSET) || (vcb > vc_hi_ref + LOW_OFFSET);
   end
 
 endmodule

@@ -20,7 +20,7 @@ xpump up dn vca vcb trim0 trim1 trim2 trim3 cal pump_en preset vmid iref_pump vd
 
 * bias, window monitor, logic clock
 xbias enable nb_min nb_band iref_pump vmid vc_hi_ref vc_lo_ref vdd vss replica_bias
-xmon vca vc_hi_ref vc_lo_ref clk_logic vc_high vc_low vdd vss vc_monitor
+xmon vca vcb vc_hi_ref vc_lo_ref clk_logic vc_high vc_low vdd vss vc_monitor
 xdiv out_div clk_logic vdd vss divider
 
 * wires between blocks

@@ -63,3 +63,102 @@ reference at tt, ss and ff, with the references at the replica bias's ratios of 
 crossings of ss with 0 C and of ff with 100 C it still decides correctly, and the step is 87 uV
 and 2.9 uV, since the followers carry less current in the cold and restore their outputs more
 slowly (bench ``monitor`` with ``--at temp``).
+
+Trip offset under mismatch
+--------------------------
+
+The monitor above compared only VCA. Its comparators had one-fin input pairs and its followers
+one-fin sinks, and every one of those devices added its threshold mismatch to the trip point at
+about unit weight. A fixed-seed run of 30 monitors at tt (schematic, ``delvtrand`` of
+20 mV / sqrt(nfin) on every device, VCA stepped 6 mV a logic cycle over +-120 mV about each
+reference) gave trip offsets of 34 mV sigma for the high comparator and 36 mV for the low one
+(-75 to +69 mV), and the low comparator of two seeds did not trip inside +-120 mV. The VC window
+is vmid +-100 mV, and the limit is 20 mV at 3 sigma (\|mean\| + 3 sigma).
+
+The monitor now compares VCA and VCB, each against both references, and ``bench/monitor_seeds.py``
+measures the four trip points of each seed against nominal references by bisection, to 1 mV.
+Each comparison passes three stages:
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - devices
+     - share of the offset
+   * - follower on each of vca, vcb, vc_hi_ref and vc_lo_ref
+     - 128-fin slvt follower, 128-fin sram sink at about 3 uA
+     - four devices at unit weight, 3.5 mV sigma together
+   * - static preamplifier, gain about 7
+     - 192-fin pair, 250 kohm loads, tail copied from a resistor-set bias
+     - 2.0 mV sigma
+   * - clocked latch
+     - four-fin slvt pair and regeneration devices as before
+     - divided by the preamplifier gain
+
+Only nmos gates sit on VCA and VCB. Each follower drives exactly two preamplifiers, and the four
+followers are alike, so their shifts cancel at the decision point. The preamplifier keeps the
+latch's kickback off the followers. The tails copy a current that a resistor sets from vdd, so the
+drop on the 250 kohm loads is a ratio of resistors and keeps the pairs out of triode. vc_high and
+vc_low each have one latch that a comparator sets and that both comparators must clear.
+
+Three attempts were recorded on the way (scratch schematics at tt, bench ``monitor`` and the seed
+module):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - result
+   * - followers of 96 fins at 0.8 uA into a 96-fin latch pair, no preamplifier
+     - the latch pair's gate charge moved the follower outputs by 0.12 to 0.36 V at each clock edge,
+       29.8 mV kick on VCA and four wrong decisions
+   * - 128-fin preamplifier pairs directly on VCA and VCB, latch pair of two fins
+     - 2.2 mV kick on VCA through the pairs' gate-drain capacitance
+   * - followers, preamplifier and latch as above, tail biased from vc_lo_ref
+     - the weak-inversion tail current varied by a factor of two within the seeds and sent some
+       pairs into triode: 26.6 mV at 3 sigma, worst seed 28.5 mV
+   * - as above with the resistor-set tail (the present netlist)
+     - see the table below
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (schematic, present netlist)
+     - tt
+     - ss
+     - ff
+   * - worst trip offset over 30 seeds and four comparisons (mV)
+     - 25.3
+     - 18.8
+     - 21.8
+   * - largest \|mean\| + 3 sigma of the four comparisons (mV)
+     - 23.3
+     - 25.9
+     - 22.1
+   * - wrong decisions at 5 and 20 mV, bench ``monitor``
+     - 0
+     - 0
+     - 0
+   * - larger step on a 20 fF VC node at a clock edge, bench ``monitor`` (uV)
+     - 120.8
+     - 38.0
+     - 63.2
+   * - monitor power, bench ``monitor`` (uW)
+     - 16.8
+     - 21.7
+     - 24.0
+
+The seed figures come from ``python3 bench/monitor_seeds.py`` with the corner's header and
+``spice/vc_monitor.sp`` as the netlist, and the bench figures from
+``signoff sim signoff/abaskew.toml monitor --corner CORNER``, both on the netlist of this change
+(schematic, parent revision 6a03731). The 20 mV limit at 3 sigma is still missed at every corner,
+by the comparisons on VCB (vcb above vc_hi_ref at tt and ss, vcb below vc_lo_ref at ff), and seed
+1024 gives the worst single offset at every corner. By the estimate in the first table the
+followers hold the largest share left, then the preamplifier pair. The followers' current is set
+by the fin count of their sinks, so larger followers and sinks need longer sinks to stay inside
+the power budget. The power row is judged at tt only.
+
+At ff the kit's models stall on the clock edge in most seed decks, and the module then runs at half
+its largest time step, which takes it to 83 s against 47 s at tt and 40 s at ss. A quarter of the
+step gave 17.8 mV for seed 1024 (vcb above vc_hi_ref) where half gave 21.8 mV, so that seed's
+figure at ff moves with the time step by more than the search's 1 mV resolution.
