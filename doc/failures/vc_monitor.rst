@@ -86,19 +86,19 @@ Each comparison passes three stages:
      - devices
      - share of the offset
    * - follower on each of vca, vcb, vc_hi_ref and vc_lo_ref
-     - 128-fin slvt follower, 128-fin sram sink at about 3 uA
-     - four devices at unit weight, 3.5 mV sigma together
-   * - static preamplifier, gain about 7
-     - 192-fin pair, 250 kohm loads, tail copied from a resistor-set bias
+     - 128-fin slvt follower, 256-fin 40 nm sram sink at about 3 uA
+     - four devices at unit weight, about 3 mV sigma together
+   * - static preamplifier, gain about 6
+     - 192-fin pair, 200 kohm loads, 32-fin tail copied from a resistor-set bias
      - 2.0 mV sigma
    * - clocked latch
-     - four-fin slvt pair and regeneration devices as before
+     - eight-fin slvt pair and regeneration devices
      - divided by the preamplifier gain
 
 Only nmos gates sit on VCA and VCB. Each follower drives exactly two preamplifiers, and the four
 followers are alike, so their shifts cancel at the decision point. The preamplifier keeps the
 latch's kickback off the followers. The tails copy a current that a resistor sets from vdd, so the
-drop on the 250 kohm loads is a ratio of resistors and keeps the pairs out of triode. vc_high and
+drop on the 200 kohm loads is a ratio of resistors and keeps the pairs out of triode. vc_high and
 vc_low each have one latch that a comparator sets and that both comparators must clear.
 
 Three attempts were recorded on the way (scratch schematics at tt, bench ``monitor`` and the seed
@@ -117,8 +117,33 @@ module):
    * - followers, preamplifier and latch as above, tail biased from vc_lo_ref
      - the weak-inversion tail current varied by a factor of two within the seeds and sent some
        pairs into triode: 26.6 mV at 3 sigma, worst seed 28.5 mV
-   * - as above with the resistor-set tail (the present netlist)
-     - see the table below
+   * - as above with the resistor-set tail
+     - 23.3, 25.9 and 22.1 mV at 3 sigma at tt, ss and ff, the worst on VCB
+
+Four more attempts followed, each run at tt, ss and ff through the seed module:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - largest \|mean\| + 3 sigma at tt, ss, ff (mV)
+   * - latch pair, regeneration pair and latch loads at twice their fins
+     - 19.7, 22.2, 20.1
+   * - and preamplifier pairs of 384 fins
+     - 18.5, 27.7, 18.1, and two wrong decisions in bench ``monitor``, because the followers' 3 uA
+       sinks slewed the larger gates too slowly after the bench's 230 mV step
+   * - and tails of 32 fins
+     - 16.8, 24.0, 16.3
+   * - and 200 kohm loads, with the pairs back at 192 fins and the sinks at 256 fins and 40 nm
+       (the present netlist)
+     - 17.8, 18.8, 17.5
+
+The last attempt found the cause at ss. The 250 kohm loads dropped 0.32 V at 0.665 V and 100 C,
+and the upper pairs' common source sat at 0.29 V, so those pairs had 50 mV from drain to source
+and their gain collapsed. The latch's own offset then reached the input, and seeds with a large
+draw on a latch device gave 14 to 23 mV alone. The 200 kohm loads keep the pairs in saturation at
+every corner with a gain of about six. The longer sinks carry the same current on twice the fins,
+so their share of the offset falls without a rise in power.
 
 .. list-table::
    :header-rows: 1
@@ -128,37 +153,33 @@ module):
      - ss
      - ff
    * - worst trip offset over 30 seeds and four comparisons (mV)
-     - 25.3
-     - 18.8
-     - 21.8
+     - 12.3
+     - 12.8
+     - 12.3
    * - largest \|mean\| + 3 sigma of the four comparisons (mV)
-     - 23.3
-     - 25.9
-     - 22.1
+     - 17.8
+     - 18.8
+     - 17.5
    * - wrong decisions at 5 and 20 mV, bench ``monitor``
      - 0
      - 0
      - 0
    * - larger step on a 20 fF VC node at a clock edge, bench ``monitor`` (uV)
-     - 120.8
-     - 38.0
-     - 63.2
+     - 293
+     - 56
+     - 152
    * - monitor power, bench ``monitor`` (uW)
-     - 16.8
-     - 21.7
-     - 24.0
+     - 18.2
+     - 23.6
+     - 25.7
 
-The seed figures come from ``python3 bench/monitor_seeds.py`` with the corner's header and
-``spice/vc_monitor.sp`` as the netlist, and the bench figures from
-``signoff sim signoff/abaskew.toml monitor --corner CORNER``, both on the netlist of this change
-(schematic, parent revision 6a03731). The 20 mV limit at 3 sigma is still missed at every corner,
-by the comparisons on VCB (vcb above vc_hi_ref at tt and ss, vcb below vc_lo_ref at ff), and seed
-1024 gives the worst single offset at every corner. By the estimate in the first table the
-followers hold the largest share left, then the preamplifier pair. The followers' current is set
-by the fin count of their sinks, so larger followers and sinks need longer sinks to stay inside
-the power budget. The power row is judged at tt only.
+These figures come from ``python3 bench/monitor_seeds.py`` with the corner's header and
+``spice/vc_monitor.sp`` as the netlist, and from bench ``monitor``'s deck run by ngspice with the
+corner's header, on this netlist (schematic, parent revision 6a03731). The comparisons on VCB are
+still the worst at every corner, seed 1009 gives the worst single offset, and the power row is
+judged at tt only. Bench ``sensor`` now runs the seed module in CI at every corner.
 
-At ff the kit's models stall on the clock edge in most seed decks, and the module then runs at half
-its largest time step, which takes it to 83 s against 47 s at tt and 40 s at ss. A quarter of the
-step gave 17.8 mV for seed 1024 (vcb above vc_hi_ref) where half gave 21.8 mV, so that seed's
-figure at ff moves with the time step by more than the search's 1 mV resolution.
+At ff the kit's models stall on the clock edge in most seed decks, and the module then runs them at
+half its largest time step. With the earlier netlist a quarter of the step gave 17.8 mV for seed 1024
+where half gave 21.8 mV, so a seed's figure at ff can move with the time step by more than the
+search's 1 mV resolution.
