@@ -13,6 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import monitor_seeds  # noqa: E402
 from fits import falling_pwl, instance, subckt_ports, trim_nets  # noqa: E402
 from measure import MeasureError, column  # noqa: E402
 from mismatch import mismatched  # noqa: E402
@@ -710,7 +711,11 @@ def main(arguments):
         print(f"pump_offset_3sigma_{mode}_ps = {three_sigma(own):.6g}")
         print(f"pump_offset_margin_{mode}_ps = {window - three_sigma(own):.6g}")
 
-    # seed runs of the other blocks print their figures here, before the run time
+    # the VC monitor over the same seeds
+    started = time.monotonic()
+    for name, value in monitor_seeds.trip_offsets(folder, header, netlist, netlist_text, vdd, SEEDS, measure.run_table).items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"run_time_monitor_seeds_s = {time.monotonic() - started:.1f}")
 
     print(f"run_time_s = {time.monotonic() - began:.1f}")
     print(f"cpu_time_s = {cpu_seconds():.1f}")

@@ -203,7 +203,7 @@ Calibration runs in gated mode with ``cal`` set, so each logic cycle makes one u
 Real-number model
 -----------------
 
-The model (``model/``) is one SystemVerilog module per analog block, written with real-valued ports and run in Icarus Verilog with the logic. Its coefficients are read at time zero from a parameter file that ``bench/fits.py`` writes from transistor simulations of the blocks at the same corner, through the corner's own models and netlist. Bench ``loop`` fits at the corner's temperature. Bench ``model`` fits at 0, 50 and 100 C, with ``.temp`` set after the corner's header, and every coefficient is interpolated linearly in temperature between them. No coefficient is typed in.
+The model (``model/``) is one SystemVerilog module per analog block, written with real-valued ports and run in Icarus Verilog with the logic. Its coefficients are read at time zero from a parameter file that ``bench/fits.py`` writes from transistor simulations of the blocks at the same corner, through the corner's own models and netlist. Bench ``loop`` fits at the corner's temperature. Bench ``model`` fits at 0, 50 and 100 C, with ``.temp`` set after the corner's header, and every coefficient is interpolated linearly in temperature between them. Four values are design constants typed in the model and not fitted: the pump's output compliance (0.15 V from each rail, used because the fits write no compliance line), the preset's time constant ``PRESET_TAU_PS`` (250 ps), the common-mode loop's time constant ``CM_TAU_PS`` (950 ps of pulse time, from the 6.8 ns that bench ``pump`` gives at lock at tt) and the sensor's retime delay ``RETIME_PS`` (25 ps). The model settles the common mode on vmid, where bench ``pump`` gives -7.5 mV at lock at tt.
 
 .. list-table::
    :header-rows: 1
