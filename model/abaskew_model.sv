@@ -86,12 +86,12 @@ module abaskew_model (
 
   divider_model divider (.in(out_div), .clk_logic(clk_logic), .temp(temp_core));
 
-  // One tracking band step per excursion of VCA from its window, the window
-  // seen as the monitor sees it. Steps within CAL_GRACE_PS of cal belong to
+  // One tracking band step per excursion of VCA or VCB from the window, the
+  // window seen as the monitor sees it. Steps within CAL_GRACE_PS of cal belong to
   // the calibration, whose settling phases run with cal low.
   localparam real CAL_GRACE_PS = 64000.0;
 
-  logic vca_inside = 1'b1;
+  logic vc_inside = 1'b1;
   int   steps_this_excursion = 1;
   int   band_steps = 0;
   real  cal_seen_ps = -1.0e12;
@@ -99,11 +99,11 @@ module abaskew_model (
 
   always @(posedge clk_logic) begin
     if (cal) cal_seen_ps = $realtime;
-    if (bias_on && (vca > vc_hi_ref || vca < vc_lo_ref)) begin
-      if (vca_inside) steps_this_excursion = 0;
-      vca_inside = 1'b0;
+    if (bias_on && (vca > vc_hi_ref || vca < vc_lo_ref || vcb > vc_hi_ref || vcb < vc_lo_ref)) begin
+      if (vc_inside) steps_this_excursion = 0;
+      vc_inside = 1'b0;
     end else begin
-      vca_inside = 1'b1;
+      vc_inside = 1'b1;
     end
   end
 
@@ -117,9 +117,9 @@ module abaskew_model (
       if (pump_en && !preset && !cal && $realtime - cal_seen_ps > CAL_GRACE_PS) begin
         steps_this_excursion++;
         if (steps_this_excursion > 1)
-          flag("band_step", $realtime, $sformatf("tracking band step %0d of one excursion, to A %0d B %0d, VCA %0.4f V %s its window",
+          flag("band_step", $realtime, $sformatf("tracking band step %0d of one excursion, to A %0d B %0d, VCA %0.4f V, VCB %0.4f V, %s the window",
                                                  steps_this_excursion, gray_to_binary(band_a), gray_to_binary(band_b),
-                                                 vca, vca_inside ? "inside" : "outside"));
+                                                 vca, vcb, vc_inside ? "inside" : "outside"));
       end
     end
     bands_before = {band_a, band_b};
