@@ -25,7 +25,9 @@ RAMP = 100e-12
 POWER_UP_CYCLES = 32
 POWER_UP = CLOCK_DELAY + POWER_UP_CYCLES * PERIOD + 200e-12
 PRESET_END = 6e-9
-DRIVEN = {"vdd", "vdd_a", "vdd_b", "vdd_ta", "vdd_tb", "hi", "lo", "clk_src", "pump_en", "preset", "clear", "vca", "vcb"}
+# pulls VC to its start values after the preset, 20 ps on 20 fF
+PULL_SIEMENS = 1e-3
+DRIVEN = {"vdd", "vdd_a", "vdd_b", "vdd_ta", "vdd_tb", "hi", "lo", "clk_src", "pump_en", "preset", "clear", "vca", "vcb", "pull"}
 START_SKEW = 50e-12
 # the start point comes from a fit of both whole paths at the chosen codes, every node of which gets
 # 1 Gohm to ground, or its latches and self-biased loops find no dc point
@@ -104,7 +106,7 @@ def loop_deck(header, netlist, vdd, codes, state=None, vca=None, vcb=None):
 
     The whole deck finds no dc point at some corners, and a supply ramp disturbs any initial condition on
     VC through the pump's switches. So the power-up ramps the supplies with VC preset for a while and the
-    sensor clear, and its last point, with VCA and VCB set to give the start skew, starts the loop run.
+    sensor clear, then pulls VCA and VCB to their start values, and its last point starts the loop run.
     """
     stand_ins = [f'.include "{ROOT}/bench/behavioural/{name}.sp"' for name in os.environ.get("LOOP_STAND_INS", "").split()]
     lines = ["abaskew " + ("power-up" if state is None else "closed loop") + (" with behavioural stand-ins" if stand_ins else ""),
@@ -115,7 +117,13 @@ def loop_deck(header, netlist, vdd, codes, state=None, vca=None, vcb=None):
         lines += [f"vsup vdd 0 {ramp}", f"va vdd_a 0 {ramp}", f"vb vdd_b 0 {ramp}", f"vhi hi 0 {ramp}",
                   f"ven pump_en 0 {ramp}", f"vclr clear 0 {ramp}",
                   f"vpre preset 0 pwl(0 0 {RAMP} {vdd} {PRESET_END} {vdd} {PRESET_END + 20e-12} 0)",
-                  clock_source("clk", "clk_in", vdd)]
+                  clock_source("clk", "clk_in", vdd),
+                  # The start values are pulled in here, not set in the loop run alone, because the VC
+                  # monitor's followers hold their gates' charge on VCA and VCB, and a set value with
+                  # their outputs still at vmid would give that charge back at the start.
+                  f"vpull pull 0 pwl(0 0 {PRESET_END + 40e-12} 0 {PRESET_END + 60e-12} 1)",
+                  f"bpull_a vca 0 i={PULL_SIEMENS:g}*(v(vca)-({vca:.9g}))*v(pull)",
+                  f"bpull_b vcb 0 i={PULL_SIEMENS:g}*(v(vcb)-({vcb:.9g}))*v(pull)"]
     else:
         step = vdd + SUPPLY_STEP
         lines += [f"vsup vdd 0 {vdd}", f"va vdd_a 0 {vdd}", f"vb vdd_b 0 pwl(0 {vdd} {STEP_AT} {vdd} {STEP_AT + 50e-12} {step})",
@@ -143,10 +151,13 @@ def loop_deck(header, netlist, vdd, codes, state=None, vca=None, vcb=None):
                   "write powerup.raw", ".endc", ".end"]
         return "\n".join(lines) + "\n"
     state = {node: volts for node, volts in state.items() if node not in DRIVEN} | {"vca": vca, "vcb": vcb}
+    # Without uic the run starts from a dc point with every node held at its power-up level, so each device's
+    # charge agrees with its voltages. With uic the kit's models took their first step from other charges,
+    # and the monitor's followers threw VCA and VCB 0.1 V at once.
     lines += [f".ic v({node})={volts:.9g}" for node, volts in sorted(state.items())]
     saved = ["v(leaf_a)", "v(leaf_b)", "v(vca)", "v(vcb)", "v(vdd_b)", "v(xip.vmid)", "v(xip.vc_hi_ref)", "v(xip.vc_lo_ref)",
              "v(xip.up)", "v(xip.dn)", "i(vsup)", "i(va)", "i(vb)", "i(vta)", "i(vtb)"]
-    lines += [f".tran 1p {STOP} uic", ".save " + " ".join(saved), ".control", "set wr_singlescale", "set wr_vecnames", "run",
+    lines += [f".tran 1p {STOP}", ".save " + " ".join(saved), ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata loop.dat " + " ".join(saved), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -400,7 +411,7 @@ def loop_bench(corner):
     cells = Path(corner.netlist).read_text()
     figures["devices"] = measure.count_devices(cells + (ROOT / "spice/abaskew.sp").read_text(), "abaskew") \
         + 2 * measure.count_devices(cells, "tile_tree")
-    run_ngspice(corner.folder, "powerup", loop_deck(corner.header, corner.netlist, corner.vdd, codes))
+    run_ngspice(corner.folder, "powerup", loop_deck(corner.header, corner.netlist, corner.vdd, codes, vca=vca, vcb=vcb))
     state = measure.read_raw_last(corner.folder / "powerup.raw")
     figures["powerup_vmid_v"] = state["xip.vmid"]
     data = run_table(corner.folder, "loop", loop_deck(corner.header, corner.netlist, corner.vdd, codes, state, vca, vcb), STOP)
