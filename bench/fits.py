@@ -175,10 +175,29 @@ def child_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def finer(text):
+    """The deck at the 1 ps largest step of the sensor decks, or None where it already runs there."""
+    coarse = f".tran {STEP:.6g} "
+    if coarse not in text:
+        return None
+    return re.sub(rf"^\.tran {re.escape(f'{STEP:.6g}')} (\S+) 0 {re.escape(f'{STEP:.6g}')}",
+                  rf".tran {SENSOR_STEP:.6g} \1 0 {SENSOR_STEP:.6g}", text, count=1, flags=re.M)
+
+
 def run_deck(folder, name, text, stop, temperature, fits):
     began, used = time.monotonic(), child_seconds()
     try:
-        data = measure.run_table(folder, name, text, stop)
+        try:
+            data = measure.run_table(folder, name, text, stop)
+        except MeasureError as error:
+            # the kit's models now and then stall a 2 ps step on a source-driven input (the line deck at ff
+            # and 50 C in one whole run), so such a deck runs once more at 1 ps
+            slower = finer(text)
+            if "Timestep too small" not in str(error) or slower is None:
+                raise
+            print(f"# {name}: the time step stalled at {STEP * 1e12:g} ps (see {name}.log); run again at "
+                  f"{SENSOR_STEP * 1e12:g} ps")
+            data = measure.run_table(folder, name, slower, stop)
     finally:
         fits.run_times[name] = time.monotonic() - began
         fits.cpu_times[name] = child_seconds() - used

@@ -556,3 +556,16 @@ def test_with_nodesets_places_every_level_before_the_options():
 def test_with_nodesets_without_levels_fails():
     with pytest.raises(measure.MeasureError):
         fits.with_nodesets(DC_DECK, {})
+
+
+def test_finer_runs_a_two_ps_deck_at_one_ps():
+    deck = "\n".join(fits.deck_tail("lines", 3e-9, ["v(a)"]))
+    slower = fits.finer(deck)
+    assert ".tran 1e-12 3e-09 0 1e-12 uic" in slower.splitlines()
+    assert ".tran 2e-12" not in slower
+
+
+def test_finer_leaves_a_deck_already_at_one_ps_or_without_tran():
+    deck = "\n".join(fits.deck_tail("lines", 3e-9, ["v(a)"], step=fits.SENSOR_STEP))
+    assert fits.finer(deck) is None
+    assert fits.finer("title\n.end\n") is None

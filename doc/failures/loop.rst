@@ -57,3 +57,8 @@ Start skew above its limit from the chosen bands
 ------------------------------------------------
 
 Once bench ``loop`` started from the codes that the model's cold start chose (bands 6 and 2 at ss), the skew at the first compared edge was 55.7 ps at ss and 54.6 ps at tt, over the 55 ps limit at ss. VCA and VCB were first taken from the model's own line fits, and then from a fit of both whole paths at the chosen codes, as the preset-band fit had done, and both gave 55.5 ps at ss. The leaf pairs of that run read 50.9, 58.0, 55.5 and 52.3 ps before the first correction arrived. A line's delay depends on its last few edges, so after VC is set at the start the lines need a few cycles to settle, and the first comparison came 0.2 ns after the sensor's clear was released at 0.5 ns. The clear is now released at 1 ns, and the start skew is 53.5 ps at ss, 50.7 ps at ff and within the limits at tt (``signoff sim`` of bench ``loop`` at tt, ss and ff). The model's step releases its clear at the same time.
+
+Start thrown 0.1 V by the monitor's followers
+---------------------------------------------
+
+With the monitor's 128-fin followers on VCA and VCB, bench ``loop`` at tt started from 10.6 ps of skew instead of 50, fitted K = 0.10 and printed a ripple of 1.9 ps (``signoff sim`` at tt, ss gave 28.7 ps and K = 0.12). The loop run started by ``uic`` from the power-up's last point with VCA and VCB set to their start values, and at the first time step both rose by 0.08 to 0.09 V. The followers' outputs were still at their levels for VC at vmid, and with ``uic`` the kit's models took their first step from other charges than the set voltages give, so the followers' large gate charge moved VC. Pulling the start values in during the power-up alone did not change it. The power-up now pulls VCA and VCB to their start values after the preset, and the loop run starts without ``uic`` from a dc point with every node held at the power-up's last levels. VC then starts within 0.1 mV of its set value, and the start skew is 52.4, 52.4 and 51.1 ps at tt, ss and ff, with K = 0.238, 0.214 and 0.293 (``signoff sim`` of bench ``loop`` on the revision that made the change).

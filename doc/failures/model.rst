@@ -26,3 +26,13 @@ Bench ``model`` fits the blocks at 0, 50 and 100 C at every corner. At ss it sto
 Repairs. The line fit now reads every VC level on its second edge and steps VC 235 ps after a falling source edge, just before the next one, which it does not read. The sensor's window was rebuilt (``doc/failures/skew_sensor.rst``), and the coarse sweep of the sensor fit widened to -12.5 to +12.5 ps, because at ss the balance point lies near -3.5 ps and the window's lower edge near -9.3 ps. The next development run at ss and 0 C then passed, but bench ``model`` at ss fired 222 compliance assertions in the ramp: the fit gave band 7 a delay one period (250 ps) longer than band 6, so the logic chose band 7 for line B and the ramp ran out of bands. Band 7, and in a later run band 6, had lost the first clock pulse after the quiet start of the deck: the first pulse is narrowed in the starved stages, and at the slowest bands at ss and 0 C the last band stage turned back at 0.3 V, so the output never fell and every later edge was paired with the clock edge before its own. The fit's clock now gives one pulse for each edge read and stops, a line may lose its first pulses up to the first edge read, its edges are paired from the last one back, and neighbouring bands that differ by more than half a period fail the fit. Bench ``model`` prints the number of lost first pulses at each fit temperature. Whether a line loses its first pulse after ``run`` restarts it is for bench ``line`` (``line_first_pulse`` in ``signoff/pending``).
 
 Bench ``model`` at ss then met all its rows (``signoff sim`` on this revision, model fitted to the schematic): loop gain 0.242 after trim 3, relock 7.31 ns, peak ramp skew 16.8 ps with 3 band changes, and no assertion.
+
+Held pump without a dc point at ss and 0 C
+------------------------------------------
+
+Once the VC monitor was rebuilt, bench ``model`` at ss stopped at 0 C: the deck of the held pump found no dc point by gmin stepping, by source stepping, or from the levels of its run with 1 Gohm shunts, whose result latches settled at mid-supply. The same deck without any monitor failed as well, so the old monitor had only happened to help the solver. A thousand Newton iterations for the operating point and for each source step (``itl1`` and ``itl6``) find it, and so did 1 Tohm shunts, which were not kept. Decks of the fits that start from their dc point now carry those iteration limits, and bench ``model`` at ss met every row again (``signoff sim``).
+
+Tracking excursion of VCB
+-------------------------
+
+With the monitor comparing VCB as well as VCA, bench ``model`` at tt fired the assertion of one band step per excursion once in the ramp, at a step taken while VCA was 0.6 mV inside its window: the assertion still counted excursions of VCA alone, while ``vc_low`` now also rises for VCB above its upper limit. The assertion now counts an excursion while either control voltage is outside the window, and the ramp fires none (the model's cases on the same parameter file).
