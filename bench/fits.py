@@ -153,9 +153,10 @@ def deck_head(title, header, netlist, temperature):
 
 
 def deck_tail(name, stop, saved, uic=True, stepping="gmin", step=STEP):
-    # decks that start from their dc point get a thousand Newton iterations for it and for each source
-    # step; the held pump at ss and 0 C needs more than the default hundred
-    return [".option method=trap" + (" gminsteps=0" if stepping == "source" else "") + ("" if uic else " itl1=1000 itl6=1000"),
+    # decks that start from their dc point get 5000 Newton iterations for it and for each source step;
+    # the pump at ss and 0 C needs more than the default hundred, and a thousand left the idle pump of
+    # the calibration-slice fault's copy without a dc point
+    return [".option method=trap" + (" gminsteps=0" if stepping == "source" else "") + ("" if uic else " itl1=5000 itl6=5000"),
             f".tran {step:.6g} {stop:.6g} 0 {step:.6g}" + (" uic" if uic else ""), ".save " + " ".join(saved),
             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
             f"wrdata {name}.dat " + " ".join(saved), ".endc", ".end"]

@@ -30,9 +30,14 @@ Bench ``model`` at ss then met all its rows (``signoff sim`` on this revision, m
 Held pump without a dc point at ss and 0 C
 ------------------------------------------
 
-Once the VC monitor was rebuilt, bench ``model`` at ss stopped at 0 C: the deck of the held pump found no dc point by gmin stepping, by source stepping, or from the levels of its run with 1 Gohm shunts, whose result latches settled at mid-supply. The same deck without any monitor failed as well, so the old monitor had only happened to help the solver. A thousand Newton iterations for the operating point and for each source step (``itl1`` and ``itl6``) find it, and so did 1 Tohm shunts, which were not kept. Decks of the fits that start from their dc point now carry those iteration limits, and bench ``model`` at ss met every row again (``signoff sim``).
+Once the VC monitor was rebuilt, bench ``model`` at ss stopped at 0 C: the deck of the held pump found no dc point by gmin stepping, by source stepping, or from the levels of its run with 1 Gohm shunts, whose result latches settled at mid-supply. The same deck without any monitor failed as well, so the old monitor had only happened to help the solver. A thousand Newton iterations for the operating point and for each source step (``itl1`` and ``itl6``) found it, and so did 1 Tohm shunts, which were not kept. With a thousand the idle pump of the calibration-slice fault's copy at ss and 0 C still had no dc point in the whole ``.ci/run`` on revision b9bceb8, so the fault could not be counted. Decks of the fits that start from their dc point now carry 5000 of each, which finds both.
 
 Tracking excursion of VCB
 -------------------------
 
 With the monitor comparing VCB as well as VCA, bench ``model`` at tt fired the assertion of one band step per excursion once in the ramp, at a step taken while VCA was 0.6 mV inside its window: the assertion still counted excursions of VCA alone, while ``vc_low`` now also rises for VCB above its upper limit. The assertion now counts an excursion while either control voltage is outside the window, and the ramp fires none (the model's cases on the same parameter file).
+
+Line deck stalled at 2 ps at ff
+-------------------------------
+
+The block fits' line, pump and dc decks run at a 2 ps largest step, which halved bench ``model``'s time (from 580 to about 330 s a corner). In the whole ``.ci/run`` on revision b9bceb8 the line deck at ff and 50 C stalled at 1.1 ns on the input of the first buffer, which a source drives through 200 ohm, and bench ``model`` stopped at ff. The same deck runs through at 1 ps. A fit deck that stalls at 2 ps now runs once more at 1 ps and says so in the bench's output.
