@@ -281,9 +281,8 @@ def judge(data, vdd):
 
     # common mode against vmid, time-weighted, before the step and over the last cycles
     common = [(a + b) / 2 - mid for a, b, mid in zip(column(data, "v(vca)"), column(data, "v(vcb)"), vmid)]
-    unit = [1.0] * len(moments)
-    figures["cm_settled_mv"] = measure.average_power(moments, unit, common, start, stop) * 1e3
-    figures["cm_end_mv"] = measure.average_power(moments, unit, common, STOP - LOCK_CYCLES * PERIOD, STOP) * 1e3
+    figures["cm_settled_mv"] = measure.window_mean(moments, common, start, stop) * 1e3
+    figures["cm_end_mv"] = measure.window_mean(moments, common, STOP - LOCK_CYCLES * PERIOD, STOP) * 1e3
     return figures
 
 

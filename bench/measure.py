@@ -139,11 +139,12 @@ def best_loop_gain(errors, delays=(1, 2, 3)):
     return min(fits, key=lambda fit: fit[2])
 
 
-def average_power(time, volts, amps, start, stop):
-    """Mean of volts*amps over [start, stop], trapezoidal, in watts."""
+def covered_integral(time, values, start, stop, what="window"):
+    """(integral of values over the part of [start, stop] that the run covers, the length of that part),
+    trapezoidal and interpolated at both ends."""
     if stop <= start:
-        raise MeasureError("empty power window")
-    energy, kept = 0.0, 0.0
+        raise MeasureError(f"empty {what}")
+    total, kept = 0.0, 0.0
     for index in range(1, len(time)):
         left, right = max(time[index - 1], start), min(time[index], stop)
         if right <= left:
@@ -152,12 +153,31 @@ def average_power(time, volts, amps, start, stop):
 
         def at(moment):
             share = (moment - time[index - 1]) / width
-            return (volts[index - 1] * amps[index - 1]) * (1 - share) + (volts[index] * amps[index]) * share
-        energy += (at(left) + at(right)) / 2 * (right - left)
+            return values[index - 1] * (1 - share) + values[index] * share
+        total += (at(left) + at(right)) / 2 * (right - left)
         kept += right - left
+    return total, kept
+
+
+def window_integral(time, values, start, stop, what="window"):
+    """Integral of values over [start, stop], which the run must cover."""
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"the {what} {start:.4g} to {stop:.4g} s lies outside the run")
+    return covered_integral(time, values, start, stop, what)[0]
+
+
+def window_mean(time, values, start, stop, what="window"):
+    """Time-weighted mean of values over [start, stop]; a run that stops within 0.1 % of the window's end,
+    as a run is allowed to, still gives it."""
+    total, kept = covered_integral(time, values, start, stop, what)
     if kept < (stop - start) * 0.999:
-        raise MeasureError("the power window lies outside the run")
-    return energy / kept
+        raise MeasureError(f"the {what} lies outside the run")
+    return total / kept
+
+
+def average_power(time, volts, amps, start, stop):
+    """Mean of volts*amps over [start, stop], trapezoidal, in watts."""
+    return window_mean(time, [volt * amp for volt, amp in zip(volts, amps)], start, stop, "power window")
 
 
 def count_devices(netlist_text, top):

@@ -391,29 +391,10 @@ def zero_or_reach(skews, charges):
         return (-FARTHEST_PS if statistics.fmean(charges) > 0 else FARTHEST_PS), str(error)
 
 
-def cycle_charge(moments, amps, start, stop):
-    """Charge into a held node between start and stop, trapezoidal, in coulombs."""
-    if stop <= start:
-        raise MeasureError("empty charge window")
-    if moments[0] > start or moments[-1] < stop:
-        raise MeasureError(f"the charge window {start:.4g} to {stop:.4g} s lies outside the run")
-    total = 0.0
-    for index in range(1, len(moments)):
-        left, right = max(moments[index - 1], start), min(moments[index], stop)
-        if right <= left:
-            continue
-        width = moments[index] - moments[index - 1]
-
-        def at(moment):
-            share = (moment - moments[index - 1]) / width
-            return amps[index - 1] * (1 - share) + amps[index] * share
-        total += (at(left) + at(right)) / 2 * (right - left)
-    return total
-
-
 def net_charge(moments, into_a, into_b, start, stop):
     """Differential charge of one cycle, positive where UP outweighs DN (VCB up, VCA down)."""
-    return (cycle_charge(moments, into_b, start, stop) - cycle_charge(moments, into_a, start, stop)) / 2
+    return (measure.window_integral(moments, into_b, start, stop, "charge window")
+            - measure.window_integral(moments, into_a, start, stop, "charge window")) / 2
 
 
 def pulse_widths(widths):

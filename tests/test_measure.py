@@ -357,3 +357,23 @@ def test_initial_solution_without_the_section_fails():
 def test_initial_solution_with_a_garbled_level_fails():
     with pytest.raises(measure.MeasureError):
         measure.initial_solution(SOLUTION_LOG.replace("0.299187", "0.29x"))
+
+
+def test_window_integral_interpolates_both_ends():
+    moments = [0.0, 1.0, 2.0, 3.0]
+    assert measure.window_integral(moments, [0.0, 2.0, 2.0, 0.0], 0.5, 2.5) == pytest.approx(3.5)
+    assert measure.window_mean(moments, [0.0, 2.0, 2.0, 0.0], 1.0, 2.0) == pytest.approx(2.0)
+    assert measure.window_mean(moments, [4.0, 4.0, 0.0, 0.0], 0.0, 2.0) == pytest.approx(3.0)
+
+
+def test_window_integral_fails_outside_the_run_or_on_an_empty_window():
+    with pytest.raises(measure.MeasureError):
+        measure.window_integral([0.0, 1.0], [1.0, 1.0], 0.5, 1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.window_integral([0.0, 1.0], [1.0, 1.0], 0.5, 0.5)
+
+
+def test_window_mean_takes_a_run_that_stops_just_short_of_the_window():
+    assert measure.window_mean([0.0, 0.9995], [1.0, 3.0], 0.0, 1.0) == pytest.approx(2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean([0.0, 0.99], [1.0, 3.0], 0.0, 1.0)

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import measure  # noqa: E402
 import mismatch  # noqa: E402
 import sensor  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -112,7 +113,7 @@ def test_net_charge_takes_only_its_window():
 def test_cycle_charge_outside_the_run_fails():
     moments = [step * PS for step in range(100)]
     with pytest.raises(MeasureError, match="outside the run"):
-        sensor.cycle_charge(moments, [1e-6] * 100, 50 * PS, 150 * PS)
+        measure.window_integral(moments, [1e-6] * 100, 50 * PS, 150 * PS, "charge window")
 
 
 def test_width_balance_known_answer():
