@@ -463,6 +463,8 @@ def line_deck(name, header, netlist, ports, vdd, temperature, bias):
         buffer = f"buf{index}"
         lines += [f"v{buffer} {buffer}_src 0 {pulses_pwl(LINE_FIRST_RISE, LINE_EDGES, vdd)}",
                   f"r{buffer} {buffer}_src {buffer}_in {{{SOURCE_OHMS}*res_scale}}",
+                  # the input's local net; without it the kit's models stalled a 2 ps step there at ff and 50 C
+                  f"c{buffer}_in {buffer}_in 0 {{c_local*cap_scale}}",
                   instance(f"x{buffer}", "input_buffer", ports, {
                       "in": f"{buffer}_in", "out_a": f"{buffer}_a", "out_b": f"{buffer}_b", "out_div": f"{buffer}_div",
                       "vdd": "vdd", "vss": "0"})]

@@ -40,4 +40,4 @@ With the monitor comparing VCB as well as VCA, bench ``model`` at tt fired the a
 Line deck stalled at 2 ps at ff
 -------------------------------
 
-The block fits' line, pump and dc decks run at a 2 ps largest step, which halved bench ``model``'s time (from 580 to about 330 s a corner). In the whole ``.ci/run`` on revision b9bceb8 the line deck at ff and 50 C stalled at 1.1 ns on the input of the first buffer, which a source drives through 200 ohm, and bench ``model`` stopped at ff. The same deck runs through at 1 ps. A fit deck that stalls at 2 ps now runs once more at 1 ps and says so in the bench's output.
+The block fits' line, pump and dc decks run at a 2 ps largest step, which halved bench ``model``'s time (from 580 to about 330 s a corner). In the whole ``.ci/run`` on revision b9bceb8 the line deck at ff and 50 C stalled at 1.1 ns on the input of the first buffer, which a source drives through 200 ohm, and bench ``model`` stopped at ff. The same deck runs through at 1 ps. A fit deck that stalls at 2 ps now runs once more at 1 ps and says so in the bench's output, which cost bench ``model`` about 110 s at ff in the whole run on revision b017333. The buffers' inputs in the line deck then got the 0.15 fF of a local net, which the deck had left out, and with it the same deck runs through at 2 ps (a scratch run of that deck with and without it).
