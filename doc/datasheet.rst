@@ -230,7 +230,7 @@ The model (``model/``) is one SystemVerilog module per analog block, written wit
      - vmid, vc_hi_ref and vc_lo_ref
      - dc point
    * - VC monitor
-     - VCA against the two references on the rising edge of ``clk_logic``
+     - VCA and VCB against the two references on the rising edge of ``clk_logic``, with an offset for each decision (zero unless a case sets it)
      - the bias levels
    * - divider and run retime
      - /8 with the fitted delay, and one flop that retimes ``run`` to the buffered clock
@@ -325,26 +325,26 @@ Planted faults
    * - ``logic_no_blanking``
      - the band search takes ``vc_high`` and ``vc_low`` straight after a band step, without the blanking of R2
      - ``logic_bench``
-     - caught
+     - caught: 3 failures
    * - ``pump_ref_mirror``
      - the pump's reference diode drawn with 148 fins in place of 37, so every trim leg mirrors a quarter of its current
      - ``model_loop_gain``
-     - caught: 0.090 to 0.105 at tt, ss and ff
+     - caught: 0.086 to 0.097 at tt, ss and ff
    * - ``pump_cal_slice``
      - the calibration shunt drawn with 111 fins in place of 259, so the calibration slice is a quarter of the pump current rather than an eighth
      - ``model_calibration``
-     - caught: the patched model's calibration ends in ``cal_fail`` at tt, ss and ff, where the design's does not. At ss its block fit reaches the held pump's dc point at 0 C only through the fits' shunted start
+     - caught: the patched model's calibration ends in ``cal_fail`` at tt and ff, and at ss it trims to code 0 with a loop gain of 0.145
    * - ``sensor_arm_clear``
      - the pull-down that clears the sensor's arm takes its gate from ``clear`` in place of ``release``, so in gated mode nothing disarms the detector while ``cmp_arm`` stays high and every pair is compared
      - ``gated_arm_pairs``
-     - caught by bench ``gated`` on a patched copy: 5 arm errors at tt, ss and ff (``signoff sim`` of the patched copy, not yet in a whole run)
+     - caught: 5 arm errors at tt, ss and ff
 
-The results are from the faults check of the whole run of ``.ci/run`` on revision 93fbeb7.
+Each fault aims at the shortest bench that catches its slip. The arm fault reruns bench ``gated``, the 16 gated arms of bench ``sensor`` alone. The two pump faults rerun bench ``model``, because only the model's calibration and trimmed gain show them: row ``pump_cal_share`` of bench ``pump`` already misses at ff on the design, so it cannot turn from met to missed under the calibration-slice fault. The results are from the faults check of the whole ``.ci/run`` on revision b017333.
 
 Closed loop
 -----------
 
-Bench ``loop`` first fits the blocks at the corner's temperature and runs the model's cold start, in which the logic searches the bands and calibrates the trim. The closed loop then runs every analog block as transistors in one ngspice deck (511 devices with both trees and the run retime flop), with the band and trim codes that the logic chose held on the pins. An 8.3 ns power-up run ramps the supplies with VC preset and the sensor clear, and the loop run starts from its last point with VCA and VCB set by initial condition for 50 ps of skew inside the VC window, from a fit of both paths at the chosen bands. The sensor's clear is released after 1 ns. After 12 ns, tile B's supply steps down by 35 mV with a 50 ps edge, and the run ends at 20 ns. Lock is judged over the last 20 cycles before the step and the last 20 cycles of the run, and the settled ripple and VC over the 20 cycles before the step. The model then runs the same step from the same codes and voltages, and both loop gains are fitted to the first 40 updates of the response by the same code. The model's gain at the default trim is printed beside them. The figures are from bench ``loop`` on the schematic and the model, in the run ``signoff run signoff/abaskew.toml --only spec -D wires=1x`` of ``make wires2x`` on revision 6f0b6b2.
+Bench ``loop`` first fits the blocks at the corner's temperature and runs the model's cold start, in which the logic searches the bands and calibrates the trim. The closed loop then runs every analog block as transistors in one ngspice deck (554 devices with both trees and the run retime flop), with the band and trim codes that the logic chose held on the pins. An 8.3 ns power-up run ramps the supplies with VC preset and the sensor clear, then pulls VCA and VCB to the values that give 50 ps of skew inside the VC window, from a fit of both paths at the chosen bands. The loop run starts from a dc point with every node held at the power-up's last levels, so that the charge on the monitor's follower gates agrees with VC. A start by ``uic`` threw VCA and VCB about 0.1 V at the first step with the present monitor. The sensor's clear is released after 1 ns. After 12 ns, tile B's supply steps down by 35 mV with a 50 ps edge, and the run ends at 20 ns. Lock is judged over the last 20 cycles before the step and the last 20 cycles of the run, and the settled ripple and VC over the 20 cycles before the step. The model then runs the same step from the same codes and voltages, and both loop gains are fitted to the first 40 updates of the response by the same code. The model's gain at the default trim is printed beside them. The figures are from bench ``loop`` on the schematic and the model, in the whole ``.ci/run`` on revision b017333.
 
 .. list-table::
    :header-rows: 1
@@ -366,39 +366,44 @@ Bench ``loop`` first fits the blocks at the corner's temperature and runs the mo
      - 1
    * - skew at the first compared edge (ps)
      - 45 to 55
-     - 53.6
-     - 53.9
+     - 52.4
+     - 52.4
      - 51.1
    * - static skew, falling / rising edge (ps)
      - 8
      - -2.4 / -3.7
      - -3.4 / -5.9
-     - -1.3 / -1.6
+     - -1.3 / -1.7
    * - settled skew ripple, peak to peak (ps)
      - 0.5
-     - 0.08
+     - 0.17
      - 0.04
-     - 0.12
+     - 0.23
    * - settled VCA and VCB inside the VC window, smallest margin (mV)
      - 0
-     - 95.5
-     - 99.6
-     - 95.2
+     - 93.7
+     - 98.1
+     - 96.9
+   * - common mode less vmid, before the step / over the last 20 cycles (mV)
+     -
+     - -4.2 / -6.9
+     - -2.7 / -3.8
+     - -2.8 / -7.0
    * - loop gain K per update after trim, transistors
      - 0.2 to 0.4
-     - 0.255
-     - 0.224
-     - 0.311
+     - 0.238
+     - 0.214
+     - 0.293
    * - loop gain K after trim, model, and its error against transistors (%)
      - 20 %
-     - 0.264, 3.6
-     - 0.242, 8.0
-     - 0.287, 7.6
+     - 0.246, 3.2
+     - 0.229, 7.0
+     - 0.263, 10.2
    * - loop gain K at the default trim 4, model
      -
-     - 0.341
-     - 0.272
-     - 0.373
+     - 0.318
+     - 0.257
+     - 0.342
    * - loop delay m fitted, model
      -
      - 1
@@ -406,14 +411,14 @@ Bench ``loop`` first fits the blocks at the corner's temperature and runs the mo
      - 1
    * - peak skew deviation after the supply step (ps)
      - 12
-     - 11.2
+     - 11.4
      - **16.9**
-     - 7.0
+     - 7.1
    * - power of the IP without trees (mW)
      - 0.8 at tt
-     - 0.184
-     - 0.169
-     - 0.226
+     - 0.200
+     - 0.191
+     - 0.248
    * - power of both trees (mW)
      - reported
      - 0.056
@@ -421,9 +426,9 @@ Bench ``loop`` first fits the blocks at the corner's temperature and runs the mo
      - 0.061
    * - bench run time (s, one core, with other benches beside it)
      -
-     - 768
-     - 715
-     - 803
+     - 538
+     - 508
+     - 550
 
 The model's calibration reads K about 15 % high, because the fits take the calibration slice from held currents (0.146 of the full current at tt) while the pulsed pump leaves 0.125 on (``doc/failures/model.rst``), so the trimmed gains sit near 0.25 rather than 0.3.
 
@@ -530,7 +535,7 @@ The pump is present but off through the releases, with VC preset, as in the logi
 Blocks
 ------
 
-Each block has its own bench in ``bench/``, run on the schematic with its biases from the replica bias, and every figure that this datasheet quotes from those benches has a row in ``signoff/abaskew.toml`` with its design target as the limit (the row's ``about`` gives where the target comes from). Latency and power targets are held at tt, where the architecture gives them. The figures are from the same run of ``make wires2x`` at 1x as the loop's. Bold figures miss their target and are listed in ``signoff/pending``.
+Each block has its own bench in ``bench/``, run on the schematic with its biases from the replica bias, and every figure that this datasheet quotes from those benches has a row in ``signoff/abaskew.toml`` with its design target as the limit (the row's ``about`` gives where the target comes from). Latency and power targets are held at tt, where the architecture gives them. The figures are from the whole ``.ci/run`` on revision b017333, as the loop's. Bold figures miss their target and are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -544,7 +549,7 @@ Each block has its own bench in ``bench/``, run on the schematic with its biases
    * - ``buffer``
      - ``buffer_delay_rise``
      - at most 15 ps
-     - **16.0**
+     - **15.9**
      -
      -
    * - ``buffer``
@@ -580,9 +585,9 @@ Each block has its own bench in ``bench/``, run on the schematic with its biases
    * - ``divider``
      - ``divider_period``
      - 1.995 to 2.005 ns
-     - 2
-     - 2
-     - 2
+     - 2.00
+     - 2.00
+     - 2.00
    * - ``divider``
      - ``divider_duty``
      - 45 to 55 %
@@ -604,13 +609,13 @@ Each block has its own bench in ``bench/``, run on the schematic with its biases
    * - ``monitor``
      - ``monitor_kick``
      - at most 1000 uV
-     - 8.76
-     - 1.11
-     - 14.9
+     - 293.4
+     - 55.9
+     - 152.0
    * - ``monitor``
      - ``monitor_power``
      - at most 20 uW
-     - 1.46
+     - 18.2
      -
      -
    * - ``pump``
@@ -628,13 +633,19 @@ Each block has its own bench in ``bench/``, run on the schematic with its biases
    * - ``pump``
      - ``pump_common_mode``
      - -10 to 10 mV
-     - 3.19
-     - **54.0**
-     - -3.42
+     - -7.47
+     - 1.73
+     - **-11.7**
+   * - ``pump``
+     - ``pump_common_mode_settling``
+     - at least 5 time constants
+     - 6.90
+     - 5.55
+     - 8.96
    * - ``pump``
      - ``pump_trim_bottom``
      - 0.4375 to 0.5625
-     - 0.534
+     - 0.533
      - 0.523
      - 0.56
    * - ``pump``
@@ -760,12 +771,12 @@ The skew sensor's own figures come from bench ``pfd`` in the same run, which com
      - 29.2
      - 40.0
 
-The VC monitor's comparator inputs are buffered by source followers, so a decision steps VCA by 9, 1 and 15 uV at tt, ss and ff (row ``monitor_kick``) where it stepped 2.2 mV before, and the loop's settled ripple is 0.04 to 0.12 ps. The divider holds its dynamic nodes with weak keepers and the sensor gives its dynamic nodes a dc state with off leaker devices, so no block holds a resistor above 10 Mohm (``tests/test_netlists.py``).
+The VC monitor compares VCA and VCB with both window references. Each of the four inputs passes a 128-fin NMOS follower, each comparison a static preamplifier of 192-fin pairs on 200 kohm loads with a gain of about six, and an eight-fin clocked latch, and ``vc_high`` (VCA above its upper limit or VCB below its lower) and ``vc_low`` (the reverse) each have a result latch that either of its comparisons sets. Only NMOS gates sit on VCA and VCB. A decision steps a 20 fF VC node by 293, 56 and 152 uV at tt, ss and ff (row ``monitor_kick``), and the loop's settled ripple is 0.17, 0.04 and 0.23 ps. Over the 30 seeds of bench ``sensor`` the worst trip offset is 12.25, 12.75 and 12.25 mV and the largest \|mean\| + 3 sigma of the four comparisons 17.8, 18.8 and 17.5 mV, against 20 mV (``doc/failures/vc_monitor.rst``). The monitor draws 18.2 uW at tt, of its 20 uW budget. The divider holds its dynamic nodes with weak keepers and the sensor gives its dynamic nodes a dc state with off leaker devices, so no block holds a resistor above 10 Mohm (``tests/test_netlists.py``).
 
 Sensor and pump under mismatch
 ------------------------------
 
-Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every device of the sensor and the pump for 30 fixed seeds (1001 to 1030), in a series of short runs. Every sensor starts from the levels of a nominal sensor released in a one-copy run, so the first fall of each run is compared. The sensor run gives each seed's balance, where UP and DN are equally wide, and its gain, from a cycle at -10 and one at +10 ps, with each sensor loaded by the pump's input gates. Two pump runs drive each seed's pump, full and with the calibration slice alone, with equal ideal UP and DN pulses, and each seed's zero-charge skew is taken as its balance plus the pump's own offset over the sensor's gain. Five runs of six seeds check that ``outside`` clears at those skews, each read by its own copy with ``outside`` set at the start, and one run sweeps 16 phases of ``cmp_arm`` in gated mode on nominal sensors. Bench ``gated`` runs that last deck alone for the planted fault ``sensor_arm_clear``. The figures below are from ``signoff sim signoff/abaskew.toml sensor`` and ``gated`` at each corner, on the sensor and pump of this revision (schematic), with run times in processor seconds on a machine running six to eight other simulations.
+Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every device of the sensor and the pump for 30 fixed seeds (1001 to 1030), in a series of short runs. Every sensor starts from the levels of a nominal sensor released in a one-copy run, so the first fall of each run is compared. The sensor run gives each seed's balance, where UP and DN are equally wide, and its gain, from a cycle at -10 and one at +10 ps, with each sensor loaded by the pump's input gates. Two pump runs drive each seed's pump, full and with the calibration slice alone, with equal ideal UP and DN pulses, and each seed's zero-charge skew is taken as its balance plus the pump's own offset over the sensor's gain. Five runs of six seeds check that ``outside`` clears at those skews, each read by its own copy with ``outside`` set at the start, and one run sweeps 16 phases of ``cmp_arm`` in gated mode on nominal sensors. Bench ``gated`` runs that last deck alone for the planted fault ``sensor_arm_clear``. The same bench then runs the VC monitor over the same seeds (``bench/monitor_seeds.py``): each seed's monitor decides once a run with its own input levels, and Python bisects each of its four trip points to 1 mV from a bracket of +-16 mV, widened up to +-120 mV where a trip lies beyond it. The figures below are from the whole ``.ci/run`` on revision b017333 (schematic), with the run time of each bench on its own core.
 
 .. list-table::
    :header-rows: 1
@@ -805,16 +816,26 @@ Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every
      - 5.7
      - 5.7
      - 4.3
-   * - bench ``sensor`` run time on one core (s)
+   * - VC monitor, worst trip offset of its four comparisons, and its seed (mV)
+     - 20
+     - 12.25 (1009)
+     - 12.75 (1009)
+     - 12.25 (1009)
+   * - VC monitor, largest \|mean\| + 3 sigma of its four comparisons (mV)
+     - 20
+     - 17.8
+     - 18.8
+     - 17.5
+   * - bench ``sensor`` run time, of which the monitor's seeds (s)
      -
-     - 150
-     - 153
-     - 152
-   * - bench ``gated`` run time on one core (s)
+     - 202, 63
+     - 176, 37
+     - 192, 60
+   * - bench ``gated`` run time (s)
      -
-     - 29
-     - 28
-     - 28
+     - 22
+     - 20
+     - 22
 
 Seeds at the edge of their window change sides with the integration method and step: the full pump's count was 10 at tt and ss in the earlier bench, whose zero runs used gear, and seed 1020 at ff stays set at 1 and 2 ps but clears at 1.5 ps (``doc/failures/skew_sensor.rst``).
 
@@ -830,7 +851,7 @@ Nothing analog is drawn on ASAP7, so the layout step of this IP is to double eve
 Run times
 ---------
 
-A whole ``.ci/run`` on a clean clone with an empty home took 40 minutes on 8 cores (revision 93fbeb7), of which 20 minutes were the rows and 20 the planted faults, which run side by side. The same run limited to 2 cores by ``taskset`` took 94 minutes on revision 4dd2bd3, which has the same benches and faults, though there the calibration-slice fault stopped early at ss for want of a dc point. Each bench runs on one core, and its wall time in the 8-core run is below (s). Bench ``logic`` took 24 s, bench ``buffer`` 2 s at tt and at ss and 0 C. The faults ``pump_cal_slice`` and ``pump_ref_mirror`` each rerun bench ``model`` at every corner and took 20 minutes each. Bench ``sensor`` was not in CI then and took 318 s at tt through its own configuration. It now runs in CI in 150 to 153 processor seconds a corner and bench ``gated`` in 28 to 29 s (``signoff sim`` of each, with other simulations sharing the machine), and the fault ``sensor_arm_clear`` reruns bench ``gated`` alone.
+Every bench runs on one core, and ``signoff run`` runs the benches side by side, so the bench times below add up to the run's core time. The whole ``.ci/run`` on a clean clone with an empty home, on revision b017333, took 38.7 minutes limited to 6 cores by ``taskset -c 2-7`` and 70.7 minutes limited to 2 cores by ``taskset -c 0,1``, the two run side by side on the 8-core machine. Its benches took 142.5 core-minutes, of which the planted faults took 40.1, against the 170 core-minutes that the whole run may take. In the 2-core run the benches took 137.6 core-minutes. ``signoff run`` starts as many benches at once as the machine has cores, so in both runs more benches ran than the cores they were given, and their wall times are longer than a machine of that size would take. The run on revision b9bceb8 on all 8 cores took 21.5 minutes, but there bench ``model`` stopped at ff (``doc/failures/model.rst``), so its faults stage was short. The table gives each bench's wall time in seconds in the 6-core run, which the benches' own printed run times match within a few seconds.
 
 .. list-table::
    :header-rows: 1
@@ -840,51 +861,75 @@ A whole ``.ci/run`` on a clean clone with an empty home took 40 minutes on 8 cor
      - ss
      - ff
    * - ``loop``
-     - 859
-     - 848
-     - 914
+     - 538
+     - 508
+     - 550
    * - ``line``
-     - 624
-     - 615
-     - 654
+     - 382
+     - 363
+     - 404
    * - ``model``
-     - 633
-     - 630
-     - 595
-   * - ``pfd``
-     - 321
-     - 297
-     - 325
+     - 304
+     - 326
+     - 415
    * - ``pump``
-     - 133
-     - 141
-     - 140
-   * - ``supply``
-     - 98
-     - 81
-     - 87
+     - 361
+     - 349
+     - 344
+   * - ``sensor``
+     - 202
+     - 176
+     - 192
+   * - ``pfd``
+     - 79
+     - 75
+     - 86
    * - ``tune``
-     - 49
-     - 47
-     - 50
-   * - ``bias``
-     - 20
-     - 21
-     - 19
-   * - ``divider``
-     - 18
-     - 22
-     - 16
+     - 41
+     - 42
+     - 42
+   * - ``supply``
+     - 42
+     - 33
+     - 34
    * - ``monitor``
-     - 18
-     - 19
-     - 17
+     - 29
+     - 29
+     - 30
+   * - ``gated``
+     - 22
+     - 20
+     - 22
+   * - ``bias``
+     - 15
+     - 14
+     - 14
+   * - ``divider``
+     - 9
+     - 14
+     - 11
    * - ``tree``
+     - 2
      - 4
-     - 5
-     - 5
+     - 3
+   * - fault ``pump_ref_mirror`` (bench ``model``)
+     - 360
+     - 423
+     - 324
+   * - fault ``pump_cal_slice`` (bench ``model``)
+     - 368
+     - 532
+     - 285
+   * - fault ``sensor_arm_clear`` (bench ``gated``)
+     - 32
+     - 28
+     - 35
+
+Bench ``logic`` took 16 s, and 17 s under its fault, and bench ``buffer`` 2 s at tt and 1 s at ss and 0 C. Bench ``sensor`` includes the VC monitor's seeds, which took 63, 37 and 60 s at tt, ss and ff. Bench ``model`` at ff ran its line deck twice, because the first run stalled at 2 ps (``doc/failures/model.rst``). With the local net on the buffers' inputs that followed (revision 1f13b9c), ``signoff sim`` of bench ``model`` at ff ran with no stall in 346 s, and the calibration-slice fault's copy at ss found its held pump's dc point only from the shunted start.
+
+Bench ``model`` fits the line, pump and dc decks at a 2 ps largest step and the sensor's decks at 1 ps, which took it from about 600 s a corner to the figures above. Bench ``sensor`` now runs in CI, including the VC monitor's 30 seeds, and the arm fault reruns bench ``gated`` alone. Bench ``pfd`` drives leaf B as a function of time, so that its nine skews set no breakpoints, and the line decks run on KLU (``doc/failures/line_bench.rst``). Bench ``pump`` now settles its common mode for five time constants and more in three cases, which took it from about 140 s to the figures above.
 
 Not run and not met
 -------------------
 
-Every item not met and every part not built is listed in ``signoff/pending``. The supply step misses its limit at ss, and bench ``supply`` misses its 6 ps target at every corner, because the line's delay falls with its own supply. The sensor and pump offset under mismatch misses at ss and ff, with the pump's own offset several times the sensor's window, and ``outside`` stays set at the zero-charge skew on 12 to 14 of 30 seeds with the full pump. Bench ``sensor`` meets its offset at tt only, by a margin that rests on its method. Block targets missed are the buffer's delay at tt, the band step at ss, the line's supply sensitivity, and the pump's gain flatness, common mode at ss, top trim ratio and calibration share at ff. The flow of the logic and bench ``noise`` are not written, so their rows are unmeasured, and the layout fault is not planted.
+Every item not met and every part not built is listed in ``signoff/pending``. The supply step misses its limit at ss, and bench ``supply`` misses its 6 ps target at every corner, because the line's delay falls with its own supply. The sensor and pump offset under mismatch misses at ss and ff, with the pump's own offset several times the sensor's window, and ``outside`` stays set at the zero-charge skew on 12 to 14 of 30 seeds with the full pump. Bench ``sensor`` meets its offset at tt only, by a margin that rests on its method. Block targets missed are the buffer's delay at tt, the band step at ss, the line's supply sensitivity, and the pump's gain flatness, settled common mode at ff (-11.7 mV at lock), top trim ratio and calibration share at ff. The balance trim, calibration by capacitance and the offsets in the model's and the logic's cases are not built, nor are the lines' seed run and their shared starving device, the tree and window chain sized for doubled wires, the flow of the logic and bench ``noise``, so their rows are unmeasured or missed, and the layout fault is not planted. ``doc/wires2x.rst`` and ``doc/crossings.rst`` are from earlier revisions (6f0b6b2 and 198cad5) and were not run again on the present monitor and benches.

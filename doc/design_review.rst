@@ -31,7 +31,7 @@ The plan was reviewed before design began. Reviewers with no part in the plan wo
      - A single trim count did not measure K. After a two-band step the count depends on the band step S (8 to 15 ps) and on the window, so one count stood for K of 0.21 to 0.29 at S = 8 ps but 0.36 to 0.48 at S = 15 ps, and a K of 0.44 at ss read as on target.
      - major
      - Calibration uses the difference of the counts after a two-band and a four-band step, ln 2 / -ln(1 - K/8), in which S and the window cancel. The pump runs at one eighth of its current for about 18 counts of resolution, four pairs are averaged, and the steps alternate in direction so that D stays within two bands of its start. The plan's one-band step was dropped because a band step no larger than the window does not put the skew outside it, which biased the first count (``doc/failures/logic.rst``).
-     - Bench ``logic`` cases with S of 8 and 15 ps, windows of 4 and 8 ps and untrimmed K of 0.15, 0.2, 0.3, 0.4 and 0.5, each trimmed into 0.25 to 0.35, and a case where calibration cannot succeed. Rows ``model_loop_gain`` (bench ``model``) and ``loop_gain`` (bench ``loop``, transistors from the codes that the logic chose on the model). The planted fault ``pump_cal_slice`` gives the pump a calibration slice of the wrong size. The patched model ends its calibration in ``cal_fail`` with the default trim, whose loop gain stays inside the limits, and row ``model_calibration``, which holds the cold start to no ``cal_fail``, reads 1 at tt and ff in the patched copy. At ss the patched copy's block fit finds no dc point, so the fault is not counted as caught (listed in ``signoff/pending``). The planted fault ``pump_ref_mirror`` draws the pump's reference diode with four times its fins, and row ``model_loop_gain`` catches it at every corner.
+     - Bench ``logic`` cases with S of 8 and 15 ps, windows of 4 and 8 ps and untrimmed K of 0.15, 0.2, 0.3, 0.4 and 0.5, each trimmed into 0.25 to 0.35, and a case where calibration cannot succeed. Rows ``model_loop_gain`` (bench ``model``) and ``loop_gain`` (bench ``loop``, transistors from the codes that the logic chose on the model). The planted fault ``pump_cal_slice`` gives the pump a calibration slice of the wrong size. The patched model ends its calibration in ``cal_fail`` with the default trim, whose loop gain stays inside the limits, and row ``model_calibration``, which holds the cold start to no ``cal_fail``, reads 1 in the patched copy. The whole run on revision b017333 counts it caught (caught: the patched model's calibration ends in ``cal_fail`` at tt and ff, and at ss it trims to code 0 with a loop gain of 0.145). The planted fault ``pump_ref_mirror`` draws the pump's reference diode with four times its fins, and row ``model_loop_gain`` catches it at every corner.
    * - R5
      - The temperature cases went past 100 C. At ss (100 C) the 30 C standby drift reached 130 C and the ramp left tile A there as well, while fits at 0 C, the corner temperature and 100 C have only two distinct points at ss and ff, so the model extrapolated.
      - major
@@ -103,7 +103,7 @@ The first closed loop was read as it stood: its netlists, the loop deck, and the
      - The VC monitor's comparator kicked VCA by about 2.5 mV every logic cycle (7.6 mV peak to peak over the settled window at tt), which showed as a 1.2 ps peak-to-peak skew ripple at 500 MHz.
      - minor
      - Isolate the comparator inputs from VCA, for a ripple well under 0.5 ps.
-     - The comparator inputs of the VC monitor are buffered by source followers, so its kickback steps VCA by 9 uV at tt (bench ``monitor``, row ``monitor_kick``). Bench ``loop`` prints the settled ripple peak to peak (row ``loop_ripple``, 0.5 ps or less), 0.08 ps at tt, 0.04 ps at ss and 0.42 ps at ff, where the skew is still settling.
+     - The VC monitor's inputs pass source followers and static preamplifiers ahead of its latches (R23), so a decision steps a 20 fF VC node by 293, 56 and 152 uV at tt, ss and ff (bench ``monitor``, row ``monitor_kick``). Bench ``loop`` prints the settled ripple peak to peak (row ``loop_ripple``, 0.5 ps or less), 0.17, 0.04 and 0.23 ps at tt, ss and ff.
    * - R16
      - The sensor and the divider held 1 Gohm and 10 Gohm resistors on dynamic nodes. They only helped the simulator to a dc point and have no device behind them on this kit.
      - minor
@@ -124,3 +124,88 @@ The first closed loop was read as it stood: its netlists, the loop deck, and the
      - minor
      - One subcircuit per case, with its skew and release phase as parameters.
      - Bench ``pfd`` is one case subcircuit with the skew and the release phase as parameters (158 lines). Benches ``line`` and ``sensor`` are written the same way.
+
+Review of the corners and mismatch
+----------------------------------
+
+The design was read again once the logic, the model and the analog rows ran at every corner: every netlist, the logic, the model and its fits, the benches and the failure notes, with the figures of a whole ``signoff run`` and of the sensor's seed run. The cases were worked through by reading and recomputed from the files' numbers, and R21 and R23 were then confirmed by fixed-seed runs of the lines and of the monitor made from the netlists of that run. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - On a die with the specification's mismatch the pump's own offset (\|mean\| + 3 sigma) was 18.6 to 19.4 ps for the full pump and 91 to 146 ps for the calibration slice, against an ``outside`` window of 4.3 to 5.8 ps. On 10 to 13 of 30 seeds ``outside`` stayed set at the settled skew, so ``locked`` never rose, the sequencer never left tracking, and the trim kept its default. On 24 to 28 of 30 the calibration count ran out and ended in ``cal_fail``. The model and the logic bench carried no offsets.
+     - critical
+     - A signed balance trim on the pump, set first in calibration until ``lead`` changes sign; calibration after a fixed settle instead of on ``locked``; calibration at one eighth of the gain by added integrating capacitance, held from the first step to the last count; sizing for the 12 ps row before trim; offsets in the model and the logic cases.
+     - Pending. Bench ``sensor`` now runs in CI at every corner: before trim the worst offset is 11.8, 12.4 and 17.5 ps at tt, ss and ff, and ``outside`` stays set at the zero-charge skew on 13, 14 and 12 seeds with the full pump and 28, 24 and 28 with one slice. The balance trim, calibration by capacitance and the offsets in the model and the logic cases are not built yet, so rows ``outside_stuck_full``, ``outside_stuck_cal``, ``pump_offset_window_full`` and ``pump_offset_window_cal`` stay on the pending list with their figures.
+   * - R21
+     - A line's rising and falling edges pass its pull-up and pull-down mirrors in opposite order, through mirrors of two to four fins at 20 nm, and the falling-edge sensor cannot see the difference. A fixed-seed run of 30 lines at tt gave a rise-minus-fall delay sigma of 17.9 ps (-25.5 to +52.9 ps) and 13.0 ps at ss, so a die locked on falling edges keeps its rising leaves tens of ps apart. The same run spread the falling delay at one code from 160 to 226 ps at tt.
+     - critical
+     - Each cell's two starved pull-downs share one starving device, so its mismatch moves rise and fall alike, and the switches are sized for 1 ps sigma of the difference between the lines.
+     - Pending. Bench ``line`` does not yet run the lines over the seeds, and the cells still have separate starving devices.
+   * - R22
+     - Bench ``pump`` gave the settled common mode as 54 mV above vmid at ss, extrapolated from two samples 2 ns apart. A 120 ns run of the pump and bias alone with equal 35 ps UP and DN pulses settled at +1.4 mV at ss and -8.0 mV at tt, so the row's figure was not what happens at lock, the common mode while tracking with net pulses was not measured, and the model returned it to vmid exactly.
+     - minor
+     - The row taken from a settled run, at lock and with a net UP and a net DN pulse; the monitor compares VCB as well; the settled common mode in the model.
+     - Bench ``pump`` reads the common mode after five time constants of its loop or more, with no extrapolation, in three cases: at lock (equal 35 ps UP and DN pulses) and with 10 ps of net UP or net DN every cycle, 300 kohm between VCA and VCB carrying the net charge back. At lock it settles at -7.5, +1.7 and -11.7 mV at tt, ss and ff (time constants 6.8, 8.5 and 5.2 ns), so row ``pump_common_mode`` misses at ff and stays on the pending list. With VC at a window edge that leaves about 28 mV to the pump's compliance at ss and more elsewhere, so the loop was not mended. A faster loop that met the row at every corner cost the transistor loop its gain at ss and was not kept (``doc/failures/charge_pump.rst``). Bench ``loop`` prints the common mode over the 20 cycles before the supply step and the last 20 of its run, -4.2 and -6.9, -2.7 and -3.8, and -2.8 and -7.0 mV at tt, ss and ff. The monitor compares VCB as well (R23). The model holds the common mode on vmid with the design constant ``CM_TAU_PS``, and the settled offset is not fitted.
+   * - R23
+     - The VC monitor's comparators had one-fin input pairs and one-fin follower sinks. A fixed-seed run of 30 monitors at tt gave trip offsets of 34 mV sigma for the high comparator and 36 mV for the low one (-75 to +69 mV), and on two seeds the low comparator did not trip inside +-120 mV, against a window of +-100 mV. Only VCA was compared.
+     - critical
+     - Comparators sized or auto-zeroed for 20 mV or less at 3 sigma, VCB compared as well, and their offset in the mismatch run and in the model.
+     - The monitor compares VCA and VCB with both references, each through a 128-fin follower, a static preamplifier of 192-fin pairs on 200 kohm loads and an eight-fin latch (``doc/failures/vc_monitor.rst``). Bench ``sensor`` runs it over the 30 seeds in CI and bisects each trip point to 1 mV: the worst trip offset is 12.25, 12.75 and 12.25 mV and the largest \|mean\| + 3 sigma 17.8, 18.8 and 17.5 mV at tt, ss and ff (rows ``monitor_offset`` and ``monitor_offset_3sigma``). The model's monitor takes VCB and an offset for each decision, zero by default. The logic cases with the measured offsets come with R20's calibration and are not built yet.
+   * - R24
+     - CI took 40 minutes on 8 cores and 94 on 2, against 120 allowed. Bench ``model`` spent 545 of its 580 s a corner in block fits, two circuit faults reran it at every corner, and bench ``sensor``, which judges a row of the specification, was left out of CI for time.
+     - major
+     - Faster fits, each fault aimed at the shortest bench that catches it, and bench ``sensor`` in CI.
+     - Bench ``model`` fits its blocks at a 2 ps step, but for the sensor's decks at 1 ps, and took 304, 326 and 415 s at tt, ss and ff, the last with one line deck run twice after a stall at 2 ps. Bench ``loop`` took 538, 508 and 550 s, and bench ``sensor``, now in CI with the monitor's seeds, 202, 176 and 192 s. The arm fault reruns bench ``gated`` alone (28 to 35 s a corner). The whole ``.ci/run`` on revision b017333 took 38.7 minutes limited to 6 cores and 70.7 minutes limited to 2, run side by side, with 142.5 core-minutes of bench time (datasheet, run times).
+   * - R25
+     - With doubled wire loads tree B lost pulses at ss and the sensor window widened past the fits' sweep at tt and ff, so benches ``loop``, ``model``, ``line`` and ``supply`` stopped and most rows had no figure at 2x.
+     - major
+     - Tree stages sized for the doubled wires, the window's capacitor following the wire on the window chain, and fits that sweep wide enough.
+     - Pending. ``doc/wires2x.rst`` (``make wires2x`` on revision 6f0b6b2) still shows the failures at 2x, and the tree and the window chain are unchanged.
+
+Review of the revised plan
+--------------------------
+
+The plan as revised for R20 to R25 was read with the specification and the figures of the design as built, and the new calibration, the budgets and the CI time were worked through step by step with small Python models of the count. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - With the added capacitance held at vmid while idle and ``cal`` dropped for each eight-cycle settle at full gain, every rise of ``cal`` pulled VCA and VCB 7/8 of the way to vmid. At tt a settle that left VC 26 mV off vmid gave a 16.6 ps jump, so a four-band step started its count from 21 ps instead of 38, and over lock points of +-40 ps, steps of 8 and 15 ps and windows of 4 and 8 ps the four-pair sum was -10 to +18 against 72.6.
+     - critical
+     - ``cal`` held from the first step to the last count, the loop settling on the added capacitance in the continuous mode, and ``gated`` raised only for the counts. The same sequence model then gave sums of 72 to 75.
+     - Pending. Calibration by capacitance is not built yet.
+   * - R27
+     - The plan asked sizing alone to hold the pump's own offset inside the smallest window (4.7 ps at tt and ss, 3.3 ps at ff). The largest recorded resizing reached 8.2 ps at tt with 35 ps pulses and about 12 ps at ss with its 52 ps overlap, the followers' share does not shrink with the pulse, and a strong-inversion source has about 160 mV of headroom at ss.
+     - critical
+     - A signed five-bit balance trim of about 2 % a step, set in calibration until ``lead`` changes sign, and sizing only for the 12 ps row before trim.
+     - Pending. The balance trim is not built yet. Bench ``sensor`` gives the offset before trim in CI (row ``sensor_offset``).
+   * - R28
+     - The rise-against-fall budget of 1 ps sigma needs 500 to 770 fins per starving device at ss, where the present devices have 3 and 4 fins and give over 10 ps, and devices that large charge-share their drain node into the output.
+     - major
+     - One starving device shared by the two pull-downs of a cell, with the second inverter's crossover current during the first one's slow edge sized out.
+     - Pending, with R21.
+   * - R29
+     - The plan's supply rule (a starved node into a stage that trips near half the supply) was the recorded attempt that gave -1.3 ps at tt. At ss its ideal bound is at most 2.9 ps against the 3.8 ps needed for 6 ps.
+     - major
+     - A feed-forward term that lowers each line's starving reference as its supply rises against vdd, about 10 % for 35 mV at ss, compared with NMOS gates only.
+     - Pending. Rows ``supply_step`` and ``line_tree_supply`` stay on the pending list (R13).
+   * - R30
+     - In core-minutes the rows took 139 in the run on revision 93fbeb7. Bench ``model`` at 6 minutes a corner, bench ``sensor`` added, and faults that rerun benches ``model`` and ``sensor`` made 193, at least 96 minutes on 2 cores, before the line seeds, bench ``flow`` and bench ``noise``.
+     - major
+     - 170 core-minutes for the whole run, the gated-arm fault aimed at a short deck of nominal gated sensors, the calibration-slice fault re-aimed or retired with the slice, bench ``loop`` at 12 minutes a corner, and bench ``sensor`` started at the step that converges.
+     - 142.5 core-minutes in the run on revision b017333, faults included. The arm fault aims at bench ``gated``. Bench ``pump``'s row ``pump_cal_share`` already misses at ff on the design, so it cannot catch the calibration-slice fault, which stays on bench ``model`` (row ``model_calibration``) until the slice is replaced. Bench ``loop`` took 538, 508 and 550 s a corner, and bench ``sensor`` starts each deck at the step that converges at every corner.

@@ -153,9 +153,9 @@ so their share of the offset falls without a rise in power.
      - ss
      - ff
    * - worst trip offset over 30 seeds and four comparisons (mV)
-     - 12.3
-     - 12.8
-     - 12.3
+     - 12.25
+     - 12.75
+     - 12.25
    * - largest \|mean\| + 3 sigma of the four comparisons (mV)
      - 17.8
      - 18.8

@@ -23,31 +23,34 @@ The analog blocks are transistor-level ngspice subcircuits. The control logic is
 
 ## Results
 
-The figures below are from the whole `.ci/run` on revision 93fbeb7, which gave the same figures as the 1x run of `make wires2x` on revision 6f0b6b2, on the schematic and on the real-number model fitted to it. Nothing of the IP is drawn. Bench `loop` runs the model's cold start at the corner, then the whole loop on transistors (511 devices) from the band and trim codes that the logic chose there, with the control voltages set for 50 ps of skew. Bold figures miss their limit and are listed in `signoff/pending`, with every row that has no figure yet. The datasheet gives every row, the block rows among them.
+The figures below are from the whole `.ci/run` on revision b017333, on the schematic and on the real-number model fitted to it. Nothing of the IP is drawn. Bench `loop` runs the model's cold start at the corner, then the whole loop on transistors (554 devices) from the band and trim codes that the logic chose there, with the control voltages set for 50 ps of skew. Bold figures miss their limit and are listed in `signoff/pending`, with every row that has no figure yet. The datasheet gives every row, the block rows among them.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| band A, band B, trim chosen by the logic on the model | | 5, 2, 2 | 6, 2, 3 | 5, 3, 2 |
+| band A, band B, trim chosen by the logic on the model |  | 5, 2, 2 | 6, 2, 3 | 5, 3, 2 |
 | lock on transistors (`lock_typical`, `lock`) | locked | locked | locked | locked |
-| skew at the first compared edge (ps) | 45 to 55 | 53.6 | 53.9 | 51.1 |
-| static skew, larger edge (ps) | 8 | 3.7 | 5.9 | 1.6 |
-| loop gain per update after trim, transistors | 0.2 to 0.4 | 0.255 | 0.224 | 0.311 |
-| loop gain after trim, model, and its error against transistors (%) | 20 | 0.264, 3.6 | 0.242, 8.0 | 0.287, 7.6 |
-| skew deviation after a 35 mV step on tile B (ps) | 12 | 11.2 | **16.9** | 7.0 |
-| settled skew ripple, peak to peak (ps) | 0.5 | 0.08 | 0.04 | 0.12 |
-| power without trees (mW) | 0.8 at tt | 0.184 | 0.169 | 0.226 |
+| skew at the first compared edge (ps) | 45 to 55 | 52.4 | 52.4 | 51.1 |
+| static skew, larger edge (ps) | 8 | 3.7 | 5.9 | 1.7 |
+| loop gain per update after trim, transistors | 0.2 to 0.4 | 0.238 | 0.214 | 0.293 |
+| loop gain after trim, model, and its error against transistors (%) | 20 | 0.246, 3.2 | 0.229, 7.0 | 0.263, 10.2 |
+| skew deviation after a 35 mV step on tile B (ps) | 12 | 11.4 | **16.9** | 7.1 |
+| settled skew ripple, peak to peak (ps) | 0.5 | 0.17 | 0.04 | 0.23 |
+| common mode of VCA and VCB less vmid, settled before the step and at the end (mV) |  | -4.2, -6.9 | -2.7, -3.8 | -2.8, -7.0 |
+| power without trees (mW) | 0.8 at tt | 0.200 | 0.191 | 0.248 |
 | tree power, both trees (mW) | reported | 0.056 | 0.053 | 0.061 |
 | correction range A to B, smaller sign (ps) | 50 | 143.5 | 119.4 | 142.1 |
 | worst overlap of adjacent bands (%) | 20 | 87.1 | 86.0 | 85.5 |
 | runts, missing edges, pump pulses over half a period after a wake | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| sensor and pump offset over 30 mismatch seeds (ps, bench `sensor`) | 12 | 11.8 | **12.4** | **17.5** |
-| model: loop gain after the logic's trim | 0.2 to 0.4 | 0.266 | 0.242 | 0.287 |
+| sensor and pump offset over 30 mismatch seeds, before trim (ps, bench `sensor`) | 12 | 11.8 | **12.4** | **17.5** |
+| VC monitor trip offset over the 30 seeds, worst and largest \|mean\| + 3 sigma (mV) | 20 | 12.25, 17.8 | 12.75, 18.8 | 12.25, 17.5 |
+| pump common mode settled at lock, bench `pump` (mV) | -10 to 10 | -7.5 | 1.7 | **-11.7** |
+| model: loop gain after the logic's trim | 0.2 to 0.4 | 0.248 | 0.229 | 0.263 |
 | model: relock after 20 us of standby with 30 C of drift (ns) | 40 | 7.49 | 7.28 | 7.47 |
 | model: peak skew through the 0 to 100 C ramp (ps), band changes | 25, at least 1 | 14.1, 4 | 16.8, 3 | 13.3, 4 |
 | model: assertions fired | 0 | 0 | 0 | 0 |
 | wrong-sign comparisons after a clear release (bench `pfd`) | 0 | 0 | 0 | 0 |
 
-The supply step misses at ss, because the line's delay falls with its own supply as the tree's does. The sensor and pump offset misses at ss and ff, and outside stays set at the zero-charge skew on 12 to 14 of 30 seeds, because the pump's own UP and DN currents differ under mismatch by several times the sensor's window. Three resizings of the pump for matching are recorded in `doc/failures/charge_pump.rst`. The one that met the offset row at every corner (6.8 to 7.4 ps) made the calibration slice's charge differ from its current, so the calibrated loop gain fell to 0.165 at ss, and it was not kept. Bench `sensor` runs in CI in about 150 s a corner on one core, and the planted fault `sensor_arm_clear` reruns only bench `gated`, its 16 gated arms, in about 28 s. Bench `logic` (no corner) runs 28 cases of the logic closed around the model with no failure, flags the calibration that cannot succeed, and finds no unknown output after reset in Icarus. The flow of the logic and the jitter estimate are not written yet. The datasheet (`doc/datasheet.rst`) gives the block figures, the registers, the model, the planted faults, the run times and the margins with doubled wire loads (`doc/wires2x.rst`) and at the crossings of the specification's ranges (`doc/crossings.rst`), and `doc/design_review.rst` gives the reviews. The whole `.ci/run` on revision 93fbeb7 ended SIGNOFF OPEN in 40 minutes on 8 cores, with three of the four planted faults caught and the fourth (`sensor_arm_clear`, whose bench was not in CI then) pending. On 2 cores the run on revision 4dd2bd3 took 94 minutes.
+The supply step misses at ss, because the line's delay falls with its own supply as the tree's does. The sensor and pump offset misses at ss and ff, and outside stays set at the zero-charge skew on 12 to 14 of 30 seeds, because the pump's own UP and DN currents differ under mismatch by several times the sensor's window. Three resizings of the pump for matching are recorded in `doc/failures/charge_pump.rst`, and the balance trim that will null the pump's offset is not built yet. The VC monitor compares VCA and VCB with both window references through matched followers and preamplifiers, and its trip offset over the same 30 seeds is 17.5 to 18.8 mV at 3 sigma against 20 mV. The pump's common mode, read after five time constants at lock, is -7.5, +1.7 and -11.7 mV at tt, ss and ff, so it misses its 10 mV target at ff. Bench `sensor` runs in CI, and the planted fault `sensor_arm_clear` reruns only bench `gated`, its 16 gated arms. Bench `logic` (no corner) runs 28 cases of the logic closed around the model with no failure, flags the calibration that cannot succeed, and finds no unknown output after reset in Icarus. The flow of the logic and the jitter estimate are not written yet. The datasheet (`doc/datasheet.rst`) gives the block figures, the registers, the model, the planted faults, the run times and the margins with doubled wire loads (`doc/wires2x.rst`) and at the crossings of the specification's ranges (`doc/crossings.rst`, both from earlier revisions), and `doc/design_review.rst` gives the reviews. The whole `.ci/run` on revision b017333 ended SIGNOFF OPEN in 38.7 minutes on 6 cores and 70.7 minutes on 2, with 142.5 core-minutes of bench time and all of the four planted faults caught.
 
 ## Set-up and use
 
@@ -57,7 +60,7 @@ On a fresh machine two commands do everything:
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the model's cold start and the closed loop on transistors from the codes it chose, at the typical corner (bench `loop`, about 13 minutes) |
+| `make loop` | the main job: the model's cold start and the closed loop on transistors from the codes it chose, at the typical corner (bench `loop`, about 9 minutes) |
 | `make check` | the test command, the whole of what CI runs: `make test`, then `signoff run` on every configuration in `signoff/`, then the open items. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` (about 30 minutes on 8 cores) |
 
 `make loop`, `make model` and every `make bench-NAME` call `signoff sim`, which prints the bench's figures and its rows and exits non-zero when a row misses or a simulation fails. Make then ends with `Error 1`, and the rows printed above it say which limit was missed. Other targets:
