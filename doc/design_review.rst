@@ -66,7 +66,7 @@ The plan was reviewed before design began. Reviewers with no part in the plan wo
      - A pump offset inside the mismatch row keeps ``outside`` asserted on a settled loop. The 4 to 8 ps window shares the detector's offset but not the pump's, so 9 ps of offset from unequal UP and DN currents settles the loop at a 9 ps UP/DN difference, where ``outside`` never clears, lock is never declared and calibration ends in ``cal_fail``, and one slice matches worse than eight.
      - major
      - The pump's own 3-sigma offset is budgeted below the smallest window, with one slice on as well as eight. Every mismatch seed checks that ``outside`` clears at the skew where the pump's net charge is zero.
-     - Bench ``sensor`` draws 30 fixed ``delvtrand`` seeds on every device of the sensor and the pump and checks on each seed that ``outside`` clears at the skew where the pump's net charge is zero, with the full pump and with one slice (rows ``outside_stuck_full``, ``outside_stuck_cal``, ``pump_offset_window_full`` and ``pump_offset_window_cal`` of ``signoff/abaskew.toml``). The fix is not met. The pump's own offset is 18.6 to 19.4 ps (|mean| + 3 sigma) with all slices and 91 to 146 ps with one, against a smallest window of 4.3 to 5.8 ps. Three resizings reached 8.2 ps at best with all slices, and the one run through the loop cost it its calibrated gain, so none was kept. The rows stay on the pending list with their figures and the attempts in ``doc/failures/charge_pump.rst``.
+     - Bench ``sensor`` draws 30 fixed ``delvtrand`` seeds on every device of the sensor and the pump and checks on each seed that ``outside`` clears at the skew where the pump's net charge is zero, with the full pump and with one slice (rows ``outside_stuck_full``, ``outside_stuck_cal``, ``pump_offset_window_full`` and ``pump_offset_window_cal`` of ``signoff/abaskew.toml``). The fix is not met. The pump's own offset is 18.6 to 19.4 ps (\|mean\| + 3 sigma) with all slices and 91 to 146 ps with one, against a smallest window of 4.3 to 5.8 ps. Three resizings reached 8.2 ps at best with all slices, and the one run through the loop cost it its calibrated gain, so none was kept. The rows stay on the pending list with their figures and the attempts in ``doc/failures/charge_pump.rst``.
 
 A row marked pending names a bench, case or row that the project does not have yet, so its fix is not yet shown by any run. The runs named are the benches of ``signoff/abaskew.toml`` on the schematic and the model.
 
