@@ -63,3 +63,8 @@ def mismatched(text, cell, seed):
     if not devices:
         raise MeasureError(f"{cell} has no devices")
     return copy
+
+
+def copies(text, cell, seeds):
+    """The lines of one mismatched copy of the subcircuit for each seed."""
+    return [line for seed in seeds for line in mismatched(text, cell, seed)]

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from fits import instance, subckt_ports  # noqa: E402
 from measure import MeasureError, column  # noqa: E402
-from mismatch import mismatched  # noqa: E402
+from mismatch import copies  # noqa: E402
 
 CELL = "vc_monitor"
 
@@ -239,7 +239,7 @@ def trip_offsets(folder, header, netlist, netlist_text, vdd, seeds, run):
     ports = subckt_ports(netlist_text)
     if CELL not in ports:
         raise MeasureError(f"no subcircuit {CELL} in the netlist")
-    copies_text = [line for seed in seeds for line in mismatched(netlist_text, CELL, seed)]
+    copies_text = copies(netlist_text, CELL, seeds)
     keys = [(f"s{seed}", comparison) for seed in seeds for comparison in COMPARISONS]
     rounds = []
 

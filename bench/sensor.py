@@ -16,7 +16,7 @@ import measure  # noqa: E402
 import monitor_seeds  # noqa: E402
 from fits import falling_pwl, instance, subckt_ports, trim_nets  # noqa: E402
 from measure import MeasureError, column  # noqa: E402
-from mismatch import mismatched  # noqa: E402
+from mismatch import copies  # noqa: E402
 
 PERIOD = 250e-12
 EDGE = 20e-12
@@ -115,10 +115,6 @@ def sensor_case(ports, copy, suffix, leaf_b, arm="0", gated="0", load=True):
     return lines
 
 
-def copies_text(netlist_text, seeds, cell):
-    return [line for seed in seeds for line in mismatched(netlist_text, cell, seed)]
-
-
 def sensor_copies():
     """(copy, subcircuit suffix) of every seed and of the nominal sensor."""
     return [(f"s{seed}", f"_s{seed}") for seed in SEEDS] + [("nominal", "")]
@@ -215,7 +211,7 @@ def sensor_deck(name, header, netlist, netlist_text, ports, vdd, levels):
     """Each seed's sensor and a nominal one at each skew of SENSOR_SKEWS_PS, a cycle each: (deck, names of
     the UP and DN widths of each copy and cycle)."""
     falls = cycle_falls(len(SENSOR_SKEWS_PS))
-    body = copies_text(netlist_text, SEEDS, "skew_sensor") + sensor_sources(vdd, falls)
+    body = copies(netlist_text, "skew_sensor", SEEDS) + sensor_sources(vdd, falls)
     body.append(leaf_b_source("leaf_b", falls, SENSOR_SKEWS_PS, vdd))
     measures, names = [], {}
     for copy, suffix in sensor_copies():
@@ -254,7 +250,7 @@ def pump_deck(name, header, netlist, netlist_text, ports, vdd, bias, mode, width
     down = [(end - width - max(0.0, -difference) * 1e-12, end) for end, difference in zip(ends, differences)]
     if min(start for start, _ in up + down) < PULSE_EDGE + 10e-12:
         raise MeasureError(f"a {width * 1e12:.1f} ps pulse starts before the pump run does")
-    body = copies_text(netlist_text, SEEDS, "charge_pump")
+    body = copies(netlist_text, "charge_pump", SEEDS)
     body += [f"vup_drive up_drive 0 {pulse_pwl(up, vdd)}", f"vdn_drive dn_drive 0 {pulse_pwl(down, vdd)}",
              f"vvmid vmid 0 {bias['vmid']:.9g}", f"vcal cal 0 {vdd if mode == 'cal' else 0:.6g}"]
     saved = []
@@ -279,7 +275,7 @@ def outside_deck(name, header, netlist, netlist_text, ports, vdd, levels, cases)
     levels of each copy and cycle, read half a period after each fall)."""
     falls = cycle_falls(len(cases[0][2]))
     seeds = sorted({seed for _, seed, _, _ in cases if seed is not None})
-    body = copies_text(netlist_text, seeds, "skew_sensor") + ["vclear clear 0 0", leaf_expression("leaf_a", falls, vdd)]
+    body = copies(netlist_text, "skew_sensor", seeds) + ["vclear clear 0 0", leaf_expression("leaf_a", falls, vdd)]
     measures, names = [], {}
     for copy, seed, skews, outside in cases:
         if len(skews) != len(falls):

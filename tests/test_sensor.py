@@ -419,3 +419,11 @@ def test_leaf_expression_follows_the_falling_clock():
     for moment, volts in ((0.0, 0.7), (90 * PS, 0.35), (150 * PS, 0.0), (195 * PS, 0.35), (210 * PS, 0.7), (343 * PS, 0.35),
                           (400 * PS, 0.0), (600 * PS, 0.7)):
         assert leaf_level(line, moment) == pytest.approx(volts, abs=1e-9)
+
+
+def test_copies_follow_the_seeds_in_order():
+    text = (CASES / "mismatch.sp").read_text()
+    joined = mismatch.copies(text, "skew_sensor", (1002, 1001))
+    assert joined == mismatch.mismatched(text, "skew_sensor", 1002) + mismatch.mismatched(text, "skew_sensor", 1001)
+    assert joined[0].split()[1] == "skew_sensor_s1002"
+    assert mismatch.copies(text, "skew_sensor", ()) == []
