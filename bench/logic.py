@@ -15,7 +15,7 @@ BASE = model_run.ROOT / "tests/cases/model/nominal_tt.txt"
 
 
 def read_cases(path):
-    """(name, testbench case, [override files]) for each line of a case list."""
+    """(name, testbench case, [override files], die file or None) for each line of a case list."""
     path = Path(path)
     if not path.is_file():
         raise measure.MeasureError(f"{path} does not exist")
@@ -24,26 +24,31 @@ def read_cases(path):
         fields = line.split()
         if not fields or fields[0].startswith("#"):
             continue
-        if len(fields) != 3:
-            raise measure.MeasureError(f"{path}:{number}: expected a name, a case and overrides")
-        name, case, overrides = fields
+        if len(fields) != 4:
+            raise measure.MeasureError(f"{path}:{number}: expected a name, a case, overrides and a die")
+        name, case, overrides, die = fields
         files = [] if overrides == "-" else [path.parent / file for file in overrides.split(",")]
         missing = [str(file) for file in files if not file.is_file()]
         if missing:
             raise measure.MeasureError(f"{path}:{number}: no override file {missing[0]}")
-        cases.append((name, case, files))
+        die = None if die == "-" else path.parent / die
+        if die is not None and not die.is_file():
+            raise measure.MeasureError(f"{path}:{number}: no die file {die}")
+        cases.append((name, case, files, die))
     if not cases:
         raise measure.MeasureError(f"{path} holds no case")
-    if len({name for name, _, _ in cases}) != len(cases):
+    if len({name for name, _, _, _ in cases}) != len(cases):
         raise measure.MeasureError(f"{path} names a case twice")
     return cases
 
 
-def case_failures(binary, folder, name, case, overrides):
+def case_failures(binary, folder, name, case, overrides, die=None):
     """Failures of one case; a case that stops, or prints no count, counts as one failure."""
     plusargs = {"params": BASE, "case": case}
     if overrides:
         plusargs["overrides"] = ",".join(str(file) for file in overrides)
+    if die is not None:
+        plusargs["die"] = die
     try:
         figures = model_run.run_case(binary, folder, f"logic_{name}", plusargs)
         counted = model_run.need(figures, ["case_failures"], name)["case_failures"]
@@ -64,8 +69,8 @@ def main():
     binary = model_run.compile_bench(folder, "tb/logic_tb.sv", "logic", top="logic_tb")
     cases = read_cases(CASES)
     failures, flagged, failed = 0, None, []
-    for name, case, overrides in cases:
-        count, case_figures = case_failures(binary, folder, name, case, overrides)
+    for name, case, overrides, die in cases:
+        count, case_figures = case_failures(binary, folder, name, case, overrides, die)
         failures += count
         if count:
             failed.append(name)

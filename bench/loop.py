@@ -49,9 +49,13 @@ def clock_source(name, node, vdd, delay=CLOCK_DELAY):
             f"r{name} {name}_src {node} {{200*res_scale}}\n")
 
 
-def code_nodes(value, width, gray=False):
-    """Nodes tied high or low for a code, bit 0 first; bands leave the logic as Gray code."""
-    code = value ^ (value >> 1) if gray else value
+def code_nodes(value, width, gray=False, signed=False):
+    """Nodes tied high or low for a code, bit 0 first; bands leave the logic as Gray code and the balance
+    as two's complement."""
+    low, high = (-(1 << (width - 1)), (1 << (width - 1)) - 1) if signed else (0, (1 << width) - 1)
+    if not low <= value <= high:
+        raise measure.MeasureError(f"code {value} does not fit in {width} bits")
+    code = value ^ (value >> 1) if gray else value & ((1 << width) - 1)
     return " ".join("hi" if code >> bit & 1 else "lo" for bit in range(width))
 
 
@@ -138,7 +142,7 @@ def loop_deck(header, netlist, vdd, codes, state=None, vca=None, vcb=None):
               "xtb line_b leaf_b vdd_tb 0 tile_tree extra={c_tree_b_extra}",
               "xip clk_in line_a line_b leaf_a leaf_b",
               f"+ {code_nodes(codes['band_a'], 3, True)} {code_nodes(codes['band_b'], 3, True)} hi",
-              f"+ {code_nodes(codes['trim'], 4)} lo pump_en preset clear lo lo hi",
+              f"+ {code_nodes(codes['trim'], 4)} {code_nodes(codes['balance'], 5, signed=True)} lo pump_en preset clear lo lo hi",
               "+ vca vcb lead outside vc_high vc_low clk_logic",
               "+ vdd vdd_a vdd_b 0 abaskew",
               "* loads of the logic inputs",
@@ -310,10 +314,10 @@ def run_model(binary, corner, params, case, names, **plusargs):
 
 
 def cold_start(binary, corner, params, temp):
-    """Band and trim codes that the logic chooses on the model at one temperature."""
-    cold = run_model(binary, corner, params, "cold", ["band_a", "band_b", "trim", "cal_fail", "cal_count",
+    """Band, trim and balance codes that the logic chooses on the model at one temperature."""
+    cold = run_model(binary, corner, params, "cold", ["band_a", "band_b", "trim", "balance", "cal_fail", "cal_count",
                                                       "lock_ns", "k_untrimmed", "k_trimmed"], temp=temp)
-    codes = {name: int(cold[name]) for name in ("band_a", "band_b", "trim")}
+    codes = {name: int(cold[name]) for name in ("band_a", "band_b", "trim", "balance")}
     return codes, cold
 
 
@@ -321,7 +325,7 @@ def model_step(binary, corner, params, name, codes, vca, vcb, temp):
     """The model's response to the start step from given codes and control voltages: (K, m, skews in ps)."""
     edges = corner.folder / f"{name}_edges.txt"
     figures = run_model(binary, corner, params, name, [], band_a=codes["band_a"], band_b=codes["band_b"],
-                        trim=codes["trim"], vca=f"{vca:.6f}", vcb=f"{vcb:.6f}", temp=temp,
+                        trim=codes["trim"], balance=codes["balance"], vca=f"{vca:.6f}", vcb=f"{vcb:.6f}", temp=temp,
                         stop_ns=f"{STEP_AT * 1e9:g}", release_ps=f"{CLEAR_HOLD * 1e12:g}", edges=edges)
     skews = [skew * 1e12 for _, skew in model_run.read_edges(edges)]
     gain, _, _, delay = step_gain(skews)

@@ -10,6 +10,7 @@ module abaskew_model (
   input  logic [2:0] band_b,
   input  logic       run,
   input  logic [3:0] trim,
+  input  logic [4:0] balance,   // two's complement
   input  logic       cal,
   input  logic       pump_en,
   input  logic       preset,
@@ -69,7 +70,7 @@ module abaskew_model (
   );
 
   charge_pump_model pump (
-    .up(up), .dn(dn), .trim(trim), .cal(cal), .pump_en(pump_en), .preset(preset),
+    .up(up), .dn(dn), .trim(trim), .balance(balance), .cal(cal), .pump_en(pump_en), .preset(preset),
     .bias_on(bias_on), .vmid(vmid), .temp(temp_core), .vca(vca), .vcb(vcb)
   );
 
@@ -86,10 +87,22 @@ module abaskew_model (
 
   divider_model divider (.in(out_div), .clk_logic(clk_logic), .temp(temp_core));
 
+  // this die's offsets: the pump's own (ps of UP-equivalent width per update),
+  // the sensor's balance beyond its fit (ps) and the monitor's trips (V)
+  task automatic set_offsets(real pump_ps, real sensor_ps, real high_v, real low_v);
+    pump.offset_ps = pump_ps;
+    sense.die_offset_ps = sensor_ps;
+    sense.update();
+    monitor.high_offset = high_v;
+    monitor.low_offset = low_v;
+  endtask
+
   // One tracking band step per excursion of VCA or VCB from the window, the
-  // window seen as the monitor sees it. Steps within CAL_GRACE_PS of cal belong to
-  // the calibration, whose settling phases run with cal low.
-  localparam real CAL_GRACE_PS = 64000.0;
+  // window seen as the monitor sees it. cal is high through the whole
+  // calibration, so its band steps are told apart by cal itself. The grace
+  // after cal falls covers only the walk back to the marked bands after a
+  // failure or an abort, at most four moves, one a logic cycle.
+  localparam real CAL_GRACE_PS = 20000.0;
 
   logic vc_inside = 1'b1;
   int   steps_this_excursion = 1;
@@ -98,7 +111,6 @@ module abaskew_model (
   logic [5:0] bands_before = 6'bx;
 
   always @(posedge clk_logic) begin
-    if (cal) cal_seen_ps = $realtime;
     if (bias_on && (vca > vc_hi_ref || vca < vc_lo_ref || vcb > vc_hi_ref || vcb < vc_lo_ref)) begin
       if (vc_inside) steps_this_excursion = 0;
       vc_inside = 1'b0;

@@ -16,6 +16,9 @@ module skew_sensor_model (
 
   real reset_ps, offset_ps, window_a_ps, window_b_ps;
 
+  // this die's balance offset beyond the fitted one, set by the testbench
+  real die_offset_ps = 0.0;
+
   // The offset delays the output of one side, so that UP and DN are equal
   // and lead changes at t_b - t_a = offset. The windows are taken on the
   // leaf skew itself, as the fits measure them.
@@ -55,7 +58,7 @@ module skew_sensor_model (
   task automatic update();
     load();
     reset_ps = at(SENSOR_RESET, temp);
-    offset_ps = at(SENSOR_OFFSET, temp);
+    offset_ps = at(SENSOR_OFFSET, temp) + die_offset_ps;
     window_a_ps = at(SENSOR_WINDOW_A, temp);
     window_b_ps = at(SENSOR_WINDOW_B, temp);
     shift_a = offset_ps > 0.0 ? offset_ps : 0.0;

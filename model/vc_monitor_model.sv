@@ -14,6 +14,10 @@ module vc_monitor_model #(
   output logic vc_high,
   output logic vc_low
 );
+  // this die's offsets, from the parameters unless the testbench sets them
+  real high_offset = HIGH_OFFSET;
+  real low_offset = LOW_OFFSET;
+
   initial begin
     vc_high = 1'b0;
     vc_low = 1'b0;
@@ -22,8 +26,8 @@ module vc_monitor_model #(
   // vc_high: vca above its upper limit or vcb below its lower one; vc_low the reverse.
   // Both decide on the rising edge and hold until the next one.
   always @(posedge clk) begin
-    vc_high <= #(DECISION_PS) (vca > vc_hi_ref + HIGH_OFFSET) || (vcb < vc_lo_ref - HIGH_OFFSET);
-    vc_low <= #(DECISION_PS) (vca < vc_lo_ref - LOW_OFFSET) || (vcb > vc_hi_ref + LOW_OFFSET);
+    vc_high <= #(DECISION_PS) (vca > vc_hi_ref + high_offset) || (vcb < vc_lo_ref - high_offset);
+    vc_low <= #(DECISION_PS) (vca < vc_lo_ref - low_offset) || (vcb > vc_hi_ref + low_offset);
   end
 
 endmodule

@@ -11,6 +11,7 @@ module abaskew_logic (
     output logic [2:0] band_b,
     output logic       run,
     output logic [3:0] trim,
+    output logic [4:0] balance,
     output logic       cal,
     output logic       pump_en,
     output logic       preset,
@@ -37,7 +38,8 @@ module abaskew_logic (
     parameter int BLANK_LIMIT = 12;
     parameter int WAKE_WAIT   = 3;
     parameter int COUNT_LIMIT = 255;
-    parameter int CAL_SETTLE  = 8;
+    parameter int CAL_WAIT    = 16;
+    parameter int CAL_SETTLE  = 64;
     parameter int DSUM_TARGET = 18586;  // 72.6 in q8
 
     logic       reset_n;
@@ -58,6 +60,8 @@ module abaskew_logic (
     logic [2:0] band_write_b;
     logic       trim_write;
     logic [3:0] trim_write_data;
+    logic       balance_write;
+    logic [4:0] balance_write_data;
     logic [7:0] lock_in;
     logic [7:0] lock_out;
 
@@ -129,6 +133,8 @@ module abaskew_logic (
         .band_write_b    (band_write_b),
         .trim_write      (trim_write),
         .trim_write_data (trim_write_data),
+        .balance_write   (balance_write),
+        .balance_data    (balance_write_data),
         .lock_in         (lock_in),
         .lock_out        (lock_out),
         .locked          (locked),
@@ -140,13 +146,15 @@ module abaskew_logic (
         .band_a          (band_a_binary),
         .band_b          (band_b_binary),
         .trim            (trim),
+        .balance         (balance),
         .losses          (losses),
         .cal_count       (cal_count)
     );
 
     sequencer #(
         .BIAS_SETTLE (BIAS_SETTLE),
-        .START_WAIT  (START_WAIT)
+        .START_WAIT  (START_WAIT),
+        .CAL_WAIT    (CAL_WAIT)
     ) u_sequencer (
         .clk           (clk),
         .rst_n         (reset_n),
@@ -221,25 +229,29 @@ module abaskew_logic (
         .SETTLE      (CAL_SETTLE),
         .DSUM_TARGET (DSUM_TARGET)
     ) u_trim_cal (
-        .clk        (clk),
-        .rst_n      (reset_n),
-        .start      (cal_begin),
-        .abort      (cal_abort),
-        .outside    (outside_sync),
-        .vc_high    (vc_high_sync),
-        .room       (room),
-        .write      (trim_write),
-        .write_data (trim_write_data),
-        .trim       (trim),
-        .step_up    (cal_step_up),
-        .step_down  (cal_step_down),
-        .finish     (cal_finish),
-        .restore    (cal_restore),
-        .gated_next (cal_gated),
-        .arm_next   (cal_arm),
-        .done       (cal_done),
-        .fail       (cal_fail),
-        .count_sum  (cal_count)
+        .clk                (clk),
+        .rst_n              (reset_n),
+        .start              (cal_begin),
+        .abort              (cal_abort),
+        .lead               (lead_sync),
+        .outside            (outside_sync),
+        .vc_high            (vc_high_sync),
+        .room               (room),
+        .write              (trim_write),
+        .write_data         (trim_write_data),
+        .balance_write      (balance_write),
+        .balance_write_data (balance_write_data),
+        .trim               (trim),
+        .balance            (balance),
+        .step_up            (cal_step_up),
+        .step_down          (cal_step_down),
+        .finish             (cal_finish),
+        .restore            (cal_restore),
+        .gated_next         (cal_gated),
+        .arm_next           (cal_arm),
+        .done               (cal_done),
+        .fail               (cal_fail),
+        .count_sum          (cal_count)
     );
 
     lock_detect u_lock_detect (

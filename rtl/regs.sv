@@ -19,6 +19,8 @@ module regs (
     output logic [2:0] band_write_b,
     output logic       trim_write,
     output logic [3:0] trim_write_data,
+    output logic       balance_write,
+    output logic [4:0] balance_data,
     output logic [7:0] lock_in,
     output logic [7:0] lock_out,
 
@@ -31,6 +33,7 @@ module regs (
     input  logic [2:0] band_a,
     input  logic [2:0] band_b,
     input  logic [3:0] trim,
+    input  logic [4:0] balance,
     input  logic [7:0] losses,
     input  logic [7:0] cal_count
 );
@@ -43,6 +46,7 @@ module regs (
     localparam logic [3:0] ADDR_LOCK_OUT  = 4'h5;
     localparam logic [3:0] ADDR_LOSSES    = 4'h6;
     localparam logic [3:0] ADDR_CAL_COUNT = 4'h7;
+    localparam logic [3:0] ADDR_BALANCE   = 4'h8;
 
     logic       write;
     logic [4:0] control;
@@ -55,13 +59,15 @@ module regs (
     assign standby    = control[3];
     assign cal_enable = control[4];
 
-    // strobes to the band walk, the trim and the calibration request
+    // strobes to the band walk, the trims and the calibration request
     assign cal_start       = write && bus_addr == ADDR_CONTROL && bus_wdata[5];
     assign band_write      = write && bus_addr == ADDR_BAND;
     assign band_write_a    = bus_wdata[2:0];
     assign band_write_b    = bus_wdata[6:4];
     assign trim_write      = write && bus_addr == ADDR_TRIM;
     assign trim_write_data = bus_wdata[3:0];
+    assign balance_write   = write && bus_addr == ADDR_BALANCE;
+    assign balance_data    = bus_wdata[4:0];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -89,6 +95,7 @@ module regs (
             ADDR_LOCK_OUT:  bus_rdata = lock_out;
             ADDR_LOSSES:    bus_rdata = losses;
             ADDR_CAL_COUNT: bus_rdata = cal_count;
+            ADDR_BALANCE:   bus_rdata = {3'b000, balance};
             default:        bus_rdata = 8'h00;
         endcase
     end

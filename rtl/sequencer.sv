@@ -1,6 +1,7 @@
 module sequencer #(
     parameter int BIAS_SETTLE = 16,
-    parameter int START_WAIT  = 3
+    parameter int START_WAIT  = 3,
+    parameter int CAL_WAIT    = 16
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -57,6 +58,7 @@ module sequencer #(
 
     localparam logic [4:0] BIAS_LAST  = 5'(BIAS_SETTLE - 1);
     localparam logic [4:0] START_LAST = 5'(START_WAIT - 1);
+    localparam logic [4:0] WAIT_LAST  = 5'(CAL_WAIT - 1);
 
     state_t     current;
     state_t     next;
@@ -103,10 +105,13 @@ module sequencer #(
                 SEARCH:
                     if (found)
                         next = TRACK;
+                // A pending calibration starts after a fixed settle, not on
+                // locked, because outside may stay set until the balance is
+                // trimmed.
                 TRACK:
                     if (standby_enter)
                         next = STANDBY;
-                    else if (locked && cal_pending)
+                    else if (cal_pending && timer >= WAIT_LAST)
                         next = CAL;
                     else if (locked && hold_mode)
                         next = HOLD;
@@ -196,7 +201,7 @@ module sequencer #(
             CAL: begin
                 pump_next  = 1'b1;
                 gated_next = cal_gated;
-                cal_next   = cal_gated;
+                cal_next   = 1'b1;
                 arm_next   = cal_arm;
             end
             STANDBY: begin

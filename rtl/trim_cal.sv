@@ -1,7 +1,8 @@
 module trim_cal #(
     parameter int         COUNT_LIMIT  = 255,
     parameter int         BLIND        = 4,
-    parameter int         SETTLE       = 8,
+    parameter int         SETTLE       = 64,
+    parameter int         SAMPLES      = 7,
     parameter int         PAIRS        = 4,
     parameter int         ROUNDS       = 3,
     parameter int         DSUM_TARGET  = 18586,  // 72.6 in q8
@@ -14,13 +15,17 @@ module trim_cal #(
 
     input  logic       start,
     input  logic       abort,
+    input  logic       lead,
     input  logic       outside,
     input  logic       vc_high,
     input  logic       room,
     input  logic       write,
     input  logic [3:0] write_data,
+    input  logic       balance_write,
+    input  logic [4:0] balance_write_data,
 
     output logic [3:0] trim,
+    output logic [4:0] balance,
     output logic       step_up,
     output logic       step_down,
     output logic       finish,
@@ -40,6 +45,10 @@ module trim_cal #(
     localparam logic [7:0]         COUNT_LAST  = 8'(COUNT_LIMIT);
     localparam logic [7:0]         BLIND_COUNT = 8'(BLIND);
     localparam logic [7:0]         SETTLE_LAST = 8'(SETTLE - 1);
+    localparam logic [7:0]         SAMPLE_LAST = 8'(SAMPLES - 1);
+    localparam logic [3:0]         MAJORITY    = 4'((SAMPLES + 1) / 2);
+    localparam logic [4:0]         LOWEST      = 5'b10000;
+    localparam logic [4:0]         HIGHEST     = 5'b01111;
     localparam logic [7:0]         TWO_LAST    = 8'd1;
     localparam logic [7:0]         FOUR_LAST   = 8'd3;
     localparam logic [1:0]         PAIR_LAST   = 2'(PAIRS - 1);
@@ -49,6 +58,9 @@ module trim_cal #(
 
     typedef enum logic [3:0] {
         CAL_IDLE,
+        BAL_SETTLE,
+        BAL_SAMPLE,
+        BAL_DECIDE,
         CAL_STEP_FIRST,
         CAL_COUNT_FIRST,
         CAL_SETTLE_FIRST,
@@ -70,6 +82,10 @@ module trim_cal #(
     logic               measured;
     logic               direction_up;
     logic [3:0]         trim_saved;
+    logic [4:0]         balance_saved;
+    logic [3:0]         highs;
+    logic               balance_read;
+    logic               first_high;
 
     logic               count_stop;
     logic               count_over;
@@ -79,6 +95,9 @@ module trim_cal #(
     logic               failing;
     logic               passing;
     logic               rescale;
+    logic               lead_high;
+    logic               balanced;
+    logic               balance_step;
 
     logic [9:0]         dsum_positive;
     logic [4:0]         units;
@@ -94,6 +113,10 @@ module trim_cal #(
     assign count_stop  = count >= BLIND_COUNT && !outside;
     assign count_over  = count == COUNT_LAST && !count_stop;
     assign settle_last = count == SETTLE_LAST;
+
+    // lead by majority, since it dithers at a small residual
+    assign lead_high = highs >= MAJORITY;
+    assign balanced  = balance_read && lead_high != first_high;
 
     // rescale towards the target
     assign dsum_positive = dsum[10] ? 10'd0 : dsum[9:0];
@@ -112,14 +135,22 @@ module trim_cal #(
             trim_new = 4'(units_held - 9'd4);
     end
 
-    // The counts follow a two-band and a four-band step of D, so even the
-    // smaller step (16 ps or more) leaves the skew outside the widest window.
-    // A one-band step can stay inside an 8 ps window, which cuts its count to
-    // the blind count and reads K high. Every step starts from a loop settled
-    // at full current, because a skew left near the window edge keeps S and
-    // the window from cancelling. The steps are taken one a cycle in gated
-    // cycles without an arm, which also ready the sensor's arm latch, so the
-    // first arm of every count is admitted alike.
+    // cal is held through every phase, so the added capacitance joins once
+    // and every settle runs in the continuous mode at one eighth of the gain.
+    // A settle of 64 cycles is ten time constants at an untrimmed K of 0.15
+    // (about 1/K logic cycles at K/8 with eight updates a cycle), which takes
+    // the jump of the join or a four-band step to well under the 0.3 ps that
+    // moves a count by one at that gain with 8 ps bands.
+    //
+    // The balance is stepped one code after each settle and majority read of
+    // lead, lead high (DN too strong at the settled point) stepping it down,
+    // until lead reads the other way. The counts then follow a two-band and
+    // a four-band step of D, so even the smaller step (16 ps or more) leaves
+    // the skew outside the widest window. A one-band step can stay inside an
+    // 8 ps window, which cuts its count to the blind count and reads K high.
+    // The steps are taken one a cycle in gated cycles without an arm, which
+    // also ready the sensor's arm latch, so the first arm of every count is
+    // admitted alike.
     always_comb begin
         phase_next     = phase;
         step           = 1'b0;
@@ -127,10 +158,28 @@ module trim_cal #(
         failing        = 1'b0;
         passing        = 1'b0;
         rescale        = 1'b0;
+        balance_step   = 1'b0;
         case (phase)
             CAL_IDLE:
                 if (start)
+                    phase_next = BAL_SETTLE;
+
+            // balance until lead changes sign
+            BAL_SETTLE:
+                if (settle_last)
+                    phase_next = BAL_SAMPLE;
+            BAL_SAMPLE:
+                if (count == SAMPLE_LAST)
+                    phase_next = BAL_DECIDE;
+            BAL_DECIDE:
+                if (balanced)
                     phase_next = CAL_STEP_FIRST;
+                else if (lead_high ? balance == LOWEST : balance == HIGHEST)
+                    failing = 1'b1;
+                else begin
+                    balance_step = 1'b1;
+                    phase_next   = BAL_SETTLE;
+                end
 
             // two bands out, counted
             CAL_STEP_FIRST:
@@ -200,8 +249,9 @@ module trim_cal #(
         if (failing || passing)
             phase_next = CAL_IDLE;
         if (abort) begin
-            phase_next = CAL_IDLE;
-            step       = 1'b0;
+            phase_next   = CAL_IDLE;
+            step         = 1'b0;
+            balance_step = 1'b0;
         end
     end
 
@@ -227,19 +277,24 @@ module trim_cal #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase        <= CAL_IDLE;
-            count        <= '0;
-            first_count  <= '0;
-            dsum         <= '0;
-            pair         <= '0;
-            round        <= '0;
-            measured     <= 1'b0;
-            direction_up <= 1'b1;
-            trim         <= TRIM_DEFAULT;
-            trim_saved   <= TRIM_DEFAULT;
-            done         <= 1'b0;
-            fail         <= 1'b0;
-            count_sum    <= '0;
+            phase         <= CAL_IDLE;
+            count         <= '0;
+            first_count   <= '0;
+            dsum          <= '0;
+            pair          <= '0;
+            round         <= '0;
+            measured      <= 1'b0;
+            direction_up  <= 1'b1;
+            trim          <= TRIM_DEFAULT;
+            trim_saved    <= TRIM_DEFAULT;
+            balance       <= '0;
+            balance_saved <= '0;
+            highs         <= '0;
+            balance_read  <= 1'b0;
+            first_high    <= 1'b0;
+            done          <= 1'b0;
+            fail          <= 1'b0;
+            count_sum     <= '0;
         end else begin
             phase <= phase_next;
 
@@ -249,18 +304,38 @@ module trim_cal #(
                 count <= count + 8'd1;
 
             if (phase == CAL_IDLE && start) begin
-                trim_saved <= trim;
-                pair       <= '0;
-                round      <= '0;
-                measured   <= 1'b0;
-                dsum       <= '0;
-                done       <= 1'b0;
-                fail       <= 1'b0;
-                // first excursion of VC towards the middle of its window
-                direction_up <= !vc_high;
-            end else if (phase == CAL_IDLE && write) begin
-                trim <= write_data;
+                trim_saved    <= trim;
+                balance_saved <= balance;
+                balance_read  <= 1'b0;
+                pair          <= '0;
+                round         <= '0;
+                measured      <= 1'b0;
+                dsum          <= '0;
+                done          <= 1'b0;
+                fail          <= 1'b0;
+            end else if (phase == CAL_IDLE) begin
+                if (write)
+                    trim <= write_data;
+                if (balance_write)
+                    balance <= balance_write_data;
             end
+
+            // majority of lead, then one balance code towards the other sign
+            if (phase == BAL_SAMPLE)
+                highs <= highs + {3'd0, lead};
+            if (phase == BAL_DECIDE) begin
+                highs <= '0;
+                if (!balance_read) begin
+                    balance_read <= 1'b1;
+                    first_high   <= lead_high;
+                end
+            end
+            if (balance_step)
+                balance <= lead_high ? balance - 5'd1 : balance + 5'd1;
+
+            // first excursion of VC towards the middle of its window
+            if (phase == BAL_DECIDE && balanced)
+                direction_up <= !vc_high;
 
             if (phase == CAL_COUNT_FIRST && count_stop)
                 first_count <= count;
@@ -281,12 +356,15 @@ module trim_cal #(
                 round    <= round + 2'd1;
             end
 
+            // a failure keeps the default codes, an abort the codes from before
             if (abort) begin
-                trim <= trim_saved;
+                trim    <= trim_saved;
+                balance <= balance_saved;
             end else if (failing) begin
-                trim <= TRIM_DEFAULT;
-                fail <= 1'b1;
-                done <= 1'b1;
+                trim    <= TRIM_DEFAULT;
+                balance <= '0;
+                fail    <= 1'b1;
+                done    <= 1'b1;
             end else if (passing) begin
                 done <= 1'b1;
             end

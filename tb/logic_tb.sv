@@ -62,6 +62,7 @@ module logic_tb;
     $display("band_a = %0d", gray_to_binary(logic_band_a));
     $display("band_b = %0d", gray_to_binary(logic_band_b));
     $display("trim = %0d", logic_trim);
+    $display("balance = %0d", $signed(logic_balance));
     $display("cal_count = %0d", value);
     $display("k_untrimmed = %0.4f", untrimmed);
     $display("k_trimmed = %0.4f", trimmed);
@@ -82,6 +83,169 @@ module logic_tb;
     check(status[1] === 1'b1, "status bit cal_fail set");
     check(logic_trim == 4'd4, $sformatf("default trim 4 kept (trim %0d)", logic_trim));
     check_settled();
+  endtask
+
+  // balance code that nulls this die's pump offset, from the model's pulse overlap
+  function automatic real balance_null();
+    real overlap, step;
+    overlap = dut.sense.reset_ps;
+    step = at(PUMP_BALANCE, dut.temp_core);
+    return ((1.0 + die_pump_ps / overlap) / dut.pump.mismatch - 1.0) / step;
+  endfunction
+
+  // wait for the calibration that is running or about to start to end
+  task automatic wait_calibration(real limit_ns, output bit ended);
+    real deadline;
+    deadline = $realtime + limit_ns * 1000.0;
+    ended = 1'b0;
+    wait (logic_cal === 1'b1 || $realtime > deadline);
+    while (logic_cal === 1'b1 && $realtime <= deadline) @(posedge clk_logic);
+    ended = logic_cal === 1'b0 && $realtime <= deadline;
+  endtask
+
+  // calibration on this die's offsets, read from the registers
+  task automatic check_calibration(string when);
+    logic [7:0] status, trim_read, balance_read, count;
+    real trimmed, trimmed_dn, expected;
+    int code;
+    read_byte(4'h1, status);
+    read_byte(4'h3, trim_read);
+    read_byte(4'h8, balance_read);
+    read_byte(4'h7, count);
+    code = $signed(balance_read[4:0]);
+    trimmed = loop_gain(trim_read[3:0]);
+    trimmed_dn = trimmed * dut.pump.mismatch * (1.0 + at(PUMP_BALANCE, dut.temp_core) * code);
+    expected = balance_null();
+    $display("%s_balance = %0d", when, code);
+    $display("%s_balance_null = %0.2f", when, expected);
+    $display("%s_trim = %0d", when, trim_read[3:0]);
+    $display("%s_cal_count = %0d", when, count);
+    $display("%s_k_trimmed = %0.4f", when, trimmed);
+    $display("%s_k_trimmed_dn = %0.4f", when, trimmed_dn);
+    $display("%s_k_trimmed_mean = %0.4f", when, (trimmed + trimmed_dn) / 2.0);
+    check(status[2] === 1'b1 && status[1] === 1'b0, $sformatf("%s: calibration done without cal_fail (status 0x%02x)", when, status));
+    check(balance_read[7:5] == 3'b000 && code == $signed(logic_balance), $sformatf("%s: balance register 0x%02x drives the pins", when, balance_read));
+    check(code - expected <= 1.0 && expected - code <= 1.0,
+          $sformatf("%s: balance %0d within one code of the null %0.2f", when, code, expected));
+    // the balance scales DN alone, and the counts alternate their sign, so
+    // the trim sets the mean of the two branches' gains
+    check(in_range((trimmed + trimmed_dn) / 2.0, 0.25, 0.35),
+          $sformatf("%s: trimmed K %0.4f (UP %0.4f, DN %0.4f) inside 0.25 to 0.35", when,
+                    (trimmed + trimmed_dn) / 2.0, trimmed, trimmed_dn));
+  endtask
+
+  // Walk D in hold mode until VCA is within EDGE_MARGIN_V of one limit of
+  // its window, so that the loop locks there, as in the model's ramp case.
+  localparam real EDGE_MARGIN_V = 0.045;
+
+  task automatic walk_to_edge(bit to_high);
+    logic [7:0] value;
+    logic [3:0] state;
+    logic is_locked, is_cal_done;
+    int band_a_now, band_b_now, target_a, target_b;
+    real margin, deadline;
+    bus_write_byte(4'h0, 8'h05);
+    repeat (12) begin
+      deadline = $realtime + 20.0e6;
+      do begin
+        repeat (4) @(posedge clk_logic);
+        read_status(is_locked, is_cal_done, state);
+      end while (!(is_locked && state == 4'd5) && $realtime < deadline);
+      check(is_locked && state == 4'd5, "hold reached during the walk to the edge");
+      margin = to_high ? dut.vc_hi_ref - vca : vca - dut.vc_lo_ref;
+      if (margin <= EDGE_MARGIN_V) break;
+      bus_read_byte(4'h2, value);
+      band_a_now = value[2:0];
+      band_b_now = value[6:4];
+      target_a = band_a_now;
+      target_b = band_b_now;
+      if (!to_high) begin
+        if ((band_a_now + band_b_now >= 8 || band_b_now == 7) && band_a_now != 0) target_a--;
+        else if (band_b_now != 7) target_b++;
+      end else begin
+        if ((band_a_now + band_b_now <= 8 || band_b_now == 0) && band_a_now != 7) target_a++;
+        else if (band_b_now != 0) target_b--;
+      end
+      bus_write_byte(4'h2, {1'b0, target_b[2:0], 1'b0, target_a[2:0]});
+      repeat (40) @(posedge clk_logic);
+    end
+    $display("edge_vca_margin_mv = %0.1f", (to_high ? dut.vc_hi_ref - vca : vca - dut.vc_lo_ref) * 1000.0);
+    $display("edge_vca_from_vmid_mv = %0.1f", (vca - dut.vmid) * 1000.0);
+    check((to_high ? dut.vc_hi_ref - vca : vca - dut.vc_lo_ref) <= EDGE_MARGIN_V,
+          "lock point within the edge margin of the VC window");
+    bus_write_byte(4'h0, 8'h11);
+  endtask
+
+  // standby with every temperature 30 C up, then the wake and its relock
+  task automatic standby_relock(real start_temp);
+    real wake_ps, rise;
+    bus_write_byte(4'h0, 8'h19);
+    repeat (8) @(posedge clk_logic);
+    rise = 0.0;
+    repeat (2000) begin
+      #10000;
+      rise += 30.0 / 2000.0;
+      set_temps(start_temp + rise, start_temp + rise);
+    end
+    bus_write_byte(4'h0, 8'h11);
+    wake_ps = $realtime;
+    start_relock_watch();
+    #400000;
+    $display("relock_ns = %0.2f", relock_at_ps < 0.0 ? 1.0e6 : (relock_at_ps - wake_ps) / 1000.0);
+    check(relock_at_ps >= 0.0 && relock_at_ps - wake_ps <= 40000.0, "relock within 40 ns of the wake");
+    check_settled();
+  endtask
+
+  // A die with offsets: the cold start sets the balance and the trim. With
+  // an edge the loop is then walked to a lock point near one limit of the VC
+  // window, the balance is cleared, and a calibration requested through the
+  // register must find both again there. Both end with a standby relock.
+  task automatic run_die(bit at_edge, bit to_high);
+    real lock_ps;
+    bit ended;
+    set_temps(25.0, 25.0);
+    cold_start(8'h11);
+    wait_calibration(60000.0, ended);
+    check(ended, "the cold start's calibration ends within 60 us");
+    wait_lock(20000.0, 1'b1, lock_ps);
+    check(lock_ps >= 0.0, "lock after the calibration");
+    check_calibration("cold");
+    check_settled();
+    if (at_edge) begin
+      walk_to_edge(to_high);
+      bus_write_byte(4'h8, 8'h00);
+      repeat (4) @(posedge clk_logic);
+      check(logic_balance == 5'd0, "balance cleared through its register");
+      bus_write_byte(4'h0, 8'h31);
+      wait_calibration(60000.0, ended);
+      check(ended, "the requested calibration ends within 60 us");
+      wait_lock(20000.0, 1'b1, lock_ps);
+      check(lock_ps >= 0.0, "lock after the requested calibration");
+      check_calibration("edge");
+      check_settled();
+    end
+    standby_relock(25.0);
+  endtask
+
+  // a pump offset beyond the balance range: cal_fail and the default codes
+  task automatic run_balance_fail();
+    logic [7:0] status, trim_read, balance_read;
+    bit ended;
+    set_temps(25.0, 25.0);
+    cold_start(8'h11);
+    wait_calibration(60000.0, ended);
+    check(ended, "the calibration ends within 60 us");
+    repeat (20) @(posedge clk_logic);
+    read_byte(4'h1, status);
+    read_byte(4'h3, trim_read);
+    read_byte(4'h8, balance_read);
+    $display("balance_null = %0.2f", balance_null());
+    $display("cal_fail_flagged = %0d", status[1]);
+    $display("trim = %0d", trim_read);
+    $display("balance = %0d", $signed(balance_read[4:0]));
+    check(status[1] === 1'b1 && status[2] === 1'b1, $sformatf("status shows cal_fail and done (0x%02x)", status));
+    check(trim_read == 8'h04 && logic_trim == 4'd4, "default trim 4 kept");
+    check(balance_read == 8'h00 && logic_balance == 5'd0, "default balance 0 kept");
   endtask
 
   // standby with every temperature 30 C up, then wake
@@ -290,6 +454,10 @@ module logic_tb;
     else if (case_name == "ramp_gated") run_ramp(8'h03);
     else if (case_name == "hold_loss") run_hold_loss();
     else if (case_name == "registers") run_registers();
+    else if (case_name == "die") run_die(1'b0, 1'b0);
+    else if (case_name == "die_edge_high") run_die(1'b1, 1'b1);
+    else if (case_name == "die_edge_low") run_die(1'b1, 1'b0);
+    else if (case_name == "balance_fail") run_balance_fail();
     else $fatal(1, "unknown case %s", case_name);
     check(abaskew_params::failures == 0, $sformatf("%0d model assertions fired", abaskew_params::failures));
     $display("assertion_failures = %0d", abaskew_params::failures);

@@ -10,6 +10,7 @@ module logic_unit_tb;
     localparam logic [3:0] LOCK_OUT  = 4'h5;
     localparam logic [3:0] LOSSES    = 4'h6;
     localparam logic [3:0] CAL_COUNT = 4'h7;
+    localparam logic [3:0] BALANCE   = 4'h8;
 
     localparam logic [3:0] IDLE    = 4'd0;
     localparam logic [3:0] SEARCH  = 4'd3;
@@ -23,6 +24,7 @@ module logic_unit_tb;
     localparam real LINE_GAIN = 0.6;   // ps of skew per mV of VC
     localparam real VC_LIMIT  = 50.0;  // mV from vmid where the flags set
     localparam real VC_RAIL   = 65.0;  // mV from vmid, pump compliance
+    localparam real CODE_PS   = 0.68;  // balance step, 0.02 of a 34 ps overlap
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -39,6 +41,7 @@ module logic_unit_tb;
     logic [2:0] band_b;
     logic       run;
     logic [3:0] trim;
+    logic [4:0] balance;
     logic       cal;
     logic       pump_en;
     logic       preset;
@@ -61,6 +64,7 @@ module logic_unit_tb;
         .band_b    (band_b),
         .run       (run),
         .trim      (trim),
+        .balance   (balance),
         .cal       (cal),
         .pump_en   (pump_en),
         .preset    (preset),
@@ -88,6 +92,7 @@ module logic_unit_tb;
     real offset;     // skew at D = 0 and VC at vmid, ps
     real drift;      // offset change per logic cycle, ps
     real leak;       // VC change per logic cycle with the pump off, mV
+    real pump_offset;  // UP-equivalent width of the pump at equal pulses, ps
     real vc;         // VCA - vmid, mV
 
     int  cycle = 0;
@@ -146,14 +151,15 @@ module logic_unit_tb;
         end
     endtask
 
-    // sensor and pump: one update multiplies the skew by (1 - K)
+    // sensor and pump: one update multiplies the skew by (1 - K), and the
+    // loop settles where the pump's offset less the balance's share is met
     task automatic compare();
         real error;
         error   = skew();
         lead    = error > 0.0;
         outside = error > window || error < -window;
         if (pump_en)
-            vc = clamp(vc - pump_gain() * error / LINE_GAIN);
+            vc = clamp(vc - pump_gain() * (error + pump_offset - CODE_PS * $signed(balance)) / LINE_GAIN);
     endtask
 
     // continuous mode compares eight pairs a logic cycle, the vc flags are
@@ -191,7 +197,7 @@ module logic_unit_tb;
 
     always @(posedge clk) begin
         #0.05;
-        known  = ^{band_a, band_b, run, trim, cal, pump_en, preset, clear, gated, cmp_arm,
+        known  = ^{band_a, band_b, run, trim, balance, cal, pump_en, preset, clear, gated, cmp_arm,
                    bias_en, locked, cal_fail, bus_rdata} !== 1'bx;
         bits_a = changed_bits(band_a, band_a_before);
         bits_b = changed_bits(band_b, band_b_before);
@@ -256,6 +262,7 @@ module logic_unit_tb;
         offset    = start_offset;
         drift     = 0.0;
         leak      = 0.0;
+        pump_offset = 0.0;
         vc        = 0.0;
         lead      = 1'b0;
         outside   = 1'b0;
@@ -405,7 +412,7 @@ module logic_unit_tb;
         restart(loop_gain, step, width, start_offset);
         write_register(CONTROL, 8'h11);
         wait_for(CAL, 2000, waited);
-        check(state == CAL, "calibration starts after the first lock");
+        check(state == CAL, "calibration starts after the band search");
         start_difference = difference();
         excursion = 0;
         waited = 0;
@@ -459,6 +466,7 @@ module logic_unit_tb;
         expect_register(LOCK_OUT, 8'h04, "lock_out after reset");
         expect_register(LOSSES, 8'h00, "losses after reset");
         expect_register(CAL_COUNT, 8'h00, "cal_count after reset");
+        expect_register(BALANCE, 8'h00, "balance after reset");
         expect_register(4'hc, 8'h00, "unused address");
         check(band_a == 3'b110 && band_b == 3'b110, "band 4 leaves as gray 110");
         check(trim == 4'd4, "trim 4 after reset");
@@ -469,6 +477,12 @@ module logic_unit_tb;
         write_register(TRIM, 8'hfb);
         expect_register(TRIM, 8'h0b, "trim");
         check(trim == 4'd11, "trim pins follow the register");
+        write_register(BALANCE, 8'hf3);
+        expect_register(BALANCE, 8'h13, "balance");
+        check($signed(balance) == -13, "balance pins follow the register in two's complement");
+        write_register(BALANCE, 8'h0f);
+        expect_register(BALANCE, 8'h0f, "balance at its top");
+        write_register(BALANCE, 8'h00);
         write_register(LOCK_IN, 8'h09);
         write_register(LOCK_OUT, 8'h07);
         expect_register(LOCK_IN, 8'h09, "lock_in");
@@ -660,6 +674,136 @@ module logic_unit_tb;
                                                                   trim));
     endtask
 
+    // first code from 0 at which the settled skew, CODE_PS b - offset, has
+    // changed sign, lead being high for a skew above zero
+    function automatic int expected_balance(input real offset);
+        int code;
+        code = 0;
+        if (CODE_PS * code - offset > 0.0) begin
+            while (CODE_PS * code - offset > 0.0)
+                code--;
+        end else begin
+            while (CODE_PS * code - offset <= 0.0)
+                code++;
+        end
+        return code;
+    endfunction
+
+    task automatic wait_calibration(output int waited);
+        waited = 0;
+        while (!cal_done && waited < 60000) begin
+            @(posedge clk);
+            #0.3;
+            waited++;
+        end
+    endtask
+
+    // balance search on a pump offset of either sign
+    task automatic balance_search(input real offset);
+        int waited;
+        int cal_cycles;
+        int held;
+        logic [7:0] data;
+        real trimmed;
+
+        cases++;
+        restart(0.3, 10.0, 5.0, 7.3);
+        pump_offset = offset;
+        write_register(CONTROL, 8'h11);
+        wait_for(CAL, 2000, waited);
+        check(state == CAL, "calibration starts after the band search");
+        if (offset > window || offset < -window)
+            check(!locked, "calibration starts without lock where the offset is outside the window");
+        cal_cycles = 0;
+        held = 1;
+        waited = 0;
+        while (!cal_done && waited < 60000) begin
+            @(posedge clk);
+            #0.3;
+            waited++;
+            if (state == CAL) begin
+                cal_cycles++;
+                if (!cal)
+                    held = 0;
+            end
+        end
+        trimmed = gain * (4 + trim) / 8.0;
+        read_register(BALANCE, data);
+        $display("balance search from %0.1f ps of pump offset: balance %0d (expected %0d), trim %0d, K %0.3f, cal_fail %0d, %0d cycles",
+                 offset, $signed(balance), expected_balance(offset), trim, trimmed, cal_fail, waited);
+        check(cal_done && !cal_fail, "calibration with a balance succeeds");
+        check(held == 1 && cal_cycles > 0, "cal held high through the whole calibration");
+        check($signed(balance) == expected_balance(offset),
+              $sformatf("balance %0d, not %0d", $signed(balance), expected_balance(offset)));
+        check(data == {3'b000, balance}, "balance register reads the code");
+        check(trimmed >= 0.25 && trimmed <= 0.35, $sformatf("trimmed K %0.3f outside 0.25 to 0.35", trimmed));
+        wait_locked(2000, waited);
+        check(locked, "locks after the balance is set");
+        check(skew() < CODE_PS && skew() > -CODE_PS, $sformatf("settled skew %0.2f ps within one code", skew()));
+    endtask
+
+    // an offset beyond the balance range ends in cal_fail with the default codes
+    task automatic balance_at_end(input real offset);
+        int waited;
+        int end_code;
+        int reached;
+
+        cases++;
+        restart(0.3, 10.0, 5.0, 7.3);
+        pump_offset = offset;
+        end_code = offset > 0.0 ? 15 : -16;
+        write_register(CONTROL, 8'h11);
+        wait_for(CAL, 2000, waited);
+        reached = 0;
+        waited = 0;
+        while (!cal_done && waited < 60000) begin
+            @(posedge clk);
+            #0.3;
+            waited++;
+            if ($signed(balance) == end_code)
+                reached = 1;
+        end
+        $display("balance search from %0.1f ps of pump offset: cal_fail %0d, balance %0d, trim %0d, %0d cycles",
+                 offset, cal_fail, $signed(balance), trim, waited);
+        check(reached == 1, $sformatf("balance reached its end %0d", end_code));
+        check(cal_done && cal_fail, "balance at its end flags cal_fail");
+        expect_register(STATUS, {TRACK, 1'b0, 1'b1, 1'b1, locked}, "status after a balance at its end");
+        check(balance == 5'd0 && trim == 4'd4, "default balance 0 and trim 4 kept");
+        repeat (2) @(posedge clk);
+        #0.3;
+        check(!cal && state == TRACK, "tracking after the failure");
+    endtask
+
+    // balance kept in standby, and a write during a calibration ignored
+    task automatic balance_retention();
+        int waited;
+        logic [4:0] kept;
+
+        cases++;
+        restart(0.3, 10.0, 5.0, 7.3);
+        pump_offset = -3.0;
+        write_register(CONTROL, 8'h11);
+        wait_for(CAL, 2000, waited);
+        write_register(BALANCE, 8'h0a);
+        check(balance != 5'd10, "balance write ignored while a calibration runs");
+        wait_calibration(waited);
+        check(cal_done && !cal_fail && $signed(balance) == expected_balance(-3.0),
+              $sformatf("calibration sets balance %0d", $signed(balance)));
+        kept = balance;
+        write_register(CONTROL, 8'h19);
+        drift = 0.2;
+        repeat (200) begin
+            @(posedge clk);
+            #0.3;
+            check(balance == kept, "balance kept in standby");
+        end
+        drift = 0.0;
+        expect_register(BALANCE, {3'b000, kept}, "balance in standby");
+        write_register(CONTROL, 8'h11);
+        wait_locked(400, waited);
+        check(locked && balance == kept, "relocks after the wake with the balance kept");
+    endtask
+
     // hold mode and a loss of lock
     task automatic hold_and_loss();
         int waited;
@@ -686,6 +830,7 @@ module logic_unit_tb;
         offset    = 0.0;
         drift     = 0.0;
         leak      = 0.0;
+        pump_offset = 0.0;
         vc        = 0.0;
         crossings = 0;
         steps     = 0;
@@ -708,6 +853,12 @@ module logic_unit_tb;
         far_wake();
         standby_in_calibration();
         hold_and_loss();
+        balance_search(5.0);
+        balance_search(-5.0);
+        balance_search(8.0);
+        balance_at_end(12.0);
+        balance_at_end(-12.0);
+        balance_retention();
 
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);

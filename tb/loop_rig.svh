@@ -18,6 +18,7 @@ real vdd_b = 0.7;
 logic       line_a, line_b, leaf_a, leaf_b;
 logic [2:0] band_a, band_b;
 logic [3:0] trim;
+logic [4:0] balance;
 logic       run, cal, pump_en, preset, clear, gated, cmp_arm, enable;
 logic       lead, outside, vc_high, vc_low, clk_logic;
 real        vca, vcb;
@@ -26,6 +27,7 @@ real        vca, vcb;
 logic       rst_n = 1'b0;
 logic [2:0] logic_band_a, logic_band_b;
 logic [3:0] logic_trim;
+logic [4:0] logic_balance;
 logic       logic_run, logic_cal, logic_pump_en, logic_preset, logic_clear;
 logic       logic_gated, logic_cmp_arm, logic_bias_en;
 logic       locked, cal_fail;
@@ -40,6 +42,7 @@ logic       direct = 1'b0;
 logic [2:0] direct_band_a = 3'b110;
 logic [2:0] direct_band_b = 3'b110;
 logic [3:0] direct_trim = 4'd4;
+logic [4:0] direct_balance = 5'd0;
 logic       direct_run = 1'b0;
 logic       direct_cal = 1'b0;
 logic       direct_pump_en = 1'b0;
@@ -52,6 +55,7 @@ logic       direct_enable = 1'b0;
 assign band_a  = direct ? direct_band_a  : logic_band_a;
 assign band_b  = direct ? direct_band_b  : logic_band_b;
 assign trim    = direct ? direct_trim    : logic_trim;
+assign balance = direct ? direct_balance : logic_balance;
 assign run     = direct ? direct_run     : logic_run;
 assign cal     = direct ? direct_cal     : logic_cal;
 assign pump_en = direct ? direct_pump_en : logic_pump_en;
@@ -63,7 +67,7 @@ assign enable  = direct ? direct_enable  : logic_bias_en;
 
 abaskew_model dut (
   .clk_in(clk_in), .line_a(line_a), .line_b(line_b), .leaf_a(leaf_a), .leaf_b(leaf_b),
-  .band_a(band_a), .band_b(band_b), .run(run), .trim(trim), .cal(cal), .pump_en(pump_en),
+  .band_a(band_a), .band_b(band_b), .run(run), .trim(trim), .balance(balance), .cal(cal), .pump_en(pump_en),
   .preset(preset), .clear(clear), .gated(gated), .cmp_arm(cmp_arm), .enable(enable),
   .vca(vca), .vcb(vcb), .lead(lead), .outside(outside), .vc_high(vc_high), .vc_low(vc_low),
   .clk_logic(clk_logic), .temp_a(temp_a), .temp_b(temp_b), .vdd_a(vdd_a), .vdd_b(vdd_b)
@@ -75,7 +79,7 @@ tile_tree_model #(.TREE_B(1'b1)) tree_b (.in(line_b), .leaf(leaf_b), .temp(temp_
 abaskew_logic logic_top (
   .clk(clk_logic), .rst_n(rst_n),
   .lead(lead), .outside(outside), .vc_high(vc_high), .vc_low(vc_low),
-  .band_a(logic_band_a), .band_b(logic_band_b), .run(logic_run), .trim(logic_trim),
+  .band_a(logic_band_a), .band_b(logic_band_b), .run(logic_run), .trim(logic_trim), .balance(logic_balance),
   .cal(logic_cal), .pump_en(logic_pump_en), .preset(logic_preset), .clear(logic_clear),
   .gated(logic_gated), .cmp_arm(logic_cmp_arm), .bias_en(logic_bias_en),
   .locked(locked), .cal_fail(cal_fail),
@@ -83,11 +87,55 @@ abaskew_logic logic_top (
   .bus_rdata(bus_rdata)
 );
 
-// start the parameter file before any case reads it
+// this die's offsets, zero on the nominal die
+real die_pump_ps = 0.0;
+real die_sensor_ps = 0.0;
+real die_high_mv = 0.0;
+real die_low_mv = 0.0;
+
+// A die file holds records of a name and a number, each name at most once:
+// pump_offset_ps, sensor_offset_ps, monitor_high_mv and monitor_low_mv.
+task automatic read_die(string path);
+  int fd, fields, line_number, slot;
+  string text, name, value;
+  bit seen [4];
+  real number;
+  fd = $fopen(path, "r");
+  if (fd == 0) $fatal(1, "die file %s cannot be opened", path);
+  line_number = 0;
+  seen = '{0, 0, 0, 0};
+  while ($fgets(text, fd)) begin
+    line_number++;
+    name = "";
+    value = "";
+    fields = $sscanf(text, "%s %s %s", name, value, value);
+    if (fields <= 0 || name.len() == 0 || name[0] == "#") continue;
+    if (fields != 2 || !is_number(value))
+      $fatal(1, "die file %s line %0d: expected a name and a number", path, line_number);
+    number = value.atoreal();
+    if (name == "pump_offset_ps") begin slot = 0; die_pump_ps = number; end
+    else if (name == "sensor_offset_ps") begin slot = 1; die_sensor_ps = number; end
+    else if (name == "monitor_high_mv") begin slot = 2; die_high_mv = number; end
+    else if (name == "monitor_low_mv") begin slot = 3; die_low_mv = number; end
+    else $fatal(1, "die file %s line %0d: unknown record %s", path, line_number, name);
+    if (seen[slot]) $fatal(1, "die file %s line %0d: %s is repeated", path, line_number, name);
+    seen[slot] = 1'b1;
+  end
+  $fclose(fd);
+endtask
+
+// start the parameter file and the die before any case reads them
 initial begin
+  string path;
   load();
   vdd_a = abaskew_params::vdd;
   vdd_b = abaskew_params::vdd;
+  if ($value$plusargs("die=%s", path)) read_die(path);
+  dut.set_offsets(die_pump_ps, die_sensor_ps, die_high_mv / 1000.0, die_low_mv / 1000.0);
+  $display("die_pump_offset_ps = %0.3f", die_pump_ps);
+  $display("die_sensor_offset_ps = %0.3f", die_sensor_ps);
+  $display("die_monitor_high_mv = %0.3f", die_high_mv);
+  $display("die_monitor_low_mv = %0.3f", die_low_mv);
 end
 
 // plusargs

@@ -17,6 +17,7 @@ module reset_tb;
     logic [2:0] band_b;
     logic       run;
     logic [3:0] trim;
+    logic [4:0] balance;
     logic       cal;
     logic       pump_en;
     logic       preset;
@@ -28,8 +29,8 @@ module reset_tb;
     logic       cal_fail;
     logic [7:0] bus_rdata;
 
-    logic [27:0] outputs;
-    logic [27:0] unknown;
+    logic [32:0] outputs;
+    logic [32:0] unknown;
     int          unknowns;
 
     abaskew_logic dut (
@@ -43,6 +44,7 @@ module reset_tb;
         .band_b    (band_b),
         .run       (run),
         .trim      (trim),
+        .balance   (balance),
         .cal       (cal),
         .pump_en   (pump_en),
         .preset    (preset),
@@ -61,7 +63,7 @@ module reset_tb;
 
     always #1 clk = !clk;
 
-    assign outputs = {band_a, band_b, run, trim, cal, pump_en, preset, clear, gated, cmp_arm,
+    assign outputs = {band_a, band_b, run, trim, balance, cal, pump_en, preset, clear, gated, cmp_arm,
                       bias_en, locked, cal_fail, bus_rdata};
 
     // every output bit that is ever unknown at a sample counts once

@@ -294,6 +294,19 @@ def test_code_nodes_put_bit_zero_first_and_gray_bands():
     assert loop.code_nodes(1, 4) == "hi lo lo lo"
 
 
+def test_code_nodes_give_the_balance_in_twos_complement():
+    assert loop.code_nodes(-1, 5, signed=True) == "hi hi hi hi hi"
+    assert loop.code_nodes(-16, 5, signed=True) == "lo lo lo lo hi"
+    assert loop.code_nodes(15, 5, signed=True) == "hi hi hi hi lo"
+    assert loop.code_nodes(3, 5, signed=True) == "hi hi lo lo lo"
+
+
+@pytest.mark.parametrize("value, signed", [(16, True), (-17, True), (-1, False), (16, False)])
+def test_code_nodes_refuse_a_code_that_does_not_fit(value, signed):
+    with pytest.raises(measure.MeasureError):
+        loop.code_nodes(value, 5 if signed else 4, signed=signed)
+
+
 class Fitted:
     temperatures = (0.0, 50.0, 100.0)
     records = [{"bias": [0.40]}, {"bias": [0.42]}, {"bias": [0.46]}]

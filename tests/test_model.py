@@ -154,6 +154,63 @@ def test_bench_refuses_a_garbled_case_list(tmp_path):
     path.write_text("# nothing\n")
     with pytest.raises(measure.MeasureError):
         logic.read_cases(path)
-    path.write_text("cold cold missing_override.txt\n")
+    path.write_text("cold cold missing_override.txt -\n")
     with pytest.raises(measure.MeasureError):
         logic.read_cases(path)
+    path.write_text("cold cold - missing_die.txt\n")
+    with pytest.raises(measure.MeasureError):
+        logic.read_cases(path)
+    path.write_text("cold cold - - extra\n")
+    with pytest.raises(measure.MeasureError):
+        logic.read_cases(path)
+
+
+def test_bench_reads_overrides_and_a_die(tmp_path):
+    (tmp_path / "step.txt").write_text("# step\n")
+    (tmp_path / "die.txt").write_text("pump_offset_ps 8\n")
+    path = tmp_path / "cases.txt"
+    path.write_text("# name case overrides die\nplain cold - -\noffset die step.txt die.txt\n")
+    assert logic.read_cases(path) == [("plain", "cold", [], None),
+                                      ("offset", "die", [tmp_path / "step.txt"], tmp_path / "die.txt")]
+
+
+def die_file(tmp_path, text):
+    path = tmp_path / "die.txt"
+    path.write_text(text)
+    return path
+
+
+# Settled skew of the step case, from UP = W + skew - sensor offset against DN of W at the
+# fitted overlap W (34 ps at 25 C), the pump's 1 % of extra DN and 2 % a balance code.
+@pytest.mark.parametrize("pump_ps, sensor_ps, balance, settled", [
+    (4.0, 0.0, 0, -(38.0 / 1.01 - 34.0)),
+    (-4.0, 0.0, 0, 34.0 * 1.01 - 30.0),
+    (4.0, 2.0, 0, 2.0 - (38.0 / 1.01 - 34.0)),
+    (4.0, 0.0, 5, 34.0 * 1.01 * 1.1 - 38.0),
+])
+def test_die_offsets_and_balance_move_the_settled_skew(simulation, tmp_path, pump_ps, sensor_ps, balance, settled):
+    path = die_file(tmp_path, f"# test die\npump_offset_ps {pump_ps}\nsensor_offset_ps {sensor_ps}\n")
+    status, text = run(simulation, f"+params={NOMINAL}", *STEP, f"+balance={balance}", f"+die={path}", "+stop_ns=40")
+    assert status == 0, text
+    values = figures(text)
+    assert values["die_pump_offset_ps"] == pytest.approx(pump_ps)
+    assert values["die_sensor_offset_ps"] == pytest.approx(sensor_ps)
+    assert values["step_settled_skew_ps"] == pytest.approx(settled, abs=0.05)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("pump_offset_ps 8x\n", "expected a name and a number"),
+    ("pump_offset_ps\n", "expected a name and a number"),
+    ("pump_offset 8\n", "unknown record"),
+    ("monitor_low_mv 3\nmonitor_low_mv 4\n", "repeated"),
+])
+def test_garbled_die_file_stops(simulation, tmp_path, text, message):
+    status, output = run(simulation, f"+params={NOMINAL}", *STEP, f"+die={die_file(tmp_path, text)}", "+stop_ns=2")
+    assert status != 0
+    assert message in output
+    assert "assertion_failures" not in output
+
+
+def test_missing_die_file_stops(simulation, tmp_path):
+    status, output = run(simulation, f"+params={NOMINAL}", *STEP, f"+die={tmp_path / 'absent.txt'}", "+stop_ns=2")
+    assert status != 0 and "cannot be opened" in output
