@@ -10,7 +10,7 @@ module model_tb;
   // released at 0.5 ns (or +release_ps)
   task automatic run_step();
     string path;
-    real start_vca, start_vcb, stop_ns, first_skew, gain_start, release_ps;
+    real start_vca, start_vcb, stop_ns, first_skew, gain_start, release_ps, cal_ps;
     int first_pair;
     direct = 1'b1;
     direct_band_a = binary_to_gray(int_arg("band_a", 4));
@@ -34,7 +34,21 @@ module model_tb;
     dut.pump.set_voltages(start_vca, start_vcb);
     #1;
     gain_start = loop_gain(direct_trim);
-    #(release_ps - 1.0);
+
+    // cal raised before the release (+cal_ps), which joins the added capacitance
+    cal_ps = real_arg("cal_ps", -1.0);
+    if (cal_ps >= 0.0) begin
+      if (cal_ps < 1.0 || cal_ps >= release_ps) $fatal(1, "+cal_ps must fall between 1 ps and the release");
+      #(cal_ps - $realtime);
+      $display("cal_vca_before_v = %0.5f", vca);
+      $display("cal_vcb_before_v = %0.5f", vcb);
+      direct_cal = 1'b1;
+      #1;
+      $display("cal_vca_after_v = %0.5f", vca);
+      $display("cal_vcb_after_v = %0.5f", vcb);
+      $display("cal_vmid_v = %0.5f", dut.vmid);
+    end
+    #(release_ps - $realtime);
     direct_clear = 1'b0;
 
     first_pair = pairs_seen;

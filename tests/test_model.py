@@ -94,6 +94,21 @@ def test_step_decays_at_the_model_gain(simulation, tmp_path):
     assert 0.25 < gain < 0.35
 
 
+def test_cal_shares_vc_towards_vmid_and_cuts_the_gain_to_an_eighth(simulation, tmp_path):
+    edges = tmp_path / "edges.txt"
+    status, text = run(simulation, f"+params={NOMINAL}", *STEP, "+cal_ps=300", "+stop_ns=30", f"+edges={edges}")
+    assert status == 0, text
+    values = figures(text)
+    for name in ("vca", "vcb"):
+        before, after = values[f"cal_{name}_before_v"], values[f"cal_{name}_after_v"]
+        assert abs(before - values["cal_vmid_v"]) > 0.03
+        assert after - values["cal_vmid_v"] == pytest.approx((before - values["cal_vmid_v"]) * 0.125, abs=2e-5)
+    skews = [float(line.split()[1]) for line in edges.read_text().splitlines()]
+    gain, _, _, _ = measure.best_loop_gain(skews[:24])
+    assert gain == pytest.approx(values["loop_gain_start"] / 8, rel=0.1)
+    assert values["assertion_failures"] == 0
+
+
 def test_one_fit_temperature_holds_at_every_temperature(simulation):
     firsts = []
     for temp in (0, 25, 100):

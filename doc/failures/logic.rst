@@ -30,3 +30,13 @@ Tracking stopped when one band was not enough
 After a tracking band step, ``vc_high`` and ``vc_low`` are ignored until ``outside`` has been seen low (the R2 blanking). With VC at its rail and a skew that one band cannot bring inside the window, ``outside`` never falls, so the blanking never ends and no second step is taken. The wait for ``outside`` therefore ends ``BLANK_LIMIT`` (12) logic cycles after the step. This is longer than the normal blanking of 4 + 3 cycles, so the flags that start the next step were sampled after the first one.
 
 The unit testbench case that wakes six bands from the lock point (S = 15 ps, lock at D = 2) shows it. With the time-out, tracking takes four band steps to D = 2 and locks 41 cycles after the wake. In a copy with the time-out removed, it stopped at D = 5 after one step and did not lock again. Bench ``logic`` passed all of its cases in that copy, because none of them leaves the skew outside the window after one band step.
+
+Calibration near the high limit of the VC window ran out of band room
+---------------------------------------------------------------------
+
+The logic bench's die cases walk D through the band register until VCA is within 45 mV of one limit of its window and then ask for a calibration through the control register. On the nominal parameter file the band search ends at D = 2, because tree B is 15 ps slower than tree A, so the walk towards the high limit of VCA reached D = 6. The calibration then found no room for its two-band steps (``room`` needs D within -5 to 5), so it set ``cal_fail`` and returned the default trim and balance (die ``die_sensor_m_pump_p.txt``, 6 failed checks, a settled skew of 11.2 ps and no relock). This is the designed response. A calibration asked for with D at 6 or 7, or at -6 or -7, fails in the same way on silicon. The edge cases now read ``trees_matched.txt``, with tree B as fast as tree A, so the search ends near D = 0 and both limits are reached with D inside -4 to 4 (VCA 61.6 to 65.8 mV from vmid at the calibration).
+
+Balance on the DN branch alone splits the loop gain
+---------------------------------------------------
+
+The balance code scales only the DN current, by (1 + 0.02 b). After a calibration the loop's gain therefore differs between a skew that widens UP and one that widens DN, by the same factor. The counts alternate their direction from pair to pair, so the trim sets the mean of the two gains near 0.3. On the die cases with 8 ps of pump offset (balance 12 and -13) the gain of the UP branch was 0.2625 and 0.3375 and that of the DN branch 0.3288 and 0.2522, means of 0.2956 and 0.2949. In case ``edge_low_sensor_p_pump_m`` the calibration at VCA 62 mV below vmid chose trim 6, which gave 0.3750 on UP, above the 0.35 of the loop gain budget, 0.2803 on DN and 0.3276 as their mean. The die cases judge the mean. Bench ``loop`` fits its gain to a step that widens UP, so on a die with a large balance code it reads the UP branch alone. A balance that moves UP and DN in opposite directions by half as much each would keep both gains within 0.3 x (1 +- 0.15) and is not built.
