@@ -307,6 +307,7 @@ module trim_cal #(
                 trim_saved    <= trim;
                 balance_saved <= balance;
                 balance_read  <= 1'b0;
+                highs         <= '0;
                 pair          <= '0;
                 round         <= '0;
                 measured      <= 1'b0;
