@@ -55,17 +55,29 @@ LINE_COPIES = [(f"band{band}", band, band == 4, False, f"buf{band // 2}_{'ab'[ba
 # pump
 # The held currents come from dc points with VCA and VCB at vmid. One transient with UP held at the default
 # trim gives the slope there, and with it the capacitance on VCA that turns each held current into a slope.
+# The calibration's share of the gain comes from pulse pairs with a net UP width, with cal set and without,
+# since a held UP also loads the outputs with its switch nodes.
 TRIMS = (0, 4, 8, 15)
 DEFAULT_TRIM = 4
-# the calibration runs near the default code, where the cal slice is taken
-CAL_TRIM = DEFAULT_TRIM
-HELD = [(f"trim{trim}", trim, False, "up") for trim in TRIMS] + [("cal", CAL_TRIM, True, "up"), ("down", DEFAULT_TRIM, False, "dn")]
+BALANCE_STEPS = 8
+HELD = [(f"trim{trim}", trim, "up", 0) for trim in TRIMS] + \
+    [("down", DEFAULT_TRIM, "dn", 0), ("down_plus", DEFAULT_TRIM, "dn", BALANCE_STEPS), ("down_minus", DEFAULT_TRIM, "dn", -BALANCE_STEPS)]
 PUMP_ON = 30e-12
 PUMP_SETTLE = 50e-12
 PUMP_START = 0.07
 PUMP_WINDOW = 0.02
 # long enough for the ramp to cross the window at a quarter of the design current at ss and 0 C
 PUMP_STOP = PUMP_ON + 1500e-12
+# pulse pairs that end together, the wider one by SHARE_NET; VC is read at the same phase of two cycles, so
+# the charge still moving into the added capacitance after a pulse cancels
+SHARE_WIDTH = 25e-12
+SHARE_NET = 10e-12
+SHARE_EDGE = 10e-12
+SHARE_FIRST_END = PUMP_ON + 200e-12
+SHARE_UPDATES = 4
+SHARE_READ_AFTER = 150e-12
+SHARE_STOP = SHARE_FIRST_END + SHARE_UPDATES * PERIOD + SHARE_READ_AFTER + 10e-12
+SHARE_CASES = (("full", False), ("cal", True))
 HOLD_SIEMENS = 0.01
 
 
@@ -128,6 +140,13 @@ def band_nets(band):
 
 def trim_nets(trim):
     return {f"trim{bit}": "vdd" if trim >> bit & 1 else "0" for bit in range(4)}
+
+
+def balance_nets(code):
+    """The pump's balance pins for a signed code from -16 to +15, two's complement with bal4 the sign."""
+    if not -16 <= code <= 15:
+        raise MeasureError(f"balance code {code} is outside -16 to +15")
+    return {f"bal{bit}": "vdd" if (code & 31) >> bit & 1 else "0" for bit in range(5)}
 
 
 def pulses_pwl(first_rise, count, vdd):
@@ -344,11 +363,11 @@ def divider_delay(input_rises, output_rises, period):
 
 def dc_deck(name, header, netlist, ports, vdd, temperature, copies, stepping):
     """Bias and pump at their dc point with VCA and VCB held at vmid: idle with pump_en low and the macro's
-    loads on VCA and VCB, or held with UP or DN on at a trim code."""
+    loads on VCA and VCB, or held with UP or DN on at a trim and a balance code."""
     lines = deck_head("abaskew fits: bias and pump at dc", header, netlist, temperature)
     lines += [f"vsup vdd 0 {vdd}"]
     saved = []
-    for copy, trim, cal, drive in copies:
+    for copy, trim, drive, balance in copies:
         nodes = {node: f"{node}_{copy}" for node in ("nb_min", "nb_band", "vmid", "vc_hi", "vc_lo", "vca", "vcb")}
         lines += [instance(f"xbias_{copy}", "replica_bias", ports, {
             "enable": "vdd", "nb_min": nodes["nb_min"], "nb_band": nodes["nb_band"], "iref_pump": f"iref_bias_{copy}",
@@ -356,7 +375,7 @@ def dc_deck(name, header, netlist, ports, vdd, temperature, copies, stepping):
             f"viref_{copy} iref_bias_{copy} iref_{copy} 0",
             instance(f"xpump_{copy}", "charge_pump", ports, {
                 "up": "vdd" if drive == "up" else "0", "dn": "vdd" if drive == "dn" else "0", "vca": nodes["vca"], "vcb": nodes["vcb"],
-                **trim_nets(trim), "cal": "vdd" if cal else "0", "pump_en": "0" if drive is None else "vdd", "preset": "0",
+                **trim_nets(trim), **balance_nets(balance), "cal": "0", "pump_en": "0" if drive is None else "vdd", "preset": "0",
                 "vmid": nodes["vmid"], "iref": f"iref_{copy}", "vdd": "vdd", "vss": "0"})]
         for side in ("a", "b"):
             lines += [f"ehold_{copy}_{side} hold_{copy}_{side} 0 {nodes['vmid']} 0 1",
@@ -408,14 +427,14 @@ def with_nodesets(text, levels, per_line=8):
 def dc_run(folder, tag, header, netlist, ports, vdd, temperature, fits):
     """Bias levels, pump reference current, and the current into VCA idle and with each held drive, in A."""
     point = {}
-    for group, copies in (("idle", [("idle", DEFAULT_TRIM, False, None)]), ("held", HELD)):
+    for group, copies in (("idle", [("idle", DEFAULT_TRIM, None, 0)]), ("held", HELD)):
         data = run_stepped(folder, f"{tag}_dc_{group}",
                            lambda name, stepping: dc_deck(name, header, netlist, ports, vdd, temperature, copies, stepping),
                            2e-12, temperature, fits)
         point |= {key.lower(): column(data, key)[0] for key in data if key.lower() != "time"}
     bias = {node: point[f"v({node}_idle)"] for node in ("vmid", "vc_hi", "vc_lo", "nb_min", "nb_band")}
     bias["iref"] = point["i(viref_idle)"]
-    bias["held"] = {copy: point[f"i(vhold_{copy}_a)"] for copy, _, _, _ in [("idle", 0, 0, 0)] + HELD}
+    bias["held"] = {copy: point[f"i(vhold_{copy}_a)"] for copy in ["idle"] + [held[0] for held in HELD]}
     bias["held_b"] = point[f"i(vhold_trim{DEFAULT_TRIM}_b)"]
     return bias
 
@@ -545,13 +564,74 @@ def pump_deck(name, header, netlist, ports, vdd, temperature, bias, stepping):
               f"iref vdd iref {bias['iref']:.9g}",
               *(f"c{pin} {pin} 0 {{c_local*cap_scale}}" for pin in ("up", "iref")),
               instance("xpump", "charge_pump", ports, {
-                  "up": "up", "dn": "0", "vca": "vca", "vcb": "vcb", **trim_nets(DEFAULT_TRIM), "cal": "0",
-                  "pump_en": "vdd", "preset": "0", "vmid": "vmid", "iref": "iref", "vdd": "vdd", "vss": "0"}),
+                  "up": "up", "dn": "0", "vca": "vca", "vcb": "vcb", **trim_nets(DEFAULT_TRIM), **balance_nets(0),
+                  "cal": "0", "pump_en": "vdd", "preset": "0", "vmid": "vmid", "iref": "iref", "vdd": "vdd", "vss": "0"}),
               f"bhold_a vca 0 i={HOLD_SIEMENS:g}*(v(vca)-{bias['vmid'] + PUMP_START:.9g})*v(hold)",
               f"bhold_b vcb 0 i={HOLD_SIEMENS:g}*(v(vcb)-{bias['vmid'] - PUMP_START:.9g})*v(hold)"]
     nodes = {"vca": "vca", "vcb": "vcb", "vmid": "vmid", "vc_hi": "vc_hi", "vc_lo": "vc_lo", "nb_min": "nb_min", "nb_band": "nb_band"}
     lines += vc_loads("pump", ports, nodes)
     return "\n".join(lines + deck_tail(name, PUMP_STOP, ["v(vca)", "v(vcb)"], uic=False, stepping=stepping)) + "\n"
+
+
+def share_pulses(wider, vdd):
+    """A train of SHARE_UPDATES + 1 pulses that end at each update, wider by SHARE_NET where asked."""
+    points = [(0.0, 0.0)]
+    width = SHARE_WIDTH + (SHARE_NET if wider else 0.0)
+    for update in range(SHARE_UPDATES + 1):
+        end = SHARE_FIRST_END + update * PERIOD
+        points += [(end - width - SHARE_EDGE / 2, 0.0), (end - width + SHARE_EDGE / 2, vdd), (end - SHARE_EDGE / 2, vdd),
+                   (end + SHARE_EDGE / 2, 0.0)]
+    return "pwl(" + " ".join(f"{moment:.6g} {volts:.6g}" for moment, volts in points) + ")"
+
+
+def share_deck(name, header, netlist, ports, vdd, temperature, bias, stepping):
+    """Two pumps at the default trim with their macro loads, VCA and VCB held at vmid until the pulses start,
+    driven by UP and DN pulse pairs with UP the wider, with cal set and without."""
+    lines = deck_head("abaskew fits: pump gain with cal set and without", header, netlist, temperature)
+    lines += [f"vsup vdd 0 {vdd}", f"vvmid vmid 0 {bias['vmid']:.9g}", f"vvc_hi vc_hi 0 {bias['vc_hi']:.9g}",
+              f"vvc_lo vc_lo 0 {bias['vc_lo']:.9g}", f"vnb_min nb_min 0 {bias['nb_min']:.9g}", f"vnb_band nb_band 0 {bias['nb_band']:.9g}",
+              f"vhold hold 0 pwl(0 1 {PUMP_ON - 10e-12:.6g} 1 {PUMP_ON:.6g} 0)"]
+    saved = []
+    for copy, cal in SHARE_CASES:
+        nodes = {"vca": f"vca_{copy}", "vcb": f"vcb_{copy}", "vmid": "vmid", "vc_hi": "vc_hi", "vc_lo": "vc_lo",
+                 "nb_min": "nb_min", "nb_band": "nb_band"}
+        for pin, wider in (("up", True), ("dn", False)):
+            lines += [f"v{pin}_{copy} {pin}_src_{copy} 0 {share_pulses(wider, vdd)}",
+                      f"r{pin}_{copy} {pin}_src_{copy} {pin}_{copy} {{{SOURCE_OHMS}*res_scale}}",
+                      f"c{pin}_{copy} {pin}_{copy} 0 {{c_local*cap_scale}}"]
+        lines += [f"iref_{copy} vdd iref_{copy} {bias['iref']:.9g}", f"ciref_{copy} iref_{copy} 0 {{c_local*cap_scale}}",
+                  instance(f"xpump_{copy}", "charge_pump", ports, {
+                      "up": f"up_{copy}", "dn": f"dn_{copy}", "vca": nodes["vca"], "vcb": nodes["vcb"], **trim_nets(DEFAULT_TRIM),
+                      **balance_nets(0), "cal": "vdd" if cal else "0", "pump_en": "vdd", "preset": "0", "vmid": "vmid",
+                      "iref": f"iref_{copy}", "vdd": "vdd", "vss": "0"})]
+        lines += [f"bhold_{copy}_{side} {nodes['vc' + side]} 0 i={HOLD_SIEMENS:g}*(v({nodes['vc' + side]})-{bias['vmid']:.9g})*v(hold)"
+                  for side in ("a", "b")]
+        lines += vc_loads(copy, ports, nodes)
+        saved += [f"v({nodes['vca']})", f"v({nodes['vcb']})"]
+    return "\n".join(lines + deck_tail(name, SHARE_STOP, saved, uic=False, stepping=stepping)) + "\n"
+
+
+def share_reads():
+    """Moments at which VC is read: a fixed time after the first and after the last pulse pair."""
+    return SHARE_FIRST_END + SHARE_READ_AFTER, SHARE_FIRST_END + SHARE_UPDATES * PERIOD + SHARE_READ_AFTER
+
+
+def cal_share(data):
+    """Differential gain with cal set over the gain without."""
+    moments = column(data, "time")
+    changes = {}
+    for copy, _ in SHARE_CASES:
+        levels = []
+        for moment in share_reads():
+            index = next((k for k, time in enumerate(moments) if time >= moment), None)
+            if index is None:
+                raise MeasureError(f"the gain run ends before {moment * 1e12:.0f} ps")
+            levels.append(column(data, f"v(vcb_{copy})")[index] - column(data, f"v(vca_{copy})")[index])
+        changes[copy] = levels[1] - levels[0]
+    full, cal = changes["full"], changes["cal"]
+    if full <= 0 or cal <= 0:
+        raise MeasureError(f"a net UP width does not move VCB above VCA ({full:.4g} V in full, {cal:.4g} V with cal)")
+    return cal / full
 
 
 def pump_slopes(data, vmid):
@@ -563,17 +643,23 @@ def pump_slopes(data, vmid):
     return slopes
 
 
-def pump_records(held, held_b, slopes):
-    """pump, pump_cal, pump_mismatch, pump_leak and cap from the held currents into VCA (A), the held current
-    into VCB at the default trim, and the slopes of VCA and VCB with UP held there (V/ns)."""
+def pump_records(held, held_b, slopes, share):
+    """pump, pump_cal, pump_balance, pump_mismatch, pump_leak and cap from the held currents into VCA (A), the
+    held current into VCB at the default trim, the slopes of VCA and VCB with UP held there (V/ns), and the gain
+    with cal set over the gain without."""
     unit = held[f"trim{DEFAULT_TRIM}"]
-    if any(held[f"trim{trim}"] <= 0 for trim in TRIMS) or held["cal"] <= 0:
+    if any(held[f"trim{trim}"] <= 0 for trim in TRIMS):
         raise MeasureError("a held UP current does not pull VCA down")
-    if held["down"] >= 0 or held_b >= 0:
+    if held["down"] >= 0 or held["down_plus"] >= 0 or held["down_minus"] >= 0 or held_b >= 0:
         raise MeasureError("a held current does not push VCA up with DN, or VCB with UP")
+    if not held["down_plus"] < held["down"] < held["down_minus"]:
+        raise MeasureError("the held DN current does not rise with the balance code")
+    if not 0 < share < 1:
+        raise MeasureError(f"cal leaves {share:.4g} of the gain")
     per_amp = -slopes[0] / unit
     gain, base, _ = linear_fit(list(TRIMS), [held[f"trim{trim}"] * per_amp for trim in TRIMS])
-    return {"pump": [base, gain], "pump_cal": [held["cal"] / held[f"trim{CAL_TRIM}"]],
+    balance = (held["down_plus"] - held["down_minus"]) / held["down"] / (2 * BALANCE_STEPS)
+    return {"pump": [base, gain], "pump_cal": [share], "pump_balance": [balance],
             "pump_mismatch": [-held["down"] / unit], "pump_leak": [-held["idle"] * per_amp],
             "cap": [(-held_b / slopes[1]) / (unit / -slopes[0])]}
 
@@ -721,6 +807,9 @@ def fit_temperature(fits, folder, tag, header, netlist, ports, vdd, temperature)
     slopes = pump_slopes(run_stepped(folder, f"{tag}_pump",
                                    lambda name, stepping: pump_deck(name, header, netlist, ports, vdd, temperature, bias, stepping),
                                    PUMP_STOP, temperature, fits), bias["vmid"])
+    share = cal_share(run_stepped(folder, f"{tag}_share",
+                                  lambda name, stepping: share_deck(name, header, netlist, ports, vdd, temperature, bias, stepping),
+                                  SHARE_STOP, temperature, fits))
     lag = lines["tree"]["band4"] - (lines["tree"]["band3"] + lines["tree"]["band5"]) / 2
     sweeps = coarse_sweeps()
     data = run_deck(folder, f"{tag}_sensor", sensor_deck(f"{tag}_sensor", header, netlist, ports, vdd, temperature, sweeps, lag),
@@ -733,14 +822,14 @@ def fit_temperature(fits, folder, tag, header, netlist, ports, vdd, temperature)
                                                                            sweeps, lag),
                                  sensor_stop(sweeps), temperature, fits), vdd, sweeps)
     sensor = sensor_figures(runs, fine)
-    record, residuals = records(bias, lines, slopes, sensor)
+    record, residuals = records(bias, lines, slopes, share, sensor)
     fits.records.append(record)
     fits.residuals.append(residuals)
     fits.figures.append({"sensor_clear_a_ps": sensor["clear_a"], "sensor_clear_b_ps": sensor["clear_b"],
                          "line_first_pulses_lost": sum(lines["lost"].values())})
 
 
-def records(bias, lines, slopes, sensor):
+def records(bias, lines, slopes, share, sensor):
     """The model's records at one temperature, and the rms and worst residual of the line fits in ps."""
     record = {"buffer": [lines["buffer"] * 1e12]}
     tree = lines["tree"]
@@ -760,7 +849,7 @@ def records(bias, lines, slopes, sensor):
     record["tree"] = [tree_a * 1e12, tree_b * 1e12]
     record["tree_vdd"] = [(tree["supply"] - tree_a) * 1e12 / SUPPLY_STEP]
 
-    record |= pump_records(bias["held"], bias["held_b"], slopes)
+    record |= pump_records(bias["held"], bias["held_b"], slopes, share)
     record["sensor"] = [sensor["reset"], sensor["offset"], sensor["window_a"], sensor["window_b"]]
     record["bias"] = [bias["vmid"], bias["vc_hi"], bias["vc_lo"]]
     record["divider"] = [lines["divider"] * 1e12]
@@ -804,6 +893,7 @@ def main():
                    "band_step_ps": (record["line 7"][0] - record["line 0"][0]) / 7,
                    "tree_b_minus_a_ps": record["tree"][1] - record["tree"][0],
                    "pump_slope_default_v_per_ns": record["pump"][0] + DEFAULT_TRIM * record["pump"][1],
+                   "pump_cal_share": record["pump_cal"][0], "pump_balance_step": record["pump_balance"][0],
                    "sensor_offset_ps": record["sensor"][1], "sensor_window_a_ps": record["sensor"][2],
                    "sensor_window_b_ps": record["sensor"][3], **extra, "divider_ps": record["divider"][0]}
         for name, value in figures.items():

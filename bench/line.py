@@ -406,7 +406,7 @@ def bias_deck(name, corner, ports, stepping):
     lines += [line.replace(" iref ", " iref_bias ") for line in bias(ports)]
     lines += ["viref iref_bias iref 0",
               instance("xpump", "charge_pump", ports, {
-                  "up": "0", "dn": "0", "vca": "vca", "vcb": "vcb", **fits.trim_nets(DEFAULT_TRIM), "cal": "0",
+                  "up": "0", "dn": "0", "vca": "vca", "vcb": "vcb", **fits.trim_nets(DEFAULT_TRIM), **fits.balance_nets(0), "cal": "0",
                   "pump_en": "0", "preset": "vdd", "vmid": "vmid", "iref": "iref", "vdd": "vdd", "vss": "0"})]
     saved = [f"v({node})" for node in BIAS_NODES] + ["i(viref)"]
     return "\n".join(lines + [DC_AID, ".option method=trap" + (" gminsteps=0" if stepping == "source" else ""),
@@ -719,7 +719,7 @@ def release_deck(name, corner, ports, levels, band_a, band_b):
             "up": f"up{copy}", "dn": f"dn{copy}", "lead": f"lead{copy}", "outside": f"outside{copy}", "vdd": "vdd", "vss": "0"})]
         lines += [f"c{pin}{copy} {pin}{copy} 0 {{c_local*cap_scale}}" for pin in ("up", "dn", "lead", "outside")]
     lines += [instance("xpump", "charge_pump", ports, {
-        "up": "up1", "dn": "dn1", "vca": "vca", "vcb": "vcb", **fits.trim_nets(DEFAULT_TRIM), "cal": "0",
+        "up": "up1", "dn": "dn1", "vca": "vca", "vcb": "vcb", **fits.trim_nets(DEFAULT_TRIM), **fits.balance_nets(0), "cal": "0",
         "pump_en": "0", "preset": "vdd", "vmid": "vmid", "iref": "iref", "vdd": "vdd", "vss": "0"})]
     lines += ["* pump inputs on the second sensor"]
     for pin in ("up2", "dn2"):

@@ -35,61 +35,61 @@ Xu_pos sw30 up_pos vdrv edge
 Xd_pos sw20 dn_pos vdrv edge
 Xb_pos vdd nbm_pos nbb_pos ir_pos vm_pos vh_pos vl_pos vdd 0 replica_bias
 Vir_pos ir_pos ir_pos_in 0
-Xp_pos up_pos dn_pos a_pos b_pos lo lo hi lo lo hi lo vm_pos ir_pos_in vdd_pos 0 charge_pump
+Xp_pos up_pos dn_pos a_pos b_pos lo lo hi lo lo lo lo lo lo lo hi lo vm_pos ir_pos_in vdd_pos 0 charge_pump
 
 * case neg
 Xu_neg sw20 up_neg vdrv edge
 Xd_neg sw30 dn_neg vdrv edge
 Xb_neg vdd nbm_neg nbb_neg ir_neg vm_neg vh_neg vl_neg vdd 0 replica_bias
-Xp_neg up_neg dn_neg a_neg b_neg lo lo hi lo lo hi lo vm_neg ir_neg vdd 0 charge_pump
+Xp_neg up_neg dn_neg a_neg b_neg lo lo hi lo lo lo lo lo lo lo hi lo vm_neg ir_neg vdd 0 charge_pump
 
 * case t0
 Xu_t0 sw30 up_t0 vdrv edge
 Xd_t0 sw20 dn_t0 vdrv edge
 Xb_t0 vdd nbm_t0 nbb_t0 ir_t0 vm_t0 vh_t0 vl_t0 vdd 0 replica_bias
-Xp_t0 up_t0 dn_t0 a_t0 b_t0 lo lo lo lo lo hi lo vm_t0 ir_t0 vdd 0 charge_pump
+Xp_t0 up_t0 dn_t0 a_t0 b_t0 lo lo lo lo lo lo lo lo lo lo hi lo vm_t0 ir_t0 vdd 0 charge_pump
 
 * case t15
 Xu_t15 sw30 up_t15 vdrv edge
 Xd_t15 sw20 dn_t15 vdrv edge
 Xb_t15 vdd nbm_t15 nbb_t15 ir_t15 vm_t15 vh_t15 vl_t15 vdd 0 replica_bias
-Xp_t15 up_t15 dn_t15 a_t15 b_t15 hi hi hi hi lo hi lo vm_t15 ir_t15 vdd 0 charge_pump
+Xp_t15 up_t15 dn_t15 a_t15 b_t15 hi hi hi hi lo lo lo lo lo lo hi lo vm_t15 ir_t15 vdd 0 charge_pump
 
 * case cal
 Xu_cal sw30 up_cal vdrv edge
 Xd_cal sw20 dn_cal vdrv edge
 Xb_cal vdd nbm_cal nbb_cal ir_cal vm_cal vh_cal vl_cal vdd 0 replica_bias
-Xp_cal up_cal dn_cal a_cal b_cal lo lo hi lo hi hi lo vm_cal ir_cal vdd 0 charge_pump
+Xp_cal up_cal dn_cal a_cal b_cal lo lo hi lo lo lo lo lo lo hi hi lo vm_cal ir_cal vdd 0 charge_pump
 
 * case cal15
 Xu_cal15 sw30 up_cal15 vdrv edge
 Xd_cal15 sw20 dn_cal15 vdrv edge
 Xb_cal15 vdd nbm_cal15 nbb_cal15 ir_cal15 vm_cal15 vh_cal15 vl_cal15 vdd 0 replica_bias
-Xp_cal15 up_cal15 dn_cal15 a_cal15 b_cal15 hi hi hi hi hi hi lo vm_cal15 ir_cal15 vdd 0 charge_pump
+Xp_cal15 up_cal15 dn_cal15 a_cal15 b_cal15 hi hi hi hi lo lo lo lo lo hi hi lo vm_cal15 ir_cal15 vdd 0 charge_pump
 
 * case hold, pump_en low
 Xu_hold sw30 up_hold vdrv edge
 Xd_hold sw20 dn_hold vdrv edge
 Xb_hold vdd nbm_hold nbb_hold ir_hold vm_hold vh_hold vl_hold vdd 0 replica_bias
-Xp_hold up_hold dn_hold a_hold b_hold lo lo hi lo lo lo lo vm_hold ir_hold vdd 0 charge_pump
+Xp_hold up_hold dn_hold a_hold b_hold lo lo hi lo lo lo lo lo lo lo lo lo vm_hold ir_hold vdd 0 charge_pump
 
 * case preset, pump_en low
 Xu_pre sw30 up_pre vdrv edge
 Xd_pre sw20 dn_pre vdrv edge
 Xb_pre vdd nbm_pre nbb_pre ir_pre vm_pre vh_pre vl_pre vdd 0 replica_bias
-Xp_pre up_pre dn_pre a_pre b_pre lo lo hi lo lo lo pre vm_pre ir_pre vdd 0 charge_pump
+Xp_pre up_pre dn_pre a_pre b_pre lo lo hi lo lo lo lo lo lo lo lo pre vm_pre ir_pre vdd 0 charge_pump
 
 * case hip
 Xu_hip sw30 up_hip vdrv edge
 Xd_hip sw20 dn_hip vdrv edge
 Xb_hip vdd nbm_hip nbb_hip ir_hip vm_hip vh_hip vl_hip vdd 0 replica_bias
-Xp_hip up_hip dn_hip a_hip b_hip lo lo hi lo lo hi lo vm_hip ir_hip vdd 0 charge_pump
+Xp_hip up_hip dn_hip a_hip b_hip lo lo hi lo lo lo lo lo lo lo hi lo vm_hip ir_hip vdd 0 charge_pump
 
 * case hin
 Xu_hin sw20 up_hin vdrv edge
 Xd_hin sw30 dn_hin vdrv edge
 Xb_hin vdd nbm_hin nbb_hin ir_hin vm_hin vh_hin vl_hin vdd 0 replica_bias
-Xp_hin up_hin dn_hin a_hin b_hin lo lo hi lo lo hi lo vm_hin ir_hin vdd 0 charge_pump
+Xp_hin up_hin dn_hin a_hin b_hin lo lo hi lo lo lo lo lo lo lo hi lo vm_hin ir_hin vdd 0 charge_pump
 
 .ic v(a_pos)={vmid} v(b_pos)={vmid} v(a_neg)={vmid} v(b_neg)={vmid} v(a_t0)={vmid} v(b_t0)={vmid}
 .ic v(a_t15)={vmid} v(b_t15)={vmid} v(a_cal)={vmid} v(b_cal)={vmid} v(a_cal15)={vmid} v(b_cal15)={vmid}
@@ -205,21 +205,21 @@ Vw45 sw45 0 pulse(0 {vdd} {tend-45p-tedge/2} {tedge} {tedge} {45p-tedge+0.01p} {
 Xu_lock sw35 up_lock vdrv edge
 Xd_lock sw35 dn_lock vdrv edge
 Xb_lock vdd nbm_lock nbb_lock ir_lock vm_lock vh_lock vl_lock vdd 0 replica_bias
-Xp_lock up_lock dn_lock a_lock b_lock lo lo hi lo lo hi lo vm_lock ir_lock vdd 0 charge_pump
+Xp_lock up_lock dn_lock a_lock b_lock lo lo hi lo lo lo lo lo lo lo hi lo vm_lock ir_lock vdd 0 charge_pump
 Rl_lock a_lock b_lock {300k*res_scale}
 
 * case up
 Xu_up sw45 up_up vdrv edge
 Xd_up sw35 dn_up vdrv edge
 Xb_up vdd nbm_up nbb_up ir_up vm_up vh_up vl_up vdd 0 replica_bias
-Xp_up up_up dn_up a_up b_up lo lo hi lo lo hi lo vm_up ir_up vdd 0 charge_pump
+Xp_up up_up dn_up a_up b_up lo lo hi lo lo lo lo lo lo lo hi lo vm_up ir_up vdd 0 charge_pump
 Rl_up a_up b_up {300k*res_scale}
 
 * case down
 Xu_down sw35 up_down vdrv edge
 Xd_down sw45 dn_down vdrv edge
 Xb_down vdd nbm_down nbb_down ir_down vm_down vh_down vl_down vdd 0 replica_bias
-Xp_down up_down dn_down a_down b_down lo lo hi lo lo hi lo vm_down ir_down vdd 0 charge_pump
+Xp_down up_down dn_down a_down b_down lo lo hi lo lo lo lo lo lo lo hi lo vm_down ir_down vdd 0 charge_pump
 Rl_down a_down b_down {300k*res_scale}
 
 .ic v(a_lock)={vmid+20m} v(b_lock)={vmid+20m} v(a_up)={vmid-50m} v(b_up)={vmid+50m} v(a_down)={vmid+50m} v(b_down)={vmid-50m}

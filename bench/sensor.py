@@ -14,7 +14,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import monitor_seeds  # noqa: E402
-from fits import falling_pwl, instance, subckt_ports, trim_nets  # noqa: E402
+from fits import balance_nets, falling_pwl, instance, subckt_ports, trim_nets  # noqa: E402
 from measure import MeasureError, column  # noqa: E402
 from mismatch import copies  # noqa: E402
 
@@ -201,7 +201,7 @@ def bias_deck(name, header, netlist, ports, vdd):
         "vc_hi_ref": "vc_hi", "vc_lo_ref": "vc_lo", "vdd": "vdd", "vss": "0"}),
         "viref iref_bias iref 0",
         instance("xpump", "charge_pump", ports, {
-            "up": "0", "dn": "0", "vca": "vca", "vcb": "vcb", **trim_nets(DEFAULT_TRIM), "cal": "0", "pump_en": "0",
+            "up": "0", "dn": "0", "vca": "vca", "vcb": "vcb", **trim_nets(DEFAULT_TRIM), **balance_nets(0), "cal": "0", "pump_en": "0",
             "preset": "0", "vmid": "vmid", "iref": "iref", "vdd": "vdd", "vss": "0"}),
         "ehold_a vca 0 vmid 0 1", "ehold_b vcb 0 vmid 0 1"]
     return deck(name, header, netlist, vdd, body, 2e-12, saved=["v(vmid)", "i(viref)"], shunt=False)
@@ -261,7 +261,7 @@ def pump_deck(name, header, netlist, netlist_text, ports, vdd, bias, mode, width
                      f"c{pin}_{copy} {pin}_{copy} 0 {{c_local*cap_scale}}"]
         body += [f"iref_{copy} vdd iref_{copy} {bias['iref']:.9g}", f"ciref_{copy} iref_{copy} 0 {{c_local*cap_scale}}",
                  instance(f"xpump_{copy}", f"charge_pump_{copy}", ports, {
-                     "up": f"up_{copy}", "dn": f"dn_{copy}", "vca": f"vca_{copy}", "vcb": f"vcb_{copy}", **trim_nets(DEFAULT_TRIM),
+                     "up": f"up_{copy}", "dn": f"dn_{copy}", "vca": f"vca_{copy}", "vcb": f"vcb_{copy}", **trim_nets(DEFAULT_TRIM), **balance_nets(0),
                      "cal": "cal", "pump_en": "vdd", "preset": "0", "vmid": "vmid", "iref": f"iref_{copy}", "vdd": "vdd", "vss": "0"}),
                  f"vhold_a_{copy} vca_{copy} 0 {bias['vmid']:.9g}", f"vhold_b_{copy} vcb_{copy} 0 {bias['vmid']:.9g}"]
         saved += [f"i(vhold_a_{copy})", f"i(vhold_b_{copy})"]

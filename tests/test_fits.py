@@ -286,10 +286,10 @@ def test_line_figures_and_records_recover_known_delays():
     assert figures["divider"] == pytest.approx(80 * PS, abs=1e-15)
     assert [delay / PS for delay in figures["line"]["band7"]] == pytest.approx([line_delay_ps(7, x) for x in fits.OFFSETS], abs=1e-3)
     assert figures["tree"]["band4"] == pytest.approx(127 * PS, abs=1e-15)
-    held = {"idle": 0.0, "cal": 1e-6, "down": -7e-6, **{f"trim{trim}": 1e-6 * (8 + trim) for trim in fits.TRIMS}}
+    held = {"idle": 0.0, "down": -7e-6, "down_plus": -8e-6, "down_minus": -6e-6, **{f"trim{trim}": 1e-6 * (8 + trim) for trim in fits.TRIMS}}
     sensor = {"reset": 50.0, "offset": -3.0, "window_a": 1.0, "window_b": 6.0}
     bias = {"vmid": 0.42, "vc_hi": 0.52, "vc_lo": 0.32, "held": held}
-    record, (rms, worst) = fits.records(bias | {"held_b": -12e-6}, figures, (-0.36, 0.4), sensor)
+    record, (rms, worst) = fits.records(bias | {"held_b": -12e-6}, figures, (-0.36, 0.4), 0.125, sensor)
     assert record["tree"] == pytest.approx([100.0, 127.0], abs=1e-3)
     # each line carries its own tree's difference from tree A
     assert record["line 7"] == pytest.approx([130 + 56 + 0.6, -250, 1200], abs=1e-3)
@@ -381,22 +381,30 @@ def test_line_figures_fail_on_a_garbled_table(tmp_path):
 # pump
 
 def test_pump_records_from_held_currents():
-    held = {"idle": -2e-12, "cal": 1.3e-6, "down": -8.8e-6, **{f"trim{trim}": 1e-6 * (8 + trim) for trim in fits.TRIMS}}
-    records = fits.pump_records(held, -11e-6, (-0.36, 0.3))
+    held = {"idle": -2e-12, "down": -8.8e-6, "down_plus": -10.3e-6, "down_minus": -7.5e-6,
+            **{f"trim{trim}": 1e-6 * (8 + trim) for trim in fits.TRIMS}}
+    records = fits.pump_records(held, -11e-6, (-0.36, 0.3), 0.11)
     # 12 uA at trim 4 gives 0.36 V/ns, so each uA is 0.03 V/ns
     assert records["pump"] == pytest.approx([0.24, 0.03])
-    # the cal slice is taken at the default code, 12 uA
-    assert records["pump_cal"] == pytest.approx([1.3 / 12])
+    assert records["pump_cal"] == pytest.approx([0.11])
+    # DN at +8 and -8 against 0: (10.3 - 7.5) / 8.8 / 16 a step
+    assert records["pump_balance"] == pytest.approx([2.8 / 8.8 / 16])
     assert records["pump_mismatch"] == pytest.approx([8.8 / 12])
     assert records["pump_leak"] == pytest.approx([2e-12 * 0.03e6])
     # 33.3 fF on VCA and 36.7 fF on VCB
     assert records["cap"] == pytest.approx([(11 / 0.3) / (12 / 0.36)])
     with pytest.raises(measure.MeasureError):
-        fits.pump_records(held | {"down": 8.8e-6}, -11e-6, (-0.36, 0.3))
+        fits.pump_records(held | {"down": 8.8e-6}, -11e-6, (-0.36, 0.3), 0.11)
     with pytest.raises(measure.MeasureError):
-        fits.pump_records(held | {"trim0": -1e-6}, -11e-6, (-0.36, 0.3))
+        fits.pump_records(held | {"trim0": -1e-6}, -11e-6, (-0.36, 0.3), 0.11)
     with pytest.raises(measure.MeasureError):
-        fits.pump_records(held, 11e-6, (-0.36, 0.3))
+        fits.pump_records(held, 11e-6, (-0.36, 0.3), 0.11)
+    # the balance swapped: DN falls as the code rises
+    with pytest.raises(measure.MeasureError):
+        fits.pump_records(held | {"down_plus": -7.5e-6, "down_minus": -10.3e-6}, -11e-6, (-0.36, 0.3), 0.11)
+    for share in (0.0, 1.2):
+        with pytest.raises(measure.MeasureError):
+            fits.pump_records(held, -11e-6, (-0.36, 0.3), share)
 
 
 def test_pump_slopes_need_vca_falling_and_vcb_rising():
@@ -443,6 +451,14 @@ def test_band_and_trim_codes():
     assert fits.band_nets(1) == {"band0": "vdd", "band1": "0", "band2": "0"}
     assert fits.trim_nets(4) == {"trim0": "0", "trim1": "0", "trim2": "vdd", "trim3": "0"}
     assert fits.trim_nets(15) == {f"trim{bit}": "vdd" for bit in range(4)}
+    assert fits.balance_nets(0) == {f"bal{bit}": "0" for bit in range(5)}
+    assert fits.balance_nets(-1) == {f"bal{bit}": "vdd" for bit in range(5)}
+    assert fits.balance_nets(5) == {"bal0": "vdd", "bal1": "0", "bal2": "vdd", "bal3": "0", "bal4": "0"}
+    assert fits.balance_nets(-16) == {"bal0": "0", "bal1": "0", "bal2": "0", "bal3": "0", "bal4": "vdd"}
+    assert fits.balance_nets(15) == {"bal0": "vdd", "bal1": "vdd", "bal2": "vdd", "bal3": "vdd", "bal4": "0"}
+    for code in (-17, 16):
+        with pytest.raises(measure.MeasureError):
+            fits.balance_nets(code)
 
 
 def test_staircase_reads_the_last_edge_of_each_level():
@@ -569,3 +585,46 @@ def test_finer_leaves_a_deck_already_at_one_ps_or_without_tran():
     deck = "\n".join(fits.deck_tail("lines", 3e-9, ["v(a)"], step=fits.SENSOR_STEP))
     assert fits.finer(deck) is None
     assert fits.finer("title\n.end\n") is None
+
+
+def share_data(full_step, cal_step, stop=None):
+    """VCB less VCA of each copy, rising by one step at each update."""
+    first, last = fits.share_reads()
+    moments = [step * 1e-12 for step in range(int((stop or fits.SHARE_STOP) * 1e12))]
+    data = {"time": moments}
+    for copy, step in (("full", full_step), ("cal", cal_step)):
+        updates = [sum(1 for update in range(fits.SHARE_UPDATES + 1) if moment > fits.SHARE_FIRST_END + update * fits.PERIOD)
+                   for moment in moments]
+        data[f"v(vca_{copy})"] = [0.4 - count * step / 2 for count in updates]
+        data[f"v(vcb_{copy})"] = [0.4 + count * step / 2 for count in updates]
+    return data
+
+
+def test_cal_share_is_the_ratio_of_the_differential_steps():
+    assert fits.cal_share(share_data(8e-3, 1e-3)) == pytest.approx(0.125)
+    assert fits.cal_share(share_data(4e-3, 1e-3)) == pytest.approx(0.25)
+    # the net width moving VC the wrong way, with cal or without
+    with pytest.raises(measure.MeasureError):
+        fits.cal_share(share_data(-8e-3, 1e-3))
+    with pytest.raises(measure.MeasureError):
+        fits.cal_share(share_data(8e-3, -1e-3))
+    # a run that ends before the last read, or without a copy
+    with pytest.raises(measure.MeasureError):
+        fits.cal_share(share_data(8e-3, 1e-3, stop=fits.share_reads()[1] - 5e-12))
+    data = share_data(8e-3, 1e-3)
+    del data["v(vca_cal)"]
+    with pytest.raises(measure.MeasureError):
+        fits.cal_share(data)
+
+
+def test_share_pulses_end_together_and_differ_by_the_net_width():
+    def highs(text):
+        values = [float(word) for word in text[4:-1].split()]
+        points = list(zip(values[0::2], values[1::2]))
+        rises = [moment for (moment, volts), (_, before) in zip(points[1:], points) if volts > before]
+        falls = [moment for (moment, volts), (_, before) in zip(points[1:], points) if volts < before]
+        return rises, falls
+    wide, narrow = highs(fits.share_pulses(True, VDD)), highs(fits.share_pulses(False, VDD))
+    assert wide[1] == pytest.approx(narrow[1])
+    assert len(wide[0]) == fits.SHARE_UPDATES + 1
+    assert [a - b for a, b in zip(narrow[0], wide[0])] == pytest.approx([fits.SHARE_NET] * (fits.SHARE_UPDATES + 1))

@@ -1,6 +1,6 @@
 * behavioural charge pump for loop benches only
 
-.subckt charge_pump up dn vca vcb trim0 trim1 trim2 trim3 cal pump_en preset vmid iref vdd vss
+.subckt charge_pump up dn vca vcb trim0 trim1 trim2 trim3 bal0 bal1 bal2 bal3 bal4 cal pump_en preset vmid iref vdd vss
 
 * load for the bias current, near a diode's voltage at 10 uA
 rref iref vss {30k*res_scale}
@@ -19,13 +19,16 @@ bamps amps vss v=8.8u*(4+v(code,vss))/8
 rup_on up_on vss 1meg
 rdn_on dn_on vss 1meg
 rcode code vss 1meg
+* the balance code scales the dn current by 2 % a step, bal4 the sign
+bbal dn_scale vss v=1+0.02*(v(bal0,vss)+2*v(bal1,vss)+4*v(bal2,vss)+8*v(bal3,vss)-16*v(bal4,vss))/max(v(vdd,vss), 0.1)
+rbal dn_scale vss 1meg
 ramps amps vss 1meg
 
 * steering
 * up sinks from vca and sources into vcb, and each side fades out within 50 mV of a rail
 bpa vca vss i=v(amps,vss)*(v(up_on,vss)*min(max(v(vca,vss)/50m, 0), 1)
-+ -v(dn_on,vss)*min(max(v(vdd,vca)/50m, 0), 1))
-bpb vcb vss i=v(amps,vss)*(v(dn_on,vss)*min(max(v(vcb,vss)/50m, 0), 1)
++ -v(dn_scale,vss)*v(dn_on,vss)*min(max(v(vdd,vca)/50m, 0), 1))
+bpb vcb vss i=v(amps,vss)*(v(dn_scale,vss)*v(dn_on,vss)*min(max(v(vcb,vss)/50m, 0), 1)
 + -v(up_on,vss)*min(max(v(vdd,vcb)/50m, 0), 1))
 
 * common mode towards vmid, 20 ns on 20 fF
