@@ -21,10 +21,12 @@ STOP = 20e-9
 # the lines settle at the preset VC for a few edges before the first comparison
 CLEAR_HOLD = 1.0e-9
 RAMP = 100e-12
-# the power-up ends with the clock low, 50 ps before a rising edge
-POWER_UP_CYCLES = 32
+# The power-up ends with the clock low, 50 ps before a rising edge. VC is preset for 38 ns, as long as
+# the logic's bias and start states hold it, because the pump's calibration capacitance, held at vmid,
+# slows vmid's settling, and an 8.3 ns power-up left vmid 150 mV low at the start of the loop run.
+POWER_UP_CYCLES = 160
 POWER_UP = CLOCK_DELAY + POWER_UP_CYCLES * PERIOD + 200e-12
-PRESET_END = 6e-9
+PRESET_END = 38e-9
 # pulls VC to its start values after the preset, 20 ps on 20 fF
 PULL_SIEMENS = 1e-3
 DRIVEN = {"vdd", "vdd_a", "vdd_b", "vdd_ta", "vdd_tb", "hi", "lo", "clk_src", "pump_en", "preset", "clear", "vca", "vcb", "pull"}

@@ -62,3 +62,10 @@ Start thrown 0.1 V by the monitor's followers
 ---------------------------------------------
 
 With the monitor's 128-fin followers on VCA and VCB, bench ``loop`` at tt started from 10.6 ps of skew instead of 50, fitted K = 0.10 and printed a ripple of 1.9 ps (``signoff sim`` at tt, ss gave 28.7 ps and K = 0.12). The loop run started by ``uic`` from the power-up's last point with VCA and VCB set to their start values, and at the first time step both rose by 0.08 to 0.09 V. The followers' outputs were still at their levels for VC at vmid, and with ``uic`` the kit's models took their first step from other charges than the set voltages give, so the followers' large gate charge moved VC. Pulling the start values in during the power-up alone did not change it. The power-up now pulls VCA and VCB to their start values after the preset, and the loop run starts without ``uic`` from a dc point with every node held at the power-up's last levels. VC then starts within 0.1 mV of its set value, and the start skew is 52.4, 52.4 and 51.1 ps at tt, ss and ff, with K = 0.238, 0.214 and 0.293 (``signoff sim`` of bench ``loop`` on the revision that made the change).
+
+vmid still settling through the loop run
+----------------------------------------
+
+With the pump's seven units of calibration capacitance on each control node held at vmid while ``cal`` is low, bench ``loop`` (``signoff sim signoff/abaskew.toml loop --corner tt -j 1`` on revision 0eb4551, schematic) missed two rows. The power-up preset VC for 6 ns and ended at 8.3 ns with vmid at 0.253 V against 0.403 V from the path fit, and vmid then rose through the whole loop run, to 0.386 V at 19 ns. The settled ripple was 0.82 ps against 0.5 ps, the skew deviation after the supply step 12.2 ps against 12 ps, and the common mode 12.1 mV above vmid before the step and 13.8 mV below it at the end. The loop gain was 0.247 and the model's 0.269 (8.9 %).
+
+The logic holds ``preset`` for 16 cycles of its bias state and 3 of its start state, 38 ns, before the band search, so the power-up now presets VC for 38 ns and ends at 40.3 ns. On the same revision with that power-up, vmid was 0.397 V at the start of the loop run, the ripple 0.27 ps, the supply step 11.5 ps, the common mode -2.1 and -3.8 mV, the loop gain 0.273 and the model's 0.269 (1.3 %), and every row of the bench was met at tt. The bench took 632 s on one core against 393 s before. Near 1 mV, vmid settles with a time constant of about 9 ns under the added load.
