@@ -68,4 +68,4 @@ vmid still settling through the loop run
 
 With the pump's seven units of calibration capacitance on each control node held at vmid while ``cal`` is low, bench ``loop`` (``signoff sim signoff/abaskew.toml loop --corner tt -j 1`` on revision 0eb4551, schematic) missed two rows. The power-up preset VC for 6 ns and ended at 8.3 ns with vmid at 0.253 V against 0.403 V from the path fit, and vmid then rose through the whole loop run, to 0.386 V at 19 ns. The settled ripple was 0.82 ps against 0.5 ps, the skew deviation after the supply step 12.2 ps against 12 ps, and the common mode 12.1 mV above vmid before the step and 13.8 mV below it at the end. The loop gain was 0.247 and the model's 0.269 (8.9 %).
 
-The logic holds ``preset`` for 16 cycles of its bias state and 3 of its start state, 38 ns, before the band search, so the power-up now presets VC for 38 ns and ends at 40.3 ns. On the same revision with that power-up, vmid was 0.397 V at the start of the loop run, the ripple 0.27 ps, the supply step 11.5 ps, the common mode -2.1 and -3.8 mV, the loop gain 0.273 and the model's 0.269 (1.3 %), and every row of the bench was met at tt. The bench took 632 s on one core against 393 s before. Near 1 mV, vmid settles with a time constant of about 9 ns under the added load.
+The logic holds ``preset`` for 16 cycles of its bias state and 3 of its start state, 38 ns, before the band search, so the power-up now presets VC for 38 ns and ends at 40.3 ns. On the same revision with that power-up, vmid was 0.397 V at the start of the loop run, the ripple 0.27 ps, the supply step 11.5 ps, the common mode -2.1 and -3.8 mV, the loop gain 0.273 and the model's 0.269 (1.3 %), and every row of the bench was met at tt. The bench took 632 s on one core against 393 s before. Under the added load vmid settled with a time constant of about 9 ns.
