@@ -6,8 +6,9 @@
 .param ts=0.3n te1=1.3n
 
 * The short cases run first, then the three settled cases alone, after alterparam and reset in the
-* control section below, so the short cases do not run for the settled cases' whole span.
-.param settled=0
+* control section below, so the short cases do not run for the settled cases' whole span, and last
+* the lock case with cal set.
+.param settled=0 cm_start=0
 
 * supplies and static levels
 Vdd vdd 0 {vdd}
@@ -22,6 +23,15 @@ Rsrc src in {200*res_scale}
 Xi1 0 vdrv in mid INVx1_ASAP7_75t_R
 Xi2 0 vdrv mid out INVx1_ASAP7_75t_R
 .ends edge
+
+* what the loop hangs on each control node: the VC gate of a delay line's fine reference and the VC
+* monitor's 128-fin input follower, each with its own bias as in the blocks
+.subckt vc_load vc vc_lo vdd
+Nline pfine vc 0 0 nmos_rvt nfin=2 l=40n
+Nline_d pfine pfine vdd vdd pmos_rvt nfin=2 l=20n
+Nmon vdd vc follow 0 nmos_slvt nfin=128 l=20n
+Nmon_s follow vc_lo 0 0 nmos_sram nfin=256 l=40n
+.ends vc_load
 
 .if (settled == 0)
 
@@ -55,11 +65,22 @@ Xd_t15 sw20 dn_t15 vdrv edge
 Xb_t15 vdd nbm_t15 nbb_t15 ir_t15 vm_t15 vh_t15 vl_t15 vdd 0 replica_bias
 Xp_t15 up_t15 dn_t15 a_t15 b_t15 hi hi hi hi lo lo lo lo lo lo hi lo vm_t15 ir_t15 vdd 0 charge_pump
 
+* cal against its loaded twin of case pos, both with the loop's loads on VCA and VCB, since the gain
+* with cal set is that of eight times the capacitance the nodes carry in the loop
+Xu_posl sw30 up_posl vdrv edge
+Xd_posl sw20 dn_posl vdrv edge
+Xb_posl vdd nbm_posl nbb_posl ir_posl vm_posl vh_posl vl_posl vdd 0 replica_bias
+Xp_posl up_posl dn_posl a_posl b_posl lo lo hi lo lo lo lo lo lo lo hi lo vm_posl ir_posl vdd 0 charge_pump
+Xla_posl a_posl vl_posl vdd vc_load
+Xlb_posl b_posl vl_posl vdd vc_load
+
 * case cal
 Xu_cal sw30 up_cal vdrv edge
 Xd_cal sw20 dn_cal vdrv edge
 Xb_cal vdd nbm_cal nbb_cal ir_cal vm_cal vh_cal vl_cal vdd 0 replica_bias
 Xp_cal up_cal dn_cal a_cal b_cal lo lo hi lo lo lo lo lo lo hi hi lo vm_cal ir_cal vdd 0 charge_pump
+Xla_cal a_cal vl_cal vdd vc_load
+Xlb_cal b_cal vl_cal vdd vc_load
 
 * case cal15
 Xu_cal15 sw30 up_cal15 vdrv edge
@@ -79,6 +100,27 @@ Xd_pre sw20 dn_pre vdrv edge
 Xb_pre vdd nbm_pre nbb_pre ir_pre vm_pre vh_pre vl_pre vdd 0 replica_bias
 Xp_pre up_pre dn_pre a_pre b_pre lo lo hi lo lo lo lo lo lo lo lo pre vm_pre ir_pre vdd 0 charge_pump
 
+* balance cases, DN alone at codes 0, -16, -8, +8 and +15
+Xd_bal0 sw30 dn_bal0 vdrv edge
+Xb_bal0 vdd nbm_bal0 nbb_bal0 ir_bal0 vm_bal0 vh_bal0 vl_bal0 vdd 0 replica_bias
+Xp_bal0 lo dn_bal0 a_bal0 b_bal0 lo lo hi lo lo lo lo lo lo lo hi lo vm_bal0 ir_bal0 vdd 0 charge_pump
+
+Xd_balm16 sw30 dn_balm16 vdrv edge
+Xb_balm16 vdd nbm_balm16 nbb_balm16 ir_balm16 vm_balm16 vh_balm16 vl_balm16 vdd 0 replica_bias
+Xp_balm16 lo dn_balm16 a_balm16 b_balm16 lo lo hi lo lo lo lo lo hi lo hi lo vm_balm16 ir_balm16 vdd 0 charge_pump
+
+Xd_balm8 sw30 dn_balm8 vdrv edge
+Xb_balm8 vdd nbm_balm8 nbb_balm8 ir_balm8 vm_balm8 vh_balm8 vl_balm8 vdd 0 replica_bias
+Xp_balm8 lo dn_balm8 a_balm8 b_balm8 lo lo hi lo lo lo lo hi hi lo hi lo vm_balm8 ir_balm8 vdd 0 charge_pump
+
+Xd_balp8 sw30 dn_balp8 vdrv edge
+Xb_balp8 vdd nbm_balp8 nbb_balp8 ir_balp8 vm_balp8 vh_balp8 vl_balp8 vdd 0 replica_bias
+Xp_balp8 lo dn_balp8 a_balp8 b_balp8 lo lo hi lo lo lo lo hi lo lo hi lo vm_balp8 ir_balp8 vdd 0 charge_pump
+
+Xd_balp15 sw30 dn_balp15 vdrv edge
+Xb_balp15 vdd nbm_balp15 nbb_balp15 ir_balp15 vm_balp15 vh_balp15 vl_balp15 vdd 0 replica_bias
+Xp_balp15 lo dn_balp15 a_balp15 b_balp15 lo lo hi lo hi hi hi hi lo lo hi lo vm_balp15 ir_balp15 vdd 0 charge_pump
+
 * case hip
 Xu_hip sw30 up_hip vdrv edge
 Xd_hip sw20 dn_hip vdrv edge
@@ -92,9 +134,11 @@ Xb_hin vdd nbm_hin nbb_hin ir_hin vm_hin vh_hin vl_hin vdd 0 replica_bias
 Xp_hin up_hin dn_hin a_hin b_hin lo lo hi lo lo lo lo lo lo lo hi lo vm_hin ir_hin vdd 0 charge_pump
 
 .ic v(a_pos)={vmid} v(b_pos)={vmid} v(a_neg)={vmid} v(b_neg)={vmid} v(a_t0)={vmid} v(b_t0)={vmid}
-.ic v(a_t15)={vmid} v(b_t15)={vmid} v(a_cal)={vmid} v(b_cal)={vmid} v(a_cal15)={vmid} v(b_cal15)={vmid}
+.ic v(a_t15)={vmid} v(b_t15)={vmid} v(a_cal)={vmid} v(b_cal)={vmid} v(a_posl)={vmid} v(b_posl)={vmid} v(a_cal15)={vmid} v(b_cal15)={vmid}
 .ic v(a_hold)={vmid-100m} v(b_hold)={vmid+100m} v(a_pre)={vmid-100m} v(b_pre)={vmid+100m}
 .ic v(a_hip)={vmid+120m} v(b_hip)={vmid-120m} v(a_hin)={vmid+120m} v(b_hin)={vmid-120m}
+.ic v(a_bal0)={vmid} v(b_bal0)={vmid} v(a_balm16)={vmid} v(b_balm16)={vmid} v(a_balm8)={vmid} v(b_balm8)={vmid}
+.ic v(a_balp8)={vmid} v(b_balp8)={vmid} v(a_balp15)={vmid} v(b_balp15)={vmid}
 
 .tran 1p {te1+50p}
 
@@ -123,6 +167,10 @@ Xp_hin up_hin dn_hin a_hin b_hin lo lo hi lo lo lo lo lo lo lo hi lo vm_hin ir_h
 .meas tran a1_t15 find v(a_t15) at={te1}
 .meas tran b0_t15 find v(b_t15) at={ts}
 .meas tran b1_t15 find v(b_t15) at={te1}
+.meas tran a0_posl find v(a_posl) at={ts}
+.meas tran a1_posl find v(a_posl) at={te1}
+.meas tran b0_posl find v(b_posl) at={ts}
+.meas tran b1_posl find v(b_posl) at={te1}
 .meas tran a0_cal find v(a_cal) at={ts}
 .meas tran a1_cal find v(a_cal) at={te1}
 .meas tran b0_cal find v(b_cal) at={ts}
@@ -160,15 +208,46 @@ Xp_hin up_hin dn_hin a_hin b_hin lo lo hi lo lo lo lo lo lo lo hi lo vm_hin ir_h
 .meas tran offset_high_ps param='(((b1_hip-b0_hip)-(a1_hip-a0_hip))+((b1_hin-b0_hin)-(a1_hin-a0_hin)))/8*1e3/diff_gain_mv_ps'
 
 * trim and calibration ratios against code 4, net +10 ps
-* the law is (4 + trim) / 8, so 0.5 at code 0 and 2.375 at code 15, and cal leaves one eighth
+* the law is (4 + trim) / 8, so 0.5 at code 0 and 2.375 at code 15, and the capacitance that cal adds
+* leaves one eighth of the gain
 .meas tran trim0_ratio param='((b1_t0-b0_t0)-(a1_t0-a0_t0))/((b1_pos-b0_pos)-(a1_pos-a0_pos))'
 .meas tran trim15_ratio param='((b1_t15-b0_t15)-(a1_t15-a0_t15))/((b1_pos-b0_pos)-(a1_pos-a0_pos))'
-.meas tran cal_ratio param='((b1_cal-b0_cal)-(a1_cal-a0_cal))/((b1_pos-b0_pos)-(a1_pos-a0_pos))'
+.meas tran cal_ratio param='((b1_cal-b0_cal)-(a1_cal-a0_cal))/((b1_posl-b0_posl)-(a1_posl-a0_posl))'
+.meas tran loaded_gain_ratio param='((b1_posl-b0_posl)-(a1_posl-a0_posl))/((b1_pos-b0_pos)-(a1_pos-a0_pos))'
 .meas tran cal15_ratio param='((b1_cal15-b0_cal15)-(a1_cal15-a0_cal15))/((b1_t15-b0_t15)-(a1_t15-a0_t15))'
 .meas tran trim0_error_pct param='(trim0_ratio/0.5-1)*100'
 .meas tran trim15_error_pct param='(trim15_ratio/2.375-1)*100'
 .meas tran cal_error_pct param='(cal_ratio*8-1)*100'
 .meas tran cal15_error_pct param='(cal15_ratio*8-1)*100'
+
+* DN charge at each balance code against code 0, from the differential change
+.meas tran a0_bal0 find v(a_bal0) at={ts}
+.meas tran a1_bal0 find v(a_bal0) at={te1}
+.meas tran b0_bal0 find v(b_bal0) at={ts}
+.meas tran b1_bal0 find v(b_bal0) at={te1}
+.meas tran a0_balm16 find v(a_balm16) at={ts}
+.meas tran a1_balm16 find v(a_balm16) at={te1}
+.meas tran b0_balm16 find v(b_balm16) at={ts}
+.meas tran b1_balm16 find v(b_balm16) at={te1}
+.meas tran a0_balm8 find v(a_balm8) at={ts}
+.meas tran a1_balm8 find v(a_balm8) at={te1}
+.meas tran b0_balm8 find v(b_balm8) at={ts}
+.meas tran b1_balm8 find v(b_balm8) at={te1}
+.meas tran a0_balp8 find v(a_balp8) at={ts}
+.meas tran a1_balp8 find v(a_balp8) at={te1}
+.meas tran b0_balp8 find v(b_balp8) at={ts}
+.meas tran b1_balp8 find v(b_balp8) at={te1}
+.meas tran a0_balp15 find v(a_balp15) at={ts}
+.meas tran a1_balp15 find v(a_balp15) at={te1}
+.meas tran b0_balp15 find v(b_balp15) at={ts}
+.meas tran b1_balp15 find v(b_balp15) at={te1}
+.meas tran balm16_ratio param='((a1_balm16-a0_balm16)-(b1_balm16-b0_balm16))/((a1_bal0-a0_bal0)-(b1_bal0-b0_bal0))'
+.meas tran balm8_ratio param='((a1_balm8-a0_balm8)-(b1_balm8-b0_balm8))/((a1_bal0-a0_bal0)-(b1_bal0-b0_bal0))'
+.meas tran balp8_ratio param='((a1_balp8-a0_balp8)-(b1_balp8-b0_balp8))/((a1_bal0-a0_bal0)-(b1_bal0-b0_bal0))'
+.meas tran balp15_ratio param='((a1_balp15-a0_balp15)-(b1_balp15-b0_balp15))/((a1_bal0-a0_bal0)-(b1_bal0-b0_bal0))'
+.meas tran balance_step param='(balp15_ratio-balm16_ratio)/31'
+.meas tran balance_step_8 param='(balp8_ratio-balm8_ratio)/16'
+.meas tran balance_range param='min(1-balm16_ratio,balp15_ratio-1)'
 
 * droop with pump_en low, and the preset from the window's edges
 .meas tran ah0 find v(a_hold) at={ts}
@@ -189,7 +268,7 @@ Xp_hin up_hin dn_hin a_hin b_hin lo lo hi lo lo lo lo lo lo lo hi lo vm_hin ir_h
 .meas tran ipos avg i(vpos) from={ts} to={te1}
 .meas tran power_uw param='-ipos*vdd*1e6'
 
-.else
+.elseif (settled == 1)
 
 * settled common mode
 * Equal 35 ps pulses every cycle, as the sensor gives them at lock, and UP or DN 10 ps wider.
@@ -244,12 +323,44 @@ Rl_down a_down b_down {300k*res_scale}
 .meas tran cm_settled_taus param='(tcm-twin)*1e9/cm_tau_ns'
 .meas tran cm_settled_mv param='abs(cm_lock_mv) >= max(abs(cm_up_mv),abs(cm_down_mv)) ? cm_lock_mv : (abs(cm_up_mv) >= abs(cm_down_mv) ? cm_up_mv : cm_down_mv)'
 
+.else
+
+* settled common mode with cal set
+* The added capacitance makes the common-mode loop eight times slower, so from vmid it would take
+* about 300 ns to settle. Its settling point does not depend on the capacitance, so the case starts
+* at the full pump's settled common mode at lock (cm_start) and its drift shows whether it stays.
+.param tcal=16n tcal_win=1n
+Vw35c sw35 0 pulse(0 {vdd} {tend-35p-tedge/2} {tedge} {tedge} {35p-tedge+0.01p} {tper})
+
+Xu_lcal sw35 up_lcal vdrv edge
+Xd_lcal sw35 dn_lcal vdrv edge
+Xb_lcal vdd nbm_lcal nbb_lcal ir_lcal vm_lcal vh_lcal vl_lcal vdd 0 replica_bias
+Xp_lcal up_lcal dn_lcal a_lcal b_lcal lo lo hi lo lo lo lo lo lo hi hi lo vm_lcal ir_lcal vdd 0 charge_pump
+Xla_lcal a_lcal vl_lcal vdd vc_load
+Xlb_lcal b_lcal vl_lcal vdd vc_load
+Rl_lcal a_lcal b_lcal {300k*res_scale}
+
+.ic v(a_lcal)={vmid+cm_start} v(b_lcal)={vmid+cm_start}
+
+.tran 1p {tcal}
+
+.meas tran cm_cal_start_mv avg par('((v(a_lcal)+v(b_lcal))/2-v(vm_lcal))*1e3') from={tcal/2-tcal_win} to={tcal/2}
+.meas tran cm_settled_cal_mv avg par('((v(a_lcal)+v(b_lcal))/2-v(vm_lcal))*1e3') from={tcal-tcal_win} to={tcal}
+.meas tran cm_cal_drift_mv_ns param='(cm_settled_cal_mv-cm_cal_start_mv)/(tcal/2*1e9)'
+
 .endif
 
 .control
 set num_threads=1
 run
 alterparam settled=1
+reset
+run
+* the lock case's window of cm_lock_mv, tcm - twin to tcm, gives the cal case its start
+let cm_lock_wave = (v(a_lock)+v(b_lock))/2-v(vm_lock)
+meas tran cm_lock_start avg cm_lock_wave from=47n to=48n
+alterparam settled=2
+alterparam cm_start=$&cm_lock_start
 reset
 run
 * batch mode would run the last circuit once more after the control section

@@ -49,10 +49,18 @@ READ_LEAD = PERIOD / 4
 READ_SPAN = 100e-12
 
 # pump alone: UP and DN pulses that end together, the first wider by each difference in turn, at the
-# sensor's narrowest pulse; the calibration slice pumps an eighth as much and needs the wider steps
-PUMP_DIFFERENCES_PS = {"full": (-10.0, 10.0), "cal": (-40.0, 40.0)}
+# sensor's narrowest pulse. At code 0 two differences give each seed's offset and the slope of its net
+# charge, and every other run takes one pair of equal pulses, whose net charge over that slope is the
+# offset at the seed's balance code.
+OFFSET_DIFFERENCES_PS = (-10.0, 10.0)
+EQUAL_DIFFERENCES_PS = (0.0,)
 PULSE_EDGE = 10e-12
 FIRST_PULSE_END = 150e-12
+
+# balance search, as the logic steps it: from code 0 towards a smaller offset until its sign changes
+BALANCE_CODES = (-16, 15)
+BALANCE_PROBE = 8
+BALANCE_ROUNDS = 6
 
 # a seed is driven no further than this from zero skew, which keeps leaf B's fall inside the run
 FARTHEST_PS = 60.0
@@ -237,32 +245,34 @@ def pulse_pwl(spans, vdd):
     return "pwl(" + " ".join(f"{moment:.6g} {volts:.6g}" for moment, volts in points) + ")"
 
 
-def pump_ends(mode):
-    return [FIRST_PULSE_END + cycle * PERIOD for cycle in range(len(PUMP_DIFFERENCES_PS[mode]))]
+def pump_ends(differences):
+    return [FIRST_PULSE_END + cycle * PERIOD for cycle in range(len(differences))]
 
 
-def pump_deck(name, header, netlist, netlist_text, ports, vdd, bias, mode, width):
-    """Each seed's pump, VCA and VCB held at vmid, driven by ideal UP and DN pulses of the given narrowest
-    width that end together, one of them wider by each difference in turn: (deck, stop)."""
-    ends = pump_ends(mode)
-    differences = PUMP_DIFFERENCES_PS[mode]
+def pump_deck(name, header, netlist, netlist_text, ports, vdd, bias, width, cases, differences):
+    """Pumps of the given seeds, each at its balance code and with cal set or clear, VCA and VCB held at vmid,
+    driven by ideal UP and DN pulses of the given narrowest width that end together, one of them wider by each
+    difference in turn. Cases are (label, seed, balance code, cal): (deck, stop)."""
+    ends = pump_ends(differences)
     up = [(end - width - max(0.0, difference) * 1e-12, end) for end, difference in zip(ends, differences)]
     down = [(end - width - max(0.0, -difference) * 1e-12, end) for end, difference in zip(ends, differences)]
     if min(start for start, _ in up + down) < PULSE_EDGE + 10e-12:
         raise MeasureError(f"a {width * 1e12:.1f} ps pulse starts before the pump run does")
-    body = copies(netlist_text, "charge_pump", SEEDS)
+    if len({label for label, _, _, _ in cases}) != len(cases):
+        raise MeasureError("two pump cases share a label")
+    body = copies(netlist_text, "charge_pump", sorted({seed for _, seed, _, _ in cases}))
     body += [f"vup_drive up_drive 0 {pulse_pwl(up, vdd)}", f"vdn_drive dn_drive 0 {pulse_pwl(down, vdd)}",
-             f"vvmid vmid 0 {bias['vmid']:.9g}", f"vcal cal 0 {vdd if mode == 'cal' else 0:.6g}"]
+             f"vvmid vmid 0 {bias['vmid']:.9g}"]
     saved = []
-    for seed in SEEDS:
-        copy = f"s{seed}"
+    for copy, seed, code, cal in cases:
         for pin in ("up", "dn"):
             body += [f"r{pin}_{copy} {pin}_drive {pin}_{copy} {{{SOURCE_OHMS}*res_scale}}",
                      f"c{pin}_{copy} {pin}_{copy} 0 {{c_local*cap_scale}}"]
         body += [f"iref_{copy} vdd iref_{copy} {bias['iref']:.9g}", f"ciref_{copy} iref_{copy} 0 {{c_local*cap_scale}}",
-                 instance(f"xpump_{copy}", f"charge_pump_{copy}", ports, {
-                     "up": f"up_{copy}", "dn": f"dn_{copy}", "vca": f"vca_{copy}", "vcb": f"vcb_{copy}", **trim_nets(DEFAULT_TRIM), **balance_nets(0),
-                     "cal": "cal", "pump_en": "vdd", "preset": "0", "vmid": "vmid", "iref": f"iref_{copy}", "vdd": "vdd", "vss": "0"}),
+                 instance(f"xpump_{copy}", f"charge_pump_s{seed}", ports, {
+                     "up": f"up_{copy}", "dn": f"dn_{copy}", "vca": f"vca_{copy}", "vcb": f"vcb_{copy}", **trim_nets(DEFAULT_TRIM),
+                     **balance_nets(code), "cal": "vdd" if cal else "0", "pump_en": "vdd", "preset": "0", "vmid": "vmid",
+                     "iref": f"iref_{copy}", "vdd": "vdd", "vss": "0"}),
                  f"vhold_a_{copy} vca_{copy} 0 {bias['vmid']:.9g}", f"vhold_b_{copy} vcb_{copy} 0 {bias['vmid']:.9g}"]
         saved += [f"i(vhold_a_{copy})", f"i(vhold_b_{copy})"]
     stop = ends[-1] + PERIOD / 2 + 5e-12
@@ -290,7 +300,8 @@ def outside_deck(name, header, netlist, netlist_text, ports, vdd, levels, cases)
 
 
 def zero_cases(zeros, seeds):
-    """A copy of each seed at its zero-charge skew with the full pump and one with the calibration slice."""
+    """A copy of each seed at its zero-charge skew in tracking and one with cal set, each at the seed's balance
+    code."""
     return [(f"s{seed}_{mode}", seed, [within_reach(zeros[mode][seed])], True) for seed in seeds for mode in ("full", "cal")]
 
 
@@ -477,6 +488,32 @@ def pulse_count(moments, values, level, start, stop):
     return sum(1 for rise in measure.crossings(moments, values, level, "rise") if start <= rise <= stop)
 
 
+def search_codes(offsets_at, before):
+    """Each seed's balance search: before holds each seed's offset at code 0 (ps), and offsets_at(round, wanted)
+    gives the offsets of the wanted (seed, code) pairs. Gives ({seed: (state, code)}, {seed: {code: offset}}),
+    with the state "found" or "stuck"."""
+    known = {seed: {0: offset} for seed, offset in before.items()}
+    ends = {}
+    for round_index in range(BALANCE_ROUNDS):
+        wanted = []
+        for seed in known:
+            if seed in ends:
+                continue
+            state, result = balance_search(known[seed])
+            if state == "run":
+                wanted += [(seed, code) for code in result]
+            else:
+                ends[seed] = (state, result)
+        if not wanted:
+            return ends, known
+        measured = offsets_at(round_index, wanted)
+        for seed, code in wanted:
+            if (seed, code) not in measured:
+                raise MeasureError(f"no offset of seed {seed} at balance code {code}")
+            known[seed][code] = measured[seed, code]
+    raise MeasureError(f"the balance search of seeds {sorted(set(known) - set(ends))} did not end in {BALANCE_ROUNDS} rounds")
+
+
 def read_sensors(values, names):
     """Per copy: balance, gain and narrowest width from the sensor run."""
     results = {}
@@ -486,15 +523,82 @@ def read_sensors(values, names):
     return results
 
 
-def read_pumps(data, mode):
-    """Per seed: (width difference at which the pump alone pumps no net charge, note)."""
+def pump_charges(data, labels, differences):
+    """Per case label: the net charge of each cycle."""
     moments = column(data, "time")
-    results = {}
-    for seed in SEEDS:
-        into_a, into_b = column(data, f"i(vhold_a_s{seed})"), column(data, f"i(vhold_b_s{seed})")
-        charges = [net_charge(moments, into_a, into_b, end - PERIOD / 2, end + PERIOD / 2) for end in pump_ends(mode)]
-        results[seed] = zero_or_reach(list(PUMP_DIFFERENCES_PS[mode]), charges)
-    return results
+    charges = {}
+    for label in labels:
+        into_a, into_b = column(data, f"i(vhold_a_{label})"), column(data, f"i(vhold_b_{label})")
+        charges[label] = [net_charge(moments, into_a, into_b, end - PERIOD / 2, end + PERIOD / 2) for end in pump_ends(differences)]
+    return charges
+
+
+def offset_and_slope(charges):
+    """(zero-charge width difference in ps, note, net charge per ps of difference) from the two cycles of
+    OFFSET_DIFFERENCES_PS."""
+    if len(charges) != len(OFFSET_DIFFERENCES_PS):
+        raise MeasureError(f"{len(charges)} charges for {len(OFFSET_DIFFERENCES_PS)} differences")
+    zero, note = zero_or_reach(list(OFFSET_DIFFERENCES_PS), charges)
+    slope = (charges[-1] - charges[0]) / (OFFSET_DIFFERENCES_PS[-1] - OFFSET_DIFFERENCES_PS[0])
+    return zero, note, slope
+
+
+def equal_pulse_offset(charges, slope):
+    """Zero-charge width difference in ps from the net charge of one pair of equal pulses."""
+    if len(charges) != 1 or not math.isfinite(charges[0]):
+        raise MeasureError(f"one net charge expected for equal pulses, got {charges}")
+    if not slope > 0:
+        raise MeasureError(f"the net charge does not rise with the UP width ({slope:.3g} C/ps)")
+    return -charges[0] / slope
+
+
+def balance_direction(offset):
+    """The code step that lowers the pump's own offset: DN too strong (UP must be wider) steps down."""
+    return -1 if offset > 0 else 1
+
+
+def balance_search(offsets):
+    """Where the logic's search stops for one seed, from its offsets (ps) at the codes run so far, code 0
+    among them: ("found", the first code at which the offset's sign has changed), ("stuck", the end code,
+    where it has not), or ("run", the codes still needed). Offsets are taken to change monotonically with
+    the code, and a code whose neighbour towards 0 keeps the sign settles the search."""
+    if 0 not in offsets:
+        raise MeasureError("the balance search needs the offset at code 0")
+    for code, offset in offsets.items():
+        if not BALANCE_CODES[0] <= code <= BALANCE_CODES[1]:
+            raise MeasureError(f"balance code {code} is outside {BALANCE_CODES[0]} to {BALANCE_CODES[1]}")
+        if not math.isfinite(offset):
+            raise MeasureError(f"the offset at balance code {code} is {offset}")
+    start = offsets[0]
+    if start == 0:
+        return "found", 0
+    direction = balance_direction(start)
+    last = abs(BALANCE_CODES[0] if direction < 0 else BALANCE_CODES[1])
+    along = {abs(code): offset for code, offset in offsets.items() if code * direction >= 0}
+    changed = sorted(step for step, offset in along.items() if offset * start <= 0)
+    kept = sorted(step for step, offset in along.items() if offset * start > 0 and (not changed or step < changed[0]))
+    below = kept[-1]
+    if changed and changed[0] == below + 1:
+        return "found", changed[0] * direction
+    if not changed and below == last:
+        return "stuck", last * direction
+    if changed:
+        high = changed[0]
+        share = along[below] / (along[below] - along[high])
+        guess = math.ceil(below + share * (high - below))
+        guess = min(max(guess, below + 1), high)
+    elif below == 0:
+        return "run", [min(BALANCE_PROBE, last) * direction]
+    else:
+        first = kept[-2] if len(kept) > 1 else 0
+        approach = along[first] - along[below]
+        if approach * start <= 0:
+            guess = last
+        else:
+            guess = math.ceil(below + along[below] / approach * (below - first))
+            guess = min(max(guess, below + 1), last)
+    wanted = sorted({guess, guess - 1} - set(along) - {0})
+    return "run", [step * direction for step in wanted]
 
 
 def read_outside(values, names, vdd):
@@ -626,28 +730,30 @@ def main(arguments):
     sensors = read_sensors(*bench.measured("sensors", sensor_deck("sensors", header, netlist, netlist_text, ports, vdd, levels)))
     width = sensors["nominal"]["narrowest"] * 1e-12
     print(f"narrowest_pulse_ps = {width * 1e12:.6g}")
-    pumps = {}
-    for mode in ("full", "cal"):
-        name = f"pump_{mode}"
-        text, stop = pump_deck(name, header, netlist, netlist_text, ports, vdd, bias, mode, width)
-        pumps[mode] = read_pumps(run(folder, name, text, stop), mode)
 
-    # zero-charge skews
+    def pump_run(name, cases, differences):
+        text, stop = pump_deck(name, header, netlist, netlist_text, ports, vdd, bias, width, cases, differences)
+        return pump_charges(run(folder, name, text, stop), [label for label, _, _, _ in cases], differences)
+
+    charges = pump_run("pump_code0", [(f"s{seed}", seed, 0, False) for seed in SEEDS], OFFSET_DIFFERENCES_PS)
+    before, slopes = {}, {}
+    for seed in SEEDS:
+        before[seed], note, slopes[seed] = offset_and_slope(charges[f"s{seed}"])
+        if note:
+            print(f"# s{seed}: {note} in the pump run, so its offset is taken at the reach of the bench")
+
+    # zero-charge skews before trim
     print("# each zero-charge skew is the sensor's balance plus the pump's own offset, the pump's net charge "
           "at equal pulses over its current taken back to a skew through the sensor's gain")
     results = {}
     for seed in SEEDS:
         found = sensors[f"s{seed}"]
-        for mode in ("full", "cal"):
-            pump_zero, note = pumps[mode][seed]
-            found[f"own_{mode}"] = pump_zero / found["gain"]
-            found[mode] = charge_zero(found["balance"], found["gain"], pump_zero)
-            if note:
-                print(f"# s{seed} ({mode}): {note} in the pump run, so its offset is taken at the reach of the bench")
+        found["own"] = before[seed] / found["gain"]
+        found["zero"] = charge_zero(found["balance"], found["gain"], before[seed])
         results[seed] = found
-        print(f"# s{seed}: zero-charge skew {found['full']:.3f} ps, with one slice {found['cal']:.3f} ps, UP and DN "
-              f"equally wide at {found['balance']:.3f} ps, gain {found['gain']:.4f}")
-    offsets = {seed: results[seed]["full"] for seed in SEEDS}
+        print(f"# s{seed}: zero-charge skew {found['zero']:.3f} ps before trim, UP and DN equally wide at "
+              f"{found['balance']:.3f} ps, gain {found['gain']:.4f}")
+    offsets = {seed: results[seed]["zero"] for seed in SEEDS}
     spread = max(offsets.values()) - min(offsets.values())
     print(f"offset_spread_ps = {spread:.6g}")
     if spread < LEAST_SPREAD_PS:
@@ -663,7 +769,41 @@ def main(arguments):
     print(f"gated_pair_errors = {errors}")
     print(f"gated_phases = {phases}")
 
-    # outside at the zero-charge skews, and the nominal window
+    # balance codes, stepped from 0 as the logic steps them, then each seed at its code with cal set
+    def offsets_at(round_index, wanted):
+        name = f"pump_balance{round_index}"
+        cases = [(f"s{seed}_b{code + 16}", seed, code, False) for seed, code in wanted]
+        found = pump_run(name, cases, EQUAL_DIFFERENCES_PS)
+        return {(seed, code): equal_pulse_offset(found[label], slopes[seed]) for (label, seed, code, _) in cases}
+
+    ends, known = search_codes(offsets_at, before)
+    stuck_codes = sorted(seed for seed, (state, _) in ends.items() if state == "stuck")
+    # a search that ends without a change of sign raises cal_fail, and the logic keeps code 0
+    codes = {seed: 0 if state == "stuck" else code for seed, (state, code) in ends.items()}
+    found = pump_run("pump_cal", [(f"s{seed}_cal", seed, codes[seed], True) for seed in SEEDS], EQUAL_DIFFERENCES_PS)
+    residual = {"full": {seed: known[seed][codes[seed]] for seed in SEEDS},
+                "cal": {seed: equal_pulse_offset(found[f"s{seed}_cal"], slopes[seed]) for seed in SEEDS}}
+    for seed in SEEDS:
+        gain = results[seed]["gain"]
+        for mode in ("full", "cal"):
+            results[seed][f"residual_{mode}"] = residual[mode][seed] / gain
+            results[seed][mode] = charge_zero(results[seed]["balance"], gain, residual[mode][seed])
+        state, code = ends[seed]
+        print(f"# s{seed}: balance code {code}{' (stuck, code 0 kept)' if state == 'stuck' else ''}, residual "
+              f"{results[seed]['residual_full']:.3f} ps, with cal {results[seed]['residual_cal']:.3f} ps, "
+              f"{len(known[seed]) - 1} codes run")
+    if stuck_codes:
+        print(f"# the balance code reaches its end without a change of sign on seeds {' '.join(map(str, stuck_codes))}")
+    print(f"balance_stuck_seeds = {len(stuck_codes)}")
+    print(f"balance_code_min = {min(code for _, code in ends.values())}")
+    print(f"balance_code_max = {max(code for _, code in ends.values())}")
+    worst = worst_offset({seed: results[seed]["residual_full"] for seed in SEEDS})
+    print(f"# worst residual {worst[1]:.3f} ps at seed {worst[0]}")
+    print(f"residual_worst_ps = {abs(worst[1]):.6g}")
+    print(f"residual_worst_cal_ps = {max(abs(results[seed]['residual_cal']) for seed in SEEDS):.6g}")
+    print(f"sensor_balance_3sigma_ps = {three_sigma([results[seed]['balance'] for seed in SEEDS]):.6g}")
+
+    # outside at the zero-charge skews after each seed's code, and the nominal window
     zeros = {mode: {seed: results[seed][mode] for seed in SEEDS} for mode in ("full", "cal")}
     stuck = {"full": [], "cal": []}
     for first in range(0, len(SEEDS), ZERO_GROUP):
@@ -683,10 +823,11 @@ def main(arguments):
     window = min(windows["upper"] - nominal, nominal - windows["lower"])
     print(f"window_upper_ps = {windows['upper'] - nominal:.6g}")
     print(f"window_lower_ps = {nominal - windows['lower']:.6g}")
+    print(f"pump_offset_3sigma_full_ps = {three_sigma([results[seed]['own'] for seed in SEEDS]):.6g}")
     for mode in ("full", "cal"):
-        own = [results[seed][f"own_{mode}"] for seed in SEEDS]
-        print(f"pump_offset_3sigma_{mode}_ps = {three_sigma(own):.6g}")
-        print(f"pump_offset_margin_{mode}_ps = {window - three_sigma(own):.6g}")
+        spread = three_sigma([results[seed][f"residual_{mode}"] for seed in SEEDS])
+        print(f"pump_residual_3sigma_{mode}_ps = {spread:.6g}")
+        print(f"pump_offset_margin_{mode}_ps = {window - spread:.6g}")
 
     # the VC monitor over the same seeds
     started = time.monotonic()

@@ -31,7 +31,7 @@ Ndn_bn1 dn_park_n dn_q vss vss nmos_lvt nfin=2 l=20n $ park edge not critical
 Ndn_bn2 dn_park_n dn_out_n vss vss nmos_lvt nfin=2 l=20n $ park edge not critical
 
 * reference and trim
-Nref iref iref vss vss nmos_rvt nfin=37 l=40n $ code 4 legs take 16/37 of iref
+Nref iref iref vss vss nmos_rvt nfin=34 l=40n $ code 4 legs take 16/34 of iref
 Nleg_base vbp iref vss vss nmos_rvt nfin=8 l=40n $ four units always
 Nleg0 leg0 iref vss vss nmos_rvt nfin=2 l=40n $ one unit
 Nleg1 leg1 iref vss vss nmos_rvt nfin=4 l=40n $ two units
@@ -45,9 +45,9 @@ Ntrim3 vbp trim3 leg3 vss nmos_rvt nfin=16 l=20n $ low drop switch
 * pump current bias
 * The sources, the sinks and their bias devices are long, so they sit nearer strong inversion and
 * their current spreads less for a given threshold spread.
-Npbias vbp vbp vdd vdd pmos_slvt nfin=70 l=160n $ half of a pump source
-Npleg vbn vbp vdd vdd pmos_slvt nfin=54 l=160n $ nbias current plus the cm tail share
-Nnbias vbn vbn vss vss nmos_rvt nfin=16 l=160n $ a sink is 47/16 of it
+Npbias vbp vbp vdd vdd pmos_slvt nfin=70 l=640n $ half of a pump source
+Npleg vbn vbp vdd vdd pmos_slvt nfin=54 l=640n $ nbias current plus the cm tail share
+Nnbias vbn vbn vss vss nmos_rvt nfin=16 l=960n $ a sink is 47/16 of it
 
 * balance code
 Nbal0_p bal0_n bal0 vdd vdd pmos_lvt nfin=2 l=20n $ static level
@@ -66,16 +66,16 @@ Nbal4_n bal4_n bal4 vss vss nmos_lvt nfin=2 l=20n $ static level
 * its own switch on its supply side with as many fins as the leg, so each unit sees the same drop.
 * The UP branch copies the DN branch at code 0, with its unused legs drawn as one leg that is off,
 * so both switch nodes carry the same capacitance.
-Nsrc_up src_up vbp sup_up vdd pmos_slvt nfin=140 l=160n $ base and sign leg of code 0
-Nsrc_up_x src_up vbp sup_x vdd pmos_slvt nfin=45 l=160n $ legs 0 to 3, off
+Nsrc_up src_up vbp sup_up vdd pmos_slvt nfin=140 l=640n $ base and sign leg of code 0
+Nsrc_up_x src_up vbp sup_x vdd pmos_slvt nfin=45 l=640n $ legs 0 to 3, off
 Nsup_up sup_up vss vdd vdd pmos_slvt nfin=140 l=20n $ always on, as the dn switches
 Nsup_x sup_x vdd vdd vdd pmos_slvt nfin=45 l=20n $ always off
-Nsrc_dn src_dn vbp sdn vdd pmos_slvt nfin=92 l=160n $ base, 66 %
-Nsrc_dn4 src_dn vbp sdn4 vdd pmos_slvt nfin=48 l=160n $ sign leg, 16 steps
-Nsrc_dn3 src_dn vbp sdn3 vdd pmos_slvt nfin=24 l=160n $ 8 steps
-Nsrc_dn2 src_dn vbp sdn2 vdd pmos_slvt nfin=12 l=160n $ 4 steps
-Nsrc_dn1 src_dn vbp sdn1 vdd pmos_slvt nfin=6 l=160n $ 2 steps
-Nsrc_dn0 src_dn vbp sdn0 vdd pmos_slvt nfin=3 l=160n $ 1 step
+Nsrc_dn src_dn vbp sdn vdd pmos_slvt nfin=92 l=640n $ base, 66 %
+Nsrc_dn4 src_dn vbp sdn4 vdd pmos_slvt nfin=48 l=640n $ sign leg, 16 steps
+Nsrc_dn3 src_dn vbp sdn3 vdd pmos_slvt nfin=24 l=640n $ 8 steps
+Nsrc_dn2 src_dn vbp sdn2 vdd pmos_slvt nfin=12 l=640n $ 4 steps
+Nsrc_dn1 src_dn vbp sdn1 vdd pmos_slvt nfin=6 l=640n $ 2 steps
+Nsrc_dn0 src_dn vbp sdn0 vdd pmos_slvt nfin=3 l=640n $ 1 step
 Nsdn sdn vss vdd vdd pmos_slvt nfin=92 l=20n $ always on
 Nsdn4 sdn4 bal4 vdd vdd pmos_slvt nfin=48 l=20n $ on for codes 0 to 15
 Nsdn3 sdn3 bal3_n vdd vdd pmos_slvt nfin=24 l=20n $ one fin a leg fin
@@ -83,16 +83,16 @@ Nsdn2 sdn2 bal2_n vdd vdd pmos_slvt nfin=12 l=20n $ one fin a leg fin
 Nsdn1 sdn1 bal1_n vdd vdd pmos_slvt nfin=6 l=20n $ one fin a leg fin
 Nsdn0 sdn0 bal0_n vdd vdd pmos_slvt nfin=3 l=20n $ one fin a leg fin
 
-Nsnk_up snk_up vbn sun_up vss nmos_rvt nfin=47 l=160n $ base and sign leg of code 0
-Nsnk_up_x snk_up vbn sun_x vss nmos_rvt nfin=15 l=160n $ legs 0 to 3, off
+Nsnk_up snk_up vbn sun_up vss nmos_rvt nfin=47 l=960n $ base and sign leg of code 0
+Nsnk_up_x snk_up vbn sun_x vss nmos_rvt nfin=15 l=960n $ legs 0 to 3, off
 Nsun_up sun_up vdd vss vss nmos_slvt nfin=47 l=20n $ always on, as the dn switches
 Nsun_x sun_x vss vss vss nmos_slvt nfin=15 l=20n $ always off
-Nsnk_dn snk_dn vbn kdn vss nmos_rvt nfin=31 l=160n $ base, 66 %
-Nsnk_dn4 snk_dn vbn kdn4 vss nmos_rvt nfin=16 l=160n $ sign leg, 16 steps
-Nsnk_dn3 snk_dn vbn kdn3 vss nmos_rvt nfin=8 l=160n $ 8 steps
-Nsnk_dn2 snk_dn vbn kdn2 vss nmos_rvt nfin=4 l=160n $ 4 steps
-Nsnk_dn1 snk_dn vbn kdn1 vss nmos_rvt nfin=2 l=160n $ 2 steps
-Nsnk_dn0 snk_dn vbn kdn0 vss nmos_rvt nfin=1 l=160n $ 1 step
+Nsnk_dn snk_dn vbn kdn vss nmos_rvt nfin=31 l=960n $ base, 66 %
+Nsnk_dn4 snk_dn vbn kdn4 vss nmos_rvt nfin=16 l=960n $ sign leg, 16 steps
+Nsnk_dn3 snk_dn vbn kdn3 vss nmos_rvt nfin=8 l=960n $ 8 steps
+Nsnk_dn2 snk_dn vbn kdn2 vss nmos_rvt nfin=4 l=960n $ 4 steps
+Nsnk_dn1 snk_dn vbn kdn1 vss nmos_rvt nfin=2 l=960n $ 2 steps
+Nsnk_dn0 snk_dn vbn kdn0 vss nmos_rvt nfin=1 l=960n $ 1 step
 Nkdn kdn vdd vss vss nmos_slvt nfin=31 l=20n $ always on
 Nkdn4 kdn4 bal4_n vss vss nmos_slvt nfin=16 l=20n $ on for codes 0 to 15
 Nkdn3 kdn3 bal3 vss vss nmos_slvt nfin=8 l=20n $ one fin a leg fin
@@ -112,23 +112,23 @@ Nsw_dn_pb snk_dn dn_park_n dummy_b vdd pmos_slvt nfin=4 l=20n $ twin of out swit
 * parking followers
 * each source parks at a copy of the output it feeds, so its node does not jump at switch-on.
 * Two stages give the high dc gain that keeps the copy on the output.
-Nfa_p a_mir dummy_a a_tail vss nmos_lvt nfin=32 l=40n $ error pair, offset charge on the switch nodes
-Nfa_m a_o1 vca a_tail vss nmos_lvt nfin=32 l=40n $ error pair, offset charge on the switch nodes
-Nfa_t a_tail vbn vss vss nmos_rvt nfin=25 l=160n $ first stage current
-Nfa_md a_mir a_mir vdd vdd pmos_lvt nfin=32 l=40n $ mirror load
-Nfa_mo a_o1 a_mir vdd vdd pmos_lvt nfin=32 l=40n $ mirror load
+Nfa_p a_mir dummy_a a_tail vss nmos_lvt nfin=64 l=40n $ error pair, offset charge on the switch nodes
+Nfa_m a_o1 vca a_tail vss nmos_lvt nfin=64 l=40n $ error pair, offset charge on the switch nodes
+Nfa_t a_tail vbn vss vss nmos_rvt nfin=25 l=960n $ first stage current
+Nfa_md a_mir a_mir vdd vdd pmos_lvt nfin=128 l=40n $ mirror load
+Nfa_mo a_o1 a_mir vdd vdd pmos_lvt nfin=128 l=40n $ mirror load
 Nfa_o dummy_a a_o1 vdd vdd pmos_slvt nfin=16 l=20n $ sources a parked sink
-Nfa_s dummy_a vbn vss vss nmos_rvt nfin=47 l=160n $ sinks a parked source
+Nfa_s dummy_a vbn vss vss nmos_rvt nfin=47 l=960n $ sinks a parked source
 Cfa a_o1 dummy_a {4f*cap_scale}
 Cdum_a dummy_a vss {10f*cap_scale}
 
-Nfb_p b_mir dummy_b b_tail vss nmos_lvt nfin=32 l=40n $ error pair, offset charge on the switch nodes
-Nfb_m b_o1 vcb b_tail vss nmos_lvt nfin=32 l=40n $ error pair, offset charge on the switch nodes
-Nfb_t b_tail vbn vss vss nmos_rvt nfin=25 l=160n $ first stage current
-Nfb_md b_mir b_mir vdd vdd pmos_lvt nfin=32 l=40n $ mirror load
-Nfb_mo b_o1 b_mir vdd vdd pmos_lvt nfin=32 l=40n $ mirror load
+Nfb_p b_mir dummy_b b_tail vss nmos_lvt nfin=64 l=40n $ error pair, offset charge on the switch nodes
+Nfb_m b_o1 vcb b_tail vss nmos_lvt nfin=64 l=40n $ error pair, offset charge on the switch nodes
+Nfb_t b_tail vbn vss vss nmos_rvt nfin=25 l=960n $ first stage current
+Nfb_md b_mir b_mir vdd vdd pmos_lvt nfin=128 l=40n $ mirror load
+Nfb_mo b_o1 b_mir vdd vdd pmos_lvt nfin=128 l=40n $ mirror load
 Nfb_o dummy_b b_o1 vdd vdd pmos_slvt nfin=16 l=20n $ sources a parked sink
-Nfb_s dummy_b vbn vss vss nmos_rvt nfin=47 l=160n $ sinks a parked source
+Nfb_s dummy_b vbn vss vss nmos_rvt nfin=47 l=960n $ sinks a parked source
 Cfb b_o1 dummy_b {4f*cap_scale}
 Cdum_b dummy_b vss {10f*cap_scale}
 
@@ -139,7 +139,7 @@ Rcm_a dummy_a cm_sense {500k*res_scale}
 Rcm_b dummy_b cm_sense {500k*res_scale}
 Ncm_s vdd cm_sense cm_tail vss nmos_lvt nfin=2 l=40n $ sense pair
 Ncm_r vbn vmid cm_tail vss nmos_lvt nfin=2 l=40n $ sense pair
-Ncm_t cm_tail vbn vss vss nmos_rvt nfin=4 l=160n $ quarter of nbias
+Ncm_t cm_tail vbn vss vss nmos_rvt nfin=4 l=960n $ quarter of nbias
 
 * preset
 * nmos only, because when off its gate sits at least 0.3 V below both terminals and cannot leak
@@ -147,8 +147,8 @@ Npre_a vca preset vmid vss nmos_slvt nfin=4 l=20n $ settles within 1 ns
 Npre_b vcb preset vmid vss nmos_slvt nfin=4 l=20n $ settles within 1 ns
 
 * integrating capacitors
-Ca vca vss {18f*cap_scale}
-Cb vcb vss {18f*cap_scale}
+Ca vca vss {20f*cap_scale}
+Cb vcb vss {20f*cap_scale}
 
 * calibration capacitance
 * Seven units join each node while cal is high. While it is low they are held at vmid, so a rise
@@ -164,20 +164,20 @@ Ncal_bn vcb cal cb_u vss nmos_lvt nfin=8 l=20n $ about 2 kohm with its pair
 Ncal_bp vcb cal_n cb_u vdd pmos_lvt nfin=8 l=20n $ about 2 kohm with its pair
 Nidle_bn cb_u cal_n vmid vss nmos_lvt nfin=2 l=20n $ hold, slow is fine
 Nidle_bp cb_u cal vmid vdd pmos_lvt nfin=2 l=20n $ hold, slow is fine
-Ca_u1 ca_u vss {21.3f*cap_scale}
-Ca_u2 ca_u vss {21.3f*cap_scale}
-Ca_u3 ca_u vss {21.3f*cap_scale}
-Ca_u4 ca_u vss {21.3f*cap_scale}
-Ca_u5 ca_u vss {21.3f*cap_scale}
-Ca_u6 ca_u vss {21.3f*cap_scale}
-Ca_u7 ca_u vss {21.3f*cap_scale}
-Cb_u1 cb_u vss {21.3f*cap_scale}
-Cb_u2 cb_u vss {21.3f*cap_scale}
-Cb_u3 cb_u vss {21.3f*cap_scale}
-Cb_u4 cb_u vss {21.3f*cap_scale}
-Cb_u5 cb_u vss {21.3f*cap_scale}
-Cb_u6 cb_u vss {21.3f*cap_scale}
-Cb_u7 cb_u vss {21.3f*cap_scale}
+Ca_u1 ca_u vss {24.3f*cap_scale}
+Ca_u2 ca_u vss {24.3f*cap_scale}
+Ca_u3 ca_u vss {24.3f*cap_scale}
+Ca_u4 ca_u vss {24.3f*cap_scale}
+Ca_u5 ca_u vss {24.3f*cap_scale}
+Ca_u6 ca_u vss {24.3f*cap_scale}
+Ca_u7 ca_u vss {24.3f*cap_scale}
+Cb_u1 cb_u vss {24.3f*cap_scale}
+Cb_u2 cb_u vss {24.3f*cap_scale}
+Cb_u3 cb_u vss {24.3f*cap_scale}
+Cb_u4 cb_u vss {24.3f*cap_scale}
+Cb_u5 cb_u vss {24.3f*cap_scale}
+Cb_u6 cb_u vss {24.3f*cap_scale}
+Cb_u7 cb_u vss {24.3f*cap_scale}
 
 * local wiring
 Cl1 up_q vss {c_local*cap_scale}

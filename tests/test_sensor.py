@@ -226,15 +226,15 @@ def test_charge_zero_adds_the_pump_offset_as_a_skew():
         sensor.charge_zero(0.0, 1.0, float("nan"))
 
 
-def pump_run(zero_of, amps=10e-6, width=35 * PS):
-    """A pump run of every seed: ideal pulses that end together at each step of the full pump's staircase,
-    with an offset charge that puts each seed's zero at zero_of(seed) ps of width difference."""
+def pump_run(zero_of, differences=sensor.OFFSET_DIFFERENCES_PS, amps=10e-6, width=35 * PS):
+    """A pump run of every seed: ideal pulses that end together at each difference, with an offset charge that
+    puts each seed's zero at zero_of(seed) ps of width difference."""
     # samples between the half-ps edges, so that no edge falls on a sample
-    moments = [(step + 0.5) * 0.5 * PS for step in range(int(2 * sensor.pump_ends("full")[-1] / PS) + 262)]
+    moments = [(step + 0.5) * 0.5 * PS for step in range(int(2 * sensor.pump_ends(differences)[-1] / PS) + 262)]
     data = {"time": moments}
     for seed in sensor.SEEDS:
         pulses = []
-        for end, difference in zip(sensor.pump_ends("full"), sensor.PUMP_DIFFERENCES_PS["full"]):
+        for end, difference in zip(sensor.pump_ends(differences), differences):
             up = width + max(0.0, difference) * PS
             down = width + max(0.0, -difference) * PS
             offset = -zero_of(seed) * PS
@@ -244,30 +244,113 @@ def pump_run(zero_of, amps=10e-6, width=35 * PS):
     return data
 
 
-def test_pump_offset_from_ideal_pulses():
+LABELS = [f"s{seed}" for seed in sensor.SEEDS]
+
+
+def test_pump_offset_and_slope_from_ideal_pulses():
     # a pump that injects 25 aC of UP charge on every pair pumps no net charge where DN is 2.5 ps wider
-    found = sensor.read_pumps(pump_run(lambda seed: -2.5 if seed == 1019 else 1.0 + (seed % 3) / 2), "full")
-    zero, note = found[1019]
+    zero_of = lambda seed: -2.5 if seed == 1019 else 1.0 + (seed % 3) / 2  # noqa: E731
+    charges = sensor.pump_charges(pump_run(zero_of), LABELS, sensor.OFFSET_DIFFERENCES_PS)
+    zero, note, slope = sensor.offset_and_slope(charges["s1019"])
     assert note is None
     assert zero == pytest.approx(-2.5, abs=0.02)
-    assert found[1001][0] == pytest.approx(2.0, abs=0.02)
-    assert found[1030][0] == pytest.approx(1.5, abs=0.02)
+    # 10 uA for each ps of net width
+    assert slope == pytest.approx(10e-6 * PS, rel=0.01)
+    assert sensor.offset_and_slope(charges["s1001"])[0] == pytest.approx(2.0, abs=0.02)
+    assert sensor.offset_and_slope(charges["s1030"])[0] == pytest.approx(1.5, abs=0.02)
     assert sensor.charge_zero(1.0, 1.0, zero) == pytest.approx(-1.5, abs=0.02)
+    with pytest.raises(MeasureError):
+        sensor.offset_and_slope(charges["s1019"][:1])
 
 
-def test_read_pumps_with_swapped_holds_puts_the_zero_at_the_reach():
+def test_equal_pulse_offset_uses_the_slope_of_code_0():
+    zero_of = lambda seed: -2.5 if seed == 1019 else 1.5  # noqa: E731
+    slope = sensor.offset_and_slope(sensor.pump_charges(pump_run(zero_of), LABELS, sensor.OFFSET_DIFFERENCES_PS)["s1019"])[2]
+    equal = sensor.pump_charges(pump_run(zero_of, sensor.EQUAL_DIFFERENCES_PS), LABELS, sensor.EQUAL_DIFFERENCES_PS)
+    assert sensor.equal_pulse_offset(equal["s1019"], slope) == pytest.approx(-2.5, abs=0.02)
+    assert sensor.equal_pulse_offset(equal["s1001"], slope) == pytest.approx(1.5, abs=0.02)
+    # a slope of the wrong sign, and charges that are not one pair's
+    with pytest.raises(MeasureError):
+        sensor.equal_pulse_offset(equal["s1019"], -slope)
+    with pytest.raises(MeasureError):
+        sensor.equal_pulse_offset(equal["s1019"] * 2, slope)
+    with pytest.raises(MeasureError):
+        sensor.equal_pulse_offset([float("nan")], slope)
+
+
+def test_pump_charges_with_swapped_holds_put_the_zero_at_the_reach():
     data = pump_run(lambda seed: 1.0)
     for seed in sensor.SEEDS:
         data[f"i(vhold_a_s{seed})"], data[f"i(vhold_b_s{seed})"] = data[f"i(vhold_b_s{seed})"], data[f"i(vhold_a_s{seed})"]
-    zero, note = sensor.read_pumps(data, "full")[1001]
-    assert zero == -sensor.FARTHEST_PS and "falls" in note
+    zero, note, slope = sensor.offset_and_slope(sensor.pump_charges(data, LABELS, sensor.OFFSET_DIFFERENCES_PS)["s1001"])
+    assert zero == -sensor.FARTHEST_PS and "falls" in note and slope < 0
 
 
-def test_read_pumps_needs_every_seed():
+def test_pump_charges_need_every_case():
     data = pump_run(lambda seed: 1.0)
     del data["i(vhold_b_s1030)"]
     with pytest.raises(MeasureError, match="no column"):
-        sensor.read_pumps(data, "full")
+        sensor.pump_charges(data, LABELS, sensor.OFFSET_DIFFERENCES_PS)
+
+
+def linear_offsets(start, per_code):
+    """Offsets at equal pulses of a pump whose offset moves by per_code ps a balance step."""
+    return lambda code: start + per_code * code
+
+
+def searched(offset_of):
+    """The search over several seeds, each with its own offset law, and the codes asked for."""
+    asked = []
+
+    def offsets_at(round_index, wanted):
+        asked.append(wanted)
+        return {(seed, code): offset_of[seed](code) for seed, code in wanted}
+
+    ends, known = sensor.search_codes(offsets_at, {seed: law(0) for seed, law in offset_of.items()})
+    return ends, known, asked
+
+
+def test_balance_search_stops_at_the_first_change_of_sign_either_way():
+    ends, known, asked = searched({1: linear_offsets(3.1, 0.7), 2: linear_offsets(-2.0, 0.7), 3: linear_offsets(0.3, 0.7),
+                                   4: linear_offsets(-9.0, 0.6)})
+    # 3.1 - 0.7 b changes sign past b = -4.43, -2.0 + 0.7 b past 2.86
+    assert ends == {1: ("found", -5), 2: ("found", 3), 3: ("found", -1), 4: ("found", 15)}
+    assert known[1][-4] > 0 > known[1][-5]
+    assert known[2][2] < 0 < known[2][3]
+    # the first round probes 8 steps towards a smaller offset
+    assert sorted(asked[0]) == [(1, -8), (2, 8), (3, -8), (4, 8)]
+    assert len(asked) <= 3
+
+
+def test_balance_search_counts_a_seed_that_never_changes_sign_as_stuck():
+    ends, known, _ = searched({1: linear_offsets(15.0, 0.3), 2: linear_offsets(-15.0, 0.3), 3: linear_offsets(2.0, -0.5)})
+    assert ends[1] == ("stuck", -16) and known[1][-16] > 0
+    assert ends[2] == ("stuck", 15) and known[2][15] < 0
+    # a pump whose offset grows as it is stepped runs to its end as well
+    assert ends[3] == ("stuck", -16)
+
+
+def test_balance_search_refuses_garbled_offsets(monkeypatch):
+    with pytest.raises(MeasureError):
+        sensor.balance_search({1: 0.5})
+    with pytest.raises(MeasureError):
+        sensor.balance_search({0: 1.0, -17: -0.5})
+    with pytest.raises(MeasureError):
+        sensor.balance_search({0: float("nan")})
+    with pytest.raises(MeasureError):
+        sensor.search_codes(lambda round_index, wanted: {}, {1001: 2.0})
+    # a search that has not ended when the rounds run out
+    monkeypatch.setattr(sensor, "BALANCE_ROUNDS", 1)
+    with pytest.raises(MeasureError, match="did not end"):
+        sensor.search_codes(lambda round_index, wanted: {pair: -1.0 for pair in wanted}, {1001: 2.0})
+
+
+def test_balance_search_known_answer_from_known_offsets():
+    assert sensor.balance_search({0: 2.0}) == ("run", [-8])
+    assert sensor.balance_search({0: -2.0}) == ("run", [8])
+    assert sensor.balance_search({0: 2.0, -8: -2.0}) == ("run", [-3, -4])
+    assert sensor.balance_search({0: 2.0, -8: -2.0, -4: -0.1, -3: 0.4}) == ("found", -4)
+    assert sensor.balance_search({0: -1.0, 15: -0.2}) == ("stuck", 15)
 
 
 def sensor_values(balance=-1.2, gain=1.01, narrowest=35.0):
