@@ -41,9 +41,12 @@ Ports
    * - ``trim0..3``
      - in
      - pump current I = I_unit (4 + trim), default code 4, bit 3 most significant
+   * - ``bal0..4``
+     - in
+     - signed balance code b from -16 to +15 in two's complement, ``bal4`` the sign; scales the DN branch's source and sink by about (1 + 0.02 b), default code 0
    * - ``cal``
      - in
-     - leaves one eighth of the pump current on
+     - joins seven units of capacitance to VCA and to VCB, held at vmid while low, so the pump runs at one eighth of its gain with its full current
    * - ``pump_en``
      - in
      - steers the pump current to its dummy branch when low
@@ -198,7 +201,7 @@ Sequences
 
 In tracking, a synchronised ``vc_high`` steps D down by one band and ``vc_low`` steps it up. Both flags are then ignored for at least 4 cycles and until the synchronised ``outside`` has been seen low after the step, plus 3 cycles, so a sample taken before the loop moved VC back cannot give a second step. The wait for ``outside`` ends after 12 cycles, because a skew that one band step cannot bring inside the window would otherwise block the next step for good. Lock is declared after ``lock_in`` consecutive cycles with ``outside`` low and lost after ``lock_out`` consecutive cycles with it high.
 
-Calibration runs in gated mode with ``cal`` set, so each logic cycle makes one update at one eighth of the pump current. Each of four pairs steps D by two bands and counts arms until ``outside`` clears, then steps four bands the other way and counts again, then returns two bands, with the direction alternating from pair to pair so that D stays within two bands of its start. The sum of the four differences is 4 ln 2 / -ln(1 - K/8), about 72.6 at K = 0.3, independent of the band step and the window. The trim is rescaled as (4 + trim) x sum / 72.6 and the measurement repeated while the code moves, for three rounds at most. A count past 255, no room for two bands either way, a trim at its end, or a sum outside 62 to 87 at the last round sets ``cal_fail``, restores trim 4 and walks the bands back.
+Calibration runs in gated mode with ``cal`` set, so each logic cycle makes one update at one eighth of the pump's gain. Each of four pairs steps D by two bands and counts arms until ``outside`` clears, then steps four bands the other way and counts again, then returns two bands, with the direction alternating from pair to pair so that D stays within two bands of its start. The sum of the four differences is 4 ln 2 / -ln(1 - K/8), about 72.6 at K = 0.3, independent of the band step and the window. The trim is rescaled as (4 + trim) x sum / 72.6 and the measurement repeated while the code moves, for three rounds at most. A count past 255, no room for two bands either way, a trim at its end, or a sum outside 62 to 87 at the last round sets ``cal_fail``, restores trim 4 and walks the bands back.
 
 Real-number model
 -----------------
@@ -327,19 +330,19 @@ Planted faults
      - ``logic_bench``
      - caught: 3 failures
    * - ``pump_ref_mirror``
-     - the pump's reference diode drawn with 148 fins in place of 37, so every trim leg mirrors a quarter of its current
+     - the pump's reference diode drawn with four times its fins (136 in place of 34), so every trim leg mirrors a quarter of its current
      - ``model_loop_gain``
-     - caught: 0.086 to 0.097 at tt, ss and ff
-   * - ``pump_cal_slice``
-     - the calibration shunt drawn with 111 fins in place of 259, so the calibration slice is a quarter of the pump current rather than an eighth
-     - ``model_calibration``
-     - caught: the patched model's calibration ends in ``cal_fail`` at tt and ff, and at ss it trims to code 0 with a loop gain of 0.145
+     - caught on revision b017333 (148 in place of 37): 0.086 to 0.097 at tt, ss and ff
+   * - ``pump_cal_units``
+     - the calibration capacitance drawn with six units on each control node in place of seven, so ``cal`` leaves about a seventh of the gain rather than an eighth
+     - ``pump_cal_share``
+     - caught at tt on a patched copy of revision eb3f514 (``signoff sim``): 0.142 against at most 0.131
    * - ``sensor_arm_clear``
      - the pull-down that clears the sensor's arm takes its gate from ``clear`` in place of ``release``, so in gated mode nothing disarms the detector while ``cmp_arm`` stays high and every pair is compared
      - ``gated_arm_pairs``
      - caught: 5 arm errors at tt, ss and ff
 
-Each fault aims at the shortest bench that catches its slip. The arm fault reruns bench ``gated``, the 16 gated arms of bench ``sensor`` alone. The two pump faults rerun bench ``model``, because only the model's calibration and trimmed gain show them: row ``pump_cal_share`` of bench ``pump`` already misses at ff on the design, so it cannot turn from met to missed under the calibration-slice fault. The results are from the faults check of the whole ``.ci/run`` on revision b017333.
+Each fault aims at the shortest bench that catches its slip. The arm fault reruns bench ``gated``, the 16 gated arms of bench ``sensor`` alone. The capacitance fault reruns bench ``pump``, whose row ``pump_cal_share`` is met on the design at tt, ss and ff. The reference fault reruns bench ``model``, because only the model's trimmed gain shows it. The results of the other faults are from the faults check of the whole ``.ci/run`` on revision b017333.
 
 Closed loop
 -----------
@@ -430,7 +433,7 @@ Bench ``loop`` first fits the blocks at the corner's temperature and runs the mo
      - 508
      - 550
 
-The model's calibration reads K about 15 % high, because the fits take the calibration slice from held currents (0.146 of the full current at tt) while the pulsed pump leaves 0.125 on (``doc/failures/model.rst``), so the trimmed gains sit near 0.25 rather than 0.3.
+On revision b017333 the model's calibration read K about 15 % high, because the fits took the calibration slice from held currents (0.146 of the full current at tt) while the pulsed pump left 0.125 on (``doc/failures/model.rst``), so the trimmed gains sat near 0.25 rather than 0.3. The pump now calibrates by capacitance, and the fits take the share from pulse pairs with ``cal`` set and without (record ``pump_cal``) and the balance step from the held DN current at codes +8 and -8 (record ``pump_balance``).
 
 .. image:: lock_transient.png
 
@@ -535,7 +538,7 @@ The pump is present but off through the releases, with VC preset, as in the logi
 Blocks
 ------
 
-Each block has its own bench in ``bench/``, run on the schematic with its biases from the replica bias, and every figure that this datasheet quotes from those benches has a row in ``signoff/abaskew.toml`` with its design target as the limit (the row's ``about`` gives where the target comes from). Latency and power targets are held at tt, where the architecture gives them. The figures are from the whole ``.ci/run`` on revision b017333, as the loop's. Bold figures miss their target and are listed in ``signoff/pending``.
+Each block has its own bench in ``bench/``, run on the schematic with its biases from the replica bias, and every figure that this datasheet quotes from those benches has a row in ``signoff/abaskew.toml`` with its design target as the limit (the row's ``about`` gives where the target comes from). Latency and power targets are held at tt, where the architecture gives them. The figures are from the whole ``.ci/run`` on revision b017333, as the loop's, except those of bench ``pump``, which are from ``signoff sim signoff/abaskew.toml pump --corner C -j 1`` on revision eb3f514 at each corner. Bold figures miss their target and are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -621,49 +624,61 @@ Each block has its own bench in ``bench/``, run on the schematic with its biases
    * - ``pump``
      - ``pump_gain``
      - 0.417 to 0.583 mV/ps
-     - 0.439
-     - 0.516
-     - 0.499
+     - 0.447
+     - 0.528
+     - 0.526
    * - ``pump``
      - ``pump_gain_flatness``
      - -5 to 5 %
-     - **-16.4**
-     - **-13.3**
-     - **-20.7**
+     - **-7.9**
+     - **-12.6**
+     - **-10.3**
    * - ``pump``
      - ``pump_common_mode``
      - -10 to 10 mV
-     - -7.47
-     - 1.73
-     - **-11.7**
+     - 7.66
+     - **28.6**
+     - 6.72
    * - ``pump``
      - ``pump_common_mode_settling``
      - at least 5 time constants
-     - 6.90
-     - 5.55
-     - 8.96
+     - 12.0
+     - 7.04
+     - 29.6
    * - ``pump``
      - ``pump_trim_bottom``
      - 0.4375 to 0.5625
-     - 0.533
-     - 0.523
-     - 0.56
+     - 0.504
+     - 0.510
+     - 0.511
    * - ``pump``
      - ``pump_trim_top``
      - 2.3125 to 2.4375
-     - **2.09**
-     - **1.94**
-     - **2.27**
+     - **2.00**
+     - **1.96**
+     - **1.29**
    * - ``pump``
      - ``pump_cal_share``
      - 0.11875 to 0.13125
-     - 0.127
-     - 0.129
-     - **0.14**
+     - 0.124
+     - 0.124
+     - 0.130
+   * - ``pump``
+     - ``pump_balance_step``
+     - 0.015 to 0.025
+     - 0.0206
+     - 0.0182
+     - 0.0206
+   * - ``pump``
+     - ``pump_balance_range``
+     - at least 0.28
+     - 0.303
+     - **0.264**
+     - 0.304
    * - ``pump``
      - ``pump_power``
      - at most 60 uW
-     - 53.2
+     - 53.6
      -
      -
    * - ``bias``
@@ -776,7 +791,7 @@ The VC monitor compares VCA and VCB with both window references. Each of the fou
 Sensor and pump under mismatch
 ------------------------------
 
-Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every device of the sensor and the pump for 30 fixed seeds (1001 to 1030), in a series of short runs. Every sensor starts from the levels of a nominal sensor released in a one-copy run, so the first fall of each run is compared. The sensor run gives each seed's balance, where UP and DN are equally wide, and its gain, from a cycle at -10 and one at +10 ps, with each sensor loaded by the pump's input gates. Two pump runs drive each seed's pump, full and with the calibration slice alone, with equal ideal UP and DN pulses, and each seed's zero-charge skew is taken as its balance plus the pump's own offset over the sensor's gain. Five runs of six seeds check that ``outside`` clears at those skews, each read by its own copy with ``outside`` set at the start, and one run sweeps 16 phases of ``cmp_arm`` in gated mode on nominal sensors. Bench ``gated`` runs that last deck alone for the planted fault ``sensor_arm_clear``. The same bench then runs the VC monitor over the same seeds (``bench/monitor_seeds.py``): each seed's monitor decides once a run with its own input levels, and Python bisects each of its four trip points to 1 mV from a bracket of +-16 mV, widened up to +-120 mV where a trip lies beyond it. The figures below are from the whole ``.ci/run`` on revision b017333 (schematic), with the run time of each bench on its own core.
+Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every device of the sensor and the pump for 30 fixed seeds (1001 to 1030), in a series of short runs. Every sensor starts from the levels of a nominal sensor released in a one-copy run, so the first fall of each run is compared. The sensor run gives each seed's balance, where UP and DN are equally wide, and its gain, from a cycle at -10 and one at +10 ps, with each sensor loaded by the pump's input gates. A pump run drives each seed's pump at balance code 0 with ideal UP and DN pulses at the nominal sensor's narrowest width, 10 ps apart either way, which gives the pump's own offset and the slope of its net charge, and each seed's zero-charge skew before trim is taken as its balance plus that offset over the sensor's gain. Each seed's balance code is then found as the logic finds it: from code 0 one code at a time towards a smaller offset, stopping at the first code at which the sign of the pump's own offset has changed. The runs for it take one pair of equal pulses, a probe 8 codes away gives each seed's slope, and the predicted code and the one before it settle each search, so three runs of 30 to 50 pumps do for all seeds. A seed whose code reaches -16 or +15 without a change of sign is counted in ``balance_stuck_seeds`` and keeps code 0, as the logic does. One more run sets ``cal`` on every pump at its code. Five runs of six seeds check that ``outside`` clears at the zero-charge skews after each seed's code, in tracking and with ``cal`` set, each read by its own copy with ``outside`` set at the start, and one run sweeps 16 phases of ``cmp_arm`` in gated mode on nominal sensors. Bench ``gated`` runs that last deck alone for the planted fault ``sensor_arm_clear``. The same bench then runs the VC monitor over the same seeds (``bench/monitor_seeds.py``): each seed's monitor decides once a run with its own input levels, and Python bisects each of its four trip points to 1 mV from a bracket of +-16 mV, widened up to +-120 mV where a trip lies beyond it. The figures below are from ``signoff sim signoff/abaskew.toml sensor --corner C -j 1`` on revision eb3f514 (schematic) at each corner, and those of bench ``gated`` from the whole ``.ci/run`` on revision b017333, with the run time of each bench on its own core.
 
 .. list-table::
    :header-rows: 1
@@ -788,9 +803,9 @@ Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every
      - ff
    * - worst offset before trim, and its seed (ps)
      - 12
-     - 11.8 (1019)
-     - **12.4** (1030)
-     - **17.5** (1019)
+     - 10.69 (1029)
+     - 10.72 (1029)
+     - 8.75 (1029)
    * - seeds
      - 30
      - 30
@@ -801,16 +816,31 @@ Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every
      - 0, 0
      - 0, 0
      - 0, 0
-   * - seeds where ``outside`` stays set at the zero-charge skew, full pump / one slice
+   * - balance codes, lowest and highest, and seeds whose code reached an end without a change of sign
+     - 0 stuck
+     - -8 to 8, 0
+     - -6 to 7, 0
+     - -9 to 8, 0
+   * - seeds where ``outside`` stays set at the zero-charge skew after each seed's code, tracking / ``cal`` set
      - 0
-     - **13 / 28**
-     - **14 / 24**
-     - **12 / 28**
-   * - the pump's own offset, \|mean\| + 3 sigma, full pump / one slice (ps)
+     - **2 / 2**
+     - **4 / 4**
+     - 0 / 0
+   * - the pump's own offset before trim, \|mean\| + 3 sigma (ps)
+     -
+     - 10.7
+     - 10.6
+     - 9.5
+   * - the residual offset after each seed's code, worst, and \|mean\| + 3 sigma, tracking / ``cal`` set (ps)
      - below the window
-     - **18.6 / 91**
-     - **18.9 / 145**
-     - **19.4 / 94**
+     - 2.09, 2.59 / 2.59
+     - 2.18, 2.75 / 2.75
+     - 1.82, 2.54 / 2.55
+   * - the sensors' own balance, \|mean\| + 3 sigma (ps)
+     -
+     - 3.8
+     - 5.5
+     - 2.9
    * - smallest ``outside`` window of the nominal sensor (ps)
      -
      - 5.7
@@ -828,9 +858,9 @@ Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every
      - 17.5
    * - bench ``sensor`` run time, of which the monitor's seeds (s)
      -
-     - 202, 63
-     - 176, 37
-     - 192, 60
+     - 174, 40
+     - 212, 40
+     - 249, 63
    * - bench ``gated`` run time (s)
      -
      - 22
@@ -839,7 +869,7 @@ Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every
 
 Seeds at the edge of their window change sides with the integration method and step: the full pump's count was 10 at tt and ss in the earlier bench, whose zero runs used gear, and seed 1020 at ff stays set at 1 and 2 ps but clears at 1.5 ps (``doc/failures/skew_sensor.rst``).
 
-The sensor alone balances with a sigma of about 1.2 ps. The offset is the pump's, so at the zero-charge skew the detector sees a skew outside its window on many seeds. The spread follows the pump's sink devices and its parking followers. Three resizings of the pump were run (``doc/failures/charge_pump.rst``). The one with four times the fins and the length of the sources, sinks and their bias devices and eight times the followers' fins met the offset row at every corner (6.8 to 7.4 ps) but left the calibration slice's charge apart from its current, so the calibrated loop gain fell to 0.165 at ss, and it was not kept. The sum of balance and pump offset agreed with the earlier single-deck staircase within 2.2 ps on three seeds at tt. On seed 1019 the staircase read -30.3 ps, because its full pump was read before it settled after the slice turned off, and -10.4 ps with the slice off throughout against -11.9 ps from the sum. The met figure at tt therefore rests on the change of method and is not taken as closing the row. A pump's charge still moves by up to 55 aC from one cycle to the next (``doc/failures/skew_sensor.rst``).
+The sensor alone balances with a sigma of about 1.2 ps. Before trim the offset is the pump's, whose spread follows its sinks, its sources and its parking followers (``doc/failures/charge_pump.rst``). The balance code takes the pump's own offset to within a step or two, about 0.7 ps a step, and the residual's \|mean\| + 3 sigma is 2.5 to 2.8 ps against a smallest window of 4.3 to 5.8 ps. The largest residuals come from the step between codes 0 and -1, where the sign leg turns off and every other leg turns on. ``outside`` still stays set after the code on seeds 1021 and 1028 at tt and on 1011, 1021, 1026 and 1028 at ss, each with a residual below its balance. The windows of those seeds' own sensors hold their balance point by less than a step on that side (1028 clears only from 0 to +3 ps about its balance), so these two rows stay open. With ``cal`` set the pump keeps its current and its switch-node charges, so its residual is the same as in tracking within 0.02 ps.
 
 Doubled wire loads and crossings
 --------------------------------

@@ -257,4 +257,227 @@ sources' and sinks' area that did not grow the followers as well. Meeting
 the rows needs a pump whose slice charge follows its current, for instance
 a calibration that keeps the full current and switches in eight times the
 integrating capacitance, together with sources and sinks about four times
-the present area and followers with their own bias. That is not built.
+the present area and followers with their own bias. The pump now calibrates
+that way, and the sections below give its figures.
+
+Offset before trim with calibration by capacitance
+--------------------------------------------------
+
+Calibration now keeps the full current and joins seven units of
+capacitance to each control node, so the pump's offset in ps is the same
+with ``cal`` set, and only the full pump's own offset has to be sized. The
+first sizing of that pump (revision 53731d8: sources 140 fins and sinks 47
+fins at 160 nm, their bias at 160 nm, the followers' input pairs and
+mirrors at 32 fins) gave a sigma of 4.87 ps for the pump's own offset, and
+bench ``sensor`` gave a worst offset of 12.53 ps at tt against 12 ps. The
+runs below are exploratory runs of bench ``sensor``'s code-0 pump deck at
+tt, 30 seeds, with equal 35.44 ps pulses and the offsets drawn on every
+device or on one group. The figures are the sigma and the worst seed of the
+pump's own offset, in ps of pulse width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pump
+     - every device
+     - sinks
+     - followers
+     - sources
+   * - first sizing (53731d8)
+     - 4.87, worst 12.42
+     - 3.35
+     - 2.20
+     - 2.17
+   * - devices on vbn at 480 nm, on vbp at 320 nm, input pairs 64 fins
+     - 4.28, worst 11.42
+     - 2.61
+     - 2.09
+     - 1.99
+   * - as above, sinks and all on vbn at 94 fins
+     - 4.41, worst 12.41
+     -
+     -
+     -
+   * - devices on vbn at 960 nm
+     - 4.12, worst 11.50
+     -
+     -
+     -
+   * - and input pairs and mirrors at 128 fins, devices on vbp at 640 nm
+     - 3.62, worst 10.68
+     - 2.25
+     - 1.40
+     - 1.80
+   * - and sinks at 94 fins
+     - 3.66, worst 11.38
+     -
+     -
+     -
+   * - input pairs back at 64 fins, mirrors at 128 (the present pump)
+     - 3.65, worst 10.95
+     -
+     -
+     -
+
+The switches, the bias and the followers' other devices add 0.37, 0.30 and
+0.08 ps. The sources and sinks stay near weak inversion at every length
+tried, so four and six times the length took their terms down by only 17
+and 33 %, and more fins add drain capacitance to the switch nodes. The
+followers' offset charges that capacitance once a pulse, as
+(C_src + C_snk) (Voff_b - Voff_a), so the sinks at 94 fins gave back in the
+followers' term what they took from their own. The present pump (revision
+eb3f514) meets the 12 ps row at every corner, and the 8 ps aim is not
+reached:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``signoff sim signoff/abaskew.toml sensor`` on eb3f514
+     - tt
+     - ss
+     - ff
+   * - worst offset before trim, and its seed (ps)
+     - 10.69 (1029)
+     - 10.72 (1029)
+     - 8.75 (1029)
+   * - the pump's own offset before trim, \|mean\| + 3 sigma (ps)
+     - 10.68
+     - 10.62
+     - 9.50
+
+Gain with the loop's loads
+--------------------------
+
+The calibration's share has to be one eighth of the gain with the loads
+that VCA and VCB carry in the loop, the VC gate of a line's fine reference
+and the VC monitor's 128-fin follower. Bench ``pump`` with those loads on
+every case gave 0.405 mV/ps at tt and 0.384 at ff against 0.433 and 0.414
+without them (exploratory runs of the bench's cases, revision 53731d8 with
+18 fF capacitors), and the former pump with the loads gives 0.409 and
+0.359. The gain rows therefore keep their unloaded cases, and the
+calibration share is read against a loaded twin of case ``pos``. The longer
+sources and larger input pairs took the unloaded gain from 0.439 to
+0.413 mV/ps at tt (exploratory), so the reference diode went from 37 to 34
+fins and the capacitors back to 20 fF, which gives 0.447 mV/ps at tt
+(bench ``pump`` on eb3f514) and leaves the loop's gain where it was. The
+loads take 6.2 % of the gain at tt.
+
+Calibration share read with UP held
+-----------------------------------
+
+The block fits first took the share from the slope of VCA with UP held,
+with ``cal`` set and without. That gave 0.134 at tt and 50 C (0.150 on
+VCB) where pulse pairs gave 0.128, because a held UP also connects the
+sources' and sinks' switch nodes to the outputs, and the source node loads
+VCB with more than the sink node loads VCA. The fits now take the share
+from pulse pairs with a net UP width of 10 ps, with ``cal`` set and
+without, read at the same phase of two cycles so that the charge still
+moving into the added units after a pulse cancels (exploratory fits run at
+tt on 53731d8).
+
+Balance steps at the major carry (open)
+---------------------------------------
+
+The balance is binary, with the sign bit switching a leg of 16 steps. Code
+-1 therefore turns that leg off and the legs of 1, 2, 4 and 8 steps on,
+and the step from 0 to -1 carries the mismatch of 31 units, each a 3-fin
+source and a 1-fin sink leg. Bench ``sensor`` on eb3f514 at tt stops the
+search of seed 1024 at code -1 with a residual of -2.09 ps, of 1026 at
+-1.85 ps and of 1021 at -1.35 ps, where one step is about 0.7 ps. The
+residual's \|mean\| + 3 sigma is still 2.59 ps at tt, 2.75 ps at ss and 2.54 ps at ff,
+within the smallest window. But ``outside`` stays set after each seed's
+code on 2 seeds at tt (1021, 1028), 4 at ss (1011, 1021, 1026, 1028) and
+none at ff, each with a negative residual. A scratch run of those seeds'
+sensors on the same netlist, each from ``outside`` set and one fall at a
+skew about its balance, cleared 1021 only from -1 to +2 ps and 1028 only
+from 0 to +3 ps about its balance, so a residual of even one step below
+the balance leaves 1028 stuck. Units of more fins at the carry would bring
+the residual to one step, and the window of a mismatched sensor must hold
+its own balance point by more than a step. Neither is built.
+
+Common mode with ``cal`` set
+----------------------------
+
+With the full current on eight times the capacitance, the common-mode loop
+is eight times slower, and from vmid it would need about 300 ns to settle.
+Bench ``pump`` therefore starts its ``cal`` case at the full pump's settled
+common mode at lock and runs it for 16 ns. On eb3f514 it moved from
++7.66 mV to +5.64 mV at tt (``cm_settled_cal_mv``, a drift of -0.11
+mV/ns, towards about +2 mV), from +28.6 to +28.0 mV at ss and from +4.71 to +0.35 mV at ff. It does not
+climb as the calibration slice's did (0.9 mV/ns).
+
+Other figures that moved
+------------------------
+
+Bench ``pump`` on eb3f514 (``signoff sim signoff/abaskew.toml pump`` at each
+corner) against the former pump (65eb688 at tt, b017333 at ss and ff):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - gain per side (mV/ps)
+     - 0.447 (0.439)
+     - 0.528 (0.516)
+     - 0.526 (0.499)
+   * - gain change at vmid + 120 mV (%)
+     - -7.9 (-16.4)
+     - -12.6 (-13.3)
+     - -10.3 (-20.7)
+   * - settled common mode at lock (mV)
+     - +7.66 (-7.47)
+     - +28.6 (+1.73)
+     - +4.71 (-11.7)
+   * - code 15 against code 4
+     - 2.00 (2.09)
+     - 1.96 (1.94)
+     - 1.29 (2.27)
+   * - calibration share
+     - 0.124 (0.127)
+     - 0.124 (0.129)
+     - 0.130 (0.140)
+   * - balance step, and range
+     - 0.0206, 0.303
+     - 0.0182, 0.264
+     - 0.0206, 0.304
+   * - power (uW)
+     - 53.6 (53.2)
+     - 49.8
+     - 63.1
+   * - run time on one core (s)
+     - 441 (304)
+     - 519 (360)
+     - 563 (358)
+
+Code 15 falls further short of 2.375, most of all at ff, because the longer
+sources need more headroom at five times the default current. The common mode
+at ff is the largest of the three settled cases, +6.72 mV with 10 ps of net
+pulse. The bench's time grew for
+its balance cases, the loaded twin and the 16 ns ``cal`` case.
+
+Common mode and balance range at ss (open)
+------------------------------------------
+
+On eb3f514 the common mode at lock settles at +28.6 mV at ss (bench
+``pump``, ``signoff sim signoff/abaskew.toml pump --corner ss``) against
+10 mV, where the former pump gave +1.7 mV, and the DN charge at codes -16
+and +15 is 0.701 and 1.264 of code 0, so ``pump_balance_range`` is 0.264
+against 0.28 (0.303 at tt). The balance is read from the charge of 30 ps DN
+pulses, whose switch-node share does not scale with the current, and at ss
+the slower edges leave more of the charge in that share. The common mode
+follows the PMOS leg that feeds the NMOS bias diode, whose drain now sits at
+the gate voltage of a 960 nm diode.
+
+One mend was run and not kept: every device on vbn as lvt in place of rvt,
+so that vbn sits lower, and a step of 3 source fins in 130 and 1 sink fin
+in 43 (2.3 %), with the PMOS diode at 65 fins (the bench ``pump`` deck of
+eb3f514's ss run with the changed pump, exploratory). The balance range
+became 0.287 at ss and the calibration share 0.123, and the offset's sigma
+3.60 ps at tt (worst 10.30 ps, the exploratory decks above). But the common
+mode still settled at +20.5 mV, and its time constant grew from 6.7 to
+17.3 ns, so the 48 ns case reached only 2.7 time constants against the 5 of
+``pump_common_mode_settling``. The common-mode loop needs its own sense of
+the sinks' current rather than the bias diode's, which is not built.

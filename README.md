@@ -50,7 +50,7 @@ The figures below are from the whole `.ci/run` on revision b017333, on the schem
 | model: assertions fired | 0 | 0 | 0 | 0 |
 | wrong-sign comparisons after a clear release (bench `pfd`) | 0 | 0 | 0 | 0 |
 
-The supply step misses at ss, because the line's delay falls with its own supply as the tree's does. The sensor and pump offset misses at ss and ff, and outside stays set at the zero-charge skew on 12 to 14 of 30 seeds, because the pump's own UP and DN currents differ under mismatch by several times the sensor's window. Three resizings of the pump for matching are recorded in `doc/failures/charge_pump.rst`, and the balance trim that will null the pump's offset is not built yet. The VC monitor compares VCA and VCB with both window references through matched followers and preamplifiers, and its trip offset over the same 30 seeds is 17.5 to 18.8 mV at 3 sigma against 20 mV. The pump's common mode, read after five time constants at lock, is -7.5, +1.7 and -11.7 mV at tt, ss and ff, so it misses its 10 mV target at ff. Bench `sensor` runs in CI, and the planted fault `sensor_arm_clear` reruns only bench `gated`, its 16 gated arms. Bench `logic` (no corner) runs 28 cases of the logic closed around the model with no failure, flags the calibration that cannot succeed, and finds no unknown output after reset in Icarus. The flow of the logic and the jitter estimate are not written yet. The datasheet (`doc/datasheet.rst`) gives the block figures, the registers, the model, the planted faults, the run times and the margins with doubled wire loads (`doc/wires2x.rst`) and at the crossings of the specification's ranges (`doc/crossings.rst`, both from earlier revisions), and `doc/design_review.rst` gives the reviews. The whole `.ci/run` on revision b017333 ended SIGNOFF OPEN in 38.7 minutes on 6 cores and 70.7 minutes on 2, with 142.5 core-minutes of bench time and all of the four planted faults caught.
+The supply step misses at ss, because the line's delay falls with its own supply as the tree's does. The sensor and pump offset misses at ss and ff, and outside stays set at the zero-charge skew on 12 to 14 of 30 seeds, because the pump's own UP and DN currents differ under mismatch by several times the sensor's window. Since that run the pump has been resized, has a signed balance trim on its DN branch and calibrates by adding capacitance in place of a current slice. Bench `sensor` on revision eb3f514 gives a worst offset before trim of 10.7, 10.7 and 8.7 ps at tt, ss and ff, and outside stays set after each seed's balance code on 2, 4 and 0 seeds (`doc/failures/charge_pump.rst`). The VC monitor compares VCA and VCB with both window references through matched followers and preamplifiers, and its trip offset over the same 30 seeds is 17.5 to 18.8 mV at 3 sigma against 20 mV. The pump's common mode, read after five time constants at lock, is -7.5, +1.7 and -11.7 mV at tt, ss and ff, so it misses its 10 mV target at ff. Bench `sensor` runs in CI, and the planted fault `sensor_arm_clear` reruns only bench `gated`, its 16 gated arms. Bench `logic` (no corner) runs 28 cases of the logic closed around the model with no failure, flags the calibration that cannot succeed, and finds no unknown output after reset in Icarus. The flow of the logic and the jitter estimate are not written yet. The datasheet (`doc/datasheet.rst`) gives the block figures, the registers, the model, the planted faults, the run times and the margins with doubled wire loads (`doc/wires2x.rst`) and at the crossings of the specification's ranges (`doc/crossings.rst`, both from earlier revisions), and `doc/design_review.rst` gives the reviews. The whole `.ci/run` on revision b017333 ended SIGNOFF OPEN in 38.7 minutes on 6 cores and 70.7 minutes on 2, with 142.5 core-minutes of bench time and all of the four planted faults caught.
 
 ## Set-up and use
 
