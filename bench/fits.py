@@ -77,7 +77,6 @@ SHARE_FIRST_END = PUMP_ON + 200e-12
 SHARE_UPDATES = 4
 SHARE_READ_AFTER = 150e-12
 SHARE_STOP = SHARE_FIRST_END + SHARE_UPDATES * PERIOD + SHARE_READ_AFTER + 10e-12
-SHARE_CASES = (("full", False), ("cal", True))
 HOLD_SIEMENS = 0.01
 
 
@@ -584,15 +583,16 @@ def share_pulses(wider, vdd):
     return "pwl(" + " ".join(f"{moment:.6g} {volts:.6g}" for moment, volts in points) + ")"
 
 
-def share_deck(name, header, netlist, ports, vdd, temperature, bias, stepping):
-    """Two pumps at the default trim with their macro loads, VCA and VCB held at vmid until the pulses start,
-    driven by UP and DN pulse pairs with UP the wider, with cal set and without."""
-    lines = deck_head("abaskew fits: pump gain with cal set and without", header, netlist, temperature)
+def share_deck(name, header, netlist, ports, vdd, temperature, bias, stepping, cal):
+    """The pump at the default trim with its macro loads, VCA and VCB held at vmid until the pulses start, driven
+    by UP and DN pulse pairs with UP the wider, with cal set or clear. Each case has its own deck, since at ss and
+    0 C a deck with both found no dc point."""
+    lines = deck_head("abaskew fits: pump gain with cal " + ("set" if cal else "clear"), header, netlist, temperature)
     lines += [f"vsup vdd 0 {vdd}", f"vvmid vmid 0 {bias['vmid']:.9g}", f"vvc_hi vc_hi 0 {bias['vc_hi']:.9g}",
               f"vvc_lo vc_lo 0 {bias['vc_lo']:.9g}", f"vnb_min nb_min 0 {bias['nb_min']:.9g}", f"vnb_band nb_band 0 {bias['nb_band']:.9g}",
               f"vhold hold 0 pwl(0 1 {PUMP_ON - 10e-12:.6g} 1 {PUMP_ON:.6g} 0)"]
     saved = []
-    for copy, cal in SHARE_CASES:
+    for copy in ("cal" if cal else "full",):
         nodes = {"vca": f"vca_{copy}", "vcb": f"vcb_{copy}", "vmid": "vmid", "vc_hi": "vc_hi", "vc_lo": "vc_lo",
                  "nb_min": "nb_min", "nb_band": "nb_band"}
         for pin, wider in (("up", True), ("dn", False)):
@@ -616,11 +616,11 @@ def share_reads():
     return SHARE_FIRST_END + SHARE_READ_AFTER, SHARE_FIRST_END + SHARE_UPDATES * PERIOD + SHARE_READ_AFTER
 
 
-def cal_share(data):
-    """Differential gain with cal set over the gain without."""
-    moments = column(data, "time")
+def cal_share(full_data, cal_data):
+    """Differential gain with cal set over the gain without, from the run of each."""
     changes = {}
-    for copy, _ in SHARE_CASES:
+    for copy, data in (("full", full_data), ("cal", cal_data)):
+        moments = column(data, "time")
         levels = []
         for moment in share_reads():
             index = next((k for k, time in enumerate(moments) if time >= moment), None)
@@ -807,9 +807,11 @@ def fit_temperature(fits, folder, tag, header, netlist, ports, vdd, temperature)
     slopes = pump_slopes(run_stepped(folder, f"{tag}_pump",
                                    lambda name, stepping: pump_deck(name, header, netlist, ports, vdd, temperature, bias, stepping),
                                    PUMP_STOP, temperature, fits), bias["vmid"])
-    share = cal_share(run_stepped(folder, f"{tag}_share",
-                                  lambda name, stepping: share_deck(name, header, netlist, ports, vdd, temperature, bias, stepping),
-                                  SHARE_STOP, temperature, fits))
+    share = cal_share(*[run_stepped(folder, f"{tag}_share_{'cal' if cal else 'full'}",
+                                    lambda name, stepping, cal=cal: share_deck(name, header, netlist, ports, vdd, temperature, bias,
+                                                                               stepping, cal),
+                                    SHARE_STOP, temperature, fits)
+                        for cal in (False, True)])
     lag = lines["tree"]["band4"] - (lines["tree"]["band3"] + lines["tree"]["band5"]) / 2
     sweeps = coarse_sweeps()
     data = run_deck(folder, f"{tag}_sensor", sensor_deck(f"{tag}_sensor", header, netlist, ports, vdd, temperature, sweeps, lag),

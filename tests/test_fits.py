@@ -587,34 +587,32 @@ def test_finer_leaves_a_deck_already_at_one_ps_or_without_tran():
     assert fits.finer("title\n.end\n") is None
 
 
-def share_data(full_step, cal_step, stop=None):
-    """VCB less VCA of each copy, rising by one step at each update."""
-    first, last = fits.share_reads()
-    moments = [step * 1e-12 for step in range(int((stop or fits.SHARE_STOP) * 1e12))]
-    data = {"time": moments}
-    for copy, step in (("full", full_step), ("cal", cal_step)):
-        updates = [sum(1 for update in range(fits.SHARE_UPDATES + 1) if moment > fits.SHARE_FIRST_END + update * fits.PERIOD)
-                   for moment in moments]
-        data[f"v(vca_{copy})"] = [0.4 - count * step / 2 for count in updates]
-        data[f"v(vcb_{copy})"] = [0.4 + count * step / 2 for count in updates]
-    return data
+def share_data(copy, step, stop=None):
+    """VCB less VCA of one run, rising by one step at each update."""
+    moments = [moment * 1e-12 for moment in range(int((stop or fits.SHARE_STOP) * 1e12))]
+    updates = [sum(1 for update in range(fits.SHARE_UPDATES + 1) if moment > fits.SHARE_FIRST_END + update * fits.PERIOD)
+               for moment in moments]
+    return {"time": moments, f"v(vca_{copy})": [0.4 - count * step / 2 for count in updates],
+            f"v(vcb_{copy})": [0.4 + count * step / 2 for count in updates]}
 
 
 def test_cal_share_is_the_ratio_of_the_differential_steps():
-    assert fits.cal_share(share_data(8e-3, 1e-3)) == pytest.approx(0.125)
-    assert fits.cal_share(share_data(4e-3, 1e-3)) == pytest.approx(0.25)
+    assert fits.cal_share(share_data("full", 8e-3), share_data("cal", 1e-3)) == pytest.approx(0.125)
+    assert fits.cal_share(share_data("full", 4e-3), share_data("cal", 1e-3)) == pytest.approx(0.25)
     # the net width moving VC the wrong way, with cal or without
     with pytest.raises(measure.MeasureError):
-        fits.cal_share(share_data(-8e-3, 1e-3))
+        fits.cal_share(share_data("full", -8e-3), share_data("cal", 1e-3))
     with pytest.raises(measure.MeasureError):
-        fits.cal_share(share_data(8e-3, -1e-3))
-    # a run that ends before the last read, or without a copy
+        fits.cal_share(share_data("full", 8e-3), share_data("cal", -1e-3))
+    # the runs swapped, a run that ends before the last read, or one without VCA
     with pytest.raises(measure.MeasureError):
-        fits.cal_share(share_data(8e-3, 1e-3, stop=fits.share_reads()[1] - 5e-12))
-    data = share_data(8e-3, 1e-3)
+        fits.cal_share(share_data("cal", 1e-3), share_data("full", 8e-3))
+    with pytest.raises(measure.MeasureError):
+        fits.cal_share(share_data("full", 8e-3), share_data("cal", 1e-3, stop=fits.share_reads()[1] - 5e-12))
+    data = share_data("cal", 1e-3)
     del data["v(vca_cal)"]
     with pytest.raises(measure.MeasureError):
-        fits.cal_share(data)
+        fits.cal_share(share_data("full", 8e-3), data)
 
 
 def test_share_pulses_end_together_and_differ_by_the_net_width():

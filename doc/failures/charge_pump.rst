@@ -373,7 +373,11 @@ VCB with more than the sink node loads VCA. The fits now take the share
 from pulse pairs with a net UP width of 10 ps, with ``cal`` set and
 without, read at the same phase of two cycles so that the charge still
 moving into the added units after a pulse cancels (exploratory fits run at
-tt on 53731d8).
+tt on 53731d8). With both pumps in one deck, bench ``model`` at ss found
+no dc point for it at 0 C on 53731d8, by gmin or source stepping or from the
+shunted start, so each case now has its own deck. Both found theirs by gmin
+stepping on eb3f514's pump at ss and 0 C, ss and 100 C and ff and 0 C, and
+gave shares of 0.124, 0.126 and 0.129 (exploratory fits runs).
 
 Balance steps at the major carry (open)
 ---------------------------------------
