@@ -962,4 +962,4 @@ Bench ``model`` fits the line, pump and dc decks at a 2 ps largest step and the 
 Not run and not met
 -------------------
 
-Every item not met and every part not built is listed in ``signoff/pending``. The supply step misses its limit at ss, and bench ``supply`` misses its 6 ps target at every corner, because the line's delay falls with its own supply. The sensor and pump offset under mismatch misses at ss and ff, with the pump's own offset several times the sensor's window, and ``outside`` stays set at the zero-charge skew on 12 to 14 of 30 seeds with the full pump. Bench ``sensor`` meets its offset at tt only, by a margin that rests on its method. Block targets missed are the buffer's delay at tt, the band step at ss, the line's supply sensitivity, and the pump's gain flatness, settled common mode at ff (-11.7 mV at lock), top trim ratio and calibration share at ff. The balance trim, calibration by capacitance and the offsets in the model's and the logic's cases are not built, nor are the lines' seed run and their shared starving device, the tree and window chain sized for doubled wires, the flow of the logic and bench ``noise``, so their rows are unmeasured or missed, and the layout fault is not planted. ``doc/wires2x.rst`` and ``doc/crossings.rst`` are from earlier revisions (6f0b6b2 and 198cad5) and were not run again on the present monitor and benches.
+Every item not met and every part not built is listed in ``signoff/pending``. The supply step misses its limit at ss, and bench ``supply`` misses its 6 ps target at every corner, because the line's delay falls with its own supply. The sensor and pump offset under mismatch before trim is met at every corner (10.7, 10.7 and 8.7 ps on revision eb3f514), and after each seed's balance code ``outside`` still stays set on 2 and 4 of 30 seeds at tt and ss. Block targets missed are the buffer's delay at tt, the band step at ss, the line's supply sensitivity, and the pump's gain flatness, settled common mode at ss (+28.6 mV at lock), top trim ratio and balance range at ss. The offsets in the model's and the logic's cases are not built, nor are the lines' seed run and their shared starving device, the tree and window chain sized for doubled wires, the flow of the logic and bench ``noise``, so their rows are unmeasured or missed, and the layout fault is not planted. ``doc/wires2x.rst`` and ``doc/crossings.rst`` are from earlier revisions (6f0b6b2 and 198cad5) and were not run again on the present monitor and benches.
