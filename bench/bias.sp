@@ -9,9 +9,9 @@ xlate en_late nb_min2 nb_band2 iref_pump2 vmid2 vc_hi2 vc_lo2 vdd 0 replica_bias
 
 * pump input, the pump's reference diode
 vpump iref_pump pump_in 0
-Npump pump_in pump_in 0 0 nmos_rvt nfin=37 l=40n
+Npump pump_in pump_in 0 0 nmos_rvt nfin=34 l=40n
 vpump2 iref_pump2 pump_in2 0
-Npump2 pump_in2 pump_in2 0 0 nmos_rvt nfin=37 l=40n
+Npump2 pump_in2 pump_in2 0 0 nmos_rvt nfin=34 l=40n
 
 * two lines on nb_min and nb_band, band 0 is the heaviest load
 vpf pfine 0 0.28
@@ -29,30 +29,32 @@ vcell cell_d cell 0
 Ncell_vc cell vmid 0 0 nmos_rvt nfin=2 l=40n
 Ncell_min cell nb_min 0 0 nmos_rvt nfin=2 l=40n
 
-* vc window comparators and the pump preset switch
+* vc window comparators, the pump preset switch and the pump's idle calibration units (2 x 7 x 24.3 fF)
 cwin_hi vc_hi 0 {1f*cap_scale}
 cwin_lo vc_lo 0 {1f*cap_scale}
 cpreset vmid 0 {2f*cap_scale}
+ccal_units vmid 0 {340.2f*cap_scale}
+ccal_units2 vmid2 0 {340.2f*cap_scale}
 
 .option method=trap
-.tran 1p 20n
+.tran 1p 50n
 
-.meas tran vmid find v(vmid) at=19.5n
+.meas tran vmid find v(vmid) at=49.5n
 .meas tran vmid_per_vdd param='vmid/vdd'
-.meas tran vc_hi_ref find v(vc_hi) at=19.5n
-.meas tran vc_lo_ref find v(vc_lo) at=19.5n
-.meas tran vc_hi_mv find par('(v(vc_hi)-v(vmid))*1000') at=19.5n
-.meas tran vc_lo_mv find par('(v(vmid)-v(vc_lo))*1000') at=19.5n
-.meas tran nb_min find v(nb_min) at=19.5n
-.meas tran nb_band find v(nb_band) at=19.5n
-.meas tran iref_pump_ua find par('i(vpump)*1e6') at=19.5n
-.meas tran pump_in find v(pump_in) at=19.5n
-.meas tran cell_ua find par('i(vcell)*1e6') at=19.5n
+.meas tran vc_hi_ref find v(vc_hi) at=49.5n
+.meas tran vc_lo_ref find v(vc_lo) at=49.5n
+.meas tran vc_hi_mv find par('(v(vc_hi)-v(vmid))*1000') at=49.5n
+.meas tran vc_lo_mv find par('(v(vmid)-v(vc_lo))*1000') at=49.5n
+.meas tran nb_min find v(nb_min) at=49.5n
+.meas tran nb_band find v(nb_band) at=49.5n
+.meas tran iref_pump_ua find par('i(vpump)*1e6') at=49.5n
+.meas tran pump_in find v(pump_in) at=49.5n
+.meas tran cell_ua find par('i(vcell)*1e6') at=49.5n
 .meas tran supply_ua_one_enabled find par('-i(vsup)*1e6') at=9.5n
 .meas tran late_off_ua find par('i(vpump2)*1e6') at=9.5n
 .meas tran late_off_vmid find v(vmid2) at=9.5n
-.meas tran late_iref_ua find par('i(vpump2)*1e6') at=19.5n
-.meas tran late_vmid find v(vmid2) at=19.5n
+.meas tran late_iref_ua find par('i(vpump2)*1e6') at=49.5n
+.meas tran late_vmid find v(vmid2) at=49.5n
 
 * xlate against the settled xon, from its enable edge
 .meas tran late_t90 when par('i(vpump2)-0.9*i(vpump)')=0 rise=1 from=10n

@@ -21,12 +21,18 @@ STOP = 20e-9
 # the lines settle at the preset VC for a few edges before the first comparison
 CLEAR_HOLD = 1.0e-9
 RAMP = 100e-12
-# The power-up ends with the clock low, 50 ps before a rising edge. VC is preset for 38 ns, as long as
-# the logic's bias and start states hold it, because the pump's calibration capacitance, held at vmid,
-# slows vmid's settling, and an 8.3 ns power-up left vmid 150 mV low at the start of the loop run.
-POWER_UP_CYCLES = 160
+# the power-up ends with the clock low, 50 ps before a rising edge
+POWER_UP_CYCLES = 32
 POWER_UP = CLOCK_DELAY + POWER_UP_CYCLES * PERIOD + 200e-12
-PRESET_END = 38e-9
+PRESET_END = 6e-9
+# The bias settles first with the clock held, because vmid charges the pump's idle calibration units
+# and, through the preset, VCA and VCB, with a time constant of about 11 ns at tt. An 8.3 ns power-up
+# left vmid 25 to 150 mV low and the pump's sinks short of their current at the start of the loop run,
+# and a clocked power-up long enough cost four minutes a corner. The supplies ramp at 2 ps steps, since
+# 20 ps steps stalled the ramp at the clock input, and the rest of the settling takes 20 ps steps.
+RAMP_SPAN = 1e-9
+BIAS_SETTLE = 80e-9
+BIAS_STEP = 20e-12
 # pulls VC to its start values after the preset, 20 ps on 20 fF
 PULL_SIEMENS = 1e-3
 DRIVEN = {"vdd", "vdd_a", "vdd_b", "vdd_ta", "vdd_tb", "hi", "lo", "clk_src", "pump_en", "preset", "clear", "vca", "vcb", "pull"}
@@ -107,22 +113,34 @@ def fit_paths(folder, header, netlist, vdd, codes):
     return column(data, "v(vmid)")[-1], curves[0], curves[1]
 
 
-def loop_deck(header, netlist, vdd, codes, state=None, vca=None, vcb=None):
-    """The whole transistor deck at band and trim codes: the power-up when state is None, else the loop run.
+def loop_deck(header, netlist, vdd, codes, state=None, vca=None, vcb=None, phase="loop"):
+    """The whole transistor deck at band and trim codes, in one of four phases, each from the last point of
+    the one before: the supply ramp with the clock held ("ramp"), the bias settling ("bias"), the clocked
+    power-up ("powerup") and the loop run ("loop").
 
     The whole deck finds no dc point at some corners, and a supply ramp disturbs any initial condition on
-    VC through the pump's switches. So the power-up ramps the supplies with VC preset for a while and the
-    sensor clear, then pulls VCA and VCB to their start values, and its last point starts the loop run.
+    VC through the pump's switches. So the bias settles with VC preset and the sensor clear, the power-up
+    runs the clock with VC still preset for a while, then pulls VCA and VCB to their start values, and its
+    last point starts the loop run.
     """
+    if phase not in ("ramp", "bias", "powerup", "loop"):
+        raise measure.MeasureError(f"no deck phase {phase}")
+    if (state is None) != (phase == "ramp"):
+        raise measure.MeasureError(f"the {phase} deck {'takes no' if phase == 'ramp' else 'needs a'} start state")
     stand_ins = [f'.include "{ROOT}/bench/behavioural/{name}.sp"' for name in os.environ.get("LOOP_STAND_INS", "").split()]
-    lines = ["abaskew " + ("power-up" if state is None else "closed loop") + (" with behavioural stand-ins" if stand_ins else ""),
+    titles = {"ramp": "supply ramp", "bias": "bias settling", "powerup": "power-up", "loop": "closed loop"}
+    lines = ["abaskew " + titles[phase] + (" with behavioural stand-ins" if stand_ins else ""),
              # ngspice keeps the first definition of a subcircuit, so stand-ins go ahead of the netlist
              f'.include "{header}"', *stand_ins, f'.include "{netlist}"', f'.include "{ROOT}/spice/abaskew.sp"']
-    if state is None:
-        ramp = f"pwl(0 0 {RAMP} {vdd})"
-        lines += [f"vsup vdd 0 {ramp}", f"va vdd_a 0 {ramp}", f"vb vdd_b 0 {ramp}", f"vhi hi 0 {ramp}",
-                  f"ven pump_en 0 {ramp}", f"vclr clear 0 {ramp}",
-                  f"vpre preset 0 pwl(0 0 {RAMP} {vdd} {PRESET_END} {vdd} {PRESET_END + 20e-12} 0)",
+    if phase in ("ramp", "bias"):
+        level = f"pwl(0 0 {RAMP} {vdd})" if phase == "ramp" else f"{vdd}"
+        lines += [f"vsup vdd 0 {level}", f"va vdd_a 0 {level}", f"vb vdd_b 0 {level}", f"vhi hi 0 {level}",
+                  f"ven pump_en 0 {level}", f"vclr clear 0 {level}", f"vpre preset 0 {level}",
+                  "vclk clk_src 0 0", "rclk clk_src clk_in {200*res_scale}"]
+    elif phase == "powerup":
+        lines += [f"vsup vdd 0 {vdd}", f"va vdd_a 0 {vdd}", f"vb vdd_b 0 {vdd}", f"vhi hi 0 {vdd}",
+                  f"ven pump_en 0 {vdd}", f"vclr clear 0 {vdd}",
+                  f"vpre preset 0 pwl(0 {vdd} {PRESET_END} {vdd} {PRESET_END + 20e-12} 0)",
                   clock_source("clk", "clk_in", vdd),
                   # The start values are pulled in here, not set in the loop run alone, because the VC
                   # monitor's followers hold their gates' charge on VCA and VCB, and a set value with
@@ -150,17 +168,27 @@ def loop_deck(header, netlist, vdd, codes, state=None, vca=None, vcb=None):
               "* loads of the logic inputs",
               *(f"c{node} {node} 0 {{c_local*cap_scale}}" for node in ("lead", "outside", "vc_high", "vc_low")),
               ".option method=trap"]
-    if state is None:
-        # the maximum step is given, or ngspice takes a fiftieth of the saved span; only the last point is
-        # kept, so the step is the fits' 2 ps
-        lines += [f".tran {fits.STEP:.6g} {POWER_UP:.6g} {POWER_UP - 3e-12:.6g} {fits.STEP:.6g} uic", ".control", "run", "set filetype=ascii",
+    if phase == "ramp":
+        # the maximum step is given, or ngspice takes a fiftieth of the saved span; only the last point is kept
+        lines += [f".tran {fits.STEP:.6g} {RAMP_SPAN:.6g} {RAMP_SPAN - 3 * fits.STEP:.6g} {fits.STEP:.6g} uic", ".control", "run",
+                  "set filetype=ascii", "write ramp.raw", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+    state = {node: volts for node, volts in state.items() if node not in DRIVEN}
+    if phase == "loop":
+        state |= {"vca": vca, "vcb": vcb}
+    # Without uic a run starts from a dc point with every node held at the level the run before left, so
+    # each device's charge agrees with its voltages. With uic the kit's models took their first step from
+    # other charges, and the monitor's followers threw VCA and VCB 0.1 V at once.
+    lines += [f".ic v({node})={volts:.9g}" for node, volts in sorted(state.items())]
+    if phase == "bias":
+        lines += [f".tran {BIAS_STEP:.6g} {BIAS_SETTLE:.6g} {BIAS_SETTLE - 3 * BIAS_STEP:.6g} {BIAS_STEP:.6g}", ".control", "run",
+                  "set filetype=ascii", "write bias.raw", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+    if phase == "powerup":
+        # only the last point is kept, so the step is the fits' 2 ps
+        lines += [f".tran {fits.STEP:.6g} {POWER_UP:.6g} {POWER_UP - 3e-12:.6g} {fits.STEP:.6g}", ".control", "run", "set filetype=ascii",
                   "write powerup.raw", ".endc", ".end"]
         return "\n".join(lines) + "\n"
-    state = {node: volts for node, volts in state.items() if node not in DRIVEN} | {"vca": vca, "vcb": vcb}
-    # Without uic the run starts from a dc point with every node held at its power-up level, so each device's
-    # charge agrees with its voltages. With uic the kit's models took their first step from other charges,
-    # and the monitor's followers threw VCA and VCB 0.1 V at once.
-    lines += [f".ic v({node})={volts:.9g}" for node, volts in sorted(state.items())]
     saved = ["v(leaf_a)", "v(leaf_b)", "v(vca)", "v(vcb)", "v(vdd_b)", "v(xip.vmid)", "v(xip.vc_hi_ref)", "v(xip.vc_lo_ref)",
              "v(xip.up)", "v(xip.dn)", "i(vsup)", "i(va)", "i(vb)", "i(vta)", "i(vtb)"]
     lines += [f".tran 1p {STOP}", ".save " + " ".join(saved), ".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -416,7 +444,12 @@ def loop_bench(corner):
     cells = Path(corner.netlist).read_text()
     figures["devices"] = measure.count_devices(cells + (ROOT / "spice/abaskew.sp").read_text(), "abaskew") \
         + 2 * measure.count_devices(cells, "tile_tree")
-    run_ngspice(corner.folder, "powerup", loop_deck(corner.header, corner.netlist, corner.vdd, codes, vca=vca, vcb=vcb))
+    run_ngspice(corner.folder, "ramp", loop_deck(corner.header, corner.netlist, corner.vdd, codes, phase="ramp"))
+    state = measure.read_raw_last(corner.folder / "ramp.raw")
+    run_ngspice(corner.folder, "bias", loop_deck(corner.header, corner.netlist, corner.vdd, codes, state, phase="bias"))
+    state = measure.read_raw_last(corner.folder / "bias.raw")
+    figures["bias_vmid_v"] = state["xip.vmid"]
+    run_ngspice(corner.folder, "powerup", loop_deck(corner.header, corner.netlist, corner.vdd, codes, state, vca, vcb, phase="powerup"))
     state = measure.read_raw_last(corner.folder / "powerup.raw")
     figures["powerup_vmid_v"] = state["xip.vmid"]
     data = run_table(corner.folder, "loop", loop_deck(corner.header, corner.netlist, corner.vdd, codes, state, vca, vcb), STOP)

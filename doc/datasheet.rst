@@ -101,6 +101,9 @@ The logic (``rtl/abaskew_logic.sv``) is synthesisable SystemVerilog clocked by `
    * - ``run``, ``trim[3:0]``, ``cal``, ``pump_en``, ``preset``, ``clear``, ``gated``, ``cmp_arm``, ``bias_en``
      - out
      - to the macro pins of the same names (``bias_en`` drives ``enable``)
+   * - ``balance[4:0]``
+     - out
+     - to the macro pins ``bal4..bal0``, two's complement
    * - ``locked``, ``cal_fail``
      - out
      - status
@@ -123,7 +126,7 @@ Registers
      - control
      - rw
      - 0x00
-     - bit 0 enable, bit 1 gated mode, bit 2 hold mode, bit 3 standby, bit 4 calibrate after the first lock, bit 5 calibrate again (reads 1 while a calibration is pending)
+     - bit 0 enable, bit 1 gated mode, bit 2 hold mode, bit 3 standby, bit 4 calibrate after the band search, bit 5 calibrate again (reads 1 while a calibration is pending)
    * - 0x1
      - status
      - ro
@@ -159,8 +162,13 @@ Registers
      - ro
      - 0
      - last summed count difference of the calibration, clamped to 255
+   * - 0x8
+     - balance
+     - rw
+     - 0x00
+     - bits 4:0 pump balance code, two's complement from -16 to +15, about 0.02 of the DN current a code, a positive code giving more DN current. Set by the calibration and kept in standby. A write is ignored while a calibration runs
 
-Addresses 0x8 to 0xF read 0.
+Addresses 0x9 to 0xF read 0.
 
 Sequences
 ~~~~~~~~~
@@ -185,15 +193,15 @@ Sequences
      - ``lead`` changes sign, sampled every 4 cycles, each sample stepping D = band A - band B one band towards it, alternating lines about mid-code
    * - tracking (4)
      - pump on, continuous or gated
-     - standby, hold after lock, or a pending calibration after lock
+     - standby, hold after lock, or a pending calibration 16 cycles after tracking begins
    * - hold (5)
      - as tracking with the pump off and no band steps
      - a loss of lock or hold cleared, back to tracking
    * - calibration (6)
-     - ``gated``, ``cal`` and ``cmp_arm`` from the calibration
+     - ``cal`` high throughout, ``gated`` and ``cmp_arm`` only for the band steps and counts
      - done or failed, back to tracking
    * - standby (7)
-     - ``run`` low, ``clear`` high, pump off, bias on, bands and trim kept
+     - ``run`` low, ``clear`` high, pump off, bias on, band, trim and balance codes kept
      - the standby bit clears
    * - wake (8)
      - ``run``, ``preset`` and ``clear`` high, pump off
@@ -201,7 +209,11 @@ Sequences
 
 In tracking, a synchronised ``vc_high`` steps D down by one band and ``vc_low`` steps it up. Both flags are then ignored for at least 4 cycles and until the synchronised ``outside`` has been seen low after the step, plus 3 cycles, so a sample taken before the loop moved VC back cannot give a second step. The wait for ``outside`` ends after 12 cycles, because a skew that one band step cannot bring inside the window would otherwise block the next step for good. Lock is declared after ``lock_in`` consecutive cycles with ``outside`` low and lost after ``lock_out`` consecutive cycles with it high.
 
-Calibration runs in gated mode with ``cal`` set, so each logic cycle makes one update at one eighth of the pump's gain. Each of four pairs steps D by two bands and counts arms until ``outside`` clears, then steps four bands the other way and counts again, then returns two bands, with the direction alternating from pair to pair so that D stays within two bands of its start. The sum of the four differences is 4 ln 2 / -ln(1 - K/8), about 72.6 at K = 0.3, independent of the band step and the window. The trim is rescaled as (4 + trim) x sum / 72.6 and the measurement repeated while the code moves, for three rounds at most. A count past 255, no room for two bands either way, a trim at its end, or a sum outside 62 to 87 at the last round sets ``cal_fail``, restores trim 4 and walks the bands back.
+Calibration follows the band search after 16 cycles of tracking and does not wait for ``locked``, because a die whose pump offset is larger than the ``outside`` window cannot lock until its balance is set. A calibration requested through bit 5 of the control register starts in the same way. ``cal`` rises as the calibration starts and stays high until it ends, so the seven added units of capacitance join VCA and VCB once, taking each 7/8 of the way to vmid, and every update of the calibration is made with the pump's full current at one eighth of the gain. Every settle runs in the continuous mode for 64 cycles, ten time constants of the loop at one eighth of an untrimmed K of 0.15.
+
+The balance is set first. After a settle, ``lead`` is sampled on 7 cycles and taken by majority, and the balance code is stepped by one, down when ``lead`` is high (UP wider at the settled point, so the DN branch is too strong) and up when it is low. The loop settles again, and the search stops at the first code at which ``lead`` has changed sign. The settled skew then lies within about one code (0.7 ps at tt) of the sensor's own balance point, where ``outside`` clears.
+
+The trim is then measured in the gated mode, with ``gated`` and ``cmp_arm`` raised only for the band steps and the counts. Each of four pairs steps D by two bands and counts arms until ``outside`` clears, settles, steps four bands the other way and counts again, settles, then returns two bands and settles, with the direction alternating from pair to pair so that D stays within two bands of its start. The sum of the four differences is 4 ln 2 / -ln(1 - K/8), about 72.6 at K = 0.3, independent of the band step and the window. The trim is rescaled as (4 + trim) x sum / 72.6 and the measurement repeated while the code moves, for three rounds at most. A balance at -16 or +15 with no change of ``lead``, a count past 255, no room for two bands either way, a trim at its end, or a sum outside 62 to 87 at the last round sets ``cal_fail``, restores trim 4 and balance 0 and walks the bands back. ``cal`` falls as the calibration ends and leaves VC where it is. Because the balance scales the DN branch alone, UP and DN steps of the trimmed loop differ in gain by the balance code's share, and the trim sets their mean near 0.3.
 
 Real-number model
 -----------------
@@ -224,11 +236,11 @@ The model (``model/``) is one SystemVerilog module per analog block, written wit
      - d = ``tree`` (A or B) + ``tree_vdd`` (vdd_tile - vdd)
      - line output to leaf, both trees
    * - skew sensor
-     - a tri-state detector on falling edges that keeps its state between edges, with the fitted minimum pulse and offset. ``outside`` above ``window_a`` or below -``window_b``. ``clear`` acts at once and is released on the later falling leaf edge
+     - a tri-state detector on falling edges that keeps its state between edges, with the fitted minimum pulse and offset plus the die's own offset. ``outside`` above ``window_a`` or below -``window_b``. ``clear`` acts at once and is released on the later falling leaf edge
      - the sensor driven from both trees at swept skews
    * - charge pump
-     - dVCA/dt = (s0 + s1 trim) (``pump_mismatch`` DN - UP), times ``pump_cal`` with ``cal`` set, and VCB the opposite, divided by ``cap``. ``pump_leak`` with the pump off, ``preset`` to vmid
-     - dc currents into VCA and VCB held at vmid at trims 0, 4, 8 and 15, with ``cal``, with DN, and off, and one transient that gives the capacitance
+     - dVCA/dt = (s0 + s1 trim) (``pump_mismatch`` (1 + ``pump_balance`` b) DN - UP), times ``pump_cal`` with ``cal`` set, and VCB the opposite, divided by ``cap``, with the die's own offset added as one charge at the end of each UP pulse. A rise of ``cal`` takes VCA and VCB to vmid + (VC - vmid) ``pump_cal``, and the common-mode time constant and ``pump_leak`` follow the added capacitance. ``pump_leak`` with the pump off, ``preset`` to vmid
+     - dc currents into VCA and VCB held at vmid at trims 0, 4, 8 and 15, with DN at balance codes -8, 0 and +8, and off, one transient that gives the capacitance, and pulse pairs with ``cal`` set and without, each pump loaded by two lines' VC inputs and the monitor
    * - replica bias
      - vmid, vc_hi_ref and vc_lo_ref
      - dc point
@@ -239,9 +251,11 @@ The model (``model/``) is one SystemVerilog module per analog block, written wit
      - /8 with the fitted delay, and one flop that retimes ``run`` to the buffered clock
      - divider delay
 
+Each die's offsets come from a die file given as ``+die=PATH`` and are zero on the nominal die. Every case prints them: the pump's own offset (``pump_offset_ps``, UP-equivalent width per update at equal pulses), the sensor's own offset (``sensor_offset_ps``) and the monitor's two trip offsets (``monitor_high_mv`` and ``monitor_low_mv``, a positive value widening the window).
+
 The model keeps four assertions, each counted in row ``model_assertions``: one tracking band step for each crossing of a VC limit, exactly one falling-edge pair for each ``cmp_arm`` in the gated mode, no UP or DN pulse over half a period after a wake or a clear release, and VCA and VCB inside the pump's compliance (0.15 V to vdd - 0.15 V).
 
-Bench ``model`` runs four cases at each corner. The cold start enables the logic with calibration and reports the band and trim codes that it chose. The step starts from those codes with VCA and VCB set for 50 ps of skew and fits the loop gain to the response, as bench ``loop`` does on transistors. The relock case puts the locked loop into standby for 20 us while every temperature rises by 30 C (25 to 55 C at tt, 70 to 100 C at ss, 0 to 30 C at ff) and measures the time from the wake to the first compared edge from which the skew stays within 8 ps for 20 cycles. The ramp takes tile A from 0 to 100 C in 50 us with tile B 30 C behind. The 30 C lag moves the skew by under 10 ps, which the fine range takes up without a band change, so the ramp case first walks D through the band register in the hold mode until VCA is within one band of the VC limit that the heating drives it towards, and starts the ramp from there.
+Bench ``model`` runs four cases at each corner. The cold start enables the logic with calibration and reports the band, trim and balance codes that it chose. The step starts from those codes with VCA and VCB set for 50 ps of skew and fits the loop gain to the response, as bench ``loop`` does on transistors. The relock case puts the locked loop into standby for 20 us while every temperature rises by 30 C (25 to 55 C at tt, 70 to 100 C at ss, 0 to 30 C at ff) and measures the time from the wake to the first compared edge from which the skew stays within 8 ps for 20 cycles. The ramp takes tile A from 0 to 100 C in 50 us with tile B 30 C behind. The 30 C lag moves the skew by under 10 ps, which the fine range takes up without a band change, so the ramp case first walks D through the band register in the hold mode until VCA is within one band of the VC limit that the heating drives it towards, and starts the ramp from there.
 
 The figures below are from bench ``model`` (model fitted to the schematic) and bench ``logic`` in the run ``signoff run signoff/abaskew.toml --only spec -D wires=1x`` of ``make wires2x`` on revision 6f0b6b2.
 

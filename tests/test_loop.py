@@ -120,3 +120,31 @@ def test_judge_fails_on_a_run_that_stops_early():
         data[name] = data[name][:kept]
     with pytest.raises(measure.MeasureError):
         loop.judge(data, 0.7)
+
+
+CODES = {"band_a": 4, "band_b": 4, "trim": 4, "balance": -3}
+
+
+def test_phases_chain_from_the_ramp_to_the_loop():
+    ramp = loop.loop_deck("h", "n", 0.7, CODES, phase="ramp")
+    assert " uic" in ramp and "write ramp.raw" in ramp and "vclk clk_src 0 0" in ramp
+    state = {"xip.vmid": 0.4, "vdd": 0.7, "clk_src": 0.0}
+    bias = loop.loop_deck("h", "n", 0.7, CODES, state, phase="bias")
+    assert " uic" not in bias and "write bias.raw" in bias and ".ic v(xip.vmid)=0.4" in bias
+    assert "v(vdd)=" not in bias and "v(clk_src)=" not in bias
+    assert f".tran {loop.BIAS_STEP:.6g} {loop.BIAS_SETTLE:.6g}" in bias
+    powerup = loop.loop_deck("h", "n", 0.7, CODES, state, 0.5, 0.3, phase="powerup")
+    assert "write powerup.raw" in powerup and "pulse(0 0.7" in powerup and "bpull_a vca 0" in powerup
+    run = loop.loop_deck("h", "n", 0.7, CODES, state, 0.5, 0.3)
+    assert ".ic v(vca)=0.5" in run and ".ic v(vcb)=0.3" in run and "wrdata loop.dat" in run
+
+
+def test_balance_pins_follow_the_trim_pins_in_twos_complement():
+    deck = loop.loop_deck("h", "n", 0.7, CODES, phase="ramp")
+    assert "+ lo lo hi lo hi lo hi hi hi lo pump_en" in deck
+
+
+@pytest.mark.parametrize("phase, state", [("bias", None), ("ramp", {"x": 0.1}), ("settle", None)])
+def test_phases_fail_without_their_start_state_or_name(phase, state):
+    with pytest.raises(measure.MeasureError):
+        loop.loop_deck("h", "n", 0.7, CODES, state, phase=phase)
