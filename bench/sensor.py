@@ -73,6 +73,14 @@ ZERO_GROUP = 6
 # copy after a cycle at the balance point; each copy starts inside, as a sweep does until outside sets
 WINDOW_STEPS_PS = ((3.5, 5.0), (6.5, 8.0))
 
+# each seed's own window about its balance point, found by bisection: every copy takes one skew above and
+# one below its balance point a round, and each round halves the bracket of both edges, so three rounds
+# leave it 0.75 ps wide
+PROBE_NEAREST_PS = 2.0
+PROBE_REACH_PS = 8.0
+PROBE_ROUNDS = 3
+PROBE_GROUP = 8
+
 # gated arm: 16 phases over one period, alternately at +20 and -20 ps, watched for two cycles after the
 # last arm, which a second admitted pair needs
 ARM_PHASES = 16
@@ -309,6 +317,62 @@ def window_cases():
     """Nominal sensors that step out of their window from the balance point to either side."""
     return [(f"{side}{part}", None, window_skews(sign, steps), False)
             for side, sign in (("upper", 1), ("lower", -1)) for part, steps in enumerate(WINDOW_STEPS_PS)]
+
+
+def probe_cases(centres, brackets):
+    """A copy of each seed that takes the middle of its upper bracket above its balance point and then the
+    middle of its lower bracket below it."""
+    cases = []
+    for seed, centre in centres.items():
+        upper, lower = (probe_distance(brackets[seed, side]) for side in ("upper", "lower"))
+        cases.append((f"s{seed}", seed, [within_reach(centre + upper), within_reach(centre - lower)], False))
+    return cases
+
+
+def probe_distance(bracket):
+    low, high = bracket
+    if not (math.isfinite(low) and math.isfinite(high) and 0 <= low < high):
+        raise MeasureError(f"the window bracket {bracket} is not an interval out from the balance point")
+    return (low + high) / 2
+
+
+def narrowed(bracket, outside):
+    """The bracket (farthest distance seen inside, nearest seen outside) after a probe at its middle."""
+    low, high = bracket
+    middle = probe_distance(bracket)
+    return (low, middle) if outside else (middle, high)
+
+
+def probe_window(outside_at, centres):
+    """Each copy's window edges about its balance point by bisection: outside_at(round, cases) gives the
+    outside levels of each copy of probe_cases, upper probe first. Gives {(seed, side): (low, high)}, the
+    farthest distance at which outside was seen clear and the nearest at which it was seen set, each left at
+    its end of the search range where no probe saw it."""
+    brackets = {(seed, side): (PROBE_NEAREST_PS, PROBE_REACH_PS) for seed in centres for side in ("upper", "lower")}
+    for round_index in range(PROBE_ROUNDS):
+        cases = probe_cases(centres, brackets)
+        found = outside_at(round_index, cases)
+        for copy, seed, _, _ in cases:
+            levels = found.get(copy)
+            if levels is None or len(levels) != 2:
+                raise MeasureError(f"copy {copy} gave {levels} for one upper and one lower probe")
+            for side, level in zip(("upper", "lower"), levels):
+                brackets[seed, side] = narrowed(brackets[seed, side], level)
+    return brackets
+
+
+def window_margin(brackets):
+    """(seed, side, distance) of the nearest window edge over the seeds, taken as the farthest distance
+    seen inside, so a lower bound within one bracket, and 0 where outside was set at every probe; the first
+    seed wins a tie."""
+    if not brackets:
+        raise MeasureError("no window brackets")
+    seen = {}
+    for key, bracket in brackets.items():
+        probe_distance(bracket)
+        seen[key] = bracket[0] if bracket[0] > PROBE_NEAREST_PS else 0.0
+    (seed, side), low = min(seen.items(), key=lambda item: item[1])
+    return seed, side, low
 
 
 def window_skews(sign, steps):
@@ -823,6 +887,28 @@ def main(arguments):
     window = min(windows["upper"] - nominal, nominal - windows["lower"])
     print(f"window_upper_ps = {windows['upper'] - nominal:.6g}")
     print(f"window_lower_ps = {nominal - windows['lower']:.6g}")
+
+    # each seed's own window about its balance point
+    def outside_at(round_index, cases):
+        found = {}
+        for first in range(0, len(cases), PROBE_GROUP):
+            name = f"probe{round_index}_{first // PROBE_GROUP}"
+            values, names = bench.measured(name, outside_deck(name, header, netlist, netlist_text, ports, vdd, levels,
+                                                              cases[first:first + PROBE_GROUP]))
+            found.update(read_outside(values, names, vdd))
+        return found
+
+    centres = {seed: results[seed]["balance"] for seed in SEEDS}
+    brackets = probe_window(outside_at, centres)
+    for seed in SEEDS:
+        upper, lower = brackets[seed, "upper"], brackets[seed, "lower"]
+        print(f"# s{seed}: window edges between +{upper[0]:.2f} and +{upper[1]:.2f} ps and between -{lower[0]:.2f} and "
+              f"-{lower[1]:.2f} ps about its balance point (searched from {PROBE_NEAREST_PS:g} to {PROBE_REACH_PS:g} ps), settled at "
+              f"{results[seed]['full'] - centres[seed]:+.2f} ps, with cal {results[seed]['cal'] - centres[seed]:+.2f} ps")
+    seed, side, margin = window_margin(brackets)
+    print(f"# nearest window edge: seed {seed}, {side} side, outside clear out to {margin:.2f} ps")
+    print(f"seed_window_min_ps = {margin:.6g}")
+    print(f"seed_window_bracket_ps = {(PROBE_REACH_PS - PROBE_NEAREST_PS) / 2 ** PROBE_ROUNDS:.6g}")
     print(f"pump_offset_3sigma_full_ps = {three_sigma([results[seed]['own'] for seed in SEEDS]):.6g}")
     for mode in ("full", "cal"):
         spread = three_sigma([results[seed][f"residual_{mode}"] for seed in SEEDS])

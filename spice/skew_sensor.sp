@@ -17,18 +17,18 @@ Nmp_k3 ready reset ready_mid vdd pmos_rvt nfin=3 l=20n   $ recharge inside the w
 Nmn_k1 ready reset vss vss nmos_rvt nfin=2 l=30n   $ sets the minimum pulse
 
 * up half
-Nmp_ua up_n ready vdd vdd pmos_rvt nfin=2 l=20n   $ reset path speed
+Nmp_ua up_n ready vdd vdd pmos_rvt nfin=6 l=20n   $ ends UP, sets the width balance against lead
 Nmn_ua1 up_n clock_a up_stack_a vss nmos_rvt nfin=5 l=20n   $ settles before reset
 Nmn_ua2 up_stack_a ready vss vss nmos_rvt nfin=5 l=20n   $ settles before reset
-Nmp_uo up up_n vdd vdd pmos_rvt nfin=6 l=20n   $ pump switches and flops
-Nmn_uo up up_n vss vss nmos_rvt nfin=6 l=20n   $ pump switches and flops
+Nmp_uo up up_n vdd vdd pmos_rvt nfin=10 l=20n   $ pump switches, arbiter, either gate
+Nmn_uo up up_n vss vss nmos_rvt nfin=10 l=20n   $ pump switches, arbiter, either gate
 
 * dn half, same as the up half
-Nmp_db dn_n ready vdd vdd pmos_rvt nfin=2 l=20n   $ reset path speed
+Nmp_db dn_n ready vdd vdd pmos_rvt nfin=6 l=20n   $ ends DN, sets the width balance against lead
 Nmn_db1 dn_n clock_b dn_stack_b vss nmos_rvt nfin=5 l=20n   $ settles before reset
 Nmn_db2 dn_stack_b ready vss vss nmos_rvt nfin=5 l=20n   $ settles before reset
-Nmp_do dn dn_n vdd vdd pmos_rvt nfin=6 l=20n   $ pump switches and flops
-Nmn_do dn dn_n vss vss nmos_rvt nfin=6 l=20n   $ pump switches and flops
+Nmp_do dn dn_n vdd vdd pmos_rvt nfin=10 l=20n   $ pump switches, arbiter, either gate
+Nmn_do dn dn_n vss vss nmos_rvt nfin=10 l=20n   $ pump switches, arbiter, either gate
 
 * reset = not ((up_n or dn_n) and release), taken before the output inverters
 Nmp_r1 reset_top up_n vdd vdd pmos_rvt nfin=3 l=20n   $ sets the minimum pulse
@@ -82,14 +82,14 @@ Nmn_a2 arm_n cmp_arm arm_stack vss nmos_rvt nfin=1 l=20n   $ not timing critical
 Nmn_a3 arm_stack arm_ready vss vss nmos_rvt nfin=1 l=20n   $ not timing critical
 
 * lead: arbiter on up and dn, its low side written into a latch
-Nmp_f1 up_first_n up vdd vdd pmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
-Nmp_f2 up_first_n dn_first_n vdd vdd pmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
-Nmn_f1 up_first_n up first_stack_a vss nmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
-Nmn_f2 first_stack_a dn_first_n vss vss nmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
-Nmp_f3 dn_first_n dn vdd vdd pmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
-Nmp_f4 dn_first_n up_first_n vdd vdd pmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
-Nmn_f3 dn_first_n dn first_stack_b vss nmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
-Nmn_f4 first_stack_b up_first_n vss vss nmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
+Nmp_f1 up_first_n up vdd vdd pmos_rvt nfin=4 l=20n   $ fast, balanced arbiter
+Nmp_f2 up_first_n dn_first_n vdd vdd pmos_rvt nfin=4 l=20n   $ fast, balanced arbiter
+Nmn_f1 up_first_n up first_stack_a vss nmos_rvt nfin=4 l=20n   $ fast, balanced arbiter
+Nmn_f2 first_stack_a dn_first_n vss vss nmos_rvt nfin=4 l=20n   $ fast, balanced arbiter
+Nmp_f3 dn_first_n dn vdd vdd pmos_rvt nfin=4 l=20n   $ fast, balanced arbiter
+Nmp_f4 dn_first_n up_first_n vdd vdd pmos_rvt nfin=4 l=20n   $ fast, balanced arbiter
+Nmn_f3 dn_first_n dn first_stack_b vss nmos_rvt nfin=4 l=20n   $ fast, balanced arbiter
+Nmn_f4 first_stack_b up_first_n vss vss nmos_rvt nfin=4 l=20n   $ fast, balanced arbiter
 Nmp_l1 lead up_first_n vdd vdd pmos_rvt nfin=2 l=20n   $ overrides latch
 Nmp_l2 lead_n dn_first_n vdd vdd pmos_rvt nfin=2 l=20n   $ overrides latch
 Nmp_l3 lead lead_n vdd vdd pmos_rvt nfin=1 l=20n   $ latch, holds between pairs
@@ -99,10 +99,10 @@ Nmn_l4 lead_n lead vss vss nmos_rvt nfin=1 l=60n   $ weak latch
 
 * both set, taken before the output inverters like reset; two stacks in
 * opposite order keep its timing the same whichever leaf falls last
-Nmp_b1 both_set_top_a up_n vdd vdd pmos_rvt nfin=2 l=20n   $ reference edge for w
-Nmp_b2 both_set dn_n both_set_top_a vdd pmos_rvt nfin=2 l=20n   $ reference edge for w
-Nmp_b3 both_set_top_b dn_n vdd vdd pmos_rvt nfin=2 l=20n   $ reference edge for w
-Nmp_b4 both_set up_n both_set_top_b vdd pmos_rvt nfin=2 l=20n   $ reference edge for w
+Nmp_b1 both_set_top_a up_n vdd vdd pmos_rvt nfin=6 l=20n   $ sharp edge, mismatch of w
+Nmp_b2 both_set dn_n both_set_top_a vdd pmos_rvt nfin=6 l=20n   $ sharp edge, mismatch of w
+Nmp_b3 both_set_top_b dn_n vdd vdd pmos_rvt nfin=6 l=20n   $ sharp edge, mismatch of w
+Nmp_b4 both_set up_n both_set_top_b vdd pmos_rvt nfin=6 l=20n   $ sharp edge, mismatch of w
 Nmn_b1 both_set up_n vss vss nmos_rvt nfin=1 l=20n   $ reference edge for w
 Nmn_b2 both_set dn_n vss vss nmos_rvt nfin=1 l=20n   $ reference edge for w
 * the stack nodes float between pairs and are low after a long clear, which
@@ -115,46 +115,52 @@ Nmp_b6 both_set_top_b release vdd vdd pmos_rvt nfin=1 l=20n   $ precharge, not t
 * written into a latch like lead
 * the window w is the chain's delay less the capacitor's. The chain drives
 * gates while the capacitor follows cap_scale as well, so the two delays
-* spread apart over the corners and w stays near 5 ps from ff to ss.
+* spread apart over the corners and w stays near 6.5 ps from ff to ss.
 
 * both set, delayed
-Nmp_s1 both_set_n both_set vdd vdd pmos_rvt nfin=2 l=20n   $ charges the window capacitor
-Nmn_s1 both_set_n both_set vss vss nmos_rvt nfin=2 l=20n   $ charges the window capacitor
-Cw1 both_set_n vss {0.42f*cap_scale}   $ sets the window w
-Nmp_s2 both_late both_set_n vdd vdd pmos_rvt nfin=3 l=20n   $ sharp edge into the arbiter
-Nmn_s2 both_late both_set_n vss vss nmos_rvt nfin=2 l=20n   $ sharp edge into the arbiter
+Nmp_s1 both_set_n both_set vdd vdd pmos_rvt nfin=8 l=20n   $ charges the window capacitor
+Nmn_s1 both_set_n both_set vss vss nmos_rvt nfin=8 l=20n   $ charges the window capacitor, mismatch of w
+Cw1 both_set_n vss {4.6f*cap_scale}   $ sets the window w
+Nmp_s2 both_late both_set_n vdd vdd pmos_rvt nfin=12 l=20n   $ sharp edge into the arbiter
+Nmn_s2 both_late both_set_n vss vss nmos_rvt nfin=8 l=20n   $ sharp edge into the arbiter
 
 * first of up and dn, two pull-up stacks in opposite order as in both set
-Nmn_e1 either_n up vss vss nmos_rvt nfin=2 l=20n   $ falls before the second edge
-Nmn_e2 either_n dn vss vss nmos_rvt nfin=2 l=20n   $ falls before the second edge
-Nmp_e1 either_top_a up vdd vdd pmos_rvt nfin=1 l=20n   $ recovers during reset
-Nmp_e2 either_n dn either_top_a vdd pmos_rvt nfin=1 l=20n   $ recovers during reset
-Nmp_e3 either_top_b dn vdd vdd pmos_rvt nfin=1 l=20n   $ recovers during reset
-Nmp_e4 either_n up either_top_b vdd pmos_rvt nfin=1 l=20n   $ recovers during reset
+* either_n and both_set must each follow one input only: when the second edge
+* helps, the window's edges round off and a ps of mismatch moves them by two
+Nmn_e1 either_n up vss vss nmos_rvt nfin=8 l=20n   $ falls before the second edge
+Nmn_e2 either_n dn vss vss nmos_rvt nfin=8 l=20n   $ falls before the second edge
+Nmp_e1 either_top_a up vdd vdd pmos_rvt nfin=3 l=20n   $ falls before both_late at reset
+Nmp_e2 either_n dn either_top_a vdd pmos_rvt nfin=3 l=20n   $ falls before both_late at reset
+Nmp_e3 either_top_b dn vdd vdd pmos_rvt nfin=3 l=20n   $ falls before both_late at reset
+Nmp_e4 either_n up either_top_b vdd pmos_rvt nfin=3 l=20n   $ falls before both_late at reset
 
 * window chain
-Nmp_d1 either_d1 either_n vdd vdd pmos_rvt nfin=3 l=20n   $ gate load outweighs the wire
-Nmn_d1 either_d1 either_n vss vss nmos_rvt nfin=3 l=20n   $ gate load outweighs the wire
-Nmp_d2 either_d2 either_d1 vdd vdd pmos_rvt nfin=3 l=20n   $ gate load outweighs the wire
-Nmn_d2 either_d2 either_d1 vss vss nmos_rvt nfin=3 l=20n   $ gate load outweighs the wire
-Nmp_d3 either_late either_d2 vdd vdd pmos_rvt nfin=2 l=20n   $ sets the window w
-Nmn_d3 either_late either_d2 vss vss nmos_rvt nfin=1 l=20n   $ sets the window w
+Nmp_d1 either_d1 either_n vdd vdd pmos_rvt nfin=6 l=20n   $ gate load outweighs the wire
+Nmn_d1 either_d1 either_n vss vss nmos_rvt nfin=6 l=20n   $ gate load outweighs the wire
+Nmp_d2 either_d2 either_d1 vdd vdd pmos_rvt nfin=6 l=20n   $ gate load outweighs the wire
+Nmn_d2 either_d2 either_d1 vss vss nmos_rvt nfin=6 l=20n   $ gate load outweighs the wire
+Nmp_d3 either_d3 either_d2 vdd vdd pmos_rvt nfin=6 l=20n   $ gate load outweighs the wire
+Nmn_d3 either_d3 either_d2 vss vss nmos_rvt nfin=6 l=20n   $ gate load outweighs the wire
+Nmp_d4 either_d4 either_d3 vdd vdd pmos_rvt nfin=6 l=20n   $ gate load outweighs the wire
+Nmn_d4 either_d4 either_d3 vss vss nmos_rvt nfin=6 l=20n   $ gate load outweighs the wire
+Nmp_d5 either_late either_d4 vdd vdd pmos_rvt nfin=4 l=20n   $ sets the window w
+Nmn_d5 either_late either_d4 vss vss nmos_rvt nfin=2 l=20n   $ sets the window w
 
 * arbiter
-Nmn_x1 wide_n either_late wide_stack vss nmos_rvt nfin=3 l=20n   $ fast, balanced arbiter
-Nmn_x2 wide_stack narrow_n vss vss nmos_rvt nfin=3 l=20n   $ fast, balanced arbiter
-Nmp_x1 wide_n either_late vdd vdd pmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
-Nmp_x2 wide_n narrow_n vdd vdd pmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
-Nmn_x3 narrow_n both_late narrow_stack vss nmos_rvt nfin=3 l=20n   $ fast, balanced arbiter
-Nmn_x4 narrow_stack wide_n vss vss nmos_rvt nfin=3 l=20n   $ fast, balanced arbiter
-Nmp_x3 narrow_n both_late vdd vdd pmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
-Nmp_x4 narrow_n wide_n vdd vdd pmos_rvt nfin=2 l=20n   $ fast, balanced arbiter
+Nmn_x1 wide_n either_late wide_stack vss nmos_rvt nfin=6 l=20n   $ fast, balanced arbiter
+Nmn_x2 wide_stack narrow_n vss vss nmos_rvt nfin=6 l=20n   $ fast, balanced arbiter
+Nmp_x1 wide_n either_late vdd vdd pmos_rvt nfin=4 l=20n   $ fast, balanced arbiter
+Nmp_x2 wide_n narrow_n vdd vdd pmos_rvt nfin=4 l=20n   $ fast, balanced arbiter
+Nmn_x3 narrow_n both_late narrow_stack vss nmos_rvt nfin=6 l=20n   $ fast, balanced arbiter
+Nmn_x4 narrow_stack wide_n vss vss nmos_rvt nfin=6 l=20n   $ fast, balanced arbiter
+Nmp_x3 narrow_n both_late vdd vdd pmos_rvt nfin=4 l=20n   $ fast, balanced arbiter
+Nmp_x4 narrow_n wide_n vdd vdd pmos_rvt nfin=4 l=20n   $ fast, balanced arbiter
 
 * outside latch
 * the cross-coupled pair keeps the state between pairs and has no preferred
 * dc state, so a bench that starts from an operating point chooses it
-Nmp_o1 outside wide_n vdd vdd pmos_rvt nfin=2 l=20n   $ overrides latch
-Nmp_o2 inside narrow_n vdd vdd pmos_rvt nfin=2 l=20n   $ overrides latch
+Nmp_o1 outside wide_n vdd vdd pmos_rvt nfin=4 l=20n   $ overrides latch
+Nmp_o2 inside narrow_n vdd vdd pmos_rvt nfin=4 l=20n   $ overrides latch
 Nmp_o3 outside inside vdd vdd pmos_rvt nfin=1 l=20n   $ latch, holds between pairs
 Nmn_o3 outside inside vss vss nmos_rvt nfin=1 l=60n   $ weak latch
 Nmp_o4 inside outside vdd vdd pmos_rvt nfin=1 l=20n   $ latch, holds between pairs
@@ -224,5 +230,7 @@ Cx48 wide_stack vss {c_local*cap_scale}
 Cx49 narrow_n vss {c_local*cap_scale}
 Cx50 narrow_stack vss {c_local*cap_scale}
 Cx51 inside vss {c_local*cap_scale}
+Cx52 either_d3 vss {c_local*cap_scale}
+Cx53 either_d4 vss {c_local*cap_scale}
 
 .ends skew_sensor

@@ -510,3 +510,64 @@ def test_copies_follow_the_seeds_in_order():
     assert joined == mismatch.mismatched(text, "skew_sensor", 1002) + mismatch.mismatched(text, "skew_sensor", 1001)
     assert joined[0].split()[1] == "skew_sensor_s1002"
     assert mismatch.copies(text, "skew_sensor", ()) == []
+
+
+# each seed's own window
+
+def edge_probe(edges):
+    """outside_at for copies whose windows end at the given distances (upper, lower) about their centres."""
+    def outside_at(round_index, cases):
+        found = {}
+        for copy, seed, skews, outside in cases:
+            assert not outside and copy == f"s{seed}"
+            upper, lower = edges[seed]
+            found[copy] = [skews[0] - CENTRES[seed] > upper, CENTRES[seed] - skews[1] > lower]
+        return found
+    return outside_at
+
+
+CENTRES = {1001: 0.0, 1002: -1.5}
+
+
+def test_probe_window_brackets_known_edges():
+    brackets = sensor.probe_window(edge_probe({1001: (6.3, 5.2), 1002: (3.4, 7.7)}), CENTRES)
+    assert brackets[1001, "upper"] == (5.75, 6.5)
+    assert brackets[1001, "lower"] == (5.0, 5.75)
+    assert brackets[1002, "upper"] == (2.75, 3.5)
+    assert brackets[1002, "lower"] == (7.25, 8.0)
+    assert sensor.window_margin(brackets) == (1002, "upper", 2.75)
+
+
+def test_window_margin_in_both_orders():
+    brackets = sensor.probe_window(edge_probe({1001: (3.4, 7.7), 1002: (6.3, 5.2)}), CENTRES)
+    assert sensor.window_margin(brackets) == (1001, "upper", 2.75)
+    brackets = sensor.probe_window(edge_probe({1001: (7.7, 3.4), 1002: (5.2, 6.3)}), CENTRES)
+    assert sensor.window_margin(brackets) == (1001, "lower", 2.75)
+
+
+def test_probe_window_edges_beyond_the_reach_and_at_the_balance_point():
+    brackets = sensor.probe_window(edge_probe({1001: (20.0, 0.2), 1002: (5.5, 5.5)}), CENTRES)
+    assert brackets[1001, "upper"] == (7.25, 8.0)
+    assert brackets[1001, "lower"] == (2.0, 2.75)
+    assert sensor.window_margin(brackets) == (1001, "lower", 0.0)
+
+
+def test_probe_cases_step_about_each_centre():
+    brackets = {(seed, side): (2.0, 6.0) for seed in CENTRES for side in ("upper", "lower")}
+    cases = sensor.probe_cases(CENTRES, brackets)
+    assert cases == [("s1001", 1001, [4.0, -4.0], False), ("s1002", 1002, [2.5, -5.5], False)]
+
+
+def test_probe_window_refuses_missing_or_uneven_levels():
+    with pytest.raises(MeasureError, match="s1002"):
+        sensor.probe_window(lambda round_index, cases: {"s1001": [False, False]}, CENTRES)
+    with pytest.raises(MeasureError, match="one upper and one lower"):
+        sensor.probe_window(lambda round_index, cases: {copy: [False] for copy, _, _, _ in cases}, CENTRES)
+
+
+@pytest.mark.parametrize("bracket", [(3.0, 3.0), (5.0, 2.0), (-1.0, 2.0), (math.nan, 4.0)])
+def test_window_margin_refuses_garbled_brackets(bracket):
+    with pytest.raises(MeasureError):
+        sensor.window_margin({(1001, "upper"): bracket})
+    with pytest.raises(MeasureError):
+        sensor.window_margin({})
