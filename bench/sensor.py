@@ -73,13 +73,13 @@ ZERO_GROUP = 6
 # copy after a cycle at the balance point; each copy starts inside, as a sweep does until outside sets
 WINDOW_STEPS_PS = ((3.5, 5.0), (6.5, 8.0))
 
-# each seed's own window about its balance point, found by bisection: every copy takes one skew above and
-# one below its balance point a round, and each round halves the bracket of both edges, so three rounds
-# leave it 0.75 ps wide
+# each seed's own window about its balance point, by bisection from 2 to 8 ps: the first round takes every
+# edge at 5 ps, and the later rounds only the edges that were found nearer, so the nearest is known to
+# 0.75 ps and the others to 1.5 or 3 ps at the cost of about one round
 PROBE_NEAREST_PS = 2.0
 PROBE_REACH_PS = 8.0
 PROBE_ROUNDS = 3
-PROBE_GROUP = 8
+PROBE_GROUP = 12
 
 # gated arm: 16 phases over one period, alternately at +20 and -20 ps, watched for two cycles after the
 # last arm, which a second admitted pair needs
@@ -319,14 +319,21 @@ def window_cases():
             for side, sign in (("upper", 1), ("lower", -1)) for part, steps in enumerate(WINDOW_STEPS_PS)]
 
 
-def probe_cases(centres, brackets):
-    """A copy of each seed that takes the middle of its upper bracket above its balance point and then the
-    middle of its lower bracket below it."""
+def probe_cases(centres, brackets, edges):
+    """A copy for each (seed, side) edge that takes the middle of its bracket on its side of the seed's balance
+    point."""
     cases = []
-    for seed, centre in centres.items():
-        upper, lower = (probe_distance(brackets[seed, side]) for side in ("upper", "lower"))
-        cases.append((f"s{seed}", seed, [within_reach(centre + upper), within_reach(centre - lower)], False))
+    for seed, side in edges:
+        sign = 1 if side == "upper" else -1
+        skew = centres[seed] + sign * probe_distance(brackets[seed, side])
+        cases.append((f"s{seed}_{side}", seed, [within_reach(skew)], False))
     return cases
+
+
+def open_edges(brackets):
+    """The edges that have been seen outside and may still be the nearest one."""
+    nearest = min(high for _, high in brackets.values())
+    return [edge for edge, (low, high) in brackets.items() if high < PROBE_REACH_PS and low < nearest]
 
 
 def probe_distance(bracket):
@@ -344,20 +351,23 @@ def narrowed(bracket, outside):
 
 
 def probe_window(outside_at, centres):
-    """Each copy's window edges about its balance point by bisection: outside_at(round, cases) gives the
-    outside levels of each copy of probe_cases, upper probe first. Gives {(seed, side): (low, high)}, the
-    farthest distance at which outside was seen clear and the nearest at which it was seen set, each left at
-    its end of the search range where no probe saw it."""
+    """Each seed's window edges about its balance point: outside_at(round, cases) gives the outside level of
+    each copy of probe_cases. Gives {(seed, side): (low, high)}, the farthest distance at which outside was
+    seen clear and the nearest at which it was seen set, each left at its end of the search range where no
+    probe saw it."""
     brackets = {(seed, side): (PROBE_NEAREST_PS, PROBE_REACH_PS) for seed in centres for side in ("upper", "lower")}
+    edges = list(brackets)
     for round_index in range(PROBE_ROUNDS):
-        cases = probe_cases(centres, brackets)
+        if not edges:
+            break
+        cases = probe_cases(centres, brackets, edges)
         found = outside_at(round_index, cases)
-        for copy, seed, _, _ in cases:
+        for (copy, _, _, _), edge in zip(cases, edges):
             levels = found.get(copy)
-            if levels is None or len(levels) != 2:
-                raise MeasureError(f"copy {copy} gave {levels} for one upper and one lower probe")
-            for side, level in zip(("upper", "lower"), levels):
-                brackets[seed, side] = narrowed(brackets[seed, side], level)
+            if levels is None or len(levels) != 1:
+                raise MeasureError(f"copy {copy} gave {levels} for one probe")
+            brackets[edge] = narrowed(brackets[edge], levels[0])
+        edges = open_edges(brackets)
     return brackets
 
 
@@ -908,7 +918,7 @@ def main(arguments):
     seed, side, margin = window_margin(brackets)
     print(f"# nearest window edge: seed {seed}, {side} side, outside clear out to {margin:.2f} ps")
     print(f"seed_window_min_ps = {margin:.6g}")
-    print(f"seed_window_bracket_ps = {(PROBE_REACH_PS - PROBE_NEAREST_PS) / 2 ** PROBE_ROUNDS:.6g}")
+    print(f"seed_window_bracket_ps = {brackets[seed, side][1] - brackets[seed, side][0]:.6g}")
     print(f"pump_offset_3sigma_full_ps = {three_sigma([results[seed]['own'] for seed in SEEDS]):.6g}")
     for mode in ("full", "cal"):
         spread = three_sigma([results[seed][f"residual_{mode}"] for seed in SEEDS])

@@ -514,55 +514,77 @@ def test_copies_follow_the_seeds_in_order():
 
 # each seed's own window
 
-def edge_probe(edges):
-    """outside_at for copies whose windows end at the given distances (upper, lower) about their centres."""
+CENTRES = {1001: 0.0, 1002: -1.5}
+
+
+def edge_probe(edges, asked=None):
+    """outside_at for copies whose windows end at the given distances (upper, lower) about their centres;
+    asked collects the copies of each round."""
     def outside_at(round_index, cases):
         found = {}
         for copy, seed, skews, outside in cases:
-            assert not outside and copy == f"s{seed}"
+            assert not outside and len(skews) == 1
+            side = copy.split("_")[1]
             upper, lower = edges[seed]
-            found[copy] = [skews[0] - CENTRES[seed] > upper, CENTRES[seed] - skews[1] > lower]
+            found[copy] = [skews[0] - CENTRES[seed] > upper if side == "upper" else CENTRES[seed] - skews[0] > lower]
+            if asked is not None:
+                asked.setdefault(round_index, []).append(copy)
         return found
     return outside_at
 
 
-CENTRES = {1001: 0.0, 1002: -1.5}
-
-
 def test_probe_window_brackets_known_edges():
-    brackets = sensor.probe_window(edge_probe({1001: (6.3, 5.2), 1002: (3.4, 7.7)}), CENTRES)
-    assert brackets[1001, "upper"] == (5.75, 6.5)
-    assert brackets[1001, "lower"] == (5.0, 5.75)
+    asked = {}
+    brackets = sensor.probe_window(edge_probe({1001: (6.3, 5.2), 1002: (3.4, 7.7)}, asked), CENTRES)
+    assert brackets[1001, "upper"] == (5.0, 8.0)
+    assert brackets[1001, "lower"] == (5.0, 8.0)
     assert brackets[1002, "upper"] == (2.75, 3.5)
-    assert brackets[1002, "lower"] == (7.25, 8.0)
+    assert brackets[1002, "lower"] == (5.0, 8.0)
     assert sensor.window_margin(brackets) == (1002, "upper", 2.75)
+    assert len(asked[0]) == 4 and asked[1] == asked[2] == ["s1002_upper"]
+
+
+def test_probe_window_refines_every_edge_nearer_than_the_first_probe():
+    brackets = sensor.probe_window(edge_probe({1001: (4.6, 3.1), 1002: (6.0, 4.4)}), CENTRES)
+    assert brackets[1001, "upper"] == (3.5, 5.0)
+    assert brackets[1001, "lower"] == (2.75, 3.5)
+    assert brackets[1002, "lower"] == (3.5, 5.0)
+    assert brackets[1002, "upper"] == (5.0, 8.0)
+    assert sensor.window_margin(brackets) == (1001, "lower", 2.75)
 
 
 def test_window_margin_in_both_orders():
     brackets = sensor.probe_window(edge_probe({1001: (3.4, 7.7), 1002: (6.3, 5.2)}), CENTRES)
     assert sensor.window_margin(brackets) == (1001, "upper", 2.75)
-    brackets = sensor.probe_window(edge_probe({1001: (7.7, 3.4), 1002: (5.2, 6.3)}), CENTRES)
-    assert sensor.window_margin(brackets) == (1001, "lower", 2.75)
+    brackets = sensor.probe_window(edge_probe({1001: (7.7, 6.3), 1002: (5.2, 3.4)}), CENTRES)
+    assert sensor.window_margin(brackets) == (1002, "lower", 2.75)
 
 
-def test_probe_window_edges_beyond_the_reach_and_at_the_balance_point():
-    brackets = sensor.probe_window(edge_probe({1001: (20.0, 0.2), 1002: (5.5, 5.5)}), CENTRES)
-    assert brackets[1001, "upper"] == (7.25, 8.0)
+def test_probe_window_with_every_edge_beyond_the_first_probe_stops_after_one_round():
+    asked = {}
+    brackets = sensor.probe_window(edge_probe({1001: (20.0, 6.0), 1002: (5.5, 7.0)}, asked), CENTRES)
+    assert set(brackets.values()) == {(5.0, 8.0)}
+    assert sensor.window_margin(brackets) == (1001, "upper", 5.0)
+    assert list(asked) == [0]
+
+
+def test_probe_window_edge_at_the_balance_point():
+    brackets = sensor.probe_window(edge_probe({1001: (6.0, 0.2), 1002: (5.5, 5.5)}), CENTRES)
     assert brackets[1001, "lower"] == (2.0, 2.75)
     assert sensor.window_margin(brackets) == (1001, "lower", 0.0)
 
 
 def test_probe_cases_step_about_each_centre():
     brackets = {(seed, side): (2.0, 6.0) for seed in CENTRES for side in ("upper", "lower")}
-    cases = sensor.probe_cases(CENTRES, brackets)
-    assert cases == [("s1001", 1001, [4.0, -4.0], False), ("s1002", 1002, [2.5, -5.5], False)]
+    cases = sensor.probe_cases(CENTRES, brackets, [(1001, "upper"), (1002, "lower")])
+    assert cases == [("s1001_upper", 1001, [4.0], False), ("s1002_lower", 1002, [-5.5], False)]
 
 
 def test_probe_window_refuses_missing_or_uneven_levels():
     with pytest.raises(MeasureError, match="s1002"):
-        sensor.probe_window(lambda round_index, cases: {"s1001": [False, False]}, CENTRES)
-    with pytest.raises(MeasureError, match="one upper and one lower"):
-        sensor.probe_window(lambda round_index, cases: {copy: [False] for copy, _, _, _ in cases}, CENTRES)
+        sensor.probe_window(lambda round_index, cases: {"s1001_upper": [False], "s1001_lower": [False]}, CENTRES)
+    with pytest.raises(MeasureError, match="one probe"):
+        sensor.probe_window(lambda round_index, cases: {copy: [False, True] for copy, _, _, _ in cases}, CENTRES)
 
 
 @pytest.mark.parametrize("bracket", [(3.0, 3.0), (5.0, 2.0), (-1.0, 2.0), (math.nan, 4.0)])
