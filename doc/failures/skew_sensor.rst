@@ -436,3 +436,176 @@ the old bench on revision 6a03731:
 The new times are processor seconds (``cpu_time_s``). Bench ``gated``
 runs the gated deck alone in 28 to 29 s, and on a copy patched with
 ``sensor_arm_clear`` it gives ``pair_errors`` 5 at tt, ss and ff.
+
+Outside stayed set on mismatched seeds after the balance trim
+-------------------------------------------------------------
+
+Bench ``sensor`` on revision 4ccd7c2 found ``outside`` still set at the
+zero-charge skew after each seed's balance code on seeds 1021 and 1028 at tt
+and on seeds 1011, 1021, 1026 and 1028 at ss. A scratch sweep in 1 ps steps
+(tt, schematic) kept ``outside`` clear from -3 to +2 ps on seeds 1021 and
+1028, against -5 to +5 ps on the nominal sensor.
+
+The window was the crossing of a rounded V. The arbiter's margin, the time of
+``both_late`` less that of ``either_late``, was only 1.7 ps at its deepest and
+rose by about 0.55 ps a ps of skew near the edges, so each ps of delay
+mismatch moved an edge by about 2 ps. Two gates rounded the V. The either
+gate fell 2.3 ps sooner when both of its 2-fin pull-downs turned on together,
+and ``both_set`` rose 1.4 ps later when both of its stacks switched together.
+The largest single term was ``Nmn_s1`` (two fins): with only the four devices
+of the capacitor's driver and buffer mismatched, seed 1021's window shrank to
+-3.5 to +3.5 ps. The 2-fin PMOS that end UP and DN (``Nmp_ua``, ``Nmp_db``)
+also moved the skew at which UP and DN are equally wide by 0.7 ps a sigma
+each against the rising edges that set ``lead`` and the window, and the bench
+puts each seed's settled skew at its equal widths plus the pump's residual.
+
+The attempts below were scratch sweeps of the nominal sensor and of all 30
+seeds at tt (schematic, 1 ps steps, edges interpolated from the arbiter's
+margin). The edge sigma is taken about the skew at which UP and DN rise
+together, and the nearest edge about the skew at which they are equally wide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - deepest margin (ps)
+     - nominal edges (ps)
+     - edge sigma (ps)
+     - nearest edge over the seeds (ps)
+   * - as built
+     - -1.7
+     - -5.7, +5.9
+     - 0.7 (linear, from one-device runs)
+     - 0.3 to 1.3 on seed 1028 (1 ps steps)
+   * - 1: either pull-downs of 8 fins and both-set PMOS of 6
+     - -3.5
+     - -5.9, +6.1
+     - 0.62
+     - 3.20
+   * - 2: also pulse-ending PMOS of 6, output inverters of 10, a five-stage
+       chain of 6 fins, a capacitor driver of 8 fins and Cw1 4.2 fF
+     - -3.0
+     - -6.5, +6.4
+     - 0.52
+     - 4.57
+   * - 3: a three-stage chain of 6 fins and Cw1 0.2 fF
+     - -3.5
+     - about -7, +7
+     - 0.38
+     - 5.28
+
+Attempt 1 sharpened the V but left the width balance free. Attempt 3 had the
+smallest spread, but with little capacitor in it the window no longer tracked
+the corners: the nominal edge was 9.7 ps at ss and 5.4 ps at ff. A five-stage
+chain with the either gate's 1-fin pull-ups set ``outside`` from 4 ps on
+although the arbiter's margin was -7 ps there. Its ``either_late`` still fell
+after ``both_late`` at reset, and the arbiter then wrote ``outside`` as
+``narrow_n`` recovered, so the pull-ups now have three fins.
+
+The sensor keeps attempt 2 with both arbiters doubled and Cw1 at 4.6 fF. Its
+window is -6.0 and +6.3 ps at tt, -6.5 and +6.8 ps at ss and -6.0 and
++6.25 ps at ff (scratch sweeps of the nominal sensor), so the nominal window
+lies inside 4 to 8 ps at every corner.
+
+Each seed's own window is now measured in bench ``sensor``, about the skew
+at which its UP and DN are equally wide. A first round takes both edges of
+every seed at 5 ps from that point, one copy and one cycle an edge, and two
+bisection rounds between 2 and 8 ps follow on the edges that were set there
+and may still be the nearest. The nearest edge is so bracketed to 0.75 ps
+and the others to 1.5 or 3 ps, at the cost of about one round of 60 copies.
+``seed_window_min_ps`` is the farthest distance at which ``outside`` was
+seen clear on the nearest edge, a lower bound, and 0 where it was set at
+every probe.
+
+Figures of ``signoff sim signoff/abaskew.toml sensor --corner X`` on revision
+9a38167 (schematic), one core a run with one other simulation of this
+bench sharing the machine, against the runs on revision 4ccd7c2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - ``outside_stuck_full_seeds``, ``outside_stuck_cal_seeds``, before
+     - 2, 2
+     - 4, 4
+     - 0, 0
+   * - ``outside_stuck_full_seeds``, ``outside_stuck_cal_seeds``
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - ``seed_window_min_ps`` (seed, side), within 0.75 ps
+     - 4.25 (1002, lower)
+     - 3.5 (1021, lower)
+     - 4.25 (1028, lower)
+   * - largest distance of a settled skew from its balance point (ps)
+     - 1.73
+     - 1.78
+     - 1.54
+   * - ``window_upper_ps``, ``window_lower_ps`` (nominal, 1.5 ps steps)
+     - 5.67, 5.83
+     - 7.11, 7.39
+     - 7.20, 5.80
+   * - ``offset_ps`` before trim
+     - 9.14
+     - 8.38
+     - 7.75
+   * - ``narrowest_pulse_ps``
+     - 30.96
+     - 41.35
+     - 24.31
+   * - ``gated_pair_errors``
+     - 0
+     - 0
+     - 0
+   * - bench run time (s)
+     - 301.6
+     - 281.3
+     - 295.6
+
+The seeds nearest an edge at ss (1021 and 1028, lower side) settle 0.8 ps
+below their balance points, so ``outside`` clears there with at least
+2.7 ps to spare. The probe runs took 34, 34 and 35 s. The rest of the rise
+in run time is partly the machine: the pump run at code 0, which holds no
+sensor, took 35.8 s at tt against 20.7 s on revision 4ccd7c2. At ff an
+earlier version of the probes, which took both edges of every seed in each
+of three rounds, found seed 1028's lower edge between 5.0 and 5.75 ps
+where the final one found it between 4.25 and 5.0 ps, so that edge lies
+near 5 ps and the probe's result there depends on the cycle before it.
+
+The load on UP and DN grows from about 20 to 34 fins, driven by output
+inverters of 10 fins in place of 6, and ``up_n`` and ``dn_n`` carry 38 fins
+in place of 22. The leaf-input inverters are unchanged. Bench ``pfd``
+(``signoff sim signoff/abaskew.toml pfd --corner X``, schematic, the sensor
+of revision 74bfb76 against that of 009c72f) still meets its rows, with
+``clear_wrong_sign`` 0 and ``clear_released_ok`` 16 at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - gain, before and after
+     - 1.012, 1.020
+     - 1.008, 1.021
+     - 1.010, 1.017
+   * - narrowest pulse at zero skew (ps)
+     - 37.2, 33.4
+     - 51.8, 46.1
+     - 29.0, 26.1
+   * - sensor power at zero skew (uW)
+     - 33.5, 63.1
+     - 29.1, 52.2
+     - 39.9, 74.2
+   * - run time (s)
+     - 120, 115
+     - 117, 123
+     - 139, 114
+
+The stronger PMOS that end the pulses shorten the narrowest pulse by about
+10 %, and the larger window gates and the 4.6 fF capacitor nearly double the
+sensor's power, which stays inside its 120 uW share of the power budget.
