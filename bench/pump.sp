@@ -100,22 +100,42 @@ Xd_pre sw20 dn_pre vdrv edge
 Xb_pre vdd nbm_pre nbb_pre ir_pre vm_pre vh_pre vl_pre vdd 0 replica_bias
 Xp_pre up_pre dn_pre a_pre b_pre lo lo hi lo lo lo lo lo lo lo lo pre vm_pre ir_pre vdd 0 charge_pump
 
-* balance cases, DN alone at codes 0, -16, -8, +8 and +15
-Xd_bal0 sw30 dn_bal0 vdrv edge
-Xb_bal0 vdd nbm_bal0 nbb_bal0 ir_bal0 vm_bal0 vh_bal0 vl_bal0 vdd 0 replica_bias
-Xp_bal0 lo dn_bal0 a_bal0 b_bal0 lo lo hi lo lo lo lo lo lo lo hi lo vm_bal0 ir_bal0 vdd 0 charge_pump
-
+* balance cases, DN alone at codes -16, -4 to +3 and +15
 Xd_balm16 sw30 dn_balm16 vdrv edge
 Xb_balm16 vdd nbm_balm16 nbb_balm16 ir_balm16 vm_balm16 vh_balm16 vl_balm16 vdd 0 replica_bias
 Xp_balm16 lo dn_balm16 a_balm16 b_balm16 lo lo hi lo lo lo lo lo hi lo hi lo vm_balm16 ir_balm16 vdd 0 charge_pump
 
-Xd_balm8 sw30 dn_balm8 vdrv edge
-Xb_balm8 vdd nbm_balm8 nbb_balm8 ir_balm8 vm_balm8 vh_balm8 vl_balm8 vdd 0 replica_bias
-Xp_balm8 lo dn_balm8 a_balm8 b_balm8 lo lo hi lo lo lo lo hi hi lo hi lo vm_balm8 ir_balm8 vdd 0 charge_pump
+Xd_balm4 sw30 dn_balm4 vdrv edge
+Xb_balm4 vdd nbm_balm4 nbb_balm4 ir_balm4 vm_balm4 vh_balm4 vl_balm4 vdd 0 replica_bias
+Xp_balm4 lo dn_balm4 a_balm4 b_balm4 lo lo hi lo lo lo hi hi hi lo hi lo vm_balm4 ir_balm4 vdd 0 charge_pump
 
-Xd_balp8 sw30 dn_balp8 vdrv edge
-Xb_balp8 vdd nbm_balp8 nbb_balp8 ir_balp8 vm_balp8 vh_balp8 vl_balp8 vdd 0 replica_bias
-Xp_balp8 lo dn_balp8 a_balp8 b_balp8 lo lo hi lo lo lo lo hi lo lo hi lo vm_balp8 ir_balp8 vdd 0 charge_pump
+Xd_balm3 sw30 dn_balm3 vdrv edge
+Xb_balm3 vdd nbm_balm3 nbb_balm3 ir_balm3 vm_balm3 vh_balm3 vl_balm3 vdd 0 replica_bias
+Xp_balm3 lo dn_balm3 a_balm3 b_balm3 lo lo hi lo hi lo hi hi hi lo hi lo vm_balm3 ir_balm3 vdd 0 charge_pump
+
+Xd_balm2 sw30 dn_balm2 vdrv edge
+Xb_balm2 vdd nbm_balm2 nbb_balm2 ir_balm2 vm_balm2 vh_balm2 vl_balm2 vdd 0 replica_bias
+Xp_balm2 lo dn_balm2 a_balm2 b_balm2 lo lo hi lo lo hi hi hi hi lo hi lo vm_balm2 ir_balm2 vdd 0 charge_pump
+
+Xd_balm1 sw30 dn_balm1 vdrv edge
+Xb_balm1 vdd nbm_balm1 nbb_balm1 ir_balm1 vm_balm1 vh_balm1 vl_balm1 vdd 0 replica_bias
+Xp_balm1 lo dn_balm1 a_balm1 b_balm1 lo lo hi lo hi hi hi hi hi lo hi lo vm_balm1 ir_balm1 vdd 0 charge_pump
+
+Xd_bal0 sw30 dn_bal0 vdrv edge
+Xb_bal0 vdd nbm_bal0 nbb_bal0 ir_bal0 vm_bal0 vh_bal0 vl_bal0 vdd 0 replica_bias
+Xp_bal0 lo dn_bal0 a_bal0 b_bal0 lo lo hi lo lo lo lo lo lo lo hi lo vm_bal0 ir_bal0 vdd 0 charge_pump
+
+Xd_balp1 sw30 dn_balp1 vdrv edge
+Xb_balp1 vdd nbm_balp1 nbb_balp1 ir_balp1 vm_balp1 vh_balp1 vl_balp1 vdd 0 replica_bias
+Xp_balp1 lo dn_balp1 a_balp1 b_balp1 lo lo hi lo hi lo lo lo lo lo hi lo vm_balp1 ir_balp1 vdd 0 charge_pump
+
+Xd_balp2 sw30 dn_balp2 vdrv edge
+Xb_balp2 vdd nbm_balp2 nbb_balp2 ir_balp2 vm_balp2 vh_balp2 vl_balp2 vdd 0 replica_bias
+Xp_balp2 lo dn_balp2 a_balp2 b_balp2 lo lo hi lo lo hi lo lo lo lo hi lo vm_balp2 ir_balp2 vdd 0 charge_pump
+
+Xd_balp3 sw30 dn_balp3 vdrv edge
+Xb_balp3 vdd nbm_balp3 nbb_balp3 ir_balp3 vm_balp3 vh_balp3 vl_balp3 vdd 0 replica_bias
+Xp_balp3 lo dn_balp3 a_balp3 b_balp3 lo lo hi lo hi hi lo lo lo lo hi lo vm_balp3 ir_balp3 vdd 0 charge_pump
 
 Xd_balp15 sw30 dn_balp15 vdrv edge
 Xb_balp15 vdd nbm_balp15 nbb_balp15 ir_balp15 vm_balp15 vh_balp15 vl_balp15 vdd 0 replica_bias
@@ -137,8 +157,10 @@ Xp_hin up_hin dn_hin a_hin b_hin lo lo hi lo lo lo lo lo lo lo hi lo vm_hin ir_h
 .ic v(a_t15)={vmid} v(b_t15)={vmid} v(a_cal)={vmid} v(b_cal)={vmid} v(a_posl)={vmid} v(b_posl)={vmid} v(a_cal15)={vmid} v(b_cal15)={vmid}
 .ic v(a_hold)={vmid-100m} v(b_hold)={vmid+100m} v(a_pre)={vmid-100m} v(b_pre)={vmid+100m}
 .ic v(a_hip)={vmid+120m} v(b_hip)={vmid-120m} v(a_hin)={vmid+120m} v(b_hin)={vmid-120m}
-.ic v(a_bal0)={vmid} v(b_bal0)={vmid} v(a_balm16)={vmid} v(b_balm16)={vmid} v(a_balm8)={vmid} v(b_balm8)={vmid}
-.ic v(a_balp8)={vmid} v(b_balp8)={vmid} v(a_balp15)={vmid} v(b_balp15)={vmid}
+.ic v(a_balm16)={vmid} v(b_balm16)={vmid} v(a_balm4)={vmid} v(b_balm4)={vmid} v(a_balm3)={vmid} v(b_balm3)={vmid}
+.ic v(a_balm2)={vmid} v(b_balm2)={vmid} v(a_balm1)={vmid} v(b_balm1)={vmid} v(a_bal0)={vmid} v(b_bal0)={vmid}
+.ic v(a_balp1)={vmid} v(b_balp1)={vmid} v(a_balp2)={vmid} v(b_balp2)={vmid} v(a_balp3)={vmid} v(b_balp3)={vmid}
+.ic v(a_balp15)={vmid} v(b_balp15)={vmid}
 
 .tran 1p {te1+50p}
 
@@ -221,33 +243,61 @@ Xp_hin up_hin dn_hin a_hin b_hin lo lo hi lo lo lo lo lo lo lo hi lo vm_hin ir_h
 .meas tran cal15_error_pct param='(cal15_ratio*8-1)*100'
 
 * DN charge at each balance code against code 0, from the differential change
-.meas tran a0_bal0 find v(a_bal0) at={ts}
-.meas tran a1_bal0 find v(a_bal0) at={te1}
-.meas tran b0_bal0 find v(b_bal0) at={ts}
-.meas tran b1_bal0 find v(b_bal0) at={te1}
 .meas tran a0_balm16 find v(a_balm16) at={ts}
 .meas tran a1_balm16 find v(a_balm16) at={te1}
 .meas tran b0_balm16 find v(b_balm16) at={ts}
 .meas tran b1_balm16 find v(b_balm16) at={te1}
-.meas tran a0_balm8 find v(a_balm8) at={ts}
-.meas tran a1_balm8 find v(a_balm8) at={te1}
-.meas tran b0_balm8 find v(b_balm8) at={ts}
-.meas tran b1_balm8 find v(b_balm8) at={te1}
-.meas tran a0_balp8 find v(a_balp8) at={ts}
-.meas tran a1_balp8 find v(a_balp8) at={te1}
-.meas tran b0_balp8 find v(b_balp8) at={ts}
-.meas tran b1_balp8 find v(b_balp8) at={te1}
+.meas tran a0_balm4 find v(a_balm4) at={ts}
+.meas tran a1_balm4 find v(a_balm4) at={te1}
+.meas tran b0_balm4 find v(b_balm4) at={ts}
+.meas tran b1_balm4 find v(b_balm4) at={te1}
+.meas tran a0_balm3 find v(a_balm3) at={ts}
+.meas tran a1_balm3 find v(a_balm3) at={te1}
+.meas tran b0_balm3 find v(b_balm3) at={ts}
+.meas tran b1_balm3 find v(b_balm3) at={te1}
+.meas tran a0_balm2 find v(a_balm2) at={ts}
+.meas tran a1_balm2 find v(a_balm2) at={te1}
+.meas tran b0_balm2 find v(b_balm2) at={ts}
+.meas tran b1_balm2 find v(b_balm2) at={te1}
+.meas tran a0_balm1 find v(a_balm1) at={ts}
+.meas tran a1_balm1 find v(a_balm1) at={te1}
+.meas tran b0_balm1 find v(b_balm1) at={ts}
+.meas tran b1_balm1 find v(b_balm1) at={te1}
+.meas tran a0_bal0 find v(a_bal0) at={ts}
+.meas tran a1_bal0 find v(a_bal0) at={te1}
+.meas tran b0_bal0 find v(b_bal0) at={ts}
+.meas tran b1_bal0 find v(b_bal0) at={te1}
+.meas tran a0_balp1 find v(a_balp1) at={ts}
+.meas tran a1_balp1 find v(a_balp1) at={te1}
+.meas tran b0_balp1 find v(b_balp1) at={ts}
+.meas tran b1_balp1 find v(b_balp1) at={te1}
+.meas tran a0_balp2 find v(a_balp2) at={ts}
+.meas tran a1_balp2 find v(a_balp2) at={te1}
+.meas tran b0_balp2 find v(b_balp2) at={ts}
+.meas tran b1_balp2 find v(b_balp2) at={te1}
+.meas tran a0_balp3 find v(a_balp3) at={ts}
+.meas tran a1_balp3 find v(a_balp3) at={te1}
+.meas tran b0_balp3 find v(b_balp3) at={ts}
+.meas tran b1_balp3 find v(b_balp3) at={te1}
 .meas tran a0_balp15 find v(a_balp15) at={ts}
 .meas tran a1_balp15 find v(a_balp15) at={te1}
 .meas tran b0_balp15 find v(b_balp15) at={ts}
 .meas tran b1_balp15 find v(b_balp15) at={te1}
 .meas tran balm16_ratio param='((a1_balm16-a0_balm16)-(b1_balm16-b0_balm16))/((a1_bal0-a0_bal0)-(b1_bal0-b0_bal0))'
-.meas tran balm8_ratio param='((a1_balm8-a0_balm8)-(b1_balm8-b0_balm8))/((a1_bal0-a0_bal0)-(b1_bal0-b0_bal0))'
-.meas tran balp8_ratio param='((a1_balp8-a0_balp8)-(b1_balp8-b0_balp8))/((a1_bal0-a0_bal0)-(b1_bal0-b0_bal0))'
+.meas tran balm4_ratio param='((a1_balm4-a0_balm4)-(b1_balm4-b0_balm4))/((a1_bal0-a0_bal0)-(b1_bal0-b0_bal0))'
+.meas tran balm3_ratio param='((a1_balm3-a0_balm3)-(b1_balm3-b0_balm3))/((a1_bal0-a0_bal0)-(b1_bal0-b0_bal0))'
+.meas tran balm2_ratio param='((a1_balm2-a0_balm2)-(b1_balm2-b0_balm2))/((a1_bal0-a0_bal0)-(b1_bal0-b0_bal0))'
+.meas tran balm1_ratio param='((a1_balm1-a0_balm1)-(b1_balm1-b0_balm1))/((a1_bal0-a0_bal0)-(b1_bal0-b0_bal0))'
+.meas tran balp1_ratio param='((a1_balp1-a0_balp1)-(b1_balp1-b0_balp1))/((a1_bal0-a0_bal0)-(b1_bal0-b0_bal0))'
+.meas tran balp2_ratio param='((a1_balp2-a0_balp2)-(b1_balp2-b0_balp2))/((a1_bal0-a0_bal0)-(b1_bal0-b0_bal0))'
+.meas tran balp3_ratio param='((a1_balp3-a0_balp3)-(b1_balp3-b0_balp3))/((a1_bal0-a0_bal0)-(b1_bal0-b0_bal0))'
 .meas tran balp15_ratio param='((a1_balp15-a0_balp15)-(b1_balp15-b0_balp15))/((a1_bal0-a0_bal0)-(b1_bal0-b0_bal0))'
 .meas tran balance_step param='(balp15_ratio-balm16_ratio)/31'
-.meas tran balance_step_8 param='(balp8_ratio-balm8_ratio)/16'
 .meas tran balance_range param='min(1-balm16_ratio,balp15_ratio-1)'
+* The codes are sign and magnitude inside the pump, so no step near code 0 should swap legs. The
+* largest step between adjacent codes from -4 to +3 against their mean shows a decoding slip.
+.meas tran balance_near_step param='(balp3_ratio-balm4_ratio)/7'
+.meas tran balance_near_worst param='max(max(max(max(max(max(abs(balm3_ratio-balm4_ratio),abs(balm2_ratio-balm3_ratio)),abs(balm1_ratio-balm2_ratio)),abs(1-balm1_ratio)),abs(balp1_ratio-1)),abs(balp2_ratio-balp1_ratio)),abs(balp3_ratio-balp2_ratio))/balance_near_step'
 
 * droop with pump_en low, and the preset from the window's edges
 .meas tran ah0 find v(a_hold) at={ts}
@@ -276,7 +326,7 @@ Xp_hin up_hin dn_hin a_hin b_hin lo lo hi lo lo lo lo lo lo lo hi lo vm_hin ir_h
 * charge back. It moves charge from one node to the other and none into the common mode, as the
 * loop's own feedback does, and it holds the net cases about 50 mV either side of vmid. The lock
 * case starts 20 mV above vmid, and its decay gives the loop's time constant.
-.param tcm=48n twin=1n tdecay=4n
+.param tcm=36n twin=1n tenv=4n tspan=14n
 Vw35 sw35 0 pulse(0 {vdd} {tend-35p-tedge/2} {tedge} {tedge} {35p-tedge+0.01p} {tper})
 Vw45 sw45 0 pulse(0 {vdd} {tend-45p-tedge/2} {tedge} {tedge} {45p-tedge+0.01p} {tper})
 
@@ -305,9 +355,7 @@ Rl_down a_down b_down {300k*res_scale}
 
 .tran 1p {tcm}
 
-* whole cycles: the lock case early in its decay, and every case over its last cycles
-.meas tran cm_lock_early avg par('(v(a_lock)+v(b_lock))/2-v(vm_lock)') from={tdecay-tper} to={tdecay}
-.meas tran cm_lock_later avg par('(v(a_lock)+v(b_lock))/2-v(vm_lock)') from={2*tdecay-tper} to={2*tdecay}
+* whole cycles over the last nanosecond of every case
 .meas tran cm_lock_mv avg par('((v(a_lock)+v(b_lock))/2-v(vm_lock))*1e3') from={tcm-twin} to={tcm}
 .meas tran cm_up_mv avg par('((v(a_up)+v(b_up))/2-v(vm_up))*1e3') from={tcm-twin} to={tcm}
 .meas tran cm_down_mv avg par('((v(a_down)+v(b_down))/2-v(vm_down))*1e3') from={tcm-twin} to={tcm}
@@ -316,10 +364,26 @@ Rl_down a_down b_down {300k*res_scale}
 .meas tran down_vca_mv avg par('(v(a_down)-v(vm_down))*1e3') from={tcm-twin} to={tcm}
 .meas tran down_vcb_mv avg par('(v(b_down)-v(vm_down))*1e3') from={tcm-twin} to={tcm}
 
-* A decay that has not fallen between the two samples gives a time constant of 10^6 ns, which fails
-* the settling row.
-.meas tran cm_decay param='(cm_lock_early-cm_lock_mv*1e-3)/(cm_lock_later-cm_lock_mv*1e-3)'
-.meas tran cm_tau_ns param='tdecay*1e9/log(max(cm_decay,1.000001))'
+* The loop rings, so its time constant is taken from the envelope of the lock case: the largest
+* deviation from the settled value of whole-cycle averages every 2 ns, over 4 to 16 ns and 14 ns later.
+* A span that has not fallen gives a time constant of 10^6 ns, which fails the settling row.
+.meas tran cm_env0 avg par('((v(a_lock)+v(b_lock))/2-v(vm_lock))*1e3') from={tenv-tper} to={tenv}
+.meas tran cm_env1 avg par('((v(a_lock)+v(b_lock))/2-v(vm_lock))*1e3') from={tenv+2e-9-tper} to={tenv+2e-9}
+.meas tran cm_env2 avg par('((v(a_lock)+v(b_lock))/2-v(vm_lock))*1e3') from={tenv+4e-9-tper} to={tenv+4e-9}
+.meas tran cm_env3 avg par('((v(a_lock)+v(b_lock))/2-v(vm_lock))*1e3') from={tenv+6e-9-tper} to={tenv+6e-9}
+.meas tran cm_env4 avg par('((v(a_lock)+v(b_lock))/2-v(vm_lock))*1e3') from={tenv+8e-9-tper} to={tenv+8e-9}
+.meas tran cm_env5 avg par('((v(a_lock)+v(b_lock))/2-v(vm_lock))*1e3') from={tenv+10e-9-tper} to={tenv+10e-9}
+.meas tran cm_env6 avg par('((v(a_lock)+v(b_lock))/2-v(vm_lock))*1e3') from={tenv+12e-9-tper} to={tenv+12e-9}
+.meas tran cm_env7 avg par('((v(a_lock)+v(b_lock))/2-v(vm_lock))*1e3') from={tenv+14e-9-tper} to={tenv+14e-9}
+.meas tran cm_env8 avg par('((v(a_lock)+v(b_lock))/2-v(vm_lock))*1e3') from={tenv+16e-9-tper} to={tenv+16e-9}
+.meas tran cm_env9 avg par('((v(a_lock)+v(b_lock))/2-v(vm_lock))*1e3') from={tenv+18e-9-tper} to={tenv+18e-9}
+.meas tran cm_env10 avg par('((v(a_lock)+v(b_lock))/2-v(vm_lock))*1e3') from={tenv+20e-9-tper} to={tenv+20e-9}
+.meas tran cm_env11 avg par('((v(a_lock)+v(b_lock))/2-v(vm_lock))*1e3') from={tenv+22e-9-tper} to={tenv+22e-9}
+.meas tran cm_env12 avg par('((v(a_lock)+v(b_lock))/2-v(vm_lock))*1e3') from={tenv+24e-9-tper} to={tenv+24e-9}
+.meas tran cm_env13 avg par('((v(a_lock)+v(b_lock))/2-v(vm_lock))*1e3') from={tenv+26e-9-tper} to={tenv+26e-9}
+.meas tran cm_env_first param='max(max(max(max(max(max(abs(cm_env0-cm_lock_mv),abs(cm_env1-cm_lock_mv)),abs(cm_env2-cm_lock_mv)),abs(cm_env3-cm_lock_mv)),abs(cm_env4-cm_lock_mv)),abs(cm_env5-cm_lock_mv)),abs(cm_env6-cm_lock_mv))'
+.meas tran cm_env_second param='max(max(max(max(max(max(abs(cm_env7-cm_lock_mv),abs(cm_env8-cm_lock_mv)),abs(cm_env9-cm_lock_mv)),abs(cm_env10-cm_lock_mv)),abs(cm_env11-cm_lock_mv)),abs(cm_env12-cm_lock_mv)),abs(cm_env13-cm_lock_mv))'
+.meas tran cm_tau_ns param='tspan*1e9/log(max(cm_env_first/max(cm_env_second,1e-9),1.000001))'
 .meas tran cm_settled_taus param='(tcm-twin)*1e9/cm_tau_ns'
 .meas tran cm_settled_mv param='abs(cm_lock_mv) >= max(abs(cm_up_mv),abs(cm_down_mv)) ? cm_lock_mv : (abs(cm_up_mv) >= abs(cm_down_mv) ? cm_up_mv : cm_down_mv)'
 
@@ -358,7 +422,7 @@ reset
 run
 * the lock case's window of cm_lock_mv, tcm - twin to tcm, gives the cal case its start
 let cm_lock_wave = (v(a_lock)+v(b_lock))/2-v(vm_lock)
-meas tran cm_lock_start avg cm_lock_wave from=47n to=48n
+meas tran cm_lock_start avg cm_lock_wave from=35n to=36n
 alterparam settled=2
 alterparam cm_start=$&cm_lock_start
 reset

@@ -46,7 +46,7 @@ Ntrim3 vbp trim3 leg3 vss nmos_rvt nfin=16 l=20n $ low drop switch
 * The sources, the sinks and their bias devices are long, so they sit nearer strong inversion and
 * their current spreads less for a given threshold spread.
 Npbias vbp vbp vdd vdd pmos_slvt nfin=70 l=640n $ half of a pump source
-Npleg vbn vbp vdd vdd pmos_slvt nfin=54 l=640n $ nbias current plus the cm tail share
+Npleg vbn vbp vdd vdd pmos_slvt nfin=74 l=640n $ nbias current plus half the cm tail
 Nnbias vbn vbn vss vss nmos_rvt nfin=16 l=960n $ a sink is 47/16 of it
 
 * balance code
@@ -62,43 +62,80 @@ Nbal4_p bal4_n bal4 vdd vdd pmos_lvt nfin=2 l=20n $ static level
 Nbal4_n bal4_n bal4 vss vss nmos_lvt nfin=2 l=20n $ static level
 
 * steered sources and sinks
-* A balance step is 3 source fins and 1 sink fin, 2.1 % of the 140 and 47 of code 0. Every leg has
-* its own switch on its supply side with as many fins as the leg, so each unit sees the same drop.
-* The UP branch copies the DN branch at code 0, with its unused legs drawn as one leg that is off,
-* so both switch nodes carry the same capacitance.
-Nsrc_up src_up vbp sup_up vdd pmos_slvt nfin=140 l=640n $ base and sign leg of code 0
-Nsrc_up_x src_up vbp sup_x vdd pmos_slvt nfin=45 l=640n $ legs 0 to 3, off
+* A balance step is 3 source fins and 1 sink fin, 2.1 % of the 140 and 47 of code 0. The legs are
+* sign and magnitude, so codes -1, 0 and +1 differ by one unit and the carries sit at -8/-9 and +7/+8.
+* Sixteen units are on at code 0: the sign unit and the low legs 1, 2, 4 and 8, each on for codes 0
+* and up or while its bit is set. The high legs 1, 2, 4 and 8 add the code's bits for codes 0 and up.
+* The switches are the decoder: a low leg has two in parallel, a high leg two in series at twice the
+* fins, so every unit sees about the same drop. The high legs are shorter and carry about a fifth more
+* per fin, because at ss the sources lose headroom as the DN current grows, which would leave the
+* top codes short of +28 %. The UP branch copies the DN branch at code 0, with its unused legs drawn
+* as one leg that is off, so both switch nodes carry the same capacitance.
+Nsrc_up src_up vbp sup_up vdd pmos_slvt nfin=140 l=640n $ base and low legs of code 0
+Nsrc_up_x src_up vbp sup_x vdd pmos_slvt nfin=45 l=520n $ high legs, off
 Nsup_up sup_up vss vdd vdd pmos_slvt nfin=140 l=20n $ always on, as the dn switches
 Nsup_x sup_x vdd vdd vdd pmos_slvt nfin=45 l=20n $ always off
 Nsrc_dn src_dn vbp sdn vdd pmos_slvt nfin=92 l=640n $ base, 66 %
-Nsrc_dn4 src_dn vbp sdn4 vdd pmos_slvt nfin=48 l=640n $ sign leg, 16 steps
-Nsrc_dn3 src_dn vbp sdn3 vdd pmos_slvt nfin=24 l=640n $ 8 steps
-Nsrc_dn2 src_dn vbp sdn2 vdd pmos_slvt nfin=12 l=640n $ 4 steps
-Nsrc_dn1 src_dn vbp sdn1 vdd pmos_slvt nfin=6 l=640n $ 2 steps
-Nsrc_dn0 src_dn vbp sdn0 vdd pmos_slvt nfin=3 l=640n $ 1 step
+Nsrc_dn_s src_dn vbp sdn_s vdd pmos_slvt nfin=3 l=640n $ sign unit
+Nsrc_dn_l0 src_dn vbp sdn_l0 vdd pmos_slvt nfin=3 l=640n $ low leg, 1 step
+Nsrc_dn_l1 src_dn vbp sdn_l1 vdd pmos_slvt nfin=6 l=640n $ low leg, 2 steps
+Nsrc_dn_l2 src_dn vbp sdn_l2 vdd pmos_slvt nfin=12 l=640n $ low leg, 4 steps
+Nsrc_dn_l3 src_dn vbp sdn_l3 vdd pmos_slvt nfin=24 l=640n $ low leg, 8 steps
+Nsrc_dn_h0 src_dn vbp sdn_h0 vdd pmos_slvt nfin=3 l=520n $ high leg, 1 step, shorter
+Nsrc_dn_h1 src_dn vbp sdn_h1 vdd pmos_slvt nfin=6 l=520n $ high leg, 2 steps, shorter
+Nsrc_dn_h2 src_dn vbp sdn_h2 vdd pmos_slvt nfin=12 l=520n $ high leg, 4 steps, shorter
+Nsrc_dn_h3 src_dn vbp sdn_h3 vdd pmos_slvt nfin=24 l=520n $ high leg, 8 steps, shorter
 Nsdn sdn vss vdd vdd pmos_slvt nfin=92 l=20n $ always on
-Nsdn4 sdn4 bal4 vdd vdd pmos_slvt nfin=48 l=20n $ on for codes 0 to 15
-Nsdn3 sdn3 bal3_n vdd vdd pmos_slvt nfin=24 l=20n $ one fin a leg fin
-Nsdn2 sdn2 bal2_n vdd vdd pmos_slvt nfin=12 l=20n $ one fin a leg fin
-Nsdn1 sdn1 bal1_n vdd vdd pmos_slvt nfin=6 l=20n $ one fin a leg fin
-Nsdn0 sdn0 bal0_n vdd vdd pmos_slvt nfin=3 l=20n $ one fin a leg fin
+Nsdn_s sdn_s bal4 vdd vdd pmos_slvt nfin=3 l=20n $ on for codes 0 and up
+Nsdn_l0a sdn_l0 bal4 vdd vdd pmos_slvt nfin=3 l=20n $ one fin a leg fin
+Nsdn_l0b sdn_l0 bal0_n vdd vdd pmos_slvt nfin=3 l=20n $ one fin a leg fin
+Nsdn_l1a sdn_l1 bal4 vdd vdd pmos_slvt nfin=6 l=20n $ one fin a leg fin
+Nsdn_l1b sdn_l1 bal1_n vdd vdd pmos_slvt nfin=6 l=20n $ one fin a leg fin
+Nsdn_l2a sdn_l2 bal4 vdd vdd pmos_slvt nfin=12 l=20n $ one fin a leg fin
+Nsdn_l2b sdn_l2 bal2_n vdd vdd pmos_slvt nfin=12 l=20n $ one fin a leg fin
+Nsdn_l3a sdn_l3 bal4 vdd vdd pmos_slvt nfin=24 l=20n $ one fin a leg fin
+Nsdn_l3b sdn_l3 bal3_n vdd vdd pmos_slvt nfin=24 l=20n $ one fin a leg fin
+Nsdn_h0a sdn_h0m bal4 vdd vdd pmos_slvt nfin=6 l=20n $ two in series
+Nsdn_h0b sdn_h0 bal0_n sdn_h0m vdd pmos_slvt nfin=6 l=20n $ two in series
+Nsdn_h1a sdn_h1m bal4 vdd vdd pmos_slvt nfin=12 l=20n $ two in series
+Nsdn_h1b sdn_h1 bal1_n sdn_h1m vdd pmos_slvt nfin=12 l=20n $ two in series
+Nsdn_h2a sdn_h2m bal4 vdd vdd pmos_slvt nfin=24 l=20n $ two in series
+Nsdn_h2b sdn_h2 bal2_n sdn_h2m vdd pmos_slvt nfin=24 l=20n $ two in series
+Nsdn_h3a sdn_h3m bal4 vdd vdd pmos_slvt nfin=48 l=20n $ two in series
+Nsdn_h3b sdn_h3 bal3_n sdn_h3m vdd pmos_slvt nfin=48 l=20n $ two in series
 
-Nsnk_up snk_up vbn sun_up vss nmos_rvt nfin=47 l=960n $ base and sign leg of code 0
-Nsnk_up_x snk_up vbn sun_x vss nmos_rvt nfin=15 l=960n $ legs 0 to 3, off
+Nsnk_up snk_up vbn sun_up vss nmos_rvt nfin=47 l=960n $ base and low legs of code 0
+Nsnk_up_x snk_up vbn sun_x vss nmos_rvt nfin=15 l=780n $ high legs, off
 Nsun_up sun_up vdd vss vss nmos_slvt nfin=47 l=20n $ always on, as the dn switches
 Nsun_x sun_x vss vss vss nmos_slvt nfin=15 l=20n $ always off
 Nsnk_dn snk_dn vbn kdn vss nmos_rvt nfin=31 l=960n $ base, 66 %
-Nsnk_dn4 snk_dn vbn kdn4 vss nmos_rvt nfin=16 l=960n $ sign leg, 16 steps
-Nsnk_dn3 snk_dn vbn kdn3 vss nmos_rvt nfin=8 l=960n $ 8 steps
-Nsnk_dn2 snk_dn vbn kdn2 vss nmos_rvt nfin=4 l=960n $ 4 steps
-Nsnk_dn1 snk_dn vbn kdn1 vss nmos_rvt nfin=2 l=960n $ 2 steps
-Nsnk_dn0 snk_dn vbn kdn0 vss nmos_rvt nfin=1 l=960n $ 1 step
+Nsnk_dn_s snk_dn vbn kdn_s vss nmos_rvt nfin=1 l=960n $ sign unit
+Nsnk_dn_l0 snk_dn vbn kdn_l0 vss nmos_rvt nfin=1 l=960n $ low leg, 1 step
+Nsnk_dn_l1 snk_dn vbn kdn_l1 vss nmos_rvt nfin=2 l=960n $ low leg, 2 steps
+Nsnk_dn_l2 snk_dn vbn kdn_l2 vss nmos_rvt nfin=4 l=960n $ low leg, 4 steps
+Nsnk_dn_l3 snk_dn vbn kdn_l3 vss nmos_rvt nfin=8 l=960n $ low leg, 8 steps
+Nsnk_dn_h0 snk_dn vbn kdn_h0 vss nmos_rvt nfin=1 l=780n $ high leg, 1 step, shorter
+Nsnk_dn_h1 snk_dn vbn kdn_h1 vss nmos_rvt nfin=2 l=780n $ high leg, 2 steps, shorter
+Nsnk_dn_h2 snk_dn vbn kdn_h2 vss nmos_rvt nfin=4 l=780n $ high leg, 4 steps, shorter
+Nsnk_dn_h3 snk_dn vbn kdn_h3 vss nmos_rvt nfin=8 l=780n $ high leg, 8 steps, shorter
 Nkdn kdn vdd vss vss nmos_slvt nfin=31 l=20n $ always on
-Nkdn4 kdn4 bal4_n vss vss nmos_slvt nfin=16 l=20n $ on for codes 0 to 15
-Nkdn3 kdn3 bal3 vss vss nmos_slvt nfin=8 l=20n $ one fin a leg fin
-Nkdn2 kdn2 bal2 vss vss nmos_slvt nfin=4 l=20n $ one fin a leg fin
-Nkdn1 kdn1 bal1 vss vss nmos_slvt nfin=2 l=20n $ one fin a leg fin
-Nkdn0 kdn0 bal0 vss vss nmos_slvt nfin=1 l=20n $ one fin a leg fin
+Nkdn_s kdn_s bal4_n vss vss nmos_slvt nfin=1 l=20n $ on for codes 0 and up
+Nkdn_l0a kdn_l0 bal4_n vss vss nmos_slvt nfin=1 l=20n $ one fin a leg fin
+Nkdn_l0b kdn_l0 bal0 vss vss nmos_slvt nfin=1 l=20n $ one fin a leg fin
+Nkdn_l1a kdn_l1 bal4_n vss vss nmos_slvt nfin=2 l=20n $ one fin a leg fin
+Nkdn_l1b kdn_l1 bal1 vss vss nmos_slvt nfin=2 l=20n $ one fin a leg fin
+Nkdn_l2a kdn_l2 bal4_n vss vss nmos_slvt nfin=4 l=20n $ one fin a leg fin
+Nkdn_l2b kdn_l2 bal2 vss vss nmos_slvt nfin=4 l=20n $ one fin a leg fin
+Nkdn_l3a kdn_l3 bal4_n vss vss nmos_slvt nfin=8 l=20n $ one fin a leg fin
+Nkdn_l3b kdn_l3 bal3 vss vss nmos_slvt nfin=8 l=20n $ one fin a leg fin
+Nkdn_h0a kdn_h0m bal4_n vss vss nmos_slvt nfin=2 l=20n $ two in series
+Nkdn_h0b kdn_h0 bal0 kdn_h0m vss nmos_slvt nfin=2 l=20n $ two in series
+Nkdn_h1a kdn_h1m bal4_n vss vss nmos_slvt nfin=4 l=20n $ two in series
+Nkdn_h1b kdn_h1 bal1 kdn_h1m vss nmos_slvt nfin=4 l=20n $ two in series
+Nkdn_h2a kdn_h2m bal4_n vss vss nmos_slvt nfin=8 l=20n $ two in series
+Nkdn_h2b kdn_h2 bal2 kdn_h2m vss nmos_slvt nfin=8 l=20n $ two in series
+Nkdn_h3a kdn_h3m bal4_n vss vss nmos_slvt nfin=16 l=20n $ two in series
+Nkdn_h3b kdn_h3 bal3 kdn_h3m vss nmos_slvt nfin=16 l=20n $ two in series
 
 Nsw_up_b vcb up_out_n src_up vdd pmos_slvt nfin=4 l=20n $ small node capacitance
 Nsw_up_pb dummy_b up_park_n src_up vdd pmos_slvt nfin=4 l=20n $ twin of out switch
@@ -134,12 +171,14 @@ Cdum_b dummy_b vss {10f*cap_scale}
 
 * common mode
 * the error current is taken from the sink bias, so the correction acts only while a pulse pumps
-* and leaves the idle outputs alone
+* and leaves the idle outputs alone. The tail matches the bias diode, so the sinks follow the sensed
+* common mode closely enough to hold it within 10 mV at every corner. The loop rings with the slow
+* pole of the sink bias, and settles in about 30 ns.
 Rcm_a dummy_a cm_sense {500k*res_scale}
 Rcm_b dummy_b cm_sense {500k*res_scale}
-Ncm_s vdd cm_sense cm_tail vss nmos_lvt nfin=2 l=40n $ sense pair
-Ncm_r vbn vmid cm_tail vss nmos_lvt nfin=2 l=40n $ sense pair
-Ncm_t cm_tail vbn vss vss nmos_rvt nfin=4 l=960n $ quarter of nbias
+Ncm_s vdd cm_sense cm_tail vss nmos_slvt nfin=8 l=40n $ sense pair, weak inversion up to trim 15
+Ncm_r vbn vmid cm_tail vss nmos_slvt nfin=8 l=40n $ sense pair, weak inversion up to trim 15
+Ncm_t cm_tail vbn vss vss nmos_rvt nfin=16 l=960n $ as nbias, for loop gain
 
 * preset
 * nmos only, because when off its gate sits at least 0.3 V below both terminals and cannot leak
@@ -223,18 +262,34 @@ Cl40 bal4_n vss {c_local*cap_scale}
 Cl41 sup_up vss {c_local*cap_scale}
 Cl42 sup_x vss {c_local*cap_scale}
 Cl43 sdn vss {c_local*cap_scale}
-Cl44 sdn0 vss {c_local*cap_scale}
-Cl45 sdn1 vss {c_local*cap_scale}
-Cl46 sdn2 vss {c_local*cap_scale}
-Cl47 sdn3 vss {c_local*cap_scale}
-Cl48 sdn4 vss {c_local*cap_scale}
-Cl49 sun_up vss {c_local*cap_scale}
-Cl50 sun_x vss {c_local*cap_scale}
-Cl51 kdn vss {c_local*cap_scale}
-Cl52 kdn0 vss {c_local*cap_scale}
-Cl53 kdn1 vss {c_local*cap_scale}
-Cl54 kdn2 vss {c_local*cap_scale}
-Cl55 kdn3 vss {c_local*cap_scale}
-Cl56 kdn4 vss {c_local*cap_scale}
+Cl44 sdn_s vss {c_local*cap_scale}
+Cl45 sdn_l0 vss {c_local*cap_scale}
+Cl46 sdn_l1 vss {c_local*cap_scale}
+Cl47 sdn_l2 vss {c_local*cap_scale}
+Cl48 sdn_l3 vss {c_local*cap_scale}
+Cl49 sdn_h0 vss {c_local*cap_scale}
+Cl50 sdn_h1 vss {c_local*cap_scale}
+Cl51 sdn_h2 vss {c_local*cap_scale}
+Cl52 sdn_h3 vss {c_local*cap_scale}
+Cl53 sdn_h0m vss {c_local*cap_scale}
+Cl54 sdn_h1m vss {c_local*cap_scale}
+Cl55 sdn_h2m vss {c_local*cap_scale}
+Cl56 sdn_h3m vss {c_local*cap_scale}
+Cl57 sun_up vss {c_local*cap_scale}
+Cl58 sun_x vss {c_local*cap_scale}
+Cl59 kdn vss {c_local*cap_scale}
+Cl60 kdn_s vss {c_local*cap_scale}
+Cl61 kdn_l0 vss {c_local*cap_scale}
+Cl62 kdn_l1 vss {c_local*cap_scale}
+Cl63 kdn_l2 vss {c_local*cap_scale}
+Cl64 kdn_l3 vss {c_local*cap_scale}
+Cl65 kdn_h0 vss {c_local*cap_scale}
+Cl66 kdn_h1 vss {c_local*cap_scale}
+Cl67 kdn_h2 vss {c_local*cap_scale}
+Cl68 kdn_h3 vss {c_local*cap_scale}
+Cl69 kdn_h0m vss {c_local*cap_scale}
+Cl70 kdn_h1m vss {c_local*cap_scale}
+Cl71 kdn_h2m vss {c_local*cap_scale}
+Cl72 kdn_h3m vss {c_local*cap_scale}
 
 .ends charge_pump

@@ -379,8 +379,8 @@ shunted start, so each case now has its own deck. Both found theirs by gmin
 stepping on eb3f514's pump at ss and 0 C, ss and 100 C and ff and 0 C, and
 gave shares of 0.124, 0.126 and 0.129 (exploratory fits runs).
 
-Balance steps at the major carry (open)
----------------------------------------
+Balance steps at the major carry
+--------------------------------
 
 The balance is binary, with the sign bit switching a leg of 16 steps. Code
 -1 therefore turns that leg off and the legs of 1, 2, 4 and 8 steps on,
@@ -397,7 +397,8 @@ skew about its balance, cleared 1021 only from -1 to +2 ps and 1028 only
 from 0 to +3 ps about its balance, so a residual of even one step below
 the balance leaves 1028 stuck. Units of more fins at the carry would bring
 the residual to one step, and the window of a mismatched sensor must hold
-its own balance point by more than a step. Neither is built.
+its own balance point by more than a step. The legs are now sign and
+magnitude, as the section on the balance legs below describes.
 
 Common mode with ``cal`` set
 ----------------------------
@@ -462,8 +463,8 @@ at ff is the largest of the three settled cases, +6.72 mV with 10 ps of net
 pulse. The bench's time grew for
 its balance cases, the loaded twin and the 16 ns ``cal`` case.
 
-Common mode and balance range at ss (open)
-------------------------------------------
+Common mode and balance range at ss
+-----------------------------------
 
 On eb3f514 the common mode at lock settles at +28.6 mV at ss (bench
 ``pump``, ``signoff sim signoff/abaskew.toml pump --corner ss``) against
@@ -483,5 +484,191 @@ became 0.287 at ss and the calibration share 0.123, and the offset's sigma
 3.60 ps at tt (worst 10.30 ps, the exploratory decks above). But the common
 mode still settled at +20.5 mV, and its time constant grew from 6.7 to
 17.3 ns, so the 48 ns case reached only 2.7 time constants against the 5 of
-``pump_common_mode_settling``. The common-mode loop needs its own sense of
-the sinks' current rather than the bias diode's, which is not built.
+``pump_common_mode_settling``. The two sections below give the mend.
+
+Common-mode loop gain
+---------------------
+
+The common-mode loop balances where its sense pair splits the tail so that
+the PMOS leg feeds the NMOS bias diode the sinks need. With the tail at a
+quarter of the diode, a 1 % error in the sinks' current against the sources'
+took about 7 mV of common mode to correct, so the corners' own errors left
++28.6 mV at ss. The tail is now as large as the diode (16 fins), which cuts
+that to about 2.7 mV a fin of the PMOS leg, and the loop now rings with the
+slow pole of the sink bias (period about 25 ns). Bench ``pump`` therefore
+takes the loop's time constant from the envelope of the lock case, the
+largest deviation of whole-cycle averages from the settled value over 4 to
+16 ns against the same 14 ns later, and reads the settled value at 35 to
+36 ns in place of 47 to 48 ns.
+
+The attempts below are exploratory runs of the lock case alone (48 ns, the
+bench's settled deck) and of the bench's short cases, on scratch copies of
+the pump, except the last, which is ``signoff sim signoff/abaskew.toml pump``
+on the schematic of the revision that adds this section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - common mode at lock, tt, ss, ff (mV)
+     - code 15 against code 4
+   * - 1. tail 8 fins, PMOS leg 60 fins
+     - ss +15.4
+     -
+   * - 2. tail 16 fins, PMOS leg 72 fins, sense pair 2 fins lvt
+     - -2.4, +2.0, -2.6 (ringing, still moving by 1 mV at 24 ns)
+     - 1.86 at tt, 1.89 at ss
+   * - 3. as 2, sense pair 8 fins slvt, PMOS leg 72, 75 and 74 fins
+     - ss +13.1 (72); -6.3, +5.0, -7.5 (75); ss +7.7 (74)
+     - 1.98 at tt (72)
+   * - 3 with 74 fins, bench ``pump``
+     - -3.96, +7.79, -5.29
+     - 1.92, 1.95, 1.41
+
+The second attempt lost the top of the trim. At code 15 the tail carries
+2.4 times its current, so the 2-fin pair left weak inversion and the tail
+dropped out of saturation, the sinks grew against the sources, and VCB rose
+by 29 mV in four updates at tt where the former pump gave 43 mV. The 8-fin
+slvt pair keeps the tail saturated. A run with the balance resizing of the
+next section (sources 130 fins, sinks 43) and the 2-fin pair gave -2.46 and
++6.92 mV at tt and ss and code 15 at 1.67 and 1.90 of code 4 in bench
+``pump`` (``signoff sim`` on an uncommitted netlist, schematic), so the
+sources and sinks stayed at 140 and 47 fins.
+
+The common mode at ss is the largest of the three corners and leaves
+2.2 mV of margin. With ``cal`` set it drifts by -0.07 to -0.13 mV/ns from
+the lock case's value, as before.
+
+Sign and magnitude balance legs
+-------------------------------
+
+The DN branch now holds its balance legs as sign and magnitude, decoded by
+the legs' own supply-side switches. Sixteen units are on at code 0: a sign
+unit and low legs of 1, 2, 4 and 8 units, each on for codes 0 and up or
+while its bit is set. For a negative code the sign unit is off and the low
+legs hold the code's low bits, which for two's complement is 16 less the
+magnitude. High legs of 1, 2, 4 and 8 units add the low bits for codes 0 and
+up. Codes -1, 0 and +1 therefore differ by the sign unit or the 1-unit high
+leg, and the carries sit at -8/-9 and +7/+8, where 15 units swap instead of
+31 at code 0. The pins and the law stay as before.
+
+The positive side compresses at ss. A dc run of the DN branch with VCA and
+VCB held at vmid (exploratory, sources 130 fins) gave 0.198 uA a code below
+code 0 and 0.171 uA above it at ss, where 0.25 uA was expected, and about
+0.22 uA either way at tt, so the sources lose headroom as the DN current
+grows. The high legs are therefore shorter than the low legs. Attempts, each
+read from the bench's DN-alone cases at codes -16 to +15 (exploratory):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - code -16 and +15 against code 0 at ss
+     - step at ss, tt, ff
+   * - 1. unit of 3 source fins in 130 and 1 sink fin in 43, legs at 640 and 960 nm
+     - 0.678, 1.256 (range 0.256)
+     - 0.0186, 0.0221, 0.0225
+   * - 2. as 1, high legs at 560 and 840 nm
+     - 0.678, 1.291 (range 0.291)
+     - 0.0198, 0.0235, 0.0239
+   * - 3. unit of 3 fins in 140 and 1 in 47, high legs at 560 and 840 nm
+     - 0.707, 1.271 (range 0.271)
+     -
+   * - 4. as 3, high legs at 520 and 780 nm (kept)
+     - 0.707, 1.291 (range 0.291)
+     - 0.0189, 0.0225, 0.0227
+
+The shorter high legs make a positive step about a tenth larger than a
+negative one. Bench ``pump`` prints the largest step between adjacent codes
+from -4 to +3 against their mean (``balance_near_worst``), 1.115 at tt,
+1.086 at ss and 1.117 at ff, each the step from 0 to +1.
+
+Figures of the present pump
+---------------------------
+
+``signoff sim signoff/abaskew.toml pump`` and ``sensor`` at each corner on
+the schematic of the revision that adds this section, against revision
+eb3f514 in parentheses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - settled common mode, largest of three cases (mV)
+     - -3.96 (+7.66)
+     - +7.79 (+28.6)
+     - -5.29 (+6.72)
+   * - common-mode settling (time constants)
+     - 5.14
+     - 5.54
+     - 7.26
+   * - balance step, and range
+     - 0.0225, 0.332 (0.0206, 0.303)
+     - 0.0189, 0.291 (0.0182, 0.264)
+     - 0.0227, 0.335 (0.0206, 0.304)
+   * - gain per side (mV/ps)
+     - 0.456 (0.447)
+     - 0.542 (0.528)
+     - 0.536 (0.526)
+   * - gain change at vmid + 120 mV (%)
+     - -7.5 (-7.9)
+     - -12.5 (-12.6)
+     - -10.2 (-10.3)
+   * - code 15 against code 4
+     - 1.92 (2.00)
+     - 1.95 (1.96)
+     - 1.41 (1.29)
+   * - calibration share
+     - 0.1236 (0.124)
+     - 0.1234 (0.124)
+     - 0.1292 (0.130)
+   * - power (uW)
+     - 56.8 (53.6)
+     - 52.9 (49.8)
+     - 67.0 (63.1)
+   * - bench ``pump`` run time on one core (s)
+     - 698 (441)
+     - 700 (519)
+     - 763 (563)
+   * - worst offset before trim (ps)
+     - 8.08 (10.69)
+     - 9.46 (10.72)
+     - 7.58 (8.75)
+   * - residual after each seed's code, worst and \|mean\| + 3 sigma (ps)
+     - 1.58, 2.72 (2.09, 2.59)
+     - 1.95, 2.94 (2.18, 2.75)
+     - 2.16, 2.33 (1.82, 2.54)
+   * - seeds with ``outside`` set after the code, full and ``cal``
+     - 0, 0 (2, 2)
+     - 5, 5 (4, 4)
+     - 0, 0 (0, 0)
+
+Code 15 still misses 2.3125 and the gain change at vmid + 120 mV still
+misses 5 %. The pump's power grew by the PMOS leg that feeds the larger tail.
+The bench runs were made two at a time on one core each.
+
+The residual after each seed's code is not yet within one step. With equal
+35 ps pulses and VCA and VCB held at vmid, the nominal pump moves its net
+charge by 37 aC a code below code 0 and 45.5 aC above it over two cycles
+(exploratory run at tt), about 0.93 and 1.14 ps of pulse width, and every
+step on each side is the same. Under mismatch, the seven seeds that stop at
+code -1 at tt took 1.8 to 2.3 ps from code 0 to -1, where only the sign unit
+(a 3-fin source and a 1-fin sink) turns off. A 1-fin sink near weak
+inversion with a 20 mV threshold sigma carries between about half and twice
+its current at one sigma, so one unit's own spread sets the residual, no
+longer the carry. Units of more fins for the same current would be needed,
+for instance each unit's source and sink as a series stack of single-fin
+devices, which is not built. ``outside`` stays set at ss on seeds 1009,
+1011, 1021, 1026 and 1028, and seed 1011 is stuck with a residual of
+-0.04 ps, so its own sensor does not hold its balance point.
+
+Bench ``pump`` grew from 441 to 563 s to 697 to 763 s a corner, although
+its settled cases are now 36 ns in place of 48, and the pump decks of bench
+``sensor`` take about twice their former time. A run of the bench's
+DN-alone cases at tt took 119 s with the present pump and 126 s with the
+former common-mode loop in it, so the loop is not the cause. The 32 more
+devices of the balance legs and their switches, with the small nodes between
+series switches, are. This is open.
