@@ -387,19 +387,24 @@ def dc_deck(name, header, netlist, ports, vdd, temperature, copies, stepping):
 
 
 def run_stepped(folder, name, build, stop, temperature, fits):
-    """Runs a deck that starts from its dc point, found by ngspice's own sequence, else by source stepping
-    alone, else from the levels of the same circuit with 1 Gohm from every node, because none of them finds
-    every point at every corner and temperature."""
+    """Runs a deck that starts from its dc point: from the levels of the same circuit with 1 Gohm from every
+    node, else by ngspice's own sequence, else by source stepping alone, because none of them finds every
+    point at every corner and temperature. The guided start comes first because it is the quickest: 7 s
+    against 56 s of gmin stepping for the held currents at tt and 50 C, with the same currents to 1e-6."""
+    try:
+        # the shunts would draw about 0.4 nA from each held node, as much as the pump's leakage, so they only
+        # place the nodesets of a run without them
+        measure.run_ngspice(folder, f"{name}_shunt", shunted(build(f"{name}_shunt", "gmin")))
+        levels = measure.initial_solution((folder / f"{name}_shunt.log").read_text(errors="replace"))
+        return run_deck(folder, f"{name}_guided", with_nodesets(build(f"{name}_guided", "gmin"), levels), stop, temperature, fits)
+    except MeasureError:
+        pass
     for stepping in ("gmin", "source"):
         try:
             return run_deck(folder, f"{name}_{stepping}", build(f"{name}_{stepping}", stepping), stop, temperature, fits)
         except MeasureError:
-            pass
-    # the shunts would draw about 0.4 nA from each held node, as much as the pump's leakage, so they only
-    # place the nodesets of a run without them
-    measure.run_ngspice(folder, f"{name}_shunt", shunted(build(f"{name}_shunt", "gmin")))
-    levels = measure.initial_solution((folder / f"{name}_shunt.log").read_text(errors="replace"))
-    return run_deck(folder, f"{name}_guided", with_nodesets(build(f"{name}_guided", "gmin"), levels), stop, temperature, fits)
+            if stepping == "source":
+                raise
 
 
 def shunted(text, ohms=1e9):

@@ -65,23 +65,6 @@ Xd_t15 sw20 dn_t15 vdrv edge
 Xb_t15 vdd nbm_t15 nbb_t15 ir_t15 vm_t15 vh_t15 vl_t15 vdd 0 replica_bias
 Xp_t15 up_t15 dn_t15 a_t15 b_t15 hi hi hi hi lo lo lo lo lo lo hi lo vm_t15 ir_t15 vdd 0 charge_pump
 
-* cal against its loaded twin of case pos, both with the loop's loads on VCA and VCB, since the gain
-* with cal set is that of eight times the capacitance the nodes carry in the loop
-Xu_posl sw30 up_posl vdrv edge
-Xd_posl sw20 dn_posl vdrv edge
-Xb_posl vdd nbm_posl nbb_posl ir_posl vm_posl vh_posl vl_posl vdd 0 replica_bias
-Xp_posl up_posl dn_posl a_posl b_posl lo lo hi lo lo lo lo lo lo lo hi lo vm_posl ir_posl vdd 0 charge_pump
-Xla_posl a_posl vl_posl vdd vc_load
-Xlb_posl b_posl vl_posl vdd vc_load
-
-* case cal
-Xu_cal sw30 up_cal vdrv edge
-Xd_cal sw20 dn_cal vdrv edge
-Xb_cal vdd nbm_cal nbb_cal ir_cal vm_cal vh_cal vl_cal vdd 0 replica_bias
-Xp_cal up_cal dn_cal a_cal b_cal lo lo hi lo lo lo lo lo lo hi hi lo vm_cal ir_cal vdd 0 charge_pump
-Xla_cal a_cal vl_cal vdd vc_load
-Xlb_cal b_cal vl_cal vdd vc_load
-
 * case cal15
 Xu_cal15 sw30 up_cal15 vdrv edge
 Xd_cal15 sw20 dn_cal15 vdrv edge
@@ -154,7 +137,7 @@ Xb_hin vdd nbm_hin nbb_hin ir_hin vm_hin vh_hin vl_hin vdd 0 replica_bias
 Xp_hin up_hin dn_hin a_hin b_hin lo lo hi lo lo lo lo lo lo lo hi lo vm_hin ir_hin vdd 0 charge_pump
 
 .ic v(a_pos)={vmid} v(b_pos)={vmid} v(a_neg)={vmid} v(b_neg)={vmid} v(a_t0)={vmid} v(b_t0)={vmid}
-.ic v(a_t15)={vmid} v(b_t15)={vmid} v(a_cal)={vmid} v(b_cal)={vmid} v(a_posl)={vmid} v(b_posl)={vmid} v(a_cal15)={vmid} v(b_cal15)={vmid}
+.ic v(a_t15)={vmid} v(b_t15)={vmid} v(a_cal15)={vmid} v(b_cal15)={vmid}
 .ic v(a_hold)={vmid-100m} v(b_hold)={vmid+100m} v(a_pre)={vmid-100m} v(b_pre)={vmid+100m}
 .ic v(a_hip)={vmid+120m} v(b_hip)={vmid-120m} v(a_hin)={vmid+120m} v(b_hin)={vmid-120m}
 .ic v(a_balm16)={vmid} v(b_balm16)={vmid} v(a_balm4)={vmid} v(b_balm4)={vmid} v(a_balm3)={vmid} v(b_balm3)={vmid}
@@ -189,14 +172,6 @@ Xp_hin up_hin dn_hin a_hin b_hin lo lo hi lo lo lo lo lo lo lo hi lo vm_hin ir_h
 .meas tran a1_t15 find v(a_t15) at={te1}
 .meas tran b0_t15 find v(b_t15) at={ts}
 .meas tran b1_t15 find v(b_t15) at={te1}
-.meas tran a0_posl find v(a_posl) at={ts}
-.meas tran a1_posl find v(a_posl) at={te1}
-.meas tran b0_posl find v(b_posl) at={ts}
-.meas tran b1_posl find v(b_posl) at={te1}
-.meas tran a0_cal find v(a_cal) at={ts}
-.meas tran a1_cal find v(a_cal) at={te1}
-.meas tran b0_cal find v(b_cal) at={ts}
-.meas tran b1_cal find v(b_cal) at={te1}
 .meas tran a0_cal15 find v(a_cal15) at={ts}
 .meas tran a1_cal15 find v(a_cal15) at={te1}
 .meas tran b0_cal15 find v(b_cal15) at={ts}
@@ -231,15 +206,12 @@ Xp_hin up_hin dn_hin a_hin b_hin lo lo hi lo lo lo lo lo lo lo hi lo vm_hin ir_h
 
 * trim and calibration ratios against code 4, net +10 ps
 * the law is (4 + trim) / 8, so 0.5 at code 0 and 2.375 at code 15, and the capacitance that cal adds
-* leaves one eighth of the gain
+* leaves one eighth of the gain at code 15 as well (bench pumpcal takes it at code 4)
 .meas tran trim0_ratio param='((b1_t0-b0_t0)-(a1_t0-a0_t0))/((b1_pos-b0_pos)-(a1_pos-a0_pos))'
 .meas tran trim15_ratio param='((b1_t15-b0_t15)-(a1_t15-a0_t15))/((b1_pos-b0_pos)-(a1_pos-a0_pos))'
-.meas tran cal_ratio param='((b1_cal-b0_cal)-(a1_cal-a0_cal))/((b1_posl-b0_posl)-(a1_posl-a0_posl))'
-.meas tran loaded_gain_ratio param='((b1_posl-b0_posl)-(a1_posl-a0_posl))/((b1_pos-b0_pos)-(a1_pos-a0_pos))'
 .meas tran cal15_ratio param='((b1_cal15-b0_cal15)-(a1_cal15-a0_cal15))/((b1_t15-b0_t15)-(a1_t15-a0_t15))'
 .meas tran trim0_error_pct param='(trim0_ratio/0.5-1)*100'
 .meas tran trim15_error_pct param='(trim15_ratio/2.375-1)*100'
-.meas tran cal_error_pct param='(cal_ratio*8-1)*100'
 .meas tran cal15_error_pct param='(cal15_ratio*8-1)*100'
 
 * DN charge at each balance code against code 0, from the differential change

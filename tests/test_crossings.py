@@ -44,7 +44,7 @@ def test_every_listed_figure_is_measured_by_its_deck():
 
 
 def test_block_benches_of_the_configuration():
-    assert crossings.bench_list(CONFIG)[:8] == ["buffer", "tree", "divider", "monitor", "pump", "bias", "tune", "pfd"]
+    assert crossings.bench_list(CONFIG)[:9] == ["buffer", "tree", "divider", "monitor", "pump", "pumpcal", "bias", "tune", "pfd"]
 
 
 def test_table_gives_figures_and_records_a_failed_run(tmp_path):

@@ -508,18 +508,30 @@ def test_fit_fails_on_a_bad_corner_or_netlist(tmp_path):
         fits.fit("header.sp", str(netlist), 0.7, "tt", tmp_path, [25.0])
 
 
-def test_stepped_runs_fall_back_to_source_stepping(monkeypatch, tmp_path):
+def test_stepped_runs_start_guided_then_fall_back_to_gmin_and_source(monkeypatch, tmp_path):
     asked = []
 
     def run_deck(folder, name, text, stop, temperature, result):
         asked.append(name)
-        if name.endswith("gmin"):
+        if name.endswith(("guided", "gmin")):
             raise measure.MeasureError("no dc point")
         return {"time": [0.0]}
+
+    def run_ngspice(folder, name, text):
+        asked.append(name)
+        (folder / f"{name}.log").write_text("Initial Transient Solution\n-----\nNode Voltage\n----\nvdd 0.7\n\n")
     monkeypatch.setattr(fits, "run_deck", run_deck)
+    monkeypatch.setattr(measure, "run_ngspice", run_ngspice)
+    monkeypatch.setattr(fits, "shunted", lambda text: text)
+    monkeypatch.setattr(fits, "with_nodesets", lambda text, levels: text)
     result = fits.Fits("tt", VDD, [25.0])
     assert fits.run_stepped(tmp_path, "deck", lambda name, stepping: stepping, 1e-12, 25.0, result) == {"time": [0.0]}
-    assert asked == ["deck_gmin", "deck_source"]
+    assert asked == ["deck_shunt", "deck_guided", "deck_gmin", "deck_source"]
+    asked.clear()
+    monkeypatch.setattr(fits, "run_deck", lambda folder, name, *args: asked.append(name) or {"time": [1.0]})
+    assert fits.run_stepped(tmp_path, "deck", lambda name, stepping: stepping, 1e-12, 25.0, result) == {"time": [1.0]}
+    assert asked == ["deck_shunt", "deck_guided"]
+
     def failing(*args):
         raise measure.MeasureError("no dc point")
     monkeypatch.setattr(fits, "run_deck", failing)

@@ -196,12 +196,12 @@ def die_file(tmp_path, text):
 
 
 # Settled skew of the step case, from UP = W + skew - sensor offset against DN of W at the
-# fitted overlap W (34 ps at 25 C), the pump's 1 % of extra DN and 2 % a balance code.
+# fitted overlap W (34 ps at 25 C), the pump's 1 % of extra DN and 2.25 % a balance code.
 @pytest.mark.parametrize("pump_ps, sensor_ps, balance, settled", [
     (4.0, 0.0, 0, -(38.0 / 1.01 - 34.0)),
     (-4.0, 0.0, 0, 34.0 * 1.01 - 30.0),
     (4.0, 2.0, 0, 2.0 - (38.0 / 1.01 - 34.0)),
-    (4.0, 0.0, 5, 34.0 * 1.01 * 1.1 - 38.0),
+    (4.0, 0.0, 5, 34.0 * 1.01 * 1.1125 - 38.0),
 ])
 def test_die_offsets_and_balance_move_the_settled_skew(simulation, tmp_path, pump_ps, sensor_ps, balance, settled):
     path = die_file(tmp_path, f"# test die\npump_offset_ps {pump_ps}\nsensor_offset_ps {sensor_ps}\n")
