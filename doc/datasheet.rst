@@ -325,7 +325,45 @@ The figures below are from bench ``model`` (model fitted to the schematic) and b
 
 At ss and 0 C the slowest bands lose the first clock pulse of the fit's deck (``doc/failures/model.rst``), and the fit pairs their edges from the last one back. The line fit's residual is larger at ss, where the delay's curve over VC is steeper than a quadratic at 0 C (4.9 ps rms).
 
-Bench ``logic`` runs 28 cases with no failure: cold start, standby relock, the wake with a stale UP, the ramp in continuous and gated tracking (shortened to 10 us, on a parameter case with a larger temperature coefficient), loss of lock in the hold mode, the registers, a calibration that cannot succeed (it ends with ``cal_fail`` and trim 4), and the calibration at band steps of 8 and 15 ps, windows of 4 and 8 ps and untrimmed K of 0.15 to 0.5, each of which trims to K = 0.300 (0.3125 from 0.5). The Icarus reset test finds no unknown output bit after reset.
+Bench ``logic`` runs 39 cases with no failure: cold start, standby relock, the wake with a stale UP, the ramp in continuous and gated tracking (shortened to 10 us, on a parameter case with a larger temperature coefficient), loss of lock in the hold mode, the registers, a calibration that cannot succeed (it ends with ``cal_fail`` and trim 4), the calibration at band steps of 8 and 15 ps, windows of 4 and 8 ps and untrimmed K of 0.15 to 0.5, each of which trims to K = 0.300 (0.3125 from 0.5), and eleven dies with offsets. The Icarus reset test finds no unknown output bit after reset.
+
+Each die case reads a die file with the offsets that bench ``sensor`` measured at 3 sigma at tt: the pump's own offset before trim (10.26 ps), the sensor's own balance (2.13 ps) and the VC monitor's trip offset (17.8 mV), of either sign and in combination. The edge cases walk D through the band register until VCA is within 45 mV of one limit of its window, clear the balance through its register and then ask for a calibration. Each must set its balance within one code of the null, calibrate without ``cal_fail`` into a mean K of 0.25 to 0.35, settle within 8 ps and relock after standby within 8 ps and 40 ns. Die ``balance_fail_p20`` carries a pump offset of 20 ps, beyond the balance range, and must end with ``cal_fail`` in the status register and the default codes. The figures are from ``signoff sim signoff/abaskew.toml logic`` on the revision that set these offsets (model with typed parameters at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - pump / sensor offset (ps)
+     - balance, trim
+     - K on UP / DN / mean
+     - settled skew, relock (ps, ns)
+   * - ``die_pump_p``, ``die_sensor_m_pump_p``, ``die_sensor_p_pump_p``
+     - +10.26 / 0, -2.13, +2.13
+     - 13, 3
+     - 0.263 / 0.343 / 0.303
+     - 1.6 to 3.6, 7.32
+   * - ``die_pump_m``, ``die_sensor_p_pump_m``, ``die_sensor_m_pump_m``
+     - -10.26 / 0, +2.13, -2.13
+     - -14, 6
+     - 0.375 / 0.259 / 0.317
+     - 1.8 to 4.4, 7.32
+   * - ``edge_high_pump_m``, ``edge_high_sensor_m_pump_p``
+     - -10.26 / 0, +10.26 / -2.13
+     - -14, 6 and 13, 3
+     - as above
+     - 0.8 and 1.6, 8.55 and 8.31
+   * - ``edge_low_pump_p``, ``edge_low_sensor_p_pump_m``
+     - +10.26 / 0, -10.26 / +2.13
+     - 13, 3 and -14, 6
+     - as above
+     - 0.5 and 1.3, 8.81 and 8.31
+   * - ``balance_fail_p20``
+     - +20 / +2.13
+     - 0, 4 (``cal_fail``)
+     - none
+     - none
+
+The balance scales the DN branch alone, so the trimmed gain of a die with a large code differs between UP and DN by the code's share, and on the negative dies the UP branch reaches 0.375, above the 0.35 of the budget (``doc/failures/logic.rst``).
 
 Planted faults
 --------------
@@ -356,7 +394,7 @@ Planted faults
      - ``gated_arm_pairs``
      - caught: 5 arm errors at tt, ss and ff
 
-Each fault aims at the shortest bench that catches its slip. The arm fault reruns bench ``gated``, the 16 gated arms of bench ``sensor`` alone. The capacitance fault reruns bench ``pump``, whose row ``pump_cal_share`` is met on the design at tt, ss and ff. The reference fault reruns bench ``model``, because only the model's trimmed gain shows it. The results of the other faults are from the faults check of the whole ``.ci/run`` on revision b017333.
+Each fault aims at the shortest bench that catches its slip. The arm fault reruns bench ``gated``, the 16 gated arms of bench ``sensor`` alone. The capacitance fault reruns bench ``pumpcal``, the three pumps of bench ``pump`` that give the gain with ``cal`` set and without, held apart so that the fault reruns a short deck, and its row ``pump_cal_share`` is met on the design at tt, ss and ff. The reference fault reruns bench ``model``, because only the model's trimmed gain shows it. The results of the other faults are from the faults check of the whole ``.ci/run`` on revision b017333.
 
 Closed loop
 -----------
@@ -881,9 +919,11 @@ Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every
      - 20
      - 22
 
-Seeds at the edge of their window change sides with the integration method and step: the full pump's count was 10 at tt and ss in the earlier bench, whose zero runs used gear, and seed 1020 at ff stays set at 1 and 2 ps but clears at 1.5 ps (``doc/failures/skew_sensor.rst``).
+Seeds at the edge of their window change sides with the integration method and step (``doc/failures/skew_sensor.rst``), so bench ``sensor`` also probes each seed's own window about its balance point, at 5 ps first and then by bisection of the nearer edges between 2 and 8 ps, and prints the smallest distance from a seed's balance to either of its own edges (``seed_window_min_ps``, bracketed to 0.75 ps).
 
-The sensor alone balances with a sigma of about 1.2 ps. Before trim the offset is the pump's, whose spread follows its sinks, its sources and its parking followers (``doc/failures/charge_pump.rst``). The balance code takes the pump's own offset to within a step or two, about 0.7 ps a step, and the residual's \|mean\| + 3 sigma is 2.5 to 2.8 ps against a smallest window of 4.3 to 5.8 ps. The largest residuals come from the step between codes 0 and -1, where the sign leg turns off and every other leg turns on. ``outside`` still stays set after the code on seeds 1021 and 1028 at tt and on 1011, 1021, 1026 and 1028 at ss, each with a residual below its balance. The windows of those seeds' own sensors hold their balance point by less than a step on that side (1028 clears only from 0 to +3 ps about its balance), so these two rows stay open. With ``cal`` set the pump keeps its current and its switch-node charges, so its residual is the same as in tracking within 0.02 ps.
+The sensor alone balances with a sigma under 1 ps. Before trim the offset is the pump's, whose spread follows its sinks, its sources and its parking followers (``doc/failures/charge_pump.rst``). The balance code takes the pump's own offset to within about one step, 0.7 to 0.9 ps at tt, and the residual's \|mean\| + 3 sigma is near 2 ps against the smallest window. The balance legs are held as sign and magnitude inside the pump, so codes -1, 0 and +1 differ by one unit and the carries sit at -8/-9 and +7/+8, where few dies stop. The window's edges are set by devices of four to twelve fins, which keeps each seed's own window at 3.5 ps or more from its balance point. With ``cal`` set the pump keeps its current and its switch-node charges, so its residual is the same as in tracking within 0.02 ps.
+
+At ff the pump's own offset at 3 sigma (9.6 ps) needs about 17 codes of the balance at the sensor's 24 ps pulse, where the code reaches -16 and +15. All 30 seeds stop within -9 to +7 at ff, and a die past the range ends in ``cal_fail`` with the default codes, as case ``balance_fail_p20`` of bench ``logic`` shows. This is listed in ``signoff/pending``.
 
 Doubled wire loads and crossings
 --------------------------------

@@ -176,6 +176,13 @@ module logic_tb;
     bus_write_byte(4'h0, 8'h11);
   endtask
 
+  // relock within 40 ns of the wake, watched for 400 ns
+  task automatic check_relock(real wake_ps);
+    #400000;
+    $display("relock_ns = %0.2f", relock_at_ps < 0.0 ? 1.0e6 : (relock_at_ps - wake_ps) / 1000.0);
+    check(relock_at_ps >= 0.0 && relock_at_ps - wake_ps <= 40000.0, "relock within 40 ns of the wake");
+  endtask
+
   // standby with every temperature 30 C up, then the wake and its relock
   task automatic standby_relock(real start_temp);
     real wake_ps, rise;
@@ -190,9 +197,7 @@ module logic_tb;
     bus_write_byte(4'h0, 8'h11);
     wake_ps = $realtime;
     start_relock_watch();
-    #400000;
-    $display("relock_ns = %0.2f", relock_at_ps < 0.0 ? 1.0e6 : (relock_at_ps - wake_ps) / 1000.0);
-    check(relock_at_ps >= 0.0 && relock_at_ps - wake_ps <= 40000.0, "relock within 40 ns of the wake");
+    check_relock(wake_ps);
     check_settled();
   endtask
 
@@ -275,9 +280,7 @@ module logic_tb;
     bus_write_byte(4'h0, 8'h11);
     wake_ps = $realtime;
     start_relock_watch();
-    #400000;
-    $display("relock_ns = %0.2f", relock_at_ps < 0.0 ? 1.0e6 : (relock_at_ps - wake_ps) / 1000.0);
-    check(relock_at_ps >= 0.0 && relock_at_ps - wake_ps <= 40000.0, "relock within 40 ns of the wake");
+    check_relock(wake_ps);
     check_settled();
   endtask
 
@@ -311,9 +314,7 @@ module logic_tb;
     worst_skew(20, worst);
     $display("wake_worst_skew_ps = %0.3f", worst);
     check(worst < 60.0, $sformatf("no mispaired comparison after the wake (largest |skew| %0.1f ps)", worst));
-    #400000;
-    $display("relock_ns = %0.2f", relock_at_ps < 0.0 ? 1.0e6 : (relock_at_ps - wake_ps) / 1000.0);
-    check(relock_at_ps >= 0.0 && relock_at_ps - wake_ps <= 40000.0, "relock within 40 ns of the wake");
+    check_relock(wake_ps);
   endtask
 
   // temperature ramp, shortened from 50 us

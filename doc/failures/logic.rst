@@ -39,4 +39,4 @@ The logic bench's die cases walk D through the band register until VCA is within
 Balance on the DN branch alone splits the loop gain
 ---------------------------------------------------
 
-The balance code scales only the DN current, by (1 + 0.02 b). After a calibration the loop's gain therefore differs between a skew that widens UP and one that widens DN, by the same factor. The counts alternate their direction from pair to pair, so the trim sets the mean of the two gains near 0.3. On the die cases with 8 ps of pump offset (balance 12 and -13) the gain of the UP branch was 0.2625 and 0.3375 and that of the DN branch 0.3288 and 0.2522, means of 0.2956 and 0.2949. In case ``edge_low_sensor_p_pump_m`` the calibration at VCA 62 mV below vmid chose trim 6, which gave 0.3750 on UP, above the 0.35 of the loop gain budget, 0.2803 on DN and 0.3276 as their mean. The die cases judge the mean. Bench ``loop`` fits its gain to a step that widens UP, so on a die with a large balance code it reads the UP branch alone. A balance that moves UP and DN in opposite directions by half as much each would keep both gains within 0.3 x (1 +- 0.15) and is not built.
+The balance code scales only the DN current, by about (1 + 0.0225 b) at tt. After a calibration the loop's gain therefore differs between a skew that widens UP and one that widens DN, by the same factor. The counts alternate their direction from pair to pair, so the trim sets the mean of the two gains near 0.3, and the die cases judge that mean. On the die cases with the pump's own offset at 3 sigma (10.26 ps, balance codes 13 and -14) the gain of the UP branch was 0.2625 and 0.3750 and that of the DN branch 0.3427 and 0.2594, means of 0.3026 and 0.3172 (bench ``logic`` on the revision that set these offsets). The UP branch of the negative case lies above the 0.35 of the loop gain budget, though inside the 0.2 to 0.4 of the specification. Bench ``loop`` fits its gain to a step that widens UP, so on a die with a large balance code it reads the UP branch alone. A balance that moves UP and DN in opposite directions by half as much each would keep both gains within 0.3 x (1 +- 0.17) and is not built.
