@@ -37,24 +37,24 @@ ccal_units vmid 0 {340.2f*cap_scale}
 ccal_units2 vmid2 0 {340.2f*cap_scale}
 
 .option method=trap
-.tran 1p 50n
+.tran 1p 150n
 
-.meas tran vmid find v(vmid) at=49.5n
+.meas tran vmid find v(vmid) at=149.5n
 .meas tran vmid_per_vdd param='vmid/vdd'
-.meas tran vc_hi_ref find v(vc_hi) at=49.5n
-.meas tran vc_lo_ref find v(vc_lo) at=49.5n
-.meas tran vc_hi_mv find par('(v(vc_hi)-v(vmid))*1000') at=49.5n
-.meas tran vc_lo_mv find par('(v(vmid)-v(vc_lo))*1000') at=49.5n
-.meas tran nb_min find v(nb_min) at=49.5n
-.meas tran nb_band find v(nb_band) at=49.5n
-.meas tran iref_pump_ua find par('i(vpump)*1e6') at=49.5n
-.meas tran pump_in find v(pump_in) at=49.5n
-.meas tran cell_ua find par('i(vcell)*1e6') at=49.5n
+.meas tran vc_hi_ref find v(vc_hi) at=149.5n
+.meas tran vc_lo_ref find v(vc_lo) at=149.5n
+.meas tran vc_hi_mv find par('(v(vc_hi)-v(vmid))*1000') at=149.5n
+.meas tran vc_lo_mv find par('(v(vmid)-v(vc_lo))*1000') at=149.5n
+.meas tran nb_min find v(nb_min) at=149.5n
+.meas tran nb_band find v(nb_band) at=149.5n
+.meas tran iref_pump_ua find par('i(vpump)*1e6') at=149.5n
+.meas tran pump_in find v(pump_in) at=149.5n
+.meas tran cell_ua find par('i(vcell)*1e6') at=149.5n
 .meas tran supply_ua_one_enabled find par('-i(vsup)*1e6') at=9.5n
 .meas tran late_off_ua find par('i(vpump2)*1e6') at=9.5n
 .meas tran late_off_vmid find v(vmid2) at=9.5n
-.meas tran late_iref_ua find par('i(vpump2)*1e6') at=49.5n
-.meas tran late_vmid find v(vmid2) at=49.5n
+.meas tran late_iref_ua find par('i(vpump2)*1e6') at=149.5n
+.meas tran late_vmid find v(vmid2) at=149.5n
 
 * xlate against the settled xon, from its enable edge
 .meas tran late_t90 when par('i(vpump2)-0.9*i(vpump)')=0 rise=1 from=10n
