@@ -431,9 +431,10 @@ def with_nodesets(text, levels, per_line=8):
 def dc_run(folder, tag, header, netlist, ports, vdd, temperature, fits):
     """Bias levels, pump reference current, and the current into VCA idle and with each held drive, in A."""
     point = {}
-    # the held copies run as two decks, UP and DN, since all seven in one found no dc point at tt and 100 C
+    # The UP copies run as one deck and each DN copy alone: all seven in one found no dc point at tt and
+    # 100 C, and the three DN copies together none at 0 C with the reference fault's quarter current.
     groups = (("idle", [("idle", DEFAULT_TRIM, None, 0)]), ("up", [held for held in HELD if held[2] == "up"]),
-              ("down", [held for held in HELD if held[2] == "dn"]))
+              *((held[0], [held]) for held in HELD if held[2] == "dn"))
     for group, copies in groups:
         data = run_stepped(folder, f"{tag}_dc_{group}",
                            lambda name, stepping: dc_deck(name, header, netlist, ports, vdd, temperature, copies, stepping),

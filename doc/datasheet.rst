@@ -399,7 +399,7 @@ Each fault aims at the shortest bench that catches its slip. The arm fault rerun
 Closed loop
 -----------
 
-Bench ``loop`` first fits the blocks at the corner's temperature and runs the model's cold start, in which the logic searches the bands and calibrates the trim. The closed loop then runs every analog block as transistors in one ngspice deck (554 devices with both trees and the run retime flop), with the band and trim codes that the logic chose held on the pins. An 8.3 ns power-up run ramps the supplies with VC preset and the sensor clear, then pulls VCA and VCB to the values that give 50 ps of skew inside the VC window, from a fit of both paths at the chosen bands. The loop run starts from a dc point with every node held at the power-up's last levels, so that the charge on the monitor's follower gates agrees with VC. A start by ``uic`` threw VCA and VCB about 0.1 V at the first step with the present monitor. The sensor's clear is released after 1 ns. After 12 ns, tile B's supply steps down by 35 mV with a 50 ps edge, and the run ends at 20 ns. Lock is judged over the last 20 cycles before the step and the last 20 cycles of the run, and the settled ripple and VC over the 20 cycles before the step. The model then runs the same step from the same codes and voltages, and both loop gains are fitted to the first 40 updates of the response by the same code. The model's gain at the default trim is printed beside them. The figures are from bench ``loop`` on the schematic and the model, in the whole ``.ci/run`` on revision b017333.
+Bench ``loop`` first fits the blocks at the corner's temperature and runs the model's cold start, in which the logic searches the bands and calibrates the trim. The closed loop then runs every analog block as transistors in one ngspice deck (636 devices with both trees and the run retime flop), with the band, trim and balance codes that the logic chose held on the pins. The supplies ramp over 1 ns with the clock held, the bias settles for 80 ns, and an 8.3 ns power-up run clocks the lines with VC preset and the sensor clear, then pulls VCA and VCB to the values that give 50 ps of skew inside the VC window, from a fit of both paths at the chosen bands. The loop run starts from a dc point with every node held at the power-up's last levels, so that the charge on the monitor's follower gates agrees with VC. A start by ``uic`` threw VCA and VCB about 0.1 V at the first step with the present monitor. The sensor's clear is released after 1 ns. After 12 ns, tile B's supply steps down by 35 mV with a 50 ps edge, and the run ends at 20 ns. Lock is judged over the last 20 cycles before the step and the last 20 cycles of the run, and the settled ripple and VC over the 20 cycles before the step. The model then runs the same step from the same codes and voltages, and both loop gains are fitted to the first 40 updates of the response by the same code. The model's gain at the default trim is printed beside them. The figures are from bench ``loop`` on the schematic and the model, in the whole ``.ci/run`` on revision 0f80d63.
 
 .. list-table::
    :header-rows: 1
@@ -409,11 +409,11 @@ Bench ``loop`` first fits the blocks at the corner's temperature and runs the mo
      - tt
      - ss
      - ff
-   * - band A, band B and trim chosen by the logic on the model
+   * - band A, band B, trim and balance chosen by the logic on the model
      -
-     - 5, 2, 2
-     - 6, 2, 3
-     - 5, 3, 2
+     - 5, 2, 4, 5
+     - 6, 2, 6, -1
+     - 5, 3, 3, 3
    * - locked
      - 1
      - 1
@@ -421,44 +421,44 @@ Bench ``loop`` first fits the blocks at the corner's temperature and runs the mo
      - 1
    * - skew at the first compared edge (ps)
      - 45 to 55
-     - 52.4
-     - 52.4
-     - 51.1
+     - 52.2
+     - 52.2
+     - 51.2
    * - static skew, falling / rising edge (ps)
      - 8
-     - -2.4 / -3.7
-     - -3.4 / -5.9
-     - -1.3 / -1.7
+     - 1.4 / 0.3
+     - -3.3 / -5.7
+     - 0.3 / -0.0
    * - settled skew ripple, peak to peak (ps)
      - 0.5
-     - 0.17
-     - 0.04
-     - 0.23
+     - 0.27
+     - 0.19
+     - 0.22
    * - settled VCA and VCB inside the VC window, smallest margin (mV)
      - 0
-     - 93.7
-     - 98.1
-     - 96.9
+     - 87.8
+     - 91.2
+     - 91.1
    * - common mode less vmid, before the step / over the last 20 cycles (mV)
      -
-     - -4.2 / -6.9
-     - -2.7 / -3.8
-     - -2.8 / -7.0
+     - -5.2 / -3.9
+     - 9.3 / 8.2
+     - -6.7 / -5.3
    * - loop gain K per update after trim, transistors
      - 0.2 to 0.4
-     - 0.238
-     - 0.214
-     - 0.293
+     - 0.287
+     - 0.281
+     - 0.313
    * - loop gain K after trim, model, and its error against transistors (%)
      - 20 %
-     - 0.246, 3.2
-     - 0.229, 7.0
-     - 0.263, 10.2
+     - 0.304, 6.0
+     - 0.282, 0.4
+     - 0.281, 10.2
    * - loop gain K at the default trim 4, model
      -
-     - 0.318
-     - 0.257
-     - 0.342
+     - 0.304
+     - 0.237
+     - 0.317
    * - loop delay m fitted, model
      -
      - 1
@@ -466,14 +466,14 @@ Bench ``loop`` first fits the blocks at the corner's temperature and runs the mo
      - 1
    * - peak skew deviation after the supply step (ps)
      - 12
-     - 11.4
-     - **16.9**
-     - 7.1
+     - 11.5
+     - **17.1**
+     - 7.2
    * - power of the IP without trees (mW)
      - 0.8 at tt
-     - 0.200
-     - 0.191
-     - 0.248
+     - 0.243
+     - 0.237
+     - 0.289
    * - power of both trees (mW)
      - reported
      - 0.056
@@ -481,9 +481,9 @@ Bench ``loop`` first fits the blocks at the corner's temperature and runs the mo
      - 0.061
    * - bench run time (s, one core, with other benches beside it)
      -
-     - 538
-     - 508
-     - 550
+     - 896
+     - 763
+     - 933
 
 On revision b017333 the model's calibration read K about 15 % high, because the fits took the calibration slice from held currents (0.146 of the full current at tt) while the pulsed pump left 0.125 on (``doc/failures/model.rst``), so the trimmed gains sat near 0.25 rather than 0.3. The pump now calibrates by capacitance, and the fits take the share from pulse pairs with ``cal`` set and without (record ``pump_cal``) and the balance step from the held DN current at codes +8 and -8 (record ``pump_balance``).
 
@@ -590,7 +590,7 @@ The pump is present but off through the releases, with VC preset, as in the logi
 Blocks
 ------
 
-Each block has its own bench in ``bench/``, run on the schematic with its biases from the replica bias, and every figure that this datasheet quotes from those benches has a row in ``signoff/abaskew.toml`` with its design target as the limit (the row's ``about`` gives where the target comes from). Latency and power targets are held at tt, where the architecture gives them. The figures are from the whole ``.ci/run`` on revision b017333, as the loop's, except those of bench ``pump``, which are from ``signoff sim signoff/abaskew.toml pump --corner C -j 1`` on revision eb3f514 at each corner. Bold figures miss their target and are listed in ``signoff/pending``.
+Each block has its own bench in ``bench/``, run on the schematic with its biases from the replica bias, and every figure that this datasheet quotes from those benches has a row in ``signoff/abaskew.toml`` with its design target as the limit (the row's ``about`` gives where the target comes from). Latency and power targets are held at tt, where the architecture gives them. The figures are from the whole ``.ci/run`` on revision 0f80d63, as the loop's. Bold figures miss their target and are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -676,61 +676,61 @@ Each block has its own bench in ``bench/``, run on the schematic with its biases
    * - ``pump``
      - ``pump_gain``
      - 0.417 to 0.583 mV/ps
-     - 0.447
-     - 0.528
-     - 0.526
+     - 0.456
+     - 0.542
+     - 0.536
    * - ``pump``
      - ``pump_gain_flatness``
      - -5 to 5 %
-     - **-7.9**
-     - **-12.6**
-     - **-10.3**
+     - **-7.48**
+     - **-12.5**
+     - **-10.2**
    * - ``pump``
      - ``pump_common_mode``
      - -10 to 10 mV
-     - 7.66
-     - **28.6**
-     - 6.72
+     - -3.96
+     - 7.79
+     - -5.29
    * - ``pump``
      - ``pump_common_mode_settling``
      - at least 5 time constants
-     - 12.0
-     - 7.04
-     - 29.6
+     - 5.14
+     - 5.54
+     - 7.26
    * - ``pump``
      - ``pump_trim_bottom``
      - 0.4375 to 0.5625
      - 0.504
-     - 0.510
-     - 0.511
+     - 0.504
+     - 0.515
    * - ``pump``
      - ``pump_trim_top``
      - 2.3125 to 2.4375
-     - **2.00**
-     - **1.96**
-     - **1.29**
-   * - ``pump``
+     - **1.92**
+     - **1.95**
+     - **1.41**
+   * - ``pumpcal``
      - ``pump_cal_share``
      - 0.11875 to 0.13125
      - 0.124
-     - 0.124
-     - 0.130
+     - 0.123
+     - 0.129
    * - ``pump``
      - ``pump_balance_step``
      - 0.015 to 0.025
-     - 0.0206
-     - 0.0182
-     - 0.0206
+     - 0.0225
+     - 0.0189
+     - 0.0227
    * - ``pump``
      - ``pump_balance_range``
      - at least 0.28
-     - 0.303
-     - **0.264**
-     - 0.304
+     - 0.332
+     - 0.291
+     - 0.335
    * - ``pump``
      - ``pump_power``
      - at most 60 uW
-     - 53.6
+     - 56.8
      -
      -
    * - ``bias``
@@ -756,13 +756,13 @@ Each block has its own bench in ``bench/``, run on the schematic with its biases
      - 8.33 to 11.67 uA
      - 10.2
      - 10.3
-     - 11.1
+     - 11.0
    * - ``bias``
      - ``bias_settle``
      - at most 32 ns
-     - 1.14
-     - 1.51
-     - 0.819
+     - 16.7
+     - 20.4
+     - 13.0
    * - ``tune``
      - ``line_delay_rise``
      - 60 to 215 ps
@@ -843,7 +843,7 @@ The VC monitor compares VCA and VCB with both window references. Each of the fou
 Sensor and pump under mismatch
 ------------------------------
 
-Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every device of the sensor and the pump for 30 fixed seeds (1001 to 1030), in a series of short runs. Every sensor starts from the levels of a nominal sensor released in a one-copy run, so the first fall of each run is compared. The sensor run gives each seed's balance, where UP and DN are equally wide, and its gain, from a cycle at -10 and one at +10 ps, with each sensor loaded by the pump's input gates. A pump run drives each seed's pump at balance code 0 with ideal UP and DN pulses at the nominal sensor's narrowest width, 10 ps apart either way, which gives the pump's own offset and the slope of its net charge, and each seed's zero-charge skew before trim is taken as its balance plus that offset over the sensor's gain. Each seed's balance code is then found as the logic finds it: from code 0 one code at a time towards a smaller offset, stopping at the first code at which the sign of the pump's own offset has changed. The runs for it take one pair of equal pulses, a probe 8 codes away gives each seed's slope, and the predicted code and the one before it settle each search, so three runs of 30 to 50 pumps do for all seeds. A seed whose code reaches -16 or +15 without a change of sign is counted in ``balance_stuck_seeds`` and keeps code 0, as the logic does. One more run sets ``cal`` on every pump at its code. Five runs of six seeds check that ``outside`` clears at the zero-charge skews after each seed's code, in tracking and with ``cal`` set, each read by its own copy with ``outside`` set at the start, and one run sweeps 16 phases of ``cmp_arm`` in gated mode on nominal sensors. Bench ``gated`` runs that last deck alone for the planted fault ``sensor_arm_clear``. The same bench then runs the VC monitor over the same seeds (``bench/monitor_seeds.py``): each seed's monitor decides once a run with its own input levels, and Python bisects each of its four trip points to 1 mV from a bracket of +-16 mV, widened up to +-120 mV where a trip lies beyond it. The figures below are from ``signoff sim signoff/abaskew.toml sensor --corner C -j 1`` on revision eb3f514 (schematic) at each corner, and those of bench ``gated`` from the whole ``.ci/run`` on revision b017333, with the run time of each bench on its own core.
+Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every device of the sensor and the pump for 30 fixed seeds (1001 to 1030), in a series of short runs. Every sensor starts from the levels of a nominal sensor released in a one-copy run, so the first fall of each run is compared. The sensor run gives each seed's balance, where UP and DN are equally wide, and its gain, from a cycle at -10 and one at +10 ps, with each sensor loaded by the pump's input gates. A pump run drives each seed's pump at balance code 0 with ideal UP and DN pulses at the nominal sensor's narrowest width, 10 ps apart either way, which gives the pump's own offset and the slope of its net charge, and each seed's zero-charge skew before trim is taken as its balance plus that offset over the sensor's gain. Each seed's balance code is then found as the logic finds it: from code 0 one code at a time towards a smaller offset, stopping at the first code at which the sign of the pump's own offset has changed. The runs for it take one pair of equal pulses, a probe 8 codes away gives each seed's slope, and the predicted code and the one before it settle each search, so three runs of 30 to 50 pumps do for all seeds. A seed whose code reaches -16 or +15 without a change of sign is counted in ``balance_stuck_seeds`` and keeps code 0, as the logic does. The same runs probe each seed's own ``outside`` window about its balance point. One more run sets ``cal`` on every pump at its code. Five runs of six seeds check that ``outside`` clears at the zero-charge skews after each seed's code, in tracking and with ``cal`` set, each read by its own copy with ``outside`` set at the start, and one run sweeps 16 phases of ``cmp_arm`` in gated mode on nominal sensors. Bench ``gated`` runs that last deck alone for the planted fault ``sensor_arm_clear``. The same bench then runs the VC monitor over the same seeds (``bench/monitor_seeds.py``): each seed's monitor decides once a run with its own input levels, and Python bisects each of its four trip points to 1 mV from a bracket of +-16 mV, widened up to +-120 mV where a trip lies beyond it. The figures below are from the whole ``.ci/run`` on revision 0f80d63 (schematic), with the run time of each bench on its own core while the run's other benches shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -855,9 +855,9 @@ Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every
      - ff
    * - worst offset before trim, and its seed (ps)
      - 12
-     - 10.69 (1029)
-     - 10.72 (1029)
-     - 8.75 (1029)
+     - 7.04 (1030)
+     - 8.00 (1030)
+     - 6.83 (1010)
    * - seeds
      - 30
      - 30
@@ -870,34 +870,49 @@ Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every
      - 0, 0
    * - balance codes, lowest and highest, and seeds whose code reached an end without a change of sign
      - 0 stuck
-     - -8 to 8, 0
-     - -6 to 7, 0
-     - -9 to 8, 0
+     - -8 to 6, 0
+     - -8 to 4, 0
+     - -9 to 7, 0
    * - seeds where ``outside`` stays set at the zero-charge skew after each seed's code, tracking / ``cal`` set
      - 0
-     - **2 / 2**
-     - **4 / 4**
+     - 0 / 0
+     - 0 / 0
      - 0 / 0
    * - the pump's own offset before trim, \|mean\| + 3 sigma (ps)
      -
-     - 10.7
-     - 10.6
-     - 9.5
+     - 10.26
+     - 10.56
+     - 9.61
    * - the residual offset after each seed's code, worst, and \|mean\| + 3 sigma, tracking / ``cal`` set (ps)
      - below the window
-     - 2.09, 2.59 / 2.59
-     - 2.18, 2.75 / 2.75
-     - 1.82, 2.54 / 2.55
+     - 1.47, 2.22 / 2.22
+     - 1.76, 2.43 / 2.43
+     - 1.60, 1.82 / 1.82
+   * - smallest ``outside`` window of the nominal sensor less that residual (ps, rows ``pump_offset_window_full`` and ``_cal``)
+     - 0
+     - 3.45
+     - 4.69
+     - 3.98
    * - the sensors' own balance, \|mean\| + 3 sigma (ps)
      -
-     - 3.8
-     - 5.5
-     - 2.9
-   * - smallest ``outside`` window of the nominal sensor (ps)
+     - 2.13
+     - 2.82
+     - 1.74
+   * - ``outside`` window of the nominal sensor, upper and lower (ps)
+     - 4 to 8
+     - 5.67, 5.83
+     - 7.11, 7.39
+     - 7.20, 5.80
+   * - smallest distance from a seed's balance point to its own window edge (ps)
      -
-     - 5.7
-     - 5.7
-     - 4.3
+     - 4.25
+     - 3.5
+     - 4.25
+   * - narrowest pulse of the nominal sensor (ps)
+     -
+     - 31.0
+     - 41.4
+     - 24.3
    * - VC monitor, worst trip offset of its four comparisons, and its seed (mV)
      - 20
      - 12.25 (1009)
@@ -910,14 +925,14 @@ Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every
      - 17.5
    * - bench ``sensor`` run time, of which the monitor's seeds (s)
      -
-     - 174, 40
-     - 212, 40
-     - 249, 63
+     - 373, 60
+     - 353, 38
+     - 359, 63
    * - bench ``gated`` run time (s)
      -
-     - 22
-     - 20
-     - 22
+     - 30
+     - 31
+     - 34
 
 Seeds at the edge of their window change sides with the integration method and step (``doc/failures/skew_sensor.rst``), so bench ``sensor`` also probes each seed's own window about its balance point, at 5 ps first and then by bisection of the nearer edges between 2 and 8 ps, and prints the smallest distance from a seed's balance to either of its own edges (``seed_window_min_ps``, bracketed to 0.75 ps).
 
@@ -945,69 +960,73 @@ Every bench runs on one core, and ``signoff run`` runs the benches side by side,
      - ss
      - ff
    * - ``loop``
-     - 538
-     - 508
-     - 550
+     - 896
+     - 763
+     - 933
    * - ``line``
-     - 382
-     - 363
-     - 404
+     - 439
+     - 427
+     - 615
    * - ``model``
-     - 304
-     - 326
-     - 415
+     - 651
+     - 690
+     - 765
    * - ``pump``
-     - 361
-     - 349
-     - 344
+     - 701
+     - 712
+     - 691
    * - ``sensor``
-     - 202
-     - 176
-     - 192
+     - 373
+     - 353
+     - 359
    * - ``pfd``
-     - 79
-     - 75
-     - 86
+     - 121
+     - 122
+     - 140
    * - ``tune``
-     - 41
+     - 48
      - 42
-     - 42
+     - 38
    * - ``supply``
-     - 42
-     - 33
-     - 34
+     - 85
+     - 65
+     - 59
    * - ``monitor``
-     - 29
-     - 29
+     - 32
      - 30
+     - 32
    * - ``gated``
-     - 22
-     - 20
-     - 22
+     - 30
+     - 31
+     - 34
    * - ``bias``
-     - 15
-     - 14
-     - 14
+     - 116
+     - 116
+     - 112
+   * - ``pumpcal``
+     - 23
+     - 26
+     - 25
    * - ``divider``
-     - 9
-     - 14
-     - 11
+     - 13
+     - 13
+     - 15
    * - ``tree``
-     - 2
      - 4
      - 3
+     - 2
+   * - fault ``pump_cal_units`` (bench ``pumpcal``)
+     - 15
+     - 17
+     - 15
    * - fault ``pump_ref_mirror`` (bench ``model``)
-     - 360
-     - 423
-     - 324
-   * - fault ``pump_cal_slice`` (bench ``model``)
-     - 368
-     - 532
-     - 285
+     - 141
+     - 0
+     - 139
    * - fault ``sensor_arm_clear`` (bench ``gated``)
-     - 32
-     - 28
-     - 35
+     - 22
+     - 22
+     - 24
 
 Bench ``logic`` took 16 s, and 17 s under its fault, and bench ``buffer`` 2 s at tt and 1 s at ss and 0 C. Bench ``sensor`` includes the VC monitor's seeds, which took 63, 37 and 60 s at tt, ss and ff. Bench ``model`` at ff ran its line deck twice, because the first run stalled at 2 ps (``doc/failures/model.rst``). With the local net on the buffers' inputs that followed (revision 1f13b9c), ``signoff sim`` of bench ``model`` at ff ran with no stall in 346 s, and the calibration-slice fault's copy at ss found its held pump's dc point only from the shunted start.
 
@@ -1016,4 +1035,4 @@ Bench ``model`` fits the line, pump and dc decks at a 2 ps largest step and the 
 Not run and not met
 -------------------
 
-Every item not met and every part not built is listed in ``signoff/pending``. The supply step misses its limit at ss, and bench ``supply`` misses its 6 ps target at every corner, because the line's delay falls with its own supply. The sensor and pump offset under mismatch before trim is met at every corner (10.7, 10.7 and 8.7 ps on revision eb3f514), and after each seed's balance code ``outside`` still stays set on 2 and 4 of 30 seeds at tt and ss. Block targets missed are the buffer's delay at tt, the band step at ss, the line's supply sensitivity, and the pump's gain flatness, settled common mode at ss (+28.6 mV at lock), top trim ratio and balance range at ss. The offsets in the model's and the logic's cases are not built, nor are the lines' seed run and their shared starving device, the tree and window chain sized for doubled wires, the flow of the logic and bench ``noise``, so their rows are unmeasured or missed, and the layout fault is not planted. ``doc/wires2x.rst`` and ``doc/crossings.rst`` are from earlier revisions (6f0b6b2 and 198cad5) and were not run again on the present monitor and benches.
+Every item not met and every part not built is listed in ``signoff/pending``. The supply step misses its limit at ss, and bench ``supply`` misses its 6 ps target at every corner, because the line's delay falls with its own supply. The sensor and pump offset under mismatch before trim is met at every corner, and after each seed's balance code ``outside`` clears on every seed. At ff the balance code does not reach the pump's own offset at 3 sigma. Block targets missed are the buffer's delay at tt, the band step at ss, the line's supply sensitivity, and the pump's gain flatness and top trim ratio. The lines' seed run and their shared starving device, the supply feed-forward, the tree and window chain sized for doubled wires, the flow of the logic and bench ``noise`` are not built, so their rows are unmeasured or missed, and the layout fault is not planted. The whole run's bench time exceeds the 170 core-minutes that CI may take (``Run times``). ``doc/wires2x.rst`` and ``doc/crossings.rst`` are from earlier revisions (6f0b6b2 and 198cad5) and were not run again on the present pump, sensor and benches.

@@ -23,34 +23,36 @@ The analog blocks are transistor-level ngspice subcircuits. The control logic is
 
 ## Results
 
-The figures below are from the whole `.ci/run` on revision b017333, on the schematic and on the real-number model fitted to it. Nothing of the IP is drawn. Bench `loop` runs the model's cold start at the corner, then the whole loop on transistors (554 devices) from the band and trim codes that the logic chose there, with the control voltages set for 50 ps of skew. Bold figures miss their limit and are listed in `signoff/pending`, with every row that has no figure yet. The datasheet gives every row, the block rows among them.
+The figures below are from the whole `.ci/run` on revision 0f80d63, on the schematic and on the real-number model fitted to it. Nothing of the IP is drawn. Bench `loop` runs the model's cold start at the corner, then the whole loop on transistors (554 devices) from the band and trim codes that the logic chose there, with the control voltages set for 50 ps of skew. Bold figures miss their limit and are listed in `signoff/pending`, with every row that has no figure yet. The datasheet gives every row, the block rows among them.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| band A, band B, trim chosen by the logic on the model |  | 5, 2, 2 | 6, 2, 3 | 5, 3, 2 |
+| band A, band B, trim and balance chosen by the logic on the model |  | 5, 2, 4, 5 | 6, 2, 6, -1 | 5, 3, 3, 3 |
 | lock on transistors (`lock_typical`, `lock`) | locked | locked | locked | locked |
-| skew at the first compared edge (ps) | 45 to 55 | 52.4 | 52.4 | 51.1 |
-| static skew, larger edge (ps) | 8 | 3.7 | 5.9 | 1.7 |
-| loop gain per update after trim, transistors | 0.2 to 0.4 | 0.238 | 0.214 | 0.293 |
-| loop gain after trim, model, and its error against transistors (%) | 20 | 0.246, 3.2 | 0.229, 7.0 | 0.263, 10.2 |
-| skew deviation after a 35 mV step on tile B (ps) | 12 | 11.4 | **16.9** | 7.1 |
-| settled skew ripple, peak to peak (ps) | 0.5 | 0.17 | 0.04 | 0.23 |
-| common mode of VCA and VCB less vmid, settled before the step and at the end (mV) |  | -4.2, -6.9 | -2.7, -3.8 | -2.8, -7.0 |
-| power without trees (mW) | 0.8 at tt | 0.200 | 0.191 | 0.248 |
+| skew at the first compared edge (ps) | 45 to 55 | 52.2 | 52.2 | 51.2 |
+| static skew, larger edge (ps) | 8 | 1.4 | 5.7 | 0.3 |
+| loop gain per update after trim, transistors | 0.2 to 0.4 | 0.287 | 0.281 | 0.313 |
+| loop gain after trim, model, and its error against transistors (%) | 20 | 0.304, 6.0 | 0.282, 0.4 | 0.281, 10.2 |
+| skew deviation after a 35 mV step on tile B (ps) | 12 | 11.5 | **17.1** | 7.2 |
+| settled skew ripple, peak to peak (ps) | 0.5 | 0.27 | 0.19 | 0.22 |
+| common mode of VCA and VCB less vmid, settled before the step and at the end (mV) |  | -5.2, -3.9 | 9.3, 8.2 | -6.7, -5.3 |
+| power without trees (mW) | 0.8 at tt | 0.243 | 0.237 | 0.289 |
 | tree power, both trees (mW) | reported | 0.056 | 0.053 | 0.061 |
-| correction range A to B, smaller sign (ps) | 50 | 143.5 | 119.4 | 142.1 |
+| correction range A to B, smaller sign (ps) | 50 | 143.5 | 119.4 | 142.2 |
 | worst overlap of adjacent bands (%) | 20 | 87.1 | 86.0 | 85.5 |
 | runts, missing edges, pump pulses over half a period after a wake | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
-| sensor and pump offset over 30 mismatch seeds, before trim (ps, bench `sensor`) | 12 | 11.8 | **12.4** | **17.5** |
-| VC monitor trip offset over the 30 seeds, worst and largest \|mean\| + 3 sigma (mV) | 20 | 12.25, 17.8 | 12.75, 18.8 | 12.25, 17.5 |
-| pump common mode settled at lock, bench `pump` (mV) | -10 to 10 | -7.5 | 1.7 | **-11.7** |
-| model: loop gain after the logic's trim | 0.2 to 0.4 | 0.248 | 0.229 | 0.263 |
+| sensor and pump offset over 30 mismatch seeds, before trim (ps, bench `sensor`) | 12 | 7.0 | 8.0 | 6.8 |
+| seeds where outside stays set after their own balance code, tracking and with cal (bench `sensor`) | 0 | 0, 0 | 0, 0 | 0, 0 |
+| smallest window less the residual pump offset after the balance code, \|mean\| + 3 sigma (ps) | 0 | 3.45 | 4.69 | 3.98 |
+| VC monitor trip offset over the 30 seeds, worst and largest \|mean\| + 3 sigma (mV) | 20 | 12.2, 17.8 | 12.8, 18.8 | 12.2, 17.5 |
+| pump common mode settled at lock, bench `pump` (mV) | -10 to 10 | -4.0 | 7.8 | -5.3 |
+| model: loop gain after the logic's trim | 0.2 to 0.4 | 0.304 | 0.282 | 0.281 |
 | model: relock after 20 us of standby with 30 C of drift (ns) | 40 | 7.49 | 7.28 | 7.47 |
-| model: peak skew through the 0 to 100 C ramp (ps), band changes | 25, at least 1 | 14.1, 4 | 16.8, 3 | 13.3, 4 |
+| model: peak skew through the 0 to 100 C ramp (ps), band changes | 25, at least 1 | 11.2, 3 | 14.5, 3 | 11.1, 3 |
 | model: assertions fired | 0 | 0 | 0 | 0 |
 | wrong-sign comparisons after a clear release (bench `pfd`) | 0 | 0 | 0 | 0 |
 
-The supply step misses at ss, because the line's delay falls with its own supply as the tree's does. The sensor and pump offset misses at ss and ff, and outside stays set at the zero-charge skew on 12 to 14 of 30 seeds, because the pump's own UP and DN currents differ under mismatch by several times the sensor's window. Since that run the pump has been resized, has a signed balance trim on its DN branch and calibrates by adding capacitance in place of a current slice. Bench `sensor` on revision eb3f514 gives a worst offset before trim of 10.7, 10.7 and 8.7 ps at tt, ss and ff, and outside stays set after each seed's balance code on 2, 4 and 0 seeds (`doc/failures/charge_pump.rst`). The VC monitor compares VCA and VCB with both window references through matched followers and preamplifiers, and its trip offset over the same 30 seeds is 17.5 to 18.8 mV at 3 sigma against 20 mV. The pump's common mode, read after five time constants at lock, is -7.5, +1.7 and -11.7 mV at tt, ss and ff, so it misses its 10 mV target at ff. Bench `sensor` runs in CI, and the planted fault `sensor_arm_clear` reruns only bench `gated`, its 16 gated arms. Bench `logic` (no corner) runs 28 cases of the logic closed around the model with no failure, flags the calibration that cannot succeed, and finds no unknown output after reset in Icarus. The flow of the logic and the jitter estimate are not written yet. The datasheet (`doc/datasheet.rst`) gives the block figures, the registers, the model, the planted faults, the run times and the margins with doubled wire loads (`doc/wires2x.rst`) and at the crossings of the specification's ranges (`doc/crossings.rst`, both from earlier revisions), and `doc/design_review.rst` gives the reviews. The whole `.ci/run` on revision b017333 ended SIGNOFF OPEN in 38.7 minutes on 6 cores and 70.7 minutes on 2, with 142.5 core-minutes of bench time and all of the four planted faults caught.
+The supply step misses at ss, because the line's delay falls with its own supply as the tree's does. The pump has a signed balance trim on its DN branch, and calibration, which no longer waits for lock, sets it first until `lead` changes sign and then measures the trim at one eighth of the gain with seven units of capacitance added to VCA and VCB. Over the 30 mismatch seeds of bench `sensor` the offset before trim is 7.0, 8.0 and 6.8 ps at tt, ss and ff, and after each seed's own balance code `outside` clears on every seed, with cal set and without. At ff the pump's own offset at 3 sigma needs more balance codes than the code has (`signoff/pending`). The VC monitor's trip offset over the same seeds is 17.5 to 18.8 mV at 3 sigma against 20 mV. Bench `logic` (no corner) runs 39 cases of the logic closed around the model with no failure, among them eleven dies with the offsets of bench `sensor` at 3 sigma, each of which sets its balance and calibrates, and one beyond the balance range that ends in `cal_fail`. It flags the calibration that cannot succeed and finds no unknown output after reset in Icarus. The flow of the logic and the jitter estimate are not written yet. The datasheet (`doc/datasheet.rst`) gives the block figures, the registers, the model, the planted faults, the run times and the margins with doubled wire loads (`doc/wires2x.rst`) and at the crossings of the specification's ranges (`doc/crossings.rst`, both from earlier revisions), and `doc/design_review.rst` gives the reviews. CI_SUMMARY
 
 ## Set-up and use
 
