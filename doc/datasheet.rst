@@ -380,21 +380,21 @@ Planted faults
    * - ``logic_no_blanking``
      - the band search takes ``vc_high`` and ``vc_low`` straight after a band step, without the blanking of R2
      - ``logic_bench``
-     - caught: 3 failures
+     - caught: 4 failures
    * - ``pump_ref_mirror``
      - the pump's reference diode drawn with four times its fins (136 in place of 34), so every trim leg mirrors a quarter of its current
      - ``model_loop_gain``
-     - caught on revision b017333 (148 in place of 37): 0.086 to 0.097 at tt, ss and ff
+     - not caught on revision 0f80d63: at ss the patched model's loop gain is 0.076 with ``cal_fail``, but at tt and ff its fits found no dc point for the DN copies at 0 C, so the row had no value there (see ``Run times``); caught on revision b017333 (148 in place of 37) with 0.086 to 0.097
    * - ``pump_cal_units``
      - the calibration capacitance drawn with six units on each control node in place of seven, so ``cal`` leaves about a seventh of the gain rather than an eighth
      - ``pump_cal_share``
-     - caught at tt on a patched copy of revision eb3f514 (``signoff sim``): 0.142 against at most 0.131
+     - caught: 0.141, 0.141 and 0.148 at tt, ss and ff
    * - ``sensor_arm_clear``
      - the pull-down that clears the sensor's arm takes its gate from ``clear`` in place of ``release``, so in gated mode nothing disarms the detector while ``cmp_arm`` stays high and every pair is compared
      - ``gated_arm_pairs``
      - caught: 5 arm errors at tt, ss and ff
 
-Each fault aims at the shortest bench that catches its slip. The arm fault reruns bench ``gated``, the 16 gated arms of bench ``sensor`` alone. The capacitance fault reruns bench ``pumpcal``, the three pumps of bench ``pump`` that give the gain with ``cal`` set and without, held apart so that the fault reruns a short deck, and its row ``pump_cal_share`` is met on the design at tt, ss and ff. The reference fault reruns bench ``model``, because only the model's trimmed gain shows it. The results of the other faults are from the faults check of the whole ``.ci/run`` on revision b017333.
+Each fault aims at the shortest bench that catches its slip. The arm fault reruns bench ``gated``, the 16 gated arms of bench ``sensor`` alone. The capacitance fault reruns bench ``pumpcal``, the three pumps of bench ``pump`` that give the gain with ``cal`` set and without, held apart so that the fault reruns a short deck, and its row ``pump_cal_share`` is met on the design at tt, ss and ff. The reference fault reruns bench ``model``, because only the model's trimmed gain shows it. The results are from the faults check of the whole ``.ci/run`` on revision 0f80d63.
 
 Closed loop
 -----------
@@ -950,7 +950,7 @@ Nothing analog is drawn on ASAP7, so the layout step of this IP is to double eve
 Run times
 ---------
 
-Every bench runs on one core, and ``signoff run`` runs the benches side by side, so the bench times below add up to the run's core time. The whole ``.ci/run`` on a clean clone with an empty home, on revision b017333, took 38.7 minutes limited to 6 cores by ``taskset -c 2-7`` and 70.7 minutes limited to 2 cores by ``taskset -c 0,1``, the two run side by side on the 8-core machine. Its benches took 142.5 core-minutes, of which the planted faults took 40.1, against the 170 core-minutes that the whole run may take. In the 2-core run the benches took 137.6 core-minutes. ``signoff run`` starts as many benches at once as the machine has cores, so in both runs more benches ran than the cores they were given, and their wall times are longer than a machine of that size would take. The run on revision b9bceb8 on all 8 cores took 21.5 minutes, but there bench ``model`` stopped at ff (``doc/failures/model.rst``), so its faults stage was short. The table gives each bench's wall time in seconds in the 6-core run, which the benches' own printed run times match within a few seconds.
+Every bench runs on one core, and ``signoff run`` runs the benches side by side, so the bench times below add up to the run's core time. The whole ``.ci/run`` on a clean clone with an empty home, on revision 0f80d63 on all 8 cores, took 37.0 minutes and ended ``SIGNOFF FAIL``, because the copy of the reference fault stopped in the fits at tt and ff (``Planted faults``). Its benches took 196.7 core-minutes, 180.4 for the rows and 16.3 for the faults, against the 170 core-minutes that the whole run may take, so the run misses that budget. ``signoff run`` starts as many benches at once as the machine has cores, and a bench here took about 1.6 times its time alone (bench ``loop`` 910 s against 540 to 840 s alone, bench ``model`` 650 to 765 s). Benches ``loop``, ``model`` and ``pump`` take most of it: the loop's block fits and its power-up at 2 ps, the model's fits at three temperatures with the calibration share and the held currents of seven pump copies, and the pump's balance cases and settled cases. The table gives each bench's printed run time, or its log's, in seconds.
 
 .. list-table::
    :header-rows: 1
@@ -1021,16 +1021,16 @@ Every bench runs on one core, and ``signoff run`` runs the benches side by side,
      - 15
    * - fault ``pump_ref_mirror`` (bench ``model``)
      - 141
-     - 0
+     - 508
      - 139
    * - fault ``sensor_arm_clear`` (bench ``gated``)
      - 22
      - 22
      - 24
 
-Bench ``logic`` took 16 s, and 17 s under its fault, and bench ``buffer`` 2 s at tt and 1 s at ss and 0 C. Bench ``sensor`` includes the VC monitor's seeds, which took 63, 37 and 60 s at tt, ss and ff. Bench ``model`` at ff ran its line deck twice, because the first run stalled at 2 ps (``doc/failures/model.rst``). With the local net on the buffers' inputs that followed (revision 1f13b9c), ``signoff sim`` of bench ``model`` at ff ran with no stall in 346 s, and the calibration-slice fault's copy at ss found its held pump's dc point only from the shunted start.
+Bench ``logic`` took 78 s, and 75 s under its fault, and bench ``buffer`` 2 s at tt and at ss and 0 C. Bench ``sensor`` includes the VC monitor's seeds. The copy of the reference fault ran bench ``model`` at ss to its end (loop gain 0.076 and ``cal_fail``) and stopped at tt and ff in the dc deck of the three DN copies at 0 C, which found no point with the patched quarter current. Each DN copy now runs as a dc deck of its own, which found its point on the patched netlist at tt and 0 C (scratch run of the fits' dc part).
 
-Bench ``model`` fits the line, pump and dc decks at a 2 ps largest step and the sensor's decks at 1 ps, which took it from about 600 s a corner to the figures above. Bench ``sensor`` now runs in CI, including the VC monitor's 30 seeds, and the arm fault reruns bench ``gated`` alone. Bench ``pfd`` drives leaf B as a function of time, so that its nine skews set no breakpoints, and the line decks run on KLU (``doc/failures/line_bench.rst``). Bench ``pump`` now settles its common mode for five time constants and more in three cases, which took it from about 140 s to the figures above.
+Bench ``model`` fits the line, pump and dc decks at a 2 ps largest step and the sensor's decks at 1 ps, and starts each dc point from the run with 1 Gohm shunts, which found the held currents at tt and 50 C in 7 s against 56 s by gmin stepping, before gmin and source stepping. Bench ``pumpcal`` holds the three pumps that give the calibration's share, so that its fault reruns a short deck.
 
 Not run and not met
 -------------------
