@@ -384,7 +384,7 @@ Planted faults
    * - ``pump_ref_mirror``
      - the pump's reference diode drawn with four times its fins (136 in place of 34), so every trim leg mirrors a quarter of its current
      - ``model_loop_gain``
-     - not caught on revision 0f80d63: at ss the patched model's loop gain is 0.076 with ``cal_fail``, but at tt and ff its fits found no dc point for the DN copies at 0 C, so the row had no value there (see ``Run times``); caught on revision b017333 (148 in place of 37) with 0.086 to 0.097
+     - not caught on revision 0f80d63: at ss the patched model's loop gain is 0.076 with ``cal_fail``, but at tt and ff its fits found no dc point for the DN copies at 0 C, so the row had no value there (see ``Run times``); on revision 8765866, where each DN copy of the fits has its own dc deck, ``signoff sim`` of the patched bench gave 0.084 at tt and 0.089 at ff
    * - ``pump_cal_units``
      - the calibration capacitance drawn with six units on each control node in place of seven, so ``cal`` leaves about a seventh of the gain rather than an eighth
      - ``pump_cal_share``
@@ -1028,7 +1028,7 @@ Every bench runs on one core, and ``signoff run`` runs the benches side by side,
      - 22
      - 24
 
-Bench ``logic`` took 78 s, and 75 s under its fault, and bench ``buffer`` 2 s at tt and at ss and 0 C. Bench ``sensor`` includes the VC monitor's seeds. The copy of the reference fault ran bench ``model`` at ss to its end (loop gain 0.076 and ``cal_fail``) and stopped at tt and ff in the dc deck of the three DN copies at 0 C, which found no point with the patched quarter current. Each DN copy now runs as a dc deck of its own, which found its point on the patched netlist at tt and 0 C (scratch run of the fits' dc part).
+Bench ``logic`` took 78 s, and 75 s under its fault, and bench ``buffer`` 2 s at tt and at ss and 0 C. Bench ``sensor`` includes the VC monitor's seeds. The copy of the reference fault ran bench ``model`` at ss to its end (loop gain 0.076 and ``cal_fail``) and stopped at tt and ff in the dc deck of the three DN copies at 0 C, which found no point with the patched quarter current. Each DN copy now runs as a dc deck of its own. With that, ``signoff sim`` of bench ``model`` on a patched copy of revision 8765866 gave a loop gain of 0.084 at tt and 0.089 at ff with ``cal_fail``, so row ``model_loop_gain`` misses there, and the unpatched bench at tt still gave 0.304 in 579 s. The whole run was not repeated on that revision.
 
 Bench ``model`` fits the line, pump and dc decks at a 2 ps largest step and the sensor's decks at 1 ps, and starts each dc point from the run with 1 Gohm shunts, which found the held currents at tt and 50 C in 7 s against 56 s by gmin stepping, before gmin and source stepping. Bench ``pumpcal`` holds the three pumps that give the calibration's share, so that its fault reruns a short deck.
 

@@ -52,7 +52,7 @@ The figures below are from the whole `.ci/run` on revision 0f80d63, on the schem
 | model: assertions fired | 0 | 0 | 0 | 0 |
 | wrong-sign comparisons after a clear release (bench `pfd`) | 0 | 0 | 0 | 0 |
 
-The supply step misses at ss, because the line's delay falls with its own supply as the tree's does. The pump has a signed balance trim on its DN branch, and calibration, which no longer waits for lock, sets it first until `lead` changes sign and then measures the trim at one eighth of the gain with seven units of capacitance added to VCA and VCB. Over the 30 mismatch seeds of bench `sensor` the offset before trim is 7.0, 8.0 and 6.8 ps at tt, ss and ff, and after each seed's own balance code `outside` clears on every seed, with cal set and without. At ff the pump's own offset at 3 sigma needs more balance codes than the code has (`signoff/pending`). The VC monitor's trip offset over the same seeds is 17.5 to 18.8 mV at 3 sigma against 20 mV. Bench `logic` (no corner) runs 39 cases of the logic closed around the model with no failure, among them eleven dies with the offsets of bench `sensor` at 3 sigma, each of which sets its balance and calibrates, and one beyond the balance range that ends in `cal_fail`. It flags the calibration that cannot succeed and finds no unknown output after reset in Icarus. The flow of the logic and the jitter estimate are not written yet. The datasheet (`doc/datasheet.rst`) gives the block figures, the registers, the model, the planted faults, the run times and the margins with doubled wire loads (`doc/wires2x.rst`) and at the crossings of the specification's ranges (`doc/crossings.rst`, both from earlier revisions), and `doc/design_review.rst` gives the reviews. The whole `.ci/run` on revision 0f80d63 on 8 cores took 37.0 minutes and ended SIGNOFF FAIL: every missed row is on the list in `signoff/pending`, but the copy of the planted reference fault stopped in the block fits at tt and ff, so that fault was not counted as caught. Each DN copy of the fits' held currents now runs as a dc deck of its own, which found its point on the patched netlist. Its benches took 196.7 core-minutes against the 170 that CI may take.
+The supply step misses at ss, because the line's delay falls with its own supply as the tree's does. The pump has a signed balance trim on its DN branch, and calibration, which no longer waits for lock, sets it first until `lead` changes sign and then measures the trim at one eighth of the gain with seven units of capacitance added to VCA and VCB. Over the 30 mismatch seeds of bench `sensor` the offset before trim is 7.0, 8.0 and 6.8 ps at tt, ss and ff, and after each seed's own balance code `outside` clears on every seed, with cal set and without. At ff the pump's own offset at 3 sigma needs more balance codes than the code has (`signoff/pending`). The VC monitor's trip offset over the same seeds is 17.5 to 18.8 mV at 3 sigma against 20 mV. Bench `logic` (no corner) runs 39 cases of the logic closed around the model with no failure, among them eleven dies with the offsets of bench `sensor` at 3 sigma, each of which sets its balance and calibrates, and one beyond the balance range that ends in `cal_fail`. It flags the calibration that cannot succeed and finds no unknown output after reset in Icarus. The flow of the logic and the jitter estimate are not written yet. The datasheet (`doc/datasheet.rst`) gives the block figures, the registers, the model, the planted faults, the run times and the margins with doubled wire loads (`doc/wires2x.rst`) and at the crossings of the specification's ranges (`doc/crossings.rst`, both from earlier revisions), and `doc/design_review.rst` gives the reviews. The whole `.ci/run` on revision 0f80d63 on 8 cores took 37.0 minutes and ended SIGNOFF FAIL: every missed row is on the list in `signoff/pending`, but the copy of the planted reference fault stopped in the block fits at tt and ff, so that fault was not counted as caught. Each DN copy of the fits' held currents now runs as a dc deck of its own, and the patched bench `model` then misses `model_loop_gain` at tt and ff (`signoff sim`, 0.084 and 0.089); the whole run was not repeated on that revision. Its benches took 196.7 core-minutes against the 170 that CI may take.
 
 ## Set-up and use
 
