@@ -37,7 +37,7 @@ ccal_units vmid 0 {340.2f*cap_scale}
 ccal_units2 vmid2 0 {340.2f*cap_scale}
 
 .option method=trap
-.tran 1p 150n
+.tran 1p 150n 0 10p
 
 .meas tran vmid find v(vmid) at=149.5n
 .meas tran vmid_per_vdd param='vmid/vdd'

@@ -408,8 +408,11 @@ def run_stepped(folder, name, build, stop, temperature, fits):
 
 
 def shunted(text, ohms=1e9):
-    """The deck with a shunt from every node and a transient cut to its initial point."""
-    text, options = re.subn(r"^(\.option .*)$", rf"\1 rshunt={ohms:g}", text, count=1, flags=re.M)
+    """The deck with a shunt from every node and a transient cut to its initial point, which goes straight to
+    gmin stepping (noopiter). Without it ngspice first spent the 5000 plain Newton iterations of deck_tail,
+    which none of these points met, before the same gmin stepping: 11 and 25 s for the idle and the held UP
+    dc points at tt and 0 C, against 1.3 and 1.7 s with it, to the same levels within 1e-8 relative."""
+    text, options = re.subn(r"^(\.option .*)$", rf"\1 rshunt={ohms:g} noopiter", text, count=1, flags=re.M)
     text, runs = re.subn(r"^\.tran (\S+) \S+", r".tran \1 2e-12", text, count=1, flags=re.M)
     if options != 1 or runs != 1:
         raise MeasureError("the deck has no .option or no .tran line to shunt")

@@ -29,10 +29,12 @@ PRESET_END = 6e-9
 # and, through the preset, VCA and VCB, with a time constant of about 11 ns at tt. An 8.3 ns power-up
 # left vmid 25 to 150 mV low and the pump's sinks short of their current at the start of the loop run,
 # and a clocked power-up long enough cost four minutes a corner. The supplies ramp at 2 ps steps, since
-# 20 ps steps stalled the ramp at the clock input, and the rest of the settling takes 20 ps steps.
+# 20 ps steps stalled the ramp at the clock input. With the clock held nothing switches while the bias
+# settles, so it takes steps of up to 100 ps: at tt its last point agreed with that of 20 ps steps within
+# 25 uV on every node, in 11 s against 57 s.
 RAMP_SPAN = 1e-9
 BIAS_SETTLE = 80e-9
-BIAS_STEP = 20e-12
+BIAS_STEP = 100e-12
 # pulls VC to its start values after the preset, 20 ps on 20 fF
 PULL_SIEMENS = 1e-3
 DRIVEN = {"vdd", "vdd_a", "vdd_b", "vdd_ta", "vdd_tb", "hi", "lo", "clk_src", "pump_en", "preset", "clear", "vca", "vcb", "pull"}
@@ -41,6 +43,9 @@ START_SKEW = 50e-12
 # 1 Gohm to ground, or its latches and self-biased loops find no dc point
 START_OFFSETS = (-0.1, -0.05, 0.0, 0.05, 0.1)
 START_FIT_STOP = 1.3e-9
+# steps of up to the fits' 2 ps: at tt the fitted delays came within 0.12 ps and the start VC within
+# 0.1 mV of those at 1 ps, in 54 s against 76 s
+START_FIT_STEP = 2e-12
 DC_AID = ".option rshunt=1e9"
 LOCK_LIMIT = 8e-12
 LOCK_CYCLES = 20
@@ -92,7 +97,7 @@ def start_deck(header, netlist, vdd, codes):
             f"cleaf{name} leaf{name} 0 {{c_leaf_wire*cap_scale}}",
         ]
     saved = ["v(clk)", "v(vmid)"] + [f"v(leaf{name})" for name, _, _ in copies]
-    lines += [DC_AID, ".option method=trap", f".tran 1p {START_FIT_STOP}", ".save " + " ".join(saved),
+    lines += [DC_AID, ".option method=trap", f".tran {START_FIT_STEP:.6g} {START_FIT_STOP} 0 {START_FIT_STEP:.6g}", ".save " + " ".join(saved),
               ".control", "set wr_singlescale", "set wr_vecnames", "run",
               "wrdata start.dat " + " ".join(saved), ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -325,7 +325,10 @@ Rl_down a_down b_down {300k*res_scale}
 
 .ic v(a_lock)={vmid+20m} v(b_lock)={vmid+20m} v(a_up)={vmid-50m} v(b_up)={vmid+50m} v(a_down)={vmid+50m} v(b_down)={vmid-50m}
 
-.tran 1p {tcm}
+* The settled cases average over whole cycles, so they take steps of up to 2 ps: at tt the common
+* mode of each case came within 0.2 mV of that at 1 ps and the time constant within 0.3 %, in two
+* thirds of the time.
+.tran 2p {tcm} 0 2p
 
 * whole cycles over the last nanosecond of every case
 .meas tran cm_lock_mv avg par('((v(a_lock)+v(b_lock))/2-v(vm_lock))*1e3') from={tcm-twin} to={tcm}
@@ -378,7 +381,8 @@ Rl_lcal a_lcal b_lcal {300k*res_scale}
 
 .ic v(a_lcal)={vmid+cm_start} v(b_lcal)={vmid+cm_start}
 
-.tran 1p {tcal}
+* steps of up to 2 ps, as in the settled cases: 0.1 mV from the common mode at 1 ps at tt
+.tran 2p {tcal} 0 2p
 
 .meas tran cm_cal_start_mv avg par('((v(a_lcal)+v(b_lcal))/2-v(vm_lcal))*1e3') from={tcal/2-tcal_win} to={tcal/2}
 .meas tran cm_settled_cal_mv avg par('((v(a_lcal)+v(b_lcal))/2-v(vm_lcal))*1e3') from={tcal-tcal_win} to={tcal}

@@ -1,7 +1,9 @@
 line B and tree B delay against a 35 mV step on their supply
 
-* The shunt gives the run latch and the self-biased mirrors a single dc point.
-.option method=trap rshunt=1e9
+* The shunt gives the run latch and the self-biased mirrors a single dc point. Plain Newton iterations
+* never found it, so the deck starts with gmin stepping (noopiter); source stepping alone (gminsteps=0)
+* found it at tt in a tenth of the time but failed at ff.
+.option method=trap rshunt=1e9 noopiter
 .param tper=250p dvdd=35m
 
 * buffer output to leaf B, loaded as in the macro

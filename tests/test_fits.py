@@ -562,7 +562,7 @@ DC_DECK = "abaskew fits: bias and pump at dc\nvsup vdd 0 0.7\n.option method=tra
 
 def test_shunted_adds_the_shunt_and_cuts_the_run_to_its_initial_point():
     text = fits.shunted(DC_DECK)
-    assert ".option method=trap rshunt=1e+09\n" in text
+    assert ".option method=trap rshunt=1e+09 noopiter\n" in text
     assert ".tran 1p 2e-12 0 1p\n" in text
 
 
