@@ -21,10 +21,13 @@ STOP = 20e-9
 # the lines settle at the preset VC for a few edges before the first comparison
 CLEAR_HOLD = 1.0e-9
 RAMP = 100e-12
-# the power-up ends with the clock low, 50 ps before a rising edge
-POWER_UP_CYCLES = 32
+# The power-up ends with the clock low, 50 ps before a rising edge. Its 6 ns of preset were there for the
+# bias, whose decoupling takes about 3.5 ns to charge, and the bias now settles before it. With 2 ns of
+# preset and 16 cycles in all (4.3 ns) in place of 6 ns and 32 cycles, every skew of bench loop at tt moved
+# by 0.001 ps or less, K by 0.00002 and the VC margin by about 0.01 mV.
+POWER_UP_CYCLES = 16
 POWER_UP = CLOCK_DELAY + POWER_UP_CYCLES * PERIOD + 200e-12
-PRESET_END = 6e-9
+PRESET_END = 2e-9
 # The bias settles first with the clock held, because vmid charges the pump's idle calibration units
 # and, through the preset, VCA and VCB, with a time constant of about 11 ns at tt. An 8.3 ns power-up
 # left vmid 25 to 150 mV low and the pump's sinks short of their current at the start of the loop run,
