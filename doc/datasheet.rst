@@ -257,7 +257,7 @@ The model keeps four assertions, each counted in row ``model_assertions``: one t
 
 Bench ``model`` runs four cases at each corner. The cold start enables the logic with calibration and reports the band, trim and balance codes that it chose. The step starts from those codes with VCA and VCB set for 50 ps of skew and fits the loop gain to the response, as bench ``loop`` does on transistors. The relock case puts the locked loop into standby for 20 us while every temperature rises by 30 C (25 to 55 C at tt, 70 to 100 C at ss, 0 to 30 C at ff) and measures the time from the wake to the first compared edge from which the skew stays within 8 ps for 20 cycles. The ramp takes tile A from 0 to 100 C in 50 us with tile B 30 C behind. The 30 C lag moves the skew by under 10 ps, which the fine range takes up without a band change, so the ramp case first walks D through the band register in the hold mode until VCA is within one band of the VC limit that the heating drives it towards, and starts the ramp from there.
 
-The figures below are from bench ``model`` (model fitted to the schematic) and bench ``logic`` in the run ``signoff run signoff/abaskew.toml --only spec -D wires=1x`` of ``make wires2x`` on revision 6f0b6b2.
+The figures below are from bench ``model`` (model fitted to the schematic) in the whole ``.ci/run`` on revision b3c3b4d, whose block fits run at 0, 50 and 100 C.
 
 .. list-table::
    :header-rows: 1
@@ -267,11 +267,11 @@ The figures below are from bench ``model`` (model fitted to the schematic) and b
      - tt
      - ss
      - ff
-   * - band A, band B and trim after the cold start, calibration count
+   * - band A, band B, trim and balance after the cold start, calibration count
      -
-     - 5, 2, 2, 71
-     - 6, 2, 3, 68
-     - 5, 3, 2, 68
+     - 5, 2, 4, 3, 72
+     - 6, 2, 6, -1, 76
+     - 5, 3, 3, 3, 76
    * - ``cal_fail`` after the cold start
      - 0
      - 0
@@ -279,14 +279,14 @@ The figures below are from bench ``model`` (model fitted to the schematic) and b
      - 0
    * - loop gain at the default trim 4, and after the logic's trim (cold start)
      -
-     - 0.350, 0.269
-     - 0.272, 0.242
-     - 0.375, 0.289
+     - 0.299, 0.299
+     - 0.235, 0.280
+     - 0.313, 0.277
    * - loop gain after the logic's trim (step response)
      - 0.2 to 0.4
-     - 0.266
-     - 0.242
-     - 0.287
+     - 0.304
+     - 0.282
+     - 0.281
    * - relock after 20 us of standby with 30 C of drift (ns)
      - 40
      - 7.49
@@ -299,9 +299,9 @@ The figures below are from bench ``model`` (model fitted to the schematic) and b
      - 0 to 30
    * - peak skew through the ramp (ps), band changes in it
      - 25, at least 1
-     - 14.1, 4
-     - 16.8, 3
-     - 13.3, 4
+     - 11.2, 3
+     - 14.5, 3
+     - 11.1, 3
    * - assertions fired
      - 0
      - 0
@@ -309,8 +309,8 @@ The figures below are from bench ``model`` (model fitted to the schematic) and b
      - 0
    * - line fit residual at 50 C, rms / worst (ps)
      -
-     - 0.49 / 0.86
-     - 3.01 / 5.47
+     - 0.49 / 0.87
+     - 3.01 / 5.46
      - 1.04 / 1.51
    * - first clock pulses lost by the fit's line copies at 0 C
      -
@@ -319,13 +319,13 @@ The figures below are from bench ``model`` (model fitted to the schematic) and b
      - 0
    * - bench run time (s, one core, with other benches beside it), of which the block fits
      -
-     - 581, 545
-     - 560, 528
-     - 583, 555
+     - 392, 372
+     - 392, 375
+     - 373, 355
 
-At ss and 0 C the slowest bands lose the first clock pulse of the fit's deck (``doc/failures/model.rst``), and the fit pairs their edges from the last one back. The line fit's residual is larger at ss, where the delay's curve over VC is steeper than a quadratic at 0 C (4.9 ps rms).
+At ss and 0 C the slowest bands lose the first clock pulse of the fit's deck (``doc/failures/model.rst``), and the fit pairs their edges from the last one back. The line fit's residual is larger at ss, where the delay's curve over VC is steeper than a quadratic at 0 C (5.0 ps rms on revision b3c3b4d).
 
-Bench ``logic`` runs 39 cases with no failure: cold start, standby relock, the wake with a stale UP, the ramp in continuous and gated tracking (shortened to 10 us, on a parameter case with a larger temperature coefficient), loss of lock in the hold mode, the registers, a calibration that cannot succeed (it ends with ``cal_fail`` and trim 4), the calibration at band steps of 8 and 15 ps, windows of 4 and 8 ps and untrimmed K of 0.15 to 0.5, each of which trims to K = 0.300 (0.3125 from 0.5), and eleven dies with offsets. The Icarus reset test finds no unknown output bit after reset.
+Bench ``logic`` runs 39 cases with no failure (whole ``.ci/run`` on revision b3c3b4d): cold start, standby relock, the wake with a stale UP, the ramp in continuous and gated tracking (shortened to 10 us, on a parameter case with a larger temperature coefficient), loss of lock in the hold mode, the registers, a calibration that cannot succeed (it ends with ``cal_fail`` and trim 4), the calibration at band steps of 8 and 15 ps, windows of 4 and 8 ps and untrimmed K of 0.15 to 0.5, each of which trims to K = 0.300 (0.3125 from 0.5), and eleven dies with offsets. The Icarus reset test finds no unknown output bit after reset.
 
 Each die case reads a die file with the offsets that bench ``sensor`` measured at 3 sigma at tt: the pump's own offset before trim (10.26 ps), the sensor's own balance (2.13 ps) and the VC monitor's trip offset (17.8 mV), of either sign and in combination. The edge cases walk D through the band register until VCA is within 45 mV of one limit of its window, clear the balance through its register and then ask for a calibration. Each must set its balance within one code of the null, calibrate without ``cal_fail`` into a mean K of 0.25 to 0.35, settle within 8 ps and relock after standby within 8 ps and 40 ns. Die ``balance_fail_p20`` carries a pump offset of 20 ps, beyond the balance range, and must end with ``cal_fail`` in the status register and the default codes. The figures are from ``signoff sim signoff/abaskew.toml logic`` on the revision that set these offsets (model with typed parameters at tt).
 
@@ -384,7 +384,7 @@ Planted faults
    * - ``pump_ref_mirror``
      - the pump's reference diode drawn with four times its fins (136 in place of 34), so every trim leg mirrors a quarter of its current
      - ``model_loop_gain``
-     - not caught on revision 0f80d63: at ss the patched model's loop gain is 0.076 with ``cal_fail``, but at tt and ff its fits found no dc point for the DN copies at 0 C, so the row had no value there (see ``Run times``); on revision 8765866, where each DN copy of the fits has its own dc deck, ``signoff sim`` of the patched bench gave 0.084 at tt and 0.089 at ff
+     - caught: 0.084, 0.076 and 0.089 at tt, ss and ff, each with ``cal_fail``
    * - ``pump_cal_units``
      - the calibration capacitance drawn with six units on each control node in place of seven, so ``cal`` leaves about a seventh of the gain rather than an eighth
      - ``pump_cal_share``
@@ -394,12 +394,12 @@ Planted faults
      - ``gated_arm_pairs``
      - caught: 5 arm errors at tt, ss and ff
 
-Each fault aims at the shortest bench that catches its slip. The arm fault reruns bench ``gated``, the 16 gated arms of bench ``sensor`` alone. The capacitance fault reruns bench ``pumpcal``, the three pumps of bench ``pump`` that give the gain with ``cal`` set and without, held apart so that the fault reruns a short deck, and its row ``pump_cal_share`` is met on the design at tt, ss and ff. The reference fault reruns bench ``model``, because only the model's trimmed gain shows it. The results are from the faults check of the whole ``.ci/run`` on revision 0f80d63.
+Each fault aims at the shortest bench that catches its slip. The arm fault reruns bench ``gated``, the 16 gated arms of bench ``sensor`` alone. The capacitance fault reruns bench ``pumpcal``, the three pumps of bench ``pump`` that give the gain with ``cal`` set and without, held apart so that the fault reruns a short deck, and its row ``pump_cal_share`` is met on the design at tt, ss and ff. The reference fault reruns bench ``model``, because only the model's trimmed gain shows it; at tt and ff its copy once stopped in the fits' dc point of the three DN copies at 0 C (revision 0f80d63), and each DN copy now has a dc deck of its own. The results are from the faults check of the whole ``.ci/run`` on revision b3c3b4d, which caught all four.
 
 Closed loop
 -----------
 
-Bench ``loop`` first fits the blocks at the corner's temperature and runs the model's cold start, in which the logic searches the bands and calibrates the trim. The closed loop then runs every analog block as transistors in one ngspice deck (636 devices with both trees and the run retime flop), with the band, trim and balance codes that the logic chose held on the pins. The supplies ramp over 1 ns with the clock held, the bias settles for 80 ns, and an 8.3 ns power-up run clocks the lines with VC preset and the sensor clear, then pulls VCA and VCB to the values that give 50 ps of skew inside the VC window, from a fit of both paths at the chosen bands. The loop run starts from a dc point with every node held at the power-up's last levels, so that the charge on the monitor's follower gates agrees with VC. A start by ``uic`` threw VCA and VCB about 0.1 V at the first step with the present monitor. The sensor's clear is released after 1 ns. After 12 ns, tile B's supply steps down by 35 mV with a 50 ps edge, and the run ends at 20 ns. Lock is judged over the last 20 cycles before the step and the last 20 cycles of the run, and the settled ripple and VC over the 20 cycles before the step. The model then runs the same step from the same codes and voltages, and both loop gains are fitted to the first 40 updates of the response by the same code. The model's gain at the default trim is printed beside them. The figures are from bench ``loop`` on the schematic and the model, in the whole ``.ci/run`` on revision 0f80d63.
+Bench ``loop`` first fits the blocks at the corner's temperature and runs the model's cold start, in which the logic searches the bands and calibrates the trim. The closed loop then runs every analog block as transistors in one ngspice deck (636 devices with both trees and the run retime flop), with the band, trim and balance codes that the logic chose held on the pins. The supplies ramp over 1 ns with the clock held, the bias settles for 80 ns (steps of up to 100 ps, since nothing switches), and a 4.3 ns power-up run clocks the lines with VC preset for 2 ns and the sensor clear, then pulls VCA and VCB to the values that give 50 ps of skew inside the VC window, from a fit of both paths at the chosen bands. The loop run starts from a dc point with every node held at the power-up's last levels, so that the charge on the monitor's follower gates agrees with VC. A start by ``uic`` threw VCA and VCB about 0.1 V at the first step with the present monitor. The sensor's clear is released after 1 ns. After 12 ns, tile B's supply steps down by 35 mV with a 50 ps edge, and the run ends at 20 ns. Lock is judged over the last 20 cycles before the step and the last 20 cycles of the run, and the settled ripple and VC over the 20 cycles before the step. The model then runs the same step from the same codes and voltages, and both loop gains are fitted to the first 40 updates of the response by the same code. The model's gain at the default trim is printed beside them. The figures are from bench ``loop`` on the schematic and the model, in the whole ``.ci/run`` on revision b3c3b4d.
 
 .. list-table::
    :header-rows: 1
@@ -421,9 +421,9 @@ Bench ``loop`` first fits the blocks at the corner's temperature and runs the mo
      - 1
    * - skew at the first compared edge (ps)
      - 45 to 55
-     - 52.2
-     - 52.2
-     - 51.2
+     - 52.3
+     - 52.3
+     - 51.5
    * - static skew, falling / rising edge (ps)
      - 8
      - 1.4 / 0.3
@@ -432,12 +432,12 @@ Bench ``loop`` first fits the blocks at the corner's temperature and runs the mo
    * - settled skew ripple, peak to peak (ps)
      - 0.5
      - 0.27
-     - 0.19
+     - 0.18
      - 0.22
    * - settled VCA and VCB inside the VC window, smallest margin (mV)
      - 0
      - 87.8
-     - 91.2
+     - 91.3
      - 91.1
    * - common mode less vmid, before the step / over the last 20 cycles (mV)
      -
@@ -453,7 +453,7 @@ Bench ``loop`` first fits the blocks at the corner's temperature and runs the mo
      - 20 %
      - 0.304, 6.0
      - 0.282, 0.4
-     - 0.281, 10.2
+     - 0.281, 10.3
    * - loop gain K at the default trim 4, model
      -
      - 0.304
@@ -481,9 +481,9 @@ Bench ``loop`` first fits the blocks at the corner's temperature and runs the mo
      - 0.061
    * - bench run time (s, one core, with other benches beside it)
      -
-     - 896
-     - 763
-     - 933
+     - 656
+     - 606
+     - 635
 
 On revision b017333 the model's calibration read K about 15 % high, because the fits took the calibration slice from held currents (0.146 of the full current at tt) while the pulsed pump left 0.125 on (``doc/failures/model.rst``), so the trimmed gains sat near 0.25 rather than 0.3. The pump now calibrates by capacitance, and the fits take the share from pulse pairs with ``cal`` set and without (record ``pump_cal``) and the balance step from the held DN current at codes +8 and -8 (record ``pump_balance``).
 
@@ -590,7 +590,7 @@ The pump is present but off through the releases, with VC preset, as in the logi
 Blocks
 ------
 
-Each block has its own bench in ``bench/``, run on the schematic with its biases from the replica bias, and every figure that this datasheet quotes from those benches has a row in ``signoff/abaskew.toml`` with its design target as the limit (the row's ``about`` gives where the target comes from). Latency and power targets are held at tt, where the architecture gives them. The figures are from the whole ``.ci/run`` on revision 0f80d63, as the loop's. Bold figures miss their target and are listed in ``signoff/pending``.
+Each block has its own bench in ``bench/``, run on the schematic with its biases from the replica bias, and every figure that this datasheet quotes from those benches has a row in ``signoff/abaskew.toml`` with its design target as the limit (the row's ``about`` gives where the target comes from). Latency and power targets are held at tt, where the architecture gives them. The figures are from the whole ``.ci/run`` on revision b3c3b4d, as the loop's. Bold figures miss their target and are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -688,15 +688,15 @@ Each block has its own bench in ``bench/``, run on the schematic with its biases
    * - ``pump``
      - ``pump_common_mode``
      - -10 to 10 mV
-     - -3.96
+     - -4.14
      - 7.79
-     - -5.29
+     - -5.22
    * - ``pump``
      - ``pump_common_mode_settling``
      - at least 5 time constants
-     - 5.14
-     - 5.54
-     - 7.26
+     - 5.15
+     - 5.56
+     - 7.34
    * - ``pump``
      - ``pump_trim_bottom``
      - 0.4375 to 0.5625
@@ -843,7 +843,7 @@ The VC monitor compares VCA and VCB with both window references. Each of the fou
 Sensor and pump under mismatch
 ------------------------------
 
-Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every device of the sensor and the pump for 30 fixed seeds (1001 to 1030), in a series of short runs. Every sensor starts from the levels of a nominal sensor released in a one-copy run, so the first fall of each run is compared. The sensor run gives each seed's balance, where UP and DN are equally wide, and its gain, from a cycle at -10 and one at +10 ps, with each sensor loaded by the pump's input gates. A pump run drives each seed's pump at balance code 0 with ideal UP and DN pulses at the nominal sensor's narrowest width, 10 ps apart either way, which gives the pump's own offset and the slope of its net charge, and each seed's zero-charge skew before trim is taken as its balance plus that offset over the sensor's gain. Each seed's balance code is then found as the logic finds it: from code 0 one code at a time towards a smaller offset, stopping at the first code at which the sign of the pump's own offset has changed. The runs for it take one pair of equal pulses, a probe 8 codes away gives each seed's slope, and the predicted code and the one before it settle each search, so three runs of 30 to 50 pumps do for all seeds. A seed whose code reaches -16 or +15 without a change of sign is counted in ``balance_stuck_seeds`` and keeps code 0, as the logic does. The same runs probe each seed's own ``outside`` window about its balance point. One more run sets ``cal`` on every pump at its code. Five runs of six seeds check that ``outside`` clears at the zero-charge skews after each seed's code, in tracking and with ``cal`` set, each read by its own copy with ``outside`` set at the start, and one run sweeps 16 phases of ``cmp_arm`` in gated mode on nominal sensors. Bench ``gated`` runs that last deck alone for the planted fault ``sensor_arm_clear``. The same bench then runs the VC monitor over the same seeds (``bench/monitor_seeds.py``): each seed's monitor decides once a run with its own input levels, and Python bisects each of its four trip points to 1 mV from a bracket of +-16 mV, widened up to +-120 mV where a trip lies beyond it. The figures below are from the whole ``.ci/run`` on revision 0f80d63 (schematic), with the run time of each bench on its own core while the run's other benches shared the machine.
+Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every device of the sensor and the pump for 30 fixed seeds (1001 to 1030), in a series of short runs. Every sensor starts from the levels of a nominal sensor released in a one-copy run, so the first fall of each run is compared. The sensor run gives each seed's balance, where UP and DN are equally wide, and its gain, from a cycle at -10 and one at +10 ps, with each sensor loaded by the pump's input gates. A pump run drives each seed's pump at balance code 0 with ideal UP and DN pulses at the nominal sensor's narrowest width, 10 ps apart either way, which gives the pump's own offset and the slope of its net charge, and each seed's zero-charge skew before trim is taken as its balance plus that offset over the sensor's gain. Each seed's balance code is then found as the logic finds it: from code 0 one code at a time towards a smaller offset, stopping at the first code at which the sign of the pump's own offset has changed. The runs for it take one pair of equal pulses, a probe 8 codes away gives each seed's slope, and the predicted code and the one before it settle each search, so three runs of 30 to 50 pumps do for all seeds. A seed whose code reaches -16 or +15 without a change of sign is counted in ``balance_stuck_seeds`` and keeps code 0, as the logic does. The same runs probe each seed's own ``outside`` window about its balance point. One more run sets ``cal`` on every pump at its code. Five runs of six seeds check that ``outside`` clears at the zero-charge skews after each seed's code, in tracking and with ``cal`` set, each read by its own copy with ``outside`` set at the start, and one run sweeps 16 phases of ``cmp_arm`` in gated mode on nominal sensors. Bench ``gated`` runs that last deck alone for the planted fault ``sensor_arm_clear``. The same bench then runs the VC monitor over the same seeds (``bench/monitor_seeds.py``): each seed's monitor decides once a run with its own input levels, and Python bisects each of its four trip points to 1 mV from a bracket of +-16 mV, widened up to +-120 mV where a trip lies beyond it. The figures below are from the whole ``.ci/run`` on revision b3c3b4d (schematic), with the run time of each bench on its own core while the run's other benches shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -925,14 +925,14 @@ Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every
      - 17.5
    * - bench ``sensor`` run time, of which the monitor's seeds (s)
      -
-     - 373, 60
-     - 353, 38
-     - 359, 63
+     - 340, 55
+     - 319, 35
+     - 314, 62
    * - bench ``gated`` run time (s)
      -
      - 30
-     - 31
-     - 34
+     - 30
+     - 30
 
 Seeds at the edge of their window change sides with the integration method and step (``doc/failures/skew_sensor.rst``), so bench ``sensor`` also probes each seed's own window about its balance point, at 5 ps first and then by bisection of the nearer edges between 2 and 8 ps, and prints the smallest distance from a seed's balance to either of its own edges (``seed_window_min_ps``, bracketed to 0.75 ps).
 
@@ -950,7 +950,7 @@ Nothing analog is drawn on ASAP7, so the layout step of this IP is to double eve
 Run times
 ---------
 
-Every bench runs on one core, and ``signoff run`` runs the benches side by side, so the bench times below add up to the run's core time. The whole ``.ci/run`` on a clean clone with an empty home, on revision 0f80d63 on all 8 cores, took 37.0 minutes and ended ``SIGNOFF FAIL``, because the copy of the reference fault stopped in the fits at tt and ff (``Planted faults``). Its benches took 196.7 core-minutes, 180.4 for the rows and 16.3 for the faults, against the 170 core-minutes that the whole run may take, so the run misses that budget. ``signoff run`` starts as many benches at once as the machine has cores, and a bench here took about 1.6 times its time alone (bench ``loop`` 910 s against 540 to 840 s alone, bench ``model`` 650 to 765 s). Benches ``loop``, ``model`` and ``pump`` take most of it: the loop's block fits and its power-up at 2 ps, the model's fits at three temperatures with the calibration share and the held currents of seven pump copies, and the pump's balance cases and settled cases. The table gives each bench's printed run time, or its log's, in seconds.
+Every bench runs on one core, and ``signoff run`` runs the benches side by side, so the bench times below add up to the run's core time. The whole ``.ci/run`` on a clean clone with an empty home, on revision b3c3b4d on all 8 cores, took 33.2 minutes and ended ``SIGNOFF OPEN``: every missed row is on the list in ``signoff/pending``, and the faults check caught all four faults. Its benches took 151.7 core-minutes, 129.3 for the rows and 22.3 for the faults, against the 170 core-minutes that the whole run may take, so the run meets that budget; the run on revision 0f80d63 took 196.7 (``doc/failures/model.rst`` gives where the time went and what cut it). ``signoff run`` starts as many benches at once as the machine has cores, and the same deck took about 1.3 times its time alone with eight running. Benches ``loop``, ``line``, ``pump`` and ``model`` take most of it: the loop's block fits, power-up and 20 ns run at 1 ps, the line's wake releases at 16 phases, the pump's short cases at 1 ps and settled cases over 36 ns, and the model's fits at three temperatures. The table gives each bench's printed run time, or its log's, in seconds.
 
 .. list-table::
    :header-rows: 1
@@ -960,79 +960,79 @@ Every bench runs on one core, and ``signoff run`` runs the benches side by side,
      - ss
      - ff
    * - ``loop``
-     - 896
-     - 763
-     - 933
+     - 656
+     - 606
+     - 635
    * - ``line``
-     - 439
-     - 427
-     - 615
+     - 424
+     - 415
+     - 571
    * - ``model``
-     - 651
-     - 690
-     - 765
-   * - ``pump``
-     - 701
-     - 712
-     - 691
-   * - ``sensor``
+     - 392
+     - 392
      - 373
-     - 353
-     - 359
+   * - ``pump``
+     - 464
+     - 474
+     - 422
+   * - ``sensor``
+     - 340
+     - 319
+     - 314
    * - ``pfd``
-     - 121
-     - 122
-     - 140
-   * - ``tune``
-     - 48
-     - 42
-     - 38
+     - 113
+     - 101
+     - 110
    * - ``supply``
-     - 85
-     - 65
-     - 59
-   * - ``monitor``
-     - 32
-     - 30
+     - 74
+     - 55
+     - 58
+   * - ``tune``
+     - 33
+     - 28
      - 32
    * - ``gated``
      - 30
-     - 31
-     - 34
-   * - ``bias``
-     - 116
-     - 116
-     - 112
-   * - ``pumpcal``
+     - 30
+     - 30
+   * - ``monitor``
+     - 19
+     - 19
      - 23
-     - 26
-     - 25
+   * - ``pumpcal``
+     - 20
+     - 21
+     - 18
    * - ``divider``
-     - 13
-     - 13
-     - 15
+     - 11
+     - 10
+     - 10
+   * - ``bias``
+     - 9
+     - 7
+     - 8
    * - ``tree``
-     - 4
-     - 3
      - 2
+     - 3
+     - 3
    * - fault ``pump_cal_units`` (bench ``pumpcal``)
-     - 15
-     - 17
-     - 15
+     - 20
+     - 20
+     - 18
    * - fault ``pump_ref_mirror`` (bench ``model``)
-     - 141
-     - 508
-     - 139
+     - 352
+     - 368
+     - 393
    * - fault ``sensor_arm_clear`` (bench ``gated``)
-     - 22
-     - 22
-     - 24
+     - 28
+     - 30
+     - 32
 
-Bench ``logic`` took 78 s, and 75 s under its fault, and bench ``buffer`` 2 s at tt and at ss and 0 C. Bench ``sensor`` includes the VC monitor's seeds. The copy of the reference fault ran bench ``model`` at ss to its end (loop gain 0.076 and ``cal_fail``) and stopped at tt and ff in the dc deck of the three DN copies at 0 C, which found no point with the patched quarter current. Each DN copy now runs as a dc deck of its own. With that, ``signoff sim`` of bench ``model`` on a patched copy of revision 8765866 gave a loop gain of 0.084 at tt and 0.089 at ff with ``cal_fail``, so row ``model_loop_gain`` misses there, and the unpatched bench at tt still gave 0.304 in 579 s. The whole run was not repeated on that revision.
+Bench ``logic`` took 84 s, and 79 s under its fault, and bench ``buffer`` 2 s at tt and at ss and 0 C. Bench ``sensor`` includes the VC monitor's seeds. The reference fault's copy of bench ``model`` ran to its end at every corner, so it costs that bench's whole time three times over.
 
-Bench ``model`` fits the line, pump and dc decks at a 2 ps largest step and the sensor's decks at 1 ps, and starts each dc point from the run with 1 Gohm shunts, which found the held currents at tt and 50 C in 7 s against 56 s by gmin stepping, before gmin and source stepping. Bench ``pumpcal`` holds the three pumps that give the calibration's share, so that its fault reruns a short deck.
+Bench ``model`` fits the line, pump and dc decks at a 2 ps largest step and the sensor's decks at 1 ps. Each dc point starts from the run with 1 Gohm shunts, which goes straight to gmin stepping, and falls back to ngspice's own sequence and then to source stepping. Bench ``pumpcal`` holds the three pumps that give the calibration's share, so that its fault reruns a short deck.
 
 Not run and not met
 -------------------
 
-Every item not met and every part not built is listed in ``signoff/pending``. The supply step misses its limit at ss, and bench ``supply`` misses its 6 ps target at every corner, because the line's delay falls with its own supply. The sensor and pump offset under mismatch before trim is met at every corner, and after each seed's balance code ``outside`` clears on every seed. At ff the balance code does not reach the pump's own offset at 3 sigma. Block targets missed are the buffer's delay at tt, the band step at ss, the line's supply sensitivity, and the pump's gain flatness and top trim ratio. The lines' seed run and their shared starving device, the supply feed-forward, the tree and window chain sized for doubled wires, the flow of the logic and bench ``noise`` are not built, so their rows are unmeasured or missed, and the layout fault is not planted. The whole run's bench time exceeds the 170 core-minutes that CI may take (``Run times``). ``doc/wires2x.rst`` and ``doc/crossings.rst`` are from earlier revisions (6f0b6b2 and 198cad5) and were not run again on the present pump, sensor and benches.
+Every item not met and every part not built is listed in ``signoff/pending``. The supply step misses its limit at ss, and bench ``supply`` misses its 6 ps target at every corner, because the line's delay falls with its own supply. The sensor and pump offset under mismatch before trim is met at every corner, and after each seed's balance code ``outside`` clears on every seed. At ff the balance code does not reach the pump's own offset at 3 sigma. Block targets missed are the buffer's delay at tt, the band step at ss, the line's supply sensitivity, and the pump's gain flatness and top trim ratio. The lines' seed run and their shared starving device, the supply feed-forward, the tree and window chain sized for doubled wires, the flow of the logic and bench ``noise`` are not built, so their rows are unmeasured or missed, and the layout fault is not planted. ``doc/wires2x.rst`` and ``doc/crossings.rst`` are from earlier revisions (6f0b6b2 and 198cad5) and were not run again on the present pump, sensor and benches.

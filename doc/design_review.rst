@@ -208,4 +208,4 @@ The plan as revised for R20 to R25 was read with the specification and the figur
      - In core-minutes the rows took 139 in the run on revision 93fbeb7. Bench ``model`` at 6 minutes a corner, bench ``sensor`` added, and faults that rerun benches ``model`` and ``sensor`` made 193, at least 96 minutes on 2 cores, before the line seeds, bench ``flow`` and bench ``noise``.
      - major
      - 170 core-minutes for the whole run, the gated-arm fault aimed at a short deck of nominal gated sensors, the calibration-slice fault re-aimed or retired with the slice, bench ``loop`` at 12 minutes a corner, and bench ``sensor`` started at the step that converges.
-     - 142.5 core-minutes in the run on revision b017333, faults included. The arm fault aims at bench ``gated``. Bench ``pump``'s row ``pump_cal_share`` already misses at ff on the design, so it cannot catch the calibration-slice fault, which stays on bench ``model`` (row ``model_calibration``) until the slice is replaced. Bench ``loop`` took 538, 508 and 550 s a corner, and bench ``sensor`` starts each deck at the step that converges at every corner.
+     - 142.5 core-minutes in the run on revision b017333, faults included. The arm fault aims at bench ``gated``. Bench ``pump``'s row ``pump_cal_share`` already misses at ff on the design, so it cannot catch the calibration-slice fault, which stays on bench ``model`` (row ``model_calibration``) until the slice is replaced. Bench ``loop`` took 538, 508 and 550 s a corner, and bench ``sensor`` starts each deck at the step that converges at every corner. The run on revision 0f80d63 took 196.7 core-minutes after the pump's calibration capacitance and balance trim were added, and the whole ``.ci/run`` on revision b3c3b4d took 151.7 (129.3 for the rows, 22.3 for the faults, the reference fault's three full runs of bench ``model`` among them) once the fits' shunted dc points went straight to gmin stepping and the bias, pump and loop decks took larger steps where nothing depends on them (``doc/failures/model.rst``).

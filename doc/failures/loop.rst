@@ -71,3 +71,5 @@ With the pump's seven units of calibration capacitance on each control node held
 The logic holds ``preset`` for 16 cycles of its bias state and 3 of its start state, 38 ns, before the band search. A power-up that preset VC for 38 ns and ended at 40.3 ns met every row of the bench at tt (vmid 0.397 V at the start of the loop run, loop gain 0.273 against the model's 0.269) but took 632 s on one core against 393 s. A second mend started the pump's idle calibration units at vmid by initial condition and kept the 8.3 ns power-up. The units held, but the replica bias still pulled vmid down while it started, and the pump's long bias devices had not settled, so the loop began 25 mV below vmid and the pump's sinks fell short of their current. VCA did not follow the UP pulses, the common mode rose to 73 mV, and the loop gain read 0.453 against the model's 0.293 (``signoff sim`` at tt on the merged revision with the resized pump, schematic).
 
 The deck now runs in four parts, each from the last point of the one before. The supplies ramp over 1 ns at 2 ps steps with the clock held, the bias settles for 80 ns at 20 ps steps, the clocked power-up runs its 8.3 ns at 2 ps, and then the loop runs. A ramp at 20 ps steps stalled at the clock input. Under the macro's own loads vmid settles with a time constant of about 11 ns at tt and is within 0.2 mV of its final value after 80 ns. With this sequence bench ``loop`` at tt met every row, with vmid 0.4031 V at the end of the bias part, a common mode of 5.9 mV at lock, a loop gain of 0.293 against the model's 0.293, and a supply step of 11.2 ps (``signoff sim signoff/abaskew.toml loop --corner tt -j 1``, schematic). The ramp and the bias parts took 5 and 33 s of the bench's 840 s, which ran beside two other benches.
+
+To bring the whole run inside its 170 core-minutes the bias part now takes steps of up to 100 ps (its last point agreed with that of 20 ps steps within 25 uV on every node at tt, in 11 s against 57 s), and the clocked power-up, whose 6 ns of preset were there for the bias's decoupling, presets VC for 2 ns and ends at 4.3 ns (16 cycles). With both, bench ``loop`` at tt moved every skew by 0.001 ps or less and K by 0.00002, and at ss and ff by 0.004 ps or less and 0.00005 (``signoff sim`` of bench ``loop`` at each corner against the same bench with the 8.3 ns power-up, schematic). The path fit for the start point runs at the fits' 2 ps largest step, which moved the fitted delays by 0.12 ps or less at tt.

@@ -53,4 +53,4 @@ The whole ``.ci/run`` on revision 0f80d63 took 196.7 core-minutes of bench time 
 - The pump's settled cases ran 36 ns at 1 ps. They average whole cycles, and at 2 ps the common mode moved by 0.2 mV and its time constant by 0.3 %. The short cases, which measure pulse charges, stay at 1 ps, since at 2 ps the gain moved by 0.9 %.
 - Bench ``supply`` found its dc point only after a failed plain Newton run; it and the pump decks now start with gmin stepping. Source stepping alone was ten times faster at tt but failed at ff, so it was not kept.
 
-On revision 54a305b and its successor, run side by side with the unchanged benches, bench ``model`` at tt took 411 s against 586 s, bench ``pump`` 518 s against 690 s, and bench ``loop`` 727 s against 839 s, every row within the figures above. Dropping the fits at 50 C would have cut bench ``model`` by a further third, and at tt changed the chosen balance by one code and K by 2 %, but the fits at 0, 50 and 100 C are the fix of R5, so they stay.
+With these changes (revision 54a305b), run by ``signoff sim`` at tt side by side with the same three benches of revision 57b6db0, six at once on the schematic, bench ``model`` took 411 s against 586 s, bench ``pump`` 518 s against 690 s and bench ``loop`` 727 s against 839 s, every row within the figures above. Revision b3c3b4d also shortens the loop's clocked power-up (``doc/failures/loop.rst``). Dropping the fits at 50 C would have cut bench ``model`` by a further third, and at tt changed the chosen balance by one code and K by 2 %, but the fits at 0, 50 and 100 C are the fix of R5, so they stay.

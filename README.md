@@ -23,18 +23,18 @@ The analog blocks are transistor-level ngspice subcircuits. The control logic is
 
 ## Results
 
-The figures below are from the whole `.ci/run` on revision 0f80d63, on the schematic and on the real-number model fitted to it. Nothing of the IP is drawn. Bench `loop` runs the model's cold start at the corner, then the whole loop on transistors (554 devices) from the band and trim codes that the logic chose there, with the control voltages set for 50 ps of skew. Bold figures miss their limit and are listed in `signoff/pending`, with every row that has no figure yet. The datasheet gives every row, the block rows among them.
+The figures below are from the whole `.ci/run` on revision b3c3b4d, on the schematic and on the real-number model fitted to it. Nothing of the IP is drawn. Bench `loop` runs the model's cold start at the corner, then the whole loop on transistors (636 devices with both trees) from the band and trim codes that the logic chose there, with the control voltages set for 50 ps of skew. Bold figures miss their limit and are listed in `signoff/pending`, with every row that has no figure yet. The datasheet gives every row, the block rows among them.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
 | band A, band B, trim and balance chosen by the logic on the model |  | 5, 2, 4, 5 | 6, 2, 6, -1 | 5, 3, 3, 3 |
 | lock on transistors (`lock_typical`, `lock`) | locked | locked | locked | locked |
-| skew at the first compared edge (ps) | 45 to 55 | 52.2 | 52.2 | 51.2 |
+| skew at the first compared edge (ps) | 45 to 55 | 52.3 | 52.3 | 51.5 |
 | static skew, larger edge (ps) | 8 | 1.4 | 5.7 | 0.3 |
 | loop gain per update after trim, transistors | 0.2 to 0.4 | 0.287 | 0.281 | 0.313 |
-| loop gain after trim, model, and its error against transistors (%) | 20 | 0.304, 6.0 | 0.282, 0.4 | 0.281, 10.2 |
+| loop gain after trim, model, and its error against transistors (%) | 20 | 0.304, 6.0 | 0.282, 0.4 | 0.281, 10.3 |
 | skew deviation after a 35 mV step on tile B (ps) | 12 | 11.5 | **17.1** | 7.2 |
-| settled skew ripple, peak to peak (ps) | 0.5 | 0.27 | 0.19 | 0.22 |
+| settled skew ripple, peak to peak (ps) | 0.5 | 0.27 | 0.18 | 0.22 |
 | common mode of VCA and VCB less vmid, settled before the step and at the end (mV) |  | -5.2, -3.9 | 9.3, 8.2 | -6.7, -5.3 |
 | power without trees (mW) | 0.8 at tt | 0.243 | 0.237 | 0.289 |
 | tree power, both trees (mW) | reported | 0.056 | 0.053 | 0.061 |
@@ -45,14 +45,14 @@ The figures below are from the whole `.ci/run` on revision 0f80d63, on the schem
 | seeds where outside stays set after their own balance code, tracking and with cal (bench `sensor`) | 0 | 0, 0 | 0, 0 | 0, 0 |
 | smallest window less the residual pump offset after the balance code, \|mean\| + 3 sigma (ps) | 0 | 3.45 | 4.69 | 3.98 |
 | VC monitor trip offset over the 30 seeds, worst and largest \|mean\| + 3 sigma (mV) | 20 | 12.2, 17.8 | 12.8, 18.8 | 12.2, 17.5 |
-| pump common mode settled at lock, bench `pump` (mV) | -10 to 10 | -4.0 | 7.8 | -5.3 |
+| pump common mode settled at lock, bench `pump` (mV) | -10 to 10 | -4.1 | 7.8 | -5.2 |
 | model: loop gain after the logic's trim | 0.2 to 0.4 | 0.304 | 0.282 | 0.281 |
 | model: relock after 20 us of standby with 30 C of drift (ns) | 40 | 7.49 | 7.28 | 7.47 |
 | model: peak skew through the 0 to 100 C ramp (ps), band changes | 25, at least 1 | 11.2, 3 | 14.5, 3 | 11.1, 3 |
 | model: assertions fired | 0 | 0 | 0 | 0 |
 | wrong-sign comparisons after a clear release (bench `pfd`) | 0 | 0 | 0 | 0 |
 
-The supply step misses at ss, because the line's delay falls with its own supply as the tree's does. The pump has a signed balance trim on its DN branch, and calibration, which no longer waits for lock, sets it first until `lead` changes sign and then measures the trim at one eighth of the gain with seven units of capacitance added to VCA and VCB. Over the 30 mismatch seeds of bench `sensor` the offset before trim is 7.0, 8.0 and 6.8 ps at tt, ss and ff, and after each seed's own balance code `outside` clears on every seed, with cal set and without. At ff the pump's own offset at 3 sigma needs more balance codes than the code has (`signoff/pending`). The VC monitor's trip offset over the same seeds is 17.5 to 18.8 mV at 3 sigma against 20 mV. Bench `logic` (no corner) runs 39 cases of the logic closed around the model with no failure, among them eleven dies with the offsets of bench `sensor` at 3 sigma, each of which sets its balance and calibrates, and one beyond the balance range that ends in `cal_fail`. It flags the calibration that cannot succeed and finds no unknown output after reset in Icarus. The flow of the logic and the jitter estimate are not written yet. The datasheet (`doc/datasheet.rst`) gives the block figures, the registers, the model, the planted faults, the run times and the margins with doubled wire loads (`doc/wires2x.rst`) and at the crossings of the specification's ranges (`doc/crossings.rst`, both from earlier revisions), and `doc/design_review.rst` gives the reviews. The whole `.ci/run` on revision 0f80d63 on 8 cores took 37.0 minutes and ended SIGNOFF FAIL: every missed row is on the list in `signoff/pending`, but the copy of the planted reference fault stopped in the block fits at tt and ff, so that fault was not counted as caught. Each DN copy of the fits' held currents now runs as a dc deck of its own, and the patched bench `model` then misses `model_loop_gain` at tt and ff (`signoff sim`, 0.084 and 0.089); the whole run was not repeated on that revision. Its benches took 196.7 core-minutes against the 170 that CI may take.
+The supply step misses at ss, because the line's delay falls with its own supply as the tree's does. The pump has a signed balance trim on its DN branch, and calibration, which no longer waits for lock, sets it first until `lead` changes sign and then measures the trim at one eighth of the gain with seven units of capacitance added to VCA and VCB. Over the 30 mismatch seeds of bench `sensor` the offset before trim is 7.0, 8.0 and 6.8 ps at tt, ss and ff, and after each seed's own balance code `outside` clears on every seed, with cal set and without. At ff the pump's own offset at 3 sigma needs more balance codes than the code has (`signoff/pending`). The VC monitor's trip offset over the same seeds is 17.5 to 18.8 mV at 3 sigma against 20 mV. Bench `logic` (no corner) runs 39 cases of the logic closed around the model with no failure, among them eleven dies with the offsets of bench `sensor` at 3 sigma, each of which sets its balance and calibrates, and one beyond the balance range that ends in `cal_fail`. It flags the calibration that cannot succeed and finds no unknown output after reset in Icarus. The flow of the logic and the jitter estimate are not written yet. The datasheet (`doc/datasheet.rst`) gives the block figures, the registers, the model, the planted faults, the run times and the margins with doubled wire loads (`doc/wires2x.rst`) and at the crossings of the specification's ranges (`doc/crossings.rst`, both from earlier revisions), and `doc/design_review.rst` gives the reviews. The whole `.ci/run` on revision b3c3b4d on 8 cores took 33.2 minutes and ended SIGNOFF OPEN: every missed row is on the list in `signoff/pending`, and the faults check caught all four planted faults. Its benches took 151.7 core-minutes (129.3 for the rows, 22.3 for the faults) against the 170 that CI may take.
 
 ## Set-up and use
 
