@@ -48,7 +48,7 @@ START_OFFSETS = (-0.1, -0.05, 0.0, 0.05, 0.1)
 START_FIT_STOP = 1.3e-9
 # steps of up to the fits' 2 ps: at tt the fitted delays came within 0.12 ps and the start VC within
 # 0.1 mV of those at 1 ps, in 54 s against 76 s
-START_FIT_STEP = 2e-12
+START_FIT_STEP = fits.STEP
 DC_AID = ".option rshunt=1e9"
 LOCK_LIMIT = 8e-12
 LOCK_CYCLES = 20

@@ -1,7 +1,7 @@
 * charge pump testbench: the gain that cal leaves
 
-* plain Newton iterations never found the dc point of these pumps with their own bias, and ngspice
-* went on to gmin stepping after them, so the deck starts with gmin stepping (noopiter)
+* at tt plain Newton iterations did not find the dc point of these pumps with their own bias, and
+* ngspice went on to gmin stepping after them, so the deck starts with gmin stepping (noopiter)
 .option method=trap noopiter
 * every case has its own replica bias for iref and vmid, and vmid here only places the initial conditions
 .param vmid={0.576*vdd} tper=250p tedge=20p tend=150p

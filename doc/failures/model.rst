@@ -47,10 +47,10 @@ Bench time over the CI budget
 
 The whole ``.ci/run`` on revision 0f80d63 took 196.7 core-minutes of bench time (180.4 for the rows, 16.3 for the faults) against 170, and its copy of the reference fault stopped early at tt and ff, so a whole fault run would have cost about 17 core-minutes more. Benches ``loop``, ``model`` and ``pump`` took most of it. Profiles of single decks at tt (``rusage`` and ``/usr/bin/time``, schematic) showed where it went:
 
-- The fits' dc points with 1 Gohm shunts carried 5000 plain Newton iterations (``itl1``, which a held pump at ss and 0 C once needed, see above). None of these points met plain Newton, so ngspice spent all 5000 before its gmin stepping found them: 11 s for the idle point and 25 s for the four held UP copies at tt and 0 C, of a fit of about 140 s at one temperature. The shunted run now goes straight to gmin stepping (``noopiter``), which found the same levels within 1e-8 in 1.3 and 1.7 s. The runs that fall back when the shunted run fails keep the whole sequence with 5000 iterations.
+- The fits' dc points with 1 Gohm shunts carried 5000 plain Newton iterations (``itl1``, which a held pump at ss and 0 C once needed, see above). Neither of the points profiled met plain Newton, so ngspice spent all 5000 before its gmin stepping found them: 11 s for the idle point and 25 s for the four held UP copies at tt and 0 C, of a fit of about 140 s at one temperature. The shunted run now goes straight to gmin stepping (``noopiter``), which found the same levels within 1e-8 in 1.3 and 1.7 s. The runs that fall back when the shunted run fails keep the whole sequence with 5000 iterations.
 - Bench ``bias`` ran 150 ns at the 1 ps largest step that ngspice takes from ``.tran 1p`` when no largest step is given; 10 ps gives the same figures (the enable settling time 16.685 against 16.686 ns at tt) in a tenth of the time.
 - The loop's bias part settled for 80 ns at 20 ps steps with the clock held, where nothing switches; at 100 ps its last point agreed within 25 uV on every node. Its path fit ran at 1 ps; at the fits' 2 ps the fitted delays moved by 0.12 ps or less.
 - The pump's settled cases ran 36 ns at 1 ps. They average whole cycles, and at 2 ps the common mode moved by 0.2 mV and its time constant by 0.3 %. The short cases, which measure pulse charges, stay at 1 ps, since at 2 ps the gain moved by 0.9 %.
-- Bench ``supply`` found its dc point only after a failed plain Newton run; it and the pump decks now start with gmin stepping. Source stepping alone was ten times faster at tt but failed at ff, so it was not kept.
+- Bench ``supply`` found its dc point only after a failed plain Newton run at tt, ss and ff, and benches ``pump`` and ``pumpcal`` after one at tt; they now start with gmin stepping. Source stepping alone was ten times faster at tt but failed at ff, so it was not kept.
 
 With these changes (revision 54a305b), run by ``signoff sim`` at tt side by side with the same three benches of revision 57b6db0, six at once on the schematic, bench ``model`` took 411 s against 586 s, bench ``pump`` 518 s against 690 s and bench ``loop`` 727 s against 839 s, every row within the figures above. Revision b3c3b4d also shortens the loop's clocked power-up (``doc/failures/loop.rst``). Dropping the fits at 50 C would have cut bench ``model`` by a further third, and at tt changed the chosen balance by one code and K by 2 %, but the fits at 0, 50 and 100 C are the fix of R5, so they stay.

@@ -44,7 +44,7 @@ The figures below are from the whole `.ci/run` on revision b3c3b4d, on the schem
 | sensor and pump offset over 30 mismatch seeds, before trim (ps, bench `sensor`) | 12 | 7.0 | 8.0 | 6.8 |
 | seeds where outside stays set after their own balance code, tracking and with cal (bench `sensor`) | 0 | 0, 0 | 0, 0 | 0, 0 |
 | smallest window less the residual pump offset after the balance code, \|mean\| + 3 sigma (ps) | 0 | 3.45 | 4.69 | 3.98 |
-| VC monitor trip offset over the 30 seeds, worst and largest \|mean\| + 3 sigma (mV) | 20 | 12.2, 17.8 | 12.8, 18.8 | 12.2, 17.5 |
+| VC monitor trip offset over the 30 seeds, worst and largest \|mean\| + 3 sigma (mV) | 20 | 12.25, 17.8 | 12.75, 18.8 | 12.25, 17.5 |
 | pump common mode settled at lock, bench `pump` (mV) | -10 to 10 | -4.1 | 7.8 | -5.2 |
 | model: loop gain after the logic's trim | 0.2 to 0.4 | 0.304 | 0.282 | 0.281 |
 | model: relock after 20 us of standby with 30 C of drift (ns) | 40 | 7.49 | 7.28 | 7.47 |
