@@ -9,7 +9,7 @@ RTL := $(wildcard rtl/*.sv)
 # the parameter package must be compiled before the blocks that import it
 MODEL := model/abaskew_params.sv $(filter-out model/abaskew_params.sv,$(sort $(wildcard model/*.sv)))
 
-.PHONY: check test lint reset-test logic-unit logic-bench model-cases loop model signoff plots bench-% wires2x wires-run crossings clean
+.PHONY: check test lint reset-test logic-unit logic-bench model-cases loop model signoff plots bench-% tables wires2x wires-run crossings clean
 
 # everything that CI runs: the tests, then every configuration through signoff run
 check: test
@@ -77,6 +77,13 @@ signoff:
 plots:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plot.py build/signoff/abaskew/spec/loop
+
+# result tables of the datasheet and the README from the report of a whole signoff run, named by RUN
+# (make tables RUN="whole .ci/run on revision abc1234, 8 cores")
+REPORT ?= build/signoff/abaskew/report.json
+tables:
+	@test -n "$(RUN)" || { echo 'make tables needs RUN="the run that made $(REPORT)"'; exit 1; }
+	$(PYTHON) doc/tables.py '$(RUN)' --report $(REPORT) --config $(CONFIG)
 
 # margins with doubled wire loads
 WIRES := build/wires

@@ -259,6 +259,8 @@ Bench ``model`` runs four cases at each corner. The cold start enables the logic
 
 The figures below are from bench ``model`` (model fitted to the schematic) in the whole ``.ci/run`` on revision b3c3b4d, whose block fits run at 0, 50 and 100 C.
 
+.. begin generated table model (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
+
 .. list-table::
    :header-rows: 1
 
@@ -323,6 +325,8 @@ The figures below are from bench ``model`` (model fitted to the schematic) in th
      - 392, 375
      - 373, 355
 
+.. end generated table model (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
+
 At ss and 0 C the slowest bands lose the first clock pulse of the fit's deck (``doc/failures/model.rst``), and the fit pairs their edges from the last one back. The line fit's residual is larger at ss, where the delay's curve over VC is steeper than a quadratic at 0 C (5.0 ps rms on revision b3c3b4d).
 
 Bench ``logic`` runs 39 cases with no failure (whole ``.ci/run`` on revision b3c3b4d): cold start, standby relock, the wake with a stale UP, the ramp in continuous and gated tracking (shortened to 10 us, on a parameter case with a larger temperature coefficient), loss of lock in the hold mode, the registers, a calibration that cannot succeed (it ends with ``cal_fail`` and trim 4), the calibration at band steps of 8 and 15 ps, windows of 4 and 8 ps and untrimmed K of 0.15 to 0.5, each of which trims to K = 0.300 (0.3125 from 0.5), and eleven dies with offsets. The Icarus reset test finds no unknown output bit after reset.
@@ -370,6 +374,8 @@ Planted faults
 
 ``signoff run`` applies each patch in ``tests/faults/`` to a copy of the project and reruns the row that the patch aims at, at every corner. Each patch says in its first lines that it is a deliberate test bug.
 
+.. begin generated table faults (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
+
 .. list-table::
    :header-rows: 1
 
@@ -394,12 +400,16 @@ Planted faults
      - ``gated_arm_pairs``
      - caught: 5 arm errors at tt, ss and ff
 
+.. end generated table faults (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
+
 Each fault aims at the shortest bench that catches its slip. The arm fault reruns bench ``gated``, the 16 gated arms of bench ``sensor`` alone. The capacitance fault reruns bench ``pumpcal``, the three pumps of bench ``pump`` that give the gain with ``cal`` set and without, held apart so that the fault reruns a short deck, and its row ``pump_cal_share`` is met on the design at tt, ss and ff. The reference fault reruns bench ``model``, because only the model's trimmed gain shows it; at tt and ff its copy once stopped in the fits' dc point of the three DN copies at 0 C (revision 0f80d63), and each DN copy now has a dc deck of its own. The results are from the faults check of the whole ``.ci/run`` on revision b3c3b4d, which caught all four.
 
 Closed loop
 -----------
 
 Bench ``loop`` first fits the blocks at the corner's temperature and runs the model's cold start, in which the logic searches the bands and calibrates the trim. The closed loop then runs every analog block as transistors in one ngspice deck (636 devices with both trees and the run retime flop), with the band, trim and balance codes that the logic chose held on the pins. The supplies ramp over 1 ns with the clock held, the bias settles for 80 ns (steps of up to 100 ps, since nothing switches), and a 4.3 ns power-up run clocks the lines with VC preset for 2 ns and the sensor clear, then pulls VCA and VCB to the values that give 50 ps of skew inside the VC window, from a fit of both paths at the chosen bands. The loop run starts from a dc point with every node held at the power-up's last levels, so that the charge on the monitor's follower gates agrees with VC. A start by ``uic`` threw VCA and VCB about 0.1 V at the first step with the present monitor. The sensor's clear is released after 1 ns. After 12 ns, tile B's supply steps down by 35 mV with a 50 ps edge, and the run ends at 20 ns. Lock is judged over the last 20 cycles before the step and the last 20 cycles of the run, and the settled ripple and VC over the 20 cycles before the step. The model then runs the same step from the same codes and voltages, and both loop gains are fitted to the first 40 updates of the response by the same code. The model's gain at the default trim is printed beside them. The figures are from bench ``loop`` on the schematic and the model, in the whole ``.ci/run`` on revision b3c3b4d.
+
+.. begin generated table loop (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
 
 .. list-table::
    :header-rows: 1
@@ -485,6 +495,8 @@ Bench ``loop`` first fits the blocks at the corner's temperature and runs the mo
      - 606
      - 635
 
+.. end generated table loop (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
+
 On revision b017333 the model's calibration read K about 15 % high, because the fits took the calibration slice from held currents (0.146 of the full current at tt) while the pulsed pump left 0.125 on (``doc/failures/model.rst``), so the trimmed gains sat near 0.25 rather than 0.3. The pump now calibrates by capacitance, and the fits take the share from pulse pairs with ``cal`` set and without (record ``pump_cal``) and the balance step from the held DN current at codes +8 and -8 (record ``pump_balance``).
 
 .. image:: lock_transient.png
@@ -499,6 +511,8 @@ Supply step
 -----------
 
 Bench ``supply`` runs line B into tree B on bands 0, 2 and 4 at the corner's supply and at +35 and -35 mV, and prints the change of their delay on both edges. Its row holds the worst change to 6 ps, half of the ``supply_step`` limit, so that the loop's overshoot, the ripple and the band that the logic picks have room. The figures are from the same run.
+
+.. begin generated table supply (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
 
 .. list-table::
    :header-rows: 1
@@ -519,12 +533,16 @@ Bench ``supply`` runs line B into tree B on bands 0, 2 and 4 at the corner's sup
      - **18.3**
      - **6.5**
 
+.. end generated table supply (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
+
 The line's delay falls with its own supply. A stage that is starved on both sides trips about one threshold from the rail that it leaves, so its starved swing, and its delay, does not grow with the supply even at a constant starving current. SLVT switches, which let each starved node swing nearly to the far rail, with cascoded starving current, turned the line's sensitivity to +85 to +132 ps/V and brought the loop's step to 10.9, 14.5 and 7.5 ps at tt, ss and ff, but each of three attempts lost a dc point of a block fit at some corner and none is in the netlist (``doc/failures/delay_line.rst``).
 
 Delay lines
 -----------
 
 Bench ``line`` runs both lines into their trees and leaf loads at every corner in four decks: both lines on every band with VCA at the VC window's low limit, vmid and high limit and VCB mirrored about vmid, 238 band changes on line A at 17 clock phases, ``run`` toggled 16 times through the retime flop on bands 6 and 7, and one wake through the flop followed by 16 releases of ``clear`` at 16 phases with two sensors that read +skew and -skew. The correction range is taken from the preset point, both lines on band 4 at vmid, where the band search starts and a wake presets VC. The overlap of two adjacent bands is the span that they share over the larger of their two fine ranges. The figures are from the same run.
+
+.. begin generated table line (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
 
 .. list-table::
    :header-rows: 1
@@ -585,12 +603,16 @@ Bench ``line`` runs both lines into their trees and leaf loads at every corner i
      - 62 to 71
      - 29 to 33
 
+.. end generated table line (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
+
 The pump is present but off through the releases, with VC preset, as in the logic's wake state, so every judged window sees the wake's skew. Band changes were simulated on line A only, one every 9/17 of a period, which is closer together than the logic makes them. A restart by ``run`` loses no pulse on the slowest bands (16 restarts on bands 6 and 7 at ss and 0 C, a development run of bench ``line`` that is not a CI corner), although the first leaf edge after it arrives early or late by up to 27 ps. Bench ``line`` took 9.2, 9.0 and 9.8 minutes at tt, ss and ff on one core in that run. A deck that stops on its time step at 1.9 ps is run again at 1.3 ps and then 0.9 ps, which took bench ``line`` to 11.9 minutes at ff in a development run (``doc/failures/line_bench.rst``).
 
 Blocks
 ------
 
 Each block has its own bench in ``bench/``, run on the schematic with its biases from the replica bias, and every figure that this datasheet quotes from those benches has a row in ``signoff/abaskew.toml`` with its design target as the limit (the row's ``about`` gives where the target comes from). Latency and power targets are held at tt, where the architecture gives them. The figures are from the whole ``.ci/run`` on revision b3c3b4d, as the loop's. Bold figures miss their target and are listed in ``signoff/pending``.
+
+.. begin generated table blocks (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
 
 .. list-table::
    :header-rows: 1
@@ -812,7 +834,11 @@ Each block has its own bench in ``bench/``, run on the schematic with its biases
      -
      -
 
+.. end generated table blocks (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
+
 The skew sensor's own figures come from bench ``pfd`` in the same run, which compares nine skews from -50 to +50 ps and releases ``clear`` at 8 phases at +50 and -50 ps.
+
+.. begin generated table pfd (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
 
 .. list-table::
    :header-rows: 1
@@ -838,12 +864,16 @@ The skew sensor's own figures come from bench ``pfd`` in the same run, which com
      - 29.2
      - 40.0
 
+.. end generated table pfd (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
+
 The VC monitor compares VCA and VCB with both window references. Each of the four inputs passes a 128-fin NMOS follower, each comparison a static preamplifier of 192-fin pairs on 200 kohm loads with a gain of about six, and an eight-fin clocked latch, and ``vc_high`` (VCA above its upper limit or VCB below its lower) and ``vc_low`` (the reverse) each have a result latch that either of its comparisons sets. Only NMOS gates sit on VCA and VCB. A decision steps a 20 fF VC node by 293, 56 and 152 uV at tt, ss and ff (row ``monitor_kick``), and the loop's settled ripple is 0.17, 0.04 and 0.23 ps. Over the 30 seeds of bench ``sensor`` the worst trip offset is 12.25, 12.75 and 12.25 mV and the largest \|mean\| + 3 sigma of the four comparisons 17.8, 18.8 and 17.5 mV, against 20 mV (``doc/failures/vc_monitor.rst``). The monitor draws 18.2 uW at tt, of its 20 uW budget. The divider holds its dynamic nodes with weak keepers and the sensor gives its dynamic nodes a dc state with off leaker devices, so no block holds a resistor above 10 Mohm (``tests/test_netlists.py``).
 
 Sensor and pump under mismatch
 ------------------------------
 
 Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every device of the sensor and the pump for 30 fixed seeds (1001 to 1030), in a series of short runs. Every sensor starts from the levels of a nominal sensor released in a one-copy run, so the first fall of each run is compared. The sensor run gives each seed's balance, where UP and DN are equally wide, and its gain, from a cycle at -10 and one at +10 ps, with each sensor loaded by the pump's input gates. A pump run drives each seed's pump at balance code 0 with ideal UP and DN pulses at the nominal sensor's narrowest width, 10 ps apart either way, which gives the pump's own offset and the slope of its net charge, and each seed's zero-charge skew before trim is taken as its balance plus that offset over the sensor's gain. Each seed's balance code is then found as the logic finds it: from code 0 one code at a time towards a smaller offset, stopping at the first code at which the sign of the pump's own offset has changed. The runs for it take one pair of equal pulses, a probe 8 codes away gives each seed's slope, and the predicted code and the one before it settle each search, so three runs of 30 to 50 pumps do for all seeds. A seed whose code reaches -16 or +15 without a change of sign is counted in ``balance_stuck_seeds`` and keeps code 0, as the logic does. The same runs probe each seed's own ``outside`` window about its balance point. One more run sets ``cal`` on every pump at its code. Five runs of six seeds check that ``outside`` clears at the zero-charge skews after each seed's code, in tracking and with ``cal`` set, each read by its own copy with ``outside`` set at the start, and one run sweeps 16 phases of ``cmp_arm`` in gated mode on nominal sensors. Bench ``gated`` runs that last deck alone for the planted fault ``sensor_arm_clear``. The same bench then runs the VC monitor over the same seeds (``bench/monitor_seeds.py``): each seed's monitor decides once a run with its own input levels, and Python bisects each of its four trip points to 1 mV from a bracket of +-16 mV, widened up to +-120 mV where a trip lies beyond it. The figures below are from the whole ``.ci/run`` on revision b3c3b4d (schematic), with the run time of each bench on its own core while the run's other benches shared the machine.
+
+.. begin generated table mismatch (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
 
 .. list-table::
    :header-rows: 1
@@ -934,6 +964,8 @@ Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every
      - 30
      - 30
 
+.. end generated table mismatch (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
+
 Seeds at the edge of their window change sides with the integration method and step (``doc/failures/skew_sensor.rst``), so bench ``sensor`` also probes each seed's own window about its balance point, at 5 ps first and then by bisection of the nearer edges between 2 and 8 ps, and prints the smallest distance from a seed's balance to either of its own edges (``seed_window_min_ps``, bracketed to 0.75 ps).
 
 The sensor alone balances with a sigma under 1 ps. Before trim the offset is the pump's, whose spread follows its sinks, its sources and its parking followers (``doc/failures/charge_pump.rst``). The balance code takes the pump's own offset to within about one step, 0.7 to 0.9 ps at tt, and the residual's \|mean\| + 3 sigma is near 2 ps against the smallest window. The balance legs are held as sign and magnitude inside the pump, so codes -1, 0 and +1 differ by one unit and the carries sit at -8/-9 and +7/+8, where few dies stop. The window's edges are set by devices of four to twelve fins, which keeps each seed's own window at 3.5 ps or more from its balance point. With ``cal`` set the pump keeps its current and its switch-node charges, so its residual is the same as in tracking within 0.02 ps.
@@ -951,6 +983,8 @@ Run times
 ---------
 
 Every bench runs on one core, and ``signoff run`` runs the benches side by side, so the bench times below add up to the run's core time. The whole ``.ci/run`` on a clean clone with an empty home, on revision b3c3b4d on all 8 cores, took 33.2 minutes and ended ``SIGNOFF OPEN``: every missed row is on the list in ``signoff/pending``, and the faults check caught all four faults. Its benches took 151.7 core-minutes, 129.3 for the rows and 22.3 for the faults, against the 170 core-minutes that the whole run may take, so the run meets that budget; the run on revision 0f80d63 took 196.7 (``doc/failures/model.rst`` gives where the time went and what cut it). ``signoff run`` starts as many benches at once as the machine has cores, and the same deck took about 1.3 times its time alone with eight running. Benches ``loop``, ``line``, ``pump`` and ``model`` take most of it: the loop's block fits, power-up and 20 ns run at 1 ps, the line's wake releases at 16 phases, the pump's short cases at 1 ps and settled cases over 36 ns, and the model's fits at three temperatures. The table gives each bench's printed run time, or its log's, in seconds.
+
+.. begin generated table run_times (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
 
 .. list-table::
    :header-rows: 1
@@ -1027,6 +1061,24 @@ Every bench runs on one core, and ``signoff run`` runs the benches side by side,
      - 28
      - 30
      - 32
+
+.. end generated table run_times (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
+
+.. begin generated table run_totals (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - benches of the rows, core-minutes
+     - 129.3
+   * - benches of the faults, core-minutes
+     - 22.3
+   * - all benches, core-minutes
+     - 151.7
+
+.. end generated table run_totals (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
 
 Bench ``logic`` took 84 s, and 79 s under its fault, and bench ``buffer`` 2 s at tt and at ss and 0 C. Bench ``sensor`` includes the VC monitor's seeds. The reference fault's copy of bench ``model`` ran to its end at every corner, so it costs that bench's whole time three times over.
 

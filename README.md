@@ -25,6 +25,8 @@ The analog blocks are transistor-level ngspice subcircuits. The control logic is
 
 The figures below are from the whole `.ci/run` on revision b3c3b4d, on the schematic and on the real-number model fitted to it. Nothing of the IP is drawn. Bench `loop` runs the model's cold start at the corner, then the whole loop on transistors (636 devices with both trees) from the band and trim codes that the logic chose there, with the control voltages set for 50 ps of skew. Bold figures miss their limit and are listed in `signoff/pending`, with every row that has no figure yet. The datasheet gives every row, the block rows among them.
 
+<!-- begin generated table results (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand) -->
+
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
 | band A, band B, trim and balance chosen by the logic on the model |  | 5, 2, 4, 5 | 6, 2, 6, -1 | 5, 3, 3, 3 |
@@ -51,6 +53,8 @@ The figures below are from the whole `.ci/run` on revision b3c3b4d, on the schem
 | model: peak skew through the 0 to 100 C ramp (ps), band changes | 25, at least 1 | 11.2, 3 | 14.5, 3 | 11.1, 3 |
 | model: assertions fired | 0 | 0 | 0 | 0 |
 | wrong-sign comparisons after a clear release (bench `pfd`) | 0 | 0 | 0 | 0 |
+
+<!-- end generated table results (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand) -->
 
 The supply step misses at ss, because the line's delay falls with its own supply as the tree's does. The pump has a signed balance trim on its DN branch, and calibration, which no longer waits for lock, sets it first until `lead` changes sign and then measures the trim at one eighth of the gain with seven units of capacitance added to VCA and VCB. Over the 30 mismatch seeds of bench `sensor` the offset before trim is 7.0, 8.0 and 6.8 ps at tt, ss and ff, and after each seed's own balance code `outside` clears on every seed, with cal set and without. At ff the pump's own offset at 3 sigma needs more balance codes than the code has (`signoff/pending`). The VC monitor's trip offset over the same seeds is 17.5 to 18.8 mV at 3 sigma against 20 mV. Bench `logic` (no corner) runs 39 cases of the logic closed around the model with no failure, among them eleven dies with the offsets of bench `sensor` at 3 sigma, each of which sets its balance and calibrates, and one beyond the balance range that ends in `cal_fail`. It flags the calibration that cannot succeed and finds no unknown output after reset in Icarus. The flow of the logic and the jitter estimate are not written yet. The datasheet (`doc/datasheet.rst`) gives the block figures, the registers, the model, the planted faults, the run times and the margins with doubled wire loads (`doc/wires2x.rst`) and at the crossings of the specification's ranges (`doc/crossings.rst`, both from earlier revisions), and `doc/design_review.rst` gives the reviews. The whole `.ci/run` on revision b3c3b4d on 8 cores took 33.2 minutes and ended SIGNOFF OPEN: every missed row is on the list in `signoff/pending`, and the faults check caught all four planted faults. Its benches took 151.7 core-minutes (129.3 for the rows, 22.3 for the faults) against the 170 that CI may take.
 
