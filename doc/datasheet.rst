@@ -8,9 +8,9 @@ Every figure below names the bench that made it and comes either from the schema
 Operation
 ---------
 
-The loop updates once a 250 ps cycle. The sensor is a falling-edge phase detector whose reset passes through a delay, so each comparison gives UP and DN a minimum pulse of about 34 ps at tt and there is no dead zone. UP is longer than DN by the skew t(leaf_b) - t(leaf_a). UP sinks the pump current from VCA and sources it into VCB, and a lower VC starves its line more. The loop gain per update is K = (g_A + g_B) I / C, with g the delay-versus-VC slope of a line at its operating point, I the pump current and C the 20 fF on each control voltage. The pump current is I_unit (4 + trim), about 10 uA at the default trim code 4, and the logic's calibration sets the trim so that K is 0.3 at each corner. vmid is 0.576 vdd and the VC window is vmid +-0.155 vdd, which puts the lines lower on their delay curve at ss, where they are slower, and higher at ff.
+The loop updates once a 250 ps cycle. The sensor is a falling-edge phase detector whose reset passes through a delay, so each comparison gives UP and DN a minimum pulse and there is no dead zone (the skew sensor's table under Blocks gives the pulse at each corner). UP is longer than DN by the skew t(leaf_b) - t(leaf_a). UP sinks the pump current from VCA and sources it into VCB, and a lower VC starves its line more. The loop gain per update is K = (g_A + g_B) I / C, with g the delay-versus-VC slope of a line at its operating point, I the pump current and C the 20 fF on each control voltage. The pump current is I_unit (4 + trim), about 10 uA at the default trim code 4, and the logic's calibration sets the trim so that K is 0.3 at each corner. vmid is 0.576 vdd and the VC window is vmid +-0.155 vdd, which puts the lines lower on their delay curve at ss, where they are slower, and higher at ff.
 
-``run`` from the logic is retimed by one flop on the rising edge of the buffered clock (``run_retime``, 41 to 46 ps from clock to output at tt), and that flop drives the gate at the input of both lines, so both lines start and stop in the same clock low phase. The gate is a latch that is transparent while the clock is low, so a line starts and stops on whole pulses. Three inverters starved from VC (with a minimum leg on ``nb_min``) and three inverters starved from a per-line band DAC follow. Each section starves both edges through mirrors taken from the line's own supply, so only ground-referenced gate voltages cross between supplies.
+``run`` from the logic is retimed by one flop on the rising edge of the buffered clock (``run_retime``, whose clock-to-output time the delay-line table gives), and that flop drives the gate at the input of both lines, so both lines start and stop in the same clock low phase. The gate is a latch that is transparent while the clock is low, so a line starts and stops on whole pulses. Three inverters starved from VC (with a minimum leg on ``nb_min``) and three inverters starved from a per-line band DAC follow. Each section starves both edges through mirrors taken from the line's own supply, so only ground-referenced gate voltages cross between supplies.
 
 The sensor's ``clear`` asserts at once. Its release is retimed to the later of the two falling leaf edges, so the detector re-arms while both leaves are next high and the first pair it compares after a release is A(k) with B(k) for any skew under half a period.
 
@@ -70,7 +70,7 @@ Ports
      - leaf A fell first; the last skew exceeded the window (asynchronous)
    * - ``vc_high``, ``vc_low``
      - out
-     - VCA above or below the VC window, sampled on ``clk_logic``
+     - ``vc_high``: VCA above its upper limit or VCB below its lower limit. ``vc_low``: VCA below its lower limit or VCB above its upper limit. Both sampled on ``clk_logic``
    * - ``clk_logic``
      - out
      - 500 MHz logic clock
@@ -211,7 +211,7 @@ In tracking, a synchronised ``vc_high`` steps D down by one band and ``vc_low`` 
 
 Calibration follows the band search after 16 cycles of tracking and does not wait for ``locked``, because a die whose pump offset is larger than the ``outside`` window cannot lock until its balance is set. A calibration requested through bit 5 of the control register starts in the same way. ``cal`` rises as the calibration starts and stays high until it ends, so the seven added units of capacitance join VCA and VCB once, taking each 7/8 of the way to vmid, and every update of the calibration is made with the pump's full current at one eighth of the gain. Every settle runs in the continuous mode for 64 cycles, ten time constants of the loop at one eighth of an untrimmed K of 0.15.
 
-The balance is set first. After a settle, ``lead`` is sampled on 7 cycles and taken by majority, and the balance code is stepped by one, down when ``lead`` is high (UP wider at the settled point, so the DN branch is too strong) and up when it is low. The loop settles again, and the search stops at the first code at which ``lead`` has changed sign. The settled skew then lies within about one code (0.7 ps at tt) of the sensor's own balance point, where ``outside`` clears.
+The balance is set first. After a settle, ``lead`` is sampled on 7 cycles and taken by majority, and the balance code is stepped by one, down when ``lead`` is high (UP wider at the settled point, so the DN branch is too strong) and up when it is low. The loop settles again, and the search stops at the first code at which ``lead`` has changed sign. The settled skew then lies near the sensor's own balance point, where ``outside`` clears, but not yet within one code of it. A code moves the nominal pump's net charge by about 0.93 ps of pulse width below code 0 and 1.14 ps above it (exploratory run at tt), and a mismatched unit can make one step twice that (``doc/failures/charge_pump.rst``). The mismatch table under Blocks gives the residual that remains.
 
 The trim is then measured in the gated mode, with ``gated`` and ``cmp_arm`` raised only for the band steps and the counts. Each of four pairs steps D by two bands and counts arms until ``outside`` clears, settles, steps four bands the other way and counts again, settles, then returns two bands and settles, with the direction alternating from pair to pair so that D stays within two bands of its start. The sum of the four differences is 4 ln 2 / -ln(1 - K/8), about 72.6 at K = 0.3, independent of the band step and the window. The trim is rescaled as (4 + trim) x sum / 72.6 and the measurement repeated while the code moves, for three rounds at most. A balance at -16 or +15 with no change of ``lead``, a count past 255, no room for two bands either way, a trim at its end, or a sum outside 62 to 87 at the last round sets ``cal_fail``, restores trim 4 and balance 0 and walks the bands back. ``cal`` falls as the calibration ends and leaves VC where it is. Because the balance scales the DN branch alone, UP and DN steps of the trimmed loop differ in gain by the balance code's share, and the trim sets their mean near 0.3.
 
@@ -257,11 +257,11 @@ The model keeps four assertions, each counted in row ``model_assertions``: one t
 
 Bench ``model`` runs four cases at each corner. The cold start enables the logic with calibration and reports the band, trim and balance codes that it chose. The step starts from those codes with VCA and VCB set for 50 ps of skew and fits the loop gain to the response, as bench ``loop`` does on transistors. The relock case puts the locked loop into standby for 20 us while every temperature rises by 30 C (25 to 55 C at tt, 70 to 100 C at ss, 0 to 30 C at ff) and measures the time from the wake to the first compared edge from which the skew stays within 8 ps for 20 cycles. The ramp takes tile A from 0 to 100 C in 50 us with tile B 30 C behind. The 30 C lag moves the skew by under 10 ps, which the fine range takes up without a band change, so the ramp case first walks D through the band register in the hold mode until VCA is within one band of the VC limit that the heating drives it towards, and starts the ramp from there.
 
-The figures below are from bench ``model`` (model fitted to the schematic) in the whole ``.ci/run`` on revision b3c3b4d, whose block fits run at 0, 50 and 100 C.
+The table gives the figures of bench ``model`` (model fitted to the schematic), whose block fits run at 0, 50 and 100 C, from the run that its caption names.
 
 .. begin generated table model (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
 
-.. list-table::
+.. list-table:: Figures of the whole .ci/run on revision b3c3b4d, filled in by hand before doc/tables.py, which rewrites this table
    :header-rows: 1
 
    * - figure
@@ -376,7 +376,7 @@ Planted faults
 
 .. begin generated table faults (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
 
-.. list-table::
+.. list-table:: Figures of the whole .ci/run on revision b3c3b4d, filled in by hand before doc/tables.py, which rewrites this table
    :header-rows: 1
 
    * - fault
@@ -402,16 +402,16 @@ Planted faults
 
 .. end generated table faults (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
 
-Each fault aims at the shortest bench that catches its slip. The arm fault reruns bench ``gated``, the 16 gated arms of bench ``sensor`` alone. The capacitance fault reruns bench ``pumpcal``, the three pumps of bench ``pump`` that give the gain with ``cal`` set and without, held apart so that the fault reruns a short deck, and its row ``pump_cal_share`` is met on the design at tt, ss and ff. The reference fault reruns bench ``model``, because only the model's trimmed gain shows it; at tt and ff its copy once stopped in the fits' dc point of the three DN copies at 0 C (revision 0f80d63), and each DN copy now has a dc deck of its own. The results are from the faults check of the whole ``.ci/run`` on revision b3c3b4d, which caught all four.
+Each fault aims at the shortest bench that catches its slip. The arm fault reruns bench ``gated``, the 16 gated arms of bench ``sensor`` alone. The capacitance fault reruns bench ``pumpcal``, the three pumps of bench ``pump`` that give the gain with ``cal`` set and without, held apart so that the fault reruns a short deck, and its row ``pump_cal_share`` is met on the design at tt, ss and ff. The reference fault reruns bench ``model``, because only the model's trimmed gain shows it; at tt and ff its copy once stopped in the fits' dc point of the three DN copies at 0 C (revision 0f80d63), and each DN copy now has a dc deck of its own. The results are those of the faults check in the run that the table's caption names.
 
 Closed loop
 -----------
 
-Bench ``loop`` first fits the blocks at the corner's temperature and runs the model's cold start, in which the logic searches the bands and calibrates the trim. The closed loop then runs every analog block as transistors in one ngspice deck (636 devices with both trees and the run retime flop), with the band, trim and balance codes that the logic chose held on the pins. The supplies ramp over 1 ns with the clock held, the bias settles for 80 ns (steps of up to 100 ps, since nothing switches), and a 4.3 ns power-up run clocks the lines with VC preset for 2 ns and the sensor clear, then pulls VCA and VCB to the values that give 50 ps of skew inside the VC window, from a fit of both paths at the chosen bands. The loop run starts from a dc point with every node held at the power-up's last levels, so that the charge on the monitor's follower gates agrees with VC. A start by ``uic`` threw VCA and VCB about 0.1 V at the first step with the present monitor. The sensor's clear is released after 1 ns. After 12 ns, tile B's supply steps down by 35 mV with a 50 ps edge, and the run ends at 20 ns. Lock is judged over the last 20 cycles before the step and the last 20 cycles of the run, and the settled ripple and VC over the 20 cycles before the step. The model then runs the same step from the same codes and voltages, and both loop gains are fitted to the first 40 updates of the response by the same code. The model's gain at the default trim is printed beside them. The figures are from bench ``loop`` on the schematic and the model, in the whole ``.ci/run`` on revision b3c3b4d.
+Bench ``loop`` first fits the blocks at the corner's temperature and runs the model's cold start, in which the logic searches the bands and calibrates the trim. The closed loop then runs every analog block as transistors in one ngspice deck (636 devices with both trees and the run retime flop), with the band, trim and balance codes that the logic chose held on the pins. The supplies ramp over 1 ns with the clock held, the bias settles for 80 ns (steps of up to 100 ps, since nothing switches), and a 4.3 ns power-up run clocks the lines with VC preset for 2 ns and the sensor clear, then pulls VCA and VCB to the values that give 50 ps of skew inside the VC window, from a fit of both paths at the chosen bands. The loop run starts from a dc point with every node held at the power-up's last levels, so that the charge on the monitor's follower gates agrees with VC. A start by ``uic`` threw VCA and VCB about 0.1 V at the first step with the present monitor. The sensor's clear is released after 1 ns. After 12 ns, tile B's supply steps down by 35 mV with a 50 ps edge, and the run ends at 20 ns. Lock is judged over the last 20 cycles before the step and the last 20 cycles of the run, and the settled ripple and VC over the 20 cycles before the step. The model then runs the same step from the same codes and voltages, and both loop gains are fitted to the first 40 updates of the response by the same code. The model's gain at the default trim is printed beside them. The table gives the figures of bench ``loop`` on the schematic and the model, from the run that its caption names.
 
 .. begin generated table loop (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
 
-.. list-table::
+.. list-table:: Figures of the whole .ci/run on revision b3c3b4d, filled in by hand before doc/tables.py, which rewrites this table
    :header-rows: 1
 
    * - figure
@@ -505,16 +505,16 @@ On revision b017333 the model's calibration read K about 15 % high, because the 
 
 Both plots were drawn by ``doc/plot.py`` (``make plots``) from the run folders of bench ``loop`` at tt, ss and ff of an earlier revision, with bands 4 and 4 and trim 8, and have not been redrawn. The shaded band is the 8 ps lock limit.
 
-Bold figures miss their limit. The supply step gives 16.9 ps at ss, because the line's delay falls with its own supply, as the tree's does, so the two add instead of cancelling (see the supply step below).
+Bold figures miss their limit. The supply step misses at ss, because the line's delay falls with its own supply, as the tree's does, so the two add instead of cancelling (see the supply step below).
 
 Supply step
 -----------
 
-Bench ``supply`` runs line B into tree B on bands 0, 2 and 4 at the corner's supply and at +35 and -35 mV, and prints the change of their delay on both edges. Its row holds the worst change to 6 ps, half of the ``supply_step`` limit, so that the loop's overshoot, the ripple and the band that the logic picks have room. The figures are from the same run.
+Bench ``supply`` runs line B into tree B on bands 0, 2 and 4 at the corner's supply and at +35 and -35 mV, and prints the change of their delay on both edges. Its row holds the worst change to 6 ps, half of the ``supply_step`` limit, so that the loop's overshoot, the ripple and the band that the logic picks have room. The table is generated from the run that its caption names.
 
 .. begin generated table supply (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
 
-.. list-table::
+.. list-table:: Figures of the whole .ci/run on revision b3c3b4d, filled in by hand before doc/tables.py, which rewrites this table
    :header-rows: 1
 
    * - figure
@@ -540,11 +540,11 @@ The line's delay falls with its own supply. A stage that is starved on both side
 Delay lines
 -----------
 
-Bench ``line`` runs both lines into their trees and leaf loads at every corner in four decks: both lines on every band with VCA at the VC window's low limit, vmid and high limit and VCB mirrored about vmid, 238 band changes on line A at 17 clock phases, ``run`` toggled 16 times through the retime flop on bands 6 and 7, and one wake through the flop followed by 16 releases of ``clear`` at 16 phases with two sensors that read +skew and -skew. The correction range is taken from the preset point, both lines on band 4 at vmid, where the band search starts and a wake presets VC. The overlap of two adjacent bands is the span that they share over the larger of their two fine ranges. The figures are from the same run.
+Bench ``line`` runs both lines into their trees and leaf loads at every corner in four decks: both lines on every band with VCA at the VC window's low limit, vmid and high limit and VCB mirrored about vmid, 238 band changes on line A at 17 clock phases, ``run`` toggled 16 times through the retime flop on bands 6 and 7, and one wake through the flop followed by 16 releases of ``clear`` at 16 phases with two sensors that read +skew and -skew. The correction range is taken from the preset point, both lines on band 4 at vmid, where the band search starts and a wake presets VC. The overlap of two adjacent bands is the span that they share over the larger of their two fine ranges. The table is generated from the run that its caption names, and a band step outside the 8 to 15 ps design target is bold.
 
 .. begin generated table line (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
 
-.. list-table::
+.. list-table:: Figures of the whole .ci/run on revision b3c3b4d, filled in by hand before doc/tables.py, which rewrites this table
    :header-rows: 1
 
    * - figure
@@ -556,7 +556,7 @@ Bench ``line`` runs both lines into their trees and leaf loads at every corner i
      - 50
      - 143.5
      - 119.4
-     - 142.1
+     - 142.2
    * - worst overlap of adjacent bands (%)
      - 20
      - 87.1
@@ -605,16 +605,16 @@ Bench ``line`` runs both lines into their trees and leaf loads at every corner i
 
 .. end generated table line (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
 
-The pump is present but off through the releases, with VC preset, as in the logic's wake state, so every judged window sees the wake's skew. Band changes were simulated on line A only, one every 9/17 of a period, which is closer together than the logic makes them. A restart by ``run`` loses no pulse on the slowest bands (16 restarts on bands 6 and 7 at ss and 0 C, a development run of bench ``line`` that is not a CI corner), although the first leaf edge after it arrives early or late by up to 27 ps. Bench ``line`` took 9.2, 9.0 and 9.8 minutes at tt, ss and ff on one core in that run. A deck that stops on its time step at 1.9 ps is run again at 1.3 ps and then 0.9 ps, which took bench ``line`` to 11.9 minutes at ff in a development run (``doc/failures/line_bench.rst``).
+The pump is present but off through the releases, with VC preset, as in the logic's wake state, so every judged window sees the wake's skew. Band changes were simulated on line A only, one every 9/17 of a period, which is closer together than the logic makes them. A restart by ``run`` loses no pulse on the slowest bands (16 restarts on bands 6 and 7 at ss and 0 C, a development run of bench ``line`` that is not a CI corner), although the first leaf edge after it arrives early or late by up to 27 ps. The run-time table gives the bench's time at each corner. A deck that stops on its time step at 1.9 ps is run again at 1.3 ps and then 0.9 ps, which took bench ``line`` to 11.9 minutes at ff in a development run (``doc/failures/line_bench.rst``).
 
 Blocks
 ------
 
-Each block has its own bench in ``bench/``, run on the schematic with its biases from the replica bias, and every figure that this datasheet quotes from those benches has a row in ``signoff/abaskew.toml`` with its design target as the limit (the row's ``about`` gives where the target comes from). Latency and power targets are held at tt, where the architecture gives them. The figures are from the whole ``.ci/run`` on revision b3c3b4d, as the loop's. Bold figures miss their target and are listed in ``signoff/pending``.
+Each block has its own bench in ``bench/``, run on the schematic with its biases from the replica bias, and every figure that this datasheet quotes from those benches has a row in ``signoff/abaskew.toml`` with its design target as the limit (the row's ``about`` gives where the target comes from). Latency and power targets are held at tt, where the architecture gives them. The table is generated from the run that its caption names, as the loop's, and gives each row's limit as the configuration holds it. Bold figures miss their target and are listed in ``signoff/pending``, and n/a marks a corner at which the row is not held.
 
 .. begin generated table blocks (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
 
-.. list-table::
+.. list-table:: Figures of the whole .ci/run on revision b3c3b4d, filled in by hand before doc/tables.py, which rewrites this table
    :header-rows: 1
 
    * - bench
@@ -836,11 +836,11 @@ Each block has its own bench in ``bench/``, run on the schematic with its biases
 
 .. end generated table blocks (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
 
-The skew sensor's own figures come from bench ``pfd`` in the same run, which compares nine skews from -50 to +50 ps and releases ``clear`` at 8 phases at +50 and -50 ps.
+The skew sensor's own figures come from bench ``pfd``, which compares nine skews from -50 to +50 ps and releases ``clear`` at 8 phases at +50 and -50 ps. The table's caption names its run.
 
 .. begin generated table pfd (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
 
-.. list-table::
+.. list-table:: Figures of the whole .ci/run on revision b3c3b4d, filled in by hand before doc/tables.py, which rewrites this table
    :header-rows: 1
 
    * - figure
@@ -866,16 +866,16 @@ The skew sensor's own figures come from bench ``pfd`` in the same run, which com
 
 .. end generated table pfd (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
 
-The VC monitor compares VCA and VCB with both window references. Each of the four inputs passes a 128-fin NMOS follower, each comparison a static preamplifier of 192-fin pairs on 200 kohm loads with a gain of about six, and an eight-fin clocked latch, and ``vc_high`` (VCA above its upper limit or VCB below its lower) and ``vc_low`` (the reverse) each have a result latch that either of its comparisons sets. Only NMOS gates sit on VCA and VCB. A decision steps a 20 fF VC node by 293, 56 and 152 uV at tt, ss and ff (row ``monitor_kick``), and the loop's settled ripple is 0.17, 0.04 and 0.23 ps. Over the 30 seeds of bench ``sensor`` the worst trip offset is 12.25, 12.75 and 12.25 mV and the largest \|mean\| + 3 sigma of the four comparisons 17.8, 18.8 and 17.5 mV, against 20 mV (``doc/failures/vc_monitor.rst``). The monitor draws 18.2 uW at tt, of its 20 uW budget. The divider holds its dynamic nodes with weak keepers and the sensor gives its dynamic nodes a dc state with off leaker devices, so no block holds a resistor above 10 Mohm (``tests/test_netlists.py``).
+The VC monitor compares VCA and VCB with both window references. Each of the four inputs passes a 128-fin NMOS follower, each comparison a static preamplifier of 192-fin pairs on 200 kohm loads with a gain of about six, and an eight-fin clocked latch, and ``vc_high`` (VCA above its upper limit or VCB below its lower) and ``vc_low`` (the reverse) each have a result latch that either of its comparisons sets. Only NMOS gates sit on VCA and VCB. Each decision kicks the 20 fF VC nodes (row ``monitor_kick`` in the table above, against 1 mV), and the closed-loop table gives the settled ripple that results. Bench ``sensor`` measures the monitor's trip offsets over its 30 seeds against 20 mV (the mismatch table below, and ``doc/failures/vc_monitor.rst``), and row ``monitor_power`` holds its power to 20 uW at tt. The divider holds its dynamic nodes with weak keepers and the sensor gives its dynamic nodes a dc state with off leaker devices, so no block holds a resistor above 10 Mohm (``tests/test_netlists.py``).
 
 Sensor and pump under mismatch
 ------------------------------
 
-Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every device of the sensor and the pump for 30 fixed seeds (1001 to 1030), in a series of short runs. Every sensor starts from the levels of a nominal sensor released in a one-copy run, so the first fall of each run is compared. The sensor run gives each seed's balance, where UP and DN are equally wide, and its gain, from a cycle at -10 and one at +10 ps, with each sensor loaded by the pump's input gates. A pump run drives each seed's pump at balance code 0 with ideal UP and DN pulses at the nominal sensor's narrowest width, 10 ps apart either way, which gives the pump's own offset and the slope of its net charge, and each seed's zero-charge skew before trim is taken as its balance plus that offset over the sensor's gain. Each seed's balance code is then found as the logic finds it: from code 0 one code at a time towards a smaller offset, stopping at the first code at which the sign of the pump's own offset has changed. The runs for it take one pair of equal pulses, a probe 8 codes away gives each seed's slope, and the predicted code and the one before it settle each search, so three runs of 30 to 50 pumps do for all seeds. A seed whose code reaches -16 or +15 without a change of sign is counted in ``balance_stuck_seeds`` and keeps code 0, as the logic does. The same runs probe each seed's own ``outside`` window about its balance point. One more run sets ``cal`` on every pump at its code. Five runs of six seeds check that ``outside`` clears at the zero-charge skews after each seed's code, in tracking and with ``cal`` set, each read by its own copy with ``outside`` set at the start, and one run sweeps 16 phases of ``cmp_arm`` in gated mode on nominal sensors. Bench ``gated`` runs that last deck alone for the planted fault ``sensor_arm_clear``. The same bench then runs the VC monitor over the same seeds (``bench/monitor_seeds.py``): each seed's monitor decides once a run with its own input levels, and Python bisects each of its four trip points to 1 mV from a bracket of +-16 mV, widened up to +-120 mV where a trip lies beyond it. The figures below are from the whole ``.ci/run`` on revision b3c3b4d (schematic), with the run time of each bench on its own core while the run's other benches shared the machine.
+Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every device of the sensor and the pump for 30 fixed seeds (1001 to 1030), in a series of short runs. Every sensor starts from the levels of a nominal sensor released in a one-copy run, so the first fall of each run is compared. The sensor run gives each seed's balance, where UP and DN are equally wide, and its gain, from a cycle at -10 and one at +10 ps, with each sensor loaded by the pump's input gates. A pump run drives each seed's pump at balance code 0 with ideal UP and DN pulses at the nominal sensor's narrowest width, 10 ps apart either way, which gives the pump's own offset and the slope of its net charge, and each seed's zero-charge skew before trim is taken as its balance plus that offset over the sensor's gain. Each seed's balance code is then found as the logic finds it: from code 0 one code at a time towards a smaller offset, stopping at the first code at which the sign of the pump's own offset has changed. The runs for it take one pair of equal pulses, a probe 8 codes away gives each seed's slope, and the predicted code and the one before it settle each search, so three runs of 30 to 50 pumps do for all seeds. A seed whose code reaches -16 or +15 without a change of sign is counted in ``balance_stuck_seeds`` and keeps code 0, as the logic does. The same runs probe each seed's own ``outside`` window about its balance point. One more run sets ``cal`` on every pump at its code. Five runs of six seeds check that ``outside`` clears at the zero-charge skews after each seed's code, in tracking and with ``cal`` set, each read by its own copy with ``outside`` set at the start, and one run sweeps 16 phases of ``cmp_arm`` in gated mode on nominal sensors. Bench ``gated`` runs that last deck alone for the planted fault ``sensor_arm_clear``. The same bench then runs the VC monitor over the same seeds (``bench/monitor_seeds.py``): each seed's monitor decides once a run with its own input levels, and Python bisects each of its four trip points to 1 mV from a bracket of +-16 mV, widened up to +-120 mV where a trip lies beyond it. The table gives the figures of bench ``sensor`` (schematic) from the run that its caption names, with the run time of each bench on its own core while the run's other benches shared the machine.
 
 .. begin generated table mismatch (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
 
-.. list-table::
+.. list-table:: Figures of the whole .ci/run on revision b3c3b4d, filled in by hand before doc/tables.py, which rewrites this table
    :header-rows: 1
 
    * - figure
@@ -968,9 +968,9 @@ Bench ``sensor`` draws ``delvtrand`` with a sigma of 20 mV / sqrt(nfin) on every
 
 Seeds at the edge of their window change sides with the integration method and step (``doc/failures/skew_sensor.rst``), so bench ``sensor`` also probes each seed's own window about its balance point, at 5 ps first and then by bisection of the nearer edges between 2 and 8 ps, and prints the smallest distance from a seed's balance to either of its own edges (``seed_window_min_ps``, bracketed to 0.75 ps).
 
-The sensor alone balances with a sigma under 1 ps. Before trim the offset is the pump's, whose spread follows its sinks, its sources and its parking followers (``doc/failures/charge_pump.rst``). The balance code takes the pump's own offset to within about one step, 0.7 to 0.9 ps at tt, and the residual's \|mean\| + 3 sigma is near 2 ps against the smallest window. The balance legs are held as sign and magnitude inside the pump, so codes -1, 0 and +1 differ by one unit and the carries sit at -8/-9 and +7/+8, where few dies stop. The window's edges are set by devices of four to twelve fins, which keeps each seed's own window at 3.5 ps or more from its balance point. With ``cal`` set the pump keeps its current and its switch-node charges, so its residual is the same as in tracking within 0.02 ps.
+The sensor alone balances with a sigma under 1 ps. Before trim the offset is the pump's, whose spread follows its sinks, its sources and its parking followers (``doc/failures/charge_pump.rst``). The balance code brings the pump's own offset near zero but not yet within one step, which is about 0.93 ps of pulse width below code 0 and 1.14 ps above it on the nominal pump at tt and up to about twice that where one mismatched unit switches (``doc/failures/charge_pump.rst``). The table gives the residual that remains against the smallest window. The balance legs are held as sign and magnitude inside the pump, so codes -1, 0 and +1 differ by one unit and the carries sit at -8/-9 and +7/+8, where few dies stop. The window's edges are set by devices of four to twelve fins, which keeps each seed's own window clear of its balance point (the table gives the smallest distance). With ``cal`` set the pump keeps its current and its switch-node charges, so its residual stays as in tracking.
 
-At ff the pump's own offset at 3 sigma (9.6 ps) needs about 17 codes of the balance at the sensor's 24 ps pulse, where the code reaches -16 and +15. All 30 seeds stop within -9 to +7 at ff, and a die past the range ends in ``cal_fail`` with the default codes, as case ``balance_fail_p20`` of bench ``logic`` shows. This is listed in ``signoff/pending``.
+In the whole ``.ci/run`` on revision b3c3b4d the pump's own offset at 3 sigma at ff (9.6 ps) needs about 17 codes of the balance at the sensor's 24 ps pulse, where the code reaches -16 and +15. All 30 seeds stop within -9 to +7 at ff in that run, and a die past the range ends in ``cal_fail`` with the default codes, as case ``balance_fail_p20`` of bench ``logic`` shows. This is listed in ``signoff/pending``.
 
 Doubled wire loads and crossings
 --------------------------------
@@ -982,11 +982,11 @@ Nothing analog is drawn on ASAP7, so the layout step of this IP is to double eve
 Run times
 ---------
 
-Every bench runs on one core, and ``signoff run`` runs the benches side by side, so the bench times below add up to the run's core time. The whole ``.ci/run`` on a clean clone with an empty home, on revision b3c3b4d on all 8 cores, took 33.2 minutes and ended ``SIGNOFF OPEN``: every missed row is on the list in ``signoff/pending``, and the faults check caught all four faults. Its benches took 151.7 core-minutes, 129.3 for the rows and 22.3 for the faults, against the 170 core-minutes that the whole run may take, so the run meets that budget; the run on revision 0f80d63 took 196.7 (``doc/failures/model.rst`` gives where the time went and what cut it). ``signoff run`` starts as many benches at once as the machine has cores, and the same deck took about 1.3 times its time alone with eight running. Benches ``loop``, ``line``, ``pump`` and ``model`` take most of it: the loop's block fits, power-up and 20 ns run at 1 ps, the line's wake releases at 16 phases, the pump's short cases at 1 ps and settled cases over 36 ns, and the model's fits at three temperatures. The table gives each bench's printed run time, or its log's, in seconds.
+Every bench runs on one core, and ``signoff run`` runs the benches side by side, so the bench times below add up to the run's core time. The second table gives that core time for the rows and for the faults, against the 170 core-minutes that the whole run may take, and the wall time of the spec and faults checks. The whole ``.ci/run`` on a clean clone with an empty home, on revision b3c3b4d on all 8 cores, took 33.2 minutes and ended ``SIGNOFF OPEN`` with every missed row on the list in ``signoff/pending`` and all four faults caught. The run on revision 0f80d63 took 196.7 core-minutes (``doc/failures/model.rst`` gives where the time went and what cut it). ``signoff run`` starts as many benches at once as the machine has cores, and the same deck took about 1.3 times its time alone with eight running. Benches ``loop``, ``line``, ``pump`` and ``model`` take most of it: the loop's block fits, power-up and 20 ns run at 1 ps, the line's wake releases at 16 phases, the pump's short cases at 1 ps and settled cases over 36 ns, and the model's fits at three temperatures. The table gives the run time that each command bench prints, or for a deck the elapsed time in its ngspice log, in seconds.
 
 .. begin generated table run_times (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
 
-.. list-table::
+.. list-table:: Figures of the whole .ci/run on revision b3c3b4d, filled in by hand before doc/tables.py, which rewrites this table
    :header-rows: 1
 
    * - bench
@@ -1066,7 +1066,7 @@ Every bench runs on one core, and ``signoff run`` runs the benches side by side,
 
 .. begin generated table run_totals (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
 
-.. list-table::
+.. list-table:: Figures of the whole .ci/run on revision b3c3b4d, filled in by hand before doc/tables.py, which rewrites this table
    :header-rows: 1
 
    * - figure
@@ -1080,11 +1080,11 @@ Every bench runs on one core, and ``signoff run`` runs the benches side by side,
 
 .. end generated table run_totals (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
 
-Bench ``logic`` took 84 s, and 79 s under its fault, and bench ``buffer`` 2 s at tt and at ss and 0 C. Bench ``sensor`` includes the VC monitor's seeds. The reference fault's copy of bench ``model`` ran to its end at every corner, so it costs that bench's whole time three times over.
+Bench ``logic`` has no corner and runs once. Bench ``buffer`` runs at tt and, for row ``buffer_power_cold``, at ss and 0 C. Bench ``sensor`` includes the VC monitor's seeds. The reference fault's copy of bench ``model`` ran to its end at every corner, so it costs that bench's whole time three times over.
 
 Bench ``model`` fits the line, pump and dc decks at a 2 ps largest step and the sensor's decks at 1 ps. Each dc point starts from the run with 1 Gohm shunts, which goes straight to gmin stepping, and falls back to ngspice's own sequence and then to source stepping. Bench ``pumpcal`` holds the three pumps that give the calibration's share, so that its fault reruns a short deck.
 
 Not run and not met
 -------------------
 
-Every item not met and every part not built is listed in ``signoff/pending``. The supply step misses its limit at ss, and bench ``supply`` misses its 6 ps target at every corner, because the line's delay falls with its own supply. The sensor and pump offset under mismatch before trim is met at every corner, and after each seed's balance code ``outside`` clears on every seed. At ff the balance code does not reach the pump's own offset at 3 sigma. Block targets missed are the buffer's delay at tt, the band step at ss, the line's supply sensitivity, and the pump's gain flatness and top trim ratio. The lines' seed run and their shared starving device, the supply feed-forward, the tree and window chain sized for doubled wires, the flow of the logic and bench ``noise`` are not built, so their rows are unmeasured or missed, and the layout fault is not planted. ``doc/wires2x.rst`` and ``doc/crossings.rst`` are from earlier revisions (6f0b6b2 and 198cad5) and were not run again on the present pump, sensor and benches.
+Every item not met and every part not built is listed in ``signoff/pending``. The supply step misses its limit at ss, and bench ``supply`` misses its 6 ps target at every corner, because the line's delay falls with its own supply. In the whole ``.ci/run`` on revision b3c3b4d the sensor and pump offset under mismatch before trim is met at every corner, and after each seed's balance code ``outside`` clears on every seed. At ff the balance code does not reach the pump's own offset at 3 sigma. Block targets missed are the buffer's delay at tt, the band step at ss, the line's supply sensitivity, and the pump's gain flatness and top trim ratio. The lines' seed run and their shared starving device, the supply feed-forward, the tree and window chain sized for doubled wires, the flow of the logic and bench ``noise`` are not built, so their rows are unmeasured or missed, and the layout fault is not planted. ``doc/wires2x.rst`` and ``doc/crossings.rst`` are from earlier revisions (6f0b6b2 and 198cad5) and were not run again on the present pump, sensor and benches.
