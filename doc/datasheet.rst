@@ -331,9 +331,11 @@ At ss and 0 C the slowest bands lose the first clock pulse of the fit's deck (``
 
 Bench ``logic`` runs 39 cases with no failure (whole ``.ci/run`` on revision b3c3b4d): cold start, standby relock, the wake with a stale UP, the ramp in continuous and gated tracking (shortened to 10 us, on a parameter case with a larger temperature coefficient), loss of lock in the hold mode, the registers, a calibration that cannot succeed (it ends with ``cal_fail`` and trim 4), the calibration at band steps of 8 and 15 ps, windows of 4 and 8 ps and untrimmed K of 0.15 to 0.5, each of which trims to K = 0.300 (0.3125 from 0.5), and eleven dies with offsets. The Icarus reset test finds no unknown output bit after reset.
 
-Each die case reads a die file with the offsets that bench ``sensor`` measured at 3 sigma at tt: the pump's own offset before trim (10.26 ps), the sensor's own balance (2.13 ps) and the VC monitor's trip offset (17.8 mV), of either sign and in combination. The edge cases walk D through the band register until VCA is within 45 mV of one limit of its window, clear the balance through its register and then ask for a calibration. Each must set its balance within one code of the null, calibrate without ``cal_fail`` into a mean K of 0.25 to 0.35, settle within 8 ps and relock after standby within 8 ps and 40 ns. Die ``balance_fail_p20`` carries a pump offset of 20 ps, beyond the balance range, and must end with ``cal_fail`` in the status register and the default codes. The figures are from ``signoff sim signoff/abaskew.toml logic`` on the revision that set these offsets (model with typed parameters at tt).
+Each die case reads a die file with the offsets that bench ``sensor`` measured at 3 sigma at tt: the pump's own offset before trim (10.26 ps), the sensor's own balance (2.13 ps) and the VC monitor's trip offset (17.8 mV), of either sign and in combination (each die file in ``tests/cases/logic/`` names the run that gave its offsets). The edge cases walk D through the band register until VCA is within 45 mV of one limit of its window, clear the balance through its register and then ask for a calibration. Each must set its balance within one code of the null, calibrate without ``cal_fail`` into a mean K of 0.25 to 0.35, settle within 8 ps and relock after standby within 8 ps and 40 ns. Die ``balance_fail_p20`` carries a pump offset of 20 ps, beyond the balance range, and must end with ``cal_fail`` in the status register and the default codes. The table is generated from each case's log of bench ``logic`` (model with typed parameters at tt) in the run that its caption names, with the codes and gains of the calibration that the case checks (at the edge for the edge cases) and the settled skew after the standby relock.
 
-.. list-table::
+.. begin generated table dies (doc/tables.py, not yet generated: figures of signoff sim on the revision that set the die offsets, filled in by hand)
+
+.. list-table:: Figures of signoff sim signoff/abaskew.toml logic on the revision that set the die offsets, filled in by hand before doc/tables.py, which rewrites this table
    :header-rows: 1
 
    * - case
@@ -367,7 +369,9 @@ Each die case reads a die file with the offsets that bench ``sensor`` measured a
      - none
      - none
 
-The balance scales the DN branch alone, so the trimmed gain of a die with a large code differs between UP and DN by the code's share, and on the negative dies the UP branch reaches 0.375, above the 0.35 of the budget (``doc/failures/logic.rst``).
+.. end generated table dies (doc/tables.py, not yet generated: figures of signoff sim on the revision that set the die offsets, filled in by hand)
+
+The balance scales the DN branch alone, so the trimmed gain of a die with a large code differs between UP and DN by the code's share, and on the negative dies the UP branch's gain in the table lies above the 0.35 of the budget (``doc/failures/logic.rst``).
 
 Planted faults
 --------------

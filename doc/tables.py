@@ -684,6 +684,72 @@ def totals_rows(run, totals):
     ]
 
 
+# die cases of bench logic, as the datasheet groups them
+DIE_CASES = ["die_pump_p", "die_sensor_m_pump_p", "die_sensor_p_pump_p", "die_pump_m", "die_sensor_p_pump_m",
+             "die_sensor_m_pump_m", "edge_high_pump_m", "edge_high_sensor_m_pump_p", "edge_low_pump_p",
+             "edge_low_sensor_p_pump_m", "balance_fail_p20"]
+
+
+def case_figures(path):
+    """(name, value) of every figure of a case log in order, since a case prints some names once per check."""
+    figures = []
+    for line in path.read_text(errors="replace").splitlines():
+        match = NUMBER.match(line)
+        if match:
+            try:
+                figures.append((match.group(1), float(match.group(2))))
+            except ValueError:
+                raise TableError(f"{path}: cannot read {line.strip()!r}") from None
+    return figures
+
+
+def die_rows(run):
+    folders = run.corners_run("logic")
+    if len(folders) != 1:
+        raise TableError(f"bench logic ran in {len(folders)} folders, where it has one")
+    folder = run.folder / "spec" / "logic" / folders[0]
+    logged = {path.name[len("logic_"):-len(".log")]: path for path in folder.glob("logic_*.log")}
+    dies = {name for name, path in logged.items() if "die_pump_offset_ps" in dict(case_figures(path))}
+    unknown, missing = sorted(dies - set(DIE_CASES)), [name for name in DIE_CASES if name not in logged]
+    if unknown:
+        raise TableError(f"die cases {', '.join(unknown)} of bench logic have no line in the die table")
+    if missing:
+        raise TableError(f"{folder}: no log of die case {missing[0]}")
+    rows = []
+    for case in DIE_CASES:
+        path = logged[case]
+        ordered = case_figures(path)
+        figures = {}
+        for name, value in ordered:
+            figures.setdefault(name, []).append(value)
+
+        def one(name, form):
+            values = figures.get(name)
+            if not values:
+                raise TableError(f"{path}: case {case} printed no {name}")
+            if len(set(values)) > 1:
+                raise TableError(f"{path}: {name} is printed {len(values)} times with different values")
+            return form(values[0], f"{name} of case {case}")
+
+        offsets = f"{one('die_pump_offset_ps', signed(2))} / {one('die_sensor_offset_ps', signed(2))}"
+        if figures.get("cal_fail_flagged", [0])[-1] == 1:
+            rows.append([f"``{case}``", offsets, f"{one('balance', integer)}, {one('trim', integer)} (``cal_fail``)",
+                         "none", "none"])
+            continue
+        # the edge cases calibrate again at the edge of the VC window, which is their point
+        prefix = "edge_" if case.startswith("edge_") else "cold_"
+        gains = " / ".join(one(f"{prefix}k_trimmed{suffix}", fixed(3)) for suffix in ("", "_dn", "_mean"))
+        # the settled skew that the standby relock leaves, printed after the relock time
+        names = [name for name, _ in ordered]
+        after = names.index("relock_ns") if "relock_ns" in names else len(names)
+        settled = [value for name, value in ordered[after:] if name == "settled_skew_ps"]
+        if not settled:
+            raise TableError(f"{path}: case {case} printed no settled_skew_ps after its relock_ns")
+        rows.append([f"``{case}``", offsets, f"{one(prefix + 'balance', integer)}, {one(prefix + 'trim', integer)}",
+                     gains, f"{fixed(1)(settled[0], 'settled_skew_ps of case ' + case)}, {one('relock_ns', fixed(2))}"])
+    return rows
+
+
 FIGURE_HEADER = ["figure", "limit", "tt", "ss", "ff"]
 
 
@@ -691,6 +757,8 @@ def datasheet_tables(run, run_name):
     times, totals = run_time_rows(run)
     return {
         "model": list_table(run_name, FIGURE_HEADER, figure_rows(run, MODEL)),
+        "dies": list_table(run_name, ["case", "pump / sensor offset (ps)", "balance, trim", "K on UP / DN / mean",
+                                      "settled skew after the standby relock, relock (ps, ns)"], die_rows(run)),
         "faults": list_table(run_name, ["fault", "slip", "row", "result"], faults_rows(run)),
         "loop": list_table(run_name, FIGURE_HEADER, figure_rows(run, LOOP)),
         "supply": list_table(run_name, FIGURE_HEADER, figure_rows(run, SUPPLY)),

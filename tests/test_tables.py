@@ -29,6 +29,8 @@ def make_run(tmp_path):
     for path, lines in logs.items():
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("# a comment line of the bench\n" + "\n".join(lines) + "\n")
+    for path in (CASES / "logic").glob("*.log"):
+        shutil.copy(path, folder / "spec" / "logic" / "tt" / path.name)
     for name in ("datasheet.rst", "readme.md"):
         shutil.copy(CASES / name, tmp_path / name)
     return folder
@@ -322,3 +324,36 @@ def test_run_needs_a_name(folder):
     with pytest.raises(tables.TableError, match="needs a name"):
         tables.generate(folder / "run" / "report.json", "  ", folder / "datasheet.rst", folder / "readme.md", CONFIG)
     assert run_main(folder, "run --> on `x`") == 1
+
+
+# die cases of bench logic
+
+def test_die_case_uses_the_settled_skew_after_the_relock(folder):
+    dies = {line[0]: line[1:] for line in rst_tables(generate(folder)[folder / "datasheet.rst"])["dies"][1:]}
+    # printed 2.006, 2.006, then relock_ns, then 1.639
+    assert dies["``edge_high_sensor_m_pump_p``"] == ["+10.26 / -2.13", "13, 3", "0.263 / 0.343 / 0.303", "1.6, 8.31"]
+    assert dies["``die_sensor_m_pump_m``"] == ["-10.26 / -2.13", "-14, 6", "0.375 / 0.259 / 0.317", "4.4, 7.32"]
+    assert dies["``balance_fail_p20``"] == ["+20.00 / +2.13", "0, 4 (``cal_fail``)", "none", "none"]
+
+
+def test_missing_die_case_fails(folder):
+    (folder / "run" / "spec" / "logic" / "tt" / "logic_die_pump_m.log").unlink()
+    assert_fails(folder, "no log of die case die_pump_m")
+
+
+def test_unknown_die_case_fails(folder):
+    logs = folder / "run" / "spec" / "logic" / "tt"
+    shutil.copy(logs / "logic_die_pump_m.log", logs / "logic_die_pump_m2.log")
+    assert_fails(folder, "die cases die_pump_m2 of bench logic have no line")
+
+
+def test_die_case_without_relock_fails(folder):
+    path = folder / "run" / "spec" / "logic" / "tt" / "logic_die_pump_p.log"
+    path.write_text(path.read_text().replace("relock_ns", "relock_time_ns"))
+    assert_fails(folder, "printed no relock_ns|after its relock_ns")
+
+
+def test_die_case_figure_that_changes_fails(folder):
+    path = folder / "run" / "spec" / "logic" / "tt" / "logic_edge_low_pump_p.log"
+    path.write_text(path.read_text().replace("edge_trim = 3", "edge_trim = 3\nedge_trim = 4"))
+    assert_fails(folder, "edge_trim is printed 2 times")
