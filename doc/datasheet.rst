@@ -986,7 +986,7 @@ Nothing analog is drawn on ASAP7, so the layout step of this IP is to double eve
 Run times
 ---------
 
-Every bench runs on one core, and ``signoff run`` runs the benches side by side, so the bench times below add up to the run's core time. The second table gives that core time for the rows and for the faults, against the 170 core-minutes that the whole run may take, and the wall time of the spec and faults checks. The whole ``.ci/run`` on a clean clone with an empty home, on revision b3c3b4d on all 8 cores, took 33.2 minutes and ended ``SIGNOFF OPEN`` with every missed row on the list in ``signoff/pending`` and all four faults caught. The run on revision 0f80d63 took 196.7 core-minutes (``doc/failures/model.rst`` gives where the time went and what cut it). ``signoff run`` starts as many benches at once as the machine has cores, and the same deck took about 1.3 times its time alone with eight running. Benches ``loop``, ``line``, ``pump`` and ``model`` take most of it: the loop's block fits, power-up and 20 ns run at 1 ps, the line's wake releases at 16 phases, the pump's short cases at 1 ps and settled cases over 36 ns, and the model's fits at three temperatures. The table gives the run time that each command bench prints, or for a deck the elapsed time in its ngspice log, in seconds.
+Every bench runs on one core, and ``signoff run`` runs the benches side by side, so the bench times below add up to the run's core time. The second table gives that core time for the rows and for the faults, against the 170 core-minutes that the whole run may take, and the wall time of the spec and faults checks. The whole ``.ci/run`` on a clean clone with an empty home, on revision b3c3b4d on all 8 cores, took 33.2 minutes and ended ``SIGNOFF OPEN`` with every missed row on the list in ``signoff/pending`` and all four faults caught. The run on revision 0f80d63 took 196.7 core-minutes (``doc/failures/model.rst`` gives where the time went and what cut it). ``signoff run`` starts as many benches at once as the machine has cores, and the same deck took about 1.3 times its time alone with eight running. Benches ``loop``, ``line``, ``pump`` and ``model`` take most of it: the loop's block fits, power-up and 20 ns run at 1 ps, the line's wake releases at 16 phases, the pump's short cases at 1 ps and settled cases over 36 ns, and the model's fits at three temperatures. The table gives the run time that each command bench prints, or for a deck the elapsed time in its ngspice log, in seconds. Benches ``pfd`` and ``pump`` end ngspice from their own control section, which prints no elapsed time, so their time is that from the creation of the log to its last line, as the file system keeps them.
 
 .. begin generated table run_times (doc/tables.py, not yet generated: figures of the whole .ci/run on revision b3c3b4d filled in by hand)
 

@@ -7,6 +7,7 @@ import json
 import math
 import os
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -110,6 +111,18 @@ def significant(value, what):
 
 def limit_number(value):
     return f"{value:g}"
+
+
+def log_span(path):
+    """Seconds from the creation of a file to its last write, as the file system keeps them."""
+    try:
+        result = subprocess.run(["stat", "-c", "%.3W %.3Y", str(path)], capture_output=True, text=True, check=True)
+        born, written = (float(field) for field in result.stdout.split())
+    except (OSError, subprocess.CalledProcessError, ValueError):
+        raise TableError(f"{path}: no elapsed time in the log, and stat cannot read its times") from None
+    if born <= 0 or written < born:
+        raise TableError(f"{path}: no elapsed time in the log, and the file system keeps no creation time")
+    return written - born
 
 
 # the run
@@ -241,10 +254,11 @@ class Run:
         path, text = self.log(bench, corner, fault)
         if "command" in self.benches[bench]:
             return self.printed(bench, "run_time_s", corner, fault)
-        # ngspice prints its elapsed time since the start, so the last one is the run's
+        # ngspice prints its elapsed time since the start, so the last one is the run's. A deck that ends
+        # ngspice from its own control section prints none, and its log's life on disk stands in.
         found = ELAPSED.findall(text)
         if not found:
-            raise TableError(f"{path}: no elapsed time in the log of bench {bench}")
+            return log_span(path)
         try:
             return finite(float(found[-1]), f"the elapsed time in {path}")
         except ValueError:

@@ -256,7 +256,29 @@ def test_missing_bench_output_fails(folder):
     assert_fails(folder, "no output of bench sensor at ss")
 
 
-def test_missing_elapsed_time_fails(folder):
+def test_deck_without_elapsed_time_takes_its_log_span(folder, monkeypatch):
+    path = folder / "run" / "spec" / "pfd" / "ss" / "run.log"
+    path.write_text(path.read_text().replace("Total elapsed time", "Total analysis time"))
+    monkeypatch.setattr(tables, "log_span", lambda log: 97.6 if log == path else pytest.fail(f"span of {log}"))
+    times = {line[0]: line[1:] for line in rst_tables(generate(folder)[folder / "datasheet.rst"])["run_times"][1:]}
+    assert times["``pfd``"] == ["113", "98", "110"]
+
+
+def test_log_span_reads_the_file_system(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("Note: Simulation executed from .control section\n")
+    try:
+        span = tables.log_span(path)
+    except tables.TableError as error:
+        assert "creation time" in str(error) or "stat cannot" in str(error)
+    else:
+        assert 0 <= span < 60
+
+
+def test_deck_without_any_run_time_fails(folder, monkeypatch):
+    def unknown(log):
+        raise tables.TableError(f"{log}: no elapsed time in the log, and the file system keeps no creation time")
+    monkeypatch.setattr(tables, "log_span", unknown)
     path = folder / "run" / "spec" / "tree" / "ff" / "run.log"
     path.write_text(path.read_text().replace("Total elapsed time", "Total analysis time"))
     assert_fails(folder, "no elapsed time")
