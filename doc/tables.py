@@ -148,6 +148,8 @@ class Run:
             raise TableError(f"{self.path}: not a readable report: {error}") from None
         if not isinstance(report, dict) or not isinstance(report.get("checks"), dict) or "verdict" not in report:
             raise TableError(f"{self.path}: no verdict or checks, so not a signoff report")
+        if report["verdict"] == "PARTIAL":
+            raise TableError(f"{self.path}: the report is of a partial run (--only or --early), not a whole one")
         return report
 
     def check_items(self, check):
@@ -214,7 +216,8 @@ class Run:
                   (row.get("max") is not None and value > row["max"])
         if item["status"] == "pass":
             if outside:
-                raise TableError(f"row {name} passed in the report but its value {value:g} at {corner} is outside its limits")
+                raise TableError(f"row {name} passed in the report but its value {value:g} at {corner} "
+                                 "is outside its limits")
             return False
         if outside and not item.get("pending"):
             raise TableError(f"row {name} missed at {corner} and is not listed in signoff/pending")

@@ -216,6 +216,12 @@ def test_report_without_checks_fails(folder):
     assert_fails(folder, "no verdict or checks")
 
 
+def test_partial_run_fails(folder):
+    path = folder / "run" / "report.json"
+    path.write_text(path.read_text().replace('"verdict": "OPEN"', '"verdict": "PARTIAL"'))
+    assert_fails(folder, "partial run")
+
+
 def test_missing_row_value_fails(folder):
     path = folder / "run" / "spec" / "values.csv"
     path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith("band_overlap,ss")))
