@@ -385,3 +385,17 @@ def test_die_case_figure_that_changes_fails(folder):
     path = folder / "run" / "spec" / "logic" / "tt" / "logic_edge_low_pump_p.log"
     path.write_text(path.read_text().replace("edge_trim = 3", "edge_trim = 3\nedge_trim = 4"))
     assert_fails(folder, "edge_trim is printed 2 times")
+
+
+# bench output as signoff leaves it (bench pumpcal at ss and bench logic, sample runs on this revision)
+
+def test_reads_an_ngspice_log_and_a_command_log(folder):
+    shutil.copy(CASES / "pumpcal_ss_run.log", folder / "run" / "spec" / "pumpcal" / "ss" / "run.log")
+    shutil.copy(CASES / "logic_command.log", folder / "run" / "spec" / "logic" / "tt" / "command.log")
+    run = tables.Run(folder / "run" / "report.json", CONFIG)
+    assert run.printed("pumpcal", "cal_ratio", "ss") == pytest.approx(0.12338)
+    assert run.seconds("pumpcal", "ss") == pytest.approx(13.637)
+    assert run.seconds("logic", "tt") == pytest.approx(48.3954)
+    times = {line[0]: line[1:] for line in rst_tables(generate(folder)[folder / "datasheet.rst"])["run_times"][1:]}
+    assert times["``pumpcal``"] == ["20", "14", "18"]
+    assert times["``logic`` (no corner)"] == ["48", "n/a", "n/a"]
