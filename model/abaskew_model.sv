@@ -10,7 +10,7 @@ module abaskew_model (
   input  logic [2:0] band_b,
   input  logic       run,
   input  logic [3:0] trim,
-  input  logic [4:0] balance,   // two's complement
+  input  logic [5:0] balance,   // two's complement
   input  logic       cal,
   input  logic       pump_en,
   input  logic       preset,
@@ -111,7 +111,8 @@ module abaskew_model (
   logic [5:0] bands_before = 6'bx;
 
   always @(posedge clk_logic) begin
-    if (bias_on && (vca > vc_hi_ref || vca < vc_lo_ref || vcb > vc_hi_ref || vcb < vc_lo_ref)) begin
+    if (bias_on && (vca > vc_hi_ref + monitor.high_offset || vcb < vc_lo_ref - monitor.high_offset ||
+                    vca < vc_lo_ref - monitor.low_offset || vcb > vc_hi_ref + monitor.low_offset)) begin
       if (vc_inside) steps_this_excursion = 0;
       vc_inside = 1'b0;
     end else begin

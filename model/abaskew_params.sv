@@ -4,8 +4,9 @@
 // format of bench/fits.py). Optional override files in the same format,
 // +overrides=PATH[,PATH...], are read after it in order, and each of their
 // records replaces the record of the same name and index, so a test case
-// can change a few coefficients of a base file. Anything missing, repeated
-// within one file, unknown or unparsable is fatal.
+// can change a few coefficients of a base file. +pump_balance=STEP then sets
+// the balance step per code at every fit temperature. Anything missing,
+// repeated within one file, unknown or unparsable is fatal.
 package abaskew_params;
 
   localparam int MAX_TEMPS = 8;
@@ -313,6 +314,7 @@ package abaskew_params;
   task automatic load();
     string path, list, name;
     int start;
+    real step;
     if (loaded) return;
     if (!$value$plusargs("params=%s", path)) $fatal(1, "no parameter file given (+params=PATH)");
     read_file(path, 0);
@@ -327,8 +329,24 @@ package abaskew_params;
           start = i + 1;
         end
     end
+    if ($value$plusargs("pump_balance=%f", step)) begin
+      if (step <= 0.0) $fatal(1, "+pump_balance=%f must be positive", step);
+      for (int i = 0; i < MAX_TEMPS; i++)
+        if (present[PUMP_BALANCE * MAX_TEMPS + i]) values[PUMP_BALANCE * MAX_TEMPS + i] = step;
+    end
     check_complete(path);
     loaded = 1;
+  endtask
+
+  // Tree B this many mean band steps of the line at vmid slower than tree A
+  // at every fit temperature, for test cases that need the band search to
+  // end near a given D on any parameter file
+  task automatic shift_tree_b(real bands);
+    real step;
+    for (int i = 0; i < temps; i++) begin
+      step = (values[(LINE_C0 + 7) * MAX_TEMPS + i] - values[LINE_C0 * MAX_TEMPS + i]) / 7.0;
+      values[TREE_B * MAX_TEMPS + i] = values[TREE_A * MAX_TEMPS + i] + bands * step;
+    end
   endtask
 
   // linear in temperature between fit temperatures, end values held outside

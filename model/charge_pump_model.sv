@@ -13,7 +13,7 @@ module charge_pump_model #(
   input  logic       up,
   input  logic       dn,
   input  logic [3:0] trim,
-  input  logic [4:0] balance,
+  input  logic [5:0] balance,
   input  logic       cal,
   input  logic       pump_en,
   input  logic       preset,

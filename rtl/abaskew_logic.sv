@@ -11,7 +11,7 @@ module abaskew_logic (
     output logic [2:0] band_b,
     output logic       run,
     output logic [3:0] trim,
-    output logic [4:0] balance,
+    output logic [5:0] balance,
     output logic       cal,
     output logic       pump_en,
     output logic       preset,
@@ -61,7 +61,7 @@ module abaskew_logic (
     logic       trim_write;
     logic [3:0] trim_write_data;
     logic       balance_write;
-    logic [4:0] balance_write_data;
+    logic [5:0] balance_write_data;
     logic [7:0] lock_in;
     logic [7:0] lock_out;
 
@@ -75,6 +75,7 @@ module abaskew_logic (
     logic       waking;
     logic       band_owned;
     logic       cal_begin;
+    logic       cal_balance_only;
     logic       cal_abort;
     logic       cal_pending;
 
@@ -82,6 +83,7 @@ module abaskew_logic (
     logic [2:0] band_b_binary;
     logic       found;
     logic       room;
+    logic       room_up;
 
     logic       cal_step_up;
     logic       cal_step_down;
@@ -90,6 +92,8 @@ module abaskew_logic (
     logic       cal_gated;
     logic       cal_arm;
     logic       cal_done;
+    logic       cal_balancing;
+    logic       balance_known;
     logic [7:0] cal_count;
 
     logic [7:0] losses;
@@ -168,6 +172,7 @@ module abaskew_logic (
         .cal_finish    (cal_finish),
         .cal_gated     (cal_gated),
         .cal_arm       (cal_arm),
+        .balance_known (balance_known),
         .standby_enter (standby_enter),
         .standby_leave (standby_leave),
         .woken         (woken),
@@ -181,6 +186,7 @@ module abaskew_logic (
         .waking        (waking),
         .band_owned    (band_owned),
         .cal_begin     (cal_begin),
+        .cal_balance_only (cal_balance_only),
         .cal_abort     (cal_abort),
         .cal_pending   (cal_pending),
         .run           (run),
@@ -220,7 +226,8 @@ module abaskew_logic (
         .gray_a   (band_a),
         .gray_b   (band_b),
         .found    (found),
-        .room     (room)
+        .room     (room),
+        .room_up  (room_up)
     );
 
     trim_cal #(
@@ -232,11 +239,13 @@ module abaskew_logic (
         .clk                (clk),
         .rst_n              (reset_n),
         .start              (cal_begin),
+        .balance_only       (cal_balance_only),
         .abort              (cal_abort),
         .lead               (lead_sync),
         .outside            (outside_sync),
         .vc_high            (vc_high_sync),
         .room               (room),
+        .room_up            (room_up),
         .write              (trim_write),
         .write_data         (trim_write_data),
         .balance_write      (balance_write),
@@ -249,6 +258,8 @@ module abaskew_logic (
         .restore            (cal_restore),
         .gated_next         (cal_gated),
         .arm_next           (cal_arm),
+        .balancing          (cal_balancing),
+        .balance_known      (balance_known),
         .done               (cal_done),
         .fail               (cal_fail),
         .count_sum          (cal_count)
@@ -272,6 +283,7 @@ module abaskew_logic (
         .rst_n   (reset_n),
         .request (standby_request),
         .running (running),
+        .busy    (cal_balancing || (cal_pending && !balance_known)),
         .asleep  (asleep),
         .waking  (waking),
         .enter   (standby_enter),

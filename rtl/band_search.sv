@@ -28,7 +28,8 @@ module band_search #(
     output logic [2:0] gray_a,
     output logic [2:0] gray_b,
     output logic       found,
-    output logic       room
+    output logic       room,
+    output logic       room_up
 );
 
     localparam logic [2:0] MID         = 3'd4;
@@ -104,6 +105,9 @@ module band_search #(
     // room for the calibration to move D two bands either way (|D| <= 5)
     assign room = {1'b0, band_a} + 4'd2 <= {1'b0, band_b} + 4'd7 &&
                   {1'b0, band_b} + 4'd2 <= {1'b0, band_a} + 4'd7;
+
+    // room to move D four bands up (D <= 3)
+    assign room_up = {1'b0, band_a} + 4'd4 <= {1'b0, band_b} + 4'd7;
 
     // band search
     assign search_due  = search && !walking && search_count == SEARCH_LAST;

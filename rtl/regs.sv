@@ -20,7 +20,7 @@ module regs (
     output logic       trim_write,
     output logic [3:0] trim_write_data,
     output logic       balance_write,
-    output logic [4:0] balance_data,
+    output logic [5:0] balance_data,
     output logic [7:0] lock_in,
     output logic [7:0] lock_out,
 
@@ -33,7 +33,7 @@ module regs (
     input  logic [2:0] band_a,
     input  logic [2:0] band_b,
     input  logic [3:0] trim,
-    input  logic [4:0] balance,
+    input  logic [5:0] balance,
     input  logic [7:0] losses,
     input  logic [7:0] cal_count
 );
@@ -50,8 +50,12 @@ module regs (
 
     logic       write;
     logic [4:0] control;
+    logic [7:0] balance_extended;
 
     assign write = bus_sel && bus_write;
+
+    // the balance reads back sign-extended
+    assign balance_extended = {{2{balance[5]}}, balance};
 
     assign enable     = control[0];
     assign gated_mode = control[1];
@@ -67,7 +71,7 @@ module regs (
     assign trim_write      = write && bus_addr == ADDR_TRIM;
     assign trim_write_data = bus_wdata[3:0];
     assign balance_write   = write && bus_addr == ADDR_BALANCE;
-    assign balance_data    = bus_wdata[4:0];
+    assign balance_data    = bus_wdata[5:0];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -95,7 +99,7 @@ module regs (
             ADDR_LOCK_OUT:  bus_rdata = lock_out;
             ADDR_LOSSES:    bus_rdata = losses;
             ADDR_CAL_COUNT: bus_rdata = cal_count;
-            ADDR_BALANCE:   bus_rdata = {3'b000, balance};
+            ADDR_BALANCE:   bus_rdata = balance_extended;
             default:        bus_rdata = 8'h00;
         endcase
     end

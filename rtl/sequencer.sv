@@ -17,6 +17,7 @@ module sequencer #(
     input  logic       cal_finish,
     input  logic       cal_gated,
     input  logic       cal_arm,
+    input  logic       balance_known,
     input  logic       standby_enter,
     input  logic       standby_leave,
     input  logic       woken,
@@ -31,6 +32,7 @@ module sequencer #(
     output logic       waking,
     output logic       band_owned,
     output logic       cal_begin,
+    output logic       cal_balance_only,
     output logic       cal_abort,
     output logic       cal_pending,
 
@@ -63,6 +65,7 @@ module sequencer #(
     state_t     current;
     state_t     next;
     logic [4:0] timer;
+    logic       searched;
 
     logic       run_next;
     logic       preset_next;
@@ -85,6 +88,7 @@ module sequencer #(
     assign waking      = current == WAKE;
     assign band_owned  = current == BIAS || current == START || current == SEARCH || current == CAL;
     assign cal_begin   = current != CAL && next == CAL;
+    assign cal_balance_only = current == WAKE;
     assign cal_abort   = current == CAL && (!enable || standby_enter);
 
     // state sequence
@@ -105,23 +109,26 @@ module sequencer #(
                 SEARCH:
                     if (found)
                         next = TRACK;
-                // A pending calibration starts after a fixed settle, not on
-                // locked, because outside may stay set until the balance is
-                // trimmed.
+                // Every calibration starts from the preset and a band search,
+                // so VC starts near vmid, and then after a fixed settle, not
+                // on locked, because outside may stay set until the balance
+                // is trimmed.
                 TRACK:
                     if (standby_enter)
                         next = STANDBY;
+                    else if (cal_pending && !searched)
+                        next = SEARCH;
                     else if (cal_pending && timer >= WAIT_LAST)
                         next = CAL;
-                    else if (locked && hold_mode)
+                    else if (locked && hold_mode && !cal_pending)
                         next = HOLD;
                 HOLD:
                     if (standby_enter)
                         next = STANDBY;
+                    else if (cal_pending)
+                        next = SEARCH;
                     else if (!locked || !hold_mode)
                         next = TRACK;
-                    else if (cal_pending)
-                        next = CAL;
                 CAL:
                     if (standby_enter)
                         next = STANDBY;
@@ -130,9 +137,13 @@ module sequencer #(
                 STANDBY:
                     if (standby_leave)
                         next = WAKE;
+                // a die woken with no balance, calibration enabled, runs
+                // the balance search alone
                 WAKE:
                     if (standby_enter)
                         next = STANDBY;
+                    else if (woken && cal_enable && !balance_known)
+                        next = CAL;
                     else if (woken)
                         next = TRACK;
                 default:
@@ -145,6 +156,7 @@ module sequencer #(
         if (!rst_n) begin
             current     <= IDLE;
             timer       <= '0;
+            searched    <= 1'b0;
             cal_pending <= 1'b0;
         end else begin
             current <= next;
@@ -152,10 +164,14 @@ module sequencer #(
                 timer <= '0;
             else if (timer != 5'h1f)
                 timer <= timer + 5'd1;
-            // an aborted calibration stays pending
-            if (cal_start || cal_abort || (center && cal_enable))
+            searched <= current == SEARCH || (current == TRACK && next == TRACK && searched);
+            // a request is dropped by standby, and an aborted calibration
+            // does not stay pending
+            if (next == STANDBY)
+                cal_pending <= 1'b0;
+            else if (cal_start || (center && cal_enable))
                 cal_pending <= 1'b1;
-            else if (cal_begin)
+            else if (cal_begin && !cal_balance_only)
                 cal_pending <= 1'b0;
         end
     end

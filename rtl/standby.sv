@@ -5,6 +5,7 @@ module standby #(
     input  logic rst_n,
     input  logic request,
     input  logic running,
+    input  logic busy,
     input  logic asleep,
     input  logic waking,
     output logic enter,
@@ -16,8 +17,10 @@ module standby #(
 
     logic [2:0] wake_count;
 
-    // a request during the cold start waits for tracking
-    assign enter = request && (running || waking);
+    // a request during the cold start waits for tracking, and one during a
+    // balance search, or before the first one that a calibration asked for,
+    // waits for its end
+    assign enter = request && (running || waking) && !busy;
     assign leave = asleep && !request;
     assign woken = waking && wake_count == WAKE_LAST;
 

@@ -3,7 +3,7 @@ module trim_cal #(
     parameter int         BLIND        = 4,
     parameter int         SETTLE       = 64,
     parameter int         SAMPLES      = 7,
-    parameter int         PAIRS        = 4,
+    parameter int         GROUPS       = 4,
     parameter int         ROUNDS       = 3,
     parameter int         DSUM_TARGET  = 18586,  // 72.6 in q8
     parameter int         DSUM_LOW     = 62,
@@ -14,75 +14,78 @@ module trim_cal #(
     input  logic       rst_n,
 
     input  logic       start,
+    input  logic       balance_only,
     input  logic       abort,
     input  logic       lead,
     input  logic       outside,
     input  logic       vc_high,
     input  logic       room,
+    input  logic       room_up,
     input  logic       write,
     input  logic [3:0] write_data,
     input  logic       balance_write,
-    input  logic [4:0] balance_write_data,
+    input  logic [5:0] balance_write_data,
 
     output logic [3:0] trim,
-    output logic [4:0] balance,
+    output logic [5:0] balance,
     output logic       step_up,
     output logic       step_down,
     output logic       finish,
     output logic       restore,
     output logic       gated_next,
     output logic       arm_next,
+    output logic       balancing,
+    output logic       balance_known,
     output logic       done,
     output logic       fail,
     output logic [7:0] count_sum
 );
 
-    // 2^26 / DSUM_TARGET, applied with a shift of 18, is 1 / 72.6 to within
-    // 0.006 %, under 0.02 of a pump unit over the whole product range
-    localparam int SHIFT      = 18;
-    localparam int RECIPROCAL = ((1 << (SHIFT + 8)) + DSUM_TARGET / 2) / DSUM_TARGET;
+    // Dsum is kept in half counts. 2^26 / DSUM_TARGET, applied with a shift
+    // of 19, is 1 / 145.2 to within 0.006 %, under 0.02 of a pump unit over
+    // the whole product range.
+    localparam int SHIFT      = 19;
+    localparam int RECIPROCAL = ((1 << (SHIFT + 7)) + DSUM_TARGET / 2) / DSUM_TARGET;
 
     localparam logic [7:0]         COUNT_LAST  = 8'(COUNT_LIMIT);
     localparam logic [7:0]         BLIND_COUNT = 8'(BLIND);
     localparam logic [7:0]         SETTLE_LAST = 8'(SETTLE - 1);
     localparam logic [7:0]         SAMPLE_LAST = 8'(SAMPLES - 1);
     localparam logic [3:0]         MAJORITY    = 4'((SAMPLES + 1) / 2);
-    localparam logic [4:0]         LOWEST      = 5'b10000;
-    localparam logic [4:0]         HIGHEST     = 5'b01111;
+    localparam logic [5:0]         LOWEST      = 6'b100000;
+    localparam logic [5:0]         HIGHEST     = 6'b011111;
     localparam logic [7:0]         TWO_LAST    = 8'd1;
     localparam logic [7:0]         FOUR_LAST   = 8'd3;
-    localparam logic [1:0]         PAIR_LAST   = 2'(PAIRS - 1);
+    localparam logic [1:0]         LEG_LAST    = 2'd2;
+    localparam logic [1:0]         GROUP_LAST  = 2'(GROUPS - 1);
     localparam logic [1:0]         ROUND_LAST  = 2'(ROUNDS);
-    localparam logic signed [10:0] WINDOW_LOW  = 11'(DSUM_LOW);
-    localparam logic signed [10:0] WINDOW_HIGH = 11'(DSUM_HIGH);
+    localparam logic signed [12:0] WINDOW_LOW  = 13'(2 * DSUM_LOW);
+    localparam logic signed [12:0] WINDOW_HIGH = 13'(2 * DSUM_HIGH);
 
     typedef enum logic [3:0] {
         CAL_IDLE,
         BAL_SETTLE,
         BAL_SAMPLE,
         BAL_DECIDE,
-        CAL_STEP_FIRST,
-        CAL_COUNT_FIRST,
-        CAL_SETTLE_FIRST,
-        CAL_STEP_SECOND,
-        CAL_COUNT_SECOND,
-        CAL_SETTLE_SECOND,
-        CAL_STEP_BACK,
-        CAL_SETTLE_BACK,
+        LEG_STEP,
+        LEG_COUNT,
+        LEG_SETTLE,
         CAL_EVAL
     } phase_t;
 
     phase_t             phase;
     phase_t             phase_next;
     logic [7:0]         count;
-    logic [7:0]         first_count;
-    logic signed [10:0] dsum;
-    logic [1:0]         pair;
+    logic signed [12:0] dsum;
+    logic [1:0]         leg;
+    logic [1:0]         group;
     logic [1:0]         round;
     logic               measured;
+    logic               one_sided;
+    logic               only;
     logic               direction_up;
     logic [3:0]         trim_saved;
-    logic [4:0]         balance_saved;
+    logic [5:0]         balance_saved;
     logic [3:0]         highs;
     logic               balance_read;
     logic               first_high;
@@ -97,15 +100,22 @@ module trim_cal #(
     logic               rescale;
     logic               lead_high;
     logic               balanced;
+    logic               balance_end;
     logic               balance_step;
 
-    logic [9:0]         dsum_positive;
+    logic               group_odd;
+    logic               four;
+    logic               reverse;
+    logic               counted;
+    logic signed [12:0] weighted;
+
+    logic [11:0]        dsum_positive;
     logic [4:0]         units;
-    logic [14:0]        product;
-    logic [14:0]        product_held;
-    logic [26:0]        rounded;
-    logic [8:0]         units_new;
-    logic [8:0]         units_held;
+    logic [16:0]        product;
+    logic [16:0]        product_held;
+    logic [29:0]        rounded;
+    logic [9:0]         units_new;
+    logic [9:0]         units_held;
     logic [3:0]         trim_new;
     logic               in_window;
 
@@ -115,24 +125,60 @@ module trim_cal #(
     assign settle_last = count == SETTLE_LAST;
 
     // lead by majority, since it dithers at a small residual
-    assign lead_high = highs >= MAJORITY;
-    assign balanced  = balance_read && lead_high != first_high;
+    assign lead_high   = highs >= MAJORITY;
+    assign balanced    = balance_read && lead_high != first_high;
+    assign balance_end = lead_high ? balance == LOWEST : balance == HIGHEST;
+
+    assign group_odd = group[0];
+
+    // Each group takes three legs and leaves D where it found it. Alternating
+    // groups step two bands out (counted), four across (counted) and two back,
+    // and turn round from group to group. One-sided groups, used where D has
+    // no two bands of room on one side, step two and two out and four back,
+    // then four out and two and two back, all counted and all towards the
+    // side with room.
+    always_comb begin
+        if (!one_sided) begin
+            four    = leg == 2'd1;
+            reverse = leg == 2'd1;
+            counted = leg != LEG_LAST;
+        end else if (!group_odd) begin
+            four    = leg == LEG_LAST;
+            reverse = leg == LEG_LAST;
+            counted = 1'b1;
+        end else begin
+            four    = leg == 2'd0;
+            reverse = leg != 2'd0;
+            counted = 1'b1;
+        end
+    end
+
+    // N4 - N2 per alternating group and N4 - (N2a + N2b) / 2 per one-sided
+    // group, both ln 2 / -ln(1 - K/8) for equal band steps, in half counts
+    always_comb begin
+        if (four)
+            weighted = $signed({4'd0, count, 1'b0});
+        else if (one_sided)
+            weighted = -$signed({5'd0, count});
+        else
+            weighted = -$signed({4'd0, count, 1'b0});
+    end
 
     // rescale towards the target
-    assign dsum_positive = dsum[10] ? 10'd0 : dsum[9:0];
+    assign dsum_positive = dsum[12] ? 12'd0 : dsum[11:0];
     assign units         = {1'b0, trim} + 5'd4;
-    assign product       = {10'd0, units} * {5'd0, dsum_positive};
-    assign rounded       = {12'd0, product_held} * 27'(RECIPROCAL) + 27'(1 << (SHIFT - 1));
-    assign units_new     = 9'(rounded >> SHIFT);
+    assign product       = {12'd0, units} * {5'd0, dsum_positive};
+    assign rounded       = {13'd0, product_held} * 30'(RECIPROCAL) + 30'(1 << (SHIFT - 1));
+    assign units_new     = 10'(rounded >> SHIFT);
     assign in_window     = dsum >= WINDOW_LOW && dsum <= WINDOW_HIGH;
 
     always_comb begin
-        if (units_held < 9'd4)
+        if (units_held < 10'd4)
             trim_new = 4'd0;
-        else if (units_held > 9'd19)
+        else if (units_held > 10'd19)
             trim_new = 4'd15;
         else
-            trim_new = 4'(units_held - 9'd4);
+            trim_new = 4'(units_held - 10'd4);
     end
 
     // cal is held through every phase, so the added capacitance joins once
@@ -144,8 +190,8 @@ module trim_cal #(
     //
     // The balance is stepped one code after each settle and majority read of
     // lead, lead high (DN too strong at the settled point) stepping it down,
-    // until lead reads the other way. The counts then follow a two-band and
-    // a four-band step of D, so even the smaller step (16 ps or more) leaves
+    // until lead reads the other way. The counts follow two-band and
+    // four-band steps of D, so even the smaller step (16 ps or more) leaves
     // the skew outside the widest window. A one-band step can stay inside an
     // 8 ps window, which cuts its count to the blind count and reads K high.
     // The steps are taken one a cycle in gated cycles without an arm, which
@@ -154,7 +200,7 @@ module trim_cal #(
     always_comb begin
         phase_next     = phase;
         step           = 1'b0;
-        step_direction = direction_up;
+        step_direction = direction_up ^ reverse;
         failing        = 1'b0;
         passing        = 1'b0;
         rescale        = 1'b0;
@@ -172,60 +218,35 @@ module trim_cal #(
                 if (count == SAMPLE_LAST)
                     phase_next = BAL_DECIDE;
             BAL_DECIDE:
-                if (balanced)
-                    phase_next = CAL_STEP_FIRST;
-                else if (lead_high ? balance == LOWEST : balance == HIGHEST)
+                if (balanced && only)
+                    passing = 1'b1;
+                else if (balanced)
+                    phase_next = LEG_STEP;
+                else if (balance_end)
                     failing = 1'b1;
                 else begin
                     balance_step = 1'b1;
                     phase_next   = BAL_SETTLE;
                 end
 
-            // two bands out, counted
-            CAL_STEP_FIRST:
-                if (count == 8'd0 && !room) begin
-                    failing = 1'b1;
-                end else begin
-                    step = 1'b1;
-                    if (count == TWO_LAST)
-                        phase_next = CAL_COUNT_FIRST;
-                end
-            CAL_COUNT_FIRST:
-                if (count_stop)
-                    phase_next = CAL_SETTLE_FIRST;
-                else if (count_over)
-                    failing = 1'b1;
-            CAL_SETTLE_FIRST:
-                if (settle_last)
-                    phase_next = CAL_STEP_SECOND;
-
-            // four bands across, counted
-            CAL_STEP_SECOND: begin
-                step           = 1'b1;
-                step_direction = !direction_up;
-                if (count == FOUR_LAST)
-                    phase_next = CAL_COUNT_SECOND;
-            end
-            CAL_COUNT_SECOND:
-                if (count_stop)
-                    phase_next = CAL_SETTLE_SECOND;
-                else if (count_over)
-                    failing = 1'b1;
-            CAL_SETTLE_SECOND:
-                if (settle_last)
-                    phase_next = CAL_STEP_BACK;
-
-            // two bands back to the start
-            CAL_STEP_BACK: begin
+            // one leg: the band step, its count, a settle
+            LEG_STEP: begin
                 step = 1'b1;
-                if (count == TWO_LAST)
-                    phase_next = CAL_SETTLE_BACK;
+                if (count == (four ? FOUR_LAST : TWO_LAST) && counted)
+                    phase_next = LEG_COUNT;
+                else if (count == (four ? FOUR_LAST : TWO_LAST))
+                    phase_next = LEG_SETTLE;
             end
-            CAL_SETTLE_BACK:
-                if (settle_last && pair == PAIR_LAST)
+            LEG_COUNT:
+                if (count_stop)
+                    phase_next = LEG_SETTLE;
+                else if (count_over)
+                    failing = 1'b1;
+            LEG_SETTLE:
+                if (settle_last && leg == LEG_LAST && group == GROUP_LAST)
                     phase_next = CAL_EVAL;
                 else if (settle_last)
-                    phase_next = CAL_STEP_FIRST;
+                    phase_next = LEG_STEP;
 
             // A measured Dsum that maps to another code is acted on even
             // inside 62..87, so an overshoot of the first rescale is undone.
@@ -233,10 +254,10 @@ module trim_cal #(
             CAL_EVAL:
                 if (!measured) begin
                     rescale    = 1'b1;
-                    phase_next = CAL_STEP_FIRST;
+                    phase_next = LEG_STEP;
                 end else if (trim_new != trim && round != ROUND_LAST) begin
                     rescale    = 1'b1;
-                    phase_next = CAL_STEP_FIRST;
+                    phase_next = LEG_STEP;
                 end else if (in_window) begin
                     passing = 1'b1;
                 end else begin
@@ -259,9 +280,9 @@ module trim_cal #(
     assign step_down  = step && !step_direction;
     assign finish     = (failing || passing) && !abort;
     assign restore    = failing || abort;
-    assign gated_next = phase_next == CAL_STEP_FIRST || phase_next == CAL_COUNT_FIRST ||
-                        phase_next == CAL_STEP_SECOND || phase_next == CAL_COUNT_SECOND;
-    assign arm_next   = phase_next == CAL_COUNT_FIRST || phase_next == CAL_COUNT_SECOND;
+    assign gated_next = phase_next == LEG_STEP || phase_next == LEG_COUNT;
+    assign arm_next   = phase_next == LEG_COUNT;
+    assign balancing  = phase == BAL_SETTLE || phase == BAL_SAMPLE || phase == BAL_DECIDE;
 
     // The rescale is spread over three cycles by two pipeline registers.
     // dsum and trim hold for at least 2 * SETTLE cycles before the evaluation.
@@ -279,16 +300,19 @@ module trim_cal #(
         if (!rst_n) begin
             phase         <= CAL_IDLE;
             count         <= '0;
-            first_count   <= '0;
             dsum          <= '0;
-            pair          <= '0;
+            leg           <= '0;
+            group         <= '0;
             round         <= '0;
             measured      <= 1'b0;
+            one_sided     <= 1'b0;
+            only          <= 1'b0;
             direction_up  <= 1'b1;
             trim          <= TRIM_DEFAULT;
             trim_saved    <= TRIM_DEFAULT;
             balance       <= '0;
             balance_saved <= '0;
+            balance_known <= 1'b0;
             highs         <= '0;
             balance_read  <= 1'b0;
             first_high    <= 1'b0;
@@ -306,19 +330,25 @@ module trim_cal #(
             if (phase == CAL_IDLE && start) begin
                 trim_saved    <= trim;
                 balance_saved <= balance;
+                only          <= balance_only;
                 balance_read  <= 1'b0;
                 highs         <= '0;
-                pair          <= '0;
+                leg           <= '0;
+                group         <= '0;
                 round         <= '0;
                 measured      <= 1'b0;
                 dsum          <= '0;
-                done          <= 1'b0;
-                fail          <= 1'b0;
+                if (!balance_only) begin
+                    done <= 1'b0;
+                    fail <= 1'b0;
+                end
             end else if (phase == CAL_IDLE) begin
                 if (write)
                     trim <= write_data;
-                if (balance_write)
-                    balance <= balance_write_data;
+                if (balance_write) begin
+                    balance       <= balance_write_data;
+                    balance_known <= 1'b1;
+                end
             end
 
             // majority of lead, then one balance code towards the other sign
@@ -330,25 +360,32 @@ module trim_cal #(
                     balance_read <= 1'b1;
                     first_high   <= lead_high;
                 end
+                if (!abort && (balanced || balance_end))
+                    balance_known <= 1'b1;
             end
             if (balance_step)
-                balance <= lead_high ? balance - 5'd1 : balance + 5'd1;
+                balance <= lead_high ? balance - 6'd1 : balance + 6'd1;
 
-            // first excursion of VC towards the middle of its window
-            if (phase == BAL_DECIDE && balanced)
-                direction_up <= !vc_high;
+            // first excursion towards the side with room, or from vc_high
+            // where both sides have it
+            if (phase == BAL_DECIDE && balanced) begin
+                one_sided    <= !room;
+                direction_up <= room ? !vc_high : room_up;
+            end
 
-            if (phase == CAL_COUNT_FIRST && count_stop)
-                first_count <= count;
-            if (phase == CAL_COUNT_SECOND && count_stop)
-                dsum <= dsum + $signed({3'b0, count}) - $signed({3'b0, first_count});
-            if (phase == CAL_SETTLE_BACK && settle_last) begin
-                pair         <= pair + 2'd1;
-                direction_up <= !direction_up;
+            if (phase == LEG_COUNT && count_stop)
+                dsum <= dsum + weighted;
+            if (phase == LEG_SETTLE && settle_last) begin
+                leg <= leg == LEG_LAST ? 2'd0 : leg + 2'd1;
+                if (leg == LEG_LAST) begin
+                    group <= group + 2'd1;
+                    if (!one_sided)
+                        direction_up <= !direction_up;
+                end
             end
 
             if (phase == CAL_EVAL) begin
-                count_sum <= dsum[10] ? 8'd0 : (dsum > 11'sd255 ? 8'hff : dsum[7:0]);
+                count_sum <= dsum[12] ? 8'd0 : (dsum > 13'sd511 ? 8'hff : dsum[8:1]);
                 dsum      <= '0;
             end
             if (rescale) begin
@@ -357,16 +394,18 @@ module trim_cal #(
                 round    <= round + 2'd1;
             end
 
-            // a failure keeps the default codes, an abort the codes from before
+            // An abort during the balance search restores the codes from
+            // before, and an abort or a failure after it keeps the balance
+            // reached and gives up the trim, the failure for the default.
             if (abort) begin
-                trim    <= trim_saved;
-                balance <= balance_saved;
+                trim <= trim_saved;
+                if (balancing)
+                    balance <= balance_saved;
             end else if (failing) begin
-                trim    <= TRIM_DEFAULT;
-                balance <= '0;
-                fail    <= 1'b1;
-                done    <= 1'b1;
-            end else if (passing) begin
+                trim <= TRIM_DEFAULT;
+                fail <= 1'b1;
+                done <= 1'b1;
+            end else if (passing && !only) begin
                 done <= 1'b1;
             end
         end

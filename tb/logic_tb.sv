@@ -9,6 +9,14 @@ module logic_tb;
   string case_name;
   int    case_failures = 0;
 
+  // D = band A - band B as the calibration starts
+  int cal_start_d = 99;
+  int cal_rises = 0;
+  always @(posedge logic_cal) begin
+    cal_start_d = gray_to_binary(logic_band_a) - gray_to_binary(logic_band_b);
+    cal_rises++;
+  end
+
   task automatic check(bit condition, string what);
     if (!condition) begin
       case_failures++;
@@ -61,6 +69,7 @@ module logic_tb;
     read_byte(4'h7, value);
     $display("band_a = %0d", gray_to_binary(logic_band_a));
     $display("band_b = %0d", gray_to_binary(logic_band_b));
+    $display("cal_start_d = %0d", cal_start_d);
     $display("trim = %0d", logic_trim);
     $display("balance = %0d", $signed(logic_balance));
     $display("cal_count = %0d", value);
@@ -112,19 +121,20 @@ module logic_tb;
     read_byte(4'h3, trim_read);
     read_byte(4'h8, balance_read);
     read_byte(4'h7, count);
-    code = $signed(balance_read[4:0]);
+    code = $signed(balance_read);
     trimmed = loop_gain(trim_read[3:0]);
     trimmed_dn = trimmed * dut.pump.mismatch * (1.0 + at(PUMP_BALANCE, dut.temp_core) * code);
     expected = balance_null();
     $display("%s_balance = %0d", when, code);
     $display("%s_balance_null = %0.2f", when, expected);
+    $display("%s_cal_start_d = %0d", when, cal_start_d);
     $display("%s_trim = %0d", when, trim_read[3:0]);
     $display("%s_cal_count = %0d", when, count);
     $display("%s_k_trimmed = %0.4f", when, trimmed);
     $display("%s_k_trimmed_dn = %0.4f", when, trimmed_dn);
     $display("%s_k_trimmed_mean = %0.4f", when, (trimmed + trimmed_dn) / 2.0);
     check(status[2] === 1'b1 && status[1] === 1'b0, $sformatf("%s: calibration done without cal_fail (status 0x%02x)", when, status));
-    check(balance_read[7:5] == 3'b000 && code == $signed(logic_balance), $sformatf("%s: balance register 0x%02x drives the pins", when, balance_read));
+    check(balance_read == {{2{logic_balance[5]}}, logic_balance}, $sformatf("%s: balance register 0x%02x drives the pins", when, balance_read));
     check(code - expected <= 1.0 && expected - code <= 1.0,
           $sformatf("%s: balance %0d within one code of the null %0.2f", when, code, expected));
     // the balance scales DN alone, and the counts alternate their sign, so
@@ -134,10 +144,20 @@ module logic_tb;
                     (trimmed + trimmed_dn) / 2.0, trimmed, trimmed_dn));
   endtask
 
-  // Walk D in hold mode until VCA is within EDGE_MARGIN_V of one limit of
-  // its window, so that the loop locks there, as in the model's ramp case.
-  localparam real EDGE_MARGIN_V = 0.045;
+  // VCA's move for one band step of D at the present point
+  function automatic real band_vc();
+    real step;
+    step = (at(LINE_C0 + 7, 25.0) - at(LINE_C0, 25.0)) / 7.0;
+    return step / (dut.line_a_model.gain_at(dut.vca) + dut.line_b_model.gain_at(dut.vcb) / dut.pump.cap_ratio);
+  endfunction
 
+  // VCA's distance from one limit of its window as the die's monitor sees it
+  function automatic real edge_margin(bit to_high);
+    return to_high ? dut.vc_hi_ref + dut.monitor.high_offset - vca : vca - dut.vc_lo_ref + dut.monitor.low_offset;
+  endfunction
+
+  // Walk D in hold mode until VCA is within one band of one limit of its
+  // window, so that the loop locks there, as in the model's ramp case.
   task automatic walk_to_edge(bit to_high);
     logic [7:0] value;
     logic [3:0] state;
@@ -152,8 +172,8 @@ module logic_tb;
         read_status(is_locked, is_cal_done, state);
       end while (!(is_locked && state == 4'd5) && $realtime < deadline);
       check(is_locked && state == 4'd5, "hold reached during the walk to the edge");
-      margin = to_high ? dut.vc_hi_ref - vca : vca - dut.vc_lo_ref;
-      if (margin <= EDGE_MARGIN_V) break;
+      margin = edge_margin(to_high);
+      if (margin <= band_vc()) break;
       bus_read_byte(4'h2, value);
       band_a_now = value[2:0];
       band_b_now = value[6:4];
@@ -169,10 +189,11 @@ module logic_tb;
       bus_write_byte(4'h2, {1'b0, target_b[2:0], 1'b0, target_a[2:0]});
       repeat (40) @(posedge clk_logic);
     end
-    $display("edge_vca_margin_mv = %0.1f", (to_high ? dut.vc_hi_ref - vca : vca - dut.vc_lo_ref) * 1000.0);
+    $display("edge_vca_margin_mv = %0.1f", edge_margin(to_high) * 1000.0);
+    $display("edge_band_mv = %0.1f", band_vc() * 1000.0);
     $display("edge_vca_from_vmid_mv = %0.1f", (vca - dut.vmid) * 1000.0);
-    check((to_high ? dut.vc_hi_ref - vca : vca - dut.vc_lo_ref) <= EDGE_MARGIN_V,
-          "lock point within the edge margin of the VC window");
+    $display("edge_d = %0d", gray_to_binary(logic_band_a) - gray_to_binary(logic_band_b));
+    check(edge_margin(to_high) <= band_vc(), "lock point within one band of the VC window's limit");
     bus_write_byte(4'h0, 8'h11);
   endtask
 
@@ -220,7 +241,7 @@ module logic_tb;
       walk_to_edge(to_high);
       bus_write_byte(4'h8, 8'h00);
       repeat (4) @(posedge clk_logic);
-      check(logic_balance == 5'd0, "balance cleared through its register");
+      check(logic_balance == 6'd0, "balance cleared through its register");
       bus_write_byte(4'h0, 8'h31);
       wait_calibration(60000.0, ended);
       check(ended, "the requested calibration ends within 60 us");
@@ -232,9 +253,11 @@ module logic_tb;
     standby_relock(25.0);
   endtask
 
-  // a pump offset beyond the balance range: cal_fail and the default codes
+  // A pump offset beyond the balance range ends in cal_fail with the
+  // default trim and the balance at the end code that the search reached.
   task automatic run_balance_fail();
     logic [7:0] status, trim_read, balance_read;
+    int end_code;
     bit ended;
     set_temps(25.0, 25.0);
     cold_start(8'h11);
@@ -247,10 +270,117 @@ module logic_tb;
     $display("balance_null = %0.2f", balance_null());
     $display("cal_fail_flagged = %0d", status[1]);
     $display("trim = %0d", trim_read);
-    $display("balance = %0d", $signed(balance_read[4:0]));
+    $display("balance = %0d", $signed(balance_read));
+    end_code = balance_null() > 0.0 ? 31 : -32;
     check(status[1] === 1'b1 && status[2] === 1'b1, $sformatf("status shows cal_fail and done (0x%02x)", status));
     check(trim_read == 8'h04 && logic_trim == 4'd4, "default trim 4 kept");
-    check(balance_read == 8'h00 && logic_balance == 5'd0, "default balance 0 kept");
+    check($signed(balance_read) == end_code && $signed(logic_balance) == end_code,
+          $sformatf("balance kept at its end code %0d (%0d)", end_code, $signed(balance_read)));
+  endtask
+
+  // trim_cal's phase by name, as the standby cases give it
+  function automatic int phase_code(string name);
+    if (name == "bal_settle") return 1;
+    if (name == "bal_sample") return 2;
+    if (name == "bal_decide") return 3;
+    if (name == "leg_step") return 4;
+    if (name == "leg_count") return 5;
+    if (name == "leg_settle") return 6;
+    return -1;
+  endfunction
+
+  // Standby asked for during a calibration, or written with calibrate at
+  // power-up. A request during the balance search waits for its end, and
+  // one after it keeps the balance reached and drops the calibration. The
+  // wake must relock within 40 ns and start no calibration.
+  task automatic run_standby_in_cal();
+    string phase_name;
+    int wanted;
+    logic [7:0] value;
+    logic [5:0] requested_balance;
+    logic known_at_entry;
+    real asked_ps, entered_ps, wake_ps, deadline;
+    int rises;
+    if (!$value$plusargs("standby_at=%s", phase_name)) $fatal(1, "no phase given (+standby_at=NAME)");
+    wanted = phase_code(phase_name);
+    if (phase_name != "power_up" && wanted < 0) $fatal(1, "unknown phase %s", phase_name);
+    set_temps(25.0, 25.0);
+    if (phase_name == "power_up") begin
+      cold_start(8'h19);
+    end else begin
+      cold_start(8'h11);
+      deadline = $realtime + 60.0e6;
+      wait (int'(logic_top.u_trim_cal.phase) == wanted || $realtime > deadline);
+      check(int'(logic_top.u_trim_cal.phase) == wanted, $sformatf("phase %s reached", phase_name));
+      @(negedge clk_logic);
+      bus_write_byte(4'h0, 8'h19);
+    end
+    asked_ps = $realtime;
+    requested_balance = logic_balance;
+    deadline = $realtime + 60.0e6;
+    wait (logic_top.state == 4'd7 || $realtime > deadline);
+    entered_ps = $realtime;
+    known_at_entry = logic_top.balance_known;
+    check(logic_top.state == 4'd7, "standby entered");
+    $display("standby_wait_ns = %0.1f", (entered_ps - asked_ps) / 1000.0);
+    $display("standby_balance = %0d", $signed(logic_balance));
+    $display("standby_balance_null = %0.2f", balance_null());
+    $display("standby_trim = %0d", logic_trim);
+    check(known_at_entry, "the balance search ended before standby");
+    if (wanted >= 4)
+      check(logic_balance == requested_balance, "balance reached before the request kept");
+    check(balance_null() - $signed(logic_balance) <= 1.0 && $signed(logic_balance) - balance_null() <= 1.0,
+          $sformatf("balance %0d within one code of the null %0.2f", $signed(logic_balance), balance_null()));
+    check(logic_trim == 4'd4, "trim from before the calibration kept");
+    repeat (1000) @(posedge clk_logic);
+    read_byte(4'h0, value);
+    check(!value[5], "no calibration pending in standby");
+    bus_write_byte(4'h0, 8'h11);
+    wake_ps = $realtime;
+    start_relock_watch();
+    rises = cal_rises;
+    check_relock(wake_ps);
+    check(cal_rises == rises, "no calibration after the wake");
+    check_settled();
+  endtask
+
+  // Standby at power-up with no calibration asked for, and a wake with
+  // calibration enabled: the balance search runs alone, with no band step.
+  task automatic run_wake_balance();
+    logic [2:0] kept_a, kept_b;
+    logic [7:0] status;
+    real wake_ps, deadline;
+    int moves;
+    bit ended;
+    set_temps(25.0, 25.0);
+    cold_start(8'h09);
+    deadline = $realtime + 20.0e6;
+    wait (logic_top.state == 4'd7 || $realtime > deadline);
+    check(logic_top.state == 4'd7, "standby entered after the band search");
+    check(logic_balance == 6'd0, "no balance before the wake");
+    repeat (200) @(posedge clk_logic);
+    kept_a = logic_band_a;
+    kept_b = logic_band_b;
+    bus_write_byte(4'h0, 8'h11);
+    wake_ps = $realtime;
+    moves = 0;
+    fork
+      wait_calibration(20000.0, ended);
+      forever @(logic_band_a or logic_band_b) if (logic_cal) moves++;
+    join_any
+    disable fork;
+    read_byte(4'h1, status);
+    $display("wake_balance = %0d", $signed(logic_balance));
+    $display("wake_balance_null = %0.2f", balance_null());
+    $display("wake_balance_ns = %0.1f", ($realtime - wake_ps) / 1000.0);
+    check(ended, "the balance search ends within 20 us of the wake");
+    check(moves == 0 && logic_band_a == kept_a && logic_band_b == kept_b, "no band step in the balance search");
+    check(balance_null() - $signed(logic_balance) <= 1.0 && $signed(logic_balance) - balance_null() <= 1.0,
+          $sformatf("balance %0d within one code of the null %0.2f", $signed(logic_balance), balance_null()));
+    check(status[2:1] == 2'b00 && logic_trim == 4'd4, $sformatf("no gain measured (status 0x%02x, trim %0d)", status, logic_trim));
+    start_relock_watch();
+    check_relock($realtime);
+    check_settled();
   endtask
 
   // standby with every temperature 30 C up, then wake
@@ -459,6 +589,8 @@ module logic_tb;
     else if (case_name == "die_edge_high") run_die(1'b1, 1'b1);
     else if (case_name == "die_edge_low") run_die(1'b1, 1'b0);
     else if (case_name == "balance_fail") run_balance_fail();
+    else if (case_name == "standby_in_cal") run_standby_in_cal();
+    else if (case_name == "wake_balance") run_wake_balance();
     else $fatal(1, "unknown case %s", case_name);
     check(abaskew_params::failures == 0, $sformatf("%0d model assertions fired", abaskew_params::failures));
     $display("assertion_failures = %0d", abaskew_params::failures);

@@ -41,7 +41,7 @@ module logic_unit_tb;
     logic [2:0] band_b;
     logic       run;
     logic [3:0] trim;
-    logic [4:0] balance;
+    logic [5:0] balance;
     logic       cal;
     logic       pump_en;
     logic       preset;
@@ -430,15 +430,17 @@ module logic_unit_tb;
         trimmed = loop_gain * (4 + trim) / 8.0;
         $display("calibration K %0.2f S %0.0f W %0.0f D %0d: trim %0d, K %0.3f, Dsum %0d, cal_fail %0d, %0d cycles",
                  loop_gain, step, width, start_difference, trim, trimmed, count, cal_fail, waited);
-        check(excursion <= 2, $sformatf("D moved %0d bands from its start", excursion));
+        check(excursion <= 4, $sformatf("D moved %0d bands from its start", excursion));
         if (can_succeed) begin
             check(!cal_fail, "calibration succeeds");
-            check(excursion == 2, $sformatf("D moved %0d bands from its start, not 2", excursion));
+            check(excursion == (start_difference > 5 || start_difference < -5 ? 4 : 2),
+                  $sformatf("D moved %0d bands from its start at D = %0d", excursion, start_difference));
             check(trimmed >= 0.25 && trimmed <= 0.35,
                   $sformatf("trimmed K %0.3f outside 0.25 to 0.35", trimmed));
         end else begin
             check(cal_fail, "calibration failure flagged");
             check(trim == 4'd4, "default trim kept after a failure");
+            check($signed(balance) == expected_balance(0.0), "balance reached kept after a failure");
         end
         repeat (2) @(posedge clk);
         #0.3;
@@ -477,11 +479,14 @@ module logic_unit_tb;
         write_register(TRIM, 8'hfb);
         expect_register(TRIM, 8'h0b, "trim");
         check(trim == 4'd11, "trim pins follow the register");
-        write_register(BALANCE, 8'hf3);
-        expect_register(BALANCE, 8'h13, "balance");
+        write_register(BALANCE, 8'h33);
+        expect_register(BALANCE, 8'hf3, "balance, sign-extended");
         check($signed(balance) == -13, "balance pins follow the register in two's complement");
-        write_register(BALANCE, 8'h0f);
-        expect_register(BALANCE, 8'h0f, "balance at its top");
+        write_register(BALANCE, 8'hdf);
+        expect_register(BALANCE, 8'h1f, "balance at its top");
+        write_register(BALANCE, 8'h20);
+        expect_register(BALANCE, 8'he0, "balance at its bottom");
+        check($signed(balance) == -32, "balance pins at -32");
         write_register(BALANCE, 8'h00);
         write_register(LOCK_IN, 8'h09);
         write_register(LOCK_OUT, 8'h07);
@@ -634,14 +639,20 @@ module logic_unit_tb;
         check(!vc_high && !vc_low, "VC inside its limits after the relock");
     endtask
 
-    // standby in the middle of a calibration, which runs again after the wake
+    // Standby in the middle of the counts drops the calibration and keeps
+    // the balance. The wake only tracks, and a calibration asked for again
+    // starts from the preset and the band search.
     task automatic standby_in_calibration();
         int waited;
         int start_difference;
+        int cal_cycles;
+        logic [5:0] kept;
         logic [7:0] control;
+        logic preset_seen;
 
         cases++;
         restart(0.15, 10.0, 5.0, 27.3);
+        pump_offset = 3.0;
         write_register(CONTROL, 8'h11);
         wait_for(CAL, 2000, waited);
         start_difference = difference();
@@ -652,26 +663,131 @@ module logic_unit_tb;
             waited++;
         end
         check(trim != 4'd4, "first rescale before the standby");
+        kept = balance;
+        check($signed(kept) == expected_balance(3.0), "balance set before the standby");
         repeat (30) @(posedge clk);
         write_register(CONTROL, 8'h19);
         repeat (10) @(posedge clk);
         #0.3;
         check(state == STANDBY && !cal && !cal_done, "calibration stopped by the standby");
         check(trim == 4'd4, "trim from before the calibration restored");
+        check(balance == kept, "balance reached kept");
         check(difference() == start_difference, "band from before the calibration restored");
         read_register(CONTROL, control);
-        check(control[5], "calibration still pending in standby");
+        check(!control[5], "no calibration pending in standby");
         write_register(CONTROL, 8'h11);
-        wait_for(CAL, 200, waited);
-        check(state == CAL, "calibration runs again after the wake");
+        cal_cycles = 0;
+        repeat (300) begin
+            @(posedge clk);
+            #0.3;
+            if (state == CAL || state == SEARCH)
+                cal_cycles++;
+        end
+        check(cal_cycles == 0 && locked, "the wake tracks and locks with no calibration");
+
+        // asked again, from a lock point moved three bands up
+        write_register(BAND, {1'b0, 3'(binary(band_b) - 2), 1'b0, 3'(binary(band_a) + 1)});
+        repeat (20) @(posedge clk);
+        write_register(CONTROL, 8'h31);
+        preset_seen = 1'b0;
         waited = 0;
-        while (!cal_done && waited < 60000) begin
+        while (state != CAL && waited < 2000) begin
             @(posedge clk);
             #0.3;
             waited++;
+            if (state == SEARCH && preset && !pump_en && vc == 0.0)
+                preset_seen = 1'b1;
         end
+        check(preset_seen, "a requested calibration starts from the preset and the band search");
+        // the search ends on the first D past the sign change, so from above
+        check(difference() == start_difference - 1, $sformatf("band search ends at D = %0d, not %0d",
+                                                               difference(), start_difference - 1));
+        wait_calibration(waited);
         check(cal_done && !cal_fail && trim == 4'd12, $sformatf("calibration ends with trim %0d",
                                                                   trim));
+    endtask
+
+    // Standby during the balance search waits for its end, and written with
+    // calibrate at power-up waits for the calibration's balance search.
+    task automatic standby_while_balancing(input logic at_power_up);
+        int waited;
+        int phase_seen;
+        logic [7:0] control;
+
+        cases++;
+        restart(0.3, 10.0, 5.0, 7.3);
+        pump_offset = -6.0;
+        if (at_power_up) begin
+            write_register(CONTROL, 8'h19);
+        end else begin
+            write_register(CONTROL, 8'h11);
+            wait_for(CAL, 2000, waited);
+            repeat (100) @(posedge clk);
+            write_register(CONTROL, 8'h19);
+        end
+        phase_seen = 0;
+        waited = 0;
+        while (state != STANDBY && waited < 20000) begin
+            @(posedge clk);
+            #0.3;
+            waited++;
+            if (state == CAL && dut.cal_balancing)
+                phase_seen = 1;
+        end
+        $display("standby %0s: entered after %0d cycles, balance %0d (expected %0d)",
+                 at_power_up ? "with calibrate at power-up" : "in the balance search", waited,
+                 $signed(balance), expected_balance(-6.0));
+        check(state == STANDBY, "standby entered");
+        check(phase_seen == 1, "the balance search ran before the standby");
+        check($signed(balance) == expected_balance(-6.0), "balance search ended before the standby");
+        check(trim == 4'd4 && !cal_done, "trim 4 kept and no gain measured");
+        read_register(CONTROL, control);
+        check(!control[5], "no calibration pending in standby");
+        write_register(CONTROL, 8'h11);
+        waited = 0;
+        repeat (300) begin
+            @(posedge clk);
+            #0.3;
+            if (state == CAL)
+                waited++;
+        end
+        check(waited == 0 && locked, "the wake tracks and locks with no calibration");
+    endtask
+
+    // a wake with calibration enabled and no balance runs the search alone
+    task automatic wake_balance_only();
+        int waited;
+        int moves;
+        logic [2:0] kept_a;
+        logic [2:0] kept_b;
+
+        cases++;
+        restart(0.3, 10.0, 5.0, 7.3);
+        pump_offset = 6.0;
+        write_register(CONTROL, 8'h09);
+        wait_for(STANDBY, 2000, waited);
+        check(state == STANDBY && balance == 6'd0, "standby at power-up with no balance");
+        kept_a = band_a;
+        kept_b = band_b;
+        write_register(CONTROL, 8'h11);
+        wait_for(CAL, 50, waited);
+        check(state == CAL, "the wake runs the balance search");
+        moves = 0;
+        waited = 0;
+        while (state == CAL && waited < 20000) begin
+            @(posedge clk);
+            #0.3;
+            waited++;
+            if (band_a != kept_a || band_b != kept_b)
+                moves++;
+        end
+        $display("wake balance search: balance %0d (expected %0d), %0d cycles", $signed(balance),
+                 expected_balance(6.0), waited);
+        check(moves == 0, "no band step in the balance search");
+        check($signed(balance) == expected_balance(6.0), "balance set after the wake");
+        check(!cal_done && !cal_fail && trim == 4'd4, "no gain measured");
+        wait_locked(400, waited);
+        check(locked && state == TRACK, "tracks and locks after the balance search");
     endtask
 
     // first code from 0 at which the settled skew, CODE_PS b - offset, has
@@ -735,7 +851,7 @@ module logic_unit_tb;
         check(held == 1 && cal_cycles > 0, "cal held high through the whole calibration");
         check($signed(balance) == expected_balance(offset),
               $sformatf("balance %0d, not %0d", $signed(balance), expected_balance(offset)));
-        check(data == {3'b000, balance}, "balance register reads the code");
+        check(data == {{2{balance[5]}}, balance}, "balance register reads the code");
         check(trimmed >= 0.25 && trimmed <= 0.35, $sformatf("trimmed K %0.3f outside 0.25 to 0.35", trimmed));
         wait_locked(2000, waited);
         check(locked, "locks after the balance is set");
@@ -751,7 +867,7 @@ module logic_unit_tb;
         cases++;
         restart(0.3, 10.0, 5.0, 7.3);
         pump_offset = offset;
-        end_code = offset > 0.0 ? 15 : -16;
+        end_code = offset > 0.0 ? 31 : -32;
         write_register(CONTROL, 8'h11);
         wait_for(CAL, 2000, waited);
         reached = 0;
@@ -768,7 +884,7 @@ module logic_unit_tb;
         check(reached == 1, $sformatf("balance reached its end %0d", end_code));
         check(cal_done && cal_fail, "balance at its end flags cal_fail");
         expect_register(STATUS, {TRACK, 1'b0, 1'b1, 1'b1, locked}, "status after a balance at its end");
-        check(balance == 5'd0 && trim == 4'd4, "default balance 0 and trim 4 kept");
+        check($signed(balance) == end_code && trim == 4'd4, "balance kept at its end and trim 4");
         repeat (2) @(posedge clk);
         #0.3;
         check(!cal && state == TRACK, "tracking after the failure");
@@ -777,7 +893,7 @@ module logic_unit_tb;
     // balance kept in standby, and a write during a calibration ignored
     task automatic balance_retention();
         int waited;
-        logic [4:0] kept;
+        logic [5:0] kept;
 
         cases++;
         restart(0.3, 10.0, 5.0, 7.3);
@@ -798,7 +914,7 @@ module logic_unit_tb;
             check(balance == kept, "balance kept in standby");
         end
         drift = 0.0;
-        expect_register(BALANCE, {3'b000, kept}, "balance in standby");
+        expect_register(BALANCE, {{2{kept[5]}}, kept}, "balance in standby");
         write_register(CONTROL, 8'h11);
         wait_locked(400, waited);
         check(locked && balance == kept, "relocks after the wake with the balance kept");
@@ -845,19 +961,29 @@ module logic_unit_tb;
         calibrate(0.1, 10.0, 5.0, 27.3, 1'b0);
         calibrate(0.03, 10.0, 5.0, 27.3, 1'b0);
 
-        // D of 5 leaves room for two bands either way, 6 does not
+        // D of 5 leaves room for two bands either way, 6 and 7 on one side
         calibrate(0.3, 10.0, 5.0, 47.3, 1'b1);
-        calibrate(0.3, 10.0, 5.0, -57.3, 1'b0);
+        calibrate(0.3, 10.0, 5.0, -57.3, 1'b1);
+        calibrate(0.3, 10.0, 5.0, 57.3, 1'b1);
+        calibrate(0.15, 8.0, 4.0, 53.3, 1'b1);
+
+        // four bands of 15 ps need more VC than the stand-in's rail gives
+        calibrate(0.15, 15.0, 4.0, 97.3, 1'b0);
+        calibrate(0.5, 8.0, 8.0, -52.3, 1'b1);
 
         standby_wake();
         far_wake();
         standby_in_calibration();
+        standby_while_balancing(1'b0);
+        standby_while_balancing(1'b1);
+        wake_balance_only();
         hold_and_loss();
         balance_search(5.0);
         balance_search(-5.0);
         balance_search(8.0);
-        balance_at_end(12.0);
-        balance_at_end(-12.0);
+        balance_search(-20.0);
+        balance_at_end(25.0);
+        balance_at_end(-25.0);
         balance_retention();
 
         $display("failures = %0d", failures);

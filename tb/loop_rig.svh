@@ -18,7 +18,7 @@ real vdd_b = 0.7;
 logic       line_a, line_b, leaf_a, leaf_b;
 logic [2:0] band_a, band_b;
 logic [3:0] trim;
-logic [4:0] balance;
+logic [5:0] balance;
 logic       run, cal, pump_en, preset, clear, gated, cmp_arm, enable;
 logic       lead, outside, vc_high, vc_low, clk_logic;
 real        vca, vcb;
@@ -27,7 +27,7 @@ real        vca, vcb;
 logic       rst_n = 1'b0;
 logic [2:0] logic_band_a, logic_band_b;
 logic [3:0] logic_trim;
-logic [4:0] logic_balance;
+logic [5:0] logic_balance;
 logic       logic_run, logic_cal, logic_pump_en, logic_preset, logic_clear;
 logic       logic_gated, logic_cmp_arm, logic_bias_en;
 logic       locked, cal_fail;
@@ -42,7 +42,7 @@ logic       direct = 1'b0;
 logic [2:0] direct_band_a = 3'b110;
 logic [2:0] direct_band_b = 3'b110;
 logic [3:0] direct_trim = 4'd4;
-logic [4:0] direct_balance = 5'd0;
+logic [5:0] direct_balance = 6'd0;
 logic       direct_run = 1'b0;
 logic       direct_cal = 1'b0;
 logic       direct_pump_en = 1'b0;
@@ -127,7 +127,12 @@ endtask
 // start the parameter file and the die before any case reads them
 initial begin
   string path;
+  real bands;
   load();
+  if ($value$plusargs("tree_bands=%f", bands)) begin
+    shift_tree_b(bands);
+    $display("tree_bands = %0.2f", bands);
+  end
   vdd_a = abaskew_params::vdd;
   vdd_b = abaskew_params::vdd;
   if ($value$plusargs("die=%s", path)) read_die(path);

@@ -16,7 +16,7 @@ module model_tb;
     direct_band_a = binary_to_gray(int_arg("band_a", 4));
     direct_band_b = binary_to_gray(int_arg("band_b", 4));
     direct_trim = int_arg("trim", 4);
-    direct_balance = 5'(int_arg("balance", 0));
+    direct_balance = 6'(int_arg("balance", 0));
     start_vca = real_arg("vca", -1.0);
     start_vcb = real_arg("vcb", -1.0);
     if (start_vca < 0.0 || start_vcb < 0.0) $fatal(1, "the step case needs +vca=V and +vcb=V");

@@ -17,7 +17,7 @@ module reset_tb;
     logic [2:0] band_b;
     logic       run;
     logic [3:0] trim;
-    logic [4:0] balance;
+    logic [5:0] balance;
     logic       cal;
     logic       pump_en;
     logic       preset;
