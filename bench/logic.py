@@ -11,11 +11,15 @@ import measure  # noqa: E402
 import model_run  # noqa: E402
 
 CASES = model_run.ROOT / "tests/cases/logic/cases.txt"
-BASE = model_run.ROOT / "tests/cases/model/nominal_tt.txt"
+PARAMS = model_run.ROOT / "tests/cases/model"
+
+# balance step per code of the pump at every corner, in place of the fitted one
+BALANCE_STEP = 0.0225
 
 
 def read_cases(path):
-    """(name, testbench case, [override files], die file or None) for each line of a case list."""
+    """(name, testbench case, parameter file, [override files], die file or None, {plusarg: value}) for each
+    line of a case list."""
     path = Path(path)
     if not path.is_file():
         raise measure.MeasureError(f"{path} does not exist")
@@ -24,9 +28,18 @@ def read_cases(path):
         fields = line.split()
         if not fields or fields[0].startswith("#"):
             continue
-        if len(fields) != 4:
-            raise measure.MeasureError(f"{path}:{number}: expected a name, a case, overrides and a die")
-        name, case, overrides, die = fields
+        if len(fields) < 5:
+            raise measure.MeasureError(f"{path}:{number}: expected a name, a case, parameters, overrides and a die")
+        name, case, params, overrides, die = fields[:5]
+        options = {}
+        for option in fields[5:]:
+            key, equals, value = option.partition("=")
+            if not equals or not key or not value or key in options:
+                raise measure.MeasureError(f"{path}:{number}: expected options as name=value, each once: {option}")
+            options[key] = value
+        params = PARAMS / params
+        if not params.is_file():
+            raise measure.MeasureError(f"{path}:{number}: no parameter file {params}")
         files = [] if overrides == "-" else [path.parent / file for file in overrides.split(",")]
         missing = [str(file) for file in files if not file.is_file()]
         if missing:
@@ -34,17 +47,17 @@ def read_cases(path):
         die = None if die == "-" else path.parent / die
         if die is not None and not die.is_file():
             raise measure.MeasureError(f"{path}:{number}: no die file {die}")
-        cases.append((name, case, files, die))
+        cases.append((name, case, params, files, die, options))
     if not cases:
         raise measure.MeasureError(f"{path} holds no case")
-    if len({name for name, _, _, _ in cases}) != len(cases):
+    if len({case[0] for case in cases}) != len(cases):
         raise measure.MeasureError(f"{path} names a case twice")
     return cases
 
 
-def case_failures(binary, folder, name, case, overrides, die=None):
+def case_failures(binary, folder, name, case, params, overrides, die=None, options=None):
     """Failures of one case; a case that stops, or prints no count, counts as one failure."""
-    plusargs = {"params": BASE, "case": case}
+    plusargs = {"params": params, "case": case, "pump_balance": BALANCE_STEP} | (options or {})
     if overrides:
         plusargs["overrides"] = ",".join(str(file) for file in overrides)
     if die is not None:
@@ -69,8 +82,8 @@ def main():
     binary = model_run.compile_bench(folder, "tb/logic_tb.sv", "logic", top="logic_tb")
     cases = read_cases(CASES)
     failures, flagged, failed = 0, None, []
-    for name, case, overrides, die in cases:
-        count, case_figures = case_failures(binary, folder, name, case, overrides, die)
+    for name, case, params, overrides, die, options in cases:
+        count, case_figures = case_failures(binary, folder, name, case, params, overrides, die, options)
         failures += count
         if count:
             failed.append(name)

@@ -340,12 +340,16 @@ package abaskew_params;
 
   // Tree B this many mean band steps of the line at vmid slower than tree A
   // at every fit temperature, for test cases that need the band search to
-  // end near a given D on any parameter file
+  // end near a given D on any parameter file. The slower tree is the one
+  // moved, so that no delay goes negative.
   task automatic shift_tree_b(real bands);
     real step;
     for (int i = 0; i < temps; i++) begin
       step = (values[(LINE_C0 + 7) * MAX_TEMPS + i] - values[LINE_C0 * MAX_TEMPS + i]) / 7.0;
-      values[TREE_B * MAX_TEMPS + i] = values[TREE_A * MAX_TEMPS + i] + bands * step;
+      if (bands >= 0.0)
+        values[TREE_B * MAX_TEMPS + i] = values[TREE_A * MAX_TEMPS + i] + bands * step;
+      else
+        values[TREE_A * MAX_TEMPS + i] = values[TREE_B * MAX_TEMPS + i] - bands * step;
     end
   endtask
 

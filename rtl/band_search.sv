@@ -72,10 +72,40 @@ module band_search #(
         end
     endfunction
 
+    // The calibration's bands are a function of D's offset k from the marked
+    // bands alone, so that every excursion retraces its path and each band
+    // step is taken by the same line out and back. The lines share k, A
+    // taking the odd steps, until one reaches its end.
+    function automatic logic [5:0] offset_bands(input logic [2:0] line_a, input logic [2:0] line_b,
+                                                input logic signed [3:0] k);
+        logic       down;
+        logic [2:0] magnitude;
+        logic [2:0] room_a;
+        logic [2:0] room_b;
+        logic [2:0] share_a;
+        logic [2:0] share_b;
+        down      = k < 4'sd0;
+        magnitude = down ? 3'(-k) : 3'(k);
+        room_a    = down ? line_a : 3'd7 - line_a;
+        room_b    = down ? 3'd7 - line_b : line_b;
+        share_a   = 3'(({1'b0, magnitude} + 4'd1) >> 1);
+        if (share_a > room_a)
+            share_a = room_a;
+        share_b = magnitude - share_a;
+        if (share_b > room_b) begin
+            share_b = room_b;
+            share_a = magnitude - share_b;
+        end
+        if (down)
+            return {line_a - share_a, line_b + share_b};
+        return {line_a + share_a, line_b - share_b};
+    endfunction
+
     logic [2:0] target_a;
     logic [2:0] target_b;
     logic [2:0] mark_a;
     logic [2:0] mark_b;
+    logic signed [3:0] offset;
     logic [2:0] next_a;
     logic [2:0] next_b;
     logic       moved;
@@ -139,8 +169,8 @@ module band_search #(
     assign track_up   = track_due && vc_low && can_up;
     assign track_down = track_due && vc_high && can_down;
 
-    assign step_up   = cal_up || (search_step && lead) || track_up;
-    assign step_down = cal_down || (search_step && !lead) || track_down;
+    assign step_up   = (search_step && lead) || track_up;
+    assign step_down = (search_step && !lead) || track_down;
 
     // next band: a register walk first, then one step of D
     always_comb begin
@@ -155,6 +185,10 @@ module band_search #(
                 next_b = band_b + 3'd1;
             else if (band_b > target_b)
                 next_b = band_b - 3'd1;
+        end else if (cal_up) begin
+            {next_a, next_b} = offset_bands(mark_a, mark_b, offset + 4'sd1);
+        end else if (cal_down) begin
+            {next_a, next_b} = offset_bands(mark_a, mark_b, offset - 4'sd1);
         end else if (step_up) begin
             {next_a, next_b} = stepped(band_a, band_b, 1'b1);
         end else if (step_down) begin
@@ -183,9 +217,15 @@ module band_search #(
         if (!rst_n) begin
             mark_a <= MID;
             mark_b <= MID;
+            offset <= '0;
         end else if (mark) begin
             mark_a <= band_a;
             mark_b <= band_b;
+            offset <= '0;
+        end else if (cal_up) begin
+            offset <= offset + 4'sd1;
+        end else if (cal_down) begin
+            offset <= offset - 4'sd1;
         end
     end
 

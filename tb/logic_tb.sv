@@ -12,6 +12,14 @@ module logic_tb;
   // D = band A - band B as the calibration starts
   int cal_start_d = 99;
   int cal_rises = 0;
+
+  // each count of the calibration, with +trace_counts
+  bit trace_counts = $test$plusargs("trace_counts");
+  always @(posedge clk_logic)
+    if (trace_counts && logic_top.u_trim_cal.phase == 5 && logic_top.u_trim_cal.count_stop)
+      $display("count %0d leg %0d group %0d up %0d D %0d skew %0.2f", logic_top.u_trim_cal.count,
+               logic_top.u_trim_cal.leg, logic_top.u_trim_cal.group, logic_top.u_trim_cal.step_direction,
+               gray_to_binary(logic_band_a) - gray_to_binary(logic_band_b), skew_ps);
   always @(posedge logic_cal) begin
     cal_start_d = gray_to_binary(logic_band_a) - gray_to_binary(logic_band_b);
     cal_rises++;
@@ -223,9 +231,10 @@ module logic_tb;
   endtask
 
   // A die with offsets: the cold start sets the balance and the trim. With
-  // an edge the loop is then walked to a lock point near one limit of the VC
-  // window, the balance is cleared, and a calibration requested through the
-  // register must find both again there. Both end with a standby relock.
+  // an edge the loop is then walked to a lock point within one band of one
+  // limit of the VC window, a calibration is requested through the register,
+  // the balance is cleared, and the calibration must find both again. Both
+  // end with a standby relock.
   task automatic run_die(bit at_edge, bit to_high);
     real lock_ps;
     bit ended;
@@ -238,11 +247,15 @@ module logic_tb;
     check_calibration("cold");
     check_settled();
     if (at_edge) begin
+      // The balance is cleared once the band search has stopped the pump,
+      // since at the edge the settled point without it can lie past the
+      // pump's compliance.
       walk_to_edge(to_high);
+      bus_write_byte(4'h0, 8'h31);
+      wait (logic_top.state == 4'd3);
       bus_write_byte(4'h8, 8'h00);
       repeat (4) @(posedge clk_logic);
       check(logic_balance == 6'd0, "balance cleared through its register");
-      bus_write_byte(4'h0, 8'h31);
       wait_calibration(60000.0, ended);
       check(ended, "the requested calibration ends within 60 us");
       wait_lock(20000.0, 1'b1, lock_ps);
@@ -307,15 +320,15 @@ module logic_tb;
     set_temps(25.0, 25.0);
     if (phase_name == "power_up") begin
       cold_start(8'h19);
+      asked_ps = $realtime;
     end else begin
       cold_start(8'h11);
       deadline = $realtime + 60.0e6;
       wait (int'(logic_top.u_trim_cal.phase) == wanted || $realtime > deadline);
       check(int'(logic_top.u_trim_cal.phase) == wanted, $sformatf("phase %s reached", phase_name));
-      @(negedge clk_logic);
+      asked_ps = $realtime;
       bus_write_byte(4'h0, 8'h19);
     end
-    asked_ps = $realtime;
     requested_balance = logic_balance;
     deadline = $realtime + 60.0e6;
     wait (logic_top.state == 4'd7 || $realtime > deadline);

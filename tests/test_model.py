@@ -157,7 +157,7 @@ def test_clear_release_pairs_matching_edges_at_every_phase(simulation, vca, vcb,
 
 
 def test_bench_counts_a_case_that_stops_as_failed(simulation, tmp_path):
-    count, _ = logic.case_failures(simulation, tmp_path, "stops", "no_such_case", [])
+    count, _ = logic.case_failures(simulation, tmp_path, "stops", "no_such_case", NOMINAL, [])
     assert count == 1
 
 
@@ -169,13 +169,19 @@ def test_bench_refuses_a_garbled_case_list(tmp_path):
     path.write_text("# nothing\n")
     with pytest.raises(measure.MeasureError):
         logic.read_cases(path)
-    path.write_text("cold cold missing_override.txt -\n")
+    path.write_text("cold cold nominal_tt.txt missing_override.txt -\n")
     with pytest.raises(measure.MeasureError):
         logic.read_cases(path)
-    path.write_text("cold cold - missing_die.txt\n")
+    path.write_text("cold cold nominal_tt.txt - missing_die.txt\n")
     with pytest.raises(measure.MeasureError):
         logic.read_cases(path)
-    path.write_text("cold cold - - extra\n")
+    path.write_text("cold cold missing_params.txt - -\n")
+    with pytest.raises(measure.MeasureError):
+        logic.read_cases(path)
+    path.write_text("cold cold nominal_tt.txt - - extra\n")
+    with pytest.raises(measure.MeasureError):
+        logic.read_cases(path)
+    path.write_text("cold cold nominal_tt.txt - - tree_bands=6 tree_bands=7\n")
     with pytest.raises(measure.MeasureError):
         logic.read_cases(path)
 
@@ -184,9 +190,11 @@ def test_bench_reads_overrides_and_a_die(tmp_path):
     (tmp_path / "step.txt").write_text("# step\n")
     (tmp_path / "die.txt").write_text("pump_offset_ps 8\n")
     path = tmp_path / "cases.txt"
-    path.write_text("# name case overrides die\nplain cold - -\noffset die step.txt die.txt\n")
-    assert logic.read_cases(path) == [("plain", "cold", [], None),
-                                      ("offset", "die", [tmp_path / "step.txt"], tmp_path / "die.txt")]
+    path.write_text("# name case params overrides die\nplain cold nominal_tt.txt - -\n"
+                    "offset die fitted_ss.txt step.txt die.txt tree_bands=6.5\n")
+    assert logic.read_cases(path) == [
+        ("plain", "cold", logic.PARAMS / "nominal_tt.txt", [], None, {}),
+        ("offset", "die", logic.PARAMS / "fitted_ss.txt", [tmp_path / "step.txt"], tmp_path / "die.txt", {"tree_bands": "6.5"})]
 
 
 def die_file(tmp_path, text):
