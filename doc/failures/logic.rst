@@ -40,3 +40,17 @@ Balance on the DN branch alone splits the loop gain
 ---------------------------------------------------
 
 The balance code scales only the DN current, by about (1 + 0.0225 b) at tt. After a calibration the loop's gain therefore differs between a skew that widens UP and one that widens DN, by the same factor. The counts alternate their direction from pair to pair, so the trim sets the mean of the two gains near 0.3, and the die cases judge that mean. On the die cases with the pump's own offset at 3 sigma (10.26 ps, balance codes 13 and -14) the gain of the UP branch was 0.2625 and 0.3750 and that of the DN branch 0.3427 and 0.2594, means of 0.3026 and 0.3172 (bench ``logic`` on the revision that set these offsets). The UP branch of the negative case lies above the 0.35 of the loop gain budget, though inside the 0.2 to 0.4 of the specification. Bench ``loop`` fits its gain to a step that widens UP, so on a die with a large balance code it reads the UP branch alone. A balance that moves UP and DN in opposite directions by half as much each would keep both gains within 0.3 x (1 +- 0.17) and is not built.
+
+Calibration on request started from the tracking point
+-------------------------------------------------------
+
+A calibration asked for through the control register started from wherever tracking had left VC and D, so a die that had walked near a limit of the VC window reached D = 6 (the entry above), and one whose monitor tripped late made its first excursion past the pump's compliance. Any failure after the balance search also cleared the balance, so a die at 3 sigma lost the code that let ``outside`` clear. Every calibration now starts from ``preset`` and a band search, so VC starts near vmid. Where D has no two bands of room on one side (\|D\| of 6 or 7), the groups run on the side with room: two and two bands out and four back, then four out and two and two back, all counted, and each group adds N4 - (N2a + N2b)/2. A failed gain measurement keeps the balance that the search reached and returns only the trim to 4. The nominal-tree edge cases are back beside the matched-tree ones. In bench ``logic`` on revision bb76a7a the nominal-tree case at the high limit (die ``die_sensor_m_pump_p.txt``) is walked to D = 6 with VCA 12.4 mV inside the limit, searches back to D = 1 and calibrates to a mean K of 0.303 with balance 13, and the cold starts with D forced to +-6 and +-7 trim to 0.300 at tt, 0.275 to 0.306 at ss and 0.293 to 0.299 at ff.
+
+The unit testbench's stand-in clamps VC 65 mV from vmid, 39 ps of skew. Its case at D = 7 with 15 ps bands needs 60 ps for the four-band excursion of a one-sided group, so the count runs past its limit and the calibration ends in ``cal_fail`` with trim 4 and the balance kept. This is the designed response where the VC range leaves no room, and the case expects it.
+
+Calibration bands did not retrace their path
+--------------------------------------------
+
+The calibration stepped D through the same rule as the band search, which moves whichever line keeps the pair nearer mid-code. The rule has no memory, so a group that stepped D up two, down four and up two came back to the same D on another pair of bands, for example (4, 3) instead of (5, 4). With equal band steps this is harmless. With the band steps drawn unequal (the cases ``steps_*``, each step of the nominal file scaled by 1 + 0.21 z with z at +-2 and +-3), later groups measured other steps than the first, and the alternating pairs no longer cancelled. On revision cc1beac with these override files the trim came out at K = 0.1875 at D = 1 (z = +-3), 0.225 at D = 5 (z = +-2) and 0.375 at D = -7 (z = +-3). The calibration's bands are now a function of D's offset from the bands marked at its start, line A taking the odd steps until one line reaches its end, so each excursion retraces its path. The same cases then trim to 0.300, and every ``steps_*`` case but one lies within 0.300 to 0.3375 (bench ``logic`` on revision bb76a7a).
+
+The one left, ``steps_m3_dp5``, has every step drawn at 3 sigma with the signs -, -, +, +, -, -, +. At D = 5 (bands 7 and 2) the two bands up are line B's two shortened lowest steps, about 7 ps together, and the two bands down about 32 ps. The pairs cancel unequal steps only to second order, and at a ratio of 4.4 the counts run 36 % long, so the trim lands at K = 0.4125. A one-sided group on the lower side would see steps of about 32 and 20 ps and read K within about 4 %, but the logic cannot tell the sides apart before it counts. The case stays in and fails.

@@ -54,3 +54,8 @@ The whole ``.ci/run`` on revision 0f80d63 took 196.7 core-minutes of bench time 
 - Bench ``supply`` found its dc point only after a failed plain Newton run at tt, ss and ff, and benches ``pump`` and ``pumpcal`` after one at tt; they now start with gmin stepping. Source stepping alone was ten times faster at tt but failed at ff, so it was not kept.
 
 With these changes (revision 54a305b), run by ``signoff sim`` at tt side by side with the same three benches of revision 57b6db0, six at once on the schematic, bench ``model`` took 411 s against 586 s, bench ``pump`` 518 s against 690 s and bench ``loop`` 727 s against 839 s, every row within the figures above. Revision b3c3b4d also shortens the loop's clocked power-up (``doc/failures/loop.rst``). Dropping the fits at 50 C would have cut bench ``model`` by a further third, and at tt changed the chosen balance by one code and K by 2 %, but the fits at 0, 50 and 100 C are the fix of R5, so they stay.
+
+Band-step assertion against the raw window
+------------------------------------------
+
+The assertion of one tracking band step per excursion compared VC with ``vc_hi_ref`` and ``vc_lo_ref``, while the logic steps when the die's monitor trips. On a die whose monitor trips inside the window, the first correct step was flagged as the second of an excursion that had not begun. The assertion now compares VCA and VCB with the references moved by the die's monitor offsets. Case ``ramp_monitor_m`` of bench ``logic`` (monitor 17.8 mV inside at every trip, ramp on ``ramp_stress.txt``) fired the assertion twice with the raw references and fires none now, with 3 band changes (revision bb76a7a). The cases ``edge_low_monitor_p`` and ``edge_high_monitor_p`` track 17.8 mV outside the window at each limit with no firing.
