@@ -205,15 +205,17 @@ def die_file(tmp_path, text):
 
 # Settled skew of the step case, from UP = W + skew - sensor offset against DN of W at the
 # fitted overlap W (34 ps at 25 C), the pump's 1 % of extra DN and 2.25 % a balance code.
-@pytest.mark.parametrize("pump_ps, sensor_ps, balance, settled", [
-    (4.0, 0.0, 0, -(38.0 / 1.01 - 34.0)),
-    (-4.0, 0.0, 0, 34.0 * 1.01 - 30.0),
-    (4.0, 2.0, 0, 2.0 - (38.0 / 1.01 - 34.0)),
-    (4.0, 0.0, 5, 34.0 * 1.01 * 1.1125 - 38.0),
+@pytest.mark.parametrize("pump_ps, sensor_ps, balance, settled, extra", [
+    (4.0, 0.0, 0, -(38.0 / 1.01 - 34.0), []),
+    (-4.0, 0.0, 0, 34.0 * 1.01 - 30.0, []),
+    (4.0, 2.0, 0, 2.0 - (38.0 / 1.01 - 34.0), []),
+    (4.0, 0.0, 5, 34.0 * 1.01 * 1.1125 - 38.0, []),
+    (-4.0, 0.0, -20, -(30.0 / (1.01 * 0.55) - 34.0), []),
+    (4.0, 0.0, 5, 34.0 * 1.01 * 1.225 - 38.0, ["+pump_balance=0.045"]),
 ])
-def test_die_offsets_and_balance_move_the_settled_skew(simulation, tmp_path, pump_ps, sensor_ps, balance, settled):
+def test_die_offsets_and_balance_move_the_settled_skew(simulation, tmp_path, pump_ps, sensor_ps, balance, settled, extra):
     path = die_file(tmp_path, f"# test die\npump_offset_ps {pump_ps}\nsensor_offset_ps {sensor_ps}\n")
-    status, text = run(simulation, f"+params={NOMINAL}", *STEP, f"+balance={balance}", f"+die={path}", "+stop_ns=40")
+    status, text = run(simulation, f"+params={NOMINAL}", *STEP, f"+balance={balance}", f"+die={path}", "+stop_ns=40", *extra)
     assert status == 0, text
     values = figures(text)
     assert values["die_pump_offset_ps"] == pytest.approx(pump_ps)
@@ -232,6 +234,11 @@ def test_garbled_die_file_stops(simulation, tmp_path, text, message):
     assert status != 0
     assert message in output
     assert "assertion_failures" not in output
+
+
+def test_balance_step_that_is_not_positive_stops(simulation):
+    status, output = run(simulation, f"+params={NOMINAL}", *STEP, "+pump_balance=-0.02", "+stop_ns=2")
+    assert status != 0 and "must be positive" in output
 
 
 def test_missing_die_file_stops(simulation, tmp_path):
