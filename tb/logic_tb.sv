@@ -13,6 +13,11 @@ module logic_tb;
   int cal_start_d = 99;
   int cal_rises = 0;
 
+  // balance that the search reached, as the gain counts start
+  logic [5:0] searched_balance = 6'd0;
+  always @(posedge clk_logic)
+    if (logic_top.u_trim_cal.phase == 4 && logic_top.u_trim_cal.count == 0) searched_balance = logic_balance;
+
   // each count of the calibration, with +trace_counts
   bit trace_counts = $test$plusargs("trace_counts");
   always @(posedge clk_logic)
@@ -99,6 +104,8 @@ module logic_tb;
     check(cal_fail === 1'b1, "cal_fail set");
     check(status[1] === 1'b1, "status bit cal_fail set");
     check(logic_trim == 4'd4, $sformatf("default trim 4 kept (trim %0d)", logic_trim));
+    $display("balance = %0d", $signed(logic_balance));
+    check(logic_balance == searched_balance, $sformatf("balance %0d of the search kept", $signed(searched_balance)));
     check_settled();
   endtask
 
