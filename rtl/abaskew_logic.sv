@@ -84,6 +84,7 @@ module abaskew_logic (
     logic       found;
     logic       room;
     logic       room_up;
+    logic       room_down;
 
     logic       cal_step_up;
     logic       cal_step_down;
@@ -205,29 +206,30 @@ module abaskew_logic (
         .BLANK_TAIL  (BLANK_TAIL),
         .BLANK_LIMIT (BLANK_LIMIT)
     ) u_band_search (
-        .clk      (clk),
-        .rst_n    (reset_n),
-        .center   (center),
-        .mark     (cal_begin),
-        .restore  (cal_restore),
-        .search   (search),
-        .track    (track),
-        .cal_up   (cal_step_up),
-        .cal_down (cal_step_down),
-        .write    (band_write && !band_owned),
-        .write_a  (band_write_a),
-        .write_b  (band_write_b),
-        .lead     (lead_sync),
-        .outside  (outside_sync),
-        .vc_high  (vc_high_sync),
-        .vc_low   (vc_low_sync),
-        .band_a   (band_a_binary),
-        .band_b   (band_b_binary),
-        .gray_a   (band_a),
-        .gray_b   (band_b),
-        .found    (found),
-        .room     (room),
-        .room_up  (room_up)
+        .clk       (clk),
+        .rst_n     (reset_n),
+        .center    (center),
+        .mark      (cal_begin),
+        .restore   (cal_restore),
+        .search    (search),
+        .track     (track),
+        .cal_up    (cal_step_up),
+        .cal_down  (cal_step_down),
+        .write     (band_write && !band_owned),
+        .write_a   (band_write_a),
+        .write_b   (band_write_b),
+        .lead      (lead_sync),
+        .outside   (outside_sync),
+        .vc_high   (vc_high_sync),
+        .vc_low    (vc_low_sync),
+        .band_a    (band_a_binary),
+        .band_b    (band_b_binary),
+        .gray_a    (band_a),
+        .gray_b    (band_b),
+        .found     (found),
+        .room      (room),
+        .room_up   (room_up),
+        .room_down (room_down)
     );
 
     trim_cal #(
@@ -246,6 +248,7 @@ module abaskew_logic (
         .vc_high            (vc_high_sync),
         .room               (room),
         .room_up            (room_up),
+        .room_down          (room_down),
         .write              (trim_write),
         .write_data         (trim_write_data),
         .balance_write      (balance_write),

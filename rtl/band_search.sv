@@ -29,7 +29,8 @@ module band_search #(
     output logic [2:0] gray_b,
     output logic       found,
     output logic       room,
-    output logic       room_up
+    output logic       room_up,
+    output logic       room_down
 );
 
     localparam logic [2:0] MID         = 3'd4;
@@ -136,8 +137,9 @@ module band_search #(
     assign room = {1'b0, band_a} + 4'd2 <= {1'b0, band_b} + 4'd7 &&
                   {1'b0, band_b} + 4'd2 <= {1'b0, band_a} + 4'd7;
 
-    // room to move D four bands up (D <= 3)
-    assign room_up = {1'b0, band_a} + 4'd4 <= {1'b0, band_b} + 4'd7;
+    // room to move D four bands up (D <= 3) or down (D >= -3)
+    assign room_up   = {1'b0, band_a} + 4'd4 <= {1'b0, band_b} + 4'd7;
+    assign room_down = {1'b0, band_b} + 4'd4 <= {1'b0, band_a} + 4'd7;
 
     // band search
     assign search_due  = search && !walking && search_count == SEARCH_LAST;

@@ -21,6 +21,7 @@ module trim_cal #(
     input  logic       vc_high,
     input  logic       room,
     input  logic       room_up,
+    input  logic       room_down,
     input  logic       write,
     input  logic [3:0] write_data,
     input  logic       balance_write,
@@ -84,6 +85,10 @@ module trim_cal #(
     logic               one_sided;
     logic               only;
     logic               direction_up;
+    logic               reach_up;
+    logic               reach_down;
+    logic [7:0]         two_first;
+    logic [7:0]         two_second;
     logic [3:0]         trim_saved;
     logic [5:0]         balance_saved;
     logic [3:0]         highs;
@@ -102,6 +107,11 @@ module trim_cal #(
     logic               balanced;
     logic               balance_end;
     logic               balance_step;
+
+    logic [7:0]         two_gap;
+    logic               larger_second;
+    logic               unequal;
+    logic               turning;
 
     logic               group_odd;
     logic               four;
@@ -163,6 +173,21 @@ module trim_cal #(
         else
             weighted = -$signed({4'd0, count, 1'b0});
     end
+
+    // Pairs over unequal two-band steps u and l read K long, by a factor of
+    // ln((u + l)^2 / (u l)) / ln 4. Where the first two groups show l / u
+    // above about 2.15 (10 % long), the measurement starts again with
+    // one-sided groups towards the longer steps, given four bands of room
+    // there. The test 2 |N2u - N2l| > N4 - N2 summed over both groups
+    // compares ln(l / u) with ln((u + l)^2 / (u l)), so it depends on l / u
+    // alone, not on K, the window or the count's delay. dsum is in half
+    // counts.
+    assign larger_second = two_second > two_first;
+    assign two_gap       = larger_second ? two_second - two_first : two_first - two_second;
+    assign unequal       = $signed({3'd0, two_gap, 2'b00}) > dsum;
+    assign turning       = phase == LEG_SETTLE && settle_last && leg == LEG_LAST && group == 2'd1 &&
+                           !one_sided && unequal &&
+                           (larger_second == direction_up ? reach_up : reach_down);
 
     // rescale towards the target
     assign dsum_positive = dsum[12] ? 12'd0 : dsum[11:0];
@@ -308,6 +333,10 @@ module trim_cal #(
             one_sided     <= 1'b0;
             only          <= 1'b0;
             direction_up  <= 1'b1;
+            reach_up      <= 1'b0;
+            reach_down    <= 1'b0;
+            two_first     <= '0;
+            two_second    <= '0;
             trim          <= TRIM_DEFAULT;
             trim_saved    <= TRIM_DEFAULT;
             balance       <= '0;
@@ -371,10 +400,17 @@ module trim_cal #(
             if (phase == BAL_DECIDE && balanced) begin
                 one_sided    <= !room;
                 direction_up <= room ? !vc_high : room_up;
+                reach_up     <= room_up;
+                reach_down   <= room_down;
             end
 
-            if (phase == LEG_COUNT && count_stop)
+            if (phase == LEG_COUNT && count_stop) begin
                 dsum <= dsum + weighted;
+                if (leg == 2'd0 && group == 2'd0)
+                    two_first <= count;
+                if (leg == 2'd0 && group == 2'd1)
+                    two_second <= count;
+            end
             if (phase == LEG_SETTLE && settle_last) begin
                 leg <= leg == LEG_LAST ? 2'd0 : leg + 2'd1;
                 if (leg == LEG_LAST) begin
@@ -382,6 +418,14 @@ module trim_cal #(
                     if (!one_sided)
                         direction_up <= !direction_up;
                 end
+            end
+
+            // start again with one-sided groups towards the longer steps
+            if (turning) begin
+                one_sided    <= 1'b1;
+                direction_up <= larger_second == direction_up;
+                group        <= '0;
+                dsum         <= '0;
             end
 
             if (phase == CAL_EVAL) begin

@@ -91,6 +91,10 @@ module logic_unit_tb;
     real window;     // ps
     real offset;     // skew at D = 0 and VC at vmid, ps
     real drift;      // offset change per logic cycle, ps
+    real narrow_step;  // the two band steps from D = narrow_from, ps
+    int  narrow_from = 8;
+    logic one_sided_expected = 1'b0;
+    logic gain_checked = 1'b1;
     real leak;       // VC change per logic cycle with the pump off, mV
     real pump_offset;  // UP-equivalent width of the pump at equal pulses, ps
     real vc;         // VCA - vmid, mV
@@ -128,8 +132,23 @@ module logic_unit_tb;
         return binary(band_a) - binary(band_b);
     endfunction
 
+    function automatic logic narrow(input int code);
+        return code >= narrow_from && code < narrow_from + 2;
+    endfunction
+
+    // delay of D's bands from D = 0
+    function automatic real position(input int code);
+        real total;
+        total = 0.0;
+        for (int k = 0; k < code; k++)
+            total += narrow(k) ? narrow_step : band_step;
+        for (int k = -1; k >= code; k--)
+            total -= narrow(k) ? narrow_step : band_step;
+        return total;
+    endfunction
+
     function automatic real skew();
-        return offset - difference() * band_step + LINE_GAIN * vc;
+        return offset - position(difference()) + LINE_GAIN * vc;
     endfunction
 
     function automatic real pump_gain();
@@ -433,9 +452,9 @@ module logic_unit_tb;
         check(excursion <= 4, $sformatf("D moved %0d bands from its start", excursion));
         if (can_succeed) begin
             check(!cal_fail, "calibration succeeds");
-            check(excursion == (start_difference > 5 || start_difference < -5 ? 4 : 2),
+            check(excursion == (start_difference > 5 || start_difference < -5 || one_sided_expected ? 4 : 2),
                   $sformatf("D moved %0d bands from its start at D = %0d", excursion, start_difference));
-            check(trimmed >= 0.25 && trimmed <= 0.35,
+            check(!gain_checked || (trimmed >= 0.25 && trimmed <= 0.35),
                   $sformatf("trimmed K %0.3f outside 0.25 to 0.35", trimmed));
         end else begin
             check(cal_fail, "calibration failure flagged");
@@ -971,6 +990,11 @@ module logic_unit_tb;
         calibrate(0.15, 15.0, 4.0, 97.3, 1'b0);
         calibrate(0.5, 8.0, 8.0, -52.3, 1'b1);
 
+        // two-band steps of 4 ps and 16 ps either side of D = 5, the longer
+        // below with four bands of room and above without
+        calibrate_unequal(0.3, 8.0, 2.0, 5.0, 37.3, 5, 1'b1);
+        calibrate_unequal(0.3, 8.0, 2.0, 5.0, 27.3, 3, 1'b0);
+
         standby_wake();
         far_wake();
         standby_in_calibration();
@@ -990,6 +1014,26 @@ module logic_unit_tb;
         $display("cases = %0d", cases);
         $finish;
     end
+
+    // The two band steps from D = first step short instead of wide. The
+    // first two groups' two-band counts show the ratio, so the groups turn
+    // one-sided towards the wide steps where four bands of room allow it,
+    // and there read K as with equal steps. Without that room the pairs
+    // stay, with their error, so K is not judged.
+    task automatic calibrate_unequal(input real loop_gain, input real wide, input real short_step,
+                                     input real width, input real start_offset, input int first,
+                                     input logic turns);
+        narrow_from        = first;
+        narrow_step        = short_step;
+        one_sided_expected = turns;
+        gain_checked       = turns;
+        calibrate(loop_gain, wide, width, start_offset, 1'b1);
+        if (turns)
+            check(trim == 4'd4, $sformatf("unequal band steps trim to %0d, not 4", trim));
+        narrow_from        = 8;
+        one_sided_expected = 1'b0;
+        gain_checked       = 1'b1;
+    endtask
 
     task automatic foreach_calibration();
         real gains[3];
