@@ -2,6 +2,7 @@
 """Bench logic: the Icarus reset test, then every case of the logic testbench closed around the model."""
 
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -16,10 +17,13 @@ PARAMS = model_run.ROOT / "tests/cases/model"
 # balance step per code of the pump at every corner, in place of the fitted one
 BALANCE_STEP = 0.0225
 
+# a listed miss is marked by a last field miss=KEY, the key in lower-case words joined by _ or -
+MISS = re.compile(r"miss=([a-z0-9]+(?:[-_][a-z0-9]+)*)")
+
 
 def read_cases(path):
-    """(name, testbench case, parameter file, [override files], die file or None, {plusarg: value}) for each
-    line of a case list."""
+    """(name, testbench case, parameter file, [override files], die file or None, {plusarg: value}, miss key or
+    None) for each line of a case list."""
     path = Path(path)
     if not path.is_file():
         raise measure.MeasureError(f"{path} does not exist")
@@ -31,6 +35,14 @@ def read_cases(path):
         if len(fields) < 5:
             raise measure.MeasureError(f"{path}:{number}: expected a name, a case, parameters, overrides and a die")
         name, case, params, overrides, die = fields[:5]
+        miss = None
+        if any(field.startswith("miss") for field in fields[5:]):
+            match = MISS.fullmatch(fields[-1])
+            if not match or any(field.startswith("miss") for field in fields[5:-1]):
+                raise measure.MeasureError(f"{path}:{number}: expected a listed miss as the last field miss=KEY, "
+                                           f"the key in lower-case words joined by _ or -")
+            miss = match.group(1)
+            fields = fields[:-1]
         options = {}
         for option in fields[5:]:
             key, equals, value = option.partition("=")
@@ -47,7 +59,7 @@ def read_cases(path):
         die = None if die == "-" else path.parent / die
         if die is not None and not die.is_file():
             raise measure.MeasureError(f"{path}:{number}: no die file {die}")
-        cases.append((name, case, params, files, die, options))
+        cases.append((name, case, params, files, die, options, miss))
     if not cases:
         raise measure.MeasureError(f"{path} holds no case")
     if len({case[0] for case in cases}) != len(cases):
@@ -71,6 +83,24 @@ def case_failures(binary, folder, name, case, params, overrides, die=None, optio
     return int(counted), figures
 
 
+def tally(results):
+    """(failures, listed misses, report lines) from (name, failures, miss key or None) of each case. A listed
+    miss that fails is reported and not counted, and one that passes counts as a failure, so the list cannot
+    go stale."""
+    failures, listed, lines = 0, 0, []
+    for name, count, miss in results:
+        if miss is None:
+            failures += count
+            lines.append(f"case {name}: {'failed' if count else 'passed'}")
+        elif count:
+            listed += 1
+            lines.append(f"case {name}: failed, listed miss")
+        else:
+            failures += 1
+            lines.append(f"case {name}: passed, but listed as miss {miss}")
+    return failures, listed, lines
+
+
 def main():
     began = time.monotonic()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -81,19 +111,19 @@ def main():
 
     binary = model_run.compile_bench(folder, "tb/logic_tb.sv", "logic", top="logic_tb")
     cases = read_cases(CASES)
-    failures, flagged, failed = 0, None, []
-    for name, case, params, overrides, die, options in cases:
+    flagged, results = None, []
+    for name, case, params, overrides, die, options, miss in cases:
         count, case_figures = case_failures(binary, folder, name, case, params, overrides, die, options)
-        failures += count
-        if count:
-            failed.append(name)
+        results.append((name, count, miss))
         if case == "cal_fail":
             flagged = case_figures.get("cal_fail_flagged", 0)
-        print(f"case {name}: {'failed' if count else 'passed'}")
+        print(tally([(name, count, miss)])[2][0])
     if flagged is None:
         raise measure.MeasureError(f"{CASES} holds no calibration case that cannot succeed")
 
-    figures |= {"failures": failures, "cases": len(cases), "cal_fail_flagged": int(flagged)}
+    failures, listed, _ = tally(results)
+    figures |= {"failures": failures, "listed_misses": listed, "cases": len(cases), "cal_fail_flagged": int(flagged)}
+    failed = [name for name, count, miss in results if bool(count) != (miss is not None)]
     if failed:
         print("failed cases: " + " ".join(failed))
     figures["run_time_s"] = time.monotonic() - began

@@ -193,8 +193,9 @@ def test_bench_reads_overrides_and_a_die(tmp_path):
     path.write_text("# name case params overrides die\nplain cold nominal_tt.txt - -\n"
                     "offset die fitted_ss.txt step.txt die.txt tree_bands=6.5\n")
     assert logic.read_cases(path) == [
-        ("plain", "cold", logic.PARAMS / "nominal_tt.txt", [], None, {}),
-        ("offset", "die", logic.PARAMS / "fitted_ss.txt", [tmp_path / "step.txt"], tmp_path / "die.txt", {"tree_bands": "6.5"})]
+        ("plain", "cold", logic.PARAMS / "nominal_tt.txt", [], None, {}, None),
+        ("offset", "die", logic.PARAMS / "fitted_ss.txt", [tmp_path / "step.txt"], tmp_path / "die.txt", {"tree_bands": "6.5"},
+         None)]
 
 
 def die_file(tmp_path, text):
