@@ -53,4 +53,25 @@ Calibration bands did not retrace their path
 
 The calibration stepped D through the same rule as the band search, which moves whichever line keeps the pair nearer mid-code. The rule has no memory, so a group that stepped D up two, down four and up two came back to the same D on another pair of bands, for example (4, 3) instead of (5, 4). With equal band steps this is harmless. With the band steps drawn unequal (the cases ``steps_*``, each step of the nominal file scaled by 1 + 0.21 z with z at +-2 and +-3), later groups measured other steps than the first, and the alternating pairs no longer cancelled. On revision cc1beac with these override files the trim came out at K = 0.1875 at D = 1 (z = +-3), 0.225 at D = 5 (z = +-2) and 0.375 at D = -7 (z = +-3). The calibration's bands are now a function of D's offset from the bands marked at its start, line A taking the odd steps until one line reaches its end, so each excursion retraces its path. The same cases then trim to 0.300, and every ``steps_*`` case but one lies within 0.300 to 0.3375 (bench ``logic`` on revision bb76a7a).
 
-The one left, ``steps_m3_dp5``, has every step drawn at 3 sigma with the signs -, -, +, +, -, -, +. At D = 5 (bands 7 and 2) the two bands up are line B's two shortened lowest steps, about 7 ps together, and the two bands down about 32 ps. The pairs cancel unequal steps only to second order, and at a ratio of 4.4 the counts run 36 % long, so the trim lands at K = 0.4125. A one-sided group on the lower side would see steps of about 32 and 20 ps and read K within about 4 %, but the logic cannot tell the sides apart before it counts. The case stays in and fails.
+The one left, ``steps_m3_dp5``, has every step drawn at 3 sigma with the signs -, -, +, +, -, -, +. At D = 5 (bands 7 and 2) the two bands up are line B's two shortened lowest steps, about 7 ps together, and the two bands down about 32 ps. The pairs cancel unequal steps only to second order, and at a ratio of 4.4 the counts run 36 % long, so the trim lands at K = 0.4125. A one-sided group on the lower side would see steps of about 32 and 20 ps and read K within about 4 %. The next entry covers it.
+
+Pairs read K long where the band steps on one side are short
+------------------------------------------------------------
+
+Case ``steps_m3_dp5`` ends its band search at D = 5 (bands 7 and 2) with every band step drawn at 3 sigma. The two bands above are line B's two shortened lowest steps, about 7.8 ps together against the 6 ps window, and the two below about 34 ps. With two-band steps u above and l below, a pair of groups counts ln((u + l)^2 / (u l)) / c, where c = -ln(1 - K/8), against 2 ln 2 / c for equal steps. The first two groups counted 10 and 45 after the two-band steps up and down and 50 and 55 after the four-band steps, so each pair gave 50 counts where 36.3 were due, and the trim landed at K 0.4125 (trim 7).
+
+The first two groups now also decide how the measurement goes on. Their two-band counts differ by ln(l / u) / c, and N4 - N2 summed over both groups is ln((u + l)^2 / (u l)) / c, so the test 2 \|N2u - N2l\| > N4 - N2 summed over both depends on l / u alone, not on K, the window or the count's delay. It is met above l / u of about 2.15, where the pairs read 10 % long. The measurement then starts again with one-sided groups towards the longer steps, provided D has four bands of room on that side (D of 3 or less upwards, -3 or more downwards). Otherwise the pairs stay. In ``steps_m3_dp5`` the test reads 70 against 50. The one-sided groups below D = 5, over steps of about 34 and 20 ps, count 23.5 and 14.5 by N4 - (N2a + N2b)/2, 76 over four groups, so the trim stays at 4 and K at 0.300. The two groups run before the decision lengthen the calibration, and the case locks with the calibration done after 7074 ns instead of 4794 ns. No other case of the bench turns. The unit testbench has two-band steps of 4 and 16 ps either side of D = 5. With the short steps above, the groups turn downwards and trim to 4 at K 0.3. With the short steps below, they keep the pairs, because D has no four bands of room above.
+
+===========  ====================================================  ===========================
+Attempt      Rule                                                  ``steps_m3_dp5``
+===========  ====================================================  ===========================
+1            one-sided groups on the other side after a            trim 7, K 0.4125, unchanged
+             two-band count that ends at the blind count (4)
+2            one-sided groups towards the longer steps where       trim 4, K 0.300
+             2 \|N2u - N2l\| exceeds N4 - N2 summed over the
+             first two groups
+===========  ====================================================  ===========================
+
+The first rule never acted, because the counts after the two-band step up ended at 10 and 8 (at trim 4 and then 7), not at 4. The 7.8 ps step leaves the 6 ps window for a few compares, and the count's own delay adds to them. Attempt 1 ran the case alone on the model at tt (the testbench of bench ``logic`` on revision 9962877 with the change not committed). Attempt 2 is revision c4eb27c, on which bench ``logic`` passed all 97 cases at tt.
+
+With the signs of the draw reversed (``steps_p3.txt``) and the search ending at D = 5 (``tree_bands`` of 4.0), the longer steps lie above, where D has only two bands of room. The pairs stay, counting 49 and 6 after the two-band steps, and the trim lands at K 0.4125 (trim 7), above the specification's 0.4. Below D = 5 the first two-band step is the short one (about 8 ps), so one-sided groups there would read long as well. This case, ``steps_p3_dp5``, is a listed miss of bench ``logic`` (key ``cal_unequal_steps_no_room``). On revision 9bc836f the bench ran 98 cases at tt with no failure and this one listed miss. Pairs centred one band lower would see about 21 ps each way on this draw, but only because its signs come in like pairs, so this is not built.
