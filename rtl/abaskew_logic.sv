@@ -11,7 +11,7 @@ module abaskew_logic (
     output logic [2:0] band_b,
     output logic       run,
     output logic [3:0] trim,
-    output logic [4:0] balance,
+    output logic [5:0] balance,
     output logic       cal,
     output logic       pump_en,
     output logic       preset,
@@ -61,7 +61,7 @@ module abaskew_logic (
     logic       trim_write;
     logic [3:0] trim_write_data;
     logic       balance_write;
-    logic [4:0] balance_write_data;
+    logic [5:0] balance_write_data;
     logic [7:0] lock_in;
     logic [7:0] lock_out;
 
@@ -75,6 +75,7 @@ module abaskew_logic (
     logic       waking;
     logic       band_owned;
     logic       cal_begin;
+    logic       cal_balance_only;
     logic       cal_abort;
     logic       cal_pending;
 
@@ -82,6 +83,8 @@ module abaskew_logic (
     logic [2:0] band_b_binary;
     logic       found;
     logic       room;
+    logic       room_up;
+    logic       room_down;
 
     logic       cal_step_up;
     logic       cal_step_down;
@@ -90,6 +93,8 @@ module abaskew_logic (
     logic       cal_gated;
     logic       cal_arm;
     logic       cal_done;
+    logic       cal_balancing;
+    logic       balance_known;
     logic [7:0] cal_count;
 
     logic [7:0] losses;
@@ -156,41 +161,43 @@ module abaskew_logic (
         .START_WAIT  (START_WAIT),
         .CAL_WAIT    (CAL_WAIT)
     ) u_sequencer (
-        .clk           (clk),
-        .rst_n         (reset_n),
-        .enable        (enable),
-        .gated_mode    (gated_mode),
-        .hold_mode     (hold_mode),
-        .cal_enable    (cal_enable),
-        .cal_start     (cal_start),
-        .found         (found),
-        .locked        (locked),
-        .cal_finish    (cal_finish),
-        .cal_gated     (cal_gated),
-        .cal_arm       (cal_arm),
-        .standby_enter (standby_enter),
-        .standby_leave (standby_leave),
-        .woken         (woken),
-        .state         (state),
-        .center        (center),
-        .search        (search),
-        .track         (track),
-        .watch         (watch),
-        .running       (running),
-        .asleep        (asleep),
-        .waking        (waking),
-        .band_owned    (band_owned),
-        .cal_begin     (cal_begin),
-        .cal_abort     (cal_abort),
-        .cal_pending   (cal_pending),
-        .run           (run),
-        .preset        (preset),
-        .clear         (clear),
-        .pump_en       (pump_en),
-        .gated         (gated),
-        .cal           (cal),
-        .bias_en       (bias_en),
-        .cmp_arm       (cmp_arm)
+        .clk              (clk),
+        .rst_n            (reset_n),
+        .enable           (enable),
+        .gated_mode       (gated_mode),
+        .hold_mode        (hold_mode),
+        .cal_enable       (cal_enable),
+        .cal_start        (cal_start),
+        .found            (found),
+        .locked           (locked),
+        .cal_finish       (cal_finish),
+        .cal_gated        (cal_gated),
+        .cal_arm          (cal_arm),
+        .balance_known    (balance_known),
+        .standby_enter    (standby_enter),
+        .standby_leave    (standby_leave),
+        .woken            (woken),
+        .state            (state),
+        .center           (center),
+        .search           (search),
+        .track            (track),
+        .watch            (watch),
+        .running          (running),
+        .asleep           (asleep),
+        .waking           (waking),
+        .band_owned       (band_owned),
+        .cal_begin        (cal_begin),
+        .cal_balance_only (cal_balance_only),
+        .cal_abort        (cal_abort),
+        .cal_pending      (cal_pending),
+        .run              (run),
+        .preset           (preset),
+        .clear            (clear),
+        .pump_en          (pump_en),
+        .gated            (gated),
+        .cal              (cal),
+        .bias_en          (bias_en),
+        .cmp_arm          (cmp_arm)
     );
 
     band_search #(
@@ -199,28 +206,30 @@ module abaskew_logic (
         .BLANK_TAIL  (BLANK_TAIL),
         .BLANK_LIMIT (BLANK_LIMIT)
     ) u_band_search (
-        .clk      (clk),
-        .rst_n    (reset_n),
-        .center   (center),
-        .mark     (cal_begin),
-        .restore  (cal_restore),
-        .search   (search),
-        .track    (track),
-        .cal_up   (cal_step_up),
-        .cal_down (cal_step_down),
-        .write    (band_write && !band_owned),
-        .write_a  (band_write_a),
-        .write_b  (band_write_b),
-        .lead     (lead_sync),
-        .outside  (outside_sync),
-        .vc_high  (vc_high_sync),
-        .vc_low   (vc_low_sync),
-        .band_a   (band_a_binary),
-        .band_b   (band_b_binary),
-        .gray_a   (band_a),
-        .gray_b   (band_b),
-        .found    (found),
-        .room     (room)
+        .clk       (clk),
+        .rst_n     (reset_n),
+        .center    (center),
+        .mark      (cal_begin),
+        .restore   (cal_restore),
+        .search    (search),
+        .track     (track),
+        .cal_up    (cal_step_up),
+        .cal_down  (cal_step_down),
+        .write     (band_write && !band_owned),
+        .write_a   (band_write_a),
+        .write_b   (band_write_b),
+        .lead      (lead_sync),
+        .outside   (outside_sync),
+        .vc_high   (vc_high_sync),
+        .vc_low    (vc_low_sync),
+        .band_a    (band_a_binary),
+        .band_b    (band_b_binary),
+        .gray_a    (band_a),
+        .gray_b    (band_b),
+        .found     (found),
+        .room      (room),
+        .room_up   (room_up),
+        .room_down (room_down)
     );
 
     trim_cal #(
@@ -232,11 +241,14 @@ module abaskew_logic (
         .clk                (clk),
         .rst_n              (reset_n),
         .start              (cal_begin),
+        .balance_only       (cal_balance_only),
         .abort              (cal_abort),
         .lead               (lead_sync),
         .outside            (outside_sync),
         .vc_high            (vc_high_sync),
         .room               (room),
+        .room_up            (room_up),
+        .room_down          (room_down),
         .write              (trim_write),
         .write_data         (trim_write_data),
         .balance_write      (balance_write),
@@ -249,6 +261,8 @@ module abaskew_logic (
         .restore            (cal_restore),
         .gated_next         (cal_gated),
         .arm_next           (cal_arm),
+        .balancing          (cal_balancing),
+        .balance_known      (balance_known),
         .done               (cal_done),
         .fail               (cal_fail),
         .count_sum          (cal_count)
@@ -272,6 +286,7 @@ module abaskew_logic (
         .rst_n   (reset_n),
         .request (standby_request),
         .running (running),
+        .busy    (cal_balancing || (cal_pending && !balance_known)),
         .asleep  (asleep),
         .waking  (waking),
         .enter   (standby_enter),

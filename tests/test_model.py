@@ -157,7 +157,7 @@ def test_clear_release_pairs_matching_edges_at_every_phase(simulation, vca, vcb,
 
 
 def test_bench_counts_a_case_that_stops_as_failed(simulation, tmp_path):
-    count, _ = logic.case_failures(simulation, tmp_path, "stops", "no_such_case", [])
+    count, _ = logic.case_failures(simulation, tmp_path, "stops", "no_such_case", NOMINAL, [])
     assert count == 1
 
 
@@ -169,13 +169,19 @@ def test_bench_refuses_a_garbled_case_list(tmp_path):
     path.write_text("# nothing\n")
     with pytest.raises(measure.MeasureError):
         logic.read_cases(path)
-    path.write_text("cold cold missing_override.txt -\n")
+    path.write_text("cold cold nominal_tt.txt missing_override.txt -\n")
     with pytest.raises(measure.MeasureError):
         logic.read_cases(path)
-    path.write_text("cold cold - missing_die.txt\n")
+    path.write_text("cold cold nominal_tt.txt - missing_die.txt\n")
     with pytest.raises(measure.MeasureError):
         logic.read_cases(path)
-    path.write_text("cold cold - - extra\n")
+    path.write_text("cold cold missing_params.txt - -\n")
+    with pytest.raises(measure.MeasureError):
+        logic.read_cases(path)
+    path.write_text("cold cold nominal_tt.txt - - extra\n")
+    with pytest.raises(measure.MeasureError):
+        logic.read_cases(path)
+    path.write_text("cold cold nominal_tt.txt - - tree_bands=6 tree_bands=7\n")
     with pytest.raises(measure.MeasureError):
         logic.read_cases(path)
 
@@ -184,9 +190,12 @@ def test_bench_reads_overrides_and_a_die(tmp_path):
     (tmp_path / "step.txt").write_text("# step\n")
     (tmp_path / "die.txt").write_text("pump_offset_ps 8\n")
     path = tmp_path / "cases.txt"
-    path.write_text("# name case overrides die\nplain cold - -\noffset die step.txt die.txt\n")
-    assert logic.read_cases(path) == [("plain", "cold", [], None),
-                                      ("offset", "die", [tmp_path / "step.txt"], tmp_path / "die.txt")]
+    path.write_text("# name case params overrides die\nplain cold nominal_tt.txt - -\n"
+                    "offset die fitted_ss.txt step.txt die.txt tree_bands=6.5\n")
+    assert logic.read_cases(path) == [
+        ("plain", "cold", logic.PARAMS / "nominal_tt.txt", [], None, {}, None),
+        ("offset", "die", logic.PARAMS / "fitted_ss.txt", [tmp_path / "step.txt"], tmp_path / "die.txt", {"tree_bands": "6.5"},
+         None)]
 
 
 def die_file(tmp_path, text):
@@ -197,15 +206,17 @@ def die_file(tmp_path, text):
 
 # Settled skew of the step case, from UP = W + skew - sensor offset against DN of W at the
 # fitted overlap W (34 ps at 25 C), the pump's 1 % of extra DN and 2.25 % a balance code.
-@pytest.mark.parametrize("pump_ps, sensor_ps, balance, settled", [
-    (4.0, 0.0, 0, -(38.0 / 1.01 - 34.0)),
-    (-4.0, 0.0, 0, 34.0 * 1.01 - 30.0),
-    (4.0, 2.0, 0, 2.0 - (38.0 / 1.01 - 34.0)),
-    (4.0, 0.0, 5, 34.0 * 1.01 * 1.1125 - 38.0),
+@pytest.mark.parametrize("pump_ps, sensor_ps, balance, settled, extra", [
+    (4.0, 0.0, 0, -(38.0 / 1.01 - 34.0), []),
+    (-4.0, 0.0, 0, 34.0 * 1.01 - 30.0, []),
+    (4.0, 2.0, 0, 2.0 - (38.0 / 1.01 - 34.0), []),
+    (4.0, 0.0, 5, 34.0 * 1.01 * 1.1125 - 38.0, []),
+    (-4.0, 0.0, -20, -(30.0 / (1.01 * 0.55) - 34.0), []),
+    (4.0, 0.0, 5, 34.0 * 1.01 * 1.225 - 38.0, ["+pump_balance=0.045"]),
 ])
-def test_die_offsets_and_balance_move_the_settled_skew(simulation, tmp_path, pump_ps, sensor_ps, balance, settled):
+def test_die_offsets_and_balance_move_the_settled_skew(simulation, tmp_path, pump_ps, sensor_ps, balance, settled, extra):
     path = die_file(tmp_path, f"# test die\npump_offset_ps {pump_ps}\nsensor_offset_ps {sensor_ps}\n")
-    status, text = run(simulation, f"+params={NOMINAL}", *STEP, f"+balance={balance}", f"+die={path}", "+stop_ns=40")
+    status, text = run(simulation, f"+params={NOMINAL}", *STEP, f"+balance={balance}", f"+die={path}", "+stop_ns=40", *extra)
     assert status == 0, text
     values = figures(text)
     assert values["die_pump_offset_ps"] == pytest.approx(pump_ps)
@@ -224,6 +235,11 @@ def test_garbled_die_file_stops(simulation, tmp_path, text, message):
     assert status != 0
     assert message in output
     assert "assertion_failures" not in output
+
+
+def test_balance_step_that_is_not_positive_stops(simulation):
+    status, output = run(simulation, f"+params={NOMINAL}", *STEP, "+pump_balance=-0.02", "+stop_ns=2")
+    assert status != 0 and "must be positive" in output
 
 
 def test_missing_die_file_stops(simulation, tmp_path):
