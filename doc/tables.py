@@ -701,16 +701,162 @@ def totals_rows(run, totals):
     ]
 
 
-# die cases of bench logic, as the datasheet groups them
-DIE_CASES = ["die_pump_p", "die_sensor_m_pump_p", "die_sensor_p_pump_p", "die_pump_m", "die_sensor_p_pump_m",
-             "die_sensor_m_pump_m", "edge_high_pump_m", "edge_high_sensor_m_pump_p", "edge_low_pump_p",
-             "edge_low_sensor_p_pump_m", "balance_fail_p20"]
+# cases of bench logic
+
+LOGIC_CASES = ROOT / "tests/cases/logic/cases.txt"
+DASH = "\u2013"
+
+CASE_KINDS = {
+    "cold": "cold start",
+    "cal": "calibration",
+    "relock": "standby relock",
+    "stale_up": "wake with a stale UP",
+    "ramp": "temperature ramp",
+    "ramp_gated": "temperature ramp, gated tracking",
+    "hold_loss": "loss of lock in the hold mode",
+    "registers": "registers",
+    "cal_fail": "calibration that cannot succeed",
+    "die": "die",
+    "die_edge_high": "die, lock near the high VC limit",
+    "die_edge_low": "die, lock near the low VC limit",
+    "balance_fail": "die beyond the balance range",
+    "standby_in_cal": "standby during calibration",
+    "wake_balance": "balance search at the wake",
+}
+
+# figures that a case of each kind must print once it passes
+KIND_FIGURES = {
+    "cold": ("balance", "trim", "gain", "settled"),
+    "cal": ("balance", "trim", "gain", "settled"),
+    "relock": ("settled", "relock"),
+    "stale_up": ("relock",),
+    "ramp": (),
+    "ramp_gated": (),
+    "hold_loss": (),
+    "registers": (),
+    "cal_fail": ("balance", "settled"),
+    "die": ("balance", "trim", "gains", "settled", "relock"),
+    "die_edge_high": ("balance", "trim", "gains", "settled", "relock"),
+    "die_edge_low": ("balance", "trim", "gains", "settled", "relock"),
+    "balance_fail": ("balance", "trim"),
+    "standby_in_cal": ("balance", "trim", "settled", "relock"),
+    "wake_balance": ("balance", "settled", "relock"),
+}
+
+# a die case's second calibration (edge_) is the one it checks, so it comes first
+CALIBRATIONS = ("edge_", "cold_", "standby_", "wake_", "")
+
+OVERRIDES = (
+    (r"step_(\d+)", lambda match: f"band step {int(match[1])} ps"),
+    (r"window_(\d+)", lambda match: f"window {int(match[1])} ps"),
+    (r"gain_(\d+)", lambda match: f"untrimmed K {int(match[1]) / 100:g}"),
+    (r"steps_([pm])(\d+)",
+     lambda match: f"unequal band steps ({'+' if match[1] == 'p' else '-'}{match[2]} sigma first)"),
+    (r"ramp_stress", lambda match: "steep line temperature slope"),
+    (r"trees_matched", lambda match: "matched trees"),
+)
+
+CASE_RESULT = re.compile(r"^case (\S+): (.*?)\s*$")
+
+
+def read_case_list(path):
+    """Each case of a logic case list in order: name, kind, parameter file, overrides, die, options and miss key."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise TableError(f"{path}: {error}") from None
+    cases = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if len(fields) < 5:
+            raise TableError(f"{path}:{number}: expected a name, a kind, parameters, overrides and a die")
+        name, kind, params, overrides, die = fields[:5]
+        options = {}
+        for field in fields[5:]:
+            key, equals, value = field.partition("=")
+            if not equals or not key or not value or key in options:
+                raise TableError(f"{path}:{number}: cannot read option {field!r}")
+            options[key] = value
+        cases.append({"name": name, "kind": kind, "params": params,
+                      "overrides": [] if overrides == "-" else overrides.split(","),
+                      "die": None if die == "-" else die, "miss": options.pop("miss", None), "options": options})
+    if not cases:
+        raise TableError(f"{path} holds no case")
+    names = [case["name"] for case in cases]
+    if len(set(names)) != len(names):
+        raise TableError(f"{path} names a case twice")
+    return cases
+
+
+def stem(name):
+    return name[:-len(".txt")] if name.endswith(".txt") else name
+
+
+def case_corner(case):
+    corner = re.fullmatch(r"(?:nominal|fitted)_(tt|ss|ff)\.txt", case["params"])
+    if not corner:
+        raise TableError(f"parameter file {case['params']} of case {case['name']} names no corner")
+    return corner[1]
+
+
+def group_label(case):
+    """A short label from a case's kind, parameter file, overrides, die and options."""
+    if case["kind"] not in CASE_KINDS:
+        raise TableError(f"case kind {case['kind']} of case {case['name']} has no label in CASE_KINDS of {GENERATOR}")
+    words = [CASE_KINDS[case["kind"]], case_corner(case)]
+    for override in case["overrides"]:
+        for pattern, label in OVERRIDES:
+            match = re.fullmatch(pattern, stem(override))
+            if match:
+                words.append(label(match))
+                break
+        else:
+            raise TableError(f"override {override} of case {case['name']} has no label in OVERRIDES of {GENERATOR}")
+    if case["die"]:
+        words.append(f"die ``{stem(case['die']).removeprefix('die_')}``")
+    for key, value in case["options"].items():
+        if key == "tree_bands":
+            words.append(f"tree B moved {float(value):+g} bands")
+        elif key == "standby_at":
+            words.append(f"standby at ``{value}``")
+        else:
+            raise TableError(f"option {key} of case {case['name']} has no label in {GENERATOR}")
+    return ", ".join(words)
+
+
+def read_results(path, text):
+    """(name, result, key) of each case line of bench logic's output, in order."""
+    results = []
+    for line in text.splitlines():
+        match = CASE_RESULT.match(line)
+        if not match:
+            continue
+        name, said = match.groups()
+        if said.startswith("did not finish"):
+            continue
+        stale = re.fullmatch(r"passed, but listed as miss (\S+)", said)
+        if said in ("passed", "failed"):
+            results.append((name, said, None))
+        elif said == "failed, listed miss":
+            results.append((name, "listed", None))
+        elif stale:
+            results.append((name, "stale", stale[1]))
+        else:
+            raise TableError(f"{path}: cannot read {line.strip()!r}")
+    return results
 
 
 def case_figures(path):
     """(name, value) of every figure of a case log in order, since a case prints some names once per check."""
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise TableError(f"{path}: {error}") from None
     figures = []
-    for line in path.read_text(errors="replace").splitlines():
+    for line in text.splitlines():
         match = NUMBER.match(line)
         if match:
             try:
@@ -720,62 +866,191 @@ def case_figures(path):
     return figures
 
 
-def die_rows(run):
-    folders = run.corners_run("logic")
-    if len(folders) != 1:
-        raise TableError(f"bench logic ran in {len(folders)} folders, where it has one")
-    folder = run.folder / "spec" / "logic" / folders[0]
-    logged = {path.name[len("logic_"):-len(".log")]: path for path in folder.glob("logic_*.log")}
-    dies = {name for name, path in logged.items() if "die_pump_offset_ps" in dict(case_figures(path))}
-    unknown, missing = sorted(dies - set(DIE_CASES)), [name for name in DIE_CASES if name not in logged]
-    if unknown:
-        raise TableError(f"die cases {', '.join(unknown)} of bench logic have no line in the die table")
-    if missing:
-        raise TableError(f"{folder}: no log of die case {missing[0]}")
-    rows = []
-    for case in DIE_CASES:
-        path = logged[case]
-        ordered = case_figures(path)
-        figures = {}
-        for name, value in ordered:
-            figures.setdefault(name, []).append(value)
+class CaseLog:
+    """The figures that one case of bench logic printed."""
 
-        def one(name, form):
-            values = figures.get(name)
-            if not values:
-                raise TableError(f"{path}: case {case} printed no {name}")
-            if len(set(values)) > 1:
-                raise TableError(f"{path}: {name} is printed {len(values)} times with different values")
-            return form(values[0], f"{name} of case {case}")
+    def __init__(self, name, path):
+        self.name, self.path = name, path
+        self.ordered = case_figures(path)
+        self.figures = {}
+        for figure, value in self.ordered:
+            self.figures.setdefault(figure, []).append(value)
 
-        offsets = f"{one('die_pump_offset_ps', signed(2))} / {one('die_sensor_offset_ps', signed(2))}"
-        if figures.get("cal_fail_flagged", [0])[-1] == 1:
-            rows.append([f"``{case}``", offsets, f"{one('balance', integer)}, {one('trim', integer)} (``cal_fail``)",
-                         "none", "none"])
-            continue
-        # the edge cases calibrate again at the edge of the VC window, which is their point
-        prefix = "edge_" if case.startswith("edge_") else "cold_"
-        gains = " / ".join(one(f"{prefix}k_trimmed{suffix}", fixed(3)) for suffix in ("", "_dn", "_mean"))
-        # the settled skew that the standby relock leaves, printed after the relock time
-        names = [name for name, _ in ordered]
-        after = names.index("relock_ns") if "relock_ns" in names else len(names)
-        settled = [value for name, value in ordered[after:] if name == "settled_skew_ps"]
-        if not settled:
-            raise TableError(f"{path}: case {case} printed no settled_skew_ps after its relock_ns")
-        rows.append([f"``{case}``", offsets, f"{one(prefix + 'balance', integer)}, {one(prefix + 'trim', integer)}",
-                     gains, f"{fixed(1)(settled[0], 'settled_skew_ps of case ' + case)}, {one('relock_ns', fixed(2))}"])
-    return rows
+    def one(self, figure):
+        values = self.figures.get(figure)
+        if not values:
+            return None
+        if len(set(values)) > 1:
+            raise TableError(f"{self.path}: {figure} is printed {len(values)} times with different values")
+        return values[0]
+
+    def calibrated(self, suffix):
+        """(prefix, value) of the first calibration that printed a figure, such as edge_trim before trim."""
+        for prefix in CALIBRATIONS:
+            value = self.one(prefix + suffix)
+            if value is not None:
+                return prefix, value
+        return None, None
+
+    def settled(self):
+        """The settled skew, which a case with a standby relock prints once more after its relock time."""
+        names = [figure for figure, _ in self.ordered]
+        after = names.index("relock_ns") + 1 if "relock_ns" in names else 0
+        values = [value for figure, value in self.ordered[after:] if figure == "settled_skew_ps"]
+        if len(set(values)) > 1:
+            raise TableError(f"{self.path}: settled_skew_ps is printed {len(values)} times with different values"
+                             + (" after relock_ns" if after else ""))
+        return values[0] if values else None
+
+
+def case_cells(case, log, passed):
+    """Balance, trim, gain, settled skew and relock cells of one case; a figure that a passed case of its kind
+    must print and did not stops the tables."""
+    expected = KIND_FIGURES[case["kind"]]
+
+    def cell(key, value, form):
+        if value is None:
+            if passed and key in expected:
+                raise TableError(f"{log.path}: case {case['name']} passed but printed no {key} figure")
+            return DASH
+        return form(value, f"{key} of case {case['name']}")
+
+    _, balance = log.calibrated("balance")
+    _, trim = log.calibrated("trim")
+    prefix, gain = log.calibrated("k_trimmed")
+    gains = DASH
+    if gain is not None:
+        parts = [gain, log.one(prefix + "k_trimmed_dn"), log.one(prefix + "k_trimmed_mean")]
+        if parts[1] is None and parts[2] is None:
+            gains = fixed(4)(gain, f"k_trimmed of case {case['name']}")
+        elif None in parts:
+            raise TableError(f"{log.path}: case {case['name']} printed only part of its gains on UP, DN and mean")
+        else:
+            gains = " / ".join(fixed(4)(part, f"gain of case {case['name']}") for part in parts)
+    if gains == DASH and passed and {"gain", "gains"} & set(expected):
+        raise TableError(f"{log.path}: case {case['name']} passed but printed no gain figure")
+    if passed and "gains" in expected and "/" not in gains:
+        raise TableError(f"{log.path}: case {case['name']} printed its gain on UP alone, where UP, DN and mean are due")
+    return [cell("balance", balance, integer), cell("trim", trim, integer), gains,
+            cell("settled", log.settled(), fixed(1)), cell("relock", log.one("relock_ns"), fixed(2))]
+
+
+class LogicCases:
+    """The cases of bench logic in one run: the case list, each case's result and its log."""
+
+    def __init__(self, run, case_list):
+        folders = run.corners_run("logic")
+        if len(folders) != 1:
+            raise TableError(f"bench logic ran in {len(folders)} folders, where it has one")
+        self.folder = run.folder / "spec" / "logic" / folders[0]
+        path, text = run.log("logic", folders[0])
+        self.cases = read_case_list(case_list)
+        self.logs = {}
+        for case in self.cases:
+            log = self.folder / f"logic_{case['name']}.log"
+            if not log.is_file():
+                raise TableError(f"{self.folder}: no log of case {case['name']} of bench logic")
+            self.logs[case["name"]] = CaseLog(case["name"], log)
+        results = read_results(path, text)
+        if results:
+            self.source = "the output of bench logic"
+            self.results = self.check_results(path, results)
+        else:
+            self.source = "the case list, and each result from the count of failures in the case's log"
+            self.results = {case["name"]: self.logged_result(case) for case in self.cases}
+        self.check_counts(run, folders[0])
+
+    def logged_result(self, case):
+        failures = self.logs[case["name"]].one("case_failures")
+        failed = failures is None or failures != 0
+        if case["miss"]:
+            return "listed" if failed else "stale"
+        return "failed" if failed else "passed"
+
+    def check_results(self, path, results):
+        listed = [case["name"] for case in self.cases]
+        named = [name for name, _, _ in results]
+        if named != listed:
+            for index, (said, wanted) in enumerate(zip(named + [None] * len(listed), listed + [None] * len(named))):
+                if said != wanted:
+                    raise TableError(f"{path}: case {index + 1} of the output is {said or 'missing'}, where the case "
+                                     f"list has {wanted or 'no more cases'}")
+        found = {}
+        for case, (name, result, key) in zip(self.cases, results):
+            marked = result in ("listed", "stale")
+            if marked != bool(case["miss"]) or (key is not None and key != case["miss"]):
+                raise TableError(f"{path}: case {name} is {'a' if marked else 'no'} listed miss in the output, "
+                                 f"but {'miss=' + case['miss'] if case['miss'] else 'no listed miss'} in the case list")
+            if result in ("passed", "stale") and self.logged_result(case) != result:
+                raise TableError(f"{path}: case {name} passed, but its log counts failures")
+            found[name] = result
+        return found
+
+    def check_counts(self, run, folder):
+        if run.printed("logic", "cases", folder) != len(self.cases):
+            raise TableError(f"bench logic ran {run.printed('logic', 'cases', folder):g} cases, where the case list "
+                             f"has {len(self.cases)}")
+        failed = [name for name, result in self.results.items() if result in ("failed", "stale")]
+        if (run.printed("logic", "failures", folder) == 0) != (not failed):
+            raise TableError(f"bench logic printed failures = {run.printed('logic', 'failures', folder):g}, "
+                             f"against {len(failed)} failed cases")
+
+    def result_cell(self, case):
+        result = self.results[case["name"]]
+        text = {"passed": "passed", "failed": bold("failed"), "listed": f"listed miss ``{case['miss']}``",
+                "stale": bold(f"passed, listed as miss ``{case['miss']}``")}[result]
+        if self.logs[case["name"]].one("cal_fail_flagged") == 1:
+            text += ", ``cal_fail`` set"
+        return text
+
+    def rows(self):
+        rows = []
+        for case in self.cases:
+            passed = self.results[case["name"]] in ("passed", "stale")
+            rows.append([f"``{case['name']}``", group_label(case), self.result_cell(case)] +
+                        case_cells(case, self.logs[case["name"]], passed))
+        return rows
+
+    def die_rows(self):
+        rows = []
+        for case in self.cases:
+            if not case["die"]:
+                continue
+            log = self.logs[case["name"]]
+
+            def figure(name, form):
+                value = log.one(name)
+                if value is None:
+                    raise TableError(f"{log.path}: case {case['name']} printed no {name}")
+                return form(value, f"{name} of case {case['name']}")
+
+            prefix, null = log.calibrated("balance_null")
+            code = log.one(prefix + "balance") if prefix is not None else None
+            balance = DASH
+            if null is not None:
+                code = DASH if code is None else integer(code, f"balance of case {case['name']}")
+                balance = f"{fixed(2)(null, 'balance null of case ' + case['name'])}, {code}"
+            rows.append([f"``{case['name']}``", case_corner(case),
+                         f"{figure('die_pump_offset_ps', signed(2))} / {figure('die_sensor_offset_ps', signed(2))}",
+                         f"{figure('die_monitor_high_mv', signed(1))} / {figure('die_monitor_low_mv', signed(1))}",
+                         balance])
+        return rows
 
 
 FIGURE_HEADER = ["figure", "limit", "tt", "ss", "ff"]
 
 
-def datasheet_tables(run, run_name):
+def datasheet_tables(run, run_name, case_list=LOGIC_CASES):
     times, totals = run_time_rows(run)
+    logic = LogicCases(run, Path(case_list))
+    source = [f"Case names, their order and their results are read from {logic.source}.", ""]
     return {
         "model": list_table(run_name, FIGURE_HEADER, figure_rows(run, MODEL)),
-        "dies": list_table(run_name, ["case", "pump / sensor offset (ps)", "balance, trim", "K on UP / DN / mean",
-                                      "settled skew after the standby relock, relock (ps, ns)"], die_rows(run)),
+        "logic": source + list_table(run_name, ["case", "group", "result", "balance", "trim",
+                                                "K on UP / DN / mean", "settled skew (ps)", "relock (ns)"],
+                                     logic.rows()),
+        "dies": list_table(run_name, ["case", "parameters", "pump / sensor offset (ps)",
+                                      "monitor offset high / low (mV)", "balance null, balance"], logic.die_rows()),
         "faults": list_table(run_name, ["fault", "slip", "row", "result"], faults_rows(run)),
         "loop": list_table(run_name, FIGURE_HEADER, figure_rows(run, LOOP)),
         "supply": list_table(run_name, FIGURE_HEADER, figure_rows(run, SUPPLY)),
@@ -837,14 +1112,15 @@ def check_run_name(run_name):
     return run_name.strip()
 
 
-def generate(report, run_name, datasheet, readme, config=ROOT / "signoff/abaskew.toml", root=ROOT):
+def generate(report, run_name, datasheet, readme, config=ROOT / "signoff/abaskew.toml", root=ROOT,
+             case_list=LOGIC_CASES):
     """Both documents' new text; nothing is written here."""
     run_name = check_run_name(run_name)
     run = Run(report, config, root)
     label = f"{GENERATOR}, {run_name}"
     documents = {}
     for path, tables, marker, begin, end in (
-            (Path(datasheet), datasheet_tables(run, run_name), RST_MARKER,
+            (Path(datasheet), datasheet_tables(run, run_name, case_list), RST_MARKER,
              lambda name: f".. begin generated table {name} ({label})",
              lambda name: f".. end generated table {name} ({label})"),
             (Path(readme), readme_tables(run, run_name), MD_MARKER,
@@ -870,9 +1146,12 @@ def main(argv=None):
     parser.add_argument("--config", default=str(ROOT / "signoff/abaskew.toml"))
     parser.add_argument("--datasheet", default=str(ROOT / "doc/datasheet.rst"))
     parser.add_argument("--readme", default=str(ROOT / "README.md"))
+    parser.add_argument("--cases", default=str(LOGIC_CASES),
+                        help="bench logic's case list as of the run's revision")
     args = parser.parse_args(argv)
     try:
-        documents = generate(args.report, args.run, args.datasheet, args.readme, args.config)
+        documents = generate(args.report, args.run, args.datasheet, args.readme, args.config,
+                             case_list=args.cases)
     except TableError as error:
         print(f"tables: {error}; nothing written", file=sys.stderr)
         return 1

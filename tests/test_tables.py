@@ -11,6 +11,8 @@ import tables  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "tables"
 CONFIG = CASES / "config.toml"
+LOGIC = CASES / "logic"
+LOGIC_CASES = LOGIC / "cases.txt"
 RUN_NAME = "whole .ci/run on revision abc1234, 8 cores"
 
 
@@ -26,10 +28,13 @@ def make_run(tmp_path):
             name = "command.log" if "command" in benches[line["bench"]] else "run.log"
             logs.setdefault(base / "spec" / line["bench"] / line["where"] / name, []).append(
                 f"{line['name']} = {line['value']}")
+    # bench logic's case lines and counts come from its output on the sample cases
+    logic = folder / "spec" / "logic" / "tt" / "command.log"
+    logs[logic] = (LOGIC / "command.txt").read_text().splitlines() + logs.get(logic, [])
     for path, lines in logs.items():
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("# a comment line of the bench\n" + "\n".join(lines) + "\n")
-    for path in (CASES / "logic").glob("*.log"):
+    for path in LOGIC.glob("logic_*.log"):
         shutil.copy(path, folder / "spec" / "logic" / "tt" / path.name)
     for name in ("datasheet.rst", "readme.md"):
         shutil.copy(CASES / name, tmp_path / name)
@@ -38,12 +43,13 @@ def make_run(tmp_path):
 
 def run_main(tmp_path, run_name=RUN_NAME):
     return tables.main([run_name, "--report", str(tmp_path / "run" / "report.json"), "--config", str(CONFIG),
-                        "--datasheet", str(tmp_path / "datasheet.rst"), "--readme", str(tmp_path / "readme.md")])
+                        "--datasheet", str(tmp_path / "datasheet.rst"), "--readme", str(tmp_path / "readme.md"),
+                        "--cases", str(LOGIC_CASES)])
 
 
 def generate(tmp_path):
     return tables.generate(tmp_path / "run" / "report.json", RUN_NAME, tmp_path / "datasheet.rst",
-                           tmp_path / "readme.md", CONFIG)
+                           tmp_path / "readme.md", CONFIG, case_list=LOGIC_CASES)
 
 
 def markdown_rows(text):
@@ -354,48 +360,182 @@ def test_run_needs_a_name(folder):
     assert run_main(folder, "run --> on `x`") == 1
 
 
-# die cases of bench logic
+# cases of bench logic (sample logs of signoff sim signoff/abaskew.toml logic on revision 0dbf93b)
 
-def test_die_case_uses_the_settled_skew_after_the_relock(folder):
-    dies = {line[0]: line[1:] for line in rst_tables(generate(folder)[folder / "datasheet.rst"])["dies"][1:]}
-    # printed 2.006, 2.006, then relock_ns, then 1.639
-    assert dies["``edge_high_sensor_m_pump_p``"] == ["+10.26 / -2.13", "13, 3", "0.263 / 0.343 / 0.303", "1.6, 8.31"]
-    assert dies["``die_sensor_m_pump_m``"] == ["-10.26 / -2.13", "-14, 6", "0.375 / 0.259 / 0.317", "4.4, 7.32"]
-    assert dies["``balance_fail_p20``"] == ["+20.00 / +2.13", "0, 4 (``cal_fail``)", "none", "none"]
+def logic_rows(folder, name="logic"):
+    return {line[0]: line[1:] for line in rst_tables(generate(folder)[folder / "datasheet.rst"])[name][1:]}
 
 
-def test_missing_die_case_fails(folder):
-    (folder / "run" / "spec" / "logic" / "tt" / "logic_die_pump_m.log").unlink()
-    assert_fails(folder, "no log of die case die_pump_m")
+def case_log(folder, case):
+    return folder / "run" / "spec" / "logic" / "tt" / f"logic_{case}.log"
 
 
-def test_unknown_die_case_fails(folder):
-    logs = folder / "run" / "spec" / "logic" / "tt"
-    shutil.copy(logs / "logic_die_pump_m.log", logs / "logic_die_pump_m2.log")
-    assert_fails(folder, "die cases die_pump_m2 of bench logic have no line")
+def test_logic_table_follows_the_case_list(folder):
+    rows = logic_rows(folder)
+    names = [line.split()[0] for line in LOGIC_CASES.read_text().splitlines() if line and not line.startswith("#")]
+    assert list(rows) == [f"``{name}``" for name in names]
 
 
-def test_die_case_without_relock_fails(folder):
-    path = folder / "run" / "spec" / "logic" / "tt" / "logic_die_pump_p.log"
+def test_logic_cases_cell_by_cell(folder):
+    rows = logic_rows(folder)
+    dash = "\u2013"
+    # the die prints 2.444 before its relock and 4.444 after it
+    assert rows["``die_sensor_m_pump_m``"] == ["die, tt, die ``sensor_m_pump_m``", "passed", "-14", "6",
+                                               "0.3750 / 0.2594 / 0.3172", "4.4", "7.32"]
+    assert rows["``edge_high_ss_sensor_p_pump_m``"] == [
+        "die, lock near the high VC limit, ss, die ``ss_sensor_p_pump_m``, tree B moved -3 bands", "passed",
+        "-11", "7", "0.3627 / 0.2665 / 0.3146", "1.4", "7.31"]
+    assert rows["``cal_ss_dm7``"] == ["cold start, ss, tree B moved -6.5 bands", "passed", "2", "4", "0.2745",
+                                      "2.9", dash]
+    assert rows["``standby_bal_decide``"] == [
+        "standby during calibration, tt, die ``sensor_m_pump_p``, standby at ``bal_decide``", "passed", "13", "4",
+        dash, "2.0", "7.30"]
+    assert rows["``balance_fail_p36``"] == ["die beyond the balance range, tt, die ``pump_p36``",
+                                            "passed, ``cal_fail`` set", "31", "4", dash, dash, dash]
+    assert rows["``cal_fail``"] == ["calibration that cannot succeed, tt, untrimmed K 0.08", "passed, ``cal_fail`` set",
+                                    "-1", dash, dash, "0.4", dash]
+    assert rows["``stale_up_wake``"] == ["wake with a stale UP, tt", "passed", dash, dash, dash, dash, "7.30"]
+
+
+def test_listed_miss_is_shown_with_its_key(folder):
+    row = logic_rows(folder)["``steps_p3_dp5``"]
+    assert row[1] == "listed miss ``cal_unequal_steps_no_room``"
+    assert row[2:] == ["-1", "7", "0.4125", "0.5", "\u2013"]
+
+
+def test_die_table_holds_every_case_with_a_die(folder):
+    rows = logic_rows(folder, "dies")
+    assert list(rows) == ["``die_sensor_m_pump_m``", "``balance_fail_p36``", "``edge_high_ss_sensor_p_pump_m``",
+                          "``standby_bal_decide``"]
+    assert rows["``edge_high_ss_sensor_p_pump_m``"] == ["ss", "-10.56 / +2.82", "-18.8 / +18.8", "-10.52, -11"]
+    assert rows["``balance_fail_p36``"] == ["tt", "+36.00 / +2.13", "+17.8 / -17.8", "46.15, 31"]
+
+
+def test_edge_case_shows_its_second_calibration(folder):
+    path = case_log(folder, "edge_high_ss_sensor_p_pump_m")
+    path.write_text(path.read_text().replace("cold_trim = 7", "cold_trim = 6"))
+    assert logic_rows(folder)["``edge_high_ss_sensor_p_pump_m``"][3] == "7"
+
+
+def test_results_from_the_logs_where_the_output_has_none(folder):
+    path = folder / "run" / "spec" / "logic" / "tt" / "command.log"
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith("case ")))
+    documents = generate(folder)
+    assert "read from the case list, and each result from the count of failures" in documents[folder / "datasheet.rst"]
+    rows = logic_rows(folder)
+    assert rows["``steps_p3_dp5``"][1] == "listed miss ``cal_unequal_steps_no_room``"
+    assert rows["``die_sensor_m_pump_m``"][1] == "passed"
+
+
+def test_failed_case_is_bold_and_may_lack_figures(folder):
+    command = folder / "run" / "spec" / "logic" / "tt" / "command.log"
+    command.write_text(command.read_text().replace("case standby_bal_decide: passed", "case standby_bal_decide: failed")
+                       .replace("failures = 0", "failures = 1"))
+    path = case_log(folder, "standby_bal_decide")
+    path.write_text(path.read_text().replace("relock_ns = 7.30\n", "").replace("case_failures = 0", "case_failures = 1"))
+    row = logic_rows(folder)["``standby_bal_decide``"]
+    assert row[1] == "**failed**"
+    assert row[6] == "\u2013"
+
+
+def test_full_output_agrees_with_its_case_list():
+    cases = tables.read_case_list(CASES / "logic_cases.txt")
+    results = tables.read_results("logic_command.log", (CASES / "logic_command.log").read_text())
+    assert [name for name, _, _ in results] == [case["name"] for case in cases]
+    assert len(cases) == 98
+    assert [name for name, result, _ in results if result == "listed"] == \
+        [case["name"] for case in cases if case["miss"]] == ["steps_p3_dp5"]
+    for case in cases:
+        assert tables.group_label(case)
+
+
+def test_missing_case_log_fails(folder):
+    case_log(folder, "die_sensor_m_pump_m").unlink()
+    assert_fails(folder, "no log of case die_sensor_m_pump_m")
+
+
+def test_garbled_case_figure_fails(folder):
+    path = case_log(folder, "cal_ss_dm7")
+    path.write_text(path.read_text().replace("k_trimmed = 0.2745", "k_trimmed = 0.27.45"))
+    assert_fails(folder, "cannot read 'k_trimmed = 0.27.45'")
+
+
+def test_case_figure_that_changes_fails(folder):
+    path = case_log(folder, "standby_bal_decide")
+    path.write_text(path.read_text().replace("standby_trim = 4", "standby_trim = 4\nstandby_trim = 5"))
+    assert_fails(folder, "standby_trim is printed 2 times")
+
+
+def test_settled_skew_twice_after_the_relock_fails(folder):
+    path = case_log(folder, "die_sensor_m_pump_m")
+    path.write_text(path.read_text().replace("settled_skew_ps = 4.444", "settled_skew_ps = 4.444\nsettled_skew_ps = 3.1"))
+    assert_fails(folder, "settled_skew_ps is printed 2 times with different values after relock_ns")
+
+
+def test_passed_die_case_without_relock_fails(folder):
+    path = case_log(folder, "die_sensor_m_pump_m")
     path.write_text(path.read_text().replace("relock_ns", "relock_time_ns"))
-    assert_fails(folder, "printed no relock_ns|after its relock_ns")
+    assert_fails(folder, "settled_skew_ps is printed 2 times|printed no relock")
 
 
-def test_die_case_figure_that_changes_fails(folder):
-    path = folder / "run" / "spec" / "logic" / "tt" / "logic_edge_low_pump_p.log"
-    path.write_text(path.read_text().replace("edge_trim = 3", "edge_trim = 3\nedge_trim = 4"))
-    assert_fails(folder, "edge_trim is printed 2 times")
+def test_passed_standby_case_without_relock_fails(folder):
+    path = case_log(folder, "standby_bal_decide")
+    path.write_text(path.read_text().replace("relock_ns = 7.30\n", ""))
+    assert_fails(folder, "case standby_bal_decide passed but printed no relock")
+
+
+def test_output_in_another_order_fails(folder):
+    path = folder / "run" / "spec" / "logic" / "tt" / "command.log"
+    text = path.read_text().replace("case cal_fail: passed\n", "")
+    path.write_text(text.replace("case cal_ss_dm7: passed\n", "case cal_ss_dm7: passed\ncase cal_fail: passed\n"))
+    assert_fails(folder, "case 2 of the output is cal_s15_w8_k050, where the case list has cal_fail")
+
+
+def test_output_with_a_case_more_fails(folder):
+    path = folder / "run" / "spec" / "logic" / "tt" / "command.log"
+    path.write_text(path.read_text().replace("case cal_fail: passed\n", "case cal_fail: passed\ncase cold: passed\n"))
+    assert_fails(folder, "case 3 of the output is cold")
+
+
+def test_miss_marker_that_disagrees_fails(folder, tmp_path):
+    cases = tmp_path / "cases.txt"
+    cases.write_text(LOGIC_CASES.read_text().replace("   miss=cal_unequal_steps_no_room", ""))
+    with pytest.raises(tables.TableError, match="steps_p3_dp5 is a listed miss in the output, but no listed miss"):
+        tables.generate(folder / "run" / "report.json", RUN_NAME, folder / "datasheet.rst", folder / "readme.md",
+                        CONFIG, case_list=cases)
+
+
+def test_passed_case_whose_log_counts_failures_fails(folder):
+    path = case_log(folder, "cal_fail")
+    path.write_text(path.read_text().replace("case_failures = 0", "case_failures = 2"))
+    assert_fails(folder, "case cal_fail passed, but its log counts failures")
+
+
+def test_case_count_that_disagrees_fails(folder):
+    path = folder / "run" / "spec" / "logic" / "tt" / "command.log"
+    path.write_text(path.read_text().replace("cases = 9", "cases = 10"))
+    assert_fails(folder, "bench logic ran 10 cases, where the case list has 9")
+
+
+def test_unknown_case_kind_fails(folder, tmp_path):
+    cases = tmp_path / "cases.txt"
+    cases.write_text(LOGIC_CASES.read_text().replace("cal_ss_dm7                               cold ",
+                                                     "cal_ss_dm7                               warm "))
+    with pytest.raises(tables.TableError, match="case kind warm of case cal_ss_dm7 has no label"):
+        tables.generate(folder / "run" / "report.json", RUN_NAME, folder / "datasheet.rst", folder / "readme.md",
+                        CONFIG, case_list=cases)
 
 
 # bench output as signoff leaves it (bench pumpcal at ss and bench logic, sample runs on this revision)
 
 def test_reads_an_ngspice_log_and_a_command_log(folder):
     shutil.copy(CASES / "pumpcal_ss_run.log", folder / "run" / "spec" / "pumpcal" / "ss" / "run.log")
-    shutil.copy(CASES / "logic_command.log", folder / "run" / "spec" / "logic" / "tt" / "command.log")
     run = tables.Run(folder / "run" / "report.json", CONFIG)
     assert run.printed("pumpcal", "cal_ratio", "ss") == pytest.approx(0.12338)
     assert run.seconds("pumpcal", "ss") == pytest.approx(13.637)
-    assert run.seconds("logic", "tt") == pytest.approx(48.3954)
     times = {line[0]: line[1:] for line in rst_tables(generate(folder)[folder / "datasheet.rst"])["run_times"][1:]}
     assert times["``pumpcal``"] == ["20", "14", "18"]
-    assert times["``logic`` (no corner)"] == ["48", "n/a", "n/a"]
+    shutil.copy(CASES / "logic_command.log", folder / "run" / "spec" / "logic" / "tt" / "command.log")
+    run = tables.Run(folder / "run" / "report.json", CONFIG)
+    assert run.seconds("logic", "tt") == pytest.approx(117.027)
+    assert run.printed("logic", "cases", "tt") == 98
