@@ -759,13 +759,33 @@ OVERRIDES = (
 CASE_RESULT = re.compile(r"^case (\S+): (.*?)\s*$")
 
 
-def read_case_list(path):
-    """Each case of a logic case list in order: name, kind, parameter file, overrides, die, options and miss key."""
-    path = Path(path)
+def revision_case_list(run_name):
+    """(where, text) of the case list at the revision that a run's name gives, or None where it names none."""
+    match = re.search(r"\brevision ([0-9a-f]{7,40})\b", run_name)
+    if not match:
+        return None
+    where = f"{LOGIC_CASES.relative_to(ROOT)} of revision {match[1]}"
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise TableError(f"{path}: {error}") from None
+        result = subprocess.run(["git", "-C", str(ROOT), "show", f"{match[1]}:{LOGIC_CASES.relative_to(ROOT)}"],
+                                capture_output=True, text=True)
+    except OSError as error:
+        raise TableError(f"{where}: {error}") from None
+    if result.returncode:
+        raise TableError(f"{where}: git cannot show it ({result.stderr.strip()}); give the list with --cases")
+    return where, result.stdout
+
+
+def read_case_list(source):
+    """Each case of a logic case list in order: name, kind, parameter file, overrides, die, options and miss key.
+    The source is a file or the (where, text) of a list at a revision."""
+    if isinstance(source, tuple):
+        path, text = source
+    else:
+        path = Path(source)
+        try:
+            text = path.read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise TableError(f"{path}: {error}") from None
     cases = []
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
@@ -1042,7 +1062,7 @@ FIGURE_HEADER = ["figure", "limit", "tt", "ss", "ff"]
 
 def datasheet_tables(run, run_name, case_list=LOGIC_CASES):
     times, totals = run_time_rows(run)
-    logic = LogicCases(run, Path(case_list))
+    logic = LogicCases(run, case_list)
     source = [f"Case names, their order and their results are read from {logic.source}.", ""]
     return {
         "model": list_table(run_name, FIGURE_HEADER, figure_rows(run, MODEL)),
@@ -1146,12 +1166,12 @@ def main(argv=None):
     parser.add_argument("--config", default=str(ROOT / "signoff/abaskew.toml"))
     parser.add_argument("--datasheet", default=str(ROOT / "doc/datasheet.rst"))
     parser.add_argument("--readme", default=str(ROOT / "README.md"))
-    parser.add_argument("--cases", default=str(LOGIC_CASES),
-                        help="bench logic's case list as of the run's revision")
+    parser.add_argument("--cases", help="bench logic's case list as of the run's revision; by default the list "
+                        "at the revision that the run's name gives, or the checkout's where it names none")
     args = parser.parse_args(argv)
     try:
-        documents = generate(args.report, args.run, args.datasheet, args.readme, args.config,
-                             case_list=args.cases)
+        case_list = Path(args.cases) if args.cases else revision_case_list(args.run) or LOGIC_CASES
+        documents = generate(args.report, args.run, args.datasheet, args.readme, args.config, case_list=case_list)
     except TableError as error:
         print(f"tables: {error}; nothing written", file=sys.stderr)
         return 1

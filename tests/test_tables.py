@@ -539,3 +539,24 @@ def test_reads_an_ngspice_log_and_a_command_log(folder):
     run = tables.Run(folder / "run" / "report.json", CONFIG)
     assert run.seconds("logic", "tt") == pytest.approx(117.027)
     assert run.printed("logic", "cases", "tt") == 98
+
+
+# the case list of the run's revision
+
+def test_run_name_without_revision_takes_the_checkouts_list():
+    assert tables.revision_case_list("signoff sim of bench logic, 1 core") is None
+
+
+def test_revision_that_git_does_not_know_fails():
+    with pytest.raises(tables.TableError, match="of revision 0000000: "):
+        tables.revision_case_list("whole .ci/run on revision 0000000, 8 cores")
+
+
+def test_case_list_given_as_text_of_a_revision(folder):
+    source = ("tests/cases/logic/cases.txt of revision 0dbf93b", LOGIC_CASES.read_text())
+    documents = tables.generate(folder / "run" / "report.json", RUN_NAME, folder / "datasheet.rst",
+                                folder / "readme.md", CONFIG, case_list=source)
+    rows = {line[0]: line[1:] for line in rst_tables(documents[folder / "datasheet.rst"])["logic"][1:]}
+    assert rows["``steps_p3_dp5``"][1] == "listed miss ``cal_unequal_steps_no_room``"
+    with pytest.raises(tables.TableError, match="of revision 0dbf93b holds no case"):
+        tables.read_case_list(("tests/cases/logic/cases.txt of revision 0dbf93b", "# no case\n"))
