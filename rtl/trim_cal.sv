@@ -87,8 +87,9 @@ module trim_cal #(
     logic               direction_up;
     logic               reach_up;
     logic               reach_down;
-    logic [7:0]         two_first;
-    logic [7:0]         two_second;
+    logic signed [11:0] gap_sum;
+    logic               corrected;
+    logic [5:0]         factor;
     logic [3:0]         trim_saved;
     logic [5:0]         balance_saved;
     logic [3:0]         highs;
@@ -108,10 +109,18 @@ module trim_cal #(
     logic               balance_end;
     logic               balance_step;
 
-    logic [7:0]         two_gap;
     logic               larger_second;
     logic               unequal;
+    logic               long_room;
     logic               turning;
+    logic               staying;
+
+    logic [11:0]        gap;
+    logic [18:0]        gap_scaled;
+    logic [11:0]        dsum_held;
+    logic [5:0]         factor_new;
+    logic signed [19:0] dsum_product;
+    logic signed [12:0] dsum_used;
 
     logic               group_odd;
     logic               four;
@@ -175,27 +184,61 @@ module trim_cal #(
     end
 
     // Pairs over unequal two-band steps u and l read K long, by a factor of
-    // ln((u + l)^2 / (u l)) / ln 4. Where the first two groups show l / u
-    // above about 2.15 (10 % long), the measurement starts again with
-    // one-sided groups towards the longer steps, given four bands of room
-    // there. The test 2 |N2u - N2l| > N4 - N2 summed over both groups
-    // compares ln(l / u) with ln((u + l)^2 / (u l)), so it depends on l / u
-    // alone, not on K, the window or the count's delay. dsum is in half
+    // ln((u + l)^2 / (u l)) / ln 4. The two counts of a group summed, less
+    // those of the next group, give ln(l / u) / c. This is free of the
+    // count's delay and of the settled offset, which moves the window's two
+    // edges apart and so biases the two-band counts alone. N4 - N2 summed
+    // over both groups is ln((u + l)^2 / (u l)) / c, so their ratio g
+    // depends on l / u alone, not on K or the window. dsum is in half
     // counts.
-    assign larger_second = two_second > two_first;
-    assign two_gap       = larger_second ? two_second - two_first : two_first - two_second;
-    assign unequal       = $signed({3'd0, two_gap, 2'b00}) > dsum;
+    //
+    // Where the first two groups show g above 0.5 (l / u above about 2.15,
+    // 10 % long), the measurement starts again with one-sided groups
+    // towards the longer steps, given four bands of room there. Otherwise
+    // the pairs stay and their sum is scaled by ln 4 / ln((1 + r)^2 / r),
+    // r from g over all four groups. The ladder holds that factor in 64ths
+    // at the middle of each segment, within 2/64 of it from g = 0.5 to 0.94
+    // (r of 2.15 to 12). Finer segments would not help, because a pair sum
+    // near 20 counts already leaves g uncertain by about 0.02.
+    assign gap           = gap_sum[11] ? 12'(-gap_sum) : 12'(gap_sum);
+    assign larger_second = gap_sum[11];
+    assign unequal       = $signed({1'b0, gap, 2'b00}) > 15'(dsum);
+    assign long_room     = larger_second == direction_up ? reach_up : reach_down;
     assign turning       = phase == LEG_SETTLE && settle_last && leg == LEG_LAST && group == 2'd1 &&
-                           !one_sided && unequal &&
-                           (larger_second == direction_up ? reach_up : reach_down);
+                           !one_sided && unequal && long_room;
+    assign staying       = phase == LEG_SETTLE && settle_last && leg == LEG_LAST && group == 2'd1 &&
+                           !one_sided && unequal && !long_room;
+
+    assign gap_scaled = {gap, 7'd0};
+    assign dsum_held  = dsum[12] ? 12'd0 : dsum[11:0];
+
+    always_comb begin
+        if (gap_scaled >= 19'(60) * {7'd0, dsum_held})
+            factor_new = 6'd32;
+        else if (gap_scaled >= 19'(58) * {7'd0, dsum_held})
+            factor_new = 6'd36;
+        else if (gap_scaled >= 19'(55) * {7'd0, dsum_held})
+            factor_new = 6'd40;
+        else if (gap_scaled >= 19'(51) * {7'd0, dsum_held})
+            factor_new = 6'd44;
+        else if (gap_scaled >= 19'(46) * {7'd0, dsum_held})
+            factor_new = 6'd48;
+        else if (gap_scaled >= 19'(40) * {7'd0, dsum_held})
+            factor_new = 6'd52;
+        else
+            factor_new = 6'd56;
+    end
+
+    assign dsum_product = dsum * $signed({1'b0, factor}) + 20'sd32;
+    assign dsum_used    = corrected ? 13'(dsum_product >>> 6) : dsum;
 
     // rescale towards the target
-    assign dsum_positive = dsum[12] ? 12'd0 : dsum[11:0];
+    assign dsum_positive = dsum_used[12] ? 12'd0 : dsum_used[11:0];
     assign units         = {1'b0, trim} + 5'd4;
     assign product       = {12'd0, units} * {5'd0, dsum_positive};
     assign rounded       = {13'd0, product_held} * 30'(RECIPROCAL) + 30'(1 << (SHIFT - 1));
     assign units_new     = 10'(rounded >> SHIFT);
-    assign in_window     = dsum >= WINDOW_LOW && dsum <= WINDOW_HIGH;
+    assign in_window     = dsum_used >= WINDOW_LOW && dsum_used <= WINDOW_HIGH;
 
     always_comb begin
         if (units_held < 10'd4)
@@ -309,13 +352,15 @@ module trim_cal #(
     assign arm_next   = phase_next == LEG_COUNT;
     assign balancing  = phase == BAL_SETTLE || phase == BAL_SAMPLE || phase == BAL_DECIDE;
 
-    // The rescale is spread over three cycles by two pipeline registers.
+    // The rescale is spread over four cycles by three pipeline registers.
     // dsum and trim hold for at least 2 * SETTLE cycles before the evaluation.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            factor       <= 6'd56;
             product_held <= '0;
             units_held   <= '0;
         end else begin
+            factor       <= factor_new;
             product_held <= product;
             units_held   <= units_new;
         end
@@ -335,8 +380,8 @@ module trim_cal #(
             direction_up  <= 1'b1;
             reach_up      <= 1'b0;
             reach_down    <= 1'b0;
-            two_first     <= '0;
-            two_second    <= '0;
+            gap_sum       <= '0;
+            corrected     <= 1'b0;
             trim          <= TRIM_DEFAULT;
             trim_saved    <= TRIM_DEFAULT;
             balance       <= '0;
@@ -367,6 +412,8 @@ module trim_cal #(
                 round         <= '0;
                 measured      <= 1'b0;
                 dsum          <= '0;
+                gap_sum       <= '0;
+                corrected     <= 1'b0;
                 if (!balance_only) begin
                     done <= 1'b0;
                     fail <= 1'b0;
@@ -406,10 +453,8 @@ module trim_cal #(
 
             if (phase == LEG_COUNT && count_stop) begin
                 dsum <= dsum + weighted;
-                if (leg == 2'd0 && group == 2'd0)
-                    two_first <= count;
-                if (leg == 2'd0 && group == 2'd1)
-                    two_second <= count;
+                if (!one_sided)
+                    gap_sum <= group_odd ? gap_sum - $signed({4'd0, count}) : gap_sum + $signed({4'd0, count});
             end
             if (phase == LEG_SETTLE && settle_last) begin
                 leg <= leg == LEG_LAST ? 2'd0 : leg + 2'd1;
@@ -426,11 +471,16 @@ module trim_cal #(
                 direction_up <= larger_second == direction_up;
                 group        <= '0;
                 dsum         <= '0;
+                gap_sum      <= '0;
             end
+            if (staying)
+                corrected <= 1'b1;
 
             if (phase == CAL_EVAL) begin
-                count_sum <= dsum[12] ? 8'd0 : (dsum > 13'sd511 ? 8'hff : dsum[8:1]);
+                count_sum <= dsum_used[12] ? 8'd0 : (dsum_used > 13'sd511 ? 8'hff : dsum_used[8:1]);
                 dsum      <= '0;
+                gap_sum   <= '0;
+                corrected <= 1'b0;
             end
             if (rescale) begin
                 trim     <= trim_new;

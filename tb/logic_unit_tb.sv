@@ -94,7 +94,6 @@ module logic_unit_tb;
     real narrow_step;  // the two band steps from D = narrow_from, ps
     int  narrow_from = 8;
     logic one_sided_expected = 1'b0;
-    logic gain_checked = 1'b1;
     real leak;       // VC change per logic cycle with the pump off, mV
     real pump_offset;  // UP-equivalent width of the pump at equal pulses, ps
     real vc;         // VCA - vmid, mV
@@ -454,7 +453,7 @@ module logic_unit_tb;
             check(!cal_fail, "calibration succeeds");
             check(excursion == (start_difference > 5 || start_difference < -5 || one_sided_expected ? 4 : 2),
                   $sformatf("D moved %0d bands from its start at D = %0d", excursion, start_difference));
-            check(!gain_checked || (trimmed >= 0.25 && trimmed <= 0.35),
+            check(trimmed >= 0.25 && trimmed <= 0.35,
                   $sformatf("trimmed K %0.3f outside 0.25 to 0.35", trimmed));
         end else begin
             check(cal_fail, "calibration failure flagged");
@@ -991,9 +990,12 @@ module logic_unit_tb;
         calibrate(0.5, 8.0, 8.0, -52.3, 1'b1);
 
         // two-band steps of 4 ps and 16 ps either side of D = 5, the longer
-        // below with four bands of room and above without
+        // below with four bands of room and above without, then the short
+        // steps outside narrower windows at ratios of 4 and 3.2
         calibrate_unequal(0.3, 8.0, 2.0, 5.0, 37.3, 5, 1'b1);
         calibrate_unequal(0.3, 8.0, 2.0, 5.0, 27.3, 3, 1'b0);
+        calibrate_unequal(0.3, 8.0, 2.0, 2.5, 27.3, 3, 1'b0);
+        calibrate_unequal(0.3, 8.0, 2.5, 3.0, 27.3, 3, 1'b0);
 
         standby_wake();
         far_wake();
@@ -1016,23 +1018,23 @@ module logic_unit_tb;
     end
 
     // The two band steps from D = first step short instead of wide. The
-    // first two groups' two-band counts show the ratio, so the groups turn
-    // one-sided towards the wide steps where four bands of room allow it,
-    // and there read K as with equal steps. Without that room the pairs
-    // stay, with their error, so K is not judged.
+    // first two groups' counts show the ratio, so the groups turn one-sided
+    // towards the wide steps where four bands of room allow it, and there
+    // read K as with equal steps. Without that room the pairs stay and
+    // their sum is scaled for the ratio. A short step inside the window
+    // ends its count at the blind count, which the scaling cannot mend, so
+    // that case is held to 0.25 to 0.35 alone.
     task automatic calibrate_unequal(input real loop_gain, input real wide, input real short_step,
                                      input real width, input real start_offset, input int first,
                                      input logic turns);
         narrow_from        = first;
         narrow_step        = short_step;
         one_sided_expected = turns;
-        gain_checked       = turns;
         calibrate(loop_gain, wide, width, start_offset, 1'b1);
-        if (turns)
+        if (turns || 2.0 * short_step > width)
             check(trim == 4'd4, $sformatf("unequal band steps trim to %0d, not 4", trim));
         narrow_from        = 8;
         one_sided_expected = 1'b0;
-        gain_checked       = 1'b1;
     endtask
 
     task automatic foreach_calibration();
