@@ -74,4 +74,36 @@ Attempt      Rule                                                  ``steps_m3_dp
 
 The first rule never acted, because the counts after the two-band step up ended at 10 and 8 (at trim 4 and then 7), not at 4. The 7.8 ps step leaves the 6 ps window for a few compares, and the count's own delay adds to them. Attempt 1 ran the case alone on the model at tt (the testbench of bench ``logic`` on revision 9962877 with the change not committed). Attempt 2 is revision c4eb27c, on which bench ``logic`` passed all 97 cases at tt.
 
-With the signs of the draw reversed (``steps_p3.txt``) and the search ending at D = 5 (``tree_bands`` of 4.0), the longer steps lie above, where D has only two bands of room. The pairs stay, counting 49 and 6 after the two-band steps, and the trim lands at K 0.4125 (trim 7), above the specification's 0.4. Below D = 5 the first two-band step is the short one (about 8 ps), so one-sided groups there would read long as well. This case, ``steps_p3_dp5``, is a listed miss of bench ``logic`` (key ``cal_unequal_steps_no_room``). On revision 9bc836f the bench ran 98 cases at tt with no failure and this one listed miss. Pairs centred one band lower would see about 21 ps each way on this draw, but only because its signs come in like pairs, so this is not built.
+With the signs of the draw reversed (``steps_p3.txt``) and the search ending at D = 5 (``tree_bands`` of 4.0), the longer steps lie above, where D has only two bands of room. The pairs stayed, counting 49 and 6 after the two-band steps, and the trim landed at K 0.4125 (trim 7), above the specification's 0.4. Below D = 5 the first two-band step is the short one (about 8 ps), so one-sided groups there would read long as well. On revision 9bc836f this case, ``steps_p3_dp5``, was a listed miss of bench ``logic``. The next entry covers it.
+
+Pairs kept over unequal steps read the ratio through the settled offset
+-----------------------------------------------------------------------
+
+Where the ratio test trips and the long side has no four bands of room, the pairs now stay and their sum is scaled for the ratio r of the two-band steps. One alternating pair counts ln((1 + r)^2 / r) / c where equal steps count ln 4 / c, so the sum is multiplied by ln 4 / ln((1 + r)^2 / r). The ratio g of the gap to the pair sum fixes r, and a ladder of six comparisons of the gap, times 128, against dsum times 40, 46, 51, 55, 58 and 60 picks the factor in 64ths:
+
+================  ===========  =========
+g                 r            factor
+================  ===========  =========
+below 0.625       below 2.8    56/64
+0.625 to 0.719    2.8 to 3.6   52/64
+0.719 to 0.797    3.6 to 4.6   48/64
+0.797 to 0.859    4.6 to 6.2   44/64
+0.859 to 0.906    6.2 to 8.5   40/64
+0.906 to 0.938    8.5 to 12    36/64
+0.938 and above   12 and up    32/64
+================  ===========  =========
+
+Each level is within about 2/64 of the exact factor over its segment. At K = 0.5 before the trim a pair sums to about 21 counts, so the rounding of the eight counts leaves g uncertain by about 0.02 and finer segments would not be resolved.
+
+The gap of the two-band counts alone does not give r. The loop settles at the sensor's residual offset (-0.44 ps in ``steps_p3_dp5``), so the window's edges lie 5.06 and 5.94 ps from it, and the counts on the two sides differ by ln(5.94 / 5.06) / c, about 4 counts, even with equal steps. The four-band counts carry the same difference with the other sign. The sum of both counts of a group, less that of the next group, is therefore ln(r) / c free of the offset and of the count's delay, and it is accumulated over all four groups. In ``steps_p3_dp5`` the counts are 49 and 50 in the first group and 6 and 55 in the second, a gap of 38 against a pair sum of 50 (g = 0.76, r = 4.1). The factor is 48/64, so dsum reads 75 instead of 100, and the trim stays at 4. The two-band steps of the draw are about 34 and 7.4 ps (r = 4.6), and the 3 % left lies inside one trim code.
+
+===========  ====================================================  ===========================
+Attempt      Rule                                                  ``steps_p3_dp5``
+===========  ====================================================  ===========================
+3            pairs scaled for the ratio from both counts of each   trim 4, K 0.300
+             group, the ratio test still on the two-band counts
+4            ratio test and scaling both on both counts of each    trim 4, K 0.300, balance -1
+             group
+===========  ====================================================  ===========================
+
+Attempt 3 trimmed the bench case correctly, but the unit testbench's stand-in, which settles further from the middle of its window, showed the test on the two-band counts failing. With two-band steps of 16 ps above and 4 or 5 ps below D = 5 against window edges at 2.5 and 3 ps (r of 4 and 3.2), the four-band counts differed by 12 to 14 between the sides. The two-band gap fell below the test, and the pairs trimmed to 7 and 6 (K 0.4125 and 0.375). In attempt 4 the test uses the same gap as the scaling, 2 \|gap\| > N4 - N2 summed over the first two groups, and both cases trim to 4 at K 0.3. Case ``steps_m3_dp5`` still turns one-sided (a gap of 40 against a pair sum of 50) and trims to 4. A short step inside the window ends its count at the blind count, which the scaling cannot mend, so the unit case with 4 ps steps against window edges at 5 ps trims to 3 (K 0.2625). Both attempts ran bench ``logic`` at tt on the model with the change not committed, from revision b8d6879. In both, the other 97 cases kept their trim, K, balance, count and lock time. Attempt 4 is revision 7edca66, on which bench ``logic`` ran 98 cases at tt with no failure and no listed miss. Case ``steps_p3_dp5`` now locks with the calibration done after 4954 ns instead of 4794 ns.
