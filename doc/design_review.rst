@@ -143,7 +143,7 @@ The design was read again once the logic, the model and the analog rows ran at e
      - On a die with the specification's mismatch the pump's own offset (\|mean\| + 3 sigma) was 18.6 to 19.4 ps for the full pump and 91 to 146 ps for the calibration slice, against an ``outside`` window of 4.3 to 5.8 ps. On 10 to 13 of 30 seeds ``outside`` stayed set at the settled skew, so ``locked`` never rose, the sequencer never left tracking, and the trim kept its default. On 24 to 28 of 30 the calibration count ran out and ended in ``cal_fail``. The model and the logic bench carried no offsets.
      - critical
      - A signed balance trim on the pump, set first in calibration until ``lead`` changes sign; calibration after a fixed settle instead of on ``locked``; calibration at one eighth of the gain by added integrating capacitance, held from the first step to the last count; sizing for the 12 ps row before trim; offsets in the model and the logic cases.
-     - Pending. Bench ``sensor`` now runs in CI at every corner: before trim the worst offset is 11.8, 12.4 and 17.5 ps at tt, ss and ff, and ``outside`` stays set at the zero-charge skew on 13, 14 and 12 seeds with the full pump and 28, 24 and 28 with one slice. The balance trim, calibration by capacitance and the offsets in the model and the logic cases are not built yet, so rows ``outside_stuck_full``, ``outside_stuck_cal``, ``pump_offset_window_full`` and ``pump_offset_window_cal`` stay on the pending list with their figures.
+     - The balance trim, the calibration by capacitance and the offsets in the model and the logic cases are built. Bench ``sensor`` runs in CI at every corner and gives rows ``sensor_offset``, ``outside_stuck_full``, ``outside_stuck_cal``, ``pump_offset_window_full`` and ``pump_offset_window_cal``, whose figures are in the datasheet's table of the sensor and pump under mismatch, generated from the run it names. Bench ``logic`` runs dies at 3 sigma of the offsets of bench ``sensor`` at tt, ss and ff (R35).
    * - R21
      - A line's rising and falling edges pass its pull-up and pull-down mirrors in opposite order, through mirrors of two to four fins at 20 nm, and the falling-edge sensor cannot see the difference. A fixed-seed run of 30 lines at tt gave a rise-minus-fall delay sigma of 17.9 ps (-25.5 to +52.9 ps) and 13.0 ps at ss, so a die locked on falling edges keeps its rising leaves tens of ps apart. The same run spread the falling delay at one code from 160 to 226 ps at tt.
      - critical
@@ -188,12 +188,12 @@ The plan as revised for R20 to R25 was read with the specification and the figur
      - With the added capacitance held at vmid while idle and ``cal`` dropped for each eight-cycle settle at full gain, every rise of ``cal`` pulled VCA and VCB 7/8 of the way to vmid. At tt a settle that left VC 26 mV off vmid gave a 16.6 ps jump, so a four-band step started its count from 21 ps instead of 38, and over lock points of +-40 ps, steps of 8 and 15 ps and windows of 4 and 8 ps the four-pair sum was -10 to +18 against 72.6.
      - critical
      - ``cal`` held from the first step to the last count, the loop settling on the added capacitance in the continuous mode, and ``gated`` raised only for the counts. The same sequence model then gave sums of 72 to 75.
-     - Pending. Calibration by capacitance is not built yet.
+     - ``cal`` is held from the first step to the last count, and every settle runs in the continuous mode on the added capacitance (``rtl/trim_cal.sv``, ``rtl/sequencer.sv``). Bench ``pumpcal`` holds the calibration's share of the gain (row ``pump_cal_share``), and every calibration case of bench ``logic`` trims into 0.25 to 0.35.
    * - R27
      - The plan asked sizing alone to hold the pump's own offset inside the smallest window (4.7 ps at tt and ss, 3.3 ps at ff). The largest recorded resizing reached 8.2 ps at tt with 35 ps pulses and about 12 ps at ss with its 52 ps overlap, the followers' share does not shrink with the pulse, and a strong-inversion source has about 160 mV of headroom at ss.
      - critical
      - A signed five-bit balance trim of about 2 % a step, set in calibration until ``lead`` changes sign, and sizing only for the 12 ps row before trim.
-     - Pending. The balance trim is not built yet. Bench ``sensor`` gives the offset before trim in CI (row ``sensor_offset``).
+     - A signed balance trim on the DN branch, set first in every calibration until ``lead`` changes sign, six bits since R35. Bench ``pump`` gives rows ``pump_balance_step`` and ``pump_balance_range``, and bench ``sensor`` finds each seed's balance code as the logic does and gives ``outside_stuck_full`` and ``outside_stuck_cal`` at it. The offset before trim is held by sizing alone (row ``sensor_offset``).
    * - R28
      - The rise-against-fall budget of 1 ps sigma needs 500 to 770 fins per starving device at ss, where the present devices have 3 and 4 fins and give over 10 ps, and devices that large charge-share their drain node into the output.
      - major
@@ -209,3 +209,113 @@ The plan as revised for R20 to R25 was read with the specification and the figur
      - major
      - 170 core-minutes for the whole run, the gated-arm fault aimed at a short deck of nominal gated sensors, the calibration-slice fault re-aimed or retired with the slice, bench ``loop`` at 12 minutes a corner, and bench ``sensor`` started at the step that converges.
      - 142.5 core-minutes in the run on revision b017333, faults included. The arm fault aims at bench ``gated``. Bench ``pump``'s row ``pump_cal_share`` already misses at ff on the design, so it cannot catch the calibration-slice fault, which stays on bench ``model`` (row ``model_calibration``) until the slice is replaced. Bench ``loop`` took 538, 508 and 550 s a corner, and bench ``sensor`` starts each deck at the step that converges at every corner. The run on revision 0f80d63 took 196.7 core-minutes after the pump's calibration capacitance and balance trim were added, and the whole ``.ci/run`` on revision b3c3b4d took 151.7 (129.3 for the rows, 22.3 for the faults, the reference fault's three full runs of bench ``model`` among them) once the fits' shunted dc points went straight to gmin stepping and the bias, pump and loop decks took larger steps where nothing depends on them (``doc/failures/model.rst``).
+
+Review of the calibration as built
+----------------------------------
+
+The design was read again after the balance trim, the calibration by capacitance and the monitor on both control voltages were built: the pump, monitor and sensor netlists, the sequencer, band search, calibration and standby logic, the model, the logic cases and the failure notes, with the datasheet's figures. The cases were worked through by reading, and R31 was also shown by a recorded run of bench ``logic`` (``doc/failures/logic.rst``). No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - The calibration's two-band steps need \|D\| = \|band A - band B\| of 5 or less (``room`` in ``band_search.sv``), and any failure after the balance search returns the balance code to 0 as well as the trim to 4. The nominal trees leave D at 3, 4 and 2 at tt, ss and ff, and the lines' falling delay spreads 15.7 ps sigma at one code, about two bands between two lines. A die whose line A is one band slower at ss, or any die asked to calibrate after tracking has walked VCA near its upper limit, reaches D = 6. The logic bench's own case did exactly that (nominal trees walked to D = 6: ``cal_fail``, 11.2 ps settled skew, no relock). With the balance reset to 0 a die at 3 sigma (10.6 ps at ss against a 7.1 ps window) keeps ``outside`` set and never locks. The case was then moved to matched trees, so the bench no longer shows it.
+     - critical
+     - Where D lacks two bands of room on either side, the pairs run on the side with room (R39); a failure of the gain measurement keeps the balance that the search reached; the nominal-tree case comes back as it was.
+     - Every calibration starts from ``preset`` and the band search, and at \|D\| of 6 or 7 the gain is measured by one-sided groups on the side with room (R39). A failed gain measurement keeps the balance that the search reached and returns only the trim. Bench ``logic`` runs cases ``cal_tt_dp6`` to ``cal_ff_dm7``, with D forced to +-6 and +-7 by moving tree B on the tt, ss and ff parameter files, and the nominal-tree edge cases as they were (``edge_*_nominal_trees``) beside the matched-tree ones. Each must calibrate into 0.25 to 0.35 and relock. Cases ``cal_fail`` and ``balance_fail_p36`` end in ``cal_fail`` with the balance that their search reached. The datasheet's table of the logic cases gives each result from the run that it names.
+   * - R32
+     - A standby request wins over a pending or running calibration, and an aborted calibration stays pending. A host that writes enable, standby and calibrate at once puts the tile to sleep at trim 4 and balance 0; on the wake the loop settles at the untrimmed offset (8.0 ps worst seed, 10.6 ps at 3 sigma at ss, against 8 ps for the relock), and 32 ns later the pending calibration moves VC 7/8 of the way to vmid and steps D by two and four bands (17 to 40 ps of skew) for several microseconds on a tile that has just woken.
+     - major
+     - The balance reached before an abort is kept; no gain excursion follows a wake unless the host asks again, or standby waits for a running calibration to end (the datasheet says which).
+     - A standby request waits for a running balance search to end, and while a calibration is pending with no balance reached since reset. Entering standby drops a pending calibration, and a request during the gain counts ends them at once with the balance kept and the trim and bands restored. Cases ``standby_power_up`` (enable, standby and calibrate written together), ``standby_bal_settle``, ``standby_bal_sample``, ``standby_bal_decide``, ``standby_leg_step``, ``standby_leg_count``, ``standby_leg_settle`` and ``standby_power_up_ff`` of bench ``logic`` must relock within 8 ps and 40 ns of the wake with no calibration after it.
+   * - R33
+     - The first excursion is chosen only from ``vc_high``, and the pairs alternate, so VC travels two bands both ways from any start. At ss vmid is 0.382 V, the upper reference 0.484 V and the pump's compliance in the model 0.515 V; two bands are 21 to 25 mV of VC. A die whose monitor trips 12.75 mV late rests near 0.497 V without ``vc_high``, so the outward excursion reaches about 0.52 V plus the +7.8 mV common mode, past the compliance, where the pump gain is already 12.5 % low. The count runs long and the trim lands high. The edge cases start 45 mV from the limit and never reach it.
+     - major
+     - Every calibration starts from ``preset`` and the band search, so VC starts near vmid, and its excursions stay well inside the window (see R39 and R40).
+     - Every calibration starts from ``preset`` and the band search, so VC starts near vmid. The edge cases of bench ``logic`` (``edge_high_*`` and ``edge_low_*``, on nominal and matched trees, at the tt, ss and ff parameter files) walk VC to within one band of a limit and then ask for a calibration. A case fails on any of the model's assertions, the compliance assertion included.
+   * - R34
+     - The model's band-step assertion compares VC with the raw references, not with the references moved by the die's monitor offsets, so on a die whose monitor trips 17.8 mV inside the window the first correct tracking step is flagged as a second.
+     - minor
+     - Compare with the references as the die's monitor sees them.
+     - The band-step assertion compares VC with the references moved by the die's monitor offsets. Cases ``ramp_monitor_m``, ``edge_low_monitor_p`` and ``edge_high_monitor_p`` of bench ``logic`` carry monitor offsets of each sign. Against the raw references ``ramp_monitor_m`` fired the assertion twice (``doc/failures/model.rst``).
+   * - R35
+     - The balance moves only the DN branch, about (1 + 0.0227 b) at ff. A die at 3 sigma at ff (9.6 ps) needs about 17 codes against -16 and +15, so it ends in ``cal_fail``, and on the -3 sigma dies at tt the UP branch's gain is 0.375 against the 0.35 budget, because the loop's gain differs by the balance factor between a skew that widens UP and one that widens DN.
+     - major
+     - A balance step of about 3 % in the DN branch's current (or a sixth bit at 2 %), so 3 sigma is covered at every corner. The gain split stays: part of the offset is a fixed charge, and nulling it with a current ratio leaves UP and DN about 1 + offset / pulse apart whichever branch is scaled (see R39's review), up to about +-18 % about their mean at 3 sigma, inside the specification's 0.2 to 0.4.
+     - COVER_R35
+   * - R36
+     - The datasheet's and the README's result tables are refilled by scripts kept outside the project, and figures from earlier runs stay in the text: bench ``pfd``'s gain, pulse and power are from before the window was resized; the supply step is 16.9 ps in the text and 17.1 in the tables; the port table says ``vc_high`` and ``vc_low`` flag VCA only; the balance residual is "within about one code, 0.7 ps" where the pump's note gives 0.93 to 1.14 ps a code and not yet within one step; the correction range at ff is 142.1 in one and 142.2 in the other; the review table still calls the balance trim and the calibration by capacitance not built.
+     - minor
+     - One committed generator writes every result table from the signoff report of a named run, and says so in the file.
+     - ``doc/tables.py`` writes every result table of the datasheet and the README's table of results from the report of a named whole run (``make tables``), between markers that name the generator and the run. Figures in the text name their run or point to their table, and the contradictions above were corrected.
+
+Whole-die runs under mismatch
+-----------------------------
+
+Fixed-seed runs were made from the netlists of the whole run on revision 0f77732: the replica bias alone at its dc point over 30 seeds at tt, ss and ff, and the closed loop on transistors with every block of the IP mismatched (``delvtrand`` of 20 mV / sqrt(nfin) on every device, the two lines drawn apart, nominal trees) on 8 seeds at tt and ff and 16 at ss, from the nominal die's band, trim and balance codes. These runs are not part of the project. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R37
+     - The replica bias spreads far past what the lines and the trim can take. Over 30 seeds the pump reference runs from 0.68 to 18.7 uA at tt (nominal 10.3; 6 seeds under 4 uA) and from 1.8 to 17.5 uA at ss; ``nb_band`` spreads 20 mV sigma (worst 52 mV low) and ``nb_min`` 30 mV sigma (worst 77 mV low), both in weak inversion, so the band and minimum-leg currents move by about 1.8 and 2.4 times per sigma. The beta multiplier's 75 mV across its resistor is set by a 2-fin against an 8-fin device (about 16 mV sigma between them), and the line's bias is copied out through one-fin PMOS mirrors (20 mV sigma). A pump reference at a third of nominal leaves K under 0.2 at trim 15 (1.92 times code 4), and the band step and fine range move with the band current.
+     - critical
+     - The core pair and every mirror sized for mismatch, so that the reference's 3 sigma stays inside what the trim can correct and the band and minimum currents' 3 sigma inside the band-step and range budgets; a larger voltage across the core's resistor where needed.
+     - Pending. The replica bias is not yet sized for mismatch and no bench runs it over the seeds (``bias_seeds`` in ``signoff/pending``).
+   * - R38
+     - Whole dies lose a line: 1 of 8 at tt and at ff, 3 of 16 at ss. On the first, both leaves stop within 1 ns: the band bias sits 52 mV low, and line B, at VCB = 0.324 V (inside the VC window, 27 mV above its lower limit), swings its second starved stage only between 0.26 and 0.72 V, so every pulse after it is lost; with the nominal bias in its place line B alone still stops. Two more dies at ss lose line B with VCB at 0.30 V, inside the window. On the dies that run, the rising-edge skew at the falling-edge null passes 8 ps on 4 of 13 at ss (-13.6, -21.0, +18.2 and +41.5 ps) and reaches -28.7 ps at ff, as R21 foresaw. No bench runs a line under mismatch over its whole VC window and its bands.
+     - critical
+     - The minimum leg and the starved stages sized so a line passes every edge at both ends of the VC window and at band 0 and 7 on every seed at every corner, with the seed's own bias.
+     - Pending. The lines are not yet sized to pass every edge on every seed and no bench runs them over the seeds (``line_seeds`` in ``signoff/pending``).
+
+Review of the plan revised for R31 to R38
+-----------------------------------------
+
+The plan as revised for R31 to R38 was read with the design as built. The calibration's count, the standby sequence, the bias budget and the CI time were worked through by hand and with a small Python model of the band units (20,000 dies, delay as the reciprocal of the band current). No limit was eased, and R31, R33 and R35 carry the corrected fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R39
+     - Excursions out and back on one side keep both signs but no longer cancel unequal band steps, which the alternating pairs did to second order. At ss the nominal die sits at D = 4, so only the lower side has four bands of room; the steps come from units of 5, 13, 6 and 9 fins, 16 to 26 % a sigma each, and the trimmed K spreads 0.21 to 0.40 at +-2 sigma and 0.17 to 0.45 at +-3 sigma, against 0.30 to 0.33 for the alternating pairs. The logic bench types equal band steps, so it cannot see this.
+     - critical
+     - Alternating pairs wherever D has two bands of room both ways; on one side only where it has not, as two successive two-band steps out and the four-band step back, then the mirror order, since N4 - (N2a + N2b)/2 = ln((d + d')/sqrt(d d')) leaves a second-order error.
+     - At \|D\| of 6 or 7 the groups run on the side with room, two and two bands out and four back, then the mirror order. Where D has room both ways the first two groups alternate, and a test of the step ratio on both counts of each group turns the measurement to one-sided groups towards the longer steps where they have four bands of room, or scales the pairs' sum for the measured ratio where they have not (``doc/failures/logic.rst``). Cases ``steps_p2_*``, ``steps_m2_*``, ``steps_p3_*`` and ``steps_m3_*`` of bench ``logic`` draw every band step at +-2 and +-3 sigma of the band units, at D near the middle, at 5 and at +-6 and +-7, and must trim into 0.25 to 0.35.
+   * - R40
+     - The plan counted after one-band and two-band steps, where the design uses two and four for a recorded reason: at ss a 7.2 ps band step against windows of 7.11 and 7.39 ps and up to 2.43 ps of residual offset lands inside the window on one sign, so the count is the blind count and the trim lands low. With four bands on one side and a lock point 39 mV or more below vmid, the ss die at D of 4 or more has no VC room and fails.
+     - major
+     - The plan says two and four bands; every calibration starts from ``preset`` and the band search, so VC starts near vmid.
+     - The calibration steps two and four bands and never one, and every calibration starts from ``preset`` and the band search. The edge cases of R33 ask for a calibration with VC within one band of each limit at the tt, ss and ff parameter files.
+   * - R41
+     - A standby request waits only for tracking, so enable, standby and calibrate written together put the tile to sleep with balance 0 or a partial code. On a 3 sigma die (10.3 ps at tt, 10.6 at ss, against windows of 5.7 and 7.1 ps) ``outside`` never clears after the wake and ``locked`` never rises; a full balance search is about ten codes of 144 ns.
+     - major
+     - Standby waits for a running balance search to end (about 2.3 us at most), and a wake with no balance reached runs the balance search alone, with no band step; gain excursions only on request.
+     - As R32. A wake with no balance reached runs the balance search alone with no band step (case ``wake_balance``), and a gain excursion follows a wake only on request. With six balance bits a full search is up to 33 codes of about 144 ns, so a standby request can wait up to about 4.75 us.
+   * - R42
+     - The bias budget asked the band current's 3 sigma to stay inside the 8 to 15 ps band step, but the nominal step at ss is already 7.2 to 7.8 ps, and the range at ss leaves only about 6 % of band current after the lines' 66 ps of mismatch; holding that would take about 1,700 fins a mirror device. Most of the step's spread comes from the lines' own band units of 4 to 13 fins.
+     - major
+     - The bias held to what keeps every edge, the range and the overlap rows on every seed, and the pump reference within the trim's reach; the nominal band step centred near 11 ps.
+     - Pending, with R37 (``bias_seeds`` in ``signoff/pending``).
+   * - R43
+     - The new seed runs do not fit CI: 30 seeds of two lines at bands 0 and 7 and both ends of the VC window is about five times bench ``line``'s sweep deck (91 to 119 s at tt alone), 30 to 39 core-minutes, and the rising-edge null 11 to 15 more, so about 195 to 205 core-minutes before bench ``flow`` and bench ``noise``.
+     - major
+     - CI runs the binding points (band 7 at the low end of the window, band 0 at the high end, the rising-edge null) on the fixed seeds with a few cycles each; the full sweep is a make target whose results are recorded.
+     - Pending, with R38. The seed runs of the lines and the bias are not built, so their CI time is not spent yet.
