@@ -11,6 +11,7 @@
 * control section below, so the short cases do not run for the settled cases' whole span, and last
 * the lock case with cal set.
 .param settled=0 cm_start=0
+.csparam vdd_level={vdd}
 
 * supplies and static levels
 Vdd vdd 0 {vdd}
@@ -47,96 +48,104 @@ Xu_pos sw30 up_pos vdrv edge
 Xd_pos sw20 dn_pos vdrv edge
 Xb_pos vdd nbm_pos nbb_pos ir_pos vm_pos vh_pos vl_pos vdd 0 replica_bias
 Vir_pos ir_pos ir_pos_in 0
-Xp_pos up_pos dn_pos a_pos b_pos lo lo hi lo lo lo lo lo lo lo hi lo vm_pos ir_pos_in vdd_pos 0 charge_pump
+Xp_pos up_pos dn_pos a_pos b_pos lo lo hi lo lo lo lo lo lo lo lo hi lo vm_pos ir_pos_in vdd_pos 0 charge_pump
 
 * case neg
 Xu_neg sw20 up_neg vdrv edge
 Xd_neg sw30 dn_neg vdrv edge
 Xb_neg vdd nbm_neg nbb_neg ir_neg vm_neg vh_neg vl_neg vdd 0 replica_bias
-Xp_neg up_neg dn_neg a_neg b_neg lo lo hi lo lo lo lo lo lo lo hi lo vm_neg ir_neg vdd 0 charge_pump
+Xp_neg up_neg dn_neg a_neg b_neg lo lo hi lo lo lo lo lo lo lo lo hi lo vm_neg ir_neg vdd 0 charge_pump
 
 * case t0
 Xu_t0 sw30 up_t0 vdrv edge
 Xd_t0 sw20 dn_t0 vdrv edge
 Xb_t0 vdd nbm_t0 nbb_t0 ir_t0 vm_t0 vh_t0 vl_t0 vdd 0 replica_bias
-Xp_t0 up_t0 dn_t0 a_t0 b_t0 lo lo lo lo lo lo lo lo lo lo hi lo vm_t0 ir_t0 vdd 0 charge_pump
+Xp_t0 up_t0 dn_t0 a_t0 b_t0 lo lo lo lo lo lo lo lo lo lo lo hi lo vm_t0 ir_t0 vdd 0 charge_pump
 
 * case t15
 Xu_t15 sw30 up_t15 vdrv edge
 Xd_t15 sw20 dn_t15 vdrv edge
 Xb_t15 vdd nbm_t15 nbb_t15 ir_t15 vm_t15 vh_t15 vl_t15 vdd 0 replica_bias
-Xp_t15 up_t15 dn_t15 a_t15 b_t15 hi hi hi hi lo lo lo lo lo lo hi lo vm_t15 ir_t15 vdd 0 charge_pump
+Xp_t15 up_t15 dn_t15 a_t15 b_t15 hi hi hi hi lo lo lo lo lo lo lo hi lo vm_t15 ir_t15 vdd 0 charge_pump
 
 * case cal15
 Xu_cal15 sw30 up_cal15 vdrv edge
 Xd_cal15 sw20 dn_cal15 vdrv edge
 Xb_cal15 vdd nbm_cal15 nbb_cal15 ir_cal15 vm_cal15 vh_cal15 vl_cal15 vdd 0 replica_bias
-Xp_cal15 up_cal15 dn_cal15 a_cal15 b_cal15 hi hi hi hi lo lo lo lo lo hi hi lo vm_cal15 ir_cal15 vdd 0 charge_pump
+Xp_cal15 up_cal15 dn_cal15 a_cal15 b_cal15 hi hi hi hi lo lo lo lo lo lo hi hi lo vm_cal15 ir_cal15 vdd 0 charge_pump
 
 * case hold, pump_en low
 Xu_hold sw30 up_hold vdrv edge
 Xd_hold sw20 dn_hold vdrv edge
 Xb_hold vdd nbm_hold nbb_hold ir_hold vm_hold vh_hold vl_hold vdd 0 replica_bias
-Xp_hold up_hold dn_hold a_hold b_hold lo lo hi lo lo lo lo lo lo lo lo lo vm_hold ir_hold vdd 0 charge_pump
+Xp_hold up_hold dn_hold a_hold b_hold lo lo hi lo lo lo lo lo lo lo lo lo lo vm_hold ir_hold vdd 0 charge_pump
 
 * case preset, pump_en low
 Xu_pre sw30 up_pre vdrv edge
 Xd_pre sw20 dn_pre vdrv edge
 Xb_pre vdd nbm_pre nbb_pre ir_pre vm_pre vh_pre vl_pre vdd 0 replica_bias
-Xp_pre up_pre dn_pre a_pre b_pre lo lo hi lo lo lo lo lo lo lo lo pre vm_pre ir_pre vdd 0 charge_pump
+Xp_pre up_pre dn_pre a_pre b_pre lo lo hi lo lo lo lo lo lo lo lo lo pre vm_pre ir_pre vdd 0 charge_pump
 
-* balance cases, DN alone at codes -16, -4 to +3 and +15
+* balance cases, DN alone at codes -32, -16, -4 to +3, +15 and +31
+Xd_balm32 sw30 dn_balm32 vdrv edge
+Xb_balm32 vdd nbm_balm32 nbb_balm32 ir_balm32 vm_balm32 vh_balm32 vl_balm32 vdd 0 replica_bias
+Xp_balm32 lo dn_balm32 a_balm32 b_balm32 lo lo hi lo lo lo lo lo lo hi lo hi lo vm_balm32 ir_balm32 vdd 0 charge_pump
+
 Xd_balm16 sw30 dn_balm16 vdrv edge
 Xb_balm16 vdd nbm_balm16 nbb_balm16 ir_balm16 vm_balm16 vh_balm16 vl_balm16 vdd 0 replica_bias
-Xp_balm16 lo dn_balm16 a_balm16 b_balm16 lo lo hi lo lo lo lo lo hi lo hi lo vm_balm16 ir_balm16 vdd 0 charge_pump
+Xp_balm16 lo dn_balm16 a_balm16 b_balm16 lo lo hi lo lo lo lo lo hi hi lo hi lo vm_balm16 ir_balm16 vdd 0 charge_pump
 
 Xd_balm4 sw30 dn_balm4 vdrv edge
 Xb_balm4 vdd nbm_balm4 nbb_balm4 ir_balm4 vm_balm4 vh_balm4 vl_balm4 vdd 0 replica_bias
-Xp_balm4 lo dn_balm4 a_balm4 b_balm4 lo lo hi lo lo lo hi hi hi lo hi lo vm_balm4 ir_balm4 vdd 0 charge_pump
+Xp_balm4 lo dn_balm4 a_balm4 b_balm4 lo lo hi lo lo lo hi hi hi hi lo hi lo vm_balm4 ir_balm4 vdd 0 charge_pump
 
 Xd_balm3 sw30 dn_balm3 vdrv edge
 Xb_balm3 vdd nbm_balm3 nbb_balm3 ir_balm3 vm_balm3 vh_balm3 vl_balm3 vdd 0 replica_bias
-Xp_balm3 lo dn_balm3 a_balm3 b_balm3 lo lo hi lo hi lo hi hi hi lo hi lo vm_balm3 ir_balm3 vdd 0 charge_pump
+Xp_balm3 lo dn_balm3 a_balm3 b_balm3 lo lo hi lo hi lo hi hi hi hi lo hi lo vm_balm3 ir_balm3 vdd 0 charge_pump
 
 Xd_balm2 sw30 dn_balm2 vdrv edge
 Xb_balm2 vdd nbm_balm2 nbb_balm2 ir_balm2 vm_balm2 vh_balm2 vl_balm2 vdd 0 replica_bias
-Xp_balm2 lo dn_balm2 a_balm2 b_balm2 lo lo hi lo lo hi hi hi hi lo hi lo vm_balm2 ir_balm2 vdd 0 charge_pump
+Xp_balm2 lo dn_balm2 a_balm2 b_balm2 lo lo hi lo lo hi hi hi hi hi lo hi lo vm_balm2 ir_balm2 vdd 0 charge_pump
 
 Xd_balm1 sw30 dn_balm1 vdrv edge
 Xb_balm1 vdd nbm_balm1 nbb_balm1 ir_balm1 vm_balm1 vh_balm1 vl_balm1 vdd 0 replica_bias
-Xp_balm1 lo dn_balm1 a_balm1 b_balm1 lo lo hi lo hi hi hi hi hi lo hi lo vm_balm1 ir_balm1 vdd 0 charge_pump
+Xp_balm1 lo dn_balm1 a_balm1 b_balm1 lo lo hi lo hi hi hi hi hi hi lo hi lo vm_balm1 ir_balm1 vdd 0 charge_pump
 
 Xd_bal0 sw30 dn_bal0 vdrv edge
 Xb_bal0 vdd nbm_bal0 nbb_bal0 ir_bal0 vm_bal0 vh_bal0 vl_bal0 vdd 0 replica_bias
-Xp_bal0 lo dn_bal0 a_bal0 b_bal0 lo lo hi lo lo lo lo lo lo lo hi lo vm_bal0 ir_bal0 vdd 0 charge_pump
+Xp_bal0 lo dn_bal0 a_bal0 b_bal0 lo lo hi lo lo lo lo lo lo lo lo hi lo vm_bal0 ir_bal0 vdd 0 charge_pump
 
 Xd_balp1 sw30 dn_balp1 vdrv edge
 Xb_balp1 vdd nbm_balp1 nbb_balp1 ir_balp1 vm_balp1 vh_balp1 vl_balp1 vdd 0 replica_bias
-Xp_balp1 lo dn_balp1 a_balp1 b_balp1 lo lo hi lo hi lo lo lo lo lo hi lo vm_balp1 ir_balp1 vdd 0 charge_pump
+Xp_balp1 lo dn_balp1 a_balp1 b_balp1 lo lo hi lo hi lo lo lo lo lo lo hi lo vm_balp1 ir_balp1 vdd 0 charge_pump
 
 Xd_balp2 sw30 dn_balp2 vdrv edge
 Xb_balp2 vdd nbm_balp2 nbb_balp2 ir_balp2 vm_balp2 vh_balp2 vl_balp2 vdd 0 replica_bias
-Xp_balp2 lo dn_balp2 a_balp2 b_balp2 lo lo hi lo lo hi lo lo lo lo hi lo vm_balp2 ir_balp2 vdd 0 charge_pump
+Xp_balp2 lo dn_balp2 a_balp2 b_balp2 lo lo hi lo lo hi lo lo lo lo lo hi lo vm_balp2 ir_balp2 vdd 0 charge_pump
 
 Xd_balp3 sw30 dn_balp3 vdrv edge
 Xb_balp3 vdd nbm_balp3 nbb_balp3 ir_balp3 vm_balp3 vh_balp3 vl_balp3 vdd 0 replica_bias
-Xp_balp3 lo dn_balp3 a_balp3 b_balp3 lo lo hi lo hi hi lo lo lo lo hi lo vm_balp3 ir_balp3 vdd 0 charge_pump
+Xp_balp3 lo dn_balp3 a_balp3 b_balp3 lo lo hi lo hi hi lo lo lo lo lo hi lo vm_balp3 ir_balp3 vdd 0 charge_pump
 
 Xd_balp15 sw30 dn_balp15 vdrv edge
 Xb_balp15 vdd nbm_balp15 nbb_balp15 ir_balp15 vm_balp15 vh_balp15 vl_balp15 vdd 0 replica_bias
-Xp_balp15 lo dn_balp15 a_balp15 b_balp15 lo lo hi lo hi hi hi hi lo lo hi lo vm_balp15 ir_balp15 vdd 0 charge_pump
+Xp_balp15 lo dn_balp15 a_balp15 b_balp15 lo lo hi lo hi hi hi hi lo lo lo hi lo vm_balp15 ir_balp15 vdd 0 charge_pump
+
+Xd_balp31 sw30 dn_balp31 vdrv edge
+Xb_balp31 vdd nbm_balp31 nbb_balp31 ir_balp31 vm_balp31 vh_balp31 vl_balp31 vdd 0 replica_bias
+Xp_balp31 lo dn_balp31 a_balp31 b_balp31 lo lo hi lo hi hi hi hi hi lo lo hi lo vm_balp31 ir_balp31 vdd 0 charge_pump
 
 * case hip
 Xu_hip sw30 up_hip vdrv edge
 Xd_hip sw20 dn_hip vdrv edge
 Xb_hip vdd nbm_hip nbb_hip ir_hip vm_hip vh_hip vl_hip vdd 0 replica_bias
-Xp_hip up_hip dn_hip a_hip b_hip lo lo hi lo lo lo lo lo lo lo hi lo vm_hip ir_hip vdd 0 charge_pump
+Xp_hip up_hip dn_hip a_hip b_hip lo lo hi lo lo lo lo lo lo lo lo hi lo vm_hip ir_hip vdd 0 charge_pump
 
 * case hin
 Xu_hin sw20 up_hin vdrv edge
 Xd_hin sw30 dn_hin vdrv edge
 Xb_hin vdd nbm_hin nbb_hin ir_hin vm_hin vh_hin vl_hin vdd 0 replica_bias
-Xp_hin up_hin dn_hin a_hin b_hin lo lo hi lo lo lo lo lo lo lo hi lo vm_hin ir_hin vdd 0 charge_pump
+Xp_hin up_hin dn_hin a_hin b_hin lo lo hi lo lo lo lo lo lo lo lo hi lo vm_hin ir_hin vdd 0 charge_pump
 
 .ic v(a_pos)={vmid} v(b_pos)={vmid} v(a_neg)={vmid} v(b_neg)={vmid} v(a_t0)={vmid} v(b_t0)={vmid}
 .ic v(a_t15)={vmid} v(b_t15)={vmid} v(a_cal15)={vmid} v(b_cal15)={vmid}
@@ -145,7 +154,7 @@ Xp_hin up_hin dn_hin a_hin b_hin lo lo hi lo lo lo lo lo lo lo hi lo vm_hin ir_h
 .ic v(a_balm16)={vmid} v(b_balm16)={vmid} v(a_balm4)={vmid} v(b_balm4)={vmid} v(a_balm3)={vmid} v(b_balm3)={vmid}
 .ic v(a_balm2)={vmid} v(b_balm2)={vmid} v(a_balm1)={vmid} v(b_balm1)={vmid} v(a_bal0)={vmid} v(b_bal0)={vmid}
 .ic v(a_balp1)={vmid} v(b_balp1)={vmid} v(a_balp2)={vmid} v(b_balp2)={vmid} v(a_balp3)={vmid} v(b_balp3)={vmid}
-.ic v(a_balp15)={vmid} v(b_balp15)={vmid}
+.ic v(a_balp15)={vmid} v(b_balp15)={vmid} v(a_balm32)={vmid} v(b_balm32)={vmid} v(a_balp31)={vmid} v(b_balp31)={vmid}
 
 .tran 1p {te1+50p}
 
@@ -221,6 +230,10 @@ Xp_hin up_hin dn_hin a_hin b_hin lo lo hi lo lo lo lo lo lo lo hi lo vm_hin ir_h
 .meas tran a1_balm16 find v(a_balm16) at={te1}
 .meas tran b0_balm16 find v(b_balm16) at={ts}
 .meas tran b1_balm16 find v(b_balm16) at={te1}
+.meas tran a0_balm32 find v(a_balm32) at={ts}
+.meas tran a1_balm32 find v(a_balm32) at={te1}
+.meas tran b0_balm32 find v(b_balm32) at={ts}
+.meas tran b1_balm32 find v(b_balm32) at={te1}
 .meas tran a0_balm4 find v(a_balm4) at={ts}
 .meas tran a1_balm4 find v(a_balm4) at={te1}
 .meas tran b0_balm4 find v(b_balm4) at={ts}
@@ -257,6 +270,11 @@ Xp_hin up_hin dn_hin a_hin b_hin lo lo hi lo lo lo lo lo lo lo hi lo vm_hin ir_h
 .meas tran a1_balp15 find v(a_balp15) at={te1}
 .meas tran b0_balp15 find v(b_balp15) at={ts}
 .meas tran b1_balp15 find v(b_balp15) at={te1}
+.meas tran a0_balp31 find v(a_balp31) at={ts}
+.meas tran a1_balp31 find v(a_balp31) at={te1}
+.meas tran b0_balp31 find v(b_balp31) at={ts}
+.meas tran b1_balp31 find v(b_balp31) at={te1}
+.meas tran balm32_ratio param='((a1_balm32-a0_balm32)-(b1_balm32-b0_balm32))/((a1_bal0-a0_bal0)-(b1_bal0-b0_bal0))'
 .meas tran balm16_ratio param='((a1_balm16-a0_balm16)-(b1_balm16-b0_balm16))/((a1_bal0-a0_bal0)-(b1_bal0-b0_bal0))'
 .meas tran balm4_ratio param='((a1_balm4-a0_balm4)-(b1_balm4-b0_balm4))/((a1_bal0-a0_bal0)-(b1_bal0-b0_bal0))'
 .meas tran balm3_ratio param='((a1_balm3-a0_balm3)-(b1_balm3-b0_balm3))/((a1_bal0-a0_bal0)-(b1_bal0-b0_bal0))'
@@ -266,8 +284,11 @@ Xp_hin up_hin dn_hin a_hin b_hin lo lo hi lo lo lo lo lo lo lo hi lo vm_hin ir_h
 .meas tran balp2_ratio param='((a1_balp2-a0_balp2)-(b1_balp2-b0_balp2))/((a1_bal0-a0_bal0)-(b1_bal0-b0_bal0))'
 .meas tran balp3_ratio param='((a1_balp3-a0_balp3)-(b1_balp3-b0_balp3))/((a1_bal0-a0_bal0)-(b1_bal0-b0_bal0))'
 .meas tran balp15_ratio param='((a1_balp15-a0_balp15)-(b1_balp15-b0_balp15))/((a1_bal0-a0_bal0)-(b1_bal0-b0_bal0))'
+.meas tran balp31_ratio param='((a1_balp31-a0_balp31)-(b1_balp31-b0_balp31))/((a1_bal0-a0_bal0)-(b1_bal0-b0_bal0))'
+* the step is taken over the middle half of the code, the range at its ends
 .meas tran balance_step param='(balp15_ratio-balm16_ratio)/31'
-.meas tran balance_range param='min(1-balm16_ratio,balp15_ratio-1)'
+.meas tran balance_step_whole param='(balp31_ratio-balm32_ratio)/63'
+.meas tran balance_range param='min(1-balm32_ratio,balp31_ratio-1)'
 * The codes are sign and magnitude inside the pump, so no step near code 0 should swap legs. The
 * largest step between adjacent codes from -4 to +3 against their mean shows a decoding slip.
 .meas tran balance_near_step param='(balp3_ratio-balm4_ratio)/7'
@@ -308,21 +329,21 @@ Vw45 sw45 0 pulse(0 {vdd} {tend-45p-tedge/2} {tedge} {tedge} {45p-tedge+0.01p} {
 Xu_lock sw35 up_lock vdrv edge
 Xd_lock sw35 dn_lock vdrv edge
 Xb_lock vdd nbm_lock nbb_lock ir_lock vm_lock vh_lock vl_lock vdd 0 replica_bias
-Xp_lock up_lock dn_lock a_lock b_lock lo lo hi lo lo lo lo lo lo lo hi lo vm_lock ir_lock vdd 0 charge_pump
+Xp_lock up_lock dn_lock a_lock b_lock lo lo hi lo lo lo lo lo lo lo lo hi lo vm_lock ir_lock vdd 0 charge_pump
 Rl_lock a_lock b_lock {300k*res_scale}
 
 * case up
 Xu_up sw45 up_up vdrv edge
 Xd_up sw35 dn_up vdrv edge
 Xb_up vdd nbm_up nbb_up ir_up vm_up vh_up vl_up vdd 0 replica_bias
-Xp_up up_up dn_up a_up b_up lo lo hi lo lo lo lo lo lo lo hi lo vm_up ir_up vdd 0 charge_pump
+Xp_up up_up dn_up a_up b_up lo lo hi lo lo lo lo lo lo lo lo hi lo vm_up ir_up vdd 0 charge_pump
 Rl_up a_up b_up {300k*res_scale}
 
 * case down
 Xu_down sw35 up_down vdrv edge
 Xd_down sw45 dn_down vdrv edge
 Xb_down vdd nbm_down nbb_down ir_down vm_down vh_down vl_down vdd 0 replica_bias
-Xp_down up_down dn_down a_down b_down lo lo hi lo lo lo lo lo lo lo hi lo vm_down ir_down vdd 0 charge_pump
+Xp_down up_down dn_down a_down b_down lo lo hi lo lo lo lo lo lo lo lo hi lo vm_down ir_down vdd 0 charge_pump
 Rl_down a_down b_down {300k*res_scale}
 
 .ic v(a_lock)={vmid+20m} v(b_lock)={vmid+20m} v(a_up)={vmid-50m} v(b_up)={vmid+50m} v(a_down)={vmid+50m} v(b_down)={vmid-50m}
@@ -364,7 +385,7 @@ Rl_down a_down b_down {300k*res_scale}
 .meas tran cm_settled_taus param='(tcm-twin)*1e9/cm_tau_ns'
 .meas tran cm_settled_mv param='abs(cm_lock_mv) >= max(abs(cm_up_mv),abs(cm_down_mv)) ? cm_lock_mv : (abs(cm_up_mv) >= abs(cm_down_mv) ? cm_up_mv : cm_down_mv)'
 
-.else
+.elseif (settled == 2)
 
 * settled common mode with cal set
 * The added capacitance makes the common-mode loop eight times slower, so from vmid it would take
@@ -376,7 +397,7 @@ Vw35c sw35 0 pulse(0 {vdd} {tend-35p-tedge/2} {tedge} {tedge} {35p-tedge+0.01p} 
 Xu_lcal sw35 up_lcal vdrv edge
 Xd_lcal sw35 dn_lcal vdrv edge
 Xb_lcal vdd nbm_lcal nbb_lcal ir_lcal vm_lcal vh_lcal vl_lcal vdd 0 replica_bias
-Xp_lcal up_lcal dn_lcal a_lcal b_lcal lo lo hi lo lo lo lo lo lo hi hi lo vm_lcal ir_lcal vdd 0 charge_pump
+Xp_lcal up_lcal dn_lcal a_lcal b_lcal lo lo hi lo lo lo lo lo lo lo hi hi lo vm_lcal ir_lcal vdd 0 charge_pump
 Xla_lcal a_lcal vl_lcal vdd vc_load
 Xlb_lcal b_lcal vl_lcal vdd vc_load
 Rl_lcal a_lcal b_lcal {300k*res_scale}
@@ -389,6 +410,25 @@ Rl_lcal a_lcal b_lcal {300k*res_scale}
 .meas tran cm_cal_start_mv avg par('((v(a_lcal)+v(b_lcal))/2-v(vm_lcal))*1e3') from={tcal/2-tcal_win} to={tcal/2}
 .meas tran cm_settled_cal_mv avg par('((v(a_lcal)+v(b_lcal))/2-v(vm_lcal))*1e3') from={tcal-tcal_win} to={tcal}
 .meas tran cm_cal_drift_mv_ns param='(cm_settled_cal_mv-cm_cal_start_mv)/(tcal/2*1e9)'
+
+.else
+
+* held DN current at every balance code
+* One pump with DN held on and VCA and VCB held at vmid, one operating point a code, stepped from
+* the control section below. Each code of the transient cases costs a pump, so only the held
+* currents cover the whole code.
+Vc0 c0 0 0
+Vc1 c1 0 0
+Vc2 c2 0 0
+Vc3 c3 0 0
+Vc4 c4 0 0
+Vc5 c5 0 0
+Xb_held vdd nbm_held nbb_held ir_held vm_held vh_held vl_held vdd 0 replica_bias
+Xp_held lo hi a_held b_held lo lo hi lo c0 c1 c2 c3 c4 c5 lo hi lo vm_held ir_held vdd 0 charge_pump
+Ehold_a hold_a 0 vm_held 0 1
+Vhold_a hold_a a_held 0
+Ehold_b hold_b 0 vm_held 0 1
+Vhold_b hold_b b_held 0
 
 .endif
 
@@ -405,6 +445,43 @@ alterparam settled=2
 alterparam cm_start=$&cm_lock_start
 reset
 run
+* held DN current, the mean of source and sink, from code -32 to +31
+alterparam settled=3
+reset
+* the vectors live in the constant plot, which destroy all keeps
+destroy all
+let held = vector(64)
+let k = 0
+while k < 64
+  let bits = k + 32 - 64*(k gt 31)
+  let level0 = vdd_level*(bits - 2*floor(bits/2))
+  let level1 = vdd_level*(floor(bits/2) - 2*floor(bits/4))
+  let level2 = vdd_level*(floor(bits/4) - 2*floor(bits/8))
+  let level3 = vdd_level*(floor(bits/8) - 2*floor(bits/16))
+  let level4 = vdd_level*(floor(bits/16) - 2*floor(bits/32))
+  let level5 = vdd_level*floor(bits/32)
+  alter vc0 dc = $&level0
+  alter vc1 dc = $&level1
+  alter vc2 dc = $&level2
+  alter vc3 dc = $&level3
+  alter vc4 dc = $&level4
+  alter vc5 dc = $&level5
+  op
+  let held[k] = (i(vhold_b) - i(vhold_a))/2
+  destroy all
+  let k = k + 1
+end
+* adjacent steps against the mean step, and the ends against code 0
+let held_steps = held[1,63] - held[0,62]
+let held_mean_step = (held[63] - held[0])/63
+let held_step_min = vecmin(held_steps)/held_mean_step
+let held_step_max = vecmax(held_steps)/held_mean_step
+let held_m32 = held[0]/held[32]
+let held_p31 = held[63]/held[32]
+echo "balance_held_step_min = $&held_step_min"
+echo "balance_held_step_max = $&held_step_max"
+echo "balance_held_m32_ratio = $&held_m32"
+echo "balance_held_p31_ratio = $&held_p31"
 * batch mode would run the last circuit once more after the control section
 quit
 .endc

@@ -37,21 +37,21 @@ Vw30 sw30 0 pulse(0 {vdd} {tend-30p-tedge/2} {tedge} {tedge} {30p-tedge+0.01p} {
 Xu_pos sw30 up_pos vdrv edge
 Xd_pos sw20 dn_pos vdrv edge
 Xb_pos vdd nbm_pos nbb_pos ir_pos vm_pos vh_pos vl_pos vdd 0 replica_bias
-Xp_pos up_pos dn_pos a_pos b_pos lo lo hi lo lo lo lo lo lo lo hi lo vm_pos ir_pos vdd 0 charge_pump
+Xp_pos up_pos dn_pos a_pos b_pos lo lo hi lo lo lo lo lo lo lo lo hi lo vm_pos ir_pos vdd 0 charge_pump
 
 * cal against its loaded twin of case pos, both with the loop's loads on VCA and VCB, since the gain
 * with cal set is that of eight times the capacitance the nodes carry in the loop
 Xu_posl sw30 up_posl vdrv edge
 Xd_posl sw20 dn_posl vdrv edge
 Xb_posl vdd nbm_posl nbb_posl ir_posl vm_posl vh_posl vl_posl vdd 0 replica_bias
-Xp_posl up_posl dn_posl a_posl b_posl lo lo hi lo lo lo lo lo lo lo hi lo vm_posl ir_posl vdd 0 charge_pump
+Xp_posl up_posl dn_posl a_posl b_posl lo lo hi lo lo lo lo lo lo lo lo hi lo vm_posl ir_posl vdd 0 charge_pump
 Xla_posl a_posl vl_posl vdd vc_load
 Xlb_posl b_posl vl_posl vdd vc_load
 
 Xu_cal sw30 up_cal vdrv edge
 Xd_cal sw20 dn_cal vdrv edge
 Xb_cal vdd nbm_cal nbb_cal ir_cal vm_cal vh_cal vl_cal vdd 0 replica_bias
-Xp_cal up_cal dn_cal a_cal b_cal lo lo hi lo lo lo lo lo lo hi hi lo vm_cal ir_cal vdd 0 charge_pump
+Xp_cal up_cal dn_cal a_cal b_cal lo lo hi lo lo lo lo lo lo lo hi hi lo vm_cal ir_cal vdd 0 charge_pump
 Xla_cal a_cal vl_cal vdd vc_load
 Xlb_cal b_cal vl_cal vdd vc_load
 

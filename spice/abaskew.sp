@@ -1,6 +1,6 @@
 .subckt abaskew clk_in line_a line_b leaf_a leaf_b
 + band_a0 band_a1 band_a2 band_b0 band_b1 band_b2 run
-+ trim0 trim1 trim2 trim3 bal0 bal1 bal2 bal3 bal4 cal pump_en preset clear gated cmp_arm enable
++ trim0 trim1 trim2 trim3 bal0 bal1 bal2 bal3 bal4 bal5 cal pump_en preset clear gated cmp_arm enable
 + vca vcb lead outside vc_high vc_low clk_logic
 + vdd vdd_a vdd_b vss
 
@@ -16,7 +16,7 @@ xline_b out_b line_b vcb band_b0 band_b1 band_b2 run_q nb_min nb_band vdd_b vss 
 
 * sensor and pump
 xsense leaf_a leaf_b cmp_arm gated clear up dn lead outside vdd vss skew_sensor
-xpump up dn vca vcb trim0 trim1 trim2 trim3 bal0 bal1 bal2 bal3 bal4 cal pump_en preset vmid iref_pump vdd vss charge_pump
+xpump up dn vca vcb trim0 trim1 trim2 trim3 bal0 bal1 bal2 bal3 bal4 bal5 cal pump_en preset vmid iref_pump vdd vss charge_pump
 
 * bias, window monitor, logic clock
 xbias enable nb_min nb_band iref_pump vmid vc_hi_ref vc_lo_ref vdd vss replica_bias

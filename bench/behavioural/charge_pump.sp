@@ -1,6 +1,6 @@
 * behavioural charge pump for loop benches only
 
-.subckt charge_pump up dn vca vcb trim0 trim1 trim2 trim3 bal0 bal1 bal2 bal3 bal4 cal pump_en preset vmid iref vdd vss
+.subckt charge_pump up dn vca vcb trim0 trim1 trim2 trim3 bal0 bal1 bal2 bal3 bal4 bal5 cal pump_en preset vmid iref vdd vss
 
 * load for the bias current, near a diode's voltage at 10 uA
 rref iref vss {30k*res_scale}
@@ -19,8 +19,8 @@ bamps amps vss v=8.8u*(4+v(code,vss))/8
 rup_on up_on vss 1meg
 rdn_on dn_on vss 1meg
 rcode code vss 1meg
-* the balance code scales the dn current by 2 % a step, bal4 the sign
-bbal dn_scale vss v=1+0.02*(v(bal0,vss)+2*v(bal1,vss)+4*v(bal2,vss)+8*v(bal3,vss)-16*v(bal4,vss))/max(v(vdd,vss), 0.1)
+* the balance code scales the dn current by 2 % a step, bal5 the sign
+bbal dn_scale vss v=1+0.02*(v(bal0,vss)+2*v(bal1,vss)+4*v(bal2,vss)+8*v(bal3,vss)+16*v(bal4,vss)-32*v(bal5,vss))/max(v(vdd,vss), 0.1)
 rbal dn_scale vss 1meg
 ramps amps vss 1meg
 
