@@ -142,10 +142,10 @@ def trim_nets(trim):
 
 
 def balance_nets(code):
-    """The pump's balance pins for a signed code from -16 to +15, two's complement with bal4 the sign."""
-    if not -16 <= code <= 15:
-        raise MeasureError(f"balance code {code} is outside -16 to +15")
-    return {f"bal{bit}": "vdd" if (code & 31) >> bit & 1 else "0" for bit in range(5)}
+    """The pump's balance pins for a signed code from -32 to +31, two's complement with bal5 the sign."""
+    if not -32 <= code <= 31:
+        raise MeasureError(f"balance code {code} is outside -32 to +31")
+    return {f"bal{bit}": "vdd" if (code & 63) >> bit & 1 else "0" for bit in range(6)}
 
 
 def pulses_pwl(first_rise, count, vdd):

@@ -170,7 +170,7 @@ def loop_deck(header, netlist, vdd, codes, state=None, vca=None, vcb=None, phase
               "xtb line_b leaf_b vdd_tb 0 tile_tree extra={c_tree_b_extra}",
               "xip clk_in line_a line_b leaf_a leaf_b",
               f"+ {code_nodes(codes['band_a'], 3, True)} {code_nodes(codes['band_b'], 3, True)} hi",
-              f"+ {code_nodes(codes['trim'], 4)} {code_nodes(codes['balance'], 5, signed=True)} lo pump_en preset clear lo lo hi",
+              f"+ {code_nodes(codes['trim'], 4)} {code_nodes(codes['balance'], 6, signed=True)} lo pump_en preset clear lo lo hi",
               "+ vca vcb lead outside vc_high vc_low clk_logic",
               "+ vdd vdd_a vdd_b 0 abaskew",
               "* loads of the logic inputs",

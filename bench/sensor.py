@@ -58,7 +58,7 @@ PULSE_EDGE = 10e-12
 FIRST_PULSE_END = 150e-12
 
 # balance search, as the logic steps it: from code 0 towards a smaller offset until its sign changes
-BALANCE_CODES = (-16, 15)
+BALANCE_CODES = (-32, 31)
 BALANCE_PROBE = 8
 BALANCE_ROUNDS = 6
 
@@ -846,7 +846,7 @@ def main(arguments):
     # balance codes, stepped from 0 as the logic steps them, then each seed at its code with cal set
     def offsets_at(round_index, wanted):
         name = f"pump_balance{round_index}"
-        cases = [(f"s{seed}_b{code + 16}", seed, code, False) for seed, code in wanted]
+        cases = [(f"s{seed}_b{code + 32}", seed, code, False) for seed, code in wanted]
         found = pump_run(name, cases, EQUAL_DIFFERENCES_PS)
         return {(seed, code): equal_pulse_offset(found[label], slopes[seed]) for (label, seed, code, _) in cases}
 

@@ -451,12 +451,14 @@ def test_band_and_trim_codes():
     assert fits.band_nets(1) == {"band0": "vdd", "band1": "0", "band2": "0"}
     assert fits.trim_nets(4) == {"trim0": "0", "trim1": "0", "trim2": "vdd", "trim3": "0"}
     assert fits.trim_nets(15) == {f"trim{bit}": "vdd" for bit in range(4)}
-    assert fits.balance_nets(0) == {f"bal{bit}": "0" for bit in range(5)}
-    assert fits.balance_nets(-1) == {f"bal{bit}": "vdd" for bit in range(5)}
-    assert fits.balance_nets(5) == {"bal0": "vdd", "bal1": "0", "bal2": "vdd", "bal3": "0", "bal4": "0"}
-    assert fits.balance_nets(-16) == {"bal0": "0", "bal1": "0", "bal2": "0", "bal3": "0", "bal4": "vdd"}
-    assert fits.balance_nets(15) == {"bal0": "vdd", "bal1": "vdd", "bal2": "vdd", "bal3": "vdd", "bal4": "0"}
-    for code in (-17, 16):
+    assert fits.balance_nets(0) == {f"bal{bit}": "0" for bit in range(6)}
+    assert fits.balance_nets(-1) == {f"bal{bit}": "vdd" for bit in range(6)}
+    assert fits.balance_nets(5) == {"bal0": "vdd", "bal1": "0", "bal2": "vdd", "bal3": "0", "bal4": "0", "bal5": "0"}
+    assert fits.balance_nets(-16) == {"bal0": "0", "bal1": "0", "bal2": "0", "bal3": "0", "bal4": "vdd", "bal5": "vdd"}
+    assert fits.balance_nets(16) == {"bal0": "0", "bal1": "0", "bal2": "0", "bal3": "0", "bal4": "vdd", "bal5": "0"}
+    assert fits.balance_nets(-32) == {"bal0": "0", "bal1": "0", "bal2": "0", "bal3": "0", "bal4": "0", "bal5": "vdd"}
+    assert fits.balance_nets(31) == {"bal0": "vdd", "bal1": "vdd", "bal2": "vdd", "bal3": "vdd", "bal4": "vdd", "bal5": "0"}
+    for code in (-33, 32):
         with pytest.raises(measure.MeasureError):
             fits.balance_nets(code)
 

@@ -141,7 +141,7 @@ def test_phases_chain_from_the_ramp_to_the_loop():
 
 def test_balance_pins_follow_the_trim_pins_in_twos_complement():
     deck = loop.loop_deck("h", "n", 0.7, CODES, phase="ramp")
-    assert "+ lo lo hi lo hi lo hi hi hi lo pump_en" in deck
+    assert "+ lo lo hi lo hi lo hi hi hi hi lo pump_en" in deck
 
 
 @pytest.mark.parametrize("phase, state", [("bias", None), ("ramp", {"x": 0.1}), ("settle", None)])

@@ -299,6 +299,9 @@ def test_code_nodes_give_the_balance_in_twos_complement():
     assert loop.code_nodes(-16, 5, signed=True) == "lo lo lo lo hi"
     assert loop.code_nodes(15, 5, signed=True) == "hi hi hi hi lo"
     assert loop.code_nodes(3, 5, signed=True) == "hi hi lo lo lo"
+    assert loop.code_nodes(-32, 6, signed=True) == "lo lo lo lo lo hi"
+    assert loop.code_nodes(31, 6, signed=True) == "hi hi hi hi hi lo"
+    assert loop.code_nodes(-3, 6, signed=True) == "hi lo hi hi hi hi"
 
 
 @pytest.mark.parametrize("value, signed", [(16, True), (-17, True), (-1, False), (16, False)])

@@ -324,17 +324,19 @@ def test_balance_search_stops_at_the_first_change_of_sign_either_way():
 
 def test_balance_search_counts_a_seed_that_never_changes_sign_as_stuck():
     ends, known, _ = searched({1: linear_offsets(15.0, 0.3), 2: linear_offsets(-15.0, 0.3), 3: linear_offsets(2.0, -0.5)})
-    assert ends[1] == ("stuck", -16) and known[1][-16] > 0
-    assert ends[2] == ("stuck", 15) and known[2][15] < 0
+    assert ends[1] == ("stuck", -32) and known[1][-32] > 0
+    assert ends[2] == ("stuck", 31) and known[2][31] < 0
     # a pump whose offset grows as it is stepped runs to its end as well
-    assert ends[3] == ("stuck", -16)
+    assert ends[3] == ("stuck", -32)
 
 
 def test_balance_search_refuses_garbled_offsets(monkeypatch):
     with pytest.raises(MeasureError):
         sensor.balance_search({1: 0.5})
     with pytest.raises(MeasureError):
-        sensor.balance_search({0: 1.0, -17: -0.5})
+        sensor.balance_search({0: 1.0, -33: -0.5})
+    with pytest.raises(MeasureError):
+        sensor.balance_search({0: -1.0, 32: 0.5})
     with pytest.raises(MeasureError):
         sensor.balance_search({0: float("nan")})
     with pytest.raises(MeasureError):
@@ -350,7 +352,10 @@ def test_balance_search_known_answer_from_known_offsets():
     assert sensor.balance_search({0: -2.0}) == ("run", [8])
     assert sensor.balance_search({0: 2.0, -8: -2.0}) == ("run", [-3, -4])
     assert sensor.balance_search({0: 2.0, -8: -2.0, -4: -0.1, -3: 0.4}) == ("found", -4)
-    assert sensor.balance_search({0: -1.0, 15: -0.2}) == ("stuck", 15)
+    # code 15 is no longer an end: the search extrapolates past it
+    assert sensor.balance_search({0: -1.0, 15: -0.2}) == ("run", [18, 19])
+    assert sensor.balance_search({0: -1.0, 31: -0.2}) == ("stuck", 31)
+    assert sensor.balance_search({0: 1.0, -8: 0.6, -32: 0.1}) == ("stuck", -32)
 
 
 def sensor_values(balance=-1.2, gain=1.01, narrowest=35.0):
