@@ -162,3 +162,24 @@ def large_resistors(path, limit=RESISTOR_LIMIT):
         if card.subckt and name[0].upper() == "R" and resistor_value(card) > limit:
             found.append(Offence(card.line, card.subckt, name, f"resistor above {limit:g} ohm"))
     return found
+
+
+def subckt_ports(path, cell):
+    """Ports of a subcircuit, in order. Raises NetlistError when the file does not define it."""
+    for card in read_cards(path):
+        words = card.text.split()
+        if words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            return [word.lower() for word in words[2:] if "=" not in word]
+    raise NetlistError(f"{path}: no .subckt {cell}")
+
+
+def wrong_instances(path, cell, ports):
+    """Instances of a cell whose node count differs from its ports."""
+    found = []
+    for card in read_cards(path):
+        words = [word for word in card.text.split() if "=" not in word]
+        if words[0][0].upper() == "X" and words[-1].lower() == cell.lower():
+            nodes = len(words) - 2
+            if nodes != len(ports):
+                found.append(Offence(card.line, card.subckt, words[0], f"{nodes} nodes for {len(ports)} ports"))
+    return found

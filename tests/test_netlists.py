@@ -41,7 +41,33 @@ def test_cell_has_no_large_resistor(cell):
     assert netlists.large_resistors(path) == []
 
 
+# every instance of the pump, in the top level and the benches, has its ports, as has the behavioural pump
+
+PUMP_DECKS = ["spice/abaskew.sp", "bench/pump.sp", "bench/pumpcal.sp"]
+
+
+@pytest.mark.parametrize("deck", PUMP_DECKS)
+def test_pump_instances_have_every_port(deck):
+    ports = netlists.subckt_ports(ROOT / "spice" / "charge_pump.sp", "charge_pump")
+    assert "bal5" in ports and ports.index("bal5") == ports.index("bal4") + 1
+    assert netlists.wrong_instances(ROOT / deck, "charge_pump", ports) == []
+
+
+def test_behavioural_pump_has_the_pump_ports():
+    assert (netlists.subckt_ports(ROOT / "bench" / "behavioural" / "charge_pump.sp", "charge_pump")
+            == netlists.subckt_ports(ROOT / "spice" / "charge_pump.sp", "charge_pump"))
+
+
 # the checker on its own cases
+
+def test_port_check_flags_short_and_long_instances():
+    path = CASES / "ports.sp"
+    ports = netlists.subckt_ports(path, "cell")
+    assert ports == ["a", "b", "c"]
+    assert names(netlists.wrong_instances(path, "cell", ports)) == ["Xlong", "Xshort"]
+    with pytest.raises(netlists.NetlistError):
+        netlists.subckt_ports(path, "missing")
+
 
 def test_clean_case_passes():
     path = CASES / "clean.sp"
