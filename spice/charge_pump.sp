@@ -46,7 +46,7 @@ Ntrim3 vbp trim3 leg3 vss nmos_rvt nfin=16 l=20n $ low drop switch
 * The sources, the sinks and their bias devices are long, so they sit nearer strong inversion and
 * their current spreads less for a given threshold spread.
 Npbias vbp vbp vdd vdd pmos_slvt nfin=70 l=640n $ half of a pump source
-Npleg vbn vbp vdd vdd pmos_slvt nfin=74 l=640n $ nbias current plus half the cm tail
+Npleg vbn vbp vdd vdd pmos_slvt nfin=76 l=644n $ nbias current plus half the cm tail, trimmed by length
 Nnbias vbn vbn vss vss nmos_rvt nfin=16 l=960n $ a sink is 47/16 of it
 
 * balance code
@@ -72,11 +72,12 @@ Nbal5_n bal5_n bal5 vss vss nmos_lvt nfin=2 l=20n $ static level
 * series at twice the fins, so every unit sees about the same drop. The high legs are shorter and
 * carry about a fifth more per fin, because at ss the sources lose headroom as the DN current grows,
 * which would compress the top codes. The UP branch copies the DN branch at code 0, with its unused
-* legs drawn as one leg that is off, so both switch nodes carry the same capacitance.
+* legs drawn as one leg that is off, so both switch nodes carry the same capacitance. That leg's gate
+* is tied to its source rather than parked behind an off supply switch, because a switch of its size
+* leaked enough at ss and 100 C to move the common mode by about 7 mV.
 Nsrc_up src_up vbp sup_up vdd pmos_slvt nfin=140 l=640n $ base and low legs of code 0
-Nsrc_up_x src_up vbp sup_x vdd pmos_slvt nfin=93 l=520n $ high legs, off
+Nsrc_up_x src_up vbp vbp vdd pmos_slvt nfin=93 l=520n $ high legs, off
 Nsup_up sup_up vss vdd vdd pmos_slvt nfin=140 l=20n $ always on, as the dn switches
-Nsup_x sup_x vdd vdd vdd pmos_slvt nfin=93 l=20n $ always off
 Nsrc_dn src_dn vbp sdn vdd pmos_slvt nfin=44 l=640n $ base, 31 %
 Nsrc_dn_s src_dn vbp sdn_s vdd pmos_slvt nfin=3 l=640n $ sign unit
 Nsrc_dn_l0 src_dn vbp sdn_l0 vdd pmos_slvt nfin=3 l=640n $ low leg, 1 step
@@ -113,9 +114,8 @@ Nsdn_h4a sdn_h4m bal5 vdd vdd pmos_slvt nfin=96 l=20n $ two in series
 Nsdn_h4b sdn_h4 bal4_n sdn_h4m vdd pmos_slvt nfin=96 l=20n $ two in series
 
 Nsnk_up snk_up vbn sun_up vss nmos_rvt nfin=47 l=960n $ base and low legs of code 0
-Nsnk_up_x snk_up vbn sun_x vss nmos_rvt nfin=31 l=780n $ high legs, off
+Nsnk_up_x snk_up vbn vbn vss nmos_rvt nfin=31 l=780n $ high legs, off
 Nsun_up sun_up vdd vss vss nmos_slvt nfin=47 l=20n $ always on, as the dn switches
-Nsun_x sun_x vss vss vss nmos_slvt nfin=31 l=20n $ always off
 Nsnk_dn snk_dn vbn kdn vss nmos_rvt nfin=15 l=960n $ base, 32 %
 Nsnk_dn_s snk_dn vbn kdn_s vss nmos_rvt nfin=1 l=960n $ sign unit
 Nsnk_dn_l0 snk_dn vbn kdn_l0 vss nmos_rvt nfin=1 l=960n $ low leg, 1 step
@@ -274,43 +274,41 @@ Cl38 bal2_n vss {c_local*cap_scale}
 Cl39 bal3_n vss {c_local*cap_scale}
 Cl40 bal4_n vss {c_local*cap_scale}
 Cl41 sup_up vss {c_local*cap_scale}
-Cl42 sup_x vss {c_local*cap_scale}
-Cl43 sdn vss {c_local*cap_scale}
-Cl44 sdn_s vss {c_local*cap_scale}
-Cl45 sdn_l0 vss {c_local*cap_scale}
-Cl46 sdn_l1 vss {c_local*cap_scale}
-Cl47 sdn_l2 vss {c_local*cap_scale}
-Cl48 sdn_l3 vss {c_local*cap_scale}
-Cl49 sdn_h0 vss {c_local*cap_scale}
-Cl50 sdn_h1 vss {c_local*cap_scale}
-Cl51 sdn_h2 vss {c_local*cap_scale}
-Cl52 sdn_h3 vss {c_local*cap_scale}
-Cl53 sdn_h0m vss {c_local*cap_scale}
-Cl54 sdn_h1m vss {c_local*cap_scale}
-Cl55 sdn_h2m vss {c_local*cap_scale}
-Cl56 sdn_h3m vss {c_local*cap_scale}
-Cl57 sun_up vss {c_local*cap_scale}
-Cl58 sun_x vss {c_local*cap_scale}
-Cl59 kdn vss {c_local*cap_scale}
-Cl60 kdn_s vss {c_local*cap_scale}
-Cl61 kdn_l0 vss {c_local*cap_scale}
-Cl62 kdn_l1 vss {c_local*cap_scale}
-Cl63 kdn_l2 vss {c_local*cap_scale}
-Cl64 kdn_l3 vss {c_local*cap_scale}
-Cl65 kdn_h0 vss {c_local*cap_scale}
-Cl66 kdn_h1 vss {c_local*cap_scale}
-Cl67 kdn_h2 vss {c_local*cap_scale}
-Cl68 kdn_h3 vss {c_local*cap_scale}
-Cl69 kdn_h0m vss {c_local*cap_scale}
-Cl70 kdn_h1m vss {c_local*cap_scale}
-Cl71 kdn_h2m vss {c_local*cap_scale}
-Cl72 kdn_h3m vss {c_local*cap_scale}
-Cl73 bal5_n vss {c_local*cap_scale}
-Cl74 sdn_l4 vss {c_local*cap_scale}
-Cl75 sdn_h4 vss {c_local*cap_scale}
-Cl76 sdn_h4m vss {c_local*cap_scale}
-Cl77 kdn_l4 vss {c_local*cap_scale}
-Cl78 kdn_h4 vss {c_local*cap_scale}
-Cl79 kdn_h4m vss {c_local*cap_scale}
+Cl42 sdn vss {c_local*cap_scale}
+Cl43 sdn_s vss {c_local*cap_scale}
+Cl44 sdn_l0 vss {c_local*cap_scale}
+Cl45 sdn_l1 vss {c_local*cap_scale}
+Cl46 sdn_l2 vss {c_local*cap_scale}
+Cl47 sdn_l3 vss {c_local*cap_scale}
+Cl48 sdn_h0 vss {c_local*cap_scale}
+Cl49 sdn_h1 vss {c_local*cap_scale}
+Cl50 sdn_h2 vss {c_local*cap_scale}
+Cl51 sdn_h3 vss {c_local*cap_scale}
+Cl52 sdn_h0m vss {c_local*cap_scale}
+Cl53 sdn_h1m vss {c_local*cap_scale}
+Cl54 sdn_h2m vss {c_local*cap_scale}
+Cl55 sdn_h3m vss {c_local*cap_scale}
+Cl56 sun_up vss {c_local*cap_scale}
+Cl57 kdn vss {c_local*cap_scale}
+Cl58 kdn_s vss {c_local*cap_scale}
+Cl59 kdn_l0 vss {c_local*cap_scale}
+Cl60 kdn_l1 vss {c_local*cap_scale}
+Cl61 kdn_l2 vss {c_local*cap_scale}
+Cl62 kdn_l3 vss {c_local*cap_scale}
+Cl63 kdn_h0 vss {c_local*cap_scale}
+Cl64 kdn_h1 vss {c_local*cap_scale}
+Cl65 kdn_h2 vss {c_local*cap_scale}
+Cl66 kdn_h3 vss {c_local*cap_scale}
+Cl67 kdn_h0m vss {c_local*cap_scale}
+Cl68 kdn_h1m vss {c_local*cap_scale}
+Cl69 kdn_h2m vss {c_local*cap_scale}
+Cl70 kdn_h3m vss {c_local*cap_scale}
+Cl71 bal5_n vss {c_local*cap_scale}
+Cl72 sdn_l4 vss {c_local*cap_scale}
+Cl73 sdn_h4 vss {c_local*cap_scale}
+Cl74 sdn_h4m vss {c_local*cap_scale}
+Cl75 kdn_l4 vss {c_local*cap_scale}
+Cl76 kdn_h4 vss {c_local*cap_scale}
+Cl77 kdn_h4m vss {c_local*cap_scale}
 
 .ends charge_pump
