@@ -403,8 +403,15 @@ def run_stepped(folder, name, build, stop, temperature, fits):
         try:
             return run_deck(folder, f"{name}_{stepping}", build(f"{name}_{stepping}", stepping), stop, temperature, fits)
         except MeasureError:
-            if stepping == "source":
+            if stepping == "source" and stop > STEP:
                 raise
+    # A dc point that none of them finds is read with 100 Gohm from every node, which draws 4 pA from a held
+    # node at vmid, under a millionth of a held UP or DN current and added alike to the idle one. The held
+    # DN copy at code -8 at tt and 0 C needed it once the balance had six bits.
+    return run_deck(folder, f"{name}_fine", shunted(build(f"{name}_fine", "gmin"), FINE_SHUNT), stop, temperature, fits)
+
+
+FINE_SHUNT = 1e11
 
 
 def shunted(text, ohms=1e9):

@@ -524,7 +524,7 @@ def test_stepped_runs_start_guided_then_fall_back_to_gmin_and_source(monkeypatch
         (folder / f"{name}.log").write_text("Initial Transient Solution\n-----\nNode Voltage\n----\nvdd 0.7\n\n")
     monkeypatch.setattr(fits, "run_deck", run_deck)
     monkeypatch.setattr(measure, "run_ngspice", run_ngspice)
-    monkeypatch.setattr(fits, "shunted", lambda text: text)
+    monkeypatch.setattr(fits, "shunted", lambda text, ohms=1e9: text)
     monkeypatch.setattr(fits, "with_nodesets", lambda text, levels: text)
     result = fits.Fits("tt", VDD, [25.0])
     assert fits.run_stepped(tmp_path, "deck", lambda name, stepping: stepping, 1e-12, 25.0, result) == {"time": [0.0]}
@@ -533,6 +533,22 @@ def test_stepped_runs_start_guided_then_fall_back_to_gmin_and_source(monkeypatch
     monkeypatch.setattr(fits, "run_deck", lambda folder, name, *args: asked.append(name) or {"time": [1.0]})
     assert fits.run_stepped(tmp_path, "deck", lambda name, stepping: stepping, 1e-12, 25.0, result) == {"time": [1.0]}
     assert asked == ["deck_shunt", "deck_guided"]
+
+    # a dc point that no start finds unshunted is read with the fine shunt, and a longer run is not
+    asked.clear()
+
+    def shunt_only(folder, name, *args):
+        asked.append(name)
+        if not name.endswith("fine"):
+            raise measure.MeasureError("no dc point")
+        return {"time": [2.0]}
+    monkeypatch.setattr(fits, "run_deck", shunt_only)
+    assert fits.run_stepped(tmp_path, "deck", lambda name, stepping: stepping, 1e-12, 25.0, result) == {"time": [2.0]}
+    assert asked == ["deck_shunt", "deck_guided", "deck_gmin", "deck_source", "deck_fine"]
+    asked.clear()
+    with pytest.raises(measure.MeasureError):
+        fits.run_stepped(tmp_path, "deck", lambda name, stepping: stepping, 1e-9, 25.0, result)
+    assert "deck_fine" not in asked
 
     def failing(*args):
         raise measure.MeasureError("no dc point")
@@ -566,6 +582,10 @@ def test_shunted_adds_the_shunt_and_cuts_the_run_to_its_initial_point():
     text = fits.shunted(DC_DECK)
     assert ".option method=trap rshunt=1e+09 noopiter\n" in text
     assert ".tran 1p 2e-12 0 1p\n" in text
+
+
+def test_fine_shunt_is_a_hundred_gohm():
+    assert ".option method=trap rshunt=1e+11 noopiter\n" in fits.shunted(DC_DECK, fits.FINE_SHUNT)
 
 
 def test_shunted_without_an_option_line_fails():
