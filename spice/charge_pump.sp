@@ -68,19 +68,18 @@ Nbal5_n bal5_n bal5 vss vss nmos_lvt nfin=2 l=20n $ static level
 * sign and magnitude, so codes -1, 0 and +1 differ by one unit and the carries sit at -16/-17 and
 * +15/+16. Thirty-two units are on at code 0: the sign unit and the low legs 1, 2, 4, 8 and 16, each
 * on for codes 0 and up or while its bit is set. The high legs 1, 2, 4, 8 and 16 add the code's bits
-* for codes 0 and up. The switches are the decoder: a low leg has two in parallel, a high leg three in
-* series at three times the fins, so every unit sees about the same drop. A high leg's bit switch is
-* doubled so that at code 0 its leg sits behind two off switches, because one off switch of the high
-* legs' size leaked enough at ss and 100 C to lift the common mode by about 7 mV and to move the offset
-* by several codes. Switches of a higher threshold left the nodes behind them so nearly floating that
-* bench pump found no dc point at ff. The high legs are shorter and
+* for codes 0 and up. The switches are the decoder: a low leg has two in parallel, a high leg two in
+* series at twice the fins, so every unit sees about the same drop. The switches are lvt, because at
+* ss and 100 C the off slvt switches of the legs leaked enough to lift the common mode by about 7 mV
+* for each 93 fins and to move the offset by several codes, and rvt switches left the nodes behind
+* them so nearly floating that bench pump found no dc point at ff. The high legs are shorter and
 * carry about a fifth more per fin, because at ss the sources lose headroom as the DN current grows,
 * which would compress the top codes. The UP branch copies the DN branch at code 0, with its unused
 * legs drawn as one leg that is off, its gate tied to its source, so both switch nodes carry the
 * same capacitance.
 Nsrc_up src_up vbp sup_up vdd pmos_slvt nfin=140 l=640n $ base and low legs of code 0
 Nsrc_up_x src_up vbp vbp vdd pmos_slvt nfin=93 l=520n $ high legs, off
-Nsup_up sup_up vss vdd vdd pmos_slvt nfin=140 l=20n $ always on, as the dn switches
+Nsup_up sup_up vss vdd vdd pmos_lvt nfin=140 l=20n $ always on, as the dn switches
 Nsrc_dn src_dn vbp sdn vdd pmos_slvt nfin=44 l=640n $ base, 31 %
 Nsrc_dn_s src_dn vbp sdn_s vdd pmos_slvt nfin=3 l=640n $ sign unit
 Nsrc_dn_l0 src_dn vbp sdn_l0 vdd pmos_slvt nfin=3 l=640n $ low leg, 1 step
@@ -93,37 +92,32 @@ Nsrc_dn_h1 src_dn vbp sdn_h1 vdd pmos_slvt nfin=6 l=520n $ high leg, 2 steps, sh
 Nsrc_dn_h2 src_dn vbp sdn_h2 vdd pmos_slvt nfin=12 l=520n $ high leg, 4 steps, shorter
 Nsrc_dn_h3 src_dn vbp sdn_h3 vdd pmos_slvt nfin=24 l=520n $ high leg, 8 steps, shorter
 Nsrc_dn_h4 src_dn vbp sdn_h4 vdd pmos_slvt nfin=48 l=520n $ high leg, 16 steps, shorter
-Nsdn sdn vss vdd vdd pmos_slvt nfin=44 l=20n $ always on
-Nsdn_s sdn_s bal5 vdd vdd pmos_slvt nfin=3 l=20n $ on for codes 0 and up
-Nsdn_l0a sdn_l0 bal5 vdd vdd pmos_slvt nfin=3 l=20n $ one fin a leg fin
-Nsdn_l0b sdn_l0 bal0_n vdd vdd pmos_slvt nfin=3 l=20n $ one fin a leg fin
-Nsdn_l1a sdn_l1 bal5 vdd vdd pmos_slvt nfin=6 l=20n $ one fin a leg fin
-Nsdn_l1b sdn_l1 bal1_n vdd vdd pmos_slvt nfin=6 l=20n $ one fin a leg fin
-Nsdn_l2a sdn_l2 bal5 vdd vdd pmos_slvt nfin=12 l=20n $ one fin a leg fin
-Nsdn_l2b sdn_l2 bal2_n vdd vdd pmos_slvt nfin=12 l=20n $ one fin a leg fin
-Nsdn_l3a sdn_l3 bal5 vdd vdd pmos_slvt nfin=24 l=20n $ one fin a leg fin
-Nsdn_l3b sdn_l3 bal3_n vdd vdd pmos_slvt nfin=24 l=20n $ one fin a leg fin
-Nsdn_l4a sdn_l4 bal5 vdd vdd pmos_slvt nfin=48 l=20n $ one fin a leg fin
-Nsdn_l4b sdn_l4 bal4_n vdd vdd pmos_slvt nfin=48 l=20n $ one fin a leg fin
-Nsdn_h0a sdn_h0m bal5 vdd vdd pmos_slvt nfin=9 l=20n $ three in series
-Nsdn_h0b sdn_h0n bal0_n sdn_h0m vdd pmos_slvt nfin=9 l=20n $ three in series
-Nsdn_h0c sdn_h0 bal0_n sdn_h0n vdd pmos_slvt nfin=9 l=20n $ three in series
-Nsdn_h1a sdn_h1m bal5 vdd vdd pmos_slvt nfin=18 l=20n $ three in series
-Nsdn_h1b sdn_h1n bal1_n sdn_h1m vdd pmos_slvt nfin=18 l=20n $ three in series
-Nsdn_h1c sdn_h1 bal1_n sdn_h1n vdd pmos_slvt nfin=18 l=20n $ three in series
-Nsdn_h2a sdn_h2m bal5 vdd vdd pmos_slvt nfin=36 l=20n $ three in series
-Nsdn_h2b sdn_h2n bal2_n sdn_h2m vdd pmos_slvt nfin=36 l=20n $ three in series
-Nsdn_h2c sdn_h2 bal2_n sdn_h2n vdd pmos_slvt nfin=36 l=20n $ three in series
-Nsdn_h3a sdn_h3m bal5 vdd vdd pmos_slvt nfin=72 l=20n $ three in series
-Nsdn_h3b sdn_h3n bal3_n sdn_h3m vdd pmos_slvt nfin=72 l=20n $ three in series
-Nsdn_h3c sdn_h3 bal3_n sdn_h3n vdd pmos_slvt nfin=72 l=20n $ three in series
-Nsdn_h4a sdn_h4m bal5 vdd vdd pmos_slvt nfin=144 l=20n $ three in series
-Nsdn_h4b sdn_h4n bal4_n sdn_h4m vdd pmos_slvt nfin=144 l=20n $ three in series
-Nsdn_h4c sdn_h4 bal4_n sdn_h4n vdd pmos_slvt nfin=144 l=20n $ three in series
+Nsdn sdn vss vdd vdd pmos_lvt nfin=44 l=20n $ always on
+Nsdn_s sdn_s bal5 vdd vdd pmos_lvt nfin=3 l=20n $ on for codes 0 and up
+Nsdn_l0a sdn_l0 bal5 vdd vdd pmos_lvt nfin=3 l=20n $ one fin a leg fin
+Nsdn_l0b sdn_l0 bal0_n vdd vdd pmos_lvt nfin=3 l=20n $ one fin a leg fin
+Nsdn_l1a sdn_l1 bal5 vdd vdd pmos_lvt nfin=6 l=20n $ one fin a leg fin
+Nsdn_l1b sdn_l1 bal1_n vdd vdd pmos_lvt nfin=6 l=20n $ one fin a leg fin
+Nsdn_l2a sdn_l2 bal5 vdd vdd pmos_lvt nfin=12 l=20n $ one fin a leg fin
+Nsdn_l2b sdn_l2 bal2_n vdd vdd pmos_lvt nfin=12 l=20n $ one fin a leg fin
+Nsdn_l3a sdn_l3 bal5 vdd vdd pmos_lvt nfin=24 l=20n $ one fin a leg fin
+Nsdn_l3b sdn_l3 bal3_n vdd vdd pmos_lvt nfin=24 l=20n $ one fin a leg fin
+Nsdn_l4a sdn_l4 bal5 vdd vdd pmos_lvt nfin=48 l=20n $ one fin a leg fin
+Nsdn_l4b sdn_l4 bal4_n vdd vdd pmos_lvt nfin=48 l=20n $ one fin a leg fin
+Nsdn_h0a sdn_h0m bal5 vdd vdd pmos_lvt nfin=6 l=20n $ two in series
+Nsdn_h0b sdn_h0 bal0_n sdn_h0m vdd pmos_lvt nfin=6 l=20n $ two in series
+Nsdn_h1a sdn_h1m bal5 vdd vdd pmos_lvt nfin=12 l=20n $ two in series
+Nsdn_h1b sdn_h1 bal1_n sdn_h1m vdd pmos_lvt nfin=12 l=20n $ two in series
+Nsdn_h2a sdn_h2m bal5 vdd vdd pmos_lvt nfin=24 l=20n $ two in series
+Nsdn_h2b sdn_h2 bal2_n sdn_h2m vdd pmos_lvt nfin=24 l=20n $ two in series
+Nsdn_h3a sdn_h3m bal5 vdd vdd pmos_lvt nfin=48 l=20n $ two in series
+Nsdn_h3b sdn_h3 bal3_n sdn_h3m vdd pmos_lvt nfin=48 l=20n $ two in series
+Nsdn_h4a sdn_h4m bal5 vdd vdd pmos_lvt nfin=96 l=20n $ two in series
+Nsdn_h4b sdn_h4 bal4_n sdn_h4m vdd pmos_lvt nfin=96 l=20n $ two in series
 
 Nsnk_up snk_up vbn sun_up vss nmos_rvt nfin=47 l=960n $ base and low legs of code 0
 Nsnk_up_x snk_up vbn vbn vss nmos_rvt nfin=31 l=780n $ high legs, off
-Nsun_up sun_up vdd vss vss nmos_slvt nfin=47 l=20n $ always on, as the dn switches
+Nsun_up sun_up vdd vss vss nmos_lvt nfin=47 l=20n $ always on, as the dn switches
 Nsnk_dn snk_dn vbn kdn vss nmos_rvt nfin=15 l=960n $ base, 32 %
 Nsnk_dn_s snk_dn vbn kdn_s vss nmos_rvt nfin=1 l=960n $ sign unit
 Nsnk_dn_l0 snk_dn vbn kdn_l0 vss nmos_rvt nfin=1 l=960n $ low leg, 1 step
@@ -136,33 +130,28 @@ Nsnk_dn_h1 snk_dn vbn kdn_h1 vss nmos_rvt nfin=2 l=780n $ high leg, 2 steps, sho
 Nsnk_dn_h2 snk_dn vbn kdn_h2 vss nmos_rvt nfin=4 l=780n $ high leg, 4 steps, shorter
 Nsnk_dn_h3 snk_dn vbn kdn_h3 vss nmos_rvt nfin=8 l=780n $ high leg, 8 steps, shorter
 Nsnk_dn_h4 snk_dn vbn kdn_h4 vss nmos_rvt nfin=16 l=780n $ high leg, 16 steps, shorter
-Nkdn kdn vdd vss vss nmos_slvt nfin=15 l=20n $ always on
-Nkdn_s kdn_s bal5_n vss vss nmos_slvt nfin=1 l=20n $ on for codes 0 and up
-Nkdn_l0a kdn_l0 bal5_n vss vss nmos_slvt nfin=1 l=20n $ one fin a leg fin
-Nkdn_l0b kdn_l0 bal0 vss vss nmos_slvt nfin=1 l=20n $ one fin a leg fin
-Nkdn_l1a kdn_l1 bal5_n vss vss nmos_slvt nfin=2 l=20n $ one fin a leg fin
-Nkdn_l1b kdn_l1 bal1 vss vss nmos_slvt nfin=2 l=20n $ one fin a leg fin
-Nkdn_l2a kdn_l2 bal5_n vss vss nmos_slvt nfin=4 l=20n $ one fin a leg fin
-Nkdn_l2b kdn_l2 bal2 vss vss nmos_slvt nfin=4 l=20n $ one fin a leg fin
-Nkdn_l3a kdn_l3 bal5_n vss vss nmos_slvt nfin=8 l=20n $ one fin a leg fin
-Nkdn_l3b kdn_l3 bal3 vss vss nmos_slvt nfin=8 l=20n $ one fin a leg fin
-Nkdn_l4a kdn_l4 bal5_n vss vss nmos_slvt nfin=16 l=20n $ one fin a leg fin
-Nkdn_l4b kdn_l4 bal4 vss vss nmos_slvt nfin=16 l=20n $ one fin a leg fin
-Nkdn_h0a kdn_h0m bal5_n vss vss nmos_slvt nfin=3 l=20n $ three in series
-Nkdn_h0b kdn_h0n bal0 kdn_h0m vss nmos_slvt nfin=3 l=20n $ three in series
-Nkdn_h0c kdn_h0 bal0 kdn_h0n vss nmos_slvt nfin=3 l=20n $ three in series
-Nkdn_h1a kdn_h1m bal5_n vss vss nmos_slvt nfin=6 l=20n $ three in series
-Nkdn_h1b kdn_h1n bal1 kdn_h1m vss nmos_slvt nfin=6 l=20n $ three in series
-Nkdn_h1c kdn_h1 bal1 kdn_h1n vss nmos_slvt nfin=6 l=20n $ three in series
-Nkdn_h2a kdn_h2m bal5_n vss vss nmos_slvt nfin=12 l=20n $ three in series
-Nkdn_h2b kdn_h2n bal2 kdn_h2m vss nmos_slvt nfin=12 l=20n $ three in series
-Nkdn_h2c kdn_h2 bal2 kdn_h2n vss nmos_slvt nfin=12 l=20n $ three in series
-Nkdn_h3a kdn_h3m bal5_n vss vss nmos_slvt nfin=24 l=20n $ three in series
-Nkdn_h3b kdn_h3n bal3 kdn_h3m vss nmos_slvt nfin=24 l=20n $ three in series
-Nkdn_h3c kdn_h3 bal3 kdn_h3n vss nmos_slvt nfin=24 l=20n $ three in series
-Nkdn_h4a kdn_h4m bal5_n vss vss nmos_slvt nfin=48 l=20n $ three in series
-Nkdn_h4b kdn_h4n bal4 kdn_h4m vss nmos_slvt nfin=48 l=20n $ three in series
-Nkdn_h4c kdn_h4 bal4 kdn_h4n vss nmos_slvt nfin=48 l=20n $ three in series
+Nkdn kdn vdd vss vss nmos_lvt nfin=15 l=20n $ always on
+Nkdn_s kdn_s bal5_n vss vss nmos_lvt nfin=1 l=20n $ on for codes 0 and up
+Nkdn_l0a kdn_l0 bal5_n vss vss nmos_lvt nfin=1 l=20n $ one fin a leg fin
+Nkdn_l0b kdn_l0 bal0 vss vss nmos_lvt nfin=1 l=20n $ one fin a leg fin
+Nkdn_l1a kdn_l1 bal5_n vss vss nmos_lvt nfin=2 l=20n $ one fin a leg fin
+Nkdn_l1b kdn_l1 bal1 vss vss nmos_lvt nfin=2 l=20n $ one fin a leg fin
+Nkdn_l2a kdn_l2 bal5_n vss vss nmos_lvt nfin=4 l=20n $ one fin a leg fin
+Nkdn_l2b kdn_l2 bal2 vss vss nmos_lvt nfin=4 l=20n $ one fin a leg fin
+Nkdn_l3a kdn_l3 bal5_n vss vss nmos_lvt nfin=8 l=20n $ one fin a leg fin
+Nkdn_l3b kdn_l3 bal3 vss vss nmos_lvt nfin=8 l=20n $ one fin a leg fin
+Nkdn_l4a kdn_l4 bal5_n vss vss nmos_lvt nfin=16 l=20n $ one fin a leg fin
+Nkdn_l4b kdn_l4 bal4 vss vss nmos_lvt nfin=16 l=20n $ one fin a leg fin
+Nkdn_h0a kdn_h0m bal5_n vss vss nmos_lvt nfin=2 l=20n $ two in series
+Nkdn_h0b kdn_h0 bal0 kdn_h0m vss nmos_lvt nfin=2 l=20n $ two in series
+Nkdn_h1a kdn_h1m bal5_n vss vss nmos_lvt nfin=4 l=20n $ two in series
+Nkdn_h1b kdn_h1 bal1 kdn_h1m vss nmos_lvt nfin=4 l=20n $ two in series
+Nkdn_h2a kdn_h2m bal5_n vss vss nmos_lvt nfin=8 l=20n $ two in series
+Nkdn_h2b kdn_h2 bal2 kdn_h2m vss nmos_lvt nfin=8 l=20n $ two in series
+Nkdn_h3a kdn_h3m bal5_n vss vss nmos_lvt nfin=16 l=20n $ two in series
+Nkdn_h3b kdn_h3 bal3 kdn_h3m vss nmos_lvt nfin=16 l=20n $ two in series
+Nkdn_h4a kdn_h4m bal5_n vss vss nmos_lvt nfin=32 l=20n $ two in series
+Nkdn_h4b kdn_h4 bal4 kdn_h4m vss nmos_lvt nfin=32 l=20n $ two in series
 
 Nsw_up_b vcb up_out_n src_up vdd pmos_slvt nfin=4 l=20n $ small node capacitance
 Nsw_up_pb dummy_b up_park_n src_up vdd pmos_slvt nfin=4 l=20n $ twin of out switch
@@ -323,15 +312,5 @@ Cl74 sdn_h4m vss {c_local*cap_scale}
 Cl75 kdn_l4 vss {c_local*cap_scale}
 Cl76 kdn_h4 vss {c_local*cap_scale}
 Cl77 kdn_h4m vss {c_local*cap_scale}
-Cl78 sdn_h0n vss {c_local*cap_scale}
-Cl79 sdn_h1n vss {c_local*cap_scale}
-Cl80 sdn_h2n vss {c_local*cap_scale}
-Cl81 sdn_h3n vss {c_local*cap_scale}
-Cl82 sdn_h4n vss {c_local*cap_scale}
-Cl83 kdn_h0n vss {c_local*cap_scale}
-Cl84 kdn_h1n vss {c_local*cap_scale}
-Cl85 kdn_h2n vss {c_local*cap_scale}
-Cl86 kdn_h3n vss {c_local*cap_scale}
-Cl87 kdn_h4n vss {c_local*cap_scale}
 
 .ends charge_pump
