@@ -158,48 +158,48 @@ Xp_hin up_hin dn_hin a_hin b_hin lo lo hi lo lo lo lo lo lo lo lo hi lo vm_hin i
 
 * At ff this deck found no dc point by gmin or source stepping once the balance legs' switches were
 * lvt, because the node between an off switch and its leg is held only by leakage. A start with
-* those nodes at their supply finds it.
-.nodeset v(xp_pos.sdn_s)=0.7 v(xp_pos.sdn_l0)=0.7 v(xp_pos.sdn_l1)=0.7 v(xp_pos.sdn_l2)=0.7 v(xp_pos.sdn_l3)=0.7 v(xp_pos.sdn_l4)=0.7 v(xp_pos.sdn_h0)=0.7 v(xp_pos.sdn_h1)=0.7 v(xp_pos.sdn_h2)=0.7 v(xp_pos.sdn_h3)=0.7 v(xp_pos.sdn_h4)=0.7 v(xp_pos.sdn_h0m)=0.7 v(xp_pos.sdn_h1m)=0.7 v(xp_pos.sdn_h2m)=0.7 v(xp_pos.sdn_h3m)=0.7 v(xp_pos.sdn_h4m)=0.7
+* those nodes at ff's supply finds it, and one at 0.7 V did not.
+.nodeset v(xp_pos.sdn_s)=0.735 v(xp_pos.sdn_l0)=0.735 v(xp_pos.sdn_l1)=0.735 v(xp_pos.sdn_l2)=0.735 v(xp_pos.sdn_l3)=0.735 v(xp_pos.sdn_l4)=0.735 v(xp_pos.sdn_h0)=0.735 v(xp_pos.sdn_h1)=0.735 v(xp_pos.sdn_h2)=0.735 v(xp_pos.sdn_h3)=0.735 v(xp_pos.sdn_h4)=0.735 v(xp_pos.sdn_h0m)=0.735 v(xp_pos.sdn_h1m)=0.735 v(xp_pos.sdn_h2m)=0.735 v(xp_pos.sdn_h3m)=0.735 v(xp_pos.sdn_h4m)=0.735
 .nodeset v(xp_pos.kdn_s)=0 v(xp_pos.kdn_l0)=0 v(xp_pos.kdn_l1)=0 v(xp_pos.kdn_l2)=0 v(xp_pos.kdn_l3)=0 v(xp_pos.kdn_l4)=0 v(xp_pos.kdn_h0)=0 v(xp_pos.kdn_h1)=0 v(xp_pos.kdn_h2)=0 v(xp_pos.kdn_h3)=0 v(xp_pos.kdn_h4)=0 v(xp_pos.kdn_h0m)=0 v(xp_pos.kdn_h1m)=0 v(xp_pos.kdn_h2m)=0 v(xp_pos.kdn_h3m)=0 v(xp_pos.kdn_h4m)=0
-.nodeset v(xp_neg.sdn_s)=0.7 v(xp_neg.sdn_l0)=0.7 v(xp_neg.sdn_l1)=0.7 v(xp_neg.sdn_l2)=0.7 v(xp_neg.sdn_l3)=0.7 v(xp_neg.sdn_l4)=0.7 v(xp_neg.sdn_h0)=0.7 v(xp_neg.sdn_h1)=0.7 v(xp_neg.sdn_h2)=0.7 v(xp_neg.sdn_h3)=0.7 v(xp_neg.sdn_h4)=0.7 v(xp_neg.sdn_h0m)=0.7 v(xp_neg.sdn_h1m)=0.7 v(xp_neg.sdn_h2m)=0.7 v(xp_neg.sdn_h3m)=0.7 v(xp_neg.sdn_h4m)=0.7
+.nodeset v(xp_neg.sdn_s)=0.735 v(xp_neg.sdn_l0)=0.735 v(xp_neg.sdn_l1)=0.735 v(xp_neg.sdn_l2)=0.735 v(xp_neg.sdn_l3)=0.735 v(xp_neg.sdn_l4)=0.735 v(xp_neg.sdn_h0)=0.735 v(xp_neg.sdn_h1)=0.735 v(xp_neg.sdn_h2)=0.735 v(xp_neg.sdn_h3)=0.735 v(xp_neg.sdn_h4)=0.735 v(xp_neg.sdn_h0m)=0.735 v(xp_neg.sdn_h1m)=0.735 v(xp_neg.sdn_h2m)=0.735 v(xp_neg.sdn_h3m)=0.735 v(xp_neg.sdn_h4m)=0.735
 .nodeset v(xp_neg.kdn_s)=0 v(xp_neg.kdn_l0)=0 v(xp_neg.kdn_l1)=0 v(xp_neg.kdn_l2)=0 v(xp_neg.kdn_l3)=0 v(xp_neg.kdn_l4)=0 v(xp_neg.kdn_h0)=0 v(xp_neg.kdn_h1)=0 v(xp_neg.kdn_h2)=0 v(xp_neg.kdn_h3)=0 v(xp_neg.kdn_h4)=0 v(xp_neg.kdn_h0m)=0 v(xp_neg.kdn_h1m)=0 v(xp_neg.kdn_h2m)=0 v(xp_neg.kdn_h3m)=0 v(xp_neg.kdn_h4m)=0
-.nodeset v(xp_t0.sdn_s)=0.7 v(xp_t0.sdn_l0)=0.7 v(xp_t0.sdn_l1)=0.7 v(xp_t0.sdn_l2)=0.7 v(xp_t0.sdn_l3)=0.7 v(xp_t0.sdn_l4)=0.7 v(xp_t0.sdn_h0)=0.7 v(xp_t0.sdn_h1)=0.7 v(xp_t0.sdn_h2)=0.7 v(xp_t0.sdn_h3)=0.7 v(xp_t0.sdn_h4)=0.7 v(xp_t0.sdn_h0m)=0.7 v(xp_t0.sdn_h1m)=0.7 v(xp_t0.sdn_h2m)=0.7 v(xp_t0.sdn_h3m)=0.7 v(xp_t0.sdn_h4m)=0.7
+.nodeset v(xp_t0.sdn_s)=0.735 v(xp_t0.sdn_l0)=0.735 v(xp_t0.sdn_l1)=0.735 v(xp_t0.sdn_l2)=0.735 v(xp_t0.sdn_l3)=0.735 v(xp_t0.sdn_l4)=0.735 v(xp_t0.sdn_h0)=0.735 v(xp_t0.sdn_h1)=0.735 v(xp_t0.sdn_h2)=0.735 v(xp_t0.sdn_h3)=0.735 v(xp_t0.sdn_h4)=0.735 v(xp_t0.sdn_h0m)=0.735 v(xp_t0.sdn_h1m)=0.735 v(xp_t0.sdn_h2m)=0.735 v(xp_t0.sdn_h3m)=0.735 v(xp_t0.sdn_h4m)=0.735
 .nodeset v(xp_t0.kdn_s)=0 v(xp_t0.kdn_l0)=0 v(xp_t0.kdn_l1)=0 v(xp_t0.kdn_l2)=0 v(xp_t0.kdn_l3)=0 v(xp_t0.kdn_l4)=0 v(xp_t0.kdn_h0)=0 v(xp_t0.kdn_h1)=0 v(xp_t0.kdn_h2)=0 v(xp_t0.kdn_h3)=0 v(xp_t0.kdn_h4)=0 v(xp_t0.kdn_h0m)=0 v(xp_t0.kdn_h1m)=0 v(xp_t0.kdn_h2m)=0 v(xp_t0.kdn_h3m)=0 v(xp_t0.kdn_h4m)=0
-.nodeset v(xp_t15.sdn_s)=0.7 v(xp_t15.sdn_l0)=0.7 v(xp_t15.sdn_l1)=0.7 v(xp_t15.sdn_l2)=0.7 v(xp_t15.sdn_l3)=0.7 v(xp_t15.sdn_l4)=0.7 v(xp_t15.sdn_h0)=0.7 v(xp_t15.sdn_h1)=0.7 v(xp_t15.sdn_h2)=0.7 v(xp_t15.sdn_h3)=0.7 v(xp_t15.sdn_h4)=0.7 v(xp_t15.sdn_h0m)=0.7 v(xp_t15.sdn_h1m)=0.7 v(xp_t15.sdn_h2m)=0.7 v(xp_t15.sdn_h3m)=0.7 v(xp_t15.sdn_h4m)=0.7
+.nodeset v(xp_t15.sdn_s)=0.735 v(xp_t15.sdn_l0)=0.735 v(xp_t15.sdn_l1)=0.735 v(xp_t15.sdn_l2)=0.735 v(xp_t15.sdn_l3)=0.735 v(xp_t15.sdn_l4)=0.735 v(xp_t15.sdn_h0)=0.735 v(xp_t15.sdn_h1)=0.735 v(xp_t15.sdn_h2)=0.735 v(xp_t15.sdn_h3)=0.735 v(xp_t15.sdn_h4)=0.735 v(xp_t15.sdn_h0m)=0.735 v(xp_t15.sdn_h1m)=0.735 v(xp_t15.sdn_h2m)=0.735 v(xp_t15.sdn_h3m)=0.735 v(xp_t15.sdn_h4m)=0.735
 .nodeset v(xp_t15.kdn_s)=0 v(xp_t15.kdn_l0)=0 v(xp_t15.kdn_l1)=0 v(xp_t15.kdn_l2)=0 v(xp_t15.kdn_l3)=0 v(xp_t15.kdn_l4)=0 v(xp_t15.kdn_h0)=0 v(xp_t15.kdn_h1)=0 v(xp_t15.kdn_h2)=0 v(xp_t15.kdn_h3)=0 v(xp_t15.kdn_h4)=0 v(xp_t15.kdn_h0m)=0 v(xp_t15.kdn_h1m)=0 v(xp_t15.kdn_h2m)=0 v(xp_t15.kdn_h3m)=0 v(xp_t15.kdn_h4m)=0
-.nodeset v(xp_cal15.sdn_s)=0.7 v(xp_cal15.sdn_l0)=0.7 v(xp_cal15.sdn_l1)=0.7 v(xp_cal15.sdn_l2)=0.7 v(xp_cal15.sdn_l3)=0.7 v(xp_cal15.sdn_l4)=0.7 v(xp_cal15.sdn_h0)=0.7 v(xp_cal15.sdn_h1)=0.7 v(xp_cal15.sdn_h2)=0.7 v(xp_cal15.sdn_h3)=0.7 v(xp_cal15.sdn_h4)=0.7 v(xp_cal15.sdn_h0m)=0.7 v(xp_cal15.sdn_h1m)=0.7 v(xp_cal15.sdn_h2m)=0.7 v(xp_cal15.sdn_h3m)=0.7 v(xp_cal15.sdn_h4m)=0.7
+.nodeset v(xp_cal15.sdn_s)=0.735 v(xp_cal15.sdn_l0)=0.735 v(xp_cal15.sdn_l1)=0.735 v(xp_cal15.sdn_l2)=0.735 v(xp_cal15.sdn_l3)=0.735 v(xp_cal15.sdn_l4)=0.735 v(xp_cal15.sdn_h0)=0.735 v(xp_cal15.sdn_h1)=0.735 v(xp_cal15.sdn_h2)=0.735 v(xp_cal15.sdn_h3)=0.735 v(xp_cal15.sdn_h4)=0.735 v(xp_cal15.sdn_h0m)=0.735 v(xp_cal15.sdn_h1m)=0.735 v(xp_cal15.sdn_h2m)=0.735 v(xp_cal15.sdn_h3m)=0.735 v(xp_cal15.sdn_h4m)=0.735
 .nodeset v(xp_cal15.kdn_s)=0 v(xp_cal15.kdn_l0)=0 v(xp_cal15.kdn_l1)=0 v(xp_cal15.kdn_l2)=0 v(xp_cal15.kdn_l3)=0 v(xp_cal15.kdn_l4)=0 v(xp_cal15.kdn_h0)=0 v(xp_cal15.kdn_h1)=0 v(xp_cal15.kdn_h2)=0 v(xp_cal15.kdn_h3)=0 v(xp_cal15.kdn_h4)=0 v(xp_cal15.kdn_h0m)=0 v(xp_cal15.kdn_h1m)=0 v(xp_cal15.kdn_h2m)=0 v(xp_cal15.kdn_h3m)=0 v(xp_cal15.kdn_h4m)=0
-.nodeset v(xp_hold.sdn_s)=0.7 v(xp_hold.sdn_l0)=0.7 v(xp_hold.sdn_l1)=0.7 v(xp_hold.sdn_l2)=0.7 v(xp_hold.sdn_l3)=0.7 v(xp_hold.sdn_l4)=0.7 v(xp_hold.sdn_h0)=0.7 v(xp_hold.sdn_h1)=0.7 v(xp_hold.sdn_h2)=0.7 v(xp_hold.sdn_h3)=0.7 v(xp_hold.sdn_h4)=0.7 v(xp_hold.sdn_h0m)=0.7 v(xp_hold.sdn_h1m)=0.7 v(xp_hold.sdn_h2m)=0.7 v(xp_hold.sdn_h3m)=0.7 v(xp_hold.sdn_h4m)=0.7
+.nodeset v(xp_hold.sdn_s)=0.735 v(xp_hold.sdn_l0)=0.735 v(xp_hold.sdn_l1)=0.735 v(xp_hold.sdn_l2)=0.735 v(xp_hold.sdn_l3)=0.735 v(xp_hold.sdn_l4)=0.735 v(xp_hold.sdn_h0)=0.735 v(xp_hold.sdn_h1)=0.735 v(xp_hold.sdn_h2)=0.735 v(xp_hold.sdn_h3)=0.735 v(xp_hold.sdn_h4)=0.735 v(xp_hold.sdn_h0m)=0.735 v(xp_hold.sdn_h1m)=0.735 v(xp_hold.sdn_h2m)=0.735 v(xp_hold.sdn_h3m)=0.735 v(xp_hold.sdn_h4m)=0.735
 .nodeset v(xp_hold.kdn_s)=0 v(xp_hold.kdn_l0)=0 v(xp_hold.kdn_l1)=0 v(xp_hold.kdn_l2)=0 v(xp_hold.kdn_l3)=0 v(xp_hold.kdn_l4)=0 v(xp_hold.kdn_h0)=0 v(xp_hold.kdn_h1)=0 v(xp_hold.kdn_h2)=0 v(xp_hold.kdn_h3)=0 v(xp_hold.kdn_h4)=0 v(xp_hold.kdn_h0m)=0 v(xp_hold.kdn_h1m)=0 v(xp_hold.kdn_h2m)=0 v(xp_hold.kdn_h3m)=0 v(xp_hold.kdn_h4m)=0
-.nodeset v(xp_pre.sdn_s)=0.7 v(xp_pre.sdn_l0)=0.7 v(xp_pre.sdn_l1)=0.7 v(xp_pre.sdn_l2)=0.7 v(xp_pre.sdn_l3)=0.7 v(xp_pre.sdn_l4)=0.7 v(xp_pre.sdn_h0)=0.7 v(xp_pre.sdn_h1)=0.7 v(xp_pre.sdn_h2)=0.7 v(xp_pre.sdn_h3)=0.7 v(xp_pre.sdn_h4)=0.7 v(xp_pre.sdn_h0m)=0.7 v(xp_pre.sdn_h1m)=0.7 v(xp_pre.sdn_h2m)=0.7 v(xp_pre.sdn_h3m)=0.7 v(xp_pre.sdn_h4m)=0.7
+.nodeset v(xp_pre.sdn_s)=0.735 v(xp_pre.sdn_l0)=0.735 v(xp_pre.sdn_l1)=0.735 v(xp_pre.sdn_l2)=0.735 v(xp_pre.sdn_l3)=0.735 v(xp_pre.sdn_l4)=0.735 v(xp_pre.sdn_h0)=0.735 v(xp_pre.sdn_h1)=0.735 v(xp_pre.sdn_h2)=0.735 v(xp_pre.sdn_h3)=0.735 v(xp_pre.sdn_h4)=0.735 v(xp_pre.sdn_h0m)=0.735 v(xp_pre.sdn_h1m)=0.735 v(xp_pre.sdn_h2m)=0.735 v(xp_pre.sdn_h3m)=0.735 v(xp_pre.sdn_h4m)=0.735
 .nodeset v(xp_pre.kdn_s)=0 v(xp_pre.kdn_l0)=0 v(xp_pre.kdn_l1)=0 v(xp_pre.kdn_l2)=0 v(xp_pre.kdn_l3)=0 v(xp_pre.kdn_l4)=0 v(xp_pre.kdn_h0)=0 v(xp_pre.kdn_h1)=0 v(xp_pre.kdn_h2)=0 v(xp_pre.kdn_h3)=0 v(xp_pre.kdn_h4)=0 v(xp_pre.kdn_h0m)=0 v(xp_pre.kdn_h1m)=0 v(xp_pre.kdn_h2m)=0 v(xp_pre.kdn_h3m)=0 v(xp_pre.kdn_h4m)=0
-.nodeset v(xp_balm32.sdn_s)=0.7 v(xp_balm32.sdn_l0)=0.7 v(xp_balm32.sdn_l1)=0.7 v(xp_balm32.sdn_l2)=0.7 v(xp_balm32.sdn_l3)=0.7 v(xp_balm32.sdn_l4)=0.7 v(xp_balm32.sdn_h0)=0.7 v(xp_balm32.sdn_h1)=0.7 v(xp_balm32.sdn_h2)=0.7 v(xp_balm32.sdn_h3)=0.7 v(xp_balm32.sdn_h4)=0.7 v(xp_balm32.sdn_h0m)=0.7 v(xp_balm32.sdn_h1m)=0.7 v(xp_balm32.sdn_h2m)=0.7 v(xp_balm32.sdn_h3m)=0.7 v(xp_balm32.sdn_h4m)=0.7
+.nodeset v(xp_balm32.sdn_s)=0.735 v(xp_balm32.sdn_l0)=0.735 v(xp_balm32.sdn_l1)=0.735 v(xp_balm32.sdn_l2)=0.735 v(xp_balm32.sdn_l3)=0.735 v(xp_balm32.sdn_l4)=0.735 v(xp_balm32.sdn_h0)=0.735 v(xp_balm32.sdn_h1)=0.735 v(xp_balm32.sdn_h2)=0.735 v(xp_balm32.sdn_h3)=0.735 v(xp_balm32.sdn_h4)=0.735 v(xp_balm32.sdn_h0m)=0.735 v(xp_balm32.sdn_h1m)=0.735 v(xp_balm32.sdn_h2m)=0.735 v(xp_balm32.sdn_h3m)=0.735 v(xp_balm32.sdn_h4m)=0.735
 .nodeset v(xp_balm32.kdn_s)=0 v(xp_balm32.kdn_l0)=0 v(xp_balm32.kdn_l1)=0 v(xp_balm32.kdn_l2)=0 v(xp_balm32.kdn_l3)=0 v(xp_balm32.kdn_l4)=0 v(xp_balm32.kdn_h0)=0 v(xp_balm32.kdn_h1)=0 v(xp_balm32.kdn_h2)=0 v(xp_balm32.kdn_h3)=0 v(xp_balm32.kdn_h4)=0 v(xp_balm32.kdn_h0m)=0 v(xp_balm32.kdn_h1m)=0 v(xp_balm32.kdn_h2m)=0 v(xp_balm32.kdn_h3m)=0 v(xp_balm32.kdn_h4m)=0
-.nodeset v(xp_balm16.sdn_s)=0.7 v(xp_balm16.sdn_l0)=0.7 v(xp_balm16.sdn_l1)=0.7 v(xp_balm16.sdn_l2)=0.7 v(xp_balm16.sdn_l3)=0.7 v(xp_balm16.sdn_l4)=0.7 v(xp_balm16.sdn_h0)=0.7 v(xp_balm16.sdn_h1)=0.7 v(xp_balm16.sdn_h2)=0.7 v(xp_balm16.sdn_h3)=0.7 v(xp_balm16.sdn_h4)=0.7 v(xp_balm16.sdn_h0m)=0.7 v(xp_balm16.sdn_h1m)=0.7 v(xp_balm16.sdn_h2m)=0.7 v(xp_balm16.sdn_h3m)=0.7 v(xp_balm16.sdn_h4m)=0.7
+.nodeset v(xp_balm16.sdn_s)=0.735 v(xp_balm16.sdn_l0)=0.735 v(xp_balm16.sdn_l1)=0.735 v(xp_balm16.sdn_l2)=0.735 v(xp_balm16.sdn_l3)=0.735 v(xp_balm16.sdn_l4)=0.735 v(xp_balm16.sdn_h0)=0.735 v(xp_balm16.sdn_h1)=0.735 v(xp_balm16.sdn_h2)=0.735 v(xp_balm16.sdn_h3)=0.735 v(xp_balm16.sdn_h4)=0.735 v(xp_balm16.sdn_h0m)=0.735 v(xp_balm16.sdn_h1m)=0.735 v(xp_balm16.sdn_h2m)=0.735 v(xp_balm16.sdn_h3m)=0.735 v(xp_balm16.sdn_h4m)=0.735
 .nodeset v(xp_balm16.kdn_s)=0 v(xp_balm16.kdn_l0)=0 v(xp_balm16.kdn_l1)=0 v(xp_balm16.kdn_l2)=0 v(xp_balm16.kdn_l3)=0 v(xp_balm16.kdn_l4)=0 v(xp_balm16.kdn_h0)=0 v(xp_balm16.kdn_h1)=0 v(xp_balm16.kdn_h2)=0 v(xp_balm16.kdn_h3)=0 v(xp_balm16.kdn_h4)=0 v(xp_balm16.kdn_h0m)=0 v(xp_balm16.kdn_h1m)=0 v(xp_balm16.kdn_h2m)=0 v(xp_balm16.kdn_h3m)=0 v(xp_balm16.kdn_h4m)=0
-.nodeset v(xp_balm4.sdn_s)=0.7 v(xp_balm4.sdn_l0)=0.7 v(xp_balm4.sdn_l1)=0.7 v(xp_balm4.sdn_l2)=0.7 v(xp_balm4.sdn_l3)=0.7 v(xp_balm4.sdn_l4)=0.7 v(xp_balm4.sdn_h0)=0.7 v(xp_balm4.sdn_h1)=0.7 v(xp_balm4.sdn_h2)=0.7 v(xp_balm4.sdn_h3)=0.7 v(xp_balm4.sdn_h4)=0.7 v(xp_balm4.sdn_h0m)=0.7 v(xp_balm4.sdn_h1m)=0.7 v(xp_balm4.sdn_h2m)=0.7 v(xp_balm4.sdn_h3m)=0.7 v(xp_balm4.sdn_h4m)=0.7
+.nodeset v(xp_balm4.sdn_s)=0.735 v(xp_balm4.sdn_l0)=0.735 v(xp_balm4.sdn_l1)=0.735 v(xp_balm4.sdn_l2)=0.735 v(xp_balm4.sdn_l3)=0.735 v(xp_balm4.sdn_l4)=0.735 v(xp_balm4.sdn_h0)=0.735 v(xp_balm4.sdn_h1)=0.735 v(xp_balm4.sdn_h2)=0.735 v(xp_balm4.sdn_h3)=0.735 v(xp_balm4.sdn_h4)=0.735 v(xp_balm4.sdn_h0m)=0.735 v(xp_balm4.sdn_h1m)=0.735 v(xp_balm4.sdn_h2m)=0.735 v(xp_balm4.sdn_h3m)=0.735 v(xp_balm4.sdn_h4m)=0.735
 .nodeset v(xp_balm4.kdn_s)=0 v(xp_balm4.kdn_l0)=0 v(xp_balm4.kdn_l1)=0 v(xp_balm4.kdn_l2)=0 v(xp_balm4.kdn_l3)=0 v(xp_balm4.kdn_l4)=0 v(xp_balm4.kdn_h0)=0 v(xp_balm4.kdn_h1)=0 v(xp_balm4.kdn_h2)=0 v(xp_balm4.kdn_h3)=0 v(xp_balm4.kdn_h4)=0 v(xp_balm4.kdn_h0m)=0 v(xp_balm4.kdn_h1m)=0 v(xp_balm4.kdn_h2m)=0 v(xp_balm4.kdn_h3m)=0 v(xp_balm4.kdn_h4m)=0
-.nodeset v(xp_balm3.sdn_s)=0.7 v(xp_balm3.sdn_l0)=0.7 v(xp_balm3.sdn_l1)=0.7 v(xp_balm3.sdn_l2)=0.7 v(xp_balm3.sdn_l3)=0.7 v(xp_balm3.sdn_l4)=0.7 v(xp_balm3.sdn_h0)=0.7 v(xp_balm3.sdn_h1)=0.7 v(xp_balm3.sdn_h2)=0.7 v(xp_balm3.sdn_h3)=0.7 v(xp_balm3.sdn_h4)=0.7 v(xp_balm3.sdn_h0m)=0.7 v(xp_balm3.sdn_h1m)=0.7 v(xp_balm3.sdn_h2m)=0.7 v(xp_balm3.sdn_h3m)=0.7 v(xp_balm3.sdn_h4m)=0.7
+.nodeset v(xp_balm3.sdn_s)=0.735 v(xp_balm3.sdn_l0)=0.735 v(xp_balm3.sdn_l1)=0.735 v(xp_balm3.sdn_l2)=0.735 v(xp_balm3.sdn_l3)=0.735 v(xp_balm3.sdn_l4)=0.735 v(xp_balm3.sdn_h0)=0.735 v(xp_balm3.sdn_h1)=0.735 v(xp_balm3.sdn_h2)=0.735 v(xp_balm3.sdn_h3)=0.735 v(xp_balm3.sdn_h4)=0.735 v(xp_balm3.sdn_h0m)=0.735 v(xp_balm3.sdn_h1m)=0.735 v(xp_balm3.sdn_h2m)=0.735 v(xp_balm3.sdn_h3m)=0.735 v(xp_balm3.sdn_h4m)=0.735
 .nodeset v(xp_balm3.kdn_s)=0 v(xp_balm3.kdn_l0)=0 v(xp_balm3.kdn_l1)=0 v(xp_balm3.kdn_l2)=0 v(xp_balm3.kdn_l3)=0 v(xp_balm3.kdn_l4)=0 v(xp_balm3.kdn_h0)=0 v(xp_balm3.kdn_h1)=0 v(xp_balm3.kdn_h2)=0 v(xp_balm3.kdn_h3)=0 v(xp_balm3.kdn_h4)=0 v(xp_balm3.kdn_h0m)=0 v(xp_balm3.kdn_h1m)=0 v(xp_balm3.kdn_h2m)=0 v(xp_balm3.kdn_h3m)=0 v(xp_balm3.kdn_h4m)=0
-.nodeset v(xp_balm2.sdn_s)=0.7 v(xp_balm2.sdn_l0)=0.7 v(xp_balm2.sdn_l1)=0.7 v(xp_balm2.sdn_l2)=0.7 v(xp_balm2.sdn_l3)=0.7 v(xp_balm2.sdn_l4)=0.7 v(xp_balm2.sdn_h0)=0.7 v(xp_balm2.sdn_h1)=0.7 v(xp_balm2.sdn_h2)=0.7 v(xp_balm2.sdn_h3)=0.7 v(xp_balm2.sdn_h4)=0.7 v(xp_balm2.sdn_h0m)=0.7 v(xp_balm2.sdn_h1m)=0.7 v(xp_balm2.sdn_h2m)=0.7 v(xp_balm2.sdn_h3m)=0.7 v(xp_balm2.sdn_h4m)=0.7
+.nodeset v(xp_balm2.sdn_s)=0.735 v(xp_balm2.sdn_l0)=0.735 v(xp_balm2.sdn_l1)=0.735 v(xp_balm2.sdn_l2)=0.735 v(xp_balm2.sdn_l3)=0.735 v(xp_balm2.sdn_l4)=0.735 v(xp_balm2.sdn_h0)=0.735 v(xp_balm2.sdn_h1)=0.735 v(xp_balm2.sdn_h2)=0.735 v(xp_balm2.sdn_h3)=0.735 v(xp_balm2.sdn_h4)=0.735 v(xp_balm2.sdn_h0m)=0.735 v(xp_balm2.sdn_h1m)=0.735 v(xp_balm2.sdn_h2m)=0.735 v(xp_balm2.sdn_h3m)=0.735 v(xp_balm2.sdn_h4m)=0.735
 .nodeset v(xp_balm2.kdn_s)=0 v(xp_balm2.kdn_l0)=0 v(xp_balm2.kdn_l1)=0 v(xp_balm2.kdn_l2)=0 v(xp_balm2.kdn_l3)=0 v(xp_balm2.kdn_l4)=0 v(xp_balm2.kdn_h0)=0 v(xp_balm2.kdn_h1)=0 v(xp_balm2.kdn_h2)=0 v(xp_balm2.kdn_h3)=0 v(xp_balm2.kdn_h4)=0 v(xp_balm2.kdn_h0m)=0 v(xp_balm2.kdn_h1m)=0 v(xp_balm2.kdn_h2m)=0 v(xp_balm2.kdn_h3m)=0 v(xp_balm2.kdn_h4m)=0
-.nodeset v(xp_balm1.sdn_s)=0.7 v(xp_balm1.sdn_l0)=0.7 v(xp_balm1.sdn_l1)=0.7 v(xp_balm1.sdn_l2)=0.7 v(xp_balm1.sdn_l3)=0.7 v(xp_balm1.sdn_l4)=0.7 v(xp_balm1.sdn_h0)=0.7 v(xp_balm1.sdn_h1)=0.7 v(xp_balm1.sdn_h2)=0.7 v(xp_balm1.sdn_h3)=0.7 v(xp_balm1.sdn_h4)=0.7 v(xp_balm1.sdn_h0m)=0.7 v(xp_balm1.sdn_h1m)=0.7 v(xp_balm1.sdn_h2m)=0.7 v(xp_balm1.sdn_h3m)=0.7 v(xp_balm1.sdn_h4m)=0.7
+.nodeset v(xp_balm1.sdn_s)=0.735 v(xp_balm1.sdn_l0)=0.735 v(xp_balm1.sdn_l1)=0.735 v(xp_balm1.sdn_l2)=0.735 v(xp_balm1.sdn_l3)=0.735 v(xp_balm1.sdn_l4)=0.735 v(xp_balm1.sdn_h0)=0.735 v(xp_balm1.sdn_h1)=0.735 v(xp_balm1.sdn_h2)=0.735 v(xp_balm1.sdn_h3)=0.735 v(xp_balm1.sdn_h4)=0.735 v(xp_balm1.sdn_h0m)=0.735 v(xp_balm1.sdn_h1m)=0.735 v(xp_balm1.sdn_h2m)=0.735 v(xp_balm1.sdn_h3m)=0.735 v(xp_balm1.sdn_h4m)=0.735
 .nodeset v(xp_balm1.kdn_s)=0 v(xp_balm1.kdn_l0)=0 v(xp_balm1.kdn_l1)=0 v(xp_balm1.kdn_l2)=0 v(xp_balm1.kdn_l3)=0 v(xp_balm1.kdn_l4)=0 v(xp_balm1.kdn_h0)=0 v(xp_balm1.kdn_h1)=0 v(xp_balm1.kdn_h2)=0 v(xp_balm1.kdn_h3)=0 v(xp_balm1.kdn_h4)=0 v(xp_balm1.kdn_h0m)=0 v(xp_balm1.kdn_h1m)=0 v(xp_balm1.kdn_h2m)=0 v(xp_balm1.kdn_h3m)=0 v(xp_balm1.kdn_h4m)=0
-.nodeset v(xp_bal0.sdn_s)=0.7 v(xp_bal0.sdn_l0)=0.7 v(xp_bal0.sdn_l1)=0.7 v(xp_bal0.sdn_l2)=0.7 v(xp_bal0.sdn_l3)=0.7 v(xp_bal0.sdn_l4)=0.7 v(xp_bal0.sdn_h0)=0.7 v(xp_bal0.sdn_h1)=0.7 v(xp_bal0.sdn_h2)=0.7 v(xp_bal0.sdn_h3)=0.7 v(xp_bal0.sdn_h4)=0.7 v(xp_bal0.sdn_h0m)=0.7 v(xp_bal0.sdn_h1m)=0.7 v(xp_bal0.sdn_h2m)=0.7 v(xp_bal0.sdn_h3m)=0.7 v(xp_bal0.sdn_h4m)=0.7
+.nodeset v(xp_bal0.sdn_s)=0.735 v(xp_bal0.sdn_l0)=0.735 v(xp_bal0.sdn_l1)=0.735 v(xp_bal0.sdn_l2)=0.735 v(xp_bal0.sdn_l3)=0.735 v(xp_bal0.sdn_l4)=0.735 v(xp_bal0.sdn_h0)=0.735 v(xp_bal0.sdn_h1)=0.735 v(xp_bal0.sdn_h2)=0.735 v(xp_bal0.sdn_h3)=0.735 v(xp_bal0.sdn_h4)=0.735 v(xp_bal0.sdn_h0m)=0.735 v(xp_bal0.sdn_h1m)=0.735 v(xp_bal0.sdn_h2m)=0.735 v(xp_bal0.sdn_h3m)=0.735 v(xp_bal0.sdn_h4m)=0.735
 .nodeset v(xp_bal0.kdn_s)=0 v(xp_bal0.kdn_l0)=0 v(xp_bal0.kdn_l1)=0 v(xp_bal0.kdn_l2)=0 v(xp_bal0.kdn_l3)=0 v(xp_bal0.kdn_l4)=0 v(xp_bal0.kdn_h0)=0 v(xp_bal0.kdn_h1)=0 v(xp_bal0.kdn_h2)=0 v(xp_bal0.kdn_h3)=0 v(xp_bal0.kdn_h4)=0 v(xp_bal0.kdn_h0m)=0 v(xp_bal0.kdn_h1m)=0 v(xp_bal0.kdn_h2m)=0 v(xp_bal0.kdn_h3m)=0 v(xp_bal0.kdn_h4m)=0
-.nodeset v(xp_balp1.sdn_s)=0.7 v(xp_balp1.sdn_l0)=0.7 v(xp_balp1.sdn_l1)=0.7 v(xp_balp1.sdn_l2)=0.7 v(xp_balp1.sdn_l3)=0.7 v(xp_balp1.sdn_l4)=0.7 v(xp_balp1.sdn_h0)=0.7 v(xp_balp1.sdn_h1)=0.7 v(xp_balp1.sdn_h2)=0.7 v(xp_balp1.sdn_h3)=0.7 v(xp_balp1.sdn_h4)=0.7 v(xp_balp1.sdn_h0m)=0.7 v(xp_balp1.sdn_h1m)=0.7 v(xp_balp1.sdn_h2m)=0.7 v(xp_balp1.sdn_h3m)=0.7 v(xp_balp1.sdn_h4m)=0.7
+.nodeset v(xp_balp1.sdn_s)=0.735 v(xp_balp1.sdn_l0)=0.735 v(xp_balp1.sdn_l1)=0.735 v(xp_balp1.sdn_l2)=0.735 v(xp_balp1.sdn_l3)=0.735 v(xp_balp1.sdn_l4)=0.735 v(xp_balp1.sdn_h0)=0.735 v(xp_balp1.sdn_h1)=0.735 v(xp_balp1.sdn_h2)=0.735 v(xp_balp1.sdn_h3)=0.735 v(xp_balp1.sdn_h4)=0.735 v(xp_balp1.sdn_h0m)=0.735 v(xp_balp1.sdn_h1m)=0.735 v(xp_balp1.sdn_h2m)=0.735 v(xp_balp1.sdn_h3m)=0.735 v(xp_balp1.sdn_h4m)=0.735
 .nodeset v(xp_balp1.kdn_s)=0 v(xp_balp1.kdn_l0)=0 v(xp_balp1.kdn_l1)=0 v(xp_balp1.kdn_l2)=0 v(xp_balp1.kdn_l3)=0 v(xp_balp1.kdn_l4)=0 v(xp_balp1.kdn_h0)=0 v(xp_balp1.kdn_h1)=0 v(xp_balp1.kdn_h2)=0 v(xp_balp1.kdn_h3)=0 v(xp_balp1.kdn_h4)=0 v(xp_balp1.kdn_h0m)=0 v(xp_balp1.kdn_h1m)=0 v(xp_balp1.kdn_h2m)=0 v(xp_balp1.kdn_h3m)=0 v(xp_balp1.kdn_h4m)=0
-.nodeset v(xp_balp2.sdn_s)=0.7 v(xp_balp2.sdn_l0)=0.7 v(xp_balp2.sdn_l1)=0.7 v(xp_balp2.sdn_l2)=0.7 v(xp_balp2.sdn_l3)=0.7 v(xp_balp2.sdn_l4)=0.7 v(xp_balp2.sdn_h0)=0.7 v(xp_balp2.sdn_h1)=0.7 v(xp_balp2.sdn_h2)=0.7 v(xp_balp2.sdn_h3)=0.7 v(xp_balp2.sdn_h4)=0.7 v(xp_balp2.sdn_h0m)=0.7 v(xp_balp2.sdn_h1m)=0.7 v(xp_balp2.sdn_h2m)=0.7 v(xp_balp2.sdn_h3m)=0.7 v(xp_balp2.sdn_h4m)=0.7
+.nodeset v(xp_balp2.sdn_s)=0.735 v(xp_balp2.sdn_l0)=0.735 v(xp_balp2.sdn_l1)=0.735 v(xp_balp2.sdn_l2)=0.735 v(xp_balp2.sdn_l3)=0.735 v(xp_balp2.sdn_l4)=0.735 v(xp_balp2.sdn_h0)=0.735 v(xp_balp2.sdn_h1)=0.735 v(xp_balp2.sdn_h2)=0.735 v(xp_balp2.sdn_h3)=0.735 v(xp_balp2.sdn_h4)=0.735 v(xp_balp2.sdn_h0m)=0.735 v(xp_balp2.sdn_h1m)=0.735 v(xp_balp2.sdn_h2m)=0.735 v(xp_balp2.sdn_h3m)=0.735 v(xp_balp2.sdn_h4m)=0.735
 .nodeset v(xp_balp2.kdn_s)=0 v(xp_balp2.kdn_l0)=0 v(xp_balp2.kdn_l1)=0 v(xp_balp2.kdn_l2)=0 v(xp_balp2.kdn_l3)=0 v(xp_balp2.kdn_l4)=0 v(xp_balp2.kdn_h0)=0 v(xp_balp2.kdn_h1)=0 v(xp_balp2.kdn_h2)=0 v(xp_balp2.kdn_h3)=0 v(xp_balp2.kdn_h4)=0 v(xp_balp2.kdn_h0m)=0 v(xp_balp2.kdn_h1m)=0 v(xp_balp2.kdn_h2m)=0 v(xp_balp2.kdn_h3m)=0 v(xp_balp2.kdn_h4m)=0
-.nodeset v(xp_balp3.sdn_s)=0.7 v(xp_balp3.sdn_l0)=0.7 v(xp_balp3.sdn_l1)=0.7 v(xp_balp3.sdn_l2)=0.7 v(xp_balp3.sdn_l3)=0.7 v(xp_balp3.sdn_l4)=0.7 v(xp_balp3.sdn_h0)=0.7 v(xp_balp3.sdn_h1)=0.7 v(xp_balp3.sdn_h2)=0.7 v(xp_balp3.sdn_h3)=0.7 v(xp_balp3.sdn_h4)=0.7 v(xp_balp3.sdn_h0m)=0.7 v(xp_balp3.sdn_h1m)=0.7 v(xp_balp3.sdn_h2m)=0.7 v(xp_balp3.sdn_h3m)=0.7 v(xp_balp3.sdn_h4m)=0.7
+.nodeset v(xp_balp3.sdn_s)=0.735 v(xp_balp3.sdn_l0)=0.735 v(xp_balp3.sdn_l1)=0.735 v(xp_balp3.sdn_l2)=0.735 v(xp_balp3.sdn_l3)=0.735 v(xp_balp3.sdn_l4)=0.735 v(xp_balp3.sdn_h0)=0.735 v(xp_balp3.sdn_h1)=0.735 v(xp_balp3.sdn_h2)=0.735 v(xp_balp3.sdn_h3)=0.735 v(xp_balp3.sdn_h4)=0.735 v(xp_balp3.sdn_h0m)=0.735 v(xp_balp3.sdn_h1m)=0.735 v(xp_balp3.sdn_h2m)=0.735 v(xp_balp3.sdn_h3m)=0.735 v(xp_balp3.sdn_h4m)=0.735
 .nodeset v(xp_balp3.kdn_s)=0 v(xp_balp3.kdn_l0)=0 v(xp_balp3.kdn_l1)=0 v(xp_balp3.kdn_l2)=0 v(xp_balp3.kdn_l3)=0 v(xp_balp3.kdn_l4)=0 v(xp_balp3.kdn_h0)=0 v(xp_balp3.kdn_h1)=0 v(xp_balp3.kdn_h2)=0 v(xp_balp3.kdn_h3)=0 v(xp_balp3.kdn_h4)=0 v(xp_balp3.kdn_h0m)=0 v(xp_balp3.kdn_h1m)=0 v(xp_balp3.kdn_h2m)=0 v(xp_balp3.kdn_h3m)=0 v(xp_balp3.kdn_h4m)=0
-.nodeset v(xp_balp15.sdn_s)=0.7 v(xp_balp15.sdn_l0)=0.7 v(xp_balp15.sdn_l1)=0.7 v(xp_balp15.sdn_l2)=0.7 v(xp_balp15.sdn_l3)=0.7 v(xp_balp15.sdn_l4)=0.7 v(xp_balp15.sdn_h0)=0.7 v(xp_balp15.sdn_h1)=0.7 v(xp_balp15.sdn_h2)=0.7 v(xp_balp15.sdn_h3)=0.7 v(xp_balp15.sdn_h4)=0.7 v(xp_balp15.sdn_h0m)=0.7 v(xp_balp15.sdn_h1m)=0.7 v(xp_balp15.sdn_h2m)=0.7 v(xp_balp15.sdn_h3m)=0.7 v(xp_balp15.sdn_h4m)=0.7
+.nodeset v(xp_balp15.sdn_s)=0.735 v(xp_balp15.sdn_l0)=0.735 v(xp_balp15.sdn_l1)=0.735 v(xp_balp15.sdn_l2)=0.735 v(xp_balp15.sdn_l3)=0.735 v(xp_balp15.sdn_l4)=0.735 v(xp_balp15.sdn_h0)=0.735 v(xp_balp15.sdn_h1)=0.735 v(xp_balp15.sdn_h2)=0.735 v(xp_balp15.sdn_h3)=0.735 v(xp_balp15.sdn_h4)=0.735 v(xp_balp15.sdn_h0m)=0.735 v(xp_balp15.sdn_h1m)=0.735 v(xp_balp15.sdn_h2m)=0.735 v(xp_balp15.sdn_h3m)=0.735 v(xp_balp15.sdn_h4m)=0.735
 .nodeset v(xp_balp15.kdn_s)=0 v(xp_balp15.kdn_l0)=0 v(xp_balp15.kdn_l1)=0 v(xp_balp15.kdn_l2)=0 v(xp_balp15.kdn_l3)=0 v(xp_balp15.kdn_l4)=0 v(xp_balp15.kdn_h0)=0 v(xp_balp15.kdn_h1)=0 v(xp_balp15.kdn_h2)=0 v(xp_balp15.kdn_h3)=0 v(xp_balp15.kdn_h4)=0 v(xp_balp15.kdn_h0m)=0 v(xp_balp15.kdn_h1m)=0 v(xp_balp15.kdn_h2m)=0 v(xp_balp15.kdn_h3m)=0 v(xp_balp15.kdn_h4m)=0
-.nodeset v(xp_balp31.sdn_s)=0.7 v(xp_balp31.sdn_l0)=0.7 v(xp_balp31.sdn_l1)=0.7 v(xp_balp31.sdn_l2)=0.7 v(xp_balp31.sdn_l3)=0.7 v(xp_balp31.sdn_l4)=0.7 v(xp_balp31.sdn_h0)=0.7 v(xp_balp31.sdn_h1)=0.7 v(xp_balp31.sdn_h2)=0.7 v(xp_balp31.sdn_h3)=0.7 v(xp_balp31.sdn_h4)=0.7 v(xp_balp31.sdn_h0m)=0.7 v(xp_balp31.sdn_h1m)=0.7 v(xp_balp31.sdn_h2m)=0.7 v(xp_balp31.sdn_h3m)=0.7 v(xp_balp31.sdn_h4m)=0.7
+.nodeset v(xp_balp31.sdn_s)=0.735 v(xp_balp31.sdn_l0)=0.735 v(xp_balp31.sdn_l1)=0.735 v(xp_balp31.sdn_l2)=0.735 v(xp_balp31.sdn_l3)=0.735 v(xp_balp31.sdn_l4)=0.735 v(xp_balp31.sdn_h0)=0.735 v(xp_balp31.sdn_h1)=0.735 v(xp_balp31.sdn_h2)=0.735 v(xp_balp31.sdn_h3)=0.735 v(xp_balp31.sdn_h4)=0.735 v(xp_balp31.sdn_h0m)=0.735 v(xp_balp31.sdn_h1m)=0.735 v(xp_balp31.sdn_h2m)=0.735 v(xp_balp31.sdn_h3m)=0.735 v(xp_balp31.sdn_h4m)=0.735
 .nodeset v(xp_balp31.kdn_s)=0 v(xp_balp31.kdn_l0)=0 v(xp_balp31.kdn_l1)=0 v(xp_balp31.kdn_l2)=0 v(xp_balp31.kdn_l3)=0 v(xp_balp31.kdn_l4)=0 v(xp_balp31.kdn_h0)=0 v(xp_balp31.kdn_h1)=0 v(xp_balp31.kdn_h2)=0 v(xp_balp31.kdn_h3)=0 v(xp_balp31.kdn_h4)=0 v(xp_balp31.kdn_h0m)=0 v(xp_balp31.kdn_h1m)=0 v(xp_balp31.kdn_h2m)=0 v(xp_balp31.kdn_h3m)=0 v(xp_balp31.kdn_h4m)=0
-.nodeset v(xp_hip.sdn_s)=0.7 v(xp_hip.sdn_l0)=0.7 v(xp_hip.sdn_l1)=0.7 v(xp_hip.sdn_l2)=0.7 v(xp_hip.sdn_l3)=0.7 v(xp_hip.sdn_l4)=0.7 v(xp_hip.sdn_h0)=0.7 v(xp_hip.sdn_h1)=0.7 v(xp_hip.sdn_h2)=0.7 v(xp_hip.sdn_h3)=0.7 v(xp_hip.sdn_h4)=0.7 v(xp_hip.sdn_h0m)=0.7 v(xp_hip.sdn_h1m)=0.7 v(xp_hip.sdn_h2m)=0.7 v(xp_hip.sdn_h3m)=0.7 v(xp_hip.sdn_h4m)=0.7
+.nodeset v(xp_hip.sdn_s)=0.735 v(xp_hip.sdn_l0)=0.735 v(xp_hip.sdn_l1)=0.735 v(xp_hip.sdn_l2)=0.735 v(xp_hip.sdn_l3)=0.735 v(xp_hip.sdn_l4)=0.735 v(xp_hip.sdn_h0)=0.735 v(xp_hip.sdn_h1)=0.735 v(xp_hip.sdn_h2)=0.735 v(xp_hip.sdn_h3)=0.735 v(xp_hip.sdn_h4)=0.735 v(xp_hip.sdn_h0m)=0.735 v(xp_hip.sdn_h1m)=0.735 v(xp_hip.sdn_h2m)=0.735 v(xp_hip.sdn_h3m)=0.735 v(xp_hip.sdn_h4m)=0.735
 .nodeset v(xp_hip.kdn_s)=0 v(xp_hip.kdn_l0)=0 v(xp_hip.kdn_l1)=0 v(xp_hip.kdn_l2)=0 v(xp_hip.kdn_l3)=0 v(xp_hip.kdn_l4)=0 v(xp_hip.kdn_h0)=0 v(xp_hip.kdn_h1)=0 v(xp_hip.kdn_h2)=0 v(xp_hip.kdn_h3)=0 v(xp_hip.kdn_h4)=0 v(xp_hip.kdn_h0m)=0 v(xp_hip.kdn_h1m)=0 v(xp_hip.kdn_h2m)=0 v(xp_hip.kdn_h3m)=0 v(xp_hip.kdn_h4m)=0
-.nodeset v(xp_hin.sdn_s)=0.7 v(xp_hin.sdn_l0)=0.7 v(xp_hin.sdn_l1)=0.7 v(xp_hin.sdn_l2)=0.7 v(xp_hin.sdn_l3)=0.7 v(xp_hin.sdn_l4)=0.7 v(xp_hin.sdn_h0)=0.7 v(xp_hin.sdn_h1)=0.7 v(xp_hin.sdn_h2)=0.7 v(xp_hin.sdn_h3)=0.7 v(xp_hin.sdn_h4)=0.7 v(xp_hin.sdn_h0m)=0.7 v(xp_hin.sdn_h1m)=0.7 v(xp_hin.sdn_h2m)=0.7 v(xp_hin.sdn_h3m)=0.7 v(xp_hin.sdn_h4m)=0.7
+.nodeset v(xp_hin.sdn_s)=0.735 v(xp_hin.sdn_l0)=0.735 v(xp_hin.sdn_l1)=0.735 v(xp_hin.sdn_l2)=0.735 v(xp_hin.sdn_l3)=0.735 v(xp_hin.sdn_l4)=0.735 v(xp_hin.sdn_h0)=0.735 v(xp_hin.sdn_h1)=0.735 v(xp_hin.sdn_h2)=0.735 v(xp_hin.sdn_h3)=0.735 v(xp_hin.sdn_h4)=0.735 v(xp_hin.sdn_h0m)=0.735 v(xp_hin.sdn_h1m)=0.735 v(xp_hin.sdn_h2m)=0.735 v(xp_hin.sdn_h3m)=0.735 v(xp_hin.sdn_h4m)=0.735
 .nodeset v(xp_hin.kdn_s)=0 v(xp_hin.kdn_l0)=0 v(xp_hin.kdn_l1)=0 v(xp_hin.kdn_l2)=0 v(xp_hin.kdn_l3)=0 v(xp_hin.kdn_l4)=0 v(xp_hin.kdn_h0)=0 v(xp_hin.kdn_h1)=0 v(xp_hin.kdn_h2)=0 v(xp_hin.kdn_h3)=0 v(xp_hin.kdn_h4)=0 v(xp_hin.kdn_h0m)=0 v(xp_hin.kdn_h1m)=0 v(xp_hin.kdn_h2m)=0 v(xp_hin.kdn_h3m)=0 v(xp_hin.kdn_h4m)=0
 
 .tran 1p {te1+50p}

@@ -71,8 +71,7 @@ Nbal5_n bal5_n bal5 vss vss nmos_lvt nfin=2 l=20n $ static level
 * for codes 0 and up. The switches are the decoder: a low leg has two in parallel, a high leg two in
 * series at twice the fins, so every unit sees about the same drop. The switches are lvt, because at
 * ss and 100 C the off slvt switches of the legs leaked enough to lift the common mode by about 7 mV
-* for each 93 fins and to move the offset by several codes, and rvt switches left the nodes behind
-* them so nearly floating that bench pump found no dc point at ff. The high legs are shorter and
+* for each 93 fins and to move the offset by several codes. The high legs are shorter and
 * carry about a fifth more per fin, because at ss the sources lose headroom as the DN current grows,
 * which would compress the top codes. The UP branch copies the DN branch at code 0, with its unused
 * legs drawn as one leg that is off, its gate tied to its source, so both switch nodes carry the
