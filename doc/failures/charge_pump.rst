@@ -672,3 +672,236 @@ DN-alone cases at tt took 119 s with the present pump and 126 s with the
 former common-mode loop in it, so the loop is not the cause. The 32 more
 devices of the balance legs and their switches, with the small nodes between
 series switches, are. This is open.
+
+Balance range at ff and the sixth bit
+-------------------------------------
+
+With five bits the balance code ended at -16 and +15, and a die with the
+pump's own offset at 3 sigma at ff (9.6 ps in bench ``sensor``) needed about
+17 codes, so it ended in ``cal_fail``. The balance now has six bits, ``bal5``
+the sign, at the same step. The DN branch keeps 140 source fins and 47 sink
+fins at code 0, of which 32 units are legs: the sign unit and low legs of 1,
+2, 4, 8 and 16 units, over a base of 44 source fins and 15 sink fins. High
+legs of 1 to 16 units add the positive codes. The carries that swap 31 units
+sit at -16/-17 and +15/+16, and codes -1, 0 and +1 still differ by one unit.
+The UP branch carries an off copy of all high legs (93 source fins and 31 sink
+fins), so both switch nodes carry the same capacitance, about a quarter more
+than with five bits. Bench ``pump`` adds DN-alone cases at codes -32 and +31,
+reads ``pump_balance_step`` over -16 to +15 as before and
+``pump_balance_range`` at the code's ends, and holds DN on at every code from
+-32 to +31 with VCA and VCB at vmid, one operating point a code, to print the
+smallest and largest step of the held current against the mean step.
+
+Leakage of the legs' switches
+-----------------------------
+
+The first six-bit pump kept slvt switches on the legs' supply side, with the
+UP branch's off copy behind one off switch. Bench ``pump`` on 0adcb01 gave a
+settled common mode of -2.9, +19.4 and -4.4 mV at tt, ss and ff, where the
+five-bit pump gave -4.0, +7.8 and -5.3 mV. At ss and 100 C an off slvt
+switch of the legs' size leaks a sizeable part of a microampere into its
+leg, and the extra source current lifts the common mode. The attempts below
+are ``signoff sim`` runs of benches ``pump`` and ``sensor`` on the schematic
+of each revision, except the second, an exploratory run of the bench's lock
+case at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - common mode at tt, ss, ff (mV)
+     - worst offset before trim at ss (ps), balance codes at ss
+   * - 1. slvt switches, UP copy behind one off switch (0adcb01)
+     - -2.9, +19.4, -4.4
+     - 9.13, -10 to +3
+   * - 2. as 1, UP copy with its gate tied to its source (exploratory)
+     - ss +11.9
+     -
+   * - 3. as 2, PMOS leg of the common-mode loop 76 fins at 644 nm (7ae3362)
+     - -7.0, +7.8, -7.8
+     - 13.93, -14 to -3
+   * - 4. rvt switches, PMOS leg back at 74 fins (f4a9926)
+     - -4.3, -3.4, no dc point
+     - 7.73, -7 to +4
+   * - 5. lvt switches (c6a3117)
+     - -4.3, -1.3, no dc point
+     - 8.56, -8 to +3
+   * - 6. slvt switches, each high leg's bit switch doubled in series (18df9c7)
+     - -3.7, +8.9, -4.5
+     - 9.64, -12 to -4
+
+The third attempt met the common mode but missed ``sensor_offset`` at ss,
+because the DN branch's off high legs still leaked while the UP copy no
+longer did, and every seed's code moved by about six codes. The sixth left
+the held DN current falling by 2.3 steps between two codes at ss and the
+steps near code 0 3.9 times their mean, so a stack of off slvt switches does
+not hold its leg off at 100 C either. The pump keeps attempt 5: lvt switches
+on every leg and the UP copy's gate tied to its source. With rvt or lvt
+switches the node between an off switch and its leg is held only by leakage,
+and bench ``pump`` found no dc point for its short cases at ff by gmin or
+source stepping. The bench now starts those nodes of every pump of its short
+cases at ff's supply (sources) and at ground (sinks), from which gmin
+stepping finds the point at every corner. A start at 0.7 V did not find it
+at ff (exploratory run of the short cases). The settled, ``cal`` and held
+runs of the bench and the decks of bench ``sensor`` find theirs unaided.
+
+Held DN current at code -32
+---------------------------
+
+On 0adcb01 the held DN current of bench ``pump`` at tt rose by only 0.48 of
+the mean step from code -32 to -31. In that run the parking follower of VCA
+settled 4.7 mV above vmid at code -32 and 1.3 mV below it in an exploratory
+deck of the same pump, which added 0.1 uA to the current held into VCA. With
+VCA and VCB held, the common-mode loop and the followers have no feedback
+through the outputs, so a held operating point can settle in either state.
+The present pump gives a smallest step of 0.90 at tt and 0.76 at ss, where
+code -12 is again off by about a sixth of a step in an exploratory run of
+the same held deck, and every step is positive. The transient cases do not
+show it.
+
+Fits at tt and 0 C
+------------------
+
+Bench ``model`` at tt on 7ae3362 stopped at the fits' first temperature,
+0 C, because the held DN copy at code -8 found no dc point from the shunted
+start, by gmin stepping or by source stepping. With 100 Gohm from every node
+the point was found (exploratory run of the fits' deck). The fits now fall
+back on that shunt for a dc point alone, which draws 4 pA from a held node
+at vmid. On the present pump the guided start finds every dc point at 0, 50
+and 100 C, and the fallback is not used.
+
+Figures of the six-bit pump
+---------------------------
+
+``signoff sim signoff/abaskew.toml pump`` and ``pumpcal`` at each corner on
+the schematic of revision 9213122 (``sensor`` and ``model`` on 938bdf6,
+whose netlist differs only in a comment):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - balance step over -16 to +15, and over the whole code
+     - 0.0229, 0.0217
+     - 0.0213, 0.0198
+     - 0.0228, 0.0212
+   * - DN charge at codes -32, -16, +15 and +31 against code 0
+     - 0.316, 0.663, 1.372, 1.680
+     - 0.337, 0.674, 1.333, 1.587
+     - 0.326, 0.664, 1.371, 1.658
+   * - balance range at -32 and +31
+     - 0.680
+     - 0.587
+     - 0.658
+   * - largest step from -4 to +3 against their mean
+     - 1.118
+     - 1.111
+     - 1.118
+   * - held DN current, smallest and largest step against the mean step
+     - 0.90, 1.11
+     - 0.76, 1.10
+     - 0.90, 1.11
+   * - settled common mode, largest of three cases (mV)
+     - -4.29
+     - -1.26
+     - -4.65
+   * - gain per side (mV/ps)
+     - 0.453
+     - 0.531
+     - 0.529
+   * - gain change at vmid + 120 mV (%)
+     - -7.9
+     - -13.6
+     - -10.1
+   * - code 15 against code 4
+     - 1.94
+     - 1.84
+     - 1.30
+   * - calibration share
+     - 0.1244
+     - 0.1238
+     - 0.1306
+   * - power (uW)
+     - 56.8
+     - 52.8
+     - 67.0
+   * - bench ``pump`` run time on one core (s)
+     - 337
+     - 336
+     - 314
+
+The positive side compresses above code +15. The DN charge rises by 0.0248,
+0.0222 and 0.0246 a code from 0 to +15 at tt, ss and ff, and by 0.0193, 0.0158 and 0.0179 a
+code from +15 to +31, while the held DN current keeps within 3 % of one step
+all the way to +31 at ss. The pulsed charge therefore stops being linear
+above +15 at every corner, most at ss, but it stays monotonic, and the
+negative side stays linear down to -32. The calibration share at ff is
+0.1306 against 0.13125, where the five-bit pump gave 0.1292, because the
+larger switch nodes keep more of each pulse's charge in their own share.
+
+Bench ``sensor`` on 938bdf6:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - worst offset before trim (ps)
+     - 8.74
+     - 8.56
+     - 8.74
+   * - the pump's own offset before trim, \|mean\| + 3 sigma (ps)
+     - 11.35
+     - 11.49
+     - 10.84
+   * - balance codes of the 30 seeds, lowest and highest
+     - -9, +4
+     - -8, +3
+     - -10, +4
+   * - skew moved by one code, median over seeds at codes of 4 or more (ps)
+     - 1.06
+     - 1.23
+     - 0.92
+   * - residual after each seed's code, worst and \|mean\| + 3 sigma (ps)
+     - 1.63, 2.49
+     - 1.38, 2.13
+     - 1.40, 2.17
+   * - seeds with ``outside`` set after the code, full and ``cal``
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - smallest window less the residual (ps)
+     - 3.17
+     - 4.99
+     - 3.62
+   * - run time on one core (s)
+     - 200
+     - 189
+     - 190
+
+The pump's own offset at 3 sigma at ff, 10.8 ps, takes about 12 codes at
+0.92 ps a code, so the code's ends at -32 and +31 leave about 20 codes of
+room at every corner. The offsets differ from those of the five-bit pump
+because the devices added to the pump shift every seed's draws. Bench
+``model`` at tt chose band A 5, band B 2, trim 4 and balance 3 and met every
+row. Its fits give a balance step of 0.0237, 0.0234 and 0.0221 of the DN
+current a code at 0, 50 and 100 C, from the held currents at codes -8 and +8.
+
+Gain flatness and top trim
+--------------------------
+
+No mend of ``pump_gain_flatness`` or ``pump_trim_top`` was tried with the
+six-bit legs. Both losses come while the switches steer, from the parking
+followers and the sources' headroom at five times the default current (see
+the sections above), and the legs' supply-side switches are not in that
+path. The gain change at vmid + 120 mV is -7.9, -13.6 and -10.1 % and code 15
+gives 1.94, 1.84 and 1.30 times code 4 at tt, ss and ff, against -7.5, -12.5
+and -10.2 % and 1.92, 1.95 and 1.41 for the five-bit pump. At ss code 15 gave
+1.91 and 1.95 with slvt switches on the legs and 1.83 and 1.84 with rvt and
+lvt switches (attempts 1, 3, 4 and 5 above), so the present switches cost
+about 5 % of the top trim at ss.
