@@ -699,8 +699,9 @@ The first six-bit pump kept slvt switches on the legs' supply side, with the
 UP branch's off copy behind one off switch. Bench ``pump`` on 0adcb01 gave a
 settled common mode of -2.9, +19.4 and -4.4 mV at tt, ss and ff, where the
 five-bit pump gave -4.0, +7.8 and -5.3 mV. At ss and 100 C an off slvt
-switch of the legs' size leaks a sizeable part of a microampere into its
-leg, and the extra source current lifts the common mode. The attempts below
+switch of the legs' size leaks into its leg, and the extra source current
+lifts the common mode. Tying the UP copy's gate to its source, which leaves
+it no leakage path, took 7.5 mV off at ss (attempt 2). The attempts below
 are ``signoff sim`` runs of benches ``pump`` and ``sensor`` on the schematic
 of each revision, except the second, an exploratory run of the bench's lock
 case at ss.
@@ -773,9 +774,10 @@ and 100 C, and the fallback is not used.
 Figures of the six-bit pump
 ---------------------------
 
-``signoff sim signoff/abaskew.toml pump`` and ``pumpcal`` at each corner on
-the schematic of revision 9213122 (``sensor`` and ``model`` on 938bdf6,
-whose netlist differs only in a comment):
+``signoff sim signoff/abaskew.toml pump`` at each corner on the schematic of
+revision 9213122, and ``pumpcal`` on 335026a, which changes only a fault
+patch (``sensor`` and ``model`` on 938bdf6, whose netlist differs only in a
+comment):
 
 .. list-table::
    :header-rows: 1
