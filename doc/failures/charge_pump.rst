@@ -893,6 +893,10 @@ because the devices added to the pump shift every seed's draws. Bench
 ``model`` at tt chose band A 5, band B 2, trim 4 and balance 3 and met every
 row. Its fits give a balance step of 0.0237, 0.0234 and 0.0221 of the DN
 current a code at 0, 50 and 100 C, from the held currents at codes -8 and +8.
+Bench ``model`` at ff, bench ``line`` at ff and bench ``loop`` at tt and ff
+on 335026a met every row, and the whole loop on transistors locked with the
+balance code that the five-bit logic chose on the model (3 at tt and at ff)
+held on the six pins.
 
 Gain flatness and top trim
 --------------------------
