@@ -142,10 +142,10 @@ def trim_nets(trim):
 
 
 def balance_nets(code):
-    """The pump's balance pins for a signed code from -16 to +15, two's complement with bal4 the sign."""
-    if not -16 <= code <= 15:
-        raise MeasureError(f"balance code {code} is outside -16 to +15")
-    return {f"bal{bit}": "vdd" if (code & 31) >> bit & 1 else "0" for bit in range(5)}
+    """The pump's balance pins for a signed code from -32 to +31, two's complement with bal5 the sign."""
+    if not -32 <= code <= 31:
+        raise MeasureError(f"balance code {code} is outside -32 to +31")
+    return {f"bal{bit}": "vdd" if (code & 63) >> bit & 1 else "0" for bit in range(6)}
 
 
 def pulses_pwl(first_rise, count, vdd):
@@ -403,8 +403,15 @@ def run_stepped(folder, name, build, stop, temperature, fits):
         try:
             return run_deck(folder, f"{name}_{stepping}", build(f"{name}_{stepping}", stepping), stop, temperature, fits)
         except MeasureError:
-            if stepping == "source":
+            if stepping == "source" and stop > STEP:
                 raise
+    # A dc point that none of them finds is read with 100 Gohm from every node, which draws 4 pA from a held
+    # node at vmid, under a millionth of a held UP or DN current and added alike to the idle one. The held
+    # DN copy at code -8 at tt and 0 C needed it once the balance had six bits.
+    return run_deck(folder, f"{name}_fine", shunted(build(f"{name}_fine", "gmin"), FINE_SHUNT), stop, temperature, fits)
+
+
+FINE_SHUNT = 1e11
 
 
 def shunted(text, ohms=1e9):

@@ -451,12 +451,14 @@ def test_band_and_trim_codes():
     assert fits.band_nets(1) == {"band0": "vdd", "band1": "0", "band2": "0"}
     assert fits.trim_nets(4) == {"trim0": "0", "trim1": "0", "trim2": "vdd", "trim3": "0"}
     assert fits.trim_nets(15) == {f"trim{bit}": "vdd" for bit in range(4)}
-    assert fits.balance_nets(0) == {f"bal{bit}": "0" for bit in range(5)}
-    assert fits.balance_nets(-1) == {f"bal{bit}": "vdd" for bit in range(5)}
-    assert fits.balance_nets(5) == {"bal0": "vdd", "bal1": "0", "bal2": "vdd", "bal3": "0", "bal4": "0"}
-    assert fits.balance_nets(-16) == {"bal0": "0", "bal1": "0", "bal2": "0", "bal3": "0", "bal4": "vdd"}
-    assert fits.balance_nets(15) == {"bal0": "vdd", "bal1": "vdd", "bal2": "vdd", "bal3": "vdd", "bal4": "0"}
-    for code in (-17, 16):
+    assert fits.balance_nets(0) == {f"bal{bit}": "0" for bit in range(6)}
+    assert fits.balance_nets(-1) == {f"bal{bit}": "vdd" for bit in range(6)}
+    assert fits.balance_nets(5) == {"bal0": "vdd", "bal1": "0", "bal2": "vdd", "bal3": "0", "bal4": "0", "bal5": "0"}
+    assert fits.balance_nets(-16) == {"bal0": "0", "bal1": "0", "bal2": "0", "bal3": "0", "bal4": "vdd", "bal5": "vdd"}
+    assert fits.balance_nets(16) == {"bal0": "0", "bal1": "0", "bal2": "0", "bal3": "0", "bal4": "vdd", "bal5": "0"}
+    assert fits.balance_nets(-32) == {"bal0": "0", "bal1": "0", "bal2": "0", "bal3": "0", "bal4": "0", "bal5": "vdd"}
+    assert fits.balance_nets(31) == {"bal0": "vdd", "bal1": "vdd", "bal2": "vdd", "bal3": "vdd", "bal4": "vdd", "bal5": "0"}
+    for code in (-33, 32):
         with pytest.raises(measure.MeasureError):
             fits.balance_nets(code)
 
@@ -522,7 +524,7 @@ def test_stepped_runs_start_guided_then_fall_back_to_gmin_and_source(monkeypatch
         (folder / f"{name}.log").write_text("Initial Transient Solution\n-----\nNode Voltage\n----\nvdd 0.7\n\n")
     monkeypatch.setattr(fits, "run_deck", run_deck)
     monkeypatch.setattr(measure, "run_ngspice", run_ngspice)
-    monkeypatch.setattr(fits, "shunted", lambda text: text)
+    monkeypatch.setattr(fits, "shunted", lambda text, ohms=1e9: text)
     monkeypatch.setattr(fits, "with_nodesets", lambda text, levels: text)
     result = fits.Fits("tt", VDD, [25.0])
     assert fits.run_stepped(tmp_path, "deck", lambda name, stepping: stepping, 1e-12, 25.0, result) == {"time": [0.0]}
@@ -531,6 +533,22 @@ def test_stepped_runs_start_guided_then_fall_back_to_gmin_and_source(monkeypatch
     monkeypatch.setattr(fits, "run_deck", lambda folder, name, *args: asked.append(name) or {"time": [1.0]})
     assert fits.run_stepped(tmp_path, "deck", lambda name, stepping: stepping, 1e-12, 25.0, result) == {"time": [1.0]}
     assert asked == ["deck_shunt", "deck_guided"]
+
+    # a dc point that no start finds unshunted is read with the fine shunt, and a longer run is not
+    asked.clear()
+
+    def shunt_only(folder, name, *args):
+        asked.append(name)
+        if not name.endswith("fine"):
+            raise measure.MeasureError("no dc point")
+        return {"time": [2.0]}
+    monkeypatch.setattr(fits, "run_deck", shunt_only)
+    assert fits.run_stepped(tmp_path, "deck", lambda name, stepping: stepping, 1e-12, 25.0, result) == {"time": [2.0]}
+    assert asked == ["deck_shunt", "deck_guided", "deck_gmin", "deck_source", "deck_fine"]
+    asked.clear()
+    with pytest.raises(measure.MeasureError):
+        fits.run_stepped(tmp_path, "deck", lambda name, stepping: stepping, 1e-9, 25.0, result)
+    assert "deck_fine" not in asked
 
     def failing(*args):
         raise measure.MeasureError("no dc point")
@@ -564,6 +582,10 @@ def test_shunted_adds_the_shunt_and_cuts_the_run_to_its_initial_point():
     text = fits.shunted(DC_DECK)
     assert ".option method=trap rshunt=1e+09 noopiter\n" in text
     assert ".tran 1p 2e-12 0 1p\n" in text
+
+
+def test_fine_shunt_is_a_hundred_gohm():
+    assert ".option method=trap rshunt=1e+11 noopiter\n" in fits.shunted(DC_DECK, fits.FINE_SHUNT)
 
 
 def test_shunted_without_an_option_line_fails():
