@@ -209,6 +209,9 @@ class Run:
         """True where a row fails at this corner; a miss that signoff/pending does not list stops the tables."""
         if not self.judged(name, corner):
             return False
+        # a row reported with no bound is not an item of the spec check
+        if self.row(name).get("min") is None and self.row(name).get("max") is None:
+            return False
         if name not in self.items:
             raise TableError(f"{self.path}: the spec check has no item {name}")
         row, item = self.row(name), self.items[name]

@@ -1,4 +1,5 @@
 import csv
+import json
 import re
 import shutil
 import sys
@@ -232,6 +233,15 @@ def test_missing_row_value_fails(folder):
     path = folder / "run" / "spec" / "values.csv"
     path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith("band_overlap,ss")))
     assert_fails(folder, "band_overlap has no value at ss")
+
+
+def test_reported_row_without_bound_needs_no_item(folder):
+    # signoff lists no item for a row that has no bound, such as tree_power
+    report = json.loads((folder / "run" / "report.json").read_text())
+    assert "tree_power" not in [item["name"] for item in report["checks"]["spec"]["items"]]
+    assert run_main(folder) == 0
+    rows = markdown_rows((folder / "readme.md").read_text())
+    assert rows["tree power, both trees (mW)"][:2] == ["reported", "0.056"]
 
 
 def test_missing_values_table_fails(folder):
