@@ -248,7 +248,7 @@ The design was read again after the balance trim, the calibration by capacitance
      - The balance moves only the DN branch, about (1 + 0.0227 b) at ff. A die at 3 sigma at ff (9.6 ps) needs about 17 codes against -16 and +15, so it ends in ``cal_fail``, and on the -3 sigma dies at tt the UP branch's gain is 0.375 against the 0.35 budget, because the loop's gain differs by the balance factor between a skew that widens UP and one that widens DN.
      - major
      - A balance step of about 3 % in the DN branch's current (or a sixth bit at 2 %), so 3 sigma is covered at every corner. The gain split stays: part of the offset is a fixed charge, and nulling it with a current ratio leaves UP and DN about 1 + offset / pulse apart whichever branch is scaled (see R39's review), up to about +-18 % about their mean at 3 sigma, inside the specification's 0.2 to 0.4.
-     - COVER_R35
+     - The balance code has a sixth bit, from -32 to +31 at about 0.022 of the DN branch a code, so a die at 3 sigma of the pump's own offset takes about 12 codes at ff. Bench ``pump`` gives rows ``pump_balance_step`` (over -16 to +15) and ``pump_balance_range`` (at -32 and +31) at every corner, and bench ``sensor`` finds every seed's code inside the range at every corner. The UP and DN gains stay apart by about 1 + offset / pulse, about 14 % either side of their mean on a die at 3 sigma. Bench ``logic`` runs dies at the 3 sigma offsets of bench ``sensor`` at tt, ss and ff, each of which sets its balance and calibrates, and ``balance_fail_p36`` beyond the range.
    * - R36
      - The datasheet's and the README's result tables are refilled by scripts kept outside the project, and figures from earlier runs stay in the text: bench ``pfd``'s gain, pulse and power are from before the window was resized; the supply step is 16.9 ps in the text and 17.1 in the tables; the port table says ``vc_high`` and ``vc_low`` flag VCA only; the balance residual is "within about one code, 0.7 ps" where the pump's note gives 0.93 to 1.14 ps a code and not yet within one step; the correction range at ff is 142.1 in one and 142.2 in the other; the review table still calls the balance trim and the calibration by capacitance not built.
      - minor

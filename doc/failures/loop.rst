@@ -73,3 +73,8 @@ The logic holds ``preset`` for 16 cycles of its bias state and 3 of its start st
 The deck now runs in four parts, each from the last point of the one before. The supplies ramp over 1 ns at 2 ps steps with the clock held, the bias settles for 80 ns at 20 ps steps, the clocked power-up runs its 8.3 ns at 2 ps, and then the loop runs. A ramp at 20 ps steps stalled at the clock input. Under the macro's own loads vmid settles with a time constant of about 11 ns at tt and is within 0.2 mV of its final value after 80 ns. With this sequence bench ``loop`` at tt met every row, with vmid 0.4031 V at the end of the bias part, a common mode of 5.9 mV at lock, a loop gain of 0.293 against the model's 0.293, and a supply step of 11.2 ps (``signoff sim signoff/abaskew.toml loop --corner tt -j 1``, schematic). The ramp and the bias parts took 5 and 33 s of the bench's 840 s, which ran beside two other benches.
 
 To bring the whole run inside its 170 core-minutes the bias part now takes steps of up to 100 ps (its last point agreed with that of 20 ps steps within 25 uV on every node at tt, in 11 s against 57 s), and the clocked power-up, whose 6 ns of preset were there for the bias's decoupling, presets VC for 2 ns and ends at 4.3 ns (16 cycles). With both, bench ``loop`` at tt moved every skew by 0.001 ps or less and K by 0.00002, and at ss and ff by 0.004 ps or less and 0.00005 (``signoff sim`` of bench ``loop`` at each corner against the same bench with the 8.3 ns power-up, schematic). The path fit for the start point runs at the fits' 2 ps largest step, which moved the fitted delays by 0.12 ps or less at tt.
+
+Supply step at tt on the bands that the calibration returns to
+---------------------------------------------------------------
+
+In the whole ``.ci/run`` on revision a99344c the supply step at tt moved the skew by 12.0036 ps against the 12 ps limit, where the run on revision b3c3b4d gave 11.5 ps. The loop at tt now starts from bands 6 and 3, where the band search ends for D = 3. The earlier calibration stepped its excursions without retracing them and came back to D = 3 on bands 5 and 2, so the loop then ran on those. With the calibration's bands now fixed by D's offset from the bands it started from, it returns to bands 6 and 3 (``doc/failures/logic.rst``), on which line B and tree B together follow tile B's supply more. The cause is the line's supply sensitivity, which adds to the tree's instead of cancelling it (R13, R29), and the fix is the line's supply term, which is not built. Row ``supply_step`` stays on the list in ``signoff/pending`` with its figures at every corner.
