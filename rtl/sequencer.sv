@@ -164,7 +164,8 @@ module sequencer #(
                 timer <= '0;
             else if (timer != 5'h1f)
                 timer <= timer + 5'd1;
-            searched <= current == SEARCH || (current == TRACK && next == TRACK && searched);
+            // only a search made with the calibration already asked for counts
+            searched <= (current == SEARCH && cal_pending) || (current == TRACK && next == TRACK && searched);
             // a request is dropped by standby, and an aborted calibration
             // does not stay pending
             if (next == STANDBY)

@@ -725,6 +725,35 @@ module logic_unit_tb;
                                                                   trim));
     endtask
 
+    // a calibration asked for after a power-up without one starts from the
+    // preset and the band search, as one after a calibration does
+    task automatic request_after_tracking();
+        int waited;
+        logic preset_seen;
+
+        cases++;
+        restart(0.3, 10.0, 5.0, 27.3);
+        write_register(CONTROL, 8'h01);
+        wait_for(TRACK, 2000, waited);
+        wait_locked(2000, waited);
+        check(locked, "locks with no calibration");
+        repeat (100) @(posedge clk);
+        write_register(CONTROL, 8'h21);
+        preset_seen = 1'b0;
+        waited = 0;
+        while (state != CAL && waited < 2000) begin
+            @(posedge clk);
+            #0.3;
+            waited++;
+            if (state == SEARCH && preset && !pump_en)
+                preset_seen = 1'b1;
+        end
+        check(state == CAL, "the requested calibration starts");
+        check(preset_seen, "a calibration asked for after a power-up without one searches first");
+        wait_calibration(waited);
+        check(cal_done && !cal_fail, "the requested calibration succeeds");
+    endtask
+
     // Standby during the balance search waits for its end, and written with
     // calibrate at power-up waits for the calibration's balance search.
     task automatic standby_while_balancing(input logic at_power_up);
@@ -1003,6 +1032,7 @@ module logic_unit_tb;
         standby_while_balancing(1'b0);
         standby_while_balancing(1'b1);
         wake_balance_only();
+        request_after_tracking();
         hold_and_loss();
         balance_search(5.0);
         balance_search(-5.0);

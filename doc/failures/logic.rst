@@ -107,3 +107,8 @@ Attempt      Rule                                                  ``steps_p3_dp
 ===========  ====================================================  ===========================
 
 Attempt 3 trimmed the bench case correctly, but the unit testbench's stand-in, which settles further from the middle of its window, showed the test on the two-band counts failing. With two-band steps of 16 ps above and 4 or 5 ps below D = 5 against window edges at 2.5 and 3 ps (r of 4 and 3.2), the four-band counts differed by 12 to 14 between the sides. The two-band gap fell below the test, and the pairs trimmed to 7 and 6 (K 0.4125 and 0.375). In attempt 4 the test uses the same gap as the scaling, 2 \|gap\| > N4 - N2 summed over the first two groups, and both cases trim to 4 at K 0.3. Case ``steps_m3_dp5`` still turns one-sided (a gap of 40 against a pair sum of 50) and trims to 4. A short step inside the window ends its count at the blind count, which the scaling cannot mend, so the unit case with 4 ps steps against window edges at 5 ps trims to 3 (K 0.2625). Both attempts ran bench ``logic`` at tt on the model with the change not committed, from revision b8d6879. In both, the other 97 cases kept their trim, K, balance, count and lock time. Attempt 4 is revision 7edca66, on which bench ``logic`` ran 98 cases at tt with no failure and no listed miss. Case ``steps_p3_dp5`` now locks with the calibration done after 4954 ns instead of 4794 ns.
+
+A requested calibration skipped its band search after a power-up without one
+-----------------------------------------------------------------------------
+
+The sequencer sends a requested calibration through the preset and the band search unless a search has just run for it. Its flag for that search was set by any band search and held through tracking, so on a tile enabled without calibration the flag from the power-up's search was still set when the host asked for one later, and the calibration started from wherever tracking had left VC, which is the case of R33. The unit testbench's case ``request_after_tracking`` (enable alone, lock, then bit 5 of the control register) failed on it (``make logic-unit``, 1 failure in 44 cases). The flag is now set only by a search made while a calibration is pending, and the case passes. Bench ``logic`` gave the same 98 results after the change (``signoff sim signoff/abaskew.toml logic``, model, 0 failures), since each of its cases enables calibration at power-up.
