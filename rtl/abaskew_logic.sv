@@ -85,6 +85,7 @@ module abaskew_logic (
     logic       room;
     logic       room_up;
     logic       room_down;
+    logic       band_walking;
 
     logic       cal_step_up;
     logic       cal_step_down;
@@ -174,6 +175,7 @@ module abaskew_logic (
         .cal_gated        (cal_gated),
         .cal_arm          (cal_arm),
         .balance_known    (balance_known),
+        .band_walking     (band_walking),
         .standby_enter    (standby_enter),
         .standby_leave    (standby_leave),
         .woken            (woken),
@@ -215,7 +217,7 @@ module abaskew_logic (
         .track     (track),
         .cal_up    (cal_step_up),
         .cal_down  (cal_step_down),
-        .write     (band_write && !band_owned),
+        .write     (band_write && !band_owned && !cal_begin),
         .write_a   (band_write_a),
         .write_b   (band_write_b),
         .lead      (lead_sync),
@@ -229,7 +231,8 @@ module abaskew_logic (
         .found     (found),
         .room      (room),
         .room_up   (room_up),
-        .room_down (room_down)
+        .room_down (room_down),
+        .walking   (band_walking)
     );
 
     trim_cal #(

@@ -30,7 +30,8 @@ module band_search #(
     output logic       found,
     output logic       room,
     output logic       room_up,
-    output logic       room_down
+    output logic       room_down,
+    output logic       walking
 );
 
     localparam logic [2:0] MID         = 3'd4;
@@ -110,7 +111,6 @@ module band_search #(
     logic [2:0] next_a;
     logic [2:0] next_b;
     logic       moved;
-    logic       walking;
 
     logic [3:0] search_count;
     logic       search_started;

@@ -18,6 +18,7 @@ module sequencer #(
     input  logic       cal_gated,
     input  logic       cal_arm,
     input  logic       balance_known,
+    input  logic       band_walking,
     input  logic       standby_enter,
     input  logic       standby_leave,
     input  logic       woken,
@@ -112,13 +113,14 @@ module sequencer #(
                 // Every calibration starts from the preset and a band search,
                 // so VC starts near vmid, and then after a fixed settle, not
                 // on locked, because outside may stay set until the balance
-                // is trimmed.
+                // is trimmed. A band write still being walked holds the
+                // start, so the calibration marks the written bands.
                 TRACK:
                     if (standby_enter)
                         next = STANDBY;
                     else if (cal_pending && !searched)
                         next = SEARCH;
-                    else if (cal_pending && timer >= WAIT_LAST)
+                    else if (cal_pending && timer >= WAIT_LAST && !band_walking)
                         next = CAL;
                     else if (locked && hold_mode && !cal_pending)
                         next = HOLD;
@@ -142,9 +144,10 @@ module sequencer #(
                 WAKE:
                     if (standby_enter)
                         next = STANDBY;
-                    else if (woken && cal_enable && !balance_known)
-                        next = CAL;
-                    else if (woken)
+                    else if (woken && cal_enable && !balance_known) begin
+                        if (!band_walking)
+                            next = CAL;
+                    end else if (woken)
                         next = TRACK;
                 default:
                     next = IDLE;
@@ -166,9 +169,11 @@ module sequencer #(
                 timer <= timer + 5'd1;
             // only a search made with the calibration already asked for counts
             searched <= (current == SEARCH && cal_pending) || (current == TRACK && next == TRACK && searched);
-            // a request is dropped by standby, and an aborted calibration
-            // does not stay pending
-            if (next == STANDBY)
+            // A request is dropped as standby is entered or enable cleared,
+            // and an aborted calibration does not stay pending. One written
+            // during standby or idle, or with the write that leaves it, is
+            // kept.
+            if (next != current && (next == STANDBY || next == IDLE))
                 cal_pending <= 1'b0;
             else if (cal_start || (center && cal_enable))
                 cal_pending <= 1'b1;

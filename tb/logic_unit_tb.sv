@@ -986,6 +986,91 @@ module logic_unit_tb;
         check(state == HOLD && !pump_en, "back to hold after relock");
     endtask
 
+    // a band write taken just before the calibration starts, to the same D
+    // on other bands, is walked in full, and the calibration marks and
+    // returns to the written bands
+    task automatic band_write_before_calibration();
+        int waited;
+        int written;
+        logic [2:0] band_a_written;
+        logic [2:0] band_b_written;
+
+        cases++;
+        restart(0.3, 10.0, 5.0, 27.3);
+        write_register(CONTROL, 8'h11);
+        wait_for(TRACK, 2000, waited);
+        while (dut.u_sequencer.timer != 5'd13 && state == TRACK) begin
+            @(posedge clk);
+            #0.3;
+        end
+        band_a_written = 3'(binary(band_a) - 1);
+        band_b_written = 3'(binary(band_b) - 1);
+        written = difference();
+        write_register(BAND, {1'b0, band_b_written, 1'b0, band_a_written});
+        wait_for(CAL, 100, waited);
+        check(state == CAL, "calibration starts after the band write");
+        check(difference() == written, $sformatf("calibration starts at D = %0d, not %0d",
+                                                 difference(), written));
+        wait_calibration(waited);
+        check(cal_done && !cal_fail, "calibration after the band write succeeds");
+        repeat (2) @(posedge clk);
+        #0.3;
+        check(binary(band_a) == band_a_written && binary(band_b) == band_b_written,
+              $sformatf("calibration ends on bands %0d and %0d, not %0d and %0d", binary(band_a),
+                        binary(band_b), band_a_written, band_b_written));
+    endtask
+
+    // clearing enable drops a calibration that has not started, so a
+    // power-up without calibrate runs none
+    task automatic disable_while_pending();
+        int waited;
+        int cal_cycles;
+        logic [7:0] control;
+
+        cases++;
+        restart(0.3, 10.0, 5.0, 27.3);
+        write_register(CONTROL, 8'h11);
+        wait_for(SEARCH, 100, waited);
+        write_register(CONTROL, 8'h00);
+        repeat (10) @(posedge clk);
+        read_register(CONTROL, control);
+        check(!control[5], "no calibration pending with enable clear");
+        write_register(CONTROL, 8'h01);
+        cal_cycles = 0;
+        repeat (600) begin
+            @(posedge clk);
+            #0.3;
+            if (state == CAL)
+                cal_cycles++;
+        end
+        check(cal_cycles == 0 && locked, "a power-up without calibrate runs none");
+    endtask
+
+    // calibrate written with the standby clear is kept through the wake
+    task automatic wake_and_calibrate();
+        int waited;
+        logic [7:0] control;
+
+        cases++;
+        restart(0.3, 10.0, 5.0, 7.3);
+        pump_offset = 3.0;
+        write_register(CONTROL, 8'h11);
+        wait_calibration(waited);
+        check(cal_done && !cal_fail, "first calibration succeeds");
+        wait_locked(400, waited);
+        write_register(CONTROL, 8'h19);
+        wait_for(STANDBY, 100, waited);
+        check(state == STANDBY, "standby entered");
+        repeat (20) @(posedge clk);
+        write_register(CONTROL, 8'h31);
+        read_register(CONTROL, control);
+        check(control[5], "calibration pending after the wake write");
+        wait_for(CAL, 400, waited);
+        check(state == CAL, "calibration asked for with the wake runs");
+        wait_calibration(waited);
+        check(cal_done && !cal_fail, "calibration after the wake succeeds");
+    endtask
+
     initial begin
         gain      = 0.3;
         band_step = 10.0;
@@ -1033,6 +1118,9 @@ module logic_unit_tb;
         standby_while_balancing(1'b1);
         wake_balance_only();
         request_after_tracking();
+        band_write_before_calibration();
+        disable_while_pending();
+        wake_and_calibrate();
         hold_and_loss();
         balance_search(5.0);
         balance_search(-5.0);
