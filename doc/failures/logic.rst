@@ -112,3 +112,13 @@ A requested calibration skipped its band search after a power-up without one
 -----------------------------------------------------------------------------
 
 The sequencer sends a requested calibration through the preset and the band search unless a search has just run for it. Its flag for that search was set by any band search and held through tracking, so on a tile enabled without calibration the flag from the power-up's search was still set when the host asked for one later, and the calibration started from wherever tracking had left VC, which is the case of R33. The unit testbench's case ``request_after_tracking`` (enable alone, lock, then bit 5 of the control register) failed on it (``make logic-unit``, 1 failure in 44 cases). The flag is now set only by a search made while a calibration is pending, and the case passes. Bench ``logic`` gave the same 98 results after the change (``signoff sim signoff/abaskew.toml logic``, model, 0 failures), since each of its cases enables calibration at power-up.
+
+A band write just before a calibration moved the calibration's marked bands
+---------------------------------------------------------------------------
+
+A band write is accepted in tracking and walked one step a cycle. The sequencer entered the calibration 16 cycles after the band search whatever the walk was doing, and the band search marked the bands of that cycle, so a write taken in the last cycles of tracking left the mark part of the way along the walk. The walk then finished, and the first band step of the gain counts was taken from the mark, which moved both lines in one cycle, and the calibration returned the bands to the mark instead of the written ones. A write on the very cycle that starts the calibration was also accepted and walked under it. The unit case ``band_write_before_calibration`` writes the same D on other bands two cycles before the calibration starts and failed on it (one line a cycle, and the bands at the end). The calibration, and the balance search alone at a wake, now wait for the walk to end, and a band write on the cycle that starts a calibration is dropped.
+
+A pending calibration outlived enable, and one asked for with the wake was lost
+-------------------------------------------------------------------------------
+
+The request bit was cleared on every cycle whose next state was standby, and not at all when enable was cleared. A request pending when enable was cleared, for example during the band search of a power-up with calibrate set, stayed set, so a later power-up without calibrate still calibrated (unit case ``disable_while_pending``). A request written in standby, including with the write that clears the standby bit (0x31), was dropped on the same cycle, so the calibration asked for with the wake never ran (unit case ``wake_and_calibrate``). The request is now cleared only as standby is entered or enable is cleared. One written while the logic is idle or in standby stays pending, and the calibration follows the wake through the preset and the band search.
