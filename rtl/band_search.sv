@@ -214,15 +214,16 @@ module band_search #(
         end
     end
 
-    // register walk, and the walk back to the marked band
+    // The mark takes the bands loaded on its own edge, because a tracking
+    // step can fall on the cycle that starts the calibration.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             mark_a <= MID;
             mark_b <= MID;
             offset <= '0;
         end else if (mark) begin
-            mark_a <= band_a;
-            mark_b <= band_b;
+            mark_a <= next_a;
+            mark_b <= next_b;
             offset <= '0;
         end else if (cal_up) begin
             offset <= offset + 4'sd1;
@@ -231,6 +232,7 @@ module band_search #(
         end
     end
 
+    // register walk, and the walk back to the marked band
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             walking  <= 1'b0;

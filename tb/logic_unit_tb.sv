@@ -1071,6 +1071,33 @@ module logic_unit_tb;
         check(cal_done && !cal_fail, "calibration after the wake succeeds");
     endtask
 
+    // a tracking step taken on the cycle that starts the calibration is
+    // part of the bands the calibration marks and returns to
+    task automatic track_step_at_calibration_start();
+        int waited;
+        int start_difference;
+
+        cases++;
+        restart(0.3, 10.0, 5.0, 27.3);
+        write_register(CONTROL, 8'h11);
+        wait_for(TRACK, 2000, waited);
+        while (dut.u_sequencer.timer != 5'd12 && state == TRACK) begin
+            @(posedge clk);
+            #0.3;
+        end
+        // VC past its high limit, synchronised as the calibration starts
+        vc = 60.0;
+        wait_for(CAL, 100, waited);
+        check(state == CAL, "calibration starts after the tracking step");
+        start_difference = difference();
+        wait_calibration(waited);
+        check(cal_done && !cal_fail, "calibration after the tracking step succeeds");
+        repeat (2) @(posedge clk);
+        #0.3;
+        check(difference() == start_difference, $sformatf("calibration ends at D = %0d, not %0d",
+                                                          difference(), start_difference));
+    endtask
+
     initial begin
         gain      = 0.3;
         band_step = 10.0;
@@ -1121,6 +1148,7 @@ module logic_unit_tb;
         band_write_before_calibration();
         disable_while_pending();
         wake_and_calibrate();
+        track_step_at_calibration_start();
         hold_and_loss();
         balance_search(5.0);
         balance_search(-5.0);
