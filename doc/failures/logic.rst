@@ -118,6 +118,11 @@ A band write just before a calibration moved the calibration's marked bands
 
 A band write is accepted in tracking and walked one step a cycle. The sequencer entered the calibration 16 cycles after the band search whatever the walk was doing, and the band search marked the bands of that cycle, so a write taken in the last cycles of tracking left the mark part of the way along the walk. The walk then finished, and the first band step of the gain counts was taken from the mark, which moved both lines in one cycle, and the calibration returned the bands to the mark instead of the written ones. A write on the very cycle that starts the calibration was also accepted and walked under it. The unit case ``band_write_before_calibration`` writes the same D on other bands two cycles before the calibration starts and failed on it (one line a cycle, and the bands at the end). The calibration, and the balance search alone at a wake, now wait for the walk to end, and a band write on the cycle that starts a calibration is dropped.
 
+A tracking step on the cycle that started a calibration was left out of its mark
+--------------------------------------------------------------------------------
+
+The band search marked the bands held at the edge that starts a calibration, while a tracking step on the same cycle loaded the next ones. The mark then lay one step from the bands the calibration started on. Its first band step, taken from the mark, moved a line by two codes in one cycle, and the calibration returned the bands to the mark, not to where it had started. The unit case ``track_step_at_calibration_start`` raises VC past its high limit so that the synchronised ``vc_high`` steps D down on that cycle, and failed on it (two codes on line A, and an end at D = 3 instead of 2). The mark now takes the bands loaded on its own edge.
+
 A pending calibration outlived enable, and one asked for with the wake was lost
 -------------------------------------------------------------------------------
 
