@@ -77,4 +77,4 @@ To bring the whole run inside its 170 core-minutes the bias part now takes steps
 Supply step at tt on the bands that the calibration returns to
 ---------------------------------------------------------------
 
-In the whole ``.ci/run`` on revision a99344c the supply step at tt moved the skew by 12.0036 ps against the 12 ps limit, where the run on revision b3c3b4d gave 11.5 ps. The loop at tt now starts from bands 6 and 3, where the band search ends for D = 3. The earlier calibration stepped its excursions without retracing them and came back to D = 3 on bands 5 and 2, so the loop then ran on those. With the calibration's bands now fixed by D's offset from the bands it started from, it returns to bands 6 and 3 (``doc/failures/logic.rst``), on which line B and tree B together follow tile B's supply more. The cause is the line's supply sensitivity, which adds to the tree's instead of cancelling it (R13, R29), and the fix is the line's supply term, which is not built. Row ``supply_step`` stays on the list in ``signoff/pending`` with its figures at every corner.
+In the whole ``.ci/run`` on revisions a99344c and 62e651f the supply step at tt moved the skew by 12.0036 ps against the 12 ps limit, where the run on revision b3c3b4d gave 11.5 ps. The loop at tt now starts from bands 6 and 3, where the band search ends for D = 3. The earlier calibration stepped its excursions without retracing them and came back to D = 3 on bands 5 and 2, so the loop then ran on those. With the calibration's bands now fixed by D's offset from the bands it started from, it returns to bands 6 and 3 (``doc/failures/logic.rst``), on which line B and tree B together follow tile B's supply more. The cause is the line's supply sensitivity, which adds to the tree's instead of cancelling it (R13, R29), and the fix is the line's supply term, which is not built. Row ``supply_step`` stays on the list in ``signoff/pending`` with its figures at every corner.
