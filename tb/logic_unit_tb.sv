@@ -694,13 +694,7 @@ module logic_unit_tb;
         read_register(CONTROL, control);
         check(!control[5], "no calibration pending in standby");
         write_register(CONTROL, 8'h11);
-        cal_cycles = 0;
-        repeat (300) begin
-            @(posedge clk);
-            #0.3;
-            if (state == CAL || state == SEARCH)
-                cal_cycles++;
-        end
+        calibration_cycles(300, 1'b1, cal_cycles);
         check(cal_cycles == 0 && locked, "the wake tracks and locks with no calibration");
 
         // asked again, from a lock point moved three bands up
@@ -791,13 +785,7 @@ module logic_unit_tb;
         read_register(CONTROL, control);
         check(!control[5], "no calibration pending in standby");
         write_register(CONTROL, 8'h11);
-        waited = 0;
-        repeat (300) begin
-            @(posedge clk);
-            #0.3;
-            if (state == CAL)
-                waited++;
-        end
+        calibration_cycles(300, 1'b0, waited);
         check(waited == 0 && locked, "the wake tracks and locks with no calibration");
     endtask
 
@@ -851,6 +839,17 @@ module logic_unit_tb;
         end
         return code;
     endfunction
+
+    // cycles spent calibrating, or searching for a calibration, over a span
+    task automatic calibration_cycles(input int span, input logic with_search, output int cycles);
+        cycles = 0;
+        repeat (span) begin
+            @(posedge clk);
+            #0.3;
+            if (state == CAL || (with_search && state == SEARCH))
+                cycles++;
+        end
+    endtask
 
     task automatic wait_calibration(output int waited);
         waited = 0;
@@ -1036,13 +1035,7 @@ module logic_unit_tb;
         read_register(CONTROL, control);
         check(!control[5], "no calibration pending with enable clear");
         write_register(CONTROL, 8'h01);
-        cal_cycles = 0;
-        repeat (600) begin
-            @(posedge clk);
-            #0.3;
-            if (state == CAL)
-                cal_cycles++;
-        end
+        calibration_cycles(600, 1'b0, cal_cycles);
         check(cal_cycles == 0 && locked, "a power-up without calibrate runs none");
     endtask
 
