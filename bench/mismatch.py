@@ -8,7 +8,9 @@ from measure import MeasureError
 
 SIGMA_VT = 0.020
 # each cell draws from its own stream of the seed, so a cell added later leaves the others' draws alone
-STREAMS = {"skew_sensor": 0, "charge_pump": 1, "vc_monitor": 2}
+# line A and line B are two copies of one cell, each with its own stream
+STREAMS = {"skew_sensor": 0, "charge_pump": 1, "vc_monitor": 2, "replica_bias": 3, "run_retime": 4,
+           "delay_line_a": 5, "delay_line_b": 6}
 
 
 def subckt_body(text, cell):
@@ -40,10 +42,14 @@ def fins(words):
     raise MeasureError(f"device without nfin: {' '.join(words)}")
 
 
-def mismatched(text, cell, seed):
+def mismatched(text, cell, seed, copy=None):
     """A renamed copy of the subcircuit in which every device carries delvtrand drawn with a sigma of
-    20 mV / sqrt(nfin), from a stream fixed by the seed and the cell."""
-    draw = random.Random(seed * 1000 + STREAMS[cell])
+    20 mV / sqrt(nfin), from a stream fixed by the seed and the cell, or by the copy's name where one cell
+    has several copies on a die. The copy is named <copy or cell>_s<seed>."""
+    stream = copy or cell
+    if stream not in STREAMS:
+        raise MeasureError(f"no mismatch stream for {stream}")
+    draw = random.Random(seed * 1000 + STREAMS[stream])
     copy, devices = [], 0
     for line in subckt_body(text, cell):
         words = line.split("$")[0].split()
@@ -51,7 +57,7 @@ def mismatched(text, cell, seed):
             continue
         head = words[0].lower()
         if head == ".subckt":
-            words[1] = f"{cell}_s{seed}"
+            words[1] = f"{stream}_s{seed}"
         elif head[0] in "nm":
             if any(word.lower().startswith("delvtrand=") for word in words):
                 raise MeasureError(f"{cell} already carries delvtrand: {line}")
@@ -65,6 +71,6 @@ def mismatched(text, cell, seed):
     return copy
 
 
-def copies(text, cell, seeds):
+def copies(text, cell, seeds, copy=None):
     """The lines of one mismatched copy of the subcircuit for each seed."""
-    return [line for seed in seeds for line in mismatched(text, cell, seed)]
+    return [line for seed in seeds for line in mismatched(text, cell, seed, copy)]

@@ -598,3 +598,16 @@ def test_window_margin_refuses_garbled_brackets(bracket):
         sensor.window_margin({(1001, "upper"): bracket})
     with pytest.raises(MeasureError):
         sensor.window_margin({})
+
+
+def test_mismatch_gives_each_copy_of_a_cell_its_own_draw():
+    text = (CASES / "mismatch.sp").read_text().replace("skew_sensor", "delay_line")
+    line_a = mismatch.mismatched(text, "delay_line", 1001, "delay_line_a")
+    line_b = mismatch.mismatched(text, "delay_line", 1001, "delay_line_b")
+    assert line_a[0].split()[1] == "delay_line_a_s1001" and line_b[0].split()[1] == "delay_line_b_s1001"
+    assert line_a[1:] != line_b[1:]
+    assert mismatch.mismatched(text, "delay_line", 1001, "delay_line_a") == line_a
+    with pytest.raises(MeasureError, match="no mismatch stream"):
+        mismatch.mismatched(text, "delay_line", 1001)
+    with pytest.raises(MeasureError, match="no mismatch stream"):
+        mismatch.mismatched(text, "delay_line", 1001, "nokit_line")
