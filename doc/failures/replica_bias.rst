@@ -48,3 +48,33 @@ on a scratch netlist). The preset switches hang both 20 fF control capacitors on
 the power-up. The string is now 100 kohm, which replaces the 396 kohm string and its current
 source described above, and bench ``loop`` ends the power-up within 0.6 mV of the settled
 vmid at tt, ss and ff.
+
+Pump reference and line bias under mismatch
+-------------------------------------------
+
+The bias of revision 02633ab spread its pump reference from 0.68 to 18.7 uA over the 30 fixed
+seeds at tt (design review R37). The beta multiplier set its 75 mV across ``Rc`` with a 2-fin
+against an 8-fin device, and every output left through a one-fin PMOS mirror in weak inversion.
+The sizings below were tried on scratch copies of the bias with the seed run of bench ``bias``
+(schematic, tt, uncommitted netlists on revision 02633ab) and with a scratch deck that shifts one
+device at a time by 5 mV, whose result is scaled by 20 mV / sqrt(nfin) to a share per sigma.
+
+- Wider core and long PMOS mirrors (core 64 and 256 fins with ``Nm1`` at 160 nm, mirrors of 52
+  to 104 fins at 2 um, output diodes of 100 and 200 fins). The pump reference still reached 9.5
+  to 24.3 uA (|mean - nominal| + 3 sigma 82 %). The start-up inverter on ``core_b`` did not reach
+  ground once the core ran, so the kick device ``Nms`` kept adding current to ``core_a``, and its
+  one-fin devices gave 20 to 24 % of the reference a sigma. The start-up now has a 32-fin pull-down
+  against a one-fin 2 um pull-up, and ``Nms`` a 100 nm channel.
+- With the start-up off, ``Nm1`` at 160 nm against ``Nm2`` at 40 nm left only about 21 mV across
+  ``Rc``, since the longer device does not gain the four times its length in threshold, and the
+  2 um mirrors drew enough gate current that the output copies moved the reference. The core
+  pair is now 128 against 2048 fins at 40 nm, and the PMOS mirrors use 500 nm.
+- Undegenerated 500 nm and 1 um mirrors left ``Npa`` at 5 to 7 % of the outputs a sigma. Each
+  PMOS source now has a resistor that drops 100 mV, which the mismatch model leaves exact, so a
+  mirror's threshold offset moves its current about 2.5 times less.
+
+The long channels are a departure from the kit's usual 20 and 40 nm lengths. The mismatch model
+draws 20 mV / sqrt(nfin) whatever the length, so the long devices are not credited with their
+larger area. Bench ``bias`` on the committed sizing gives |mean - nominal| + 3 sigma of 12.2 % for
+the pump reference, 12.1 % for the band current and 11.3 % for the minimum-leg current at tt,
+and 9.3, 9.3 and 8.6 % at ss.
