@@ -30,7 +30,7 @@ Nmd core_b enable_b vss vss nmos_rvt nfin=1 l=20n $ holds core_b low
 * current a fin, 1 uA for the minimum leg and 0.18 uA for a band unit.
 Npm nb_min core_a sm sm pmos_rvt nfin=384 l=500n   $ four core currents
 Rsm vdd sm {5k*res_scale}                          $ 100 mV
-Nnm nb_min nb_min vss vss nmos_rvt nfin=400 l=1u   $ 1 uA a fin at l=40n
+Nnm nb_min nb_min vss vss nmos_rvt nfin=416 l=1u   $ 1 uA a fin at l=40n
 Npn nb_band core_a sn sn pmos_rvt nfin=384 l=500n  $ four core currents
 Rsn vdd sn {5k*res_scale}                          $ 100 mV
 Nnb nb_band nb_band vss vss nmos_rvt nfin=800 l=340n $ 0.18 uA a fin at l=40n
