@@ -75,10 +75,9 @@ device at a time by 5 mV, whose result is scaled by 20 mV / sqrt(nfin) to a shar
 
 The long channels are a departure from the kit's usual 20 and 40 nm lengths. The mismatch model
 draws 20 mV / sqrt(nfin) whatever the length, so the long devices are not credited with their
-larger area. Bench ``bias`` on the committed sizing gives |mean - nominal| + 3 sigma of 12.2 % for
+larger area. Bench ``bias`` on revision 7a8ddfb gives |mean - nominal| + 3 sigma of 12.2 % for
 the pump reference, 12.1 % for the band current and 11.3 % for the minimum-leg current at tt,
-9.3, 9.3 and 8.6 % at ss, and 13.4, 13.3 and 12.4 % at ff (schematic, revision of the commit that
-gave ``Nnm`` 416 fins).
+9.3, 9.3 and 8.6 % at ss, and 13.4, 13.3 and 12.4 % at ff (schematic).
 
 Minimum-leg current off its earlier value
 -----------------------------------------
@@ -87,10 +86,10 @@ With 400 fins on ``Nnm`` the minimum leg of a line drew 3.9 % more current than 
 of revision 02633ab at tt and ff, and 8.1 % more at ss, where the weak-inversion core runs 3.5 %
 above the earlier one. Bench ``tune`` then gave a fine range of 58.9 ps at ss against 60 ps. With
 416 fins the minimum leg is within 0.1 % of the earlier current at tt and ff and 4.1 % above it
-at ss, and bench ``tune`` gives 60.6 ps at ss (schematic, scratch copies of the bias).
+at ss, and bench ``tune`` gives 60.6 ps at ss (schematic, the bias of revision 7a8ddfb).
 
 The band step that bench ``tune`` reads from band 4 to band 5 fell from 9.33 to 8.27 ps at tt and
-from 7.92 to 7.04 ps at ss with the new bias, although the band current moved by -0.7 and +2.7 %.
+from 7.92 to 7.04 ps at ss (revisions 02633ab and 7a8ddfb, schematic), although the band current moved by -0.7 and +2.7 %.
 The band switch kicks ``nb_band``. The earlier bias let it dip by 1.2 mV and it was still 0.7 mV
 low when band 5 was measured 300 ps later, so that band's delay was read about 1 ps long. The
 new ``nb_band`` diode dips 0.4 mV and has recovered by then, so the smaller step is the settled one.
