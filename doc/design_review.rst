@@ -273,7 +273,7 @@ Fixed-seed runs were made from the netlists of the whole run on revision 0f77732
      - The replica bias spreads far past what the lines and the trim can take. Over 30 seeds the pump reference runs from 0.68 to 18.7 uA at tt (nominal 10.3; 6 seeds under 4 uA) and from 1.8 to 17.5 uA at ss; ``nb_band`` spreads 20 mV sigma (worst 52 mV low) and ``nb_min`` 30 mV sigma (worst 77 mV low), both in weak inversion, so the band and minimum-leg currents move by about 1.8 and 2.4 times per sigma. The beta multiplier's 75 mV across its resistor is set by a 2-fin against an 8-fin device (about 16 mV sigma between them), and the line's bias is copied out through one-fin PMOS mirrors (20 mV sigma). A pump reference at a third of nominal leaves K under 0.2 at trim 15 (1.92 times code 4), and the band step and fine range move with the band current.
      - critical
      - The core pair and every mirror sized for mismatch, so that the reference's 3 sigma stays inside what the trim can correct and the band and minimum currents' 3 sigma inside the band-step and range budgets; a larger voltage across the core's resistor where needed.
-     - The core pair is 128 against 2048 fins, every PMOS mirror has a 100 mV source resistor and 96 to 384 fins, and the ``nb_band`` and ``nb_min`` diodes have 800 and 400 long fins. Bench ``bias`` runs the bias of each of the 30 seeds, loaded as the nominal one, from the supply ramp to its settled point at every corner (rows ``bias_seed_count``, ``bias_seed_settled``, ``bias_seed_pump_reference``, ``bias_seed_band_current`` and ``bias_seed_min_current``). The line's seed run with each seed's own bias is bench ``line``'s (R38).
+     - The core pair is 128 against 2048 fins, every PMOS mirror has a 100 mV source resistor and 96 to 384 fins, and the ``nb_band`` and ``nb_min`` diodes have 800 and 416 long fins. Bench ``bias`` runs the bias of each of the 30 seeds, loaded as the nominal one, from the supply ramp to its settled point at every corner (rows ``bias_seed_count``, ``bias_seed_settled``, ``bias_seed_pump_reference``, ``bias_seed_band_current`` and ``bias_seed_min_current``). The line's seed run with each seed's own bias is bench ``line``'s (R38).
    * - R38
      - Whole dies lose a line: 1 of 8 at tt and at ff, 3 of 16 at ss. On the first, both leaves stop within 1 ns: the band bias sits 52 mV low, and line B, at VCB = 0.324 V (inside the VC window, 27 mV above its lower limit), swings its second starved stage only between 0.26 and 0.72 V, so every pulse after it is lost; with the nominal bias in its place line B alone still stops. Two more dies at ss lose line B with VCB at 0.30 V, inside the window. On the dies that run, the rising-edge skew at the falling-edge null passes 8 ps on 4 of 13 at ss (-13.6, -21.0, +18.2 and +41.5 ps) and reaches -28.7 ps at ff, as R21 foresaw. No bench runs a line under mismatch over its whole VC window and its bands.
      - critical
