@@ -354,6 +354,35 @@ def fixed_cell(text):
     return lambda run, corner: text
 
 
+def printed_sign(run, bench, name, corner):
+    sign = run.printed(bench, name, corner)
+    if sign not in (1, -1):
+        raise TableError(f"{name} of bench {bench} at {corner} is {sign:g}, not +1 or -1")
+    return sign
+
+
+def signed_row(name, bench, sign_name, form):
+    """A row that holds a largest magnitude, given with the sign that its bench printed beside it."""
+    def cell(run, corner):
+        value = run.row_value(name, corner)
+        text = form(printed_sign(run, bench, sign_name, corner) * value, f"row {name} at {corner}")
+        return bold(text) if run.missed(name, corner, value) else text
+    return cell
+
+
+def signed_printed(bench, key, form):
+    """A largest magnitude that no row judges (key_max_ps), with its printed sign (key_sign)."""
+    def cell(run, corner):
+        value = run.printed(bench, f"{key}_max_ps", corner)
+        return form(printed_sign(run, bench, f"{key}_sign", corner) * value, f"{key}_max_ps of bench {bench} at {corner}")
+    return cell
+
+
+def row_limit(name):
+    """The limit of a row as the configuration holds it."""
+    return lambda run: limit_text(run.row(name))
+
+
 # tables
 
 def table(label, limit, cell):
@@ -440,7 +469,8 @@ BLOCK_ROWS = [
     "divider_period", "divider_duty", "divider_power", "monitor_decisions", "monitor_kick", "monitor_power",
     "pump_gain", "pump_gain_flatness", "pump_common_mode", "pump_common_mode_settling", "pump_trim_bottom",
     "pump_trim_top", "pump_cal_share", "pump_balance_step", "pump_balance_range", "pump_power", "bias_vmid",
-    "bias_window_high", "bias_window_low", "bias_pump_reference", "bias_settle", "line_delay_rise",
+    "bias_window_high", "bias_window_low", "bias_pump_reference", "bias_settle", "bias_seed_count",
+    "bias_seed_settled", "bias_seed_pump_reference", "bias_seed_band_current", "bias_seed_min_current", "line_delay_rise",
     "line_delay_fall", "line_slope", "tune_fine_range", "line_band_step_low", "line_band_step_high",
     "line_supply_fall", "line_supply_rise",
 ]
@@ -497,6 +527,76 @@ MISMATCH = [
     table("bench ``gated`` run time (s)", "", printed("gated", "run_time_s", fixed(0))),
 ]
 
+BIAS_OUTPUTS = [("pump reference", "iref_pump", "bias_seed_pump_reference"),
+                ("band current of a 40 nm band fin at 0.25 V", "band_current", "bias_seed_band_current"),
+                ("minimum-leg current of two 40 nm fins at 0.28 V", "min_current", "bias_seed_min_current")]
+
+
+def bias_spread(label, output, unit, spread_row=None):
+    """Nominal, mean and sigma, lowest to highest seed, and |mean - nominal| + 3 sigma of one bias output."""
+    def figure(key, form=significant):
+        return printed("bias", f"seed_{output}_{key}_{unit}", form)
+    unit_text = {"ua": "uA", "mv": "mV"}[unit]
+    reach = f"seed_{output}_3sigma_{'pct' if unit == 'ua' else 'mv'}"
+    return [
+        table(f"{label}, nominal / mean / sigma ({unit_text})", "",
+              joined(" / ", figure("nominal"), figure("mean"), figure("sigma"))),
+        table(f"{label}, lowest to highest seed ({unit_text})", "", joined(" to ", figure("min"), figure("max"))),
+        table(f"{label}, \\|mean - nominal\\| + 3 sigma ({'% of nominal' if unit == 'ua' else 'mV'})",
+              row_limit(spread_row) if spread_row else "",
+              row(spread_row, fixed(1)) if spread_row else printed("bias", reach, fixed(1))),
+    ]
+
+
+BIAS_SEEDS = [entry for label, output, name in BIAS_OUTPUTS for entry in bias_spread(label, output, "ua", name)] + \
+    bias_spread("vmid", "vmid", "mv") + [
+    table("VC window above / below vmid, smallest seed (mV)", "",
+          joined(" / ", printed("bias", "seed_window_high_min_mv", fixed(1)),
+                 printed("bias", "seed_window_low_min_mv", fixed(1)))),
+    table("VC window above / below vmid, \\|mean - nominal\\| + 3 sigma (mV)", "",
+          joined(" / ", printed("bias", "seed_window_high_3sigma_mv", fixed(1)),
+                 printed("bias", "seed_window_low_3sigma_mv", fixed(1)))),
+    table("``nb_band`` / ``nb_min``, sigma (mV)", "",
+          joined(" / ", printed("bias", "seed_nb_band_sigma_mv", fixed(1)), printed("bias", "seed_nb_min_sigma_mv", fixed(1)))),
+    table("seeds not started or not settled at the end of the run", row_limit("bias_seed_settled"),
+          row("bias_seed_settled", integer)),
+    table("seeds", row_limit("bias_seed_count"), row("bias_seed_count", integer)),
+    table("bench ``bias`` run time, of which the seed run (s)", "",
+          joined(", ", printed("bias", "run_time_s", fixed(0)), printed("bias", "run_time_seeds_s", fixed(0)))),
+]
+
+LINE_POINTS = [(7, "vc_lo"), (0, "vc_hi"), (4, "vmid")]
+
+LINE_SEEDS = [
+    table("leaf edges lost or added, all seeds and points", row_limit("line_seed_missing_edges"),
+          row("line_seed_missing_edges", integer)),
+    table("of which band 7 at ``vc_lo_ref``, band 0 at ``vc_hi_ref``, band 4 at vmid", "",
+          joined(", ", *(printed("line", f"seed_missing_edges_b{band}_{level}", integer) for band, level in LINE_POINTS))),
+    table("seeds that lost or added an edge", "", printed("line", "seed_missing_seeds", integer)),
+    table("rising-edge skew at the falling-edge null, B less A, largest and its seed (ps)",
+          row_limit("line_seed_rise_skew"),
+          joined(" ", signed_row("line_seed_rise_skew", "line", "seed_rise_skew_sign", signed(1)),
+                 wrapped("(", printed("line", "seed_rise_skew_seed", integer), ")"))),
+    table("rising-edge skew at the falling-edge null, mean / sigma (ps)", "",
+          joined(" / ", printed("line", "seed_rise_skew_mean_ps", signed(1)),
+                 printed("line", "seed_rise_skew_sigma_ps", fixed(1)))),
+    table("falling leaf difference B less A at vmid less the nominal die's, largest and its seed (ps)", "",
+          joined(" ", signed_printed("line", "seed_delay_difference", signed(1)),
+                 wrapped("(", printed("line", "seed_delay_difference_seed", integer), ")"))),
+    table("falling leaf difference less the nominal die's, mean / sigma (ps)", "",
+          joined(" / ", printed("line", "seed_delay_difference_mean_ps", signed(1)),
+                 printed("line", "seed_delay_difference_sigma_ps", fixed(1)))),
+    table("correction range left, smallest and its seed (ps)", row_limit("line_seed_range"),
+          joined(" ", row("line_seed_range", fixed(1)),
+                 wrapped("(", printed("line", "seed_range_left_seed", integer), ")"))),
+    table("seeds read at vmid, seeds read at both ends", "",
+          joined(", ", printed("line", "seed_rise_skew_seeds", integer), printed("line", "seed_range_seeds", integer))),
+    table("seeds that gave both a skew and a range, of the seeds run", row_limit("line_seed_count"),
+          joined(" of ", row("line_seed_count", integer), printed("line", "seeds_run", integer))),
+    table("bench ``line`` run time, of which the seed run (s)", "",
+          joined(", ", printed("line", "run_time_s", fixed(0)), printed("line", "run_time_seeds_s", fixed(0)))),
+]
+
 RESULTS = [
     table("band A, band B, trim and balance chosen by the logic on the model", "", LOOP_CODES),
     table("lock on transistors (`lock_typical`, `lock`)", "locked", locked),
@@ -522,6 +622,12 @@ RESULTS = [
           worst(min, ["pump_offset_window_full", "pump_offset_window_cal"], fixed(2))),
     table("VC monitor trip offset over the 30 seeds, worst and largest \\|mean\\| + 3 sigma (mV)", "20",
           joined(", ", row("monitor_offset", fixed(2)), row("monitor_offset_3sigma", fixed(1)))),
+    table("pump reference of the replica bias over its 30 seeds, \\|mean - nominal\\| + 3 sigma "
+          "(% of nominal, bench `bias`)", "25", row("bias_seed_pump_reference", fixed(1))),
+    table("rising-edge skew at the falling-edge null over 30 line seeds, largest (ps, bench `line`)", "8",
+          signed_row("line_seed_rise_skew", "line", "seed_rise_skew_sign", signed(1))),
+    table("leaf edges lost or added over the line seeds at their three points (bench `line`)", "0",
+          row("line_seed_missing_edges", integer)),
     table("pump common mode settled at lock, bench `pump` (mV)", "-10 to 10", row("pump_common_mode", fixed(1))),
     table("model: loop gain after the logic's trim", "0.2 to 0.4", row("model_loop_gain", fixed(3))),
     table("model: relock after 20 us of standby with 30 C of drift (ns)", "40", row("relock", fixed(2))),
@@ -569,10 +675,14 @@ def markdown_table(run_name, header, rows):
     return lines
 
 
+def limit_cell(run, entry):
+    return entry["limit"](run) if callable(entry["limit"]) else entry["limit"]
+
+
 def figure_rows(run, entries, limits=True):
     rows = []
     for entry in entries:
-        cells = [entry["label"]] + ([entry["limit"]] if limits else []) + corner_cells(run, entry["cell"])
+        cells = [entry["label"]] + ([limit_cell(run, entry)] if limits else []) + corner_cells(run, entry["cell"])
         rows.append(cells)
     return rows
 
@@ -1081,13 +1191,15 @@ def datasheet_tables(run, run_name, case_list=LOGIC_CASES):
         "blocks": list_table(run_name, ["bench", "row", "limit", "tt", "ss", "ff"], blocks_rows(run)),
         "pfd": list_table(run_name, ["figure", "tt", "ss", "ff"], figure_rows(run, PFD, limits=False)),
         "mismatch": list_table(run_name, FIGURE_HEADER, figure_rows(run, MISMATCH)),
+        "bias_seeds": list_table(run_name, FIGURE_HEADER, figure_rows(run, BIAS_SEEDS)),
+        "line_seeds": list_table(run_name, FIGURE_HEADER, figure_rows(run, LINE_SEEDS)),
         "run_times": list_table(run_name, ["bench", "tt", "ss", "ff"], times),
         "run_totals": list_table(run_name, ["figure", "value"], totals_rows(run, totals)),
     }
 
 
 def readme_tables(run, run_name):
-    rows = [[entry["label"], entry["limit"]] + corner_cells(run, entry["cell"]) for entry in RESULTS]
+    rows = [[entry["label"], limit_cell(run, entry)] + corner_cells(run, entry["cell"]) for entry in RESULTS]
     return {"results": markdown_table(run_name, ["row", "limit", "tt", "ss", "ff"], rows)}
 
 

@@ -370,6 +370,138 @@ def test_run_needs_a_name(folder):
     assert run_main(folder, "run --> on `x`") == 1
 
 
+# seed runs of benches bias and line
+
+def seed_rows(folder, name):
+    return {line[0]: line[1:] for line in rst_tables(generate(folder)[folder / "datasheet.rst"])[name][1:]}
+
+
+def bench_log(folder, bench, corner):
+    return folder / "run" / "spec" / bench / corner / "command.log"
+
+
+def test_bias_seeds_cell_by_cell(folder):
+    rows = seed_rows(folder, "bias_seeds")
+    # limits as the configuration holds them, corners that differ in each figure
+    assert rows["pump reference, nominal / mean / sigma (uA)"] == [
+        "", "10.3 / 10.2 / 0.710", "10.4 / 10.5 / 0.790", "11.0 / 10.8 / 0.620"]
+    assert rows["pump reference, lowest to highest seed (uA)"] == ["", "8.62 to 12.0", "8.71 to 12.6", "9.51 to 12.3"]
+    assert rows["pump reference, \\|mean - nominal\\| + 3 sigma (% of nominal)"] == [
+        "at most 25 %", "21.9", "23.2", "18.6"]
+    assert rows["minimum-leg current of two 40 nm fins at 0.28 V, \\|mean - nominal\\| + 3 sigma (% of nominal)"] == [
+        "at most 20 %", "14.6", "17.1", "13.2"]
+    assert rows["VC window above / below vmid, smallest seed (mV)"] == [
+        "", "105.7 / 105.4", "100.3 / 99.8", "111.0 / 111.1"]
+    assert rows["seeds not started or not settled at the end of the run"] == ["at most 0 seeds", "0", "0", "0"]
+    assert rows["bench ``bias`` run time, of which the seed run (s)"] == ["", "6, 4", "11, 8", "8, 6"]
+
+
+def test_line_seeds_cell_by_cell(folder):
+    rows = seed_rows(folder, "line_seeds")
+    assert rows["leaf edges lost or added, all seeds and points"] == ["at most 0 edges", "0", "**5**", "0"]
+    # band 7 at vc_lo_ref, band 0 at vc_hi_ref, band 4 at vmid: 3, 0 and 2 at ss
+    assert rows["of which band 7 at ``vc_lo_ref``, band 0 at ``vc_hi_ref``, band 4 at vmid"] == [
+        "", "0, 0, 0", "3, 0, 2", "0, 0, 0"]
+    # the row holds the magnitude and the bench prints its sign apart, +1 at tt and -1 at ss and ff
+    assert rows["rising-edge skew at the falling-edge null, B less A, largest and its seed (ps)"] == [
+        "at most 8 ps", "+6.8 (1025)", "**-11.3** (1007)", "-5.1 (1019)"]
+    assert rows["rising-edge skew at the falling-edge null, mean / sigma (ps)"] == [
+        "", "+0.4 / 2.2", "-0.9 / 3.5", "+0.3 / 1.7"]
+    assert rows["falling leaf difference B less A at vmid less the nominal die's, largest and its seed (ps)"] == [
+        "", "-9.6 (1012)", "+14.1 (1020)", "-7.4 (1003)"]
+    assert rows["correction range left, smallest and its seed (ps)"] == [
+        "at least 50 ps", "118.4 (1012)", "96.7 (1020)", "131.9 (1026)"]
+    assert rows["seeds that gave both a skew and a range, of the seeds run"] == [
+        "at least 30 seeds", "30 of 30", "**28** of 30", "30 of 30"]
+    assert rows["bench ``line`` run time, of which the seed run (s)"] == ["", "424, 301", "415, 288", "571, 403"]
+
+
+def test_seed_rows_in_the_readme_and_the_blocks_table(folder):
+    documents = generate(folder)
+    results = markdown_rows(documents[folder / "readme.md"])
+    assert results["rising-edge skew at the falling-edge null over 30 line seeds, largest (ps, bench `line`)"] == [
+        "8", "+6.8", "**-11.3**", "-5.1"]
+    assert results["leaf edges lost or added over the line seeds at their three points (bench `line`)"] == [
+        "0", "0", "**5**", "0"]
+    blocks = {line[1]: line[2:] for line in rst_tables(documents[folder / "datasheet.rst"])["blocks"][1:]}
+    assert blocks["``bias_seed_band_current``"] == ["at most 20 %", "15.6", "18.0", "13.7"]
+    assert blocks["``bias_seed_count``"] == ["at least 30 seeds", "30", "30", "30"]
+
+
+def test_bias_time_is_the_time_it_prints(folder, monkeypatch):
+    monkeypatch.setattr(tables, "log_span", lambda log: pytest.fail(f"span of {log}"))
+    times = {line[0]: line[1:] for line in rst_tables(generate(folder)[folder / "datasheet.rst"])["run_times"][1:]}
+    assert times["``bias``"] == ["6", "11", "8"]
+    path = bench_log(folder, "bias", "ss")
+    path.write_text(path.read_text().replace("run_time_s = 10.7\n", "Total elapsed time (seconds) = 10.7\n"))
+    assert_fails(folder, "printed no run_time_s")
+
+
+def test_seed_limits_follow_the_configuration(folder, tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG.read_text().replace('figure = "line.seed_rise_skew_max_ps"\nmax = 8',
+                                                 'figure = "line.seed_rise_skew_max_ps"\nmax = 12'))
+    documents = tables.generate(folder / "run" / "report.json", RUN_NAME, folder / "datasheet.rst",
+                                folder / "readme.md", config, case_list=LOGIC_CASES)
+    rows = {line[0]: line[1:] for line in rst_tables(documents[folder / "datasheet.rst"])["line_seeds"][1:]}
+    assert rows["rising-edge skew at the falling-edge null, B less A, largest and its seed (ps)"] == [
+        "at most 12 ps", "+6.8 (1025)", "-11.3 (1007)", "-5.1 (1019)"]
+
+
+@pytest.mark.parametrize("bench, corner, name", [
+    ("line", "ss", "seed_range_left_seed"), ("line", "ff", "seed_rise_skew_sign"),
+    ("line", "tt", "seed_missing_edges_b0_vc_hi"), ("line", "tt", "seeds_run"),
+    ("bias", "ff", "seed_iref_pump_sigma_ua"), ("bias", "tt", "seed_window_low_min_mv"),
+    ("bias", "ss", "run_time_seeds_s")])
+def test_missing_seed_figure_fails(folder, bench, corner, name):
+    path = bench_log(folder, bench, corner)
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith(name + " ")))
+    assert_fails(folder, f"printed no {name}")
+
+
+def test_garbled_seed_figure_fails(folder):
+    path = bench_log(folder, "line", "ss")
+    path.write_text(path.read_text().replace("seed_missing_edges_b4_vmid = 2", "seed_missing_edges_b4_vmid = 2x"))
+    assert_fails(folder, "cannot read 'seed_missing_edges_b4_vmid = 2x'")
+
+
+@pytest.mark.parametrize("sign", ["0", "2", "-0.5"])
+def test_seed_sign_other_than_one_fails(folder, sign):
+    path = bench_log(folder, "line", "tt")
+    path.write_text(path.read_text().replace("seed_delay_difference_sign = -1", f"seed_delay_difference_sign = {sign}"))
+    assert_fails(folder, "seed_delay_difference_sign of bench line at tt is .*, not \\+1 or -1")
+
+
+def test_missing_seed_row_value_fails(folder):
+    path = folder / "run" / "spec" / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(True)
+                            if not line.startswith("line_seed_rise_skew,ff")))
+    assert_fails(folder, "line_seed_rise_skew has no value at ff")
+
+
+def test_seed_miss_not_pending_fails(folder):
+    path = folder / "run" / "report.json"
+    report = json.loads(path.read_text())
+    for item in report["checks"]["spec"]["items"]:
+        if item["name"] == "line_seed_missing_edges":
+            del item["pending"]
+    path.write_text(json.dumps(report))
+    assert_fails(folder, "line_seed_missing_edges missed at ss and is not listed")
+
+
+def test_seed_row_passed_outside_its_limit_fails(folder):
+    path = folder / "run" / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("bias_seed_pump_reference,ss,23.2", "bias_seed_pump_reference,ss,32.3"))
+    assert_fails(folder, "row bias_seed_pump_reference passed in the report")
+
+
+@pytest.mark.parametrize("name", ["bias_seeds", "line_seeds"])
+def test_missing_seed_table_markers_fail(folder, name):
+    path = folder / "datasheet.rst"
+    path.write_text(re.sub(rf"(?m)^\.\. (begin|end) generated table {name} .*\n", "", path.read_text()))
+    assert_fails(folder, f"no markers for table {name}")
+
+
 # cases of bench logic (sample logs of signoff sim signoff/abaskew.toml logic on revision 0dbf93b)
 
 def logic_rows(folder, name="logic"):

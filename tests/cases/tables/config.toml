@@ -40,9 +40,12 @@ deck = "bench/pump.sp"
 name = "pumpcal"
 deck = "bench/pumpcal.sp"
 
+# the nominal bias as the lines and the pump load it, then each of 30 seeds' own bias at its settled point
 [[bench]]
 name = "bias"
-deck = "bench/bias.sp"
+cell = ["replica_bias", "delay_line"]
+command = "python3 bench/bias.py"
+minutes = 5
 
 [[bench]]
 name = "tune"
@@ -173,6 +176,36 @@ figure = "line.wake_skew_ps"
 min = 50
 unit = "ps"
 about = "lines and sensor: smallest skew at the leaves before a release, both lines preset to vmid; the second sensor reads it with the opposite sign"
+
+# bench line over the 30 fixed seeds: each die with its own replica bias, retime flop and two lines, held at
+# its own bias levels, at band 7 with VC at the seed's vc_lo_ref, band 0 at its vc_hi_ref and band 4 at its vmid
+[[spec]]
+name = "line_seed_count"
+figure = "line.seeds"
+min = 30
+unit = "seeds"
+about = "delay-line seeds: dies that gave both a rising-edge skew and a correction range; a die whose line stops at a point gives neither"
+
+[[spec]]
+name = "line_seed_missing_edges"
+figure = "line.seed_missing_edges"
+max = 0
+unit = "edges"
+about = "delay-line seeds: leaf edges lost or added against the line's input edges once run has risen through the seed's retime flop, both edges of both lines at all three points, summed over the seeds"
+
+[[spec]]
+name = "line_seed_rise_skew"
+figure = "line.seed_rise_skew_max_ps"
+max = 8
+unit = "ps"
+about = "delay-line seeds: largest |rising-edge skew at the falling-edge null| over the seeds, the rising less the falling leaf difference B less A on band 4 at the seed's vmid; the static skew limit"
+
+[[spec]]
+name = "line_seed_range"
+figure = "line.seed_range_left_ps"
+min = 50
+unit = "ps"
+about = "delay-line seeds: smallest correction range left over the seeds, the smaller of (slow B less fast A) less the nominal preset difference and that difference less (fast B less slow A), falling leaf delays, slow being band 7 at vc_lo_ref and fast band 0 at vc_hi_ref; the correction_range limit"
 
 [[bench]]
 name = "logic"
@@ -450,6 +483,41 @@ figure = "bias.vmid_settle_ns"
 max = 32
 unit = "ns"
 about = "block bench: enable to vmid at 90 %; target 32 ns, the sequencer's 16 logic cycles in its bias state"
+
+[[spec]]
+name = "bias_seed_count"
+figure = "bias.seeds"
+min = 30
+unit = "seeds"
+about = "block bench: mismatch samples in the replica bias's seed run, each seed's own draw on every bias device"
+
+[[spec]]
+name = "bias_seed_settled"
+figure = "bias.seed_unsettled"
+max = 0
+unit = "seeds"
+about = "block bench: seeds whose bias has not started, or whose outputs still move, at the end of the seed run from the supply ramp"
+
+[[spec]]
+name = "bias_seed_pump_reference"
+figure = "bias.seed_iref_pump_3sigma_pct"
+max = 25
+unit = "%"
+about = "block bench: |mean less nominal| + 3 sigma of the pump reference over the seeds, in % of nominal; 25 %, what the pump trim corrects"
+
+[[spec]]
+name = "bias_seed_band_current"
+figure = "bias.seed_band_current_3sigma_pct"
+max = 20
+unit = "%"
+about = "block bench: |mean less nominal| + 3 sigma over the seeds of the current that nb_band gives a nominal 40 nm band fin at 0.25 V, in % of nominal"
+
+[[spec]]
+name = "bias_seed_min_current"
+figure = "bias.seed_min_current_3sigma_pct"
+max = 20
+unit = "%"
+about = "block bench: |mean less nominal| + 3 sigma over the seeds of the current that nb_min gives a nominal 40 nm two-fin minimum leg at 0.28 V, in % of nominal"
 
 [[spec]]
 name = "line_delay_rise"
