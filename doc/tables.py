@@ -374,13 +374,26 @@ def signed_printed(bench, key, form):
     """A largest magnitude that no row judges (key_max_ps), with its printed sign (key_sign)."""
     def cell(run, corner):
         value = run.printed(bench, f"{key}_max_ps", corner)
-        return form(printed_sign(run, bench, f"{key}_sign", corner) * value, f"{key}_max_ps of bench {bench} at {corner}")
+        sign = printed_sign(run, bench, f"{key}_sign", corner)
+        return form(sign * value, f"{key}_max_ps of bench {bench} at {corner}")
     return cell
 
 
 def row_limit(name):
     """The limit of a row as the configuration holds it."""
     return lambda run: limit_text(run.row(name))
+
+
+def row_bound(name):
+    """The limit of a row as a bare number, the form of the README's table."""
+    def limit(run):
+        low, high = run.row(name).get("min"), run.row(name).get("max")
+        if low is not None and high is not None:
+            return f"{limit_number(low)} to {limit_number(high)}"
+        if low is None and high is None:
+            return "reported"
+        return limit_number(high if low is None else low)
+    return limit
 
 
 # tables
@@ -470,8 +483,8 @@ BLOCK_ROWS = [
     "pump_gain", "pump_gain_flatness", "pump_common_mode", "pump_common_mode_settling", "pump_trim_bottom",
     "pump_trim_top", "pump_cal_share", "pump_balance_step", "pump_balance_range", "pump_power", "bias_vmid",
     "bias_window_high", "bias_window_low", "bias_pump_reference", "bias_settle", "bias_seed_count",
-    "bias_seed_settled", "bias_seed_pump_reference", "bias_seed_band_current", "bias_seed_min_current", "line_delay_rise",
-    "line_delay_fall", "line_slope", "tune_fine_range", "line_band_step_low", "line_band_step_high",
+    "bias_seed_settled", "bias_seed_pump_reference", "bias_seed_band_current", "bias_seed_min_current",
+    "line_delay_rise", "line_delay_fall", "line_slope", "tune_fine_range", "line_band_step_low", "line_band_step_high",
     "line_supply_fall", "line_supply_rise",
 ]
 COUNTED_UNITS = {"decisions", "flag", "seeds", "arms", "pulses", "edges", "phases", "comparisons", "releases",
@@ -557,7 +570,8 @@ BIAS_SEEDS = [entry for label, output, name in BIAS_OUTPUTS for entry in bias_sp
           joined(" / ", printed("bias", "seed_window_high_3sigma_mv", fixed(1)),
                  printed("bias", "seed_window_low_3sigma_mv", fixed(1)))),
     table("``nb_band`` / ``nb_min``, sigma (mV)", "",
-          joined(" / ", printed("bias", "seed_nb_band_sigma_mv", fixed(1)), printed("bias", "seed_nb_min_sigma_mv", fixed(1)))),
+          joined(" / ", printed("bias", "seed_nb_band_sigma_mv", fixed(1)),
+                 printed("bias", "seed_nb_min_sigma_mv", fixed(1)))),
     table("seeds not started or not settled at the end of the run", row_limit("bias_seed_settled"),
           row("bias_seed_settled", integer)),
     table("seeds", row_limit("bias_seed_count"), row("bias_seed_count", integer)),
@@ -571,7 +585,8 @@ LINE_SEEDS = [
     table("leaf edges lost or added, all seeds and points", row_limit("line_seed_missing_edges"),
           row("line_seed_missing_edges", integer)),
     table("of which band 7 at ``vc_lo_ref``, band 0 at ``vc_hi_ref``, band 4 at vmid", "",
-          joined(", ", *(printed("line", f"seed_missing_edges_b{band}_{level}", integer) for band, level in LINE_POINTS))),
+          joined(", ", *(printed("line", f"seed_missing_edges_b{band}_{level}", integer)
+                         for band, level in LINE_POINTS))),
     table("seeds that lost or added an edge", "", printed("line", "seed_missing_seeds", integer)),
     table("rising-edge skew at the falling-edge null, B less A, largest and its seed (ps)",
           row_limit("line_seed_rise_skew"),
@@ -623,11 +638,13 @@ RESULTS = [
     table("VC monitor trip offset over the 30 seeds, worst and largest \\|mean\\| + 3 sigma (mV)", "20",
           joined(", ", row("monitor_offset", fixed(2)), row("monitor_offset_3sigma", fixed(1)))),
     table("pump reference of the replica bias over its 30 seeds, \\|mean - nominal\\| + 3 sigma "
-          "(% of nominal, bench `bias`)", "25", row("bias_seed_pump_reference", fixed(1))),
-    table("rising-edge skew at the falling-edge null over 30 line seeds, largest (ps, bench `line`)", "8",
+          "(% of nominal, bench `bias`)",
+          row_bound("bias_seed_pump_reference"), row("bias_seed_pump_reference", fixed(1))),
+    table("rising-edge skew at the falling-edge null over 30 line seeds, largest (ps, bench `line`)",
+          row_bound("line_seed_rise_skew"),
           signed_row("line_seed_rise_skew", "line", "seed_rise_skew_sign", signed(1))),
-    table("leaf edges lost or added over the line seeds at their three points (bench `line`)", "0",
-          row("line_seed_missing_edges", integer)),
+    table("leaf edges lost or added over the line seeds at their three points (bench `line`)",
+          row_bound("line_seed_missing_edges"), row("line_seed_missing_edges", integer)),
     table("pump common mode settled at lock, bench `pump` (mV)", "-10 to 10", row("pump_common_mode", fixed(1))),
     table("model: loop gain after the logic's trim", "0.2 to 0.4", row("model_loop_gain", fixed(3))),
     table("model: relock after 20 us of standby with 30 C of drift (ns)", "40", row("relock", fixed(2))),

@@ -446,6 +446,23 @@ def test_seed_limits_follow_the_configuration(folder, tmp_path):
     rows = {line[0]: line[1:] for line in rst_tables(documents[folder / "datasheet.rst"])["line_seeds"][1:]}
     assert rows["rising-edge skew at the falling-edge null, B less A, largest and its seed (ps)"] == [
         "at most 12 ps", "+6.8 (1025)", "-11.3 (1007)", "-5.1 (1019)"]
+    results = markdown_rows(documents[folder / "readme.md"])
+    assert results["rising-edge skew at the falling-edge null over 30 line seeds, largest (ps, bench `line`)"] == [
+        "12", "+6.8", "-11.3", "-5.1"]
+
+
+class Rows:
+    def __init__(self, rows):
+        self.rows = rows
+
+    def row(self, name):
+        return self.rows[name]
+
+
+def test_row_bound_forms():
+    run = Rows({"low": {"min": 30}, "high": {"max": 0.25}, "both": {"min": -10, "max": 10}, "none": {}})
+    assert [tables.row_bound(name)(run) for name in ("low", "high", "both", "none")] == \
+        ["30", "0.25", "-10 to 10", "reported"]
 
 
 @pytest.mark.parametrize("bench, corner, name", [
