@@ -3,7 +3,10 @@
 phases, and the sensor's release after a wake."""
 
 import bisect
+import json
 import os
+import re
+import statistics
 import sys
 import time
 from dataclasses import dataclass
@@ -12,8 +15,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import fits  # noqa: E402
 import measure  # noqa: E402
-from fits import gray, instance, raw_inverter  # noqa: E402
+from fits import band_nets, gray, instance, raw_inverter  # noqa: E402
 from measure import MeasureError, column  # noqa: E402
+from mismatch import copies, mismatched, subckt_body  # noqa: E402
 
 PERIOD = 250e-12
 EDGE = 20e-12
@@ -85,6 +89,25 @@ RELEASE_FIRST_CYCLE = 7
 RELEASE_CYCLES = 4 + 1 / 16
 RELEASE_WINDOW_CYCLES = 3
 RELEASE_TAIL_CYCLES = 2
+
+# seeds
+# Each seed is one die: its own replica bias, run retime flop and two lines, each line drawn from its own
+# stream and into a nominal tree, held at the seed's bias levels with VCA and VCB at one level. Run rises
+# through the seed's flop and every edge that leaves the line afterwards must reach the leaf exactly once.
+# CI runs the binding points and make line-seeds every band at the three levels.
+SEEDS = tuple(range(1001, 1031))
+SEED_COPIES = {"run_retime": "run_retime", "delay_line_a": "delay_line", "delay_line_b": "delay_line"}
+LEVEL_NAMES = ("vc_lo", "vmid", "vc_hi")
+CI_POINTS = {"slow": (7, "vc_lo"), "fast": (0, "vc_hi"), "preset": (PRESET_BAND, "vmid")}
+# one seed a deck: a deck's time steps follow every edge in it, and ten seeds a deck took 6.5 s a seed at tt
+# where one alone took 3.8 s
+SEEDS_PER_DECK = 1
+SEED_RUN_CYCLE = 0
+SEED_EDGES = 3
+# a seed's delay may exceed the nominal one by this much and still be judged on every edge
+SEED_SLACK = 100e-12
+# an edge this many periods after run rises must pass, whatever the retimed run does
+SEED_START_LIMIT = 2.5
 
 # judgement
 RUNT_WIDTH = 0.6
@@ -362,10 +385,10 @@ def driven(node, first, points, vdd):
             f"c{node} {node} 0 {{c_local*cap_scale}}"]
 
 
-def line_with_tree(ports, side, clock, vc, band_pins, run, supply="vdd"):
+def line_with_tree(ports, side, clock, vc, band_pins, run, supply="vdd", cell="delay_line"):
     """One line into its tile tree, with the line's wire and the leaf wire."""
     out, leaf = f"l{side}", f"leaf{side}"
-    lines = [instance(f"xline{side}", "delay_line", ports, {
+    lines = [instance(f"xline{side}", cell, ports, {
         "in": clock, "out": out, "vc": vc, **band_pins, "run": run, "nb_min": "nb_min", "nb_band": "nb_band",
         "vdd": supply, "vss": "0"}),
         f"c{out} {out} 0 {{c_line_wire*cap_scale}}",
@@ -601,9 +624,9 @@ def toggle_stop():
     return FIRST_RISE + (TOGGLE_FIRST_CYCLE + TOGGLES * TOGGLE_CYCLES + TOGGLE_TAIL_CYCLES) * PERIOD
 
 
-def retime(ports):
+def retime(ports, cell="run_retime"):
     """The retime flop on the divider's clock, with the divider's input as that clock's load."""
-    return [instance("xretime", "run_retime", ports, {"clk": "d", "run": "run", "run_q": "run_q", "vdd": "vdd", "vss": "0"}),
+    return [instance("xretime", cell, ports, {"clk": "d", "run": "run", "run_q": "run_q", "vdd": "vdd", "vss": "0"}),
             "crun_q run_q 0 {c_line_wire*cap_scale}", "* divider input in place of the divider",
             *raw_inverter("divider", "d", "vdd", 4)]
 
@@ -778,6 +801,374 @@ def release_figures(data, vdd, sweep, bands):
     return figures
 
 
+# seeds
+
+def seed_ports(ports, seeds):
+    """Ports of every mismatched copy, which are those of its cell."""
+    found = dict(ports)
+    for seed in seeds:
+        for copy, cell in [*SEED_COPIES.items(), ("replica_bias", "replica_bias")]:
+            found[f"{copy}_s{seed}"] = ports[cell]
+    return found
+
+
+def reference_load(text):
+    """The pump's reference diode, the load of the bias's iref_pump output."""
+    for line in subckt_body(text, "charge_pump"):
+        words = line.split("$")[0].split()
+        if len(words) > 4 and words[0][0] in "nN" and [word.lower() for word in words[1:4]] == ["iref", "iref", "vss"]:
+            return words
+    raise MeasureError("the charge pump has no reference diode on iref")
+
+
+def seed_bias_deck(name, corner, ports, text, seeds, stepping):
+    """The replica bias of every seed at its dc point, each loaded by a copy of the pump's reference diode."""
+    load = reference_load(text)
+    lines = ["abaskew line bench: bias levels of the seeds", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
+             f"vsup vdd 0 {corner.vdd}"]
+    lines += copies(text, "replica_bias", seeds)
+    saved = []
+    for seed in seeds:
+        nodes = {"nb_min": f"nb_min_{seed}", "nb_band": f"nb_band_{seed}", "iref_pump": f"iref_bias_{seed}",
+                 "vmid": f"vmid_{seed}", "vc_hi_ref": f"vc_hi_{seed}", "vc_lo_ref": f"vc_lo_{seed}"}
+        lines += [instance(f"xbias{seed}", f"replica_bias_s{seed}", ports, {"enable": "vdd", **nodes, "vdd": "vdd", "vss": "0"})]
+        lines += [f"c{node} {node} 0 {{c_local*cap_scale}}" for node in nodes.values()]
+        lines += [f"viref{seed} iref_bias_{seed} iref_{seed} 0",
+                  " ".join([f"{load[0]}_{seed}", f"iref_{seed}", f"iref_{seed}", "0", "0"] + load[5:])]
+        saved += [f"v({node}_{seed})" for node in BIAS_NODES] + [f"i(viref{seed})"]
+    return "\n".join(lines + [DC_AID, ".option method=trap" + (" gminsteps=0" if stepping == "source" else ""),
+                              ".tran 1p 2p", ".save " + " ".join(saved), ".control", "set num_threads=1", "set wr_singlescale",
+                              "set wr_vecnames", "run", f"wrdata {name}.dat " + " ".join(saved), ".endc", ".end"]) + "\n"
+
+
+def seed_levels(corner, ports, text, seeds, times):
+    """{seed: bias levels} from one dc point of every seed's bias, by ngspice's own sequence or else by source
+    stepping alone."""
+    for stepping in ("gmin", "source"):
+        name = f"seed_bias_{stepping}"
+        try:
+            data = run(corner, name, seed_bias_deck(name, corner, ports, text, seeds, stepping), 2e-12, times)
+            return {seed: {**{node: column(data, f"v({node}_{seed})")[0] for node in BIAS_NODES},
+                           "iref": column(data, f"i(viref{seed})")[0]} for seed in seeds}
+        except MeasureError:
+            if stepping == "source":
+                raise
+
+
+def seed_die(ports, seed):
+    """One die of a seed: a buffer, the seed's retime flop and its two lines, each into a nominal tree."""
+    lines = [f".subckt seed_die_s{seed} clk_src run_src vc nb_min nb_band band0 band1 band2 vdd",
+             f"rclock clk_src clk {{{SOURCE_OHMS}*res_scale}}", f"rrun run_src run {{{SOURCE_OHMS}*res_scale}}",
+             "crun run 0 {c_local*cap_scale}",
+             instance("xbuf", "input_buffer", ports, {"in": "clk", "out_a": "a", "out_b": "b", "out_div": "d", "vdd": "vdd", "vss": "0"})]
+    lines += [f"c{node} {node} 0 {{c_local*cap_scale}}" for node in "abd"]
+    lines += retime(ports, f"run_retime_s{seed}")
+    pins = {f"band{bit}": f"band{bit}" for bit in range(3)}
+    for side in "ab":
+        body, _, leaf = line_with_tree(ports, side, side, "vc", pins, "run_q", cell=f"delay_line_{side}_s{seed}")
+        lines += body + raw_inverter(f"sense{side}", leaf, "vdd", 3)
+    return lines + [f".ends seed_die_s{seed}"]
+
+
+def seed_cells(text, ports, seeds):
+    """The mismatched copies and the die of each seed."""
+    lines = []
+    for seed in seeds:
+        for copy, cell in SEED_COPIES.items():
+            lines += mismatched(text, cell, seed, copy if copy != cell else None)
+        lines += seed_die(ports, seed)
+    return lines
+
+
+def run_rise():
+    return FIRST_RISE + (SEED_RUN_CYCLE + 1 / 3) * PERIOD
+
+
+def seed_stop(anchors):
+    """End of a point's run: the last judged pulse falls and reaches the leaf, with room for a slower seed."""
+    last_fall = FIRST_RISE + (SEED_RUN_CYCLE + 1 + SEED_EDGES) * PERIOD + PERIOD / 2
+    return last_fall + max(anchors.values()) + SEED_SLACK + PERIOD / 2 + 2 * EDGE
+
+
+def level_index(side, level):
+    """Index of the sweep's VC level at which a line sat nearest the level, with VCB mirrored about vmid."""
+    index = LEVEL_NAMES.index(level)
+    return index if side == "a" else len(LEVEL_NAMES) - 1 - index
+
+
+def point_anchors(sweep, band, level):
+    """{(side, kind): nominal delay from the line's input to its leaf} at a band and VC level."""
+    return {(side, kind): sweep[f"line_{kind}"][side][band][level_index(side, level)] + sweep["tree"][side][band]
+            for side in "ab" for kind in ("rise", "fall")}
+
+
+def seed_deck(name, corner, ports, cells, levels, band, level, seeds, stop):
+    lines = head(f"abaskew line bench: seeds {seeds[0]} to {seeds[-1]} on band {band} with VC at {level}", corner)
+    lines += cells
+    lines.append(clock_source("clk", corner.vdd, stop)[0])
+    lines.append(f"vrun run_src 0 pwl(0 0 {run_rise():.9g} 0 {run_rise() + EDGE:.9g} {corner.vdd})")
+    pins = band_nets(band)
+    saved = []
+    for seed in seeds:
+        lines += [f"vnb_min_{seed} nb_min_{seed} 0 {levels[seed]['nb_min']:.9g}",
+                  f"vnb_band_{seed} nb_band_{seed} 0 {levels[seed]['nb_band']:.9g}",
+                  f"vvc_{seed} vc_{seed} 0 {levels[seed][level]:.9g}",
+                  f"x{seed} clk_src run_src vc_{seed} nb_min_{seed} nb_band_{seed} {pins['band0']} {pins['band1']} {pins['band2']} vdd"
+                  f" seed_die_s{seed}"]
+        saved += [f"v(x{seed}.{node})" for node in ("a", "b", "run_q", "leafa", "leafb")]
+    return "\n".join(lines + tail(name, stop, saved)) + "\n"
+
+
+def source_edges(kind, stop):
+    """Middle of each edge of one kind of the clock source."""
+    first = FIRST_RISE + EDGE / 2 + (PERIOD / 2 if kind == "fall" else 0.0)
+    return [first + cycle * PERIOD for cycle in range(int((stop - first) / PERIOD) + 1)]
+
+
+def own_delay(inputs, outputs, anchor, period):
+    """The delay that pairs the output edges with the input edges best: the anchor moved by the median offset of
+    the outputs from their nearest expected edges, within half a period. With no output near it stays the anchor."""
+    if not inputs:
+        raise MeasureError("no input edges to pair")
+    offsets = []
+    for output in outputs:
+        nearest = min((output - edge - anchor for edge in inputs), key=abs)
+        if abs(nearest) < period / 2:
+            offsets.append(nearest)
+    return anchor + statistics.median(offsets) if offsets else anchor
+
+
+def leaf_read(inputs, enabled, outputs, sources, anchor, period):
+    """Leaf edges lost or added against the input edges of one kind, paired at the line's own delay, and the
+    delay of the last enabled input edge's leaf edge from its source edge, None where that edge has not exactly
+    one leaf edge."""
+    passing = [edge for edge, flag in zip(inputs, enabled) if flag]
+    if not passing:
+        return edge_errors(inputs, enabled, outputs, [anchor] * len(inputs), period), None
+    delay = own_delay(passing, outputs, anchor, period)
+    errors = edge_errors(inputs, enabled, outputs, [delay] * len(inputs), period)
+    last = passing[-1]
+    found = [output for output in outputs if abs(output - last - delay) < period / 2]
+    before = [source for source in sources if source <= last]
+    if not before:
+        raise MeasureError(f"no source edge before the input edge at {last * 1e9:.4f} ns")
+    return errors, (found[0] - before[-1] if len(found) == 1 else None)
+
+
+def seed_point(data, vdd, seed, anchors):
+    """{(side, kind): (edges lost or added, leaf delay or None)} of one seed at one point. Every input edge that
+    comes 2.5 periods after run rises must pass, so a die whose flop never lets the lines start is counted."""
+    moments = column(data, "time")
+    stop = moments[-1]
+    start = run_rise()
+    run_q = column(data, f"v(x{seed}.run_q)")
+    found = {}
+    for (side, kind), anchor in anchors.items():
+        clock = f"x{seed}.{side}"
+        inputs, enabled = passed(moments, data, vdd, clock, kind, start - PERIOD, anchor + SEED_SLACK, run_q)
+        if len(inputs) < SEED_EDGES + 1:
+            raise MeasureError(f"the input of line {side} of seed {seed} has {len(inputs)} {kind}s to judge")
+        outputs = measure.crossings(moments, column(data, f"v(x{seed}.leaf{side})"), vdd / 2, kind)
+        errors, delay = leaf_read(inputs, enabled, outputs, source_edges(kind, stop), anchor, PERIOD)
+        errors += sum(1 for edge, flag in zip(inputs, enabled) if not flag and edge >= start + SEED_START_LIMIT * PERIOD)
+        found[side, kind] = (errors, delay)
+    return found
+
+
+def rise_skew(delays):
+    """Rising-edge skew at the falling-edge null, B less A, from {(side, kind): leaf delay}."""
+    return (delays["b", "rise"] - delays["a", "rise"]) - (delays["b", "fall"] - delays["a", "fall"])
+
+
+def range_left(slow, fast, preset):
+    """Correction range left at the smaller end: the lines' falling leaf delays {side: delay} on band 7 at the low
+    end of the VC window (slow) and on band 0 at the high end (fast) span B less A from fast B less slow A to slow
+    B less fast A, about the nominal die's preset difference."""
+    most = slow["b"] - fast["a"]
+    least = fast["b"] - slow["a"]
+    return min(most - preset, preset - least)
+
+
+def worst_seed(values):
+    """(seed, value) of the largest |value|, sign kept; the lowest seed wins a tie."""
+    if not values:
+        raise MeasureError("no seed gave the figure")
+    return max(sorted(values.items()), key=lambda item: abs(item[1]))
+
+
+def null_skew(levels, fall_a, fall_b, rise_a, rise_b, vmid):
+    """Rising-edge skew at the falling-edge null with VCA = vmid + x and VCB = vmid - x: the falling leaf
+    difference B less A is interpolated linearly over VC between the levels at which both lines were read, and
+    the rising difference is read at its zero. None where the falling difference keeps one sign over the window."""
+    if not len(levels) == len(fall_a) == len(fall_b) == len(rise_a) == len(rise_b) or len(levels) < 2:
+        raise MeasureError("each line needs a delay at every VC level")
+    if any(after <= before for before, after in zip(levels, levels[1:])):
+        raise MeasureError("the VC levels do not rise")
+
+    def at(values, level):
+        return levels_at(levels, values, [level])[0]
+    reach = min(levels[-1] - vmid, vmid - levels[0])
+    offsets = sorted({level - vmid for level in levels if abs(level - vmid) <= reach} |
+                     {vmid - level for level in levels if abs(level - vmid) <= reach} | {-reach, reach})
+    falls = [at(fall_b, vmid - offset) - at(fall_a, vmid + offset) for offset in offsets]
+    for (before, after), (low, high) in zip(zip(offsets, offsets[1:]), zip(falls, falls[1:])):
+        if low == 0 or (low < 0) != (high < 0):
+            offset = before + (after - before) * low / (low - high) if low != high else before
+            return at(rise_b, vmid - offset) - at(rise_a, vmid + offset)
+    if falls[-1] == 0:
+        return at(rise_b, vmid - offsets[-1]) - at(rise_a, vmid + offsets[-1])
+    return None
+
+
+def spread(values):
+    """Mean and sigma over the seeds."""
+    if len(values) < 2:
+        raise MeasureError(f"{len(values)} seeds are too few for a sigma")
+    return statistics.fmean(values), statistics.stdev(values)
+
+
+def seed_figures(reads, preset):
+    """Figures over the seeds from reads[seed][(band, level)] = {(side, kind): (errors, leaf delay or None)};
+    preset is the nominal die's falling leaf difference B less A on the preset band at vmid. Gives the figures
+    and the seeds that lost or added an edge."""
+    points = sorted({point for found in reads.values() for point in found})
+    figures = {"seeds_run": len(reads)}
+    lost = {point: sum(count for found in reads.values() for count, _ in found.get(point, {}).values()) for point in points}
+    figures["seed_missing_edges"] = sum(lost.values())
+    for (band, level), count in lost.items():
+        figures[f"seed_missing_edges_b{band}_{level}"] = count
+    losing = sorted(seed for seed, found in reads.items() if any(count for read in found.values() for count, _ in read.values()))
+    figures["seed_missing_seeds"] = len(losing)
+
+    def delays(seed, name):
+        read = reads[seed].get(CI_POINTS[name])
+        if read is None:
+            return None
+        values = {key: delay for key, (_, delay) in read.items()}
+        return None if None in values.values() else values
+    skews, differences, ranges = {}, {}, {}
+    for seed in reads:
+        at_preset = delays(seed, "preset")
+        if at_preset is not None:
+            skews[seed] = rise_skew(at_preset)
+            differences[seed] = at_preset["b", "fall"] - at_preset["a", "fall"] - preset
+        slow, fast = delays(seed, "slow"), delays(seed, "fast")
+        if slow is not None and fast is not None:
+            ranges[seed] = range_left({side: slow[side, "fall"] for side in "ab"}, {side: fast[side, "fall"] for side in "ab"}, preset)
+    figures["seeds"] = sum(1 for seed in reads if seed in skews and seed in ranges)
+    for key, values in (("seed_rise_skew", skews), ("seed_delay_difference", differences)):
+        figures.update(worst_figures(key, values))
+    figures["seed_range_seeds"] = len(ranges)
+    if ranges:
+        seed = min(sorted(ranges), key=lambda key: ranges[key])
+        figures["seed_range_left_ps"], figures["seed_range_left_seed"] = ranges[seed] * 1e12, seed
+    return figures, losing
+
+
+def worst_figures(key, values):
+    """How many seeds gave a figure, its largest |value| with that value's sign and seed, and its mean and sigma."""
+    figures = {f"{key}_seeds": len(values)}
+    if values:
+        seed, worst = worst_seed(values)
+        figures[f"{key}_max_ps"] = abs(worst) * 1e12
+        figures[f"{key}_sign"] = 1 if worst >= 0 else -1
+        figures[f"{key}_seed"] = seed
+    if len(values) > 1:
+        middle, sigma = spread(list(values.values()))
+        figures[f"{key}_mean_ps"], figures[f"{key}_sigma_ps"] = middle * 1e12, sigma * 1e12
+    return figures
+
+
+def null_figures(reads, levels):
+    """Rising-edge skew at the falling-edge null of each seed on each band that was read at every VC level,
+    both lines on the band. A band whose null lies outside the VC window gives none, and one with a missing read
+    is counted apart."""
+    skews, unread, outside = {}, 0, 0
+    for seed, found in reads.items():
+        for band in sorted({band for band, _ in found}):
+            read = [found.get((band, level)) for level in LEVEL_NAMES]
+            if any(point is None or any(delay is None for _, delay in point.values()) for point in read):
+                unread += 1
+                continue
+            series = {key: [point[key][1] for point in read] for key in read[0]}
+            skew = null_skew([levels[seed][level] for level in LEVEL_NAMES], series["a", "fall"], series["b", "fall"],
+                             series["a", "rise"], series["b", "rise"], levels[seed]["vmid"])
+            if skew is None:
+                outside += 1
+            else:
+                skews[seed, band] = skew
+    figures = worst_figures("seed_null_skew", skews)
+    if skews:
+        figures["seed_null_skew_seed"], figures["seed_null_skew_band"] = worst_seed(skews)[0]
+    figures["seed_null_unread"], figures["seed_null_outside"] = unread, outside
+    return figures
+
+
+def seed_groups(seeds):
+    return [seeds[start:start + SEEDS_PER_DECK] for start in range(0, len(seeds), SEEDS_PER_DECK)]
+
+
+def seed_run(corner, ports, text, sweep, times, points):
+    """reads[seed][(band, level)] at every point, a deck for each point and group of seeds, and the seeds' bias
+    levels."""
+    ports = seed_ports(ports, SEEDS)
+    levels = seed_levels(corner, ports, text, SEEDS, times)
+    decks = []
+    for group in seed_groups(list(SEEDS)):
+        cells = seed_cells(text, ports, group)
+        for band, level in points:
+            anchors = point_anchors(sweep, band, level)
+            stop = seed_stop(anchors)
+            name = f"seeds_b{band}_{level}_{group[0]}"
+            decks.append((name, seed_deck(name, corner, ports, cells, levels, band, level, group, stop), stop, group, (band, level), anchors))
+
+    reads = {seed: {} for seed in SEEDS}
+    for name, deck_text, stop, group, point, anchors in decks:
+        data = run(corner, name, deck_text, stop, times)
+        for seed in group:
+            reads[seed][point] = seed_point(data, corner.vdd, seed, anchors)
+    return reads, levels
+
+
+def save_reads(path, reads, levels, preset):
+    """The reads of a seed run, so that runs over other bands can be judged together."""
+    table = {str(seed): {f"{band} {level}": {f"{side} {kind}": list(value) for (side, kind), value in read.items()}
+                         for (band, level), read in found.items()} for seed, found in reads.items()}
+    Path(path).write_text(json.dumps({"preset": preset, "levels": {str(seed): values for seed, values in levels.items()},
+                                      "reads": table}, indent=1) + "\n")
+
+
+def load_reads(paths):
+    """reads, levels and the nominal preset difference of several seed runs at one corner. Each run must hold
+    the same seeds and the same preset difference, and no point twice."""
+    reads, levels, presets = {}, {}, set()
+    if not paths:
+        raise MeasureError("no seed runs to merge")
+    for path in paths:
+        try:
+            saved = json.loads(Path(path).read_text())
+            presets.add(saved["preset"])
+            for seed, values in saved["levels"].items():
+                levels[int(seed)] = values
+            for seed, found in saved["reads"].items():
+                into = reads.setdefault(int(seed), {})
+                for point, read in found.items():
+                    band, level = point.split()
+                    key = (int(band), level)
+                    if key in into:
+                        raise MeasureError(f"{path} reads seed {seed} at band {band}, {level} again")
+                    if level not in LEVEL_NAMES:
+                        raise MeasureError(f"{path} holds an unknown level {level}")
+                    into[key] = {tuple(name.split()): (int(value[0]), value[1]) for name, value in read.items()}
+        except (OSError, ValueError, KeyError, TypeError, IndexError) as error:
+            raise MeasureError(f"{path} is not a readable seed run: {error}") from None
+    if len(presets) != 1:
+        raise MeasureError(f"the runs give {len(presets)} different nominal preset differences")
+    if set(reads) != set(levels):
+        raise MeasureError("the runs do not hold the same seeds in their reads and their bias levels")
+    return reads, levels, presets.pop()
+
+
 # bench
 
 def bias_levels(corner, ports, times):
@@ -815,11 +1206,14 @@ def run(corner, name, text, stop, times):
     return data
 
 
-def line_bench(corner):
+def line_bench(corner, seed_band=None):
+    """The nominal parts and the seeds at the binding points, or with a band given the nominal sweep and the
+    seeds on that band at the three VC levels, whose reads are kept for make line-seeds."""
     began = time.monotonic()
     if not Path(corner.netlist).is_file():
         raise MeasureError(f"{corner.netlist} does not exist")
-    ports = fits.subckt_ports(Path(corner.netlist).read_text())
+    text = Path(corner.netlist).read_text()
+    ports = fits.subckt_ports(text)
     times = {}
     figures = {}
 
@@ -843,6 +1237,34 @@ def line_bench(corner):
     for side in "ab":
         figures[f"line_{side}{PRESET_BAND}_delay_ps"] = sweep["line_fall"][side][PRESET_BAND][mid] * 1e12
 
+    if seed_band is None:
+        figures.update(other_figures(corner, ports, levels, sweep, times))
+    preset = leaf["b"][PRESET_BAND][mid] - leaf["a"][PRESET_BAND][mid]
+    points = list(CI_POINTS.values()) if seed_band is None else [(seed_band, level) for level in LEVEL_NAMES]
+    seeds_began = time.monotonic()
+    reads, seed_bias = seed_run(corner, ports, text, sweep, times, points)
+    seeded, losing = seed_figures(reads, preset)
+    figures.update(seeded)
+    save_reads(corner.folder / "seed_reads.json", reads, seed_bias, preset)
+    if seed_band is not None:
+        figures.update(null_figures(reads, seed_bias))
+    figures["run_time_seeds_s"] = time.monotonic() - seeds_began
+
+    for name, seconds in times.items():
+        figures[f"run_time_{name}_s"] = seconds
+    figures["run_time_s"] = time.monotonic() - began
+    print("line bench: schematic at the corner's temperature; the correction range is read from the preset point,"
+          " both lines on band 4 with VCA and VCB at vmid")
+    print(f"seed run: seeds {SEEDS[0]} to {SEEDS[-1]}, each with its own bias, retime flop and lines, both lines at "
+          + ", ".join(f"band {point[0]} with VC at {point[1]}" for point in points))
+    print("seeds that lost or added an edge: " + (" ".join(str(seed) for seed in losing) or "none"))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def other_figures(corner, ports, levels, sweep, times):
+    """Band changes, run toggles and releases after a wake, on the nominal die."""
+    figures = {}
     switched = switch_figures(run(corner, "switch", switch_deck("switch", corner, ports, levels), switch_stop(), times),
                               corner.vdd, sweep)
     figures["band_changes"] = switched["changes"]
@@ -869,25 +1291,35 @@ def line_bench(corner):
 
     figures["runts"] = switched["runts"] + toggled["runts"] + released["runts"]
     figures["missing_edges"] = switched["missing"] + toggled["missing"] + released["missing"]
-    for name, seconds in times.items():
-        figures[f"run_time_{name}_s"] = seconds
-    figures["run_time_s"] = time.monotonic() - began
-    print("line bench: schematic at the corner's temperature; the correction range is read from the preset point,"
-          " both lines on band 4 with VCA and VCB at vmid")
+    return figures
+
+
+def merge(paths):
+    """Figures of the seed runs of make line-seeds, judged together."""
+    reads, levels, preset = load_reads(paths)
+    figures, losing = seed_figures(reads, preset)
+    figures.update(null_figures(reads, levels))
+    print("seeds that lost or added an edge: " + (" ".join(str(seed) for seed in losing) or "none"))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def main():
-    if len(sys.argv) != 1:
-        print("usage: line.py", file=sys.stderr)
+def main(arguments):
+    """line.py [ci] runs the bench, line.py band<N> the nominal sweep and the seeds on band N at every VC level,
+    and line.py merge FILE... judges the kept reads of such runs together."""
+    if arguments[:1] == ["merge"]:
+        merge(arguments[1:])
+        return
+    arguments = arguments or ["ci"]
+    if len(arguments) != 1 or not re.fullmatch(r"ci|band[0-7]", arguments[0]):
+        print("usage: line.py [ci|band<0-7>] | line.py merge FILE...", file=sys.stderr)
         sys.exit(2)
-    line_bench(Corner.from_environment())
+    line_bench(Corner.from_environment(), None if arguments[0] == "ci" else int(arguments[0][4:]))
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (MeasureError, KeyError, OSError) as error:
         print(f"line bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import fits  # noqa: E402
 import line  # noqa: E402
 import measure  # noqa: E402
 import netlists  # noqa: E402
@@ -317,3 +318,297 @@ def test_run_retime_is_transistors_with_a_reason_on_every_device():
     assert netlists.unscaled_passives(path) == []
     devices = [text for text in path.read_text().splitlines() if text[:1].upper() == "N"]
     assert devices and all("$" in text for text in devices)
+
+
+# seeds
+
+def test_own_delay_moves_the_anchor_to_the_outputs():
+    inputs = [k * T for k in range(6)]
+    outputs = [edge + 320 * PS for edge in inputs[1:]]
+    assert line.own_delay(inputs, outputs, 280 * PS, T) == pytest.approx(320 * PS)
+    # a line 70 ps faster than the anchor is not paired with the input before
+    assert line.own_delay(inputs, [edge + 210 * PS for edge in inputs], 280 * PS, T) == pytest.approx(210 * PS)
+    assert line.own_delay(inputs, [], 280 * PS, T) == pytest.approx(280 * PS)
+    with pytest.raises(measure.MeasureError):
+        line.own_delay([], outputs, 280 * PS, T)
+
+
+def test_leaf_read_counts_and_reads_from_the_source_edge():
+    sources = [k * T for k in range(10)]
+    inputs = [edge + 20 * PS for edge in sources[2:8]]
+    enabled = [False, False, True, True, True, True]
+    outputs = [edge + 330 * PS for edge in inputs[2:]]
+    errors, delay = line.leaf_read(inputs, enabled, outputs, sources, 280 * PS, T)
+    assert errors == 0
+    assert delay == pytest.approx(350 * PS)
+    # the last edge lost: counted, and no delay read
+    errors, delay = line.leaf_read(inputs, enabled, outputs[:-1], sources, 280 * PS, T)
+    assert (errors, delay) == (1, None)
+    # an edge from a disabled input is added
+    errors, _ = line.leaf_read(inputs, enabled, [inputs[1] + 330 * PS] + outputs, sources, 280 * PS, T)
+    assert errors == 1
+
+
+def test_leaf_read_counts_every_edge_of_a_stopped_line():
+    sources = [k * T for k in range(10)]
+    inputs = [edge + 20 * PS for edge in sources[2:8]]
+    enabled = [False] + [True] * 5
+    assert line.leaf_read(inputs, enabled, [], sources, 280 * PS, T) == (5, None)
+    # a line that passes one pulse and stops
+    assert line.leaf_read(inputs, enabled, [inputs[1] + 300 * PS], sources, 280 * PS, T) == (4, None)
+
+
+def seed_data(stopped=False, run_q_rises=True):
+    """One die: both line inputs clocked, line A's leaf 300 ps behind its input with the rise 10 ps later,
+    line B's 320 ps behind, or stopped."""
+    moments = grid(2.0e-9, 0.5e-12)
+    rises = [line.FIRST_RISE + 15 * PS + k * T for k in range(7)]
+    clock = wave(moments, clock_events(rises))
+    run_on = line.run_rise() + T / 2
+    run_q = wave(moments, [(run_on, VDD)] if run_q_rises else [])
+    # pulses that the retimed run lets through open on a rise with run_q high
+    passing = [rise for rise in rises if run_q_rises and rise > run_on]
+    leaf_a = wave(moments, [event for rise in passing for event in ((rise + 310 * PS, VDD), (rise + T / 2 + 300 * PS, 0.0))])
+    leaf_b = [0.0] * len(moments) if stopped else \
+        wave(moments, [event for rise in passing for event in ((rise + 320 * PS, VDD), (rise + T / 2 + 320 * PS, 0.0))])
+    return {"time": moments, "v(x1001.a)": clock, "v(x1001.b)": clock, "v(x1001.run_q)": run_q,
+            "v(x1001.leafa)": leaf_a, "v(x1001.leafb)": leaf_b}
+
+
+SEED_ANCHORS = {("a", "rise"): 280 * PS, ("a", "fall"): 280 * PS, ("b", "rise"): 290 * PS, ("b", "fall"): 290 * PS}
+
+
+def test_seed_point_reads_both_edges_of_a_running_die():
+    found = line.seed_point(seed_data(), VDD, 1001, SEED_ANCHORS)
+    assert all(errors == 0 for errors, _ in found.values())
+    # the source's edges cross half the supply 10 ps after they start and the line inputs 5 ps after that
+    assert found["a", "rise"][1] == pytest.approx(315 * PS, abs=0.5 * PS)
+    assert found["a", "fall"][1] == pytest.approx(305 * PS, abs=0.5 * PS)
+    assert found["b", "fall"][1] == pytest.approx(325 * PS, abs=0.5 * PS)
+
+
+def test_seed_point_counts_a_stopped_line():
+    found = line.seed_point(seed_data(stopped=True), VDD, 1001, SEED_ANCHORS)
+    assert found["a", "rise"][0] == 0
+    assert found["b", "rise"][0] >= line.SEED_EDGES and found["b", "fall"][0] >= line.SEED_EDGES
+    assert found["b", "rise"][1] is None and found["b", "fall"][1] is None
+
+
+def test_seed_point_counts_a_die_whose_flop_never_starts_the_lines():
+    found = line.seed_point(seed_data(run_q_rises=False), VDD, 1001, SEED_ANCHORS)
+    assert all(errors >= line.SEED_EDGES - 1 for errors, _ in found.values())
+    assert all(delay is None for _, delay in found.values())
+
+
+def test_seed_point_fails_on_a_missing_column():
+    data = seed_data()
+    del data["v(x1001.leafb)"]
+    with pytest.raises(measure.MeasureError):
+        line.seed_point(data, VDD, 1001, SEED_ANCHORS)
+
+
+def test_rise_skew_is_the_rise_less_the_fall_difference():
+    delays = {("a", "rise"): 200 * PS, ("a", "fall"): 190 * PS, ("b", "rise"): 230 * PS, ("b", "fall"): 205 * PS}
+    # rises 30 ps apart, falls 15 ps apart
+    assert line.rise_skew(delays) == pytest.approx(15 * PS)
+    swapped = {("a", "rise"): 190 * PS, ("a", "fall"): 200 * PS, ("b", "rise"): 205 * PS, ("b", "fall"): 230 * PS}
+    assert line.rise_skew(swapped) == pytest.approx(-15 * PS)
+
+
+def test_range_left_takes_the_smaller_end():
+    slow = {"a": 300 * PS, "b": 320 * PS}
+    fast = {"a": 140 * PS, "b": 150 * PS}
+    # slow B less fast A is 180 ps and fast B less slow A -150 ps: 164 and 166 ps about a preset of 16 ps
+    assert line.range_left(slow, fast, 16 * PS) == pytest.approx(164 * PS)
+    # 190 and 140 ps about -10 ps
+    assert line.range_left(slow, fast, -10 * PS) == pytest.approx(140 * PS)
+
+
+def test_worst_seed_keeps_the_sign_in_either_order():
+    assert line.worst_seed({1001: 3.0, 1002: -7.0, 1003: 5.0}) == (1002, -7.0)
+    assert line.worst_seed({1001: -5.0, 1002: 7.0, 1003: 3.0}) == (1002, 7.0)
+    assert line.worst_seed({1003: 2.0, 1001: -2.0}) == (1001, -2.0)
+    with pytest.raises(measure.MeasureError):
+        line.worst_seed({})
+
+
+def seed_reads(skews, stopped=()):
+    """Reads of seeds whose lines differ only in the rising delay of line B at the preset point."""
+    reads = {}
+    for seed, skew in skews.items():
+        good = {("a", "rise"): (0, 200 * PS), ("a", "fall"): (0, 200 * PS), ("b", "rise"): (0, 216 * PS + skew),
+                ("b", "fall"): (0, 216 * PS)}
+        slow = {("a", "rise"): (0, 300 * PS), ("a", "fall"): (0, 300 * PS), ("b", "rise"): (0, 320 * PS), ("b", "fall"): (0, 320 * PS)}
+        fast = {("a", "rise"): (0, 140 * PS), ("a", "fall"): (0, 140 * PS), ("b", "rise"): (0, 150 * PS), ("b", "fall"): (0, 150 * PS)}
+        if seed in stopped:
+            slow[("b", "fall")] = (3, None)
+            slow[("b", "rise")] = (2, None)
+        reads[seed] = {line.CI_POINTS["preset"]: good, line.CI_POINTS["slow"]: slow, line.CI_POINTS["fast"]: fast}
+    return reads
+
+
+def test_seed_figures_known_answer():
+    figures, losing = line.seed_figures(seed_reads({1001: 4 * PS, 1002: -9 * PS, 1003: 2 * PS}), 16 * PS)
+    assert figures["seeds"] == 3 and figures["seeds_run"] == 3 and losing == []
+    assert figures["seed_missing_edges"] == 0
+    assert figures["seed_rise_skew_max_ps"] == pytest.approx(9)
+    assert figures["seed_rise_skew_sign"] == -1 and figures["seed_rise_skew_seed"] == 1002
+    assert figures["seed_rise_skew_mean_ps"] == pytest.approx(-1)
+    assert figures["seed_rise_skew_sigma_ps"] == pytest.approx(7, abs=0.01)
+    assert figures["seed_delay_difference_max_ps"] == pytest.approx(0, abs=1e-9)
+    # slow B less fast A 180 ps is 164 above the preset of 16 ps; fast B less slow A -150 ps is 166 below
+    assert figures["seed_range_left_ps"] == pytest.approx(164)
+
+
+def test_seed_figures_count_a_stopped_line_and_leave_its_seed_out():
+    figures, losing = line.seed_figures(seed_reads({1001: 4 * PS, 1002: -9 * PS, 1003: 2 * PS}, stopped=(1002,)), 16 * PS)
+    assert figures["seed_missing_edges"] == 5
+    assert figures["seed_missing_edges_b7_vc_lo"] == 5 and figures["seed_missing_edges_b0_vc_hi"] == 0
+    assert losing == [1002] and figures["seed_missing_seeds"] == 1
+    assert figures["seeds"] == 2 and figures["seed_range_seeds"] == 2
+    # its preset point still reads
+    assert figures["seed_rise_skew_seeds"] == 3
+
+
+def test_seed_figures_with_no_seed_give_no_worst():
+    reads = seed_reads({1001: 0.0}, stopped=(1001,))
+    reads[1001][line.CI_POINTS["preset"]][("a", "fall")] = (3, None)
+    figures, _ = line.seed_figures(reads, 16 * PS)
+    assert figures["seeds"] == 0
+    assert "seed_rise_skew_max_ps" not in figures and "seed_range_left_ps" not in figures
+
+
+def test_null_skew_interpolates_the_falling_null():
+    levels = [0.3, 0.4, 0.5]
+    # line A's fall speeds up 100 ps/V, B's the same, B 12 ps behind at vmid: with VCA up and VCB down by x
+    # the difference is 12 ps + 2 * 100 ps/V * x, zero at x = -60 mV
+    fall_a = [210 * PS, 200 * PS, 190 * PS]
+    fall_b = [222 * PS, 212 * PS, 202 * PS]
+    # rises 10 ps later than falls on B only
+    rise_a = list(fall_a)
+    rise_b = [value + 10 * PS for value in fall_b]
+    assert line.null_skew(levels, fall_a, fall_b, rise_a, rise_b, 0.4) == pytest.approx(10 * PS)
+    # the lines swapped meet at x = +60 mV with the rising difference reversed
+    assert line.null_skew(levels, fall_b, fall_a, rise_b, rise_a, 0.4) == pytest.approx(-10 * PS)
+    # a rising difference that moves with VC is read where the falls meet, not at vmid
+    rise_b = [value + 10 * PS + offset for value, offset in zip(fall_b, (6 * PS, 0.0, -6 * PS))]
+    # at x = -60 mV VCB is 0.46 V, 3.6 ps below its vmid offset
+    assert line.null_skew(levels, fall_a, fall_b, rise_a, rise_b, 0.4) == pytest.approx(6.4 * PS)
+
+
+def test_null_skew_none_outside_the_window_and_garbled_input_fails():
+    levels = [0.3, 0.4, 0.5]
+    fall_a = [210 * PS, 200 * PS, 190 * PS]
+    far = [value + 50 * PS for value in fall_a]
+    assert line.null_skew(levels, fall_a, far, fall_a, far, 0.4) is None
+    with pytest.raises(measure.MeasureError):
+        line.null_skew(levels, fall_a, far[:2], fall_a, far, 0.4)
+    with pytest.raises(measure.MeasureError):
+        line.null_skew([0.5, 0.4, 0.3], fall_a, far, fall_a, far, 0.4)
+
+
+def test_spread_needs_two_seeds():
+    assert line.spread([1.0, 3.0]) == pytest.approx((2.0, 2 ** 0.5))
+    with pytest.raises(measure.MeasureError):
+        line.spread([1.0])
+
+
+def test_reads_round_trip_and_refuse_garbled_files(tmp_path):
+    reads = seed_reads({1001: 4 * PS, 1002: -9 * PS})
+    levels = {seed: {"vmid": 0.4, "vc_lo": 0.3, "vc_hi": 0.5} for seed in reads}
+    line.save_reads(tmp_path / "one.json", reads, levels, 16 * PS)
+    loaded, loaded_levels, preset = line.load_reads([tmp_path / "one.json"])
+    assert loaded == reads and loaded_levels == levels and preset == pytest.approx(16 * PS)
+    # the same point twice
+    with pytest.raises(measure.MeasureError):
+        line.load_reads([tmp_path / "one.json", tmp_path / "one.json"])
+    (tmp_path / "bad.json").write_text('{"preset": 1e-11, "levels": {}, "reads": {"1001": {"4": {}}}}')
+    with pytest.raises(measure.MeasureError):
+        line.load_reads([tmp_path / "bad.json"])
+    (tmp_path / "cut.json").write_text((tmp_path / "one.json").read_text()[:200])
+    with pytest.raises(measure.MeasureError):
+        line.load_reads([tmp_path / "cut.json"])
+    with pytest.raises(measure.MeasureError):
+        line.load_reads([tmp_path / "none.json"])
+    with pytest.raises(measure.MeasureError):
+        line.load_reads([])
+
+
+def test_merge_fails_on_a_missing_run(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "bench" / "line.py"), "merge", str(tmp_path / "none.json")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "line bench failed" in done.stderr
+
+
+def test_bench_refuses_an_unknown_mode():
+    done = subprocess.run([sys.executable, str(ROOT / "bench" / "line.py"), "band9"], capture_output=True, text=True)
+    assert done.returncode == 2
+
+
+def cells_text():
+    return "\n".join((ROOT / "spice" / f"{cell}.sp").read_text()
+                     for cell in ("input_buffer", "delay_line", "tile_tree", "run_retime", "replica_bias", "charge_pump"))
+
+
+def test_seed_decks_take_each_seed_its_own_copies_and_levels(tmp_path):
+    text = cells_text()
+    ports = line.seed_ports(fits.subckt_ports(text), [1001, 1002])
+    corner = line.Corner("header.spice", "cells.spice", tmp_path, VDD, "tt", 25.0)
+    cells = line.seed_cells(text, ports, [1001])
+    levels = {1001: {"nb_min": 0.31, "nb_band": 0.27, "vmid": 0.4, "vc_lo": 0.2951, "vc_hi": 0.51}}
+    deck = line.seed_deck("seeds", corner, ports, cells, levels, 7, "vc_lo", [1001], 2e-9)
+    for name in ("delay_line_a_s1001", "delay_line_b_s1001", "run_retime_s1001"):
+        assert f".subckt {name} " in deck
+    assert "vvc_1001 vc_1001 0 0.2951" in deck
+    assert "x1001 clk_src run_src vc_1001 nb_min_1001 nb_band_1001 0 0 vdd vdd seed_die_s1001" in deck
+    bias = line.seed_bias_deck("bias", corner, ports, text, [1001, 1002], "gmin")
+    assert bias.count("replica_bias_s100") == 4
+    assert "Nref_1002 iref_1002 iref_1002 0 0 nmos_rvt" in bias
+
+
+def test_reference_load_is_the_pump_diode():
+    assert line.reference_load(cells_text())[1:4] == ["iref", "iref", "vss"]
+    with pytest.raises(measure.MeasureError):
+        line.reference_load(".subckt charge_pump iref vss\nNx a iref vss vss nmos_rvt nfin=2\n.ends\n")
+
+
+def band_reads(fall_a, fall_b, rise_a, rise_b, band=4):
+    """Reads of one seed on one band at the three VC levels."""
+    return {(band, level): {("a", "fall"): (0, fall_a[index]), ("b", "fall"): (0, fall_b[index]),
+                            ("a", "rise"): (0, rise_a[index]), ("b", "rise"): (0, rise_b[index])}
+            for index, level in enumerate(line.LEVEL_NAMES)}
+
+
+def test_null_figures_known_answer_and_counts():
+    levels = {seed: {"vc_lo": 0.3, "vmid": 0.4, "vc_hi": 0.5} for seed in (1001, 1002, 1003, 1004)}
+    fall_a = [210 * PS, 200 * PS, 190 * PS]
+    fall_b = [222 * PS, 212 * PS, 202 * PS]
+    reads = {1001: band_reads(fall_a, fall_b, fall_a, [value + 10 * PS for value in fall_b]),
+             1002: band_reads(fall_a, fall_b, [value + 4 * PS for value in fall_a], fall_b),
+             1003: band_reads(fall_a, [value + 50 * PS for value in fall_b], fall_a, fall_b),
+             1004: band_reads(fall_a, fall_b, fall_a, fall_b)}
+    reads[1004][4, "vc_hi"][("b", "rise")] = (2, None)
+    figures = line.null_figures(reads, levels)
+    assert figures["seed_null_skew_seeds"] == 2
+    assert figures["seed_null_skew_max_ps"] == pytest.approx(10)
+    assert figures["seed_null_skew_sign"] == 1
+    assert (figures["seed_null_skew_seed"], figures["seed_null_skew_band"]) == (1001, 4)
+    assert figures["seed_null_skew_mean_ps"] == pytest.approx(3)
+    assert figures["seed_null_outside"] == 1 and figures["seed_null_unread"] == 1
+
+
+def test_anchors_read_line_b_at_the_mirrored_level():
+    sweep = {"line_rise": {"a": {7: [300e-12, 200e-12, 150e-12]}, "b": {7: [160e-12, 210e-12, 310e-12]}},
+             "line_fall": {"a": {7: [290e-12, 190e-12, 140e-12]}, "b": {7: [150e-12, 200e-12, 300e-12]}},
+             "tree": {"a": {7: 60e-12}, "b": {7: 80e-12}}}
+    anchors = line.point_anchors(sweep, 7, "vc_lo")
+    assert anchors["a", "rise"] == pytest.approx(360e-12) and anchors["a", "fall"] == pytest.approx(350e-12)
+    assert anchors["b", "rise"] == pytest.approx(390e-12) and anchors["b", "fall"] == pytest.approx(380e-12)
+
+
+def test_source_edges_cross_half_way_through_the_clock_edges():
+    rises, falls = line.source_edges("rise", 1e-9), line.source_edges("fall", 1e-9)
+    assert rises[0] == pytest.approx(line.FIRST_RISE + line.EDGE / 2)
+    assert falls[0] == pytest.approx(line.FIRST_RISE + T / 2 + line.EDGE / 2)
+    assert rises[1] - rises[0] == pytest.approx(T)
