@@ -9,7 +9,7 @@ RTL := $(wildcard rtl/*.sv)
 # the parameter package must be compiled before the blocks that import it
 MODEL := model/abaskew_params.sv $(filter-out model/abaskew_params.sv,$(sort $(wildcard model/*.sv)))
 
-.PHONY: check test lint reset-test logic-unit logic-bench model-cases loop model signoff plots bench-% tables wires2x wires-run crossings clean
+.PHONY: check test lint reset-test logic-unit logic-bench model-cases loop model signoff plots bench-% tables wires2x wires-run crossings line-seeds clean
 
 # everything that CI runs: the tests, then every configuration through signoff run
 check: test
@@ -133,6 +133,30 @@ build/crossings/%.status:
 	    $(SIGNOFF) sim $(CONFIG) $(basename $*) $$($(PYTHON) doc/crossings.py args $$crossing) -j 1 \
 	        --out build/crossings/$* > build/crossings/$*.log 2>&1; \
 	    status=$$?; echo "status = $$status" > $@; echo "seconds = $$(( $$(date +%s) - start ))" >> $@
+
+# bench line's seeds on every band at the three VC levels, one band a run of the bench, judged together in
+# build/line-seeds/CORNER/results.txt
+LINE_SEEDS = build/line-seeds/$(CORNER)
+LINE_SEEDS_BANDS := 0 1 2 3 4 5 6 7
+
+line-seeds:
+	rm -rf $(LINE_SEEDS)
+	mkdir -p $(LINE_SEEDS)
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -j $(JOBS) $(foreach band,$(LINE_SEEDS_BANDS),$(LINE_SEEDS)/band$(band).status); \
+	{ printf 'revision = %s\ncommand = %s\ndate = %s\ncorner = %s\nseconds = %s\n' "$$(git describe --always --dirty)" \
+	    'make line-seeds CORNER=$(CORNER) JOBS=$(JOBS)' "$$(date -u '+%Y-%m-%d %H:%M UTC')" '$(CORNER)' "$$(( $$(date +%s) - start ))"; \
+	  cat $(foreach band,$(LINE_SEEDS_BANDS),$(LINE_SEEDS)/band$(band).status); \
+	  $(PYTHON) bench/line.py merge $(foreach band,$(LINE_SEEDS_BANDS),$(LINE_SEEDS)/band$(band)/spec/line/$(CORNER)/seed_reads.json) 2>&1; \
+	  echo "merge_status = $$?"; } > $(LINE_SEEDS)/results.txt; \
+	cat $(LINE_SEEDS)/results.txt
+
+# one band of the seeds
+$(LINE_SEEDS)/band%.status:
+	@echo "line seeds on band $* at $(CORNER)"; start=$$(date +%s); \
+	    $(SIGNOFF) sim $(CONFIG) line --corner $(CORNER) -D line_points=band$* -j 1 --out $(LINE_SEEDS)/band$* \
+	        > $(LINE_SEEDS)/band$*.log 2>&1; \
+	    status=$$?; { echo "band$*_status = $$status"; echo "band$*_seconds = $$(( $$(date +%s) - start ))"; } > $@
 
 clean:
 	rm -rf build
