@@ -102,7 +102,9 @@ CI_POINTS = {"slow": (7, "vc_lo"), "fast": (0, "vc_hi"), "preset": (PRESET_BAND,
 # one seed a deck: a deck's time steps follow every edge in it, and ten seeds a deck took 6.5 s a seed at tt
 # where one alone took 3.8 s
 SEEDS_PER_DECK = 1
-SEED_RUN_CYCLE = 0
+# run rises ahead of the clock's first rise, which passes it to the lines, and the next three pulses are judged
+# after that first one
+SEED_RUN_RISE = FIRST_RISE - 2 * PERIOD / 3
 SEED_EDGES = 3
 # a seed's delay may exceed the nominal one by this much and still be judged on every edge
 SEED_SLACK = 100e-12
@@ -880,13 +882,9 @@ def seed_cells(text, ports, seeds):
     return lines
 
 
-def run_rise():
-    return FIRST_RISE + (SEED_RUN_CYCLE + 1 / 3) * PERIOD
-
-
 def seed_stop(anchors):
     """End of a point's run: the last judged pulse falls and reaches the leaf, with room for a slower seed."""
-    last_fall = FIRST_RISE + (SEED_RUN_CYCLE + 1 + SEED_EDGES) * PERIOD + PERIOD / 2
+    last_fall = FIRST_RISE + SEED_EDGES * PERIOD + PERIOD / 2
     return last_fall + max(anchors.values()) + SEED_SLACK + PERIOD / 2 + 2 * EDGE
 
 
@@ -906,7 +904,7 @@ def seed_deck(name, corner, ports, cells, levels, band, level, seeds, stop):
     lines = head(f"abaskew line bench: seeds {seeds[0]} to {seeds[-1]} on band {band} with VC at {level}", corner)
     lines += cells
     lines.append(clock_source("clk", corner.vdd, stop)[0])
-    lines.append(f"vrun run_src 0 pwl(0 0 {run_rise():.9g} 0 {run_rise() + EDGE:.9g} {corner.vdd})")
+    lines.append(f"vrun run_src 0 pwl(0 0 {SEED_RUN_RISE:.9g} 0 {SEED_RUN_RISE + EDGE:.9g} {corner.vdd})")
     pins = band_nets(band)
     saved = []
     for seed in seeds:
@@ -960,7 +958,7 @@ def seed_point(data, vdd, seed, anchors):
     comes 2.5 periods after run rises must pass, so a die whose flop never lets the lines start is counted."""
     moments = column(data, "time")
     stop = moments[-1]
-    start = run_rise()
+    start = SEED_RUN_RISE
     run_q = column(data, f"v(x{seed}.run_q)")
     found = {}
     for (side, kind), anchor in anchors.items():

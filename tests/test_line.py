@@ -364,7 +364,7 @@ def seed_data(stopped=False, run_q_rises=True):
     moments = grid(2.0e-9, 0.5e-12)
     rises = [line.FIRST_RISE + 15 * PS + k * T for k in range(7)]
     clock = wave(moments, clock_events(rises))
-    run_on = line.run_rise() + T / 2
+    run_on = line.SEED_RUN_RISE + T / 2
     run_q = wave(moments, [(run_on, VDD)] if run_q_rises else [])
     # pulses that the retimed run lets through open on a rise with run_q high
     passing = [rise for rise in rises if run_q_rises and rise > run_on]
