@@ -142,13 +142,15 @@ LINE_SEEDS_BANDS := 0 1 2 3 4 5 6 7
 line-seeds:
 	rm -rf $(LINE_SEEDS)
 	mkdir -p $(LINE_SEEDS)
-	@start=$$(date +%s); \
+	@start=$$(date +%s); revision=$$(git describe --always --dirty); began=$$(date -u '+%Y-%m-%d %H:%M UTC'); \
 	$(MAKE) --no-print-directory -j $(JOBS) $(foreach band,$(LINE_SEEDS_BANDS),$(LINE_SEEDS)/band$(band).status); \
-	{ printf 'revision = %s\ncommand = %s\ndate = %s\ncorner = %s\nseconds = %s\n' "$$(git describe --always --dirty)" \
-	    'make line-seeds CORNER=$(CORNER) JOBS=$(JOBS)' "$$(date -u '+%Y-%m-%d %H:%M UTC')" '$(CORNER)' "$$(( $$(date +%s) - start ))"; \
+	{ printf 'revision = %s\ncommand = %s\ndate = %s\ncorner = %s\nseconds = %s\n' "$$revision" \
+	    'make line-seeds CORNER=$(CORNER) JOBS=$(JOBS)' "$$began" '$(CORNER)' "$$(( $$(date +%s) - start ))"; \
 	  cat $(foreach band,$(LINE_SEEDS_BANDS),$(LINE_SEEDS)/band$(band).status); \
 	  $(PYTHON) bench/line.py merge $(foreach band,$(LINE_SEEDS_BANDS),$(LINE_SEEDS)/band$(band)/spec/line/$(CORNER)/seed_reads.json) 2>&1; \
-	  echo "merge_status = $$?"; } > $(LINE_SEEDS)/results.txt; \
+	  echo "merge_status = $$?"; \
+	  grep -h "line bench failed" $(foreach band,$(LINE_SEEDS_BANDS),$(LINE_SEEDS)/band$(band)/spec/line/$(CORNER)/command.log) 2>/dev/null; \
+	  } > $(LINE_SEEDS)/results.txt; \
 	cat $(LINE_SEEDS)/results.txt
 
 # one band of the seeds
