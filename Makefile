@@ -135,7 +135,7 @@ build/crossings/%.status:
 	    status=$$?; echo "status = $$status" > $@; echo "seconds = $$(( $$(date +%s) - start ))" >> $@
 
 # bench line's seeds on every band at the three VC levels, judged together in build/line-seeds/CORNER/results.txt
-# Each band is a run of the bench of its own, because the bench's 15 minute time-out holds one band at ss
+# Each band is a run of the bench of its own, because the bench's 15 minute time-out holds one band
 # but not all eight.
 LINE_SEEDS = build/line-seeds/$(CORNER)
 LINE_SEEDS_BANDS := 0 1 2 3 4 5 6 7
