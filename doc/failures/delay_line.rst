@@ -154,17 +154,18 @@ open.
 Edges lost under mismatch
 -------------------------
 
-The seed run of bench ``line`` on revision c30fd1c (30 dies, each with its own replica bias,
-retime flop and two lines held at that bias, schematic) lost or added leaf edges on 28 dies
-at tt and ff and 26 at ss. At band 7 with VC at vc_lo_ref only the two dies whose nb_min sat
-above 0.38 V passed every edge at tt (nominal 0.349 V). At band 4 and vmid, every die whose
-nb_band sat below 0.26 V lost edges at tt (nominal 0.291 V), and band 0 at vc_hi_ref lost
-none at either corner. On the dies that ran at vmid, the rising-edge skew at the
-falling-edge null spread with a sigma of 22.6 ps at tt and 29.6 ps at ss and reached 44.6
-and 96.9 ps (76.9 ps at ff). The sweep of make line-seeds at tt on b589953, the same bench,
-lost edges at every band and VC level but band 0 at vc_hi_ref, from 6 on band 0 at vmid to
-247 on band 7 at vc_lo_ref. The causes are those of design review rows R21, R37 and R38: the
-band and minimum currents leave the replica bias through one-fin mirrors in weak inversion,
-and each line starves its rising and falling edges through separate mirrors. The fix is the
-resize of both blocks for mismatch, with one starving device shared by the two pull-downs of
-a cell and the minimum leg and starved stages sized for every seed's own bias.
+The seed run of bench ``line`` on revisions c30fd1c (tt and ss) and b589953 (ff, the same
+bench) (30 dies, each with its own replica bias, retime flop and two lines held at that
+bias, schematic) lost or added leaf edges on 28 dies at tt and ff and 26 at ss. At band 7
+with VC at vc_lo_ref only the two dies whose nb_min sat above 0.38 V passed every edge at tt
+(nominal 0.349 V). At band 4 and vmid, every die whose nb_band sat below 0.26 V lost edges
+at tt (nominal 0.291 V), and band 0 at vc_hi_ref lost none at any of the three corners. On
+the dies that ran at vmid, the rising-edge skew at the falling-edge null spread with a sigma
+of 22.6 ps at tt and 29.6 ps at ss and reached 44.6 and 96.9 ps (76.9 ps at ff). The sweep
+of make line-seeds at tt on b589953 lost edges at every band and VC level but band 0 at
+vc_hi_ref, from 6 on band 0 at vmid to 247 on band 7 at vc_lo_ref. The causes are those of
+design review rows R21, R37 and R38: the band and minimum currents leave the replica bias
+through one-fin mirrors in weak inversion, and each line starves its rising and falling
+edges through separate mirrors. The fix is the resize of both blocks for mismatch, with one
+starving device shared by the two pull-downs of a cell and the minimum leg and starved
+stages sized for every seed's own bias.
