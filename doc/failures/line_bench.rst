@@ -57,3 +57,8 @@ The run times below are from ``signoff sim signoff/abaskew.toml BENCH --corner C
 +-------+--------+-------------+------------+
 
 The line figures before and after agree to 0.0001 ps at every corner, and every row of the bench is met at each. The tt time of bench ``line`` before is from a run on the same revision outside this comparison, with sweep 119 s, band changes 74 s, toggles 79 s and releases 241 s. At ff the band-change deck still stops at 1.9 ps at the buffer input (0.54 ns) and is run again at 1.3 ps, which takes 31,255 steps. The release deck is the largest share (200 to 226 s a corner), with two sensors, the pump, both lines and their trees over 74 periods at the largest step.
+
+A line that merges pulses in the nominal sweep
+----------------------------------------------
+
+A sizing of the shared-device cells with 8-fin and 2-fin pull-ups merged line A's first two pulses after the quiet start at band 7 with VC at vc_lo_ref at ss (revision 679699c, schematic). The nominal sweep pairs each output edge with its input edge from the end, so bench ``line`` stopped on "an output edge comes before its input edge" rather than counting the lost edge. The bench fails, as it must when it cannot read a delay, but it names the symptom and not the lost pulse. The seed run counts lost and added edges against each seed's own delay and does not stop on them.
