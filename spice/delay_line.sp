@@ -21,33 +21,33 @@ Nng1 gated_b in g1 vss nmos_rvt nfin=4 l=20n     $ series stack, sized up
 Nng2 g1 run_q vss vss nmos_rvt nfin=4 l=20n      $ series stack, sized up
 
 * fine cells, one starving device under both pull-downs
-Npa1 m1 gated_b vdd vdd pmos_rvt nfin=8 l=20n    $ wins against the starved switch early
+Npa1 m1 gated_b vdd vdd pmos_rvt nfin=6 l=20n    $ wins early against the held switch
 Nna1 m1 gated_b s1 vss nmos_rvt nfin=1 l=20n     $ small source and drain charge
-Npb1 x1 m1 vdd vdd pmos_rvt nfin=2 l=20n         $ slower rise evens the two edges
+Npb1 x1 m1 vdd vdd pmos_rvt nfin=3 l=20n         $ evens rise against fall at ss
 Nnb1 x1 m1 s1 vss nmos_rvt nfin=1 l=20n          $ small source and drain charge
-Nst1 s1 nfine vss vss nmos_rvt nfin=2 l=20n      $ 1:1 fine reference
-Npa2 m2 x1 vdd vdd pmos_rvt nfin=8 l=20n         $ wins against the starved switch early
+Nst1 s1 nfine vss vss nmos_rvt nfin=2 l=20n      $ 1:1 fine copy
+Npa2 m2 x1 vdd vdd pmos_rvt nfin=6 l=20n         $ wins early against the held switch
 Nna2 m2 x1 s2 vss nmos_rvt nfin=1 l=20n          $ small source and drain charge
-Npb2 x2 m2 vdd vdd pmos_rvt nfin=2 l=20n         $ slower rise evens the two edges
+Npb2 x2 m2 vdd vdd pmos_rvt nfin=3 l=20n         $ evens rise against fall at ss
 Nnb2 x2 m2 s2 vss nmos_rvt nfin=1 l=20n          $ small source and drain charge
-Nst2 s2 nfine vss vss nmos_rvt nfin=2 l=20n      $ 1:1 fine reference
+Nst2 s2 nfine vss vss nmos_rvt nfin=2 l=20n      $ 1:1 fine copy
 
 * fine reference, vc leg plus minimum leg
 Nvr pfine vc vss vss nmos_rvt nfin=2 l=40n       $ about 7.5 uA at vmid
 Nmr pfine nb_min vss vss nmos_rvt nfin=2 l=40n   $ about 2 uA floor
-Npf pfine pfine vdd vdd pmos_rvt nfin=2 l=20n    $ mirror diode, own supply
-Npn nfine pfine vdd vdd pmos_rvt nfin=2 l=20n    $ copies reference to nmos
+Npf pfine pfine vdd vdd pmos_rvt nfin=5 l=20n    $ mirror diode, own supply
+Npn nfine pfine vdd vdd pmos_rvt nfin=4 l=20n    $ copies 4/5 to nmos side
 Nnf nfine nfine vss vss nmos_rvt nfin=2 l=20n    $ mirror diode for legs
 
 * band cells, one starving device under both pull-downs
-Npa3 m3 x2 vdd vdd pmos_rvt nfin=8 l=20n         $ wins against the starved switch early
+Npa3 m3 x2 vdd vdd pmos_rvt nfin=6 l=20n         $ wins early against the held switch
 Nna3 m3 x2 s3 vss nmos_rvt nfin=1 l=20n          $ small source and drain charge
-Npb3 x3 m3 vdd vdd pmos_rvt nfin=2 l=20n         $ slower rise evens the two edges
+Npb3 x3 m3 vdd vdd pmos_rvt nfin=3 l=20n         $ evens rise against fall at ss
 Nnb3 x3 m3 s3 vss nmos_rvt nfin=1 l=20n          $ small source and drain charge
 Nst3 s3 nband vss vss nmos_rvt nfin=2 l=20n      $ 4/9 of the band current
-Npa4 m4 x3 vdd vdd pmos_rvt nfin=8 l=20n         $ wins against the starved switch early
+Npa4 m4 x3 vdd vdd pmos_rvt nfin=6 l=20n         $ wins early against the held switch
 Nna4 m4 x3 s4 vss nmos_rvt nfin=1 l=20n          $ small source and drain charge
-Npb4 x4 m4 vdd vdd pmos_rvt nfin=2 l=20n         $ slower rise evens the two edges
+Npb4 x4 m4 vdd vdd pmos_rvt nfin=3 l=20n         $ evens rise against fall at ss
 Nnb4 x4 m4 s4 vss nmos_rvt nfin=1 l=20n          $ small source and drain charge
 Nst4 s4 nband vss vss nmos_rvt nfin=2 l=20n      $ 4/9 of the band current
 
