@@ -150,3 +150,119 @@ took back only 0.4 ps of it at band 2. The SLVT switches with a starving current
 follows vdd_b less are the direction, but the cascode bias needs a start-up or a dc path
 that the block fits and the start fit of bench ``loop`` can find at every corner. This is
 open.
+
+Cells sharing one starving device
+---------------------------------
+
+The line was rebuilt from cells of two inverters whose NMOS pull-downs share one starving
+device. The first cut had three fine and three band cells, 4-fin pull-ups, 2-fin switches
+and starving devices of 4 fins (fine) and 6 fins (band). Bench ``tune`` at tt (schematic,
+netlist not committed) gave 146 ps rising and 109 ps falling at band 4 and vmid, a fine
+range of 33 ps on the falling edge and band steps of 3.0 ps.
+
+When a switch turns on, its node shares charge with the cell's source node and, through the
+other switch, whose gate is still high, with the cell's other node. A scratch transient of
+one line at tt showed the starved node falling from 0.73 to 0.30 V in 5 ps while the source
+node rose to 0.24 V, and the next inverter tripped near 0.21 V, so only a small part of the
+swing was starved. The switches are now one fin, the starving devices two fins, and the
+line has two fine and two band cells, which also removes the fixed delay of two fast
+transitions. Sweeps with six cells and the small devices ran past 230 ps at band 4 and lost
+pulses at band 7 (scratch, tt). Three band cells with 3-fin starving devices gave band steps
+of 6.3 ps at ss (scratch).
+
+Rise against fall in the shared cell
+------------------------------------
+
+In the cell, the edge that enters falling must turn on a pull-up whose own switch is still
+held on by the full starving current, while the edge that enters rising meets a pull-up
+whose switch has nearly let go. With equal pull-ups the rising delay was 38 ps longer at tt
+(bench ``tune``, first cut). A 6-fin first pull-up and a 3-fin second pull-up leave 34 ps at
+band 4 and vmid at tt, 25 ps at ss and 41 ps at ff (bench ``tune``, revision 938afa3). The
+offset is the same in both lines of a die. An 8-fin and a 2-fin pull-up gave 14 ps at tt
+but made the falling edge the slower one at ss, where the 2-fin pull-up trips late, and at
+band 7 and vc_lo at ss line A merged its first two pulses after the quiet start, so bench
+``line`` stopped on "an output edge comes before its input edge" (revision 679699c).
+
+Fine range at ff against the slow end at ss
+-------------------------------------------
+
+With the fine reference copied 1:1, the fine range at band 4 over vmid +-100 mV was
+55.6 ps at ff (bench ``tune``, revision 679699c). The fine current is now copied at 4/5.
+The copies tried are listed below (bench ``tune``, scratch copies of the project). The first
+four had 8-fin and 2-fin pull-ups.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fine copy, minimum leg
+     - fine range tt / ss / ff (ps)
+     - result
+   * - 1:1, 2 fins
+     - 70.1 / 60.4 / 55.6
+     - ff misses 60 ps
+   * - 1:1, 1 fin
+     - pulses lost at vmid - 100 mV at tt and ss
+     - the minimum leg no longer bounds the delay
+   * - 1:1 with a 3-fin vc leg
+     - 64.1 / 55.4 / 47.3
+     - more fine current shortens the range
+   * - 4/5, 3 fins
+     - 58.6 / 47.9 / 49.5
+     - the floor takes the range everywhere
+   * - 6/7, 2 fins, pull-ups 6 and 3 fins
+     - 69.9 / 59.2 / 55.2
+     - ss and ff miss (bench ``line`` at ss gave 58.4 ps)
+   * - 4/5, 2 fins, pull-ups 6 and 3 fins
+     - 76.7 / 66.2 / 60.4
+     - kept
+
+The margin at ff is 0.4 ps.
+
+Line mismatch
+-------------
+
+Both lines of each of the 30 seeds (1001 to 1030, each line with its own draw of
+``bench/mismatch.py``) were run into nominal trees, tree B with its extra load, with the
+bias held at the nominal replica bias levels of the corner (scratch, revision 938afa3,
+schematic). Figures are leaf delays, B less A, read on the input edges from 1.9 to 2.7 ns, and edges
+are counted from 2.05 to 3.05 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point (tt)
+     - seeds with lost or added edges
+     - rise less fall, B less A: sigma, worst (ps)
+     - falling delay, B less A: sigma, worst (ps)
+   * - band 4, vmid, every device drawn
+     - 2 (1012 line A passes every other pulse, 1029 line B stops)
+     - 12.4, -30.2
+     - 43.2, 94.7
+   * - band 7, vc_lo, every device drawn
+     - 25 (36 of the 60 lines pass every other pulse or stop)
+     - 15.8, 29.3 (the 5 seeds that pass)
+     - 29.3, 42.4 (the 5 seeds that pass)
+   * - band 4, vmid, only the cells' starving devices drawn
+     - 0
+     - 8.0, -16.1
+     - 29.5, 106.0
+   * - band 4, vmid, only the references, mirrors and band units drawn
+     - 0
+     - 12.2, -35.6
+     - 43.2, 108.9
+   * - band 4, vmid, only the pull-ups, switches, gate, latch and output drawn
+     - 0
+     - 5.7, 12.5
+     - 4.6, 26.0
+
+The starving devices and the references run in weak inversion at 20 nm, where the 14 mV
+sigma of a 2-fin device moves its current by about a third. The two edges of a line do not
+carry the same starved time (34 ps apart at band 4 and vmid at tt), so a current error
+moves them unequally, and the references, common to every cell of a line, add as much as
+the starving devices. Doubling the starving devices and the NMOS diodes brought the
+falling-delay sigma to 40.5 ps and left the rise-fall sigma at 12.6 ps (scratch, tt), and
+cost the fine range at ff (53.9 ps, bench ``tune``, scratch copy). The line misses the
+2.5 ps sigma of the rise-fall difference between the lines by a factor of five. The next
+steps are references and starving devices in strong inversion (longer devices with more
+fins, the starving current unchanged), and cells in which both edges carry the same starved
+time at every corner. This is open.
