@@ -33,10 +33,10 @@ Nnb2 x2 m2 s2 vss nmos_rvt nfin=1 l=20n          $ small source and drain charge
 Nst2 s2 nfine vss vss nmos_rvt nfin=2 l=20n      $ 1:1 fine copy
 
 * fine reference, vc leg plus minimum leg
-Nvr pfine vc vss vss nmos_rvt nfin=2 l=40n       $ about 7.5 uA at vmid
-Nmr pfine nb_min vss vss nmos_rvt nfin=2 l=40n   $ about 2 uA floor
-Npf pfine pfine vdd vdd pmos_rvt nfin=5 l=20n    $ mirror diode, own supply
-Npn nfine pfine vdd vdd pmos_rvt nfin=4 l=20n    $ copies 4/5 to nmos side
+Nvr pfine vc vss vss nmos_rvt nfin=4 l=100n      $ about 5.3 uA at vmid
+Nmr pfine nb_min vss vss nmos_rvt nfin=19 l=500n $ about 1.9 uA floor
+Npf pfine pfine vdd vdd pmos_rvt nfin=20 l=20n   $ mirror diode, own supply
+Npn nfine pfine vdd vdd pmos_rvt nfin=16 l=20n   $ copies 4/5 to nmos side
 Nnf nfine nfine vss vss nmos_rvt nfin=2 l=20n    $ mirror diode for legs
 
 * band cells, one starving device under both pull-downs
@@ -52,35 +52,35 @@ Nnb4 x4 m4 s4 vss nmos_rvt nfin=1 l=20n          $ small source and drain charge
 Nst4 s4 nband vss vss nmos_rvt nfin=2 l=20n      $ 4/9 of the band current
 
 * band mirror
-Npd pband pband vdd vdd pmos_rvt nfin=9 l=20n    $ sums band units, low drop
-Npm nband pband vdd vdd pmos_rvt nfin=8 l=20n    $ copies 8/9 to nmos side
+Npd pband pband vdd vdd pmos_rvt nfin=36 l=20n   $ sums band units, low drop
+Npm nband pband vdd vdd pmos_rvt nfin=32 l=20n   $ copies 8/9 to nmos side
 Nnd nband nband vss vss nmos_rvt nfin=4 l=20n    $ mirror diode for legs
 
 * output
 Npo out x4 vdd vdd pmos_rvt nfin=4 l=20n         $ trip raised for the slow fall of x4
 Nno out x4 vss vss nmos_rvt nfin=2 l=20n         $ trip raised for the slow fall of x4
 
-* band units on nb_band, 0.18 uA a fin at tt
+* band units on nb_band, about 0.08 uA a fin at tt
 * Unit k conducts while the band is below k. The widths follow the reciprocal
 * of the wanted delay, so every band adds about 9.5 ps.
-Nub pband nb_band vss vss nmos_rvt nfin=26 l=40n $ band 7 current
-Nu4 d4 nb_band vss vss nmos_rvt nfin=9 l=40n     $ step 3 to 4
+Nub pband nb_band vss vss nmos_rvt nfin=59 l=100n $ band 7 current
+Nu4 d4 nb_band vss vss nmos_rvt nfin=24 l=100n   $ step 3 to 4
 Ns4 pband band2_b d4 vss nmos_rvt nfin=4 l=20n   $ carries units 1-4
-Nu3 d3 nb_band vss vss nmos_rvt nfin=13 l=40n    $ step 2 to 3
+Nu3 d3 nb_band vss vss nmos_rvt nfin=29 l=100n   $ step 2 to 3
 Ns3a d4 band1_b d3 vss nmos_rvt nfin=4 l=20n     $ low drop switch
 Ns3b d4 band0 d3 vss nmos_rvt nfin=4 l=20n       $ low drop switch
-Nu2 d2 nb_band vss vss nmos_rvt nfin=23 l=40n    $ step 1 to 2
+Nu2 d2 nb_band vss vss nmos_rvt nfin=52 l=100n   $ step 1 to 2
 Ns2 d4 band1_b d2 vss nmos_rvt nfin=4 l=20n      $ low drop switch
-Nu1 d1 nb_band vss vss nmos_rvt nfin=68 l=40n    $ step 0 to 1
+Nu1 d1 nb_band vss vss nmos_rvt nfin=154 l=100n  $ step 0 to 1
 Ns1 d2 band0_b d1 vss nmos_rvt nfin=4 l=20n      $ low drop switch
-Nu5 d5 nb_band vss vss nmos_rvt nfin=6 l=40n     $ step 4 to 5
+Nu5 d5 nb_band vss vss nmos_rvt nfin=14 l=100n   $ step 4 to 5
 Ns5a pband band2_b d5 vss nmos_rvt nfin=1 l=20n  $ small unit current
 Ns5b pband band1 e5 vss nmos_rvt nfin=1 l=20n    $ small unit current
 Ns5c e5 band0_b d5 vss nmos_rvt nfin=1 l=20n     $ small unit current
-Nu6 d6 nb_band vss vss nmos_rvt nfin=5 l=40n     $ step 5 to 6
+Nu6 d6 nb_band vss vss nmos_rvt nfin=11 l=100n   $ step 5 to 6
 Ns6a pband band2_b d6 vss nmos_rvt nfin=1 l=20n  $ small unit current
 Ns6b pband band1 d6 vss nmos_rvt nfin=1 l=20n    $ small unit current
-Nu7 d7 nb_band vss vss nmos_rvt nfin=4 l=40n     $ step 6 to 7
+Nu7 d7 nb_band vss vss nmos_rvt nfin=9 l=100n    $ step 6 to 7
 Ns7a pband band2_b d7 vss nmos_rvt nfin=1 l=20n  $ small unit current
 Ns7b pband band1 d7 vss nmos_rvt nfin=1 l=20n    $ small unit current
 Ns7c pband band0 d7 vss nmos_rvt nfin=1 l=20n    $ small unit current
