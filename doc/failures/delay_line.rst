@@ -224,13 +224,15 @@ Line mismatch
 Both lines of each of the 30 seeds (1001 to 1030, each line with its own draw of
 ``bench/mismatch.py``) were run into nominal trees, tree B with its extra load, with the
 bias held at the nominal replica bias levels of the corner (scratch, revision 938afa3,
-schematic). Figures are leaf delays, B less A, read on the input edges from 1.9 to 2.7 ns, and edges
-are counted from 2.05 to 3.05 ns.
+schematic). For the low currents, nb_band and nb_min are the levels of the replica's own
+diodes at 0.8 times their current. Figures are leaf delays, B less A, read on the input
+edges from 1.9 to 2.7 ns, and edges are counted from 2.05 to 3.05 ns. The currents 20 %
+high, band 0 at ss and the seeds of the replica bias were not run.
 
 .. list-table::
    :header-rows: 1
 
-   * - point (tt)
+   * - point (tt unless named)
      - seeds with lost or added edges
      - rise less fall, B less A: sigma, worst (ps)
      - falling delay, B less A: sigma, worst (ps)
@@ -242,6 +244,22 @@ are counted from 2.05 to 3.05 ns.
      - 25 (36 of the 60 lines pass every other pulse or stop)
      - 15.8, 29.3 (the 5 seeds that pass)
      - 29.3, 42.4 (the 5 seeds that pass)
+   * - band 0, vc_hi, every device drawn
+     - 0
+     - 6.5, 14.3
+     - 8.4, 31.7
+   * - band 4, vmid, every device drawn, ss
+     - 6 (all on line B)
+     - 13.3, 36.3
+     - 37.6, 89.3
+   * - band 7, vc_lo, every device drawn, ss
+     - 25 (32 of the 60 lines)
+     - 14.4, 25.6 (the 5 seeds that pass)
+     - 21.6, 42.9 (the 5 seeds that pass)
+   * - band 4, vmid, every device drawn, band and minimum currents 20 % low
+     - 3
+     - 12.9, -32.4
+     - 45.3, 100.2
    * - band 4, vmid, only the cells' starving devices drawn
      - 0
      - 8.0, -16.1
@@ -265,4 +283,10 @@ cost the fine range at ff (53.9 ps, bench ``tune``, scratch copy). The line miss
 2.5 ps sigma of the rise-fall difference between the lines by a factor of five. The next
 steps are references and starving devices in strong inversion (longer devices with more
 fins, the starving current unchanged), and cells in which both edges carry the same starved
-time at every corner. This is open.
+time at every corner.
+
+At band 7 and vc_lo most lines lose pulses although the nominal line passes bench ``line``
+at every corner. A starved node falls quickly to the level of its cell's source node and
+then only as fast as the starving device drains both, and the next cell trips close to that
+level, so a line whose starving current draws low does not finish the swing inside the
+half period. This is the loss of R38 in the new cells. Both misses are open.
