@@ -181,7 +181,8 @@ band 4 and vmid at tt, 25 ps at ss and 41 ps at ff (bench ``tune``, revision 938
 offset is the same in both lines of a die. An 8-fin and a 2-fin pull-up gave 14 ps at tt
 but made the falling edge the slower one at ss, where the 2-fin pull-up trips late, and at
 band 7 and vc_lo at ss line A merged its first two pulses after the quiet start, so bench
-``line`` stopped on "an output edge comes before its input edge" (revision 679699c).
+``line`` stopped on "an output edge comes before its input edge" (netlist of revision
+679699c).
 
 Fine range at ff against the slow end at ss
 -------------------------------------------
