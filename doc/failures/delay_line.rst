@@ -291,3 +291,149 @@ at every corner. A starved node falls quickly to the level of its cell's source 
 then only as fast as the starving device drains both, and the next cell trips close to that
 level, so a line whose starving current draws low does not finish the swing inside the
 half period. This is the loss of R38 in the new cells. Both misses are open.
+
+References with more fins
+-------------------------
+
+With the replica bias sized for mismatch, the line's own references were given more fins,
+and longer channels where the gate is static or driven by VC. Both lines of the 30 seeds
+were run as in the section above (scratch, schematic, nominal bias levels of tt, band 4 and
+vmid). The first row is the netlist of revision 9c434bd with the new bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - references and starving devices
+     - lines with lost or added edges
+     - rise less fall, B less A: sigma, worst (ps)
+     - falling delay, B less A: sigma, worst (ps)
+     - nominal rows
+   * - as revision 9c434bd
+     - 3
+     - 9.9, 31.6
+     - 41.1, 116.3
+     - met
+   * - VC leg 24 fins at 600 nm, minimum leg 42 fins at 1 um, mirrors four times the fins,
+       NMOS diodes and starving devices 8 fins at 100 nm, band units at 340 nm
+     - 0
+     - 6.3, -18.1
+     - 21.2, 63.0
+     - fine range 41.8 ps and slope 75.7 ps/V at ff, band step 7.5 ps at ss and ff
+   * - VC leg 6 fins at 150 nm, minimum leg 30 fins at 1 um, NMOS diodes and starving
+       devices 4 fins at 40 nm
+     - 0
+     - 9.4, -28.0
+     - 31.5, 87.9
+     - bench ``tune`` met, bench ``line`` stopped at tt
+   * - VC leg 4 fins at 100 nm, minimum leg 19 fins at 500 nm, mirrors four times the
+       fins at 20 nm, band units at 100 nm (kept)
+     - 1
+     - 11.1, -34.6
+     - 37.6, 95.4
+     - met at tt, ss and ff
+
+In the second row the rise-fall sigma splits into 2.9 ps from the starving devices alone,
+3.9 ps from the references, mirrors and band units alone and 5.0 ps from the pull-ups,
+switches, gate, latch and output alone. It missed the nominal rows for two reasons. The gate
+of the long VC leg loads vmid of the bench's replica bias, so a VC step settles slowly (bench
+``tune`` read 6.6 ps more at vmid + 50 mV at ff than a run started at that level). The
+8-fin starving devices add drain charge to the source node, so less of each swing is
+starved and the fine range shrinks. The kept row returns the VC leg and the starving devices
+to small gates, which gives back most of the gain.
+
+In the third row line A, which starts at vc_lo, lost its second pulse after the quiet start
+on bands 4 to 7 at tt, so bench ``line`` stopped on "an output edge comes before its input
+edge". Band units at 100 nm instead of 340 nm gave the same stop. The netlist of revision
+9c434bd also loses that pulse with the new bias (scratch, one line at band 7 and vc_lo, tt),
+and bench ``line`` passes it only because it pairs edges from the end.
+
+More minimum and band 7 current keeps that pulse. A minimum leg of 45 fins at 1 um and a
+band 7 unit of 75 fins at 100 nm passed the quiet start at tt, ss and ff, but seed 1007 with
+the bias currents 13 % low still lost it at tt. A minimum leg of 70 fins and a band 7 unit of
+110 fins passed the seeds tried, with band steps of 1.7 to 3.5 ps and a fine range of 24 to
+36 ps. With the step units raised to hold the band steps, 45 and 75 fins still gave band
+steps of 5.4 to 7.9 ps and a fine range of 44.9 ps at ff (bench ``tune``, scratch copies).
+The present cell cannot reach the delay that the band and fine ranges need at band 7 and
+vc_lo and still finish its starved swing inside the half period.
+
+The kept netlist (revision f2000cb) gave the figures below for both lines of the
+30 seeds at the binding points (scratch, schematic, nominal bias levels). The one-line
+figure is the rise less fall of line A alone. A line with an edge count off by one in the
+1 ns window is counted as losing edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, point
+     - lines with lost or added edges
+     - rise less fall, B less A: sigma, worst (seed) (ps)
+     - falling delay, B less A: sigma, worst (ps)
+   * - tt, band 4, vmid
+     - 1 of 60
+     - 11.1, -34.6 (1021)
+     - 37.6, 95.4
+   * - tt, band 7, vc_lo
+     - 33 of 60
+     - 6.8, 17.3 (1014), seeds that pass
+     - 7.9, 24.6, seeds that pass
+   * - tt, band 0, vc_hi
+     - 0
+     - 6.2, 15.7 (1006)
+     - 7.1, 29.3
+   * - ss, band 4, vmid
+     - 5 of 60, one edge each, all on tree B
+     - 11.9, -31.5 (1021)
+     - 31.9, 92.7
+   * - ss, band 7, vc_lo
+     - 23 of 60
+     - 11.2, 35.0 (1027), seeds that pass
+     - 12.5, 31.0, seeds that pass
+   * - ss, band 0, vc_hi
+     - 0
+     - 7.5, -14.9 (1013)
+     - 8.0, 40.2
+   * - ff, band 4, vmid
+     - 0
+     - 11.4, 36.2 (1006)
+     - 34.9, 99.4
+   * - ff, band 7, vc_lo
+     - 21 of 60
+     - 15.8, 41.0 (1017), seeds that pass
+     - 37.5, -85.1, seeds that pass
+   * - ff, band 0, vc_hi
+     - 0
+     - 6.0, 17.0 (1006)
+     - 5.7, 19.7
+
+The nominal rise less fall of one line (bench ``tune``, schematic) is listed below. Band 0
+is read at vmid + 100 mV and band 7 at vmid - 100 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - band 0 (ps)
+     - band 4, vmid (ps)
+     - band 7 (ps)
+   * - tt
+     - 1.3
+     - 35.5
+     - 9.9
+   * - ss
+     - -6.4
+     - 24.9
+     - 0.7
+   * - ff
+     - 4.2
+     - 40.6
+     - 38.8
+
+The supply rows, which are pending, moved little: at tt the falling and rising delays change
+by -9.6 and -5.3 ps for 35 mV more supply, against -9.2 and -4.7 ps before (bench ``tune``).
+
+With the band and minimum currents 13 % low, 37 of 60 lines lost edges at band 7 and vc_lo
+at tt. With them 13 % high, no line lost an edge at band 0 and vc_hi at tt, and the rise less
+fall between the lines was 5.7 ps sigma (scratch). The rising-edge null at vmid and the other
+corners with the bias currents moved were not run. Cells in which both edges carry the same starved time (a fast inverter pair after each
+cell) were not tried. The loss at band 7 and vc_lo and the rise-fall sigma, which misses
+2.5 ps by a factor of four, are open.
