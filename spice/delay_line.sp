@@ -25,36 +25,36 @@ Npa1 m1 gated_b vdd vdd pmos_rvt nfin=6 l=20n    $ wins early against the held s
 Nna1 m1 gated_b s1 vss nmos_rvt nfin=1 l=20n     $ small source and drain charge
 Npb1 x1 m1 vdd vdd pmos_rvt nfin=3 l=20n         $ evens rise against fall at ss
 Nnb1 x1 m1 s1 vss nmos_rvt nfin=1 l=20n          $ small source and drain charge
-Nst1 s1 nfine vss vss nmos_rvt nfin=2 l=20n      $ 1:1 fine copy
+Nst1 s1 nfine vss vss nmos_rvt nfin=4 l=40n      $ 1:1 fine copy
 Npa2 m2 x1 vdd vdd pmos_rvt nfin=6 l=20n         $ wins early against the held switch
 Nna2 m2 x1 s2 vss nmos_rvt nfin=1 l=20n          $ small source and drain charge
 Npb2 x2 m2 vdd vdd pmos_rvt nfin=3 l=20n         $ evens rise against fall at ss
 Nnb2 x2 m2 s2 vss nmos_rvt nfin=1 l=20n          $ small source and drain charge
-Nst2 s2 nfine vss vss nmos_rvt nfin=2 l=20n      $ 1:1 fine copy
+Nst2 s2 nfine vss vss nmos_rvt nfin=4 l=40n      $ 1:1 fine copy
 
 * fine reference, vc leg plus minimum leg
 Nvr pfine vc vss vss nmos_rvt nfin=4 l=100n      $ about 5.3 uA at vmid
-Nmr pfine nb_min vss vss nmos_rvt nfin=19 l=500n $ about 1.9 uA floor
+Nmr pfine nb_min vss vss nmos_rvt nfin=16 l=500n $ about 1.6 uA floor
 Npf pfine pfine vdd vdd pmos_rvt nfin=20 l=20n   $ mirror diode, own supply
 Npn nfine pfine vdd vdd pmos_rvt nfin=16 l=20n   $ copies 4/5 to nmos side
-Nnf nfine nfine vss vss nmos_rvt nfin=2 l=20n    $ mirror diode for legs
+Nnf nfine nfine vss vss nmos_rvt nfin=4 l=40n    $ mirror diode for legs
 
 * band cells, one starving device under both pull-downs
 Npa3 m3 x2 vdd vdd pmos_rvt nfin=6 l=20n         $ wins early against the held switch
 Nna3 m3 x2 s3 vss nmos_rvt nfin=1 l=20n          $ small source and drain charge
 Npb3 x3 m3 vdd vdd pmos_rvt nfin=3 l=20n         $ evens rise against fall at ss
 Nnb3 x3 m3 s3 vss nmos_rvt nfin=1 l=20n          $ small source and drain charge
-Nst3 s3 nband vss vss nmos_rvt nfin=2 l=20n      $ 4/9 of the band current
+Nst3 s3 nband vss vss nmos_rvt nfin=4 l=40n      $ 4/9 of the band current
 Npa4 m4 x3 vdd vdd pmos_rvt nfin=6 l=20n         $ wins early against the held switch
 Nna4 m4 x3 s4 vss nmos_rvt nfin=1 l=20n          $ small source and drain charge
 Npb4 x4 m4 vdd vdd pmos_rvt nfin=3 l=20n         $ evens rise against fall at ss
 Nnb4 x4 m4 s4 vss nmos_rvt nfin=1 l=20n          $ small source and drain charge
-Nst4 s4 nband vss vss nmos_rvt nfin=2 l=20n      $ 4/9 of the band current
+Nst4 s4 nband vss vss nmos_rvt nfin=4 l=40n      $ 4/9 of the band current
 
 * band mirror
 Npd pband pband vdd vdd pmos_rvt nfin=36 l=20n   $ sums band units, low drop
 Npm nband pband vdd vdd pmos_rvt nfin=32 l=20n   $ copies 8/9 to nmos side
-Nnd nband nband vss vss nmos_rvt nfin=4 l=20n    $ mirror diode for legs
+Nnd nband nband vss vss nmos_rvt nfin=8 l=40n    $ mirror diode for legs
 
 * output
 Npo out x4 vdd vdd pmos_rvt nfin=4 l=20n         $ trip raised for the slow fall of x4
@@ -64,7 +64,7 @@ Nno out x4 vss vss nmos_rvt nfin=2 l=20n         $ trip raised for the slow fall
 * Unit k conducts while the band is below k. The widths follow the reciprocal
 * of the wanted delay, so every band adds about 9.5 ps.
 Nub pband nb_band vss vss nmos_rvt nfin=59 l=100n $ band 7 current
-Nu4 d4 nb_band vss vss nmos_rvt nfin=24 l=100n   $ step 3 to 4
+Nu4 d4 nb_band vss vss nmos_rvt nfin=38 l=100n   $ step 3 to 4
 Ns4 pband band2_b d4 vss nmos_rvt nfin=4 l=20n   $ carries units 1-4
 Nu3 d3 nb_band vss vss nmos_rvt nfin=29 l=100n   $ step 2 to 3
 Ns3a d4 band1_b d3 vss nmos_rvt nfin=4 l=20n     $ low drop switch
@@ -73,7 +73,7 @@ Nu2 d2 nb_band vss vss nmos_rvt nfin=52 l=100n   $ step 1 to 2
 Ns2 d4 band1_b d2 vss nmos_rvt nfin=4 l=20n      $ low drop switch
 Nu1 d1 nb_band vss vss nmos_rvt nfin=154 l=100n  $ step 0 to 1
 Ns1 d2 band0_b d1 vss nmos_rvt nfin=4 l=20n      $ low drop switch
-Nu5 d5 nb_band vss vss nmos_rvt nfin=14 l=100n   $ step 4 to 5
+Nu5 d5 nb_band vss vss nmos_rvt nfin=17 l=100n   $ step 4 to 5
 Ns5a pband band2_b d5 vss nmos_rvt nfin=1 l=20n  $ small unit current
 Ns5b pband band1 e5 vss nmos_rvt nfin=1 l=20n    $ small unit current
 Ns5c e5 band0_b d5 vss nmos_rvt nfin=1 l=20n     $ small unit current

@@ -429,11 +429,42 @@ is read at vmid + 100 mV and band 7 at vmid - 100 mV.
      - 38.8
 
 The supply rows, which are pending, moved little: at tt the falling and rising delays change
-by -9.6 and -5.3 ps for 35 mV more supply, against -9.2 and -4.7 ps before (bench ``tune``).
+by -9.6 and -5.3 ps for 35 mV more supply, against -9.2 and -4.7 ps before (bench ``tune``,
+revision f2000cb).
 
 With the band and minimum currents 13 % low, 37 of 60 lines lost edges at band 7 and vc_lo
 at tt. With them 13 % high, no line lost an edge at band 0 and vc_hi at tt, and the rise less
 fall between the lines was 5.7 ps sigma (scratch). The rising-edge null at vmid and the other
-corners with the bias currents moved were not run. Cells in which both edges carry the same starved time (a fast inverter pair after each
+corners with the bias currents moved were not run.
+
+The starving devices and the NMOS diodes were then given 4 fins at 40 nm, with the step 3
+to 4 unit at 38 fins, the step 4 to 5 unit at 17 fins and the minimum leg at 16 fins to hold
+the band steps at ss and the fine range at ff. Every nominal row of benches ``tune`` and
+``line`` is met at tt, ss and ff (schematic). At tt and band 4 and vmid no line lost an edge,
+the rise less fall between the lines came to 8.4 ps sigma (worst -25.2 ps, seed 1021) and
+the falling delay between the lines to 30.3 ps sigma (worst 85.7 ps). At band 7 and vc_lo
+36 of 60 lines lost edges, against 33 before, because the minimum leg is smaller (scratch,
+nominal bias levels of tt). This netlist was not run at ss and ff over the seeds. Its
+nominal rise less fall of one line is listed below (bench ``tune``, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - band 0, vmid + 100 mV (ps)
+     - band 4, vmid (ps)
+     - band 7, vmid - 100 mV (ps)
+   * - tt
+     - -1.2
+     - 32.3
+     - 2.1
+   * - ss
+     - -8.5
+     - 20.8
+     - -8.7
+   * - ff
+     - 1.5
+     - 36.5
+     - 32.1 Cells in which both edges carry the same starved time (a fast inverter pair after each
 cell) were not tried. The loss at band 7 and vc_lo and the rise-fall sigma, which misses
 2.5 ps by a factor of four, are open.
