@@ -444,7 +444,10 @@ the band steps at ss and the fine range at ff. Every nominal row of benches ``tu
 the rise less fall between the lines came to 8.4 ps sigma (worst -25.2 ps, seed 1021) and
 the falling delay between the lines to 30.3 ps sigma (worst 85.7 ps). At band 7 and vc_lo
 36 of 60 lines lost edges, against 33 before, because the minimum leg is smaller (scratch,
-nominal bias levels of tt). This netlist was not run at ss and ff over the seeds. Its
+nominal bias levels of tt). At band 4 and vmid, ss gave 4 lines with an edge count off by
+one (all on tree B), 9.2 ps sigma (worst -22.2 ps, seed 1025) and 24.7 ps sigma (worst
+79.5 ps), and ff gave no lost edge, 7.9 ps sigma (worst 19.5 ps, seed 1004) and 25.5 ps sigma
+(worst 77.8 ps). Band 7 and band 0 were not run at ss and ff for this netlist. Its
 nominal rise less fall of one line is listed below (bench ``tune``, schematic).
 
 .. list-table::
