@@ -169,3 +169,326 @@ through one-fin mirrors in weak inversion, and each line starves its rising and 
 edges through separate mirrors. The fix is the resize of both blocks for mismatch, with one
 starving device shared by the two pull-downs of a cell and the minimum leg and starved
 stages sized for every seed's own bias.
+
+Cells sharing one starving device
+---------------------------------
+
+The line was rebuilt from cells of two inverters whose NMOS pull-downs share one starving
+device. The first cut had three fine and three band cells, 4-fin pull-ups, 2-fin switches
+and starving devices of 4 fins (fine) and 6 fins (band). Bench ``tune`` at tt (schematic,
+netlist not committed) gave 146 ps rising and 109 ps falling at band 4 and vmid, a fine
+range of 33 ps on the falling edge and band steps of 3.0 ps.
+
+When a switch turns on, its node shares charge with the cell's source node and, through the
+other switch, whose gate is still high, with the cell's other node. A scratch transient of
+one line at tt showed the starved node falling from 0.73 to 0.30 V in 5 ps while the source
+node rose to 0.24 V, and the next inverter tripped near 0.21 V, so only a small part of the
+swing was starved. The switches are now one fin, the starving devices two fins, and the
+line has two fine and two band cells, which also removes the fixed delay of two fast
+transitions. Sweeps with six cells and the small devices ran past 230 ps at band 4 and lost
+pulses at band 7 (scratch, tt). Three band cells with 3-fin starving devices gave band steps
+of 6.3 ps at ss (scratch).
+
+Rise against fall in the shared cell
+------------------------------------
+
+In the cell, the edge that enters falling must turn on a pull-up whose own switch is still
+held on by the full starving current, while the edge that enters rising meets a pull-up
+whose switch has nearly let go. With equal pull-ups the rising delay was 38 ps longer at tt
+(bench ``tune``, first cut). A 6-fin first pull-up and a 3-fin second pull-up leave 34 ps at
+band 4 and vmid at tt, 25 ps at ss and 41 ps at ff (bench ``tune``, revision 938afa3). The
+offset is the same in both lines of a die. An 8-fin and a 2-fin pull-up gave 14 ps at tt
+but made the falling edge the slower one at ss, where the 2-fin pull-up trips late, and at
+band 7 and vc_lo at ss line A merged its first two pulses after the quiet start, so bench
+``line`` stopped on "an output edge comes before its input edge" (netlist of revision
+679699c).
+
+Fine range at ff against the slow end at ss
+-------------------------------------------
+
+With the fine reference copied 1:1, the fine range at band 4 over vmid +-100 mV was
+55.6 ps at ff (bench ``tune``, revision 679699c). The fine current is now copied at 4/5.
+The copies tried are listed below (bench ``tune``, scratch copies of the project). The first
+four had 8-fin and 2-fin pull-ups.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fine copy, minimum leg
+     - fine range tt / ss / ff (ps)
+     - result
+   * - 1:1, 2 fins
+     - 70.1 / 60.4 / 55.6
+     - ff misses 60 ps
+   * - 1:1, 1 fin
+     - pulses lost at vmid - 100 mV at tt and ss
+     - the minimum leg no longer bounds the delay
+   * - 1:1 with a 3-fin vc leg
+     - 64.1 / 55.4 / 47.3
+     - more fine current shortens the range
+   * - 4/5, 3 fins
+     - 58.6 / 47.9 / 49.5
+     - the floor takes the range everywhere
+   * - 6/7, 2 fins, pull-ups 6 and 3 fins
+     - 69.9 / 59.2 / 55.2
+     - ss and ff miss (bench ``line`` at ss gave 58.4 ps)
+   * - 4/5, 2 fins, pull-ups 6 and 3 fins
+     - 76.7 / 66.2 / 60.4
+     - kept
+
+The margin at ff is 0.4 ps.
+
+Line mismatch
+-------------
+
+Both lines of each of the 30 seeds (1001 to 1030, each line with its own draw of
+``bench/mismatch.py``) were run into nominal trees, tree B with its extra load, with the
+bias held at the nominal replica bias levels of the corner (scratch, revision 938afa3,
+schematic). For the low currents, nb_band and nb_min are the levels of the replica's own
+diodes at 0.8 times their current. Figures are leaf delays, B less A, read on the input
+edges from 1.9 to 2.7 ns, and edges are counted from 2.05 to 3.05 ns. The currents 20 %
+high, band 0 at ss and the seeds of the replica bias were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point (tt unless named)
+     - seeds with lost or added edges
+     - rise less fall, B less A: sigma, worst (ps)
+     - falling delay, B less A: sigma, worst (ps)
+   * - band 4, vmid, every device drawn
+     - 2 (1012 line A passes every other pulse, 1029 line B stops)
+     - 12.4, -30.2
+     - 43.2, 94.7
+   * - band 7, vc_lo, every device drawn
+     - 25 (36 of the 60 lines pass every other pulse or stop)
+     - 15.8, 29.3 (the 5 seeds that pass)
+     - 29.3, 42.4 (the 5 seeds that pass)
+   * - band 0, vc_hi, every device drawn
+     - 0
+     - 6.5, 14.3
+     - 8.4, 31.7
+   * - band 4, vmid, every device drawn, ss
+     - 6 (all on line B)
+     - 13.3, 36.3
+     - 37.6, 89.3
+   * - band 7, vc_lo, every device drawn, ss
+     - 25 (32 of the 60 lines)
+     - 14.4, 25.6 (the 5 seeds that pass)
+     - 21.6, 42.9 (the 5 seeds that pass)
+   * - band 4, vmid, every device drawn, band and minimum currents 20 % low
+     - 3
+     - 12.9, -32.4
+     - 45.3, 100.2
+   * - band 4, vmid, only the cells' starving devices drawn
+     - 0
+     - 8.0, -16.1
+     - 29.5, 106.0
+   * - band 4, vmid, only the references, mirrors and band units drawn
+     - 0
+     - 12.2, -35.6
+     - 43.2, 108.9
+   * - band 4, vmid, only the pull-ups, switches, gate, latch and output drawn
+     - 0
+     - 5.7, 12.5
+     - 4.6, 26.0
+
+The starving devices and the references run in weak inversion at 20 nm, where the 14 mV
+sigma of a 2-fin device moves its current by about a third. The two edges of a line do not
+carry the same starved time (34 ps apart at band 4 and vmid at tt), so a current error
+moves them unequally, and the references, common to every cell of a line, add as much as
+the starving devices. Doubling the starving devices and the NMOS diodes brought the
+falling-delay sigma to 40.5 ps and left the rise-fall sigma at 12.6 ps (scratch, tt), and
+cost the fine range at ff (53.9 ps, bench ``tune``, scratch copy). The line misses the
+2.5 ps sigma of the rise-fall difference between the lines by a factor of five. The next
+steps are references and starving devices in strong inversion (longer devices with more
+fins, the starving current unchanged), and cells in which both edges carry the same starved
+time at every corner.
+
+At band 7 and vc_lo most lines lose pulses although the nominal line passes bench ``line``
+at every corner. A starved node falls quickly to the level of its cell's source node and
+then only as fast as the starving device drains both, and the next cell trips close to that
+level, so a line whose starving current draws low does not finish the swing inside the
+half period. This is the loss of R38 in the new cells. Both misses are open.
+
+References with more fins
+-------------------------
+
+With the replica bias sized for mismatch, the line's own references were given more fins,
+and longer channels where the gate is static or driven by VC. Both lines of the 30 seeds
+were run as in the section above (scratch, schematic, nominal bias levels of tt, band 4 and
+vmid). The first row is the netlist of revision 9c434bd with the new bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - references and starving devices
+     - lines with lost or added edges
+     - rise less fall, B less A: sigma, worst (ps)
+     - falling delay, B less A: sigma, worst (ps)
+     - nominal rows
+   * - as revision 9c434bd
+     - 3
+     - 9.9, 31.6
+     - 41.1, 116.3
+     - met
+   * - VC leg 24 fins at 600 nm, minimum leg 42 fins at 1 um, mirrors four times the fins,
+       NMOS diodes and starving devices 8 fins at 100 nm, band units at 340 nm
+     - 0
+     - 6.3, -18.1
+     - 21.2, 63.0
+     - fine range 41.8 ps and slope 75.7 ps/V at ff, band step 7.5 ps at ss and ff
+   * - VC leg 6 fins at 150 nm, minimum leg 30 fins at 1 um, NMOS diodes and starving
+       devices 4 fins at 40 nm
+     - 0
+     - 9.4, -28.0
+     - 31.5, 87.9
+     - bench ``tune`` met, bench ``line`` stopped at tt
+   * - VC leg 4 fins at 100 nm, minimum leg 19 fins at 500 nm, mirrors four times the
+       fins at 20 nm, band units at 100 nm (kept)
+     - 1
+     - 11.1, -34.6
+     - 37.6, 95.4
+     - met at tt, ss and ff
+
+In the second row the rise-fall sigma splits into 2.9 ps from the starving devices alone,
+3.9 ps from the references, mirrors and band units alone and 5.0 ps from the pull-ups,
+switches, gate, latch and output alone. It missed the nominal rows for two reasons. The gate
+of the long VC leg loads vmid of the bench's replica bias, so a VC step settles slowly (bench
+``tune`` read 6.6 ps more at vmid + 50 mV at ff than a run started at that level). The
+8-fin starving devices add drain charge to the source node, so less of each swing is
+starved and the fine range shrinks. The kept row returns the VC leg and the starving devices
+to small gates, which gives back most of the gain.
+
+In the third row line A, which starts at vc_lo, lost its second pulse after the quiet start
+on bands 4 to 7 at tt, so bench ``line`` stopped on "an output edge comes before its input
+edge". Band units at 100 nm instead of 340 nm gave the same stop. The netlist of revision
+9c434bd also loses that pulse with the new bias (scratch, one line at band 7 and vc_lo, tt),
+and bench ``line`` passes it only because it pairs edges from the end.
+
+More minimum and band 7 current keeps that pulse. A minimum leg of 45 fins at 1 um and a
+band 7 unit of 75 fins at 100 nm passed the quiet start at tt, ss and ff, but seed 1007 with
+the bias currents 13 % low still lost it at tt. A minimum leg of 70 fins and a band 7 unit of
+110 fins passed the seeds tried, with band steps of 1.7 to 3.5 ps and a fine range of 24 to
+36 ps. With the step units raised to hold the band steps, 45 and 75 fins still gave band
+steps of 5.4 to 7.9 ps and a fine range of 44.9 ps at ff (bench ``tune``, scratch copies).
+The present cell cannot reach the delay that the band and fine ranges need at band 7 and
+vc_lo and still finish its starved swing inside the half period.
+
+The kept netlist (revision f2000cb) gave the figures below for both lines of the
+30 seeds at the binding points (scratch, schematic, nominal bias levels). The one-line
+figure is the rise less fall of line A alone. A line with an edge count off by one in the
+1 ns window is counted as losing edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, point
+     - lines with lost or added edges
+     - rise less fall, B less A: sigma, worst (seed) (ps)
+     - falling delay, B less A: sigma, worst (ps)
+   * - tt, band 4, vmid
+     - 1 of 60
+     - 11.1, -34.6 (1021)
+     - 37.6, 95.4
+   * - tt, band 7, vc_lo
+     - 33 of 60
+     - 6.8, 17.3 (1014), seeds that pass
+     - 7.9, 24.6, seeds that pass
+   * - tt, band 0, vc_hi
+     - 0
+     - 6.2, 15.7 (1006)
+     - 7.1, 29.3
+   * - ss, band 4, vmid
+     - 5 of 60, one edge each, all on tree B
+     - 11.9, -31.5 (1021)
+     - 31.9, 92.7
+   * - ss, band 7, vc_lo
+     - 23 of 60
+     - 11.2, 35.0 (1027), seeds that pass
+     - 12.5, 31.0, seeds that pass
+   * - ss, band 0, vc_hi
+     - 0
+     - 7.5, -14.9 (1013)
+     - 8.0, 40.2
+   * - ff, band 4, vmid
+     - 0
+     - 11.4, 36.2 (1006)
+     - 34.9, 99.4
+   * - ff, band 7, vc_lo
+     - 21 of 60
+     - 15.8, 41.0 (1017), seeds that pass
+     - 37.5, -85.1, seeds that pass
+   * - ff, band 0, vc_hi
+     - 0
+     - 6.0, 17.0 (1006)
+     - 5.7, 19.7
+
+The nominal rise less fall of one line (bench ``tune``, schematic) is listed below. Band 0
+is read at vmid + 100 mV and band 7 at vmid - 100 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - band 0 (ps)
+     - band 4, vmid (ps)
+     - band 7 (ps)
+   * - tt
+     - 1.3
+     - 35.5
+     - 9.9
+   * - ss
+     - -6.4
+     - 24.9
+     - 0.7
+   * - ff
+     - 4.2
+     - 40.6
+     - 38.8
+
+The supply rows, which are pending, moved little: at tt the falling and rising delays change
+by -9.6 and -5.3 ps for 35 mV more supply, against -9.2 and -4.7 ps before (bench ``tune``,
+revision f2000cb).
+
+With the band and minimum currents 13 % low, 37 of 60 lines lost edges at band 7 and vc_lo
+at tt. With them 13 % high, no line lost an edge at band 0 and vc_hi at tt, and the rise less
+fall between the lines was 5.7 ps sigma (scratch). The rising-edge null at vmid and the other
+corners with the bias currents moved were not run.
+
+The starving devices and the NMOS diodes were then given 4 fins at 40 nm, with the step 3
+to 4 unit at 38 fins, the step 4 to 5 unit at 17 fins and the minimum leg at 16 fins to hold
+the band steps at ss and the fine range at ff. Every nominal row of benches ``tune`` and
+``line`` is met at tt, ss and ff (schematic). At tt and band 4 and vmid no line lost an edge,
+the rise less fall between the lines came to 8.4 ps sigma (worst -25.2 ps, seed 1021) and
+the falling delay between the lines to 30.3 ps sigma (worst 85.7 ps). At band 7 and vc_lo
+36 of 60 lines lost edges, against 33 before, because the minimum leg is smaller (scratch,
+nominal bias levels of tt). At band 4 and vmid, ss gave 4 lines with an edge count off by
+one (all on tree B), 9.2 ps sigma (worst -22.2 ps, seed 1025) and 24.7 ps sigma (worst
+79.5 ps), and ff gave no lost edge, 7.9 ps sigma (worst 19.5 ps, seed 1004) and 25.5 ps sigma
+(worst 77.8 ps). Band 7 and band 0 were not run at ss and ff for this netlist. Its
+nominal rise less fall of one line is listed below (bench ``tune``, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - band 0, vmid + 100 mV (ps)
+     - band 4, vmid (ps)
+     - band 7, vmid - 100 mV (ps)
+   * - tt
+     - -1.2
+     - 32.3
+     - 2.1
+   * - ss
+     - -8.5
+     - 20.8
+     - -8.7
+   * - ff
+     - 1.5
+     - 36.5
+     - 32.1
+
+Cells in which both edges carry the same starved time (a fast inverter pair after each
+cell) were not tried. The loss at band 7 and vc_lo and the rise-fall sigma, which misses
+2.5 ps by a factor of four, are open.
