@@ -345,7 +345,7 @@ vmid). The first row is the netlist of revision 9c434bd with the new bias.
      - 31.5, 87.9
      - bench ``tune`` met, bench ``line`` stopped at tt
    * - VC leg 4 fins at 100 nm, minimum leg 19 fins at 500 nm, mirrors four times the
-       fins at 20 nm, band units at 100 nm (kept)
+       fins at 20 nm, band units at 100 nm (revision f2000cb)
      - 1
      - 11.1, -34.6
      - 37.6, 95.4
@@ -492,3 +492,141 @@ nominal rise less fall of one line is listed below (bench ``tune``, schematic).
 Cells in which both edges carry the same starved time (a fast inverter pair after each
 cell) were not tried. The loss at band 7 and vc_lo and the rise-fall sigma, which misses
 2.5 ps by a factor of four, are open.
+
+References and band mirror sized for mismatch
+---------------------------------------------
+
+This sizing was made beside the one in the section above, from the first pass's netlist
+(branch revision 5e4a256, not taken into the netlist). Its last sizing stops bench ``line``
+at tt, so the netlist took the other.
+
+The references, the band mirror and the band units were resized with the cells unchanged
+(two fine and two band cells, 2-fin starving devices, 6-fin and 3-fin pull-ups). Under the
+mismatch model of the specification a device's threshold sigma depends on its fin count
+alone, so every device outside the cells was given more fins, and a long device keeps the
+current of the short one it replaces. The NMOS diodes keep the 20 nm length of the starving
+devices that copy them and carry current in proportion to their fins, so their share of the
+error falls only as the current rises. The sizings tried are listed below. Bench ``tune``
+ran on scratch copies of the project with the merged replica bias, and the seed figures come
+from the scratch run of the "Line mismatch" section at band 4 and vmid at tt with only the
+devices outside the cells drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sizing (fins and length)
+     - bench ``tune``: slope (ps/V), fine range (ps), tt / ss / ff
+     - falling delay, B less A, sigma (ps)
+     - result
+   * - first pass: vc leg 2 at 40 nm, minimum leg 2 at 40 nm, PMOS pairs 5, 4 and 9, 8 at
+       20 nm, NMOS diodes 2 and 4
+     - 366 / -- / 228, 76.5 / -- / 60.4
+     - 43.2 (rise less fall 12.2)
+     - the start point
+   * - vc leg 32 at 800 nm, minimum leg 42 at 1 um, PMOS pairs 20, 32 and 36, 64 at
+       200 nm, NMOS diodes 4 and 8, band units at 340 nm with 7.2 times the fins
+     - 152 / 170 / 35, 72.5 / 59.2 / 59.7
+     - not run
+     - the fine delay lags a VC step
+   * - as above with the band units at 40 nm and the PMOS pairs at 60 nm (100 nm)
+     - ff only: 54 (50), 60.2 (60.5)
+     - not run
+     - the fine delay still lags
+   * - vc leg 8 at 200 nm, PMOS pairs at 60 nm
+     - ff only: 256, 68.8
+     - not run
+     - settles, more vc leg mismatch than the next
+   * - vc leg 16 at 400 nm, PMOS pairs at 60 nm
+     - ff only: 210, 67.0
+     - 26.2 (fine reference 9.5, band mirror 21.1, band units and switches 9.4)
+     - the band mirror leads
+   * - band mirror 36, 128 at 200 nm (100 nm), band diode 16
+     - 349 / 300 / 212, 81.7 / 65.0 / 67.0 (100 nm: 349 / 300 / 211)
+     - band mirror alone 15.1 (15.7)
+     - the band diode leads
+   * - PMOS pairs 40, 128 at 40 nm and 36, 192 at 100 nm, NMOS diodes 8 and 24
+     - 341 / 290 / 206, 78.9 / 62.6 / 65.0
+     - 17.9 (rise less fall 3.8)
+     - bench ``line`` stops at tt
+   * - as the previous row, band units at 340 nm with 7.2 times the fins
+     - 340 / 290 / 208, 78.4 / 62.5 / 65.0
+     - not run
+     - band step 4 to 5 is 15.4 ps at tt
+   * - PMOS pairs 40, 128 and 36, 192 at 20 nm
+     - 300 / 258 / 171, 70.3 / 56.0 / 54.9
+     - not run
+     - ss and ff miss the fine range
+   * - last: PMOS pairs 40, 112 and 36, 168 at 20 nm
+     - 347 / 304 / 205, 79.1 / 64.8 / 63.3
+     - 19.6 (rise less fall 5.0)
+     - see below
+
+In bench ``tune`` the VC sources sit on the replica's vmid, a resistive tap, so a long vc
+leg's gate capacitance slows the VC step itself and the fine delay read 330 ps after the
+step lags. The vc leg is 16 fins at 400 nm to avoid this. The band units at 340 nm would
+have matched the replica's band diode at every corner (their current a fin is 7.2 times
+lower than at 40 nm at tt, 7.1 at ss and 7.3 at ff), but their drain capacitance slows the
+band step, and they stay at 40 nm.
+
+With the PMOS pairs at 40 and 100 nm, the sweep of bench ``line`` at tt stopped on "an
+output edge comes before its input edge". Line A, at vc_lo_ref from a quiet start, lost its
+first pulse on every band. A scratch transient of one line at band 0 and vc_lo_ref showed the
+fine reference starting high and the NMOS diode reaching its level only after 500 ps, since
+the low current of the vc and minimum legs must discharge the gate of the PMOS pair. With
+the pairs at 20 nm the same run passes every pulse. At 20 nm the copies carry more than their
+fin ratio, because their drain sits lower than the diode's, and the ratios of 16/5 and 48/9
+made every line faster (fine range 56.0 ps at ss and 54.9 ps at ff). The last copies are
+14/5 and 42/9, so each starving device sees 7/10 of the fine reference and 7/18 of the band
+current by fin count. With the last sizing, bench ``tune`` gives band steps of 14.5 and 12.0 ps at tt, 10.6 and
+10.2 ps at ss and 12.2 and 10.8 ps at ff (bands 3 to 4 and 4 to 5). Copies of 100 and 150 fins
+put the rising delay at 217.8 ps at ss, past its limit of 215 ps.
+
+The last sizing still stops bench ``line`` at tt (schematic, scratch copy of this netlist)
+with "an output edge comes before its input edge". In its sweep, line A on band 7 at
+vc_lo_ref loses two pulses in the first nanosecond and passes later ones, so the pairing
+from the last edge gives negative delays. Bench ``tune`` puts its falling delay at band 7 and
+vmid - 100 mV at 256.4 ps against 242.1 ps for the first pass, because the fine copy is
+smaller. A minimum leg of 50 fins brought it to 244.6 ps but cut the fine range to 53.0 ps
+at ss and 56.4 ps at ff, so it was not kept. The seed rows of bench ``line`` were therefore
+not read on this netlist. The references alone still give 19.6 ps sigma of the falling-delay
+difference between the lines at band 4 and vmid at tt, against 43.2 ps before, and the band
+mirror's NMOS diode leads. Band 7 at vc_lo_ref and band 0 at vc_hi_ref were not run with the
+references alone, nor ss and ff. The settling after a VC step beyond the steps of bench
+``tune`` and the power row were not run. These are open.
+
+
+At ss and ff the same netlist ran bench ``line`` through (scratch copy, schematic). Every
+nominal row was met, and the seed rows gave the figures below, against those of the line before the shared cells, with the bias before its resize, on
+revisions c30fd1c (ss) and b589953 (ff).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - ss, last sizing
+     - ss, earlier line
+     - ff, last sizing
+     - ff, earlier line
+   * - seeds read for skew and range
+     - 7
+     - 4
+     - 12
+     - 2
+   * - missing leaf edges
+     - 134
+     - 239
+     - 105
+     - 324
+   * - worst rising-edge skew (ps)
+     - 22.4
+     - 96.9
+     - 16.3
+     - 76.9
+   * - correction range left (ps)
+     - 81.3
+     - 62.3
+     - 77.6
+     - 58.0
+
+The nominal fine range of bench ``line`` was 64.0 ps at ss and 61.6 ps at ff, and the
+correction range 122.2 and 134.6 ps.
