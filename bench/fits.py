@@ -523,7 +523,7 @@ def line_deck(name, header, netlist, ports, vdd, temperature, bias):
                      "extra={c_tree_b_extra}" if tree_b else ""),
             f"cleaf_{copy} leaf_{copy} 0 {{c_leaf_wire*cap_scale}}"]
         lines += raw_inverter(f"sense_{copy}", f"leaf_{copy}", "vdd", 3)
-        saved += [f"v(line_{copy})", f"v(leaf_{copy})", f"v(xline_{copy}.x2)"]
+        saved += [f"v(line_{copy})", f"v(leaf_{copy})", f"v(xline_{copy}.x3)"]
     return "\n".join(lines + deck_tail(name, LINE_STOP, saved)) + "\n"
 
 
@@ -533,9 +533,6 @@ def line_figures(data, vdd):
 
     def falls(node):
         return measure.crossings(moments, column(data, f"v({node})"), vdd / 2, "fall")
-
-    def rises(node):
-        return measure.crossings(moments, column(data, f"v({node})"), vdd / 2, "rise")
 
     read = read_edges()
     figures = {"buffer": measure.mean(chain_delays(falls("buf0_in"), falls("buf0_a"), LINE_EDGES)[1:]), "line": {}, "tree": {},
@@ -555,8 +552,8 @@ def line_figures(data, vdd):
         through = [delay for delay in paired_from_end(outputs, leaves, read[0], f"tree {name}") if delay is not None]
         figures["tree"][name] = measure.mean(through[1:])
         figures["lost"][name] = len(inputs) - len(leaves)
-        # the edge has left the fine cells when the second cell's output rises
-        exits = chain_delays(inputs, rises(f"xline_{name}.x2"), LINE_EDGES)
+        # the edge has left the starved stages when the third stage falls
+        exits = chain_delays(inputs, falls(f"xline_{name}.x3"), LINE_EDGES)
         if any(inputs[edge] + exits[edge] > step for edge, step in line_steps()):
             late.append(name)
     if late:

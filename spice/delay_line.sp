@@ -20,67 +20,71 @@ Npg2 gated_b run_q vdd vdd pmos_rvt nfin=2 l=20n $ balances rise against fall
 Nng1 gated_b in g1 vss nmos_rvt nfin=4 l=20n     $ series stack, sized up
 Nng2 g1 run_q vss vss nmos_rvt nfin=4 l=20n      $ series stack, sized up
 
-* fine cells, one starving device under both pull-downs
-Npa1 m1 gated_b vdd vdd pmos_rvt nfin=6 l=20n    $ wins early against the held switch
-Nna1 m1 gated_b s1 vss nmos_rvt nfin=1 l=20n     $ small source and drain charge
-Npb1 x1 m1 vdd vdd pmos_rvt nfin=3 l=20n         $ evens rise against fall at ss
-Nnb1 x1 m1 s1 vss nmos_rvt nfin=1 l=20n          $ small source and drain charge
-Nst1 s1 nfine vss vss nmos_rvt nfin=4 l=40n      $ 1:1 fine copy
-Npa2 m2 x1 vdd vdd pmos_rvt nfin=6 l=20n         $ wins early against the held switch
-Nna2 m2 x1 s2 vss nmos_rvt nfin=1 l=20n          $ small source and drain charge
-Npb2 x2 m2 vdd vdd pmos_rvt nfin=3 l=20n         $ evens rise against fall at ss
-Nnb2 x2 m2 s2 vss nmos_rvt nfin=1 l=20n          $ small source and drain charge
-Nst2 s2 nfine vss vss nmos_rvt nfin=4 l=40n      $ 1:1 fine copy
+* fine section, both edges starved by vc
+Nbp1 p1 pfine vdd vdd pmos_rvt nfin=3 l=20n      $ 1.5x fine reference
+Nsp1 x1 gated_b p1 vdd pmos_rvt nfin=2 l=20n     $ switch, not limiting
+Nsn1 x1 gated_b n1 vss nmos_rvt nfin=2 l=20n     $ switch, not limiting
+Nbn1 n1 nfine vss vss nmos_rvt nfin=3 l=20n      $ 1.5x fine reference
+Nbp2 p2 pfine vdd vdd pmos_rvt nfin=3 l=20n      $ 1.5x fine reference
+Nsp2 x2 x1 p2 vdd pmos_rvt nfin=2 l=20n          $ switch, not limiting
+Nsn2 x2 x1 n2 vss nmos_rvt nfin=2 l=20n          $ switch, not limiting
+Nbn2 n2 nfine vss vss nmos_rvt nfin=3 l=20n      $ 1.5x fine reference
+Nbp3 p3 pfine vdd vdd pmos_rvt nfin=3 l=20n      $ 1.5x fine reference
+Nsp3 x3 x2 p3 vdd pmos_rvt nfin=2 l=20n          $ switch, not limiting
+Nsn3 x3 x2 n3 vss nmos_rvt nfin=2 l=20n          $ switch, not limiting
+Nbn3 n3 nfine vss vss nmos_rvt nfin=3 l=20n      $ 1.5x fine reference
 
 * fine reference, vc leg plus minimum leg
-Nvr pfine vc vss vss nmos_rvt nfin=4 l=100n      $ about 5.3 uA at vmid
-Nmr pfine nb_min vss vss nmos_rvt nfin=16 l=500n $ about 1.6 uA floor
-Npf pfine pfine vdd vdd pmos_rvt nfin=20 l=20n   $ mirror diode, own supply
-Npn nfine pfine vdd vdd pmos_rvt nfin=16 l=20n   $ copies 4/5 to nmos side
-Nnf nfine nfine vss vss nmos_rvt nfin=4 l=40n    $ mirror diode for legs
+Nvr pfine vc vss vss nmos_rvt nfin=2 l=40n       $ about 7.5 uA at vmid
+Nmr pfine nb_min vss vss nmos_rvt nfin=2 l=40n   $ about 2 uA floor
+Npf pfine pfine vdd vdd pmos_rvt nfin=2 l=20n    $ mirror diode, own supply
+Npn nfine pfine vdd vdd pmos_rvt nfin=2 l=20n    $ copies reference to nmos
+Nnf nfine nfine vss vss nmos_rvt nfin=2 l=20n    $ mirror diode for legs
 
-* band cells, one starving device under both pull-downs
-Npa3 m3 x2 vdd vdd pmos_rvt nfin=6 l=20n         $ wins early against the held switch
-Nna3 m3 x2 s3 vss nmos_rvt nfin=1 l=20n          $ small source and drain charge
-Npb3 x3 m3 vdd vdd pmos_rvt nfin=3 l=20n         $ evens rise against fall at ss
-Nnb3 x3 m3 s3 vss nmos_rvt nfin=1 l=20n          $ small source and drain charge
-Nst3 s3 nband vss vss nmos_rvt nfin=4 l=40n      $ 4/9 of the band current
-Npa4 m4 x3 vdd vdd pmos_rvt nfin=6 l=20n         $ wins early against the held switch
-Nna4 m4 x3 s4 vss nmos_rvt nfin=1 l=20n          $ small source and drain charge
-Npb4 x4 m4 vdd vdd pmos_rvt nfin=3 l=20n         $ evens rise against fall at ss
-Nnb4 x4 m4 s4 vss nmos_rvt nfin=1 l=20n          $ small source and drain charge
-Nst4 s4 nband vss vss nmos_rvt nfin=4 l=40n      $ 4/9 of the band current
+* band section, both edges starved by band current
+Nbp4 p4 pband vdd vdd pmos_rvt nfin=4 l=20n      $ 1:1 band current
+Nsp4 x4 x3 p4 vdd pmos_rvt nfin=2 l=20n          $ switch, not limiting
+Nsn4 x4 x3 n4 vss nmos_rvt nfin=2 l=20n          $ switch, not limiting
+Nbn4 n4 nband vss vss nmos_rvt nfin=4 l=20n      $ 1:1 band current
+Nbp5 p5 pband vdd vdd pmos_rvt nfin=4 l=20n      $ 1:1 band current
+Nsp5 x5 x4 p5 vdd pmos_rvt nfin=2 l=20n          $ switch, not limiting
+Nsn5 x5 x4 n5 vss nmos_rvt nfin=2 l=20n          $ switch, not limiting
+Nbn5 n5 nband vss vss nmos_rvt nfin=4 l=20n      $ 1:1 band current
+Nbp6 p6 pband vdd vdd pmos_rvt nfin=4 l=20n      $ 1:1 band current
+Nsp6 x6 x5 p6 vdd pmos_rvt nfin=2 l=20n          $ switch, not limiting
+Nsn6 x6 x5 n6 vss nmos_rvt nfin=2 l=20n          $ switch, not limiting
+Nbn6 n6 nband vss vss nmos_rvt nfin=4 l=20n      $ 1:1 band current
 
 * band mirror
-Npd pband pband vdd vdd pmos_rvt nfin=36 l=20n   $ sums band units, low drop
-Npm nband pband vdd vdd pmos_rvt nfin=32 l=20n   $ copies 8/9 to nmos side
-Nnd nband nband vss vss nmos_rvt nfin=8 l=40n    $ mirror diode for legs
+Npd pband pband vdd vdd pmos_rvt nfin=4 l=20n    $ sums band units
+Npm nband pband vdd vdd pmos_rvt nfin=4 l=20n    $ copies to nmos side
+Nnd nband nband vss vss nmos_rvt nfin=4 l=20n    $ mirror diode for legs
 
 * output
-Npo out x4 vdd vdd pmos_rvt nfin=4 l=20n         $ trip raised for the slow fall of x4
-Nno out x4 vss vss nmos_rvt nfin=2 l=20n         $ trip raised for the slow fall of x4
+Npo out x6 vdd vdd pmos_rvt nfin=3 l=20n         $ drives tree input, balanced
+Nno out x6 vss vss nmos_rvt nfin=3 l=20n         $ drives tree input, balanced
 
-* band units on nb_band, about 0.08 uA a fin at tt
+* band units on nb_band, 0.18 uA a fin at tt
 * Unit k conducts while the band is below k. The widths follow the reciprocal
 * of the wanted delay, so every band adds about 9.5 ps.
-Nub pband nb_band vss vss nmos_rvt nfin=59 l=100n $ band 7 current
-Nu4 d4 nb_band vss vss nmos_rvt nfin=38 l=100n   $ step 3 to 4
+Nub pband nb_band vss vss nmos_rvt nfin=26 l=40n $ band 7 current
+Nu4 d4 nb_band vss vss nmos_rvt nfin=9 l=40n     $ step 3 to 4
 Ns4 pband band2_b d4 vss nmos_rvt nfin=4 l=20n   $ carries units 1-4
-Nu3 d3 nb_band vss vss nmos_rvt nfin=29 l=100n   $ step 2 to 3
+Nu3 d3 nb_band vss vss nmos_rvt nfin=13 l=40n    $ step 2 to 3
 Ns3a d4 band1_b d3 vss nmos_rvt nfin=4 l=20n     $ low drop switch
 Ns3b d4 band0 d3 vss nmos_rvt nfin=4 l=20n       $ low drop switch
-Nu2 d2 nb_band vss vss nmos_rvt nfin=52 l=100n   $ step 1 to 2
+Nu2 d2 nb_band vss vss nmos_rvt nfin=23 l=40n    $ step 1 to 2
 Ns2 d4 band1_b d2 vss nmos_rvt nfin=4 l=20n      $ low drop switch
-Nu1 d1 nb_band vss vss nmos_rvt nfin=154 l=100n  $ step 0 to 1
+Nu1 d1 nb_band vss vss nmos_rvt nfin=68 l=40n    $ step 0 to 1
 Ns1 d2 band0_b d1 vss nmos_rvt nfin=4 l=20n      $ low drop switch
-Nu5 d5 nb_band vss vss nmos_rvt nfin=17 l=100n   $ step 4 to 5
+Nu5 d5 nb_band vss vss nmos_rvt nfin=6 l=40n     $ step 4 to 5
 Ns5a pband band2_b d5 vss nmos_rvt nfin=1 l=20n  $ small unit current
 Ns5b pband band1 e5 vss nmos_rvt nfin=1 l=20n    $ small unit current
 Ns5c e5 band0_b d5 vss nmos_rvt nfin=1 l=20n     $ small unit current
-Nu6 d6 nb_band vss vss nmos_rvt nfin=11 l=100n   $ step 5 to 6
+Nu6 d6 nb_band vss vss nmos_rvt nfin=5 l=40n     $ step 5 to 6
 Ns6a pband band2_b d6 vss nmos_rvt nfin=1 l=20n  $ small unit current
 Ns6b pband band1 d6 vss nmos_rvt nfin=1 l=20n    $ small unit current
-Nu7 d7 nb_band vss vss nmos_rvt nfin=9 l=100n    $ step 6 to 7
+Nu7 d7 nb_band vss vss nmos_rvt nfin=4 l=40n     $ step 6 to 7
 Ns7a pband band2_b d7 vss nmos_rvt nfin=1 l=20n  $ small unit current
 Ns7b pband band1 d7 vss nmos_rvt nfin=1 l=20n    $ small unit current
 Ns7c pband band0 d7 vss nmos_rvt nfin=1 l=20n    $ small unit current
@@ -103,31 +107,37 @@ Cx6 k1 vss {c_local*cap_scale}
 Cx7 k2 vss {c_local*cap_scale}
 Cx8 gated_b vss {c_local*cap_scale}
 Cx9 g1 vss {c_local*cap_scale}
-Cx10 m1 vss {c_local*cap_scale}
-Cx11 s1 vss {c_local*cap_scale}
-Cx12 x1 vss {c_local*cap_scale}
-Cx13 m2 vss {c_local*cap_scale}
-Cx14 s2 vss {c_local*cap_scale}
-Cx15 x2 vss {c_local*cap_scale}
-Cx16 m3 vss {c_local*cap_scale}
-Cx17 s3 vss {c_local*cap_scale}
-Cx18 x3 vss {c_local*cap_scale}
-Cx19 m4 vss {c_local*cap_scale}
-Cx20 s4 vss {c_local*cap_scale}
-Cx21 x4 vss {c_local*cap_scale}
-Cx22 pfine vss {c_local*cap_scale}
-Cx23 nfine vss {c_local*cap_scale}
-Cx24 pband vss {c_local*cap_scale}
-Cx25 nband vss {c_local*cap_scale}
-Cx26 d1 vss {c_local*cap_scale}
-Cx27 d2 vss {c_local*cap_scale}
-Cx28 d3 vss {c_local*cap_scale}
-Cx29 d4 vss {c_local*cap_scale}
-Cx30 d5 vss {c_local*cap_scale}
-Cx31 e5 vss {c_local*cap_scale}
-Cx32 d6 vss {c_local*cap_scale}
-Cx33 d7 vss {c_local*cap_scale}
-Cx34 band2_b vss {c_local*cap_scale}
-Cx35 band1_b vss {c_local*cap_scale}
-Cx36 band0_b vss {c_local*cap_scale}
+Cx10 x1 vss {c_local*cap_scale}
+Cx11 x2 vss {c_local*cap_scale}
+Cx12 x3 vss {c_local*cap_scale}
+Cx13 x4 vss {c_local*cap_scale}
+Cx14 x5 vss {c_local*cap_scale}
+Cx15 x6 vss {c_local*cap_scale}
+Cx16 p1 vss {c_local*cap_scale}
+Cx17 p2 vss {c_local*cap_scale}
+Cx18 p3 vss {c_local*cap_scale}
+Cx19 p4 vss {c_local*cap_scale}
+Cx20 p5 vss {c_local*cap_scale}
+Cx21 p6 vss {c_local*cap_scale}
+Cx22 n1 vss {c_local*cap_scale}
+Cx23 n2 vss {c_local*cap_scale}
+Cx24 n3 vss {c_local*cap_scale}
+Cx25 n4 vss {c_local*cap_scale}
+Cx26 n5 vss {c_local*cap_scale}
+Cx27 n6 vss {c_local*cap_scale}
+Cx28 pfine vss {c_local*cap_scale}
+Cx29 nfine vss {c_local*cap_scale}
+Cx30 pband vss {c_local*cap_scale}
+Cx31 nband vss {c_local*cap_scale}
+Cx32 d1 vss {c_local*cap_scale}
+Cx33 d2 vss {c_local*cap_scale}
+Cx34 d3 vss {c_local*cap_scale}
+Cx35 d4 vss {c_local*cap_scale}
+Cx36 d5 vss {c_local*cap_scale}
+Cx37 e5 vss {c_local*cap_scale}
+Cx38 d6 vss {c_local*cap_scale}
+Cx39 d7 vss {c_local*cap_scale}
+Cx40 band2_b vss {c_local*cap_scale}
+Cx41 band1_b vss {c_local*cap_scale}
+Cx42 band0_b vss {c_local*cap_scale}
 .ends delay_line

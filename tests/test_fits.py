@@ -276,7 +276,7 @@ def line_data(late_exit=False):
         data[f"v(line_{name})"] = clock(moments, line)
         data[f"v(leaf_{name})"] = clock(moments, [moment + tree * PS for moment in line])
         exit_ps = 230.0 if late_exit else 40.0
-        data[f"v(xline_{name}.x2)"] = clock(moments, [moment + exit_ps * PS + fits.PERIOD / 2 for moment in buffered])
+        data[f"v(xline_{name}.x3)"] = clock(moments, [moment + exit_ps * PS for moment in buffered])
     return data
 
 
