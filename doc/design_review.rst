@@ -148,7 +148,7 @@ The design was read again once the logic, the model and the analog rows ran at e
      - A line's rising and falling edges pass its pull-up and pull-down mirrors in opposite order, through mirrors of two to four fins at 20 nm, and the falling-edge sensor cannot see the difference. A fixed-seed run of 30 lines at tt gave a rise-minus-fall delay sigma of 17.9 ps (-25.5 to +52.9 ps) and 13.0 ps at ss, so a die locked on falling edges keeps its rising leaves tens of ps apart. The same run spread the falling delay at one code from 160 to 226 ps at tt.
      - critical
      - Each cell's two starved pull-downs share one starving device, so its mismatch moves rise and fall alike, and the switches are sized for 1 ps sigma of the difference between the lines.
-     - Partly built. Each cell is two NMOS-starved inverters whose pull-downs share one starving device, and the line's references, mirrors and band units carry many more fins (``doc/failures/delay_line.rst``). Bench ``line`` runs both lines of each of the 30 seeds with the seed's own bias and retime flop, and row ``line_seed_rise_skew`` holds the rising-edge skew at the falling-edge null to 8 ps. The switches and pull-ups are not yet at 1 ps sigma: a scratch run of both lines of the 30 seeds at band 4 and vmid (revision 3509f1b, nominal bias levels) gave 8.4 ps sigma of the rise-fall difference between the lines at tt, 9.2 at ss and 7.9 at ff, so the row stays on ``signoff/pending`` with the whole run's figure.
+     - Pending. Bench ``line`` runs both lines of each of the 30 seeds with the seed's own bias and retime flop, and row ``line_seed_rise_skew`` holds the rising-edge skew at the falling-edge null to 8 ps; it is missed and listed in ``signoff/pending``. Cells of two NMOS-starved inverters sharing one starving device were built and sized three times (``doc/failures/delay_line.rst``): at band 4 and vmid they brought the rise-fall difference between the lines to 8.4 ps sigma at tt, 9.2 at ss and 7.9 at ff (scratch runs of the 30 seeds on revision 3509f1b, nominal bias levels), but lost pulses at vmid - 100 mV at 0 C in the block fits, so the netlist keeps the separate starving devices.
    * - R22
      - Bench ``pump`` gave the settled common mode as 54 mV above vmid at ss, extrapolated from two samples 2 ns apart. A 120 ns run of the pump and bias alone with equal 35 ps UP and DN pulses settled at +1.4 mV at ss and -8.0 mV at tt, so the row's figure was not what happens at lock, the common mode while tracking with net pulses was not measured, and the model returned it to vmid exactly.
      - minor
@@ -198,7 +198,7 @@ The plan as revised for R20 to R25 was read with the specification and the figur
      - The rise-against-fall budget of 1 ps sigma needs 500 to 770 fins per starving device at ss, where the present devices have 3 and 4 fins and give over 10 ps, and devices that large charge-share their drain node into the output.
      - major
      - One starving device shared by the two pull-downs of a cell, with the second inverter's crossover current during the first one's slow edge sized out.
-     - Partly built, with R21. One starving device of 4 fins at 40 nm under both pull-downs of a cell. The nominal rise less fall of one line is still 21 to 37 ps at band 4 and vmid (bench ``tune`` on revision 3509f1b), because the edge that enters falling meets the first inverter's switch still on, so a common current error moves the two edges unequally. Cells with a fast inverter pair after each, which would give both edges the same starved time, were not tried.
+     - Pending, with R21. The shared-device cells tried kept a nominal rise less fall of 21 to 37 ps at band 4 and vmid (bench ``tune`` on revision 3509f1b), because the edge that enters falling meets the first inverter's switch still on, so a common current error moves the two edges unequally. Cells with a fast inverter pair after each, which would give both edges the same starved time, were not tried.
    * - R29
      - The plan's supply rule (a starved node into a stage that trips near half the supply) was the recorded attempt that gave -1.3 ps at tt. At ss its ideal bound is at most 2.9 ps against the 3.8 ps needed for 6 ps.
      - major
@@ -278,7 +278,7 @@ Fixed-seed runs were made from the netlists of the whole run on revision 0f77732
      - Whole dies lose a line: 1 of 8 at tt and at ff, 3 of 16 at ss. On the first, both leaves stop within 1 ns: the band bias sits 52 mV low, and line B, at VCB = 0.324 V (inside the VC window, 27 mV above its lower limit), swings its second starved stage only between 0.26 and 0.72 V, so every pulse after it is lost; with the nominal bias in its place line B alone still stops. Two more dies at ss lose line B with VCB at 0.30 V, inside the window. On the dies that run, the rising-edge skew at the falling-edge null passes 8 ps on 4 of 13 at ss (-13.6, -21.0, +18.2 and +41.5 ps) and reaches -28.7 ps at ff, as R21 foresaw. No bench runs a line under mismatch over its whole VC window and its bands.
      - critical
      - The minimum leg and the starved stages sized so a line passes every edge at both ends of the VC window and at band 0 and 7 on every seed at every corner, with the seed's own bias.
-     - Partly built. Bench ``line`` runs both lines of each of the 30 seeds, each with its own draw, with that seed's replica bias and retime flop, at band 7 with VC at the seed's ``vc_lo_ref``, band 0 at its ``vc_hi_ref`` and band 4 at its vmid, and rows ``line_seed_count`` and ``line_seed_missing_edges`` count the dies and the lost or added leaf edges. ``make line-seeds`` sweeps every band at the three VC levels. The lines still lose edges at band 7 and ``vc_lo_ref`` on many seeds: the cells cannot reach the delay that the band and fine ranges need there and still finish their starved swing inside the half period (``doc/failures/delay_line.rst``), so both rows stay on ``signoff/pending`` with the whole run's figures.
+     - Pending. Bench ``line`` runs both lines of each of the 30 seeds, each with its own draw, with that seed's replica bias and retime flop, at band 7 with VC at the seed's ``vc_lo_ref``, band 0 at its ``vc_hi_ref`` and band 4 at its vmid, and rows ``line_seed_count`` and ``line_seed_missing_edges`` count the dies and the lost or added leaf edges; ``make line-seeds`` sweeps every band at the three VC levels. With the bias sized for mismatch the lines still lose edges at band 7 and ``vc_lo_ref`` on most seeds, so both rows are listed in ``signoff/pending``. The shared-device cells tried lost edges there too: they cannot reach the delay that the band and fine ranges need at that point and still finish their starved swing inside the half period (``doc/failures/delay_line.rst``).
 
 Review of the plan revised for R31 to R38
 -----------------------------------------
@@ -313,7 +313,7 @@ The plan as revised for R31 to R38 was read with the design as built. The calibr
      - The bias budget asked the band current's 3 sigma to stay inside the 8 to 15 ps band step, but the nominal step at ss is already 7.2 to 7.8 ps, and the range at ss leaves only about 6 % of band current after the lines' 66 ps of mismatch; holding that would take about 1,700 fins a mirror device. Most of the step's spread comes from the lines' own band units of 4 to 13 fins.
      - major
      - The bias held to what keeps every edge, the range and the overlap rows on every seed, and the pump reference within the trim's reach; the nominal band step centred near 11 ps.
-     - The bias holds the pump reference, the band current and the minimum-leg current within 8.6 to 13.4 % at 3 sigma over the 30 seeds at every corner (bench ``bias`` on revision 7a8ddfb, rows ``bias_seed_pump_reference``, ``bias_seed_band_current`` and ``bias_seed_min_current``, 25, 20 and 20 %). The band units carry 2.26 times their fins at 100 nm. Bench ``tune`` on revision 3509f1b gives band steps of 8.7 to 13.3 ps on the nominal die at tt, ss and ff (schematic), so the steps at ss meet 8 ps. What the band and minimum currents still leave at the slow end of the lines is R38's.
+     - The bias holds the pump reference, the band current and the minimum-leg current within 8.6 to 13.4 % at 3 sigma over the 30 seeds at every corner (bench ``bias`` on revision 7a8ddfb, rows ``bias_seed_pump_reference``, ``bias_seed_band_current`` and ``bias_seed_min_current``, 25, 20 and 20 %). The lines' own band units are unchanged, so their step spread and the band step at ss (``line_band_step_low`` and ``_high``, listed in ``signoff/pending``) stand as R42 found them; the shared-device line tried gave 8.7 to 13.3 ps at tt, ss and ff (bench ``tune`` on revision 3509f1b) but is not in the netlist (R21).
    * - R43
      - The new seed runs do not fit CI: 30 seeds of two lines at bands 0 and 7 and both ends of the VC window is about five times bench ``line``'s sweep deck (91 to 119 s at tt alone), 30 to 39 core-minutes, and the rising-edge null 11 to 15 more, so about 195 to 205 core-minutes before bench ``flow`` and bench ``noise``.
      - major

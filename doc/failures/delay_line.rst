@@ -630,3 +630,19 @@ revisions c30fd1c (ss) and b589953 (ff).
 
 The nominal fine range of bench ``line`` was 64.0 ps at ss and 61.6 ps at ff, and the
 correction range 122.2 and 134.6 ps.
+
+Shared-device cells at 0 C
+--------------------------
+
+The second pass's netlist (revision 3509f1b, merged as ec2cd10) met every row of benches
+``tune`` and ``line`` at the corners' own temperatures, but the block fits of bench ``model``
+stopped at 0 C at tt ("an output edge comes before its input edge") and at ss ("line band0
+gave 7 falling edges for 11 input edges"). At ss and 0 C the band 0 line passed only two
+falling edges in its first 1.2 ns, with VC at vmid - 100 mV, and every edge once VC had
+stepped up (``signoff sim`` of bench ``model`` on ec2cd10, schematic). The fine cells' minimum
+leg is 16 fins at 500 nm against the replica's 1 um diode, so its current at the held
+``nb_min`` moves with temperature apart from the diode's, and at 0 C it no longer bounds the
+starved swing. Bench ``loop`` and bench ``line`` were stopped before their end on that
+revision. The netlist went back to the line with separate starving devices (revision
+486f143), which runs the block fits at 0, 50 and 100 C, and the shared-device cells, the
+three sizings above and this failure remain the record of the work on R21, R28 and R38.
