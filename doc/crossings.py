@@ -75,13 +75,8 @@ def heading(name, corners):
 
 
 def deck_figures(bench):
-    """Names that a bench's deck measures, to hold the figure lists to the decks. A command bench's script
-    holds its measure lines as quoted strings."""
-    deck = ROOT / "bench" / f"{bench}.sp"
-    if not deck.is_file():
-        text = (ROOT / "bench" / f"{bench}.py").read_text()
-        return set(re.findall(r"^\s*[\"']\.meas(?:ure)?\s+\w+\s+(\w+)", text, re.I | re.M))
-    text = deck.read_text()
+    """Names that a bench's deck measures, to hold the figure lists to the decks."""
+    text = (ROOT / "bench" / f"{bench}.sp").read_text()
     names = set(re.findall(r"^\.meas(?:ure)?\s+\w+\s+(\w+)", text, re.I | re.M))
     names |= set(re.findall(r"^\s*echo\s+(\w+)\s*=", text, re.I | re.M))
 

@@ -273,12 +273,12 @@ Fixed-seed runs were made from the netlists of the whole run on revision 0f77732
      - The replica bias spreads far past what the lines and the trim can take. Over 30 seeds the pump reference runs from 0.68 to 18.7 uA at tt (nominal 10.3; 6 seeds under 4 uA) and from 1.8 to 17.5 uA at ss; ``nb_band`` spreads 20 mV sigma (worst 52 mV low) and ``nb_min`` 30 mV sigma (worst 77 mV low), both in weak inversion, so the band and minimum-leg currents move by about 1.8 and 2.4 times per sigma. The beta multiplier's 75 mV across its resistor is set by a 2-fin against an 8-fin device (about 16 mV sigma between them), and the line's bias is copied out through one-fin PMOS mirrors (20 mV sigma). A pump reference at a third of nominal leaves K under 0.2 at trim 15 (1.92 times code 4), and the band step and fine range move with the band current.
      - critical
      - The core pair and every mirror sized for mismatch, so that the reference's 3 sigma stays inside what the trim can correct and the band and minimum currents' 3 sigma inside the band-step and range budgets; a larger voltage across the core's resistor where needed.
-     - The core pair is 128 against 2048 fins, every PMOS mirror has a 100 mV source resistor and 96 to 384 fins, and the ``nb_band`` and ``nb_min`` diodes have 800 and 416 long fins. Bench ``bias`` runs the bias of each of the 30 seeds, loaded as the nominal one, from the supply ramp to its settled point at every corner (rows ``bias_seed_count``, ``bias_seed_settled``, ``bias_seed_pump_reference``, ``bias_seed_band_current`` and ``bias_seed_min_current``). The line's seed run with each seed's own bias is bench ``line``'s (R38).
+     - Pending. A resize (core pair of 128 against 2048 fins, every PMOS mirror with a 100 mV source resistor, long diodes for ``nb_band`` and ``nb_min``) with bench ``bias`` over the 30 seeds met its seed rows at tt, ss and ff (revision 63148a4), but bench ``pump`` found no dc point with it at ff, so it is not in the netlist (``doc/failures/replica_bias.rst``, ``bias_seeds`` in ``signoff/pending``).
    * - R38
      - Whole dies lose a line: 1 of 8 at tt and at ff, 3 of 16 at ss. On the first, both leaves stop within 1 ns: the band bias sits 52 mV low, and line B, at VCB = 0.324 V (inside the VC window, 27 mV above its lower limit), swings its second starved stage only between 0.26 and 0.72 V, so every pulse after it is lost; with the nominal bias in its place line B alone still stops. Two more dies at ss lose line B with VCB at 0.30 V, inside the window. On the dies that run, the rising-edge skew at the falling-edge null passes 8 ps on 4 of 13 at ss (-13.6, -21.0, +18.2 and +41.5 ps) and reaches -28.7 ps at ff, as R21 foresaw. No bench runs a line under mismatch over its whole VC window and its bands.
      - critical
      - The minimum leg and the starved stages sized so a line passes every edge at both ends of the VC window and at band 0 and 7 on every seed at every corner, with the seed's own bias.
-     - Pending. Bench ``line`` runs both lines of each of the 30 seeds, each with its own draw, with that seed's replica bias and retime flop, at band 7 with VC at the seed's ``vc_lo_ref``, band 0 at its ``vc_hi_ref`` and band 4 at its vmid, and rows ``line_seed_count`` and ``line_seed_missing_edges`` count the dies and the lost or added leaf edges; ``make line-seeds`` sweeps every band at the three VC levels. With the bias sized for mismatch the lines still lose edges at band 7 and ``vc_lo_ref`` on most seeds, so both rows are listed in ``signoff/pending``. The shared-device cells tried lost edges there too: they cannot reach the delay that the band and fine ranges need at that point and still finish their starved swing inside the half period (``doc/failures/delay_line.rst``).
+     - Pending. Bench ``line`` runs both lines of each of the 30 seeds, each with its own draw, with that seed's replica bias and retime flop, at band 7 with VC at the seed's ``vc_lo_ref``, band 0 at its ``vc_hi_ref`` and band 4 at its vmid, and rows ``line_seed_count`` and ``line_seed_missing_edges`` count the dies and the lost or added leaf edges; ``make line-seeds`` sweeps every band at the three VC levels. The lines lose edges at band 7 and ``vc_lo_ref`` on most seeds, with the earlier bias and with the bias resized for mismatch (whole run on f8de2ba), so both rows are listed in ``signoff/pending``. The shared-device cells tried lost edges there too: they cannot reach the delay that the band and fine ranges need at that point and still finish their starved swing inside the half period (``doc/failures/delay_line.rst``).
 
 Review of the plan revised for R31 to R38
 -----------------------------------------
@@ -313,7 +313,7 @@ The plan as revised for R31 to R38 was read with the design as built. The calibr
      - The bias budget asked the band current's 3 sigma to stay inside the 8 to 15 ps band step, but the nominal step at ss is already 7.2 to 7.8 ps, and the range at ss leaves only about 6 % of band current after the lines' 66 ps of mismatch; holding that would take about 1,700 fins a mirror device. Most of the step's spread comes from the lines' own band units of 4 to 13 fins.
      - major
      - The bias held to what keeps every edge, the range and the overlap rows on every seed, and the pump reference within the trim's reach; the nominal band step centred near 11 ps.
-     - The bias holds the pump reference, the band current and the minimum-leg current within 8.6 to 13.4 % at 3 sigma over the 30 seeds at every corner (bench ``bias`` on revision 7a8ddfb, rows ``bias_seed_pump_reference``, ``bias_seed_band_current`` and ``bias_seed_min_current``, 25, 20 and 20 %). The lines' own band units are unchanged, so their step spread and the band step at ss (``line_band_step_low`` and ``_high``, listed in ``signoff/pending``) stand as R42 found them; the shared-device line tried gave 8.7 to 13.3 ps at tt, ss and ff (bench ``tune`` on revision 3509f1b) but is not in the netlist (R21).
+     - Pending, with R37. The resize kept apart held the pump reference, the band current and the minimum-leg current within 8.6 to 13.4 % at 3 sigma over the 30 seeds at every corner (bench ``bias`` on revision 7a8ddfb). The lines' own band units are unchanged, so the band step at ss (``line_band_step_low`` and ``_high``) stands as R42 found it; the shared-device line tried gave 8.7 to 13.3 ps at tt, ss and ff (bench ``tune`` on revision 3509f1b) but is not in the netlist (R21).
    * - R43
      - The new seed runs do not fit CI: 30 seeds of two lines at bands 0 and 7 and both ends of the VC window is about five times bench ``line``'s sweep deck (91 to 119 s at tt alone), 30 to 39 core-minutes, and the rising-edge null 11 to 15 more, so about 195 to 205 core-minutes before bench ``flow`` and bench ``noise``.
      - major

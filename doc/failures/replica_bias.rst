@@ -93,3 +93,17 @@ from 7.92 to 7.04 ps at ss (revisions 02633ab and 7a8ddfb, schematic), although 
 The band switch kicks ``nb_band``. The earlier bias let it dip by 1.2 mV and it was still 0.7 mV
 low when band 5 was measured 300 ps later, so that band's delay was read about 1 ps long. The
 new ``nb_band`` diode dips 0.4 mV and has recovered by then, so the smaller step is the settled one.
+
+Resized bias in the pump bench at ff
+------------------------------------
+
+The bias sized for mismatch above (revision 63148a4) met every bias row and its seed rows at
+tt, ss and ff, and benches ``model``, ``loop``, ``line``, ``tune`` and ``sensor`` ran with it.
+In the whole run on revision f8de2ba bench ``pump`` found no dc point at ff: dynamic and true
+gmin stepping, source stepping and the transient start all failed, with the nodes of the
+first case's bias at NaN (schematic). The deck holds 26 copies of the bias, one for each pump
+case. Nodesets at the bias's own ff levels on its core and source nodes did not find it either
+(bench ``pump`` at ff on a scratch copy); runs with more nodesets and with the deck's first
+Newton iterations kept were stopped in gmin stepping without a result. The
+netlist went back to the earlier bias, and the resize is kept on revision 63148a4 until the
+pump bench finds its dc point with it.
