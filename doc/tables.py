@@ -482,8 +482,7 @@ BLOCK_ROWS = [
     "divider_period", "divider_duty", "divider_power", "monitor_decisions", "monitor_kick", "monitor_power",
     "pump_gain", "pump_gain_flatness", "pump_common_mode", "pump_common_mode_settling", "pump_trim_bottom",
     "pump_trim_top", "pump_cal_share", "pump_balance_step", "pump_balance_range", "pump_power", "bias_vmid",
-    "bias_window_high", "bias_window_low", "bias_pump_reference", "bias_settle", "bias_seed_count",
-    "bias_seed_settled", "bias_seed_pump_reference", "bias_seed_band_current", "bias_seed_min_current",
+    "bias_window_high", "bias_window_low", "bias_pump_reference", "bias_settle",
     "line_delay_rise", "line_delay_fall", "line_slope", "tune_fine_range", "line_band_step_low", "line_band_step_high",
     "line_supply_fall", "line_supply_rise",
 ]
@@ -538,45 +537,6 @@ MISMATCH = [
     table("bench ``sensor`` run time, of which the monitor's seeds (s)", "",
           joined(", ", printed("sensor", "run_time_s", fixed(0)), printed("sensor", "run_time_monitor_seeds_s", fixed(0)))),
     table("bench ``gated`` run time (s)", "", printed("gated", "run_time_s", fixed(0))),
-]
-
-BIAS_OUTPUTS = [("pump reference", "iref_pump", "bias_seed_pump_reference"),
-                ("band current of a 40 nm band fin at 0.25 V", "band_current", "bias_seed_band_current"),
-                ("minimum-leg current of two 40 nm fins at 0.28 V", "min_current", "bias_seed_min_current")]
-
-
-def bias_spread(label, output, unit, spread_row=None):
-    """Nominal, mean and sigma, lowest to highest seed, and |mean - nominal| + 3 sigma of one bias output."""
-    def figure(key, form=significant):
-        return printed("bias", f"seed_{output}_{key}_{unit}", form)
-    unit_text = {"ua": "uA", "mv": "mV"}[unit]
-    reach = f"seed_{output}_3sigma_{'pct' if unit == 'ua' else 'mv'}"
-    return [
-        table(f"{label}, nominal / mean / sigma ({unit_text})", "",
-              joined(" / ", figure("nominal"), figure("mean"), figure("sigma"))),
-        table(f"{label}, lowest to highest seed ({unit_text})", "", joined(" to ", figure("min"), figure("max"))),
-        table(f"{label}, \\|mean - nominal\\| + 3 sigma ({'% of nominal' if unit == 'ua' else 'mV'})",
-              row_limit(spread_row) if spread_row else "",
-              row(spread_row, fixed(1)) if spread_row else printed("bias", reach, fixed(1))),
-    ]
-
-
-BIAS_SEEDS = [entry for label, output, name in BIAS_OUTPUTS for entry in bias_spread(label, output, "ua", name)] + \
-    bias_spread("vmid", "vmid", "mv") + [
-    table("VC window above / below vmid, smallest seed (mV)", "",
-          joined(" / ", printed("bias", "seed_window_high_min_mv", fixed(1)),
-                 printed("bias", "seed_window_low_min_mv", fixed(1)))),
-    table("VC window above / below vmid, \\|mean - nominal\\| + 3 sigma (mV)", "",
-          joined(" / ", printed("bias", "seed_window_high_3sigma_mv", fixed(1)),
-                 printed("bias", "seed_window_low_3sigma_mv", fixed(1)))),
-    table("``nb_band`` / ``nb_min``, sigma (mV)", "",
-          joined(" / ", printed("bias", "seed_nb_band_sigma_mv", fixed(1)),
-                 printed("bias", "seed_nb_min_sigma_mv", fixed(1)))),
-    table("seeds not started or not settled at the end of the run", row_limit("bias_seed_settled"),
-          row("bias_seed_settled", integer)),
-    table("seeds", row_limit("bias_seed_count"), row("bias_seed_count", integer)),
-    table("bench ``bias`` run time, of which the seed run (s)", "",
-          joined(", ", printed("bias", "run_time_s", fixed(0)), printed("bias", "run_time_seeds_s", fixed(0)))),
 ]
 
 LINE_POINTS = [(7, "vc_lo"), (0, "vc_hi"), (4, "vmid")]
@@ -637,9 +597,6 @@ RESULTS = [
           worst(min, ["pump_offset_window_full", "pump_offset_window_cal"], fixed(2))),
     table("VC monitor trip offset over the 30 seeds, worst and largest \\|mean\\| + 3 sigma (mV)", "20",
           joined(", ", row("monitor_offset", fixed(2)), row("monitor_offset_3sigma", fixed(1)))),
-    table("pump reference of the replica bias over its 30 seeds, \\|mean - nominal\\| + 3 sigma "
-          "(% of nominal, bench `bias`)",
-          row_bound("bias_seed_pump_reference"), row("bias_seed_pump_reference", fixed(1))),
     table("rising-edge skew at the falling-edge null over 30 line seeds, largest (ps, bench `line`)",
           row_bound("line_seed_rise_skew"),
           signed_row("line_seed_rise_skew", "line", "seed_rise_skew_sign", signed(1))),
@@ -1208,7 +1165,6 @@ def datasheet_tables(run, run_name, case_list=LOGIC_CASES):
         "blocks": list_table(run_name, ["bench", "row", "limit", "tt", "ss", "ff"], blocks_rows(run)),
         "pfd": list_table(run_name, ["figure", "tt", "ss", "ff"], figure_rows(run, PFD, limits=False)),
         "mismatch": list_table(run_name, FIGURE_HEADER, figure_rows(run, MISMATCH)),
-        "bias_seeds": list_table(run_name, FIGURE_HEADER, figure_rows(run, BIAS_SEEDS)),
         "line_seeds": list_table(run_name, FIGURE_HEADER, figure_rows(run, LINE_SEEDS)),
         "run_times": list_table(run_name, ["bench", "tt", "ss", "ff"], times),
         "run_totals": list_table(run_name, ["figure", "value"], totals_rows(run, totals)),

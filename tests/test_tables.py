@@ -370,7 +370,7 @@ def test_run_needs_a_name(folder):
     assert run_main(folder, "run --> on `x`") == 1
 
 
-# seed runs of benches bias and line
+# seed runs of bench line
 
 def seed_rows(folder, name):
     return {line[0]: line[1:] for line in rst_tables(generate(folder)[folder / "datasheet.rst"])[name][1:]}
@@ -378,22 +378,6 @@ def seed_rows(folder, name):
 
 def bench_log(folder, bench, corner):
     return folder / "run" / "spec" / bench / corner / "command.log"
-
-
-def test_bias_seeds_cell_by_cell(folder):
-    rows = seed_rows(folder, "bias_seeds")
-    # limits as the configuration holds them, corners that differ in each figure
-    assert rows["pump reference, nominal / mean / sigma (uA)"] == [
-        "", "10.3 / 10.2 / 0.710", "10.4 / 10.5 / 0.790", "11.0 / 10.8 / 0.620"]
-    assert rows["pump reference, lowest to highest seed (uA)"] == ["", "8.62 to 12.0", "8.71 to 12.6", "9.51 to 12.3"]
-    assert rows["pump reference, \\|mean - nominal\\| + 3 sigma (% of nominal)"] == [
-        "at most 25 %", "21.9", "23.2", "18.6"]
-    assert rows["minimum-leg current of two 40 nm fins at 0.28 V, \\|mean - nominal\\| + 3 sigma (% of nominal)"] == [
-        "at most 20 %", "14.6", "17.1", "13.2"]
-    assert rows["VC window above / below vmid, smallest seed (mV)"] == [
-        "", "105.7 / 105.4", "100.3 / 99.8", "111.0 / 111.1"]
-    assert rows["seeds not started or not settled at the end of the run"] == ["at most 0 seeds", "0", "0", "0"]
-    assert rows["bench ``bias`` run time, of which the seed run (s)"] == ["", "6, 4", "11, 8", "8, 6"]
 
 
 def test_line_seeds_cell_by_cell(folder):
@@ -423,9 +407,6 @@ def test_seed_rows_in_the_readme_and_the_blocks_table(folder):
         "8", "+6.8", "**-11.3**", "-5.1"]
     assert results["leaf edges lost or added over the line seeds at their three points (bench `line`)"] == [
         "0", "0", "**5**", "0"]
-    blocks = {line[1]: line[2:] for line in rst_tables(documents[folder / "datasheet.rst"])["blocks"][1:]}
-    assert blocks["``bias_seed_band_current``"] == ["at most 20 %", "15.6", "18.0", "13.7"]
-    assert blocks["``bias_seed_count``"] == ["at least 30 seeds", "30", "30", "30"]
 
 
 def test_bias_time_is_the_time_it_prints(folder, monkeypatch):
@@ -467,9 +448,7 @@ def test_row_bound_forms():
 
 @pytest.mark.parametrize("bench, corner, name", [
     ("line", "ss", "seed_range_left_seed"), ("line", "ff", "seed_rise_skew_sign"),
-    ("line", "tt", "seed_missing_edges_b0_vc_hi"), ("line", "tt", "seeds_run"),
-    ("bias", "ff", "seed_iref_pump_sigma_ua"), ("bias", "tt", "seed_window_low_min_mv"),
-    ("bias", "ss", "run_time_seeds_s")])
+    ("line", "tt", "seed_missing_edges_b0_vc_hi"), ("line", "tt", "seeds_run")])
 def test_missing_seed_figure_fails(folder, bench, corner, name):
     path = bench_log(folder, bench, corner)
     path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith(name + " ")))
@@ -508,11 +487,11 @@ def test_seed_miss_not_pending_fails(folder):
 
 def test_seed_row_passed_outside_its_limit_fails(folder):
     path = folder / "run" / "spec" / "values.csv"
-    path.write_text(path.read_text().replace("bias_seed_pump_reference,ss,23.2", "bias_seed_pump_reference,ss,32.3"))
-    assert_fails(folder, "row bias_seed_pump_reference passed in the report")
+    path.write_text(path.read_text().replace("line_seed_range,ss,96.7", "line_seed_range,ss,46.7"))
+    assert_fails(folder, "row line_seed_range passed in the report")
 
 
-@pytest.mark.parametrize("name", ["bias_seeds", "line_seeds"])
+@pytest.mark.parametrize("name", ["line_seeds"])
 def test_missing_seed_table_markers_fail(folder, name):
     path = folder / "datasheet.rst"
     path.write_text(re.sub(rf"(?m)^\.\. (begin|end) generated table {name} .*\n", "", path.read_text()))

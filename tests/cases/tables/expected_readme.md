@@ -26,7 +26,6 @@ Text above the results.
 | seeds where outside stays set after their own balance code, tracking and with cal (bench `sensor`) | 0 | 0, 0 | 0, 0 | 0, 0 |
 | smallest window less the residual pump offset after the balance code, \|mean\| + 3 sigma (ps) | 0 | 3.45 | 4.69 | 3.98 |
 | VC monitor trip offset over the 30 seeds, worst and largest \|mean\| + 3 sigma (mV) | 20 | 12.25, 17.8 | 12.75, 18.8 | 12.25, 17.5 |
-| pump reference of the replica bias over its 30 seeds, \|mean - nominal\| + 3 sigma (% of nominal, bench `bias`) | 25 | 21.9 | 23.2 | 18.6 |
 | rising-edge skew at the falling-edge null over 30 line seeds, largest (ps, bench `line`) | 8 | +6.8 | **-11.3** | -5.1 |
 | leaf edges lost or added over the line seeds at their three points (bench `line`) | 0 | 0 | **5** | 0 |
 | pump common mode settled at lock, bench `pump` (mV) | -10 to 10 | -4.1 | 7.8 | -5.2 |
