@@ -434,9 +434,15 @@ def bias_deck(name, corner, ports, stepping):
                   "up": "0", "dn": "0", "vca": "vca", "vcb": "vcb", **fits.trim_nets(DEFAULT_TRIM), **fits.balance_nets(0), "cal": "0",
                   "pump_en": "0", "preset": "vdd", "vmid": "vmid", "iref": "iref", "vdd": "vdd", "vss": "0"})]
     saved = [f"v({node})" for node in BIAS_NODES] + ["i(viref)"]
-    return "\n".join(lines + [DC_AID, ".option method=trap" + (" gminsteps=0" if stepping == "source" else ""),
-                              ".tran 1p 2p", ".save " + " ".join(saved), ".control", "set num_threads=1", "set wr_singlescale",
-                              "set wr_vecnames", "run", f"wrdata {name}.dat " + " ".join(saved), ".endc", ".end"]) + "\n"
+    return "\n".join(lines + dc_tail(name, saved, stepping)) + "\n"
+
+
+def dc_tail(name, saved, stepping):
+    """The end of a dc deck, whose point is the first step of a transient: by ngspice's own sequence, or by
+    source stepping alone."""
+    return [DC_AID, ".option method=trap" + (" gminsteps=0" if stepping == "source" else ""),
+            ".tran 1p 2p", ".save " + " ".join(saved), ".control", "set num_threads=1", "set wr_singlescale",
+            "set wr_vecnames", "run", f"wrdata {name}.dat " + " ".join(saved), ".endc", ".end"]
 
 
 def held_bias(levels, pump=False):
@@ -838,23 +844,17 @@ def seed_bias_deck(name, corner, ports, text, seeds, stepping):
         lines += [f"viref{seed} iref_bias_{seed} iref_{seed} 0",
                   " ".join([f"{load[0]}_{seed}", f"iref_{seed}", f"iref_{seed}", "0", "0"] + load[5:])]
         saved += [f"v({node}_{seed})" for node in BIAS_NODES] + [f"i(viref{seed})"]
-    return "\n".join(lines + [DC_AID, ".option method=trap" + (" gminsteps=0" if stepping == "source" else ""),
-                              ".tran 1p 2p", ".save " + " ".join(saved), ".control", "set num_threads=1", "set wr_singlescale",
-                              "set wr_vecnames", "run", f"wrdata {name}.dat " + " ".join(saved), ".endc", ".end"]) + "\n"
+    return "\n".join(lines + dc_tail(name, saved, stepping)) + "\n"
 
 
 def seed_levels(corner, ports, text, seeds, times):
     """{seed: bias levels} from one dc point of every seed's bias, by ngspice's own sequence or else by source
     stepping alone."""
-    for stepping in ("gmin", "source"):
-        name = f"seed_bias_{stepping}"
-        try:
-            data = run(corner, name, seed_bias_deck(name, corner, ports, text, seeds, stepping), 2e-12, times)
-            return {seed: {**{node: column(data, f"v({node}_{seed})")[0] for node in BIAS_NODES},
-                           "iref": column(data, f"i(viref{seed})")[0]} for seed in seeds}
-        except MeasureError:
-            if stepping == "source":
-                raise
+    def read(data):
+        return {seed: {**{node: column(data, f"v({node}_{seed})")[0] for node in BIAS_NODES},
+                       "iref": column(data, f"i(viref{seed})")[0]} for seed in seeds}
+    return stepped_levels(corner, "seed_bias", lambda name, stepping: seed_bias_deck(name, corner, ports, text, seeds, stepping),
+                          read, times)
 
 
 def seed_die(ports, seed):
@@ -1171,15 +1171,22 @@ def load_reads(paths):
 
 def bias_levels(corner, ports, times):
     """Bias levels from the dc point, found by ngspice's own sequence or else by source stepping alone."""
+    def read(data):
+        levels = {node: column(data, f"v({node})")[0] for node in BIAS_NODES}
+        levels["iref"] = column(data, "i(viref)")[0]
+        if levels["iref"] <= 0:
+            raise MeasureError(f"the replica bias gives the pump {levels['iref']:.3g} A")
+        return levels
+    return stepped_levels(corner, "bias", lambda name, stepping: bias_deck(name, corner, ports, stepping), read, times)
+
+
+def stepped_levels(corner, prefix, build, read, times):
+    """What read takes from a dc deck built for a stepping, by ngspice's own sequence first and by source
+    stepping alone where that run or its read fails."""
     for stepping in ("gmin", "source"):
-        name = f"bias_{stepping}"
+        name = f"{prefix}_{stepping}"
         try:
-            data = run(corner, name, bias_deck(name, corner, ports, stepping), 2e-12, times)
-            levels = {node: column(data, f"v({node})")[0] for node in BIAS_NODES}
-            levels["iref"] = column(data, "i(viref)")[0]
-            if levels["iref"] <= 0:
-                raise MeasureError(f"the replica bias gives the pump {levels['iref']:.3g} A")
-            return levels
+            return read(run(corner, name, build(name, stepping), 2e-12, times))
         except MeasureError:
             if stepping == "source":
                 raise
