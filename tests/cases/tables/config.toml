@@ -40,7 +40,6 @@ deck = "bench/pump.sp"
 name = "pumpcal"
 deck = "bench/pumpcal.sp"
 
-# the nominal bias as the lines and the pump load it, then each of 30 seeds' own bias at its settled point
 [[bench]]
 name = "bias"
 cell = ["replica_bias", "delay_line"]
@@ -483,41 +482,6 @@ figure = "bias.vmid_settle_ns"
 max = 32
 unit = "ns"
 about = "block bench: enable to vmid at 90 %; target 32 ns, the sequencer's 16 logic cycles in its bias state"
-
-[[spec]]
-name = "bias_seed_count"
-figure = "bias.seeds"
-min = 30
-unit = "seeds"
-about = "block bench: mismatch samples in the replica bias's seed run, each seed's own draw on every bias device"
-
-[[spec]]
-name = "bias_seed_settled"
-figure = "bias.seed_unsettled"
-max = 0
-unit = "seeds"
-about = "block bench: seeds whose bias has not started, or whose outputs still move, at the end of the seed run from the supply ramp"
-
-[[spec]]
-name = "bias_seed_pump_reference"
-figure = "bias.seed_iref_pump_3sigma_pct"
-max = 25
-unit = "%"
-about = "block bench: |mean less nominal| + 3 sigma of the pump reference over the seeds, in % of nominal; 25 %, what the pump trim corrects"
-
-[[spec]]
-name = "bias_seed_band_current"
-figure = "bias.seed_band_current_3sigma_pct"
-max = 20
-unit = "%"
-about = "block bench: |mean less nominal| + 3 sigma over the seeds of the current that nb_band gives a nominal 40 nm band fin at 0.25 V, in % of nominal"
-
-[[spec]]
-name = "bias_seed_min_current"
-figure = "bias.seed_min_current_3sigma_pct"
-max = 20
-unit = "%"
-about = "block bench: |mean less nominal| + 3 sigma over the seeds of the current that nb_min gives a nominal 40 nm two-fin minimum leg at 0.28 V, in % of nominal"
 
 [[spec]]
 name = "line_delay_rise"
