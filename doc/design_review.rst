@@ -148,7 +148,7 @@ The design was read again once the logic, the model and the analog rows ran at e
      - A line's rising and falling edges pass its pull-up and pull-down mirrors in opposite order, through mirrors of two to four fins at 20 nm, and the falling-edge sensor cannot see the difference. A fixed-seed run of 30 lines at tt gave a rise-minus-fall delay sigma of 17.9 ps (-25.5 to +52.9 ps) and 13.0 ps at ss, so a die locked on falling edges keeps its rising leaves tens of ps apart. The same run spread the falling delay at one code from 160 to 226 ps at tt.
      - critical
      - Each cell's two starved pull-downs share one starving device, so its mismatch moves rise and fall alike, and the switches are sized for 1 ps sigma of the difference between the lines.
-     - Pending. Bench ``line`` runs both lines of each of the 30 seeds with the seed's own bias and retime flop, and row ``line_seed_rise_skew`` holds the rising-edge skew at the falling-edge null to 8 ps; it is missed and listed in ``signoff/pending``. Cells of two NMOS-starved inverters sharing one starving device were built and sized three times (``doc/failures/delay_line.rst``): at band 4 and vmid they brought the rise-fall difference between the lines to 8.4 ps sigma at tt, 9.2 at ss and 7.9 at ff (scratch runs of the 30 seeds on revision 3509f1b, nominal bias levels), but lost pulses at vmid - 100 mV at 0 C in the block fits, so the netlist keeps the separate starving devices.
+     - Pending. Bench ``line`` runs both lines of each of the 30 seeds with the seed's own bias and retime flop, and row ``line_seed_rise_skew`` holds the rising-edge skew at the falling-edge null to 8 ps; it is missed and listed in ``signoff/pending``. Cells of two NMOS-starved inverters sharing one starving device were built and sized three times (``doc/failures/delay_line.rst``): at band 4 and vmid they brought the rise-fall difference between the lines to 8.4 ps sigma at tt, 9.2 at ss and 7.9 at ff (scratch runs of the 30 seeds on revision 3509f1b, schematic, nominal bias levels), but lost pulses at vmid - 100 mV at 0 C in the block fits, so the netlist keeps the separate starving devices.
    * - R22
      - Bench ``pump`` gave the settled common mode as 54 mV above vmid at ss, extrapolated from two samples 2 ns apart. A 120 ns run of the pump and bias alone with equal 35 ps UP and DN pulses settled at +1.4 mV at ss and -8.0 mV at tt, so the row's figure was not what happens at lock, the common mode while tracking with net pulses was not measured, and the model returned it to vmid exactly.
      - minor
@@ -198,7 +198,7 @@ The plan as revised for R20 to R25 was read with the specification and the figur
      - The rise-against-fall budget of 1 ps sigma needs 500 to 770 fins per starving device at ss, where the present devices have 3 and 4 fins and give over 10 ps, and devices that large charge-share their drain node into the output.
      - major
      - One starving device shared by the two pull-downs of a cell, with the second inverter's crossover current during the first one's slow edge sized out.
-     - Pending, with R21. The shared-device cells tried kept a nominal rise less fall of 21 to 37 ps at band 4 and vmid (bench ``tune`` on revision 3509f1b), because the edge that enters falling meets the first inverter's switch still on, so a common current error moves the two edges unequally. Cells with a fast inverter pair after each, which would give both edges the same starved time, were not tried.
+     - Pending, with R21. The shared-device cells tried kept a nominal rise less fall of 21 to 37 ps at band 4 and vmid (bench ``tune`` on revision 3509f1b, schematic), because the edge that enters falling meets the first inverter's switch still on, so a common current error moves the two edges unequally. Cells with a fast inverter pair after each, which would give both edges the same starved time, were not tried.
    * - R29
      - The plan's supply rule (a starved node into a stage that trips near half the supply) was the recorded attempt that gave -1.3 ps at tt. At ss its ideal bound is at most 2.9 ps against the 3.8 ps needed for 6 ps.
      - major
@@ -313,7 +313,7 @@ The plan as revised for R31 to R38 was read with the design as built. The calibr
      - The bias budget asked the band current's 3 sigma to stay inside the 8 to 15 ps band step, but the nominal step at ss is already 7.2 to 7.8 ps, and the range at ss leaves only about 6 % of band current after the lines' 66 ps of mismatch; holding that would take about 1,700 fins a mirror device. Most of the step's spread comes from the lines' own band units of 4 to 13 fins.
      - major
      - The bias held to what keeps every edge, the range and the overlap rows on every seed, and the pump reference within the trim's reach; the nominal band step centred near 11 ps.
-     - Pending, with R37. The resize kept apart held the pump reference, the band current and the minimum-leg current within 8.6 to 13.4 % at 3 sigma over the 30 seeds at every corner (bench ``bias`` on revision 7a8ddfb). The lines' own band units are unchanged, so the band step at ss (``line_band_step_low`` and ``_high``) stands as R42 found it; the shared-device line tried gave 8.7 to 13.3 ps at tt, ss and ff (bench ``tune`` on revision 3509f1b) but is not in the netlist (R21).
+     - Pending, with R37. The resize kept apart held the pump reference, the band current and the minimum-leg current within 8.6 to 13.4 % at 3 sigma over the 30 seeds at every corner (bench ``bias`` on revision 7a8ddfb, schematic). The lines' own band units are unchanged, so the band step at ss (``line_band_step_low`` and ``_high``) stands as R42 found it; the shared-device line tried gave 8.7 to 13.3 ps at tt, ss and ff (bench ``tune`` on revision 3509f1b, schematic) but is not in the netlist (R21).
    * - R43
      - The new seed runs do not fit CI: 30 seeds of two lines at bands 0 and 7 and both ends of the VC window is about five times bench ``line``'s sweep deck (91 to 119 s at tt alone), 30 to 39 core-minutes, and the rising-edge null 11 to 15 more, so about 195 to 205 core-minutes before bench ``flow`` and bench ``noise``.
      - major
