@@ -319,3 +319,23 @@ The plan as revised for R31 to R38 was read with the design as built. The calibr
      - major
      - CI runs the binding points (band 7 at the low end of the window, band 0 at the high end, the rising-edge null) on the fixed seeds with a few cycles each; the full sweep is a make target whose results are recorded.
      - CI runs the binding points only, one seed a deck, a few cycles each, about 7 minutes of bench ``line`` a corner; ``make line-seeds`` runs every band at the three VC levels, one bench run a band. The whole run's core-minutes are in the datasheet's run-time table.
+
+Review of the documents against the transistor loop
+---------------------------------------------------
+
+The README and the datasheet were read against the whole IP on the schematic at tt and ss, with ``lead`` sampled after the loop settled at each balance code, and against 50 ps steps from the lock point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R44
+     - The static skew was given at the model's balance code, not where the search on transistors stops, and K of 0.3 also for steps away from lock.
+     - minor
+     - Both statements narrowed.
+     - None. No bench runs the balance search on transistors.

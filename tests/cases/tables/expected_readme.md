@@ -11,7 +11,7 @@ Text above the results.
 | band A, band B, trim and balance chosen by the logic on the model |  | 5, 2, 4, 5 | 6, 2, 6, -1 | 5, 3, 3, 3 |
 | lock on transistors (`lock_typical`, `lock`) | locked | locked | locked | locked |
 | skew at the first compared edge (ps) | 45 to 55 | 52.3 | 52.3 | 51.5 |
-| static skew, larger edge (ps) | 8 | 1.4 | 5.7 | 0.3 |
+| static skew at the model's balance code, larger edge (ps) | 8 | 1.4 | 5.7 | 0.3 |
 | loop gain per update after trim, transistors | 0.2 to 0.4 | 0.287 | 0.281 | 0.313 |
 | loop gain after trim, model, and its error against transistors (%) | 20 | 0.304, 6.0 | 0.282, 0.4 | 0.281, 10.3 |
 | skew deviation after a 35 mV step on tile B (ps) | 12 | 11.5 | **17.1** | 7.2 |
